@@ -1,0 +1,8 @@
+# Project xschemrc: ASAP7 device symbols and the leaf cells
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/devices
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice
+set top_is_subckt 1
+set spiceprefix 0
