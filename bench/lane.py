@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# lane.py  Transistor lane through pads and channel
+# ----------------------------------------------------------------------------
+"""PRBS7, Gray-coded to PAM4, through the transistor lane, pads and channel.
+
+Run by signoff at each corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set. Prints the lane's figures as "name = number" and exits
+non-zero when any simulation or measurement fails.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import dcc_code  # noqa: E402
+import kitcells  # noqa: E402
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+# ---------------------------------------------------------------- run settings
+UI             = 125e-12          # 8 GBd
+CYCLE          = 4 * UI           # 2 GHz phases and data
+SYMBOLS_RUN    = 224              # simulated length in symbols (28 ns)
+SKIP_TIME      = 8e-9             # supply network still ringing before this
+EXTRA_SKIP     = 40               # symbols dropped again for the settling check
+T_RTL          = 125e-12          # data change after ck0, a stated assumption
+PHASE_START    = -60e-12          # ck0 rose 60 ps before t = 0, so lane 0 is open
+INPUT_DUTY     = 0.45
+SOURCE_EDGE    = 20e-12           # PWL edge ahead of the kit inverters
+TIME_STEP      = 1e-12
+LEVELS         = stimulus.LEVELS_SPAN30
+UPPER_LEVELS   = ["term_pad", "slice", "clock_path", "tx_lane", "supply_net", "channel"]
+CLOCK_DRIVER   = "INVx4_ASAP7_75t_R"
+DATA_DRIVER    = "INVx2_ASAP7_75t_R"
+MARKER         = "lane_run_done"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- environment
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (workdir / ".spiceinit").write_text(
+            "set num_threads=1\n"
+            f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+        os.environ["SPICE_USERINIT_DIR"] = str(workdir)
+    for name in UPPER_LEVELS:
+        if not (ROOT / "build" / "spice" / f"{name}.spice").is_file():
+            raise BenchError(f"build/spice/{name}.spice is missing: run make first")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "cells": Path(os.environ["SIGNOFF_NETLIST"]),
+        "workdir": workdir,
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def run_ngspice(deck, workdir, marker=MARKER):
+    log = deck.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited {done.returncode}; see {log}")
+    measure.check_log(text, marker)
+    return text
+
+
+def includes(env):
+    lines = [f".include {env['header']}", f".include {env['cells']}"]
+    lines += [f".include {ROOT / 'build' / 'spice' / name}.spice" for name in UPPER_LEVELS]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- channel cursors
+def channel_cursors(env):
+    """Far-end pulse of one UI through the pads and channel, sampled a UI apart."""
+    workdir = env["workdir"]
+    deck = workdir / "cursors.sp"
+    deck.write_text(f"""* channel cursors for the FFE
+{includes(env)}
+Rtp  txp 0 50
+Rtn  txn 0 50
+Ctp  txp 0 150f
+Ctn  txn 0 150f
+Ip   0 txp PULSE(0 4m 100p 15p 15p {UI - 15e-12} 100n)
+In   txn 0 PULSE(0 4m 100p 15p 15p {UI - 15e-12} 100n)
+Xch  txp txn rxp rxn 0 channel
+Cfp  rxp 0 150f
+Cfn  rxn 0 150f
+Rfar rxp rxn 100
+.tran 1p 8n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let rx = v(rxp) - v(rxn)
+wrdata cursors.dat rx
+echo cursors_done
+.endc
+.end
+""")
+    run_ngspice(deck, workdir, "cursors_done")
+    data = measure.read_wrdata(workdir / "cursors.dat", ["rx"])
+    time, volts = data["time"], data["rx"]
+    peak = int(np.argmax(volts))
+    sample = lambda t: float(np.interp(t, time, volts))
+    t_peak = time[peak]
+    cursors = [sample(t_peak + k * UI) for k in (-1, 0, 1, 2, 3)]
+    delay = t_peak - (100e-12 + UI / 2)
+    return cursors, delay
+
+
+# ---------------------------------------------------------------- stimulus
+def pwl_source(name, node, points):
+    return f"V{name} {node} 0 " + stimulus.pwl_text(points)
+
+
+def phase_points(phase, vdd, stop):
+    """Bench phase k before its kit inverter, which inverts it."""
+    high = INPUT_DUTY * CYCLE
+    rise = PHASE_START + phase * UI
+    while rise > 0:
+        rise -= CYCLE
+    points = []
+    level = lambda on: 0.0 if on else vdd
+    t = rise
+    first = True
+    while t < stop:
+        fall = t + high
+        if first:
+            points.append((0.0, level(t <= 0 < fall)))
+            first = False
+        for edge, on in ((t, True), (fall, False)):
+            if edge > 0:
+                points.append((edge, level(not on)))
+                points.append((edge + SOURCE_EDGE, level(on)))
+        t += CYCLE
+    return points
+
+
+def data_points(bits, vdd):
+    """One data input before its kit inverter: changes T_RTL after each ck0 rise."""
+    inverted = [1 - bit for bit in bits]
+    first_change = PHASE_START + T_RTL
+    while first_change > 0:
+        first_change -= CYCLE
+    return stimulus.pwl(inverted, first_change + CYCLE, CYCLE, SOURCE_EDGE, vdd)
+
+
+def make_stimulus(taps, psel, cycles):
+    bits = stimulus.prbs7(2 * 4 * cycles)
+    symbols = stimulus.gray_encode(bits)
+    codes = stimulus.apply_ffe(symbols, LEVELS, taps)
+    frames = stimulus.serialise(codes, psel)
+    return bits, symbols, codes, frames
+
+
+# ---------------------------------------------------------------- lane deck
+def gate_nodes():
+    nodes = {}
+    for slice_index in range(6):
+        for lane in range(4):
+            for side in ("sp", "sn"):
+                nodes[f"g{slice_index}{side}{lane}"] = f"xlane.xslice{slice_index}.{side}{lane}"
+    return nodes
+
+
+def lane_deck(env, frames, dcc, psel, stop):
+    vdd = env["vdd"]
+    workdir = env["workdir"]
+    kitcells.write([CLOCK_DRIVER, DATA_DRIVER], workdir)
+    lines = [f"* lane bench at {env['corner']}", includes(env), ".include kit_cells.spice", ""]
+
+    lines += ["* supplies",
+              f"Vsup vsrc 0 {vdd}",
+              "Xsup vsrc vddl 0 supply_net",
+              f"Vbench vbench 0 {vdd}",
+              "Iref vbench iref 100u", ""]
+
+    lines.append("* phases through kit inverters")
+    for phase, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        lines.append(pwl_source(f"ph{phase}", f"phin{phase}", phase_points(phase, vdd, stop)))
+        lines.append(f"Xdrv_ph{phase} 0 vbench phin{phase} {name} {CLOCK_DRIVER}")
+
+    lines.append("\n* data through kit inverters")
+    for bit in range(24):
+        sequence = [frame[bit] for frame in frames]
+        lines.append(pwl_source(f"d{bit}", f"din{bit}", data_points(sequence, vdd)))
+        lines.append(f"Xdrv_d{bit} 0 vbench din{bit} d{bit} {DATA_DRIVER}")
+
+    lines.append("\n* static controls")
+    lines.append(f"Vpsel0 psel0 0 {vdd * (psel & 1)}")
+    lines.append(f"Vpsel1 psel1 0 {vdd * (psel >> 1)}")
+    for phase in range(4):
+        for bit in range(7):
+            lines.append(f"Vdcc{phase}_{bit} dcc{phase}_{bit} 0 {vdd * ((dcc[phase] >> bit) & 1)}")
+    lines += ["Vcmpclk cmp_clk 0 0", "Vchop chop 0 0"]
+    lines += [f"Rcmp{k} cmp{k} 0 1meg" for k in range(4)]
+    lines.append("Cck_logic ck_logic 0 2f")
+
+    dcc_ports = " ".join(f"dcc{p}_{b}" for p in range(4) for b in range(7))
+    data_ports = " ".join(f"d{k}" for k in range(24))
+    lines += ["\n* lane, channel and far end",
+              f"Xlane vddl 0 ck0 ck90 ck180 ck270 {data_ports} psel0 psel1 {dcc_ports}",
+              "+ cmp_clk chop cmp0 cmp1 cmp2 cmp3 ck_logic iref txp txn tx_lane",
+              "Xch txp txn rxp rxn 0 channel",
+              "Cfp rxp 0 150f",
+              "Cfn rxn 0 150f",
+              "Rfar rxp rxn 100"]
+
+    gates = gate_nodes()
+    saves = " ".join(f"v({node})" for node in gates.values())
+    lets = "\n".join(f"let {name} = v({node})" for name, node in gates.items())
+    lines += [f"\n.save v(rxp) v(rxn) v(txp) v(txn) v(vddl) i(vsup) {saves}",
+              f".tran {TIME_STEP} {stop}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "let rx = v(rxp) - v(rxn)",
+              "let supply = -i(vsup)",
+              lets,
+              f"wrdata lane.dat rx supply {' '.join(gates)}",
+              f"echo {MARKER}",
+              ".endc",
+              ".end"]
+    deck = workdir / "lane.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, list(gates)
+
+
+# ---------------------------------------------------------------- eye plot
+def plot_eye(path, time, volts, t_first, skip, result):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    start = t_first + skip * UI
+    mask = time >= start
+    folded = ((time[mask] - start) % (2 * UI)) / UI
+    order = np.argsort(time[mask])
+    axes.plot(folded[order], volts[mask][order] * 1e3, ",", color="tab:blue", alpha=0.5)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("far-end differential (mV)")
+    axes.set_title(f"Far-end eye, {os.environ.get('SIGNOFF_CORNER', '')}, schematic")
+    for threshold in result["thresholds"]:
+        axes.axhline(threshold * 1e3, color="gray", lw=0.5)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# ---------------------------------------------------------------- main
+def main():
+    env = environment()
+    vdd = env["vdd"]
+
+    cursors, channel_delay = channel_cursors(env)
+    taps = stimulus.ffe_taps(cursors)
+
+    # the logic's duty loop is not built, so a short corrector sweep at this corner stands in
+    code, table = dcc_code.find_code(env["header"], env["cells"], env["workdir"] / "dcc_sweep",
+                                     duty=INPUT_DUTY, period=CYCLE)
+    dcc = [code] * 4
+
+    psel = stimulus.choose_psel(T_RTL, CYCLE)
+    stop = SYMBOLS_RUN * UI
+    cycles = SYMBOLS_RUN // 4 + 8
+    bits, symbols, codes, frames = make_stimulus(taps, psel, cycles)
+
+    deck, gate_names = lane_deck(env, frames, dcc, psel, stop)
+    run_ngspice(deck, env["workdir"])
+    data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply"] + gate_names)
+    time = data["time"]
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"the run stopped at {time[-1]:.3e} s of {stop:.3e} s")
+
+    # first symbol at the far end, to within a few UI: the logic's word 0
+    # leaves two cycles after ck0 with the alignment of the plan
+    t_first = PHASE_START + 2 * CYCLE + channel_delay
+    skip = max(0, math.ceil((SKIP_TIME - t_first) / UI))
+    result = measure.eye(time, data["rx"], symbols, UI, t_first, skip)
+    settled = measure.eye(time, data["rx"], symbols, UI, t_first, skip + EXTRA_SKIP)
+    received = measure.slice(result["samples"], result["thresholds"])
+    errors, compared, latency = measure.compare_bits(bits, received, result["first_symbol"])
+
+    widths = measure.ui_widths(time, [data[name] for name in gate_names], vdd / 2,
+                               SKIP_TIME, stop)
+    spread = measure.ui_spread([width for per_gate in widths for width in per_gate], UI)
+    energy = measure.energy_per_bit(time, data["supply"], vdd, SKIP_TIME, stop)
+
+    plot_eye(env["workdir"] / "eye.png", time, data["rx"], result["t_first"], skip, result)
+
+    print(f"psel = {psel}")
+    print(f"dcc_code = {code}")
+    print(f"ffe_pre = {taps[0]:.4f}")
+    print(f"ffe_main = {taps[1]:.4f}")
+    print(f"ffe_post = {taps[2]:.4f}")
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"eye_height_mv = {min(result['heights']) * 1e3:.3f}")
+    print(f"eye_width_ui = {min(result['widths']):.4f}")
+    print(f"eye_width_change_ui = {min(settled['widths']) - min(result['widths']):.4f}")
+    print(f"ui_spread_ps = {spread * 1e12:.3f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, dcc_code.DccError, OSError, ValueError) as error:
+        print(f"lane.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,396 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  Tests of the lane measurements
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+UI = 125e-12
+T_FIRST = 1e-9
+SKIP = 8
+MARKER = "lane_run_done"
+
+
+# ---------------------------------------------------------------- synthetic PAM4
+def sent_data(symbols=224):
+    bits = stimulus.prbs7(2 * symbols)
+    return bits, stimulus.gray_symbols(bits)
+
+
+def waveform(values, rise, latency=0, fill=0.0):
+    """Slot k holds values[k - latency] after a linear edge of `rise` UI.
+
+    Slots without a value hold `fill`. The waveform starts one UI before
+    T_FIRST and ends with the last slot.
+    """
+    slots = len(values) + latency
+    held = [values[k - latency] if 0 <= k - latency < len(values) else fill
+            for k in range(slots)]
+    times, volts = [T_FIRST - UI], [fill]
+    previous = fill
+    for k, value in enumerate(held):
+        start = T_FIRST + k * UI
+        times += [start, start + rise * UI]
+        volts += [previous, value]
+        previous = value
+    times.append(T_FIRST + slots * UI)
+    volts.append(previous)
+    return np.array(times), np.array(volts)
+
+
+def levels_from_gaps(gaps):
+    return np.concatenate(([0.0], np.cumsum(gaps))) - sum(gaps) / 2
+
+
+def expected_width(gaps, j, rise):
+    """Open width of eye j with linear edges and no other ISI.
+
+    The eye opens at rise*S/(S+g) and closes rise*g/(S+g) into the next
+    slot, where S is the full swing and g the gap of eye j.
+    """
+    swing = sum(gaps)
+    return 1 - rise * (swing - gaps[j]) / (swing + gaps[j])
+
+
+# ---------------------------------------------------------------- eye
+def test_eye_of_equal_levels():
+    _, symbols = sent_data()
+    levels = np.array([-0.03, -0.01, 0.01, 0.03])
+    time, volts = waveform(levels[symbols], rise=0.4)
+    result = measure.eye(time, volts, symbols, UI, T_FIRST, SKIP)
+
+    assert result["heights"] == pytest.approx([0.02] * 3, rel=0.02)
+    assert result["widths"] == pytest.approx([0.8] * 3, rel=0.02)
+    assert result["height_min"] == pytest.approx(0.02, rel=0.02)
+    assert result["width_min"] == pytest.approx(0.8, rel=0.02)
+    assert result["means"] == pytest.approx(list(levels), abs=1e-6)
+    assert result["thresholds"] == pytest.approx([-0.02, 0.0, 0.02], abs=1e-6)
+    assert result["latency"] == 0
+    assert 0.4 <= result["phase"] / 64 < 1
+
+
+def test_eye_with_post_cursor_isi():
+    # v[k] = L[k] + 0.2 L[k-1] with levels -3, -1, 1, 3: each level spreads
+    # by 3*0.2 either way, so height 2 - 1.2. With 0.4 UI edges the eye opens
+    # at 0.9 of the edge and closes 0.125 of an edge into the next slot.
+    _, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    received = levels[symbols] + 0.2 * np.concatenate(([0.0], levels[symbols][:-1]))
+    time, volts = waveform(received, rise=0.4)
+    result = measure.eye(time, volts, symbols, UI, T_FIRST, SKIP)
+
+    assert result["heights"] == pytest.approx([0.8] * 3, rel=0.02)
+    assert result["widths"] == pytest.approx([1 - 0.36 + 0.05] * 3, rel=0.02)
+
+
+@pytest.mark.parametrize("small", [0, 1, 2])
+def test_eye_reports_the_smallest_eye(small):
+    _, symbols = sent_data()
+    gaps = [2.0, 2.0, 2.0]
+    gaps[small] = 1.0
+    levels = levels_from_gaps(gaps)
+    time, volts = waveform(levels[symbols], rise=0.4)
+    result = measure.eye(time, volts, symbols, UI, T_FIRST, SKIP)
+
+    assert result["heights"] == pytest.approx(gaps, rel=0.02)
+    assert result["height_min"] == pytest.approx(1.0, rel=0.02)
+    widths = [expected_width(gaps, j, 0.4) for j in range(3)]
+    assert result["widths"] == pytest.approx(widths, rel=0.02)
+    assert result["width_min"] == pytest.approx(widths[small], rel=0.02)
+    assert min(widths) == widths[small]
+
+
+@pytest.mark.parametrize("latency", [-3, 0, 5])
+def test_eye_finds_a_shifted_waveform(latency):
+    bits, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    time, volts = waveform(levels[symbols], rise=0.3, latency=latency)
+    result = measure.eye(time, volts, symbols, UI, T_FIRST, SKIP)
+    assert result["latency"] == latency
+    assert result["height_min"] == pytest.approx(2.0, rel=0.02)
+
+    received = measure.slice(result["samples"], result["thresholds"])
+    errors, compared, found = measure.compare_bits(bits, received, SKIP)
+    assert (errors, found) == (0, latency)
+    assert compared == 2 * (len(received) - SKIP)
+
+
+@pytest.mark.parametrize("wrong, bit_errors", [(1, 1), (3, 1), (2, 2)])
+def test_one_wrong_symbol(wrong, bit_errors):
+    bits, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    index = next(k for k in range(60, 200) if symbols[k] == (0 if wrong != 2 else 1))
+    if wrong == 2:
+        wrong = 3
+    received_symbols = list(symbols)
+    received_symbols[index] = wrong
+    time, volts = waveform(levels[received_symbols], rise=0.3, latency=2)
+
+    result = measure.eye(time, volts, symbols, UI, T_FIRST, SKIP)
+    assert result["latency"] == 2
+    received = measure.slice(result["samples"], result["thresholds"])
+    errors, compared, latency = measure.compare_bits(bits, received, SKIP)
+    assert (errors, latency) == (bit_errors, 2)
+    assert compared > 280
+
+
+def test_eye_without_room_fails():
+    _, symbols = sent_data(40)
+    time, volts = waveform(np.array(symbols, dtype=float), rise=0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.eye(time, volts, symbols, UI, T_FIRST, skip_symbols=60)
+
+
+def test_eye_width_change_of_a_settled_run():
+    _, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    time, volts = waveform(levels[symbols], rise=0.4)
+    assert abs(measure.eye_width_change(time, volts, symbols, UI, T_FIRST, SKIP)) < 1e-9
+
+
+def test_eye_width_change_sees_a_settling_start():
+    # the first 60 slots carry an extra 0.3 UI of edge
+    _, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    time, volts = waveform(levels[symbols], rise=0.4)
+    late, _ = waveform(levels[symbols], rise=0.7)
+    early = time < T_FIRST + 60 * UI
+    stretched = np.concatenate((late[late < T_FIRST + 60 * UI], time[~early]))
+    slow_start = np.concatenate((np.interp(late[late < T_FIRST + 60 * UI], *waveform(levels[symbols], rise=0.7)),
+                                 volts[~early]))
+    change = measure.eye_width_change(stretched, slow_start, symbols, UI, T_FIRST, SKIP)
+    assert change == pytest.approx(0.5 * 0.3, rel=0.02)
+
+
+# ---------------------------------------------------------------- slicer and bits
+def test_slice():
+    assert measure.slice([-5, -1.5, -0.5, 0.5, 1.5, 5], [-1, 0, 1]) == [0, 0, 1, 2, 3, 3]
+
+
+def test_slice_needs_ascending_thresholds():
+    with pytest.raises(measure.MeasureError):
+        measure.slice([0.0], [1, 0, -1])
+
+
+def test_compare_bits_counts_every_slot():
+    bits, symbols = sent_data(100)
+    received = [0] * 3 + list(symbols)
+    received[50] = 3 - received[50]
+    errors, compared, latency = measure.compare_bits(bits, received, skip_symbols=4)
+    assert latency == 3
+    assert compared == 2 * (len(received) - 4)
+    assert errors == len(stimulus.gray_bits([received[50]])) - sum(
+        a == b for a, b in zip(stimulus.gray_bits([received[50]]), stimulus.gray_bits([symbols[47]])))
+
+
+def test_compare_bits_without_overlap_fails():
+    bits, symbols = sent_data(20)
+    with pytest.raises(measure.MeasureError):
+        measure.compare_bits(bits, list(symbols) * 3, skip_symbols=0)
+
+
+# ---------------------------------------------------------------- UI widths
+def pulse_train(widths, edge=10e-12, period=500e-12, high=0.7):
+    """Trapezoid pulses, each measured at high/2, one a period."""
+    times, volts = [0.0], [0.0]
+    for n, width in enumerate(widths):
+        middle = (n + 1) * period
+        for t, v in ((middle - width / 2 - edge / 2, 0.0), (middle - width / 2 + edge / 2, high),
+                     (middle + width / 2 - edge / 2, high), (middle + width / 2 + edge / 2, 0.0)):
+            times.append(t)
+            volts.append(v)
+    times.append((len(widths) + 1) * period)
+    volts.append(0.0)
+    return np.array(times), np.array(volts)
+
+
+def test_ui_widths_of_known_pulses():
+    time, volts = pulse_train([125e-12, 118e-12, 131e-12])
+    widths = measure.ui_widths(time, {"sw0": volts}, 0.35, 0.0, time[-1])
+    assert widths["sw0"] == pytest.approx([125e-12, 118e-12, 131e-12], abs=1e-16)
+
+
+def test_ui_widths_on_a_coarse_grid():
+    time, volts = pulse_train([100e-12])
+    grid = np.arange(0.0, time[-1], 3e-12)
+    widths = measure.ui_widths(grid, {"sw0": np.interp(grid, time, volts)}, 0.35, 0.0, grid[-1])
+    assert widths["sw0"] == pytest.approx([100e-12], abs=0.2e-12)
+
+
+def test_ui_widths_skip_pulses_cut_by_the_window():
+    time, volts = pulse_train([110e-12, 120e-12, 130e-12])
+    widths = measure.ui_widths(time, {"sw0": volts}, 0.35, 600e-12, 1300e-12)
+    assert widths["sw0"] == pytest.approx([120e-12], abs=1e-16)
+
+
+def test_ui_widths_without_a_pulse_fail():
+    time, volts = pulse_train([120e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.ui_widths(time, {"sw0": volts, "sw1": np.zeros_like(volts)}, 0.35, 0.0, time[-1])
+
+
+def test_ui_spread_includes_the_ideal_ui():
+    time, volts = pulse_train([100e-12] * 4)
+    widths = measure.ui_widths(time, {"sw0": volts}, 0.35, 0.0, time[-1])
+    assert measure.ui_spread(widths) == pytest.approx(25e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("order", [[110e-12, 130e-12], [130e-12, 110e-12]])
+def test_ui_spread_narrow_and_wide(order):
+    time, volts = pulse_train(order)
+    widths = measure.ui_widths(time, {"sw0": volts}, 0.35, 0.0, time[-1])
+    assert measure.ui_spread(widths) == pytest.approx(20e-12, abs=1e-16)
+    assert measure.ui_spread(order) == pytest.approx(20e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("order", [[128e-12, 140e-12], [140e-12, 128e-12]])
+def test_ui_spread_across_waveforms(order):
+    first, second = (pulse_train([width])[1] for width in order)
+    time = pulse_train([order[0]])[0]
+    second = np.interp(time, pulse_train([order[1]])[0], second)
+    widths = measure.ui_widths(time, {"sw0": first, "sw1": second}, 0.35, 0.0, time[-1])
+    assert measure.ui_spread(widths) == pytest.approx(15e-12, abs=0.1e-12)
+
+
+def test_ui_spread_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.ui_spread([])
+
+
+# ---------------------------------------------------------------- energy
+@pytest.mark.parametrize("t_start, t_stop", [(0.0, 28e-9), (8e-9, 9.3e-9), (3.21e-9, 27.5e-9)])
+def test_energy_of_a_constant_current(t_start, t_stop):
+    time = np.linspace(0.0, 28e-9, 2801)
+    energy = measure.energy_per_bit(time, np.full_like(time, 10e-3), 0.7, t_start, t_stop)
+    assert energy == pytest.approx(0.4375e-12, rel=1e-9)
+
+
+def test_energy_of_a_ramp():
+    # 0 to 20 mA over 1 ns, averaged over the middle half: 10 mA
+    time = np.array([0.0, 1e-9])
+    current = np.array([0.0, 20e-3])
+    volts = np.array([0.7, 0.7])
+    assert measure.energy_per_bit(time, current, volts, 0.25e-9, 0.75e-9) == pytest.approx(
+        0.4375e-12, rel=1e-9)
+    assert measure.energy_per_bit(time, current, volts, 0.5e-9, 1e-9) == pytest.approx(
+        0.65625e-12, rel=1e-9)
+
+
+def test_energy_sign_follows_the_current():
+    time = np.linspace(0.0, 1e-9, 11)
+    assert measure.energy_per_bit(time, np.full_like(time, -10e-3), 0.7, 0.0, 1e-9) < 0
+
+
+def test_energy_window_outside_the_run_fails():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, np.full_like(time, 10e-3), 0.7, 0.5e-9, 2e-9)
+
+
+# ---------------------------------------------------------------- ngspice log
+def test_check_log_passes_a_clean_run():
+    measure.check_log((CASES / "run_ok.log").read_text(), MARKER)
+
+
+def test_check_log_fails_a_failed_measure():
+    with pytest.raises(measure.MeasureError, match="failed"):
+        measure.check_log((CASES / "meas_failed.log").read_text(), MARKER)
+
+
+def test_check_log_needs_the_marker():
+    text = (CASES / "run_ok.log").read_text().replace(MARKER, "")
+    with pytest.raises(measure.MeasureError, match="marker"):
+        measure.check_log(text, MARKER)
+
+
+def test_check_log_marker_must_be_a_line_of_its_own():
+    text = (CASES / "run_ok.log").read_text().replace(MARKER, f"echo {MARKER} skipped")
+    with pytest.raises(measure.MeasureError):
+        measure.check_log(text, MARKER)
+
+
+@pytest.mark.parametrize("line", [
+    "Error on line 12 : nfet_x1 ...",
+    "ERROR: (internal)  This can't happen.",
+    "Fatal error: unable to allocate memory",
+    "  Error: measure  tbad  trig(TARG) : out of interval",
+    "warning, error: no such vector v(txp)",
+    "tran simulation(s) aborted",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"xlane.n1\"",
+    "doAnalyses: iteration limit reached, analysis aborted",
+    "bogus_command: no such command available in ngspice",
+    "Unable to open wrdata file lane.txt",
+    " meas tran tbad trig v(a) val=0.35 rise=1 targ v(a) val=0.9 fall=1 failed!",
+])
+def test_check_log_fails_on_errors(line):
+    text = (CASES / "run_ok.log").read_text() + line + "\n"
+    with pytest.raises(measure.MeasureError):
+        measure.check_log(text, MARKER)
+
+
+def test_check_log_ignores_notes_and_warnings():
+    text = (CASES / "run_ok.log").read_text() + "Warning: vsupply: no DC value, transient time 0 value used\n"
+    measure.check_log(text + "bit_errors = 0\n", MARKER)
+
+
+# ---------------------------------------------------------------- wrdata
+def test_read_wrdata():
+    data = measure.read_wrdata(CASES / "wrdata_ok.txt", ["v(a)", "v(b)", "i(v1)"])
+    assert set(data) == {"time", "v(a)", "v(b)", "i(v1)"}
+    assert len(data["time"]) == 81
+    assert data["time"][-1] == pytest.approx(200e-12)
+    assert data["v(a)"].max() == pytest.approx(0.7)
+    assert np.all(data["v(b)"] <= data["v(a)"].max())
+
+
+def test_read_wrdata_names_are_case_insensitive():
+    data = measure.read_wrdata(CASES / "wrdata_ok.txt", ["V(B)"])
+    assert len(data["V(B)"]) == 81
+
+
+def test_read_wrdata_without_names(tmp_path):
+    lines = (CASES / "wrdata_ok.txt").read_text().splitlines()[1:]
+    path = tmp_path / "plain.txt"
+    path.write_text("\n".join(lines) + "\n")
+    data = measure.read_wrdata(path, ["txp", "txn", "idd"])
+    reference = measure.read_wrdata(CASES / "wrdata_ok.txt", ["v(b)"])
+    assert np.array_equal(data["txn"], reference["v(b)"])
+
+
+def garble(tmp_path, edit):
+    lines = (CASES / "wrdata_ok.txt").read_text().splitlines()
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:40] + [lines[40].rsplit(None, 1)[0]] + lines[41:],
+    lambda lines: lines[:40] + [lines[40] + " 1.0"] + lines[41:],
+    lambda lines: lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:],
+    lambda lines: lines[:40] + [lines[41], lines[40]] + lines[42:],
+    lambda lines: lines[:40] + [lines[40], lines[40]] + lines[41:],
+    lambda lines: lines[:1],
+    lambda lines: [],
+], ids=["short line", "long line", "not numeric", "time backwards", "time repeated",
+        "no data", "empty"])
+def test_read_wrdata_rejects_garbled_files(tmp_path, edit):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(garble(tmp_path, edit), ["v(a)"])
+
+
+def test_read_wrdata_missing_column():
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.read_wrdata(CASES / "wrdata_ok.txt", ["v(txp)"])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])

@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# test_stimulus.py  Tests of the lane stimulus
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import stimulus  # noqa: E402
+
+WEIGHTS = (1, 2, 4, 8, 8, 8)
+
+
+def code_of(bits):
+    return sum(weight for weight, bit in zip(WEIGHTS, bits) if bit)
+
+
+# ---------------------------------------------------------------- PRBS7
+def test_prbs7_repeats_after_127():
+    bits = stimulus.prbs7(3 * 127)
+    assert bits[127:] == bits[:-127]
+
+
+def test_prbs7_passes_every_nonzero_state_once():
+    bits = stimulus.prbs7(127 + 6)
+    states = [int("".join(map(str, bits[k:k + 7])), 2) for k in range(127)]
+    assert sorted(states) == list(range(1, 128))
+
+
+def test_prbs7_seed():
+    assert stimulus.prbs7(127, seed=0x01) != stimulus.prbs7(127)
+    with pytest.raises(ValueError):
+        stimulus.prbs7(10, seed=0)
+
+
+# ---------------------------------------------------------------- Gray PAM4
+def test_gray_map():
+    assert stimulus.gray_symbols([0, 0, 0, 1, 1, 1, 1, 0]) == [0, 1, 2, 3]
+    assert stimulus.gray_bits([3, 2, 1, 0]) == [1, 0, 1, 1, 0, 1, 0, 0]
+
+
+def test_gray_round_trip():
+    bits = stimulus.prbs7(254)
+    assert stimulus.gray_bits(stimulus.gray_symbols(bits)) == bits
+
+
+def test_gray_adjacent_symbols_differ_in_one_bit():
+    for symbol in range(3):
+        low, high = stimulus.gray_bits([symbol]), stimulus.gray_bits([symbol + 1])
+        assert sum(a != b for a, b in zip(low, high)) == 1
+
+
+def test_gray_odd_bit_count():
+    with pytest.raises(ValueError):
+        stimulus.gray_symbols([1, 0, 1])
+
+
+# ---------------------------------------------------------------- thermometer
+def test_thermometer_weights_add_up():
+    for code in range(32):
+        assert code_of(stimulus.thermometer(code)) == code
+
+
+def test_thermometer_is_monotonic():
+    previous = stimulus.thermometer(0)[3:]
+    for code in range(1, 32):
+        unary = stimulus.thermometer(code)[3:]
+        assert all(now >= before for now, before in zip(unary, previous))
+        assert list(unary) == sorted(unary, reverse=True)
+        assert sum(unary) == code >> 3
+        previous = unary
+
+
+def test_thermometer_slice_order():
+    assert stimulus.thermometer(1) == (1, 0, 0, 0, 0, 0)
+    assert stimulus.thermometer(4) == (0, 0, 1, 0, 0, 0)
+    assert stimulus.thermometer(8) == (0, 0, 0, 1, 0, 0)
+    assert stimulus.thermometer(31) == (1, 1, 1, 1, 1, 1)
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_thermometer_range(code):
+    with pytest.raises(ValueError):
+        stimulus.thermometer(code)
+
+
+# ---------------------------------------------------------------- FFE
+def equalised(pulse, taps):
+    """Cursors -1, 0 and +1 of the pulse through the taps."""
+    h = {-2: 0.0, -1: pulse[0], 0: pulse[1], 1: pulse[2], 2: pulse[3] if len(pulse) > 3 else 0.0}
+    return [sum(tap * h[d - j] for tap, j in zip(taps, (-1, 0, 1))) for d in (-1, 0, 1)]
+
+
+def test_ffe_forces_both_side_cursors_to_zero():
+    pulse = (0.1, 0.6, 0.25, 0.05)
+    taps = stimulus.ffe_taps(pulse)
+    before, main, after = equalised(pulse, taps)
+    assert abs(before) < 1e-12
+    assert abs(after) < 1e-12
+    assert main > 0
+    assert abs(taps[0]) + taps[1] + abs(taps[2]) == pytest.approx(1, abs=1e-12)
+    assert taps[0] < 0 and taps[2] < 0
+
+
+def test_ffe_post_cursor_only():
+    assert stimulus.ffe_taps((0.0, 1.0, 0.5)) == pytest.approx((0.0, 2 / 3, -1 / 3), abs=1e-12)
+
+
+def test_ffe_pre_cursor_only():
+    assert stimulus.ffe_taps((0.5, 1.0, 0.0)) == pytest.approx((-1 / 3, 2 / 3, 0.0), abs=1e-12)
+
+
+def test_apply_ffe_by_hand():
+    # offsets from mid code 15, -15, 15; pre tap on the next symbol
+    codes = stimulus.apply_ffe([3, 0, 3], stimulus.LEVELS_SPAN30, (-0.1, 0.7, -0.2))
+    assert codes == [28, 1, 30]
+
+
+def test_apply_ffe_without_taps_gives_levels():
+    symbols = [0, 1, 2, 3, 2, 0]
+    codes = stimulus.apply_ffe(symbols, stimulus.LEVELS_SPAN30, (0.0, 1.0, 0.0))
+    assert codes == [stimulus.LEVELS_SPAN30[s] for s in symbols]
+
+
+def test_apply_ffe_clips():
+    codes = stimulus.apply_ffe([0, 3, 0, 3], stimulus.LEVELS_SPAN30, (-0.5, 1.0, -0.5))
+    assert codes[1:3] == [31, 0]
+
+
+# ---------------------------------------------------------------- lane alignment
+@pytest.mark.parametrize("psel, delays", [
+    (0, [0, 0, 0, 1]),
+    (1, [0, 0, 0, 0]),
+    (2, [0, 1, 1, 1]),
+    (3, [0, 0, 1, 1]),
+])
+def test_lane_delays_match_table(psel, delays):
+    assert stimulus.lane_delays(psel) == delays
+
+
+def test_lane_delays_range():
+    with pytest.raises(ValueError):
+        stimulus.lane_delays(4)
+
+
+def lane_codes(frames):
+    """Code on each lane of each cycle, decoded from d[4*s + i]."""
+    return [[code_of([frame[4 * s + lane] for s in range(6)]) for lane in range(4)]
+            for frame in frames]
+
+
+def test_serialise_without_delay():
+    frames = stimulus.serialise(list(range(8)), psel=1)
+    assert all(len(frame) == 24 for frame in frames)
+    assert lane_codes(frames) == [[0, 1, 2, 3], [4, 5, 6, 7]]
+
+
+def test_serialise_delays_lane_3_at_psel_0():
+    frames = stimulus.serialise(list(range(1, 9)), psel=0, fill_code=16)
+    assert lane_codes(frames) == [[1, 2, 3, 16], [5, 6, 7, 4], [16, 16, 16, 8]]
+
+
+def test_serialise_delays_lanes_1_to_3_at_psel_2():
+    frames = stimulus.serialise([31, 30, 29, 28], psel=2, fill_code=0)
+    assert lane_codes(frames) == [[31, 0, 0, 0], [0, 30, 29, 28]]
+
+
+def test_serialise_bit_positions():
+    frames = stimulus.serialise([0, 0, 0, 31], psel=1)
+    assert [index for index, bit in enumerate(frames[0]) if bit] == [3, 7, 11, 15, 19, 23]
+
+
+# ---------------------------------------------------------------- psel
+@pytest.mark.parametrize("t_rtl, psel", [
+    (125e-12, 3),
+    (0.0, 2),
+    (200e-12, 0),
+    (300e-12, 0),
+    (350e-12, 1),
+])
+def test_choose_psel(t_rtl, psel):
+    assert stimulus.choose_psel(t_rtl) == psel
+
+
+# ---------------------------------------------------------------- PWL
+def test_pwl_points():
+    points = stimulus.pwl([0, 1, 1, 0], 100e-12, 125e-12, 20e-12, 0.7)
+    expected = [(0, 0), (215e-12, 0), (235e-12, 0.7), (465e-12, 0.7), (485e-12, 0)]
+    assert np.allclose(points, expected, rtol=0, atol=1e-18)
+
+
+def test_pwl_crossings_fall_on_the_change_times():
+    points = stimulus.pwl([1, 0, 1], 50e-12, 125e-12, 30e-12, 0.7)
+    times, volts = np.array(points).T
+    assert volts[0] == 0.7
+    assert np.interp(175e-12, times, volts) == pytest.approx(0.35)
+    assert np.interp(300e-12, times, volts) == pytest.approx(0.35)
+
+
+def test_pwl_edge_longer_than_period():
+    with pytest.raises(ValueError):
+        stimulus.pwl([0, 1], 0.0, 125e-12, 125e-12, 0.7)
+
+
+def test_pwl_text_round_trip():
+    points = stimulus.pwl(stimulus.prbs7(40), 100e-12, 125e-12, 20e-12, 0.7)
+    lines = stimulus.pwl_text(points).splitlines()
+    assert lines[0] == "PWL("
+    assert all(line.startswith("+") for line in lines[1:])
+    assert lines[-1].endswith(")")
+    numbers = [float(word) for line in lines[1:-1] for word in line[1:].split()]
+    assert np.allclose(np.reshape(numbers, (-1, 2)), points, rtol=1e-11, atol=0)

@@ -1,0 +1,365 @@
+# ----------------------------------------------------------------------------
+# measure.py  Eye, bit comparison, UI widths and energy
+# ----------------------------------------------------------------------------
+"""Measurements of the lane bench on ngspice transient output.
+
+Times are in seconds, voltages in volts and currents in amperes. Every
+function raises MeasureError rather than return a figure it cannot stand by.
+"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+import stimulus
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- ngspice log
+LOG_FAILURES = [
+    re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE),
+    re.compile(r"error:", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"doAnalyses:.*aborted", re.IGNORECASE),
+    re.compile(r"no such command", re.IGNORECASE),
+    re.compile(r"unable to open", re.IGNORECASE),
+    re.compile(r"failed!"),
+    re.compile(r"error: measure", re.IGNORECASE),
+]
+
+
+def check_log(text, marker):
+    """Raise MeasureError on any ngspice error or on a run that did not end.
+
+    marker is a line that the deck echoes after its last analysis. It must
+    appear as a line of its own, because an echo that ngspice rejected can
+    still quote it.
+    """
+    if not marker:
+        raise ValueError("an end marker is needed")
+
+    failures = [line.strip() for line in text.splitlines()
+                if any(pattern.search(line) for pattern in LOG_FAILURES)]
+    if failures:
+        shown = "\n  ".join(failures[:10])
+        raise MeasureError(f"ngspice reported {len(failures)} failure line(s):\n  {shown}")
+
+    if not any(line.strip() == marker for line in text.splitlines()):
+        raise MeasureError(f"the run did not reach its end marker {marker!r}")
+
+
+# ---------------------------------------------------------------- wrdata
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as numpy arrays.
+
+    The deck must set wr_singlescale, so time is the only scale column. With
+    wr_vecnames the first line names the columns and names are looked up in
+    it (case-insensitive). Without it the columns after time are taken to be
+    names, in order. The result maps each name, and 'time', to its array.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no wrdata file {path}")
+
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+
+    # header
+    try:
+        float(rows[0][0])
+        header, first_line = ["time"] + list(names), 1
+    except ValueError:
+        header, rows, first_line = rows[0], rows[1:], 2
+    header = [name.lower() for name in header]
+    if not rows:
+        raise MeasureError(f"{path} holds no data rows")
+
+    # body
+    width = len(header)
+    values = []
+    for number, row in enumerate(rows, start=first_line):
+        if len(row) != width:
+            raise MeasureError(f"{path} line {number} has {len(row)} columns, expected {width}")
+        try:
+            values.append([float(word) for word in row])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric: {' '.join(row)}") from None
+    table = np.array(values)
+
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        step = int(np.argmax(np.diff(time) <= 0))
+        raise MeasureError(f"{path}: time does not increase after {time[step]:.6e}")
+
+    result = {"time": time}
+    for name in names:
+        if name.lower() not in header[1:]:
+            raise MeasureError(f"{path} has no column {name!r} (columns: {' '.join(header)})")
+        result[name] = table[:, header.index(name.lower(), 1)]
+    return result
+
+
+# ---------------------------------------------------------------- eye
+def _heights(samples, symbols):
+    """Eye heights min(symbol j+1) - max(symbol j) along axis 1, per row."""
+    heights = []
+    for j in range(3):
+        upper = samples[:, symbols == j + 1].min(axis=1)
+        lower = samples[:, symbols == j].max(axis=1)
+        heights.append(upper - lower)
+    return np.array(heights).T
+
+
+def _open_width(height, centre):
+    """Width in phase steps of the open run around index centre.
+
+    The ends are interpolated linearly between the last open and the first
+    closed phase, so the width is not quantised to whole phases.
+    """
+    if height[centre] <= 0:
+        return 0.0
+    right = centre
+    while right + 1 < len(height) and height[right + 1] > 0:
+        right += 1
+    left = centre
+    while left > 0 and height[left - 1] > 0:
+        left -= 1
+
+    end = float(right)
+    if right + 1 < len(height):
+        end += height[right] / (height[right] - height[right + 1])
+    start = float(left)
+    if left > 0:
+        start -= height[left] / (height[left] - height[left - 1])
+    return end - start
+
+
+def _slicing_errors(samples, symbols):
+    """Symbol errors of each row, sliced at midpoints of its level means."""
+    onehot = np.stack([symbols == j for j in range(4)], axis=1).astype(float)
+    means = samples @ onehot / onehot.sum(axis=0)
+    thresholds = np.sort((means[:, :3] + means[:, 1:]) / 2, axis=1)
+    decided = (samples[:, :, None] >= thresholds[:, None, :]).sum(axis=2)
+    return (decided != symbols).sum(axis=1)
+
+
+def eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases=64,
+        latencies=range(-8, 9)):
+    """Far-end PAM4 eye at one sampling phase for all three eyes.
+
+    Slot k of the received waveform spans [t_first + k*ui, t_first + (k+1)*ui).
+    Sent symbol m is expected in slot m + latency, and the latency is
+    searched over `latencies`. Slots from skip_symbols on are sampled at
+    phase p of `phases` per UI (time t_first + (k + p/phases)*ui), for every
+    slot whose window and both neighbours lie inside the waveform. A latency
+    is a candidate only when it maps all those slots to sent symbols.
+
+    Latency and phase are searched together, so that an eye straddling a
+    slot edge is not split between two latencies. When some phase has all
+    three eyes open, the phase with the largest smallest height is chosen.
+    When none has, the phase with the fewest slicing errors is chosen
+    instead, because a single wrong symbol would otherwise pull the phase
+    into the transitions. Equal scores, as in a noise-free eye, resolve to
+    the middle of their run.
+    The width of eye j is the run of phases around the chosen one where
+    eye j is open, in UI.
+
+    Returns a dict: heights, widths, height_min (V), width_min (UI), phase
+    (0..phases-1), means (4), thresholds (3), latency, slots (the number
+    sampled) and samples (every slot from 0 at the chosen phase, for slice
+    and compare_bits).
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    sent = np.asarray(sent_symbols, dtype=int)
+
+    # slots inside the waveform, one UI of margin each side
+    slots = np.arange(skip_symbols, int((time[-1] - t_first) / ui) + 1)
+    slots = slots[(t_first + (slots - 1) * ui >= time[0])
+                  & (t_first + (slots + 2) * ui <= time[-1])]
+    if len(slots) == 0:
+        raise MeasureError("no symbol slot lies inside the waveform")
+
+    # phase axis from -1 UI to +2 UI, the middle UI searched
+    offsets = np.arange(-phases, 2 * phases) / phases
+    samples = np.interp(t_first + (slots[None, :] + offsets[:, None]) * ui, time, volts)
+
+    # every latency and phase
+    candidates = {}
+    scores = {}
+    for latency in sorted(latencies):
+        index = slots - latency
+        if index.min() < 0 or index.max() >= len(sent):
+            continue
+        symbols = sent[index]
+        if any(np.count_nonzero(symbols == j) == 0 for j in range(4)):
+            continue
+        heights = _heights(samples, symbols)
+        smallest = heights[phases:2 * phases].min(axis=1)
+        errors = _slicing_errors(samples[phases:2 * phases], symbols)
+        candidates[latency] = (symbols, heights)
+        for phase in range(phases):
+            scores[latency * phases + phase] = (-float(smallest[phase]), int(errors[phase]))
+    if not candidates:
+        raise MeasureError(f"no latency in {list(latencies)} maps the slots onto the sent symbols")
+
+    # best offset, middle of a tied run
+    if min(score[0] for score in scores.values()) < 0:
+        scores = {offset: score[0] for offset, score in scores.items()}
+    else:
+        scores = {offset: score[1] for offset, score in scores.items()}
+    best = min(scores.values())
+    first = min(offset for offset, score in scores.items() if score == best)
+    last = first
+    while scores.get(last + 1) == best:
+        last += 1
+    latency, phase = divmod((first + last) // 2, phases)
+
+    # eye at the chosen latency and phase
+    symbols, heights = candidates[latency]
+    row = samples[phases + phase]
+    means = [float(row[symbols == j].mean()) for j in range(4)]
+    thresholds = [(means[j] + means[j + 1]) / 2 for j in range(3)]
+    eye_heights = [float(value) for value in heights[phases + phase]]
+    eye_widths = [_open_width(heights[:, j], phases + phase) / phases for j in range(3)]
+
+    every_slot = np.arange(int((time[-1] - t_first) / ui))
+    return {
+        "heights": eye_heights,
+        "widths": eye_widths,
+        "height_min": min(eye_heights),
+        "width_min": min(eye_widths),
+        "phase": phase,
+        "means": means,
+        "thresholds": thresholds,
+        "latency": latency,
+        "slots": len(slots),
+        "samples": np.interp(t_first + (every_slot + phase / phases) * ui, time, volts),
+    }
+
+
+def eye_width_change(time, volts, sent_symbols, ui, t_first, skip_symbols,
+                     extra_symbols=40, phases=64):
+    """Change of the smallest eye width (UI) when extra_symbols more are skipped.
+
+    Positive when the later window has the wider eye. A settled run moves
+    by much less than 0.01 UI.
+    """
+    base = eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases)
+    later = eye(time, volts, sent_symbols, ui, t_first, skip_symbols + extra_symbols, phases)
+    return later["width_min"] - base["width_min"]
+
+
+# ---------------------------------------------------------------- slicer and bits
+def slice(samples, thresholds):
+    """PAM4 symbols 0..3 from samples and three ascending thresholds."""
+    if len(thresholds) != 3 or list(thresholds) != sorted(thresholds):
+        raise MeasureError(f"thresholds {thresholds} are not three ascending values")
+    return [int(value) for value in np.searchsorted(thresholds, np.asarray(samples), side="right")]
+
+
+def compare_bits(sent_bits, received_symbols, skip_symbols=0, latencies=range(-8, 9)):
+    """Bit errors of received symbols against the sent bits.
+
+    received_symbols[k] is slot k, as in eye(), and sent symbol m is
+    compared with slot m + latency. Every slot from skip_symbols to the end
+    is compared at every candidate latency, so a latency can never win by
+    leaving bad symbols out. Latencies that would run off the sent sequence
+    are not candidates. Returns (errors, bits_compared, latency).
+    """
+    sent = stimulus.gray_symbols(list(sent_bits))
+    slots = range(skip_symbols, len(received_symbols))
+    if len(slots) == 0:
+        raise MeasureError("no received symbol to compare")
+    received = stimulus.gray_bits([received_symbols[k] for k in slots])
+
+    best = None
+    for latency in latencies:
+        if slots[0] - latency < 0 or slots[-1] - latency >= len(sent):
+            continue
+        expected = stimulus.gray_bits([sent[k - latency] for k in slots])
+        errors = sum(a != b for a, b in zip(expected, received))
+        if best is None or errors < best[0]:
+            best = (errors, latency)
+    if best is None:
+        raise MeasureError(f"no latency in {list(latencies)} keeps every slot inside the sent bits")
+    return best[0], len(received), best[1]
+
+
+# ---------------------------------------------------------------- UI widths
+def ui_widths(time, waveforms, threshold, t_start, t_stop):
+    """Widths of every complete pulse above threshold inside [t_start, t_stop].
+
+    waveforms maps a name (a switch-gate net) to its voltages. Crossings are
+    interpolated linearly. A pulse counts when both its rising and falling
+    crossing lie inside the window. Returns name -> list of widths.
+    """
+    time = np.asarray(time, dtype=float)
+    widths = {}
+    for name, volts in waveforms.items():
+        volts = np.asarray(volts, dtype=float)
+        above = volts >= threshold
+        edges = np.flatnonzero(above[1:] != above[:-1])
+        crossings = []
+        for i in edges:
+            fraction = (threshold - volts[i]) / (volts[i + 1] - volts[i])
+            crossings.append((time[i] + fraction * (time[i + 1] - time[i]), bool(above[i + 1])))
+
+        pulses = []
+        rise = None
+        for t, rising in crossings:
+            if rising:
+                rise = t
+            elif rise is not None:
+                if rise >= t_start and t <= t_stop:
+                    pulses.append(t - rise)
+                rise = None
+        if not pulses:
+            raise MeasureError(f"{name} has no complete pulse in {t_start:.4g} to {t_stop:.4g} s")
+        widths[name] = pulses
+    return widths
+
+
+def ui_spread(widths, ideal=125e-12):
+    """Peak-to-peak spread of the widths with the ideal UI included.
+
+    widths is a list or a name -> list mapping from ui_widths. Including the
+    ideal UI makes an error common to every window show in the spread.
+    """
+    if isinstance(widths, dict):
+        values = [value for pulses in widths.values() for value in pulses]
+    else:
+        values = list(widths)
+    if not values:
+        raise MeasureError("no UI width to spread")
+    values.append(ideal)
+    return max(values) - min(values)
+
+
+# ---------------------------------------------------------------- energy
+def energy_per_bit(time, current, volts, t_start, t_stop, bit_rate=16e9):
+    """Energy per bit (J/b) drawn from the lane supply over [t_start, t_stop].
+
+    current is the current that the lane supply source delivers to the lane,
+    positive when it supplies. ngspice gives i(vsource) positive into the
+    + node, so pass -i(vdd) for a source from vdd to ground. volts may be an
+    array or a constant. The power is averaged by trapezoids, with the
+    window ends interpolated.
+    """
+    time = np.asarray(time, dtype=float)
+    power = np.asarray(volts, dtype=float) * np.asarray(current, dtype=float)
+    power = np.broadcast_to(power, time.shape)
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s is outside the run")
+
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate(([t_start], time[inside], [t_stop]))
+    values = np.interp(grid, time, power)
+    average = np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (t_stop - t_start)
+    return average / bit_rate
