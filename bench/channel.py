@@ -107,7 +107,7 @@ def analyse(folder, log):
     s21 = sdd21(ac[:, 1] + 1j * ac[:, 2], SOURCE_DIFF)
     loss = loss_db(freq, s21, LOSS_FREQ)
 
-    # The meas reads 20 log |Vout| at a 1 V EMF, so the loss is 6.02 dB above it.
+    # The meas reads 20 log |Vout| for a 1 V EMF, which is 6.02 dB below SDD21.
     loss_check = -read_measure(log, "loss_meas") - 20 * np.log10(2 / SOURCE_DIFF)
     if abs(loss_check - loss) > 0.01:
         raise ChannelError(f"loss {loss:.3f} dB disagrees with the meas {loss_check:.3f} dB")

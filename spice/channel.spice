@@ -3,28 +3,29 @@
 * ----------------------------------------------------------------------------
 * Each leg (inp to outp, inn to outn) is its own 50 ohm line to vss. The two
 * legs are not coupled, so the differential impedance is 100 ohm and SDD21
-* equals the single-ended S21 of one leg. Pads, ESD and the far-end load are
-* not part of the channel.
+* equals the S21 of one leg. Pads, ESD and the far-end load are not part of
+* the channel, and nothing in it scales with a corner.
 *
-* The loss is carried by short RLGC cells that hold almost no delay. Every
-* series R-L branch has a dual shunt R-C branch (R' = z0^2/R, C' = L/z0^2),
-* so the cells stay at 50 ohm at every frequency and do not reflect. The bulk
-* delay of the twinax is a lossless T line behind the lossy cells. LTRA
-* stalls in transient, and TXL and CPL have no valid ac, so none is used.
+* The loss sits in short RLGC cells that hold almost no delay, and the bulk
+* delay of the twinax is a lossless T line behind them. LTRA stalls in
+* transient, and TXL and CPL have no valid ac, so none of them is used.
 
 * ----------------------------------------------------------------------------
 * Lossy cell
 * ----------------------------------------------------------------------------
-* Branch k is r_k in parallel with r_k/(2*pi*f_k). Below f_k it is inductive,
-* above f_k it adds r_k to the series resistance. Log-spaced corners give R
-* rising as sqrt(f) at low frequency and closer to f at the top, the shape of
-* skin plus dielectric loss. The values are totals, divided over n cells.
+* Series branch k is r_k in parallel with r_k/(2*pi*f_k), inductive below
+* f_k and adding r_k above it. The corners are fitted so that R rises as
+* sqrt(f) (skin) and then towards f (dielectric). Every series branch has a
+* dual shunt R-C (z0^2/R in series with L/z0^2), so G rises along the same
+* curve and the cell stays at z0 at every frequency. Without the duals, the
+* internal inductance of a cell with no delay makes it reflect. Values are
+* totals for the whole line, divided over n cells.
 .subckt channel_loss_cell a b vss
 + n=1 z0=50 rdc=0.1
 + r1=1 f1=20e6 r2=1 f2=150e6 r3=1 f3=1e9 r4=1 f4=6e9 r5=1 f5=35e9
 .param pi=3.14159265
 
-* skin branches, half each side of the shunt
+* series branches, half each side of the shunt
 Rdca  a   s1a  {rdc/(2*n)}
 R1a   s1a s2a  {r1/(2*n)}
 L1a   s1a s2a  {r1/(4*pi*n*f1)}
@@ -49,7 +50,7 @@ L4b   s4b s5b  {r4/(4*pi*n*f4)}
 R5b   s5b b    {r5/(2*n)}
 L5b   s5b b    {r5/(4*pi*n*f5)}
 
-* dielectric branches, duals of the skin branches
+* shunt branches
 Rg1   m   g1   {z0*z0*n/r1}
 Cg1   g1  vss  {r1/(2*pi*n*f1*z0*z0)}
 Rg2   m   g2   {z0*z0*n/r2}
@@ -66,7 +67,8 @@ Cg5   g5  vss  {r5/(2*pi*n*f5*z0*z0)}
 * Package trace
 * ----------------------------------------------------------------------------
 * 4 mm of 50 ohm trace at 6.5 ps/mm as four LC cells around one lossy cell.
-* The cells cut off near 50 GHz, well above the 16 GHz of interest.
+* The cells cut off near 50 GHz, well above the 16 GHz of interest. The
+* trace loses 0.29 dB at 4 GHz.
 .subckt channel_package a b vss
 L1    a   n1   0.1625n
 C1    n1  vss  0.130p
@@ -86,7 +88,8 @@ L6    n6  b    0.1625n
 * ----------------------------------------------------------------------------
 * Twinax
 * ----------------------------------------------------------------------------
-* 0.5 m at 4.2 ns/m. Six lossy cells carry the loss, the T line the delay.
+* 0.5 m at 4.2 ns/m, 7.42 dB at 4 GHz. Six lossy cells carry the loss and
+* the T line carries the delay.
 .subckt channel_twinax a b vss
 Xc1   a   c1   vss  channel_twinax_cell
 Xc2   c1  c2   vss  channel_twinax_cell
