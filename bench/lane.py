@@ -158,12 +158,16 @@ def phase_points(phase, vdd, stop):
 
 
 def data_points(bits, vdd):
-    """One data input before its kit inverter: changes T_RTL after each ck0 rise."""
+    """One data input before its kit inverter.
+
+    Frame 0 is held from t = 0 and frame n (n >= 1) starts T_RTL after the
+    n-th rising edge of ck0 after t = 0.
+    """
     inverted = [1 - bit for bit in bits]
     first_change = PHASE_START + T_RTL
-    while first_change > 0:
-        first_change -= CYCLE
-    return stimulus.pwl(inverted, first_change + CYCLE, CYCLE, SOURCE_EDGE, vdd)
+    while first_change <= 0:
+        first_change += CYCLE
+    return stimulus.pwl(inverted, first_change - CYCLE, CYCLE, SOURCE_EDGE, vdd)
 
 
 def make_stimulus(taps, psel, cycles):
@@ -294,9 +298,9 @@ def main():
     if time[-1] < stop * 0.999:
         raise BenchError(f"the run stopped at {time[-1]:.3e} s of {stop:.3e} s")
 
-    # first symbol at the far end, to within a few UI: the logic's word 0
-    # leaves two cycles after ck0 with the alignment of the plan
-    t_first = PHASE_START + 2 * CYCLE + channel_delay
+    # Far-end start of symbol 0, to within a few UI: frame 1 is sampled on
+    # phase psel and, aligned, leaves from lane 0 two cycles after its ck0.
+    t_first = PHASE_START + CYCLE + channel_delay
     skip = max(0, math.ceil((SKIP_TIME - t_first) / UI))
     result = measure.eye(time, data["rx"], symbols, UI, t_first, skip)
     settled = measure.eye(time, data["rx"], symbols, UI, t_first, skip + EXTRA_SKIP)

@@ -21,23 +21,24 @@ MARKER = "lane_run_done"
 # ---------------------------------------------------------------- synthetic PAM4
 def sent_data(symbols=224):
     bits = stimulus.prbs7(2 * symbols)
-    return bits, stimulus.gray_symbols(bits)
+    return bits, stimulus.gray_encode(bits)
 
 
 def waveform(values, rise, latency=0, fill=0.0):
-    """Slot k holds values[k - latency] after a linear edge of `rise` UI.
+    """Slot k holds values[k - latency] after a linear edge of rise[k] UI.
 
-    Slots without a value hold `fill`. The waveform starts one UI before
-    T_FIRST and ends with the last slot.
+    rise is one value or one per slot. Slots without a value hold `fill`.
+    The waveform starts one UI before T_FIRST and ends with the last slot.
     """
     slots = len(values) + latency
+    rise = np.broadcast_to(rise, (slots,))
     held = [values[k - latency] if 0 <= k - latency < len(values) else fill
             for k in range(slots)]
     times, volts = [T_FIRST - UI], [fill]
     previous = fill
     for k, value in enumerate(held):
         start = T_FIRST + k * UI
-        times += [start, start + rise * UI]
+        times += [start, start + rise[k] * UI]
         volts += [previous, value]
         previous = value
     times.append(T_FIRST + slots * UI)
@@ -61,6 +62,7 @@ def expected_width(gaps, j, rise):
 
 # ---------------------------------------------------------------- eye
 def test_eye_of_equal_levels():
+    # 0.4 UI edges open every eye from 0.3 UI to 0.1 UI into the next slot
     _, symbols = sent_data()
     levels = np.array([-0.03, -0.01, 0.01, 0.03])
     time, volts = waveform(levels[symbols], rise=0.4)
@@ -114,6 +116,8 @@ def test_eye_finds_a_shifted_waveform(latency):
     time, volts = waveform(levels[symbols], rise=0.3, latency=latency)
     result = measure.eye(time, volts, symbols, UI, T_FIRST, SKIP)
     assert result["latency"] == latency
+    assert result["t_first"] == pytest.approx(T_FIRST + latency * UI)
+    assert result["first_symbol"] == SKIP
     assert result["height_min"] == pytest.approx(2.0, rel=0.02)
 
     received = measure.slice(result["samples"], result["thresholds"])
@@ -122,14 +126,26 @@ def test_eye_finds_a_shifted_waveform(latency):
     assert compared == 2 * (len(received) - SKIP)
 
 
-@pytest.mark.parametrize("wrong, bit_errors", [(1, 1), (3, 1), (2, 2)])
-def test_one_wrong_symbol(wrong, bit_errors):
+def test_eye_straddling_a_slot_edge():
+    # a first guess half a UI late puts the open eye across the slot edge
     bits, symbols = sent_data()
     levels = np.array([-3.0, -1.0, 1.0, 3.0])
-    index = next(k for k in range(60, 200) if symbols[k] == (0 if wrong != 2 else 1))
-    if wrong == 2:
-        wrong = 3
+    time, volts = waveform(levels[symbols], rise=0.4)
+    result = measure.eye(time, volts, symbols, UI, T_FIRST + UI / 2, SKIP)
+    assert result["widths"] == pytest.approx([0.8] * 3, rel=0.02)
+    assert result["latency"] == 0
+    assert result["phase"] / 64 == pytest.approx(0.2, abs=0.02)
+
+    received = measure.slice(result["samples"], result["thresholds"])
+    assert measure.compare_bits(bits, received, SKIP)[::2] == (0, 0)
+
+
+@pytest.mark.parametrize("sent, wrong, bit_errors", [(0, 1, 1), (0, 3, 1), (1, 3, 2), (2, 0, 2)])
+def test_one_wrong_symbol(sent, wrong, bit_errors):
+    bits, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
     received_symbols = list(symbols)
+    index = received_symbols.index(sent, 60)
     received_symbols[index] = wrong
     time, volts = waveform(levels[received_symbols], rise=0.3, latency=2)
 
@@ -138,7 +154,7 @@ def test_one_wrong_symbol(wrong, bit_errors):
     received = measure.slice(result["samples"], result["thresholds"])
     errors, compared, latency = measure.compare_bits(bits, received, SKIP)
     assert (errors, latency) == (bit_errors, 2)
-    assert compared > 280
+    assert compared >= 280
 
 
 def test_eye_without_room_fails():
@@ -156,17 +172,15 @@ def test_eye_width_change_of_a_settled_run():
 
 
 def test_eye_width_change_sees_a_settling_start():
-    # the first 60 slots carry an extra 0.3 UI of edge
+    # Edges of 0.7 UI up to slot 48 and 0.4 UI after it. The slow edges open
+    # the eye at 0.75*0.7 UI and the fast ones close it 0.25*0.4 UI into the
+    # next slot, so the width grows from 0.575 to 0.8 UI.
     _, symbols = sent_data()
     levels = np.array([-3.0, -1.0, 1.0, 3.0])
-    time, volts = waveform(levels[symbols], rise=0.4)
-    late, _ = waveform(levels[symbols], rise=0.7)
-    early = time < T_FIRST + 60 * UI
-    stretched = np.concatenate((late[late < T_FIRST + 60 * UI], time[~early]))
-    slow_start = np.concatenate((np.interp(late[late < T_FIRST + 60 * UI], *waveform(levels[symbols], rise=0.7)),
-                                 volts[~early]))
-    change = measure.eye_width_change(stretched, slow_start, symbols, UI, T_FIRST, SKIP)
-    assert change == pytest.approx(0.5 * 0.3, rel=0.02)
+    rise = np.where(np.arange(len(symbols)) < 48, 0.7, 0.4)
+    time, volts = waveform(levels[symbols], rise)
+    change = measure.eye_width_change(time, volts, symbols, UI, T_FIRST, SKIP)
+    assert change == pytest.approx(0.8 - 0.575, rel=0.02)
 
 
 # ---------------------------------------------------------------- slicer and bits
@@ -180,14 +194,13 @@ def test_slice_needs_ascending_thresholds():
 
 
 def test_compare_bits_counts_every_slot():
+    # 0 <-> 3 and 1 <-> 2 differ in the MSB only
     bits, symbols = sent_data(100)
     received = [0] * 3 + list(symbols)
-    received[50] = 3 - received[50]
+    for slot in (4, 50, len(received) - 1):
+        received[slot] = 3 - received[slot]
     errors, compared, latency = measure.compare_bits(bits, received, skip_symbols=4)
-    assert latency == 3
-    assert compared == 2 * (len(received) - 4)
-    assert errors == len(stimulus.gray_bits([received[50]])) - sum(
-        a == b for a, b in zip(stimulus.gray_bits([received[50]]), stimulus.gray_bits([symbols[47]])))
+    assert (errors, compared, latency) == (3, 2 * (len(received) - 4), 3)
 
 
 def test_compare_bits_without_overlap_fails():
@@ -252,11 +265,19 @@ def test_ui_spread_narrow_and_wide(order):
 
 @pytest.mark.parametrize("order", [[128e-12, 140e-12], [140e-12, 128e-12]])
 def test_ui_spread_across_waveforms(order):
-    first, second = (pulse_train([width])[1] for width in order)
-    time = pulse_train([order[0]])[0]
-    second = np.interp(time, pulse_train([order[1]])[0], second)
-    widths = measure.ui_widths(time, {"sw0": first, "sw1": second}, 0.35, 0.0, time[-1])
-    assert measure.ui_spread(widths) == pytest.approx(15e-12, abs=0.1e-12)
+    time = np.arange(0.0, 1e-9, 1e-12)
+    waveforms = {name: np.interp(time, *pulse_train([width]))
+                 for name, width in zip(("sw0", "sw1"), order)}
+    widths = measure.ui_widths(time, waveforms, 0.35, 0.0, time[-1])
+    assert measure.ui_spread(widths) == pytest.approx(15e-12, abs=1e-16)
+
+
+def test_ui_widths_of_a_list():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    waveforms = [np.interp(time, *pulse_train([width])) for width in (121e-12, 127e-12)]
+    widths = measure.ui_widths(time, waveforms, 0.35, 0.0, time[-1])
+    assert widths == [pytest.approx([121e-12], abs=1e-16), pytest.approx([127e-12], abs=1e-16)]
+    assert measure.ui_spread(widths) == pytest.approx(6e-12, abs=1e-16)
 
 
 def test_ui_spread_of_nothing_fails():
@@ -319,11 +340,11 @@ def test_check_log_marker_must_be_a_line_of_its_own():
 @pytest.mark.parametrize("line", [
     "Error on line 12 : nfet_x1 ...",
     "ERROR: (internal)  This can't happen.",
-    "Fatal error: unable to allocate memory",
+    "Fatal: out of memory",
     "  Error: measure  tbad  trig(TARG) : out of interval",
     "warning, error: no such vector v(txp)",
     "tran simulation(s) aborted",
-    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"xlane.n1\"",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22",
     "doAnalyses: iteration limit reached, analysis aborted",
     "bogus_command: no such command available in ngspice",
     "Unable to open wrdata file lane.txt",
@@ -336,8 +357,9 @@ def test_check_log_fails_on_errors(line):
 
 
 def test_check_log_ignores_notes_and_warnings():
-    text = (CASES / "run_ok.log").read_text() + "Warning: vsupply: no DC value, transient time 0 value used\n"
-    measure.check_log(text + "bit_errors = 0\n", MARKER)
+    text = (CASES / "run_ok.log").read_text()
+    text += "Warning: vsup: no DC value, transient time 0 value used\nbit_errors = 0\n"
+    measure.check_log(text, MARKER)
 
 
 # ---------------------------------------------------------------- wrdata
@@ -375,11 +397,12 @@ def garble(tmp_path, edit):
     lambda lines: lines[:40] + [lines[40].rsplit(None, 1)[0]] + lines[41:],
     lambda lines: lines[:40] + [lines[40] + " 1.0"] + lines[41:],
     lambda lines: lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:],
+    lambda lines: lines[:40] + [lines[40].rsplit(None, 1)[0] + " nan"] + lines[41:],
     lambda lines: lines[:40] + [lines[41], lines[40]] + lines[42:],
     lambda lines: lines[:40] + [lines[40], lines[40]] + lines[41:],
     lambda lines: lines[:1],
     lambda lines: [],
-], ids=["short line", "long line", "not numeric", "time backwards", "time repeated",
+], ids=["short line", "long line", "not numeric", "not finite", "time backwards", "time repeated",
         "no data", "empty"])
 def test_read_wrdata_rejects_garbled_files(tmp_path, edit):
     with pytest.raises(measure.MeasureError):

@@ -37,24 +37,24 @@ def test_prbs7_seed():
 
 # ---------------------------------------------------------------- Gray PAM4
 def test_gray_map():
-    assert stimulus.gray_symbols([0, 0, 0, 1, 1, 1, 1, 0]) == [0, 1, 2, 3]
-    assert stimulus.gray_bits([3, 2, 1, 0]) == [1, 0, 1, 1, 0, 1, 0, 0]
+    assert stimulus.gray_encode([0, 0, 0, 1, 1, 1, 1, 0]) == [0, 1, 2, 3]
+    assert stimulus.gray_decode([3, 2, 1, 0]) == [1, 0, 1, 1, 0, 1, 0, 0]
 
 
 def test_gray_round_trip():
     bits = stimulus.prbs7(254)
-    assert stimulus.gray_bits(stimulus.gray_symbols(bits)) == bits
+    assert stimulus.gray_decode(stimulus.gray_encode(bits)) == bits
 
 
 def test_gray_adjacent_symbols_differ_in_one_bit():
     for symbol in range(3):
-        low, high = stimulus.gray_bits([symbol]), stimulus.gray_bits([symbol + 1])
+        low, high = stimulus.gray_decode([symbol]), stimulus.gray_decode([symbol + 1])
         assert sum(a != b for a, b in zip(low, high)) == 1
 
 
 def test_gray_odd_bit_count():
     with pytest.raises(ValueError):
-        stimulus.gray_symbols([1, 0, 1])
+        stimulus.gray_encode([1, 0, 1])
 
 
 # ---------------------------------------------------------------- thermometer

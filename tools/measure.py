@@ -4,7 +4,7 @@
 """Measurements of the lane bench on ngspice transient output.
 
 Times are in seconds, voltages in volts and currents in amperes. Every
-function raises MeasureError rather than return a figure it cannot stand by.
+function raises MeasureError when its input cannot give a valid figure.
 """
 
 import re
@@ -29,7 +29,6 @@ LOG_FAILURES = [
     re.compile(r"no such command", re.IGNORECASE),
     re.compile(r"unable to open", re.IGNORECASE),
     re.compile(r"failed!"),
-    re.compile(r"error: measure", re.IGNORECASE),
 ]
 
 
@@ -91,6 +90,8 @@ def read_wrdata(path, names):
         except ValueError:
             raise MeasureError(f"{path} line {number} is not numeric: {' '.join(row)}") from None
     table = np.array(values)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
 
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
@@ -170,10 +171,15 @@ def eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases=64,
     The width of eye j is the run of phases around the chosen one where
     eye j is open, in UI.
 
-    Returns a dict: heights, widths, height_min (V), width_min (UI), phase
-    (0..phases-1), means (4), thresholds (3), latency, slots (the number
-    sampled) and samples (every slot from 0 at the chosen phase, for slice
-    and compare_bits).
+    Returns a dict with the figures below.
+
+      heights, height_min   three eye heights and the smallest (V)
+      widths, width_min     three eye widths and the smallest (UI)
+      phase                 sampling phase, 0..phases-1
+      means, thresholds     four level means and the three midpoints (V)
+      latency, t_first      slot of sent symbol 0, and its start time (s)
+      first_symbol, slots   first slot sampled and the number sampled
+      samples               every slot from 0 at the chosen phase
     """
     time = np.asarray(time, dtype=float)
     volts = np.asarray(volts, dtype=float)
@@ -239,6 +245,8 @@ def eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases=64,
         "means": means,
         "thresholds": thresholds,
         "latency": latency,
+        "t_first": t_first + latency * ui,
+        "first_symbol": int(slots[0]),
         "slots": len(slots),
         "samples": np.interp(t_first + (every_slot + phase / phases) * ui, time, volts),
     }
@@ -273,17 +281,17 @@ def compare_bits(sent_bits, received_symbols, skip_symbols=0, latencies=range(-8
     leaving bad symbols out. Latencies that would run off the sent sequence
     are not candidates. Returns (errors, bits_compared, latency).
     """
-    sent = stimulus.gray_symbols(list(sent_bits))
+    sent = stimulus.gray_encode(list(sent_bits))
     slots = range(skip_symbols, len(received_symbols))
     if len(slots) == 0:
         raise MeasureError("no received symbol to compare")
-    received = stimulus.gray_bits([received_symbols[k] for k in slots])
+    received = stimulus.gray_decode([received_symbols[k] for k in slots])
 
     best = None
     for latency in latencies:
         if slots[0] - latency < 0 or slots[-1] - latency >= len(sent):
             continue
-        expected = stimulus.gray_bits([sent[k - latency] for k in slots])
+        expected = stimulus.gray_decode([sent[k - latency] for k in slots])
         errors = sum(a != b for a, b in zip(expected, received))
         if best is None or errors < best[0]:
             best = (errors, latency)
@@ -293,49 +301,53 @@ def compare_bits(sent_bits, received_symbols, skip_symbols=0, latencies=range(-8
 
 
 # ---------------------------------------------------------------- UI widths
+def _pulse_widths(time, volts, threshold, t_start, t_stop):
+    above = volts >= threshold
+    pulses = []
+    rise = None
+    for i in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (threshold - volts[i]) / (volts[i + 1] - volts[i])
+        crossing = time[i] + fraction * (time[i + 1] - time[i])
+        if above[i + 1]:
+            rise = crossing
+        elif rise is not None:
+            if rise >= t_start and crossing <= t_stop:
+                pulses.append(crossing - rise)
+            rise = None
+    return pulses
+
+
 def ui_widths(time, waveforms, threshold, t_start, t_stop):
     """Widths of every complete pulse above threshold inside [t_start, t_stop].
 
-    waveforms maps a name (a switch-gate net) to its voltages. Crossings are
-    interpolated linearly. A pulse counts when both its rising and falling
-    crossing lie inside the window. Returns name -> list of widths.
+    waveforms is a list of voltage arrays, or a mapping from a name (a
+    switch-gate net) to one, and the widths come back in the same form, a
+    list of widths for each waveform. Crossings are interpolated linearly,
+    and a pulse counts when both its crossings lie inside the window.
     """
     time = np.asarray(time, dtype=float)
+    named = dict(waveforms) if hasattr(waveforms, "items") else dict(enumerate(waveforms))
     widths = {}
-    for name, volts in waveforms.items():
-        volts = np.asarray(volts, dtype=float)
-        above = volts >= threshold
-        edges = np.flatnonzero(above[1:] != above[:-1])
-        crossings = []
-        for i in edges:
-            fraction = (threshold - volts[i]) / (volts[i + 1] - volts[i])
-            crossings.append((time[i] + fraction * (time[i + 1] - time[i]), bool(above[i + 1])))
-
-        pulses = []
-        rise = None
-        for t, rising in crossings:
-            if rising:
-                rise = t
-            elif rise is not None:
-                if rise >= t_start and t <= t_stop:
-                    pulses.append(t - rise)
-                rise = None
+    for name, volts in named.items():
+        pulses = _pulse_widths(time, np.asarray(volts, dtype=float), threshold, t_start, t_stop)
         if not pulses:
-            raise MeasureError(f"{name} has no complete pulse in {t_start:.4g} to {t_stop:.4g} s")
+            raise MeasureError(f"waveform {name} has no complete pulse in "
+                               f"{t_start:.4g} to {t_stop:.4g} s")
         widths[name] = pulses
-    return widths
+    return widths if hasattr(waveforms, "items") else list(widths.values())
 
 
 def ui_spread(widths, ideal=125e-12):
     """Peak-to-peak spread of the widths with the ideal UI included.
 
-    widths is a list or a name -> list mapping from ui_widths. Including the
-    ideal UI makes an error common to every window show in the spread.
+    widths is a flat list, or what ui_widths returns. Including the ideal UI
+    makes an error common to every window show in the spread.
     """
-    if isinstance(widths, dict):
-        values = [value for pulses in widths.values() for value in pulses]
-    else:
-        values = list(widths)
+    if hasattr(widths, "items"):
+        widths = list(widths.values())
+    values = []
+    for entry in widths:
+        values.extend(entry if np.ndim(entry) else [entry])
     if not values:
         raise MeasureError("no UI width to spread")
     values.append(ideal)

@@ -41,7 +41,7 @@ def prbs7(count, seed=0x7F):
 
 
 # ---------------------------------------------------------------- Gray PAM4
-def gray_symbols(bits):
+def gray_encode(bits):
     """Bits in pairs, first bit the MSB, to Gray PAM4 symbols 0..3."""
     if len(bits) % 2:
         raise ValueError(f"odd bit count {len(bits)}")
@@ -49,7 +49,7 @@ def gray_symbols(bits):
             for k in range(0, len(bits), 2)]
 
 
-def gray_bits(symbols):
+def gray_decode(symbols):
     """Gray PAM4 symbols back to bits, MSB first."""
     bits = []
     for symbol in symbols:
@@ -76,9 +76,9 @@ def ffe_taps(pulse):
                       dtype=float)
     pre, main, post = np.linalg.solve(matrix, [0.0, 1.0, 0.0])
 
-    scale = abs(pre) + abs(main) + abs(post)
     if main <= 0:
         raise ValueError(f"main tap {main:.3g} is not positive for pulse {pulse}")
+    scale = abs(pre) + abs(main) + abs(post)
     return pre / scale, main / scale, post / scale
 
 
@@ -87,8 +87,8 @@ def apply_ffe(symbols, levels, taps):
 
     y[n] = 16 + pre*(L[n+1]-16) + main*(L[n]-16) + post*(L[n-1]-16), with
     L the level-map code. Neighbours outside the sequence count as the mid
-    code. Rounding is half up (floor(y + 0.5)), as an adder with a carry-in
-    of one half would do, and the code is clipped to 0..31.
+    code. Rounding is half up (floor(y + 0.5)), and the code is clipped to
+    0..31.
     """
     pre, main, post = taps
     offsets = [levels[int(symbol)] - MID_CODE for symbol in symbols]
