@@ -1,0 +1,137 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan's design review
+.. ----------------------------------------------------------------------------
+
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Findings marked "not built yet"
+stand for parts that have no circuit, logic or bench so far, and each of them
+has a row in signoff/pending.
+
+1. Findings
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At ss a 4-fin comparator pair has 10.6 mV offset sigma (4 ps of duty).
+       ngspice adds no noise, so inside the offset the two chopped decisions
+       always disagree and an alternating search stops anywhere in that zone,
+       which gives 10 to 14 ps of four-phase spread.
+     - high
+     - The logic runs the search once in each chop state and loads the mean
+       of the two codes.
+     - Not built yet (logic and comparator).
+   * - DR-2
+     - A closed-loop search on transistors costs about 20 CPU minutes a seed
+       and corner, and the planned corrector bench left out the pulse
+       generators, whose mismatch adds about 1.3 ps sigma a window.
+     - high
+     - Per seed, the duty at a few codes and both chopped trip points are
+       simulated, the logic's searches run on those figures, and the 48
+       windows are read in one transient of the clock path and pulse
+       generators.
+     - Not built yet (dcc bench).
+   * - DR-3
+     - 63 steps of 1.5 ps cannot cover 40 to 60 % duty, a 45 % input needs
+       code 57 to 62 of 63 at ff, and a mid code puts 200 to 230 ps on the
+       window-closing edge at ss (7 to 9 ps of added jitter).
+     - high
+     - dcc_buf has a 7-bit code, code 0 the least delay, sized for 42 to 56 %
+       at ff and steps of at most 1.2 ps at ss.
+     - The lane bench's corrector sweep at every corner (code printed as
+       dcc_code). Range, step and closing-edge delay from the dcc and jitter
+       benches: not built yet.
+   * - DR-4
+     - One code moves an inner level by 0.2 of RLM, and 3 to 6 % unit sigma
+       gives a worst-seed RLM of 0.918 to 0.931 at span 30.
+     - high
+     - DAC units sized for 3 % current sigma or less, and a trim over all
+       four codes and spans 27 to 31.
+     - Unit sizing in dac_cell. The dac bench and the trim: not built yet.
+   * - DR-5
+     - At ss, psel 1, lane 0 samples 125 ps after the first retime, and
+       multiplexer, buffer, clock-to-output, inverter and setup add to 127 to
+       146 ps, so one symbol in four is wrong.
+     - high
+     - clk_mux4 selects the raw phase ahead of a buffer equal to clk_buf, and
+       the first retime hands q and qb to the second with no inverter.
+     - The retimer bench at every corner, psel 0 to 3 (rows retimer_latency,
+       retimer_setup and retimer_hold).
+   * - DR-6
+     - Seven stages of 2-fin devices give 1.2 ps sigma of rising-edge skew a
+       path, which the duty loop cannot see, and 7.1 ps of spread over 10
+       seeds.
+     - medium
+     - Every clock-path device has at least 8 fins.
+     - Sizes in clk_buf, dcc_buf, clk_mux4, pulse_and and the clocked devices
+       of tspc_dff. The skew case in the dcc bench: not built yet.
+   * - DR-7
+     - The planted corrector fault ends the search after its steps, bring-up
+       reads about 150 word clocks and passes, and a failed .meas keeps the
+       previous value.
+     - high
+     - Bring-up counts only when every loop ends in range with no flag. A
+       failed .meas, an abort or an unparsed log fails its run.
+     - The lane, channel and retimer benches fail on any ngspice error, abort
+       or failed measure (tests in test_measure.py and test_channel.py). The
+       model bench's time-out: not built yet.
+   * - DR-8
+     - With every phase low at the operating point, 12 mA steps on into the
+       supply network and moves edges by 2 to 3 ps at 11 ns, and a 160-symbol
+       run compares only 254 bits.
+     - medium
+     - One window is open at t = 0, the first 8 ns are not compared, and the
+       run lasts 224 symbols.
+     - The lane bench prints bits_compared (at least 280) and
+       eye_width_change_ui, the change of eye width when 40 more symbols are
+       dropped.
+   * - DR-9
+     - Two wording slips in the timing section of the plan.
+     - low
+     - Corrected in the plan.
+     - Nothing to test.
+
+2. Cases from a second reading of the plan
+------------------------------------------
+
+Two more cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - With 45 % input duty and no correction, all four windows are 100 ps
+       wide, so a spread taken only among the windows reads 0 ps and passes
+       the 8 ps limit. Any error common to every window hides the same way.
+     - high
+     - The UI-width spread is taken over the measured widths together with
+       the ideal 125 ps.
+     - measure.ui_spread and its test with four 100 ps windows reading 25 ps.
+       The dcc bench, which must use the same definition, is not built yet.
+   * - R2-2
+     - If the comparator restores the chop polarity itself and the logic
+       inverts the chopped decision again, the second search runs the wrong
+       way (at ff, 45 % input, the mean of 100 and 0 is loaded, about 27 ps
+       wrong).
+     - high
+     - cmp[3:0] is the raw decision, inverted while chop is 1, and only the
+       logic restores it.
+     - Port description in the datasheet. The check of the transistor
+       comparator's polarity in both chop states is not built yet.

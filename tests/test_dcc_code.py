@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# test_dcc_code.py  Duty measurement and code search of bench/dcc_code.py
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import dcc_code  # noqa: E402
+from dcc_code import DccCodeError  # noqa: E402
+
+PERIOD = 500e-12
+VDD = 0.7
+
+
+# ---------------------------------------------------------------- waveforms
+def clock(duty, period=PERIOD, cycles=6, edge=20e-12, delay=37e-12, step=0.5e-12):
+    """Trapezoidal clock whose high time at vdd/2 is exactly duty * period."""
+    time = np.arange(0.0, cycles * period, step)
+    phase = np.mod(time - delay + edge, period) - edge
+    high = duty * period
+    rising = np.clip(phase / edge + 0.5, 0, 1)
+    falling = np.clip((high - phase) / edge + 0.5, 0, 1)
+    return time, VDD * np.minimum(rising, falling)
+
+
+@pytest.mark.parametrize("duty", [0.42, 0.45, 0.5, 0.56])
+def test_duty_of_a_clean_clock(duty):
+    time, volts = clock(duty)
+    measured = dcc_code.duty_cycle(time, volts, VDD / 2, PERIOD, start=PERIOD)
+    assert measured == pytest.approx(duty, abs=2e-4)
+
+
+def test_inverted_clock_reads_the_complement():
+    time, volts = clock(0.45)
+    measured = dcc_code.duty_cycle(time, VDD - volts, VDD / 2, PERIOD, start=PERIOD)
+    assert measured == pytest.approx(0.55, abs=2e-4)
+
+
+def test_slow_edges_keep_the_duty():
+    time, volts = clock(0.45, edge=80e-12)
+    measured = dcc_code.duty_cycle(time, volts, VDD / 2, PERIOD, start=PERIOD)
+    assert measured == pytest.approx(0.45, abs=2e-4)
+
+
+def test_wrong_period_fails():
+    time, volts = clock(0.45, period=PERIOD / 2, cycles=12)
+    with pytest.raises(DccCodeError, match="lasts"):
+        dcc_code.duty_cycle(time, volts, VDD / 2, PERIOD, start=PERIOD)
+
+
+def test_stuck_output_fails():
+    time = np.arange(0.0, 3e-9, 0.5e-12)
+    with pytest.raises(DccCodeError, match="no whole cycle"):
+        dcc_code.duty_cycle(time, np.full_like(time, VDD), VDD / 2, PERIOD, start=PERIOD)
+
+
+def test_glitch_fails():
+    time, volts = clock(0.45)
+    glitch = (time > 2.1e-9) & (time < 2.11e-9)
+    volts[glitch] = 0.0
+    with pytest.raises(DccCodeError):
+        dcc_code.duty_cycle(time, volts, VDD / 2, PERIOD, start=PERIOD)
+
+
+# ---------------------------------------------------------------- interpolation
+def test_code_between_points():
+    table = [(0, 0.40), (64, 0.48), (127, 0.56)]
+    assert dcc_code.code_for_half(table) == 80
+
+
+def test_code_on_a_point_and_unsorted_table():
+    table = [(96, 0.53), (32, 0.44), (64, 0.50), (0, 0.39)]
+    assert dcc_code.code_for_half(table) == 64
+
+
+def test_code_at_the_ends():
+    assert dcc_code.code_for_half([(0, 0.50), (127, 0.60)]) == 0
+    assert dcc_code.code_for_half([(0, 0.40), (127, 0.50)]) == 127
+
+
+@pytest.mark.parametrize("table", [
+    [(0, 0.51), (64, 0.55), (127, 0.59)],
+    [(0, 0.38), (64, 0.43), (127, 0.49)],
+])
+def test_half_outside_the_range_fails(table):
+    with pytest.raises(DccCodeError, match="outside"):
+        dcc_code.code_for_half(table)
+
+
+def test_falling_duty_fails():
+    with pytest.raises(DccCodeError, match="does not rise"):
+        dcc_code.code_for_half([(0, 0.56), (64, 0.50), (127, 0.44)])
+
+
+# ---------------------------------------------------------------- logs and data
+GOOD_LOG = """
+Circuit: * dcc_code: corrector duty at several codes
+Warning: singular matrix:  check node n.xdcc3.npc2#di
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 3693
+"""
+
+
+def test_clean_log_passes():
+    dcc_code.check_log(GOOD_LOG)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xdcc0 in0 mid0 vss vss vss vss vss vss vss vdd vss dcc_buf",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22: trouble with node",
+    "run simulation(s) aborted",
+    "Error: no such vector out3",
+    "Warning: .meas tran r_out0 failed!",
+])
+def test_failed_log_fails(line):
+    with pytest.raises(DccCodeError):
+        dcc_code.check_log(GOOD_LOG + line + "\n")
+
+
+def test_unfinished_log_fails():
+    with pytest.raises(DccCodeError, match="no finished"):
+        dcc_code.check_log("Circuit: * dcc_code\nNote: No compatibility mode selected!\n")
+
+
+def test_empty_log_fails():
+    with pytest.raises(DccCodeError):
+        dcc_code.check_log("")
+
+
+def test_data_is_read():
+    rows = "\n".join(f"{index * 1e-12:.6e} 0.7 {0.1 * index:.3f}" for index in range(200))
+    time, columns = dcc_code.read_data(rows, 2)
+    assert len(time) == 200
+    assert columns[1][10] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("text", [
+    "0 0.7 0.1\n" * 150 + "1e-10 0.7 nan-garbled\n",
+    "0 0.7\n" * 150,
+    "0 0.7 0.1\n" * 20,
+    "0 0.7 nan\n" * 150,
+])
+def test_garbled_data_fails(text):
+    with pytest.raises(DccCodeError):
+        dcc_code.read_data(text, 2)
+
+
+# ---------------------------------------------------------------- deck
+def test_deck_ties_the_code_bits():
+    deck, stop = dcc_code.build_deck("h.spice", "c.spice", "k.spice", "w.data", 0.45, PERIOD, 60e-15,
+                                     codes=(0, 5, 127))
+    assert "in1 mid1 vdd vss vdd vss vss vss vss vdd vss dcc_buf" in deck
+    assert "in2 mid2 vdd vdd vdd vdd vdd vdd vdd vdd vss dcc_buf" in deck
+    assert stop > (dcc_code.SETTLE_CYCLES + dcc_code.MEASURE_CYCLES) * PERIOD
+
+
+def test_source_is_the_complement_of_the_duty():
+    points = dcc_code.source_points(0.45, PERIOD, 2)
+    high = points[3][0] - points[1][0]
+    assert high == pytest.approx(0.55 * PERIOD)
