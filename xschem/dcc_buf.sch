@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dcc_buf  Duty-cycle corrector, 7-bit falling-edge delay} -400 -460 0 0 0.4 0.4 {}
+T {Drawn by tools/schematics/dcc_buf.py: edit the device list there.} -400 -490 0 0 0.2 0.2 {}
 T {ramp is charged by one weak pfet into the selected MOS capacitors, so the code sets its rise and the falling output edge. Bits 0 to 2 carry a dummy switch that is on while the bit is off, because an 8-fin switch alone loads ramp by more than one LSB. The rising output edge comes from a fixed delay (dly1, dly2, rise_n) through the NOR and does not see the code. rise_n can rise only after ramp_n has fallen, so the fixed path never cuts the ramp short. It floats between its edges for part of each cycle.} -400 -420 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -250 -300 0 0 {name=p2 lab=out}
@@ -113,147 +114,207 @@ C {lab_pin.sym} 820 480 0 0 {name=l62 lab=load6}
 C {lab_pin.sym} 860 450 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 860 480 0 1 {name=l64 lab=vdd}
 T {load capacitor, trimmed in simulation so that with its switch it weighs 64 LSB} 780 530 0 0 0.15 0.15 {}
-C {pfet.sym} 1220 480 0 0 {name=pb0 model=pmos_slvt nfin=8}
-C {lab_pin.sym} 1240 510 0 1 {name=l65 lab=c0_n}
+C {pfet.sym} 1220 480 0 0 {name=pk0 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 1240 510 0 1 {name=l65 lab=load0}
 C {lab_pin.sym} 1200 480 0 0 {name=l66 lab=c0}
 C {lab_pin.sym} 1240 450 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1240 480 0 1 {name=l68 lab=vdd}
-T {code inverter for the dummy, minimum} 1160 530 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 480 0 0 {name=nb0 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 1620 450 0 1 {name=l69 lab=c0_n}
-C {lab_pin.sym} 1580 480 0 0 {name=l70 lab=c0}
-C {lab_pin.sym} 1620 510 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1620 480 0 1 {name=l72 lab=vss}
-T {code inverter for the dummy, minimum} 1540 530 0 0 0.15 0.15 {}
-C {nfet.sym} -300 720 0 0 {name=nx0 model=nmos_slvt nfin=8}
-C {lab_pin.sym} -280 690 0 1 {name=l73 lab=ramp}
-C {lab_pin.sym} -320 720 0 0 {name=l74 lab=c0_n}
-C {lab_pin.sym} -280 750 0 1 {name=l75 lab=dummy0}
-C {lab_pin.sym} -280 720 0 1 {name=l76 lab=vss}
-T {dummy switch, on when the bit is off, so the bit adds only its capacitor} -360 770 0 0 0.15 0.15 {}
-C {pfet.sym} 80 720 0 0 {name=pb1 model=pmos_slvt nfin=8}
-C {lab_pin.sym} 100 750 0 1 {name=l77 lab=c1_n}
-C {lab_pin.sym} 60 720 0 0 {name=l78 lab=c1}
+T {parks load node at vdd while the bit is off, so it never floats} 1160 530 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 480 0 0 {name=pk1 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 1620 510 0 1 {name=l69 lab=load1}
+C {lab_pin.sym} 1580 480 0 0 {name=l70 lab=c1}
+C {lab_pin.sym} 1620 450 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 1620 480 0 1 {name=l72 lab=vdd}
+T {parks load node at vdd while the bit is off, so it never floats} 1540 530 0 0 0.15 0.15 {}
+C {pfet.sym} -300 720 0 0 {name=pk2 model=pmos_slvt nfin=8}
+C {lab_pin.sym} -280 750 0 1 {name=l73 lab=load2}
+C {lab_pin.sym} -320 720 0 0 {name=l74 lab=c2}
+C {lab_pin.sym} -280 690 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} -280 720 0 1 {name=l76 lab=vdd}
+T {parks load node at vdd while the bit is off, so it never floats} -360 770 0 0 0.15 0.15 {}
+C {pfet.sym} 80 720 0 0 {name=pk3 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 100 750 0 1 {name=l77 lab=load3}
+C {lab_pin.sym} 60 720 0 0 {name=l78 lab=c3}
 C {lab_pin.sym} 100 690 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 100 720 0 1 {name=l80 lab=vdd}
-T {code inverter for the dummy, minimum} 20 770 0 0 0.15 0.15 {}
-C {nfet.sym} 460 720 0 0 {name=nb1 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 480 690 0 1 {name=l81 lab=c1_n}
-C {lab_pin.sym} 440 720 0 0 {name=l82 lab=c1}
-C {lab_pin.sym} 480 750 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 480 720 0 1 {name=l84 lab=vss}
-T {code inverter for the dummy, minimum} 400 770 0 0 0.15 0.15 {}
-C {nfet.sym} 840 720 0 0 {name=nx1 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 860 690 0 1 {name=l85 lab=ramp}
-C {lab_pin.sym} 820 720 0 0 {name=l86 lab=c1_n}
-C {lab_pin.sym} 860 750 0 1 {name=l87 lab=dummy1}
-C {lab_pin.sym} 860 720 0 1 {name=l88 lab=vss}
-T {dummy switch, on when the bit is off, so the bit adds only its capacitor} 780 770 0 0 0.15 0.15 {}
-C {pfet.sym} 1220 720 0 0 {name=pb2 model=pmos_slvt nfin=8}
-C {lab_pin.sym} 1240 750 0 1 {name=l89 lab=c2_n}
-C {lab_pin.sym} 1200 720 0 0 {name=l90 lab=c2}
+T {parks load node at vdd while the bit is off, so it never floats} 20 770 0 0 0.15 0.15 {}
+C {pfet.sym} 460 720 0 0 {name=pk4 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 480 750 0 1 {name=l81 lab=load4}
+C {lab_pin.sym} 440 720 0 0 {name=l82 lab=c4}
+C {lab_pin.sym} 480 690 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 480 720 0 1 {name=l84 lab=vdd}
+T {parks load node at vdd while the bit is off, so it never floats} 400 770 0 0 0.15 0.15 {}
+C {pfet.sym} 840 720 0 0 {name=pk5 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 860 750 0 1 {name=l85 lab=load5}
+C {lab_pin.sym} 820 720 0 0 {name=l86 lab=c5}
+C {lab_pin.sym} 860 690 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 860 720 0 1 {name=l88 lab=vdd}
+T {parks load node at vdd while the bit is off, so it never floats} 780 770 0 0 0.15 0.15 {}
+C {pfet.sym} 1220 720 0 0 {name=pk6 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 1240 750 0 1 {name=l89 lab=load6}
+C {lab_pin.sym} 1200 720 0 0 {name=l90 lab=c6}
 C {lab_pin.sym} 1240 690 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1240 720 0 1 {name=l92 lab=vdd}
-T {code inverter for the dummy, minimum} 1160 770 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 720 0 0 {name=nb2 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 1620 690 0 1 {name=l93 lab=c2_n}
-C {lab_pin.sym} 1580 720 0 0 {name=l94 lab=c2}
-C {lab_pin.sym} 1620 750 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 1620 720 0 1 {name=l96 lab=vss}
-T {code inverter for the dummy, minimum} 1540 770 0 0 0.15 0.15 {}
-C {nfet.sym} -300 960 0 0 {name=nx2 model=nmos_slvt nfin=8}
-C {lab_pin.sym} -280 930 0 1 {name=l97 lab=ramp}
-C {lab_pin.sym} -320 960 0 0 {name=l98 lab=c2_n}
-C {lab_pin.sym} -280 990 0 1 {name=l99 lab=dummy2}
-C {lab_pin.sym} -280 960 0 1 {name=l100 lab=vss}
-T {dummy switch, on when the bit is off, so the bit adds only its capacitor} -360 1010 0 0 0.15 0.15 {}
-C {pfet.sym} 80 960 0 0 {name=pi model=pmos_slvt nfin=8}
-C {lab_pin.sym} 100 990 0 1 {name=l101 lab=ramp_n}
-C {lab_pin.sym} 60 960 0 0 {name=l102 lab=ramp}
+T {parks load node at vdd while the bit is off, so it never floats} 1160 770 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 720 0 0 {name=pj0 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 1620 750 0 1 {name=l93 lab=dummy0}
+C {lab_pin.sym} 1580 720 0 0 {name=l94 lab=c0_n}
+C {lab_pin.sym} 1620 690 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 1620 720 0 1 {name=l96 lab=vdd}
+T {parks the dummy's far node at vdd while the dummy is off} 1540 770 0 0 0.15 0.15 {}
+C {pfet.sym} -300 960 0 0 {name=pj1 model=pmos_slvt nfin=8}
+C {lab_pin.sym} -280 990 0 1 {name=l97 lab=dummy1}
+C {lab_pin.sym} -320 960 0 0 {name=l98 lab=c1_n}
+C {lab_pin.sym} -280 930 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} -280 960 0 1 {name=l100 lab=vdd}
+T {parks the dummy's far node at vdd while the dummy is off} -360 1010 0 0 0.15 0.15 {}
+C {pfet.sym} 80 960 0 0 {name=pj2 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 100 990 0 1 {name=l101 lab=dummy2}
+C {lab_pin.sym} 60 960 0 0 {name=l102 lab=c2_n}
 C {lab_pin.sym} 100 930 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 100 960 0 1 {name=l104 lab=vdd}
-T {ramp sense, minimum} 20 1010 0 0 0.15 0.15 {}
-C {nfet.sym} 460 960 0 0 {name=ni model=nmos_slvt nfin=8}
-C {lab_pin.sym} 480 930 0 1 {name=l105 lab=ramp_n}
-C {lab_pin.sym} 440 960 0 0 {name=l106 lab=ramp}
-C {lab_pin.sym} 480 990 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 480 960 0 1 {name=l108 lab=vss}
-T {ramp sense, minimum} 400 1010 0 0 0.15 0.15 {}
-C {pfet.sym} 840 960 0 0 {name=pd1 model=pmos_slvt nfin=8}
-C {lab_pin.sym} 860 990 0 1 {name=l109 lab=dly1}
-C {lab_pin.sym} 820 960 0 0 {name=l110 lab=in}
-C {lab_pin.sym} 860 930 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 860 960 0 1 {name=l112 lab=vdd}
-T {rise delay input, minimum} 780 1010 0 0 0.15 0.15 {}
-C {nfet.sym} 1220 960 0 0 {name=nd1 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 1240 930 0 1 {name=l113 lab=dly1}
-C {lab_pin.sym} 1200 960 0 0 {name=l114 lab=in}
-C {lab_pin.sym} 1240 990 0 1 {name=l115 lab=dly1_s}
+T {parks the dummy's far node at vdd while the dummy is off} 20 1010 0 0 0.15 0.15 {}
+C {pfet.sym} 460 960 0 0 {name=pb0 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 480 990 0 1 {name=l105 lab=c0_n}
+C {lab_pin.sym} 440 960 0 0 {name=l106 lab=c0}
+C {lab_pin.sym} 480 930 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 480 960 0 1 {name=l108 lab=vdd}
+T {code inverter for the dummy, minimum} 400 1010 0 0 0.15 0.15 {}
+C {nfet.sym} 840 960 0 0 {name=nb0 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 860 930 0 1 {name=l109 lab=c0_n}
+C {lab_pin.sym} 820 960 0 0 {name=l110 lab=c0}
+C {lab_pin.sym} 860 990 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 860 960 0 1 {name=l112 lab=vss}
+T {code inverter for the dummy, minimum} 780 1010 0 0 0.15 0.15 {}
+C {nfet.sym} 1220 960 0 0 {name=nx0 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 1240 930 0 1 {name=l113 lab=ramp}
+C {lab_pin.sym} 1200 960 0 0 {name=l114 lab=c0_n}
+C {lab_pin.sym} 1240 990 0 1 {name=l115 lab=dummy0}
 C {lab_pin.sym} 1240 960 0 1 {name=l116 lab=vss}
-T {two in series: slow fall of dly1} 1160 1010 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 960 0 0 {name=nd2 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 1620 930 0 1 {name=l117 lab=dly1_s}
-C {lab_pin.sym} 1580 960 0 0 {name=l118 lab=in}
-C {lab_pin.sym} 1620 990 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1620 960 0 1 {name=l120 lab=vss}
-T {two in series: slow fall of dly1} 1540 1010 0 0 0.15 0.15 {}
-C {nfet.sym} -300 1200 0 0 {name=ncx model=nmos_slvt nfin=270}
-C {lab_pin.sym} -280 1170 0 1 {name=l121 lab=vss}
-C {lab_pin.sym} -320 1200 0 0 {name=l122 lab=dly1}
+T {dummy switch, on when the bit is off, so the bit adds only its capacitor} 1160 1010 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 960 0 0 {name=pb1 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 1620 990 0 1 {name=l117 lab=c1_n}
+C {lab_pin.sym} 1580 960 0 0 {name=l118 lab=c1}
+C {lab_pin.sym} 1620 930 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 1620 960 0 1 {name=l120 lab=vdd}
+T {code inverter for the dummy, minimum} 1540 1010 0 0 0.15 0.15 {}
+C {nfet.sym} -300 1200 0 0 {name=nb1 model=nmos_slvt nfin=8}
+C {lab_pin.sym} -280 1170 0 1 {name=l121 lab=c1_n}
+C {lab_pin.sym} -320 1200 0 0 {name=l122 lab=c1}
 C {lab_pin.sym} -280 1230 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} -280 1200 0 1 {name=l124 lab=vss}
-T {fixed delay capacitor, sets code 0 near -7 % duty at ff} -360 1250 0 0 0.15 0.15 {}
-C {pfet.sym} 80 1200 0 0 {name=pd2 model=pmos_slvt nfin=8}
-C {lab_pin.sym} 100 1230 0 1 {name=l125 lab=dly2}
-C {lab_pin.sym} 60 1200 0 0 {name=l126 lab=dly1}
-C {lab_pin.sym} 100 1170 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 100 1200 0 1 {name=l128 lab=vdd}
-T {8 fins minimum} 20 1250 0 0 0.15 0.15 {}
-C {nfet.sym} 460 1200 0 0 {name=nd3 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 480 1170 0 1 {name=l129 lab=dly2}
-C {lab_pin.sym} 440 1200 0 0 {name=l130 lab=dly1}
-C {lab_pin.sym} 480 1230 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 480 1200 0 1 {name=l132 lab=vss}
-T {8 fins minimum} 400 1250 0 0 0.15 0.15 {}
-C {pfet.sym} 840 1200 0 0 {name=ph1 model=pmos_slvt nfin=16}
-C {lab_pin.sym} 860 1230 0 1 {name=l133 lab=hold_s}
-C {lab_pin.sym} 820 1200 0 0 {name=l134 lab=ramp_n}
-C {lab_pin.sym} 860 1170 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 860 1200 0 1 {name=l136 lab=vdd}
-T {lets rise_n go high only after ramp has risen} 780 1250 0 0 0.15 0.15 {}
-C {pfet.sym} 1220 1200 0 0 {name=ph2 model=pmos_slvt nfin=16}
-C {lab_pin.sym} 1240 1230 0 1 {name=l137 lab=rise_n}
-C {lab_pin.sym} 1200 1200 0 0 {name=l138 lab=dly2}
-C {lab_pin.sym} 1240 1170 0 1 {name=l139 lab=hold_s}
-C {lab_pin.sym} 1240 1200 0 1 {name=l140 lab=vdd}
-T {series pull-up of rise_n} 1160 1250 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 1200 0 0 {name=nh model=nmos_slvt nfin=16}
-C {lab_pin.sym} 1620 1170 0 1 {name=l141 lab=rise_n}
-C {lab_pin.sym} 1580 1200 0 0 {name=l142 lab=dly2}
-C {lab_pin.sym} 1620 1230 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 1620 1200 0 1 {name=l144 lab=vss}
-T {sharp fall of rise_n: the rising output edge} 1540 1250 0 0 0.15 0.15 {}
-C {pfet.sym} -300 1440 0 0 {name=po1 model=pmos_slvt nfin=16}
-C {lab_pin.sym} -280 1470 0 1 {name=l145 lab=out_s}
+T {code inverter for the dummy, minimum} -360 1250 0 0 0.15 0.15 {}
+C {nfet.sym} 80 1200 0 0 {name=nx1 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 100 1170 0 1 {name=l125 lab=ramp}
+C {lab_pin.sym} 60 1200 0 0 {name=l126 lab=c1_n}
+C {lab_pin.sym} 100 1230 0 1 {name=l127 lab=dummy1}
+C {lab_pin.sym} 100 1200 0 1 {name=l128 lab=vss}
+T {dummy switch, on when the bit is off, so the bit adds only its capacitor} 20 1250 0 0 0.15 0.15 {}
+C {pfet.sym} 460 1200 0 0 {name=pb2 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 480 1230 0 1 {name=l129 lab=c2_n}
+C {lab_pin.sym} 440 1200 0 0 {name=l130 lab=c2}
+C {lab_pin.sym} 480 1170 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 480 1200 0 1 {name=l132 lab=vdd}
+T {code inverter for the dummy, minimum} 400 1250 0 0 0.15 0.15 {}
+C {nfet.sym} 840 1200 0 0 {name=nb2 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 860 1170 0 1 {name=l133 lab=c2_n}
+C {lab_pin.sym} 820 1200 0 0 {name=l134 lab=c2}
+C {lab_pin.sym} 860 1230 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 860 1200 0 1 {name=l136 lab=vss}
+T {code inverter for the dummy, minimum} 780 1250 0 0 0.15 0.15 {}
+C {nfet.sym} 1220 1200 0 0 {name=nx2 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 1240 1170 0 1 {name=l137 lab=ramp}
+C {lab_pin.sym} 1200 1200 0 0 {name=l138 lab=c2_n}
+C {lab_pin.sym} 1240 1230 0 1 {name=l139 lab=dummy2}
+C {lab_pin.sym} 1240 1200 0 1 {name=l140 lab=vss}
+T {dummy switch, on when the bit is off, so the bit adds only its capacitor} 1160 1250 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1200 0 0 {name=pi model=pmos_slvt nfin=8}
+C {lab_pin.sym} 1620 1230 0 1 {name=l141 lab=ramp_n}
+C {lab_pin.sym} 1580 1200 0 0 {name=l142 lab=ramp}
+C {lab_pin.sym} 1620 1170 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 1620 1200 0 1 {name=l144 lab=vdd}
+T {ramp sense, minimum} 1540 1250 0 0 0.15 0.15 {}
+C {nfet.sym} -300 1440 0 0 {name=ni model=nmos_slvt nfin=8}
+C {lab_pin.sym} -280 1410 0 1 {name=l145 lab=ramp_n}
 C {lab_pin.sym} -320 1440 0 0 {name=l146 lab=ramp}
-C {lab_pin.sym} -280 1410 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} -280 1440 0 1 {name=l148 lab=vdd}
-T {NOR top device, on long before rise_n falls} -360 1490 0 0 0.15 0.15 {}
-C {pfet.sym} 80 1440 0 0 {name=po2 model=pmos_slvt nfin=24}
-C {lab_pin.sym} 100 1470 0 1 {name=l149 lab=out}
-C {lab_pin.sym} 60 1440 0 0 {name=l150 lab=rise_n}
-C {lab_pin.sym} 100 1410 0 1 {name=l151 lab=out_s}
+C {lab_pin.sym} -280 1470 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} -280 1440 0 1 {name=l148 lab=vss}
+T {ramp sense, minimum} -360 1490 0 0 0.15 0.15 {}
+C {pfet.sym} 80 1440 0 0 {name=pd1 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 100 1470 0 1 {name=l149 lab=dly1}
+C {lab_pin.sym} 60 1440 0 0 {name=l150 lab=in}
+C {lab_pin.sym} 100 1410 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 100 1440 0 1 {name=l152 lab=vdd}
-T {NOR pull-up into clk_buf's 24 input fins} 20 1490 0 0 0.15 0.15 {}
-C {nfet.sym} 460 1440 0 0 {name=no1 model=nmos_slvt nfin=16}
-C {lab_pin.sym} 480 1410 0 1 {name=l153 lab=out}
-C {lab_pin.sym} 440 1440 0 0 {name=l154 lab=ramp}
-C {lab_pin.sym} 480 1470 0 1 {name=l155 lab=vss}
+T {rise delay input, minimum} 20 1490 0 0 0.15 0.15 {}
+C {nfet.sym} 460 1440 0 0 {name=nd1 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 480 1410 0 1 {name=l153 lab=dly1}
+C {lab_pin.sym} 440 1440 0 0 {name=l154 lab=in}
+C {lab_pin.sym} 480 1470 0 1 {name=l155 lab=dly1_s}
 C {lab_pin.sym} 480 1440 0 1 {name=l156 lab=vss}
-T {falling output edge from ramp} 400 1490 0 0 0.15 0.15 {}
-C {nfet.sym} 840 1440 0 0 {name=no2 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 860 1410 0 1 {name=l157 lab=out}
-C {lab_pin.sym} 820 1440 0 0 {name=l158 lab=rise_n}
+T {two in series: slow fall of dly1} 400 1490 0 0 0.15 0.15 {}
+C {nfet.sym} 840 1440 0 0 {name=nd2 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 860 1410 0 1 {name=l157 lab=dly1_s}
+C {lab_pin.sym} 820 1440 0 0 {name=l158 lab=in}
 C {lab_pin.sym} 860 1470 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 860 1440 0 1 {name=l160 lab=vss}
-T {holds out low, minimum} 780 1490 0 0 0.15 0.15 {}
+T {two in series: slow fall of dly1} 780 1490 0 0 0.15 0.15 {}
+C {nfet.sym} 1220 1440 0 0 {name=ncx model=nmos_slvt nfin=270}
+C {lab_pin.sym} 1240 1410 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 1200 1440 0 0 {name=l162 lab=dly1}
+C {lab_pin.sym} 1240 1470 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1240 1440 0 1 {name=l164 lab=vss}
+T {fixed delay capacitor, sets code 0 near -7 % duty at ff} 1160 1490 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1440 0 0 {name=pd2 model=pmos_slvt nfin=8}
+C {lab_pin.sym} 1620 1470 0 1 {name=l165 lab=dly2}
+C {lab_pin.sym} 1580 1440 0 0 {name=l166 lab=dly1}
+C {lab_pin.sym} 1620 1410 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 1620 1440 0 1 {name=l168 lab=vdd}
+T {8 fins minimum} 1540 1490 0 0 0.15 0.15 {}
+C {nfet.sym} -300 1680 0 0 {name=nd3 model=nmos_slvt nfin=8}
+C {lab_pin.sym} -280 1650 0 1 {name=l169 lab=dly2}
+C {lab_pin.sym} -320 1680 0 0 {name=l170 lab=dly1}
+C {lab_pin.sym} -280 1710 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} -280 1680 0 1 {name=l172 lab=vss}
+T {8 fins minimum} -360 1730 0 0 0.15 0.15 {}
+C {pfet.sym} 80 1680 0 0 {name=ph1 model=pmos_slvt nfin=16}
+C {lab_pin.sym} 100 1710 0 1 {name=l173 lab=hold_s}
+C {lab_pin.sym} 60 1680 0 0 {name=l174 lab=ramp_n}
+C {lab_pin.sym} 100 1650 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 100 1680 0 1 {name=l176 lab=vdd}
+T {lets rise_n go high only after ramp has risen} 20 1730 0 0 0.15 0.15 {}
+C {pfet.sym} 460 1680 0 0 {name=ph2 model=pmos_slvt nfin=16}
+C {lab_pin.sym} 480 1710 0 1 {name=l177 lab=rise_n}
+C {lab_pin.sym} 440 1680 0 0 {name=l178 lab=dly2}
+C {lab_pin.sym} 480 1650 0 1 {name=l179 lab=hold_s}
+C {lab_pin.sym} 480 1680 0 1 {name=l180 lab=vdd}
+T {series pull-up of rise_n} 400 1730 0 0 0.15 0.15 {}
+C {nfet.sym} 840 1680 0 0 {name=nh model=nmos_slvt nfin=16}
+C {lab_pin.sym} 860 1650 0 1 {name=l181 lab=rise_n}
+C {lab_pin.sym} 820 1680 0 0 {name=l182 lab=dly2}
+C {lab_pin.sym} 860 1710 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 860 1680 0 1 {name=l184 lab=vss}
+T {sharp fall of rise_n: the rising output edge} 780 1730 0 0 0.15 0.15 {}
+C {pfet.sym} 1220 1680 0 0 {name=po1 model=pmos_slvt nfin=16}
+C {lab_pin.sym} 1240 1710 0 1 {name=l185 lab=out_s}
+C {lab_pin.sym} 1200 1680 0 0 {name=l186 lab=ramp}
+C {lab_pin.sym} 1240 1650 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 1240 1680 0 1 {name=l188 lab=vdd}
+T {NOR top device, on long before rise_n falls} 1160 1730 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1680 0 0 {name=po2 model=pmos_slvt nfin=24}
+C {lab_pin.sym} 1620 1710 0 1 {name=l189 lab=out}
+C {lab_pin.sym} 1580 1680 0 0 {name=l190 lab=rise_n}
+C {lab_pin.sym} 1620 1650 0 1 {name=l191 lab=out_s}
+C {lab_pin.sym} 1620 1680 0 1 {name=l192 lab=vdd}
+T {NOR pull-up into clk_buf's 24 input fins} 1540 1730 0 0 0.15 0.15 {}
+C {nfet.sym} -300 1920 0 0 {name=no1 model=nmos_slvt nfin=16}
+C {lab_pin.sym} -280 1890 0 1 {name=l193 lab=out}
+C {lab_pin.sym} -320 1920 0 0 {name=l194 lab=ramp}
+C {lab_pin.sym} -280 1950 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} -280 1920 0 1 {name=l196 lab=vss}
+T {falling output edge from ramp} -360 1970 0 0 0.15 0.15 {}
+C {nfet.sym} 80 1920 0 0 {name=no2 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 100 1890 0 1 {name=l197 lab=out}
+C {lab_pin.sym} 60 1920 0 0 {name=l198 lab=rise_n}
+C {lab_pin.sym} 100 1950 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 100 1920 0 1 {name=l200 lab=vss}
+T {holds out low, minimum} 20 1970 0 0 0.15 0.15 {}
