@@ -231,6 +231,14 @@ def lane_deck(env, frames, dcc, psel, stop):
               "Cfn rxn 0 150f",
               "Rfar rxp rxn 100"]
 
+    # The second retime is bistable at the operating point. Lane 0's window is
+    # open at t = 0, so its data is set to make the DAC current flow.
+    lines.append("\n* lane 0 data at the operating point")
+    for slice_index in range(6):
+        prefix = f"xlane.xslice{slice_index}"
+        lines.append(f".nodeset v({prefix}.dt0)={vdd} v({prefix}.dtb0)=0 "
+                     f"v({prefix}.dc0)=0 v({prefix}.dcb0)={vdd}")
+
     gates = gate_nodes()
     saves = " ".join(f"v({node})" for node in gates.values())
     lets = "\n".join(f"let {name} = v({node})" for name, node in gates.items())
@@ -273,6 +281,44 @@ def plot_eye(path, time, volts, t_first, skip, result):
     plt.close(figure)
 
 
+# ---------------------------------------------------------------- measurements
+def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
+    """The lane's figures from its waveforms, as {name: formatted value}."""
+    vdd = env["vdd"]
+    data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply"] + gate_names)
+    time = data["time"]
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"the run stopped at {time[-1]:.3e} s of {stop:.3e} s")
+    end = time[-1]
+
+    # Far-end start of symbol 0, to within a few UI: frame 1 is sampled on
+    # phase psel and, aligned, leaves from lane 0 two cycles after its ck0.
+    t_first = PHASE_START + CYCLE + channel_delay
+    skip = max(0, math.ceil((SKIP_TIME - t_first) / UI))
+    result = measure.eye(time, data["rx"], symbols, UI, t_first, skip)
+    settled = measure.eye(time, data["rx"], symbols, UI, t_first, skip + EXTRA_SKIP)
+    received = measure.slice(result["samples"], result["thresholds"])
+    errors, compared, latency = measure.compare_bits(bits, received, result["first_symbol"])
+
+    widths = measure.ui_widths(time, [data[name] for name in gate_names], vdd / 2, SKIP_TIME, end)
+    spread = measure.ui_spread([width for per_gate in widths for width in per_gate], UI)
+    energy = measure.energy_per_bit(time, data["supply"], vdd, SKIP_TIME, end)
+
+    plot_eye(env["workdir"] / "eye.png", time, data["rx"], result["t_first"], skip, result)
+    return {
+        "bit_errors": errors,
+        "bits_compared": compared,
+        "latency_symbols": latency,
+        "eye_height_mv": f"{min(result['heights']) * 1e3:.3f}",
+        "eye_width_ui": f"{min(result['widths']):.4f}",
+        "eye_width_change_ui": f"{min(settled['widths']) - min(result['widths']):.4f}",
+        "ui_spread_ps": f"{spread * 1e12:.3f}",
+        "ui_width_min_ps": f"{min(min(w) for w in widths) * 1e12:.3f}",
+        "ui_width_max_ps": f"{max(max(w) for w in widths) * 1e12:.3f}",
+        "energy_pj_per_bit": f"{energy * 1e12:.4f}",
+    }
+
+
 # ---------------------------------------------------------------- main
 def main():
     env = environment()
@@ -293,45 +339,21 @@ def main():
 
     deck, gate_names = lane_deck(env, frames, dcc, psel, stop)
     run_ngspice(deck, env["workdir"])
-    data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply"] + gate_names)
-    time = data["time"]
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"the run stopped at {time[-1]:.3e} s of {stop:.3e} s")
-
-    # Far-end start of symbol 0, to within a few UI: frame 1 is sampled on
-    # phase psel and, aligned, leaves from lane 0 two cycles after its ck0.
-    t_first = PHASE_START + CYCLE + channel_delay
-    skip = max(0, math.ceil((SKIP_TIME - t_first) / UI))
-    result = measure.eye(time, data["rx"], symbols, UI, t_first, skip)
-    settled = measure.eye(time, data["rx"], symbols, UI, t_first, skip + EXTRA_SKIP)
-    received = measure.slice(result["samples"], result["thresholds"])
-    errors, compared, latency = measure.compare_bits(bits, received, result["first_symbol"])
-
-    widths = measure.ui_widths(time, [data[name] for name in gate_names], vdd / 2,
-                               SKIP_TIME, stop)
-    spread = measure.ui_spread([width for per_gate in widths for width in per_gate], UI)
-    energy = measure.energy_per_bit(time, data["supply"], vdd, SKIP_TIME, stop)
-
-    plot_eye(env["workdir"] / "eye.png", time, data["rx"], result["t_first"], skip, result)
+    figures = measure_lane(env, gate_names, bits, symbols, channel_delay, stop)
 
     print(f"psel = {psel}")
     print(f"dcc_code = {code}")
     print(f"ffe_pre = {taps[0]:.4f}")
     print(f"ffe_main = {taps[1]:.4f}")
     print(f"ffe_post = {taps[2]:.4f}")
-    print(f"bit_errors = {errors}")
-    print(f"bits_compared = {compared}")
-    print(f"eye_height_mv = {min(result['heights']) * 1e3:.3f}")
-    print(f"eye_width_ui = {min(result['widths']):.4f}")
-    print(f"eye_width_change_ui = {min(settled['widths']) - min(result['widths']):.4f}")
-    print(f"ui_spread_ps = {spread * 1e12:.3f}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, dcc_code.DccError, OSError, ValueError) as error:
+    except (BenchError, measure.MeasureError, dcc_code.DccCodeError, OSError, ValueError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         sys.exit(1)

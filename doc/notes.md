@@ -1,0 +1,42 @@
+# Design notes
+
+Each entry is a failure met while designing the lane, with its cause and the fix. Figures come from scratch decks of the block at the corner named, on the schematic.
+
+## 1. DAC switches too small for the slow corner
+At ss a 4-fin switch a unit could not pass 258 uA at any bias up to 0.5 V, because a hot slvt fin carries only about 20 uA at 0.5 V of gate drive. The switches were raised to 20 fins a unit.
+
+## 2. DAC tail out of saturation at ss
+A 25-fin tail a unit had a saturation voltage of 0.20 V at ss against a drain at 0.16 V, so the current fell 7.6 % at a 0.33 V output. The tail was raised to 40 fins a unit (0.155 V saturation voltage, 4.5 % compression with the 20-fin switches).
+
+## 3. DAC bias ratio in whole fins
+100 uA cannot be mirrored to 258 uA a unit with whole fins at 40 fins a unit. The bias uses a 16-fin replica tail under an 8-fin replica switch, whose lower drain voltage absorbs the difference in density (8.04 mA full scale at tt).
+
+## 4. Current gap at each window handover
+With full-swing gates that cross at mid-supply, no switch conducts for a moment at each handover and the tail node collapses to about 0.06 V. The near-end glitch is about -55 mV at code 31 at every corner (-23 mV at code 21). Not fixed: opening the next window about 10 ps early cut it to -10 mV in a test run, so the pulse generator's overlap is the lever. It is listed for the next pass on the pulse generator.
+
+## 5. TSPC glitch on a held qb
+A held qb of 1 dipped 276 mV at every clock edge at ss, because the clocked nmos of the third stage sat next to qb and conducted before y fell. The clocked nmos was moved to the bottom of the stack, the second stage raised to 12 fins and the keeper pmos set to 2 fins. The dip is now 78 mV.
+
+## 6. pulse_and fall slower than rise
+At ss the fall was 2.7 ps slower than the rise, which widened the window by 4 ps, because the NAND pull-up (10 fins) was weak. The NAND pmos was raised to 12 fins and the inverter set to 16/14 (window error +0.9 ps at ss into 4 fF).
+
+## 7. Corrector rising edge followed the code
+With a plain inverter and switched capacitors behind a NOR, the fixed rise path was faster than the ramp's fall, so the rising edge moved with the code and the falling edge saturated. rise_n is now held until ramp_n has fallen, and the fixed delay was lengthened.
+
+## 8. Corrector range shrank at ff with ideal capacitors
+With ideal capacitors scaled by cspread the ss step was 2.2 times the ff step, which gave average steps of 1.13 ps at ss. Kit pfet capacitors, whose capacitance grows at ff, brought the ratio to about 1.35.
+
+## 9. Corrector code not monotonic at ss
+The bit-0 step was 1.9 ps and the 7 to 8 step -2.1 ps, because an 8-fin switch alone loads the ramp by about 1.2 ps. Bits 0 to 2 got dummy switches that are on while the bit is off, and the capacitors of bits 3 to 6 were trimmed in simulation.
+
+## 10. Corrector range lopsided at ff
+A 56 % input had 7 codes of headroom and a 42 % input 24. The capacitors were scaled down by about 10 % to a range of 16.5 %.
+
+## 11. Whole-lane operating point did not converge
+In the whole lane, gmin stepping, source stepping and the transient operating point all failed, with singular-matrix warnings on the internal nodes of the corrector's MOS capacitors (drain and source on one net, and all four terminals on vdd where a load was parked). With ideal capacitors in their place the lane converged by source stepping. Load nodes are now parked at vdd while their bit is off, so none floats.
+
+## 12. Second retime undefined at the operating point
+With the clocks static, the complementary retime's outputs are held only by their keepers, so the operating point could leave both lane-0 outputs low and the DAC tail off at t = 0. The lane bench sets lane 0's retimed data with .nodeset, so the DAC current flows in the operating point as planned.
+
+## 13. Channel fit
+A first set of package losses gave 8.05 dB at 4 GHz, and the lossy ladder's twinax values were scaled by 0.993 to give 8.00 dB. A study with independent sqrt(f) series and f-shaped shunt branches in short cells reflected at -16 dB near 0.5 GHz, so each series R-L branch has a matching shunt R-C branch that keeps the cell at 50 ohm. The shunt loss therefore follows the series curve (sqrt(f) bending towards f) and not f alone.
