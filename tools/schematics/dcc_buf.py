@@ -6,19 +6,21 @@ from pathlib import Path
 # devices: (kind, name, model, nfin, d, g, s, b, reason)
 S = "vss"; D = "vdd"
 devs = [
- ("p", "pr",  "pmos_slvt", 8,   "ramp", "in", D, D, "ramp pull-up: least fins, so the code capacitors set a slow falling edge"),
+ ("p", "pr",  "pmos_slvt", 12,  "ramp", "in", D, D, "ramp pull-up: weak, so the code loads set a slow falling edge"),
  ("n", "nr",  "nmos_slvt", 32,  "ramp", "in", S, S, "empties ramp and every load node well before the rising edge"),
 ]
-sw = [8, 8, 8, 8, 16, 32, 64]
-cap = [9, 18, 36, 71, 141, 283, 569]
+sw = [8, 8, 8, 16, 32, 48, 96]
+cap = [8, 23, 59, 101, 212, 459, 925]
 for k in range(7):
     devs.append(("n", f"ns{k}", "nmos_slvt", sw[k], "ramp", f"c{k}", f"load{k}", S,
-                 "code switch, 8 fins minimum" if k < 4 else "code switch, scaled to keep its RC under 10 ps"))
+                 "code switch, 8 fins minimum" if k < 3 else "code switch, scaled to keep its RC under 10 ps"))
     if k < 3:
-        why = f"load capacitor, {2**k} x 9 fins: the dummy switch cancels this switch's own load"
+        why = f"load inverter, {2**k} LSB: the dummy switch cancels this switch's own load"
     else:
-        why = f"load capacitor, trimmed in simulation so that with its switch it weighs {2**k} LSB"
-    devs.append(("p", f"pc{k}", "pmos_slvt", cap[k], D, f"load{k}", D, D, why))
+        why = f"load inverter, trimmed in simulation so that with its switch it weighs {2**k} LSB at every carry"
+    devs.append(("p", f"pc{k}", "pmos_slvt", cap[k], f"dump{k}", f"load{k}", D, D, why))
+    devs.append(("n", f"nc{k}", "nmos_slvt", 8, f"dump{k}", f"load{k}", S, S,
+                 "load inverter pull-down, minimum: dump<k> is driven, so no device has source and drain on one net"))
 for k in range(7):
     devs.append(("p", f"pk{k}", "pmos_slvt", 8, f"load{k}", f"c{k}", D, D,
                  "parks load node at vdd while the bit is off, so it never floats"))
@@ -36,7 +38,8 @@ devs += [
  ("p", "pd1", "pmos_slvt", 8,   "dly1", "in", D, D, "rise delay input, minimum"),
  ("n", "nd1", "nmos_slvt", 8,   "dly1", "in", "dly1_s", S, "two in series: slow fall of dly1"),
  ("n", "nd2", "nmos_slvt", 8,   "dly1_s", "in", S, S, "two in series: slow fall of dly1"),
- ("n", "ncx", "nmos_slvt", 270, S, "dly1", S, S, "fixed delay capacitor, sets code 0 near -7 % duty at ff"),
+ ("n", "ncx", "nmos_slvt", 265, "dumpx", "dly1", S, S, "fixed delay load, sets code 0 near -7.5 % duty at ff"),
+ ("p", "pcx", "pmos_slvt", 8,   "dumpx", "dly1", D, D, "drives dumpx high, so ncx is an inverter and not a shorted capacitor"),
  ("p", "pd2", "pmos_slvt", 8,   "dly2", "dly1", D, D, "8 fins minimum"),
  ("n", "nd3", "nmos_slvt", 8,   "dly2", "dly1", S, S, "8 fins minimum"),
  ("p", "ph1", "pmos_slvt", 16,  "hold_s", "ramp_n", D, D, "lets rise_n go high only after ramp has risen"),
@@ -51,7 +54,7 @@ devs += [
 lines = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
  "T {dcc_buf  Duty-cycle corrector, 7-bit falling-edge delay} -400 -460 0 0 0.4 0.4 {}",
  "T {Drawn by tools/schematics/dcc_buf.py: edit the device list there.} -400 -490 0 0 0.2 0.2 {}",
- "T {ramp is charged by one weak pfet into the selected MOS capacitors, so the code sets its rise and the falling output edge. Bits 0 to 2 carry a dummy switch that is on while the bit is off, because an 8-fin switch alone loads ramp by more than one LSB. The rising output edge comes from a fixed delay (dly1, dly2, rise_n) through the NOR and does not see the code. rise_n can rise only after ramp_n has fallen, so the fixed path never cuts the ramp short. It floats between its edges for part of each cycle.} -400 -420 0 0 0.22 0.22 {}",
+ "T {ramp is charged by one weak pfet into the gates of the selected load inverters, so the code sets its rise and the falling output edge. The loads are inverters with a driven output (dump<k>) and not MOS capacitors, because a kit device with source and drain on one net makes the operating point of the whole lane singular. Bits 0 to 2 carry a dummy switch that is on while the bit is off, because an 8-fin switch alone loads ramp by more than one LSB. The rising output edge comes from a fixed delay (dly1, dly2, rise_n) through the NOR and does not see the code. rise_n can rise only after ramp_n has fallen, so the fixed path never cuts the ramp short. It floats between its edges for part of each cycle.} -400 -420 0 0 0.22 0.22 {}",
  "C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}",
  "C {opin.sym} -250 -300 0 0 {name=p2 lab=out}",
 ]
