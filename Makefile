@@ -44,9 +44,10 @@ pytest: setup netlists
 signoff: setup netlists
 	signoff run $(CONFIG)
 
-test: pytest signoff
-	@echo "---- signoff/pending"
-	@cat signoff/pending
+# The pending list is printed whatever the verdict, and the verdict is kept.
+test: pytest netlists
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -97,8 +97,9 @@ HARMLESS = re.compile(r"^\s*warning:\s*(singular matrix|.*(gmin|source) stepping
 def check_log(text):
     """Raise on any ngspice error, abort or failed step in a run log.
 
-    The kit's MOS capacitors make the operating point singular until gmin
-    stepping resolves it, so those warnings alone pass.
+    ASAP7 operating points often pass through singular pivots and failed
+    gmin or source stepping on the way to a solution, so those warnings
+    alone pass; the run must still reach its transient.
     """
     if not text.strip():
         raise DccCodeError("empty ngspice log")

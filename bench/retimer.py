@@ -306,11 +306,8 @@ def run_deck(env, name, lines, signals, stop):
 
 
 def header_lines(env, title):
-    # The operating point of some psel decks fails with a singular matrix at
-    # the internal node of dcc_buf's MOS capacitors, whose drain, source and
-    # bulk all sit on vdd. A 10 Gohm shunt on every node lets it converge.
     return [f"* {title} at {env['corner']}", lane.includes(env), ".include kit_cells.spice",
-            ".option rshunt=1e10", "", f"Vdd vdd 0 {env['vdd']}", ""]
+            "", f"Vdd vdd 0 {env['vdd']}", ""]
 
 
 # ---------------------------------------------------------------- slice clock load

@@ -33,10 +33,16 @@ The bit-0 step was 1.9 ps and the 7 to 8 step -2.1 ps, because an 8-fin switch a
 A 56 % input had 7 codes of headroom and a 42 % input 24. The capacitors were scaled down by about 10 % to a range of 16.5 %.
 
 ## 11. Whole-lane operating point did not converge
-In the whole lane, gmin stepping, source stepping and the transient operating point all failed, with singular-matrix warnings on the internal nodes of the corrector's MOS capacitors (drain and source on one net, and all four terminals on vdd where a load was parked). With ideal capacitors in their place the lane converged by source stepping. Load nodes are now parked at vdd while their bit is off, so none floats.
+In the whole lane, gmin stepping, source stepping and the transient operating point all failed, with singular-matrix warnings on the internal nodes of the corrector's MOS capacitors (kit pfets with source and drain on one net, and all four terminals on vdd where a load was parked). With ideal capacitors in their place the same lane converged by source stepping. The corrector's loads are now inverters whose outputs are driven (dump<k>), loaded through their gates, so no kit device has its source and drain on one net, and the fixed-delay capacitor became an inverter likewise. Load nodes are parked at vdd while their bit is off, so none floats. The lane's operating point now converges at tt, ss and ff in 1.5 to 2 minutes.
 
 ## 12. Second retime undefined at the operating point
 With the clocks static, the complementary retime's outputs are held only by their keepers, so the operating point could leave both lane-0 outputs low and the DAC tail off at t = 0. The lane bench sets lane 0's retimed data with .nodeset, so the DAC current flows in the operating point as planned.
 
 ## 13. Channel fit
 A first set of package losses gave 8.05 dB at 4 GHz, and the lossy ladder's twinax values were scaled by 0.993 to give 8.00 dB. A study with independent sqrt(f) series and f-shaped shunt branches in short cells reflected at -16 dB near 0.5 GHz, so each series R-L branch has a matching shunt R-C branch that keeps the cell at 50 ohm. The shunt loss therefore follows the series curve (sqrt(f) bending towards f) and not f alone.
+
+## 14. Lane measurement window past the last time point
+The first lane run at tt stopped in the energy measurement with "window 8e-09 to 2.8e-08 s is outside the run", because the nominal stop time, computed as 224 × 125 ps, lies a rounding error above the last time point of the run. The window now ends at the last time point of the run.
+
+## 15. Larger time steps abort on ASAP7
+With the largest time step at 2 to 5 ps, the retimer runs with the corrector aborted with "Timestep too small" at a kit inverter (psel 1 stopped at about 150 ps). Every transistor run keeps a largest step of 1 ps, which puts the 28 ns lane run near 28 CPU minutes at tt.
