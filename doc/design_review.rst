@@ -67,7 +67,8 @@ has a row in signoff/pending.
      - clk_mux4 selects the raw phase ahead of a buffer equal to clk_buf, and
        the first retime hands q and qb to the second with no inverter.
      - The retimer bench at every corner, psel 0 to 3 (rows retimer_latency,
-       retimer_setup and retimer_hold).
+       retimer_setup and retimer_hold): no lane off the table, worst setup
+       slack 95.4 ps at ss, worst hold slack 5.9 ps at ff (commit 35ab2d4).
    * - DR-6
      - Seven stages of 2-fin devices give 1.2 ps sigma of rising-edge skew a
        path, which the duty loop cannot see, and 7.1 ps of spread over 10
@@ -93,9 +94,10 @@ has a row in signoff/pending.
      - medium
      - One window is open at t = 0, the first 8 ns are not compared, and the
        run lasts 224 symbols.
-     - The lane bench prints bits_compared (at least 280) and
+     - The lane bench prints bits_compared (318 at every corner) and
        eye_width_change_ui, the change of eye width when 40 more symbols are
-       dropped.
+       dropped: 0.000, 0.000 and 0.019 UI at tt, ss and ff (commit 78a6a5e).
+       The ff figure is above the 0.01 UI the finding asked for and is open.
    * - DR-9
      - Two wording slips in the timing section of the plan.
      - low

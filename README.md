@@ -1,0 +1,73 @@
+# boxwood-dac
+
+boxwood-dac is a 16 Gb/s PAM4 transmit lane for short links between accelerator boards, designed at transistor level on the ASAP7 predictive FinFET PDK. It is a DAC-based, current-mode, quarter-rate transmitter after the design of A Cryo-CMOS DAC-based 40 Gb/s PAM4 Wireline Transmitter for Quantum Computing Applications (section II), moved to a 0.7 V supply, 0 to 105 °C and a 5-bit DAC, with duty-cycle correction on each clock phase. It sends 8 GBd over 0.5 m of twinax with package traces at both ends.
+
+## 1. Block diagram
+
+The figure shows the lane from the retimer to the far-end load. Every block below the data inputs is transistors in ngspice.
+
+```
+ d[23:0] @ 2 GHz (logic: PRBS7, Gray, level map, 3-tap FFE, 16:4, lane alignment)
+      |
+ +----v---------------------------------------------------------------------+
+ | tspc_dff x24 on clk_mux4 phase psel -> tspc_dff x48 on phase i+2         |
+ | pulse_and pairs: (phase i AND phase i+3) AND data, 48 switch gates       |
+ | dac_cell x6 (weights 1, 2, 4, 8, 8, 8), slvt tails from dac_bias         |
+ | ck0..ck270 -> dcc_buf (7-bit falling-edge delay) -> clk_buf              |
+ +----------------------------------+---------------------------------------+
+                                    | txp, txn (50 ohm to vdd, 150 fF)
+        package -> 0.5 m twinax -> package -> 150 fF per pin -> 100 ohm
+```
+
+The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoupling.
+
+## 2. Results
+
+The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout. Each names its bench and corner; the commit is the one that holds this README. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate.
+
+The table gives the figures of the last full `signoff run signoff/lane.toml`. Lane and channel figures come from commit 78a6a5e and retimer figures from commit 35ab2d4, all from the schematic.
+
+| Figure | Bench | tt | ss | ff | Specification |
+|---|---|---|---|---|---|
+| Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 318 | 0 / 318 | 0 / 318 | 0 errors, at least 254 bits |
+| Smallest far-end eye height (mV) | lane | 42.9 | 44.3 | 37.0 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.557 | 0.557 | 0.535 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 1.79 | 2.30 | 1.36 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.480 | 0.435 | 0.562 | at most 1.5 |
+| Eye width change with 40 more symbols dropped (UI) | lane | 0.000 | 0.000 | 0.019 | reported |
+| Corrector code (sweep at the corner) | lane | 82 | 75 | 88 | reported |
+| Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 101.5 / 6.8 | 95.4 / 8.1 | 104.8 / 5.9 | at least 0 (project rows) |
+| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
+| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
+
+Each lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bits) that reach the far end after the first 8 ns. The FFE taps (pre −0.012, main 0.817, post −0.171) are chosen by each lane run from the channel's pulse response, psel is 3 for the assumed t_rtl of 125 ps, and the corrector codes come from a short corrector sweep at the run's corner, because the logic's duty loop is not built yet.
+
+Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending.
+
+## 3. Sign-off
+
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. A whole run takes about 31 minutes on 8 cores, most of it the three 28 ns lane runs side by side (about 28 CPU minutes each).
+
+## 4. Use
+
+On a fresh machine of this kind, two commands do all the set-up and run the work:
+
+| Command | What it does |
+|---|---|
+| `make lane` | Installs the Python packages the benches import, netlists the cells and runs the lane bench at the typical corner, printing its figures |
+| `make test` | The same set-up, then the unit tests (pytest), `signoff run signoff/lane.toml` and the pending list |
+
+`make` alone only builds the netlists into build/. CI runs `bash .ci/run`, which calls `make test`.
+
+## 5. Files
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf cells (xschem) and the ASAP7 device symbols |
+| spice | Hand-written levels above the leaves, the channel and the supply network |
+| bench | Bench commands (lane, channel, retimer) and the corrector code sweep |
+| tools | Netlisting with wire loads, kit cell copies, stimulus and measurements, schematic drawing scripts |
+| tests | Unit tests, with their inputs in tests/cases |
+| signoff | Sign-off configuration, the copy of the locked limits and the pending list |
+| doc | Datasheet, design review table, design notes and plots |

@@ -1,0 +1,104 @@
+# boxwood-dac PAM4 transmit lane datasheet
+
+Pre-layout, ASAP7 predictive FinFET PDK. Every figure in this datasheet comes from the schematic (xschem leaf cells with 0.15 fF of estimated wire load on each local net), and each names the bench and corner that produced it.
+
+## 1. Design
+
+The lane sends 8 GBd PAM4 (16 Gb/s) over 0.5 m of twinax with package traces at both ends. The logic turns each 32-bit word into sixteen 5-bit DAC codes, serialises them 16:4 at 2 GHz and presents 24 data bits, four lanes of six slices. From the retimer onwards every block is transistors.
+
+Each data bit is sampled by a TSPC flip-flop on the phase that clk_mux4 selects (psel), then retimed by a pair of TSPC flip-flops (true and complementary) on phase i+2 for lane i. Two overlapping 2 GHz phases, phase i AND phase i+3, make a 1-UI window, and a second AND gate passes the window to one of the two switches of the lane's pair in the DAC cell. Each DAC cell has one slvt tail and four switch pairs, one pair per lane, so the 4:1 selection happens in the DAC's own switches and no multiplexer is stacked on the output. Slices 0 to 2 carry the binary bits (weights 1, 2 and 4) and slices 3 to 5 the unary bits (weight 8 each), so a code drives 31 unit currents of 258 µA to txn or txp and the differential output is (2·code − 31) LSB.
+
+Each of the four bench phases passes a duty-cycle corrector (dcc_buf) and a clock buffer (clk_buf). The corrector moves only the falling edge of its phase, because the falling edge of phase k closes the window of lane k+1, while the rising edges keep the quadrature of the input phases.
+
+## 2. Changes from the published design
+
+The table lists where the lane departs from A Cryo-CMOS DAC-based 40 Gb/s PAM4 Wireline Transmitter for Quantum Computing Applications, and why.
+
+| Change | Reason |
+|---|---|
+| 0.7 V supply, slvt devices in the DAC | The output falls to about 0.33 V at the slow corner, so switch and tail share about 0.3 V |
+| Quarter-rate selection merged into each DAC cell | There is no headroom for a CML multiplexer stacked on a driver |
+| 5-bit DAC, 3 binary and 3 unary cells | 16 Gb/s over a short cable needs fewer levels, and the level-map trim recovers RLM |
+| 16:4 serialiser in the logic at 2 GHz in place of a 64:4 transistor multiplexer | ASAP7 logic closes 2 GHz, so the transistor path starts at the retimer |
+| 0 to 105 °C | Accelerator boards, not a cryostat |
+| Duty-cycle correction on each phase | The window is set by the phase duty, and 45 % input duty would give 100 ps UIs |
+
+## 3. Ports
+
+The lane top (tx_lane) has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | Die supply behind the package network |
+| ck0, ck90, ck180, ck270 | in | 2 GHz phases, 45 % duty in the specification's runs |
+| d[23:0] | in | 2 GHz data, d[4·s + i] is slice s and lane i |
+| psel[1:0] | in | Phase of the first retime |
+| dcc0[6:0] .. dcc3[6:0] | in | Corrector codes, code 0 the least delay |
+| cmp_clk, chop | in | Comparator clock and chopper state from the logic |
+| cmp[3:0] | out | Raw comparator decisions: 1 when the phase is high for more than half the period while chop is 0, inverted while chop is 1; only the logic restores the polarity |
+| ck_logic | out | Buffered ck0 that clocks the logic at 2 GHz |
+| iref | in | 100 µA reference |
+| txp, txn | out | Pads, 50 Ω to vdd and 150 fF each |
+
+The duty sense and the comparators are not built yet, so cmp_clk and chop end at the lane's boundary and cmp[3:0] is not driven.
+
+## 4. Blocks
+
+The leaf cells are xschem schematics and the levels above them hand-written SPICE.
+
+| Block | Form | Devices and sizing |
+|---|---|---|
+| tspc_dff | xschem | 13 slvt devices, clocked devices 8 to 12 fins, static q and qb |
+| clk_mux4 | xschem | NAND-NAND select of the raw phase, 44 devices, every one at least 8 fins |
+| pulse_and | xschem | NAND2 and inverter, 12 to 16 fins |
+| dac_cell | xschem | Tail 40 fins a unit, switches 20 fins a unit, weight 1, 2, 4 or 8 |
+| dac_bias | xschem | Replica switch over a 16-fin replica tail, 2 kΩ and 1 pF filter on vbias |
+| dcc_buf | xschem | Weak ramp pull-up into seven binary-weighted switched loads, fixed rising-edge path |
+| clk_buf | xschem | Two inverters, 12 and 48 fins |
+| term_pad | SPICE | 50 Ω × rspread to vdd, 150 fF × cspread |
+| slice, clock_path, tx_lane | SPICE | The levels of section 1 |
+| supply_net, channel | SPICE | Fixed at every corner: 0.1 Ω, 0.3 nH, 200 pF; RLGC twinax and package model |
+
+## 5. Channel
+
+The channel is two uncoupled 50 Ω lines (100 Ω differential). Each is a package trace of 4 mm, six lossy RLGC cells of twinax and a lossless T line that carries the bulk of the delay, then the far package trace. Each lossy cell has five parallel R-L branches in series (skin loss) and matching shunt R-C branches (dielectric loss); the shunt branches are matched to the series ones so that each short cell stays at 50 Ω, so the shunt loss follows the series curve rather than f alone. Pads and the far-end load are in the lane deck.
+
+The channel bench (commit 78a6a5e, no corners, run with --details) gives the loss below, 100 Ω differential source and load, pads excluded.
+
+| Frequency (GHz) | 1 | 2 | 4 | 8 | 16 |
+|---|---|---|---|---|---|
+| SDD21 loss (dB) | 3.54 | 5.32 | 8.00 | 12.59 | 20.17 |
+
+A 125 ps pulse arrives 2.19 ns after it is sent, with a first post-cursor of 0.21 and a pre-cursor of 0.014 of the main cursor.
+
+![Channel loss](plots/channel_loss.png)
+
+## 6. Results
+
+![Far-end eye at tt](plots/eye_tt.png)
+
+The table gives the figures of the last full `signoff run signoff/lane.toml`. Lane and channel figures come from commit 78a6a5e and retimer figures from commit 35ab2d4, all from the schematic.
+
+| Figure | Bench | tt | ss | ff | Specification |
+|---|---|---|---|---|---|
+| Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 318 | 0 / 318 | 0 / 318 | 0 errors, at least 254 bits |
+| Smallest far-end eye height (mV) | lane | 42.9 | 44.3 | 37.0 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.557 | 0.557 | 0.535 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 1.79 | 2.30 | 1.36 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.480 | 0.435 | 0.562 | at most 1.5 |
+| Eye width change with 40 more symbols dropped (UI) | lane | 0.000 | 0.000 | 0.019 | reported |
+| Corrector code (sweep at the corner) | lane | 82 | 75 | 88 | reported |
+| Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 101.5 / 6.8 | 95.4 / 8.1 | 104.8 / 5.9 | at least 0 (project rows) |
+| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
+| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
+
+Each lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bits) that reach the far end after the first 8 ns. The FFE taps (pre −0.012, main 0.817, post −0.171) are chosen by each lane run from the channel's pulse response, psel is 3 for the assumed t_rtl of 125 ps, and the corrector codes come from a short corrector sweep at the run's corner, because the logic's duty loop is not built yet.
+
+At ff the smallest eye width moves by 0.019 UI when 40 more symbols are dropped from the start, more than the 0.01 UI that design review DR-8 asked for. The cause is not known yet, and the case is open in doc/design_review.rst.
+
+The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved (about 55 mV at code 31 in a scratch run of the DAC with ideal gate drivers). Through the channel this shows in the eye only as edge ripple, but a make-before-break overlap in the pulse generator would remove it.
+
+## 7. Not built yet
+
+The StrongARM comparator, the duty sense, the SystemVerilog logic (registers, bring-up, duty loops, level-map trim), the real-number model, the dac, dcc, jitter, model, logic and flow benches, the four planted faults and the wire-load step are not built yet. Their rows are in signoff/pending with the reason for each.
