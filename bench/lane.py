@@ -11,7 +11,6 @@ non-zero when any simulation or measurement fails.
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,69 +24,17 @@ import dcc_code  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
+from benchdeck import (CLOCK_DRIVER, CYCLE, DATA_DRIVER, INPUT_DUTY, PHASE_START,  # noqa: E402
+                       SOURCE_EDGE, TIME_STEP, UI, BenchError, environment, includes,
+                       phase_points, pwl_source, run_ngspice)
 
 # ---------------------------------------------------------------- run settings
-UI             = 125e-12          # 8 GBd
-CYCLE          = 4 * UI           # 2 GHz phases and data
 SYMBOLS_RUN    = 224              # simulated length in symbols (28 ns)
 SKIP_TIME      = 8e-9             # supply network still ringing before this
 EXTRA_SKIP     = 40               # symbols dropped again for the settling check
 T_RTL          = 125e-12          # data change after ck0, a stated assumption
-PHASE_START    = -60e-12          # ck0 rose 60 ps before t = 0, so lane 0 is open
-INPUT_DUTY     = 0.45
-SOURCE_EDGE    = 20e-12           # PWL edge ahead of the kit inverters
-TIME_STEP      = 1e-12
 LEVELS         = stimulus.LEVELS_SPAN30
-UPPER_LEVELS   = ["term_pad", "slice", "clock_path", "tx_lane", "supply_net", "channel"]
-CLOCK_DRIVER   = "INVx4_ASAP7_75t_R"
-DATA_DRIVER    = "INVx2_ASAP7_75t_R"
 MARKER         = "lane_run_done"
-
-
-class BenchError(Exception):
-    pass
-
-
-# ---------------------------------------------------------------- environment
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    workdir.mkdir(parents=True, exist_ok=True)
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        (workdir / ".spiceinit").write_text(
-            "set num_threads=1\n"
-            f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
-        os.environ["SPICE_USERINIT_DIR"] = str(workdir)
-    for name in UPPER_LEVELS:
-        if not (ROOT / "build" / "spice" / f"{name}.spice").is_file():
-            raise BenchError(f"build/spice/{name}.spice is missing: run make first")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "cells": Path(os.environ["SIGNOFF_NETLIST"]),
-        "workdir": workdir,
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
-
-
-def run_ngspice(deck, workdir, marker=MARKER):
-    log = deck.with_suffix(".log")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited {done.returncode}; see {log}")
-    measure.check_log(text, marker)
-    return text
-
-
-def includes(env):
-    lines = [f".include {env['header']}", f".include {env['cells']}"]
-    lines += [f".include {ROOT / 'build' / 'spice' / name}.spice" for name in UPPER_LEVELS]
-    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- channel cursors
@@ -130,33 +77,6 @@ echo cursors_done
 
 
 # ---------------------------------------------------------------- stimulus
-def pwl_source(name, node, points):
-    return f"V{name} {node} 0 " + stimulus.pwl_text(points)
-
-
-def phase_points(phase, vdd, stop):
-    """Bench phase k before its kit inverter, which inverts it."""
-    high = INPUT_DUTY * CYCLE
-    rise = PHASE_START + phase * UI
-    while rise > 0:
-        rise -= CYCLE
-    points = []
-    level = lambda on: 0.0 if on else vdd
-    t = rise
-    first = True
-    while t < stop:
-        fall = t + high
-        if first:
-            points.append((0.0, level(t <= 0 < fall)))
-            first = False
-        for edge, on in ((t, True), (fall, False)):
-            if edge > 0:
-                points.append((edge, level(not on)))
-                points.append((edge + SOURCE_EDGE, level(on)))
-        t += CYCLE
-    return points
-
-
 def data_points(bits, vdd):
     """One data input before its kit inverter.
 
@@ -338,7 +258,7 @@ def main():
     bits, symbols, codes, frames = make_stimulus(taps, psel, cycles)
 
     deck, gate_names = lane_deck(env, frames, dcc, psel, stop)
-    run_ngspice(deck, env["workdir"])
+    run_ngspice(deck, env["workdir"], MARKER)
     figures = measure_lane(env, gate_names, bits, symbols, channel_delay, stop)
 
     print(f"psel = {psel}")

@@ -16,19 +16,19 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import dcc_code  # noqa: E402
 import kitcells  # noqa: E402
-import lane  # noqa: E402
+import benchdeck  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
-from lane import BenchError  # noqa: E402
+from benchdeck import BenchError  # noqa: E402
 
 # ---------------------------------------------------------------- run settings
-UI             = lane.UI
-CYCLE          = lane.CYCLE
-PHASE_START    = lane.PHASE_START
-SOURCE_EDGE    = lane.SOURCE_EDGE
-TIME_STEP      = lane.TIME_STEP
-CLOCK_DRIVER   = lane.CLOCK_DRIVER
-DATA_DRIVER    = lane.DATA_DRIVER
+UI             = benchdeck.UI
+CYCLE          = benchdeck.CYCLE
+PHASE_START    = benchdeck.PHASE_START
+SOURCE_EDGE    = benchdeck.SOURCE_EDGE
+TIME_STEP      = benchdeck.TIME_STEP
+CLOCK_DRIVER   = benchdeck.CLOCK_DRIVER
+DATA_DRIVER    = benchdeck.DATA_DRIVER
 LANES          = 4
 SLICES         = 6
 SLICE_WEIGHT   = 8                # heaviest switch-gate load of the six
@@ -243,7 +243,7 @@ def smallest_passing(offsets, delays, nominal):
 def clock_sources(vdd, stop, nodes=("ck0", "ck90", "ck180", "ck270")):
     lines = ["* phases through kit inverters"]
     for phase, name in enumerate(nodes):
-        lines.append(lane.pwl_source(f"ph{phase}", f"phin{phase}", lane.phase_points(phase, vdd, stop)))
+        lines.append(benchdeck.pwl_source(f"ph{phase}", f"phin{phase}", benchdeck.phase_points(phase, vdd, stop)))
         lines.append(f"Xdrv_ph{phase} 0 vdd phin{phase} {name} {CLOCK_DRIVER}")
     return lines
 
@@ -301,12 +301,12 @@ def read_run(path, names, stop):
 def run_deck(env, name, lines, signals, stop):
     deck = env["workdir"] / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    lane.run_ngspice(deck, env["workdir"], MARKER)
+    benchdeck.run_ngspice(deck, env["workdir"], MARKER)
     return read_run(env["workdir"] / f"{name}.dat", signals, stop)
 
 
 def header_lines(env, title):
-    return [f"* {title} at {env['corner']}", lane.includes(env), ".include kit_cells.spice",
+    return [f"* {title} at {env['corner']}", benchdeck.includes(env), ".include kit_cells.spice",
             "", f"Vdd vdd 0 {env['vdd']}", ""]
 
 
@@ -389,10 +389,10 @@ def flop_times(env, phase_load, select_load, buffer_delay):
     # corrector's MOS capacitors would add more than half to this deck's cost.
     clock_points = [(0.0, vdd)]
     for rise in edges:
-        fall = rise + lane.INPUT_DUTY * CYCLE
+        fall = rise + benchdeck.INPUT_DUTY * CYCLE
         clock_points += [(rise - SOURCE_EDGE / 2, vdd), (rise + SOURCE_EDGE / 2, 0.0),
                          (fall - SOURCE_EDGE / 2, 0.0), (fall + SOURCE_EDGE / 2, vdd)]
-    lines.append(lane.pwl_source("clock", "clockin", clock_points))
+    lines.append(benchdeck.pwl_source("clock", "clockin", clock_points))
     groups = math.ceil(len(copies) / FLOPS_PER_BUF)
     signals = {}
     for group in range(groups):
@@ -415,7 +415,7 @@ def flop_times(env, phase_load, select_load, buffer_delay):
             points += [(change - SOURCE_EDGE / 2, vdd * (1 - level)),
                        (change + SOURCE_EDGE / 2, vdd * level)]
             level = 1 - level
-        lines.append(lane.pwl_source(f"d{index}", f"din{index}", points))
+        lines.append(benchdeck.pwl_source(f"d{index}", f"din{index}", points))
         lines += [f"Xdrv_d{index} 0 vdd din{index} d{index} {DATA_DRIVER}",
                   f"Xflop{index} d{index} clk{index // FLOPS_PER_BUF} q{index} qb{index} vdd 0 tspc_dff",
                   f"Xload{index} q{index} vdd y{index} vdd 0 pulse_and"]
@@ -500,7 +500,7 @@ def retimer_run(env, code, psel, phase_load, select_load, words):
     for i in range(LANES):
         inverted = [1 - bit for bit in frames[i]]
         points = stimulus.pwl(inverted, change - CYCLE, CYCLE, SOURCE_EDGE, vdd)
-        lines.append(lane.pwl_source(f"d{i}", f"din{i}", points))
+        lines.append(benchdeck.pwl_source(f"d{i}", f"din{i}", points))
         lines.append(f"Xdrv_d{i} 0 vdd din{i} d{i} {DATA_DRIVER}")
 
     lines += slice_lines("d0 d1 d2 d3")
@@ -547,7 +547,7 @@ def check_run(data, psel, expected, compared, words, vdd, setup_time, hold_time)
 
 # ---------------------------------------------------------------- main
 def main():
-    env = lane.environment()
+    env = benchdeck.environment()
     vdd = env["vdd"]
     kitcells.write([CLOCK_DRIVER, DATA_DRIVER], env["workdir"])
 
@@ -555,7 +555,7 @@ def main():
     # the mid code and the code is then found on the phase's full load.
     phase_load, select_load, buffer_delay = slice_load(env, MID_CODE)
     code, _ = dcc_code.find_code(env["header"], env["cells"], env["workdir"] / "dcc_sweep",
-                                 duty=lane.INPUT_DUTY, period=CYCLE,
+                                 duty=benchdeck.INPUT_DUTY, period=CYCLE,
                                  load_farad=SLICES * phase_load)
     setup_time, hold_time = flop_times(env, phase_load, select_load, buffer_delay)
 

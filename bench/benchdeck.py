@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# benchdeck.py  Settings and deck pieces shared by the transistor benches
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+# ---------------------------------------------------------------- run settings
+UI             = 125e-12          # 8 GBd
+CYCLE          = 4 * UI           # 2 GHz phases and data
+PHASE_START    = -60e-12          # ck0 rose 60 ps before t = 0, so lane 0 is open
+INPUT_DUTY     = 0.45
+SOURCE_EDGE    = 20e-12           # PWL edge ahead of the kit inverters
+TIME_STEP      = 1e-12            # larger steps abort on ASAP7
+UPPER_LEVELS   = ["term_pad", "slice", "clock_path", "tx_lane", "supply_net", "channel"]
+CLOCK_DRIVER   = "INVx4_ASAP7_75t_R"
+DATA_DRIVER    = "INVx2_ASAP7_75t_R"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- environment
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (workdir / ".spiceinit").write_text(
+            "set num_threads=1\n"
+            f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+        os.environ["SPICE_USERINIT_DIR"] = str(workdir)
+    for name in UPPER_LEVELS:
+        if not (ROOT / "build" / "spice" / f"{name}.spice").is_file():
+            raise BenchError(f"build/spice/{name}.spice is missing: run make first")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "cells": Path(os.environ["SIGNOFF_NETLIST"]),
+        "workdir": workdir,
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def run_ngspice(deck, workdir, marker):
+    log = deck.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited {done.returncode}; see {log}")
+    measure.check_log(text, marker)
+    return text
+
+
+def includes(env):
+    lines = [f".include {env['header']}", f".include {env['cells']}"]
+    lines += [f".include {ROOT / 'build' / 'spice' / name}.spice" for name in UPPER_LEVELS]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- stimulus
+def pwl_source(name, node, points):
+    return f"V{name} {node} 0 " + stimulus.pwl_text(points)
+
+
+def phase_points(phase, vdd, stop):
+    """Bench phase k before its kit inverter, which inverts it."""
+    high = INPUT_DUTY * CYCLE
+    rise = PHASE_START + phase * UI
+    while rise > 0:
+        rise -= CYCLE
+    points = []
+    level = lambda on: 0.0 if on else vdd
+    t = rise
+    first = True
+    while t < stop:
+        fall = t + high
+        if first:
+            points.append((0.0, level(t <= 0 < fall)))
+            first = False
+        for edge, on in ((t, True), (fall, False)):
+            if edge > 0:
+                points.append((edge, level(not on)))
+                points.append((edge + SOURCE_EDGE, level(on)))
+        t += CYCLE
+    return points

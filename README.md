@@ -23,9 +23,9 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 ## 2. Results
 
-The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout. Each names its bench and corner; the commit is the one that holds this README. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate.
+The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate.
 
-The table gives the figures of the last full `signoff run signoff/lane.toml`. Lane and channel figures come from commit 78a6a5e and retimer figures from commit 35ab2d4, all from the schematic.
+The table gives the figures of a full `signoff run signoff/lane.toml`, each with its bench and corner. Lane and channel figures come from commit 78a6a5e and retimer figures from commit 35ab2d4.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|

@@ -77,7 +77,7 @@ A 125 ps pulse arrives 2.19 ns after it is sent, with a first post-cursor of 0.2
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
-The table gives the figures of the last full `signoff run signoff/lane.toml`. Lane and channel figures come from commit 78a6a5e and retimer figures from commit 35ab2d4, all from the schematic.
+The table gives the figures of a full `signoff run signoff/lane.toml`, each with its bench and corner, all from the schematic. Lane and channel figures come from commit 78a6a5e and retimer figures from commit 35ab2d4.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
