@@ -97,7 +97,7 @@ Each lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bi
 
 At ff the smallest eye width moves by 0.019 UI when 40 more symbols are dropped from the start, more than the 0.01 UI that design review DR-8 asked for. The cause is not known yet, and the case is open in doc/design_review.rst.
 
-The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved (about 55 mV at code 31 in a scratch run of the DAC with ideal gate drivers). Through the channel this shows in the eye only as edge ripple, but a make-before-break overlap in the pulse generator would remove it.
+The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved (about 55 mV at code 31 in a scratch run of the DAC alone, its gates driven through kit inverters). Through the channel this shows in the eye only as edge ripple, but a make-before-break overlap in the pulse generator would remove it.
 
 ## 7. Not built yet
 

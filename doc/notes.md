@@ -33,7 +33,7 @@ The bit-0 step was 1.9 ps and the 7 to 8 step -2.1 ps, because an 8-fin switch a
 A 56 % input had 7 codes of headroom and a 42 % input 24. The capacitors were scaled down by about 10 % to a range of 16.5 %.
 
 ## 11. Whole-lane operating point did not converge
-In the whole lane, gmin stepping, source stepping and the transient operating point all failed, with singular-matrix warnings on the internal nodes of the corrector's MOS capacitors (kit pfets with source and drain on one net, and all four terminals on vdd where a load was parked). With ideal capacitors in their place the same lane converged by source stepping. The corrector's loads are now inverters whose outputs are driven (dump<k>), loaded through their gates, so no kit device has its source and drain on one net, and the fixed-delay capacitor became an inverter likewise. Load nodes are parked at vdd while their bit is off, so none floats. The lane's operating point now converges at tt, ss and ff in 1.5 to 2 minutes.
+In the whole lane, gmin stepping, source stepping and the transient operating point all failed, with singular-matrix warnings on the internal nodes of the corrector's MOS capacitors (kit pfets with source and drain on one net, and all four terminals on vdd where a load was parked). With ideal capacitors in their place the same lane converged by source stepping. The corrector's loads are now inverters whose outputs are driven (dump<k>), loaded through their gates, so no kit device has its source and drain on one net, and the fixed-delay capacitor became an inverter likewise. Load nodes are parked at vdd while their bit is off, so none floats. With them the lane runs of the full sign-off run (commit 78a6a5e) reach their transient at tt, ss and ff. The operating point is still close to the edge at ss: in a scratch deck that solves it twice, the first solve at ss failed (source stepping and the transient operating point) and the second converged, and gmin stepping fails at every corner before source stepping succeeds.
 
 ## 12. Second retime undefined at the operating point
 With the clocks static, the complementary retime's outputs are held only by their keepers, so the operating point could leave both lane-0 outputs low and the DAC tail off at t = 0. The lane bench sets lane 0's retimed data with .nodeset, so the DAC current flows in the operating point as planned.
@@ -46,3 +46,15 @@ The first lane run at tt stopped in the energy measurement with "window 8e-09 to
 
 ## 15. Larger time steps abort on ASAP7
 With the largest time step at 2 to 5 ps, the retimer runs with the corrector aborted with "Timestep too small" at a kit inverter (psel 1 stopped at about 150 ps). Every transistor run keeps a largest step of 1 ps, which puts the 28 ns lane run near 28 CPU minutes at tt.
+
+## 16. Corrector codes went backwards at the carries
+After the loads became inverters, the 8-fin pull-down of each load inverter made bit 0 too heavy, and the 8-fin switches slowed bits 3 and up, so some carries stepped backwards. The ramp pull-up was raised to 12 fins, the switches of bits 3 to 6 to 16, 32, 48 and 96 fins, and the loads retrimmed.
+
+## 17. Corrector bit weights measured alone did not add up
+A bit weighed on its own from code 0 underestimates the upper bits, because the ramp slows as the total load grows. Each bit was trimmed on its own carry step, lowest bit first.
+
+## 18. Corrector step of 1.25 ps at ss
+From code 36 up, the steps at codes 4 modulo 8 reached 1.25 ps at ss, above the 1.2 ps that design review DR-3 allows, because bit 2 weighs more when the total load is large. The bit-2 load went from 63 to 59 fins, and the worst step at ss is now 1.13 ps over all 127 steps (scratch deck, schematic).
+
+## 19. Lane bench caught the wrong exception name
+bench/lane.py caught dcc_code.DccError, but the module raises DccCodeError, so a corrector failure would have ended in an AttributeError. The name was corrected before the first lane run.
