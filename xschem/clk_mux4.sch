@@ -6,7 +6,6 @@ S {}
 E {}
 T {clk_mux4  Phase select for the first retime clock} -400 -400 0 0 0.4 0.4 {}
 T {NAND-NAND select, so the rising edge passes one stacked pull-down and one pmos. Every device carries at least 8 fins.} -400 -360 0 0 0.25 0.25 {}
-T {Drawn by tools/schematics/leaf_cells.py: edit the size table there.} -400 -430 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -280 0 0 {name=pin0 lab=ck0}
 C {ipin.sym} -400 -240 0 0 {name=pin1 lab=ck90}
 C {ipin.sym} -400 -200 0 0 {name=pin2 lab=ck180}

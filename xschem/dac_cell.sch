@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by tools/schematics/dac_cell.py: edit the sizes there.} -300 -330 0 0 0.2 0.2 {}
 T {dac_cell  Quarter-rate CML DAC cell} -420 -420 0 0 0.4 0.4 {}
 T {Four switch pairs share one tail, one pair per lane. The tail carries weight x 258 uA.} -420 -380 0 0 0.25 0.25 {}
 C {ipin.sym} -420 -300 0 0 {name=p1 lab=sp0}

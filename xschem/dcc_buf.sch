@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {dcc_buf  Duty-cycle corrector, 7-bit falling-edge delay} -400 -460 0 0 0.4 0.4 {}
-T {Drawn by tools/schematics/dcc_buf.py: edit the device list there.} -400 -490 0 0 0.2 0.2 {}
 T {ramp is charged by one weak pfet into the gates of the selected load inverters, so the code sets its rise and the falling output edge. The loads are inverters with a driven output (dump<k>) and not MOS capacitors, because a kit device with source and drain on one net makes the operating point of the whole lane singular. Bits 0 to 2 carry a dummy switch that is on while the bit is off, because an 8-fin switch alone loads ramp by more than one LSB. The rising output edge comes from a fixed delay (dly1, dly2, rise_n) through the NOR and does not see the code. rise_n can rise only after ramp_n has fallen, so the fixed path never cuts the ramp short. It floats between its edges for part of each cycle.} -400 -420 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -250 -300 0 0 {name=p2 lab=out}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {pulse_and  AND gate of the pulse generator} -400 -400 0 0 0.4 0.4 {}
 T {Both window edges pass this gate, so the NAND and inverter are sized for equal rise and fall delays.} -400 -360 0 0 0.25 0.25 {}
-T {Drawn by tools/schematics/leaf_cells.py: edit the size table there.} -400 -430 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -280 0 0 {name=pin0 lab=a}
 C {ipin.sym} -400 -240 0 0 {name=pin1 lab=b}
 C {opin.sym} -400 -200 0 0 {name=pin2 lab=y}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {tspc_dff  Positive-edge TSPC flip-flop, true and complementary outputs} -400 -400 0 0 0.4 0.4 {}
 T {qb is the third-stage node and is held static by a weak keeper from q. Devices gated by clk carry at least 8 fins.} -400 -360 0 0 0.25 0.25 {}
-T {Drawn by tools/schematics/leaf_cells.py: edit the size table there.} -400 -430 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -280 0 0 {name=pin0 lab=d}
 C {ipin.sym} -400 -240 0 0 {name=pin1 lab=clk}
 C {opin.sym} -400 -200 0 0 {name=pin2 lab=q}
