@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +29,16 @@ DATA_DRIVER    = "INVx2_ASAP7_75t_R"
 
 class BenchError(Exception):
     pass
+
+
+# ---------------------------------------------------------------- CPU time
+def cpu_seconds():
+    """User and system CPU seconds of this script and every process it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 # ---------------------------------------------------------------- environment
