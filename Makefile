@@ -12,7 +12,7 @@ CELL_NETLISTS  := $(LEAVES:%=build/cells/%.spice)
 LEVEL_NETLISTS := $(LEVELS:%=build/spice/%.spice)
 FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
 
-.PHONY: all netlists setup lane test pytest signoff clean
+.PHONY: all netlists setup lane test pytest model-test signoff clean
 
 all: netlists
 
@@ -40,6 +40,9 @@ lane: setup netlists
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
+
+model-test: setup
+	$(PYTHON) -m pytest -q tests/test_model.py tests/test_model_params.py tests/test_model_eye.py
 
 signoff: setup netlists
 	signoff run $(CONFIG)
