@@ -58,3 +58,9 @@ From code 36 up, the steps at codes 4 modulo 8 reached 1.25 ps at ss, above the 
 
 ## 19. Lane bench caught the wrong exception name
 bench/lane.py caught dcc_code.DccError, but the module raises DccCodeError, so a corrector failure would have ended in an AttributeError. The name was corrected before the first lane run.
+
+## Model start-up raced the bench at time zero
+In the model self-test (tests/test_model.py, Icarus, real-number model, no corner) the case with ripple and uneven windows differed from its Python reference by 82 µV at the far end. The model planned its first windows at time zero either before or after the bench set the corrector codes, depending on the order of the time-zero processes. The model now starts at corrector code 0 and code 16 whatever the bench drives at time zero, and the live codes apply from slot 2, after which the case agrees within 2 µV.
+
+## Model far-end sum too slow for bring-up
+Summing the far end at every window edge took 2.5 s of the 3.9 s that a 1 µs model run with random data took in Icarus. v_far is now summed only at the lines of the wave file and when a bench calls far_end(), which leaves about 1.5 s a microsecond.
