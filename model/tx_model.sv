@@ -276,13 +276,13 @@ module tx_model (
     // ---------------------------------------------------------------- lookups
     function automatic real level_of(input int code);
         if (code < 0 || code > 31)
-            $fatal(1, "tx_model: DAC code %0d outside 0..31 at %t", code, $realtime);
+            $fatal(1, "tx_model: DAC code %0d outside 0..31 at %.3f ps", code, $realtime);
         return dac_level[code];
     endfunction
 
     function automatic real added_high_of(input int code);
         if (code < 0 || code > 127)
-            $fatal(1, "tx_model: corrector code %0d outside 0..127 at %t", code, $realtime);
+            $fatal(1, "tx_model: corrector code %0d outside 0..127 at %.3f ps", code, $realtime);
         return dcc_added_high[code];
     endfunction
 
@@ -323,19 +323,19 @@ module tx_model (
         // unknown only while the bench's own start-up runs at time zero
         if ($isunknown(checks_on)) begin
             if ($realtime > 0)
-                $fatal(1, "tx_model: checks_on is unknown at %t, the bench must drive it", $realtime);
+                $fatal(1, "tx_model: checks_on is unknown at %.3f ps, the bench must drive it", $realtime);
             return;
         end
         if (checks_on !== 1'b1)
             return;
-        if ($isunknown(d))        $fatal(1, "tx_model: d = %b is unknown at %t", d, $realtime);
-        if ($isunknown(psel))     $fatal(1, "tx_model: psel = %b is unknown at %t", psel, $realtime);
-        if ($isunknown(dcc0))     $fatal(1, "tx_model: dcc0 = %b is unknown at %t", dcc0, $realtime);
-        if ($isunknown(dcc1))     $fatal(1, "tx_model: dcc1 = %b is unknown at %t", dcc1, $realtime);
-        if ($isunknown(dcc2))     $fatal(1, "tx_model: dcc2 = %b is unknown at %t", dcc2, $realtime);
-        if ($isunknown(dcc3))     $fatal(1, "tx_model: dcc3 = %b is unknown at %t", dcc3, $realtime);
-        if ($isunknown(cmp_clk))  $fatal(1, "tx_model: cmp_clk is unknown at %t", $realtime);
-        if ($isunknown(chop))     $fatal(1, "tx_model: chop is unknown at %t", $realtime);
+        if ($isunknown(d))        $fatal(1, "tx_model: d = %b is unknown at %.3f ps", d, $realtime);
+        if ($isunknown(psel))     $fatal(1, "tx_model: psel = %b is unknown at %.3f ps", psel, $realtime);
+        if ($isunknown(dcc0))     $fatal(1, "tx_model: dcc0 = %b is unknown at %.3f ps", dcc0, $realtime);
+        if ($isunknown(dcc1))     $fatal(1, "tx_model: dcc1 = %b is unknown at %.3f ps", dcc1, $realtime);
+        if ($isunknown(dcc2))     $fatal(1, "tx_model: dcc2 = %b is unknown at %.3f ps", dcc2, $realtime);
+        if ($isunknown(dcc3))     $fatal(1, "tx_model: dcc3 = %b is unknown at %.3f ps", dcc3, $realtime);
+        if ($isunknown(cmp_clk))  $fatal(1, "tx_model: cmp_clk is unknown at %.3f ps", $realtime);
+        if ($isunknown(chop))     $fatal(1, "tx_model: chop is unknown at %.3f ps", $realtime);
     endtask
 
     always @(d or psel or dcc0 or dcc1 or dcc2 or dcc3 or cmp_clk or chop or checks_on)
@@ -374,11 +374,11 @@ module tx_model (
               : {bits[12 + lane], bits[16 + lane], bits[20 + lane]} == 3'b110 ? 2
               : {bits[12 + lane], bits[16 + lane], bits[20 + lane]} == 3'b111 ? 3 : -1;
         if (unary < 0)
-            $fatal(1, "tx_model: lane %0d unary bits (slices 3, 4, 5) = %b%b%b are not a thermometer code at %t",
+            $fatal(1, "tx_model: lane %0d unary bits (slices 3, 4, 5) = %b%b%b are not a thermometer code at %.3f ps",
                    lane, bits[12 + lane], bits[16 + lane], bits[20 + lane], $realtime);
         code += 8 * unary;
         if (code < 0 || code > 31)
-            $fatal(1, "tx_model: lane %0d code %0d outside 0..31 at %t", lane, code, $realtime);
+            $fatal(1, "tx_model: lane %0d code %0d outside 0..31 at %.3f ps", lane, code, $realtime);
         return code;
     endfunction
 
@@ -456,7 +456,7 @@ module tx_model (
             step_count--;
         end
         if (step_count == step_capacity)
-            $fatal(1, "tx_model: %0d channel steps pending at %t", step_count, $realtime);
+            $fatal(1, "tx_model: %0d channel steps pending at %.3f ps", step_count, $realtime);
         step_time[(step_first + step_count) % step_capacity] = time_s;
         step_size[(step_first + step_count) % step_capacity] = size;
         step_count++;
@@ -486,7 +486,7 @@ module tx_model (
         int position;
 
         if (edge_count == MAX_EDGES)
-            $fatal(1, "tx_model: window edge queue full at %t", $realtime);
+            $fatal(1, "tx_model: window edge queue full at %.3f ps", $realtime);
         position = edge_count;
         while (position > 0 && edge_time[position - 1] > time_s) begin
             edge_time[position]  = edge_time[position - 1];
@@ -506,7 +506,7 @@ module tx_model (
         real width;
         width = duty_of((lane + 3) % 4) * PERIOD - UI;
         if (width < 0.5 * UI || width > 1.5 * UI)
-            $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside 0.5 to 1.5 UI at %t",
+            $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside 0.5 to 1.5 UI at %.3f ps",
                    lane, width * 1e12, width / UI, $realtime);
         return width;
     endfunction

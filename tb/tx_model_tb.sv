@@ -112,9 +112,10 @@ module tx_model_tb;
         #5000 cmp_clk = 1;
         #1 expect_cmp(4'b0010, "rising edge, chop 1");
 
-        #1999 cmp_clk = 0;
-        #3000 chop = 0;
-        #5000 expect_cmp(4'b0010, "chop back to 0, no edge");
+        #999 chop = 0;
+        #1 expect_cmp(4'b0010, "chop back to 0 while cmp_clk is high");
+        #1000 cmp_clk = 0;
+        #8000 expect_cmp(4'b0010, "chop 0, no edge");
 
         #10000 cmp_clk = 1;
         #1 expect_cmp(4'b1011, "rising edge, chop 0");

@@ -275,7 +275,7 @@ def test_wave_start_and_stop(bench, tmp_path):
 def test_comparator_latches_on_rising_edge_only(bench, tmp_path):
     rc, text = simulate(bench, "+test=latch", f"+model_params={CASE}", cwd=tmp_path)
     assert rc == 0, text
-    assert "9 checks, 0 failures" in text
+    assert "10 checks, 0 failures" in text
 
 
 def settle_ratio(fraction):
