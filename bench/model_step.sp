@@ -1,0 +1,87 @@
+model_step  DAC code step through pads and channel
+* ----------------------------------------------------------------------------
+* model_step.sp  DAC code step through pads and channel
+* ----------------------------------------------------------------------------
+.include model_nets.spice
+.include model_step_stimulus.spice
+
+* ---------------------------------------------------------------- supplies and bias
+Vdd    vdd    0 {vdd}
+Vbench vbench 0 {vdd}
+Iref   vbench iref 100u
+Xbias  iref vbias vdd 0 dac_bias
+Cwire_vbias vbias 0 'cwire*cspread'
+
+* ---------------------------------------------------------------- switch gates
+* Lane 0 steps from code 0 to 31 and lanes 1 to 3 stay off. Each switch gate
+* is driven by a pulse_and, as in the slice, fed from a kit inverter.
+Xdone0  0 vbench inone  done0  INVx2_ASAP7_75t_R
+Xdzero0 0 vbench inzero dzero0 INVx2_ASAP7_75t_R
+Xgn0 vdd done0  sn0 vdd 0 pulse_and
+Xgp0 vdd dzero0 sp0 vdd 0 pulse_and
+Xdone1  0 vbench inone  done1  INVx2_ASAP7_75t_R
+Xdzero1 0 vbench inzero dzero1 INVx2_ASAP7_75t_R
+Xgn1 vdd done1  sn1 vdd 0 pulse_and
+Xgp1 vdd dzero1 sp1 vdd 0 pulse_and
+Xdone2  0 vbench inone  done2  INVx2_ASAP7_75t_R
+Xdzero2 0 vbench inzero dzero2 INVx2_ASAP7_75t_R
+Xgn2 vdd done2  sn2 vdd 0 pulse_and
+Xgp2 vdd dzero2 sp2 vdd 0 pulse_and
+Xdone3  0 vbench inone  done3  INVx2_ASAP7_75t_R
+Xdzero3 0 vbench inzero dzero3 INVx2_ASAP7_75t_R
+Xgn3 vdd done3  sn3 vdd 0 pulse_and
+Xgp3 vdd dzero3 sp3 vdd 0 pulse_and
+Xdone4  0 vbench inone  done4  INVx2_ASAP7_75t_R
+Xdzero4 0 vbench inzero dzero4 INVx2_ASAP7_75t_R
+Xgn4 vdd done4  sn4 vdd 0 pulse_and
+Xgp4 vdd dzero4 sp4 vdd 0 pulse_and
+Xdone5  0 vbench inone  done5  INVx2_ASAP7_75t_R
+Xdzero5 0 vbench inzero dzero5 INVx2_ASAP7_75t_R
+Xgn5 vdd done5  sn5 vdd 0 pulse_and
+Xgp5 vdd dzero5 sp5 vdd 0 pulse_and
+
+Cwire_sn0 sn0 0 'cwire*cspread'
+Cwire_sp0 sp0 0 'cwire*cspread'
+Cwire_sn1 sn1 0 'cwire*cspread'
+Cwire_sp1 sp1 0 'cwire*cspread'
+Cwire_sn2 sn2 0 'cwire*cspread'
+Cwire_sp2 sp2 0 'cwire*cspread'
+Cwire_sn3 sn3 0 'cwire*cspread'
+Cwire_sp3 sp3 0 'cwire*cspread'
+Cwire_sn4 sn4 0 'cwire*cspread'
+Cwire_sp4 sp4 0 'cwire*cspread'
+Cwire_sn5 sn5 0 'cwire*cspread'
+Cwire_sp5 sp5 0 'cwire*cspread'
+
+* ---------------------------------------------------------------- cells, pads and channel
+Xdac0 sp0 0 0 0 sn0 0 0 0 txp txn vbias 0 dac_cell weight=1
+Xdac1 sp1 0 0 0 sn1 0 0 0 txp txn vbias 0 dac_cell weight=2
+Xdac2 sp2 0 0 0 sn2 0 0 0 txp txn vbias 0 dac_cell weight=4
+Xdac3 sp3 0 0 0 sn3 0 0 0 txp txn vbias 0 dac_cell weight=8
+Xdac4 sp4 0 0 0 sn4 0 0 0 txp txn vbias 0 dac_cell weight=8
+Xdac5 sp5 0 0 0 sn5 0 0 0 txp txn vbias 0 dac_cell weight=8
+Xpadp txp vdd 0 term_pad
+Xpadn txn vdd 0 term_pad
+Xch   txp txn rxp rxn 0 channel
+Cfp   rxp 0 150f
+Cfn   rxn 0 150f
+Rfar  rxp rxn 100
+
+.save v(txp) v(txn) v(rxp) v(rxn) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5)
+.options noinit noopiter gminsteps=0
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 6.6n 0 1p
+let near = v(txp) - v(txn)
+let far = v(rxp) - v(rxn)
+let gate0 = v(sn0)
+let gate1 = v(sn1)
+let gate2 = v(sn2)
+let gate3 = v(sn3)
+let gate4 = v(sn4)
+let gate5 = v(sn5)
+wrdata model_step.dat near far gate0 gate1 gate2 gate3 gate4 gate5
+echo model_step_done
+.endc
+.end
