@@ -58,3 +58,18 @@ From code 36 up, the steps at codes 4 modulo 8 reached 1.25 ps at ss, above the 
 
 ## 19. Lane bench caught the wrong exception name
 bench/lane.py caught dcc_code.DccError, but the module raises DccCodeError, so a corrector failure would have ended in an AttributeError. The name was corrected before the first lane run.
+
+## Far-end step still settling at the end of its record
+The channel model keeps its delay (2.08 ns in the T line and about 26 ps in each package trace), so the far-end step reaches half its final value 2.21 ns after the DAC's switching instant. Its skin-effect tail then settles slowly. In the model_blocks bench (schematic) the step is 0.918 of the near-end step 4 ns after the switching instant at ss and 0.949 at 6.4 ns at tt, ss and ff, against a DC ratio of 0.997. The record was lengthened to 6.4 ns. Not fixed: settling to within 1 % of the DC ratio would need a record of about 100 ns, so the model's far-end levels after long runs of one symbol sit about 5 % low.
+
+## Window edges move apart with the die supply
+In the model_blocks bench (schematic, corrector at its 50 % code), 35 mV more die supply moves the falling switch-gate edges 5.6 ps earlier at ss but the rising edges 0.8 ps later, so each window narrows by 6.4 ps. At tt and ff the falling edges move 3.7 and 2.4 ps and the rising edges 0.6 ps later. The model has one edge shift per volt, taken as the mean of the two (-0.069 ps/mV at ss), so it moves the symbol boundaries but does not narrow the windows. Not fixed.
+
+## Slow operating point of the parallel corrector deck
+In a corrector deck of two clock paths at ss the first Newton solve failed and dynamic gmin stepping then took about 1000 iterations, 9.5 of the deck's 24 CPU s. With gmin stepping skipped (noopiter, gminsteps=0) source stepping solved it in 1.0 CPU s. Every deck of the model_blocks bench uses these options.
+
+## Leakage in the clock-load charge
+While a phase is low at ss, about 11 uA of gate leakage flows through the clock pins of six slices. Integrated over the 150 ps after the falling edge, it added about 2.5 fF to a load of 54 fF in the model_blocks bench (schematic). The edge charge now takes off the leakage read before and after each edge.
+
+## Corrector table from every fourth code
+One parallel path of the corrector with its loads costs about 1.7 CPU s at ss for the 0.48 ns run, so all 128 codes would take about 220 CPU s. The model_blocks bench measures every fourth code and code 127, each against its own phase at code 0, and interpolates linearly between them. A scratch run of codes 64 to 83 at tt (schematic) put the interpolation error within 0.10 ps and the single steps between 0.63 and 0.91 ps, where the mean steps over groups of four were 0.78 to 0.80 ps, so the bench's largest step reads about 15 % under the largest single step.
