@@ -212,3 +212,125 @@ def test_pwl_text_round_trip():
     assert lines[-1].endswith(")")
     numbers = [float(word) for line in lines[1:-1] for word in line[1:].split()]
     assert np.allclose(np.reshape(numbers, (-1, 2)), points, rtol=1e-11, atol=0)
+
+
+# ---------------------------------------------------------------- integer FFE
+SPAN30 = (1, 11, 21, 31)
+
+
+def test_ffe_int_main_tap_alone_keeps_the_level_map():
+    assert [stimulus.ffe_code_int(SPAN30, (0, 127, 0), 0, symbol, 0) for symbol in range(4)] == [1, 11, 21, 31]
+
+
+def test_ffe_int_by_hand():
+    # -10*31 + 100*(-29) - 18*(-29) = -2688, (3968 - 2688 + 128) / 256 = 5.5
+    assert stimulus.ffe_code_int(SPAN30, (-10, 100, -18), 3, 0, 0) == 5
+    # pre on the successor, post on the predecessor: swapping them gives 3
+    assert stimulus.ffe_code_int(SPAN30, (-10, 100, -18), 0, 0, 3) == 3
+
+
+def test_ffe_int_rounds_half_up():
+    # all taps 0 leaves exactly 15.5
+    assert stimulus.ffe_code_int(SPAN30, (0, 0, 0), 2, 1, 0) == 16
+
+
+def test_ffe_int_clamps_both_ends():
+    assert stimulus.ffe_code_int(SPAN30, (127, 127, 127), 3, 3, 3) == 31
+    assert stimulus.ffe_code_int(SPAN30, (127, 127, 127), 0, 0, 0) == 0
+    assert stimulus.ffe_code_int(SPAN30, (-128, -128, -128), 0, 0, 0) == 31
+
+
+@pytest.mark.parametrize("levels, taps", [
+    ((1, 11, 21), (0, 127, 0)),
+    ((1, 11, 21, 32), (0, 127, 0)),
+    (SPAN30, (0, 128, 0)),
+    (SPAN30, (0, 100)),
+    (SPAN30, (0.5, 100, 0)),
+])
+def test_ffe_int_rejects_bad_settings(levels, taps):
+    with pytest.raises(ValueError):
+        stimulus.ffe_code_int(levels, taps, 0, 0, 0)
+
+
+def test_ffe_table_order():
+    taps = (-10, 100, -18)
+    table = stimulus.ffe_table_int(SPAN30, taps)
+    assert len(table) == 64
+    assert table[0b110000] == 5
+    assert table[0b000011] == 3
+    assert table[16 * 2 + 4 * 1 + 3] == stimulus.ffe_code_int(SPAN30, taps, 2, 1, 3)
+
+
+def test_ffe_codes_use_both_neighbours():
+    codes = stimulus.ffe_codes_int([3, 0, 3], SPAN30, (-10, 100, -18), predecessor=0, successor=0)
+    assert codes[1] == stimulus.ffe_code_int(SPAN30, (-10, 100, -18), 3, 0, 3)
+    assert codes[0] == stimulus.ffe_code_int(SPAN30, (-10, 100, -18), 0, 3, 0)
+    assert codes[2] == stimulus.ffe_code_int(SPAN30, (-10, 100, -18), 0, 3, 0)
+
+
+# ---------------------------------------------------------------- tap quantiser
+def test_quantise_post_only():
+    assert stimulus.quantise_taps(stimulus.ffe_taps((0.0, 1.0, 0.5))) == (0, 85, -43)
+
+
+def test_quantise_pre_only():
+    assert stimulus.quantise_taps(stimulus.ffe_taps((0.5, 1.0, 0.0))) == (-43, 85, 0)
+
+
+def test_quantise_gives_back_a_step():
+    # -25.6, 76.8, -25.6 round to 129 in all, and pre gives back its step
+    assert stimulus.quantise_taps((-0.2, 0.6, -0.2)) == (-25, 77, -26)
+
+
+def test_quantise_holds_main_to_127():
+    assert stimulus.quantise_taps((0.0, 1.0, 0.0)) == (0, 127, 0)
+
+
+def test_quantise_channel_taps_stay_in_range():
+    taps = stimulus.quantise_taps(stimulus.ffe_taps((0.1, 0.6, 0.25, 0.05)))
+    assert abs(taps[0]) + taps[1] + abs(taps[2]) <= 128
+    assert taps[0] < 0 and taps[2] < 0 and taps[1] > 64
+
+
+@pytest.mark.parametrize("taps", [
+    (0.0, float("nan"), 0.0),
+    (0.0, 1.0),
+    (0.1, -0.5, 0.1),
+    (-0.3, 0.6, -0.3),
+])
+def test_quantise_rejects_bad_taps(taps):
+    with pytest.raises(ValueError):
+        stimulus.quantise_taps(taps)
+
+
+# ---------------------------------------------------------------- logic words and d
+def test_word_bits_first_bit_is_bit_31():
+    assert stimulus.word_bits([0x80000001]) == [1] + [0] * 30 + [1]
+    with pytest.raises(ValueError):
+        stimulus.word_bits([1 << 32])
+
+
+def test_prbs7_words_follow_the_bit_stream():
+    words = stimulus.prbs7_words(5)
+    assert stimulus.word_bits(words) == stimulus.prbs7(160)
+    assert words[0] >> 25 == int("".join(map(str, stimulus.prbs7(7))), 2)
+
+
+def test_logic_d_by_hand():
+    bits = stimulus.gray_decode([0, 1, 2, 3, 3, 2, 1, 0])
+    # lane 0 code 1, lane 1 code 11, lane 2 code 21, lane 3 code 31
+    first = (1 << 0) | (1 << 1 | 1 << 5 | 1 << 13) | (1 << 2 | 1 << 10 | 1 << 14 | 1 << 18) \
+        | (1 << 3 | 1 << 7 | 1 << 11 | 1 << 15 | 1 << 19 | 1 << 23)
+    frames = stimulus.logic_d(bits, 1, SPAN30, (0, 127, 0))
+    assert len(frames) == 2
+    assert frames[0] == first
+
+
+def test_logic_d_holds_back_lanes_2_and_3_at_psel_3():
+    bits = stimulus.gray_decode([0, 1, 2, 3, 3, 2, 1, 0])
+    frames = stimulus.logic_d(bits, 3, SPAN30, (0, 127, 0))
+    lanes_23_idle = (1 << 14 | 1 << 18) | (1 << 15 | 1 << 19)
+    assert len(frames) == 3
+    assert frames[0] == (1 << 0) | (1 << 1 | 1 << 5 | 1 << 13) | lanes_23_idle
+    # the last cycle: codes 11 and 1 on the held lanes, code 16 on lanes 0 and 1
+    assert frames[2] == (1 << 2 | 1 << 6 | 1 << 14) | (1 << 3) | (1 << 12 | 1 << 16) | (1 << 13 | 1 << 17)

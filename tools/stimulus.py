@@ -101,6 +101,111 @@ def apply_ffe(symbols, levels, taps):
     return codes
 
 
+# ---------------------------------------------------------------- integer FFE
+# The logic's table rule: taps are 8-bit signed in units of 1/128 around the
+# DAC zero of 15.5 codes, and 3968 = 15.5 * 256.
+TAP_UNIT = 128
+TAP_MIN = -128
+TAP_MAX = 127
+TABLE_SIZE = 64
+
+
+def _check_levels(levels):
+    if len(levels) != 4:
+        raise ValueError(f"a level map has 4 codes, not {len(levels)}")
+    for level in levels:
+        if int(level) != level or not 0 <= level <= MAX_CODE:
+            raise ValueError(f"level {level} is not a code 0..{MAX_CODE}")
+
+
+def _check_int_taps(taps):
+    if len(taps) != 3:
+        raise ValueError(f"three taps (pre, main, post) expected, not {len(taps)}")
+    for tap in taps:
+        if int(tap) != tap or not TAP_MIN <= tap <= TAP_MAX:
+            raise ValueError(f"tap {tap} is not an 8-bit signed integer")
+
+
+def ffe_code_int(levels, taps, successor, symbol, predecessor):
+    """DAC code of one symbol by the logic's integer FFE rule.
+
+    code = clamp(floor((3968 + sum t_j*(2*L(s_j) - 31) + 128) / 256), 0, 31)
+    with the pre tap on the successor and the post tap on the predecessor.
+    """
+    _check_levels(levels)
+    _check_int_taps(taps)
+    pre, main, post = (int(tap) for tap in taps)
+    total = 3968 + 128
+    for tap, neighbour in ((pre, successor), (main, symbol), (post, predecessor)):
+        if neighbour not in range(4):
+            raise ValueError(f"symbol {neighbour} outside 0..3")
+        total += tap * (2 * int(levels[neighbour]) - 31)
+    return min(max(total // 256, 0), MAX_CODE)
+
+
+def ffe_table_int(levels, taps):
+    """The 64 table codes, index 16*successor + 4*symbol + predecessor."""
+    return [ffe_code_int(levels, taps, index >> 4, (index >> 2) & 3, index & 3)
+            for index in range(TABLE_SIZE)]
+
+
+def ffe_codes_int(symbols, levels, taps, predecessor=0, successor=0):
+    """Integer FFE codes of a symbol sequence.
+
+    predecessor and successor stand in for the neighbours outside the
+    sequence.
+    """
+    table = ffe_table_int(levels, taps)
+    padded = [predecessor] + [int(symbol) for symbol in symbols] + [successor]
+    return [table[16 * padded[n + 2] + 4 * padded[n + 1] + padded[n]]
+            for n in range(len(symbols))]
+
+
+def quantise_taps(taps):
+    """Float taps (pre, main, post) to integer taps in 1/128.
+
+    Each tap is rounded to the nearest step (halves away from zero), main is
+    held to 127, and where rounding has pushed |pre| + main + |post| past
+    128 the tap rounded up the most gives back one step.
+    """
+    if len(taps) != 3:
+        raise ValueError(f"three taps (pre, main, post) expected, not {len(taps)}")
+    values = [float(tap) for tap in taps]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"taps {taps} are not all finite")
+    if values[1] <= 0:
+        raise ValueError(f"main tap {values[1]} is not positive")
+    if sum(abs(value) for value in values) > 1 + 1e-9:
+        raise ValueError(f"|pre| + main + |post| of {taps} exceeds 1")
+
+    scaled = [value * TAP_UNIT for value in values]
+    steps = [int(math.copysign(math.floor(abs(value) + 0.5), value)) for value in scaled]
+    steps[1] = min(steps[1], TAP_MAX)
+    while sum(abs(step) for step in steps) > TAP_UNIT:
+        excess = [abs(step) - abs(value) for step, value in zip(steps, scaled)]
+        worst = max(range(3), key=lambda k: (excess[k], -k))
+        steps[worst] -= 1 if steps[worst] > 0 else -1
+    return tuple(steps)
+
+
+# ---------------------------------------------------------------- words
+def word_bits(words):
+    """Bits of 32-bit words, bit 31 of each word first."""
+    bits = []
+    for word in words:
+        if int(word) != word or not 0 <= word < 1 << 32:
+            raise ValueError(f"word {word} is not 32-bit")
+        bits.extend((int(word) >> (31 - k)) & 1 for k in range(32))
+    return bits
+
+
+def prbs7_words(count, seed=0x7F):
+    """Words of 32 consecutive PRBS7 bits, the first bit in bit 31."""
+    bits = prbs7(32 * count, seed)
+    return [int("".join(str(bit) for bit in bits[32 * n:32 * n + 32]), 2)
+            for n in range(count)]
+
+
 # ---------------------------------------------------------------- thermometer
 def thermometer(code):
     """Slice bits (b0, b1, b2, u0, u1, u2) of a 5-bit code.
@@ -150,6 +255,25 @@ def serialise(codes, psel, fill_code=MID_CODE):
                 frame[LANES * slice_index + lane] = bits[slice_index]
         frames.append(frame)
     return frames
+
+
+def frame_value(frame):
+    """A frame of 24 slice bits as the integer d[23:0]."""
+    if len(frame) != SLICES * LANES:
+        raise ValueError(f"a frame has {SLICES * LANES} bits, not {len(frame)}")
+    return sum(int(bit) << position for position, bit in enumerate(frame))
+
+
+def logic_d(bits, psel, levels, taps, predecessor=0, successor=0):
+    """d[23:0] of every 2 GHz cycle for a bit stream, as the logic sends it.
+
+    Gray PAM4, the integer FFE table rule, the thermometer code and the lane
+    alignment of psel. Lanes held back by the alignment carry code 16 in
+    their first cycle.
+    """
+    symbols = gray_encode(bits)
+    codes = ffe_codes_int(symbols, levels, taps, predecessor, successor)
+    return [frame_value(frame) for frame in serialise(codes, psel)]
 
 
 def choose_psel(t_rtl, period=500e-12):
