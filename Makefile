@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile  Netlists, typical lane and tests
+# Makefile  Netlists, typical lane, logic bench and tests
 # ----------------------------------------------------------------------------
 
 LEAVES   := tspc_dff clk_mux4 pulse_and dac_cell dac_bias dcc_buf clk_buf
@@ -7,12 +7,14 @@ LEVELS   := term_pad slice clock_path tx_lane
 FIXED    := supply_net channel
 PYTHON   ?= python3
 CONFIG   := signoff/lane.toml
+RTL      := reset_sync word_source ffe_entry ffe_table lane_align reg_file duty_loop bringup tx_logic
 
 CELL_NETLISTS  := $(LEAVES:%=build/cells/%.spice)
 LEVEL_NETLISTS := $(LEVELS:%=build/spice/%.spice)
 FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
+RTL_SOURCES    := $(RTL:%=rtl/%.sv)
 
-.PHONY: all netlists setup lane test pytest signoff clean
+.PHONY: all netlists setup lane logic lint-logic test pytest signoff clean
 
 all: netlists
 
@@ -37,6 +39,18 @@ setup:
 
 lane: setup netlists
 	signoff sim $(CONFIG) lane --corner tt
+
+# ---------------------------------------------------------------- logic
+logic: setup
+	$(PYTHON) bench/logic.py
+
+# Any Yosys warning is an error, and no latch may be left after proc.
+lint-logic:
+	@mkdir -p build/lint
+	yosys -q -e '.*' -l build/lint/yosys.log -p "read_slang $(RTL_SOURCES); \
+	    hierarchy -check -top tx_logic; proc; opt_clean; check -assert; \
+	    select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr"
+	verilator --lint-only -Wall --top-module tx_logic $(RTL_SOURCES)
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
