@@ -58,3 +58,12 @@ From code 36 up, the steps at codes 4 modulo 8 reached 1.25 ps at ss, above the 
 
 ## 19. Lane bench caught the wrong exception name
 bench/lane.py caught dcc_code.DccError, but the module raises DccCodeError, so a corrector failure would have ended in an AttributeError. The name was corrected before the first lane run.
+
+## Register writes lost after the reset release
+The first bring-up cases of the logic bench wrote settle and timeout on the first two clk edges after rst_n rose, while the reset synchroniser still held the logic in reset. Both writes were lost, and the comparator stand-in saw cmp_clk 64 clk after a code change where settle 3 asks for 12. The logic accepts writes from the third rising edge after rst_n rises, which the logic's description now states, and the testbench driver waits four clk after the release before it writes. Logic bench, RTL in Icarus, no corner.
+
+## Logic paths too long for 2 GHz at the slow corner
+The first RTL computed a table entry in one clk (an 8 × 6 multiply for each tap and a three-input 16-bit sum), looked the table up with one 64-way selection, and compared 16-bit counters on the bring-up state path. A scratch timing estimate (Yosys and ABC on the slow RVT libraries, OpenROAD global placement and repair_design, ideal clock, no derate) put the worst register-to-register path at 1.09 ns against the 500 ps period. The entry arithmetic is now six carry-save pipeline stages, the look-up selects a one-hot row and then the successor a clk later, the counters and their end tests are prepared between word-clock ticks, and the write strobes, tick and loop strobes leave from registers. A later scratch estimate of the final RTL, with the flow's adder map and ABC script and with repair_timing added, gives +25 ps of setup slack. Neither is the project's flow, which has not been run on the logic.
+
+## Time-out of one word clock never fired
+With the time-out written as an equality between the next count and the limit, a limit of 1 set with a restart was never met: the test is cleared for the first tick after a restart, and the count then passed the limit. The test is now "at or past the limit", compared byte by byte, and a limit of 1 ends in fail after 2 word clocks. The logic bench case timeout_one_word_clock covers it. RTL in Icarus, no corner.
