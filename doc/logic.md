@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The logic (tx_logic, in rtl) runs on ck_logic at 2 GHz. A 2-bit counter divides it to the 500 MHz word clock, and every word-rate stage runs on an enable (tick) that is high in the clk cycle before word_clk rises. Each word passes the Gray map and the FFE table, and four table look-ups a clk feed the thermometer code and the lane alignment. The table is rebuilt by a pipelined datapath, one entry a clk, so the 2 GHz data path holds only the look-up. Every clk-to-clk path is kept to two carry-save adder levels, an 8-bit carry chain or a 16-input selection, because the design must close 500 ps at the slow corner.
+The logic (tx_logic, in rtl) runs on ck_logic at 2 GHz. A 2-bit counter divides it to the 500 MHz word clock, and every word-rate stage runs on an enable (tick) that is high in the clk cycle before word_clk rises. Each word passes the Gray map and the FFE table, and four table look-ups a clk feed the thermometer code and the lane alignment. The table is rebuilt by a pipelined datapath, one entry a clk, so the 2 GHz data path holds only the look-up. No clk-to-clk path holds more than two carry-save adder levels, an 8-bit carry chain or a 16-way selection, because the design must close 500 ps at the slow corner.
 
 The modules are listed in the table below, one a file.
 
