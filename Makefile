@@ -2,7 +2,7 @@
 # Makefile  Netlists, typical lane and tests
 # ----------------------------------------------------------------------------
 
-LEAVES   := tspc_dff clk_mux4 pulse_and dac_cell dac_bias dcc_buf clk_buf
+LEAVES   := tspc_dff clk_mux4 pulse_and dac_cell dac_bias dcc_buf clk_buf duty_sense strongarm
 LEVELS   := term_pad slice clock_path tx_lane
 FIXED    := supply_net channel
 PYTHON   ?= python3
