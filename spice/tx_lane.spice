@@ -33,10 +33,20 @@ Xslice3 ph0 ph1 ph2 ph3 cksel d12 d13 d14 d15 vbias txp txn vdd vss slice weight
 Xslice4 ph0 ph1 ph2 ph3 cksel d16 d17 d18 d19 vbias txp txn vdd vss slice weight=8
 Xslice5 ph0 ph1 ph2 ph3 cksel d20 d21 d22 d23 vbias txp txn vdd vss slice weight=8
 
+* ---------------------------------------------------------------- duty sense
+* Each corrected phase is sensed where the slices see it.
+Xsense0 ph0 sense_p0 sense_n0 vdd vss duty_sense
+Xsense1 ph1 sense_p1 sense_n1 vdd vss duty_sense
+Xsense2 ph2 sense_p2 sense_n2 vdd vss duty_sense
+Xsense3 ph3 sense_p3 sense_n3 vdd vss duty_sense
+
+* ---------------------------------------------------------------- comparators
+Xcmp0 sense_p0 sense_n0 cmp_clk chop cmp0 vdd vss strongarm
+Xcmp1 sense_p1 sense_n1 cmp_clk chop cmp1 vdd vss strongarm
+Xcmp2 sense_p2 sense_n2 cmp_clk chop cmp2 vdd vss strongarm
+Xcmp3 sense_p3 sense_n3 cmp_clk chop cmp3 vdd vss strongarm
+
 * ---------------------------------------------------------------- pads
 Xpadp txp vdd vss term_pad
 Xpadn txn vdd vss term_pad
-
-* The duty sense and the comparators are not built yet, so cmp_clk and chop
-* end here and cmp[3:0] is left to the testbench.
 .ends tx_lane

@@ -40,7 +40,7 @@ The lane top (tx_lane) has the ports below.
 | iref | in | 100 µA reference |
 | txp, txn | out | Pads, 50 Ω to vdd and 150 fF each |
 
-The duty sense and the comparators are not built yet, so cmp_clk and chop end at the lane's boundary and cmp[3:0] is not driven.
+Each corrected phase is sensed at the clk_buf output, where the slices see it, by one duty_sense and one strongarm inside tx_lane. cmp_clk and chop are shared by the four comparators. cmp[k] is held from one cmp_clk to the next and is undefined until the first cmp_clk after power-up.
 
 ## 4. Blocks
 
@@ -55,6 +55,8 @@ The leaf cells are xschem schematics and the levels above them hand-written SPIC
 | dac_bias | xschem | Replica switch over a 16-fin replica tail, 2 kΩ and 1 pF filter on vbias |
 | dcc_buf | xschem | Weak ramp pull-up into seven binary-weighted switched loads, fixed rising-edge path |
 | clk_buf | xschem | Two inverters, 12 and 48 fins |
+| duty_sense | xschem | 20/14-fin complement inverter, two RC poles a side (20 kΩ and 250 fF, 400 kΩ and 12.5 fF) |
+| strongarm | xschem | 2-fin chopper, StrongARM with an 8-fin pair and tail, output inverters into a NOR latch |
 | term_pad | SPICE | 50 Ω × rspread to vdd, 150 fF × cspread |
 | slice, clock_path, tx_lane | SPICE | The levels of section 1 |
 | supply_net, channel | SPICE | Fixed at every corner: 0.1 Ω, 0.3 nH, 200 pF; RLGC twinax and package model |
@@ -101,4 +103,4 @@ The near-end output dips at each window handover, because both switch gates of a
 
 ## 7. Not built yet
 
-The StrongARM comparator, the duty sense, the SystemVerilog logic (registers, bring-up, duty loops, level-map trim), the real-number model, the dac, dcc, jitter, model, logic and flow benches, the four planted faults and the wire-load step are not built yet. Their rows are in signoff/pending with the reason for each.
+The SystemVerilog logic (registers, bring-up, duty loops, level-map trim), the real-number model, the dac, dcc, jitter, model, logic and flow benches, the four planted faults and the wire-load step are not built yet. Their rows are in signoff/pending with the reason for each.
