@@ -58,3 +58,18 @@ From code 36 up, the steps at codes 4 modulo 8 reached 1.25 ps at ss, above the 
 
 ## 19. Lane bench caught the wrong exception name
 bench/lane.py caught dcc_code.DccError, but the module raises DccCodeError, so a corrector failure would have ended in an AttributeError. The name was corrected before the first lane run.
+
+## StrongARM decisions biased by the latch state
+With the StrongARM outputs driving a NAND latch directly, a comparator of the first cut decided high at both +10 mV and -10 mV at tt, ss and ff (scratch deck with ideal inputs, schematic). The NAND gates load outp and outn unequally according to the stored state, and the input pair discharges its drains in about 25 ps, so the latch's load decided. Each output now drives a 2-fin inverter whose load does not depend on the stored state, and the inverters set a NOR latch. The same deck then decided right at ±10 mV and ±1 mV at all three corners.
+
+## Duty sense error from the complement inverter
+An 8/8-fin complement inverter behind 10 kohm read 3.9, 4.8 and 3.1 mV at 50 % duty at tt, ss and ff (scratch deck, schematic), about 1.4 ps of high time, because its pull-up is weaker than its pull-down under the resistive load. The first resistor went to 20 kohm, which halves the load current, and the inverter was scanned with the six slices on the phase, modelled as 1104 gate fins. At 16/14 fins the error was 5.0, 4.0 and 4.5 mV, and at 20/14 it is 1.4, -0.6 and 1.3 mV. The error follows the slice load, because the clk_buf output edges slow with it: at 20/14 it is -1.4 mV with half the fins and 7.6 mV with twice as many at tt. The comparator bench prints it as sense_error_mv (1.5, -0.5 and 1.3 mV at tt, ss and ff).
+
+## Comparator bench too slow at 1 ps steps
+A polarity run of 19.5 ns took 45 CPU s at a largest step of 1 ps at tt, which put the comparator bench near 2 CPU minutes a corner. Largest steps of 5 to 20 ps aborted with "Timestep too small" in a kit inverter at scattered times, with trapezoidal and Gear integration alike, even where no source moved. The polarity runs now use 4 ps, the trip runs 2 ps and the sense step run 20 ps with Gear integration, and a run that aborts on the time step is repeated with half the step, down to 1 ps. The sense error, which is sensitive to the step, comes from its own 3.2 ns run at 1 ps. The bench takes 51, 53 and 56 CPU s at tt, ss and ff on the schematic, and at ff the step run needs one repeat at 10 ps.
+
+## Chopper swap and cmp_clk kick the sense outputs
+In the comparator bench at tt, each swap of the chopper moves the sense difference by about 8 % of itself (7 mV at -89 mV), because the comparator's input capacitance, about 1 fF, shares its charge with the 12.5 fF second-pole capacitor. Each cmp_clk edge moves both sense outputs by about 10 mV in common and by about 3 mV in difference at a 45 % phase. Both decay with the 5 ns pole, so they are gone long before the next decision after the 16 word clocks of settle. Nothing was changed. An early ripple figure that took the chopper swap in its window read 7.7 mV, so the ripple now comes from a run with the comparator idle and a fit of the first three harmonics over a cubic trend (0.41, 0.24 and 0.72 mV peak to peak at tt, ss and ff).
+
+## Off chopper gates leak at the rails
+In the sense step run at tt the sense difference settles at 0.691 V instead of 0.700 V, because the off transmission gates of the chopper see the whole supply across them once the sense outputs reach the rails, and a 2-fin slvt device with no gate drive leaks about 10 nA into the 400 kohm second pole. Near vdd/2, where the comparator works, the off gates have 0.3 V of reverse gate drive and the leakage is below 20 pA at ss. Nothing was changed, and the time constant is read from the normalised step.
