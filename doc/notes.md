@@ -73,3 +73,6 @@ In the comparator bench at tt, each swap of the chopper moves the sense differen
 
 ## Off chopper gates leak at the rails
 In the sense step run at tt the sense difference settles at 0.691 V instead of 0.700 V, because the off transmission gates of the chopper see the whole supply across them once the sense outputs reach the rails, and a 2-fin slvt device with no gate drive leaks about 10 nA into the 400 kohm second pole. Near vdd/2, where the comparator works, the off gates have 0.3 V of reverse gate drive and the leakage is below 20 pA at ss. Nothing was changed, and the time constant is read from the normalised step.
+
+## Comparator latch undefined at the operating point
+In a 3 ns copy of the lane deck at ss (schematic), the operating point left cmp0 at 0.51 V, with the NOR latch of that comparator at its balanced point, because nothing sets the latch while cmp_clk is low. It settled to 0 within the 3 ns. The logic fires cmp_clk before it reads cmp, so nothing was changed, and cmp is stated as undefined until the first cmp_clk. The same deck at tt started with cmp0 at 0.70 V. At both corners the operating point took the same path as before the comparators were added (gmin stepping failed, source stepping converged), and 1 ns of the lane at tt cost 268 CPU s against 250 CPU s without them.
