@@ -67,7 +67,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | xschem | Leaf cells (xschem) and the ASAP7 device symbols |
 | spice | Hand-written levels above the leaves, the channel and the supply network |
-| bench | Bench commands (lane, channel, retimer) and the corrector code sweep |
+| bench | Bench commands (lane, channel, retimer, comparator) and the corrector code sweep |
 | model | Real-number model of the lane (SystemVerilog) |
 | tb | SystemVerilog benches |
 | tools | Netlisting with wire loads, kit cell copies, stimulus, measurements and the model's parameter file and eye |
