@@ -3,6 +3,7 @@
 # logic.py  Self-checking logic bench and reset test in Icarus
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import random
 import re
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
+import model_params  # noqa: E402
 import stimulus  # noqa: E402
 from benchdeck import cpu_seconds  # noqa: E402
 
@@ -21,10 +23,12 @@ from benchdeck import cpu_seconds  # noqa: E402
 RTL = ["reset_sync", "word_source", "ffe_entry", "ffe_table", "lane_align", "reg_file",
        "duty_loop", "bringup", "tx_logic"]
 TESTBENCHES = {
-    "tb_data":      ["tb_data"],
-    "tb_registers": ["logic_driver", "tb_registers"],
-    "tb_bringup":   ["logic_driver", "cmp_standin", "tb_bringup"],
-    "tb_reset":     ["tb_reset"],
+    "tb_data":          ["tb/tb_data"],
+    "tb_registers":     ["tb/logic_driver", "tb/tb_registers"],
+    "tb_bringup":       ["tb/logic_driver", "tb/cmp_standin", "tb/tb_bringup"],
+    "tb_reset":         ["tb/tb_reset"],
+    "tb_model_bringup": ["tb/logic_driver", "model/tx_model", "tb/tb_model_bringup"],
+    "tb_model_symbols": ["tb/logic_driver", "model/tx_model", "tb/tb_model_symbols"],
 }
 
 # Icarus prints this for every constant part-select read inside an always_comb
@@ -206,10 +210,232 @@ def bringup_plusargs(case):
     return args
 
 
+# ---------------------------------------------------------------- model figures
+# Plain nominal figures of the lane, stated here rather than taken from block
+# runs, so that the logic bench needs no ngspice. The model starts every
+# phase at code 0 and stops on a window under half a UI, which a duty under
+# 37.5 % gives, so the input duties sit just above it and not at the 37 %
+# that the transistors give at tt.
+PERIOD            = 500e-12
+UI                = 125e-12
+MODEL_VDD         = 0.7
+MODEL_DUTY        = (0.378, 0.382, 0.376, 0.385)
+CORRECTOR_STEP_TT = 0.8e-12       # added high time a code
+CORRECTOR_STEP_SS = 0.9e-12
+SENSE_TAU_TT      = 5e-9
+SENSE_TAU_SS      = 6.3e-9
+DAC_STEP          = 13e-3         # 31 steps, centred on code 15.5
+DAC_TAU           = 15e-12
+CHANNEL_DELAY     = 200e-12       # far-end step: a delay, then one pole to the DC ratio
+CHANNEL_TAU       = 30e-12
+CHANNEL_GAIN      = 0.9
+STEP_DT           = 1e-12
+STEP_POINTS       = 500
+RIPPLE_AMP        = 0.0175        # 35 mVpp
+RIPPLE_FREQ       = 200e6
+RIPPLE_KT         = -5e-11        # s/V
+RIPPLE_KI         = 0.3           # 1/V
+NO_OFFSET         = (0.0, 0.0, 0.0, 0.0)
+PHASES            = 4
+CODES             = 128
+
+
+def model_parameters(duty=MODEL_DUTY, corrector_step=CORRECTOR_STEP_TT, sense_tau=SENSE_TAU_TT,
+                     offset=NO_OFFSET):
+    """Model parameters from the nominal figures.
+
+    offset is each comparator's input offset (V). The comparator decides
+    [sense + (-1)^chop * offset > 0] XOR chop, so its trip point is -offset
+    with chop 0 and +offset with chop 1.
+    """
+    step = [0.0 if k * STEP_DT < CHANNEL_DELAY else
+            CHANNEL_GAIN * (1.0 - math.exp(-(k * STEP_DT - CHANNEL_DELAY) / CHANNEL_TAU))
+            for k in range(STEP_POINTS)]
+    return {
+        "vdd":            MODEL_VDD,
+        "input_duty":     list(duty),
+        "dcc_added_high": [corrector_step * code for code in range(CODES)],
+        "sense_tau":      sense_tau,
+        "cmp_trip0":      [-value for value in offset],
+        "cmp_trip1":      list(offset),
+        "dac_level":      [DAC_STEP * (code - 15.5) for code in range(32)],
+        "dac_tau":        DAC_TAU,
+        "step_dt":        STEP_DT,
+        "step":           step,
+        "ripple_amp":     RIPPLE_AMP,
+        "ripple_freq":    RIPPLE_FREQ,
+        "ripple_kt":      RIPPLE_KT,
+        "ripple_ki":      RIPPLE_KI,
+    }
+
+
+# ---------------------------------------------------------------- settled searches
+def sense_difference(params, phase, code):
+    duty = params["input_duty"][phase] + params["dcc_added_high"][code] / PERIOD
+    return (2.0 * duty - 1.0) * params["vdd"]
+
+
+def settled_search(params, phase, trip):
+    """(code, range flag) of one 7-step search with the sense fully settled.
+
+    Each step sets a bit and clears it when the sense lies above the trip
+    point. The flag rises when the search ends at 0 still high or at 127
+    still low.
+    """
+    code = 0
+    high = False
+    for position in range(6, -1, -1):
+        trial = code | 1 << position
+        high = sense_difference(params, phase, trial) > trip
+        if not high:
+            code = trial
+    return code, (code == 0 and high) or (code == CODES - 1 and not high)
+
+
+def settled_bringup(params):
+    """Codes, flags and strobes of a bring-up with the sense fully settled.
+
+    A flag after the searches with chop 0 ends bring-up before those with
+    chop 1, whose codes then read 0. The loaded code is the rounded mean of
+    the two chopped codes, and offset_free the code with no offset.
+    """
+    chop0 = [settled_search(params, phase, params["cmp_trip0"][phase]) for phase in range(PHASES)]
+    chop1 = [settled_search(params, phase, params["cmp_trip1"][phase]) for phase in range(PHASES)]
+    flags0 = sum(1 << phase for phase, (_, flag) in enumerate(chop0) if flag)
+    flags1 = sum(1 << phase for phase, (_, flag) in enumerate(chop1) if flag)
+    codes0 = [code for code, _ in chop0]
+    codes1 = [code for code, _ in chop1] if not flags0 else [0] * PHASES
+    return {
+        "chop0":       codes0,
+        "chop1":       codes1,
+        "loaded":      [(c0 + c1 + 1) >> 1 for c0, c1 in zip(codes0, codes1)],
+        "offset_free": [settled_search(params, phase, 0.0)[0] for phase in range(PHASES)],
+        "flags":       flags0 or flags1,
+        "strobes":     7 if flags0 else 14,
+    }
+
+
+# ---------------------------------------------------------------- far-end symbols
+def model_latency_frames(psel):
+    """Frames from the logic's edge 0 to the window of PRBS7 symbol 0 on the model.
+
+    Symbols 0 to 3 reach d on edge 9 on the lanes that the logic does not
+    delay. The first retime takes them in that frame, or in the next one at
+    psel 0, whose phase rises before ck_logic. Lane i then leaves 1 - a(i)
+    frames later, and the logic's lane delays make the sum the same on
+    every lane.
+    """
+    if psel not in range(4):
+        raise BenchError(f"psel {psel} outside 0..3")
+    advance = [math.floor((lane + 2 - psel - 0.5) / 4) for lane in range(4)]
+    return D_EDGE + (1 if psel == 0 else 0) + 1 - min(advance)
+
+
+def half_rise_time(step, dt):
+    """Time where a step response first reaches half its last sample."""
+    half = step[-1] / 2
+    if not half > 0:
+        raise BenchError("the step response does not settle above 0")
+    for k in range(1, len(step)):
+        if step[k] >= half:
+            return dt * (k - 1 + (half - step[k - 1]) / (step[k] - step[k - 1]))
+    raise BenchError("the step response never reaches half its last sample")
+
+
+def far_thresholds(params, levels):
+    """Slicing thresholds midway between the settled far-end levels."""
+    codes = [stimulus.ffe_code_int(levels, taps_of(RESET_SETTINGS), symbol, symbol, symbol)
+             for symbol in range(4)]
+    far = [params["step"][-1] * params["dac_level"][code] for code in codes]
+    if any(upper <= lower for lower, upper in zip(far, far[1:])):
+        raise BenchError(f"far-end levels {far} do not rise with the symbol")
+    return [(lower + upper) / 2 for lower, upper in zip(far, far[1:])]
+
+
+SYMBOL_FILE_COUNT = 16384         # symbols written, from symbol 0 of word 0
+SYMBOLS_COMPARED  = 508           # four PRBS7 periods a case
+
+
+def write_symbols(path, count=SYMBOL_FILE_COUNT):
+    """PRBS7 Gray symbols from symbol 0 of word 0, one hex digit a line."""
+    symbols = stimulus.gray_encode(stimulus.prbs7(2 * count))
+    path.write_text("".join(f"{symbol:x}\n" for symbol in symbols))
+    return symbols
+
+
+# ---------------------------------------------------------------- model cases
+# The offset cases put the same offset on every comparator. The ss case at
+# settle 16 is held to the codes that the ss case with long settling gives,
+# so that one runs first. settle 2 must not end done with the right codes.
+SS = {"sense_tau": SENSE_TAU_SS, "corrector_step": CORRECTOR_STEP_SS}
+
+MODEL_CASES = [
+    {"name": "model_symbols_psel0", "bench": "tb_model_symbols", "psel": 0},
+    {"name": "model_symbols_psel1", "bench": "tb_model_symbols", "psel": 1},
+    {"name": "model_symbols_psel2", "bench": "tb_model_symbols", "psel": 2},
+    {"name": "model_symbols_psel3", "bench": "tb_model_symbols", "psel": 3},
+    {"name": "model_offset_plus_20mv", "model": {"offset": (0.020,) * 4}},
+    {"name": "model_offset_minus_20mv", "model": {"offset": (-0.020,) * 4}},
+    {"name": "model_ss_long_settle", "model": SS, "settle": 64},
+    {"name": "model_ss_settle16", "model": SS, "reference": "model_ss_long_settle"},
+    {"name": "model_settle2", "settle": 2, "outcome": "missed"},
+    {"name": "model_timeout", "timeout": 100, "outcome": "timeout"},
+    {"name": "model_impossible_half_corrector", "model": {"corrector_step": 0.4e-12},
+     "outcome": "flag"},
+    {"name": "model_impossible_long_input", "model": {"duty": (0.378, 0.382, 0.515, 0.385)},
+     "outcome": "flag"},
+]
+
+
+def model_case_plusargs(case, folder, references):
+    """Write the case's parameter file (and symbols) and return its plusargs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    params = model_params.write(folder / "model_params.txt", model_parameters(**case.get("model", {})),
+                                comment=f"Nominal model figures of logic bench case {case['name']}")
+    settled = settled_bringup(params)
+    args = ["+model_params=model_params.txt"]
+
+    if case.get("bench") == "tb_model_symbols":
+        write_symbols(folder / "symbols.hex")
+        centre = half_rise_time(params["step"], params["step_dt"]) + UI / 2
+        args += [f"+psel={case['psel']}", f"+latency={model_latency_frames(case['psel'])}",
+                 f"+symbol_count={SYMBOLS_COMPARED}", f"+centre_ps={centre * 1e12:.3f}",
+                 "+symbols=symbols.hex"]
+        args += [f"+threshold{k}={value:.6e}"
+                 for k, value in enumerate(far_thresholds(params, levels_of(RESET_SETTINGS)))]
+        args += [f"+loaded{phase}={code}" for phase, code in enumerate(settled["offset_free"])]
+        return args
+
+    outcome = case.get("outcome", "done")
+    if outcome == "flag" and not settled["flags"]:
+        raise BenchError(f"{case['name']}: the parameters leave every search in range")
+    if outcome != "flag" and settled["flags"]:
+        raise BenchError(f"{case['name']}: the parameters put a search out of range")
+    if "reference" in case:
+        if case["reference"] not in references:
+            raise BenchError(f"{case['name']}: reference case {case['reference']} has not run")
+        figures = references[case["reference"]]
+        chop0 = [figures[f"code_chop0_{phase}"] for phase in range(PHASES)]
+        chop1 = [figures[f"code_chop1_{phase}"] for phase in range(PHASES)]
+        loaded = [figures[f"loaded_{phase}"] for phase in range(PHASES)]
+    else:
+        chop0, chop1, loaded = settled["chop0"], settled["chop1"], settled["offset_free"]
+    args += [f"+outcome={outcome}", f"+flags={settled['flags']}", f"+strobes={settled['strobes']}"]
+    for key in ("settle", "timeout"):
+        if key in case:
+            args.append(f"+{key}={case[key]}")
+    if "settle" in case or "timeout" in case:
+        args.append("+restart=1")
+    for phase in range(PHASES):
+        args += [f"+chop0_code{phase}={chop0[phase]}", f"+chop1_code{phase}={chop1[phase]}",
+                 f"+loaded{phase}={loaded[phase]}"]
+    return args
+
+
 # ---------------------------------------------------------------- Icarus
 def compile_bench(top, workdir):
     sources = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
-    sources += [ROOT / "tb" / f"{name}.sv" for name in TESTBENCHES[top]]
+    sources += [ROOT / f"{name}.sv" for name in TESTBENCHES[top]]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"missing sources: {', '.join(missing)}")
@@ -225,6 +451,7 @@ def compile_bench(top, workdir):
 
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
+FAIL_LINES_SHOWN = 10
 
 
 def simulate(program, folder, plusargs, required):
@@ -235,9 +462,13 @@ def simulate(program, folder, plusargs, required):
     (folder / "sim.log").write_text(text)
     if done.returncode != 0:
         raise BenchError(f"vvp exited {done.returncode} in {folder}:\n{text[-2000:]}")
-    for line in text.splitlines():
-        if line.startswith("FAIL"):
-            print(f"{folder.name}: {line}", file=sys.stderr)
+    # the first few failures of a case, the rest stay in its log
+    failed = [line for line in text.splitlines() if line.startswith("FAIL")]
+    for line in failed[:FAIL_LINES_SHOWN]:
+        print(f"{folder.name}: {line}", file=sys.stderr)
+    if len(failed) > FAIL_LINES_SHOWN:
+        print(f"{folder.name}: {len(failed) - FAIL_LINES_SHOWN} more failures in {folder / 'sim.log'}",
+              file=sys.stderr)
     return read_figures(text, required, folder.name)
 
 
@@ -255,10 +486,15 @@ def read_figures(text, required, label):
 
 
 # ---------------------------------------------------------------- run
+def impossible_figures(flagged):
+    """(impossible cases, cases that flagged), the second 0 unless every case flagged."""
+    return len(flagged), sum(flagged) if flagged and all(flagged) else 0
+
+
 def run_bench(workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     programs = {top: compile_bench(top, workdir) for top in TESTBENCHES}
-    totals = {"failures": 0, "checks": 0, "impossible_cal_flagged": 0}
+    totals = {"failures": 0, "checks": 0}
     cases = []
 
     def count(name, figures):
@@ -274,13 +510,28 @@ def run_bench(workdir):
     count("registers", simulate(programs["tb_registers"], workdir / "registers", [],
                                 ["checks", "failures"]))
 
+    impossible = []
     for case in BRINGUP_CASES:
         figures = simulate(programs["tb_bringup"], workdir / case["name"], bringup_plusargs(case),
                            ["checks", "failures", "flagged", "bringup_word_clocks"])
         count(case["name"], figures)
-        totals["impossible_cal_flagged"] += figures["flagged"]
+        if case.get("outcome") == "flag":
+            impossible.append(figures["flagged"])
         if case["name"] == "bringup_from_reset":
             totals["bringup_word_clocks"] = figures["bringup_word_clocks"]
+
+    references = {}
+    for case in MODEL_CASES:
+        folder = workdir / case["name"]
+        plusargs = model_case_plusargs(case, folder, references)
+        figures = simulate(programs[case.get("bench", "tb_model_bringup")], folder, plusargs,
+                           ["checks", "failures", "flagged", "bringup_word_clocks"])
+        count(case["name"], figures)
+        references[case["name"]] = figures
+        if case.get("outcome") == "flag":
+            impossible.append(figures["flagged"])
+
+    totals["impossible_cal_cases"], totals["impossible_cal_flagged"] = impossible_figures(impossible)
 
     reset = simulate(programs["tb_reset"], workdir / "reset", [], ["reset_unknown_bits"])
     totals["reset_unknown_bits"] = reset["reset_unknown_bits"]
@@ -299,8 +550,8 @@ def main():
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name in ("failures", "checks", "impossible_cal_flagged", "reset_unknown_bits",
-                 "bringup_word_clocks"):
+    for name in ("failures", "checks", "impossible_cal_flagged", "impossible_cal_cases",
+                 "reset_unknown_bits", "bringup_word_clocks"):
         print(f"{name} = {totals[name]}")
     print(f"cpu_seconds = {cpu_seconds():.2f}")
     return 0

@@ -87,3 +87,96 @@ def test_figures_add_up_across_modules():
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(logic.BenchError):
         logic.read_figures(text, ["checks", "failures"], "case")
+
+
+# ---------------------------------------------------------------- model cases
+def test_offset_sets_opposite_trip_points():
+    params = logic.model_parameters(offset=(0.02, -0.01, 0.0, 0.005))
+    assert params["cmp_trip0"] == [-0.02, 0.01, -0.0, -0.005]
+    assert params["cmp_trip1"] == [0.02, -0.01, 0.0, 0.005]
+    logic.model_params.validate(params)
+
+
+def test_settled_search_known_codes():
+    # phase 0: 37.8 % at code 0 and 0.8 ps a code cross 50 % at code 76.25,
+    # and 20 mV is 8.9 codes of 2.24 mV
+    params = logic.model_parameters()
+    assert logic.settled_search(params, 0, 0.0) == (76, False)
+    assert logic.settled_search(params, 0, 0.02) == (85, False)
+    assert logic.settled_search(params, 0, -0.02) == (67, False)
+
+
+def test_settled_search_flags_both_ends():
+    short = logic.model_parameters(corrector_step=0.4e-12)
+    assert logic.settled_search(short, 0, 0.0) == (127, True)
+    long_input = logic.model_parameters(duty=(0.378, 0.382, 0.515, 0.385))
+    assert logic.settled_search(long_input, 2, 0.0) == (0, True)
+    assert logic.settled_search(long_input, 1, 0.0) == (73, False)
+
+
+def test_settled_bringup_mean_and_early_flag():
+    result = logic.settled_bringup(logic.model_parameters(offset=(0.02,) * 4))
+    assert result["chop0"] == [67, 64, 68, 62]
+    assert result["chop1"] == [85, 82, 86, 80]
+    assert result["loaded"] == result["offset_free"] == [76, 73, 77, 71]
+    assert (result["flags"], result["strobes"]) == (0, 14)
+
+    flagged = logic.settled_bringup(logic.model_parameters(duty=(0.378, 0.382, 0.515, 0.385)))
+    assert (flagged["flags"], flagged["strobes"]) == (0b0100, 7)
+    assert flagged["chop1"] == [0, 0, 0, 0]
+
+
+def test_model_latency_by_psel():
+    # psel 0 samples before ck_logic, and psel 2 and 3 hold lane 0 one frame longer
+    assert [logic.model_latency_frames(psel) for psel in range(4)] == [11, 10, 11, 11]
+    with pytest.raises(logic.BenchError):
+        logic.model_latency_frames(4)
+
+
+def test_half_rise_time():
+    assert logic.half_rise_time([0.0, 0.0, 1.0, 2.0, 3.0, 4.0], 1e-12) == pytest.approx(3e-12)
+    params = logic.model_parameters()
+    assert logic.half_rise_time(params["step"], params["step_dt"]) == pytest.approx(220.79e-12, abs=0.05e-12)
+    with pytest.raises(logic.BenchError):
+        logic.half_rise_time([0.0, 0.0, -1.0], 1e-12)
+
+
+def test_far_thresholds_between_levels():
+    # codes 1, 11, 21, 31 at 13 mV a step around 15.5, times the DC ratio 0.9
+    thresholds = logic.far_thresholds(logic.model_parameters(), (1, 11, 21, 31))
+    assert thresholds == pytest.approx([-0.11115, 0.00585, 0.12285], abs=1e-5)
+    with pytest.raises(logic.BenchError):
+        logic.far_thresholds(logic.model_parameters(), (31, 21, 11, 1))
+
+
+def test_symbol_file(tmp_path):
+    symbols = logic.write_symbols(tmp_path / "symbols.hex", 300)
+    lines = (tmp_path / "symbols.hex").read_text().split()
+    assert len(lines) == 300
+    # bits 00 00 00 10 00 00 11 00 from the all-ones seed
+    assert [int(line, 16) for line in lines[:8]] == [0, 0, 0, 3, 0, 0, 2, 0]
+    assert symbols[127:254] == symbols[:127]
+
+
+def test_case_parameters_must_match_the_outcome(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.model_case_plusargs({"name": "in_range", "outcome": "flag"}, tmp_path / "a", {})
+    with pytest.raises(logic.BenchError):
+        logic.model_case_plusargs({"name": "out_of_range", "model": {"corrector_step": 0.4e-12}},
+                                  tmp_path / "b", {})
+    with pytest.raises(logic.BenchError):
+        logic.model_case_plusargs({"name": "no_reference", "reference": "absent"}, tmp_path / "c", {})
+
+
+def test_case_plusargs_carry_the_reference_codes(tmp_path):
+    figures = {f"{name}_{phase}": 60 + phase for name in ("code_chop0", "code_chop1", "loaded")
+               for phase in range(4)}
+    args = logic.model_case_plusargs({"name": "held", "reference": "long"}, tmp_path, {"long": figures})
+    assert "+loaded3=63" in args and "+chop0_code0=60" in args
+    assert (tmp_path / "model_params.txt").is_file()
+
+
+def test_impossible_figure_is_zero_unless_every_case_flags():
+    assert logic.impossible_figures([1, 1, 1]) == (3, 3)
+    assert logic.impossible_figures([1, 0, 1]) == (3, 0)
+    assert logic.impossible_figures([]) == (0, 0)
