@@ -67,9 +67,10 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | xschem | Leaf cells (xschem) and the ASAP7 device symbols |
 | spice | Hand-written levels above the leaves, the channel and the supply network |
-| bench | Bench commands (lane, channel, retimer) and the corrector code sweep |
+| bench | Bench commands (lane, channel, retimer, logic, model blocks) and the corrector code sweep |
+| rtl | Transmit logic (SystemVerilog): data path, registers, bring-up and duty loops |
 | model | Real-number model of the lane (SystemVerilog) |
-| tb | SystemVerilog benches |
+| tb | SystemVerilog testbenches of the logic, alone and on the model, and of the model |
 | tools | Netlisting with wire loads, kit cell copies, stimulus, measurements and the model's parameter file and eye |
 | tests | Unit tests, with their inputs in tests/cases |
 | signoff | Sign-off configuration, the copy of the locked limits and the pending list |

@@ -57,29 +57,89 @@ Two corner cases differ by one word clock. A time-out of 2 word clocks or less c
 
 ## 4. Verification
 
-The logic bench (bench/logic.py, run by `make logic` and by signoff as bench logic) compiles four testbenches in Icarus and runs them. The data path cases compare d and word_clk on every clk edge with vectors that the script writes from the reference chain in tools/stimulus.py (Gray map, integer FFE rule, thermometer code and lane alignment) and the edge timing of section 2. The bring-up cases close the loops around a comparator stand-in with a fixed target code per phase and a fixed offset in codes. The stand-in checks that every cmp_clk rises settle word clocks after the last code or chop change and stays high for one word clock.
+The logic bench (bench/logic.py, run by `make logic` and by signoff as bench logic) compiles six testbenches in Icarus and runs them. The data path cases compare d and word_clk on every clk edge with vectors that the script writes from the reference chain in tools/stimulus.py (Gray map, integer FFE rule, thermometer code and lane alignment) and the edge timing of section 2. The stand-in cases close the loops around a comparator stand-in with a fixed target code per phase and a fixed offset in codes. The stand-in checks that every cmp_clk rises settle word clocks after the last code or chop change and stays high for one word clock. The model cases close the loops around the real-number lane model, as section 4.1 describes.
 
-The cases are listed in the table below.
+The bench prints failures and checks summed over every case, bringup_word_clocks of bringup_from_reset, and the figures of the impossible cases. impossible_cal_flagged counts the impossible cases that ended with their range flag and fail and no other failure, and it reads 0 when any impossible case did not, so that one silent case fails the row. impossible_cal_cases gives the number of impossible cases, four at present (two on the stand-in and two on the model).
 
-| Case | What it checks |
-|---|---|
-| prbs_reset_settings | PRBS7 source, reset level map and taps, psel 3 |
-| prbs_channel_taps_psel0 | Level map 2, 12, 20, 29 and taps quantised from a zero-forcing solution, psel 0 |
-| user_words_psel1 | User words, taps -6, 96, -26, psel 1 |
-| user_words_clamped_psel2 | Taps that drive codes past 0 and 31, psel 2 |
-| user_words_extreme_taps_psel0 | Taps -128, 127, -128 with a reversed level map |
-| writes_during_operation | A level write, a tap write, a switch to user words and a restart while data flows: code 16 for the rebuild, then the new table |
-| registers | Reset values, eight patterns on every setting read back with the others, read-only and unused addresses, restart 0 and 1 |
-| bringup_from_reset | Each loop within one code of its target, the loaded mean, 14 strobes, the bring-up time against the word clocks counted, dcc_force |
-| bringup_offset_30_codes | An offset of 15 codes that puts the two chopped codes 30 apart still ends done |
-| bringup_negative_offset_settle3 | Negative offset, settle 3 |
-| bringup_settle1 | settle 1 |
-| bringup_range_ends | Targets near codes 1 and 126 end done with no flag |
-| impossible_above_127 | A target of 140 raises the range flag and fail |
-| impossible_below_0 | A target of -5 raises the range flag and fail |
-| timeout | A time-out of 150 word clocks ends in fail with no flag after 150 word clocks |
-| timeout_one_word_clock | A time-out of 1 word clock set with a restart ends in fail after 2 word clocks |
+The stand-in cases and the data path cases are listed in the table below, with the checks that each makes.
+
+| Case | What it checks | Checks |
+|---|---|---|
+| prbs_reset_settings | PRBS7 source, reset level map and taps, psel 3 | 2402 |
+| prbs_channel_taps_psel0 | Level map 2, 12, 20, 29 and taps quantised from a zero-forcing solution, psel 0 | 2402 |
+| user_words_psel1 | User words, taps -6, 96, -26, psel 1 | 2402 |
+| user_words_clamped_psel2 | Taps that drive codes past 0 and 31, psel 2 | 2402 |
+| user_words_extreme_taps_psel0 | Taps -128, 127, -128 with a reversed level map | 2402 |
+| writes_during_operation | A level write, a tap write, a switch to user words and a restart while data flows: code 16 for the rebuild, then the new table | 3202 |
+| registers | Reset values, eight patterns on every setting read back with the others, read-only and unused addresses, restart 0 and 1 | 351 |
+| bringup_from_reset | Each loop within one code of its target, the loaded mean, 14 strobes, the bring-up time against the word clocks counted, dcc_force | 260 |
+| bringup_offset_30_codes | An offset of 15 codes that puts the two chopped codes 30 apart still ends done | 253 |
+| bringup_negative_offset_settle3 | Negative offset, settle 3 | 253 |
+| bringup_settle1 | settle 1 | 253 |
+| bringup_range_ends | Targets near codes 1 and 126 end done with no flag | 253 |
+| impossible_above_127 | A target of 140 raises the range flag and fail | 224 |
+| impossible_below_0 | A target of -5 raises the range flag and fail | 224 |
+| timeout | A time-out of 150 word clocks ends in fail with no flag after 150 word clocks | 223 |
+| timeout_one_word_clock | A time-out of 1 word clock set with a restart ends in fail after 2 word clocks | 209 |
 
 The reset test (tb_reset) holds every input unknown through a first reset and random through a second one in operation, register writes included, then drives known random inputs and counts each output bit, and each read-data bit of each address, that is ever unknown. `make lint-logic` reads the RTL in Yosys (read_slang, proc, check) with every warning an error and no latch allowed, and runs `verilator --lint-only -Wall`.
 
-A case on the real-number model is added as its own testbench that instantiates tx_model in place of cmp_standin, takes its clock from ck_logic, and uses logic_driver for the register access and the end-of-bring-up checks, with the expected codes derived from the model's parameter file. bench/logic.py then lists the testbench in TESTBENCHES with model/tx_model.sv among its sources and adds its cases to run_bench.
+### 4.1 Cases on the model
+
+tb_model_bringup and tb_model_symbols instantiate tx_logic and tx_model together, clock the logic from the model's ck_logic, and use logic_driver for the register access and the end-of-bring-up checks. Each raises the model's checks_on four clk after the reset release, so that any unknown input from then on stops the run. For each case the script writes a parameter file into the case's run folder through tools/model_params.py. Its figures are plain nominal ones stated in the script, listed below, and not the results of block runs.
+
+| Figure | Value |
+|---|---|
+| vdd | 0.7 V |
+| Input duty at code 0, phases 0 to 3 | 37.8, 38.2, 37.6 and 38.5 % |
+| Corrector | 0.8 ps a code, linear (0.9 ps at ss) |
+| Sense poles | 5 ns each (6.3 ns at ss) |
+| Comparator offset | 0, except in the offset cases |
+| DAC | 31 steps of 13 mV about code 15.5, one pole of 15 ps |
+| Far-end step | 200 ps of delay, then one pole of 30 ps to a ratio of 0.9, 500 ps long |
+| Supply ripple | 17.5 mV at 200 MHz, edges moved by -0.05 ps/mV, current changed by 0.3 /V |
+
+The model stops on a window under half a UI, and every phase starts at code 0, where the window of the next lane lasts D·500 ps − 125 ps. An input duty under 37.5 % at code 0 therefore stops the run at time zero, and the 37 % that the transistors give at tt stops it with a 60 ps window. The bench uses duties just above the limit for that reason.
+
+The expected codes come from the parameter file. The script runs the logic's search bit by bit against a fully settled sense, with the trip point at −o with chop 0 and +o with chop 1 for a comparator offset o, as the comparator equation of the architecture's model section gives. The offset-free code is the same search with no offset.
+
+The symbol cases bring the lane up from reset at the psel under test and then sample the far end at the centres of 508 symbols (four PRBS7 periods), through the model's far_end() from a process of the testbench's own. A centre lies half a UI after the far-end step reaches half its final value, counted from the window's opening. Symbol k of the PRBS7 stream, counted from the first word taken after reset, opens slot 4·(F + L) + k, with F the frame of the logic's edge 0 and L a latency in frames that the script fixes from the logic's timing and the retimers' a(i). Symbols 0 to 3 reach d on edge 9, psel 0 takes them one frame later because its phase rises before ck_logic, and lane i leaves 1 − a(i) frames after the first retime, so L is 11, 10, 11 and 11 at psel 0 to 3. The value is sliced at the midpoints between the four settled far-end levels of the reset level map, and each symbol is one check against the PRBS7 and Gray reference that the script writes from tools/stimulus.py. Either a latency one frame off or a model whose retimers ignore psel fails most of the symbols at psel 0, 2 and 3.
+
+The model cases are listed in the table below.
+
+| Case | Model and settings | What it checks | Checks |
+|---|---|---|---|
+| model_symbols_psel0 | Nominal, psel 0 | done, each loaded code within one code of the offset-free code, 508 far-end symbols | 520 |
+| model_symbols_psel1 | Nominal, psel 1 | The same | 520 |
+| model_symbols_psel2 | Nominal, psel 2 | The same | 520 |
+| model_symbols_psel3 | Nominal, psel 3 | The same | 520 |
+| model_offset_plus_20mv | +20 mV on every comparator | done, each chopped code within one code of the settled search, each loaded code within one code of the offset-free code | 225 |
+| model_offset_minus_20mv | −20 mV on every comparator | The same | 225 |
+| model_ss_long_settle | ss sense and corrector, settle 64 | done, each code within one code of the settled search | 225 |
+| model_ss_settle16 | ss sense and corrector, settle 16 | done, each chopped and loaded code within one code of those of model_ss_long_settle, which runs first | 225 |
+| model_settle2 | Nominal, settle 2 | Passes when bring-up fails, flags, or ends with a loaded code more than one code from the offset-free code | 203 |
+| model_timeout | Nominal, timeout 100 | fail with no flag after 100 word clocks, done low | 209 |
+| model_impossible_half_corrector | Corrector at 0.4 ps a code, so code 127 reaches 48.7 % at most | Every range flag and fail after the searches with chop 0 | 209 |
+| model_impossible_long_input | Phase 2 at 51.5 % at code 0 | The range flag of phase 2 and fail after the searches with chop 0 | 209 |
+
+Each case of tb_model_bringup also checks the bring-up time against the word clocks counted and that chop and cmp_clk stay low for 200 clk afterwards. Those that must end done check the 14 strobes, and the impossible ones the 7 strobes before the flag.
+
+An input duty of 20 % at code 0, the plain case of a duty that no code reaches, cannot run on the model, because the window at code 0 is −25 ps and the model stops at time zero. Below the range, no input duty can run with a corrector of 0.8 ps a code at all, because a range that stays under 50 % at code 127 puts code 0 under 37.5 %. The case with the corrector at half its step, the plan's planted corrector fault, covers that direction instead, and a phase above 50 % at code 0 covers the other.
+
+The results of the model cases at the commit that added them are given below. Every case passed.
+
+| Case | Outcome |
+|---|---|
+| model_symbols_psel0 to psel3 | done at 273 word clocks, codes 76, 73, 77, 71, every symbol right, at least 35 mV from a threshold |
+| model_offset_plus_20mv | Chopped codes 67 and 85, 64 and 82, 68 and 86, 62 and 80, loaded 76, 73, 77, 71 |
+| model_offset_minus_20mv | The chopped codes swapped, loaded 76, 73, 77, 71 |
+| model_ss_long_settle | done at 945 word clocks, codes 67, 65, 68, 63 |
+| model_ss_settle16 | done at 273 word clocks, codes 67, 65, 68, 64 |
+| model_settle2 | done at 77 word clocks with chopped codes 96 and 63 and loaded code 80 on every phase, up to 9 codes off |
+| model_timeout | fail at 100 word clocks, no flag |
+| model_impossible_half_corrector | Flags 1111 and fail at 146 word clocks, every code at 127 |
+| model_impossible_long_input | Flag 0100 and fail at 146 word clocks |
+
+With the planted logic fault (the decision not inverted in the chopped phase) applied to a copy, the bench reports 1189 failures, 1104 of them in the model cases: every symbol case fails bring-up and about half its symbols, and the offset and ss cases fail their codes. The time-out, settle 2 and impossible cases pass with the fault, as they should, because they end before a search with chop 1 or accept any wrong code.
+
+The whole bench takes about 40 CPU seconds, of which the model cases take about 25.

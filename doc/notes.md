@@ -88,3 +88,6 @@ The first RTL computed a table entry in one clk (an 8 × 6 multiply for each tap
 
 ## Time-out of one word clock never fired
 With the time-out written as an equality between the next count and the limit, a limit of 1 set with a restart was never met: the test is cleared for the first tick after a restart, and the count then passed the limit. The test is now "at or past the limit", compared byte by byte, and a limit of 1 ends in fail after 2 word clocks. The logic bench case timeout_one_word_clock covers it. RTL in Icarus, no corner.
+
+## Unknown test on a symbol file word misread in Icarus
+With the planted chop polarity fault applied, the far-end symbol case at psel 0 of the logic bench (RTL and real-number model in Icarus, no corner) stopped with "symbols 4365 to 4872 are not all in the symbol file", although the file held 16384 symbols. Icarus 13 can return 1 for $isunknown of an array word whose index is an expression (first + count - 1): a small test module gives 1 for a known word read that way and 0 for the same word read through a plain variable. The testbench now puts the index in a variable first, and the faulted run reports 261 failures in that case instead of stopping.
