@@ -106,3 +106,6 @@ In the sense step run at tt the sense difference settles at 0.691 V instead of 0
 
 ## Comparator latch undefined at the operating point
 In a 3 ns copy of the lane deck at ss (schematic), the operating point left cmp0 at 0.51 V, with the NOR latch of that comparator at its balanced point, because nothing sets the latch while cmp_clk is low. It settled to 0 within the 3 ns. The logic fires cmp_clk before it reads cmp, so nothing was changed, and cmp is stated as undefined until the first cmp_clk. The same deck at tt started with cmp0 at 0.70 V. At both corners the operating point took the same path as before the comparators were added (gmin stepping failed, source stepping converged), and 1 ns of the lane at tt cost 268 CPU s against 250 CPU s without them.
+
+## Unknown test on a symbol file word misread in Icarus
+With the planted chop polarity fault applied, the far-end symbol case at psel 0 of the logic bench (RTL and real-number model in Icarus, no corner) stopped with "symbols 4365 to 4872 are not all in the symbol file", although the file held 16384 symbols. Icarus 13 can return 1 for $isunknown of an array word whose index is an expression (first + count - 1): a small test module gives 1 for a known word read that way and 0 for the same word read through a plain variable. The testbench now puts the index in a variable first, and the faulted run reports 261 failures in that case instead of stopping.
