@@ -67,12 +67,8 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | xschem | Leaf cells (xschem) and the ASAP7 device symbols |
 | spice | Hand-written levels above the leaves, the channel and the supply network |
-<<<<<<< HEAD
-| bench | Bench commands (lane, channel, retimer, comparator) and the corrector code sweep |
-=======
-| bench | Bench commands (lane, channel, retimer, logic, model blocks) and the corrector code sweep |
+| bench | Bench decks and commands (lane, channel, retimer, comparator, logic, model blocks) and the corrector code sweep |
 | rtl | Transmit logic (SystemVerilog): data path, registers, bring-up and duty loops |
->>>>>>> loop
 | model | Real-number model of the lane (SystemVerilog) |
 | tb | SystemVerilog testbenches of the logic, alone and on the model, and of the model |
 | tools | Netlisting with wire loads, kit cell copies, stimulus, measurements and the model's parameter file and eye |
