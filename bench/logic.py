@@ -212,14 +212,12 @@ def bringup_plusargs(case):
 
 # ---------------------------------------------------------------- model figures
 # Plain nominal figures of the lane, stated here rather than taken from block
-# runs, so that the logic bench needs no ngspice. The model starts every
-# phase at code 0 and stops on a window under half a UI, which a duty under
-# 37.5 % gives, so the input duties sit just above it and not at the 37 %
-# that the transistors give at tt.
+# runs, so that the logic bench needs no ngspice. The input duties are near the
+# 37 % that the transistors give at tt at code 0.
 PERIOD            = 500e-12
 UI                = 125e-12
 MODEL_VDD         = 0.7
-MODEL_DUTY        = (0.378, 0.382, 0.376, 0.385)
+MODEL_DUTY        = (0.368, 0.372, 0.366, 0.375)
 CORRECTOR_STEP_TT = 0.8e-12       # added high time a code
 CORRECTOR_STEP_SS = 0.9e-12
 SENSE_TAU_TT      = 5e-9

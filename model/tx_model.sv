@@ -24,6 +24,7 @@ module tx_model (
     localparam real UI              = 125e-12;
     localparam real CK_LOGIC_DELAY  = 20.0;     // ps after ck0, inside the first UI
     localparam int  FILL_CODE       = 16;
+    localparam int  RESET_CODE      = 64;       // the logic's corrector code out of reset
     localparam int  KEYS            = 14;
     localparam int  MAX_STEP_POINTS = 100000;
     localparam int  MAX_STEPS       = 4096;
@@ -294,7 +295,7 @@ module tx_model (
             2:       code = dcc2;
             default: code = dcc3;
         endcase
-        return !started || $isunknown(code) ? 0 : int'(code);
+        return !started || $isunknown(code) ? RESET_CODE : int'(code);
     endfunction
 
     function automatic real duty_of(input int phase);
@@ -616,7 +617,7 @@ module tx_model (
         read_parameters();
         check_parameters();
 
-        // Start-up takes corrector code 0 and the fill code whatever the
+        // Start-up takes the logic's reset code and the fill code whatever the
         // bench drives at time zero, so the order of the time-zero processes
         // cannot change a result. The live codes take over from slot 2.
         started = 0;

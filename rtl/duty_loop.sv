@@ -87,9 +87,11 @@ module duty_loop (
     // ---------------------------------------------------------------- registers
     always_ff @(posedge clk) mean_q <= mean_d;
 
+    // The corrector waits at mid-range, the search's first trial, so that
+    // every window stays near one UI until bring-up has run.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code_q       <= '0;
+            code_q       <= FIRST_TRIAL;
             chop0_q      <= '0;
             chop1_q      <= '0;
             flag_q       <= 1'b0;

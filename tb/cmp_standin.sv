@@ -9,6 +9,7 @@ module cmp_standin (
     input  logic [6:0] dcc3,
     input  logic       cmp_clk,
     input  logic       chop,
+    input  logic       search_start,
     output logic [3:0] cmp
 );
     timeunit 1ps;
@@ -60,7 +61,9 @@ module cmp_standin (
     // ---------------------------------------------------------------- timing checks
     always @(posedge clk) cycle = cycle + 1;
 
-    always @(dcc0 or dcc1 or dcc2 or dcc3 or chop) last_change = cycle;
+    // A search may start at the code it already holds, so its first wait
+    // runs from the end of the start strobe, where the code is loaded.
+    always @(dcc0 or dcc1 or dcc2 or dcc3 or chop or negedge search_start) last_change = cycle;
 
     always @(posedge cmp_clk) begin
         checks = checks + 1;

@@ -50,14 +50,15 @@ module tb_bringup;
     );
 
     cmp_standin u_standin (
-        .clk     (clk),
-        .dcc0    (dcc0),
-        .dcc1    (dcc1),
-        .dcc2    (dcc2),
-        .dcc3    (dcc3),
-        .cmp_clk (cmp_clk),
-        .chop    (chop),
-        .cmp     (cmp)
+        .clk          (clk),
+        .dcc0         (dcc0),
+        .dcc1         (dcc1),
+        .dcc2         (dcc2),
+        .dcc3         (dcc3),
+        .cmp_clk      (cmp_clk),
+        .chop         (chop),
+        .search_start (u_logic.u_bringup.begin_search),
+        .cmp          (cmp)
     );
 
     logic_driver u_driver (

@@ -125,7 +125,8 @@ module tx_model_tb;
     endtask
 
     // ---------------------------------------------------------------- sense settling
-    // Phase 0 steps from code 0 to +sense_code at +step_ps. cmp_clk then
+    // Phase 0 steps from its start code (+dcc0, at the model's reset code
+    // 64 the sense starts settled) to +sense_code at +step_ps. cmp_clk then
     // fires every +pulse_ps from +from_ps, and the first pulse whose
     // decision reads high is printed with the one before it.
     task automatic run_sense;
@@ -199,6 +200,10 @@ module tx_model_tb;
         cmp_clk   = 1'b0;
         chop      = 1'b0;
         checks_on = 1'b1;
+        begin
+            int start_code;
+            if ($value$plusargs("dcc0=%d", start_code)) dcc0 = start_code;
+        end
         if (!$value$plusargs("test=%s", test))
             $fatal(1, "tx_model_tb: give +test=NAME");
         // Icarus cannot take a string as a case expression

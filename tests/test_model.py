@@ -86,8 +86,8 @@ def channel_reference(params, slot_codes, dcc_codes, times):
         duty = params["input_duty"][(lane + 3) % 4] + params["dcc_added_high"][codes[(lane + 3) % 4]] / PERIOD
         return duty * PERIOD - UI
 
-    # window edges (time, order, lane, opens, level), code 0 until slot 2
-    start_codes = (0, 0, 0, 0)
+    # window edges (time, order, lane, opens, level), the logic's reset code 64 until slot 2
+    start_codes = (64, 64, 64, 64)
     edges = [(max(0.0, width(3, start_codes) - UI), -1, 3, False, 0.0)]
     slots = int(times[-1] / UI) + 2
     for k in range(slots):
@@ -293,16 +293,16 @@ def settle_ratio(fraction):
 @pytest.mark.parametrize("fraction", [0.5, 0.99])
 def test_sense_settles_through_two_poles(bench, tmp_path, fraction):
     base = model_params.read(CASE)
-    code = 100
-    step = 2 * base["dcc_added_high"][code] / PERIOD * base["vdd"]
+    start, code = 64, 100
+    step = 2 * (base["dcc_added_high"][code] - base["dcc_added_high"][start]) / PERIOD * base["vdd"]
     trips = list(base["cmp_trip0"])
-    trips[0] = fraction * step
+    trips[0] = 2 * base["dcc_added_high"][start] / PERIOD * base["vdd"] + fraction * step
     path, params = variant(tmp_path, cmp_trip0=trips)
 
     tau = params["sense_tau"]
     expected = settle_ratio(fraction) * tau
     assert settle_ratio(0.99) == pytest.approx(6.638, abs=1e-3)
-    rc, text = simulate(bench, "+test=sense", f"+model_params={path}", f"+sense_code={code}",
+    rc, text = simulate(bench, "+test=sense", f"+model_params={path}", f"+dcc0={start}", f"+sense_code={code}",
                         "+step_ps=5000", f"+from_ps={int(0.8 * expected * 1e12)}",
                         f"+to_ps={int(1.2 * expected * 1e12)}", "+pulse_ps=5", cwd=tmp_path)
     assert rc == 0, text

@@ -91,7 +91,7 @@ tb_model_bringup and tb_model_symbols instantiate tx_logic and tx_model together
 | Figure | Value |
 |---|---|
 | vdd | 0.7 V |
-| Input duty at code 0, phases 0 to 3 | 37.8, 38.2, 37.6 and 38.5 % |
+| Input duty at code 0, phases 0 to 3 | 36.8, 37.2, 36.6 and 37.5 % |
 | Corrector | 0.8 ps a code, linear (0.9 ps at ss) |
 | Sense poles | 5 ns each (6.3 ns at ss) |
 | Comparator offset | 0, except in the offset cases |
@@ -99,7 +99,7 @@ tb_model_bringup and tb_model_symbols instantiate tx_logic and tx_model together
 | Far-end step | 200 ps of delay, then one pole of 30 ps to a ratio of 0.9, 500 ps long |
 | Supply ripple | 17.5 mV at 200 MHz, edges moved by -0.05 ps/mV, current changed by 0.3 /V |
 
-The model stops on a window under half a UI, and every phase starts at code 0, where the window of the next lane lasts D·500 ps − 125 ps. An input duty under 37.5 % at code 0 therefore stops the run at time zero, and the 37 % that the transistors give at tt stops it with a 60 ps window. The bench uses duties just above the limit for that reason.
+The model stops on a window under half a UI, where the window of the next lane lasts D·500 ps − 125 ps. The loops leave reset at code 64, the first trial of the search, so the 37 % that the transistors give at tt at code 0 still gives windows near one UI before bring-up. A search that ends at code 0 with such an input would stop the model, which no ordinary lane does.
 
 The expected codes come from the parameter file. The script runs the logic's search bit by bit against a fully settled sense, with the trip point at −o with chop 0 and +o with chop 1 for a comparator offset o, as the comparator equation of the architecture's model section gives. The offset-free code is the same search with no offset.
 
@@ -124,7 +124,7 @@ The model cases are listed in the table below.
 
 Each case of tb_model_bringup also checks the bring-up time against the word clocks counted and that chop and cmp_clk stay low for 200 clk afterwards. Those that must end done check the 14 strobes, and the impossible ones the 7 strobes before the flag.
 
-An input duty of 20 % at code 0, the plain case of a duty that no code reaches, cannot run on the model, because the window at code 0 is −25 ps and the model stops at time zero. Below the range, no input duty can run with a corrector of 0.8 ps a code at all, because a range that stays under 50 % at code 127 puts code 0 under 37.5 %. The case with the corrector at half its step, the plan's planted corrector fault, covers that direction instead, and a phase above 50 % at code 0 covers the other.
+An input duty of 20 % at code 0, the plain case of a duty that no code reaches, cannot run on the model, because the window at code 64 is 26 ps and the model stops at time zero. The case with the corrector at half its step, the plan's planted corrector fault, covers that direction instead, and a phase above 50 % at code 0 covers the other.
 
 The results of the model cases at the commit that added them are given below. Every case passed.
 

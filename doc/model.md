@@ -48,7 +48,7 @@ The step response s is linear between its samples, 0 before the step and held at
 
 While two windows overlap, the tail current splits between them, so the target is their mean. With no window open the pads sit at vdd, so the target is 0 V. The ripple shift moves a window's two edges together, and its width stays W_i.
 
-At time zero every lane holds code 16, lane 3 of the previous frame is still open, and the correctors are at code 0 with their sense settled. The codes that the bench drives at time zero apply from slot 2 on, so the order of the processes at time zero cannot change a result.
+At time zero every lane holds code 16, lane 3 of the previous frame is still open, and the correctors are at code 64, the logic's reset code, with their sense settled. The codes that the bench drives at time zero apply from slot 2 on, so the order of the processes at time zero cannot change a result.
 
 ## 3. Parameter file
 
