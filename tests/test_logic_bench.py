@@ -97,10 +97,13 @@ def test_offset_sets_opposite_trip_points():
     logic.model_params.validate(params)
 
 
+KNOWN_DUTY = (0.378, 0.382, 0.376, 0.385)
+
+
 def test_settled_search_known_codes():
     # phase 0: 37.8 % at code 0 and 0.8 ps a code cross 50 % at code 76.25,
     # and 20 mV is 8.9 codes of 2.24 mV
-    params = logic.model_parameters()
+    params = logic.model_parameters(duty=KNOWN_DUTY)
     assert logic.settled_search(params, 0, 0.0) == (76, False)
     assert logic.settled_search(params, 0, 0.02) == (85, False)
     assert logic.settled_search(params, 0, -0.02) == (67, False)
@@ -115,7 +118,7 @@ def test_settled_search_flags_both_ends():
 
 
 def test_settled_bringup_mean_and_early_flag():
-    result = logic.settled_bringup(logic.model_parameters(offset=(0.02,) * 4))
+    result = logic.settled_bringup(logic.model_parameters(duty=KNOWN_DUTY, offset=(0.02,) * 4))
     assert result["chop0"] == [67, 64, 68, 62]
     assert result["chop1"] == [85, 82, 86, 80]
     assert result["loaded"] == result["offset_free"] == [76, 73, 77, 71]
