@@ -126,16 +126,16 @@ Each case of tb_model_bringup also checks the bring-up time against the word clo
 
 An input duty of 20 % at code 0, the plain case of a duty that no code reaches, cannot run on the model, because the window at code 64 is 26 ps and the model stops at time zero. The case with the corrector at half its step, the plan's planted corrector fault, covers that direction instead, and a phase above 50 % at code 0 covers the other.
 
-The results of the model cases at the commit that added them are given below. Every case passed.
+The results of the model cases, from bench/logic.py run on its own after the loops were given their reset code of 64 (RTL and model in Icarus, no transistor corner), are given below. Every case passed.
 
 | Case | Outcome |
 |---|---|
-| model_symbols_psel0 to psel3 | done at 273 word clocks, codes 76, 73, 77, 71, every symbol right, at least 35 mV from a threshold |
-| model_offset_plus_20mv | Chopped codes 67 and 85, 64 and 82, 68 and 86, 62 and 80, loaded 76, 73, 77, 71 |
-| model_offset_minus_20mv | The chopped codes swapped, loaded 76, 73, 77, 71 |
-| model_ss_long_settle | done at 945 word clocks, codes 67, 65, 68, 63 |
-| model_ss_settle16 | done at 273 word clocks, codes 67, 65, 68, 64 |
-| model_settle2 | done at 77 word clocks with chopped codes 96 and 63 and loaded code 80 on every phase, up to 9 codes off |
+| model_symbols_psel0 to psel3 | done at 273 word clocks, codes 82, 80, 83, 78, every symbol right |
+| model_offset_plus_20mv | Chopped codes 73 and 91, 71 and 88, 74 and 92, 69 and 87, loaded 82, 80, 83, 78 |
+| model_offset_minus_20mv | The chopped codes swapped, loaded 82, 80, 83, 78 |
+| model_ss_long_settle | done at 945 word clocks, codes 73, 71, 74, 69 |
+| model_ss_settle16 | done at 273 word clocks, codes 73, 71, 74, 69 |
+| model_settle2 | done at 77 word clocks with chopped codes 96 and 63 and loaded code 80 on every phase, up to 3 codes off |
 | model_timeout | fail at 100 word clocks, no flag |
 | model_impossible_half_corrector | Flags 1111 and fail at 146 word clocks, every code at 127 |
 | model_impossible_long_input | Flag 0100 and fail at 146 word clocks |
