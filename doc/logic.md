@@ -126,7 +126,7 @@ Each case of tb_model_bringup also checks the bring-up time against the word clo
 
 An input duty of 20 % at code 0, the plain case of a duty that no code reaches, cannot run on the model, because the window at code 64 is 26 ps and the model stops at time zero. The case with the corrector at half its step, the plan's planted corrector fault, covers that direction instead, and a phase above 50 % at code 0 covers the other.
 
-The results of the model cases, from bench/logic.py run on its own after the loops were given their reset code of 64 (RTL and model in Icarus, no transistor corner), are given below. Every case passed.
+The results of the model cases, from bench/logic.py at commit cddd8b9 (RTL and model in Icarus, no transistor corner), are given below. Every case passed.
 
 | Case | Outcome |
 |---|---|
