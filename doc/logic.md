@@ -32,7 +32,7 @@ Edges below are clk edges counted from the first edge on which the logic runs af
 
 A rebuild starts on the edge after the write, because the write strobes leave the register file from registers, and takes 70 clk: 64 entries issued one a clk, each written six clk after it is issued. After reset the table build counts as started on edge -1. A restart likewise takes effect on the edge after its write, and bringup_time counts the word clocks from that edge.
 
-A search step starts with a code change. cmp_clk rises settle word clocks later and stays high for one word clock, and cmp is sampled one word clock after cmp_clk falls, where the next code change follows. The loops and their outputs act one clk after the tick, and cmp_clk and chop leave one clk after it as well, so these intervals are exact in clk. From reset, bring-up takes 21 + 14·(settle + 2) word clocks, which is 273 at the reset value of settle.
+A search step starts with a code change, or for the first step with the load of code 64, which the loops already hold out of reset. cmp_clk rises settle word clocks later and stays high for one word clock, and cmp is sampled one word clock after cmp_clk falls, where the next code change follows. The loops and their outputs act one clk after the tick, and cmp_clk and chop leave one clk after it as well, so these intervals are exact in clk. From reset, bring-up takes 21 + 14·(settle + 2) word clocks, which is 273 at the reset value of settle.
 
 ## 3. Registers
 
