@@ -88,9 +88,9 @@ def pwl_source(name, node, points):
     return f"V{name} {node} 0 " + stimulus.pwl_text(points)
 
 
-def phase_points(phase, vdd, stop):
+def phase_points(phase, vdd, stop, duty=INPUT_DUTY):
     """Bench phase k before its kit inverter, which inverts it."""
-    high = INPUT_DUTY * CYCLE
+    high = duty * CYCLE
     rise = PHASE_START + phase * UI
     while rise > 0:
         rise -= CYCLE
