@@ -416,9 +416,10 @@ def flop_times(env, phase_load, select_load, buffer_delay):
                        (change + SOURCE_EDGE / 2, vdd * level)]
             level = 1 - level
         lines.append(benchdeck.pwl_source(f"d{index}", f"din{index}", points))
+        # q loads input b of a gate AND, as the retimed data does in the slice
         lines += [f"Xdrv_d{index} 0 vdd din{index} d{index} {DATA_DRIVER}",
                   f"Xflop{index} d{index} clk{index // FLOPS_PER_BUF} q{index} qb{index} vdd 0 tspc_dff",
-                  f"Xload{index} q{index} vdd y{index} vdd 0 pulse_and"]
+                  f"Xload{index} vdd q{index} y{index} vdd 0 pulse_and"]
         signals[f"data{index}"] = f"v(d{index})"
         signals[f"out{index}"] = f"v(q{index})"
 
