@@ -22,9 +22,10 @@ from benchdeck import BenchError  # noqa: E402
 UI             = benchdeck.UI
 CYCLE          = benchdeck.CYCLE
 LANES          = 4
-STOP           = 1.75e-9          # the .tran stop of handover.sp
+STOP           = 1.5e-9           # the .tran stop of handover.sp
 TRIM_STOP      = 1.1e-9           # the .tran stop of handover_trim.sp
-SETTLE         = 0.75e-9          # flip-flops and first handovers settle before this
+SETTLE         = 0.5e-9           # first handovers, before the bias filter has settled
+DRIFT_LIMIT    = 1e-3             # settled level change from the first to the second half
 TRIM_SETTLE    = 0.3e-9
 TRIM_LIMIT     = 0.5e-12          # phase high-time error left after the trim
 EDGE_LEVELS    = (0.2, 0.8)       # gate edges are timed from 20 to 80 %
@@ -136,13 +137,20 @@ def stimulus_text(env, duty):
     for phase in range(LANES):
         points = benchdeck.phase_points(phase, vdd, STOP, duty)
         lines.append(benchdeck.pwl_source(f"ph{phase}", f"phin{phase}", points))
-    # Lane 0's window is open at t = 0, so the retimed data is set to a 1.
-    values = [f"v(iref)={BIAS_GUESS}", f"v(vbias)={BIAS_GUESS}"]
+    # Every lane's flip-flops start in the state that a held 1 leaves them in,
+    # internal nodes included. A nodeset on their outputs alone lets the
+    # operating point settle at 0, and the 1 then takes two cycles to arrive.
+    held = []
     for lane in range(LANES):
-        values += [f"v(xslice.q{lane})={vdd}", f"v(xslice.qb{lane})=0",
-                   f"v(xslice.dt{lane})={vdd}", f"v(xslice.dtb{lane})=0",
-                   f"v(xslice.dc{lane})=0", f"v(xslice.dcb{lane})={vdd}"]
-    lines.append(".nodeset " + " ".join(values))
+        for flop, one in ((f"xfirst{lane}", True), (f"xtrue{lane}", True), (f"xcomp{lane}", False)):
+            held.append(f"v(xslice.{flop}.x)={0 if one else vdd}")
+            if one:
+                held.append(f"v(xslice.{flop}.y)={vdd}")
+        held += [f"v(xslice.q{lane})={vdd}", f"v(xslice.qb{lane})=0",
+                 f"v(xslice.dt{lane})={vdd}", f"v(xslice.dtb{lane})=0",
+                 f"v(xslice.dc{lane})=0", f"v(xslice.dcb{lane})={vdd}"]
+    lines += [".ic " + " ".join(held),
+              f".nodeset v(iref)={BIAS_GUESS} v(vbias)={BIAS_GUESS}"]
     return "\n".join(lines) + "\n"
 
 
@@ -187,6 +195,10 @@ def main():
                           for phase, sense in zip(phases, senses)]))
 
     settled, dip = near_dip(time, data["near"], SETTLE, end)
+    middle = (SETTLE + end) / 2
+    drift = near_dip(time, data["near"], middle, end)[0] - near_dip(time, data["near"], SETTLE, middle)[0]
+    if abs(drift) > DRIFT_LIMIT:
+        raise BenchError(f"the near-end level moves {drift * 1e3:.2f} mV within the window")
     widths = measure.ui_widths(time, [data[name] for name in gates], vdd / 2, SETTLE, end)
     widths = [width for per_gate in widths for width in per_gate]
     rises, falls = [], []

@@ -75,7 +75,7 @@ Rfar  rxp rxn 100
 .save v(txp) v(txn) v(xslice.sn0) v(xslice.sn1) v(xslice.sn2) v(xslice.sn3)
 + v(xslice.xdac.tail) v(ph0) v(ph1) v(ph2) v(ph3)
 + i(vsense0) i(vsense1) i(vsense2) i(vsense3)
-.tran 1p 1.75n
+.tran 1p 1.5n
 .control
 set wr_singlescale
 set wr_vecnames
