@@ -66,7 +66,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | xschem | Leaf cells (xschem) and the ASAP7 device symbols |
 | spice | Hand-written levels above the leaves, the channel and the supply network |
-| bench | Bench commands (lane, channel, retimer) and the corrector code sweep |
+| bench | Bench commands (lane, channel, retimer, handover) and the corrector code sweep |
 | tools | Netlisting with wire loads, kit cell copies, stimulus and measurements |
 | tests | Unit tests, with their inputs in tests/cases |
 | signoff | Sign-off configuration, the copy of the locked limits and the pending list |

@@ -58,3 +58,15 @@ From code 36 up, the steps at codes 4 modulo 8 reached 1.25 ps at ss, above the 
 
 ## 19. Lane bench caught the wrong exception name
 bench/lane.py caught dcc_code.DccError, but the module raises DccCodeError, so a corrector failure would have ended in an AttributeError. The name was corrected before the first lane run.
+
+## Handover overlap in the pulse generator
+In the handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, phases trimmed to half a cycle), adjacent switch gates crossed near 0.44 V with 6.3 ps rises (20 to 80 %) at tt, and the tail fell to 0.16 V at tt and 0.11 V at ss. A switch conducts only once its gate is a threshold above the tail, at 0.45 to 0.55 V over the corners, so a crossing at mid-supply leaves no switch on. Because that threshold lies above mid-supply, an overlap at the threshold is also an overlap at vdd/2, and each window at vdd/2 grows by the overlap rather than staying at 125 ps. pulse_and is now a skewed gate. Its output has a 48-fin pull-up and a 16-fin pull-down, the nmos stack 24 fins, input a a 40-fin pull-up and input b an 8-fin one. slice.spice feeds the closing phase to input a of each window AND, as the window already was on a of each gate AND, so every window ends through the 40-fin pull-up and b never ends one. Adjacent gates now overlap by 3.4 to 4.8 ps at vdd/2, the rise is 2.7 ps at tt and the tail stays above 0.25 V at tt and 0.17 V at ss. The largest near-end dip went from 31.6, 25.6 and 40.4 mV to 16.9, 11.0 and 23.7 mV at tt, ss and ff (handover bench, schematic, commit b1edaea), and the windows at vdd/2 from 127.5, 128.0 and 127.2 ps to 128.9, 129.8 and 128.4 ps. This closes the current gap of entry 4, whose 55 mV came from a DAC driven by kit inverters. The slice's load on each phase rose from 10.4 to 12.4 fF at tt.
+
+## Switch-gate charge at the handover
+The dip that is left is charge, not a current gap. The opening switch takes its gate charge through the tail and the pad before the closing switch gives its own back, so the pad sees a dip and then a bump. A scratch deck of the DAC with ideal ramps on its gates found no edge time and overlap that brought the code-31 dip (scaled from a weight-8 cell) below about 17 mV at tt and 24 mV at ff. With the edges aligned the tail starves, and with the gates apart the uncancelled charge of one weight-8 switch moves the pad by about 8 mV. The same deck with the gates' low level raised to 0.25 V gave 9.6, 6.5 and 16.9 mV at tt, ss and ff. Not fixed. The 10 mV of design review DR-15 is out of reach of the pulse generator alone, and reaching it needs less gate charge at the switches or a charge that cancels it.
+
+## Handover bench started with the data at 0
+With a nodeset on the flip-flop outputs only, the operating point left the flip-flops' internal nodes at the state of a 0, so the 1 reached the DAC only at about 740 ps and its 400 mV step rang through the first handovers measured. The dip then read 30.2 mV at tt in place of 16.9 mV. The bench now holds every flip-flop's outputs and internal nodes at the state of a held 1 through the operating point, measures from 0.5 ns, and fails when the settled level moves by more than 1 mV between the two halves of the window (handover bench, schematic).
+
+## Retimer row loaded the flip-flop through input a
+The retimer bench loads each flip-flop of its setup and hold row with a pulse_and. It used input a, which now carries 64 fins against 32 on b, while the retimed data drives b in the slice. The row now loads b. The retimer bench at tt gives no lane off the alignment table, 102.6 ps of setup slack and 5.9 ps of hold slack (schematic, commit 8905d85).
