@@ -28,6 +28,8 @@ module tx_model (
     localparam int  MAX_STEP_POINTS = 100000;
     localparam int  MAX_STEPS       = 4096;
     localparam real SAME_TIME       = 0.5e-15;  // window edges closer than this merge
+    localparam real WINDOW_MIN      = 0.25;     // UI
+    localparam real WINDOW_MAX      = 1.5;      // UI
 
     // v_near is exact at every window edge and v_far at every line of the
     // wave file. Without the wave file v_far is not kept, because its sum
@@ -502,12 +504,16 @@ module tx_model (
         edge_count++;
     endtask
 
+    // Corrector code 0 gives 0.42 to 0.50 UI at the corners, and the logic
+    // holds it from reset to the first search step, so the lower bound sits
+    // below it at 0.25 UI. Between windows no switch conducts and the target
+    // is 0 V, so a narrow window needs nothing else here.
     function automatic real window_width(input int lane);
         real width;
         width = duty_of((lane + 3) % 4) * PERIOD - UI;
-        if (width < 0.5 * UI || width > 1.5 * UI)
-            $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside 0.5 to 1.5 UI at %.3f ps",
-                   lane, width * 1e12, width / UI, $realtime);
+        if (width < WINDOW_MIN * UI || width > WINDOW_MAX * UI)
+            $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside %.2f to %.2f UI at %.3f ps",
+                   lane, width * 1e12, width / UI, WINDOW_MIN, WINDOW_MAX, $realtime);
         return width;
     endfunction
 

@@ -342,7 +342,18 @@ def test_window_widened_at_run_time_stops_the_run(bench, tmp_path):
     rc, text = simulate(bench, "+test=fault", "+fault=wide_window", f"+model_params={path}",
                         cwd=tmp_path)
     assert rc != 0, text
-    assert "window of lane 2" in text and "outside 0.5 to 1.5 UI" in text, text
+    assert "window of lane 2" in text and "outside 0.25 to 1.50 UI" in text, text
+
+
+def test_narrow_window_of_corrector_code_0_runs(bench, tmp_path):
+    """A 35.4 % duty at code 0, as at ss, gives 0.42 UI windows, which must run."""
+    path, _ = variant(tmp_path, input_duty=[0.354] * 4)
+    rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={path}", cwd=tmp_path)
+    assert rc == 0, text
+    path, _ = variant(tmp_path, name="narrower.txt", input_duty=[0.354, 0.354, 0.31, 0.354])
+    rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={path}", cwd=tmp_path)
+    assert rc != 0, text
+    assert "window of lane 3" in text and "outside 0.25 to 1.50 UI" in text, text
 
 
 # ---------------------------------------------------------------- bad parameter files
