@@ -1,0 +1,489 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py  Lane model trained at the corner: taps, bring-up, eye
+# ----------------------------------------------------------------------------
+"""Model bench of the transmit lane at one corner.
+
+The lane bench imports run_corner() for the parameter file, taps, corrector
+codes, psel and level map found on the model, and logic_stream() for the
+logic's own d[23:0] with those settings.
+"""
+
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import benchdeck  # noqa: E402
+import comparator  # noqa: E402
+import kitcells  # noqa: E402
+import measure  # noqa: E402
+import model_blocks  # noqa: E402
+import model_eye  # noqa: E402
+import model_params  # noqa: E402
+import stimulus  # noqa: E402
+from benchdeck import BenchError  # noqa: E402
+from logic import ICARUS_FLAGS, ICARUS_SENSITIVITY_NOTE, RTL  # noqa: E402
+
+# ---------------------------------------------------------------- run settings
+UI               = benchdeck.UI
+PERIOD           = benchdeck.CYCLE
+RESET_LEVELS     = stimulus.LEVELS_SPAN30      # until a level-map trim exists
+PSEL             = 3
+TIMEOUT_CLOCKS   = 8192                        # word clocks, the timeout register's reset value
+TESTBENCH        = "tb_model_lane"
+SOURCES          = ([ROOT / "rtl" / f"{name}.sv" for name in RTL]
+                    + [ROOT / "tb" / "logic_driver.sv", ROOT / "model" / "tx_model.sv",
+                       ROOT / "tb" / f"{TESTBENCH}.sv"])
+
+# Logic timing in clk edges from the first edge on which the logic runs. The
+# model's ck_logic rises 20 ps after each ck0, and the testbench releases
+# rst_n so that edge 0 is the model's twelfth rising ck_logic.
+D_EDGE           = 9                           # symbols 4g..4g+3 reach d on edge 9 + g
+CK_LOGIC_DELAY   = 20e-12
+FIRST_EDGE_TIME  = 11 * PERIOD + CK_LOGIC_DELAY
+FORCED_EDGE      = 160                         # past the rebuild after the last setting write
+BRINGUP_EDGE     = 1600                        # past bring-up from reset (1092 edges at settle 16)
+
+# Eye runs. The step response lasts 51 UI, so the first 16 cycles recorded
+# are history only, and the last 12 cover the channel delay after the eye.
+# 33 cycles leave at least 127 symbols, a whole PRBS7 period, in the eye.
+EYE_HISTORY      = 16
+EYE_CYCLES       = 33
+EYE_TAIL         = 12
+EYE_LEAD         = 4                           # UI of wave ahead of the first slot sampled
+PRBS7_SYMBOLS    = 127
+TAP_OFFSETS      = ((0, 0), (0, -4), (0, 4), (-2, 0), (2, 0))   # (pre, post) in 1/128
+
+COMPARATOR_NOTE  = ("the four phases share one comparator's figures: on the schematic there "
+                    "is no mismatch, and every phase's sense and comparator are the same cells")
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- parameters
+def comparator_parameters(env, folder):
+    """sense_tau and both chopped trip points, one comparator on the transistors.
+
+    The four phases get the same figures, because on the schematic there is
+    no mismatch between their senses and comparators.
+    """
+    folder = Path(folder)
+    trips = comparator.trip_points(env, folder / "trip")[comparator.BENCH_COMPARATOR.name]
+    tau = comparator.sense_tau(env, folder / "tau")
+    return {"sense_tau": tau, "cmp_trip0": [trips[0]] * 4, "cmp_trip1": [trips[1]] * 4}
+
+
+def write_model_parameters(env):
+    """Block runs and comparator at env's corner, then the parameter file in the run folder."""
+    blocks = model_blocks.run_blocks(env)
+    before = benchdeck.cpu_seconds()
+    sense = comparator_parameters(env, env["workdir"] / "comparator")
+    blocks["cpu_comparator"] = benchdeck.cpu_seconds() - before
+    path = model_blocks.write_parameters(env["workdir"] / "model_params.txt", blocks, sense,
+                                         title=f"lane model at {env['corner']}, {COMPARATOR_NOTE}")
+    return path, blocks, sense
+
+
+# ---------------------------------------------------------------- taps
+def pulse_cursors(step, step_dt, ui=UI):
+    """Cursors h[-1], h[0], h[1], h[2] of the one-UI pulse, h[0] at the pulse's peak.
+
+    The pulse is the step less itself one UI later. The step must hold a
+    whole number of samples a UI and reach two UI past the peak.
+    """
+    step = np.asarray(step, dtype=float)
+    shift = int(round(ui / step_dt))
+    if shift < 1 or abs(shift * step_dt - ui) > 1e-3 * step_dt:
+        raise ModelBenchError(f"a UI of {ui:.4g} s is not a whole number of {step_dt:.4g} s samples")
+    if step.size < 4 * shift or not np.all(np.isfinite(step)):
+        raise ModelBenchError("the step response is shorter than four UI or not finite")
+    pulse = step.copy()
+    pulse[shift:] -= step[:-shift]
+    peak = int(np.argmax(pulse))
+    if pulse[peak] <= 0:
+        raise ModelBenchError("the pulse response has no positive peak")
+    if peak < shift or peak + 2 * shift >= step.size:
+        raise ModelBenchError("the pulse peak lies within a UI of the start or two UI of the end")
+    return tuple(float(pulse[peak + k * shift]) for k in (-1, 0, 1, 2))
+
+
+def first_taps(params):
+    """Integer taps from the zero-forcing solution on the model's pulse."""
+    cursors = pulse_cursors(params["step"], params["step_dt"])
+    return stimulus.quantise_taps(stimulus.ffe_taps(cursors)), cursors
+
+
+def nearby_taps(taps, offsets=TAP_OFFSETS):
+    """Tap sets around taps, with pre and post moved by offsets and main taking up the difference.
+
+    main keeps |pre| + main + |post| where it was, up to 127. Sets outside
+    the 8-bit range or with main not positive are left out, and so are
+    repeats.
+    """
+    pre, main, post = (int(tap) for tap in taps)
+    sets = []
+    for move_pre, move_post in offsets:
+        new_pre, new_post = pre + move_pre, post + move_post
+        new_main = min(main - (abs(new_pre) - abs(pre)) - (abs(new_post) - abs(post)),
+                       stimulus.TAP_MAX)
+        candidate = (new_pre, new_main, new_post)
+        in_range = all(stimulus.TAP_MIN <= tap <= stimulus.TAP_MAX for tap in candidate)
+        if in_range and new_main > 0 and candidate not in sets:
+            sets.append(candidate)
+    return sets
+
+
+def best_taps(results):
+    """The tap set of the largest smallest eye height; the first of equals.
+
+    results is a list of (taps, eye) with eye a dict holding height_min.
+    """
+    if not results:
+        raise ModelBenchError("no tap set was measured")
+    heights = [eye["height_min"] for _, eye in results]
+    if not all(math.isfinite(height) for height in heights):
+        raise ModelBenchError(f"an eye height is not finite: {heights}")
+    return results[int(np.argmax(heights))]
+
+
+# ---------------------------------------------------------------- Icarus
+def compile_testbench(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    missing = [str(path) for path in SOURCES if not path.is_file()]
+    if missing:
+        raise ModelBenchError(f"missing sources: {', '.join(missing)}")
+    image = folder / f"{TESTBENCH}.vvp"
+    done = subprocess.run(["iverilog", *ICARUS_FLAGS, "-s", TESTBENCH, "-o", str(image),
+                           *map(str, SOURCES)], capture_output=True, text=True)
+    (folder / f"{TESTBENCH}.compile.log").write_text(done.stdout + done.stderr)
+    messages = [line for line in (done.stdout + done.stderr).splitlines()
+                if line.strip() and ICARUS_SENSITIVITY_NOTE not in line]
+    if done.returncode != 0 or messages:
+        raise ModelBenchError(f"iverilog {TESTBENCH} exited {done.returncode}:\n" + "\n".join(messages))
+    return image
+
+
+FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
+
+
+def read_figures(text, required, label):
+    """Integer figures printed as "name = value"; every required name exactly once."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            if match[1] in figures:
+                raise ModelBenchError(f"{label} printed {match[1]} twice")
+            figures[match[1]] = int(match[2])
+    absent = [name for name in required if name not in figures]
+    if absent:
+        raise ModelBenchError(f"{label} printed no {', '.join(absent)}")
+    return figures
+
+
+def simulate(image, folder, plusargs, required):
+    """Run the testbench in folder; its figures, or an error for a failed run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder,
+                          capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / "sim.log").write_text(text)
+    if done.returncode != 0 or "FATAL" in text:
+        raise ModelBenchError(f"vvp exited {done.returncode} in {folder}:\n{text[-2000:]}")
+    return read_figures(text, list(required) + ["tb_model_lane_end"], folder.name)
+
+
+# ---------------------------------------------------------------- bring-up
+BRINGUP_FIGURES = (["done", "fail", "status_done", "status_fail", "flags", "bringup_time",
+                    "word_clocks_counted"]
+                   + [f"code_chop{chop}_{phase}" for chop in (0, 1) for phase in range(4)]
+                   + [f"loaded_{phase}" for phase in range(4)])
+
+
+def bringup_word_clocks(done, fail, flags, word_clocks, timeout=TIMEOUT_CLOCKS):
+    """The bring-up figure: the time when done with no flag, else the time-out.
+
+    A loop that ends flagged, a fail, or a run that ended neither done nor
+    failed (the time-out passed) reads the time-out. Outputs that contradict
+    each other are refused.
+    """
+    if done not in (0, 1) or fail not in (0, 1) or not 0 <= flags <= 15:
+        raise ModelBenchError(f"status out of range: done {done}, fail {fail}, flags {flags}")
+    if done and fail:
+        raise ModelBenchError("bring-up reads done and fail together")
+    if done and not flags and 0 < word_clocks < timeout:
+        return word_clocks
+    if done and not flags:
+        raise ModelBenchError(f"bring-up reads done after {word_clocks} word clocks, "
+                              f"outside 1 to {timeout - 1}")
+    return timeout
+
+
+def run_bringup(image, params, folder):
+    """Bring-up of the logic from reset on the model; the status, codes and figure."""
+    figures = simulate(image, folder, ["+mode=bringup", f"+model_params={Path(params).resolve()}"],
+                       BRINGUP_FIGURES)
+    if (figures["done"], figures["fail"]) != (figures["status_done"], figures["status_fail"]):
+        raise ModelBenchError(f"done and fail outputs differ from the status register: {figures}")
+    figures["bringup_word_clocks"] = bringup_word_clocks(
+        figures["done"], figures["fail"], figures["flags"], figures["bringup_time"])
+    figures["codes"] = tuple(figures[f"loaded_{phase}"] for phase in range(4))
+    return figures
+
+
+# ---------------------------------------------------------------- logic stream
+@dataclass
+class Stream:
+    """d[23:0] of the logic, one value per 2 GHz cycle.
+
+    frames[k] is cycle first_cycle + k, where cycle c carries PRBS7 symbols
+    4c to 4c+3 on the lanes that the alignment does not delay, as in
+    stimulus.logic_d. first_time is the model's ck_logic edge (s) on which
+    frames[0] leaves the logic, and codes the corrector codes on dcc0..3.
+    """
+    frames: list
+    first_cycle: int
+    first_time: float
+    codes: tuple
+    done: int
+    fail: int
+
+
+def read_stream(path, cycles):
+    """d values of a stream file, six hex digits a line, exactly cycles lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelBenchError(f"no stream file {path}")
+    lines = path.read_text().split()
+    if len(lines) != cycles:
+        raise ModelBenchError(f"{path} holds {len(lines)} values, {cycles} expected")
+    frames = []
+    for number, line in enumerate(lines, start=1):
+        if not re.fullmatch(r"[0-9a-fA-F]{6}", line):
+            raise ModelBenchError(f"{path} line {number} is not a known 24-bit value: {line!r}")
+        frames.append(int(line, 16))
+    return frames
+
+
+def stream_plusargs(taps, psel, levels, dcc_codes):
+    args = [f"+psel={psel}", f"+tap_pre={taps[0]}", f"+tap_main={taps[1]}", f"+tap_post={taps[2]}"]
+    args += [f"+level{k}={level}" for k, level in enumerate(levels)]
+    if dcc_codes is None:
+        return args + ["+force=0"]
+    return args + ["+force=1"] + [f"+code{k}={code}" for k, code in enumerate(dcc_codes)]
+
+
+def logic_stream(folder, params, taps, psel, cycles, levels=RESET_LEVELS, dcc_codes=None,
+                 wave=None, image=None):
+    """The logic's d[23:0] for cycles 2 GHz cycles, PRBS7 source, on the model in Icarus.
+
+    The logic is reset, then psel, the corrector codes with dcc_force (when
+    dcc_codes is given), the level map and the taps are written. With
+    dcc_codes None the logic's own bring-up on the model sets the codes,
+    and the stream starts only after it has ended in done. wave is None or
+    (path, start_s, stop_s) for the model's wave file. Returns a Stream.
+    """
+    folder = Path(folder)
+    _check_settings(taps, psel, levels, dcc_codes)
+    if cycles < 1:
+        raise ModelBenchError(f"{cycles} cycles asked for")
+    if image is None:
+        image = compile_testbench(folder)
+    edge = FORCED_EDGE if dcc_codes is not None else BRINGUP_EDGE
+    plusargs = ["+mode=stream", f"+model_params={Path(params).resolve()}", "+stream=stream.hex",
+                f"+record_edge={edge}", f"+cycles={cycles}"]
+    plusargs += stream_plusargs(taps, psel, levels, dcc_codes)
+    if wave is not None:
+        path, start, stop = wave
+        plusargs += [f"+model_wave={path}", f"+model_wave_start={start:.6e}",
+                     f"+model_wave_stop={stop:.6e}"]
+    required = ["first_edge", "first_edge_ps", "done_at_first_edge", "fail_at_first_edge",
+                "stream_cycles"] + [f"stream_code{k}" for k in range(4)]
+    figures = simulate(image, folder, plusargs, required)
+
+    expected_time = FIRST_EDGE_TIME + edge * PERIOD
+    if figures["first_edge"] != edge or abs(figures["first_edge_ps"] * 1e-12 - expected_time) > 1e-12:
+        raise ModelBenchError(f"the stream starts on edge {figures['first_edge']} at "
+                              f"{figures['first_edge_ps']} ps, not edge {edge} at "
+                              f"{expected_time * 1e12:.0f} ps")
+    codes = tuple(figures[f"stream_code{k}"] for k in range(4))
+    if dcc_codes is not None and codes != tuple(dcc_codes):
+        raise ModelBenchError(f"forced codes {tuple(dcc_codes)} read {codes} on dcc0..3")
+    if dcc_codes is None and not figures["done_at_first_edge"]:
+        raise ModelBenchError(f"bring-up on the model had not ended in done by edge {edge}")
+    return Stream(read_stream(folder / "stream.hex", cycles), edge - D_EDGE, expected_time, codes,
+                  figures["done_at_first_edge"], figures["fail_at_first_edge"])
+
+
+def _check_settings(taps, psel, levels, dcc_codes):
+    if len(taps) != 3 or any(int(tap) != tap or not -128 <= tap <= 127 for tap in taps):
+        raise ModelBenchError(f"taps {taps} are not three 8-bit signed integers")
+    if psel not in range(4):
+        raise ModelBenchError(f"psel {psel} outside 0..3")
+    if len(levels) != 4 or any(int(level) != level or not 0 <= level <= 31 for level in levels):
+        raise ModelBenchError(f"level map {levels} is not four codes 0..31")
+    if dcc_codes is not None and (len(dcc_codes) != 4
+                                  or any(int(code) != code or not 0 <= code <= 127
+                                         for code in dcc_codes)):
+        raise ModelBenchError(f"corrector codes {dcc_codes} are not four codes 0..127")
+
+
+# ---------------------------------------------------------------- model eye
+def symbol_slot(edge_time, lane, psel):
+    """Window slot of lane `lane` of the d value that leaves the logic at edge_time (s).
+
+    The first retime samples on phase psel, in the same frame unless psel
+    is 0, and lane i of frame n leaves in frame n + 1 - a(i).
+    """
+    frame = int(round((edge_time - CK_LOGIC_DELAY) / PERIOD))
+    if abs(frame * PERIOD + CK_LOGIC_DELAY - edge_time) > 1e-15:
+        raise ModelBenchError(f"{edge_time:.6e} s is not a ck_logic edge")
+    if psel == 0:
+        frame += 1
+    advance = math.floor((lane + 2 - psel - 0.5) / 4)
+    return 4 * (frame + 1 - advance) + lane
+
+
+def step_delay(params):
+    """Time (s) at which the far-end step reaches half its final value."""
+    step = np.asarray(params["step"], dtype=float)
+    crossing = model_blocks.crossing_times(np.arange(step.size) * params["step_dt"], step,
+                                           step[-1] / 2, +1)
+    if len(crossing) == 0:
+        raise ModelBenchError("the far-end step never reaches half its final value")
+    return float(crossing[0])
+
+
+def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_codes):
+    """The model's far-end eye for one tap set, with the corrector codes forced."""
+    folder = Path(folder)
+    cycles = EYE_HISTORY + EYE_CYCLES + EYE_TAIL
+    first_time = FIRST_EDGE_TIME + FORCED_EDGE * PERIOD
+    first_symbol = 4 * (FORCED_EDGE - D_EDGE)
+    delay = math.floor(step_delay(params) / UI) * UI
+    t_first = symbol_slot(first_time, 0, psel) * UI + delay
+    start = t_first + (4 * EYE_HISTORY - EYE_LEAD) * UI
+    stop = t_first + 4 * (EYE_HISTORY + EYE_CYCLES) * UI
+    wave = folder / "wave.txt"
+    stream = logic_stream(folder, params_path, taps, psel, cycles, levels, dcc_codes,
+                          wave=(wave.name, start, stop), image=image)
+
+    bits = stimulus.prbs7(2 * (first_symbol + 4 * cycles))
+    sent = stimulus.gray_encode(bits)[first_symbol:]
+    check = stimulus.logic_d(bits, psel, levels, taps)[stream.first_cycle:stream.first_cycle + cycles]
+    if stream.frames != check:
+        raise ModelBenchError("the logic's d differs from the PRBS7, Gray and FFE reference")
+    eye = model_eye.wave_eye(wave, sent, UI, t_first, 4 * EYE_HISTORY)
+    if eye["slots"] < PRBS7_SYMBOLS:
+        raise ModelBenchError(f"the eye holds {eye['slots']} symbols, less than a PRBS7 period")
+    return eye
+
+
+# ---------------------------------------------------------------- corner
+@dataclass
+class Training:
+    """What the model bench found at a corner, for the lane bench."""
+    params: Path
+    taps: tuple
+    dcc_codes: tuple
+    psel: int
+    levels: tuple
+    bringup: dict = field(default_factory=dict)
+    eye: dict = field(default_factory=dict)
+    candidates: list = field(default_factory=list)
+    cursors: tuple = ()
+    blocks: dict = field(default_factory=dict)
+    sense: dict = field(default_factory=dict)
+    image: Path = None
+
+
+def run_corner(env, psel=PSEL, levels=RESET_LEVELS):
+    """Block runs, parameter file, bring-up and tap choice on the model at env's corner."""
+    workdir = env["workdir"]
+    params_path, blocks, sense = write_model_parameters(env)
+    params = model_params.read(params_path)
+    before = benchdeck.cpu_seconds()
+    image = compile_testbench(workdir / "icarus")
+
+    bringup = run_bringup(image, params_path, workdir / "bringup")
+    codes = bringup["codes"]
+
+    taps, cursors = first_taps(params)
+    candidates = []
+    for index, candidate in enumerate(nearby_taps(taps)):
+        eye = eye_on_model(workdir / f"taps{index}", image, params_path, params, candidate, psel,
+                           levels, codes)
+        candidates.append((candidate, eye))
+    chosen, eye = best_taps(candidates)
+    blocks["cpu_icarus"] = benchdeck.cpu_seconds() - before
+    return Training(params_path, chosen, codes, psel, tuple(levels), bringup, eye, candidates,
+                    cursors, blocks, sense, image)
+
+
+def figures(training):
+    """Printed figures of a corner, as {name: text}."""
+    bringup, eye = training.bringup, training.eye
+    lines = {
+        "bringup_word_clocks":  f"{bringup['bringup_word_clocks']}",
+        "bringup_done":         f"{bringup['done']}",
+        "bringup_flags":        f"{bringup['flags']}",
+        "bringup_time_read":    f"{bringup['bringup_time']}",
+        "eye_height_1e12_mv":   f"{eye['height_1e12_min'] * 1e3:.2f}",
+        "noise_rms_mv":         f"{model_eye.NOISE_RMS * 1e3:g}",
+        "jitter_rms_ps":        f"{model_eye.JITTER_RMS * 1e12:g}",
+        "model_eye_height_mv":  f"{eye['height_min'] * 1e3:.2f}",
+        "model_eye_width_ui":   f"{eye['width_min']:.3f}",
+    }
+    for phase in range(4):
+        lines[f"dcc_code{phase}"] = f"{training.dcc_codes[phase]}"
+    for chop in (0, 1):
+        for phase in range(4):
+            lines[f"dcc_chop{chop}_code{phase}"] = f"{bringup[f'code_chop{chop}_{phase}']}"
+    lines.update({
+        "ffe_pre":              f"{training.taps[0]}",
+        "ffe_main":             f"{training.taps[1]}",
+        "ffe_post":             f"{training.taps[2]}",
+        "ffe_sets_compared":    f"{len(training.candidates)}",
+        "psel":                 f"{training.psel}",
+        "trip_chop0_mv":        f"{training.sense['cmp_trip0'][0] * 1e3:.3f}",
+        "trip_chop1_mv":        f"{training.sense['cmp_trip1'][0] * 1e3:.3f}",
+        "sense_tau_ns":         f"{training.sense['sense_tau'] * 1e9:.3f}",
+    })
+    lines.update(model_blocks.figures(training.blocks))
+    lines["cpu_seconds_comparator"] = f"{training.blocks['cpu_comparator']:.1f}"
+    lines["cpu_seconds_icarus"] = f"{training.blocks['cpu_icarus']:.1f}"
+    return lines
+
+
+def main():
+    env = benchdeck.environment()
+    training = run_corner(env)
+    for (taps, eye) in training.candidates:
+        print(f"model.py: taps {taps[0]:4d} {taps[1]:4d} {taps[2]:4d}  smallest eye "
+              f"{eye['height_min'] * 1e3:7.2f} mV", file=sys.stderr)
+    for name, value in figures(training).items():
+        print(f"{name} = {value}")
+    print(f"cpu_seconds = {benchdeck.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelBenchError, BenchError, model_blocks.BlockError, measure.MeasureError,
+            model_params.ParamsError, kitcells.KitCellError, OSError, ValueError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        sys.exit(1)
