@@ -56,7 +56,8 @@ pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 model-test: setup
-	$(PYTHON) -m pytest -q tests/test_model.py tests/test_model_params.py tests/test_model_eye.py
+	$(PYTHON) -m pytest -q tests/test_model.py tests/test_model_params.py tests/test_model_eye.py \
+	    tests/test_model_bench.py
 
 signoff: setup netlists
 	signoff run $(CONFIG)

@@ -86,7 +86,10 @@ has a row in signoff/pending.
        failed .meas, an abort or an unparsed log fails its run.
      - The lane, channel and retimer benches fail on any ngspice error, abort
        or failed measure (tests in test_measure.py and test_channel.py). The
-       model bench's time-out: not built yet.
+       model bench prints 8192 word clocks unless bring-up ends done with no
+       flag (tests in test_model_bench.py), and the planted corrector fault
+       (every switched load at half its size) reads 8192 at tt, ss and ff
+       (schematic).
    * - DR-8
      - With every phase low at the operating point, 12 mA steps on into the
        supply network and moves edges by 2 to 3 ps at 11 ns, and a 160-symbol

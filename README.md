@@ -57,7 +57,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | `make lane` | Installs the Python packages the benches import, netlists the cells and runs the lane bench at the typical corner, printing its figures |
 | `make test` | The same set-up, then the unit tests (pytest), `signoff run signoff/lane.toml` and the pending list |
-| `make model-test` | The real-number model's self-test in Icarus, with the tests of its parameter file and eye |
+| `make model-test` | The real-number model's self-test in Icarus, with the tests of its parameter file, its eye and the model bench |
 
 `make` alone only builds the netlists into build/. CI runs `bash .ci/run`, which calls `make test`.
 
@@ -67,7 +67,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | xschem | Leaf cells (xschem) and the ASAP7 device symbols |
 | spice | Hand-written levels above the leaves, the channel and the supply network |
-| bench | Bench commands (lane, channel, retimer, comparator) and the corrector code sweep |
+| bench | Bench commands (lane, channel, retimer, comparator, model) and the corrector code sweep |
 | model | Real-number model of the lane (SystemVerilog) |
 | tb | SystemVerilog benches |
 | tools | Netlisting with wire loads, kit cell copies, stimulus, measurements and the model's parameter file and eye |

@@ -82,12 +82,14 @@ Each check below stops the run with $fatal and a message that names the file, li
 | Parameter file missing, or no +model_params | Time zero |
 | Key missing, unknown or given twice, wrong value count, value not a finite number | Time zero |
 | Corrector table not starting at 0 or decreasing, a parameter out of range | Time zero |
-| Window outside 0.5 to 1.5 UI | Every window |
+| Window outside 0.25 to 1.5 UI | Every window |
 | Unary slices not a thermometer code | Every first-retime sample with no unknown bit in d |
 | Unknown input | Any change while checks_on is 1 and at every UI, and checks_on unknown after time zero |
 | DAC code outside 0..31, corrector code outside 0..127 | Every table look-up |
 
 A 5-bit code from the thermometer slices and a 7-bit corrector pin cannot leave their ranges, so the look-up checks guard the model's own indexing.
+
+The window's lower bound is 0.25 UI and not the 0.5 UI of the plan. Corrector code 0 gives 35.4 to 37.4 % duty at the corners (0.42 to 0.50 UI windows), and the logic holds code 0 from reset until its first search step, so a 0.5 UI bound stopped the model at time zero at every corner. While no window is open the target is 0 V, so a narrow window needs no other change.
 
 ## 5. Model eye
 
@@ -97,4 +99,64 @@ tools/model_eye.py reads the eye from the wave file with the lane's eye measurem
 
 `make model-test` runs the model's self-test (tb/tx_model_tb.sv in Icarus, driven from tests/test_model.py) with the synthetic parameter file in tests/cases, and the tests of the parameter file and the model eye. The self-test drives random codes through the thermometer code and the logic's lane alignment at psel 0 to 3 and compares both ends with a Python sum over the same steps, whose window slots come from the clock edges alone. It also checks the comparator's latch and hold, the two-pole settling time, and that each check above stops the run.
 
+tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0, and bring-up on synthetic parameters that end done and flagged.
+
 In Icarus a wave line costs about 0.2 ms with a 3 ns step response, so a 30 ns eye takes about 6 s, and a bring-up without the wave file about 1.5 s a microsecond.
+
+## 7. Model bench
+
+bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on every leaf cell. At its corner it runs the steps below in order, and it exits non-zero when any of them cannot run.
+
+1. The block runs of bench/model_blocks.py: clock load, DAC levels and pole, far-end step, corrector table and window-edge ripple.
+2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator.trip_points and comparator.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells.
+3. The parameter file model_params.txt in the run folder.
+4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
+5. The FFE taps. The pulse of one UI is the far-end step less itself one UI later, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model with the PRBS7 source, the reset level map 1, 11, 21, 31, psel 3 and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.logic_d, and reads the eye of 131 symbols after 64 symbols of channel history.
+
+bringup_word_clocks is the bring-up time when bring-up ends in done with no flag. When a loop ends flagged, or the time-out passes, it is the time-out of 8192 word clocks, whatever register 21 reads.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| bringup_word_clocks | Bring-up time in word clocks, or 8192 as above |
+| bringup_done, bringup_flags, bringup_time_read | done, the four range flags and register 21 |
+| dcc_code0 .. dcc_code3 | Codes loaded at the end of bring-up |
+| dcc_chop0_code0 .. 3, dcc_chop1_code0 .. 3 | Codes found in each chop state |
+| ffe_pre, ffe_main, ffe_post | Taps kept, in units of 1/128 |
+| ffe_sets_compared | Tap sets run on the model |
+| model_eye_height_mv, model_eye_width_ui | The model's smallest far-end eye at the taps and codes found |
+| eye_height_1e12_mv | Its estimate at 1e-12, with the noise_rms_mv and jitter_rms_ps that it assumes |
+| trip_chop0_mv, trip_chop1_mv, sense_tau_ns | The comparator's figures in the parameter file |
+| dac_full_scale_mv .. phase_load_ff | The block figures of bench/model_blocks.py |
+| cpu_seconds_load .. cpu_seconds_icarus, cpu_seconds | CPU seconds of each step and of the bench |
+
+### Results
+
+Schematic, `signoff sim signoff/lane.toml model --corner X`, the three corners run side by side on this machine.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bringup_word_clocks | 273 | 273 | 273 |
+| Loaded codes (both chopped codes equal) | 83 | 76 | 89 |
+| Corrector code nearest 50 % in the block run | 84 | 76 | 90 |
+| ffe_pre, ffe_main, ffe_post | −1, 105, −22 | −1, 101, −26 | −2, 105, −21 |
+| model_eye_height_mv | 42.47 | 44.23 | 39.73 |
+| model_eye_width_ui | 0.557 | 0.593 | 0.523 |
+| eye_height_1e12_mv | 27.97 | 29.32 | 25.19 |
+| trip_chop0_mv = trip_chop1_mv | 0.097 | 0.059 | 0.145 |
+| sense_tau_ns | 5.243 | 6.292 | 4.052 |
+| cpu_seconds (comparator, Icarus) | 263.0 (33.4, 85.1) | 241.6 (29.8, 83.6) | 272.7 (37.1, 82.3) |
+
+With the planted corrector fault (every switched load at half its size) the corrector's range at code 127 falls to 56.4, 68.3 and 50.4 ps at tt, ss and ff, which leaves code 127 at 48.1, 49.1 and 47.5 % duty. Every loop then ends its first search at code 127 with its flag raised, bring-up ends in fail after 146 word clocks, and the bench prints bringup_word_clocks = 8192 at all three corners.
+
+### Use by the lane bench
+
+The lane bench imports the two functions below.
+
+| Function | Returns |
+|---|---|
+| run_corner(env, psel=3, levels=(1, 11, 21, 31)) | A Training: params (the parameter file's path), taps, dcc_codes, psel and levels, with the bring-up status, the eye, the tap sets compared and the block figures |
+| logic_stream(folder, params, taps, psel, cycles, levels=(1, 11, 21, 31), dcc_codes=None, wave=None, image=None) | A Stream: frames, d[23:0] of each 2 GHz cycle, and first_cycle, the cycle of frames[0] counted from the first PRBS7 bit, with the codes on dcc0 .. dcc3 |
+
+logic_stream resets the logic on the model, writes psel, the corrector codes with dcc_force (when dcc_codes is given), the level map and the taps, and records d from logic edge 160. With dcc_codes None the logic's own bring-up on the model sets the codes, the record starts at edge 1600, and bring-up must have ended in done by then. frames[k] is stimulus.logic_d(prbs7 bits, psel, levels, taps)[first_cycle + k], so cycle c carries PRBS7 symbols 4c to 4c + 3 on the lanes that the alignment does not delay.

@@ -106,3 +106,9 @@ In the sense step run at tt the sense difference settles at 0.691 V instead of 0
 
 ## Comparator latch undefined at the operating point
 In a 3 ns copy of the lane deck at ss (schematic), the operating point left cmp0 at 0.51 V, with the NOR latch of that comparator at its balanced point, because nothing sets the latch while cmp_clk is low. It settled to 0 within the 3 ns. The logic fires cmp_clk before it reads cmp, so nothing was changed, and cmp is stated as undefined until the first cmp_clk. The same deck at tt started with cmp0 at 0.70 V. At both corners the operating point took the same path as before the comparators were added (gmin stepping failed, source stepping converged), and 1 ns of the lane at tt cost 268 CPU s against 250 CPU s without them.
+
+## Model stopped at time zero on the measured corrector
+The model checked every window against 0.5 to 1.5 UI, but corrector code 0 gives 36.8, 35.4 and 37.4 % duty at tt, ss and ff in the model bench's block runs (schematic), which makes windows of 0.47, 0.42 and 0.50 UI. The model starts at code 0, and the logic holds code 0 from reset to its first search step, so bring-up on the measured parameters stopped at time zero at all three corners ("window of lane 3 is 52.15 ps (0.417 UI)" at ss), and the planted corrector fault would have been a crash. The lower bound is now 0.25 UI. Between windows no switch conducts and the model's target is 0 V, so nothing else changed. Bring-up on the model then ends done in 273 word clocks at every corner.
+
+## Model bench eye runs over the CPU budget
+The first model bench run at ss read each tap set's eye from 48 cycles of the logic, 25 s of Icarus a run with the 6.4 ns step response (about 1 ms a wave line, five times the 3 ns figure), and the bench took 316 CPU s with other runs on the machine. An eye run now reads 33 cycles, 131 symbols and more than one PRBS7 period, in 16 s. The smallest eye at ss for taps −1, 105, −22 reads 43.60 mV with either length. The bench takes 263, 242 and 273 CPU s at tt, ss and ff with the three corners run side by side (schematic).
