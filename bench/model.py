@@ -99,7 +99,7 @@ def write_model_parameters(env):
 def pulse_cursors(step, step_dt, ui=UI):
     """Cursors h[-1], h[0], h[1], h[2] of the one-UI pulse, h[0] at the pulse's peak.
 
-    The pulse is the step less itself one UI later. The step must hold a
+    The pulse is the step less a copy delayed by one UI. The step must hold a
     whole number of samples a UI and reach two UI past the peak.
     """
     step = np.asarray(step, dtype=float)

@@ -111,7 +111,7 @@ bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on ever
 2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator.trip_points and comparator.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells.
 3. The parameter file model_params.txt in the run folder.
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
-5. The FFE taps. The pulse of one UI is the far-end step less itself one UI later, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model with the PRBS7 source, the reset level map 1, 11, 21, 31, psel 3 and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.logic_d, and reads the eye of 131 symbols after 64 symbols of channel history.
+5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model with the PRBS7 source, the reset level map 1, 11, 21, 31, psel 3 and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.logic_d, and reads the eye of 131 symbols after 64 symbols of channel history.
 
 bringup_word_clocks is the bring-up time when bring-up ends in done with no flag. When a loop ends flagged, or the time-out passes, it is the time-out of 8192 word clocks, whatever register 21 reads.
 
