@@ -222,3 +222,21 @@ def test_bringup_on_the_model_reads_the_timeout_when_flagged(image, tmp_path):
     assert result["code_chop0_1"] == 127
     assert result["bringup_word_clocks"] == 8192
     assert result["bringup_time"] < 8192
+
+
+def test_logic_stream_after_its_own_bringup(image, tmp_path):
+    path = settling_case(tmp_path, [0.01, -0.01, 0.004, 0.0])
+    taps, levels, cycles = (-10, 88, -30), (1, 11, 21, 31), 24
+    stream = model.logic_stream(tmp_path / "run", path, taps, 3, cycles, levels, image=image)
+    assert (stream.done, stream.fail) == (1, 0)
+    assert stream.first_cycle == model.BRINGUP_EDGE - model.D_EDGE
+    assert all(abs(code - 83.3) <= 1.5 for code in stream.codes)
+    bits = stimulus.prbs7(8 * (stream.first_cycle + cycles + 2))
+    expected = stimulus.logic_d(bits, 3, levels, taps)
+    assert stream.frames == expected[stream.first_cycle:stream.first_cycle + cycles]
+
+
+def test_logic_stream_refuses_a_bringup_that_has_not_ended_done(image, tmp_path):
+    path = settling_case(tmp_path, [0.01, 0.2, 0.004, 0.0])
+    with pytest.raises(ModelBenchError, match="had not ended in done"):
+        model.logic_stream(tmp_path / "run", path, (-10, 88, -30), 3, 8, image=image)

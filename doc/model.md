@@ -99,7 +99,7 @@ tools/model_eye.py reads the eye from the wave file with the lane's eye measurem
 
 `make model-test` runs the model's self-test (tb/tx_model_tb.sv in Icarus, driven from tests/test_model.py) with the synthetic parameter file in tests/cases, and the tests of the parameter file and the model eye. The self-test drives random codes through the thermometer code and the logic's lane alignment at psel 0 to 3 and compares both ends with a Python sum over the same steps, whose window slots come from the clock edges alone. It also checks the comparator's latch and hold, the two-pole settling time, and that each check above stops the run.
 
-tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0, and bring-up on synthetic parameters that end done and flagged.
+tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0 and after the logic's own bring-up, and bring-up on synthetic parameters that end done and flagged.
 
 In Icarus a wave line costs about 0.2 ms with a 3 ns step response, so a 30 ns eye takes about 6 s, and a bring-up without the wave file about 1.5 s a microsecond.
 
