@@ -29,6 +29,8 @@ module tx_model (
     localparam int  MAX_STEP_POINTS = 100000;
     localparam int  MAX_STEPS       = 4096;
     localparam real SAME_TIME       = 0.5e-15;  // window edges closer than this merge
+    localparam real WINDOW_MIN      = 0.5;      // UI
+    localparam real WINDOW_MAX      = 1.5;      // UI
 
     // v_near is exact at every window edge and v_far at every line of the
     // wave file. Without the wave file v_far is not kept, because its sum
@@ -503,12 +505,14 @@ module tx_model (
         edge_count++;
     endtask
 
+    // Corrector code 0 gives 0.42 to 0.50 UI at the corners, which only a
+    // search ending at code 0 reaches. The logic leaves reset at code 64.
     function automatic real window_width(input int lane);
         real width;
         width = duty_of((lane + 3) % 4) * PERIOD - UI;
-        if (width < 0.5 * UI || width > 1.5 * UI)
-            $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside 0.5 to 1.5 UI at %.3f ps",
-                   lane, width * 1e12, width / UI, $realtime);
+        if (width < WINDOW_MIN * UI || width > WINDOW_MAX * UI)
+            $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside %.2f to %.2f UI at %.3f ps",
+                   lane, width * 1e12, width / UI, WINDOW_MIN, WINDOW_MAX, $realtime);
         return width;
     endfunction
 

@@ -342,7 +342,18 @@ def test_window_widened_at_run_time_stops_the_run(bench, tmp_path):
     rc, text = simulate(bench, "+test=fault", "+fault=wide_window", f"+model_params={path}",
                         cwd=tmp_path)
     assert rc != 0, text
-    assert "window of lane 2" in text and "outside 0.5 to 1.5 UI" in text, text
+    assert "window of lane 2" in text and "outside 0.50 to 1.50 UI" in text, text
+
+
+def test_window_under_half_a_ui_stops_the_run(bench, tmp_path):
+    """The bench drives code 0: 40 % gives 0.60 UI and runs, 35.4 % (ss at code 0) gives 0.42 UI and stops."""
+    path, _ = variant(tmp_path, input_duty=[0.40] * 4)
+    rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={path}", cwd=tmp_path)
+    assert rc == 0, text
+    path, _ = variant(tmp_path, name="narrower.txt", input_duty=[0.40, 0.40, 0.40, 0.354])
+    rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={path}", cwd=tmp_path)
+    assert rc != 0, text
+    assert "window of lane 0" in text and "outside 0.50 to 1.50 UI" in text, text
 
 
 # ---------------------------------------------------------------- bad parameter files

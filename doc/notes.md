@@ -121,3 +121,9 @@ With a nodeset on the flip-flop outputs only, the operating point left the flip-
 
 ## Retimer row loaded the flip-flop through input a
 The retimer bench loads each flip-flop of its setup and hold row with a pulse_and. It used input a, which now carries 64 fins against 32 on b, while the retimed data drives b in the slice. The row now loads b. The retimer bench at tt gives no lane off the alignment table, 102.6 ps of setup slack and 5.9 ps of hold slack (schematic, commit 8905d85).
+
+## Model stopped at time zero on the measured corrector
+The model checked every window against 0.5 to 1.5 UI, but corrector code 0 gives 36.8, 35.4 and 37.4 % duty at tt, ss and ff in the model bench's block runs (schematic), which makes windows of 0.47, 0.42 and 0.50 UI. The model starts at code 0, and the logic holds code 0 from reset to its first search step, so bring-up on the measured parameters stopped at time zero at all three corners ("window of lane 3 is 52.15 ps (0.417 UI)" at ss), and the planted corrector fault would have been a crash. The loops of the logic now leave reset at code 64, the first trial of their search, and the model starts at that code, so the bound of 0.5 UI stays. Bring-up on the model then ends done in 273 word clocks at every corner.
+
+## Model bench eye runs over the CPU budget
+The first model bench run at ss read each tap set's eye from 48 cycles of the logic, 25 s of Icarus a run with the 6.4 ns step response (about 1 ms a wave line, five times the 3 ns figure), and the bench took 316 CPU s with other runs on the machine. An eye run now reads 33 cycles, 131 symbols and more than one PRBS7 period, in 16 s. The smallest eye at ss for taps −1, 105, −22 reads 43.60 mV with either length. The bench takes 263, 242 and 273 CPU s at tt, ss and ff with the three corners run side by side (schematic).
