@@ -31,7 +31,9 @@ has a row in signoff/pending.
      - high
      - The logic runs the search once in each chop state and loads the mean
        of the two codes.
-     - Not built yet (logic and comparator).
+     - Logic bench cases model_offset_plus_20mv and model_offset_minus_20mv:
+       done, each loaded code equal to the offset-free code (RTL and model in
+       Icarus). The dcc bench with seeds: not built yet.
    * - DR-2
      - A closed-loop search on transistors costs about 20 CPU minutes a seed
        and corner, and the planned corrector bench left out the pulse
@@ -138,5 +140,81 @@ Two more cases were found by reading the plan and the specification.
      - high
      - cmp[3:0] is the raw decision, inverted while chop is 1, and only the
        logic restores it.
-     - Port description in the datasheet. The check of the transistor
-       comparator's polarity in both chop states is not built yet.
+     - The comparator bench checks the raw decision in both chop states at
+       tt, ss and ff (project row comparator_polarity, 0 errors, schematic),
+       and the planted logic fault (decision not inverted in the chopped
+       phase) fails the logic bench.
+
+3. Second round: the first lane, the logic and the model
+--------------------------------------------------------
+
+The first lane's netlists, waveforms and figures, and the plan's sections on
+the logic, the model and the CI budget, were read once more by a reviewer with
+no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - A 10 mV comparator offset puts the two chopped codes about 24 codes
+       apart, so a flag on their distance fails ordinary lanes whose mean
+       code is right.
+     - high
+     - A loop flags only when a search ends at code 0 or 127 with its last
+       decision still pointing outwards.
+     - Logic bench: the stand-in case with the two codes 30 apart ends done,
+       and the ±20 mV model cases end done with the offset-free code.
+   * - DR-11
+     - A model with no retimer latency sends the logic's aligned lanes out of
+       order at psel 0, 2 and 3.
+     - high
+     - The model applies the retimers' latency a(i) from psel.
+     - Logic bench cases model_symbols_psel0 to psel3: every far-end symbol
+       on the model matches the PRBS7 and Gray reference.
+   * - DR-12
+     - At 28 CPU minutes a corner the lane alone takes 84 CPU minutes of CI.
+     - medium
+     - Every bench prints cpu_seconds, .ci/run prints the run's CPU minutes,
+       and the lane's step and solver settings were checked against the 1 ps
+       run.
+     - Lane bench and doc/notes.md (the speed-up attempts and their
+       comparison).
+   * - DR-13
+     - A comparator in the model that follows the code at once hides a settle
+       counter on the wrong clock.
+     - medium
+     - The model's sense has two poles with the time constant of the
+       duty_sense run, and its comparator latches on cmp_clk.
+     - Logic bench: model_ss_settle16 ends within one code of the long-settle
+       run, and model_settle2 does not end done with the right codes.
+   * - DR-14
+     - A corrector fault that breaks monotonicity stops the model at an
+       assertion, and a crash catches nothing.
+     - medium
+     - The planted fault halves every switched load of the corrector.
+     - Fault entry fails = "spec:bringup": bring-up on the model reads 8192
+       at tt, ss and ff (schematic).
+   * - DR-15
+     - With the switch gates of a handover crossing at mid-supply the tail
+       starves and the near-end pad dips.
+     - high
+     - pulse_and has a fast rise and a slower fall, and every window closes
+       through its strong input, so adjacent gates overlap by 3 to 5 ps at
+       vdd/2.
+     - Handover bench (project row handover_dip, at most 10 mV). Not met:
+       16.9, 11.0 and 23.7 mV at tt, ss and ff (schematic); the remainder is
+       switch-gate charge, and the row is in signoff/pending.
+   * - DR-16
+     - Dropping 40 more symbols of a 159-symbol window leaves less than a
+       PRBS7 period, so the settling check measures missing patterns.
+     - low
+     - The check compares two windows that each hold a whole PRBS7 period,
+       and the lane prints the peak-to-peak die supply after the skip.
+     - Lane bench figures eye_width_change_ui and supply_pp_mv at every
+       corner.
