@@ -126,10 +126,10 @@ The retimer bench loads each flip-flop of its setup and hold row with a pulse_an
 The dip left by the overlap comes from the opening switch's gate edge, which reaches the near pad through its gate-drain capacitance and through the tail before the closing switch gives its charge back. Each switch gate of the DAC cell now also drives a capacitor of 0.55 fF a unit, scaled by cspread, to the other output, so a gate edge moves both outputs alike and leaves the differential output still. No kit device has its source and drain on one net. The capacitors are ideal, as finger capacitors, because the PDK has no capacitor. The value was trimmed at ff in the handover bench (schematic): 0.4, 0.5, 0.6, 0.7 and 0.8 fF gave dips of 11.2, 9.3, 8.5, 7.3 and 6.4 mV and bumps of 4.0, 7.6, 10.5, 12.8 and 14.4 mV, so a larger value only turns the dip into a bump, and 0.55 fF puts the two level at ff. The largest dip went from 16.9, 11.0 and 23.7 mV to 5.55, 5.11 and 8.99 mV at tt, ss and ff (handover bench, schematic, commit c81440f), and the bump from 10.7, 5.3 and 12.9 mV to 7.9, 6.8 and 9.1 mV. The capacitors load each weight-8 gate by about 4.4 fF, so the gate rise went from 2.7 to 4.0 ps and the fall from 3.6 to 6.6 ps at tt, and the windows at vdd/2 from 128.9, 129.8 and 128.4 ps to 130.0, 131.3 and 129.1 ps. The near-end pole of the model_blocks step run went from 7.50 to 7.96 ps at tt and from 8.32 to 9.23 ps at ss. The DAC levels at ss are unchanged (209.8 mV at code 31, steps of 13.2 to 13.7 mV, monotonic), as capacitors cannot move them.
 
 ## Fewer switch fins against the gate charge
-Fewer gate fins carry less charge. In a scratch deck of the DAC with the handover bench's gate waveforms copied into ideal sources, 14 and 12 fins a unit brought the dip at tt from 17.4 to 12.2 and 9.9 mV, and 12 fins gave 5.1 mV at ss. At ss the code-31 level fell from 210.3 to 189.2 mV with 12 fins, 10 % of full scale, because the switches leave the tail too little headroom with the output at its lowest. Not taken, as the cross capacitors meet the row at 20 fins.
+Fewer gate fins carry less charge. In a scratch deck of the DAC with the handover bench's gate waveforms copied into ideal sources, 14 and 12 fins a unit brought the dip at tt from 17.4 to 12.2 and 9.9 mV, and 12 fins gave 5.1 mV at ss. At ss the code-31 level fell from 210.3 to 189.2 mV with 12 fins, 10 % of full scale, because the narrower switches need more gate drive and the tail fell from 0.17 to 0.12 V, below its saturation voltage of 0.155 V. Not taken, as the cross capacitors meet the row at 20 fins.
 
 ## Raised low level of the switch gates
-With the gates' low level at 0.25 V, the same scratch deck gave 9.2 mV at tt and 4.6 mV at ss, and 16.9 mV at ff in the earlier deck with ideal ramps. At ss the code-31 level fell from 210.3 to 206.2 mV, because the off switches leak into the wrong output at 105 C with no reverse gate drive. Not taken, as it would need a second kind of pulse_and and leaves ff above 10 mV.
+With the gates' low level at 0.25 V, the same scratch deck gave 9.2 mV at tt and 4.6 mV at ss, and 16.9 mV at ff in the earlier deck with ideal ramps. At ss the code-31 level fell from 210.3 to 206.2 mV, most likely because the off switches, with no reverse gate drive left, leak into the other output at 105 C. Not taken, as it would need a second kind of pulse_and and leaves ff above 10 mV.
 
 ## Tail capacitor against the gate charge
 A capacitor on the tail node was tried as a reservoir for the opening switch's charge. In the scratch deck at ff, with 0.45 fF cross capacitors, 2, 5 and 10 fF a unit raised the dip from 10.3 to 14.6, 18.1 and 20.4 mV, because a slow tail lets the sum of the two switch currents reach the pad unchanged. Not taken.
