@@ -20,20 +20,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
-import dcc_code  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
 import stimulus  # noqa: E402
-from benchdeck import (CLOCK_DRIVER, CYCLE, DATA_DRIVER, INPUT_DUTY, PHASE_START,  # noqa: E402
-                       SOURCE_EDGE, TIME_STEP, UI, BenchError, environment, includes,
-                       phase_points, pwl_source, run_ngspice)
+from benchdeck import (CLOCK_DRIVER, CYCLE, DATA_DRIVER, PHASE_START,  # noqa: E402
+                       SOURCE_EDGE, TIME_STEP, UI, BenchError, cpu_seconds, environment,
+                       includes, phase_points, pwl_source, run_ngspice)
 
 # ---------------------------------------------------------------- run settings
 SYMBOLS_RUN    = 224              # simulated length in symbols (28 ns)
 SKIP_TIME      = 8e-9             # supply network still ringing before this
 EXTRA_SKIP     = 40               # symbols dropped again for the settling check
 T_RTL          = 125e-12          # data change after ck0, a stated assumption
-LEVELS         = stimulus.LEVELS_SPAN30
 MARKER         = "lane_run_done"
 
 
@@ -90,12 +89,25 @@ def data_points(bits, vdd):
     return stimulus.pwl(inverted, first_change - CYCLE, CYCLE, SOURCE_EDGE, vdd)
 
 
-def make_stimulus(taps, psel, cycles):
-    bits = stimulus.prbs7(2 * 4 * cycles)
-    symbols = stimulus.gray_encode(bits)
-    codes = stimulus.apply_ffe(symbols, LEVELS, taps)
-    frames = stimulus.serialise(codes, psel)
-    return bits, symbols, codes, frames
+def logic_frames(env, training, cycles):
+    """d[23:0] of each cycle from the logic on the model, and the PRBS7 it carries.
+
+    The logic runs with the PRBS7 source and the codes, taps and psel found
+    on the model. Its output is checked against the independent PRBS7, Gray
+    and FFE reference, and the sent bits and symbols returned start with the
+    symbol of lane 0 in the first cycle.
+    """
+    stream = model.logic_stream(env["workdir"] / "stream", training.params, training.taps,
+                                training.psel, cycles, training.levels,
+                                dcc_codes=training.dcc_codes, image=training.image)
+    first_symbol = 4 * stream.first_cycle
+    bits = stimulus.prbs7(2 * (first_symbol + 4 * cycles))
+    reference = stimulus.logic_d(bits, training.psel, training.levels, training.taps)
+    if stream.frames != reference[stream.first_cycle:stream.first_cycle + cycles]:
+        raise BenchError("the logic's d differs from the PRBS7, Gray and FFE reference")
+    frames = [[(value >> bit) & 1 for bit in range(24)] for value in stream.frames]
+    sent_bits = bits[2 * first_symbol:]
+    return frames, sent_bits, stimulus.gray_encode(sent_bits)
 
 
 # ---------------------------------------------------------------- lane deck
@@ -137,6 +149,7 @@ def lane_deck(env, frames, dcc, psel, stop):
     for phase in range(4):
         for bit in range(7):
             lines.append(f"Vdcc{phase}_{bit} dcc{phase}_{bit} 0 {vdd * ((dcc[phase] >> bit) & 1)}")
+    # the logic leaves cmp_clk and chop low once bring-up is done
     lines += ["Vcmpclk cmp_clk 0 0", "Vchop chop 0 0"]
     lines += [f"Rcmp{k} cmp{k} 0 1meg" for k in range(4)]
     lines.append("Cck_logic ck_logic 0 2f")
@@ -242,38 +255,44 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
 # ---------------------------------------------------------------- main
 def main():
     env = environment()
-    vdd = env["vdd"]
 
-    cursors, channel_delay = channel_cursors(env)
-    taps = stimulus.ffe_taps(cursors)
+    # training on the model at this corner
+    training = model.run_corner(env)
+    dcc = list(training.dcc_codes)
 
-    # the logic's duty loop is not built, so a short corrector sweep at this corner stands in
-    code, table = dcc_code.find_code(env["header"], env["cells"], env["workdir"] / "dcc_sweep",
-                                     duty=INPUT_DUTY, period=CYCLE)
-    dcc = [code] * 4
-
-    psel = stimulus.choose_psel(T_RTL, CYCLE)
+    _, channel_delay = channel_cursors(env)
     stop = SYMBOLS_RUN * UI
     cycles = SYMBOLS_RUN // 4 + 8
-    bits, symbols, codes, frames = make_stimulus(taps, psel, cycles)
+    frames, bits, symbols = logic_frames(env, training, cycles)
 
-    deck, gate_names = lane_deck(env, frames, dcc, psel, stop)
+    deck, gate_names = lane_deck(env, frames, dcc, training.psel, stop)
     run_ngspice(deck, env["workdir"], MARKER)
     figures = measure_lane(env, gate_names, bits, symbols, channel_delay, stop)
 
-    print(f"psel = {psel}")
-    print(f"dcc_code = {code}")
-    print(f"ffe_pre = {taps[0]:.4f}")
-    print(f"ffe_main = {taps[1]:.4f}")
-    print(f"ffe_post = {taps[2]:.4f}")
+    lane_height = float(figures["eye_height_mv"])
+    model_height = training.eye["height_min"] * 1e3
+    if lane_height <= 0:
+        raise BenchError(f"the lane's eye is closed ({lane_height} mV), so the model cannot be compared")
+    figures["model_eye_height_mv"] = f"{model_height:.3f}"
+    figures["model_error_pct"] = f"{abs(model_height - lane_height) / lane_height * 100:.2f}"
+
+    print(f"psel = {training.psel}")
+    for phase in range(4):
+        print(f"dcc_code{phase} = {dcc[phase]}")
+    print(f"ffe_pre = {training.taps[0]}")
+    print(f"ffe_main = {training.taps[1]}")
+    print(f"ffe_post = {training.taps[2]}")
+    print(f"bringup_word_clocks = {training.bringup['bringup_word_clocks']}")
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, dcc_code.DccCodeError, OSError, ValueError) as error:
+    except (BenchError, model.ModelBenchError, model.model_blocks.BlockError, model.model_params.ParamsError,
+            measure.MeasureError, kitcells.KitCellError, OSError, ValueError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         sys.exit(1)
