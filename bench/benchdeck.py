@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -12,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import kitcells  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -21,7 +23,7 @@ CYCLE          = 4 * UI           # 2 GHz phases and data
 PHASE_START    = -60e-12          # ck0 rose 60 ps before t = 0, so lane 0 is open
 INPUT_DUTY     = 0.45
 SOURCE_EDGE    = 20e-12           # PWL edge ahead of the kit inverters
-TIME_STEP      = 1e-12            # larger steps abort on ASAP7
+TIME_STEP      = 1e-12            # largest step of the block benches
 UPPER_LEVELS   = ["term_pad", "slice", "clock_path", "tx_lane", "supply_net", "channel"]
 CLOCK_DRIVER   = "INVx4_ASAP7_75t_R"
 DATA_DRIVER    = "INVx2_ASAP7_75t_R"
@@ -67,7 +69,11 @@ def environment():
 
 
 def run_ngspice(deck, workdir, marker):
-    log = deck.with_suffix(".log")
+    """Run a deck in workdir, where its relative includes resolve, and check its log."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"missing deck {deck}")
+    log = Path(workdir) / f"{deck.stem}.log"
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
@@ -81,6 +87,39 @@ def includes(env):
     lines = [f".include {env['header']}", f".include {env['cells']}"]
     lines += [f".include {ROOT / 'build' / 'spice' / name}.spice" for name in UPPER_LEVELS]
     return "\n".join(lines)
+
+
+def write_netlists(env, path, kit=True):
+    """The netlist includes of a plain deck, with the kit drivers when kit is set."""
+    lines = [f"* netlists of {env['corner']}, written by the bench", includes(env)]
+    if kit:
+        kitcells.write([CLOCK_DRIVER, DATA_DRIVER], Path(path).parent)
+        lines.append(".include kit_cells.spice")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ---------------------------------------------------------------- deck settings
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 28n, 2.5p, 1meg or 3e-12; units after the scale are ignored."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not found:
+        raise BenchError(f"{text!r} is not a number")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+def tran_stop(deck):
+    """Stop time (s) of the one .tran line of a deck."""
+    lines = [line.split() for line in Path(deck).read_text().splitlines()
+             if line.strip().lower().startswith(".tran")]
+    if len(lines) != 1 or len(lines[0]) < 3:
+        raise BenchError(f"{Path(deck).name} needs exactly one .tran line with a stop time")
+    return spice_number(lines[0][2])
 
 
 # ---------------------------------------------------------------- stimulus

@@ -14,7 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
 
+from benchdeck import cpu_seconds  # noqa: E402
 from channel_response import (ChannelError, check_log, cursors, group_delay,  # noqa: E402
                               loss_db, pulse_error_pct, pulse_from_transfer,
                               read_measure, read_wrdata, sdd21, trapezoid_spectrum)
@@ -198,6 +200,7 @@ def main(argv=None):
             print(details(result))
         if args.plot:
             plot(result, PLOT)
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
     return 0
 
 

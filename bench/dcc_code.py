@@ -164,7 +164,7 @@ def build_deck(header, cells, kit, data, duty, period, load_farad, codes=CODES):
                   f"cload{index} out{index} 0 {load_farad:.6g}"]
     vectors = " ".join(["v(vdd)"] + [f"v(out{index})" for index in range(len(codes))])
     lines += ["",
-              ".options noinit",
+              ".options noinit klu",
               f".tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control",
               "set wr_singlescale",
@@ -187,7 +187,7 @@ def spice_environment(workdir):
     return env
 
 
-def find_code(header, cells, workdir, duty=0.45, period=500e-12, load_farad=60e-15):
+def find_code(header, cells, workdir, duty=0.45, period=500e-12, load_farad=60e-15, codes=CODES):
     """(code nearest 50 % output duty, [(code, duty)]) from one ngspice run in workdir."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -198,7 +198,7 @@ def find_code(header, cells, workdir, duty=0.45, period=500e-12, load_farad=60e-
     data = workdir / DATA_NAME
     data.unlink(missing_ok=True)
     deck, stop = build_deck(Path(header).resolve(), Path(cells).resolve(), kit.resolve(),
-                            data.name, duty, period, load_farad)
+                            data.name, duty, period, load_farad, codes)
     (workdir / "dcc_code.cir").write_text(deck)
 
     # The kit can abort with exit code 0, so the log is always read.
@@ -212,13 +212,13 @@ def find_code(header, cells, workdir, duty=0.45, period=500e-12, load_farad=60e-
     if not data.is_file():
         raise DccCodeError("ngspice wrote no waveform")
 
-    time, columns = read_data(data.read_text(), len(CODES) + 1)
+    time, columns = read_data(data.read_text(), len(codes) + 1)
     if time[-1] < 0.999 * stop:
         raise DccCodeError(f"the run stopped at {time[-1]:.4g} s of {stop:.4g} s")
     threshold = 0.5 * float(np.median(columns[0]))
     start = START + SETTLE_CYCLES * period
     table = [(code, duty_cycle(time, volts, threshold, period, start))
-             for code, volts in zip(CODES, columns[1:])]
+             for code, volts in zip(codes, columns[1:])]
     return code_for_half(table), table
 
 

@@ -24,14 +24,14 @@ import kitcells  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import stimulus  # noqa: E402
-from benchdeck import (CLOCK_DRIVER, CYCLE, DATA_DRIVER, PHASE_START,  # noqa: E402
-                       SOURCE_EDGE, TIME_STEP, UI, BenchError, cpu_seconds, environment,
-                       includes, phase_points, pwl_source, run_ngspice)
+from benchdeck import (CYCLE, PHASE_START, SOURCE_EDGE, UI,  # noqa: E402
+                       BenchError, cpu_seconds, environment, phase_points,
+                       pwl_source, run_ngspice, tran_stop, write_netlists)
 
 # ---------------------------------------------------------------- run settings
-SYMBOLS_RUN    = 224              # simulated length in symbols (28 ns)
+DECK           = ROOT / "bench" / "lane.sp"
+CURSOR_DECK    = ROOT / "bench" / "cursors.sp"
 SKIP_TIME      = 8e-9             # supply network still ringing before this
-EXTRA_SKIP     = 40               # symbols dropped again for the settling check
 T_RTL          = 125e-12          # data change after ck0, a stated assumption
 MARKER         = "lane_run_done"
 
@@ -40,31 +40,8 @@ MARKER         = "lane_run_done"
 def channel_cursors(env):
     """Far-end pulse of one UI through the pads and channel, sampled a UI apart."""
     workdir = env["workdir"]
-    deck = workdir / "cursors.sp"
-    deck.write_text(f"""* channel cursors for the FFE
-{includes(env)}
-Rtp  txp 0 50
-Rtn  txn 0 50
-Ctp  txp 0 150f
-Ctn  txn 0 150f
-Ip   0 txp PULSE(0 4m 100p 15p 15p {UI - 15e-12} 100n)
-In   txn 0 PULSE(0 4m 100p 15p 15p {UI - 15e-12} 100n)
-Xch  txp txn rxp rxn 0 channel
-Cfp  rxp 0 150f
-Cfn  rxn 0 150f
-Rfar rxp rxn 100
-.tran 1p 8n
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let rx = v(rxp) - v(rxn)
-wrdata cursors.dat rx
-echo cursors_done
-.endc
-.end
-""")
-    run_ngspice(deck, workdir, "cursors_done")
+    write_netlists(env, workdir / "cursors_netlists.spice", kit=False)
+    run_ngspice(CURSOR_DECK, workdir, "cursors_done")
     data = measure.read_wrdata(workdir / "cursors.dat", ["rx"])
     time, volts = data["time"], data["rx"]
     peak = int(np.argmax(volts))
@@ -110,87 +87,30 @@ def logic_frames(env, training, cycles):
     return frames, sent_bits, stimulus.gray_encode(sent_bits)
 
 
-# ---------------------------------------------------------------- lane deck
+# ---------------------------------------------------------------- lane stimulus
 def gate_nodes():
-    nodes = {}
-    for slice_index in range(6):
-        for lane in range(4):
-            for side in ("sp", "sn"):
-                nodes[f"g{slice_index}{side}{lane}"] = f"xlane.xslice{slice_index}.{side}{lane}"
-    return nodes
+    return [f"xlane.xslice{slice_index}.{side}{lane}"
+            for slice_index in range(6) for lane in range(4) for side in ("sp", "sn")]
 
 
-def lane_deck(env, frames, dcc, psel, stop):
-    vdd = env["vdd"]
-    workdir = env["workdir"]
-    kitcells.write([CLOCK_DRIVER, DATA_DRIVER], workdir)
-    lines = [f"* lane bench at {env['corner']}", includes(env), ".include kit_cells.spice", ""]
-
-    lines += ["* supplies",
-              f"Vsup vsrc 0 {vdd}",
-              "Xsup vsrc vddl 0 supply_net",
-              f"Vbench vbench 0 {vdd}",
-              "Iref vbench iref 100u", ""]
-
-    lines.append("* phases through kit inverters")
-    for phase, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+def stimulus_text(frames, dcc, psel, vdd, stop):
+    """Sources of lane.sp: phases, data, psel and corrector codes."""
+    lines = ["* lane stimulus, written by lane.py", "", "* phases before their kit inverters"]
+    for phase in range(4):
         lines.append(pwl_source(f"ph{phase}", f"phin{phase}", phase_points(phase, vdd, stop)))
-        lines.append(f"Xdrv_ph{phase} 0 vbench phin{phase} {name} {CLOCK_DRIVER}")
 
-    lines.append("\n* data through kit inverters")
+    lines += ["", "* data before their kit inverters"]
     for bit in range(24):
         sequence = [frame[bit] for frame in frames]
         lines.append(pwl_source(f"d{bit}", f"din{bit}", data_points(sequence, vdd)))
-        lines.append(f"Xdrv_d{bit} 0 vbench din{bit} d{bit} {DATA_DRIVER}")
 
-    lines.append("\n* static controls")
-    lines.append(f"Vpsel0 psel0 0 {vdd * (psel & 1)}")
-    lines.append(f"Vpsel1 psel1 0 {vdd * (psel >> 1)}")
+    lines += ["", "* static controls",
+              f"Vpsel0 psel0 0 {vdd * (psel & 1)}",
+              f"Vpsel1 psel1 0 {vdd * (psel >> 1)}"]
     for phase in range(4):
         for bit in range(7):
             lines.append(f"Vdcc{phase}_{bit} dcc{phase}_{bit} 0 {vdd * ((dcc[phase] >> bit) & 1)}")
-    # the logic leaves cmp_clk and chop low once bring-up is done
-    lines += ["Vcmpclk cmp_clk 0 0", "Vchop chop 0 0"]
-    lines += [f"Rcmp{k} cmp{k} 0 1meg" for k in range(4)]
-    lines.append("Cck_logic ck_logic 0 2f")
-
-    dcc_ports = " ".join(f"dcc{p}_{b}" for p in range(4) for b in range(7))
-    data_ports = " ".join(f"d{k}" for k in range(24))
-    lines += ["\n* lane, channel and far end",
-              f"Xlane vddl 0 ck0 ck90 ck180 ck270 {data_ports} psel0 psel1 {dcc_ports}",
-              "+ cmp_clk chop cmp0 cmp1 cmp2 cmp3 ck_logic iref txp txn tx_lane",
-              "Xch txp txn rxp rxn 0 channel",
-              "Cfp rxp 0 150f",
-              "Cfn rxn 0 150f",
-              "Rfar rxp rxn 100"]
-
-    # The second retime is bistable at the operating point. Lane 0's window is
-    # open at t = 0, so its data is set to make the DAC current flow.
-    lines.append("\n* lane 0 data at the operating point")
-    for slice_index in range(6):
-        prefix = f"xlane.xslice{slice_index}"
-        lines.append(f".nodeset v({prefix}.dt0)={vdd} v({prefix}.dtb0)=0 "
-                     f"v({prefix}.dc0)=0 v({prefix}.dcb0)={vdd}")
-
-    gates = gate_nodes()
-    saves = " ".join(f"v({node})" for node in gates.values())
-    lets = "\n".join(f"let {name} = v({node})" for name, node in gates.items())
-    lines += [f"\n.save v(rxp) v(rxn) v(txp) v(txn) v(vddl) i(vsup) {saves}",
-              f".tran {TIME_STEP} {stop}",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "run",
-              "let rx = v(rxp) - v(rxn)",
-              "let supply = -i(vsup)",
-              lets,
-              f"wrdata lane.dat rx supply {' '.join(gates)}",
-              f"echo {MARKER}",
-              ".endc",
-              ".end"]
-    deck = workdir / "lane.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck, list(gates)
+    return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------- eye plot
@@ -218,7 +138,7 @@ def plot_eye(path, time, volts, t_first, skip, result):
 def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
     """The lane's figures from its waveforms, as {name: formatted value}."""
     vdd = env["vdd"]
-    data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply"] + gate_names)
+    data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply", "vdie"] + gate_names)
     time = data["time"]
     if time[-1] < stop * 0.999:
         raise BenchError(f"the run stopped at {time[-1]:.3e} s of {stop:.3e} s")
@@ -229,9 +149,12 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
     t_first = PHASE_START + CYCLE + channel_delay
     skip = max(0, math.ceil((SKIP_TIME - t_first) / UI))
     result = measure.eye(time, data["rx"], symbols, UI, t_first, skip)
-    settled = measure.eye(time, data["rx"], symbols, UI, t_first, skip + EXTRA_SKIP)
+    change = measure.eye_width_change(time, data["rx"], symbols, UI, t_first, skip)
+    supply_pp = measure.peak_to_peak(time, data["vdie"], SKIP_TIME, end)
     received = measure.slice(result["samples"], result["thresholds"])
     errors, compared, latency = measure.compare_bits(bits, received, result["first_symbol"])
+    (env["workdir"] / "received.txt").write_text(
+        "".join(f"{slot} {received[slot]}\n" for slot in range(result["first_symbol"], len(received))))
 
     widths = measure.ui_widths(time, [data[name] for name in gate_names], vdd / 2, SKIP_TIME, end)
     spread = measure.ui_spread([width for per_gate in widths for width in per_gate], UI)
@@ -244,7 +167,8 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
         "latency_symbols": latency,
         "eye_height_mv": f"{min(result['heights']) * 1e3:.3f}",
         "eye_width_ui": f"{min(result['widths']):.4f}",
-        "eye_width_change_ui": f"{min(settled['widths']) - min(result['widths']):.4f}",
+        "eye_width_change_ui": f"{change:.4f}",
+        "supply_pp_mv": f"{supply_pp * 1e3:.3f}",
         "ui_spread_ps": f"{spread * 1e12:.3f}",
         "ui_width_min_ps": f"{min(min(w) for w in widths) * 1e12:.3f}",
         "ui_width_max_ps": f"{max(max(w) for w in widths) * 1e12:.3f}",
@@ -255,19 +179,22 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
 # ---------------------------------------------------------------- main
 def main():
     env = environment()
+    vdd = env["vdd"]
+    workdir = env["workdir"]
 
     # training on the model at this corner
     training = model.run_corner(env)
     dcc = list(training.dcc_codes)
 
     _, channel_delay = channel_cursors(env)
-    stop = SYMBOLS_RUN * UI
-    cycles = SYMBOLS_RUN // 4 + 8
+    stop = tran_stop(DECK)
+    cycles = math.ceil(stop / CYCLE) + 8
     frames, bits, symbols = logic_frames(env, training, cycles)
 
-    deck, gate_names = lane_deck(env, frames, dcc, training.psel, stop)
-    run_ngspice(deck, env["workdir"], MARKER)
-    figures = measure_lane(env, gate_names, bits, symbols, channel_delay, stop)
+    write_netlists(env, workdir / "lane_netlists.spice")
+    (workdir / "lane_stimulus.spice").write_text(stimulus_text(frames, dcc, training.psel, vdd, stop))
+    run_ngspice(DECK, workdir, MARKER)
+    figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)
 
     lane_height = float(figures["eye_height_mv"])
     model_height = training.eye["height_min"] * 1e3
@@ -292,7 +219,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model.ModelBenchError, model.model_blocks.BlockError, model.model_params.ParamsError,
-            measure.MeasureError, kitcells.KitCellError, OSError, ValueError) as error:
+    except (BenchError, model.ModelBenchError, model.model_blocks.BlockError,
+            model.model_params.ParamsError, measure.MeasureError, kitcells.KitCellError,
+            OSError, ValueError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -262,7 +262,8 @@ def test_bench_meets_loss(tmp_path):
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert set(figures) == {"loss_4ghz_db", "pulse_error_pct"}
+    assert set(figures) == {"loss_4ghz_db", "pulse_error_pct", "cpu_seconds"}
+    assert figures["cpu_seconds"] > 0
     assert 7.8 <= figures["loss_4ghz_db"] <= 8.2
     assert 0 <= figures["pulse_error_pct"] < 5
 

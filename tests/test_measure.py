@@ -183,6 +183,92 @@ def test_eye_width_change_sees_a_settling_start():
     assert change == pytest.approx(0.8 - 0.575, rel=0.02)
 
 
+def test_eye_width_change_sees_a_late_disturbance():
+    # the same edges in the other order narrow the later window
+    _, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    rise = np.where(np.arange(len(symbols)) < 180, 0.4, 0.7)
+    time, volts = waveform(levels[symbols], rise)
+    change = measure.eye_width_change(time, volts, symbols, UI, T_FIRST, SKIP)
+    assert change == pytest.approx(0.575 - 0.8, rel=0.02)
+
+
+def test_eye_width_change_sees_every_pattern_in_both_windows():
+    # Three post-cursors of 0.15, 0.1 and 0.05 make the narrowest eye depend on
+    # four symbols. Two whole-period windows both hold the worst patterns and
+    # agree, while 100-slot windows miss some and differ by 0.035 UI.
+    _, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    sent = levels[symbols]
+    received = sent.copy()
+    for delay, weight in enumerate((0.15, 0.1, 0.05), start=1):
+        received += weight * np.concatenate((np.zeros(delay), sent[:-delay]))
+    time, volts = waveform(received, rise=0.4)
+    whole = measure.eye_width_change(time, volts, symbols, UI, T_FIRST, SKIP)
+    assert abs(whole) < 1e-9
+    short = measure.eye_width_change(time, volts, symbols, UI, T_FIRST, SKIP, window=100)
+    assert abs(short) > 0.02
+
+
+def test_eye_width_change_windows_follow_the_latency():
+    _, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    rise = np.where(np.arange(len(symbols) + 3) < 48, 0.7, 0.4)
+    time, volts = waveform(levels[symbols], rise, latency=3)
+    change = measure.eye_width_change(time, volts, symbols, UI, T_FIRST, SKIP)
+    assert change == pytest.approx(0.8 - 0.575, rel=0.02)
+
+
+def test_eye_width_change_needs_a_whole_window():
+    _, symbols = sent_data(130)
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    time, volts = waveform(levels[symbols], rise=0.4)
+    with pytest.raises(measure.MeasureError, match="window"):
+        measure.eye_width_change(time, volts, symbols, UI, T_FIRST, SKIP)
+
+
+def test_eye_stops_before_stop_symbols():
+    _, symbols = sent_data()
+    levels = np.array([-3.0, -1.0, 1.0, 3.0])
+    time, volts = waveform(levels[symbols], rise=0.4)
+    result = measure.eye(time, volts, symbols, UI, T_FIRST, SKIP, stop_symbols=SKIP + 127)
+    assert (result["first_symbol"], result["slots"]) == (SKIP, 127)
+
+
+# ---------------------------------------------------------------- supply
+def test_peak_to_peak_of_a_ringing_supply():
+    # 650 MHz ringing of 4 mV amplitude that drops to 1 mV at 8 ns
+    time = np.linspace(0.0, 28e-9, 56001)
+    amplitude = np.where(time < 8e-9, 4e-3, 1e-3)
+    volts = 0.7 + amplitude * np.sin(2 * np.pi * 650e6 * time)
+    assert measure.peak_to_peak(time, volts, 0.0, 7.9e-9) == pytest.approx(8e-3, rel=0.01)
+    assert measure.peak_to_peak(time, volts, 8.1e-9, 28e-9) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_peak_to_peak_interpolates_the_window_ends():
+    time = np.array([0.0, 1e-9, 2e-9])
+    volts = np.array([0.0, 0.010, 0.0])
+    assert measure.peak_to_peak(time, volts, 0.25e-9, 0.75e-9) == pytest.approx(0.005)
+    assert measure.peak_to_peak(time, volts[::-1], 0.25e-9, 0.75e-9) == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("t_start, t_stop", [(-1e-9, 1e-9), (1e-9, 3e-9), (1e-9, 0.5e-9)])
+def test_peak_to_peak_window_outside_the_run_fails(t_start, t_stop):
+    time = np.linspace(0.0, 2e-9, 21)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, np.full_like(time, 0.7), t_start, t_stop)
+
+
+def test_peak_to_peak_of_a_garbled_waveform_fails():
+    time = np.linspace(0.0, 2e-9, 21)
+    volts = np.full_like(time, 0.7)
+    volts[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, volts, 0.0, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, volts[:-1], 0.0, 2e-9)
+
+
 # ---------------------------------------------------------------- slicer and bits
 def test_slice():
     assert measure.slice([-5, -1.5, -0.5, 0.5, 1.5, 5], [-1, 0, 1]) == [0, 0, 1, 2, 3, 3]

@@ -15,6 +15,9 @@ import numpy as np
 import stimulus
 
 
+PRBS7_PERIOD = 127               # symbols, as the bit period is odd
+
+
 class MeasureError(Exception):
     pass
 
@@ -151,14 +154,15 @@ def _slicing_errors(samples, symbols):
 
 
 def eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases=64,
-        latencies=range(-8, 9)):
+        latencies=range(-8, 9), stop_symbols=None):
     """Far-end PAM4 eye at one sampling phase for all three eyes.
 
     Slot k of the received waveform spans [t_first + k*ui, t_first + (k+1)*ui).
     Sent symbol m is expected in slot m + latency, and the latency is
-    searched over `latencies`. Slots from skip_symbols on are sampled at
-    phase p of `phases` per UI (time t_first + (k + p/phases)*ui), for every
-    slot whose window and both neighbours lie inside the waveform. A latency
+    searched over `latencies`. Slots from skip_symbols on, and before
+    stop_symbols when it is given, are sampled at phase p of `phases` per UI
+    (time t_first + (k + p/phases)*ui), for every slot whose window and both
+    neighbours lie inside the waveform. A latency
     is a candidate only when it maps all those slots to sent symbols.
 
     Latency and phase are searched together, so that an eye straddling a
@@ -189,6 +193,8 @@ def eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases=64,
     slots = np.arange(skip_symbols, int((time[-1] - t_first) / ui) + 1)
     slots = slots[(t_first + (slots - 1) * ui >= time[0])
                   & (t_first + (slots + 2) * ui <= time[-1])]
+    if stop_symbols is not None:
+        slots = slots[slots < stop_symbols]
     if len(slots) == 0:
         raise MeasureError("no symbol slot lies inside the waveform")
 
@@ -253,15 +259,41 @@ def eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases=64,
 
 
 def eye_width_change(time, volts, sent_symbols, ui, t_first, skip_symbols,
-                     extra_symbols=40, phases=64):
-    """Change of the smallest eye width (UI) when extra_symbols more are skipped.
+                     window=PRBS7_PERIOD, phases=64, latencies=range(-8, 9)):
+    """Smallest eye width (UI) of the last `window` slots less that of the first.
 
-    Positive when the later window has the wider eye. A settled run moves
-    by much less than 0.01 UI.
+    The slots are those that eye() samples from skip_symbols on, and both
+    windows keep the latency found over all of them. With a window of a whole
+    PRBS7 period each holds every pattern, so only settling moves the width.
+    Positive when the later window has the wider eye.
     """
-    base = eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases)
-    later = eye(time, volts, sent_symbols, ui, t_first, skip_symbols + extra_symbols, phases)
-    return later["width_min"] - base["width_min"]
+    whole = eye(time, volts, sent_symbols, ui, t_first, skip_symbols, phases, latencies)
+    if whole["slots"] < window:
+        raise MeasureError(f"{whole['slots']} sampled slots hold no window of {window}")
+    first = whole["first_symbol"]
+    last = first + whole["slots"]
+    fixed = [whole["latency"]]
+    early = eye(time, volts, sent_symbols, ui, t_first, first, phases, fixed, first + window)
+    late = eye(time, volts, sent_symbols, ui, t_first, last - window, phases, fixed, last)
+    if early["slots"] != window or late["slots"] != window:
+        raise MeasureError("a settling window lost slots at the ends of the waveform")
+    return late["width_min"] - early["width_min"]
+
+
+# ---------------------------------------------------------------- supply
+def peak_to_peak(time, volts, t_start, t_stop):
+    """Peak-to-peak of a waveform over [t_start, t_stop], the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.shape != volts.shape or time.size < 2:
+        raise MeasureError("waveform and time differ in length or hold fewer than two points")
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("waveform holds a value that is not finite")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s is outside the run")
+    inside = (time > t_start) & (time < t_stop)
+    values = np.concatenate((np.interp([t_start, t_stop], time, volts), volts[inside]))
+    return float(values.max() - values.min())
 
 
 # ---------------------------------------------------------------- slicer and bits

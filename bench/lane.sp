@@ -1,0 +1,126 @@
+Lane bench: PRBS7 in PAM4 through the transistor lane, pads and channel
+* ----------------------------------------------------------------------------
+* lane.sp  Transistor lane through pads and channel
+* ----------------------------------------------------------------------------
+* lane.py writes both includes into the run folder before each run.
+.include lane_netlists.spice
+.include lane_stimulus.spice
+
+* ---------------------------------------------------------------- supplies
+Vsup     vsrc    0     {vdd}
+Xsup     vsrc    vddl  0  supply_net
+Vbench   vbench  0     {vdd}
+Iref     vbench  iref  100u
+
+* ---------------------------------------------------------------- phases
+* The sources are inverted, because each drives its net through a kit inverter.
+Xdrv_ph0  0 vbench phin0 ck0   INVx4_ASAP7_75t_R
+Xdrv_ph1  0 vbench phin1 ck90  INVx4_ASAP7_75t_R
+Xdrv_ph2  0 vbench phin2 ck180 INVx4_ASAP7_75t_R
+Xdrv_ph3  0 vbench phin3 ck270 INVx4_ASAP7_75t_R
+
+* ---------------------------------------------------------------- data
+Xdrv_d0   0 vbench din0  d0  INVx2_ASAP7_75t_R
+Xdrv_d1   0 vbench din1  d1  INVx2_ASAP7_75t_R
+Xdrv_d2   0 vbench din2  d2  INVx2_ASAP7_75t_R
+Xdrv_d3   0 vbench din3  d3  INVx2_ASAP7_75t_R
+Xdrv_d4   0 vbench din4  d4  INVx2_ASAP7_75t_R
+Xdrv_d5   0 vbench din5  d5  INVx2_ASAP7_75t_R
+Xdrv_d6   0 vbench din6  d6  INVx2_ASAP7_75t_R
+Xdrv_d7   0 vbench din7  d7  INVx2_ASAP7_75t_R
+Xdrv_d8   0 vbench din8  d8  INVx2_ASAP7_75t_R
+Xdrv_d9   0 vbench din9  d9  INVx2_ASAP7_75t_R
+Xdrv_d10  0 vbench din10 d10 INVx2_ASAP7_75t_R
+Xdrv_d11  0 vbench din11 d11 INVx2_ASAP7_75t_R
+Xdrv_d12  0 vbench din12 d12 INVx2_ASAP7_75t_R
+Xdrv_d13  0 vbench din13 d13 INVx2_ASAP7_75t_R
+Xdrv_d14  0 vbench din14 d14 INVx2_ASAP7_75t_R
+Xdrv_d15  0 vbench din15 d15 INVx2_ASAP7_75t_R
+Xdrv_d16  0 vbench din16 d16 INVx2_ASAP7_75t_R
+Xdrv_d17  0 vbench din17 d17 INVx2_ASAP7_75t_R
+Xdrv_d18  0 vbench din18 d18 INVx2_ASAP7_75t_R
+Xdrv_d19  0 vbench din19 d19 INVx2_ASAP7_75t_R
+Xdrv_d20  0 vbench din20 d20 INVx2_ASAP7_75t_R
+Xdrv_d21  0 vbench din21 d21 INVx2_ASAP7_75t_R
+Xdrv_d22  0 vbench din22 d22 INVx2_ASAP7_75t_R
+Xdrv_d23  0 vbench din23 d23 INVx2_ASAP7_75t_R
+
+* ---------------------------------------------------------------- loop pins
+* The logic leaves cmp_clk and chop low once bring-up is done.
+Vcmpclk  cmp_clk  0  0
+Vchop    chop     0  0
+Rcmp0    cmp0     0  1meg
+Rcmp1    cmp1     0  1meg
+Rcmp2    cmp2     0  1meg
+Rcmp3    cmp3     0  1meg
+Cck_logic ck_logic 0 2f
+
+* ---------------------------------------------------------------- lane, channel and far end
+Xlane vddl 0 ck0 ck90 ck180 ck270
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
++ psel0 psel1
++ dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc0_5 dcc0_6
++ dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc1_5 dcc1_6
++ dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc2_5 dcc2_6
++ dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc3_5 dcc3_6
++ cmp_clk chop cmp0 cmp1 cmp2 cmp3 ck_logic iref txp txn tx_lane
+Xch   txp txn rxp rxn 0 channel
+Cfp   rxp 0 150f
+Cfn   rxn 0 150f
+Rfar  rxp rxn 100
+
+* ---------------------------------------------------------------- operating point
+* The second retime is bistable with the clocks at rest, and source stepping
+* loses a nodeset, so lane 0's retimed data is held by .ic through the
+* operating point. It holds code 16, the mean level of the data, so the DAC
+* current flows from t = 0 and the channel starts near its mean.
+.ic v(xlane.xslice0.dt0)=0 v(xlane.xslice0.dtb0)={vdd} v(xlane.xslice0.dc0)={vdd} v(xlane.xslice0.dcb0)=0
+.ic v(xlane.xslice1.dt0)=0 v(xlane.xslice1.dtb0)={vdd} v(xlane.xslice1.dc0)={vdd} v(xlane.xslice1.dcb0)=0
+.ic v(xlane.xslice2.dt0)=0 v(xlane.xslice2.dtb0)={vdd} v(xlane.xslice2.dc0)={vdd} v(xlane.xslice2.dcb0)=0
+.ic v(xlane.xslice3.dt0)={vdd} v(xlane.xslice3.dtb0)=0 v(xlane.xslice3.dc0)=0 v(xlane.xslice3.dcb0)={vdd}
+.ic v(xlane.xslice4.dt0)={vdd} v(xlane.xslice4.dtb0)=0 v(xlane.xslice4.dc0)=0 v(xlane.xslice4.dcb0)={vdd}
+.ic v(xlane.xslice5.dt0)=0 v(xlane.xslice5.dtb0)={vdd} v(xlane.xslice5.dc0)={vdd} v(xlane.xslice5.dcb0)=0
+
+* ---------------------------------------------------------------- run
+* Gmin stepping fails on this lane at every corner before source stepping
+* finds the operating point, so it is skipped. KLU solves the matrix in
+* about half the time of the default solver.
+.options klu gminsteps=0
+.save v(rxp) v(rxn) v(vddl) i(vsup)
++ v(xlane.xslice0.sp0) v(xlane.xslice0.sn0) v(xlane.xslice0.sp1) v(xlane.xslice0.sn1)
++ v(xlane.xslice0.sp2) v(xlane.xslice0.sn2) v(xlane.xslice0.sp3) v(xlane.xslice0.sn3)
++ v(xlane.xslice1.sp0) v(xlane.xslice1.sn0) v(xlane.xslice1.sp1) v(xlane.xslice1.sn1)
++ v(xlane.xslice1.sp2) v(xlane.xslice1.sn2) v(xlane.xslice1.sp3) v(xlane.xslice1.sn3)
++ v(xlane.xslice2.sp0) v(xlane.xslice2.sn0) v(xlane.xslice2.sp1) v(xlane.xslice2.sn1)
++ v(xlane.xslice2.sp2) v(xlane.xslice2.sn2) v(xlane.xslice2.sp3) v(xlane.xslice2.sn3)
++ v(xlane.xslice3.sp0) v(xlane.xslice3.sn0) v(xlane.xslice3.sp1) v(xlane.xslice3.sn1)
++ v(xlane.xslice3.sp2) v(xlane.xslice3.sn2) v(xlane.xslice3.sp3) v(xlane.xslice3.sn3)
++ v(xlane.xslice4.sp0) v(xlane.xslice4.sn0) v(xlane.xslice4.sp1) v(xlane.xslice4.sn1)
++ v(xlane.xslice4.sp2) v(xlane.xslice4.sn2) v(xlane.xslice4.sp3) v(xlane.xslice4.sn3)
++ v(xlane.xslice5.sp0) v(xlane.xslice5.sn0) v(xlane.xslice5.sp1) v(xlane.xslice5.sn1)
++ v(xlane.xslice5.sp2) v(xlane.xslice5.sn2) v(xlane.xslice5.sp3) v(xlane.xslice5.sn3)
+.tran 1p 28n 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let rx = v(rxp) - v(rxn)
+let supply = -i(vsup)
+let vdie = v(vddl)
+wrdata lane.dat rx supply vdie
++ xlane.xslice0.sp0 xlane.xslice0.sn0 xlane.xslice0.sp1 xlane.xslice0.sn1
++ xlane.xslice0.sp2 xlane.xslice0.sn2 xlane.xslice0.sp3 xlane.xslice0.sn3
++ xlane.xslice1.sp0 xlane.xslice1.sn0 xlane.xslice1.sp1 xlane.xslice1.sn1
++ xlane.xslice1.sp2 xlane.xslice1.sn2 xlane.xslice1.sp3 xlane.xslice1.sn3
++ xlane.xslice2.sp0 xlane.xslice2.sn0 xlane.xslice2.sp1 xlane.xslice2.sn1
++ xlane.xslice2.sp2 xlane.xslice2.sn2 xlane.xslice2.sp3 xlane.xslice2.sn3
++ xlane.xslice3.sp0 xlane.xslice3.sn0 xlane.xslice3.sp1 xlane.xslice3.sn1
++ xlane.xslice3.sp2 xlane.xslice3.sn2 xlane.xslice3.sp3 xlane.xslice3.sn3
++ xlane.xslice4.sp0 xlane.xslice4.sn0 xlane.xslice4.sp1 xlane.xslice4.sn1
++ xlane.xslice4.sp2 xlane.xslice4.sn2 xlane.xslice4.sp3 xlane.xslice4.sn3
++ xlane.xslice5.sp0 xlane.xslice5.sn0 xlane.xslice5.sp1 xlane.xslice5.sn1
++ xlane.xslice5.sp2 xlane.xslice5.sn2 xlane.xslice5.sp3 xlane.xslice5.sn3
+echo lane_run_done
+.endc
+.end
