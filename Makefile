@@ -63,7 +63,7 @@ signoff: setup netlists
 	signoff run $(CONFIG)
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
-test: pytest netlists
+test: lint-logic pytest netlists
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
