@@ -206,10 +206,12 @@ no part in them.
      - high
      - pulse_and has a fast rise and a slower fall, and every window closes
        through its strong input, so adjacent gates overlap by 3 to 5 ps at
-       vdd/2. Each switch gate also drives 0.55 fF a unit to the other
-       output, which cancels the gate charge that the overlap leaves.
-     - Handover bench (project row handover_dip, at most 10 mV): 5.55, 5.11
-       and 8.99 mV at tt, ss and ff (schematic, commit 06a413c).
+       vdd/2.
+     - Handover bench (project row handover_dip, at most 10 mV). Not met:
+       16.9, 11.0 and 23.7 mV at tt, ss and ff (schematic, commit b1edaea).
+       Cross capacitors that cancel the gate charge met it (5.55, 5.11 and
+       8.99 mV, commit c81440f) but widen the windows, and are not in the
+       lane yet. The row is in signoff/pending.
    * - DR-16
      - Dropping 40 more symbols of a 159-symbol window leaves less than a
        PRBS7 period, so the settling check measures missing patterns.
