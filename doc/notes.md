@@ -141,4 +141,4 @@ With the gates' low level at 0.25 V, the same scratch deck gave 9.2 mV at tt and
 A capacitor on the tail node was tried as a reservoir for the opening switch's charge. In the scratch deck at ff, with 0.45 fF cross capacitors, 2, 5 and 10 fF a unit raised the dip from 10.3 to 14.6, 18.1 and 20.4 mV, because a slow tail lets the sum of the two switch currents reach the pad unchanged. Not taken.
 
 ## Cross capacitors left out of the lane
-With the cross capacitors in dac_cell, the lane on the logic's codes at tt (commit 2d0e8e5 plus the faster deck, schematic) met every row, but its windows at the switch gates ran from 128.4 to 131.7 ps, a UI-width spread of 6.7 ps against the row's 8 ps. The capacitors slow the switch-gate edges (rise 2.7 to 4.0 ps and fall 3.6 to 6.6 ps at tt in the handover bench) and widen each window at vdd/2 by 1.1 to 1.5 ps, and more at ss, where the spread was expected near the limit. They were taken out of dac_cell until the pulse generator's width at vdd/2 is brought back towards 125 ps, and the handover_dip row stays pending at 16.9, 11.0 and 23.7 mV.
+With the cross capacitors in dac_cell, the lane on the logic's codes at tt (commit 6d67e68, schematic) met every row, but its windows at the switch gates ran from 128.4 to 131.7 ps, a UI-width spread of 6.7 ps against the row's 8 ps. The capacitors slow the switch-gate edges (rise 2.7 to 4.0 ps and fall 3.6 to 6.6 ps at tt in the handover bench) and widen each window at vdd/2 by 1.1 to 1.5 ps, and more at ss, where the spread was expected near the limit. They were taken out of dac_cell until the pulse generator's width at vdd/2 is brought back towards 125 ps, and the handover_dip row stays pending at 16.9, 11.0 and 23.7 mV.
