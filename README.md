@@ -4,22 +4,28 @@ boxwood-dac is a 16 Gb/s PAM4 transmit lane for short links between accelerator 
 
 ## 1. Block diagram
 
-The figure shows the lane from the retimer to the far-end load. Every block below the data inputs is transistors in ngspice.
+The figure shows the lane from the logic to the far-end load. The logic is SystemVerilog, and every block below it is transistors in ngspice.
 
 ```
- d[23:0] @ 2 GHz (logic: PRBS7, Gray, level map, 3-tap FFE, 16:4, lane alignment)
+ word[31:0] @ 500 MHz or PRBS7
       |
- +----v---------------------------------------------------------------------+
- | tspc_dff x24 on clk_mux4 phase psel -> tspc_dff x48 on phase i+2         |
- | pulse_and pairs: (phase i AND phase i+3) AND data, 48 switch gates       |
- | dac_cell x6 (weights 1, 2, 4, 8, 8, 8), slvt tails from dac_bias         |
- | ck0..ck270 -> dcc_buf (7-bit falling-edge delay) -> clk_buf              |
- +----------------------------------+---------------------------------------+
+ +----v--------------------------- tx_logic (SystemVerilog) ----------------+
+ | Gray, level map, 64-entry 3-tap FFE table, 16:4, lane alignment           |
+ | registers, bring-up sequencer, four chopped duty loops                    |
+ +----+------------------------------------------------------+--------------+
+      | d[23:0] @ 2 GHz                                      | dcc codes, psel, cmp_clk, chop
+ +----v------------------------------------------------------v--------------+
+ | tspc_dff x24 on clk_mux4 phase psel -> tspc_dff x48 on phase i+2          |
+ | pulse_and pairs: (phase i AND phase i+3) AND data, 48 switch gates        |
+ | dac_cell x6 (weights 1, 2, 4, 8, 8, 8), slvt tails from dac_bias          |
+ | ck0..ck270 -> dcc_buf (7-bit falling-edge delay) -> clk_buf               |
+ | each phase -> duty_sense (two RC poles) -> chopped strongarm -> cmp[3:0]  |
+ +----------------------------------+----------------------------------------+
                                     | txp, txn (50 ohm to vdd, 150 fF)
         package -> 0.5 m twinax -> package -> 150 fF per pin -> 100 ohm
 ```
 
-The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoupling.
+The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoupling. A real-number model of the lane (tx_model) takes its parameters from block runs on transistors at each corner, and the logic trains the lane on it: the duty loops find the corrector codes, and the FFE taps are chosen on the model's eye. The transistor lane then runs on what the logic found.
 
 ## 2. Results
 
@@ -56,7 +62,8 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 | Command | What it does |
 |---|---|
 | `make lane` | Installs the Python packages the benches import, netlists the cells and runs the lane bench at the typical corner, printing its figures |
-| `make test` | The same set-up, then the unit tests (pytest), `signoff run signoff/lane.toml` and the pending list |
+| `make test` | The same set-up, then the logic's lint (Yosys and Verilator), the unit tests (pytest), `signoff run signoff/lane.toml` and the pending list |
+| `make logic` | The logic bench on its own: the data path, registers and bring-up against the Python reference and on the model, and the reset test |
 | `make model-test` | The real-number model's self-test in Icarus, with the tests of its parameter file, its eye and the model bench |
 
 `make` alone only builds the netlists into build/. CI runs `bash .ci/run`, which calls `make test`.
