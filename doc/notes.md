@@ -142,3 +142,7 @@ A capacitor on the tail node was tried as a reservoir for the opening switch's c
 
 ## Cross capacitors left out of the lane
 With the cross capacitors in dac_cell, the lane on the logic's codes at tt (commit 6d67e68, schematic) met every row, but its windows at the switch gates ran from 128.4 to 131.7 ps, a UI-width spread of 6.7 ps against the row's 8 ps. The capacitors slow the switch-gate edges (rise 2.7 to 4.0 ps and fall 3.6 to 6.6 ps at tt in the handover bench) and widen each window at vdd/2 by 1.1 to 1.5 ps, and more at ss, where the spread was expected near the limit. They were taken out of dac_cell until the pulse generator's width at vdd/2 is brought back towards 125 ps, and the handover_dip row stays pending at 16.9, 11.0 and 23.7 mV.
+
+## Lane run cost on a slower machine
+On a 2.0 GHz machine each lane run passed the bench's 60-minute time-out. The lane run at a largest step of 1 ps with the default sparse solver (the first lane's deck, commit 55bb189) was run at tt, ss and ff side by side on this machine while other runs loaded it, and took 3585, 3366 and 3490 CPU s, with 0 errors in 318 bits and smallest eye heights of 42.87, 44.27 and 36.96 mV and widths of 0.557, 0.557 and 0.535 UI (schematic).
+The plain lane deck with the KLU solver and a largest step of 2 ps took 1787, 1685 and 1789 CPU s side by side on the same machine, half the cost, with 0 errors in 318 bits at every corner. Its eye heights were 38.41, 39.40 and 36.31 mV and its widths 0.521, 0.520 and 0.520 UI, so the height moved by up to 4.9 mV and the width by up to 0.037 UI against the 1 ps run, well outside the 1 mV and 0.01 UI that a cheaper run must hold. Not fixed: the lane keeps these settings, because the 1 ps run does not fit the CI budget with the model steps that the lane now repeats, and its figures are not yet shown to track the 1 ps run. Where the time step, the integration method or the tolerances move the far-end eye is the next thing to find.
