@@ -59,90 +59,90 @@ From code 36 up, the steps at codes 4 modulo 8 reached 1.25 ps at ss, above the 
 ## 19. Lane bench caught the wrong exception name
 bench/lane.py caught dcc_code.DccError, but the module raises DccCodeError, so a corrector failure would have ended in an AttributeError. The name was corrected before the first lane run.
 
-## Model start-up raced the bench at time zero
+## 20. Model start-up raced the bench at time zero
 In the model self-test (tests/test_model.py, Icarus, real-number model, no corner) the case with ripple and uneven windows differed from its Python reference by 82 µV at the far end. The model planned its first windows at time zero either before or after the bench set the corrector codes, depending on the order of the time-zero processes. The model now starts at corrector code 0 and code 16 whatever the bench drives at time zero, and the live codes apply from slot 2, after which the case agrees within 2 µV.
 
-## Model far-end sum too slow for bring-up
+## 21. Model far-end sum too slow for bring-up
 Summing the far end at every window edge took 2.5 s of the 3.9 s that a 1 µs model run with random data took in Icarus. v_far is now summed only at the lines of the wave file and when a bench calls far_end(), which leaves about 1.5 s a microsecond.
 
-## Far-end step still settling at the end of its record
+## 22. Far-end step still settling at the end of its record
 The channel model keeps its delay (2.08 ns in the T line and about 26 ps in each package trace), so the far-end step reaches half its final value 2.21 ns after the DAC's switching instant. Its skin-effect tail then settles slowly. In the model_blocks bench (schematic) the step is 0.918 of the near-end step 4 ns after the switching instant at ss and 0.949 at 6.4 ns at tt, ss and ff, against a DC ratio of 0.997. The record was lengthened to 6.4 ns. Not fixed: settling to within 1 % of the DC ratio would need a record of about 100 ns, so the model's far-end levels after long runs of one symbol sit about 5 % low.
 
-## Window edges move apart with the die supply
+## 23. Window edges move apart with the die supply
 In the model_blocks bench (schematic, corrector at its 50 % code), 35 mV more die supply moves the falling switch-gate edges 5.6 ps earlier at ss but the rising edges 0.8 ps later, so each window narrows by 6.4 ps. At tt and ff the falling edges move 3.7 and 2.4 ps and the rising edges 0.6 ps later. The model has one edge shift per volt, taken as the mean of the two (-0.069 ps/mV at ss), so it moves the symbol boundaries but does not narrow the windows. Not fixed.
 
-## Slow operating point of the parallel corrector deck
+## 24. Slow operating point of the parallel corrector deck
 In a corrector deck of two clock paths at ss the first Newton solve failed and dynamic gmin stepping then took about 1000 iterations, 9.5 of the deck's 24 CPU s. With gmin stepping skipped (noopiter, gminsteps=0) source stepping solved it in 1.0 CPU s. Every deck of the model_blocks bench uses these options.
 
-## Leakage in the clock-load charge
+## 25. Leakage in the clock-load charge
 While a phase is low at ss, about 11 uA of gate leakage flows through the clock pins of six slices. Integrated over the 150 ps after the falling edge, it added about 2.5 fF to a load of 54 fF in the model_blocks bench (schematic). The edge charge now takes off the leakage read before and after each edge.
 
-## Corrector table from every fourth code
+## 26. Corrector table from every fourth code
 One parallel path of the corrector with its loads costs about 1.7 CPU s at ss for the 0.48 ns run, so all 128 codes would take about 220 CPU s. The model_blocks bench measures every fourth code and code 127, each against its own phase at code 0, and interpolates linearly between them. A scratch run of codes 64 to 83 at tt (schematic) put the interpolation error within 0.10 ps and the single steps between 0.63 and 0.91 ps, where the mean steps over groups of four were 0.78 to 0.80 ps, so the bench's largest step reads about 15 % under the largest single step.
 
-## Register writes lost after the reset release
+## 27. Register writes lost after the reset release
 The first bring-up cases of the logic bench wrote settle and timeout on the first two clk edges after rst_n rose, while the reset synchroniser still held the logic in reset. Both writes were lost, and the comparator stand-in saw cmp_clk 64 clk after a code change where settle 3 asks for 12. The logic accepts writes from the third rising edge after rst_n rises, which the logic's description now states, and the testbench driver waits four clk after the release before it writes. Logic bench, RTL in Icarus, no corner.
 
-## Logic paths too long for 2 GHz at the slow corner
+## 28. Logic paths too long for 2 GHz at the slow corner
 The first RTL computed a table entry in one clk (an 8 × 6 multiply for each tap and a three-input 16-bit sum), looked the table up with one 64-way selection, and compared 16-bit counters on the bring-up state path. A scratch timing estimate (Yosys and ABC on the slow RVT libraries, OpenROAD global placement and repair_design, ideal clock, no derate) put the worst register-to-register path at 1.09 ns against the 500 ps period. The entry arithmetic is now six carry-save pipeline stages, the look-up selects a one-hot row and then the successor a clk later, the counters and their end tests are prepared between word-clock ticks, and the write strobes, tick and loop strobes leave from registers. A later scratch estimate of the final RTL, with the flow's adder map and ABC script and with repair_timing added, gives +25 ps of setup slack. Neither is the project's flow, which has not been run on the logic.
 
-## Time-out of one word clock never fired
+## 29. Time-out of one word clock never fired
 With the time-out written as an equality between the next count and the limit, a limit of 1 set with a restart was never met: the test is cleared for the first tick after a restart, and the count then passed the limit. The test is now "at or past the limit", compared byte by byte, and a limit of 1 ends in fail after 2 word clocks. The logic bench case timeout_one_word_clock covers it. RTL in Icarus, no corner.
 
-## StrongARM decisions biased by the latch state
+## 30. StrongARM decisions biased by the latch state
 With the StrongARM outputs driving a NAND latch directly, a comparator of the first cut decided high at both +10 mV and -10 mV at tt, ss and ff (scratch deck with ideal inputs, schematic). The NAND gates load outp and outn unequally according to the stored state, and the input pair discharges its drains in about 25 ps, so the latch's load decided. Each output now drives a 2-fin inverter whose load does not depend on the stored state, and the inverters set a NOR latch. The same deck then decided right at ±10 mV and ±1 mV at all three corners.
 
-## Duty sense error from the complement inverter
+## 31. Duty sense error from the complement inverter
 An 8/8-fin complement inverter behind 10 kohm read 3.9, 4.8 and 3.1 mV at 50 % duty at tt, ss and ff (scratch deck, schematic), about 1.4 ps of high time, because its pull-up is weaker than its pull-down under the resistive load. The first resistor went to 20 kohm, which halves the load current, and the inverter was scanned with the six slices on the phase, modelled as 1104 gate fins. At 16/14 fins the error was 5.0, 4.0 and 4.5 mV, and at 20/14 it is 1.4, -0.6 and 1.3 mV. The error follows the slice load, because the clk_buf output edges slow with it: at 20/14 it is -1.4 mV with half the fins and 7.6 mV with twice as many at tt. The comparator bench prints it as sense_error_mv (1.5, -0.5 and 1.3 mV at tt, ss and ff).
 
-## Comparator bench too slow at 1 ps steps
+## 32. Comparator bench too slow at 1 ps steps
 A polarity run of 19.5 ns took 45 CPU s at a largest step of 1 ps at tt, which put the comparator bench near 2 CPU minutes a corner. Largest steps of 5 to 20 ps aborted with "Timestep too small" in a kit inverter at scattered times, with trapezoidal and Gear integration alike, even where no source moved. The polarity runs now use 4 ps, the trip runs 2 ps and the sense step run 20 ps with Gear integration, and a run that aborts on the time step is repeated with half the step, down to 1 ps. The sense error, which is sensitive to the step, comes from its own 3.2 ns run at 1 ps. The bench takes 51, 53 and 56 CPU s at tt, ss and ff on the schematic, and at ff the step run needs one repeat at 10 ps.
 
-## Chopper swap and cmp_clk kick the sense outputs
+## 33. Chopper swap and cmp_clk kick the sense outputs
 In the comparator bench at tt, each swap of the chopper moves the sense difference by about 8 % of itself (7 mV at -89 mV), because the comparator's input capacitance, about 1 fF, shares its charge with the 12.5 fF second-pole capacitor. Each cmp_clk edge moves both sense outputs by about 10 mV in common and by about 3 mV in difference at a 45 % phase. Both decay with the 5 ns pole, so they are gone long before the next decision after the 16 word clocks of settle. Nothing was changed. An early ripple figure that took the chopper swap in its window read 7.7 mV, so the ripple now comes from a run with the comparator idle and a fit of the first three harmonics over a cubic trend (0.41, 0.24 and 0.72 mV peak to peak at tt, ss and ff).
 
-## Off chopper gates leak at the rails
+## 34. Off chopper gates leak at the rails
 In the sense step run at tt the sense difference settles at 0.691 V instead of 0.700 V, because the off transmission gates of the chopper see the whole supply across them once the sense outputs reach the rails, and a 2-fin slvt device with no gate drive leaks about 10 nA into the 400 kohm second pole. Near vdd/2, where the comparator works, the off gates have 0.3 V of reverse gate drive and the leakage is below 20 pA at ss. Nothing was changed, and the time constant is read from the normalised step.
 
-## Comparator latch undefined at the operating point
+## 35. Comparator latch undefined at the operating point
 In a 3 ns copy of the lane deck at ss (schematic), the operating point left cmp0 at 0.51 V, with the NOR latch of that comparator at its balanced point, because nothing sets the latch while cmp_clk is low. It settled to 0 within the 3 ns. The logic fires cmp_clk before it reads cmp, so nothing was changed, and cmp is stated as undefined until the first cmp_clk. The same deck at tt started with cmp0 at 0.70 V. At both corners the operating point took the same path as before the comparators were added (gmin stepping failed, source stepping converged), and 1 ns of the lane at tt cost 268 CPU s against 250 CPU s without them.
 
-## Unknown test on a symbol file word misread in Icarus
+## 36. Unknown test on a symbol file word misread in Icarus
 With the planted chop polarity fault applied, the far-end symbol case at psel 0 of the logic bench (RTL and real-number model in Icarus, no corner) stopped with "symbols 4365 to 4872 are not all in the symbol file", although the file held 16384 symbols. Icarus 13 can return 1 for $isunknown of an array word whose index is an expression (first + count - 1): a small test module gives 1 for a known word read that way and 0 for the same word read through a plain variable. The testbench now puts the index in a variable first, and the faulted run reports 261 failures in that case instead of stopping.
 
-## Handover overlap in the pulse generator
+## 37. Handover overlap in the pulse generator
 In the handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, phases trimmed to half a cycle), adjacent switch gates crossed near 0.44 V with 6.3 ps rises (20 to 80 %) at tt, and the tail fell to 0.16 V at tt and 0.11 V at ss. A switch conducts only once its gate is a threshold above the tail, at 0.45 to 0.55 V over the corners, so a crossing at mid-supply leaves no switch on. Because that threshold lies above mid-supply, an overlap at the threshold is also an overlap at vdd/2, and each window at vdd/2 grows by the overlap rather than staying at 125 ps. pulse_and is now a skewed gate. Its output has a 48-fin pull-up and a 16-fin pull-down, the nmos stack 24 fins, input a a 40-fin pull-up and input b an 8-fin one. slice.spice feeds the closing phase to input a of each window AND, as the window already was on a of each gate AND, so every window ends through the 40-fin pull-up and b never ends one. Adjacent gates now overlap by 3.4 to 4.8 ps at vdd/2, the rise is 2.7 ps at tt and the tail stays above 0.25 V at tt and 0.17 V at ss. The largest near-end dip went from 31.6, 25.6 and 40.4 mV to 16.9, 11.0 and 23.7 mV at tt, ss and ff (handover bench, schematic, commit b1edaea), and the windows at vdd/2 from 127.5, 128.0 and 127.2 ps to 128.9, 129.8 and 128.4 ps. This closes the current gap of entry 4, whose 55 mV came from a DAC driven by kit inverters. The slice's load on each phase rose from 10.4 to 12.4 fF at tt.
 
-## Switch-gate charge at the handover
+## 38. Switch-gate charge at the handover
 The dip that is left is charge, not a current gap. The opening switch takes its gate charge through the tail and the pad before the closing switch gives its own back, so the pad sees a dip and then a bump. A scratch deck of the DAC with ideal ramps on its gates found no edge time and overlap that brought the code-31 dip (scaled from a weight-8 cell) below about 17 mV at tt and 24 mV at ff. With the edges aligned the tail starves, and with the gates apart the uncancelled charge of one weight-8 switch moves the pad by about 8 mV. The same deck with the gates' low level raised to 0.25 V gave 9.6, 6.5 and 16.9 mV at tt, ss and ff. Not fixed. The 10 mV of design review DR-15 is out of reach of the pulse generator alone, and reaching it needs less gate charge at the switches or a charge that cancels it.
 
-## Handover bench started with the data at 0
+## 39. Handover bench started with the data at 0
 With a nodeset on the flip-flop outputs only, the operating point left the flip-flops' internal nodes at the state of a 0, so the 1 reached the DAC only at about 740 ps and its 400 mV step rang through the first handovers measured. The dip then read 30.2 mV at tt in place of 16.9 mV. The bench now holds every flip-flop's outputs and internal nodes at the state of a held 1 through the operating point, measures from 0.5 ns, and fails when the settled level moves by more than 1 mV between the two halves of the window (handover bench, schematic).
 
-## Retimer row loaded the flip-flop through input a
+## 40. Retimer row loaded the flip-flop through input a
 The retimer bench loads each flip-flop of its setup and hold row with a pulse_and. It used input a, which now carries 64 fins against 32 on b, while the retimed data drives b in the slice. The row now loads b. The retimer bench at tt gives no lane off the alignment table, 102.6 ps of setup slack and 5.9 ps of hold slack (schematic, commit 8905d85).
 
-## Model stopped at time zero on the measured corrector
+## 41. Model stopped at time zero on the measured corrector
 The model checked every window against 0.5 to 1.5 UI, but corrector code 0 gives 36.8, 35.4 and 37.4 % duty at tt, ss and ff in the model bench's block runs (schematic), which makes windows of 0.47, 0.42 and 0.50 UI. The model starts at code 0, and the logic holds code 0 from reset to its first search step, so bring-up on the measured parameters stopped at time zero at all three corners ("window of lane 3 is 52.15 ps (0.417 UI)" at ss), and the planted corrector fault would have been a crash. The loops of the logic now leave reset at code 64, the first trial of their search, and the model starts at that code, so the bound of 0.5 UI stays. Bring-up on the model then ends done in 273 word clocks at every corner.
 
-## Model bench eye runs over the CPU budget
+## 42. Model bench eye runs over the CPU budget
 The first model bench run at ss read each tap set's eye from 48 cycles of the logic, 25 s of Icarus a run with the 6.4 ns step response (about 1 ms a wave line, five times the 3 ns figure), and the bench took 316 CPU s with other runs on the machine. An eye run now reads 33 cycles, 131 symbols and more than one PRBS7 period, in 16 s. The smallest eye at ss for taps −1, 105, −22 reads 43.60 mV with either length. The bench takes 263, 242 and 273 CPU s at tt, ss and ff with the three corners run side by side (schematic).
 
-## Cross capacitors against the switch-gate charge
+## 43. Cross capacitors against the switch-gate charge
 The dip left by the overlap comes from the opening switch's gate edge, which reaches the near pad through its gate-drain capacitance and through the tail before the closing switch gives its charge back. Each switch gate of the DAC cell now also drives a capacitor of 0.55 fF a unit, scaled by cspread, to the other output, so a gate edge moves both outputs alike and leaves the differential output still. No kit device has its source and drain on one net. The capacitors are ideal, as finger capacitors, because the PDK has no capacitor. The value was trimmed at ff in the handover bench (schematic): 0.4, 0.5, 0.6, 0.7 and 0.8 fF gave dips of 11.2, 9.3, 8.5, 7.3 and 6.4 mV and bumps of 4.0, 7.6, 10.5, 12.8 and 14.4 mV, so a larger value only turns the dip into a bump, and 0.55 fF puts the two level at ff. The largest dip went from 16.9, 11.0 and 23.7 mV to 5.55, 5.11 and 8.99 mV at tt, ss and ff (handover bench, schematic, commit c81440f), and the bump from 10.7, 5.3 and 12.9 mV to 7.9, 6.8 and 9.1 mV. The capacitors load each weight-8 gate by about 4.4 fF, so the gate rise went from 2.7 to 4.0 ps and the fall from 3.6 to 6.6 ps at tt, and the windows at vdd/2 from 128.9, 129.8 and 128.4 ps to 130.0, 131.3 and 129.1 ps. The near-end pole of the model_blocks step run went from 7.50 to 7.96 ps at tt and from 8.32 to 9.23 ps at ss. The DAC levels at ss are unchanged (209.8 mV at code 31, steps of 13.2 to 13.7 mV, monotonic), as capacitors cannot move them.
 
-## Fewer switch fins against the gate charge
+## 44. Fewer switch fins against the gate charge
 Fewer gate fins carry less charge. In a scratch deck of the DAC with the handover bench's gate waveforms copied into ideal sources, 14 and 12 fins a unit brought the dip at tt from 17.4 to 12.2 and 9.9 mV, and 12 fins gave 5.1 mV at ss. At ss the code-31 level fell from 210.3 to 189.2 mV with 12 fins, 10 % of full scale, because the narrower switches need more gate drive and the tail fell from 0.17 to 0.12 V, below its saturation voltage of 0.155 V. Not taken, as the cross capacitors meet the row at 20 fins.
 
-## Raised low level of the switch gates
+## 45. Raised low level of the switch gates
 With the gates' low level at 0.25 V, the same scratch deck gave 9.2 mV at tt and 4.6 mV at ss, and 16.9 mV at ff in the earlier deck with ideal ramps. At ss the code-31 level fell from 210.3 to 206.2 mV, most likely because the off switches, with no reverse gate drive left, leak into the other output at 105 C. Not taken, as it would need a second kind of pulse_and and leaves ff above 10 mV.
 
-## Tail capacitor against the gate charge
+## 46. Tail capacitor against the gate charge
 A capacitor on the tail node was tried as a reservoir for the opening switch's charge. In the scratch deck at ff, with 0.45 fF cross capacitors, 2, 5 and 10 fF a unit raised the dip from 10.3 to 14.6, 18.1 and 20.4 mV, because a slow tail lets the sum of the two switch currents reach the pad unchanged. Not taken.
 
-## Cross capacitors left out of the lane
+## 47. Cross capacitors left out of the lane
 With the cross capacitors in dac_cell, the lane on the logic's codes at tt (commit 6d67e68, schematic) met every row, but its windows at the switch gates ran from 128.4 to 131.7 ps, a UI-width spread of 6.7 ps against the row's 8 ps. The capacitors slow the switch-gate edges (rise 2.7 to 4.0 ps and fall 3.6 to 6.6 ps at tt in the handover bench) and widen each window at vdd/2 by 1.1 to 1.5 ps, and more at ss, where the spread was expected near the limit. They were taken out of dac_cell until the pulse generator's width at vdd/2 is brought back towards 125 ps, and the handover_dip row stays pending at 16.9, 11.0 and 23.7 mV.
 
-## Lane run cost on a slower machine
+## 48. Lane run cost on a slower machine
 On a 2.0 GHz machine each lane run passed the bench's 60-minute time-out. The lane run at a largest step of 1 ps with the default sparse solver (the first lane's deck, commit 55bb189) was run at tt, ss and ff side by side on this machine while other runs loaded it, and took 3585, 3366 and 3490 CPU s, with 0 errors in 318 bits and smallest eye heights of 42.87, 44.27 and 36.96 mV and widths of 0.557, 0.557 and 0.535 UI (schematic).
 The plain lane deck with the KLU solver and a largest step of 2 ps took 1787, 1685 and 1789 CPU s side by side on the same machine, half the cost, with 0 errors in 318 bits at every corner. Its eye heights were 38.41, 39.40 and 36.31 mV and its widths 0.521, 0.520 and 0.520 UI, so the height moved by up to 4.9 mV and the width by up to 0.037 UI against the 1 ps run, well outside the 1 mV and 0.01 UI that a cheaper run must hold. Not fixed: the lane keeps these settings, because the 1 ps run does not fit the CI budget with the model steps that the lane now repeats, and its figures are not yet shown to track the 1 ps run. Where the time step, the integration method or the tolerances move the far-end eye is the next thing to find.
