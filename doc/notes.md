@@ -146,3 +146,6 @@ With the cross capacitors in dac_cell, the lane on the logic's codes at tt (comm
 ## 48. Lane run cost on a slower machine
 On a 2.0 GHz machine each lane run passed the bench's 60-minute time-out. The lane run at a largest step of 1 ps with the default sparse solver (the first lane's deck, commit 55bb189) was run at tt, ss and ff side by side on this machine while other runs loaded it, and took 3585, 3366 and 3490 CPU s, with 0 errors in 318 bits and smallest eye heights of 42.87, 44.27 and 36.96 mV and widths of 0.557, 0.557 and 0.535 UI (schematic).
 The plain lane deck with the KLU solver and a largest step of 2 ps took 1787, 1685 and 1789 CPU s side by side on the same machine, half the cost, with 0 errors in 318 bits at every corner. Its eye heights were 38.41, 39.40 and 36.31 mV and its widths 0.521, 0.520 and 0.520 UI, so the height moved by up to 4.9 mV and the width by up to 0.037 UI against the 1 ps run, well outside the 1 mV and 0.01 UI that a cheaper run must hold. Not fixed: the lane keeps these settings, because the 1 ps run does not fit the CI budget with the model steps that the lane now repeats, and its figures are not yet shown to track the 1 ps run. Where the time step, the integration method or the tolerances move the far-end eye is the next thing to find.
+
+## 49. Lane operating point failed at ss
+The first fresh-clone CI run of the trained lane (commit e1241e2, schematic) stopped at ss before its transient: source stepping, which the deck uses in place of gmin stepping, met singular matrices at internal nodes of the pulse generators, the retimers and a kit driver, and the operating point failed. tt and ff reached their transient. With rshunt=1e12, 1 Tohm from every node to ground, source stepping completed at ss in a copy of that run's deck. The lane deck now sets it.
