@@ -145,4 +145,4 @@ The near-end output dips at each window handover. The pulse generator overlaps a
 
 ## 9. Not built yet
 
-The SystemVerilog logic (registers, bring-up, duty loops, level-map trim), the real-number model, the dac, dcc, jitter, model, logic and flow benches, the four planted faults and the wire-load step are not built yet. Their rows are in signoff/pending with the reason for each.
+The dac, dcc and jitter benches with their mismatch seeds, the level-map trim, the closed-loop search on transistors, the crossed corners, the rerun with doubled wire loads, the logic's OpenROAD flow with psel from its timing, and the DAC and layout faults are not built yet. Their rows are in signoff/pending with the reason for each, and so is the handover row, which is not met.
