@@ -156,7 +156,9 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
     (env["workdir"] / "received.txt").write_text(
         "".join(f"{slot} {received[slot]}\n" for slot in range(result["first_symbol"], len(received))))
 
-    widths = measure.ui_widths(time, [data[name] for name in gate_names], vdd / 2, SKIP_TIME, end)
+    pairs = {name: (data[name], data[name.replace(".sp", ".sn")])
+             for name in gate_names if ".sp" in name}
+    widths = list(measure.pair_widths(time, pairs, vdd / 2, SKIP_TIME, end).values())
     spread = measure.ui_spread([width for per_gate in widths for width in per_gate], UI)
     energy = measure.energy_per_bit(time, data["supply"], vdd, SKIP_TIME, end)
 

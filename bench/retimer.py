@@ -39,8 +39,8 @@ LAG_SEARCH     = 2                # cycles either side of the expected latency
 SLACK_AFTER    = 2 * CYCLE        # transfers before this are start-up
 TCQ_MARGIN     = 1.10             # capture counts while clock-to-q <= 110 % of nominal
 FLOP_STEP      = 2e-12
-SETUP_LEADS    = (-10e-12, 50e-12)
-HOLD_LAGS      = (-40e-12, 30e-12)
+SETUP_LEADS    = (-50e-12, 50e-12)
+HOLD_LAGS      = (-60e-12, 30e-12)
 FLOPS_PER_BUF  = 12               # retime clock pins on one phase of the lane
 LOAD_CYCLES    = 3
 MID_CODE       = 64

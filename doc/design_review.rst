@@ -204,14 +204,14 @@ no part in them.
      - With the switch gates of a handover crossing at mid-supply the tail
        starves and the near-end pad dips.
      - high
-     - pulse_and has a fast rise and a slower fall, and every window closes
-       through its strong input, so adjacent gates overlap by 3 to 5 ps at
-       vdd/2.
-     - Handover bench (project row handover_dip, at most 10 mV). Not met:
-       16.9, 11.0 and 23.7 mV at tt, ss and ff (schematic, commit b1edaea).
-       Cross capacitors that cancel the gate charge met it (5.55, 5.11 and
-       8.99 mV, commit c81440f) but widen the windows, and are not in the
-       lane yet. The row is in signoff/pending.
+     - Not fixed in the lane. A skewed pulse_and that overlaps adjacent gates,
+       and cross capacitors in the DAC cell, met the dip on the handover
+       bench but widened every window at vdd/2, and the lane's UI-width
+       spread reached 8.47 ps at ss (commit 35ddbdc). The window width at
+       vdd/2 must be held at 125 ps with the overlap first.
+     - Handover bench (project row handover_dip, at most 10 mV): 31.6, 25.6
+       and 40.4 mV at tt, ss and ff with the lane's pulse generator. The row
+       is in signoff/pending.
    * - DR-16
      - Dropping 40 more symbols of a 159-symbol window leaves less than a
        PRBS7 period, so the settling check measures missing patterns.

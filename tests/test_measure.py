@@ -503,3 +503,28 @@ def test_read_wrdata_missing_column():
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+# ---------------------------------------------------------------- switch pairs
+def _gate(time, starts, width, vdd=0.7):
+    volts = np.zeros_like(time)
+    for start in starts:
+        volts[(time >= start) & (time < start + width)] = vdd
+    return volts
+
+
+def test_pair_widths_take_the_gate_that_pulses():
+    time = np.arange(0, 2e-9, 1e-12)
+    silent = np.zeros_like(time)
+    pulsing = _gate(time, [0.2e-9, 0.7e-9, 1.2e-9], 125e-12)
+    wide = _gate(time, [0.4e-9], 250e-12)
+    widths = measure.pair_widths(time, {"a": (silent, pulsing), "b": (wide, silent)}, 0.35, 0.1e-9, 1.9e-9)
+    assert widths["a"] == pytest.approx([125e-12] * 3, abs=1.5e-12)
+    assert widths["b"] == pytest.approx([250e-12], abs=1.5e-12)
+
+
+def test_pair_widths_fail_when_neither_gate_pulses():
+    time = np.arange(0, 2e-9, 1e-12)
+    silent = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError, match="switch pair a"):
+        measure.pair_widths(time, {"a": (silent, silent)}, 0.35, 0.1e-9, 1.9e-9)

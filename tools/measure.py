@@ -369,6 +369,28 @@ def ui_widths(time, waveforms, threshold, t_start, t_stop):
     return widths if hasattr(waveforms, "items") else list(widths.values())
 
 
+def pair_widths(time, pairs, threshold, t_start, t_stop):
+    """Pulse widths of complementary switch-gate pairs.
+
+    pairs maps a name to the two waveforms of one switch pair. A lane whose
+    data does not change leaves one gate of its pair closed for the whole
+    run, so a pair counts when either gate pulses, and a pair in which
+    neither does raises MeasureError. The result maps each name to the
+    widths of both gates together.
+    """
+    time = np.asarray(time, dtype=float)
+    widths = {}
+    for name, gates in pairs.items():
+        found = []
+        for volts in gates:
+            found += _pulse_widths(time, np.asarray(volts, dtype=float), threshold, t_start, t_stop)
+        if not found:
+            raise MeasureError(f"switch pair {name} has no complete pulse in "
+                               f"{t_start:.4g} to {t_stop:.4g} s")
+        widths[name] = found
+    return widths
+
+
 def ui_spread(widths, ideal=125e-12):
     """Peak-to-peak spread of the widths with the ideal UI included.
 

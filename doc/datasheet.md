@@ -50,7 +50,7 @@ The leaf cells are xschem schematics and the levels above them hand-written SPIC
 |---|---|---|
 | tspc_dff | xschem | 13 slvt devices, clocked devices 8 to 12 fins, static q and qb |
 | clk_mux4 | xschem | NAND-NAND select of the raw phase, 44 devices, every one at least 8 fins |
-| pulse_and | xschem | NAND2 and inverter, 8 to 48 fins, skewed for a fast rise and a slower fall |
+| pulse_and | xschem | NAND2 and inverter, 12 to 16 fins |
 | dac_cell | xschem | Tail 40 fins a unit, switches 20 fins a unit, weight 1, 2, 4 or 8 |
 | dac_bias | xschem | Replica switch over a 16-fin replica tail, 2 kΩ and 1 pF filter on vbias |
 | dcc_buf | xschem | Weak ramp pull-up into seven binary-weighted switched loads, fixed rising-edge path |
@@ -141,7 +141,7 @@ Each lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bi
 
 At ff the smallest eye width moves by 0.019 UI when 40 more symbols are dropped from the start, more than the 0.01 UI that design review DR-8 asked for. The cause is not known yet, and the case is open in doc/design_review.rst.
 
-The near-end output dips at each window handover. The pulse generator overlaps adjacent switch gates at vdd/2, so the tail no longer starves, and the handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic, commit b1edaea) gives a largest dip of 16.9, 11.0 and 23.7 mV at tt, ss and ff, above the 10 mV of the project row handover_dip. What is left is switch-gate charge. Cross capacitors of 0.55 fF a unit from each switch gate to the other output brought the dip to 5.55, 5.11 and 8.99 mV (commit c81440f), but they slow the switch-gate edges and widen each window at vdd/2 by about 1.5 ps, which leaves too little margin on the UI-width spread at ss, so they are not in the lane. The row stays in signoff/pending.
+The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The lane keeps the first pulse generator, and the row stays in signoff/pending.
 
 ## 9. Not built yet
 

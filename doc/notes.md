@@ -149,3 +149,9 @@ The plain lane deck with the KLU solver and a largest step of 2 ps took 1787, 16
 
 ## 49. Lane operating point failed at ss
 The first fresh-clone CI run of the trained lane (commit e1241e2, schematic) stopped at ss before its transient: source stepping, which the deck uses in place of gmin stepping, met singular matrices at internal nodes of the pulse generators, the retimers and a kit driver, and the operating point failed. tt and ff reached their transient. With rshunt=1e12, 1 Tohm from every node to ground, source stepping completed at ss in a copy of that run's deck. The lane deck now sets it.
+
+## 50. Retimer setup row too narrow at ss
+In the fresh-clone CI run of commit 35ddbdc the retimer bench stopped at ss with "the smallest offset of the row still captures". Its setup copies, which the bench reads back at the flip-flop's pins, ran from 5.4 to 63.5 ps of lead, and the flip-flop still captured rising data at 5.4 ps with its nominal clock-to-q, after the heavier input b of the new pulse_and became the flip-flop's load. tt and ff passed. The nominal setup leads now run from −50 to 50 ps and the hold lags from −60 to 30 ps.
+
+## 51. Overlapping windows pushed the UI-width spread past 8 ps at ss
+With the skewed pulse_and of entry 37 and without the cross capacitors, the fresh-clone CI run of commit 35ddbdc gave windows at the switch gates of 129.3 to 133.5 ps at ss, a UI-width spread of 8.47 ps against the row's 8 ps (lane on the logic's codes, schematic). The overlap that keeps the tail on also widens each window at vdd/2, because the switch threshold lies above mid-supply. The lane was returned to the first pulse generator, whose windows gave 1.4 to 2.3 ps of spread, and the handover row stays pending until the width at vdd/2 is held with the overlap. The same run stopped the tt and ff lanes at the UI-width measurement, because slice 0's lane 2 carried the same bit through the whole run with the taps chosen there, so one gate of that switch pair never opened. A pair now counts when either of its gates pulses, and fails only when neither does.
