@@ -29,9 +29,9 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 ## 2. Results
 
-The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate.
+The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model figures are from the real-number model, and its 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
 
-The table gives the figures of a full `signoff run signoff/lane.toml`, each with its bench and corner. Lane and channel figures come from commit 78a6a5e and retimer figures from commit 35ab2d4.
+The lane and retimer figures in the first rows come from the first transistor lane (lane figures at commit 78a6a5e, retimer figures at commit 35ab2d4), whose data path the lane has again. The other rows come from the fresh-clone run of `.ci/run` at commit 35ddbdc, whose lane and model steps ran on an overlapping pulse generator that has since been taken out again.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
@@ -40,20 +40,29 @@ The table gives the figures of a full `signoff run signoff/lane.toml`, each with
 | Smallest far-end eye width (UI) | lane | 0.557 | 0.557 | 0.535 | at least 0.30 |
 | UI-width spread with the ideal 125 ps (ps) | lane | 1.79 | 2.30 | 1.36 | at most 8 |
 | Energy, retimer to pad (pJ/b) | lane | 0.480 | 0.435 | 0.562 | at most 1.5 |
-| Eye width change with 40 more symbols dropped (UI) | lane | 0.000 | 0.000 | 0.019 | reported |
-| Corrector code (sweep at the corner) | lane | 82 | 75 | 88 | reported |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
 | Worst setup / hold slack into the second retime (ps) | retimer | 101.5 / 6.8 | 95.4 / 8.1 | 104.8 / 5.9 | at least 0 (project rows) |
+| Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
+| Corrector codes found by the logic on the model | model | 84 | 77, 77, 77, 78 | 90 | reported |
+| Model's smallest far-end eye height (mV) | model | 42.4 | 43.1 | 40.1 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 27.6 | 28.2 | 25.3 | at least 10 (stretch) |
+| Model against transistors on the eye height (%) | lane | | 3.1 | | at most 20 |
+| Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
+| Comparator trip point, chop 0 and chop 1 (mV) | comparator | 0.097 | 0.059 | 0.145 | reported |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 31.6 | 25.6 | 40.4 | at most 10 (project row, pending) |
+| Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
+| Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
+| Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
 
-Each lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bits) that reach the far end after the first 8 ns. The FFE taps (pre −0.012, main 0.817, post −0.171) are chosen by each lane run from the channel's pulse response, psel is 3 for the assumed t_rtl of 125 ps, and the corrector codes come from a short corrector sweep at the run's corner, because the logic's duty loop is not built yet.
+A lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bits) that reach the far end after the first 8 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The first lane's figures in the table came from a corrector sweep and taps from the channel's pulse, before the logic existed. The handover figures are those of the first pulse generator, which the lane uses.
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending.
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. A whole run took 23 minutes on 8 cores in a fresh clone at commit 0f7266c, most of it the three 28 ns lane runs side by side.
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. A lane run costs about 30 CPU minutes a corner with its model steps on this machine, and the model bench about 4.5.
 
 ## 4. Use
 
