@@ -85,8 +85,8 @@ Rfar  rxp rxn 100
 * Gmin stepping fails on this lane at every corner before source stepping
 * finds the operating point, so it is skipped. At ss source stepping alone
 * met a singular matrix, and 1 Tohm from every node to ground lets it through.
-* KLU solves the matrix in about half the time of the default solver.
-.options klu gminsteps=0 rshunt=1e12
+* KLU would halve the transient's cost, but its operating point failed at ss.
+.options gminsteps=0 rshunt=1e12
 .save v(rxp) v(rxn) v(vddl) i(vsup)
 + v(xlane.xslice0.sp0) v(xlane.xslice0.sn0) v(xlane.xslice0.sp1) v(xlane.xslice0.sn1)
 + v(xlane.xslice0.sp2) v(xlane.xslice0.sn2) v(xlane.xslice0.sp3) v(xlane.xslice0.sn3)

@@ -155,3 +155,6 @@ In the fresh-clone CI run of commit 35ddbdc the retimer bench stopped at ss with
 
 ## 51. Overlapping windows pushed the UI-width spread past 8 ps at ss
 With the skewed pulse_and of entry 37 and without the cross capacitors, the fresh-clone CI run of commit 35ddbdc gave windows at the switch gates of 129.3 to 133.5 ps at ss, a UI-width spread of 8.47 ps against the row's 8 ps (lane on the logic's codes, schematic). The overlap that keeps the tail on also widens each window at vdd/2, because the switch threshold lies above mid-supply. The lane was returned to the first pulse generator, whose windows gave 1.4 to 2.3 ps of spread, and the handover row stays pending until the width at vdd/2 is held with the overlap. The same run stopped the tt and ff lanes at the UI-width measurement, because slice 0's lane 2 carried the same bit through the whole run with the taps chosen there, so one gate of that switch pair never opened. A pair now counts when either of its gates pulses, and fails only when neither does.
+
+## 52. KLU lost the lane's operating point at ss
+With the first pulse generator back in the lane (commit 808b660), the lane's operating point at ss failed again with KLU, source stepping and the 1 Tohm shunt, while tt and ff reached their transient. In copies of that deck at ss, source stepping with the 1 Tohm shunt and the default sparse solver completed, and KLU failed with gmin stepping and with a 1 Gohm shunt. The lane deck now uses the default solver, which gives back the factor of 2 that KLU had saved (note 48), so the lane costs about as much as the 1 ps run with the largest step at 2 ps.
