@@ -54,6 +54,8 @@ ADDR_SOURCE    = 8
 ADDR_RESTART   = 22
 RESET_SETTINGS = {0: 1, 1: 11, 2: 21, 3: 31, 4: 0, 5: 127, 6: 0, 7: 3, 8: 1}
 
+BRINGUP_NOT_DONE = 8192          # word clocks printed when bring-up never ends done
+
 WORD_SEED      = 7                # user words of each case come from this seed and its name
 
 
@@ -452,6 +454,23 @@ FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 FAIL_LINES_SHOWN = 10
 
 
+# A model assertion on what the lane does (a window out of range, a code out
+# of range, an unknown input) is a failed check of the case that drove it: the
+# logic under test made the lane misbehave. A model message on its files, its
+# plusargs or its own queues is a bench error.
+MODEL_ASSERTION = re.compile(r"FATAL: .*tx_model: (?!parameter file|no parameter file|cannot|"
+                             r"\+model_|\d+ channel steps pending|window edge queue full)(.*)")
+
+
+def model_assertion(text):
+    """The message of the model assertion that stopped a run, or None."""
+    for line in text.splitlines():
+        match = MODEL_ASSERTION.search(line)
+        if match:
+            return match.group(1).strip()
+    return None
+
+
 def simulate(program, folder, plusargs, required):
     folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder,
@@ -459,7 +478,11 @@ def simulate(program, folder, plusargs, required):
     text = done.stdout + done.stderr
     (folder / "sim.log").write_text(text)
     if done.returncode != 0:
-        raise BenchError(f"vvp exited {done.returncode} in {folder}:\n{text[-2000:]}")
+        assertion = model_assertion(text)
+        if assertion is None:
+            raise BenchError(f"vvp exited {done.returncode} in {folder}:\n{text[-2000:]}")
+        print(f"{folder.name}: FAIL model assertion: {assertion}", file=sys.stderr)
+        return stopped_figures(required)
     # the first few failures of a case, the rest stay in its log
     failed = [line for line in text.splitlines() if line.startswith("FAIL")]
     for line in failed[:FAIL_LINES_SHOWN]:
@@ -468,6 +491,15 @@ def simulate(program, folder, plusargs, required):
         print(f"{folder.name}: {len(failed) - FAIL_LINES_SHOWN} more failures in {folder / 'sim.log'}",
               file=sys.stderr)
     return read_figures(text, required, folder.name)
+
+
+def stopped_figures(required):
+    """A case stopped by a model assertion: one check, failed; nothing else counts."""
+    figures = {name: 0 for name in required}
+    figures.update(checks=1, failures=1, stopped=1)
+    if "bringup_word_clocks" in figures:
+        figures["bringup_word_clocks"] = BRINGUP_NOT_DONE
+    return figures
 
 
 def read_figures(text, required, label):
@@ -521,6 +553,12 @@ def run_bench(workdir):
     references = {}
     for case in MODEL_CASES:
         folder = workdir / case["name"]
+        if references.get(case.get("reference"), {}).get("stopped"):
+            # the codes this case compares with were never found
+            print(f"{case['name']}: FAIL reference case {case['reference']} was stopped",
+                  file=sys.stderr)
+            count(case["name"], stopped_figures(["checks", "failures"]))
+            continue
         plusargs = model_case_plusargs(case, folder, references)
         figures = simulate(programs[case.get("bench", "tb_model_bringup")], folder, plusargs,
                            ["checks", "failures", "flagged", "bringup_word_clocks"])
