@@ -158,3 +158,7 @@ With the skewed pulse_and of entry 37 and without the cross capacitors, the fres
 
 ## 52. KLU lost the lane's operating point at ss
 With the first pulse generator back in the lane (commit 808b660), the lane's operating point at ss failed again with KLU, source stepping and the 1 Tohm shunt, while tt and ff reached their transient. In copies of that deck at ss, source stepping with the 1 Tohm shunt and the default sparse solver completed, and KLU failed with gmin stepping and with a 1 Gohm shunt. The lane deck now uses the default solver, which gives back the factor of 2 that KLU had saved (note 48), so the lane costs about as much as the 1 ps run with the largest step at 2 ps.
+
+## 53. Handover dip and the UI width at vdd/2 cannot both hold
+The handover row asks for a near-end dip of at most 10 mV with every window still 125 ps wide at vdd/2. In this DAC a switch conducts its share of the tail only once its gate is 0.45 to 0.55 V above ground (entry 37), above mid-supply, because the slvt switch needs about 0.3 V of gate drive over a tail that the current source holds at 0.17 to 0.25 V. Adjacent windows that are each 125 ps wide at vdd/2 cross at vdd/2, where neither switch conducts, so the tail starves. An overlap at the threshold is then an overlap at vdd/2, and it adds to every window width one for one, while the four windows still share one 500 ps period. The UI-width spread of the lane row, read at vdd/2 with the ideal 125 ps among the widths, grows by that overlap.
+Five changes were tried and recorded: the skewed, overlapping pulse generator (entry 37: 16.9, 11.0 and 23.7 mV at tt, ss and ff), cross capacitors in the DAC (entry 43: 5.55, 5.11 and 8.99 mV, the only one that met the row), fewer switch fins (entry 44: 9.9 mV at tt, with the code-31 level 10 % low at ss), a raised low level on the switch gates (entry 45: 16.9 mV at ff), and a tail capacitor (entry 46: worse). Each one that lowered the dip widened the windows at vdd/2, and with the overlap alone the lane's spread reached 8.47 ps at ss (entry 51), past the locked 8 ps row. Moving the threshold below mid-supply would need a tail below 0.05 V at the crossing, under the current source's 0.155 V saturation voltage at ss, or wider switches, whose gate charge is the other half of the dip (entry 38). The lane keeps the first pulse generator, which meets the locked UI-width row at every corner, and the project row stays unmet at 31.6, 25.6 and 40.4 mV (handover bench, schematic, commit a0285c4).
