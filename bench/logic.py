@@ -22,13 +22,15 @@ from benchdeck import cpu_seconds  # noqa: E402
 # ---------------------------------------------------------------- sources
 RTL = ["reset_sync", "word_source", "ffe_entry", "ffe_table", "lane_align", "reg_file",
        "duty_loop", "bringup", "tx_logic"]
+DRIVEN   = ["tb/logic_driver", "tb/driven_logic"]
+ON_MODEL = DRIVEN + ["model/tx_model", "tb/logic_on_model"]
 TESTBENCHES = {
     "tb_data":          ["tb/tb_data"],
-    "tb_registers":     ["tb/logic_driver", "tb/tb_registers"],
-    "tb_bringup":       ["tb/logic_driver", "tb/cmp_standin", "tb/tb_bringup"],
+    "tb_registers":     DRIVEN + ["tb/tb_registers"],
+    "tb_bringup":       DRIVEN + ["tb/cmp_standin", "tb/tb_bringup"],
     "tb_reset":         ["tb/tb_reset"],
-    "tb_model_bringup": ["tb/logic_driver", "model/tx_model", "tb/tb_model_bringup"],
-    "tb_model_symbols": ["tb/logic_driver", "model/tx_model", "tb/tb_model_symbols"],
+    "tb_model_bringup": ON_MODEL + ["tb/tb_model_bringup"],
+    "tb_model_symbols": ON_MODEL + ["tb/tb_model_symbols"],
 }
 
 # Icarus prints this for every constant part-select read inside an always_comb

@@ -42,6 +42,7 @@ TIMEOUT_CLOCKS   = 8192                        # word clocks, the timeout regist
 TESTBENCH        = "tb_model_lane"
 SOURCES          = ([ROOT / "rtl" / f"{name}.sv" for name in RTL]
                     + [ROOT / "tb" / "logic_driver.sv", ROOT / "model" / "tx_model.sv",
+                       ROOT / "tb" / "driven_logic.sv", ROOT / "tb" / "logic_on_model.sv",
                        ROOT / "tb" / f"{TESTBENCH}.sv"])
 
 # Logic timing in clk edges from the first edge on which the logic runs. The

@@ -20,33 +20,27 @@ module tb_bringup;
 
     // ---------------------------------------------------------------- lane logic
     logic        rst_n, word_clk, reg_write, cmp_clk, chop, done, fail;
-    logic [4:0]  reg_addr;
-    logic [15:0] reg_wdata, reg_rdata;
     logic [23:0] d;
     logic [1:0]  psel;
     logic [6:0]  dcc0, dcc1, dcc2, dcc3;
     logic [3:0]  cmp;
 
-    tx_logic u_logic (
+    driven_logic u_ctrl (
         .clk       (clk),
+        .cmp       (cmp),
         .rst_n     (rst_n),
-        .word      (32'h0),
         .word_clk  (word_clk),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
         .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
+        .cmp_clk   (cmp_clk),
+        .chop      (chop),
+        .done      (done),
+        .fail      (fail),
         .d         (d),
         .psel      (psel),
         .dcc0      (dcc0),
         .dcc1      (dcc1),
         .dcc2      (dcc2),
-        .dcc3      (dcc3),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .cmp       (cmp),
-        .done      (done),
-        .fail      (fail)
+        .dcc3      (dcc3)
     );
 
     cmp_standin u_standin (
@@ -57,23 +51,8 @@ module tb_bringup;
         .dcc3         (dcc3),
         .cmp_clk      (cmp_clk),
         .chop         (chop),
-        .search_start (u_logic.u_bringup.begin_search),
+        .search_start (u_ctrl.u_logic.u_bringup.begin_search),
         .cmp          (cmp)
-    );
-
-    logic_driver u_driver (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .word_clk  (word_clk),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .done      (done),
-        .fail      (fail),
-        .dcc       ({dcc3, dcc2, dcc1, dcc0})
     );
 
     // ---------------------------------------------------------------- case
@@ -88,17 +67,17 @@ module tb_bringup;
         forced[1] = 50;
         forced[2] = 100;
         forced[3] = 127;
-        for (int phase = 0; phase < 4; phase++) u_driver.write_reg(ADDR_CODE0 + phase, forced[phase]);
-        u_driver.expect_equal({dcc3, dcc2, dcc1, dcc0}, loaded, "codes unforced after dcc_code writes");
-        u_driver.write_reg(ADDR_FORCE, 1);
-        u_driver.expect_equal(dcc0, forced[0], "forced dcc0");
-        u_driver.expect_equal(dcc1, forced[1], "forced dcc1");
-        u_driver.expect_equal(dcc2, forced[2], "forced dcc2");
-        u_driver.expect_equal(dcc3, forced[3], "forced dcc3");
-        u_driver.write_reg(ADDR_CODE0 + 2, 77);
-        u_driver.expect_equal(dcc2, 77, "forced dcc2 follows its register");
-        u_driver.write_reg(ADDR_FORCE, 0);
-        u_driver.expect_equal({dcc3, dcc2, dcc1, dcc0}, loaded, "loop codes back after dcc_force 0");
+        for (int phase = 0; phase < 4; phase++) u_ctrl.u_driver.write_reg(ADDR_CODE0 + phase, forced[phase]);
+        u_ctrl.u_driver.expect_equal({dcc3, dcc2, dcc1, dcc0}, loaded, "codes unforced after dcc_code writes");
+        u_ctrl.u_driver.write_reg(ADDR_FORCE, 1);
+        u_ctrl.u_driver.expect_equal(dcc0, forced[0], "forced dcc0");
+        u_ctrl.u_driver.expect_equal(dcc1, forced[1], "forced dcc1");
+        u_ctrl.u_driver.expect_equal(dcc2, forced[2], "forced dcc2");
+        u_ctrl.u_driver.expect_equal(dcc3, forced[3], "forced dcc3");
+        u_ctrl.u_driver.write_reg(ADDR_CODE0 + 2, 77);
+        u_ctrl.u_driver.expect_equal(dcc2, 77, "forced dcc2 follows its register");
+        u_ctrl.u_driver.write_reg(ADDR_FORCE, 0);
+        u_ctrl.u_driver.expect_equal({dcc3, dcc2, dcc1, dcc0}, loaded, "loop codes back after dcc_force 0");
     endtask
 
     initial begin
@@ -117,14 +96,14 @@ module tb_bringup;
         void'($value$plusargs("outcome=%s", outcome));
 
         // settings, then a restart so that they hold from the first step
-        u_driver.reset_lane(8);
+        u_ctrl.u_driver.reset_lane(8);
         if (restart != 0) begin
-            u_driver.idle(RELEASE_CYCLES);
-            u_driver.write_reg(ADDR_SETTLE, settle);
-            u_driver.write_reg(ADDR_TIMEOUT, timeout);
-            u_driver.write_reg(ADDR_RESTART, 1);
+            u_ctrl.u_driver.idle(RELEASE_CYCLES);
+            u_ctrl.u_driver.write_reg(ADDR_SETTLE, settle);
+            u_ctrl.u_driver.write_reg(ADDR_TIMEOUT, timeout);
+            u_ctrl.u_driver.write_reg(ADDR_RESTART, 1);
         end
-        u_driver.wait_end(LIMIT_CYCLES);
+        u_ctrl.u_driver.wait_end(LIMIT_CYCLES);
 
         // outcome
         flags = 0;
@@ -134,28 +113,28 @@ module tb_bringup;
         end
         flagged = 0;
         if (outcome == "done") begin
-            u_driver.check_status(1, 0, 0);
-            u_driver.expect_equal(u_driver.strobes, 14, "comparator strobes in two searches");
+            u_ctrl.u_driver.check_status(1, 0, 0);
+            u_ctrl.u_driver.expect_equal(u_ctrl.u_driver.strobes, 14, "comparator strobes in two searches");
             for (int phase = 0; phase < 4; phase++) begin
-                u_driver.check_phase(phase, u_standin.search_result(phase, 1'b0),
+                u_ctrl.u_driver.check_phase(phase, u_standin.search_result(phase, 1'b0),
                                      u_standin.search_result(phase, 1'b1), 0, u_standin.target[phase]);
             end
         end else if (outcome == "flag") begin
-            u_driver.expect_true(flags != 0, "the case holds a target out of range");
-            u_driver.check_status(0, 1, flags);
-            u_driver.expect_equal(u_driver.strobes, 7, "comparator strobes before the flag");
-            if (done === 1'b0 && fail === 1'b1 && u_driver.failures == 0) flagged = 1;
+            u_ctrl.u_driver.expect_true(flags != 0, "the case holds a target out of range");
+            u_ctrl.u_driver.check_status(0, 1, flags);
+            u_ctrl.u_driver.expect_equal(u_ctrl.u_driver.strobes, 7, "comparator strobes before the flag");
+            if (done === 1'b0 && fail === 1'b1 && u_ctrl.u_driver.failures == 0) flagged = 1;
         end else begin
-            u_driver.check_status(0, 1, 0);
-            u_driver.expect_equal(u_driver.end_time, timeout_end, "word clocks to the time-out");
+            u_ctrl.u_driver.check_status(0, 1, 0);
+            u_ctrl.u_driver.expect_equal(u_ctrl.u_driver.end_time, timeout_end, "word clocks to the time-out");
         end
-        u_driver.check_time();
-        u_driver.check_quiet(QUIET_CYCLES);
+        u_ctrl.u_driver.check_time();
+        u_ctrl.u_driver.check_quiet(QUIET_CYCLES);
         if (force_check != 0) check_force();
 
-        $display("bringup_word_clocks = %0d", u_driver.end_time);
+        $display("bringup_word_clocks = %0d", u_ctrl.u_driver.end_time);
         $display("flagged = %0d", flagged);
-        u_driver.report();
+        u_ctrl.u_driver.report();
         u_standin.report();
         $finish;
     end

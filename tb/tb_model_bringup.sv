@@ -15,64 +15,26 @@ module tb_model_bringup;
     localparam int RELEASE_CYCLES = 4;
 
     // ---------------------------------------------------------------- lane logic and model
-    logic        clk, rst_n, word_clk, reg_write, cmp_clk, chop, done, fail;
+    logic        clk, rst_n, word_clk, reg_write, done, fail;
     logic        checks_on;
-    logic [4:0]  reg_addr;
-    logic [15:0] reg_wdata, reg_rdata;
     logic [23:0] d;
     logic [1:0]  psel;
     logic [6:0]  dcc0, dcc1, dcc2, dcc3;
-    logic [3:0]  cmp;
 
-    tx_logic u_logic (
+    logic_on_model u_lane (
+        .checks_on (checks_on),
         .clk       (clk),
         .rst_n     (rst_n),
-        .word      (32'h0),
         .word_clk  (word_clk),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
         .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .d         (d),
-        .psel      (psel),
-        .dcc0      (dcc0),
-        .dcc1      (dcc1),
-        .dcc2      (dcc2),
-        .dcc3      (dcc3),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .cmp       (cmp),
-        .done      (done),
-        .fail      (fail)
-    );
-
-    tx_model u_model (
-        .ck_logic  (clk),
-        .d         (d),
-        .psel      (psel),
-        .dcc0      (dcc0),
-        .dcc1      (dcc1),
-        .dcc2      (dcc2),
-        .dcc3      (dcc3),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .cmp       (cmp),
-        .checks_on (checks_on)
-    );
-
-    logic_driver u_driver (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .word_clk  (word_clk),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
         .done      (done),
         .fail      (fail),
-        .dcc       ({dcc3, dcc2, dcc1, dcc0})
+        .d         (d),
+        .psel      (psel),
+        .dcc0      (dcc0),
+        .dcc1      (dcc1),
+        .dcc2      (dcc2),
+        .dcc3      (dcc3)
     );
 
     // ---------------------------------------------------------------- case
@@ -116,10 +78,10 @@ module tb_model_bringup;
     // ---------------------------------------------------------------- results
     task automatic print_codes();
         integer value, status;
-        u_driver.read_reg(ADDR_STATUS, status);
+        u_lane.u_ctrl.u_driver.read_reg(ADDR_STATUS, status);
         $display("status done %0d fail %0d flags %b", status & 1, (status >> 1) & 1, 4'(status >> 2));
         for (int phase = 0; phase < 4; phase++) begin
-            u_driver.read_reg(ADDR_CODES0 + phase, value);
+            u_lane.u_ctrl.u_driver.read_reg(ADDR_CODES0 + phase, value);
             $display("phase %0d codes %0d and %0d, corrector code %0d", phase, value & 8'h7F, (value >> 8) & 8'h7F,
                      ({dcc3, dcc2, dcc1, dcc0} >> (7 * phase)) & 7'h7F);
             $display("code_chop0_%0d = %0d", phase, value & 8'h7F);
@@ -149,40 +111,40 @@ module tb_model_bringup;
         checks_on = 1'b0;
         read_case();
 
-        u_driver.reset_lane(8);
-        u_driver.idle(RELEASE_CYCLES);
+        u_lane.u_ctrl.u_driver.reset_lane(8);
+        u_lane.u_ctrl.u_driver.idle(RELEASE_CYCLES);
         checks_on = 1'b1;
         if (restart != 0) begin
-            u_driver.write_reg(ADDR_SETTLE, settle);
-            u_driver.write_reg(ADDR_TIMEOUT, timeout);
-            u_driver.write_reg(ADDR_RESTART, 1);
+            u_lane.u_ctrl.u_driver.write_reg(ADDR_SETTLE, settle);
+            u_lane.u_ctrl.u_driver.write_reg(ADDR_TIMEOUT, timeout);
+            u_lane.u_ctrl.u_driver.write_reg(ADDR_RESTART, 1);
         end
-        u_driver.wait_end(LIMIT_CYCLES);
+        u_lane.u_ctrl.u_driver.wait_end(LIMIT_CYCLES);
 
         flagged = 0;
         if (outcome == "done") begin
-            u_driver.check_status(1, 0, 0);
-            u_driver.expect_equal(u_driver.strobes, 14, "comparator strobes in two searches");
+            u_lane.u_ctrl.u_driver.check_status(1, 0, 0);
+            u_lane.u_ctrl.u_driver.expect_equal(u_lane.u_ctrl.u_driver.strobes, 14, "comparator strobes in two searches");
             for (int phase = 0; phase < 4; phase++)
-                u_driver.check_phase(phase, want_chop0[phase], want_chop1[phase], 1, $itor(want_loaded[phase]));
+                u_lane.u_ctrl.u_driver.check_phase(phase, want_chop0[phase], want_chop1[phase], 1, $itor(want_loaded[phase]));
         end else if (outcome == "flag") begin
-            u_driver.check_status(0, 1, flags_expected);
-            u_driver.expect_equal(u_driver.strobes, strobes_expected, "comparator strobes before the flag");
-            if (done === 1'b0 && fail === 1'b1 && u_driver.failures == 0) flagged = 1;
+            u_lane.u_ctrl.u_driver.check_status(0, 1, flags_expected);
+            u_lane.u_ctrl.u_driver.expect_equal(u_lane.u_ctrl.u_driver.strobes, strobes_expected, "comparator strobes before the flag");
+            if (done === 1'b0 && fail === 1'b1 && u_lane.u_ctrl.u_driver.failures == 0) flagged = 1;
         end else if (outcome == "timeout") begin
-            u_driver.check_status(0, 1, 0);
-            u_driver.expect_equal(u_driver.end_time, timeout, "word clocks to the time-out");
+            u_lane.u_ctrl.u_driver.check_status(0, 1, 0);
+            u_lane.u_ctrl.u_driver.expect_equal(u_lane.u_ctrl.u_driver.end_time, timeout, "word clocks to the time-out");
         end else begin
-            u_driver.expect_true(!(done === 1'b1 && all_within_one()),
+            u_lane.u_ctrl.u_driver.expect_true(!(done === 1'b1 && all_within_one()),
                                  "bring-up must not end done with every code within one code");
         end
-        u_driver.check_time();
-        u_driver.check_quiet(QUIET_CYCLES);
+        u_lane.u_ctrl.u_driver.check_time();
+        u_lane.u_ctrl.u_driver.check_quiet(QUIET_CYCLES);
         print_codes();
 
-        $display("bringup_word_clocks = %0d", u_driver.end_time);
+        $display("bringup_word_clocks = %0d", u_lane.u_ctrl.u_driver.end_time);
         $display("flagged = %0d", flagged);
-        u_driver.report();
+        u_lane.u_ctrl.u_driver.report();
         $finish;
     end
 

@@ -24,64 +24,26 @@ module tb_model_lane;
     localparam int REBUILD_EDGES  = 75;
 
     // ---------------------------------------------------------------- logic and model
-    logic        clk, rst_n, word_clk, reg_write, cmp_clk, chop, done, fail;
+    logic        clk, rst_n, word_clk, reg_write, done, fail;
     logic        checks_on = 1'b0;
-    logic [4:0]  reg_addr;
-    logic [15:0] reg_wdata, reg_rdata;
     logic [23:0] d;
     logic [1:0]  psel;
     logic [6:0]  dcc0, dcc1, dcc2, dcc3;
-    logic [3:0]  cmp;
 
-    tx_logic u_logic (
+    logic_on_model u_lane (
+        .checks_on (checks_on),
         .clk       (clk),
         .rst_n     (rst_n),
-        .word      (32'h0),
         .word_clk  (word_clk),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
         .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .d         (d),
-        .psel      (psel),
-        .dcc0      (dcc0),
-        .dcc1      (dcc1),
-        .dcc2      (dcc2),
-        .dcc3      (dcc3),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .cmp       (cmp),
-        .done      (done),
-        .fail      (fail)
-    );
-
-    tx_model u_model (
-        .ck_logic  (clk),
-        .d         (d),
-        .psel      (psel),
-        .dcc0      (dcc0),
-        .dcc1      (dcc1),
-        .dcc2      (dcc2),
-        .dcc3      (dcc3),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .cmp       (cmp),
-        .checks_on (checks_on)
-    );
-
-    logic_driver u_driver (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .word_clk  (word_clk),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
         .done      (done),
         .fail      (fail),
-        .dcc       ({dcc3, dcc2, dcc1, dcc0})
+        .d         (d),
+        .psel      (psel),
+        .dcc0      (dcc0),
+        .dcc1      (dcc1),
+        .dcc2      (dcc2),
+        .dcc3      (dcc3)
     );
 
     // ---------------------------------------------------------------- edge count
@@ -101,17 +63,17 @@ module tb_model_lane;
     // ---------------------------------------------------------------- status
     task automatic report_status();
         integer status, codes, elapsed;
-        u_driver.read_reg(ADDR_STATUS, status);
-        u_driver.read_reg(ADDR_TIME, elapsed);
+        u_lane.u_ctrl.u_driver.read_reg(ADDR_STATUS, status);
+        u_lane.u_ctrl.u_driver.read_reg(ADDR_TIME, elapsed);
         $display("done = %0d", done);
         $display("fail = %0d", fail);
         $display("status_done = %0d", status & 1);
         $display("status_fail = %0d", (status >> 1) & 1);
         $display("flags = %0d", (status >> 2) & 4'hF);
         $display("bringup_time = %0d", elapsed);
-        $display("word_clocks_counted = %0d", u_driver.end_time);
+        $display("word_clocks_counted = %0d", u_lane.u_ctrl.u_driver.end_time);
         for (int phase = 0; phase < 4; phase++) begin
-            u_driver.read_reg(ADDR_CODES0 + phase, codes);
+            u_lane.u_ctrl.u_driver.read_reg(ADDR_CODES0 + phase, codes);
             $display("code_chop0_%0d = %0d", phase, codes & 8'h7F);
             $display("code_chop1_%0d = %0d", phase, (codes >> 8) & 8'h7F);
         end
@@ -123,9 +85,9 @@ module tb_model_lane;
 
     // ---------------------------------------------------------------- bring-up
     task automatic run_bringup();
-        u_driver.reset_lane(RESET_CYCLES);
+        u_lane.u_ctrl.u_driver.reset_lane(RESET_CYCLES);
         checks_on = 1'b1;
-        u_driver.wait_end(LIMIT_CYCLES);
+        u_lane.u_ctrl.u_driver.wait_end(LIMIT_CYCLES);
         report_status();
     endtask
 
@@ -167,18 +129,18 @@ module tb_model_lane;
         stream_file = $fopen(stream_name, "w");
         if (stream_file == 0) $fatal(1, "tb_model_lane: cannot write %s", stream_name);
 
-        u_driver.reset_lane(RESET_CYCLES);
+        u_lane.u_ctrl.u_driver.reset_lane(RESET_CYCLES);
         checks_on = 1'b1;
-        u_driver.idle(RELEASE_CYCLES);
+        u_lane.u_ctrl.u_driver.idle(RELEASE_CYCLES);
 
         // settings
-        u_driver.write_reg(ADDR_PSEL, phase_select);
+        u_lane.u_ctrl.u_driver.write_reg(ADDR_PSEL, phase_select);
         if (force_codes != 0) begin
-            for (int phase = 0; phase < 4; phase++) u_driver.write_reg(ADDR_CODE0 + phase, codes[phase]);
-            u_driver.write_reg(ADDR_FORCE, 1);
+            for (int phase = 0; phase < 4; phase++) u_lane.u_ctrl.u_driver.write_reg(ADDR_CODE0 + phase, codes[phase]);
+            u_lane.u_ctrl.u_driver.write_reg(ADDR_FORCE, 1);
         end
-        for (int level = 0; level < 4; level++) u_driver.write_reg(ADDR_LEVEL0 + level, levels[level]);
-        for (int tap = 0; tap < 3; tap++) u_driver.write_reg(ADDR_TAP_PRE + tap, taps[tap] & 16'h00FF);
+        for (int level = 0; level < 4; level++) u_lane.u_ctrl.u_driver.write_reg(ADDR_LEVEL0 + level, levels[level]);
+        for (int tap = 0; tap < 3; tap++) u_lane.u_ctrl.u_driver.write_reg(ADDR_TAP_PRE + tap, taps[tap] & 16'h00FF);
         if (last_write_edge + REBUILD_EDGES > record_edge)
             $fatal(1, "tb_model_lane: +record_edge=%0d comes before the rebuild after the write on edge %0d ends",
                    record_edge, last_write_edge);

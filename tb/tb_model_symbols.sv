@@ -14,64 +14,26 @@ module tb_model_symbols;
     localparam real MARGIN_PS      = 5000.0;
 
     // ---------------------------------------------------------------- lane logic and model
-    logic        clk, rst_n, word_clk, reg_write, cmp_clk, chop, done, fail;
+    logic        clk, rst_n, word_clk, reg_write, done, fail;
     logic        checks_on;
-    logic [4:0]  reg_addr;
-    logic [15:0] reg_wdata, reg_rdata;
     logic [23:0] d;
     logic [1:0]  psel;
     logic [6:0]  dcc0, dcc1, dcc2, dcc3;
-    logic [3:0]  cmp;
 
-    tx_logic u_logic (
+    logic_on_model u_lane (
+        .checks_on (checks_on),
         .clk       (clk),
         .rst_n     (rst_n),
-        .word      (32'h0),
         .word_clk  (word_clk),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
         .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .d         (d),
-        .psel      (psel),
-        .dcc0      (dcc0),
-        .dcc1      (dcc1),
-        .dcc2      (dcc2),
-        .dcc3      (dcc3),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .cmp       (cmp),
-        .done      (done),
-        .fail      (fail)
-    );
-
-    tx_model u_model (
-        .ck_logic  (clk),
-        .d         (d),
-        .psel      (psel),
-        .dcc0      (dcc0),
-        .dcc1      (dcc1),
-        .dcc2      (dcc2),
-        .dcc3      (dcc3),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .cmp       (cmp),
-        .checks_on (checks_on)
-    );
-
-    logic_driver u_driver (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .word_clk  (word_clk),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
         .done      (done),
         .fail      (fail),
-        .dcc       ({dcc3, dcc2, dcc1, dcc0})
+        .d         (d),
+        .psel      (psel),
+        .dcc0      (dcc0),
+        .dcc1      (dcc1),
+        .dcc2      (dcc2),
+        .dcc3      (dcc3)
     );
 
     // ---------------------------------------------------------------- case
@@ -145,10 +107,10 @@ module tb_model_symbols;
         margin_mv = 1.0e9;
         for (int k = first_symbol; k < first_symbol + symbol_count; k++) begin
             #(first_slot_ps + k * UI_PS + centre_ps - $realtime);
-            volts  = u_model.far_end();
+            volts  = u_lane.u_model.far_end();
             symbol = slice(volts);
             if (distance_mv(volts) < margin_mv) margin_mv = distance_mv(volts);
-            u_driver.expect_equal(symbol, expected[k],
+            u_lane.u_ctrl.u_driver.expect_equal(symbol, expected[k],
                                   $sformatf("far-end symbol %0d (%.1f mV)", k, volts * 1.0e3));
         end
         sampled = 1;
@@ -160,21 +122,21 @@ module tb_model_symbols;
         checks_on = 1'b0;
         read_case();
 
-        u_driver.reset_lane(8);
-        u_driver.idle(RELEASE_CYCLES);
+        u_lane.u_ctrl.u_driver.reset_lane(8);
+        u_lane.u_ctrl.u_driver.idle(RELEASE_CYCLES);
         checks_on = 1'b1;
-        u_driver.write_reg(ADDR_PSEL, select_phase);
-        u_driver.wait_end(LIMIT_CYCLES);
-        u_driver.check_status(1, 0, 0);
+        u_lane.u_ctrl.u_driver.write_reg(ADDR_PSEL, select_phase);
+        u_lane.u_ctrl.u_driver.wait_end(LIMIT_CYCLES);
+        u_lane.u_ctrl.u_driver.check_status(1, 0, 0);
         for (int phase = 0; phase < 4; phase++) begin
             code = ({dcc3, dcc2, dcc1, dcc0} >> (7 * phase)) & 7'h7F;
-            u_driver.expect_true(code >= want_loaded[phase] - 1 && code <= want_loaded[phase] + 1,
+            u_lane.u_ctrl.u_driver.expect_true(code >= want_loaded[phase] - 1 && code <= want_loaded[phase] + 1,
                                  $sformatf("phase %0d loaded %0d within one code of %0d",
                                            phase, code, want_loaded[phase]));
         end
 
         // first symbol whose centre lies a margin after the end of bring-up
-        u_driver.expect_true(word0_ps > 0.0, "word 0 taken after reset");
+        u_lane.u_ctrl.u_driver.expect_true(word0_ps > 0.0, "word 0 taken after reset");
         first_slot_ps = ($floor(word0_ps / PERIOD_PS) - 1.0 + latency) * PERIOD_PS;
         first_symbol  = $rtoi($ceil(($realtime + MARGIN_PS - first_slot_ps - centre_ps) / UI_PS));
         last_symbol   = first_symbol + symbol_count - 1;
@@ -188,9 +150,9 @@ module tb_model_symbols;
 
         $display("symbols %0d to %0d at psel %0d, smallest distance to a threshold %.1f mV",
                  first_symbol, first_symbol + symbol_count - 1, select_phase, margin_mv);
-        $display("bringup_word_clocks = %0d", u_driver.end_time);
+        $display("bringup_word_clocks = %0d", u_lane.u_ctrl.u_driver.end_time);
         $display("flagged = 0");
-        u_driver.report();
+        u_lane.u_ctrl.u_driver.report();
         $finish;
     end
 

@@ -27,47 +27,26 @@ module tb_registers;
     // ---------------------------------------------------------------- lane logic
     // cmp held at 0 reads every phase as low, so each search ends flagged at 127
     logic        rst_n, word_clk, reg_write, cmp_clk, chop, done, fail;
-    logic [4:0]  reg_addr;
-    logic [15:0] reg_wdata, reg_rdata;
     logic [23:0] d;
     logic [1:0]  psel;
     logic [6:0]  dcc0, dcc1, dcc2, dcc3;
 
-    tx_logic u_logic (
+    driven_logic u_ctrl (
         .clk       (clk),
+        .cmp       (4'b0000),
         .rst_n     (rst_n),
-        .word      (32'h0),
         .word_clk  (word_clk),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
         .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
+        .cmp_clk   (cmp_clk),
+        .chop      (chop),
+        .done      (done),
+        .fail      (fail),
         .d         (d),
         .psel      (psel),
         .dcc0      (dcc0),
         .dcc1      (dcc1),
         .dcc2      (dcc2),
-        .dcc3      (dcc3),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .cmp       (4'b0000),
-        .done      (done),
-        .fail      (fail)
-    );
-
-    logic_driver u_driver (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .word_clk  (word_clk),
-        .cmp_clk   (cmp_clk),
-        .chop      (chop),
-        .done      (done),
-        .fail      (fail),
-        .dcc       ({dcc3, dcc2, dcc1, dcc0})
+        .dcc3      (dcc3)
     );
 
     // ---------------------------------------------------------------- register map
@@ -84,10 +63,10 @@ module tb_registers;
     task automatic check_settings(input string when);
         integer value;
         for (int addr = 0; addr < SETTINGS; addr++) begin
-            u_driver.read_reg(addr, value);
-            u_driver.expect_equal(value, shadow[addr], $sformatf("register %0d %s", addr, when));
+            u_ctrl.u_driver.read_reg(addr, value);
+            u_ctrl.u_driver.expect_equal(value, shadow[addr], $sformatf("register %0d %s", addr, when));
         end
-        u_driver.expect_equal(psel, shadow[ADDR_PSEL], $sformatf("psel output %s", when));
+        u_ctrl.u_driver.expect_equal(psel, shadow[ADDR_PSEL], $sformatf("psel output %s", when));
     endtask
 
     // ---------------------------------------------------------------- sequence
@@ -95,21 +74,21 @@ module tb_registers;
         integer value, pattern;
         integer read_only [ADDR_STATUS:ADDR_TIME];
 
-        u_driver.reset_lane(8);
-        u_driver.idle(RELEASE_CYCLES);
+        u_ctrl.u_driver.reset_lane(8);
+        u_ctrl.u_driver.idle(RELEASE_CYCLES);
 
         // reset values
         for (int addr = 0; addr < SETTINGS; addr++) shadow[addr] = reset_value[addr];
         check_settings("after reset");
-        u_driver.read_reg(ADDR_STATUS, value);
-        u_driver.expect_equal(value, BUSY, "status after reset");
+        u_ctrl.u_driver.read_reg(ADDR_STATUS, value);
+        u_ctrl.u_driver.expect_equal(value, BUSY, "status after reset");
         for (int addr = ADDR_CODES0; addr < ADDR_TIME; addr++) begin
-            u_driver.read_reg(addr, value);
-            u_driver.expect_equal(value, 0, $sformatf("register %0d after reset", addr));
+            u_ctrl.u_driver.read_reg(addr, value);
+            u_ctrl.u_driver.expect_equal(value, 0, $sformatf("register %0d after reset", addr));
         end
         for (int addr = ADDR_RESTART; addr < ADDRESSES; addr++) begin
-            u_driver.read_reg(addr, value);
-            u_driver.expect_equal(value, 0, $sformatf("unused register %0d", addr));
+            u_ctrl.u_driver.read_reg(addr, value);
+            u_ctrl.u_driver.expect_equal(value, 0, $sformatf("unused register %0d", addr));
         end
 
         // every setting with several patterns, each read back with the others
@@ -122,56 +101,56 @@ module tb_registers;
                     3:       pattern = 'h5A5A ^ (addr * 'h0101);
                     default: pattern = $urandom & 'hFFFF;
                 endcase
-                u_driver.write_reg(addr, pattern);
+                u_ctrl.u_driver.write_reg(addr, pattern);
                 shadow[addr] = pattern & field_mask[addr];
-                u_driver.read_reg(addr, value);
-                u_driver.expect_equal(value, shadow[addr], $sformatf("register %0d read back", addr));
+                u_ctrl.u_driver.read_reg(addr, value);
+                u_ctrl.u_driver.expect_equal(value, shadow[addr], $sformatf("register %0d read back", addr));
             end
             check_settings($sformatf("after pattern round %0d", round));
         end
 
         // settings back to their reset values, then bring-up runs to its flagged end
         for (int addr = 0; addr < SETTINGS; addr++) begin
-            u_driver.write_reg(addr, reset_value[addr]);
+            u_ctrl.u_driver.write_reg(addr, reset_value[addr]);
             shadow[addr] = reset_value[addr];
         end
-        u_driver.write_reg(ADDR_SETTLE, 2);
+        u_ctrl.u_driver.write_reg(ADDR_SETTLE, 2);
         shadow[ADDR_SETTLE] = 2;
-        u_driver.write_reg(ADDR_RESTART, 1);
-        u_driver.wait_end(LIMIT_CYCLES);
-        u_driver.check_status(0, 1, ALL_FLAGS);
-        u_driver.check_time();
+        u_ctrl.u_driver.write_reg(ADDR_RESTART, 1);
+        u_ctrl.u_driver.wait_end(LIMIT_CYCLES);
+        u_ctrl.u_driver.check_status(0, 1, ALL_FLAGS);
+        u_ctrl.u_driver.check_time();
         for (int phase = 0; phase < 4; phase++) begin
-            u_driver.read_reg(ADDR_CODES0 + phase, value);
-            u_driver.expect_equal(value, 127, $sformatf("phase %0d codes after a flagged search", phase));
+            u_ctrl.u_driver.read_reg(ADDR_CODES0 + phase, value);
+            u_ctrl.u_driver.expect_equal(value, 127, $sformatf("phase %0d codes after a flagged search", phase));
         end
 
         // read-only registers ignore writes
-        for (int addr = ADDR_STATUS; addr <= ADDR_TIME; addr++) u_driver.read_reg(addr, read_only[addr]);
-        for (int addr = ADDR_STATUS; addr <= ADDR_TIME; addr++) u_driver.write_reg(addr, 'hFFFF);
+        for (int addr = ADDR_STATUS; addr <= ADDR_TIME; addr++) u_ctrl.u_driver.read_reg(addr, read_only[addr]);
+        for (int addr = ADDR_STATUS; addr <= ADDR_TIME; addr++) u_ctrl.u_driver.write_reg(addr, 'hFFFF);
         for (int addr = ADDR_STATUS; addr <= ADDR_TIME; addr++) begin
-            u_driver.read_reg(addr, value);
-            u_driver.expect_equal(value, read_only[addr], $sformatf("read-only register %0d after a write", addr));
+            u_ctrl.u_driver.read_reg(addr, value);
+            u_ctrl.u_driver.expect_equal(value, read_only[addr], $sformatf("read-only register %0d after a write", addr));
         end
         check_settings("after writes to read-only registers");
 
         // restart: 0 does nothing, 1 clears the results and runs again
-        u_driver.write_reg(ADDR_RESTART, 0);
-        u_driver.check_status(0, 1, ALL_FLAGS);
-        u_driver.write_reg(ADDR_RESTART, 1);
-        u_driver.read_reg(ADDR_STATUS, value);
-        u_driver.expect_equal(value, BUSY, "status after restart");
+        u_ctrl.u_driver.write_reg(ADDR_RESTART, 0);
+        u_ctrl.u_driver.check_status(0, 1, ALL_FLAGS);
+        u_ctrl.u_driver.write_reg(ADDR_RESTART, 1);
+        u_ctrl.u_driver.read_reg(ADDR_STATUS, value);
+        u_ctrl.u_driver.expect_equal(value, BUSY, "status after restart");
         for (int phase = 0; phase < 4; phase++) begin
-            u_driver.read_reg(ADDR_CODES0 + phase, value);
-            u_driver.expect_equal(value, 0, $sformatf("phase %0d codes cleared by restart", phase));
+            u_ctrl.u_driver.read_reg(ADDR_CODES0 + phase, value);
+            u_ctrl.u_driver.expect_equal(value, 0, $sformatf("phase %0d codes cleared by restart", phase));
         end
-        u_driver.read_reg(ADDR_TIME, value);
-        u_driver.expect_true(value < 4, "bring-up time counts again from the restart");
-        u_driver.wait_end(LIMIT_CYCLES);
-        u_driver.check_status(0, 1, ALL_FLAGS);
-        u_driver.check_time();
+        u_ctrl.u_driver.read_reg(ADDR_TIME, value);
+        u_ctrl.u_driver.expect_true(value < 4, "bring-up time counts again from the restart");
+        u_ctrl.u_driver.wait_end(LIMIT_CYCLES);
+        u_ctrl.u_driver.check_status(0, 1, ALL_FLAGS);
+        u_ctrl.u_driver.check_time();
 
-        u_driver.report();
+        u_ctrl.u_driver.report();
         $finish;
     end
 
