@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# test_dac_bench.py  Level reading, de-emphasis and the lane's DAC weights
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB = 0.013
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("dac_bench", ROOT / "bench" / "dac.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+dac = load_bench()
+LINEAR = [(2 * code - 31) * LSB / 2 for code in range(32)]
+
+
+def log_text(levels):
+    return "Circuit: dac bench\n" + "".join(f"level{code} = {value:.9e}\n"
+                                           for code, value in enumerate(levels)) + "dac_done\n"
+
+
+# ---------------------------------------------------------------- levels
+def test_levels_read_in_code_order():
+    shuffled = log_text(LINEAR).splitlines()
+    shuffled = shuffled[:1] + shuffled[1:33][::-1] + shuffled[33:]
+    assert dac.read_levels("\n".join(shuffled)) == pytest.approx(LINEAR)
+
+
+@pytest.mark.parametrize("text", [
+    log_text(LINEAR).replace("level7 =", "other ="),
+    log_text(LINEAR) + "level3 = 0.1\n",
+    log_text(LINEAR).replace("level9 = ", "level9 = x"),
+    log_text(LINEAR[:31] + [math.nan]),
+    "",
+])
+def test_missing_or_garbled_levels_fail(text):
+    with pytest.raises(dac.BenchError):
+        dac.read_levels(text)
+
+
+# ---------------------------------------------------------------- de-emphasis
+@pytest.mark.parametrize("level_map, codes", [
+    ((1, 11, 21, 31), (31, 1, 23, 8)),
+    ((4, 13, 22, 31), (30, 3, 23, 10)),
+    ((1, 10, 19, 28), (29, 2, 22, 8)),
+])
+def test_deemphasis_of_a_linear_dac(level_map, codes):
+    high_after_low, low_after_high, high_held, low_held = codes
+    expected = 20 * math.log10((high_after_low - low_after_high) / (high_held - low_held))
+    assert dac.deemphasis_db(LINEAR, level_map) == pytest.approx(expected)
+
+
+def test_deemphasis_near_six_db_at_a_quarter_post_tap():
+    assert dac.deemphasis_db(LINEAR, (1, 11, 21, 31)) == pytest.approx(6.02, abs=0.01)
+
+
+def test_compressed_outer_codes_lower_the_deemphasis():
+    compressed = [value * (1 - 0.5 * (value / LINEAR[-1]) ** 2) for value in LINEAR]
+    assert dac.deemphasis_db(compressed, (1, 11, 21, 31)) < dac.deemphasis_db(LINEAR, (1, 11, 21, 31)) - 1
+
+
+def test_inverted_dac_fails():
+    with pytest.raises(dac.BenchError):
+        dac.deemphasis_db([-value for value in LINEAR], (1, 11, 21, 31))
+
+
+def test_short_level_list_fails():
+    with pytest.raises(dac.BenchError):
+        dac.deemphasis_db(LINEAR[:30], (1, 11, 21, 31))
+
+
+# ---------------------------------------------------------------- the lane's DAC
+def test_lane_weights_from_the_lane_netlists():
+    weights = dac.lane_weights(ROOT / "spice" / "tx_lane.spice", ROOT / "spice" / "slice.spice")
+    assert weights == [1, 2, 4, 8, 8, 8]
+
+
+def test_changed_slice_weight_is_seen(tmp_path):
+    lane = (ROOT / "spice" / "tx_lane.spice").read_text()
+    changed = tmp_path / "tx_lane.spice"
+    changed.write_text(lane.replace("d20 d21 d22 d23 vbias txp txn vdd vss slice weight=8",
+                                    "d20 d21 d22 d23 vbias txp txn vdd vss slice weight=4"))
+    weights = dac.lane_weights(changed, ROOT / "spice" / "slice.spice")
+    assert weights == [1, 2, 4, 8, 8, 4]
+
+
+def test_lane_without_its_slices_fails(tmp_path):
+    lane = (ROOT / "spice" / "tx_lane.spice").read_text()
+    changed = tmp_path / "tx_lane.spice"
+    changed.write_text(lane.replace("Xslice5", "*Xslice5"))
+    with pytest.raises(dac.BenchError):
+        dac.lane_weights(changed, ROOT / "spice" / "slice.spice")
+
+
+def test_top_lines_hold_lane_zero_only():
+    lines = dac.dac_top_lines([1, 2, 4, 8, 8, 8])
+    assert lines[0] == "Xbias iref vbias vdd 0 dac_bias"
+    assert lines[4] == "Xdac3 g3p 0 0 0 g3n 0 0 0 txp txn vbias 0 dac_cell weight=8"
+    assert len(lines) == 7
