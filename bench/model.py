@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import benchdeck  # noqa: E402
 import comparator  # noqa: E402
 import kitcells  # noqa: E402
+import level_trim  # noqa: E402
 import measure  # noqa: E402
 import model_blocks  # noqa: E402
 import model_eye  # noqa: E402
@@ -36,7 +37,7 @@ from logic import ICARUS_FLAGS, ICARUS_SENSITIVITY_NOTE, RTL  # noqa: E402
 # ---------------------------------------------------------------- run settings
 UI               = benchdeck.UI
 PERIOD           = benchdeck.CYCLE
-RESET_LEVELS     = stimulus.LEVELS_SPAN30      # until a level-map trim exists
+RESET_LEVELS     = stimulus.LEVELS_SPAN30      # the level registers' reset map
 PSEL             = 3
 TIMEOUT_CLOCKS   = 8192                        # word clocks, the timeout register's reset value
 TESTBENCH        = "tb_model_lane"
@@ -411,11 +412,17 @@ class Training:
     image: Path = None
 
 
-def run_corner(env, psel=PSEL, levels=RESET_LEVELS):
-    """Block runs, parameter file, bring-up and tap choice on the model at env's corner."""
+def run_corner(env, psel=PSEL):
+    """Block runs, parameter file, level-map trim, bring-up and tap choice on the model."""
     workdir = env["workdir"]
     params_path, blocks, sense = write_model_parameters(env)
     params = model_params.read(params_path)
+    try:
+        trim = level_trim.trim(params["dac_level"])
+    except level_trim.TrimError as error:
+        raise ModelBenchError(f"level-map trim: {error}") from error
+    levels = trim.level_map
+    blocks["trim"] = trim
     before = benchdeck.cpu_seconds()
     image = compile_testbench(workdir / "icarus")
 
@@ -463,6 +470,11 @@ def figures(training):
         "trip_chop1_mv":        f"{training.sense['cmp_trip1'][0] * 1e3:.3f}",
         "sense_tau_ns":         f"{training.sense['sense_tau'] * 1e9:.3f}",
     })
+    trim = training.blocks["trim"]
+    for index, code in enumerate(training.levels):
+        lines[f"level{index}"] = f"{code}"
+    lines["level_span"] = f"{trim.span}"
+    lines["level_rlm_model"] = f"{trim.rlm:.4f}"
     lines.update(model_blocks.figures(training.blocks))
     lines["cpu_seconds_comparator"] = f"{training.blocks['cpu_comparator']:.1f}"
     lines["cpu_seconds_icarus"] = f"{training.blocks['cpu_icarus']:.1f}"

@@ -163,8 +163,8 @@ With the first pulse generator back in the lane (commit 808b660), the lane's ope
 The handover row asks for a near-end dip of at most 10 mV with every window still 125 ps wide at vdd/2. In this DAC a switch conducts its share of the tail only once its gate is 0.45 to 0.55 V above ground (entry 37), above mid-supply, because the slvt switch needs about 0.3 V of gate drive over a tail that the current source holds at 0.17 to 0.25 V. Adjacent windows that are each 125 ps wide at vdd/2 cross at vdd/2, where neither switch conducts, so the tail starves. An overlap at the threshold is then an overlap at vdd/2, and it adds to every window width one for one, while the four windows still share one 500 ps period. The UI-width spread of the lane row, read at vdd/2 with the ideal 125 ps among the widths, grows by that overlap.
 Five changes were tried and recorded: the skewed, overlapping pulse generator (entry 37: 16.9, 11.0 and 23.7 mV at tt, ss and ff), cross capacitors in the DAC (entry 43: 5.55, 5.11 and 8.99 mV, the only one that met the row), fewer switch fins (entry 44: 9.9 mV at tt, with the code-31 level 10 % low at ss), a raised low level on the switch gates (entry 45: 16.9 mV at ff), and a tail capacitor (entry 46: worse). Each one that lowered the dip widened the windows at vdd/2, and with the overlap alone the lane's spread reached 8.47 ps at ss (entry 51), past the locked 8 ps row. Moving the threshold below mid-supply would need a tail below 0.05 V at the crossing, under the current source's 0.155 V saturation voltage at ss, or wider switches, whose gate charge is the other half of the dip (entry 38). The lane keeps the first pulse generator, which meets the locked UI-width row at every corner, and the project row stays unmet at 31.6, 25.6 and 40.4 mV (handover bench, schematic, commit a0285c4).
 
-## De-emphasis short of the 6 dB budget
+## 54. De-emphasis short of the 6 dB budget
 The dac bench (schematic, commit 28e1c5e) reads 5.585, 5.577 and 5.557 dB at tt, ss and ff for the worst of 20 seeds with the post tap at a quarter of full scale (taps 0, 96 and −32), which meets the 5 dB row but not the plan's 6 dB budget. Most of the shortfall is the rounding of the logic's FFE rule. On an ideal DAC the maps of span 27 that start at codes 1 and 3 give held codes 14 apart against a transition of 27 codes, 5.70 dB, while the other maps of span 27 give 6.35 dB and map 1, 11, 21, 31 gives 6.02 dB. The trim picked span 27 for 15, 13 and 19 of the 20 seeds, and mismatch takes off about another 0.1 to 0.15 dB. Not changed, as the row is met. A post tap of −34 (0.27 of full scale, main 94) gives 6.31 to 7.04 dB over every evenly spaced map of span 27 to 31 on an ideal DAC, so the budget's 6 dB needs that tap rather than a quarter of full scale.
 
-## A doubled DAC bias current passes every dac row
+## 55. A doubled DAC bias current passes every dac row
 The first fault tried for the dac bench halved the replica tail of dac_bias (16 to 8 fins). In a patched copy at ff the full-scale swing rose from 347 to 435 mV to 614 to 679 mV over the seeds, but the trimmed RLM stayed at 0.965 and the de-emphasis at 5.475 dB, worst of 20 seeds (dac bench, schematic). Both figures are ratios, and the outer codes compress only a little: in seed 1 the step from code 30 to 31 was 8 % smaller than the step from code 15 to 16, against 1 % without the fault. No row of the dac bench judges the swing, so such a slip reaches only the lane's eye rows. The planted fault is a slice weight instead, which the trim cannot hide. A project row on the smallest full-scale swing over the seeds would catch a bias error within the dac bench's few CPU minutes.
