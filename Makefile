@@ -14,7 +14,8 @@ LEVEL_NETLISTS := $(LEVELS:%=build/spice/%.spice)
 FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
 RTL_SOURCES    := $(RTL:%=rtl/%.sv)
 
-.PHONY: all netlists setup lane logic lint-logic test pytest model-test signoff clean
+.PHONY: all netlists setup lane logic lint-logic test pytest model-test signoff crossed-corners \
+        wire-loads clean
 
 all: netlists
 
@@ -61,6 +62,15 @@ model-test: setup
 
 signoff: setup netlists
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- sweeps outside CI
+JOBS ?= 6
+
+crossed-corners: setup netlists
+	$(PYTHON) tools/corner_runs.py crossed -j $(JOBS)
+
+wire-loads: setup netlists
+	$(PYTHON) tools/corner_runs.py wire-loads -j $(JOBS)
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
 test: lint-logic pytest netlists

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# test_corner_runs.py  Row reading and tables of the corner runs
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import corner_runs  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "corner_runs"
+PRINTED = """comparator ff temp=105.0 vdd=0.665: polarity_errors=0, cpu_seconds=59.3
+row comparator_polarity, met on the schematic: 0 (at most 0) at ff temp=105.0 vdd=0.665
+row handover_dip, missed on the schematic: 41.2 mV (at most 10) at ff temp=105.0 vdd=0.665
+"""
+
+
+def test_rows_take_status_from_the_lines_and_values_from_the_table():
+    rows = corner_runs.read_rows(PRINTED, CASES / "spec" / "values.csv")
+    assert rows["comparator_polarity"] == ("met", 0.0, "")
+    assert rows["handover_dip"] == ("missed", 41.2, "mV")
+
+
+def test_a_run_with_no_table_keeps_its_status():
+    rows = corner_runs.read_rows(PRINTED, CASES / "absent.csv")
+    assert rows["handover_dip"] == ("missed", None, "")
+
+
+def test_command_of_a_crossing_and_of_a_bench_without_corners():
+    run = corner_runs.Run("jitter", "ff", ["temp=105", "vdd=0.665"], "ff_hot_low", Path("/x"))
+    assert corner_runs.command(run) == ["signoff", "sim", "signoff/lane.toml", "jitter", "--out",
+                                        "/x", "--corner", "ff", "--at", "temp=105",
+                                        "--at", "vdd=0.665"]
+    run = corner_runs.Run("logic", "tt", [], "1x", Path("/y"))
+    assert "--corner" not in corner_runs.command(run)
+
+
+def test_wire_table_gives_the_movement_with_its_sign():
+    one = corner_runs.Run("lane", "ss", [], "1x", Path("/a"), {"eye_height": ("met", 43.4, "mV")})
+    two = corner_runs.Run("lane", "ss", [], "2x", Path("/b"), {"eye_height": ("met", 41.0, "mV")})
+    for order in ([one, two], [two, one]):
+        lines = corner_runs.wire_table(order)
+        assert "| eye_height | ss | 43.4 mV | 41 mV | -2.4 | met |" in lines
+
+
+def test_a_failed_run_is_listed():
+    broken = corner_runs.Run("lane", "ss", [], "2x", Path("/b"), {}, "no row printed (exit 1)")
+    lines = corner_runs.wire_table([broken])
+    assert any("no row printed" in line for line in lines)
+    lines = corner_runs.crossed_table([broken])
+    assert any("run failed" in line for line in lines)

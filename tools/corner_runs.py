@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# corner_runs.py  Benches at crossed corners and at doubled wire loads
+# ----------------------------------------------------------------------------
+"""Run benches through `signoff sim` away from the locked corners and tabulate their rows.
+
+    corner_runs.py crossed    [-j N]   each block's shortest bench at the four crossings
+    corner_runs.py wire-loads [-j N]   every bench at every corner, cwire 0.15 and 0.30 fF
+
+Each run has its own folder under build/corner_runs. The table goes to doc/
+and names the command, the commit and every run that failed.
+"""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/lane.toml"
+OUT = ROOT / "build" / "corner_runs"
+
+# ---------------------------------------------------------------- run sets
+# The crossings that the specification's ranges allow beyond the locked
+# corners: process, supply, temperature and the passives' spread apart.
+CROSSINGS = {
+    "ss_cold":       ("ss", ["temp=0"]),
+    "ff_hot_low":    ("ff", ["temp=105", "vdd=0.665"]),
+    "ss_passive_lo": ("ss", ["rspread=0.85", "cspread=0.90"]),
+    "ff_passive_hi": ("ff", ["rspread=1.15", "cspread=1.10"]),
+}
+CROSSED_BENCHES = ["comparator", "handover", "dac", "jitter", "retimer", "model", "dcc"]
+
+CORNERS = ["tt", "ss", "ff"]
+WIRE_LOADS = {"1x": [], "2x": ["cwire=0.3e-15"]}
+# The channel is off-die and the logic bench runs on the model, so neither
+# carries a wire load.
+WIRE_BENCHES = ["comparator", "handover", "dac", "jitter", "retimer", "model", "dcc", "lane"]
+NO_CORNER_BENCHES = {"channel", "logic"}
+
+ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b[^:]*:\s*(.*)$")
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    settings: list
+    label: str
+    folder: Path
+    rows: dict = field(default_factory=dict)      # row -> (status, value, unit)
+    error: str = ""
+
+
+class RunError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- one run
+def command(run):
+    args = ["signoff", "sim", CONFIG, run.bench, "--out", str(run.folder)]
+    if run.bench not in NO_CORNER_BENCHES:
+        args += ["--corner", run.corner]
+    for setting in run.settings:
+        args += ["--at", setting]
+    return args
+
+
+def read_rows(text, values_csv):
+    """Row status from the printed lines and values from spec/values.csv."""
+    rows = {}
+    for line in text.splitlines():
+        match = ROW.match(line.strip())
+        if match:
+            rows[match.group(1)] = [match.group(2), None, ""]
+    if values_csv.is_file():
+        with values_csv.open() as handle:
+            for record in csv.DictReader(handle):
+                name = record["row"]
+                if name in rows and record["value"] not in ("", None):
+                    rows[name][1] = float(record["value"])
+                    rows[name][2] = record.get("unit", "")
+    return {name: tuple(value) for name, value in rows.items()}
+
+
+def execute(run):
+    run.folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(command(run), cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (run.folder / "sim.log").write_text(text)
+    run.rows = read_rows(text, run.folder / "spec" / "values.csv")
+    if not run.rows:
+        run.error = f"no row printed (exit {done.returncode})"
+    failed = [line for line in text.splitlines() if "exited with" in line or "failed" in line]
+    if failed and not run.error:
+        run.error = failed[0].strip()[:200]
+    return run
+
+
+def run_all(runs, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(execute, runs))
+
+
+# ---------------------------------------------------------------- tables
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return done.stdout.strip() + (" with local changes" if dirty else "")
+
+
+def fmt(value):
+    if value is None:
+        return "none"
+    return f"{value:.4g}"
+
+
+def crossed_table(runs):
+    lines = ["| Bench | Crossing | Row | Figure | Status |", "|---|---|---|---|---|"]
+    for run in runs:
+        if run.error:
+            lines.append(f"| {run.bench} | {run.label} | | | run failed: {run.error} |")
+        for name, (status, value, unit) in sorted(run.rows.items()):
+            lines.append(f"| {run.bench} | {run.label} | {name} | {fmt(value)} {unit} | {status} |")
+    return lines
+
+
+def wire_table(runs):
+    by_key = {}
+    for run in runs:
+        for name, (status, value, unit) in run.rows.items():
+            by_key.setdefault((name, run.corner), {})[run.label] = (status, value, unit)
+    errors = [f"| {run.bench} | {run.corner} | {run.label} | {run.error} |"
+              for run in runs if run.error]
+    lines = ["| Row | Corner | 1x | 2x | Movement | Status at 2x |", "|---|---|---|---|---|---|"]
+    for (name, corner), found in sorted(by_key.items()):
+        one = found.get("1x", (None, None, ""))
+        two = found.get("2x", (None, None, ""))
+        unit = one[2] or two[2]
+        move = (two[1] - one[1]) if one[1] is not None and two[1] is not None else None
+        lines.append(f"| {name} | {corner} | {fmt(one[1])} {unit} | {fmt(two[1])} {unit} | "
+                     f"{fmt(move)} | {two[0] or 'not run'} |")
+    if errors:
+        lines += ["", "Runs that failed:", "", "| Bench | Corner | Load | Message |",
+                  "|---|---|---|---|"] + errors
+    return lines
+
+
+def write_doc(path, title, intro, lines):
+    text = [f"# {title}", "", intro, "", *lines, ""]
+    path.write_text("\n".join(text))
+
+
+# ---------------------------------------------------------------- sets
+def crossed_runs(benches):
+    runs = []
+    for bench in benches:
+        for label, (corner, settings) in CROSSINGS.items():
+            runs.append(Run(bench, corner, settings, label, OUT / "crossed" / f"{bench}_{label}"))
+    return runs
+
+
+def wire_runs(benches):
+    runs = []
+    for bench in benches:
+        corners = ["tt"] if bench in NO_CORNER_BENCHES else CORNERS
+        for corner in corners:
+            for label, settings in WIRE_LOADS.items():
+                runs.append(Run(bench, corner, settings, label,
+                                OUT / "wire_loads" / f"{bench}_{corner}_{label}"))
+    return runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("set", choices=["crossed", "wire-loads"])
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--bench", action="append", help="only these benches")
+    args = parser.parse_args(argv)
+
+    if args.set == "crossed":
+        benches = args.bench or CROSSED_BENCHES
+        runs = run_all(crossed_runs(benches), args.jobs)
+        write_doc(ROOT / "doc" / "crossed_corners.md", "Crossed corners",
+                  f"Generated by `python3 tools/corner_runs.py crossed` at commit {commit()}, "
+                  "schematic. Crossings: " + "; ".join(
+                      f"{label} = {corner} with {', '.join(settings)}"
+                      for label, (corner, settings) in CROSSINGS.items()) + ".",
+                  crossed_table(runs))
+    else:
+        benches = args.bench or WIRE_BENCHES
+        runs = run_all(wire_runs(benches), args.jobs)
+        write_doc(ROOT / "doc" / "wire_loads.md", "Doubled wire loads",
+                  f"Generated by `python3 tools/corner_runs.py wire-loads` at commit {commit()}, "
+                  "schematic. Every bench at every corner with cwire at 0.15 fF (1x) and "
+                  "0.30 fF (2x) a net.", wire_table(runs))
+    failed = [run for run in runs if run.error]
+    for run in failed:
+        print(f"{run.bench} {run.label} {run.corner}: {run.error}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

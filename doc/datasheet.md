@@ -117,7 +117,21 @@ The model stops at an assertion on a code outside 0 to 31 or 0 to 127, a window 
 
 The model's eye is read as the lane's, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. This is an estimate from the model, not a measured error rate.
 
-## 8. Results
+## 8. DAC levels and the level-map trim
+
+The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell instances with pads, channel and far-end load, FFE off, and reads the near-end level of every code from operating points with the switch gates held, one deck of 32 copies a seed. Mismatch is a threshold offset (delvtrand) on every device, 15 mV for one fin over the square root of the fin count, drawn from fixed seeds 1 to 20. RLM is read as in IEEE 802.3 clause 120D.3.1.2 from the four level means. The trim (tools/level_trim.py) tries every map of span 27 to 31 codes with rising levels and keeps the best RLM, ties going to the larger span. The model bench runs the same trim on the model's DAC levels at its corner, and the lane and the model use that map. The de-emphasis is read with the post tap at a quarter of full scale (taps 0, 96 and −32) on each seed's trimmed map, as 20·log10 of the transition swing over the held swing of the outer symbols. doc/dac.md gives the method, each seed's figures and the planted fault.
+
+| Figure (worst of 20 seeds) | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| RLM after trim | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
+| RLM at the reset map 1, 11, 21, 31 | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
+| Post-cursor de-emphasis range (dB) | 5.585 | 5.577 | 5.557 | at least 5 |
+| Smallest span the trim chose | 27 | 27 | 27 | |
+| CPU seconds | 91 | 135 | 87 | |
+
+The figures are from the dac bench on the schematic at commit 28e1c5e. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
+
+## 10. Results
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
@@ -150,6 +164,6 @@ A lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bits)
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row stays in signoff/pending with its best figure.
 
-## 9. Not built yet
+## 11. Not built yet
 
 The dac, dcc and jitter benches with their mismatch seeds, the level-map trim, the closed-loop search on transistors, the crossed corners, the rerun with doubled wire loads, the logic's OpenROAD flow with psel from its timing, and the DAC and layout faults are not built yet. Their rows are in signoff/pending with the reason for each, and so is the handover row, which is not met.
