@@ -131,6 +131,22 @@ The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell insta
 
 The figures are from the dac bench on the schematic at commit 28e1c5e. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
 
+## 9. Supply-induced jitter
+
+The jitter bench holds the clock path with its four correctors and the pulse generators of one weight-8 slice with its DAC cell and pads, fed through kit inverters at 45 % input duty, with the other five slices and the retimes as capacitors on the phases (the loads of the model bench's clock-load run). The corrector code is the 50 % code of the corrector run at the corner. The die supply comes through the supply network from a source that carries a 200 MHz sine, scaled by the network's gain at 200 MHz (1.104, from an AC run of the network) so that the die sees 35 mVpp. The bench runs 10.6 ns twice, with the ripple and without it, and pairs each window edge at the four sn gates (vdd/2) after the first 0.5 ns with the same edge of the run without ripple, over two whole ripple periods. added_pp_ps is the peak-to-peak of those offsets over all rising and falling edges.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Added peak-to-peak jitter, all window edges (ps) | 5.30 | 7.95 | 3.61 | at most 8 |
+| Rising edges only (ps) | 1.28 | 1.56 | 1.12 | reported |
+| Falling edges only (ps) | 5.30 | 7.95 | 3.61 | reported |
+| Die ripple, fitted (mVpp) | 35.3 | 35.3 | 35.3 | 35 |
+| Window-closing path delay, input phase to switch gate (ps) | 116.6 | 136.4 | 106.4 | under 150 at ss (plan) |
+| Corrector code | 84 | 76 | 90 | |
+| CPU seconds | 479 | 398 | 535 | |
+
+The figures are from the jitter bench on the schematic at commit 7a30325, each corner run on its own while other runs loaded the machine. The falling edges, which close the windows, pass the corrector's switched loads, and they carry nearly all of the added jitter. At ss the figure is 7.95 ps against the 8 ps row, so the row holds with almost no margin there, and a longer closing path (more wire load, a larger corrector code) would take it past the limit.
+
 ## 10. Results
 
 ![Far-end eye at tt](plots/eye_tt.png)
