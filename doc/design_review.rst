@@ -51,16 +51,21 @@ has a row in signoff/pending.
      - high
      - dcc_buf has a 7-bit code, code 0 the least delay, sized for 42 to 56 %
        at ff and steps of at most 1.2 ps at ss.
-     - The lane bench's corrector sweep at every corner (code printed as
-       dcc_code). Range, step and closing-edge delay from the dcc and jitter
-       benches: not built yet.
+     - The jitter bench at every corner (row added_jitter): 5.30, 7.95 and
+       3.61 ps at tt, ss and ff, rising and falling edges printed apart, and
+       a window-closing path of 136.4 ps at ss (commit 7a30325). Range and
+       step from the dcc bench.
    * - DR-4
      - One code moves an inner level by 0.2 of RLM, and 3 to 6 % unit sigma
        gives a worst-seed RLM of 0.918 to 0.931 at span 30.
      - high
      - DAC units sized for 3 % current sigma or less, and a trim over all
        four codes and spans 27 to 31.
-     - Unit sizing in dac_cell. The dac bench and the trim: not built yet.
+     - Unit sizing in dac_cell, and the dac bench with 20 seeds at every
+       corner (rows rlm, dac_seeds, deemphasis): trimmed RLM 0.9783, 0.9821
+       and 0.9748 at tt, ss and ff, span 27 the smallest chosen, each seed's
+       span, codes and RLM printed (commit 28e1c5e). The lane and model
+       benches use the map that the trim finds on the model's levels.
    * - DR-5
      - At ss, psel 1, lane 0 samples 125 ps after the first retime, and
        multiplexer, buffer, clock-to-output, inverter and setup add to 127 to
