@@ -189,6 +189,12 @@ def spice_environment(workdir):
 
 def find_code(header, cells, workdir, duty=0.45, period=500e-12, load_farad=60e-15, codes=CODES):
     """(code nearest 50 % output duty, [(code, duty)]) from one ngspice run in workdir."""
+    table = duty_table(header, cells, workdir, duty, period, load_farad, codes)
+    return code_for_half(table), table
+
+
+def duty_table(header, cells, workdir, duty=0.45, period=500e-12, load_farad=60e-15, codes=CODES):
+    """[(code, output duty)] of the given codes from one ngspice run in workdir."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for path in (header, cells):
@@ -217,9 +223,8 @@ def find_code(header, cells, workdir, duty=0.45, period=500e-12, load_farad=60e-
         raise DccCodeError(f"the run stopped at {time[-1]:.4g} s of {stop:.4g} s")
     threshold = 0.5 * float(np.median(columns[0]))
     start = START + SETTLE_CYCLES * period
-    table = [(code, duty_cycle(time, volts, threshold, period, start))
-             for code, volts in zip(codes, columns[1:])]
-    return code_for_half(table), table
+    return [(code, duty_cycle(time, volts, threshold, period, start))
+            for code, volts in zip(codes, columns[1:])]
 
 
 def main(argv=None):

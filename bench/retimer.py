@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,23 +28,25 @@ CYCLE          = benchdeck.CYCLE
 PHASE_START    = benchdeck.PHASE_START
 SOURCE_EDGE    = benchdeck.SOURCE_EDGE
 TIME_STEP      = benchdeck.TIME_STEP
+RUN_STEP       = 2e-12            # largest step of the load and psel runs
 CLOCK_DRIVER   = benchdeck.CLOCK_DRIVER
 DATA_DRIVER    = benchdeck.DATA_DRIVER
 LANES          = 4
 SLICES         = 6
 SLICE_WEIGHT   = 8                # heaviest switch-gate load of the six
-WORDS          = 8                # logic words sent in each psel run
+WORDS          = 4                # logic words sent in each psel run
 FIRST_WORD     = 1                # word 0 meets flip-flops still settling
-PRBS_SKIP      = 28               # so that every lane toggles at least three times
+PRBS_SKIP      = 33               # every lane toggles twice in its slack window at every psel
 LAG_SEARCH     = 2                # cycles either side of the expected latency
-SLACK_AFTER    = 2 * CYCLE        # transfers before this are start-up
 TCQ_MARGIN     = 1.10             # capture counts while clock-to-q <= 110 % of nominal
-FLOP_STEP      = 2e-12
+COARSE_STEP    = 10e-12           # first flip-flop row
+FLOP_STEP      = 1e-12            # second row, inside the first row's brackets
 SETUP_LEADS    = (-50e-12, 50e-12)
 HOLD_LAGS      = (-60e-12, 30e-12)
 FLOPS_PER_BUF  = 12               # retime clock pins on one phase of the lane
 LOAD_CYCLES    = 3
 MID_CODE       = 64
+CODE_ENDS      = (0, 64, 127)     # first corrector run, then the grid inside its bracket
 MARKER         = "retimer_run_done"
 
 
@@ -91,11 +94,15 @@ def transfer_ui(psel, lane_index):
 
 
 def first_change(psel):
-    """First data change at the lane inputs, half a cycle from phase psel's rising edge."""
-    change = (PHASE_START + psel * UI + CYCLE / 2) % CYCLE
-    while change <= SOURCE_EDGE:
-        change += CYCLE
-    return change
+    """First data change at the lane inputs, half a cycle after phase psel rises.
+
+    Phase psel must first rise inside the run, so that cksel samples frame 0
+    and every first retime leaves its operating-point state before frame 1.
+    """
+    rise = PHASE_START + psel * UI
+    while rise <= 0:
+        rise += CYCLE
+    return rise + CYCLE / 2
 
 
 def expected_latency(psel, lane_index, change):
@@ -216,12 +223,13 @@ def capture_delay(time, q, clock_edge, next_edge, rising, vdd):
     return window[0][0] - clock_edge
 
 
-def smallest_passing(offsets, delays, nominal):
-    """Smallest offset from which every larger offset captures in time.
+def limit_bracket(offsets, delays, nominal):
+    """Largest failing and smallest passing offset below the row's passing top.
 
     offsets are data offsets from the clock (lead for setup, lag for hold)
-    and delays the clock-to-q of each copy (None for no capture). The row
-    must fail at its smallest offset, or the range did not reach the limit.
+    and delays the clock-to-q of each copy (None for no capture). Every
+    offset from the passing one up captures in time. The row must fail at
+    its smallest offset, or the range did not reach the limit.
     """
     if len(offsets) != len(delays) or len(offsets) < 2:
         raise BenchError("the flip-flop row is empty or unpaired")
@@ -236,7 +244,37 @@ def smallest_passing(offsets, delays, nominal):
     first = len(good) - 1
     while good[first - 1]:
         first -= 1
-    return float(np.asarray(offsets)[order][first])
+    ordered = np.asarray(offsets, dtype=float)[order]
+    return float(ordered[first - 1]), float(ordered[first])
+
+
+def smallest_passing(offsets, delays, nominal):
+    """Smallest offset from which every larger offset captures in time."""
+    return limit_bracket(offsets, delays, nominal)[1]
+
+
+def row_grid(limits, step):
+    count = int(round((limits[1] - limits[0]) / step))
+    return [limits[0] + k * step for k in range(count + 1)]
+
+
+def refined_offsets(rows, step):
+    """Nominal offsets of the next round, on a grid of step, per kind.
+
+    rows maps (kind, rising) to (nominal offset, offset, clock-to-q) of
+    every copy so far. Each row's limit lies between its largest failing and
+    smallest passing nominal offset, and every grid point strictly between
+    the two is taken. Rising and falling data share the copies of a kind.
+    """
+    wanted = {}
+    for (kind, _), row in sorted(rows.items()):
+        nominals = [nominal for nominal, _, _ in row]
+        delays = [delay for _, _, delay in row]
+        low, high = limit_bracket(nominals, delays, delays[int(np.argmax(nominals))])
+        count = int(round((high - low) / step))
+        for k in range(1, count):
+            wanted.setdefault(kind, {})[round((low + k * step) / 1e-15)] = low + k * step
+    return {kind: sorted(points.values()) for kind, points in wanted.items()}
 
 
 # ---------------------------------------------------------------- deck parts
@@ -275,10 +313,15 @@ def slice_lines(data):
             "Xpadn txn vdd 0 term_pad"]
 
 
-def control_lines(stop, signals, name):
-    """Run and write every signal (alias: ngspice expression) to name.dat."""
+def control_lines(stop, signals, name, max_step):
+    """Run and write every signal (alias: ngspice expression) to name.dat.
+
+    Gmin stepping fails on these decks after some 20 CPU s, and source
+    stepping then finds the same operating point, so it starts there.
+    """
     return ["", ".save " + " ".join(signals.values()),
-            f".tran {TIME_STEP} {stop}",
+            ".options klu gminsteps=0",
+            f".tran {TIME_STEP} {stop} 0 {max_step}",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -298,11 +341,26 @@ def read_run(path, names, stop):
     return data
 
 
-def run_deck(env, name, lines, signals, stop):
+def run_deck(env, name, lines, signals, stop, max_step=TIME_STEP):
+    """Run a deck, repeating it with half the largest step while it aborts on the step.
+
+    The kit inverters abort with a time step too small at scattered points
+    above 1 ps, where a run with a smaller step passes.
+    """
     deck = env["workdir"] / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    benchdeck.run_ngspice(deck, env["workdir"], MARKER)
-    return read_run(env["workdir"] / f"{name}.dat", signals, stop)
+    while True:
+        deck.write_text("\n".join(lines + control_lines(stop, signals, name, max_step)) + "\n")
+        try:
+            benchdeck.run_ngspice(deck, env["workdir"], MARKER)
+        except (BenchError, measure.MeasureError) as error:
+            log = (env["workdir"] / f"{name}.log").read_text()
+            if max_step <= TIME_STEP or not re.search(r"timestep too small", log, re.I):
+                raise
+            print(f"retimer.py: {name} aborted at a {max_step * 1e12:.2g} ps largest step "
+                  f"({error.__class__.__name__}), repeated with half", file=sys.stderr)
+            max_step = max(max_step / 2, TIME_STEP)
+            continue
+        return read_run(env["workdir"] / f"{name}.dat", signals, stop)
 
 
 def header_lines(env, title):
@@ -334,7 +392,7 @@ def slice_load(env, code):
     for pin in pins:
         signals[f"clock{pin}"] = f"v(drv{pin})"
         signals[f"sense{pin}"] = f"i(vsense{pin})"
-    data = run_deck(env, "load", lines + control_lines(stop, signals, "load"), signals, stop)
+    data = run_deck(env, "load", lines, signals, stop, RUN_STEP)
     time = data["time"]
 
     loads = {}
@@ -359,6 +417,34 @@ def slice_load(env, code):
     return float(np.mean([loads[str(k)] for k in range(LANES)])), loads["sel"], float(np.mean(delays))
 
 
+# ---------------------------------------------------------------- corrector code
+def bracket_codes(table, grid=dcc_code.CODES):
+    """Codes of grid strictly between the two measured codes whose duties straddle 50 %."""
+    points = sorted(table)
+    for (low, low_duty), (high, high_duty) in zip(points, points[1:]):
+        if low_duty <= 0.5 <= high_duty:
+            return [code for code in grid if low < code < high]
+    raise BenchError(f"no two measured codes straddle 50 % duty: {points}")
+
+
+def corrector_code(env, load):
+    """Corrector code for 50 % duty on a phase carrying load.
+
+    The interpolation between neighbouring codes of the grid only needs the
+    two codes that straddle 50 %, so the grid is measured only inside the
+    bracket of a first run at the ends and the middle of the range.
+    """
+    common = {"duty": benchdeck.INPUT_DUTY, "period": CYCLE, "load_farad": load}
+    table = dcc_code.duty_table(env["header"], env["cells"], env["workdir"] / "dcc_sweep",
+                                codes=CODE_ENDS, **common)
+    dcc_code.code_for_half(table)
+    inner = bracket_codes(table)
+    if inner:
+        table += dcc_code.duty_table(env["header"], env["cells"], env["workdir"] / "dcc_fine",
+                                     codes=inner, **common)
+    return dcc_code.code_for_half(table)
+
+
 # ---------------------------------------------------------------- flip-flop row
 def flop_row(offsets_setup, offsets_hold):
     return ([("setup", lead) for lead in offsets_setup]
@@ -368,6 +454,25 @@ def flop_row(offsets_setup, offsets_hold):
 def flop_times(env, phase_load, select_load, buffer_delay):
     """Setup and hold time (s) of tspc_dff, the worse of rising and falling data.
 
+    A coarse row brackets each limit, and a second row fills the bracket on
+    a 1 ps grid. The rows are pooled and read by their offsets at the pins.
+    The clock edge of a group moves by up to a picosecond with its copies'
+    data, so the pins of two rows do not share one grid.
+    """
+    rows = flop_round(env, "flops", flop_row(row_grid(SETUP_LEADS, COARSE_STEP),
+                                             row_grid(HOLD_LAGS, COARSE_STEP)),
+                      phase_load, select_load, buffer_delay)
+    wanted = refined_offsets(rows, FLOP_STEP)
+    fine = flop_row(wanted.get("setup", []), wanted.get("hold", []))
+    if fine:
+        more = flop_round(env, "flops_fine", fine, phase_load, select_load, buffer_delay)
+        rows = {key: rows[key] + more[key] for key in rows}
+    return flop_limits(rows)
+
+
+def flop_round(env, name, copies, phase_load, select_load, buffer_delay):
+    """(nominal offset, offset, clock-to-q) of every copy of one row, by kind and data edge.
+
     Every copy sees one data edge near the second and one near the third
     clock edge. A setup copy moves to the new value with a lead before the
     clock, and a hold copy keeps the old one for a lag after it. Offsets are
@@ -375,8 +480,6 @@ def flop_times(env, phase_load, select_load, buffer_delay):
     bracket the limits.
     """
     vdd = env["vdd"]
-    copies = flop_row(np.arange(SETUP_LEADS[0], SETUP_LEADS[1] + FLOP_STEP / 2, FLOP_STEP),
-                      np.arange(HOLD_LAGS[0], HOLD_LAGS[1] + FLOP_STEP / 2, FLOP_STEP))
     edges = [UI + k * CYCLE for k in range(3)]
     stop = edges[-1] + buffer_delay + CYCLE - UI / 4
     lines = header_lines(env, "tspc_dff setup and hold")
@@ -423,12 +526,12 @@ def flop_times(env, phase_load, select_load, buffer_delay):
         signals[f"data{index}"] = f"v(d{index})"
         signals[f"out{index}"] = f"v(q{index})"
 
-    data = run_deck(env, "flops", lines + control_lines(stop, signals, "flops"), signals, stop)
-    return flop_limits(data, copies, [t + buffer_delay for t in edges], vdd)
+    data = run_deck(env, name, lines, signals, stop)
+    return flop_captures(data, copies, [t + buffer_delay for t in edges], vdd)
 
 
-def flop_limits(data, copies, edges, vdd):
-    """Setup and hold time from the flip-flop row's waveforms.
+def flop_captures(data, copies, edges, vdd):
+    """Captures of a flip-flop row from its waveforms.
 
     edges are the expected clock edges at the clk pins.
     """
@@ -436,7 +539,7 @@ def flop_limits(data, copies, edges, vdd):
 
     # offset and clock-to-q of every capture
     rows = {(kind, rising): [] for kind in ("setup", "hold") for rising in (True, False)}
-    for index, (kind, _) in enumerate(copies):
+    for index, (kind, nominal) in enumerate(copies):
         clock_edges = rising_edges(time, data[f"clock{index // FLOPS_PER_BUF}"], vdd / 2)
         data_edges = [t for t, _ in crossings(time, data[f"data{index}"], vdd / 2)]
         if len(data_edges) != (2 if kind == "setup" else 3):
@@ -446,12 +549,16 @@ def flop_limits(data, copies, edges, vdd):
             offset = t_clock - t_data if kind == "setup" else t_data - t_clock
             delay = capture_delay(time, data[f"out{index}"], t_clock, t_clock + CYCLE - UI / 2,
                                   rising, vdd)
-            rows[(kind, rising)].append((offset, delay))
+            rows[(kind, rising)].append((nominal, offset, delay))
+    return rows
 
+
+def flop_limits(rows):
+    """Setup and hold time from the captures of every row."""
     limits = {}
     for (kind, rising), row in rows.items():
-        offsets = [offset for offset, _ in row]
-        delays = [delay for _, delay in row]
+        offsets = [offset for _, offset, _ in row]
+        delays = [delay for _, _, delay in row]
         limit = smallest_passing(offsets, delays, delays[int(np.argmax(offsets))])
         limits[kind] = max(limits.get(kind, -math.inf), limit)
     return limits["setup"], limits["hold"]
@@ -483,13 +590,17 @@ def frames_of(words, psel):
     return frames
 
 
+def run_stop(expected):
+    """End of a psel run, once the last word's pulse has closed on every lane."""
+    return PHASE_START + (max(expected.values()) + WORDS - 1) * CYCLE + (LANES + 2) * UI
+
+
 def retimer_run(env, code, psel, phase_load, select_load, words):
     vdd = env["vdd"]
     change = first_change(psel)
     expected = {i: expected_latency(psel, i, change) for i in range(LANES)}
     compared = range(FIRST_WORD, WORDS)
-    last_cycle = max(expected.values()) + WORDS - 1
-    stop = PHASE_START + last_cycle * CYCLE + (LANES + 2) * UI
+    stop = run_stop(expected)
 
     lines = header_lines(env, f"retimer, psel {psel}")
     lines += clock_sources(vdd, stop)
@@ -519,16 +630,40 @@ def retimer_run(env, code, psel, phase_load, select_load, words):
         signals[f"comp{i}"] = f"v(xslice.qb{i})"
         signals[f"one{i}"] = f"v(xslice.sn{i})"
         signals[f"zero{i}"] = f"v(xslice.sp{i})"
-    data = run_deck(env, f"psel{psel}", lines + control_lines(stop, signals, f"psel{psel}"),
-                    signals, stop)
+    data = run_deck(env, f"psel{psel}", lines, signals, stop, RUN_STEP)
     return data, expected, compared
 
 
+def slack_start(psel):
+    """Start of the slack window, half a UI before frame 1 is sampled.
+
+    Earlier data edges come from cksel edges that meet the flip-flops in
+    their operating-point state.
+    """
+    return first_change(psel) + CYCLE / 2 - UI / 2
+
+
+def lane_slack_start(psel, capture):
+    """Slack window start of a lane whose capture clock rises at capture.
+
+    A data edge before the capture clock's first rising edge in the run
+    would be held against an edge before time zero.
+    """
+    if len(capture) == 0:
+        raise BenchError("the capture clock never rises")
+    return max(slack_start(psel), min(capture))
+
+
 def check_run(data, psel, expected, compared, words, vdd, setup_time, hold_time):
-    """Latency of every lane and the worst setup and hold slack of one psel run."""
+    """Latency of every lane and the worst setup and hold slack of one psel run.
+
+    Every first retime output must rise and fall inside the slack window,
+    because rising and falling data differ in slack by about a picosecond.
+    """
     time = data["time"]
     measured, setups, holds = {}, [], []
     launch = rising_edges(time, data["launch"], vdd / 2)
+    before = time[-1] - CYCLE - UI
     for i in range(LANES):
         ones = pulse_starts(time, data[f"one{i}"], vdd / 2)
         zeros = pulse_starts(time, data[f"zero{i}"], vdd / 2)
@@ -536,11 +671,16 @@ def check_run(data, psel, expected, compared, words, vdd, setup_time, hold_time)
         measured[(psel, i)] = measured_latency(emitted, words[i], compared, expected[i])
 
         capture = rising_edges(time, data[f"clock{(i + 2) % LANES}"], vdd / 2)
+        after = lane_slack_start(psel, capture)
         for name in ("true", "comp"):
-            edges = [t for t, _ in crossings(time, data[f"{name}{i}"], vdd / 2)]
-            setup, hold = transfer_slacks(launch, capture, edges, transfer_ui(psel, i),
-                                          setup_time, hold_time, SLACK_AFTER,
-                                          time[-1] - CYCLE - UI)
+            found = crossings(time, data[f"{name}{i}"], vdd / 2)
+            directions = {rising for t, rising in found if after <= t <= before}
+            if directions != {True, False}:
+                raise BenchError(f"psel {psel}: {name} output of lane {i} does not both rise "
+                                 f"and fall from {after * 1e12:.0f} to {before * 1e12:.0f} ps")
+            setup, hold = transfer_slacks(launch, capture, [t for t, _ in found],
+                                          transfer_ui(psel, i), setup_time, hold_time,
+                                          after, before)
             setups += setup
             holds += hold
     return measured, min(setups), min(holds)
@@ -555,9 +695,7 @@ def main():
     # The slice load hardly depends on the corrector code, so it is weighed at
     # the mid code and the code is then found on the phase's full load.
     phase_load, select_load, buffer_delay = slice_load(env, MID_CODE)
-    code, _ = dcc_code.find_code(env["header"], env["cells"], env["workdir"] / "dcc_sweep",
-                                 duty=benchdeck.INPUT_DUTY, period=CYCLE,
-                                 load_farad=SLICES * phase_load)
+    code = corrector_code(env, SLICES * phase_load)
     setup_time, hold_time = flop_times(env, phase_load, select_load, buffer_delay)
 
     words = lane_words(WORDS)

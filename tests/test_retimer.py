@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
+import dcc_code  # noqa: E402
 import measure  # noqa: E402
 import retimer  # noqa: E402
 import stimulus  # noqa: E402
@@ -113,12 +114,14 @@ def test_transfer_of_each_lane():
         assert retimer.transfer_ui(psel, (psel + 2) % 4) == 4
 
 
-def test_first_change_is_half_a_cycle_from_phase_psel():
+def test_first_change_is_half_a_cycle_after_phase_psel_rises_in_the_run():
     for psel in range(4):
-        change = retimer.first_change(psel)
-        assert retimer.SOURCE_EDGE < change <= retimer.SOURCE_EDGE + CYCLE
-        offset = (change - retimer.PHASE_START - psel * UI) % CYCLE
-        assert offset == pytest.approx(CYCLE / 2)
+        rise = retimer.first_change(psel) - CYCLE / 2
+        assert 0 < rise <= CYCLE
+        cycles = (rise - retimer.PHASE_START - psel * UI) / CYCLE
+        assert cycles == pytest.approx(round(cycles))
+    assert retimer.first_change(0) == pytest.approx(690 * PS)
+    assert retimer.first_change(3) == pytest.approx(565 * PS)
 
 
 def test_delay_table_puts_every_lane_at_one_latency():
@@ -128,7 +131,7 @@ def test_delay_table_puts_every_lane_at_one_latency():
 
 def test_lanes_leave_out_of_order_without_the_table(monkeypatch):
     monkeypatch.setattr(stimulus, "lane_delays", lambda psel: [0, 0, 0, 0])
-    assert expectations(0) == {0: 1, 1: 1, 2: 1, 3: 0}
+    assert expectations(0) == {0: 2, 1: 2, 2: 2, 3: 1}
     assert len(set(expectations(2).values())) == 2
 
 
@@ -183,9 +186,18 @@ def test_stimulus_reveals_latency_errors():
         assert retimer.blind_shifts(bits, range(retimer.FIRST_WORD, retimer.WORDS)) == []
 
 
-def test_every_lane_toggles():
-    for bits in retimer.lane_words(retimer.WORDS):
-        assert sum(a != b for a, b in zip(bits[1:], bits[:-1])) >= 3
+@pytest.mark.parametrize("psel", range(4))
+def test_every_lane_toggles_twice_in_the_slack_window(psel):
+    # launch to first retime output from 70 to 180 ps, 40 ps clear of the window ends
+    change = retimer.first_change(psel)
+    frames = retimer.frames_of(retimer.lane_words(retimer.WORDS), psel)
+    end = retimer.run_stop(expectations(psel)) - CYCLE - UI
+    for lag in np.arange(70 * PS, 181 * PS, 10 * PS):
+        for bits in frames:
+            toggles = [n for n in range(1, len(bits)) if bits[n] != bits[n - 1]
+                       and retimer.slack_start(psel) + 40 * PS
+                       <= change + (n - 1) * CYCLE + CYCLE / 2 + lag <= end - 40 * PS]
+            assert len(toggles) >= 2
 
 
 def test_constant_data_is_blind():
@@ -305,6 +317,20 @@ def test_flat_first_retime_fails():
         retimer.check_run(data, 3, expectations(3), COMPARED, WORDS, VDD, 0.0, 0.0)
 
 
+def test_first_retime_that_only_rises_fails():
+    data = synthetic_run(1, WORDS)
+    grid = data["time"]
+    data["true0"] = waveform(grid, 0, [(retimer.slack_start(1) + 300 * PS, 1)])
+    with pytest.raises(BenchError, match="rise and fall"):
+        retimer.check_run(data, 1, expectations(1), COMPARED, WORDS, VDD, 0.0, 0.0)
+
+
+def test_slack_window_starts_before_frame_one():
+    for psel in range(4):
+        sample = retimer.first_change(psel) + CYCLE / 2
+        assert sample - UI < retimer.slack_start(psel) < sample
+
+
 def test_missing_waveform_fails():
     data = synthetic_run(0, WORDS)
     del data["zero3"]
@@ -382,3 +408,128 @@ def test_row_that_never_fails_is_an_error():
 def test_row_that_never_captures_is_an_error():
     with pytest.raises(BenchError):
         retimer.smallest_passing([0.0, 2 * PS, 4 * PS], [None] * 3, 30 * PS)
+
+
+# ---------------------------------------------------------------- flip-flop search
+def captures(nominals, limit, rising_shift=0.0, readback=3 * PS):
+    """Rows of a flip-flop that captures from limit up, read back readback later."""
+    rows = {}
+    for kind in ("setup", "hold"):
+        for rising in (True, False):
+            edge = limit + (rising_shift if rising else 0.0)
+            rows[(kind, rising)] = [(x, x + readback, 30 * PS if x >= edge else None)
+                                    for x in nominals]
+    return rows
+
+
+def test_limit_bracket():
+    offsets = [k * 10 * PS for k in range(-3, 4)]
+    delays = [None, None, None, 40 * PS, 30 * PS, 30 * PS, 30 * PS]
+    assert retimer.limit_bracket(offsets, delays, 30 * PS) == pytest.approx((0.0, 10 * PS))
+    assert retimer.limit_bracket(offsets[::-1], delays[::-1], 30 * PS) == pytest.approx((0.0, 10 * PS))
+
+
+def test_refined_offsets_fill_each_bracket():
+    coarse = captures(retimer.row_grid((-50 * PS, 50 * PS), 10 * PS), 4 * PS, rising_shift=-20 * PS)
+    wanted = retimer.refined_offsets(coarse, 2 * PS)
+    # rising data passes from -16 ps, falling from 4 ps
+    expected = [-18, -16, -14, -12, 2, 4, 6, 8]
+    assert wanted["setup"] == pytest.approx([x * PS for x in expected])
+    assert wanted["hold"] == pytest.approx([x * PS for x in expected])
+
+
+def test_refined_offsets_of_a_closed_bracket_are_empty():
+    coarse = captures(retimer.row_grid((-10 * PS, 10 * PS), 2 * PS), 3 * PS)
+    assert retimer.refined_offsets(coarse, 2 * PS) == {}
+
+
+def test_pooled_rounds_give_the_fine_row_limit():
+    coarse = captures(retimer.row_grid((-50 * PS, 50 * PS), 10 * PS), 5 * PS, rising_shift=-7 * PS)
+    wanted = retimer.refined_offsets(coarse, 2 * PS)
+    fine = captures(wanted["setup"], 5 * PS, rising_shift=-7 * PS)
+    pooled = {key: coarse[key] + fine[key] for key in coarse}
+    full = captures(retimer.row_grid((-50 * PS, 50 * PS), 2 * PS), 5 * PS, rising_shift=-7 * PS)
+    # the worse edge is falling data, passing from 6 ps and read back at 9 ps
+    assert retimer.flop_limits(pooled) == pytest.approx((9 * PS, 9 * PS))
+    assert retimer.flop_limits(pooled) == pytest.approx(retimer.flop_limits(full))
+
+
+def test_worse_edge_is_picked_in_either_order():
+    nominals = retimer.row_grid((-20 * PS, 20 * PS), 2 * PS)
+    early = retimer.flop_limits(captures(nominals, 4 * PS, rising_shift=-6 * PS))
+    late = retimer.flop_limits(captures(nominals, 4 * PS, rising_shift=6 * PS))
+    assert early == pytest.approx((7 * PS, 7 * PS))
+    assert late == pytest.approx((13 * PS, 13 * PS))
+
+
+def test_coarse_row_that_still_captures_fails():
+    coarse = captures(retimer.row_grid((-50 * PS, 50 * PS), 10 * PS), -60 * PS)
+    with pytest.raises(BenchError, match="widen the row"):
+        retimer.refined_offsets(coarse, 2 * PS)
+
+
+def test_coarse_row_that_never_captures_fails():
+    coarse = captures(retimer.row_grid((-50 * PS, 50 * PS), 10 * PS), 60 * PS)
+    with pytest.raises(BenchError):
+        retimer.refined_offsets(coarse, 2 * PS)
+
+
+# ---------------------------------------------------------------- corrector code
+def test_bracket_codes_inside_the_upper_half():
+    table = [(0, 0.37), (64, 0.47), (127, 0.60)]
+    assert retimer.bracket_codes(table) == [80, 96, 112]
+    assert retimer.bracket_codes(table[::-1]) == [80, 96, 112]
+
+
+def test_bracket_codes_inside_the_lower_half():
+    assert retimer.bracket_codes([(0, 0.45), (64, 0.52), (127, 0.60)]) == [16, 32, 48]
+
+
+def test_pooled_codes_give_the_full_grid_code():
+    duty = lambda code: 0.37 + 0.23 * (code / 127) ** 1.3
+    full = dcc_code.code_for_half([(code, duty(code)) for code in dcc_code.CODES])
+    ends = [(code, duty(code)) for code in retimer.CODE_ENDS]
+    pooled = ends + [(code, duty(code)) for code in retimer.bracket_codes(ends)]
+    assert dcc_code.code_for_half(pooled) == full
+
+
+def test_codes_that_never_reach_half_fail():
+    with pytest.raises(BenchError):
+        retimer.bracket_codes([(0, 0.37), (64, 0.42), (127, 0.48)])
+
+
+# ---------------------------------------------------------------- step repeats
+def fake_ngspice(aborts_above):
+    """A stand-in for benchdeck.run_ngspice that aborts above a largest step."""
+    steps = []
+
+    def run(deck, workdir, marker):
+        tran = [line.split() for line in Path(deck).read_text().splitlines()
+                if line.startswith(".tran")][0]
+        step = float(tran[4])
+        steps.append(step)
+        name = Path(deck).stem
+        if step > aborts_above:
+            (Path(workdir) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise measure.MeasureError("ngspice reported 1 failure line(s)")
+        (Path(workdir) / f"{name}.log").write_text(marker + "\n")
+        write_run(Path(workdir) / f"{name}.dat", [f"{k * 1e-12:e} 0.1 0.2" for k in range(11)])
+    return run, steps
+
+
+def test_aborted_run_is_repeated_with_half_the_step(tmp_path, monkeypatch):
+    run, steps = fake_ngspice(aborts_above=1.5e-12)
+    monkeypatch.setattr(retimer.benchdeck, "run_ngspice", run)
+    data = retimer.run_deck({"workdir": tmp_path}, "run", ["* deck"],
+                            {"launch": "v(a)", "clock0": "v(b)"}, 10e-12, 4e-12)
+    assert steps == pytest.approx([4e-12, 2e-12, 1e-12])
+    assert data["clock0"][0] == pytest.approx(0.2)
+
+
+def test_abort_at_the_smallest_step_fails(tmp_path, monkeypatch):
+    run, steps = fake_ngspice(aborts_above=0.5e-12)
+    monkeypatch.setattr(retimer.benchdeck, "run_ngspice", run)
+    with pytest.raises(measure.MeasureError):
+        retimer.run_deck({"workdir": tmp_path}, "run", ["* deck"],
+                         {"launch": "v(a)", "clock0": "v(b)"}, 10e-12, 2e-12)
+    assert steps == pytest.approx([2e-12, 1e-12])
