@@ -313,14 +313,13 @@ def slice_lines(data):
             "Xpadn txn vdd 0 term_pad"]
 
 
-def control_lines(stop, signals, name, max_step):
+def control_lines(stop, signals, name, max_step, gmin=False):
     """Run and write every signal (alias: ngspice expression) to name.dat.
 
-    Gmin stepping fails on these decks after some 20 CPU s, and source
-    stepping then finds the same operating point, so it starts there.
+    gmin leaves gmin stepping on for the operating point.
     """
     return ["", ".save " + " ".join(signals.values()),
-            ".options klu gminsteps=0",
+            ".options klu" + ("" if gmin else " gminsteps=0"),
             f".tran {TIME_STEP} {stop} 0 {max_step}",
             ".control",
             "set wr_singlescale",
@@ -342,24 +341,34 @@ def read_run(path, names, stop):
 
 
 def run_deck(env, name, lines, signals, stop, max_step=TIME_STEP):
-    """Run a deck, repeating it with half the largest step while it aborts on the step.
+    """Run a deck, repeating it while its operating point or its time step fails.
 
-    The kit inverters abort with a time step too small at scattered points
-    above 1 ps, where a run with a smaller step passes.
+    Gmin stepping fails on most of these decks after some 20 CPU s, and
+    source stepping then finds the same operating point, so a run starts
+    without it. Where source stepping alone fails, as on the slice-load
+    deck at ff, the run is repeated with gmin stepping. The kit inverters
+    abort with a time step too small at scattered points above 1 ps, so a
+    run that aborts in its transient is repeated with half the step.
     """
     deck = env["workdir"] / f"{name}.sp"
+    gmin = False
     while True:
-        deck.write_text("\n".join(lines + control_lines(stop, signals, name, max_step)) + "\n")
+        deck.write_text("\n".join(lines + control_lines(stop, signals, name, max_step, gmin)) + "\n")
         try:
             benchdeck.run_ngspice(deck, env["workdir"], MARKER)
-        except (BenchError, measure.MeasureError) as error:
+        except (BenchError, measure.MeasureError):
             log = (env["workdir"] / f"{name}.log").read_text()
-            if max_step <= TIME_STEP or not re.search(r"timestep too small", log, re.I):
-                raise
-            print(f"retimer.py: {name} aborted at a {max_step * 1e12:.2g} ps largest step "
-                  f"({error.__class__.__name__}), repeated with half", file=sys.stderr)
-            max_step = max(max_step / 2, TIME_STEP)
-            continue
+            if not gmin and re.search(r"transient op failed|initial timepoint", log, re.I):
+                print(f"retimer.py: {name} found no operating point by source stepping, "
+                      "repeated with gmin stepping", file=sys.stderr)
+                gmin = True
+                continue
+            if max_step > TIME_STEP and re.search(r"timestep too small", log, re.I):
+                print(f"retimer.py: {name} aborted at a {max_step * 1e12:.2g} ps largest step, "
+                      "repeated with half", file=sys.stderr)
+                max_step = max(max_step / 2, TIME_STEP)
+                continue
+            raise
         return read_run(env["workdir"] / f"{name}.dat", signals, stop)
 
 

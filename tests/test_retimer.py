@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
+import benchdeck  # noqa: E402
 import dcc_code  # noqa: E402
 import measure  # noqa: E402
 import retimer  # noqa: E402
@@ -499,16 +500,24 @@ def test_codes_that_never_reach_half_fail():
 
 
 # ---------------------------------------------------------------- step repeats
-def fake_ngspice(aborts_above):
-    """A stand-in for benchdeck.run_ngspice that aborts above a largest step."""
+def fake_ngspice(aborts_above, needs_gmin=False):
+    """A stand-in for benchdeck.run_ngspice that aborts above a largest step.
+
+    With needs_gmin its operating point fails while gmin stepping is off.
+    """
     steps = []
 
     def run(deck, workdir, marker):
-        tran = [line.split() for line in Path(deck).read_text().splitlines()
-                if line.startswith(".tran")][0]
+        text = Path(deck).read_text()
+        tran = [line.split() for line in text.splitlines() if line.startswith(".tran")][0]
         step = float(tran[4])
         steps.append(step)
         name = Path(deck).stem
+        if needs_gmin and "gminsteps=0" in text:
+            (Path(workdir) / f"{name}.log").write_text(
+                "Error: Transient op failed, timestep too small\n"
+                "doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            raise benchdeck.BenchError("ngspice exited 1")
         if step > aborts_above:
             (Path(workdir) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
             raise measure.MeasureError("ngspice reported 1 failure line(s)")
@@ -533,3 +542,21 @@ def test_abort_at_the_smallest_step_fails(tmp_path, monkeypatch):
         retimer.run_deck({"workdir": tmp_path}, "run", ["* deck"],
                          {"launch": "v(a)", "clock0": "v(b)"}, 10e-12, 2e-12)
     assert steps == pytest.approx([2e-12, 1e-12])
+
+
+def test_failed_operating_point_is_repeated_with_gmin_stepping(tmp_path, monkeypatch):
+    run, steps = fake_ngspice(aborts_above=1.5e-12, needs_gmin=True)
+    monkeypatch.setattr(retimer.benchdeck, "run_ngspice", run)
+    retimer.run_deck({"workdir": tmp_path}, "run", ["* deck"],
+                     {"launch": "v(a)", "clock0": "v(b)"}, 10e-12, 2e-12)
+    # the step is halved only once the operating point holds
+    assert steps == pytest.approx([2e-12, 2e-12, 1e-12])
+    assert "gminsteps=0" not in (tmp_path / "run.sp").read_text()
+
+
+def test_runs_start_without_gmin_stepping(tmp_path, monkeypatch):
+    run, _ = fake_ngspice(aborts_above=4e-12)
+    monkeypatch.setattr(retimer.benchdeck, "run_ngspice", run)
+    retimer.run_deck({"workdir": tmp_path}, "run", ["* deck"],
+                     {"launch": "v(a)", "clock0": "v(b)"}, 10e-12, 2e-12)
+    assert ".options klu gminsteps=0" in (tmp_path / "run.sp").read_text()
