@@ -313,13 +313,14 @@ def slice_lines(data):
             "Xpadn txn vdd 0 term_pad"]
 
 
-def control_lines(stop, signals, name, max_step, gmin=False):
+def control_lines(stop, signals, name, max_step, plain=False):
     """Run and write every signal (alias: ngspice expression) to name.dat.
 
-    gmin leaves gmin stepping on for the operating point.
+    plain keeps ngspice's own solver and operating-point steps in place of
+    KLU without gmin stepping.
     """
     return ["", ".save " + " ".join(signals.values()),
-            ".options klu" + ("" if gmin else " gminsteps=0"),
+            "" if plain else ".options klu gminsteps=0",
             f".tran {TIME_STEP} {stop} 0 {max_step}",
             ".control",
             "set wr_singlescale",
@@ -345,23 +346,26 @@ def run_deck(env, name, lines, signals, stop, max_step=TIME_STEP):
 
     Gmin stepping fails on most of these decks after some 20 CPU s, and
     source stepping then finds the same operating point, so a run starts
-    without it. Where source stepping alone fails, as on the slice-load
-    deck at ff, the run is repeated with gmin stepping. The kit inverters
-    abort with a time step too small at scattered points above 1 ps, so a
-    run that aborts in its transient is repeated with half the step.
+    with KLU and without gmin stepping. Where that finds no operating point,
+    as on the slice-load deck at ff, the run is repeated with ngspice's own
+    solver and steps. The kit inverters abort with a time step too small at
+    scattered points above 1 ps, so a run that aborts in its transient is
+    repeated with half the step.
     """
     deck = env["workdir"] / f"{name}.sp"
-    gmin = False
+    plain = False
     while True:
-        deck.write_text("\n".join(lines + control_lines(stop, signals, name, max_step, gmin)) + "\n")
+        deck.write_text("\n".join(lines + control_lines(stop, signals, name, max_step, plain)) + "\n")
         try:
             benchdeck.run_ngspice(deck, env["workdir"], MARKER)
         except (BenchError, measure.MeasureError):
             log = (env["workdir"] / f"{name}.log").read_text()
-            if not gmin and re.search(r"transient op failed|initial timepoint", log, re.I):
-                print(f"retimer.py: {name} found no operating point by source stepping, "
-                      "repeated with gmin stepping", file=sys.stderr)
-                gmin = True
+            if re.search(r"transient op failed|initial timepoint", log, re.I):
+                if plain:
+                    raise
+                print(f"retimer.py: {name} found no operating point with KLU by source stepping, "
+                      "repeated with the default solver and steps", file=sys.stderr)
+                plain = True
                 continue
             if max_step > TIME_STEP and re.search(r"timestep too small", log, re.I):
                 print(f"retimer.py: {name} aborted at a {max_step * 1e12:.2g} ps largest step, "

@@ -544,14 +544,25 @@ def test_abort_at_the_smallest_step_fails(tmp_path, monkeypatch):
     assert steps == pytest.approx([2e-12, 1e-12])
 
 
-def test_failed_operating_point_is_repeated_with_gmin_stepping(tmp_path, monkeypatch):
+def test_failed_operating_point_is_repeated_with_the_default_steps(tmp_path, monkeypatch):
     run, steps = fake_ngspice(aborts_above=1.5e-12, needs_gmin=True)
     monkeypatch.setattr(retimer.benchdeck, "run_ngspice", run)
     retimer.run_deck({"workdir": tmp_path}, "run", ["* deck"],
                      {"launch": "v(a)", "clock0": "v(b)"}, 10e-12, 2e-12)
     # the step is halved only once the operating point holds
     assert steps == pytest.approx([2e-12, 2e-12, 1e-12])
-    assert "gminsteps=0" not in (tmp_path / "run.sp").read_text()
+    assert ".options" not in (tmp_path / "run.sp").read_text()
+
+
+def test_operating_point_that_fails_both_ways_fails(tmp_path, monkeypatch):
+    def run(deck, workdir, marker):
+        (Path(workdir) / "run.log").write_text("Error: Transient op failed, timestep too small\n")
+        raise benchdeck.BenchError("ngspice exited 1")
+    monkeypatch.setattr(retimer.benchdeck, "run_ngspice", run)
+    with pytest.raises(BenchError):
+        retimer.run_deck({"workdir": tmp_path}, "run", ["* deck"],
+                         {"launch": "v(a)"}, 10e-12, 2e-12)
+    assert ".options" not in (tmp_path / "run.sp").read_text()
 
 
 def test_runs_start_without_gmin_stepping(tmp_path, monkeypatch):
