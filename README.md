@@ -62,7 +62,7 @@ Rows that are not met yet, and every part of the specification that is not built
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. A lane run costs about 30 CPU minutes a corner with its model steps on this machine, and the model bench about 4.5.
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. A lane run costs about 30 CPU minutes a corner with its model steps on this machine, the retimer bench about 6 and the model bench about 4.5.
 
 ## 4. Use
 

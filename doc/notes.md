@@ -158,3 +158,43 @@ With the skewed pulse_and of entry 37 and without the cross capacitors, the fres
 
 ## 52. KLU lost the lane's operating point at ss
 With the first pulse generator back in the lane (commit 808b660), the lane's operating point at ss failed again with KLU, source stepping and the 1 Tohm shunt, while tt and ff reached their transient. In copies of that deck at ss, source stepping with the 1 Tohm shunt and the default sparse solver completed, and KLU failed with gmin stepping and with a 1 Gohm shunt. The lane deck now uses the default solver, which gives back the factor of 2 that KLU had saved (note 48), so the lane costs about as much as the 1 ps run with the largest step at 2 ps.
+
+## Retimer bench over a third of the CI budget
+The retimer bench took 1054, 1056 and 1055 CPU s at tt, ss and ff (commit d269f1c, schematic), about 53 of the 200 CPU minutes that the whole CI run may take. Its four psel runs of 4.69 ns at a largest step of 1 ps took about 12 of its 17 minutes, and each run spent about 22 CPU s on its operating point, where dynamic and true gmin stepping fail before source stepping finds it. Each setting was tried on a copy of the psel 1 deck at tt, read with the setup and hold times of that run (6.94 and 2.45 ps).
+
+| Psel 1 deck at tt | CPU s | Time points | Setup slack (ps) | Hold slack (ps) |
+|---|---|---|---|---|
+| Sparse solver, 1 ps largest step (the bench's deck) | 151 | 5190 | 102.24 | 9.29 |
+| KLU, 1 ps | 138 | 5190 | 102.24 | 9.29 |
+| Sparse solver, 2 ps | 96 | 2819 | 101.93 | 9.45 |
+| KLU, 2 ps | 90 | 2819 | 101.93 | 9.45 |
+| KLU, 2 ps, reltol 2e-3 | 89 | 2819 | 101.93 | 9.45 |
+| KLU, 3 ps | 74 | 2108 | 101.62 | 9.61 |
+| KLU, 4 ps | aborted | | | |
+
+At 4 ps the run stopped at 675 ps with a time step too small at a node of the kit inverter that drives ck0. The operating point alone, in a 5 ps run of the same deck, took 22 CPU s with the default steps and 3 CPU s with gminsteps=0, which goes straight to source stepping and gives the same node voltages. The 97-copy flip-flop row took 182 CPU s with KLU and gave the same limits. The slice-load deck took 42 CPU s with KLU at 2 ps, with loads within 0.003 fF of the 1 ps deck and a buffer delay of 10.70 ps against 10.57 ps.
+
+The bench now runs every deck with KLU and without gmin stepping, the slice-load and psel decks at a largest step of 2 ps (repeated at 1 ps if the kit inverters abort), and the flip-flop row at 1 ps. A psel run sends four words, so that words 1 to 3 are compared and every lane's first retime output rises and falls in the slack window at every psel, which the bench now checks. The flip-flop row is a 10 ps row over the old range followed by a 1 ps row inside the brackets it finds, 21 and then 27 copies at tt and 18 at ss in place of 97. The corrector code comes from codes 0, 64 and 127 and then the three grid codes inside their bracket, which gives the interpolation the same two neighbours as the nine-code sweep.
+
+| Retimer bench | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| Corrector code | 82 | 82 | 75 | 75 | 88 | 88 |
+| Setup time (ps) | 6.9 | 6.3 | 8.3 | 7.8 | 6.2 | 5.4 |
+| Hold time (ps) | 2.4 | 2.3 | 4.5 | 4.4 | 3.6 | 1.9 |
+| Lanes off the alignment table | 0 | 0 | 0 | 0 | 0 | 0 |
+| Setup slack (ps) | 101.2 | 101.9 | 95.2 | 95.6 | 104.5 | 105.4 |
+| Hold slack (ps) | 8.2 | 8.6 | 8.7 | 8.9 | 5.5 | 7.4 |
+| CPU s | 1054 | 402 | 1056 | 352 | 1055 | 464 |
+
+The figures now come from commit 20d4508 on the schematic. CPU seconds on this machine move with the other runs on it: the psel 1 deck of the old bench took 151 CPU s at first and 166 CPU s while the ss run above went on, and the same new bench took 316 CPU s at ss and 338 CPU s at tt on a quieter machine (commit cff2838, identical figures). A second tt run of commit 20d4508, beside a run of the old bench, took 338 CPU s. The old bench, started beside it, stopped at the new 15-minute time-out in its third psel deck. The ff run repeated two of its decks with the default solver (see the last entry), which cost it about a minute.
+
+At ff the hold time moved by 1.7 ps. The old 2 ps row failed falling data at 1.62 ps of lag (clock-to-q 9.94 ps against 9.66 ps allowed) and passed it next at 3.62 ps, so it read 3.6 ps. The new rows pass it at 1.92 ps, which lies inside the old row's bracket, and the hold slack rose by the same 1.7 ps. With the old setup and hold times, the new psel runs give 101.2 and 8.4 ps of setup and hold slack at tt, 95.1 and 8.9 ps at ss and 104.6 and 5.7 ps at ff, against 101.2 and 8.2, 95.2 and 8.7 and 104.5 and 5.5 ps, so the finer flip-flop rows moved the slacks and the shorter psel runs did not. The bench's time-out went from 45 to 15 minutes, which leaves room for a machine twice as slow.
+
+## First retimes left at mid-supply by the operating point
+The first run of the shorter retimer bench at tt (schematic, before commit cff2838) stopped with "psel 0: true output of lane 1 does not both rise and fall". The operating point leaves the first retimes' outputs near 0.37 V, and at psel 0 and 3 the first rising edge of cksel in the run already sampled frame 1. Each output's first edge then followed its operating point, not frame 0: lane 1, whose frame 1 differs from frame 0, showed no edge, and lane 2, whose two frames match, showed one. The first data change now follows the first rising edge of phase psel in the run by half a cycle, so cksel samples frame 0 first. The psel 0 and 3 runs grew from 2.69 to 3.19 ns.
+
+## Second flip-flop row off the first row's grid
+With the second flip-flop row on the old 2 ps grid, the retimer bench at tt gave a setup time of 8.0 ps against 6.9 ps and a hold time of 3.1 ps against 2.4 ps, and took 417 CPU s with gmin stepping still on (schematic, before commit cff2838). A group's clock edge moves by up to a picosecond with the data of its twelve copies, so the second row's copies met the pins about 1.1 ps later than the same nominal offsets in the 97-copy row, and the 2 ps grid fell on 6.0 ps (fail) and 8.0 ps (pass) where the old row had 5.2 ps and 6.9 ps. The second row now has a 1 ps grid, and the setup time at tt reads 6.3 ps between a failing copy at 5.25 ps and the passing one at 6.26 ps.
+
+## Operating point at ff with KLU and source stepping alone
+The retimer bench at ff (commit cff2838, schematic) stopped in the slice-load deck, whose operating point failed with "Transient op failed, timestep too small" at the kit inverter of ck0. Source stepping alone failed there with KLU, and so did gmin stepping with KLU (commit a7ae75f), while the old deck's sparse solver finds that point by dynamic gmin stepping. The psel 2 deck at ff failed the same way. A deck whose operating point fails now runs again with ngspice's own solver and steps, as the old bench did, and the failed attempt and the slower solver cost the ff run about a minute. tt and ss need no repeat.
