@@ -11,6 +11,7 @@ non-zero when any simulation or measurement fails.
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,14 +27,21 @@ import model  # noqa: E402
 import stimulus  # noqa: E402
 from benchdeck import (CYCLE, PHASE_START, SOURCE_EDGE, UI,  # noqa: E402
                        BenchError, cpu_seconds, environment, phase_points,
-                       pwl_source, run_ngspice, tran_stop, write_netlists)
+                       pwl_function_source, pwl_source, run_ngspice, tran_stop,
+                       write_netlists)
 
 # ---------------------------------------------------------------- run settings
 DECK           = ROOT / "bench" / "lane.sp"
 CURSOR_DECK    = ROOT / "bench" / "cursors.sp"
-SKIP_TIME      = 8e-9             # supply network still ringing before this
+SKIP_TIME      = 4e-9             # channel still far from its data before this
+SETTLE_OFFSET  = 40               # symbols between the two settling windows, at least
 T_RTL          = 125e-12          # data change after ck0, a stated assumption
 MARKER         = "lane_run_done"
+OP_MARKER      = "lane_op_done"
+STATE_FILE     = "lane_state.spice"
+STIMULUS_FILE  = "lane_stimulus.spice"
+OP_STIMULUS    = "lane_op_stimulus.spice"
+FREE_NODES     = ("xch.", "xsup.", "txp", "txn", "rxp", "rxn", "vddl", "vsrc")
 
 
 # ---------------------------------------------------------------- channel cursors
@@ -93,16 +101,22 @@ def gate_nodes():
             for slice_index in range(6) for lane in range(4) for side in ("sp", "sn")]
 
 
-def stimulus_text(frames, dcc, psel, vdd, stop):
-    """Sources of lane.sp: phases, data, psel and corrector codes."""
+def stimulus_text(frames, dcc, psel, vdd, stop, breakpoints=False):
+    """Sources of lane.sp: phases, data, psel and corrector codes.
+
+    The phases and data are B-sources, whose corners set no breakpoints, or
+    with breakpoints set, PWL voltage sources of the same waveforms. Source
+    stepping scales only the latter, so the operating-point run takes them.
+    """
+    source = pwl_source if breakpoints else pwl_function_source
     lines = ["* lane stimulus, written by lane.py", "", "* phases before their kit inverters"]
     for phase in range(4):
-        lines.append(pwl_source(f"ph{phase}", f"phin{phase}", phase_points(phase, vdd, stop)))
+        lines.append(source(f"ph{phase}", f"phin{phase}", phase_points(phase, vdd, stop)))
 
     lines += ["", "* data before their kit inverters"]
     for bit in range(24):
         sequence = [frame[bit] for frame in frames]
-        lines.append(pwl_source(f"d{bit}", f"din{bit}", data_points(sequence, vdd)))
+        lines.append(source(f"d{bit}", f"din{bit}", data_points(sequence, vdd)))
 
     lines += ["", "* static controls",
               f"Vpsel0 psel0 0 {vdd * (psel & 1)}",
@@ -111,6 +125,75 @@ def stimulus_text(frames, dcc, psel, vdd, stop):
         for bit in range(7):
             lines.append(f"Vdcc{phase}_{bit} dcc{phase}_{bit} 0 {vdd * ((dcc[phase] >> bit) & 1)}")
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- operating point
+def operating_point_deck(text):
+    """lane.sp cut to its operating point, solved by the default solver.
+
+    KLU meets singular matrices in every operating-point method on this
+    lane, so the operating point comes from this separate run, and the
+    transient holds it by .ic through its own. The run keeps the default
+    tolerance, because every later step starts from its result, and takes
+    the PWL stimulus, which source stepping can scale.
+    """
+    lines = []
+    continuing_save = False
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if continuing_save and word == "+":
+            continue
+        continuing_save = word == ".save"
+        if word == ".save" or (word == ".include" and line.split()[-1] == STATE_FILE):
+            continue
+        if word == ".include" and line.split()[-1] == STIMULUS_FILE:
+            line = f".include {OP_STIMULUS}"
+        elif word == ".options":
+            line = re.sub(r"\s+(klu|reltol=\S+)(?=\s|$)", "", line, flags=re.IGNORECASE)
+        elif word == ".tran":
+            line = ".tran 1p 1p"
+        elif word == ".control":
+            break
+        lines.append(line)
+    if not any(line.lower().startswith(".tran") for line in lines):
+        raise BenchError("the lane deck has no .tran line before its .control block")
+    if f".include {OP_STIMULUS}" not in lines:
+        raise BenchError(f"the lane deck does not include {STIMULUS_FILE}")
+    lines += [".control", "set filetype=ascii", "run", "write lane_op.raw", f"echo {OP_MARKER}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def state_text(voltages, held):
+    """.ic lines that hold the operating point of every node of the lane and its sources.
+
+    The supply network, the pads' outer nodes and the channel are left free,
+    because their inductors would fight two held ends, and the nodes that the
+    deck itself holds are left to it.
+    """
+    lines = ["* operating point of the default solver, written by lane.py"]
+    for node, volts in voltages.items():
+        if "#" in node or node.startswith(FREE_NODES) or node in held:
+            continue
+        lines.append(f".ic v({node})={volts:.16g}")
+    if len(lines) == 1:
+        raise BenchError("the operating-point run gave no node of the lane")
+    return "\n".join(lines) + "\n"
+
+
+def held_nodes(text):
+    """Nodes that the deck's own .ic lines hold."""
+    return {name.lower() for line in text.splitlines() if line.lower().startswith(".ic")
+            for name in re.findall(r"v\(([^)]+)\)", line, flags=re.IGNORECASE)}
+
+
+def run_operating_point(workdir):
+    text = DECK.read_text()
+    deck = Path(workdir) / "lane_op.sp"
+    deck.write_text(operating_point_deck(text))
+    run_ngspice(deck, workdir, OP_MARKER)
+    voltages = measure.read_raw_voltages(Path(workdir) / "lane_op.raw")
+    (Path(workdir) / STATE_FILE).write_text(state_text(voltages, held_nodes(text)))
 
 
 # ---------------------------------------------------------------- eye plot
@@ -149,6 +232,9 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
     t_first = PHASE_START + CYCLE + channel_delay
     skip = max(0, math.ceil((SKIP_TIME - t_first) / UI))
     result = measure.eye(time, data["rx"], symbols, UI, t_first, skip)
+    if result["slots"] < measure.PRBS7_PERIOD + SETTLE_OFFSET:
+        raise BenchError(f"{result['slots']} symbols compared, fewer than a PRBS7 period and "
+                         f"{SETTLE_OFFSET} more for the settling check")
     change = measure.eye_width_change(time, data["rx"], symbols, UI, t_first, skip)
     supply_pp = measure.peak_to_peak(time, data["vdie"], SKIP_TIME, end)
     received = measure.slice(result["samples"], result["thresholds"])
@@ -194,7 +280,10 @@ def main():
     frames, bits, symbols = logic_frames(env, training, cycles)
 
     write_netlists(env, workdir / "lane_netlists.spice")
-    (workdir / "lane_stimulus.spice").write_text(stimulus_text(frames, dcc, training.psel, vdd, stop))
+    (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, training.psel, vdd, stop))
+    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, dcc, training.psel, vdd, stop,
+                                                     breakpoints=True))
+    run_operating_point(workdir)
     run_ngspice(DECK, workdir, MARKER)
     figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)
 

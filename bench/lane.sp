@@ -2,9 +2,11 @@ Lane bench: PRBS7 in PAM4 through the transistor lane, pads and channel
 * ----------------------------------------------------------------------------
 * lane.sp  Transistor lane through pads and channel
 * ----------------------------------------------------------------------------
-* lane.py writes both includes into the run folder before each run.
+* lane.py writes the three includes into the run folder before each run.
+* lane_state.spice holds the operating point of a default-solver run.
 .include lane_netlists.spice
 .include lane_stimulus.spice
+.include lane_state.spice
 
 * ---------------------------------------------------------------- supplies
 Vsup     vsrc    0     {vdd}
@@ -14,6 +16,7 @@ Iref     vbench  iref  100u
 
 * ---------------------------------------------------------------- phases
 * The sources are inverted, because each drives its net through a kit inverter.
+* They are B-sources, whose corners set no breakpoints.
 Xdrv_ph0  0 vbench phin0 ck0   INVx4_ASAP7_75t_R
 Xdrv_ph1  0 vbench phin1 ck90  INVx4_ASAP7_75t_R
 Xdrv_ph2  0 vbench phin2 ck180 INVx4_ASAP7_75t_R
@@ -82,11 +85,12 @@ Rfar  rxp rxn 100
 .ic v(xlane.xslice5.dt0)=0 v(xlane.xslice5.dtb0)={vdd} v(xlane.xslice5.dc0)={vdd} v(xlane.xslice5.dcb0)=0
 
 * ---------------------------------------------------------------- run
-* Gmin stepping fails on this lane at every corner before source stepping
-* finds the operating point, so it is skipped. At ss source stepping alone
-* met a singular matrix, and 1 Tohm from every node to ground lets it through.
-* KLU would halve the transient's cost, but its operating point failed at ss.
-.options gminsteps=0 rshunt=1e12
+* KLU meets singular matrices in every operating-point method on this lane,
+* so lane.py first runs this deck to t = 0 with the default solver and holds
+* the result by .ic. Gmin stepping fails there at every corner before source
+* stepping finds the operating point, so it is skipped, and at ss source
+* stepping needs 1 Tohm from every node to ground.
+.options klu gminsteps=0 rshunt=1e12 reltol=2e-3
 .save v(rxp) v(rxn) v(vddl) i(vsup)
 + v(xlane.xslice0.sp0) v(xlane.xslice0.sn0) v(xlane.xslice0.sp1) v(xlane.xslice0.sn1)
 + v(xlane.xslice0.sp2) v(xlane.xslice0.sn2) v(xlane.xslice0.sp3) v(xlane.xslice0.sn3)
@@ -100,7 +104,9 @@ Rfar  rxp rxn 100
 + v(xlane.xslice4.sp2) v(xlane.xslice4.sn2) v(xlane.xslice4.sp3) v(xlane.xslice4.sn3)
 + v(xlane.xslice5.sp0) v(xlane.xslice5.sn0) v(xlane.xslice5.sp1) v(xlane.xslice5.sn1)
 + v(xlane.xslice5.sp2) v(xlane.xslice5.sn2) v(xlane.xslice5.sp3) v(xlane.xslice5.sn3)
-.tran 1p 28n 0 2p
+* Above a 2 ps step KLU meets singular matrices and the run aborts (2.5 ps
+* at ff near 1 ns). The stop leaves 167 compared symbols after lane.py's skip.
+.tran 1p 25.2n 0 2p
 
 .control
 set wr_singlescale

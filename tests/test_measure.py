@@ -500,6 +500,37 @@ def test_read_wrdata_missing_column():
         measure.read_wrdata(CASES / "wrdata_ok.txt", ["v(txp)"])
 
 
+# ---------------------------------------------------------------- ASCII raw file
+def test_read_raw_voltages():
+    # 1 V into 1k over 3k parallel to 1 Mohm, the inductor a short at the operating point
+    volts = measure.read_raw_voltages(CASES / "op_point.raw")
+    lower = 1 / (1 / 3e3 + 1 / 1e6)
+    assert set(volts) == {"a", "b", "c"}
+    assert volts["a"] == pytest.approx(1.0)
+    assert volts["b"] == pytest.approx(lower / (1e3 + lower), rel=1e-9)
+    assert volts["c"] == volts["b"]
+
+
+def test_read_raw_voltages_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no raw file"):
+        measure.read_raw_voltages(tmp_path / "none.raw")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:lines.index("Values:") + 3],
+    lambda lines: [line.replace("7.494379215588309e-01", "7.49x", 1) for line in lines],
+    lambda lines: [line for line in lines if line != "Values:"],
+    lambda lines: [line for line in lines if "v(b)" not in line],
+    lambda lines: [],
+], ids=["cut first point", "not numeric", "no values", "variable missing", "empty"])
+def test_read_raw_voltages_rejects_garbled_files(tmp_path, edit):
+    lines = (CASES / "op_point.raw").read_text().splitlines()
+    path = tmp_path / "garbled.raw"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_voltages(path)
+
+
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])

@@ -109,6 +109,52 @@ def read_wrdata(path, names):
     return result
 
 
+# ---------------------------------------------------------------- ASCII raw file
+def read_raw_voltages(path):
+    """Node voltages of the first point of an ngspice ASCII raw file, as {node: volts}.
+
+    Names lose their v() wrapper. Branch currents and the scale are left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    if "Variables:" not in lines or "Values:" not in lines:
+        raise MeasureError(f"{path} is not an ASCII raw file")
+
+    # variable table
+    start, values_at = lines.index("Variables:") + 1, lines.index("Values:")
+    variables = []
+    for number in range(start, values_at):
+        words = lines[number].split()
+        if len(words) != 3 or words[0] != str(len(variables)):
+            raise MeasureError(f"{path} line {number + 1} is not a variable entry")
+        variables.append((words[1], words[2]))
+    if not variables:
+        raise MeasureError(f"{path} names no variables")
+
+    # first point: index and scale on one line, then one value a line
+    words = [line.split() for line in lines[values_at + 1:values_at + 1 + len(variables)]]
+    if len(words) != len(variables) or len(words[0]) != 2 or words[0][0] != "0" \
+            or any(len(row) != 1 for row in words[1:]):
+        raise MeasureError(f"{path} holds no complete first point")
+    try:
+        numbers = [float(words[0][1])] + [float(row[0]) for row in words[1:]]
+    except ValueError:
+        raise MeasureError(f"{path} has a first point that is not numeric") from None
+
+    voltages = {}
+    for (name, kind), value in zip(variables, numbers):
+        if kind != "voltage":
+            continue
+        if not np.isfinite(value):
+            raise MeasureError(f"{path} gives {name} a value that is not finite")
+        if name.lower().startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        voltages[name] = value
+    return voltages
+
+
 # ---------------------------------------------------------------- eye
 def _heights(samples, symbols):
     """Eye heights min(symbol j+1) - max(symbol j) along axis 1, per row."""

@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# test_lane_deck.py  Operating-point run and held state of the lane deck
+# ----------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import benchdeck  # noqa: E402
+import lane  # noqa: E402
+
+DECK_TEXT = lane.DECK.read_text()
+
+
+# ---------------------------------------------------------------- operating-point deck
+def test_operating_point_deck_uses_the_default_solver():
+    text = lane.operating_point_deck(DECK_TEXT)
+    options = [line for line in text.splitlines() if line.lower().startswith(".options")]
+    assert options and all("klu" not in line.lower() and "reltol" not in line.lower()
+                           for line in options)
+    assert "gminsteps=0" in options[0] and "rshunt=1e12" in options[0]
+
+
+def test_operating_point_deck_runs_to_time_zero_only():
+    lines = lane.operating_point_deck(DECK_TEXT).splitlines()
+    assert [line for line in lines if line.lower().startswith(".tran")] == [".tran 1p 1p"]
+    assert "write lane_op.raw" in lines
+    assert lines.count(f"echo {lane.OP_MARKER}") == 1
+    assert lines[-1] == ".end"
+
+
+def test_operating_point_deck_keeps_the_circuit_and_drops_the_state():
+    text = lane.operating_point_deck(DECK_TEXT)
+    assert "Xlane vddl 0" in text and "Xch   txp txn rxp rxn 0 channel" in text
+    assert text.count(".ic v(") == DECK_TEXT.count(".ic v(")
+    assert f".include {lane.STATE_FILE}" not in text
+    assert ".save" not in text and "+ v(xlane" not in text
+    assert "wrdata" not in text
+
+
+def test_operating_point_deck_takes_the_pwl_stimulus():
+    lines = lane.operating_point_deck(DECK_TEXT).splitlines()
+    assert f".include {lane.OP_STIMULUS}" in lines
+    assert f".include {lane.STIMULUS_FILE}" not in lines
+
+
+def test_operating_point_deck_needs_the_stimulus():
+    with pytest.raises(benchdeck.BenchError):
+        lane.operating_point_deck(DECK_TEXT.replace(".include lane_stimulus.spice", ""))
+
+
+def test_stimulus_kinds_carry_the_same_waveforms():
+    frames = [[(cycle + bit) & 1 for bit in range(24)] for cycle in range(6)]
+    functions = lane.stimulus_text(frames, [64] * 4, 3, 0.7, 3e-9)
+    sources = lane.stimulus_text(frames, [64] * 4, 3, 0.7, 3e-9, breakpoints=True)
+    assert len(re.findall(r"\nBph\d ", functions)) == 4 and len(re.findall(r"\nBd\d+ ", functions)) == 24
+    assert len(re.findall(r"\nVph\d ", sources)) == 4 and len(re.findall(r"\nVd\d+ ", sources)) == 24
+    assert "\nB" not in sources
+
+    def numbers(text):
+        return [float(word) for word in re.findall(r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?", text)]
+    assert numbers(functions.replace("Bph", "Vph").replace("Bd", "Vd")) == numbers(sources)
+
+
+def test_operating_point_deck_needs_a_tran_line():
+    with pytest.raises(benchdeck.BenchError):
+        lane.operating_point_deck(DECK_TEXT.replace(".tran", "* tran"))
+
+
+# ---------------------------------------------------------------- held state
+def test_held_nodes_of_the_deck():
+    held = lane.held_nodes(DECK_TEXT)
+    assert len(held) == 24
+    assert "xlane.xslice3.dcb0" in held
+
+
+def test_state_holds_lane_nodes_only():
+    voltages = {"xlane.xslice0.sp0": 0.123456789012345678, "ck0": 0.7, "vddl": 0.699,
+                "xsup.vpkg": 0.6995, "xch.xpkgp.s1a": 0.01, "rxp": 0.02, "txn": 0.3,
+                "n.xlane.xslice0.xcomp0.np4#t": 0.0, "xlane.xslice0.dt0": 0.0}
+    lines = lane.state_text(voltages, {"xlane.xslice0.dt0"}).splitlines()
+    held = [line for line in lines if line.startswith(".ic")]
+    assert held == [".ic v(xlane.xslice0.sp0)=0.1234567890123457", ".ic v(ck0)=0.7"]
+
+
+def test_state_without_lane_nodes_fails():
+    with pytest.raises(benchdeck.BenchError):
+        lane.state_text({"vddl": 0.7, "rxp": 0.0}, set())
