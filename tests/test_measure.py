@@ -503,7 +503,7 @@ def test_read_wrdata_missing_column():
 # ---------------------------------------------------------------- ASCII raw file
 def test_read_raw_voltages():
     # 1 V into 1k over 3k parallel to 1 Mohm, the inductor a short at the operating point
-    volts = measure.read_raw_voltages(CASES / "op_point.raw")
+    volts = measure.read_raw_voltages(CASES / "op_point_raw.txt")
     lower = 1 / (1 / 3e3 + 1 / 1e6)
     assert set(volts) == {"a", "b", "c"}
     assert volts["a"] == pytest.approx(1.0)
@@ -524,7 +524,7 @@ def test_read_raw_voltages_missing_file(tmp_path):
     lambda lines: [],
 ], ids=["cut first point", "not numeric", "no values", "variable missing", "empty"])
 def test_read_raw_voltages_rejects_garbled_files(tmp_path, edit):
-    lines = (CASES / "op_point.raw").read_text().splitlines()
+    lines = (CASES / "op_point_raw.txt").read_text().splitlines()
     path = tmp_path / "garbled.raw"
     path.write_text("\n".join(edit(lines)) + "\n")
     with pytest.raises(measure.MeasureError):

@@ -12,6 +12,6 @@ r3 c 0 1meg
 set num_threads=1
 set filetype=ascii
 tran 1p 2p
-write op_point.raw
+write op_point_raw.txt
 .endc
 .end
