@@ -127,10 +127,6 @@ def pwl_source(name, node, points):
     return f"V{name} {node} 0 " + stimulus.pwl_text(points)
 
 
-def pwl_function_source(name, node, points):
-    return f"B{name} {node} 0 " + stimulus.pwl_function_text(points)
-
-
 def phase_points(phase, vdd, stop, duty=INPUT_DUTY):
     """Bench phase k before its kit inverter, which inverts it."""
     high = duty * CYCLE

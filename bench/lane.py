@@ -27,8 +27,7 @@ import model  # noqa: E402
 import stimulus  # noqa: E402
 from benchdeck import (CYCLE, PHASE_START, SOURCE_EDGE, UI,  # noqa: E402
                        BenchError, cpu_seconds, environment, phase_points,
-                       pwl_function_source, pwl_source, run_ngspice, tran_stop,
-                       write_netlists)
+                       pwl_source, run_ngspice, tran_stop, write_netlists)
 
 # ---------------------------------------------------------------- run settings
 DECK           = ROOT / "bench" / "lane.sp"
@@ -39,8 +38,6 @@ T_RTL          = 125e-12          # data change after ck0, a stated assumption
 MARKER         = "lane_run_done"
 OP_MARKER      = "lane_op_done"
 STATE_FILE     = "lane_state.spice"
-STIMULUS_FILE  = "lane_stimulus.spice"
-OP_STIMULUS    = "lane_op_stimulus.spice"
 FREE_NODES     = ("xch.", "xsup.", "txp", "txn", "rxp", "rxn", "vddl", "vsrc")
 
 
@@ -101,22 +98,16 @@ def gate_nodes():
             for slice_index in range(6) for lane in range(4) for side in ("sp", "sn")]
 
 
-def stimulus_text(frames, dcc, psel, vdd, stop, breakpoints=False):
-    """Sources of lane.sp: phases, data, psel and corrector codes.
-
-    The phases and data are B-sources, whose corners set no breakpoints, or
-    with breakpoints set, PWL voltage sources of the same waveforms. Source
-    stepping scales only the latter, so the operating-point run takes them.
-    """
-    source = pwl_source if breakpoints else pwl_function_source
+def stimulus_text(frames, dcc, psel, vdd, stop):
+    """Sources of lane.sp: phases, data, psel and corrector codes."""
     lines = ["* lane stimulus, written by lane.py", "", "* phases before their kit inverters"]
     for phase in range(4):
-        lines.append(source(f"ph{phase}", f"phin{phase}", phase_points(phase, vdd, stop)))
+        lines.append(pwl_source(f"ph{phase}", f"phin{phase}", phase_points(phase, vdd, stop)))
 
     lines += ["", "* data before their kit inverters"]
     for bit in range(24):
         sequence = [frame[bit] for frame in frames]
-        lines.append(source(f"d{bit}", f"din{bit}", data_points(sequence, vdd)))
+        lines.append(pwl_source(f"d{bit}", f"din{bit}", data_points(sequence, vdd)))
 
     lines += ["", "* static controls",
               f"Vpsel0 psel0 0 {vdd * (psel & 1)}",
@@ -134,8 +125,7 @@ def operating_point_deck(text):
     KLU meets singular matrices in every operating-point method on this
     lane, so the operating point comes from this separate run, and the
     transient holds it by .ic through its own. The run keeps the default
-    tolerance, because every later step starts from its result, and takes
-    the PWL stimulus, which source stepping can scale.
+    tolerance, because every later step starts from its result.
     """
     lines = []
     continuing_save = False
@@ -146,9 +136,7 @@ def operating_point_deck(text):
         continuing_save = word == ".save"
         if word == ".save" or (word == ".include" and line.split()[-1] == STATE_FILE):
             continue
-        if word == ".include" and line.split()[-1] == STIMULUS_FILE:
-            line = f".include {OP_STIMULUS}"
-        elif word == ".options":
+        if word == ".options":
             line = re.sub(r"\s+(klu|reltol=\S+)(?=\s|$)", "", line, flags=re.IGNORECASE)
         elif word == ".tran":
             line = ".tran 1p 1p"
@@ -157,8 +145,6 @@ def operating_point_deck(text):
         lines.append(line)
     if not any(line.lower().startswith(".tran") for line in lines):
         raise BenchError("the lane deck has no .tran line before its .control block")
-    if f".include {OP_STIMULUS}" not in lines:
-        raise BenchError(f"the lane deck does not include {STIMULUS_FILE}")
     lines += [".control", "set filetype=ascii", "run", "write lane_op.raw", f"echo {OP_MARKER}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -280,9 +266,7 @@ def main():
     frames, bits, symbols = logic_frames(env, training, cycles)
 
     write_netlists(env, workdir / "lane_netlists.spice")
-    (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, training.psel, vdd, stop))
-    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, dcc, training.psel, vdd, stop,
-                                                     breakpoints=True))
+    (workdir / "lane_stimulus.spice").write_text(stimulus_text(frames, dcc, training.psel, vdd, stop))
     run_operating_point(workdir)
     run_ngspice(DECK, workdir, MARKER)
     figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)

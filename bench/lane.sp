@@ -16,7 +16,6 @@ Iref     vbench  iref  100u
 
 * ---------------------------------------------------------------- phases
 * The sources are inverted, because each drives its net through a kit inverter.
-* They are B-sources, whose corners set no breakpoints.
 Xdrv_ph0  0 vbench phin0 ck0   INVx4_ASAP7_75t_R
 Xdrv_ph1  0 vbench phin1 ck90  INVx4_ASAP7_75t_R
 Xdrv_ph2  0 vbench phin2 ck180 INVx4_ASAP7_75t_R

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_lane_deck.py  Operating-point run and held state of the lane deck
 # ----------------------------------------------------------------------------
-import re
 import sys
 from pathlib import Path
 
@@ -40,30 +39,6 @@ def test_operating_point_deck_keeps_the_circuit_and_drops_the_state():
     assert f".include {lane.STATE_FILE}" not in text
     assert ".save" not in text and "+ v(xlane" not in text
     assert "wrdata" not in text
-
-
-def test_operating_point_deck_takes_the_pwl_stimulus():
-    lines = lane.operating_point_deck(DECK_TEXT).splitlines()
-    assert f".include {lane.OP_STIMULUS}" in lines
-    assert f".include {lane.STIMULUS_FILE}" not in lines
-
-
-def test_operating_point_deck_needs_the_stimulus():
-    with pytest.raises(benchdeck.BenchError):
-        lane.operating_point_deck(DECK_TEXT.replace(".include lane_stimulus.spice", ""))
-
-
-def test_stimulus_kinds_carry_the_same_waveforms():
-    frames = [[(cycle + bit) & 1 for bit in range(24)] for cycle in range(6)]
-    functions = lane.stimulus_text(frames, [64] * 4, 3, 0.7, 3e-9)
-    sources = lane.stimulus_text(frames, [64] * 4, 3, 0.7, 3e-9, breakpoints=True)
-    assert len(re.findall(r"\nBph\d ", functions)) == 4 and len(re.findall(r"\nBd\d+ ", functions)) == 24
-    assert len(re.findall(r"\nVph\d ", sources)) == 4 and len(re.findall(r"\nVd\d+ ", sources)) == 24
-    assert "\nB" not in sources
-
-    def numbers(text):
-        return [float(word) for word in re.findall(r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?", text)]
-    assert numbers(functions.replace("Bph", "Vph").replace("Bd", "Vd")) == numbers(sources)
 
 
 def test_operating_point_deck_needs_a_tran_line():

@@ -214,26 +214,6 @@ def test_pwl_text_round_trip():
     assert np.allclose(np.reshape(numbers, (-1, 2)), points, rtol=1e-11, atol=0)
 
 
-def test_pwl_function_text_round_trip():
-    points = stimulus.pwl(stimulus.prbs7(40), 100e-12, 125e-12, 20e-12, 0.7)
-    lines = stimulus.pwl_function_text(points).splitlines()
-    assert lines[0] == "V = pwl(time,"
-    assert all(line.startswith("+") for line in lines[1:])
-    assert all(line.endswith(",") for line in lines[1:-1])
-    assert lines[-1].endswith(")")
-    numbers = [float(word) for line in lines[1:] for word in line[1:].replace(")", "").split(",") if word.strip()]
-    assert np.allclose(np.reshape(numbers, (-1, 2)), points, rtol=1e-11, atol=0)
-
-
-def test_pwl_function_text_held_level():
-    assert stimulus.pwl_function_text([(0.0, 0.7)]) == "V = 0.7"
-
-
-def test_pwl_function_text_without_points():
-    with pytest.raises(ValueError):
-        stimulus.pwl_function_text([])
-
-
 # ---------------------------------------------------------------- integer FFE
 SPAN30 = (1, 11, 21, 31)
 

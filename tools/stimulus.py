@@ -323,21 +323,3 @@ def pwl_text(points, per_line=4):
         lines.append("+ " + "  ".join(pairs[start:start + per_line]))
     lines.append("+ )")
     return "\n".join(lines)
-
-
-def pwl_function_text(points, per_line=4):
-    """B-source expression of the same PWL waveform, with '+' continuation lines.
-
-    A pwl() of time in a B-source sets no breakpoints, so the transient does
-    not restart with a small first-order step at every corner.
-    """
-    if not points:
-        raise ValueError("a PWL waveform needs at least one point")
-    if len(points) == 1:
-        return f"V = {points[0][1]:.12g}"
-    pairs = [f"{t:.12g},{v:.12g}" for t, v in points]
-    lines = ["V = pwl(time,"]
-    for start in range(0, len(pairs), per_line):
-        last = start + per_line >= len(pairs)
-        lines.append("+ " + ", ".join(pairs[start:start + per_line]) + (")" if last else ","))
-    return "\n".join(lines)
