@@ -146,7 +146,7 @@ Every figure below is from the schematic, or from the real-number model where th
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
 
-A lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bits) that reach the far end after the first 8 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The first lane's figures in the table came from a corrector sweep and taps from the channel's pulse, before the logic existed. The handover figures are those of the first pulse generator, which the lane uses.
+A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 168 symbols (336 bits) that reach the far end after the first 4 ns. The lane figures in the table come from the earlier 28 ns run, which compared 159 symbols (318 bits) after the first 8 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The first lane's figures in the table came from a corrector sweep and taps from the channel's pulse, before the logic existed. The handover figures are those of the first pulse generator, which the lane uses.
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The lane keeps the first pulse generator, and the row stays in signoff/pending.
 

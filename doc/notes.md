@@ -158,3 +158,21 @@ With the skewed pulse_and of entry 37 and without the cross capacitors, the fres
 
 ## 52. KLU lost the lane's operating point at ss
 With the first pulse generator back in the lane (commit 808b660), the lane's operating point at ss failed again with KLU, source stepping and the 1 Tohm shunt, while tt and ff reached their transient. In copies of that deck at ss, source stepping with the 1 Tohm shunt and the default sparse solver completed, and KLU failed with gmin stepping and with a 1 Gohm shunt. The lane deck now uses the default solver, which gives back the factor of 2 that KLU had saved (note 48), so the lane costs about as much as the 1 ps run with the largest step at 2 ps.
+
+## KLU operating point held from a default-solver run
+In copies of the lane deck at tt and ss (schematic), KLU's operating point failed even with a nodeset of every node taken from a default-solver operating point: the first Newton solve met a singular matrix at an internal node of the complementary retime and source stepping then failed. The pseudo-transient operating point (.optran) failed at ss as well. Held by .ic on every node of the lane, its drivers and its sources, with the supply network, the pad nodes and the channel left free, the same values gave KLU an operating point at once (under 9 CPU s at ss), and the far-end voltage, die supply and supply current at t = 0 agreed with the default solver's to eight digits. The lane bench now runs its deck to t = 0 with the default solver (30 to 56 CPU s) and holds the result through the KLU transient. With the phases and data as B-sources, which source stepping does not scale, that run failed at ss.
+
+## Lane run cost, attempt at 2 ps with KLU
+The 1 ps runs of the present deck (default solver, 28 ns, 8 ns skip, schematic), run side by side, took 3152.4, 2998.4 and 3191.2 CPU s at tt, ss and ff, with 0 errors in 318 bits, eye heights of 42.349, 43.369 and 38.898 mV and widths of 0.5628, 0.6026 and 0.5238 UI. With KLU on the held operating point, a largest step of 2 ps, reltol=2e-3, a stop of 25.6 ns and a skip of 4.5 ns, the lane at ss took 1421.5 CPU s (53.1 for the operating point), 0.474 of the 1 ps run, with 0 errors in 336 bits, 43.388 mV and 0.6017 UI. The figures held, but the cost missed the target of a third.
+
+## Breakpoint-free sources lost the data at ss
+Each corner of a PWL source is a breakpoint, after which the transient restarts with a small first-order step. In a 4 ns lane run at tt (KLU, 2 ps, schematic), the same phase and data waveforms as pwl() B-sources, which set no breakpoints, took 2011 time points and 7844 iterations instead of 2422 and 9056, and 213 instead of 228 CPU s. The 25.2 ns runs with them (KLU on the held operating point, 2 ps, reltol=2e-3, 4 ns skip) held the eye at tt and ff, 42.211 mV and 0.5638 UI in 1348.9 CPU s (0.428 of the 1 ps run) and 38.738 mV and 0.5241 UI in 1402.6 CPU s (0.440), with 0 errors in 338 bits. At ss the run ended with 56 errors, because from 15.57 ns on every switch gate of the lane departed from the 1 ps run at once, starting with lane 3 of slices 0 to 2. The PWL run at 2 ps matched the 1 ps run there, so some capture in the lane at ss sits close enough to its limit that the placement of the time points on the source edges decides it. Not fixed: the lane keeps PWL sources, and that capture at ss is still to be found.
+
+## Lane steps above 2 ps
+With B-sources and KLU, a largest step of 3 ps aborted with "Timestep too small" at 7.04 ns at tt, and with Gear integration at 2.67 ns. At 2.5 ps the 25.6 ns run at tt took 1035.4 CPU s (0.328 of the 1 ps run before the operating point's 50 CPU s) and gave 0 errors, 42.097 mV and 0.5640 UI, but at ss it lost the data from 15.57 ns as the 2 ps run with B-sources did. At ff, 2.5 ps aborted near 1.2 ns, and near 1.0 ns with reltol=5e-3, vntol=1e-5 and abstol=1e-9, each time after KLU singular-matrix warnings at internal drain nodes of the clock buffers and the pulse generators. pivrel=0.1 changed nothing. The lane keeps a largest step of 2 ps (schematic, copies of the lane deck).
+
+## Lane skip and run length at three corners
+On the waveforms of the 1 ps runs, the eye over 167 symbols after a skip of 3 ns closed to 30.08 mV at tt and 28.87 mV at ff, and from 3.5 ns on it held at 42.349 mV at tt and 38.814 mV and 0.5227 UI at ff (38.898 mV and 0.5238 UI with the 8 ns skip). At ss every skip from 2.65 to 8 ns gave 43.369 mV. The die supply is not what sets the skip: at ss its mean stays within 2 mV of its settled value from the first nanosecond, and its peak-to-peak falls from 4.6 mV in the second nanosecond to about 1 mV after 8 ns, because the lane draws 8.5 mA at the operating point and 10.8 mA on average. The lane now skips 4 ns and stops at 25.2 ns, which compares 168 symbols, a PRBS7 period and 41 more for the settling check, and the bench fails with fewer than 167.
+
+## Lane run cost with the settings kept
+The lane deck now runs KLU on the held operating point with a largest step of 2 ps, reltol=2e-3, PWL sources, a stop of 25.2 ns and a skip of 4 ns. In copies of that deck at tt and ss (schematic), run beside the final lane benches, it took 1377.6 and 1316.4 CPU s with the operating-point run (40.0 and 44.0 of them), 0.437 and 0.439 of the 1 ps runs, with 0 errors in 338 bits, 42.234 and 43.388 mV against 42.349 and 43.369 mV, and 0.5638 and 0.6017 UI against 0.5628 and 0.6026 UI. The figures hold to 0.12 mV and 0.001 UI, but the run costs about 0.44 of the 1 ps run, not the third that was the target. The larger steps that would reach it aborted or lost the data (entries above). The lane benches of commit e7ceb5d, run side by side at tt, ss and ff, met every lane row with 0 errors in 338 bits, eye heights of 42.234, 43.388 and 38.736 mV and widths of 0.5638, 0.6017 and 0.5234 UI, in 1607.3, 1531.5 and 1580.5 CPU s with the model steps.
