@@ -400,10 +400,9 @@ def trip_from_steps(steps):
     return (max(lows) + min(highs)) / 2
 
 
-def trip_control(comparators, vdd, span, steps):
+def trip_control(comparators, vdd, span, steps, edge=TRIP_EDGE, read=TRIP_READ):
     """Bisection of every comparator's preset difference, first with chop 0, then 1."""
     half = vdd / 2
-    edge = TRIP_EDGE
     lines = [".control", "set wr_singlescale"]
     for chop in (0, 1):
         lines.append(f"alterparam chop_level = {chop}")
@@ -419,7 +418,7 @@ def trip_control(comparators, vdd, span, steps):
             above, below = ("high", "low") if chop == 0 else ("low", "high")
             lines += [f"  meas tran plus{k} find v({comparator.sense_p}) at={edge:.6g}",
                       f"  meas tran minus{k} find v({comparator.sense_n}) at={edge:.6g}",
-                      f"  meas tran cmp{k} find v({comparator.cmp}) at={edge + TRIP_READ:.6g}",
+                      f"  meas tran cmp{k} find v({comparator.cmp}) at={edge + read:.6g}",
                       f"  echo trip_step {chop} $&step {k} $&plus{k} $&minus{k} $&cmp{k}",
                       f"  if cmp{k} > {half:.6g}",
                       f"    let {above}{k} = middle{k}",

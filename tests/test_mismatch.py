@@ -83,6 +83,49 @@ def test_netlist_carries_one_offset_a_device():
     assert text.splitlines()[-1] == ".ends bank_seed"
 
 
+# ---------------------------------------------------------------- groups
+GROUPED = ["Xone a b p n vb 0 bank", "Xtwo a b q m vb 0 pair weight=3"]
+
+
+def test_groups_keep_each_device_offset_in_its_own_subcircuit():
+    flat = flat_bank(GROUPED)
+    values = np.arange(1, 10) * 1e-3
+    text = mismatch.grouped_text(flat, values, [("first", ["Xone"], ["a", "b", "p", "n", "vb"]),
+                                                ("second", ["Xtwo"], ["a", "b", "q", "m", "vb"])],
+                                 "check")
+    lines = text.splitlines()
+    assert lines[1] == ".subckt first a b p n vb"
+    assert lines.index(".ends first") < lines.index(".subckt second a b q m vb")
+    first = lines[2:lines.index(".ends first")]
+    second = lines[lines.index(".subckt second a b q m vb") + 1:lines.index(".ends second")]
+    assert sum(line.startswith("N") for line in first) == 6
+    assert sum(line.startswith("N") for line in second) == 3
+    assert "NXtwo.tail" in second[2] and second[2].endswith("delvtrand=9.000000e-03")
+    assert "NXone.X1.a" in first[0] and first[0].endswith("delvtrand=1.000000e-03")
+    assert "RXone.load p n '100*rspread'" in first
+
+
+def test_a_net_shared_by_two_groups_must_be_a_port():
+    flat = flat_bank(GROUPED)
+    with pytest.raises(MismatchError, match="local to"):
+        mismatch.grouped_text(flat, np.zeros(9), [("first", ["Xone"], ["a", "b", "p", "n"]),
+                                                  ("second", ["Xtwo"], ["a", "b", "q", "m"])],
+                              "check")
+
+
+def test_an_element_outside_every_group_fails():
+    flat = flat_bank(GROUPED)
+    with pytest.raises(MismatchError, match="no group"):
+        mismatch.grouped_text(flat, np.zeros(9), [("first", ["Xone"], ["a", "b", "p", "n", "vb"])],
+                              "check")
+
+
+def test_groups_need_one_offset_a_device():
+    flat = flat_bank(GROUPED)
+    with pytest.raises(MismatchError):
+        mismatch.grouped_text(flat, np.zeros(8), [("all", ["Xone", "Xtwo"], [])], "check")
+
+
 # ---------------------------------------------------------------- seeds
 def test_same_seed_same_values_other_seed_other_values():
     devices = flat_bank().devices

@@ -335,6 +335,63 @@ def netlist_text(flat, values, title, subckt=None, ports=()):
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------- groups
+def _owner(name, instances):
+    body = name[1:]
+    owners = [instance for instance in instances if body.startswith(instance + SEPARATOR)]
+    return owners[0] if len(owners) == 1 else None
+
+
+def grouped_text(flat, values, groups, title):
+    """The flat netlist as one .subckt for each group of top instances.
+
+    groups is a list of (subckt name, top instance names, ports). A top-level
+    net that is not a port stays local to its group and may not appear in
+    another group. Every device and passive must fall in exactly one group,
+    and each device keeps its offset, so that a group can be instantiated
+    several times with the same mismatch.
+    """
+    if len(values) != len(flat.devices):
+        raise MismatchError(f"{len(values)} offsets for {len(flat.devices)} devices")
+    elements = [(device.name, f"{device.text} delvtrand={value:.6e}", device.text.split()[1:5])
+                for device, value in zip(flat.devices, values)]
+    elements += [(text.split()[0], text, text.split()[1:3]) for text in flat.others]
+
+    # owner of each element
+    named = {}
+    for subckt, instances, ports in groups:
+        for instance in instances:
+            if instance in named:
+                raise MismatchError(f"top instance {instance} is in two groups")
+            named[instance] = subckt
+    bodies = {subckt: [] for subckt, _, _ in groups}
+    local = {}
+    port_sets = {subckt: {port.lower() for port in ports} for subckt, _, ports in groups}
+    for name, text, nodes in elements:
+        owner = _owner(name, list(named))
+        if owner is None:
+            raise MismatchError(f"{name} belongs to no group")
+        subckt = named[owner]
+        bodies[subckt].append(text)
+        for node in nodes:
+            inside = any(node.startswith(instance + SEPARATOR)
+                         for instance, group in named.items() if group == subckt)
+            if inside or node.lower() in GROUNDS or node.lower() in port_sets[subckt]:
+                continue
+            if local.setdefault(node.lower(), subckt) != subckt:
+                raise MismatchError(f"net {node} is local to {local[node.lower()]} and {subckt}; "
+                                    "make it a port of both")
+
+    lines = [f"* {title}"]
+    for subckt, _, ports in groups:
+        if not bodies[subckt]:
+            raise MismatchError(f"group {subckt} holds no element")
+        lines.append(f".subckt {subckt} {' '.join(ports)}")
+        lines += bodies[subckt]
+        lines.append(f".ends {subckt}")
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
