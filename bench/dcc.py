@@ -2,14 +2,6 @@
 # ----------------------------------------------------------------------------
 # dcc.py  Duty correction and UI widths over mismatch seeds
 # ----------------------------------------------------------------------------
-"""Corrector bench: the duty loops' codes and the 48 windows of each seed.
-
-Per seed the corrector's duty at two codes, both chopped trip points of
-each phase's comparator, the logic's two searches on the model with those
-figures, and one transient of the clock path and pulse generators at the
-codes that the logic loaded.
-"""
-
 import math
 import re
 import sys
@@ -296,12 +288,10 @@ def trip_parts(flat, seeds):
 
 def _subckts(text, names):
     """The named .subckt blocks of a netlist text."""
-    blocks = re.findall(r"^\.subckt (\S+) .*?^\.ends \1$", text, re.M | re.S)
-    found = {}
-    for match in re.finditer(r"^\.subckt (\S+) .*?^\.ends \1$", text, re.M | re.S):
-        found[match.group(1)] = match.group(0)
+    found = {match.group(1): match.group(0)
+             for match in re.finditer(r"^\.subckt (\S+) .*?^\.ends \1$", text, re.M | re.S)}
     missing = [name for name in names if name not in found]
-    if missing or not blocks:
+    if missing:
         raise BenchError(f"the part lacks {', '.join(missing)}")
     return "\n".join(found[name] for name in names)
 

@@ -237,3 +237,12 @@ def test_raw_outputs_follow_the_chop_state():
 def test_raw_outputs_need_both_chop_states():
     with pytest.raises(BenchError, match="chop"):
         dcc.raw_outputs("trip_step 0 0 0 0.36 0.34 0.7\n", VDD)
+
+
+# ---------------------------------------------------------------- part text
+def test_subcircuits_are_picked_by_name_and_a_missing_one_fails():
+    text = ".subckt clocks a b\nNa a b 0 0 nmos_slvt nfin=8\n.ends clocks\n" \
+           ".subckt pulses a\nNb a a 0 0 nmos_slvt nfin=8\n.ends pulses\n"
+    assert dcc._subckts(text, ["pulses"]) == ".subckt pulses a\nNb a a 0 0 nmos_slvt nfin=8\n.ends pulses"
+    with pytest.raises(BenchError, match="senses"):
+        dcc._subckts(text, ["clocks", "senses"])
