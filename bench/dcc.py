@@ -35,6 +35,7 @@ INPUT_DUTY     = benchdeck.INPUT_DUTY
 SOURCE_EDGE    = benchdeck.SOURCE_EDGE
 PHASE_START    = benchdeck.PHASE_START
 MAX_STEP       = 2e-12            # ideal sources only, no kit cell in these decks
+FALLBACK_STEP  = 1e-12            # once more at this step after an abort
 SLICE_DECK     = ROOT / "bench" / "dcc_slice.sp"
 
 # Corrector duty run: every phase rises at DUTY_EDGE and is read on its
@@ -180,21 +181,35 @@ def write_nets(env, folder):
     (Path(folder) / "dcc_nets.spice").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(env, folder, name):
-    """Run bench/NAME.sp in folder; its log text and CPU seconds."""
+def run_deck(env, folder, name, write, marker=None):
+    """Write the stimulus for a largest step and run bench/NAME.sp in folder.
+
+    ASAP7 devices abort at scattered time steps (a time step too small), so
+    an aborted run is run once more at FALLBACK_STEP. Returns the log text,
+    the CPU seconds of every attempt and the step that finished.
+    """
     before = benchdeck.cpu_seconds()
-    text = benchdeck.run_ngspice(ROOT / "bench" / f"{name}.sp", folder, f"{name}_done")
-    return text, benchdeck.cpu_seconds() - before
+    for step in (MAX_STEP, FALLBACK_STEP):
+        write(step)
+        try:
+            text = benchdeck.run_ngspice(ROOT / "bench" / f"{name}.sp", folder,
+                                         marker or f"{name}_done")
+            return text, benchdeck.cpu_seconds() - before, step
+        except measure.MeasureError as error:
+            if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
+                raise
+            print(f"dcc.py: {name} in {Path(folder).name} aborted at a largest step of "
+                  f"{step * 1e12:g} ps, run again at {FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)
 
 
 # ---------------------------------------------------------------- windows run
-def write_windows(env, folder, part, codes, load, weights, skew=0.0):
+def write_windows(env, folder, part, codes, load, weights, skew=0.0, max_step=MAX_STEP):
     """Part and stimulus of one windows run; skew delays input phase SKEW_PHASE."""
     folder = Path(folder)
     vdd = env["vdd"]
     stop = WINDOW_STOP
     (folder / "dcc_windows_part.spice").write_text(part)
-    lines = [f".param stop={stop:.6e} max_step={MAX_STEP:.6e}",
+    lines = [f".param stop={stop:.6e} max_step={max_step:.6e}",
              f".param flop_load={load['phase_flops']:.6e} select_load={load['select_load']:.6e}",
              ".param " + " ".join(f"weight{index}={weight}" for index, weight in enumerate(weights))]
     for phase in range(PHASES):
@@ -215,12 +230,12 @@ def windows_part(flat, seed):
 
 
 def run_windows(env, folder, part, codes, load, weights, skew=0.0):
-    """One windows run: ({gate: width}, {phase: high time}) in seconds, and CPU seconds."""
+    """One windows run: {gate: width} and {phase: high time} (s), CPU seconds and the step."""
     folder = Path(folder)
-    write_windows(env, folder, part, codes, load, weights, skew)
-    _, seconds = run_deck(env, folder, "dcc_windows")
+    _, seconds, step = run_deck(env, folder, "dcc_windows", lambda step: write_windows(
+        env, folder, part, codes, load, weights, skew, step))
     data = read_windows(folder, WINDOW_STOP)
-    return window_widths(data, env["vdd"]), phase_highs(data, env["vdd"]), seconds
+    return window_widths(data, env["vdd"]), phase_highs(data, env["vdd"]), seconds, step
 
 
 def read_windows(folder, stop):
@@ -296,7 +311,7 @@ def _subckts(text, names):
     return "\n".join(found[name] for name in names)
 
 
-def write_trip(env, folder, flat, seeds):
+def write_trip(env, folder, flat, seeds, max_step=MAX_STEP):
     """Parts and stimulus of the bisection; the comparators it measures."""
     folder = Path(folder)
     vdd = env["vdd"]
@@ -313,25 +328,25 @@ def write_trip(env, folder, flat, seeds):
         lines.append(comparator.ic_line(found.presets(f"vdd/2+delta{k}/2", f"vdd/2-delta{k}/2")))
     # The run starts from the presets and zero elsewhere, as no operating
     # point is solved; the comparators settle well before the edge.
-    lines.append(f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g} uic")
+    lines.append(f".tran 1p {stop:.6g} 0 {max_step:.6g} uic")
     lines += comparator.trip_control(comparators, vdd, TRIP_SPAN, TRIP_STEPS, TRIP_EDGE, TRIP_READ)
     (folder / "dcc_trip_stimulus.spice").write_text("\n".join(lines) + "\n")
     return comparators
 
 
 def measure_trips(env, folder, flat, seeds):
-    """{(seed, phase): (trip chop 0, trip chop 1)} in volts, the raw decisions and CPU seconds."""
+    """{(seed, phase): (trip chop 0, trip chop 1)} in volts, the raw decisions, CPU seconds, step."""
     folder = Path(folder)
-    comparators = write_trip(env, folder, flat, seeds)
-    before = benchdeck.cpu_seconds()
-    text = benchdeck.run_ngspice(ROOT / "bench" / "dcc_trip.sp", folder, comparator.MARKER)
-    seconds = benchdeck.cpu_seconds() - before
+    comparators = trip_comparators(seeds)
+    text, seconds, step = run_deck(env, folder, "dcc_trip",
+                                   lambda step: write_trip(env, folder, flat, seeds, step),
+                                   comparator.MARKER)
     steps = comparator.parse_steps(text, len(comparators), TRIP_STEPS, env["vdd"])
     trips = {}
     for k, found in enumerate(comparators):
         seed, phase = (int(word) for word in found.name.split("_"))
         trips[(seed, phase)] = tuple(comparator.trip_from_steps(steps[(k, chop)]) for chop in (0, 1))
-    return trips, raw_outputs(text, env["vdd"]), seconds
+    return trips, raw_outputs(text, env["vdd"]), seconds, step
 
 
 # ---------------------------------------------------------------- duty run
@@ -344,7 +359,11 @@ def duty_copies(seeds):
     return copies
 
 
-def write_duty(env, folder, flat, seeds, load):
+def duty_outputs(seeds):
+    return [f"{label}_ph{phase}" for label, _, _ in duty_copies(seeds) for phase in range(PHASES)]
+
+
+def write_duty(env, folder, flat, seeds, load, max_step=MAX_STEP):
     folder = Path(folder)
     vdd = env["vdd"]
     parts = [f"* clock paths of seeds {', '.join(str(seed) for seed in seeds)}"]
@@ -352,10 +371,9 @@ def write_duty(env, folder, flat, seeds, load):
         parts.append(_subckts(part_text(flat, seed, seed_suffix(seed)), [f"clocks{seed_suffix(seed)}"]))
     (folder / "dcc_duty_parts.spice").write_text("\n".join(parts) + "\n")
 
-    lines = [f".param stop={DUTY_STOP:.6e} max_step={MAX_STEP:.6e}",
+    lines = [f".param stop={DUTY_STOP:.6e} max_step={max_step:.6e}",
              f".param phase_load={load['phase_load']:.6e} select_load={load['select_load']:.6e}",
              benchdeck.pwl_source("phase", "phin", phase_points(vdd, DUTY_STOP, DUTY_EDGE))]
-    outputs = []
     for label, subckt, codes in duty_copies(seeds):
         nets = [f"{label}_ph{phase}" for phase in range(PHASES)]
         bits = ["vdd" if code >> bit & 1 else "0" for code in codes for bit in range(CODE_BITS)]
@@ -364,12 +382,11 @@ def write_duty(env, folder, flat, seeds, load):
             lines.append("+ " + " ".join(bits[phase * CODE_BITS:(phase + 1) * CODE_BITS]))
         lines.append(f"+ vdd vdd {' '.join(nets)} {label}_cksel {label}_cklogic vdd 0 {subckt}")
         lines.append(f"X{label}_loads {' '.join(nets)} {label}_cksel {label}_cklogic 0 duty_loads")
-        outputs += nets
+    outputs = duty_outputs(seeds)
     for start in range(0, len(outputs), 8):
         lines.append((".save " if start == 0 else "+ ")
                      + " ".join(f"v({net})" for net in outputs[start:start + 8]))
     (folder / "dcc_duty_stimulus.spice").write_text("\n".join(lines) + "\n")
-    return outputs
 
 
 def read_duty(folder, vdd, seeds, outputs):
@@ -543,23 +560,30 @@ def run_seeds(env, nominal, seeds):
         (workdir / name).mkdir(exist_ok=True)
         write_nets(env, workdir / name)
 
+    steps = []
+
     # corrector duty, nominal and per seed
-    outputs = write_duty(env, workdir / "duty", flat, seeds, load)
-    _, seconds["duty"] = run_deck(env, workdir / "duty", "dcc_duty")
+    outputs = duty_outputs(seeds)
+    _, seconds["duty"], step = run_deck(env, workdir / "duty", "dcc_duty", lambda step: write_duty(
+        env, workdir / "duty", flat, seeds, load, step))
+    steps.append(step)
     duty = read_duty(workdir / "duty", vdd, seeds, outputs)
     table, measured, code0_duties = nominal_table(duty)
     half, _ = model_blocks.code_for_half(np.mean(code0_duties), table)
 
     # nominal windows at the nominal 50 % code, with and without skew
     plain = windows_part(flat, None)
-    widths, highs, seconds["nominal"] = run_windows(env, workdir / "windows", plain,
-                                                    (half,) * PHASES, load, weights)
+    widths, highs, seconds["nominal"], step = run_windows(env, workdir / "windows", plain,
+                                                          (half,) * PHASES, load, weights)
+    steps.append(step)
     bias = load_bias(highs, code0_duties, table, half)
-    skewed, _, seconds["skew"] = run_windows(env, workdir / "windows", plain, (half,) * PHASES,
-                                             load, weights, SKEW)
+    skewed, _, seconds["skew"], step = run_windows(env, workdir / "windows", plain,
+                                                   (half,) * PHASES, load, weights, SKEW)
+    steps.append(step)
 
     # trip points
-    trips, raw, seconds["trip"] = measure_trips(env, workdir / "trip", flat, seeds)
+    trips, raw, seconds["trip"], step = measure_trips(env, workdir / "trip", flat, seeds)
+    steps.append(step)
 
     # the logic's searches on the model
     before = benchdeck.cpu_seconds()
@@ -576,17 +600,19 @@ def run_seeds(env, nominal, seeds):
     # windows at the loaded codes
     seconds["windows"] = 0.0
     for seed in seeds:
-        found_widths, found_highs, spent = run_windows(env, workdir / "windows",
-                                                       windows_part(flat, seed),
-                                                       results[seed]["bringup"]["codes"], load,
-                                                       weights)
+        found_widths, found_highs, spent, step = run_windows(env, workdir / "windows",
+                                                             windows_part(flat, seed),
+                                                             results[seed]["bringup"]["codes"],
+                                                             load, weights)
         results[seed].update(widths=found_widths, highs=found_highs)
         seconds["windows"] += spent
+        steps.append(step)
 
     offsets = np.concatenate([mismatch.draw(flat.devices, seed) for seed in seeds])
     return {"flat": flat, "table": table, "measured": measured, "code0_duties": code0_duties,
             "half": half, "bias": bias, "nominal_widths": widths, "skewed": skewed,
             "trips": trips, "raw": raw, "results": results, "seconds": seconds,
+            "fallbacks": sum(step != MAX_STEP for step in steps),
             "sigma": mismatch.one_fin_sigma(flat.devices * len(seeds), offsets)}
 
 
@@ -666,6 +692,7 @@ def summary_figures(found, seeds):
             f"{lane_change(found['skewed'], reference, SKEW_PHASE) * 1e12:.3f}",
         "skew_lane_closed_change_ps":
             f"{lane_change(found['skewed'], reference, (SKEW_PHASE + 1) % PHASES) * 1e12:.3f}",
+        "runs_at_fallback_step":    f"{found['fallbacks']}",
         "devices_per_seed":         f"{len(found['flat'].devices)}",
         "offset_sigma_1fin_mv":     f"{found['sigma'] * 1e3:.2f}",
     })

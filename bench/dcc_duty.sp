@@ -34,7 +34,9 @@ Cwire_cksel cksel vss 'cwire*cspread'
 * ---------------------------------------------------------------- run
 * All inputs switch together from one ideal source, and each phase is read
 * on its first high pulse, so one cycle of the slowest code bounds the run.
-.options noinit noopiter gminsteps=0
+* KLU takes the operating point of the 29 copies in a tenth of the time of
+* the default solver.
+.options noinit noopiter gminsteps=0 klu
 .tran 1p {stop} 0 {max_step}
 
 .control

@@ -246,3 +246,38 @@ def test_subcircuits_are_picked_by_name_and_a_missing_one_fails():
     assert dcc._subckts(text, ["pulses"]) == ".subckt pulses a\nNb a a 0 0 nmos_slvt nfin=8\n.ends pulses"
     with pytest.raises(BenchError, match="senses"):
         dcc._subckts(text, ["clocks", "senses"])
+
+
+# ---------------------------------------------------------------- runs
+def test_an_aborted_run_is_run_once_more_at_the_fallback_step(monkeypatch, tmp_path):
+    written, calls = [], []
+
+    def fake_run(deck, folder, marker):
+        calls.append(marker)
+        if len(calls) == 1:
+            raise measure.MeasureError("doAnalyses: TRAN:  Timestep too small; time = 1.19e-10")
+        return "done"
+
+    monkeypatch.setattr(dcc.benchdeck, "run_ngspice", fake_run)
+    text, _, step = dcc.run_deck({}, tmp_path, "dcc_windows", written.append)
+    assert (text, step) == ("done", dcc.FALLBACK_STEP)
+    assert written == [dcc.MAX_STEP, dcc.FALLBACK_STEP]
+    assert calls == ["dcc_windows_done"] * 2
+
+
+def test_a_second_abort_or_another_error_fails(monkeypatch, tmp_path):
+    def aborts(deck, folder, marker):
+        raise measure.MeasureError("Timestep too small")
+
+    monkeypatch.setattr(dcc.benchdeck, "run_ngspice", aborts)
+    with pytest.raises(measure.MeasureError):
+        dcc.run_deck({}, tmp_path, "dcc_windows", lambda step: None)
+
+    def fails(deck, folder, marker):
+        raise measure.MeasureError("the run did not reach its end marker")
+
+    written = []
+    monkeypatch.setattr(dcc.benchdeck, "run_ngspice", fails)
+    with pytest.raises(measure.MeasureError, match="end marker"):
+        dcc.run_deck({}, tmp_path, "dcc_windows", written.append)
+    assert written == [dcc.MAX_STEP]
