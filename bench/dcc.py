@@ -195,8 +195,10 @@ def run_deck(env, folder, name, write, marker=None):
             text = benchdeck.run_ngspice(ROOT / "bench" / f"{name}.sp", folder,
                                          marker or f"{name}_done")
             return text, benchdeck.cpu_seconds() - before, step
-        except measure.MeasureError as error:
-            if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
+        except (BenchError, measure.MeasureError):
+            log = Path(folder) / f"{name}.log"
+            aborted = log.is_file() and "timestep too small" in log.read_text().lower()
+            if step == FALLBACK_STEP or not aborted:
                 raise
             print(f"dcc.py: {name} in {Path(folder).name} aborted at a largest step of "
                   f"{step * 1e12:g} ps, run again at {FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)

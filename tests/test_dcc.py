@@ -255,7 +255,9 @@ def test_an_aborted_run_is_run_once_more_at_the_fallback_step(monkeypatch, tmp_p
     def fake_run(deck, folder, marker):
         calls.append(marker)
         if len(calls) == 1:
-            raise measure.MeasureError("doAnalyses: TRAN:  Timestep too small; time = 1.19e-10")
+            (tmp_path / "dcc_windows.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise BenchError("ngspice exited 1")
+        (tmp_path / "dcc_windows.log").write_text("dcc_windows_done\n")
         return "done"
 
     monkeypatch.setattr(dcc.benchdeck, "run_ngspice", fake_run)
@@ -267,13 +269,15 @@ def test_an_aborted_run_is_run_once_more_at_the_fallback_step(monkeypatch, tmp_p
 
 def test_a_second_abort_or_another_error_fails(monkeypatch, tmp_path):
     def aborts(deck, folder, marker):
-        raise measure.MeasureError("Timestep too small")
+        (tmp_path / "dcc_windows.log").write_text("Timestep too small\n")
+        raise measure.MeasureError("ngspice reported 1 failure line(s)")
 
     monkeypatch.setattr(dcc.benchdeck, "run_ngspice", aborts)
     with pytest.raises(measure.MeasureError):
         dcc.run_deck({}, tmp_path, "dcc_windows", lambda step: None)
 
     def fails(deck, folder, marker):
+        (tmp_path / "dcc_windows.log").write_text("no end\n")
         raise measure.MeasureError("the run did not reach its end marker")
 
     written = []
