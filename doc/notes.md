@@ -168,3 +168,18 @@ The dac bench (schematic, commit 28e1c5e) reads 5.585, 5.577 and 5.557 dB at tt,
 
 ## 55. A doubled DAC bias current passes every dac row
 The first fault tried for the dac bench halved the replica tail of dac_bias (16 to 8 fins). In a patched copy at ff the full-scale swing rose from 347 to 435 mV to 614 to 679 mV over the seeds, but the trimmed RLM stayed at 0.965 and the de-emphasis at 5.475 dB, worst of 20 seeds (dac bench, schematic). Both figures are ratios, and the outer codes compress only a little: in seed 1 the step from code 30 to 31 was 8 % smaller than the step from code 15 to 16, against 1 % without the fault. No row of the dac bench judges the swing, so such a slip reaches only the lane's eye rows. The planted fault is a slice weight instead, which the trim cannot hide. A project row on the smallest full-scale swing over the seeds would catch a bias error within the dac bench's few CPU minutes.
+
+## Corrector duty read long against the lane's loads
+The first dcc bench run (two seeds at tt, schematic) aimed the logic's searches at the duty that the corrector copies read, where each phase drives six slices' gates and retimes as capacitors and the four phases switch together. In the windows run at the codes the logic loaded, every phase came out 0.9 to 2.3 ps short of 250 ps, the windows ran from 122.3 to 127.5 ps, and the worst spread was 5.21 ps. At the nominal 50 % code the windows run reads the four phases 1.04, 1.61, 1.62 and 1.06 ps shorter than the duty run at tt. The real AND gates load a phase differently on its two edges, and by an amount that depends on where the gate's other phase is at that moment, which differs from phase to phase. The bench now takes this load bias per phase from one nominal windows run and adds it to every seed's fit. Over the same two seeds the residual duty then stayed within 0.94 ps and the worst spread was 3.57 ps. In the lane the loop senses the loaded phase itself, so the bias is the bench's error and not the circuit's.
+
+## Trip runs and their operating point
+With the clock decks' options (no initial iteration, no gmin stepping), the trip deck's operating point with the sense nodes preset by .ic failed in source stepping. With the default options it took about 480 iterations, more than the transient after it. The trip runs now start from the presets with no operating point (uic), and the comparators settle in the 30 ps before cmp_clk rises. A trip is the difference read at the edge, so the settling does not enter it, and trip points moved by at most 0.36 mV against runs with an operating point, within the 0.4 mV step of the bisection (dcc bench scratch runs at tt, schematic). KLU broke the trip runs (no decision was read), so the trip deck keeps the default solver.
+
+## Windows run time step
+At a largest step of 4 ps the windows run aborted on a time step too small in dcc_buf. At 3 ps it completed but moved a window by up to 0.65 ps against a 1 ps run, and at 2 ps by up to 0.18 ps (seed 1 at code 84, tt, schematic), so the deck uses 2 ps with ideal input sources. In the first full run at ff the nominal windows run aborted at 2 ps as well (119 ps, dcc_buf ramp node), and the bench stopped. A run that aborts on a time step too small is now run once more at 1 ps, and the bench prints how many runs needed it (runs_at_fallback_step).
+
+## First edges after the operating point
+In a windows run of three cycles (seed 1, tt, schematic), the first rise of phase 1 came 0.35 ps early and that of phase 2 0.16 ps late, against the rises after them. Both phases sit low at the operating point, and some node of the path has not reached the state that a 275 ps low leaves. Phases that sit high at the operating point gave first edges within 0.02 ps of the later ones. The bench reads each gate on its first pulse that rises after 340 ps, which leaves only settled edges, and later cycles move a window by less than 0.07 ps.
+
+## dcc bench cost over its aim
+The dcc bench was aimed at about 8 CPU minutes a corner. Its first full runs (commit 9066e6a, tt and ss side by side on a machine that other runs also loaded, schematic) took 795 and 880 CPU s, of which the corrector copies took 183 and 316 s: the 29 clock paths make one large matrix, and the default solver spent about 60 s of the operating point on it. With KLU the same deck took 106 s at ss and 107 s at tt, with the same duties to within 6 ns of time, so the duty deck now uses KLU. The trip deck failed with KLU (note above), and the windows deck spends 90 % of its time loading the devices, where the solver does not help. A nodeset from the first windows run did not shorten the later operating points. The final runs took 685, 630 and 763 CPU s at tt, ss and ff (dcc bench, schematic, commit 8774525, tt at 4714d9c), still loaded by other runs. The twelve windows runs are about 300 s of it at 25 to 32 s each, and the trip bisection about 125 s. A shorter windows run would need the phases' high times read on pulses that end before 1 ns, and a coarser bisection (7 steps, 0.8 mV) would save about 15 s. Neither was done.
