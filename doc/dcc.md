@@ -28,9 +28,9 @@ The duty run loads each phase with capacitors and switches the four phases toget
 
 ### Trip points and searches
 
-The trip runs use comparator.py's bisection, with all 40 comparators of the ten seeds in one deck. Each run presets both poles of every sense by .ic, fires cmp_clk once at 30 ps and reads the raw cmp 150 ps later, eight steps from ±51.2 mV to 0.4 mV in each chop state. cmp_clk and chop come from ideal inversions of the bisection's sources. A trip is the sense difference at the edge where the decision, cmp XOR chop, flips. The runs start from the presets without an operating point, so the comparators settle in the first 30 ps, and the difference is read at the edge after that.
+The trip runs use comparator.py's bisection, with all 40 comparators of the ten seeds in one deck. Each run presets both poles of every sense by .ic, fires cmp_clk once at 30 ps and reads the raw cmp 150 ps later, eight steps from ±51.2 mV to 0.4 mV in each chop state. cmp_clk and chop come from ideal inversions of the bisection's sources. A trip is the sense difference at the edge where the decision, cmp XOR chop, flips. The runs start from the presets without an operating point, so the comparators settle in the first 30 ps, and the difference is read at the edge after that. Because the poles are preset, a trip leaves out what the sense's own inverter does to the averages. Its offsets act only in the windows run, where the sense is a load.
 
-Each seed's parameter file holds its corrector and both trip points of each phase. The sense time constant, the DAC levels and the far-end step come from the nominal block runs at the corner, as they do not differ by seed, and the supply ripple is off. tx_logic then runs bring-up from reset on tx_model in Icarus with the reset settings (settle 16 word clocks).
+Each seed's parameter file holds its corrector and both trip points of each phase. The sense time constant comes from the nominal run, as the sense's resistors and capacitors carry no mismatch. The DAC levels and the far-end step play no part in bring-up and come from the nominal block runs at the corner, and the supply ripple is off. tx_logic then runs bring-up from reset on tx_model in Icarus with the reset settings (settle 16 word clocks).
 
 ### Windows
 
@@ -66,7 +66,7 @@ Worst of 10 seeds at each corner, dcc bench, schematic, commit 8774525 (tt at 47
 | CPU seconds: blocks, duty, nominal and skew, trip, logic, windows | 43, 102, 60, 133, 23, 322 | 44, 105, 62, 120, 17, 282 | 49, 100, 100, 124, 17, 373 | |
 | CPU seconds (cpu_seconds) | 685 | 630 | 763 | |
 
-The row is met at every corner, but the worst seed at ss is 1.1 ps past the plan's 5 ps budget. Three parts add up in it. Without mismatch the windows are already 1 to 2 ps wider than 125 ps at vdd/2, the pulse generator's own offset, and they differ with the weight of the DAC cell that each slice drives (in seed 10 the slices' mean windows fall by 0.6 ps from weight 1 to weight 8), which gives the nominal spread of 1.3 to 2.6 ps. Mismatch then moves the rising edges of the four phase paths apart, which the loops cannot see, because each loop sets a duty and a late rising edge takes its falling edge along. In seed 10 at ss the four paths rise 86.3, 87.7, 89.1 and 87.6 ps after their inputs, 2.75 ps apart. Phase 2 is the latest, so lane 2, which it opens, narrows and lane 3, which it closes, widens: the lane means are 128.48, 124.55, 124.69 and 129.05 ps. The residual duty adds at most 1.1 ps. The skew case shows the same mechanism on the nominal part, where 5 ps on phase 1 takes about 5 ps off lane 1 and adds it to lane 2.
+The row is met at every corner, but the worst seed at ss is 1.1 ps past the plan's 5 ps budget. Three parts add up in it. Without mismatch the windows are already 1 to 2 ps wider than 125 ps at vdd/2, the pulse generator's own offset, and they differ with the weight of the DAC cell that each slice drives (in seed 10 the slices' mean windows fall by 0.6 ps from weight 1 to weight 8), which gives the nominal spread of 1.3 to 2.6 ps. Mismatch then moves the rising edges of the four phase paths apart, which the loops cannot see, because each loop sets a duty and a late rising edge takes its falling edge along. In seed 10 at ss the four paths rise 86.3, 87.7, 89.1 and 87.6 ps after their inputs, 2.75 ps apart. The window of lane i lasts its nominal width plus the delay of path i+3 less that of path i, so lanes 0 and 3 widen by about 1.4 ps and lanes 1 and 2 narrow by as much: the lane means are 128.48, 124.55, 124.69 and 129.05 ps. The residual duty adds at most 1.1 ps. The skew case shows the same mechanism on the nominal part, where 5 ps on phase 1 takes about 5 ps off lane 1 and adds it to lane 2.
 
 The two chopped codes lie up to 20 codes apart, as the comparators' offsets (8.3 to 8.6 mV sigma over the 40 comparators) put the two searches several codes off in opposite directions. The trip points of the two chop states are not exact mirror images, and their sum lies between −2.8 and 3.3 mV, which moves the loaded mean by up to about 0.7 code. The loaded code lies from 1.3 codes below to 0.7 codes above the 50 % code on transistors, 0.3 codes below on average, because each successive-approximation search ends on the code below its crossing and the rounding of the loaded mean gives back only half of that. These two account for the residual duties of up to 1.1 ps.
 
