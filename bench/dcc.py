@@ -234,6 +234,7 @@ def windows_part(flat, seed):
 def run_windows(env, folder, part, codes, load, weights, skew=0.0):
     """One windows run: {gate: width} and {phase: high time} (s), CPU seconds and the step."""
     folder = Path(folder)
+    (folder / "dcc_windows.dat").unlink(missing_ok=True)
     _, seconds, step = run_deck(env, folder, "dcc_windows", lambda step: write_windows(
         env, folder, part, codes, load, weights, skew, step))
     data = read_windows(folder, WINDOW_STOP)
@@ -566,6 +567,7 @@ def run_seeds(env, nominal, seeds):
 
     # corrector duty, nominal and per seed
     outputs = duty_outputs(seeds)
+    (workdir / "duty" / "dcc_duty.dat").unlink(missing_ok=True)
     _, seconds["duty"], step = run_deck(env, workdir / "duty", "dcc_duty", lambda step: write_duty(
         env, workdir / "duty", flat, seeds, load, step))
     steps.append(step)
