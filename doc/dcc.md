@@ -1,6 +1,6 @@
 # Duty correction and UI widths
 
-This section covers the four duty loops with mismatch: the corrector's range and step, the chopped trip points of each phase's comparator, the codes that the logic's searches load, and the widths of the 48 windows at the DAC switch gates. Every figure comes from the dcc bench on the schematic (dcc_buf, clk_buf, clk_mux4, pulse_and, duty_sense, strongarm, dac_cell, dac_bias and tspc_dff xschem leaves, the hand-written clock_path and term_pad levels), commit 8774525 (tt at 4714d9c, which differs only in how an aborted run is detected, and had no aborted run).
+This section covers the four duty loops with mismatch: the corrector's range and step, the chopped trip points of each phase's comparator, the codes that the logic's searches load, and the widths of the 48 windows at the DAC switch gates. Every figure comes from the dcc bench on the schematic (dcc_buf, clk_buf, clk_mux4, pulse_and, duty_sense, strongarm, dac_cell, dac_bias and tspc_dff xschem leaves, the hand-written clock_path and term_pad levels), commit 2d9b0cb.
 
 ## What the bench measures
 
@@ -38,7 +38,7 @@ The windows deck holds the seed's clock path, the window and gate ANDs of six sl
 
 ## Results
 
-Worst of 10 seeds at each corner, dcc bench, schematic, commit 8774525 (tt at 4714d9c).
+Worst of 10 seeds at each corner, dcc bench, schematic, commit 2d9b0cb.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ Worst of 10 seeds at each corner, dcc bench, schematic, commit 8774525 (tt at 47
 | Phase 1 late by 5 ps: spread | 10.030 ps | 10.111 ps | 10.094 ps | reported (DR-6) |
 | Phase 1 late by 5 ps: lane 1 and lane 2 width change | −4.68, +5.14 ps | −4.67, +5.24 ps | −4.96, +5.01 ps | |
 | Runs again at 1 ps after an abort | 0 | 0 | 2 | |
-| CPU seconds: blocks, duty, nominal and skew, trip, logic, windows | 43, 102, 60, 133, 23, 322 | 44, 105, 62, 120, 17, 282 | 49, 100, 100, 124, 17, 373 | |
-| CPU seconds (cpu_seconds) | 685 | 630 | 763 | |
+| CPU seconds: blocks, duty, nominal and skew, trip, logic, windows | 31, 75, 43, 105, 17, 260 | 35, 82, 45, 106, 15, 227 | 33, 81, 81, 111, 15, 294 | |
+| CPU seconds (cpu_seconds) | 531 | 511 | 618 | |
 
 The row is met at every corner, but the worst seed at ss is 1.1 ps past the plan's 5 ps budget. Three parts add up in it. Without mismatch the windows are already 1 to 2 ps wider than 125 ps at vdd/2, the pulse generator's own offset, and they differ with the weight of the DAC cell that each slice drives (in seed 10 the slices' mean windows fall by 0.6 ps from weight 1 to weight 8), which gives the nominal spread of 1.3 to 2.6 ps. Mismatch then moves the rising edges of the four phase paths apart, which the loops cannot see, because each loop sets a duty and a late rising edge takes its falling edge along. In seed 10 at ss the four paths rise 86.3, 87.7, 89.1 and 87.6 ps after their inputs, 2.75 ps apart. The window of lane i lasts its nominal width plus the delay of path i+3 less that of path i, so lanes 0 and 3 widen by about 1.4 ps and lanes 1 and 2 narrow by as much: the lane means are 128.48, 124.55, 124.69 and 129.05 ps. The residual duty adds at most 1.1 ps. The skew case shows the same mechanism on the nominal part, where 5 ps on phase 1 takes about 5 ps off lane 1 and adds it to lane 2.
 
@@ -72,7 +72,7 @@ The two chopped codes lie up to 20 codes apart, as the comparators' offsets (8.3
 
 The corrector's range holds 50 % at every corner with the 45 % input. At ff it leaves 16.1 codes for a 42 % input and 9.6 codes for a 56 % input, both above the 8 codes of headroom that the plan asks for, and the worst step at ss is 1.035 ps against 1.2 ps. The raw comparator output reads high with the sense above its trip in chop 0 and low in chop 1 on all 40 comparators.
 
-The CPU seconds were taken with other runs loading the machine (a load average near 9 on 8 cores), which slows every run. The bench costs 11 to 13 CPU minutes a corner there, over the 8 CPU minutes it was aimed at and the 10 CPU minutes a corner of the plan's CI table. The twelve windows runs are half of it.
+The bench costs 8.5 to 10.3 CPU minutes a corner on this machine, which other runs shared, close to the 8 CPU minutes it was aimed at and within the 10 CPU minutes a corner of the plan's CI table. The twelve windows runs are about half of it, and at ff two of them ran again at 1 ps after an abort.
 
 ## Printed figures
 
