@@ -72,7 +72,7 @@ The two chopped codes lie up to 20 codes apart, as the comparators' offsets (8.3
 
 The corrector's range holds 50 % at every corner with the 45 % input. At ff it leaves 16.1 codes for a 42 % input and 9.6 codes for a 56 % input, both above the 8 codes of headroom that the plan asks for, and the worst step at ss is 1.035 ps against 1.2 ps. The raw comparator output reads high with the sense above its trip in chop 0 and low in chop 1 on all 40 comparators.
 
-The bench costs 8.5 to 10.3 CPU minutes a corner on this machine, which other runs shared, close to the 8 CPU minutes it was aimed at and within the 10 CPU minutes a corner of the plan's CI table. The twelve windows runs are about half of it, and at ff two of them ran again at 1 ps after an abort.
+The bench costs 8.5 to 10.3 CPU minutes a corner on this machine, which other runs shared, against the 8 CPU minutes it was aimed at. The three corners take 27.7 CPU minutes, within the 30 of the plan's CI table. The twelve windows runs are about half of it, and at ff two of them ran again at 1 ps after an abort.
 
 ## Printed figures
 

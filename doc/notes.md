@@ -182,4 +182,4 @@ At a largest step of 4 ps the windows run aborted on a time step too small in dc
 In a windows run of three cycles (seed 1, tt, schematic), the first rise of phase 1 came 0.35 ps early and that of phase 2 0.16 ps late, against the rises after them. Both phases sit low at the operating point, and some node of the path has not reached the state that a 275 ps low leaves. Phases that sit high at the operating point gave first edges within 0.02 ps of the later ones. The bench reads each gate on its first pulse that rises after 340 ps, which leaves only settled edges, and later cycles move a window by less than 0.07 ps.
 
 ## dcc bench cost over its aim
-The dcc bench was aimed at about 8 CPU minutes a corner. Its first full runs (commit 9066e6a, tt and ss side by side on a machine that other runs also loaded, schematic) took 795 and 880 CPU s, of which the corrector copies took 183 and 316 s: the 29 clock paths make one large matrix, and the default solver spent about 60 s of the operating point on it. With KLU the same deck took 106 s at ss and 107 s at tt, with the same duties to within 6 ns of time, so the duty deck now uses KLU. The trip deck failed with KLU, and the windows deck spends 90 % of its time loading the devices, where the solver does not help. A nodeset from the first windows run did not shorten the later operating points. The final runs took 531, 511 and 618 CPU s at tt, ss and ff (dcc bench, schematic, commit 2d9b0cb), with other runs on the machine. The twelve windows runs are about 250 to 340 s of it at 19 to 26 s each, and the trip bisection about 110 s. A shorter windows run would need the phases' high times read on pulses that end before 1 ns, and a coarser bisection (7 steps, 0.8 mV) would save about 15 s. Neither was done.
+The dcc bench was aimed at about 8 CPU minutes a corner. Its first full runs (commit 9066e6a, tt and ss side by side on a machine that other runs also loaded, schematic) took 795 and 880 CPU s, of which the corrector copies took 183 and 316 s: the 29 clock paths make one large matrix, and the default solver spent about 60 s of the operating point on it. With KLU the same deck took 106 s at ss and 107 s at tt, with the same duties to within 6 ns of time, so the duty deck now uses KLU. The trip deck failed with KLU, and the windows deck spends 90 % of its time loading the devices, where the solver does not help. A nodeset from the first windows run did not shorten the later operating points. The final runs took 531, 511 and 618 CPU s at tt, ss and ff (dcc bench, schematic, commit 2d9b0cb), with other runs on the machine. The twelve windows runs take 270 to 375 s of it at 21 to 29 s a run, and the trip bisection about 110 s. A shorter windows run would need the phases' high times read on pulses that end before 1 ns, and a coarser bisection (7 steps, 0.8 mV) would save about 15 s. Neither was done.
