@@ -226,3 +226,18 @@ On the waveforms of the 1 ps runs, the eye over 167 symbols after a skip of 3 ns
 
 ## 65. Lane run cost with the settings kept
 The lane deck now runs KLU on the held operating point with a largest step of 2 ps, reltol=2e-3, PWL sources, a stop of 25.2 ns and a skip of 4 ns. In copies of that deck at tt and ss (schematic), run beside the final lane benches, it took 1377.6 and 1316.4 CPU s with the operating-point run (40.0 and 44.0 of them), 0.437 and 0.439 of the 1 ps runs, with 0 errors in 338 bits, 42.234 and 43.388 mV against 42.349 and 43.369 mV, and 0.5638 and 0.6017 UI against 0.5628 and 0.6026 UI. The figures hold to 0.12 mV and 0.001 UI, but the run costs about 0.44 of the 1 ps run, not the third that was the target. The larger steps that would reach it aborted or lost the data (entries above). The lane benches of commit e7ceb5d, run side by side at tt, ss and ff, met every lane row with 0 errors in 338 bits, eye heights of 42.234, 43.388 and 38.736 mV and widths of 0.5638, 0.6017 and 0.5234 UI, in 1607.3, 1531.5 and 1580.5 CPU s with the model steps.
+
+## 66. Corrector duty read long against the lane's loads
+The first dcc bench run (two seeds at tt, schematic) aimed the logic's searches at the duty that the corrector copies read, where each phase drives six slices' gates and retimes as capacitors and the four phases switch together. In the windows run at the codes the logic loaded, every phase came out 0.9 to 2.3 ps short of 250 ps, the windows ran from 122.3 to 127.5 ps, and the worst spread was 5.21 ps. At the nominal 50 % code the windows run reads the four phases 1.04, 1.61, 1.62 and 1.06 ps shorter than the duty run at tt. The real AND gates load a phase differently on its two edges, and by an amount that depends on where the gate's other phase is at that moment, which differs from phase to phase. The bench now takes this load bias per phase from one nominal windows run and adds it to every seed's fit. Over the same two seeds the residual duty then stayed within 0.94 ps and the worst spread was 3.57 ps. In the lane the loop senses the loaded phase itself, so the bias is the bench's error and not the circuit's.
+
+## 67. Trip runs and their operating point
+With the clock decks' options (no initial iteration, no gmin stepping), the trip deck's operating point with the sense nodes preset by .ic failed in source stepping. With the default options it took about 480 iterations, more than the transient after it. The trip runs now start from the presets with no operating point (uic), and the comparators settle in the 30 ps before cmp_clk rises. A trip is the difference read at the edge, so the settling does not enter it, and trip points moved by at most 0.36 mV against runs with an operating point, within the 0.4 mV step of the bisection (dcc bench scratch runs at tt, schematic). KLU broke the trip runs (no decision was read), so the trip deck keeps the default solver.
+
+## 68. Windows run time step
+At a largest step of 4 ps the windows run aborted on a time step too small in dcc_buf. At 3 ps it completed but moved a window by up to 0.65 ps against a 1 ps run, and at 2 ps by up to 0.18 ps (seed 1 at code 84, tt, schematic), so the deck uses 2 ps with ideal input sources. In the first full run at ff the nominal windows run aborted at 2 ps as well (119 ps, dcc_buf ramp node), and the bench stopped. A run that aborts on a time step too small is now run once more at 1 ps, and the bench prints how many runs needed it (runs_at_fallback_step).
+
+## 69. First edges after the operating point
+In a windows run of three cycles (seed 1, tt, schematic), the first rise of phase 1 came 0.35 ps early and that of phase 2 0.16 ps late, against the rises after them. Both phases sit low at the operating point, and some node of the path has not reached the state that a 275 ps low leaves. Phases that sit high at the operating point gave first edges within 0.02 ps of the later ones. The bench reads each gate on its first pulse that rises after 340 ps, which leaves only settled edges, and later cycles move a window by less than 0.07 ps.
+
+## 70. dcc bench cost over its aim
+The dcc bench was aimed at about 8 CPU minutes a corner. Its first full runs (commit 9066e6a, tt and ss side by side on a machine that other runs also loaded, schematic) took 795 and 880 CPU s, of which the corrector copies took 183 and 316 s: the 29 clock paths make one large matrix, and the default solver spent about 60 s of the operating point on it. With KLU the same deck took 106 s at ss and 107 s at tt, with the same duties to within 6 ns of time, so the duty deck now uses KLU. The trip deck failed with KLU, and the windows deck spends 90 % of its time loading the devices, where the solver does not help. A nodeset from the first windows run did not shorten the later operating points. The final runs took 531, 511 and 618 CPU s at tt, ss and ff (dcc bench, schematic, commit 2d9b0cb), with other runs on the machine. The twelve windows runs take 270 to 375 s of it at 21 to 29 s a run, and the trip bisection about 110 s. A shorter windows run would need the phases' high times read on pulses that end before 1 ns, and a coarser bisection (7 steps, 0.8 mV) would save about 15 s. Neither was done.
