@@ -33,7 +33,9 @@ has a row in signoff/pending.
        of the two codes.
      - Logic bench cases model_offset_plus_20mv and model_offset_minus_20mv:
        done, each loaded code equal to the offset-free code (RTL and model in
-       Icarus). The dcc bench with seeds: not built yet.
+       Icarus). The dcc bench with 10 seeds at every corner: no seed flagged,
+       chopped codes up to 20 apart, loaded codes within 1.3 codes of the
+       50 % code on transistors (commit 2d9b0cb).
    * - DR-2
      - A closed-loop search on transistors costs about 20 CPU minutes a seed
        and corner, and the planned corrector bench left out the pulse
@@ -43,7 +45,10 @@ has a row in signoff/pending.
        simulated, the logic's searches run on those figures, and the 48
        windows are read in one transient of the clock path and pulse
        generators.
-     - Not built yet (dcc bench).
+     - The dcc bench at every corner (rows ui_spread_dcc and dcc_seeds):
+       4.754, 6.125 and 3.929 ps at tt, ss and ff, 8.5 to 10.3 CPU minutes
+       a corner for 10 seeds (commit 2d9b0cb). The closed loop on
+       transistors: the make target dcc-closed-loop.
    * - DR-3
      - 63 steps of 1.5 ps cannot cover 40 to 60 % duty, a 45 % input needs
        code 57 to 62 of 63 at ff, and a mid code puts 200 to 230 ps on the
@@ -53,8 +58,9 @@ has a row in signoff/pending.
        at ff and steps of at most 1.2 ps at ss.
      - The jitter bench at every corner (row added_jitter): 5.30, 7.95 and
        3.61 ps at tt, ss and ff, rising and falling edges printed apart, and
-       a window-closing path of 136.4 ps at ss (commit 7a30325). Range and
-       step from the dcc bench.
+       a window-closing path of 136.4 ps at ss (commit 7a30325). The dcc
+       bench: worst step 1.035 ps at ss, headroom 16.1 and 9.6 codes at ff
+       for a 42 and a 56 % input (commit 2d9b0cb).
    * - DR-4
      - One code moves an inner level by 0.2 of RLM, and 3 to 6 % unit sigma
        gives a worst-seed RLM of 0.918 to 0.931 at span 30.
@@ -83,7 +89,9 @@ has a row in signoff/pending.
      - medium
      - Every clock-path device has at least 8 fins.
      - Sizes in clk_buf, dcc_buf, clk_mux4, pulse_and and the clocked devices
-       of tspc_dff. The skew case in the dcc bench: not built yet.
+       of tspc_dff. The dcc bench's windows carry the rising-edge skew of
+       every seed (up to 2.75 ps between paths at ss), and its case with
+       5 ps on phase 1 gives a spread of 10.03 to 10.11 ps (reported).
    * - DR-7
      - The planted corrector fault ends the search after its steps, bring-up
        reads about 150 word clocks and passes, and a failed .meas keeps the

@@ -131,7 +131,26 @@ The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell insta
 
 The figures are from the dac bench on the schematic at commit 28e1c5e. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
 
-## 9. Supply-induced jitter
+## 9. Duty correction with mismatch
+
+The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at vdd/2 in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 1052 devices of the clock path, pulse generators, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| UI-width spread, worst of 10 seeds (ps) | 4.754 | 6.125 | 3.929 | at most 8 |
+| Spread without mismatch at the nominal code (ps) | 2.070 | 2.598 | 1.275 | reported |
+| Seeds flagged by the loops, bring-up on the model | 0 | 0 | 0 | |
+| Loaded code less the 50 % code on transistors | −1.27 to 0.53 | −1.25 to 0.57 | −1.26 to 0.69 | within one code (plan) |
+| Residual duty over seeds and phases (ps) | −0.97 to 0.54 | −1.13 to 0.68 | −0.85 to 0.49 | reported |
+| Corrected duty at code 0 and 127, 45 % input | 37.25, 56.50 % | 36.07, 58.90 % | 37.74, 55.05 % | 50 % inside |
+| Worst step of the corrector (ps) | 0.939 | 1.035 | 0.931 | at most 1.2 at ss (plan) |
+| Headroom for a 42 % and a 56 % input (codes) | 25.0, 11.6 | 36.0, 15.4 | 16.1, 9.6 | at least 8 at ff (plan) |
+| Spread with phase 1 late by 5 ps (ps) | 10.03 | 10.11 | 10.09 | reported |
+| CPU seconds | 531 | 511 | 618 | |
+
+The figures are from the dcc bench on the schematic at commit 2d9b0cb. The row is met at every corner. At ss the worst seed lies 1.1 ps past the plan's 5 ps budget: the pulse generators make every window 1 to 2 ps wider than 125 ps at vdd/2 even without mismatch, mismatch spreads the rising delays of the four phase paths by up to 2.75 ps, which a duty loop cannot see, and the residual duty adds up to 1.1 ps. The 5 ps skew case shows the second part on the nominal part: a late phase takes its delay off one lane and adds it to the next.
+
+## 10. Supply-induced jitter
 
 The jitter bench holds the clock path with its four correctors and the pulse generators of one weight-8 slice with its DAC cell and pads, fed through kit inverters at 45 % input duty, with the other five slices and the retimes as capacitors on the phases (the loads of the model bench's clock-load run). The corrector code is the 50 % code of the corrector run at the corner. The die supply comes through the supply network from a source that carries a 200 MHz sine, scaled by the network's gain at 200 MHz (1.104, from an AC run of the network) so that the die sees 35 mVpp. The bench runs 10.6 ns twice, with the ripple and without it, and pairs each window edge at the four sn gates (vdd/2) after the first 0.5 ns with the same edge of the run without ripple, over two whole ripple periods. added_pp_ps is the peak-to-peak of those offsets over all rising and falling edges.
 
@@ -147,7 +166,7 @@ The jitter bench holds the clock path with its four correctors and the pulse gen
 
 The figures are from the jitter bench on the schematic at commit 7a30325, each corner run on its own while other runs loaded the machine. The falling edges, which close the windows, pass the corrector's switched loads, and they carry nearly all of the added jitter. At ss the figure is 7.95 ps against the 8 ps row, so the row holds with almost no margin there, and a longer closing path (more wire load, a larger corrector code) would take it past the limit.
 
-## 10. Results
+## 11. Results
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
@@ -180,6 +199,6 @@ A lane run simulates 25.2 ns with KLU, from an operating point that a separate r
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row stays in signoff/pending with its best figure.
 
-## 11. Not built yet
+## 12. Not built yet
 
 The dac, dcc and jitter benches with their mismatch seeds, the level-map trim, the closed-loop search on transistors, the crossed corners, the rerun with doubled wire loads, the logic's OpenROAD flow with psel from its timing, and the DAC and layout faults are not built yet. Their rows are in signoff/pending with the reason for each, and so is the handover row, which is not met.
