@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import corner_runs  # noqa: E402
 
@@ -48,3 +50,24 @@ def test_a_failed_run_is_listed():
     assert any("no row printed" in line for line in lines)
     lines = corner_runs.crossed_table([broken])
     assert any("run failed" in line for line in lines)
+
+
+def test_reference_rows_by_corner(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\n"
+                     "channel_loss,tt,8.0,dB,configured\n"
+                     "eye_height,tt,42.2,mV,schematic\neye_height,ss,43.4,mV,schematic\n"
+                     "logic_bench,model,0,,model\n")
+    runs = {run.corner: run for run in corner_runs.reference_runs(table)}
+    assert runs["ss"].rows["eye_height"] == ("met", 43.4, "mV")
+    assert runs["tt"].label == "1x"
+    assert "logic_bench" not in runs["tt"].rows
+
+
+def test_a_missing_or_empty_reference_fails(tmp_path):
+    with pytest.raises(corner_runs.RunError):
+        corner_runs.reference_runs(tmp_path / "absent.csv")
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\neye_height,tt,,mV,schematic\n")
+    with pytest.raises(corner_runs.RunError):
+        corner_runs.reference_runs(table)
