@@ -71,3 +71,9 @@ def test_a_missing_or_empty_reference_fails(tmp_path):
     table.write_text("row,where,value,unit,netlist\neye_height,tt,,mV,schematic\n")
     with pytest.raises(corner_runs.RunError):
         corner_runs.reference_runs(table)
+
+
+def test_a_stretch_row_without_limit_is_read():
+    text = "row rlm_untrimmed, measured on the schematic: 0.9671 (no limit) at ff temp=105.0\n"
+    rows = corner_runs.read_rows(text, CASES / "absent.csv")
+    assert rows["rlm_untrimmed"] == ("measured", None, "")
