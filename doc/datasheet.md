@@ -166,7 +166,25 @@ The jitter bench holds the clock path with its four correctors and the pulse gen
 
 The figures are from the jitter bench on the schematic at commit 7a30325, each corner run on its own while other runs loaded the machine. The falling edges, which close the windows, pass the corrector's switched loads, and they carry nearly all of the added jitter. At ss the figure is 7.95 ps against the 8 ps row, so the row holds with almost no margin there, and a longer closing path (more wire load, a larger corrector code) would take it past the limit.
 
-## 11. Results
+## 11. Crossed corners
+
+The locked corners pair slow process with high temperature and low supply, and fast process with low temperature and high supply. `make crossed-corners` (tools/corner_runs.py) runs the short block benches once at four crossings that the specification's ranges also allow: slow process at 0 °C (ss_cold), fast process at 105 °C and 0.665 V (ff_hot_low), slow process with resistors and capacitors low (ss_passive_lo), and fast process with them high (ff_passive_hi). The comparator, handover, dac, retimer, model and jitter benches were run at each, from commit 65541be on the schematic. The dcc and lane benches were not run there. doc/crossed_corners.md holds every row.
+
+| Bench, row | ss_cold | ff_hot_low | ss_passive_lo | ff_passive_hi | Specification |
+|---|---|---|---|---|---|
+| comparator, wrong decisions | 0 | 0 | 0 | 0 | 0 |
+| dac, RLM after trim | 0.9797 | 0.9788 | 0.9841 | 0.9740 | at least 0.93 |
+| dac, de-emphasis (dB) | 5.576 | 5.588 | 5.612 | 5.562 | at least 5 |
+| retimer, lanes off the table | 0 | 0 | 0 | 0 | 0 |
+| retimer, setup / hold slack (ps) | 97.0 / 9.6 | 102.2 / 4.0 | 96.1 / 8.6 | 105.1 / 7.6 | at least 0 |
+| model, bring-up (word clocks) | 273 | 273 | 273 | 273 | at most 4096 |
+| model, eye at 1e-12, estimate (mV) | 25.61 | 22.07 | 21.27 | 27.17 | at least 10 |
+| jitter, added peak-to-peak (ps) | 7.51 | 6.28 | 7.89 | 3.64 | at most 8 |
+| handover, largest near-end dip (mV) | 29.49 | 29.22 | 38.03 | 19.80 | at most 10 (not met) |
+
+Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 10 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives.
+
+## 12. Results
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
@@ -199,6 +217,6 @@ A lane run simulates 25.2 ns with KLU, from an operating point that a separate r
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row stays in signoff/pending with its best figure.
 
-## 12. Not built yet
+## 13. Not built yet
 
 The dac, dcc and jitter benches with their mismatch seeds, the level-map trim, the closed-loop search on transistors, the crossed corners, the rerun with doubled wire loads, the logic's OpenROAD flow with psel from its timing, and the DAC and layout faults are not built yet. Their rows are in signoff/pending with the reason for each, and so is the handover row, which is not met.
