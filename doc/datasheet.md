@@ -182,7 +182,7 @@ The locked corners pair slow process with high temperature and low supply, and f
 | jitter, added peak-to-peak (ps) | 7.51 | 6.28 | 7.89 | 3.64 | at most 8 |
 | handover, largest near-end dip (mV) | 29.49 | 29.22 | 38.03 | 19.80 | at most 10 (not met) |
 
-Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 10 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives.
+Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 12 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives.
 
 ## 12. Results
 
