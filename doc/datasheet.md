@@ -219,4 +219,4 @@ The near-end output dips at each window handover, because both switch gates of a
 
 ## 13. Not built yet
 
-The dac, dcc and jitter benches with their mismatch seeds, the level-map trim, the closed-loop search on transistors, the crossed corners, the rerun with doubled wire loads, the logic's OpenROAD flow with psel from its timing, and the DAC and layout faults are not built yet. Their rows are in signoff/pending with the reason for each, and so is the handover row, which is not met.
+The logic's OpenROAD flow with psel from its timing and the layout fault, the closed-loop search of the duty loops on transistors, and the rerun of every row with doubled wire loads are not built into this release. Their rows and items are in signoff/pending with the reason for each, and so is the handover row, which is out of reach (section 12). Every lane and model run still assumes t_rtl = 125 ps and psel 3.
