@@ -27,6 +27,8 @@ RIPPLE_PERIODS = 2
 SETTLE         = 0.5e-9           # first cycles of the clock path
 STOP           = SETTLE + RIPPLE_PERIODS / RIPPLE_FREQ + 100e-12
 RIPPLE_PP_TOL  = 0.05             # the die ripple must come within 5 % of 35 mVpp
+MAX_STEP       = 2e-12
+FALLBACK_STEP  = 1e-12            # once more at this step after an abort
 LANES          = 4
 NAMES          = [f"sn{lane}" for lane in range(LANES)] + ["vddl"] + \
                  [f"xcopy.ckin{phase}" for phase in range(LANES)]
@@ -104,12 +106,13 @@ def closing_delays(time, gates, phases, level, start):
 
 
 # ---------------------------------------------------------------- runs
-def write_stimulus(env, load, code, amplitude, stop):
+def write_stimulus(env, load, code, amplitude, stop, max_step):
     vdd = env["vdd"]
     # the other five slices and this slice's retimes, as in the model's ripple run
     phase_load = ((model_blocks.SLICES - 1) * load["slice_gate_load"]
                   + model_blocks.SLICES * load["slice_flop_load"])
     lines = [f".param source_amp={amplitude:.6e} ripple_freq={RIPPLE_FREQ:.6e} stop={stop:.6e}",
+             f".param max_step={max_step:.6e}",
              f".param phase_load={phase_load:.6e} select_load={load['select_load']:.6e}"]
     for phase in range(LANES):
         lines.append(benchdeck.pwl_source(f"phase{phase}", f"phin{phase}",
@@ -137,15 +140,40 @@ def network_gain(env):
     return gain
 
 
-def run(env, load, code, amplitude, stop, label):
-    write_stimulus(env, load, code, amplitude, stop)
-    seconds = model_blocks.run_deck(env, "jitter")
+class Aborted(Exception):
+    pass
+
+
+def run(env, load, code, amplitude, stop, label, step):
+    write_stimulus(env, load, code, amplitude, stop, step)
+    try:
+        model_blocks.run_deck(env, "jitter")
+    except (model_blocks.BlockError, measure.MeasureError) as error:
+        log = env["workdir"] / "jitter.log"
+        if log.is_file() and "timestep too small" in log.read_text().lower():
+            raise Aborted(f"the {label} run aborted at a largest step of {step * 1e12:g} ps") \
+                from error
+        raise
     path = env["workdir"] / f"jitter_{label}.dat"
     (env["workdir"] / "jitter.dat").replace(path)
     data = measure.read_wrdata(path, NAMES)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"the {label} run stopped at {data['time'][-1] * 1e9:.2f} ns")
-    return data, seconds
+    return data
+
+
+def run_pair(env, load, code, source_amp):
+    """Both runs at one largest step: 2 ps, or 1 ps for both when either aborts."""
+    for step in (MAX_STEP, FALLBACK_STEP):
+        try:
+            steady = run(env, load, code, 0.0, STOP, "steady", step)
+            rippled = run(env, load, code, source_amp, STOP, "rippled", step)
+            return steady, rippled, step
+        except Aborted as error:
+            if step == FALLBACK_STEP:
+                raise BenchError(str(error)) from error
+            print(f"jitter.py: {error}, both runs again at {FALLBACK_STEP * 1e12:g} ps",
+                  file=sys.stderr)
 
 
 def measure_jitter(steady, rippled, vdd):
@@ -184,9 +212,10 @@ def main():
                                                   corrector["dcc_added_high"])
         if not inside:
             raise BenchError(f"50 % duty lies outside the corrector's range (code {code})")
-        steady, steady_seconds = run(env, load, code, 0.0, STOP, "steady")
         gain = network_gain(env)
-        rippled, rippled_seconds = run(env, load, code, RIPPLE_AMP / gain, STOP, "rippled")
+        before = benchdeck.cpu_seconds()
+        steady, rippled, step = run_pair(env, load, code, RIPPLE_AMP / gain)
+        run_seconds = benchdeck.cpu_seconds() - before
         figures = measure_jitter(steady, rippled, env["vdd"])
         target = 2 * RIPPLE_AMP * 1e3
         if abs(figures["die_ripple_pp_mv"] - target) > RIPPLE_PP_TOL * target:
@@ -198,11 +227,11 @@ def main():
 
     print(f"dcc_code = {code}")
     print(f"network_gain = {gain:.4f}")
+    print(f"max_step_ps = {step * 1e12:g}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_seconds_blocks = {load['cpu_load'] + corrector['cpu_dcc']:.1f}")
-    print(f"cpu_seconds_steady = {steady_seconds:.1f}")
-    print(f"cpu_seconds_rippled = {rippled_seconds:.1f}")
+    print(f"cpu_seconds_runs = {run_seconds:.1f}")
     print(f"cpu_seconds = {benchdeck.cpu_seconds():.1f}")
     return 0
 

@@ -258,6 +258,9 @@ def main():
 
     # training on the model at this corner
     training = model.run_corner(env)
+    if training.eye is None:
+        raise BenchError(f"bring-up on the model did not end done "
+                         f"({training.bringup['bringup_word_clocks']} word clocks)")
     dcc = list(training.dcc_codes)
 
     _, channel_delay = channel_cursors(env)

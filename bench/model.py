@@ -429,13 +429,16 @@ def run_corner(env, psel=PSEL):
     bringup = run_bringup(image, params_path, workdir / "bringup")
     codes = bringup["codes"]
 
+    # A lane whose loops did not end done has no codes to choose taps on.
     taps, cursors = first_taps(params)
     candidates = []
-    for index, candidate in enumerate(nearby_taps(taps)):
-        eye = eye_on_model(workdir / f"taps{index}", image, params_path, params, candidate, psel,
-                           levels, codes)
-        candidates.append((candidate, eye))
-    chosen, eye = best_taps(candidates)
+    chosen, eye = taps, None
+    if bringup["bringup_word_clocks"] < TIMEOUT_CLOCKS:
+        for index, candidate in enumerate(nearby_taps(taps)):
+            found = eye_on_model(workdir / f"taps{index}", image, params_path, params, candidate,
+                                 psel, levels, codes)
+            candidates.append((candidate, found))
+        chosen, eye = best_taps(candidates)
     blocks["cpu_icarus"] = benchdeck.cpu_seconds() - before
     return Training(params_path, chosen, codes, psel, tuple(levels), bringup, eye, candidates,
                     cursors, blocks, sense, image)
@@ -449,12 +452,15 @@ def figures(training):
         "bringup_done":         f"{bringup['done']}",
         "bringup_flags":        f"{bringup['flags']}",
         "bringup_time_read":    f"{bringup['bringup_time']}",
-        "eye_height_1e12_mv":   f"{eye['height_1e12_min'] * 1e3:.2f}",
-        "noise_rms_mv":         f"{model_eye.NOISE_RMS * 1e3:g}",
-        "jitter_rms_ps":        f"{model_eye.JITTER_RMS * 1e12:g}",
-        "model_eye_height_mv":  f"{eye['height_min'] * 1e3:.2f}",
-        "model_eye_width_ui":   f"{eye['width_min']:.3f}",
     }
+    if eye is not None:
+        lines.update({
+            "eye_height_1e12_mv":   f"{eye['height_1e12_min'] * 1e3:.2f}",
+            "noise_rms_mv":         f"{model_eye.NOISE_RMS * 1e3:g}",
+            "jitter_rms_ps":        f"{model_eye.JITTER_RMS * 1e12:g}",
+            "model_eye_height_mv":  f"{eye['height_min'] * 1e3:.2f}",
+            "model_eye_width_ui":   f"{eye['width_min']:.3f}",
+        })
     for phase in range(4):
         lines[f"dcc_code{phase}"] = f"{training.dcc_codes[phase]}"
     for chop in (0, 1):
@@ -484,6 +490,9 @@ def figures(training):
 def main():
     env = benchdeck.environment()
     training = run_corner(env)
+    if training.eye is None:
+        print(f"model.py: bring-up did not end done ({training.bringup['bringup_word_clocks']} "
+              "word clocks), so no taps were chosen and no eye is printed", file=sys.stderr)
     for (taps, eye) in training.candidates:
         print(f"model.py: taps {taps[0]:4d} {taps[1]:4d} {taps[2]:4d}  smallest eye "
               f"{eye['height_min'] * 1e3:7.2f} mV", file=sys.stderr)

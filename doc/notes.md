@@ -241,3 +241,6 @@ In a windows run of three cycles (seed 1, tt, schematic), the first rise of phas
 
 ## 70. dcc bench cost over its aim
 The dcc bench was aimed at about 8 CPU minutes a corner. Its first full runs (commit 9066e6a, tt and ss side by side on a machine that other runs also loaded, schematic) took 795 and 880 CPU s, of which the corrector copies took 183 and 316 s: the 29 clock paths make one large matrix, and the default solver spent about 60 s of the operating point on it. With KLU the same deck took 106 s at ss and 107 s at tt, with the same duties to within 6 ns of time, so the duty deck now uses KLU. The trip deck failed with KLU, and the windows deck spends 90 % of its time loading the devices, where the solver does not help. A nodeset from the first windows run did not shorten the later operating points. The final runs took 531, 511 and 618 CPU s at tt, ss and ff (dcc bench, schematic, commit 2d9b0cb), with other runs on the machine. The twelve windows runs take 270 to 375 s of it at 21 to 29 s a run, and the trip bisection about 110 s. A shorter windows run would need the phases' high times read on pulses that end before 1 ns, and a coarser bisection (7 steps, 0.8 mV) would save about 15 s. Neither was done.
+
+## 71. CI over its CPU budget with the new benches
+The fresh-clone run of `.ci/run` at commit 50078e1 passed (SIGNOFF OPEN, every failed item on the pending list) but took 209.1 CPU minutes against the plan's 200, with two other runs sharing the machine: lane 5268, dcc 2140, jitter 1478, retimer 1096, model 700, dac 299, handover 171, comparator 160 and logic 45 CPU s, and the three faults 1144 CPU s. Two cuts followed. The jitter bench's two runs now take a largest step of 2 ps, and both run again at 1 ps if either aborts. On the same stimulus, added_pp_ps moved from 5.296 to 5.337 ps at tt and from 7.947 to 7.957 ps at ss, and each run took 101 to 127 CPU s instead of 157 to 213 (schematic). The model bench no longer chooses FFE taps on a lane whose bring-up did not end done, which leaves the five eye runs out of the corrector fault's three model runs (the lane bench refuses such a lane).
