@@ -56,7 +56,7 @@ The lane and retimer figures in the first rows come from the first transistor la
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
 
-A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 168 symbols (336 bits) that reach the far end after the first 4 ns. The lane figures in the table come from the earlier 28 ns run, which compared 159 symbols (318 bits) after the first 8 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The first lane's figures in the table came from a corrector sweep and taps from the channel's pulse, before the logic existed. The handover figures are those of the first pulse generator, which the lane uses.
+A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 169 symbols (338 bits) that reach the far end after the first 4 ns. The lane figures in the table come from the earlier 28 ns run, which compared 159 symbols (318 bits) after the first 8 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The first lane's figures in the table came from a corrector sweep and taps from the channel's pulse, before the logic existed. The handover figures are those of the first pulse generator, which the lane uses.
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending.
 

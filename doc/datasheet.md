@@ -188,32 +188,42 @@ Every row held at every crossing except the handover dip, which misses at the lo
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
-Every figure below is from the schematic, or from the real-number model where the bench is model. The lane and retimer figures in the first rows come from the first transistor lane (lane figures at commit 78a6a5e, retimer figures at commit 35ab2d4), whose data path the lane has again. The other rows come from the fresh-clone run of `.ci/run` at commit 35ddbdc, whose lane and model steps ran on an overlapping pulse generator that has since been taken out again.
+Every figure below is from the schematic, or from the real-number model where the bench is model, in the fresh-clone run of `.ci/run` at commit 50078e1 (SIGNOFF OPEN: every failed item on the pending list; 209.1 CPU minutes). The lane carries PRBS7 on the codes, taps and level map that the logic found on the model at its corner. A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
-| Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 318 | 0 / 318 | 0 / 318 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 42.9 | 44.3 | 37.0 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.557 | 0.557 | 0.535 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 1.79 | 2.30 | 1.36 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.480 | 0.435 | 0.562 | at most 1.5 |
-| Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
-| Worst setup / hold slack into the second retime (ps) | retimer | 101.5 / 6.8 | 95.4 / 8.1 | 104.8 / 5.9 | at least 0 (project rows) |
+| Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
+| Smallest far-end eye height (mV) | lane | 38.54 | 40.22 | 35.26 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.627 | 0.630 | 0.560 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.23 | 2.33 | 1.42 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.494 | 0.451 | 0.573 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 1.67 | 0.96 | 0.03 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0023 | −0.0008 | 0.0004 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.05 | 2.67 | 7.16 | reported |
+| RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
+| RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
+| Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
+| UI-width spread, worst of 10 seeds (ps) | dcc | 4.754 | 6.125 | 3.929 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.296 | 7.947 | 3.611 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
-| Corrector codes found by the logic on the model | model | 84 | 77, 77, 77, 78 | 90 | reported |
-| Model's smallest far-end eye height (mV) | model | 42.4 | 43.1 | 40.1 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 27.6 | 28.2 | 25.3 | at least 10 (stretch) |
-| Model against transistors on the eye height (%) | lane | | 3.1 | | at most 20 |
+| Corrector codes found by the logic on the model | model | 83 | 76 | 89 | reported |
+| Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
+| FFE taps chosen on the model (pre, main, post) | model | −1, 101, −26 | −1, 101, −26 | −2, 105, −21 | reported |
+| Model's smallest far-end eye height (mV) | model | 39.18 | 40.61 | 35.27 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.35 | 25.61 | 19.88 | at least 10 (stretch) |
+| Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 101.9 / 8.6 | 95.6 / 8.9 | 105.4 / 7.4 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Comparator trip point, chop 0 and chop 1 (mV) | comparator | 0.097 | 0.059 | 0.145 | reported |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 31.6 | 25.6 | 40.4 | at most 10 (project row, pending) |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 31.62 | 25.60 | 40.43 | at most 10 (project row, out of reach) |
 | Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
 | Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
 | Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
 
-A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 168 symbols (336 bits) that reach the far end after the first 4 ns. The lane figures in the table come from the earlier 28 ns run, which compared 159 symbols (318 bits) after the first 8 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The first lane's figures in the table came from a corrector sweep and taps from the channel's pulse, before the logic existed. The handover figures are those of the first pulse generator, which the lane uses.
+The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three planted faults were each caught in the same run: the corrector at half its loads reads 8192 word clocks of bring-up, the chopped decision left uninverted fails the logic bench, and the weight-2 slice at weight 4 fails the de-emphasis row. The jitter bench has since moved to a largest step of 2 ps, which moved its figure by 0.04 ps at tt and 0.01 ps at ss (design notes, entry 71).
+
+A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 169 symbols (338 bits) that reach the far end after the first 4 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes, level map and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The run costs about 0.44 of a run at a largest step of 1 ps, with the eye within 0.12 mV and 0.001 UI of it at tt and ss (design notes, entries 60 to 65). The level map of span 27 lowers the eye by about 8 % against the reset map of span 30.
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row stays in signoff/pending with its best figure.
 
