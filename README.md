@@ -31,38 +31,46 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model figures are from the real-number model, and its 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
 
-The lane and retimer figures in the first rows come from the first transistor lane (lane figures at commit 78a6a5e, retimer figures at commit 35ab2d4), whose data path the lane has again. The other rows come from the fresh-clone run of `.ci/run` at commit 35ddbdc, whose lane and model steps ran on an overlapping pulse generator that has since been taken out again.
+The figures come from the fresh-clone run of `.ci/run` at commit 50078e1, which ended SIGNOFF OPEN (every failed item is on the pending list) in 209.1 CPU minutes. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
-| Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 318 | 0 / 318 | 0 / 318 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 42.9 | 44.3 | 37.0 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.557 | 0.557 | 0.535 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 1.79 | 2.30 | 1.36 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.480 | 0.435 | 0.562 | at most 1.5 |
-| Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
-| Worst setup / hold slack into the second retime (ps) | retimer | 101.5 / 6.8 | 95.4 / 8.1 | 104.8 / 5.9 | at least 0 (project rows) |
+| Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
+| Smallest far-end eye height (mV) | lane | 38.54 | 40.22 | 35.26 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.627 | 0.630 | 0.560 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.23 | 2.33 | 1.42 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.494 | 0.451 | 0.573 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 1.67 | 0.96 | 0.03 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0023 | −0.0008 | 0.0004 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.05 | 2.67 | 7.16 | reported |
+| RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
+| RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
+| Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
+| UI-width spread, worst of 10 seeds (ps) | dcc | 4.754 | 6.125 | 3.929 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.296 | 7.947 | 3.611 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
-| Corrector codes found by the logic on the model | model | 84 | 77, 77, 77, 78 | 90 | reported |
-| Model's smallest far-end eye height (mV) | model | 42.4 | 43.1 | 40.1 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 27.6 | 28.2 | 25.3 | at least 10 (stretch) |
-| Model against transistors on the eye height (%) | lane | | 3.1 | | at most 20 |
+| Corrector codes found by the logic on the model | model | 83 | 76 | 89 | reported |
+| Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
+| FFE taps chosen on the model (pre, main, post) | model | −1, 101, −26 | −1, 101, −26 | −2, 105, −21 | reported |
+| Model's smallest far-end eye height (mV) | model | 39.18 | 40.61 | 35.27 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.35 | 25.61 | 19.88 | at least 10 (stretch) |
+| Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 101.9 / 8.6 | 95.6 / 8.9 | 105.4 / 7.4 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Comparator trip point, chop 0 and chop 1 (mV) | comparator | 0.097 | 0.059 | 0.145 | reported |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 31.6 | 25.6 | 40.4 | at most 10 (project row, pending) |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 31.62 | 25.60 | 40.43 | at most 10 (project row, out of reach) |
 | Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
 | Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
 | Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
 
-A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 169 symbols (338 bits) that reach the far end after the first 4 ns. The lane figures in the table come from the earlier 28 ns run, which compared 159 symbols (318 bits) after the first 8 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The first lane's figures in the table came from a corrector sweep and taps from the channel's pulse, before the logic existed. The handover figures are those of the first pulse generator, which the lane uses.
+A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 169 symbols (338 bits) that reach the far end after the first 4 ns. The handover row is out of reach in this DAC (doc/datasheet.md, section 12). The datasheet also gives the DAC trim, the duty correction with mismatch, the jitter and the crossed corners.
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending.
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. A lane run costs about 27 CPU minutes a corner with its model steps on this machine, the retimer bench about 6 and the model bench about 4.5.
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. A lane run costs about 27 CPU minutes a corner with its model steps on this machine, the dcc bench about 10, the jitter bench about 5, the retimer bench about 6, the model bench about 4 and the dac bench about 2.
 
 ## 4. Use
 
