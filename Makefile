@@ -15,7 +15,7 @@ FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
 RTL_SOURCES    := $(RTL:%=rtl/%.sv)
 
 .PHONY: all netlists setup lane logic lint-logic test pytest model-test signoff crossed-corners \
-        wire-loads clean
+        wire-loads dcc-closed-loop clean
 
 all: netlists
 
@@ -71,6 +71,16 @@ crossed-corners: setup netlists
 
 wire-loads: setup netlists
 	$(PYTHON) tools/corner_runs.py wire-loads -j $(JOBS)
+
+# One bring-up of the duty loops on transistors at tt, about 100 CPU minutes.
+# The model bench runs first, because the loaded codes must lie within one
+# code of its codes at the same corner.
+CLOSED_LOOP := build/closed_loop
+
+dcc-closed-loop: setup netlists
+	@mkdir -p $(CLOSED_LOOP)
+	signoff sim $(CONFIG) model --corner tt --out $(CLOSED_LOOP)/model
+	$(PYTHON) bench/closed_loop.py --corner tt --model $(CLOSED_LOOP)/model/spec/model/tt/command.log
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
 test: lint-logic pytest netlists

@@ -50,6 +50,7 @@ SEARCH_STEPS   = 2 * CODE_BITS           # chop 0, then chop 1
 CYCLE          = benchdeck.CYCLE
 RESIDUAL_AFTER = 1e-9                    # corrector and clk_buf settle after the load
 RESIDUAL_MIN   = 4                       # whole cycles at the loaded code
+PERIOD_SPREAD  = 0.1                     # a cycle this far from the others is an error
 CODE_AGREEMENT = 1                       # codes between the loop and the model bench
 TAU_GRID       = np.geomspace(0.5e-9, 40e-9, 400)
 FIT_MIN_BINS   = 4
@@ -148,7 +149,8 @@ def parse_trace(text):
     """The wrapper's lines in an ngspice log; a garbled or missing line fails."""
     trace = Trace()
     for line in text.splitlines():
-        if "closed_loop " not in line:
+        # ngspice echoes the deck's title, which begins with the same word
+        if "closed_loop " not in line or line.startswith("Circuit:"):
             continue
         found = TRACE_LINE.search(line)
         kind = found.group(1) if found else None
@@ -221,6 +223,11 @@ def duty_after(time, volts, level, start):
     rises = rises[rises >= start]
     if len(rises) < 2:
         raise BenchError(f"fewer than two rising edges after {start * 1e9:.3f} ns")
+    periods = np.diff(rises)
+    typical = float(np.median(periods))
+    odd = periods[np.abs(periods - typical) > PERIOD_SPREAD * typical]
+    if odd.size:
+        raise BenchError(f"a cycle of {odd[0] * 1e12:.1f} ps among cycles of {typical * 1e12:.1f} ps")
     high = 0.0
     for first, second in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > first) & (falls < second)]
@@ -233,20 +240,30 @@ def duty_after(time, volts, level, start):
 
 # ---------------------------------------------------------------- settling
 def two_pole_fit(time, values, start, taus=TAU_GRID):
-    """(final, amplitude, tau) of values = final + amplitude (1 + u) e^-u, u = (t - start)/tau."""
+    """(final, amplitude, tau) of values = final + amplitude (1 + u) e^-u, u = (t - start)/tau.
+
+    tau is searched on the grid, then on a finer grid around the best point.
+    """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.size < 3 or time.shape != values.shape or not np.all(np.isfinite(values)):
         raise BenchError("a settling fit needs three or more finite samples")
-    best = None
-    for tau in taus:
-        u = (time - start) / tau
-        basis = np.column_stack([np.ones_like(u), (1 + u) * np.exp(-u)])
-        weights, residual, *_ = np.linalg.lstsq(basis, values, rcond=None)
-        error = float(np.sum((basis @ weights - values) ** 2))
-        if best is None or error < best[0]:
-            best = (error, float(weights[0]), float(weights[1]), float(tau))
-    return best[1], best[2], best[3]
+
+    def best_of(grid):
+        best = None
+        for tau in grid:
+            u = (time - start) / tau
+            basis = np.column_stack([np.ones_like(u), (1 + u) * np.exp(-u)])
+            weights = np.linalg.lstsq(basis, values, rcond=None)[0]
+            error = float(np.sum((basis @ weights - values) ** 2))
+            if best is None or error < best[0]:
+                best = (error, float(weights[0]), float(weights[1]), float(tau))
+        return best
+
+    coarse = best_of(taus)
+    ratio = float(taus[1] / taus[0]) if len(taus) > 1 else 1.01
+    fine = best_of(np.geomspace(coarse[3] / ratio, coarse[3] * ratio, 101))
+    return fine[1], fine[2], fine[3]
 
 
 def cycle_means(time, values, start, stop, period=CYCLE):
@@ -257,7 +274,7 @@ def cycle_means(time, values, start, stop, period=CYCLE):
     centres, means = [], []
     for k in range(count, 0, -1):
         low, high = stop - k * period, stop - (k - 1) * period
-        grid = np.linspace(low, high, 51)
+        grid = np.linspace(low, high, 100, endpoint=False)
         centres.append((low + high) / 2)
         means.append(float(np.mean(np.interp(grid, time, values))))
     return np.array(centres), np.array(means)
