@@ -306,6 +306,21 @@ def settling(trace, time, diffs):
     return rows
 
 
+def settle_margin(rows, slopes, found):
+    """Smallest margin (codes) of a decision over its unsettled part.
+
+    A trial code's margin is its distance from the trip, taken half a code
+    above the code that its search found, and found maps (phase, chop) to
+    that code. A margin below zero means the decision was read before the
+    sense had settled enough to make it.
+    """
+    margins = [abs(row[2] - (found[(row[0], row[1])] + 0.5)) - abs(row[4]) / slopes[row[0]]
+               for row in rows]
+    if not margins:
+        raise BenchError("no decision to judge")
+    return min(margins)
+
+
 def volts_per_code(rows, phase):
     """Slope (V a code) of the settled sense difference against the trial code."""
     codes = np.array([row[2] for row in rows if row[0] == phase], dtype=float)
@@ -345,6 +360,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--model", help="the model bench's printed figures at the same corner")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the last run in the run folder again, without simulating")
     options = parser.parse_args()
 
     if os.environ.get("SIGNOFF_HEADER"):
@@ -354,14 +371,22 @@ def main():
     workdir, vdd = env["workdir"], env["vdd"]
     stop = benchdeck.tran_stop(DECK)
 
-    model_blocks.prepare(env)
-    load = model_blocks.measure_clock_load(env)
-    benchdeck.write_netlists(env, workdir / NETLISTS)
-    write_stimulus(env, load, stop)
-    compile_logic(workdir)
-    before = benchdeck.cpu_seconds()
-    text = benchdeck.run_ngspice(DECK, workdir, MARKER)
-    run_seconds = benchdeck.cpu_seconds() - before
+    if options.reuse:
+        log = workdir / f"{DECK.stem}.log"
+        if not log.is_file():
+            raise BenchError(f"no run to reuse in {workdir}")
+        text = log.read_text()
+        measure.check_log(text, MARKER)
+        run_seconds = None
+    else:
+        model_blocks.prepare(env)
+        load = model_blocks.measure_clock_load(env)
+        benchdeck.write_netlists(env, workdir / NETLISTS)
+        write_stimulus(env, load, stop)
+        compile_logic(workdir)
+        before = benchdeck.cpu_seconds()
+        text = benchdeck.run_ngspice(DECK, workdir, MARKER)
+        run_seconds = benchdeck.cpu_seconds() - before
 
     # codes and status
     trace = parse_trace(text)
@@ -409,7 +434,11 @@ def main():
     print(f"sense_tau_fit_ns = {np.median([row[5] for row in rows]) * 1e9:.2f}")
     print(f"unsettled_max_mv = {abs(rows[worst][4]) * 1e3:.3f}")
     print(f"unsettled_max_codes = {unsettled[worst]:.3f}")
-    print(f"cpu_seconds_closed_loop = {run_seconds:.1f}")
+    found = {(phase, chop): codes[phase] for chop, codes in ((0, status.chop0), (1, status.chop1))
+             for phase in range(PHASES)}
+    print(f"settle_margin_min_codes = {settle_margin(rows, slopes, found):.3f}")
+    if run_seconds is not None:
+        print(f"cpu_seconds_closed_loop = {run_seconds:.1f}")
 
     failures = []
     if not status.done:

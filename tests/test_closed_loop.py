@@ -142,6 +142,20 @@ def test_settling_reads_the_part_still_to_come():
     assert first[5] == pytest.approx(tau, rel=0.05)
 
 
+def test_settle_margin_takes_the_worst_decision():
+    slopes = [1e-3] * 4
+    found = {(0, 0): 83, (0, 1): 84}
+    rows = [(0, 0, 96, 0.0, 2e-3, 5 * NS),      # 12.5 codes from the trip, 2 unsettled
+            (0, 1, 84, 0.0, -0.2e-3, 5 * NS),   # 0.5 from the trip, 0.2 unsettled
+            (0, 0, 80, 0.0, 0.1e-3, 5 * NS)]    # 3.5 from the trip, 0.1 unsettled
+    assert closed_loop.settle_margin(rows, slopes, found) == pytest.approx(0.3)
+
+
+def test_settle_margin_below_zero_for_an_unsettled_decision():
+    rows = [(1, 0, 88, 0.0, 5e-3, 5 * NS)]
+    assert closed_loop.settle_margin(rows, [1e-3] * 4, {(1, 0): 85}) == pytest.approx(-2.5)
+
+
 def test_volts_per_code_is_the_slope():
     rows = [(0, 0, code, 1e-3 * code - 0.05, 0.0, 5 * NS) for code in (64, 96, 80, 88)]
     assert closed_loop.volts_per_code(rows, 0) == pytest.approx(1e-3)
