@@ -208,3 +208,12 @@ With the second flip-flop row on the old 2 ps grid, the retimer bench at tt gave
 
 ## 59. Operating point at ff with KLU and source stepping alone
 The retimer bench at ff (commit cff2838, schematic) stopped in the slice-load deck, whose operating point failed with "Transient op failed, timestep too small" at the kit inverter of ck0. Source stepping alone failed there with KLU, and so did gmin stepping with KLU (commit a7ae75f), while the old deck's sparse solver finds that point by dynamic gmin stepping. The psel 2 deck at ff failed the same way. A deck whose operating point fails now runs again with ngspice's own solver and steps, as the old bench did, and the failed attempt and the slower solver cost the ff run about a minute. tt and ss need no repeat.
+
+## Clock on the wrong bit of the logic's input vector
+The first closed-loop deck listed the logic's inputs as [d_clk d_cmp0 d_cmp1 d_cmp2 d_cmp3] against the wrapper's vector {cmp[3:0], clk}. d_cosim with Icarus gives the first node of a bus to the most significant bit, so ck_logic drove cmp[3] and the logic never left reset: a 100 ns run of the wrapper alone in ngspice printed no release. The deck now lists every bus with its most significant bit first, as the wrapper's concatenations do, and a 600 ns run of the wrapper with a 2 GHz clock and cmp held low ran both searches to code 127 and ended in fail with every range flag, as the logic should.
+
+## Logic trace lost in ngspice's progress lines
+In batch mode ngspice prints its "Reference value" progress without a line end, and the lines that the wrapper prints from Icarus were joined to them, so a trace read from the start of each line had no strobes. The deck sets norefvalue, and the trace is found anywhere in a line. ngspice also echoes the deck's title, which begins with the same word as the trace, and the first parser took it for a garbled trace line. The unit tests caught this before the long run. Times printed with %t came out in femtoseconds, the image's precision, and are now printed as $realtime in picoseconds.
+
+## Cost of the closed-loop deck
+A 3 ns run of the closed-loop deck at tt (schematic) took 41 CPU s with ngspice's sparse solver and 30 to 32 CPU s with KLU, 1810 time points at a largest step of 2 ps. Device evaluation took 89 % of it. ngspice sets trtol to 1 when XSPICE devices are present, and `.options trtol=7` does not undo this (the same 1810 points), but the step sits at its 2 ps limit between edges anyway. The deck runs with KLU. The 3 ns run put the 564 ns bring-up at about 95 CPU minutes, and the run took 6758 CPU s (113 minutes) beside the other runs on this machine. ngspice-45's cutout command with cut-tstart and cut-tstop left the plot at full length, so the deck cuts the tail of the phases by index into a plot of its own, and writes the sense on a 10 ps grid by linearize.

@@ -1,0 +1,53 @@
+# Closed-loop bring-up of the duty loops
+
+The corrector bench reads the duty at a few codes and runs the logic's searches on those figures, because a closed loop on transistors costs too much for every seed and corner. This run closes the loop once: the logic itself (rtl/*.sv, in Icarus) runs inside ngspice and drives the transistor clock path, senses and comparators through a whole bring-up at tt. Its loaded codes are compared with the model bench's, which come from the same searches on the model.
+
+## Run
+
+| Item | Value |
+|---|---|
+| Command | `make dcc-closed-loop` (bench/closed_loop.py, deck bench/closed_loop.sp) |
+| Corner | tt, 0.70 V, 25 °C, rspread 1.00, cspread 1.00, cwire 0.15 fF |
+| Netlists | Schematic (xschem leaves and the hand-written levels) |
+| Commit | 400bf80 for the run, 7868883 for the settling margin read again from the same run |
+| Logic | tx_logic at reset values (settle 16, timeout 8192), Icarus 13 through d_cosim |
+| Transient | 564 ns, largest step 2 ps, KLU, gminsteps=0 |
+| CPU time | 6758 s for the transient, 6766 s for the whole script |
+
+The model bench's codes come from `signoff sim signoff/lane.toml model --corner tt`, run on the same commit's netlists (4 CPU minutes).
+
+## Deck
+
+The deck holds what the loop needs and nothing more. Four kit inverters (INVx4) drive the clock path from bench phases at 45 % duty, as in the other benches. The clock path has its four dcc_buf correctors, its clk_buf buffers, the multiplexer with psel at its reset value 3 and the logic clock buffer. Each corrected phase carries the six slices' clock load as a capacitor, 61.68 fF, and the retime select 46.47 fF, both measured at the corner by the model bench's load run. Each phase feeds a duty_sense and a chopped strongarm, connected as in tx_lane. cmp_clk and chop reach the comparators through kit inverters (INVx2). There are no slices and no DAC.
+
+The logic sits in a wrapper (tb/closed_loop_logic.sv) with one input vector {cmp[3:0], clk} and one output vector {fail, done, chop, cmp_clk, dcc3..dcc0}. It holds reset for four clocks of ck_logic, then leaves every register at its reset value. ck_logic and the comparators' outputs enter through an adc bridge at vdd/2 with 1 ps of delay. The logic's outputs change 20 ps after its clock edge and leave through dac bridges with 20 ps edges. The wrapper prints every code change and strobe with its time, and reads the status, code and bring-up time registers after done or fail.
+
+## Results
+
+Bring-up ended in done with no range flag after 273 word clocks (546.5 ns from the release of reset), as on the model. Both searches of every phase found code 84, so the loaded codes are 84. The model bench loads 83 on every phase, one code lower, which is within the one code that the design review asks for.
+
+| Phase | Code, chop 0 | Code, chop 1 | Loaded code | Model bench code | Residual duty | Residual high time |
+|---|---|---|---|---|---|---|
+| 0 | 84 | 84 | 84 | 83 | +0.073 % | +0.37 ps |
+| 1 | 84 | 84 | 84 | 83 | +0.074 % | +0.37 ps |
+| 2 | 84 | 84 | 84 | 83 | +0.073 % | +0.37 ps |
+| 3 | 84 | 84 | 84 | 83 | +0.073 % | +0.36 ps |
+
+The residual duty is read at vdd/2 on the corrected phases, over the whole cycles that start 1 ns after the loaded code reached the correctors, from 550 ns to the end of the run. Half a code is about 0.37 ps at this code, so each phase sits within half a code of 50 %. The model bench's own duty table puts 50 % nearest code 84 as well (dcc_code_for_half). Its bring-up loads 83 because the model's comparator trips at the same 0.097 mV in both chop states, where the search on the model's linear table stops one code short.
+
+On the schematic the four phases are the same cells with no mismatch, so both chopped searches end at the same code and the run says nothing about the spread of offsets between phases.
+
+## Settling of the sense
+
+Each search step waits 16 word clocks (32 ns) before cmp_clk rises. For every strobe and phase the sense difference, averaged over whole 500 ps cycles, was fitted with two equal poles from the phase's last code change. The fits give a time constant of 5.32 ns (median), against 5.24 ns from the comparator bench, and a settled slope of 2.136 mV a code.
+
+| Figure | Value |
+|---|---|
+| Largest part of a step still to come at the strobe | 1.53 mV, 0.73 code |
+| Smallest margin of a decision over its unsettled part | 0.43 code |
+
+The largest unsettled part follows the 32-code step from code 64 to 96: after 32 ns the two poles have covered all but about 2 % of it. That decision lies 11.5 codes from the trip, so it is safe. The smallest margin belongs to the last steps near code 84, whose trip lies half a code away while the steps before them leave only a few hundredths of a code to settle. No decision was taken before its inputs had settled enough to make it. The margin is thin enough that a larger first step or a slower sense (the ss poles are about 20 % slower) deserves the same check at ss.
+
+## Not covered
+
+The run is one corner and one schematic lane without mismatch. The design review asks for agreement within one code on two seeds, which needs the corrector bench's seeds and two more runs of about two CPU hours each. They were not run.
