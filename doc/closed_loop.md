@@ -33,7 +33,9 @@ Bring-up ended in done with no range flag after 273 word clocks (546.5 ns from t
 | 2 | 84 | 84 | 84 | 83 | +0.073 % | +0.37 ps |
 | 3 | 84 | 84 | 84 | 83 | +0.073 % | +0.36 ps |
 
-The residual duty is read at vdd/2 on the corrected phases, over the whole cycles that start 1 ns after the loaded code reached the correctors, from 550 ns to the end of the run. Half a code is about 0.37 ps at this code, so each phase sits within half a code of 50 %. The model bench's own duty table puts 50 % nearest code 84 as well (dcc_code_for_half). Its bring-up loads 83 because the model's comparator trips at the same 0.097 mV in both chop states, where the search on the model's linear table stops one code short.
+The residual duty is read at vdd/2 on the corrected phases, over the whole cycles that start 1 ns after the loaded code reached the correctors, from 550 ns to the end of the run. A code moves the duty by about 0.15 %, or 0.76 ps of high time, so each phase sits about half a code above 50 %.
+
+The one code between the loop and the model bench comes from the sense. The settled sense difference at code 84 is −0.79 mV and at code 85 +1.46 mV, so both comparators kept 84 and cleared 85, although the phase at code 84 is already 0.073 % high, which an ideal sense would read as +1.02 mV. The sense on the transistors therefore reads about 1.8 mV low, a quarter of a percent of duty. The model's sense is ideal and its comparator trips at 0.097 mV in both chop states, so on the model code 84 reads high and the search keeps 83. The model bench's own duty table also puts 50 % nearest code 84 (dcc_code_for_half).
 
 On the schematic the four phases are the same cells with no mismatch, so both chopped searches end at the same code and the run says nothing about the spread of offsets between phases.
 
@@ -46,7 +48,7 @@ Each search step waits 16 word clocks (32 ns) before cmp_clk rises. For every st
 | Largest part of a step still to come at the strobe | 1.53 mV, 0.73 code |
 | Smallest margin of a decision over its unsettled part | 0.43 code |
 
-The largest unsettled part follows the 32-code step from code 64 to 96: after 32 ns the two poles have covered all but about 2 % of it. That decision lies 11.5 codes from the trip, so it is safe. The smallest margin belongs to the last steps near code 84, whose trip lies half a code away while the steps before them leave only a few hundredths of a code to settle. No decision was taken before its inputs had settled enough to make it. The margin is thin enough that a larger first step or a slower sense (the ss poles are about 20 % slower) deserves the same check at ss.
+The largest unsettled part follows the 32-code step from code 64 to 96 (phase 3, chop 1, fitted time constant 5.57 ns): after 32 ns the two poles have covered all but about 2 % of it. That decision lies 11 codes from the trip, so it is safe. The smallest margin belongs to the decision at code 84, whose trip lies about half a code away while the 4-code step before it leaves 0.06 code to settle. No decision was taken before its inputs had settled enough to make it. The design review gives 6.3 ns poles at ss, about 20 % slower, where the same step leaves about 5 % unsettled, so the check is worth repeating there.
 
 ## Not covered
 
