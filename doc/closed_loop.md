@@ -48,7 +48,7 @@ Each search step waits 16 word clocks (32 ns) before cmp_clk rises. For every st
 | Largest part of a step still to come at the strobe | 1.53 mV, 0.73 code |
 | Smallest margin of a decision over its unsettled part | 0.43 code |
 
-The largest unsettled part follows the 32-code step from code 64 to 96 (phase 3, chop 1, fitted time constant 5.57 ns): after 32 ns the two poles have covered all but about 2 % of it. That decision lies 11 codes from the trip, so it is safe. The smallest margin belongs to the decision at code 84, whose trip lies about half a code away while the 4-code step before it leaves 0.06 code to settle. No decision was taken before its inputs had settled enough to make it. The design review gives 6.3 ns poles at ss, about 20 % slower, where the same step leaves about 5 % unsettled, so the check is worth repeating there.
+The largest unsettled part follows the 32-code step from code 64 to 96 (phase 3, chop 1, fitted time constant 5.57 ns): after 32 ns the two poles have covered all but about 2 % of it. That decision lies 11 codes from the trip, so it is safe. The smallest margin belongs to the decision at code 84, whose trip lies about half a code away while the 4-code step before it leaves 0.06 code to settle. No decision was taken before its inputs had settled enough to make it. The design review gives 6.3 ns poles at ss, about 20 % slower, where the same step leaves about 4 % unsettled, so the check is worth repeating there.
 
 ## Not covered
 
