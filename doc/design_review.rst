@@ -47,8 +47,10 @@ has a row in signoff/pending.
        generators.
      - The dcc bench at every corner (rows ui_spread_dcc and dcc_seeds):
        4.754, 6.125 and 3.929 ps at tt, ss and ff, 8.5 to 10.3 CPU minutes
-       a corner for 10 seeds (commit 2d9b0cb). The closed loop on
-       transistors: the make target dcc-closed-loop.
+       a corner for 10 seeds (commit 2d9b0cb). The make target
+       dcc-closed-loop at tt without mismatch: code 84 on every phase
+       against 83 on the model (commit 400bf80); the two-seed check was not
+       run.
    * - DR-3
      - 63 steps of 1.5 ps cannot cover 40 to 60 % duty, a 45 % input needs
        code 57 to 62 of 63 at ff, and a mid code puts 200 to 230 ps on the

@@ -150,6 +150,8 @@ The dcc bench splits each seed's duty loops into their parts, since a closed loo
 
 The figures are from the dcc bench on the schematic at commit 2d9b0cb. The row is met at every corner. At ss the worst seed lies 1.1 ps past the plan's 5 ps budget: the pulse generators make every window 1 to 2 ps wider than 125 ps at vdd/2 even without mismatch, mismatch spreads the rising delays of the four phase paths by up to 2.75 ps, which a duty loop cannot see, and the residual duty adds up to 1.1 ps. The 5 ps skew case shows the second part on the nominal part: a late phase takes its delay off one lane and adds it to the next.
 
+One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran the logic inside ngspice through d_cosim around the clock path, senses and comparators at tt without mismatch: bring-up ended done in 273 word clocks with code 84 on every phase, against 83 from the model bench at the same corner, within the one code that the plan asks for (schematic, run at commit 400bf80, 6758 CPU s). The transistor sense reads about 1.8 mV below an ideal one, which moves the last decision by one code. The plan's check on two mismatch seeds was not run.
+
 ## 10. Supply-induced jitter
 
 The jitter bench holds the clock path with its four correctors and the pulse generators of one weight-8 slice with its DAC cell and pads, fed through kit inverters at 45 % input duty, with the other five slices and the retimes as capacitors on the phases (the loads of the model bench's clock-load run). The corrector code is the 50 % code of the corrector run at the corner. The die supply comes through the supply network from a source that carries a 200 MHz sine, scaled by the network's gain at 200 MHz (1.104, from an AC run of the network) so that the die sees 35 mVpp. The bench runs 10.6 ns twice, with the ripple and without it, and pairs each window edge at the four sn gates (vdd/2) after the first 0.5 ns with the same edge of the run without ripple, over two whole ripple periods. added_pp_ps is the peak-to-peak of those offsets over all rising and falling edges.
@@ -229,4 +231,4 @@ The near-end output dips at each window handover, because both switch gates of a
 
 ## 13. Not built yet
 
-The logic's OpenROAD flow with psel from its timing and the layout fault, the closed-loop search of the duty loops on transistors, and the rerun of every row with doubled wire loads are not built into this release. Their rows and items are in signoff/pending with the reason for each, and so is the handover row, which is out of reach (section 12). Every lane and model run still assumes t_rtl = 125 ps and psel 3.
+The logic's OpenROAD flow with psel from its timing and the layout fault, and the rerun of every row with doubled wire loads are not built into this release. Their rows and items are in signoff/pending with the reason for each, and so is the handover row, which is out of reach (section 12). Every lane and model run still assumes t_rtl = 125 ps and psel 3.

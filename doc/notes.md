@@ -244,3 +244,12 @@ The dcc bench was aimed at about 8 CPU minutes a corner. Its first full runs (co
 
 ## 71. CI over its CPU budget with the new benches
 The fresh-clone run of `.ci/run` at commit 50078e1 passed (SIGNOFF OPEN, every failed item on the pending list) but took 209.1 CPU minutes against the plan's 200, with two other runs sharing the machine: lane 5268, dcc 2140, jitter 1478, retimer 1096, model 700, dac 299, handover 171, comparator 160 and logic 45 CPU s, and the three faults 1144 CPU s. Two cuts followed. The jitter bench's two runs now take a largest step of 2 ps, and both run again at 1 ps if either aborts. On the same stimulus, added_pp_ps moved from 5.296 to 5.337 ps at tt and from 7.947 to 7.957 ps at ss, and each run took 101 to 127 CPU s instead of 157 to 213 (schematic). The model bench no longer chooses FFE taps on a lane whose bring-up did not end done, which leaves the five eye runs out of the corrector fault's three model runs (the lane bench refuses such a lane).
+
+## 72. Clock on the wrong bit of the logic's input vector
+The first closed-loop deck listed the logic's inputs as [d_clk d_cmp0 d_cmp1 d_cmp2 d_cmp3] against the wrapper's vector {cmp[3:0], clk}. d_cosim with Icarus gives the first node of a bus to the most significant bit, so ck_logic drove cmp[3] and the logic never left reset: a 100 ns run of the wrapper alone in ngspice printed no release. The deck now lists every bus with its most significant bit first, as the wrapper's concatenations do, and a 600 ns run of the wrapper with a 2 GHz clock and cmp held low ran both searches to code 127 and ended in fail with every range flag, as the logic should.
+
+## 73. Logic trace lost in ngspice's progress lines
+In batch mode ngspice prints its "Reference value" progress without a line end, and the lines that the wrapper prints from Icarus were joined to them, so a trace read from the start of each line had no strobes. The deck sets norefvalue, and the trace is found anywhere in a line. ngspice also echoes the deck's title, which begins with the same word as the trace, and the first parser took it for a garbled trace line. The unit tests caught this before the long run. Times printed with %t came out in femtoseconds, the image's precision, and are now printed as $realtime in picoseconds.
+
+## 74. Cost of the closed-loop deck
+A 3 ns run of the closed-loop deck at tt (schematic) took 41 CPU s with ngspice's sparse solver and 30 to 32 CPU s with KLU, 1810 time points at a largest step of 2 ps. Device evaluation took 89 % of it. ngspice sets trtol to 1 when XSPICE devices are present, and `.options trtol=7` does not undo this (the same 1810 points), but the step sits at its 2 ps limit between edges anyway. The deck runs with KLU. The 3 ns run put the 564 ns bring-up at about 95 CPU minutes, and the run took 6758 CPU s (113 minutes) beside the other runs on this machine. ngspice-45's cutout command with cut-tstart and cut-tstop left the plot at full length, so the deck cuts the tail of the phases by index into a plot of its own, and writes the sense on a 10 ps grid by linearize.
