@@ -31,7 +31,7 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model figures are from the real-number model, and its 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
 
-The figures come from the fresh-clone run of `.ci/run` at commit 50078e1, which ended SIGNOFF OPEN (every failed item is on the pending list) in 209.1 CPU minutes. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner.
+The figures come from the fresh-clone run of `.ci/run` at commit 50078e1, which ended SIGNOFF OPEN (every failed item is on the pending list) in 209.1 CPU minutes. The run at commit 54695fd, with the jitter bench at a 2 ps step (5.337, 7.957 and 3.566 ps), ended the same way in 200.8 CPU minutes. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|

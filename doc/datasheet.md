@@ -223,7 +223,7 @@ Every figure below is from the schematic, or from the real-number model where th
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
 
-The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three planted faults were each caught in the same run: the corrector at half its loads reads 8192 word clocks of bring-up, the chopped decision left uninverted fails the logic bench, and the weight-2 slice at weight 4 fails the de-emphasis row. The jitter bench has since moved to a largest step of 2 ps, which moved its figure by 0.04 ps at tt and 0.01 ps at ss (design notes, entry 71).
+The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three planted faults were each caught in the same run: the corrector at half its loads reads 8192 word clocks of bring-up, the chopped decision left uninverted fails the logic bench, and the weight-2 slice at weight 4 fails the de-emphasis row. The jitter bench has since moved to a largest step of 2 ps (design notes, entry 71). The fresh-clone run at commit 54695fd, with that step, gave 5.337, 7.957 and 3.566 ps of added jitter at tt, ss and ff, every other lane and block figure as above, SIGNOFF OPEN with the three faults caught, in 200.8 CPU minutes, 0.8 above the plan's 200 with other runs sharing the machine.
 
 A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 169 symbols (338 bits) that reach the far end after the first 4 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes, level map and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The run costs about 0.44 of a run at a largest step of 1 ps, with the eye within 0.12 mV and 0.001 UI of it at tt and ss (design notes, entries 60 to 65). The level map of span 27 lowers the eye by about 8 % against the reset map of span 30.
 

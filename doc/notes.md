@@ -253,3 +253,6 @@ In batch mode ngspice prints its "Reference value" progress without a line end, 
 
 ## 74. Cost of the closed-loop deck
 A 3 ns run of the closed-loop deck at tt (schematic) took 41 CPU s with ngspice's sparse solver and 30 to 32 CPU s with KLU, 1810 time points at a largest step of 2 ps. Device evaluation took 89 % of it. ngspice sets trtol to 1 when XSPICE devices are present, and `.options trtol=7` does not undo this (the same 1810 points), but the step sits at its 2 ps limit between edges anyway. The deck runs with KLU. The 3 ns run put the 564 ns bring-up at about 95 CPU minutes, and the run took 6758 CPU s (113 minutes) beside the other runs on this machine. ngspice-45's cutout command with cut-tstart and cut-tstop left the plot at full length, so the deck cuts the tail of the phases by index into a plot of its own, and writes the sense on a 10 ps grid by linearize.
+
+## 75. CI at the edge of its CPU budget
+The fresh-clone run of `.ci/run` at commit 54695fd, with the jitter bench at 2 ps and no tap choice after a failed bring-up, passed (SIGNOFF OPEN, three faults caught) in 200.8 CPU minutes and 44 minutes of wall time, against 209.1 for commit 50078e1. Its benches took lane 5212, dcc 2223, retimer 1079, jitter 1012, model 860, dac 279, comparator 153, handover 143 and logic 58 CPU s, and the faults 372 s of wall time. Other runs shared the machine during part of it. The run is still 0.8 CPU minutes over the plan's 200, so the budget is not shown to hold. The lane is 43 % of it, and its model steps repeat the model bench's at every corner.
