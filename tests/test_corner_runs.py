@@ -30,7 +30,7 @@ def test_a_run_with_no_table_keeps_its_status():
 def test_command_of_a_crossing_and_of_a_bench_without_corners():
     run = corner_runs.Run("jitter", "ff", ["temp=105", "vdd=0.665"], "ff_hot_low", Path("/x"))
     assert corner_runs.command(run) == ["signoff", "sim", "signoff/lane.toml", "jitter", "--out",
-                                        "/x", "--corner", "ff", "--at", "temp=105",
+                                        "/x/sim", "--corner", "ff", "--at", "temp=105",
                                         "--at", "vdd=0.665"]
     run = corner_runs.Run("logic", "tt", [], "1x", Path("/y"))
     assert "--corner" not in corner_runs.command(run)

@@ -65,7 +65,7 @@ class RunError(Exception):
 
 # ---------------------------------------------------------------- one run
 def command(run):
-    args = ["signoff", "sim", CONFIG, run.bench, "--out", str(run.folder)]
+    args = ["signoff", "sim", CONFIG, run.bench, "--out", str(run.folder / "sim")]
     if run.bench not in NO_CORNER_BENCHES:
         args += ["--corner", run.corner]
     for setting in run.settings:
@@ -91,6 +91,9 @@ def read_rows(text, values_csv):
 
 
 def execute(run, again=True):
+    # signoff refuses an --out folder that holds other files, so the record of
+    # the commit and the log sit beside its own folder
+
     run.folder.mkdir(parents=True, exist_ok=True)
     log = run.folder / "sim.log"
     if again or not log.is_file():
@@ -102,7 +105,7 @@ def execute(run, again=True):
     else:
         text = log.read_text()
         status = f"read from {log}"
-    run.rows = read_rows(text, run.folder / "spec" / "values.csv")
+    run.rows = read_rows(text, run.folder / "sim" / "spec" / "values.csv")
     if not run.rows:
         run.error = f"no row printed ({status})"
     failed = [line for line in text.splitlines() if "exited with" in line or "failed" in line]
