@@ -93,7 +93,6 @@ def read_rows(text, values_csv):
 def execute(run, again=True):
     # signoff refuses an --out folder that holds other files, so the record of
     # the commit and the log sit beside its own folder
-
     run.folder.mkdir(parents=True, exist_ok=True)
     log = run.folder / "sim.log"
     if again or not log.is_file():
