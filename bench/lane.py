@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import kitcells  # noqa: E402
+import logic_timing  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import stimulus  # noqa: E402
@@ -34,7 +35,6 @@ DECK           = ROOT / "bench" / "lane.sp"
 CURSOR_DECK    = ROOT / "bench" / "cursors.sp"
 SKIP_TIME      = 4e-9             # channel still far from its data before this
 SETTLE_OFFSET  = 40               # symbols between the two settling windows, at least
-T_RTL          = 125e-12          # data change after ck0, a stated assumption
 MARKER         = "lane_run_done"
 OP_MARKER      = "lane_op_done"
 STATE_FILE     = "lane_state.spice"
@@ -58,14 +58,14 @@ def channel_cursors(env):
 
 
 # ---------------------------------------------------------------- stimulus
-def data_points(bits, vdd):
+def data_points(bits, vdd, t_rtl):
     """One data input before its kit inverter.
 
-    Frame 0 is held from t = 0 and frame n (n >= 1) starts T_RTL after the
+    Frame 0 is held from t = 0 and frame n (n >= 1) starts t_rtl after the
     n-th rising edge of ck0 after t = 0.
     """
     inverted = [1 - bit for bit in bits]
-    first_change = PHASE_START + T_RTL
+    first_change = PHASE_START + t_rtl
     while first_change <= 0:
         first_change += CYCLE
     return stimulus.pwl(inverted, first_change - CYCLE, CYCLE, SOURCE_EDGE, vdd)
@@ -98,7 +98,7 @@ def gate_nodes():
             for slice_index in range(6) for lane in range(4) for side in ("sp", "sn")]
 
 
-def stimulus_text(frames, dcc, psel, vdd, stop):
+def stimulus_text(frames, dcc, psel, t_rtl, vdd, stop):
     """Sources of lane.sp: phases, data, psel and corrector codes."""
     lines = ["* lane stimulus, written by lane.py", "", "* phases before their kit inverters"]
     for phase in range(4):
@@ -107,7 +107,7 @@ def stimulus_text(frames, dcc, psel, vdd, stop):
     lines += ["", "* data before their kit inverters"]
     for bit in range(24):
         sequence = [frame[bit] for frame in frames]
-        lines.append(pwl_source(f"d{bit}", f"din{bit}", data_points(sequence, vdd)))
+        lines.append(pwl_source(f"d{bit}", f"din{bit}", data_points(sequence, vdd, t_rtl)))
 
     lines += ["", "* static controls",
               f"Vpsel0 psel0 0 {vdd * (psel & 1)}",
@@ -256,8 +256,9 @@ def main():
     vdd = env["vdd"]
     workdir = env["workdir"]
 
-    # training on the model at this corner
-    training = model.run_corner(env)
+    # training on the model at this corner, with the routed logic's psel
+    timing = logic_timing.at_corner(env["corner"])
+    training = model.run_corner(env, timing.psel)
     if training.eye is None:
         raise BenchError(f"bring-up on the model did not end done "
                          f"({training.bringup['bringup_word_clocks']} word clocks)")
@@ -269,7 +270,8 @@ def main():
     frames, bits, symbols = logic_frames(env, training, cycles)
 
     write_netlists(env, workdir / "lane_netlists.spice")
-    (workdir / "lane_stimulus.spice").write_text(stimulus_text(frames, dcc, training.psel, vdd, stop))
+    (workdir / "lane_stimulus.spice").write_text(stimulus_text(frames, dcc, training.psel,
+                                                                       timing.t_rtl, vdd, stop))
     run_operating_point(workdir)
     run_ngspice(DECK, workdir, MARKER)
     figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)
@@ -282,6 +284,7 @@ def main():
     figures["model_error_pct"] = f"{abs(model_height - lane_height) / lane_height * 100:.2f}"
 
     print(f"psel = {training.psel}")
+    print(f"t_rtl_ps = {timing.t_rtl * 1e12:.2f}")
     for phase in range(4):
         print(f"dcc_code{phase} = {dcc[phase]}")
     print(f"ffe_pre = {training.taps[0]}")

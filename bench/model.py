@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import benchdeck  # noqa: E402
+import logic_timing  # noqa: E402
 import comparator  # noqa: E402
 import kitcells  # noqa: E402
 import level_trim  # noqa: E402
@@ -38,7 +39,6 @@ from logic import ICARUS_FLAGS, ICARUS_SENSITIVITY_NOTE, RTL  # noqa: E402
 UI               = benchdeck.UI
 PERIOD           = benchdeck.CYCLE
 RESET_LEVELS     = stimulus.LEVELS_SPAN30      # the level registers' reset map
-PSEL             = 3
 TIMEOUT_CLOCKS   = 8192                        # word clocks, the timeout register's reset value
 TESTBENCH        = "tb_model_lane"
 SOURCES          = ([ROOT / "rtl" / f"{name}.sv" for name in RTL]
@@ -412,7 +412,7 @@ class Training:
     image: Path = None
 
 
-def run_corner(env, psel=PSEL):
+def run_corner(env, psel):
     """Block runs, parameter file, level-map trim, bring-up and tap choice on the model."""
     workdir = env["workdir"]
     params_path, blocks, sense = write_model_parameters(env)
@@ -489,7 +489,7 @@ def figures(training):
 
 def main():
     env = benchdeck.environment()
-    training = run_corner(env)
+    training = run_corner(env, logic_timing.at_corner(env["corner"]).psel)
     if training.eye is None:
         print(f"model.py: bring-up did not end done ({training.bringup['bringup_word_clocks']} "
               "word clocks), so no taps were chosen and no eye is printed", file=sys.stderr)

@@ -51,15 +51,16 @@ def test_phase_edges_and_duty(phase):
 
 
 # ---------------------------------------------------------------- data
-def test_data_changes_t_rtl_after_ck0_and_is_inverted():
+@pytest.mark.parametrize("t_rtl", [125e-12, 307.62e-12])
+def test_data_changes_t_rtl_after_ck0_and_is_inverted(t_rtl):
     bits = [1, 0, 1, 1, 0]
-    points = lane.data_points(bits, VDD)
+    points = lane.data_points(bits, VDD, t_rtl)
     edges = crossings(points, 2.5e-9)
     ck0_rise = benchdeck.PHASE_START + benchdeck.CYCLE
-    first = benchdeck.PHASE_START + lane.T_RTL
+    first = benchdeck.PHASE_START + t_rtl
     assert [t for t, _ in edges] == pytest.approx([first, first + benchdeck.CYCLE,
                                                     first + 3 * benchdeck.CYCLE], abs=0.2e-12)
-    assert first == pytest.approx(ck0_rise - benchdeck.CYCLE + lane.T_RTL)
+    assert first == pytest.approx(ck0_rise - benchdeck.CYCLE + t_rtl)
     # frame 0 holds 1, so the source starts low
     assert level_at(points, 0.0) == 0.0
     assert level_at(points, first + benchdeck.CYCLE / 2) == VDD
