@@ -38,7 +38,9 @@ SETTLE_OFFSET  = 40               # symbols between the two settling windows, at
 MARKER         = "lane_run_done"
 OP_MARKER      = "lane_op_done"
 STATE_FILE     = "lane_state.spice"
-FREE_NODES     = ("xch.", "xsup.", "txp", "txn", "rxp", "rxn", "vddl", "vsrc")
+FREE_NODES     = ("xch.", "xsup.", "txp", "txn", "rxp", "rxn", "vddl", "vsrc",
+                  "vdda", "vdds", "vddc", "vddm")
+DOMAINS        = ("dac", "slices", "clock", "sense")      # the lane's supply pins, in lane.dat
 
 
 # ---------------------------------------------------------------- channel cursors
@@ -207,7 +209,8 @@ def plot_eye(path, time, volts, t_first, skip, result):
 def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
     """The lane's figures from its waveforms, as {name: formatted value}."""
     vdd = env["vdd"]
-    data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply", "vdie"] + gate_names)
+    data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply", "vdie"] + list(DOMAINS)
+                              + gate_names)
     time = data["time"]
     if time[-1] < stop * 0.999:
         raise BenchError(f"the run stopped at {time[-1]:.3e} s of {stop:.3e} s")
@@ -233,6 +236,8 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
     widths = list(measure.pair_widths(time, pairs, vdd / 2, SKIP_TIME, end).values())
     spread = measure.ui_spread([width for per_gate in widths for width in per_gate], UI)
     energy = measure.energy_per_bit(time, data["supply"], vdd, SKIP_TIME, end)
+    domains = {name: measure.energy_per_bit(time, data[name], data["vdie"], SKIP_TIME, end)
+               for name in DOMAINS}
 
     plot_eye(env["workdir"] / "eye.png", time, data["rx"], result["t_first"], skip, result)
     return {
@@ -247,6 +252,7 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
         "ui_width_min_ps": f"{min(min(w) for w in widths) * 1e12:.3f}",
         "ui_width_max_ps": f"{max(max(w) for w in widths) * 1e12:.3f}",
         "energy_pj_per_bit": f"{energy * 1e12:.4f}",
+        **{f"energy_{name}_pj_per_bit": f"{value * 1e12:.4f}" for name, value in domains.items()},
     }
 
 

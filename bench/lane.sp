@@ -14,6 +14,12 @@ Xsup     vsrc    vddl  0  supply_net
 Vbench   vbench  0     {vdd}
 Iref     vbench  iref  100u
 
+* The lane's four supply pins meet at the die node, each through a meter.
+Vmeter_dac    vddl  vdda  0
+Vmeter_slice  vddl  vdds  0
+Vmeter_clock  vddl  vddc  0
+Vmeter_sense  vddl  vddm  0
+
 * ---------------------------------------------------------------- phases
 * The sources are inverted, because each drives its net through a kit inverter.
 Xdrv_ph0  0 vbench phin0 ck0   INVx4_ASAP7_75t_R
@@ -58,7 +64,7 @@ Rcmp3    cmp3     0  1meg
 Cck_logic ck_logic 0 2f
 
 * ---------------------------------------------------------------- lane, channel and far end
-Xlane vddl 0 ck0 ck90 ck180 ck270
+Xlane vdda vdds vddc vddm 0 ck0 ck90 ck180 ck270
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
 + psel0 psel1
 + dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc0_5 dcc0_6
@@ -91,6 +97,7 @@ Rfar  rxp rxn 100
 * stepping needs 1 Tohm from every node to ground.
 .options klu gminsteps=0 rshunt=1e12 reltol=2e-3
 .save v(rxp) v(rxn) v(vddl) i(vsup)
++ i(vmeter_dac) i(vmeter_slice) i(vmeter_clock) i(vmeter_sense)
 + v(xlane.xslice0.sp0) v(xlane.xslice0.sn0) v(xlane.xslice0.sp1) v(xlane.xslice0.sn1)
 + v(xlane.xslice0.sp2) v(xlane.xslice0.sn2) v(xlane.xslice0.sp3) v(xlane.xslice0.sn3)
 + v(xlane.xslice1.sp0) v(xlane.xslice1.sn0) v(xlane.xslice1.sp1) v(xlane.xslice1.sn1)
@@ -114,7 +121,11 @@ run
 let rx = v(rxp) - v(rxn)
 let supply = -i(vsup)
 let vdie = v(vddl)
-wrdata lane.dat rx supply vdie
+let dac = i(vmeter_dac)
+let slices = i(vmeter_slice)
+let clock = i(vmeter_clock)
+let sense = i(vmeter_sense)
+wrdata lane.dat rx supply vdie dac slices clock sense
 + xlane.xslice0.sp0 xlane.xslice0.sn0 xlane.xslice0.sp1 xlane.xslice0.sn1
 + xlane.xslice0.sp2 xlane.xslice0.sn2 xlane.xslice0.sp3 xlane.xslice0.sn3
 + xlane.xslice1.sp0 xlane.xslice1.sn0 xlane.xslice1.sp1 xlane.xslice1.sn1

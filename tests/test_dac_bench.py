@@ -86,8 +86,8 @@ def test_lane_weights_from_the_lane_netlists():
 def test_changed_slice_weight_is_seen(tmp_path):
     lane = (ROOT / "spice" / "tx_lane.spice").read_text()
     changed = tmp_path / "tx_lane.spice"
-    changed.write_text(lane.replace("d20 d21 d22 d23 vbias txp txn vdd vss slice weight=8",
-                                    "d20 d21 d22 d23 vbias txp txn vdd vss slice weight=4"))
+    changed.write_text(lane.replace("d20 d21 d22 d23 vbias txp txn vdds vss slice weight=8",
+                                    "d20 d21 d22 d23 vbias txp txn vdds vss slice weight=4"))
     weights = dac.lane_weights(changed, ROOT / "spice" / "slice.spice")
     assert weights == [1, 2, 4, 8, 8, 4]
 

@@ -34,7 +34,7 @@ def test_operating_point_deck_runs_to_time_zero_only():
 
 def test_operating_point_deck_keeps_the_circuit_and_drops_the_state():
     text = lane.operating_point_deck(DECK_TEXT)
-    assert "Xlane vddl 0" in text and "Xch   txp txn rxp rxn 0 channel" in text
+    assert "Xlane vdda vdds vddc vddm 0" in text and "Xch   txp txn rxp rxn 0 channel" in text
     assert text.count(".ic v(") == DECK_TEXT.count(".ic v(")
     assert f".include {lane.STATE_FILE}" not in text
     assert ".save" not in text and "+ v(xlane" not in text
@@ -54,7 +54,7 @@ def test_held_nodes_of_the_deck():
 
 
 def test_state_holds_lane_nodes_only():
-    voltages = {"xlane.xslice0.sp0": 0.123456789012345678, "ck0": 0.7, "vddl": 0.699,
+    voltages = {"xlane.xslice0.sp0": 0.123456789012345678, "ck0": 0.7, "vddl": 0.699, "vdda": 0.699, "vddm": 0.699,
                 "xsup.vpkg": 0.6995, "xch.xpkgp.s1a": 0.01, "rxp": 0.02, "txn": 0.3,
                 "n.xlane.xslice0.xcomp0.np4#t": 0.0, "xlane.xslice0.dt0": 0.0}
     lines = lane.state_text(voltages, {"xlane.xslice0.dt0"}).splitlines()
