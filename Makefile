@@ -15,7 +15,7 @@ FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
 RTL_SOURCES    := $(RTL:%=rtl/%.sv)
 
 .PHONY: all netlists setup lane logic lint-logic test pytest model-test signoff crossed-corners \
-        wire-loads dcc-closed-loop clean
+        wire-loads dcc-closed-loop plots clean
 
 all: netlists
 
@@ -81,6 +81,16 @@ dcc-closed-loop: setup netlists
 	@mkdir -p $(CLOSED_LOOP)
 	signoff sim $(CONFIG) model --corner tt --out $(CLOSED_LOOP)/model
 	$(PYTHON) bench/closed_loop.py --corner tt --model $(CLOSED_LOOP)/model/spec/model/tt/command.log
+
+# ---------------------------------------------------------------- datasheet plots
+# PLOT_RUNS are spec folders of sign-off runs, one folder per bench and corner
+# in each. PLOT_COMMIT names the commit of the runs that recorded none, as a
+# whole sign-off run does not.
+PLOT_RUNS   ?= build/signoff/lane/spec
+PLOT_COMMIT ?=
+
+plots: setup
+	$(PYTHON) tools/plots.py $(PLOT_RUNS:%=--run %) $(if $(PLOT_COMMIT),--commit $(PLOT_COMMIT))
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
 test: lint-logic pytest netlists

@@ -234,10 +234,10 @@ def bringup_word_clocks(done, fail, flags, word_clocks, timeout=TIMEOUT_CLOCKS):
     return timeout
 
 
-def run_bringup(image, params, folder):
+def run_bringup(image, params, folder, plusargs=()):
     """Bring-up of the logic from reset on the model; the status, codes and figure."""
-    figures = simulate(image, folder, ["+mode=bringup", f"+model_params={Path(params).resolve()}"],
-                       BRINGUP_FIGURES)
+    figures = simulate(image, folder, ["+mode=bringup", f"+model_params={Path(params).resolve()}",
+                                       *plusargs], BRINGUP_FIGURES)
     if (figures["done"], figures["fail"]) != (figures["status_done"], figures["status_fail"]):
         raise ModelBenchError(f"done and fail outputs differ from the status register: {figures}")
     figures["bringup_word_clocks"] = bringup_word_clocks(
@@ -369,9 +369,23 @@ def step_delay(params):
     return float(crossing[0])
 
 
-def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_codes):
-    """The model's far-end eye for one tap set, with the corrector codes forced."""
-    folder = Path(folder)
+@dataclass
+class EyeFrame:
+    """Timing and symbols of an eye run on the model with forced codes.
+
+    sent[m] is the symbol expected in slot m from t_first (s), the wave file
+    spans start to stop (s), and the eye skips the first `skip` slots.
+    """
+    cycles: int
+    bits: list
+    sent: list
+    t_first: float
+    start: float
+    stop: float
+    skip: int
+
+
+def eye_frame(params, psel):
     cycles = EYE_HISTORY + EYE_CYCLES + EYE_TAIL
     first_time = FIRST_EDGE_TIME + FORCED_EDGE * PERIOD
     first_symbol = 4 * (FORCED_EDGE - D_EDGE)
@@ -379,16 +393,25 @@ def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_cod
     t_first = symbol_slot(first_time, 0, psel) * UI + delay
     start = t_first + (4 * EYE_HISTORY - EYE_LEAD) * UI
     stop = t_first + 4 * (EYE_HISTORY + EYE_CYCLES) * UI
-    wave = folder / "wave.txt"
-    stream = logic_stream(folder, params_path, taps, psel, cycles, levels, dcc_codes,
-                          wave=(wave.name, start, stop), image=image)
-
     bits = stimulus.prbs7(2 * (first_symbol + 4 * cycles))
     sent = stimulus.gray_encode(bits)[first_symbol:]
-    check = stimulus.logic_d(bits, psel, levels, taps)[stream.first_cycle:stream.first_cycle + cycles]
+    return EyeFrame(cycles, bits, sent, t_first, start, stop, 4 * EYE_HISTORY)
+
+
+def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_codes):
+    """The model's far-end eye for one tap set, with the corrector codes forced."""
+    folder = Path(folder)
+    frame = eye_frame(params, psel)
+    cycles = frame.cycles
+    wave = folder / "wave.txt"
+    stream = logic_stream(folder, params_path, taps, psel, cycles, levels, dcc_codes,
+                          wave=(wave.name, frame.start, frame.stop), image=image)
+
+    check = stimulus.logic_d(frame.bits, psel, levels, taps)[stream.first_cycle:
+                                                             stream.first_cycle + cycles]
     if stream.frames != check:
         raise ModelBenchError("the logic's d differs from the PRBS7, Gray and FFE reference")
-    eye = model_eye.wave_eye(wave, sent, UI, t_first, 4 * EYE_HISTORY)
+    eye = model_eye.wave_eye(wave, frame.sent, UI, frame.t_first, frame.skip)
     if eye["slots"] < PRBS7_SYMBOLS:
         raise ModelBenchError(f"the eye holds {eye['slots']} symbols, less than a PRBS7 period")
     return eye

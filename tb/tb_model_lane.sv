@@ -83,6 +83,19 @@ module tb_model_lane;
         $display("loaded_3 = %0d", dcc3);
     endtask
 
+    // ---------------------------------------------------------------- trace
+    // +trace prints "trace <word clock> <chop> <dcc0> .. <dcc3>" once a word clock.
+    logic   trace_on;
+    integer traced_clock = -1;
+
+    initial trace_on = $test$plusargs("trace");
+
+    always @(negedge clk)
+        if (trace_on && rst_n === 1'b1 && u_lane.u_ctrl.u_driver.word_clocks != traced_clock) begin
+            traced_clock = u_lane.u_ctrl.u_driver.word_clocks;
+            $display("trace %0d %0d %0d %0d %0d %0d", traced_clock, u_lane.chop, dcc0, dcc1, dcc2, dcc3);
+        end
+
     // ---------------------------------------------------------------- bring-up
     task automatic run_bringup();
         u_lane.u_ctrl.u_driver.reset_lane(RESET_CYCLES);
