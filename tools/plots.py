@@ -413,11 +413,11 @@ def plot_bathtub(sources, out):
     return [bathtub_png(scans, text, Path(out) / "bathtub.png")]
 
 
-def plot_training(sources, out, work):
+def plot_training(sources, out, work, logic_commit):
     item = source(sources, "model", TRAINING_AT)
     trace, result = training_run(item.folder, work)
     text = (f"model bench's parameters at {TRAINING_AT}, run at commit {item.commit}. "
-            f"Logic at commit {corner_runs.commit()}")
+            f"Logic at commit {logic_commit}")
     return [training_png(trace, result, text, Path(out) / "training.png")]
 
 
@@ -438,6 +438,9 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, default=WORK, help="folder of the bring-up run")
     args = parser.parse_args(argv)
 
+    # before any plot is written, which would mark the tree as changed
+    logic_commit = corner_runs.commit()
+
     try:
         sources = find_sources(args.run, args.commit)
         written = []
@@ -446,7 +449,7 @@ def main(argv=None):
         if "bathtub" in args.only:
             written += plot_bathtub(sources, args.out)
         if "training" in args.only:
-            written += plot_training(sources, args.out, args.work)
+            written += plot_training(sources, args.out, args.work, logic_commit)
         if "dac_rlm" in args.only:
             written += plot_dac(sources, args.out)
     except PlotError as error:
