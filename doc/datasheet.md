@@ -25,11 +25,15 @@ The table lists where the lane departs from A Cryo-CMOS DAC-based 40 Gb/s PAM4 W
 
 ## 3. Ports
 
-The lane top (tx_lane) has the ports below.
+The lane top (tx_lane) has the ports below. The four supply pins are tied together at the die behind the package network, and the lane bench meters each of them for the energy split.
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | Die supply behind the package network |
+| vdda | supply | Terminations and DAC bias, so it carries the DAC current |
+| vdds | supply | Retimers, pulse generators and switch drivers of the six slices |
+| vddc | supply | Clock path with its correctors and clk_mux4 |
+| vddm | supply | Duty senses and comparators |
+| vss | supply | Ground of every block |
 | ck0, ck90, ck180, ck270 | in | 2 GHz phases, 45 % duty in the specification's runs |
 | d[23:0] | in | 2 GHz data, d[4·s + i] is slice s and lane i |
 | psel[1:0] | in | Phase of the first retime |
