@@ -196,64 +196,63 @@ def compare_bringup(rtl, gate):
 
 
 # ---------------------------------------------------------------- run
-def run(netlist, kit_folder, workdir, extra_params):
-    workdir.mkdir(parents=True, exist_ok=True)
-    nominal = workdir / "nominal" / "model_params.txt"
-    param_files = [("nominal", nominal)] + [parameter_file(text) for text in extra_params]
-    labels = [label for label, _ in param_files]
-    if len(set(labels)) != len(labels):
-        raise GateLevelError(f"parameter file labels repeat: {labels}")
+FLAVOURS = ("rtl", "gate")
+
+
+def prepare(netlist, kit_folder, workdir):
+    """Logic sources of each flavour, the folders allowed the kit note, and the cell counts."""
     _, cells = read_netlist(netlist)
     model_files, modules = kit_models(kit_folder)
     lvt_text, lvt_types = lvt_models(cells, modules)
+    workdir.mkdir(parents=True, exist_ok=True)
     lvt_path = workdir / "cells_lvt.v"
     lvt_path.write_text(lvt_text)
-    gate_sources = [Path(netlist), *model_files, lvt_path]
-    allowed = (str(kit_folder), str(lvt_path))
-    figures = {"cells": sum(cells.values()),
-               "lvt_cells": sum(n for cell, n in cells.items() if cell.endswith("_L")),
-               "lvt_cell_types": lvt_types}
+    sources = {"rtl": RTL_SOURCES, "gate": [Path(netlist), *model_files, lvt_path]}
+    counts = {"cells": sum(cells.values()),
+              "lvt_cells": sum(n for cell, n in cells.items() if cell.endswith("_L")),
+              "lvt_cell_types": lvt_types}
+    return sources, (str(kit_folder), str(lvt_path)), counts
 
-    # reset test
-    for flavour, sources in (("rtl", RTL_SOURCES), ("gate", gate_sources)):
-        image = compile_image("tb_reset", sources + RESET_SOURCES, workdir / "icarus",
+
+def reset_test(sources, allowed, workdir):
+    """Unknown output bits of the reset test, {flavour: count}."""
+    unknown = {}
+    for flavour in FLAVOURS:
+        image = compile_image("tb_reset", sources[flavour] + RESET_SOURCES, workdir / "icarus",
                               f"tb_reset_{flavour}", allowed)
         result = logic.simulate(image, workdir / f"reset_{flavour}", [], ["reset_unknown_bits"])
-        figures[f"reset_unknown_bits_{flavour}"] = result["reset_unknown_bits"]
+        unknown[flavour] = result["reset_unknown_bits"]
+    return unknown
 
-    # bring-up on the model
-    nominal.parent.mkdir(parents=True, exist_ok=True)
-    model_params.write(nominal, logic.model_parameters(), comment="Nominal model figures of the logic bench")
-    images = {flavour: compile_image(model.TESTBENCH, sources + BRINGUP_SOURCES, workdir / "icarus",
-                                     f"{model.TESTBENCH}_{flavour}", allowed)
-              for flavour, sources in (("rtl", RTL_SOURCES), ("gate", gate_sources))}
+
+def bringups(sources, allowed, workdir, param_files):
+    """[(label, {flavour: bring-up figures}, figures that differ)] a parameter file."""
+    images = {flavour: compile_image(model.TESTBENCH, sources[flavour] + BRINGUP_SOURCES,
+                                     workdir / "icarus", f"{model.TESTBENCH}_{flavour}", allowed)
+              for flavour in FLAVOURS}
     runs = []
     for label, path in param_files:
-        results = {flavour: model.run_bringup(image, path, workdir / f"{label}_{flavour}")
-                   for flavour, image in images.items()}
+        results = {flavour: model.run_bringup(images[flavour], path, workdir / f"{label}_{flavour}")
+                   for flavour in FLAVOURS}
         runs.append((label, results, compare_bringup(results["rtl"], results["gate"])))
-    return figures, runs
+    return runs
 
 
-def print_results(figures, runs):
-    for label, results, differ in runs:
-        print(f"{label}: {'figure':22s} {'rtl':>6s} {'gate':>6s}", file=sys.stderr)
-        for name in COMPARED:
-            mark = "  differs" if name in differ else ""
-            print(f"{label}: {name:22s} {results['rtl'][name]:6d} {results['gate'][name]:6d}{mark}",
-                  file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    for label, results, differ in runs:
-        for flavour in ("rtl", "gate"):
-            result = results[flavour]
-            print(f"{label}_done_{flavour} = {result['done']}")
-            print(f"{label}_fail_{flavour} = {result['fail']}")
-            print(f"{label}_flags_{flavour} = {result['flags']}")
-            print(f"{label}_bringup_time_{flavour} = {result['bringup_time']}")
-            for phase in range(4):
-                print(f"{label}_code{phase}_{flavour} = {result[f'loaded_{phase}']}")
-        print(f"{label}_figures_differing = {len(differ)}")
+def print_bringup(label, results, differ):
+    print(f"{label}: {'figure':22s} {'rtl':>6s} {'gate':>6s}", file=sys.stderr)
+    for name in COMPARED:
+        mark = "  differs" if name in differ else ""
+        print(f"{label}: {name:22s} {results['rtl'][name]:6d} {results['gate'][name]:6d}{mark}",
+              file=sys.stderr)
+    for flavour in FLAVOURS:
+        result = results[flavour]
+        print(f"{label}_done_{flavour} = {result['done']}")
+        print(f"{label}_fail_{flavour} = {result['fail']}")
+        print(f"{label}_flags_{flavour} = {result['flags']}")
+        print(f"{label}_bringup_time_{flavour} = {result['bringup_time']}")
+        for phase in range(4):
+            print(f"{label}_code{phase}_{flavour} = {result[f'loaded_{phase}']}")
+    print(f"{label}_figures_differing = {len(differ)}")
 
 
 def main(argv=None):
@@ -264,19 +263,38 @@ def main(argv=None):
                         help="model parameter files besides the logic bench's nominal figures")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "gate_level"))
     args = parser.parse_args(argv)
+    workdir = Path(args.workdir).resolve()
+    failed = []
     try:
-        figures, runs = run(Path(args.netlist).resolve(), Path(args.cells).resolve(),
-                            Path(args.workdir).resolve(), args.params)
+        nominal = workdir / "nominal" / "model_params.txt"
+        param_files = [("nominal", nominal)] + [parameter_file(text) for text in args.params]
+        labels = [label for label, _ in param_files]
+        if len(set(labels)) != len(labels):
+            raise GateLevelError(f"parameter file labels repeat: {labels}")
+
+        sources, allowed, counts = prepare(Path(args.netlist).resolve(), Path(args.cells).resolve(),
+                                           workdir)
+        for name, value in counts.items():
+            print(f"{name} = {value}")
+
+        # reset test
+        for flavour, count in reset_test(sources, allowed, workdir).items():
+            print(f"reset_unknown_bits_{flavour} = {count}", flush=True)
+            if count:
+                failed.append(f"{count} unknown output bits after reset ({flavour})")
+
+        # bring-up on the model
+        nominal.parent.mkdir(parents=True, exist_ok=True)
+        model_params.write(nominal, logic.model_parameters(),
+                           comment="Nominal model figures of the logic bench")
+        for label, results, differ in bringups(sources, allowed, workdir, param_files):
+            print_bringup(label, results, differ)
+            if differ:
+                failed.append(f"{label}: {', '.join(differ)} differ")
     except (GateLevelError, logic.BenchError, model.ModelBenchError, model_params.ParamsError,
             OSError) as error:
-        print(f"gate_level.py: {error}", file=sys.stderr)
-        return 1
-    print_results(figures, runs)
+        failed.append(str(error))
     print(f"cpu_seconds = {cpu_seconds():.1f}")
-
-    failed = [f"reset_unknown_bits_{flavour} = {figures[f'reset_unknown_bits_{flavour}']}"
-              for flavour in ("rtl", "gate") if figures[f"reset_unknown_bits_{flavour}"]]
-    failed += [f"{label}: {', '.join(differ)} differ" for label, _, differ in runs if differ]
     for line in failed:
         print(f"gate_level.py: FAIL {line}", file=sys.stderr)
     return 1 if failed else 0

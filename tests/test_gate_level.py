@@ -169,3 +169,19 @@ def test_missing_parameter_file_fails(tmp_path):
 def test_label_that_is_not_a_name_fails():
     with pytest.raises(GateLevelError, match="not a plain name"):
         gate_level.parameter_file(f"tt corner={ROOT / 'tests' / 'cases' / 'model_params.txt'}")
+
+
+# ---------------------------------------------------------------- whole run
+def test_run_without_netlist_fails(tmp_path, capsys):
+    status = gate_level.main(["--netlist", str(tmp_path / "6_final.v"), "--cells", str(KIT),
+                              "--workdir", str(tmp_path / "run")])
+    assert status == 1
+    assert "FAIL no netlist" in capsys.readouterr().err
+
+
+def test_run_with_repeated_label_fails(tmp_path, capsys):
+    params = ROOT / "tests" / "cases" / "model_params.txt"
+    status = gate_level.main(["--netlist", str(CASES / "netlist_ok.v"), "--cells", str(KIT),
+                              "--params", f"nominal={params}", "--workdir", str(tmp_path / "run")])
+    assert status == 1
+    assert "labels repeat" in capsys.readouterr().err
