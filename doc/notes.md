@@ -256,3 +256,6 @@ A 3 ns run of the closed-loop deck at tt (schematic) took 41 CPU s with ngspice'
 
 ## 75. CI at the edge of its CPU budget
 The fresh-clone run of `.ci/run` at commit 54695fd, with the jitter bench at 2 ps and no tap choice after a failed bring-up, passed (SIGNOFF OPEN, three faults caught) in 200.8 CPU minutes and 44 minutes of wall time, against 209.1 for commit 50078e1. Its benches took lane 5212, dcc 2223, retimer 1079, jitter 1012, model 860, dac 279, comparator 153, handover 143 and logic 58 CPU s, and the faults 372 s of wall time. Other runs shared the machine during part of it. The run is still 0.8 CPU minutes over the plan's 200, so the budget is not shown to hold. The lane is 43 % of it, and its model steps repeat the model bench's at every corner.
+
+## Kit flip-flop note in the gate-level compile
+The first Icarus compile of the routed logic netlist on the kit's cell models printed "sorry: ifnone with an edge-sensitive path is not supported" three times, from the specify block of the RVT flip-flop with asynchronous set and reset (DFFASRHQNx1), and three times more from its LVT copy. The compile check of the logic bench fails on any message, so the run stopped there. Icarus ignores specify blocks, and every path delay in that block is 0, so the gate-level script now passes that one message when it comes from the kit's model files or the LVT copies and fails on any other. The kit flip-flops also take D and CLK through the delayed nets of $setuphold. Icarus joins those nets to the pins, as a kit flip-flop run alone showed, so no model needed an edit. With the note passed, the reset test and both bring-ups gave the RTL's figures (make gate-level, zero-delay Icarus, not a transistor bench).
