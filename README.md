@@ -83,6 +83,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 | `make logic` | The logic bench on its own: the data path, registers and bring-up against the Python reference and on the model, and the reset test |
 | `make model-test` | The real-number model's self-test in Icarus, with the tests of its parameter file, its eye and the model bench |
 | `make dcc-closed-loop` | Outside CI: the model bench at tt, then one bring-up of the four duty loops with the logic inside ngspice around the transistor clock path, senses and comparators (about 100 CPU minutes), compared with the model bench's codes |
+| `make gate-level` | Outside CI: the routed logic netlist from the flow's results on the kit's cell models, zero delay, through the reset test and two bring-ups on the model, each compared with the RTL (about 1 CPU minute) |
 
 `make` alone only builds the netlists into build/. CI runs `bash .ci/run`, which calls `make test`.
 
@@ -92,7 +93,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | xschem | Leaf cells (xschem) and the ASAP7 device symbols |
 | spice | Hand-written levels above the leaves, the channel and the supply network |
-| bench | Bench decks and commands (lane, channel, retimer, handover, comparator, logic, model and its block runs) and the corrector code sweep |
+| bench | Bench decks and commands (lane, channel, retimer, handover, comparator, logic, model and its block runs), the corrector code sweep and the gate-level run of the routed logic |
 | rtl | Transmit logic (SystemVerilog): data path, registers, bring-up and duty loops |
 | model | Real-number model of the lane (SystemVerilog) |
 | tb | SystemVerilog testbenches of the logic, alone and on the model, and of the model |
