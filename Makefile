@@ -14,8 +14,8 @@ LEVEL_NETLISTS := $(LEVELS:%=build/spice/%.spice)
 FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
 RTL_SOURCES    := $(RTL:%=rtl/%.sv)
 
-.PHONY: all netlists setup lane logic lint-logic gate-level test pytest model-test signoff \
-        crossed-corners wire-loads dcc-closed-loop clean
+.PHONY: all netlists setup lane logic lint-logic test pytest model-test signoff crossed-corners \
+        wire-loads dcc-closed-loop clean
 
 all: netlists
 
@@ -53,15 +53,6 @@ lint-logic:
 	    select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr"
 	verilator --lint-only -Wall --top-module tx_logic $(RTL_SOURCES)
 
-# The routed netlist of the logic flow on the kit's cell models, zero delay,
-# against the RTL: the reset test and bring-up on the model. Outside CI.
-FLOW_RESULTS ?= build/flow/results/asap7/tx_logic/base
-CELL_MODELS  ?= $(FLOW_HOME)/platforms/asap7/verilog/stdcell
-
-gate-level: setup
-	$(PYTHON) bench/gate_level.py --netlist $(FLOW_RESULTS)/6_final.v --cells $(CELL_MODELS) \
-	    --params synthetic=tests/cases/model_params.txt
-
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
 
@@ -90,6 +81,16 @@ dcc-closed-loop: setup netlists
 	@mkdir -p $(CLOSED_LOOP)
 	signoff sim $(CONFIG) model --corner tt --out $(CLOSED_LOOP)/model
 	$(PYTHON) bench/closed_loop.py --corner tt --model $(CLOSED_LOOP)/model/spec/model/tt/command.log
+
+# The routed netlist of the logic flow on the kit's cell models, zero delay,
+# against the RTL: the reset test and two bring-ups on the model.
+FLOW_RESULTS ?= build/flow/results/asap7/tx_logic/base
+CELL_MODELS  ?= $(FLOW_HOME)/platforms/asap7/verilog/stdcell
+
+.PHONY: gate-level
+gate-level: setup
+	$(PYTHON) bench/gate_level.py --netlist $(FLOW_RESULTS)/6_final.v --cells $(CELL_MODELS) \
+	    --params synthetic=tests/cases/model_params.txt
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
 test: lint-logic pytest netlists
