@@ -157,7 +157,7 @@ def lvt_models(cells, modules):
 
 # ---------------------------------------------------------------- Icarus
 def compile_image(top, sources, folder, name, kit_files=()):
-    """Icarus image of top; any message but the known notes fails.
+    """Icarus image of top. Any message other than the known notes fails.
 
     kit_files holds the paths (or folders) whose lines may carry KIT_NOTE.
     """
