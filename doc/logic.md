@@ -164,6 +164,6 @@ The netlist is that of the flow run of commit 67d2caa, whose figures the logic f
 | Synthetic | Bring-up time (word clocks) | 146 | 146 |
 | Synthetic | Codes with chop 0 and loaded, phases 0 to 3 (chop 1 reads 0) | 11, 0, 5, 0 | 11, 0, 5, 0 |
 
-The netlist holds 911 LVT cells of 49 types. Two of them are flip-flops with asynchronous set and reset, whose copied model takes its primitives from the kit's RVT file. The whole target took 51.0 CPU seconds on one core, of which the reset test of the netlist takes about 28 and its nominal bring-up about 9.
+The netlist holds 911 LVT cells of 49 types. Two of these cells are flip-flops with asynchronous set and reset, whose copied model takes its primitives from the kit's RVT file. The whole target took 51.0 CPU seconds on one core, of which the reset test of the netlist takes about 28 and its nominal bring-up about 9.
 
 Two faults planted in copies of the netlist were caught. With the input buffers of cmp[1] and cmp[3] swapped, the codes of phases 1 and 3 came out swapped (79 and 78 read 78 and 79), six figures differed and the run failed. With the input of the output buffer of d[5] left open, the reset test counted one unknown bit and the model stopped on an unknown d.
