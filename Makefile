@@ -92,6 +92,17 @@ PLOT_COMMIT ?=
 plots: setup
 	$(PYTHON) tools/plots.py $(PLOT_RUNS:%=--run %) $(if $(PLOT_COMMIT),--commit $(PLOT_COMMIT))
 
+# ---------------------------------------------------------------- gate level
+# The routed netlist of the logic flow on the kit's cell models, zero delay,
+# against the RTL: the reset test and two bring-ups on the model.
+FLOW_RESULTS ?= build/flow/results/asap7/tx_logic/base
+CELL_MODELS  ?= $(FLOW_HOME)/platforms/asap7/verilog/stdcell
+
+.PHONY: gate-level
+gate-level: setup
+	$(PYTHON) bench/gate_level.py --netlist $(FLOW_RESULTS)/6_final.v --cells $(CELL_MODELS) \
+	    --params synthetic=tests/cases/model_params.txt
+
 # The pending list is printed whatever the verdict, and the verdict is kept.
 test: lint-logic pytest netlists
 	@status=0; signoff run $(CONFIG) || status=$$?; \
