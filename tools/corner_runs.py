@@ -224,6 +224,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--reference", help="values.csv of a whole sign-off run for the 1x rows")
+    parser.add_argument("--reference-run", help="that run, as the table's header names it "
+                        "(default: the file's path)")
     parser.add_argument("--tabulate", action="store_true",
                         help="read the runs already in build/corner_runs, run nothing")
     args = parser.parse_args(argv)
@@ -243,8 +245,9 @@ def main(argv=None):
             reference = reference_runs(args.reference)
             runs = run_all(wire_runs(benches, {"2x": WIRE_LOADS["2x"]}), args.jobs,
                            not args.tabulate)
-            source = (f"the 1x figures are those of the whole sign-off run whose table is "
-                      f"{args.reference}, and the met or missed status is that of the 2x run")
+            named = args.reference_run or f"whose table is {args.reference}"
+            source = (f"the 1x figures are those of the whole sign-off run {named}, "
+                      "and the met or missed status is that of the 2x run")
         else:
             reference = []
             runs = run_all(wire_runs(benches), args.jobs, not args.tabulate)
