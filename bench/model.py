@@ -62,6 +62,7 @@ EYE_HISTORY      = 16
 EYE_CYCLES       = 33
 EYE_TAIL         = 12
 EYE_LEAD         = 4                           # UI of wave ahead of the first slot sampled
+EYE_WAVE_STEP_PS = 2                           # wave spacing, within the eye's 2.5 ps limit
 PRBS7_SYMBOLS    = 127
 TAP_OFFSETS      = ((0, 0), (0, -4), (0, 4), (-2, 0), (2, 0))   # (pre, post) in 1/128
 
@@ -296,7 +297,7 @@ def logic_stream(folder, params, taps, psel, cycles, levels=RESET_LEVELS, dcc_co
     dcc_codes is given), the level map and the taps are written. With
     dcc_codes None the logic's own bring-up on the model sets the codes,
     and the stream starts only after it has ended in done. wave is None or
-    (path, start_s, stop_s) for the model's wave file. Returns a Stream.
+    (path, start_s, stop_s, step_ps) for the model's wave file. Returns a Stream.
     """
     folder = Path(folder)
     _check_settings(taps, psel, levels, dcc_codes)
@@ -309,9 +310,9 @@ def logic_stream(folder, params, taps, psel, cycles, levels=RESET_LEVELS, dcc_co
                 f"+record_edge={edge}", f"+cycles={cycles}"]
     plusargs += stream_plusargs(taps, psel, levels, dcc_codes)
     if wave is not None:
-        path, start, stop = wave
+        path, start, stop, step = wave
         plusargs += [f"+model_wave={path}", f"+model_wave_start={start:.6e}",
-                     f"+model_wave_stop={stop:.6e}"]
+                     f"+model_wave_stop={stop:.6e}", f"+model_wave_step_ps={step}"]
     required = ["first_edge", "first_edge_ps", "done_at_first_edge", "fail_at_first_edge",
                 "stream_cycles"] + [f"stream_code{k}" for k in range(4)]
     figures = simulate(image, folder, plusargs, required)
@@ -381,7 +382,7 @@ def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_cod
     stop = t_first + 4 * (EYE_HISTORY + EYE_CYCLES) * UI
     wave = folder / "wave.txt"
     stream = logic_stream(folder, params_path, taps, psel, cycles, levels, dcc_codes,
-                          wave=(wave.name, start, stop), image=image)
+                          wave=(wave.name, start, stop, EYE_WAVE_STEP_PS), image=image)
 
     bits = stimulus.prbs7(2 * (first_symbol + 4 * cycles))
     sent = stimulus.gray_encode(bits)[first_symbol:]

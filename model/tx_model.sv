@@ -693,6 +693,7 @@ module tx_model (
         string  wave_name;
         real    wave_start;
         real    wave_stop;
+        int     spacing;
         longint point;
 
         if ($value$plusargs("model_wave=%s", wave_name)) begin
@@ -702,20 +703,23 @@ module tx_model (
                 $fatal(1, "tx_model: +model_wave_start is not a finite number");
             if ($value$plusargs("model_wave_stop=%f", wave_stop) && !is_finite(wave_stop))
                 $fatal(1, "tx_model: +model_wave_stop is not a finite number");
+            spacing = 1;
+            if ($value$plusargs("model_wave_step_ps=%d", spacing) && spacing < 1)
+                $fatal(1, "tx_model: +model_wave_step_ps is not a whole number of picoseconds from 1");
             wave_file = $fopen(wave_name, "w");
             if (wave_file == 0)
                 $fatal(1, "tx_model: cannot write wave file %s", wave_name);
             $fdisplay(wave_file, "time_s v_far v_near");
 
             wait (ready);
-            point = wave_start > 0.0 ? longint'($ceil(wave_start * 1e12 - 1e-6)) : 0;
+            point = wave_start > 0.0 ? longint'($ceil(wave_start * 1e12 / spacing - 1e-6)) : 0;
             forever begin
-                #(point * 1.0 - $realtime);
-                if (wave_stop >= 0.0 && point * 1e-12 > wave_stop + 1e-18)
+                #(point * spacing * 1.0 - $realtime);
+                if (wave_stop >= 0.0 && point * spacing * 1e-12 > wave_stop + 1e-18)
                     break;
-                v_far  = far_at(point * 1e-12);
-                v_near = near_at(point * 1e-12);
-                $fdisplay(wave_file, "%.12e %.9e %.9e", point * 1e-12, v_far, v_near);
+                v_far  = far_at(point * spacing * 1e-12);
+                v_near = near_at(point * spacing * 1e-12);
+                $fdisplay(wave_file, "%.12e %.9e %.9e", point * spacing * 1e-12, v_far, v_near);
                 point++;
             end
             $fclose(wave_file);

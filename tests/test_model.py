@@ -271,6 +271,30 @@ def test_wave_start_and_stop(bench, tmp_path):
     assert np.allclose(np.diff(times), 1e-12, rtol=1e-9)
 
 
+def test_wave_step_keeps_every_second_line(bench, tmp_path):
+    waves = {}
+    for spacing in (1, 2):
+        path = tmp_path / f"wave{spacing}.txt"
+        rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={CASE}",
+                            f"+model_wave={path}", "+model_wave_start=1.5e-9",
+                            "+model_wave_stop=2.5e-9", f"+model_wave_step_ps={spacing}", cwd=tmp_path)
+        assert rc == 0, text
+        waves[spacing] = measure.read_wrdata(path, ["v_far", "v_near"])
+    assert len(waves[2]["time"]) == 501
+    assert np.allclose(np.diff(waves[2]["time"]), 2e-12, rtol=1e-9)
+    for name in ("time", "v_far", "v_near"):
+        assert np.array_equal(waves[2][name], waves[1][name][::2])
+
+
+@pytest.mark.parametrize("spacing", ["0", "-2"])
+def test_wave_step_below_one_picosecond_is_refused(bench, tmp_path, spacing):
+    rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={CASE}",
+                        f"+model_wave={tmp_path / 'wave.txt'}", f"+model_wave_step_ps={spacing}",
+                        cwd=tmp_path)
+    assert rc != 0, text
+    assert "FATAL" in text and "model_wave_step_ps" in text, text
+
+
 # ---------------------------------------------------------------- comparator and sense
 def test_comparator_latches_on_rising_edge_only(bench, tmp_path):
     rc, text = simulate(bench, "+test=latch", f"+model_params={CASE}", cwd=tmp_path)
