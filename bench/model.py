@@ -66,6 +66,14 @@ EYE_WAVE_STEP_PS = 2                           # wave spacing, within the eye's 
 PRBS7_SYMBOLS    = 127
 TAP_OFFSETS      = ((0, 0), (0, -4), (0, 4), (-2, 0), (2, 0))   # (pre, post) in 1/128
 
+# The comparator bench bisects the trip from +-50 mV in 11 steps. Without
+# mismatch the trip lies within a few hundred microvolts, so the model bench
+# starts at +-50/32 mV, skips five halvings and tries the same last five
+# differences, which give the same trip. A trip outside that span fails.
+TRIP_SKIPPED     = 5
+TRIP_SPAN        = comparator.TRIP_SPAN / 2 ** TRIP_SKIPPED
+TRIP_STEPS       = comparator.TRIP_STEPS - TRIP_SKIPPED
+
 COMPARATOR_NOTE  = ("the four phases share one comparator's figures: on the schematic there "
                     "is no mismatch, and every phase's sense and comparator are the same cells")
 
@@ -82,7 +90,8 @@ def comparator_parameters(env, folder):
     no mismatch between their senses and comparators.
     """
     folder = Path(folder)
-    trips = comparator.trip_points(env, folder / "trip")[comparator.BENCH_COMPARATOR.name]
+    trips = comparator.trip_points(env, folder / "trip", span=TRIP_SPAN,
+                                   steps=TRIP_STEPS)[comparator.BENCH_COMPARATOR.name]
     tau = comparator.sense_tau(env, folder / "tau")
     return {"sense_tau": tau, "cmp_trip0": [trips[0]] * 4, "cmp_trip1": [trips[1]] * 4}
 

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
+import comparator  # noqa: E402
 import model  # noqa: E402
 import model_params  # noqa: E402
 import stimulus  # noqa: E402
@@ -240,3 +241,32 @@ def test_logic_stream_refuses_a_bringup_that_has_not_ended_done(image, tmp_path)
     path = settling_case(tmp_path, [0.01, 0.2, 0.004, 0.0])
     with pytest.raises(ModelBenchError, match="had not ended in done"):
         model.logic_stream(tmp_path / "run", path, (-10, 88, -30), 3, 8, image=image)
+
+
+# ---------------------------------------------------------------- trip bisection
+def bisection(trip, span, steps):
+    """(difference, decision_high) of each step of the trip bisection."""
+    low, high, found = -span, span, []
+    for _ in range(steps):
+        middle = (low + high) / 2
+        found.append((middle, middle > trip))
+        if middle > trip:
+            high = middle
+        else:
+            low = middle
+    return found
+
+
+@pytest.mark.parametrize("trip", [9.75e-5, -9.75e-5, 1.4e-3, -1.4e-3, 0.0])
+def test_short_trip_bisection_finds_the_comparator_bench_trip(trip):
+    full = bisection(trip, comparator.TRIP_SPAN, comparator.TRIP_STEPS)
+    short = bisection(trip, model.TRIP_SPAN, model.TRIP_STEPS)
+    assert short[1:] == full[-(len(short) - 1):]
+    assert comparator.trip_from_steps(short) == comparator.trip_from_steps(full)
+    assert abs(comparator.trip_from_steps(short) - trip) < 5e-5
+
+
+@pytest.mark.parametrize("trip", [1.6e-3, -1.6e-3])
+def test_short_trip_bisection_refuses_a_trip_outside_its_span(trip):
+    with pytest.raises(comparator.BenchError, match="outside the bisection span"):
+        comparator.trip_from_steps(bisection(trip, model.TRIP_SPAN, model.TRIP_STEPS))
