@@ -62,7 +62,9 @@ EYE_HISTORY      = 16
 EYE_CYCLES       = 33
 EYE_TAIL         = 12
 EYE_LEAD         = 4                           # UI of wave ahead of the first slot sampled
-EYE_WAVE_STEP_PS = 2                           # wave spacing, within the eye's 2.5 ps limit
+EYE_STEP_PS      = 1                           # far-end samples of the eye
+CHECK_STEP_PS    = 25                          # the model's own far end, to check the sum
+FAR_TOLERANCE    = 1e-9                        # V, the sum against the model's far end
 PRBS7_SYMBOLS    = 127
 TAP_OFFSETS      = ((0, 0), (0, -4), (0, 4), (-2, 0), (2, 0))   # (pre, post) in 1/128
 
@@ -299,14 +301,15 @@ def stream_plusargs(taps, psel, levels, dcc_codes):
 
 
 def logic_stream(folder, params, taps, psel, cycles, levels=RESET_LEVELS, dcc_codes=None,
-                 wave=None, image=None):
+                 wave=None, image=None, steps=None):
     """The logic's d[23:0] for cycles 2 GHz cycles, PRBS7 source, on the model in Icarus.
 
     The logic is reset, then psel, the corrector codes with dcc_force (when
     dcc_codes is given), the level map and the taps are written. With
     dcc_codes None the logic's own bring-up on the model sets the codes,
     and the stream starts only after it has ended in done. wave is None or
-    (path, start_s, stop_s, step_ps) for the model's wave file. Returns a Stream.
+    (path, start_s, stop_s, step_ps) for the model's wave file, and steps
+    None or the path of its steps file. Returns a Stream.
     """
     folder = Path(folder)
     _check_settings(taps, psel, levels, dcc_codes)
@@ -322,6 +325,8 @@ def logic_stream(folder, params, taps, psel, cycles, levels=RESET_LEVELS, dcc_co
         path, start, stop, step = wave
         plusargs += [f"+model_wave={path}", f"+model_wave_start={start:.6e}",
                      f"+model_wave_stop={stop:.6e}", f"+model_wave_step_ps={step}"]
+    if steps is not None:
+        plusargs += [f"+model_steps={steps}"]
     required = ["first_edge", "first_edge_ps", "done_at_first_edge", "fail_at_first_edge",
                 "stream_cycles"] + [f"stream_code{k}" for k in range(4)]
     figures = simulate(image, folder, plusargs, required)
@@ -379,8 +384,42 @@ def step_delay(params):
     return float(crossing[0])
 
 
+def far_wave(folder, params, start, stop):
+    """Times on the eye's grid from start to stop and the far end there, from the steps file.
+
+    The model's own far end, written every CHECK_STEP_PS, must agree with
+    the sum to FAR_TOLERANCE.
+    """
+    folder = Path(folder)
+    initial, step_times, step_sizes = model_eye.read_steps(folder / "steps.txt")
+    first = math.ceil(start * 1e12 / EYE_STEP_PS - 1e-6)
+    last = math.floor(stop * 1e12 / EYE_STEP_PS + 1e-6)
+    times = np.arange(first, last + 1) * EYE_STEP_PS * 1e-12
+    far = model_eye.far_from_steps(times, initial, step_times, step_sizes, params["step"],
+                                   params["step_dt"])
+
+    check = measure.read_wrdata(folder / "model_wave.txt", ["v_far", "v_near"])
+    if check["time"].size < 2 or check["time"][0] < times[0] or check["time"][-1] > times[-1]:
+        raise ModelBenchError("the model's wave file does not lie inside the eye's span")
+    summed = model_eye.far_from_steps(check["time"], initial, step_times, step_sizes,
+                                      params["step"], params["step_dt"])
+    error = float(np.max(np.abs(summed - check["v_far"])))
+    if not error <= FAR_TOLERANCE:
+        raise ModelBenchError(f"the far end summed from the steps differs from the model's "
+                              f"by {error * 1e3:.3g} mV")
+    np.savetxt(folder / "wave.txt", np.column_stack([times, far]), fmt="%.12e %.9e",
+               header="time_s v_far", comments="")
+    return times, far
+
+
 def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_codes):
-    """The model's far-end eye for one tap set, with the corrector codes forced."""
+    """The model's far-end eye for one tap set, with the corrector codes forced.
+
+    Icarus spends most of a run summing the far end at every point of a
+    dense wave file, so the model writes its level steps and its far end
+    every CHECK_STEP_PS only, and the eye's wave is summed here from the
+    steps and checked against the model's far end.
+    """
     folder = Path(folder)
     cycles = EYE_HISTORY + EYE_CYCLES + EYE_TAIL
     first_time = FIRST_EDGE_TIME + FORCED_EDGE * PERIOD
@@ -389,16 +428,17 @@ def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_cod
     t_first = symbol_slot(first_time, 0, psel) * UI + delay
     start = t_first + (4 * EYE_HISTORY - EYE_LEAD) * UI
     stop = t_first + 4 * (EYE_HISTORY + EYE_CYCLES) * UI
-    wave = folder / "wave.txt"
     stream = logic_stream(folder, params_path, taps, psel, cycles, levels, dcc_codes,
-                          wave=(wave.name, start, stop, EYE_WAVE_STEP_PS), image=image)
+                          wave=("model_wave.txt", start, stop, CHECK_STEP_PS), image=image,
+                          steps="steps.txt")
 
     bits = stimulus.prbs7(2 * (first_symbol + 4 * cycles))
     sent = stimulus.gray_encode(bits)[first_symbol:]
     check = stimulus.logic_d(bits, psel, levels, taps)[stream.first_cycle:stream.first_cycle + cycles]
     if stream.frames != check:
         raise ModelBenchError("the logic's d differs from the PRBS7, Gray and FFE reference")
-    eye = model_eye.wave_eye(wave, sent, UI, t_first, 4 * EYE_HISTORY)
+    times, far = far_wave(folder, params, start, stop)
+    eye = model_eye.eye_1e12(times, far, sent, UI, t_first, 4 * EYE_HISTORY)
     if eye["slots"] < PRBS7_SYMBOLS:
         raise ModelBenchError(f"the eye holds {eye['slots']} symbols, less than a PRBS7 period")
     return eye

@@ -35,7 +35,8 @@ module tx_model (
     // v_near is exact at every window edge and v_far at every line of the
     // wave file. Without the wave file v_far is not kept, because its sum
     // would cost more than the rest of a bring-up run. A bench that samples
-    // the far end elsewhere calls far_end() or near_end().
+    // the far end elsewhere calls far_end() or near_end(), or sums the steps
+    // that +model_steps=FILE lists.
     real v_near;
     real v_far;
 
@@ -452,7 +453,12 @@ module tx_model (
         return near_at(now_s());
     endfunction
 
+    // steps file: the initial level, then time and size of every step
+    int steps_file = 0;
+
     task automatic push_step(input real time_s, input real size);
+        if (steps_file != 0)
+            $fdisplay(steps_file, "%.17e %.17e", time_s, size);
         while (step_count > 0 && time_s - step_time[step_first] > step_age) begin
             settled_far += step_size[step_first] * step_final;
             step_first   = step_first + 1 == step_capacity ? 0 : step_first + 1;
@@ -612,8 +618,9 @@ module tx_model (
     longint tick;
 
     initial begin
-        real  next_time;
-        real  initial_level;
+        real   next_time;
+        real   initial_level;
+        string steps_name;
 
         cmp = 4'b0000;
         v_near = 0.0;
@@ -646,6 +653,12 @@ module tx_model (
         if (step_capacity > MAX_STEPS)
             parameter_error($sformatf("the step response lasts %g s, longer than the model keeps", step_age));
         initial_level    = level_of(FILL_CODE);
+        if ($value$plusargs("model_steps=%s", steps_name)) begin
+            steps_file = $fopen(steps_name, "w");
+            if (steps_file == 0)
+                $fatal(1, "tx_model: cannot write steps file %s", steps_name);
+            $fdisplay(steps_file, "initial_level %.17e", initial_level);
+        end
         target_level     = initial_level;
         settled_far      = initial_level * step_final;
         near_anchor      = initial_level;
@@ -727,8 +740,11 @@ module tx_model (
         end
     end
 
-    final
+    final begin
         if (wave_file != 0)
             $fclose(wave_file);
+        if (steps_file != 0)
+            $fclose(steps_file);
+    end
 
 endmodule

@@ -178,6 +178,20 @@ def test_channel_sum_in_symbol_order(bench, tmp_path, psel):
         assert np.max(np.abs(wave["v_far"] - wrong)) > 0.05
 
 
+def test_far_end_summed_from_the_steps_file_is_the_model_s(bench, tmp_path):
+    params = model_params.read(CASE)
+    steps = tmp_path / "steps.txt"
+    _, wave = run_channel(bench, tmp_path, 2, CASE, extra=[f"+model_steps={steps}"])
+    initial, times, sizes = model_eye.read_steps(steps)
+    assert initial == params["dac_level"][FILL_CODE]
+    assert len(times) > SYMBOLS // 2
+    far = model_eye.far_from_steps(wave["time"], initial, times, sizes, params["step"],
+                                   params["step_dt"])
+    # the wave file prints ten digits
+    assert np.max(np.abs(far - wave["v_far"])) < 1e-10
+    assert np.max(np.abs(wave["v_far"] - wave["v_far"][0])) > 0.05
+
+
 def test_far_and_near_end_sampled_between_wave_lines(bench, tmp_path):
     params = model_params.read(CASE)
     probe = 4063.4e-12

@@ -270,3 +270,39 @@ def test_short_trip_bisection_finds_the_comparator_bench_trip(trip):
 def test_short_trip_bisection_refuses_a_trip_outside_its_span(trip):
     with pytest.raises(comparator.BenchError, match="outside the bisection span"):
         comparator.trip_from_steps(bisection(trip, model.TRIP_SPAN, model.TRIP_STEPS))
+
+
+# ---------------------------------------------------------------- far end against the model's
+def far_folder(tmp_path, offset=0.0, span=(100e-12, 200e-12)):
+    """Steps file and a model wave file every 25 ps, its far end moved by offset (V)."""
+    params = {"step": np.linspace(0.0, 0.9, 40), "step_dt": 1e-12}
+    (tmp_path / "steps.txt").write_text("initial_level 1.0e-02\n9.0e-11 5.0e-02\n1.3e-10 -2.0e-02\n")
+    times = np.arange(100, 201, 25) * 1e-12
+    far = 0.009 + 0.05 * np.interp((times - 90e-12) / 1e-12, np.arange(40), params["step"]) \
+        - 0.02 * np.interp((times - 130e-12) / 1e-12, np.arange(40), params["step"],
+                           left=0.0)
+    lines = ["time_s v_far v_near"] + [f"{t:.12e} {v + offset:.9e} 0.0" for t, v in zip(times, far)]
+    (tmp_path / "model_wave.txt").write_text("\n".join(lines) + "\n")
+    return params, span
+
+
+def test_far_wave_agrees_with_the_model(tmp_path):
+    params, (start, stop) = far_folder(tmp_path)
+    times, far = model.far_wave(tmp_path, params, start, stop)
+    assert times[0] == pytest.approx(100e-12) and times[-1] == pytest.approx(200e-12)
+    assert len(times) == 101
+    assert far[50] == pytest.approx(0.009 + 0.05 * 0.9 - 0.02 * 0.9 * 20 / 39, abs=1e-12)
+    assert (tmp_path / "wave.txt").is_file()
+
+
+def test_far_wave_that_differs_from_the_model_fails(tmp_path):
+    params, (start, stop) = far_folder(tmp_path, offset=1e-6)
+    with pytest.raises(ModelBenchError, match="differs from the model"):
+        model.far_wave(tmp_path, params, start, stop)
+
+
+def test_far_wave_without_the_model_wave_fails(tmp_path):
+    params, (start, stop) = far_folder(tmp_path)
+    (tmp_path / "model_wave.txt").unlink()
+    with pytest.raises(model.measure.MeasureError):
+        model.far_wave(tmp_path, params, start, stop)

@@ -110,3 +110,64 @@ def test_coarse_wave_fails():
     time, volts = tilted_wave([1e9] * 4, step=5e-12)
     with pytest.raises(measure.MeasureError, match="too coarse"):
         model_eye.eye_1e12(time, volts, SYMBOLS, UI, T_FIRST, SKIP)
+
+
+# ---------------------------------------------------------------- far end from steps
+RAMP = np.array([0.0, 0.1, 0.3, 0.6, 0.8, 0.9])     # step response, one sample a picosecond
+
+
+def test_far_end_of_two_steps_by_hand():
+    times = np.array([0.0, 1.0, 2.5, 3.0, 4.25, 9.0, 30.0]) * 1e-12
+    far = model_eye.far_from_steps(times, 0.2, [1e-12, 2.5e-12], [0.5, -0.125], RAMP, 1e-12)
+
+    # the first step at ages 0, 1.5, 2, 3.25, 8 and 29 ps, the second at 0, 0.5, 1.75, 6.5, 27.5
+    first = np.array([0.0, 0.0, 0.2, 0.3, 0.65, 0.9, 0.9])
+    second = np.array([0.0, 0.0, 0.0, 0.05, 0.25, 0.9, 0.9])
+    assert far == pytest.approx(0.2 * 0.9 + 0.5 * first - 0.125 * second, abs=1e-15)
+
+
+def test_far_end_step_order_and_sign_matter():
+    times = np.array([3.0]) * 1e-12
+    one = model_eye.far_from_steps(times, 0.0, [0.0, 1e-12], [0.4, -0.1], RAMP, 1e-12)
+    other = model_eye.far_from_steps(times, 0.0, [0.0, 1e-12], [-0.1, 0.4], RAMP, 1e-12)
+    assert one == pytest.approx([0.4 * 0.6 - 0.1 * 0.3])
+    assert other == pytest.approx([-0.1 * 0.6 + 0.4 * 0.3])
+
+
+def test_far_end_folds_settled_steps_and_chunks_alike():
+    rng = np.random.default_rng(5)
+    step_times = np.sort(rng.uniform(0, 200e-12, 60))
+    sizes = rng.normal(0, 0.1, 60)
+    times = np.arange(100, 260) * 1e-12
+    plain = [0.3 * RAMP[-1] + sum(size * np.interp((t - when) / 1e-12, np.arange(RAMP.size), RAMP)
+                                  for when, size in zip(step_times, sizes) if t > when)
+             for t in times]
+    assert model_eye.far_from_steps(times, 0.3, step_times, sizes, RAMP, 1e-12, chunk=7) == \
+        pytest.approx(plain, abs=1e-14)
+
+
+def write_steps(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_steps_file_is_read(tmp_path):
+    path = write_steps(tmp_path / "steps.txt",
+                       "initial_level 1.5e-02\n1.0e-10 2.0e-03\n1.25e-10 -4.0e-03\n")
+    initial, times, sizes = model_eye.read_steps(path)
+    assert initial == 0.015
+    assert list(times) == [1e-10, 1.25e-10]
+    assert list(sizes) == [2e-3, -4e-3]
+
+
+@pytest.mark.parametrize("text", ["", "1.0e-10 2.0e-03\n", "initial_level 0.01\n1.0e-10 abc\n",
+                                  "initial_level 0.01\n1.0e-10\n", "initial_level nan\n",
+                                  "initial_level 0.01\n2.0e-10 0.1\n1.0e-10 0.1\n"])
+def test_bad_steps_file_fails(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        model_eye.read_steps(write_steps(tmp_path / "steps.txt", text))
+
+
+def test_missing_steps_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model_eye.read_steps(tmp_path / "absent.txt")

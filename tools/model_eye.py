@@ -11,6 +11,9 @@ That covers the sample that sets the eye edge whichever it is, at the cost
 of some pessimism.
 """
 
+import math
+from pathlib import Path
+
 import numpy as np
 
 import measure
@@ -66,6 +69,70 @@ def eye_1e12(time, volts, sent_symbols, ui, t_first, skip_symbols, phases=64,
 
     result.update(slopes=worst, sigmas=sigmas, heights_1e12=heights, height_1e12_min=min(heights))
     return result
+
+
+# ---------------------------------------------------------------- far end from the model's steps
+def read_steps(path):
+    """(initial level, step times, step sizes) of a model steps file."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no steps file {path}")
+    lines = path.read_text().splitlines()
+    first = lines[0].split() if lines else []
+    if len(first) != 2 or first[0] != "initial_level":
+        raise measure.MeasureError(f"{path} does not begin with its initial level")
+    try:
+        initial = float(first[1])
+        rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if any(len(row) != 2 for row in rows):
+        raise measure.MeasureError(f"{path} holds a line that is not a time and a size")
+    table = np.array(rows, dtype=float).reshape(-1, 2)
+    if not np.all(np.isfinite(table)) or not math.isfinite(initial):
+        raise measure.MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise measure.MeasureError(f"{path} lists its steps out of time order")
+    return initial, table[:, 0], table[:, 1]
+
+
+def far_from_steps(times, initial, step_times, step_sizes, step, step_dt, chunk=1024):
+    """The model's far end (V) at each time, summed from its near-end level steps.
+
+    The sum is the model's own: initial times the step's last sample, plus
+    each step's size times the step response at its age, interpolated
+    linearly between samples and held at the last sample from there on. A
+    step no older than the time adds nothing.
+    """
+    times = np.asarray(times, dtype=float)
+    step = np.asarray(step, dtype=float)
+    step_times = np.asarray(step_times, dtype=float)
+    step_sizes = np.asarray(step_sizes, dtype=float)
+    if step.size < 2 or not np.all(np.isfinite(step)) or not step_dt > 0:
+        raise measure.MeasureError("the step response needs two or more finite samples")
+    if step_times.shape != step_sizes.shape:
+        raise measure.MeasureError("step times and sizes differ in length")
+    last = step.size - 1
+    slope = np.diff(step)
+    rate = 1.0 / step_dt
+    total = np.full(times.shape, initial * step[last])
+
+    # settled before the first time
+    if times.size == 0:
+        return total
+    old = step_times < times.min() - (last + 1) * step_dt
+    total += step[last] * np.sum(step_sizes[old])
+    step_times, step_sizes = step_times[~old], step_sizes[~old]
+
+    for start in range(0, times.size, chunk):
+        position = (times[start:start + chunk, None] - step_times[None, :]) * rate
+        settled = position >= last
+        moving = (position > 0) & ~settled
+        index = np.where(moving, position, 0).astype(np.int64)
+        value = np.where(moving, step[index] + (position - index) * slope[np.minimum(index, last - 1)], 0.0)
+        value = np.where(settled, step[last], value)
+        total[start:start + chunk] += (value * step_sizes[None, :]).sum(axis=1)
+    return total
 
 
 def wave_eye(path, sent_symbols, ui, t_first, skip_symbols, **options):
