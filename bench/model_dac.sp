@@ -54,7 +54,7 @@ let near = v(txp) - v(txn)
 let far = v(rxp) - v(rxn)
 wrdata model_dac_levels.dat near far
 alter vcode dc = 31
-tran 5p 20n 0 5p
+tran 20p 20n 0 20p
 let near = v(txp) - v(txn)
 let supply = v(vdd)
 wrdata model_dac_ripple.dat near supply
