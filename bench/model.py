@@ -399,8 +399,12 @@ def far_wave(folder, params, start, stop):
                                    params["step_dt"])
 
     check = measure.read_wrdata(folder / "model_wave.txt", ["v_far", "v_near"])
-    if check["time"].size < 2 or check["time"][0] < times[0] or check["time"][-1] > times[-1]:
-        raise ModelBenchError("the model's wave file does not lie inside the eye's span")
+    expected = (math.floor(stop * 1e12 / CHECK_STEP_PS + 1e-6)
+                - math.ceil(start * 1e12 / CHECK_STEP_PS - 1e-6) + 1)
+    if (check["time"].size != expected or check["time"][0] < times[0]
+            or check["time"][-1] > times[-1]):
+        raise ModelBenchError(f"the model's wave file holds {check['time'].size} points, not "
+                              f"the {expected} every {CHECK_STEP_PS} ps inside the eye's span")
     summed = model_eye.far_from_steps(check["time"], initial, step_times, step_sizes,
                                       params["step"], params["step_dt"])
     error = float(np.max(np.abs(summed - check["v_far"])))

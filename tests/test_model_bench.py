@@ -301,6 +301,14 @@ def test_far_wave_that_differs_from_the_model_fails(tmp_path):
         model.far_wave(tmp_path, params, start, stop)
 
 
+def test_far_wave_with_a_short_model_wave_fails(tmp_path):
+    params, (start, stop) = far_folder(tmp_path)
+    lines = (tmp_path / "model_wave.txt").read_text().splitlines()
+    (tmp_path / "model_wave.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ModelBenchError, match="holds 4 points, not the 5"):
+        model.far_wave(tmp_path, params, start, stop)
+
+
 def test_far_wave_without_the_model_wave_fails(tmp_path):
     params, (start, stop) = far_folder(tmp_path)
     (tmp_path / "model_wave.txt").unlink()

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 """Far-end eye of the lane model from its wave file, and the eye left at a
 bit-error rate of 1e-12 with the noise and jitter that the estimate assumes.
+The far end can also be summed from the model's steps file.
 
 Each eye is closed by 2*Q*sigma, with sigma^2 = sigma_n^2 + (slope*sigma_j)^2.
 The slope is the waveform's slope at the sampling phase, taken as the
