@@ -51,7 +51,7 @@ Cwire_cksel cksel vss 'cwire*cspread'
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 480p 0 2p
+tran 1p 480p 0 1.5p
 wrdata model_dcc.dat all
 echo model_dcc_done
 .endc

@@ -16,16 +16,18 @@ The model has the lane's pins as the logic sees them, and one pin for benches on
 | cmp[3:0] | out | Comparator decisions, latched on the rising cmp_clk |
 | checks_on | in | Bench only: raised once the logic is out of reset, after which any unknown input stops the run |
 
-The far end and the near end are the real variables v_far and v_near (differential volts). v_near is exact at every window edge and v_far at every line of the wave file. Without the wave file, a bench calls far_end() or near_end() to read either at the present time, because keeping v_far at every window edge would cost more than the rest of a bring-up run.
+The far end and the near end are the real variables v_far and v_near (differential volts). v_near is exact at every window edge and v_far at every line of the wave file. Without the wave file, a bench calls far_end() or near_end() to read either at the present time, because keeping v_far at every window edge would cost more than the rest of a bring-up run. A bench that needs the far end densely sums it from the steps file, as the model bench does (section 5).
 
 The run options are plusargs.
 
 | Plusarg | Meaning |
 |---|---|
 | +model_params=FILE | Parameter file, required |
-| +model_wave=FILE | Write "time_s v_far v_near" every 1 ps, after a header line of those names |
+| +model_wave=FILE | Write "time_s v_far v_near" every +model_wave_step_ps, after a header line of those names |
 | +model_wave_start=T | First wave line (s), 0 by default |
 | +model_wave_stop=T | Last wave line (s), the end of the run by default |
+| +model_wave_step_ps=N | Wave lines every N ps, a whole number from 1, 1 by default |
+| +model_steps=FILE | Write "initial_level L0", then "t_e ΔL_e" for every change of the target, to 17 digits |
 
 ## 2. Equations
 
@@ -93,7 +95,7 @@ Corrector code 0 gives 35.4 to 37.4 % duty at the corners (0.42 to 0.50 UI windo
 
 ## 5. Model eye
 
-tools/model_eye.py reads the eye from the wave file with the lane's eye measurement, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. The slope is the largest magnitude, at the sampling phase, over every sample of the two symbols that bound the eye. That covers the sample which sets the eye's edge, whichever it is, at the cost of some pessimism.
+tools/model_eye.py reads the eye from the wave file with the lane's eye measurement, at one sampling phase for all three eyes. Its far_from_steps() sums the far end from a steps file at any times, with the model's interpolation of the step response, and the model bench reads its eye on that sum every 1 ps. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. The slope is the largest magnitude, at the sampling phase, over every sample of the two symbols that bound the eye. That covers the sample which sets the eye's edge, whichever it is, at the cost of some pessimism.
 
 ## 6. Tests
 
@@ -101,17 +103,17 @@ tools/model_eye.py reads the eye from the wave file with the lane's eye measurem
 
 tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0 and after the logic's own bring-up, and bring-up on synthetic parameters that end done and flagged.
 
-In Icarus a wave line costs about 0.2 ms with a 3 ns step response, so a 30 ns eye takes about 6 s, and a bring-up without the wave file about 1.5 s a microsecond.
+In Icarus a wave line costs about 0.2 ms with a 3 ns step response and about 1 ms with the 6.4 ns step of the block runs, where some 104 steps are still moving, and a bring-up without the wave file takes about 1.5 s a microsecond. The same far end summed in numpy from the steps file takes under half a second for 17001 points.
 
 ## 7. Model bench
 
 bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on every leaf cell. At its corner it runs the steps below in order, and it exits non-zero when any of them cannot run.
 
 1. The block runs of bench/model_blocks.py: clock load, DAC levels and pole, far-end step, corrector table and window-edge ripple.
-2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator.trip_points and comparator.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells.
+2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator.trip_points and comparator.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells. The bisection starts at ±50/32 mV and takes six steps, the last six differences that the comparator bench's eleven steps from ±50 mV try, so it finds the same trip in half the runs, and a trip outside ±1.56 mV fails it.
 3. The parameter file model_params.txt in the run folder.
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
-5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model with the PRBS7 source, the reset level map 1, 11, 21, 31, psel 3 and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.logic_d, and reads the eye of 131 symbols after 64 symbols of channel history.
+5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model with the PRBS7 source, the reset level map 1, 11, 21, 31, psel 3 and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.logic_d, and reads the eye of 131 symbols after 64 symbols of channel history. The model writes its steps file and its far end every 25 ps, the bench sums the far end every 1 ps from the steps, and the run fails when the sum differs from the model's far end by more than 1 nV.
 
 bringup_word_clocks is the bring-up time when bring-up ends in done with no flag. When a loop ends flagged, or the time-out passes, it is the time-out of 8192 word clocks, whatever register 21 reads.
 
@@ -157,6 +159,6 @@ The lane bench imports the two functions below.
 | Function | Returns |
 |---|---|
 | run_corner(env, psel=3, levels=(1, 11, 21, 31)) | A Training: params (the parameter file's path), taps, dcc_codes, psel and levels, with the bring-up status, the eye, the tap sets compared and the block figures |
-| logic_stream(folder, params, taps, psel, cycles, levels=(1, 11, 21, 31), dcc_codes=None, wave=None, image=None) | A Stream: frames, d[23:0] of each 2 GHz cycle, and first_cycle, the cycle of frames[0] counted from the first PRBS7 bit, with the codes on dcc0 .. dcc3 |
+| logic_stream(folder, params, taps, psel, cycles, levels=(1, 11, 21, 31), dcc_codes=None, wave=None, image=None, steps=None) | A Stream: frames, d[23:0] of each 2 GHz cycle, and first_cycle, the cycle of frames[0] counted from the first PRBS7 bit, with the codes on dcc0 .. dcc3 |
 
 logic_stream resets the logic on the model, writes psel, the corrector codes with dcc_force (when dcc_codes is given), the level map and the taps, and records d from logic edge 160. With dcc_codes None the logic's own bring-up on the model sets the codes, the record starts at edge 1600, and bring-up must have ended in done by then. frames[k] is stimulus.logic_d(prbs7 bits, psel, levels, taps)[first_cycle + k], so cycle c carries PRBS7 symbols 4c to 4c + 3 on the lanes that the alignment does not delay.
