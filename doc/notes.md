@@ -256,3 +256,21 @@ A 3 ns run of the closed-loop deck at tt (schematic) took 41 CPU s with ngspice'
 
 ## 75. CI at the edge of its CPU budget
 The fresh-clone run of `.ci/run` at commit 54695fd, with the jitter bench at 2 ps and no tap choice after a failed bring-up, passed (SIGNOFF OPEN, three faults caught) in 200.8 CPU minutes and 44 minutes of wall time, against 209.1 for commit 50078e1. Its benches took lane 5212, dcc 2223, retimer 1079, jitter 1012, model 860, dac 279, comparator 153, handover 143 and logic 58 CPU s, and the faults 372 s of wall time. Other runs shared the machine during part of it. The run is still 0.8 CPU minutes over the plan's 200, so the budget is not shown to hold. The lane is 43 % of it, and its model steps repeat the model bench's at every corner.
+
+## Where the model bench spends its CPU
+The model bench at commit de5ee8a took 278.1, 276.4 and 279.3 CPU s at tt, ss and ff (schematic, with other runs loading the machine). At tt the clock load took 4.3 s, the DAC run 8.1, the step run 35.0, the corrector run 76.3, the window-edge ripple run 35.6, the comparator 29.5 and Icarus 88.2. A stream run for one tap set took 18.1 CPU s with its 1 ps wave file and 0.6 s without it, because for each of the 17001 wave lines the model summed about 104 channel steps that were still moving, 1.77 million terms at about 9 µs each in vvp. A static far-end function ran no faster, and rewritten loops gained about 20 % in a small vvp test. The transistor runs spend 80 to 90 % of their time loading the devices (the ripple run 28.4 of 31.2 s at tt), so KLU does not help them: the step run took 56 s with KLU and 59 s without on the same loaded machine.
+
+## Model eye summed from the model's steps
+A 2 ps wave file halved the eye runs and moved the five eyes of tt and ss by at most 0.04 mV and 0.0002 UI, but the sum stayed in Icarus. The model now writes the time and size of every change of its target level (+model_steps), and the bench sums the far end every 1 ps in numpy with the model's interpolation of the step response. The model still writes its own far end every 25 ps, and the eye run fails when the sum differs from it by more than 1 nV. At tt the summed wave matched the old 1 ps wave file to all ten printed digits, and a tap-set run took 0.9 CPU s in vvp and 0.4 s in Python. The Icarus share of the model bench fell from 88.2 to 8.0 to 11.3 CPU s at tt and from 95.9 to 9.1 to 10.0 s at ff (model bench, schematic).
+
+## Trip bisection of the model bench
+On the schematic the trip points are 0.097, 0.059 and 0.145 mV at tt, ss and ff, yet the bisection started at ±50 mV and took eleven runs a chop state. The model bench now starts at ±50/32 mV and takes six, which are the last six differences of the eleven, so it finds the same trip. The trips came out identical at all three corners in 12.7 to 13.3 CPU s against 27.1 s for the 22 runs at tt. A trip beyond ±1.56 mV now fails the bisection, where the comparator bench, which keeps ±50 mV, would still read it.
+
+## Block runs and their time step
+At tt the corrector run took 1609 Newton iterations over 500 time points at a largest step of 1 ps, 1169 over 340 at 1.5 ps and about 260 points at 2 ps. Against a run at 0.5 ps its added-high table moved by at most 0.020 ps at 1 ps, 0.054 ps at 1.5 ps and 0.101 ps at 2 ps. At 2 ps the loaded codes held at every corner, but at ff the table moved by up to 0.17 ps and the code-0 duty by 0.05 ps against the 1 ps run, a quarter of a code, so the run now takes 1.5 ps (0.040 and 0.030 ps at tt and ss). At 2 ps the ripple run aborted at ff on a time step too small (136 ps, the clock mux of the low copy), and at tt it moved ripple_kt by 2.2 % and its rising part by 13 %, where 1 ps stays within 1.4 % and 3 % of a 0.5 ps run. It keeps 1 ps. The DAC's ripple run at 20 ps instead of 5 ps moved ripple_ki by 4.5e-5 of itself and took 1.3 to 2.3 CPU s instead of 7.0 to 8.1. The step run keeps 1 ps (next entry). The corrector fault still ended bring-up at code 127 with every flag at all three corners at 2 ps.
+
+## Zero-forcing pre tap on a rounding edge at tt
+At a largest step of 2 ps the step run moved the far-end step by up to 1.1e-3 at the arrival edge (1 ps: 4.9e-4 against a 0.5 ps run), and the model bench at tt then chose taps (−2, 105, −21) with a 37.48 mV eye instead of (−1, 101, −26) with 39.18 mV. The zero-forcing pre tap at tt is −1.485/128 with the 1 ps run, 0.015 from where it rounds to −2, against −1.439 at 0.5 ps and −1.611 at 2 ps (−1.628 at ss and −1.556 at ff with 1 ps). The candidate sets are built around the rounded taps, so at tt the chosen taps depend on the step run's third digit. The step run keeps 1 ps, and the rounding edge is left as it is.
+
+## Model bench cost after the cuts
+With the summed eye, the shorter trip bisection, the corrector run at 1.5 ps and the DAC's ripple run at 20 ps, the model bench took 130.7, 136.2 and 131.3 CPU s at tt, ss and ff (schematic, other runs loading the machine), against 278.1, 276.4 and 279.3 s at commit de5ee8a. Run side by side at tt, commit de5ee8a took 237.2 s and this one 129.2 s, with Icarus at 83.8 and 11.5 s, the corrector run at 58.8 and 40.2 s and the comparator at 26.8 and 17.6 s. Bring-up, the codes in both chop states, the taps and the level map were identical at all three corners. The eye moved by at most 0.01 mV and the eye width by at most 0.001 UI (model_eye_height_mv 39.18, 40.61 and 35.26 mV, eye_height_1e12_mv 24.34, 25.62 and 19.87 mV, model_eye_width_ui 0.624, 0.618 and 0.558). In the parameter file the corrector table moved by at most 0.052 ps, the code-0 duty by 0.011 ps and ripple_ki by 4.5e-5 of itself, and every other key was unchanged. The step and ripple runs are as before and take about 55 of the 130 s. With the corrector fault applied the bench still printed bringup_word_clocks = 8192 at all three corners, in 116.8 to 126.6 CPU s.
