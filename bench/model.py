@@ -62,8 +62,19 @@ EYE_HISTORY      = 16
 EYE_CYCLES       = 33
 EYE_TAIL         = 12
 EYE_LEAD         = 4                           # UI of wave ahead of the first slot sampled
+EYE_STEP_PS      = 1                           # far-end samples of the eye
+CHECK_STEP_PS    = 25                          # the model's own far end, to check the sum
+FAR_TOLERANCE    = 1e-9                        # V, the sum against the model's far end
 PRBS7_SYMBOLS    = 127
 TAP_OFFSETS      = ((0, 0), (0, -4), (0, 4), (-2, 0), (2, 0))   # (pre, post) in 1/128
+
+# The comparator bench bisects the trip from +-50 mV in 11 steps. Without
+# mismatch the trip lies within a few hundred microvolts, so the model bench
+# starts at +-50/32 mV, skips five halvings and tries the same last five
+# differences, which give the same trip. A trip outside that span fails.
+TRIP_SKIPPED     = 5
+TRIP_SPAN        = comparator.TRIP_SPAN / 2 ** TRIP_SKIPPED
+TRIP_STEPS       = comparator.TRIP_STEPS - TRIP_SKIPPED
 
 COMPARATOR_NOTE  = ("the four phases share one comparator's figures: on the schematic there "
                     "is no mismatch, and every phase's sense and comparator are the same cells")
@@ -81,7 +92,8 @@ def comparator_parameters(env, folder):
     no mismatch between their senses and comparators.
     """
     folder = Path(folder)
-    trips = comparator.trip_points(env, folder / "trip")[comparator.BENCH_COMPARATOR.name]
+    trips = comparator.trip_points(env, folder / "trip", span=TRIP_SPAN,
+                                   steps=TRIP_STEPS)[comparator.BENCH_COMPARATOR.name]
     tau = comparator.sense_tau(env, folder / "tau")
     return {"sense_tau": tau, "cmp_trip0": [trips[0]] * 4, "cmp_trip1": [trips[1]] * 4}
 
@@ -289,14 +301,15 @@ def stream_plusargs(taps, psel, levels, dcc_codes):
 
 
 def logic_stream(folder, params, taps, psel, cycles, levels=RESET_LEVELS, dcc_codes=None,
-                 wave=None, image=None):
+                 wave=None, image=None, steps=None):
     """The logic's d[23:0] for cycles 2 GHz cycles, PRBS7 source, on the model in Icarus.
 
     The logic is reset, then psel, the corrector codes with dcc_force (when
     dcc_codes is given), the level map and the taps are written. With
     dcc_codes None the logic's own bring-up on the model sets the codes,
     and the stream starts only after it has ended in done. wave is None or
-    (path, start_s, stop_s) for the model's wave file. Returns a Stream.
+    (path, start_s, stop_s, step_ps) for the model's wave file, and steps
+    None or the path of its steps file. Returns a Stream.
     """
     folder = Path(folder)
     _check_settings(taps, psel, levels, dcc_codes)
@@ -309,9 +322,11 @@ def logic_stream(folder, params, taps, psel, cycles, levels=RESET_LEVELS, dcc_co
                 f"+record_edge={edge}", f"+cycles={cycles}"]
     plusargs += stream_plusargs(taps, psel, levels, dcc_codes)
     if wave is not None:
-        path, start, stop = wave
+        path, start, stop, step = wave
         plusargs += [f"+model_wave={path}", f"+model_wave_start={start:.6e}",
-                     f"+model_wave_stop={stop:.6e}"]
+                     f"+model_wave_stop={stop:.6e}", f"+model_wave_step_ps={step}"]
+    if steps is not None:
+        plusargs += [f"+model_steps={steps}"]
     required = ["first_edge", "first_edge_ps", "done_at_first_edge", "fail_at_first_edge",
                 "stream_cycles"] + [f"stream_code{k}" for k in range(4)]
     figures = simulate(image, folder, plusargs, required)
@@ -369,6 +384,38 @@ def step_delay(params):
     return float(crossing[0])
 
 
+def far_wave(folder, params, start, stop):
+    """Times on the eye's grid from start to stop and the far end there, from the steps file.
+
+    The model's own far end, written every CHECK_STEP_PS, must agree with
+    the sum to FAR_TOLERANCE.
+    """
+    folder = Path(folder)
+    initial, step_times, step_sizes = model_eye.read_steps(folder / "steps.txt")
+    first = math.ceil(start * 1e12 / EYE_STEP_PS - 1e-6)
+    last = math.floor(stop * 1e12 / EYE_STEP_PS + 1e-6)
+    times = np.arange(first, last + 1) * EYE_STEP_PS * 1e-12
+    far = model_eye.far_from_steps(times, initial, step_times, step_sizes, params["step"],
+                                   params["step_dt"])
+
+    check = measure.read_wrdata(folder / "model_wave.txt", ["v_far", "v_near"])
+    expected = (math.floor(stop * 1e12 / CHECK_STEP_PS + 1e-6)
+                - math.ceil(start * 1e12 / CHECK_STEP_PS - 1e-6) + 1)
+    if (check["time"].size != expected or check["time"][0] < times[0]
+            or check["time"][-1] > times[-1]):
+        raise ModelBenchError(f"the model's wave file holds {check['time'].size} points, not "
+                              f"the {expected} every {CHECK_STEP_PS} ps inside the eye's span")
+    summed = model_eye.far_from_steps(check["time"], initial, step_times, step_sizes,
+                                      params["step"], params["step_dt"])
+    error = float(np.max(np.abs(summed - check["v_far"])))
+    if not error <= FAR_TOLERANCE:
+        raise ModelBenchError(f"the far end summed from the steps differs from the model's "
+                              f"by {error * 1e3:.3g} mV")
+    np.savetxt(folder / "wave.txt", np.column_stack([times, far]), fmt="%.12e %.9e",
+               header="time_s v_far", comments="")
+    return times, far
+
+
 @dataclass
 class EyeFrame:
     """Timing and symbols of an eye run on the model with forced codes.
@@ -399,19 +446,26 @@ def eye_frame(params, psel):
 
 
 def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_codes):
-    """The model's far-end eye for one tap set, with the corrector codes forced."""
+    """The model's far-end eye for one tap set, with the corrector codes forced.
+
+    Icarus spends most of a run summing the far end at every point of a
+    dense wave file, so the model writes its level steps and its far end
+    every CHECK_STEP_PS only, and the eye's wave is summed here from the
+    steps and checked against the model's far end.
+    """
     folder = Path(folder)
     frame = eye_frame(params, psel)
     cycles = frame.cycles
-    wave = folder / "wave.txt"
     stream = logic_stream(folder, params_path, taps, psel, cycles, levels, dcc_codes,
-                          wave=(wave.name, frame.start, frame.stop), image=image)
+                          wave=("model_wave.txt", frame.start, frame.stop, CHECK_STEP_PS),
+                          image=image, steps="steps.txt")
 
     check = stimulus.logic_d(frame.bits, psel, levels, taps)[stream.first_cycle:
                                                              stream.first_cycle + cycles]
     if stream.frames != check:
         raise ModelBenchError("the logic's d differs from the PRBS7, Gray and FFE reference")
-    eye = model_eye.wave_eye(wave, frame.sent, UI, frame.t_first, frame.skip)
+    times, far = far_wave(folder, params, frame.start, frame.stop)
+    eye = model_eye.eye_1e12(times, far, frame.sent, UI, frame.t_first, frame.skip)
     if eye["slots"] < PRBS7_SYMBOLS:
         raise ModelBenchError(f"the eye holds {eye['slots']} symbols, less than a PRBS7 period")
     return eye

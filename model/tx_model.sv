@@ -35,7 +35,8 @@ module tx_model (
     // v_near is exact at every window edge and v_far at every line of the
     // wave file. Without the wave file v_far is not kept, because its sum
     // would cost more than the rest of a bring-up run. A bench that samples
-    // the far end elsewhere calls far_end() or near_end().
+    // the far end elsewhere calls far_end() or near_end(), or sums the steps
+    // that +model_steps=FILE lists.
     real v_near;
     real v_far;
 
@@ -452,7 +453,12 @@ module tx_model (
         return near_at(now_s());
     endfunction
 
+    // steps file: the initial level, then time and size of every step
+    int steps_file = 0;
+
     task automatic push_step(input real time_s, input real size);
+        if (steps_file != 0)
+            $fdisplay(steps_file, "%.17e %.17e", time_s, size);
         while (step_count > 0 && time_s - step_time[step_first] > step_age) begin
             settled_far += step_size[step_first] * step_final;
             step_first   = step_first + 1 == step_capacity ? 0 : step_first + 1;
@@ -612,8 +618,9 @@ module tx_model (
     longint tick;
 
     initial begin
-        real  next_time;
-        real  initial_level;
+        real   next_time;
+        real   initial_level;
+        string steps_name;
 
         cmp = 4'b0000;
         v_near = 0.0;
@@ -646,6 +653,12 @@ module tx_model (
         if (step_capacity > MAX_STEPS)
             parameter_error($sformatf("the step response lasts %g s, longer than the model keeps", step_age));
         initial_level    = level_of(FILL_CODE);
+        if ($value$plusargs("model_steps=%s", steps_name)) begin
+            steps_file = $fopen(steps_name, "w");
+            if (steps_file == 0)
+                $fatal(1, "tx_model: cannot write steps file %s", steps_name);
+            $fdisplay(steps_file, "initial_level %.17e", initial_level);
+        end
         target_level     = initial_level;
         settled_far      = initial_level * step_final;
         near_anchor      = initial_level;
@@ -693,6 +706,7 @@ module tx_model (
         string  wave_name;
         real    wave_start;
         real    wave_stop;
+        int     spacing;
         longint point;
 
         if ($value$plusargs("model_wave=%s", wave_name)) begin
@@ -702,20 +716,23 @@ module tx_model (
                 $fatal(1, "tx_model: +model_wave_start is not a finite number");
             if ($value$plusargs("model_wave_stop=%f", wave_stop) && !is_finite(wave_stop))
                 $fatal(1, "tx_model: +model_wave_stop is not a finite number");
+            spacing = 1;
+            if ($value$plusargs("model_wave_step_ps=%d", spacing) && spacing < 1)
+                $fatal(1, "tx_model: +model_wave_step_ps is not a whole number of picoseconds from 1");
             wave_file = $fopen(wave_name, "w");
             if (wave_file == 0)
                 $fatal(1, "tx_model: cannot write wave file %s", wave_name);
             $fdisplay(wave_file, "time_s v_far v_near");
 
             wait (ready);
-            point = wave_start > 0.0 ? longint'($ceil(wave_start * 1e12 - 1e-6)) : 0;
+            point = wave_start > 0.0 ? longint'($ceil(wave_start * 1e12 / spacing - 1e-6)) : 0;
             forever begin
-                #(point * 1.0 - $realtime);
-                if (wave_stop >= 0.0 && point * 1e-12 > wave_stop + 1e-18)
+                #(point * spacing * 1.0 - $realtime);
+                if (wave_stop >= 0.0 && point * spacing * 1e-12 > wave_stop + 1e-18)
                     break;
-                v_far  = far_at(point * 1e-12);
-                v_near = near_at(point * 1e-12);
-                $fdisplay(wave_file, "%.12e %.9e %.9e", point * 1e-12, v_far, v_near);
+                v_far  = far_at(point * spacing * 1e-12);
+                v_near = near_at(point * spacing * 1e-12);
+                $fdisplay(wave_file, "%.12e %.9e %.9e", point * spacing * 1e-12, v_far, v_near);
                 point++;
             end
             $fclose(wave_file);
@@ -723,8 +740,11 @@ module tx_model (
         end
     end
 
-    final
+    final begin
         if (wave_file != 0)
             $fclose(wave_file);
+        if (steps_file != 0)
+            $fclose(steps_file);
+    end
 
 endmodule

@@ -178,6 +178,20 @@ def test_channel_sum_in_symbol_order(bench, tmp_path, psel):
         assert np.max(np.abs(wave["v_far"] - wrong)) > 0.05
 
 
+def test_far_end_summed_from_the_steps_file_is_the_model_s(bench, tmp_path):
+    params = model_params.read(CASE)
+    steps = tmp_path / "steps.txt"
+    _, wave = run_channel(bench, tmp_path, 2, CASE, extra=[f"+model_steps={steps}"])
+    initial, times, sizes = model_eye.read_steps(steps)
+    assert initial == params["dac_level"][FILL_CODE]
+    assert len(times) > SYMBOLS // 2
+    far = model_eye.far_from_steps(wave["time"], initial, times, sizes, params["step"],
+                                   params["step_dt"])
+    # the wave file prints ten digits
+    assert np.max(np.abs(far - wave["v_far"])) < 1e-10
+    assert np.max(np.abs(wave["v_far"] - wave["v_far"][0])) > 0.05
+
+
 def test_far_and_near_end_sampled_between_wave_lines(bench, tmp_path):
     params = model_params.read(CASE)
     probe = 4063.4e-12
@@ -269,6 +283,30 @@ def test_wave_start_and_stop(bench, tmp_path):
     assert times[0] == pytest.approx(1.5e-9, abs=1e-18)
     assert times[-1] == pytest.approx(2.5e-9, abs=1e-18)
     assert np.allclose(np.diff(times), 1e-12, rtol=1e-9)
+
+
+def test_wave_step_keeps_every_second_line(bench, tmp_path):
+    waves = {}
+    for spacing in (1, 2):
+        path = tmp_path / f"wave{spacing}.txt"
+        rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={CASE}",
+                            f"+model_wave={path}", "+model_wave_start=1.5e-9",
+                            "+model_wave_stop=2.5e-9", f"+model_wave_step_ps={spacing}", cwd=tmp_path)
+        assert rc == 0, text
+        waves[spacing] = measure.read_wrdata(path, ["v_far", "v_near"])
+    assert len(waves[2]["time"]) == 501
+    assert np.allclose(np.diff(waves[2]["time"]), 2e-12, rtol=1e-9)
+    for name in ("time", "v_far", "v_near"):
+        assert np.array_equal(waves[2][name], waves[1][name][::2])
+
+
+@pytest.mark.parametrize("spacing", ["0", "-2"])
+def test_wave_step_below_one_picosecond_is_refused(bench, tmp_path, spacing):
+    rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={CASE}",
+                        f"+model_wave={tmp_path / 'wave.txt'}", f"+model_wave_step_ps={spacing}",
+                        cwd=tmp_path)
+    assert rc != 0, text
+    assert "FATAL" in text and "model_wave_step_ps" in text, text
 
 
 # ---------------------------------------------------------------- comparator and sense

@@ -224,7 +224,7 @@ def model_scan(folder):
     height, estimate = need(figures, ["model_eye_height_mv", "eye_height_1e12_mv"], log)
     try:
         params = model_params.read(folder / "model_params.txt")
-        wave = measure.read_wrdata(folder / f"taps{index}" / "wave.txt", ["v_far", "v_near"])
+        wave = measure.read_wrdata(folder / f"taps{index}" / "wave.txt", ["v_far"])
     except (model_params.ParamsError, measure.MeasureError, OSError) as error:
         raise PlotError(str(error)) from error
     frame = model.eye_frame(params, psel)
