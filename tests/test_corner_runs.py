@@ -77,3 +77,18 @@ def test_a_stretch_row_without_limit_is_read():
     text = "row rlm_untrimmed, measured on the schematic: 0.9671 (no limit) at ff temp=105.0\n"
     rows = corner_runs.read_rows(text, CASES / "absent.csv")
     assert rows["rlm_untrimmed"] == ("measured", None, "")
+
+
+def test_wire_table_keeps_a_row_to_its_corners_and_says_what_was_not_measured():
+    tt = corner_runs.Run("lane", "tt", [], "2x", Path("/a"), {"prbs_typical": ("met", 0.0, "bits"),
+                                                             "eye_height": ("not measured", None, "mV")})
+    ss = corner_runs.Run("lane", "ss", [], "2x", Path("/b"), {"prbs_typical": ("met", 0.0, "bits")})
+    lines = corner_runs.wire_table([tt, ss], {"prbs_typical": ["tt"]})
+    assert any(line.startswith("| prbs_typical | tt |") for line in lines)
+    assert not any(line.startswith("| prbs_typical | ss |") for line in lines)
+    assert "| eye_height | tt | not measured | not measured |  | not measured |" in lines
+
+
+def test_spec_corners_read_the_configuration():
+    corners = corner_runs.spec_corners()
+    assert corners["prbs_typical"] == ["tt"] and corners["eye_height"] == ["tt", "ss", "ff"]

@@ -143,10 +143,18 @@ def crossed_table(runs):
     return lines
 
 
-def wire_table(runs):
+def with_unit(value, unit):
+    return "not measured" if value is None else f"{fmt(value)} {unit}".strip()
+
+
+def wire_table(runs, row_corners=None):
+    """Each row at 1x and 2x. row_corners maps a row to the corners it is judged at."""
+    row_corners = row_corners or {}
     by_key = {}
     for run in runs:
         for name, (status, value, unit) in run.rows.items():
+            if run.corner not in row_corners.get(name, CORNERS):
+                continue
             by_key.setdefault((name, run.corner), {})[run.label] = (status, value, unit)
     errors = [f"| {run.bench} | {run.corner} | {run.label} | {run.error} |"
               for run in runs if run.error]
@@ -156,8 +164,8 @@ def wire_table(runs):
         two = found.get("2x", (None, None, ""))
         unit = one[2] or two[2]
         move = (two[1] - one[1]) if one[1] is not None and two[1] is not None else None
-        lines.append(f"| {name} | {corner} | {fmt(one[1])} {unit} | {fmt(two[1])} {unit} | "
-                     f"{fmt(move)} | {two[0] or 'not run'} |")
+        lines.append(f"| {name} | {corner} | {with_unit(one[1], unit)} | {with_unit(two[1], unit)} | "
+                     f"{'' if move is None else fmt(move)} | {two[0] or 'not run'} |")
     if errors:
         lines += ["", "Runs that failed:", "", "| Bench | Corner | Load | Message |",
                   "|---|---|---|---|"] + errors
@@ -176,6 +184,12 @@ def run_commits(runs):
 def write_doc(path, title, intro, lines):
     text = [f"# {title}", "", intro, "", *lines, ""]
     path.write_text("\n".join(text))
+
+
+def spec_corners():
+    """Row name to the corners at which the configuration judges it."""
+    import results_table
+    return {row["name"]: row.get("corners", list(CORNERS)) for row in results_table.spec_rows()}
 
 
 # ---------------------------------------------------------------- sets
@@ -257,7 +271,8 @@ def main(argv=None):
                   f"{run_commits(runs)}, "
                   "schematic. Every bench at every corner with cwire at 0.15 fF (1x) and "
                   f"0.30 fF (2x) a net; {source}. The channel is off-die and the logic bench "
-                  "runs on the model, so their rows are not rerun.", wire_table(reference + runs))
+                  "runs on the model, so their rows are not rerun.", wire_table(reference + runs,
+                                                                             spec_corners()))
     failed = [run for run in runs if run.error]
     for run in failed:
         print(f"{run.bench} {run.label} {run.corner}: {run.error}", file=sys.stderr)
