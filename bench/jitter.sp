@@ -22,8 +22,9 @@ Xcopy phin0 phin1 phin2 phin3 sn0 sn1 sn2 sn3 c0 c1 c2 c3 c4 c5 c6 vddl vbench 0
 * ---------------------------------------------------------------- run
 * Gmin stepping is skipped, as on the other clock decks. The kit inverters at
 * the sources abort some runs at a largest step of 2 ps, and jitter.py runs
-* those again at 1 ps.
-.options noinit noopiter gminsteps=0
+* those again at 1 ps. rshunt gives the corrector's switched-off load nodes a
+* DC path, without which the rippled run at doubled wire load aborted at t = 0.
+.options noinit noopiter gminsteps=0 rshunt=1e12
 .save v(sn0) v(sn1) v(sn2) v(sn3) v(vddl)
 + v(xcopy.ckin0) v(xcopy.ckin1) v(xcopy.ckin2) v(xcopy.ckin3)
 .tran 1p {stop} 0 {max_step}

@@ -277,3 +277,6 @@ At a largest step of 2 ps the step run moved the far-end step by up to 1.1e-3 at
 
 ## Model bench cost after the cuts
 With the summed eye, the shorter trip bisection, the corrector run at 1.5 ps and the DAC's ripple run at 20 ps, the model bench took 130.7, 136.2 and 131.3 CPU s at tt, ss and ff (schematic, other runs loading the machine), against 278.1, 276.4 and 279.3 s at commit de5ee8a. Run side by side at tt, commit de5ee8a took 237.2 s and this one 129.2 s, with Icarus at 83.8 and 11.5 s, the corrector run at 58.8 and 40.2 s and the comparator at 26.8 and 17.6 s. Bring-up, the codes in both chop states, the taps and the level map were identical at all three corners. The eye moved by at most 0.01 mV and the eye width by at most 0.001 UI (model_eye_height_mv 39.18, 40.61 and 35.26 mV, eye_height_1e12_mv 24.34, 25.62 and 19.87 mV, model_eye_width_ui 0.624, 0.618 and 0.558). In the parameter file the corrector table moved by at most 0.052 ps, the code-0 duty by 0.011 ps and ripple_ki by 4.5e-5 of itself, and every other key was unchanged. The step and ripple runs are as before and take about 55 of the 130 s. With the corrector fault applied the bench still printed bringup_word_clocks = 8192 at all three corners, in 116.8 to 126.6 CPU s.
+
+## Jitter bench aborted at doubled wire load
+With cwire at 0.30 fF, the jitter bench at tt stopped at its rippled run, at a largest step of 2 ps and again at 1 ps, both times at t = 11 fs with "timestep too small" at the first switched load of corrector 0 (make wire-loads, commit d30b12e, schematic). A switched-off load node has no DC path, so the operating point that source stepping finds leaves it at a value that the first time step cannot hold. The deck now sets rshunt to 1 TΩ, as the lane deck does. The same bench then ran at tt with doubled wire load at a 2 ps step, 5.279 ps of added jitter, and at ss with the locked load it gave 7.957 ps as before.
