@@ -41,27 +41,36 @@ SLICE_DECK     = ROOT / "bench" / "dcc_slice.sp"
 # Corrector duty run: every phase rises at DUTY_EDGE and is read on its
 # first high pulse. The nominal copies measure every eighth code and the
 # code below each, where the weighted loads carry; the seeds' copies measure
-# two codes that bracket the 50 % code at every corner.
+# two codes that bracket the 50 % code at every corner. The longest first
+# pulse, code 127 at ss, ends near 416 ps.
 DUTY_EDGE      = 30e-12
-DUTY_STOP      = 480e-12
+DUTY_STOP      = 440e-12
 NOMINAL_SETS   = [(0, 0, 0, 0), (8, 16, 24, 32), (40, 48, 56, 64), (72, 80, 88, 96),
                   (104, 112, 120, 127), (1, 7, 15, 23), (31, 39, 47, 55), (63, 71, 79, 87),
                   (95, 103, 111, 119)]
 SEED_CODES     = (64, 112)
 
 # Trip points: the bisection of comparator.py on every seed's four
-# comparators at once, over +-51.2 mV to 0.4 mV.
+# comparators at once, over +-51.2 mV to 0.4 mV. At ss every decision of
+# the bisection is resolved and final 80 ps after the edge.
 TRIP_SPAN      = 0.0512
 TRIP_STEPS     = 8
 TRIP_EDGE      = 30e-12
-TRIP_READ      = 150e-12
+TRIP_READ      = 100e-12
 
-# Windows run: each gate is read on its first pulse that rises after
-# WINDOW_READ. The first rise of a phase that was low at the operating point
-# comes up to 0.4 ps early, and by then only settled edges are left; each
-# later cycle moves a window by under 0.07 ps.
+# Windows run: each gate and phase is read on its first rise and first fall
+# after WINDOW_READ, one period of the 2 GHz sources. The first rise of a
+# phase that was low at the operating point comes up to 0.4 ps early, and
+# by then only settled edges are left. Falls repeat within 0.05 ps from the
+# first one, so a fall that comes before the rise stands for the fall one
+# period later, and the run ends one period after WINDOW_READ.
 WINDOW_READ    = PHASE_START + 3 * UI + 25e-12
-WINDOW_STOP    = 1.1e-9
+WINDOW_STOP    = WINDOW_READ + PERIOD + 10e-12
+
+# The nominal run sets every seed's load bias from its phase high times, and
+# a code that the logic finds can move with 0.02 ps of bias, so that run
+# goes on to NOMINAL_STOP and reads each phase on one whole pulse.
+NOMINAL_STOP   = 1.1e-9
 SKEW           = 5e-12            # on input phase 1 of the nominal part
 SKEW_PHASE     = 1
 HEADROOM_DUTIES = (0.42, 0.56)
@@ -205,11 +214,11 @@ def run_deck(env, folder, name, write, marker=None):
 
 
 # ---------------------------------------------------------------- windows run
-def write_windows(env, folder, part, codes, load, weights, skew=0.0, max_step=MAX_STEP):
+def write_windows(env, folder, part, codes, load, weights, skew=0.0, max_step=MAX_STEP,
+                  stop=WINDOW_STOP):
     """Part and stimulus of one windows run; skew delays input phase SKEW_PHASE."""
     folder = Path(folder)
     vdd = env["vdd"]
-    stop = WINDOW_STOP
     (folder / "dcc_windows_part.spice").write_text(part)
     lines = [f".param stop={stop:.6e} max_step={max_step:.6e}",
              f".param flop_load={load['phase_flops']:.6e} select_load={load['select_load']:.6e}",
@@ -231,14 +240,13 @@ def windows_part(flat, seed):
     return _subckts(part_text(flat, seed, ""), ["clocks", "pulses", "senses"]) + "\n"
 
 
-def run_windows(env, folder, part, codes, load, weights, skew=0.0):
-    """One windows run: {gate: width} and {phase: high time} (s), CPU seconds and the step."""
+def run_windows(env, folder, part, codes, load, weights, skew=0.0, stop=WINDOW_STOP):
+    """One windows run: its waveforms, CPU seconds and the step."""
     folder = Path(folder)
     (folder / "dcc_windows.dat").unlink(missing_ok=True)
     _, seconds, step = run_deck(env, folder, "dcc_windows", lambda step: write_windows(
-        env, folder, part, codes, load, weights, skew, step))
-    data = read_windows(folder, WINDOW_STOP)
-    return window_widths(data, env["vdd"]), phase_highs(data, env["vdd"]), seconds, step
+        env, folder, part, codes, load, weights, skew, step, stop))
+    return read_windows(folder, stop), seconds, step
 
 
 def read_windows(folder, stop):
@@ -250,15 +258,19 @@ def read_windows(folder, stop):
 
 
 def window_widths(data, vdd, start=WINDOW_READ):
-    """{gate: width (s)} of each gate's first whole pulse at vdd/2 that rises after start."""
-    time = data["time"]
-    widths = measure.ui_widths(time, {name: data[name] for name in gate_nets()}, vdd / 2, start,
-                               time[-1])
-    return {name: found[0] for name, found in widths.items()}
+    """{gate: width (s)} at vdd/2 of each gate, read in the period after start."""
+    return measure.folded_widths(data["time"], {name: data[name] for name in gate_nets()},
+                                 vdd / 2, start, PERIOD)
 
 
 def phase_highs(data, vdd, start=WINDOW_READ):
-    """{phase: high time (s)} of each corrected phase's first whole pulse after start."""
+    """{phase: high time (s)} at vdd/2 of each corrected phase, read in the period after start."""
+    phases = {phase: data[f"ph{phase}"] for phase in range(PHASES)}
+    return measure.folded_widths(data["time"], phases, vdd / 2, start, PERIOD)
+
+
+def whole_phase_highs(data, vdd, start=WINDOW_READ):
+    """{phase: high time (s)} of each corrected phase's first whole pulse that rises after start."""
     time = data["time"]
     highs = measure.ui_widths(time, {phase: data[f"ph{phase}"] for phase in range(PHASES)},
                               vdd / 2, start, time[-1])
@@ -577,13 +589,15 @@ def run_seeds(env, nominal, seeds):
 
     # nominal windows at the nominal 50 % code, with and without skew
     plain = windows_part(flat, None)
-    widths, highs, seconds["nominal"], step = run_windows(env, workdir / "windows", plain,
-                                                          (half,) * PHASES, load, weights)
+    data, seconds["nominal"], step = run_windows(env, workdir / "windows", plain, (half,) * PHASES,
+                                                 load, weights, stop=NOMINAL_STOP)
     steps.append(step)
-    bias = load_bias(highs, code0_duties, table, half)
-    skewed, _, seconds["skew"], step = run_windows(env, workdir / "windows", plain,
-                                                   (half,) * PHASES, load, weights, SKEW)
+    widths = window_widths(data, vdd)
+    bias = load_bias(whole_phase_highs(data, vdd), code0_duties, table, half)
+    data, seconds["skew"], step = run_windows(env, workdir / "windows", plain, (half,) * PHASES,
+                                              load, weights, SKEW)
     steps.append(step)
+    skewed = window_widths(data, vdd)
 
     # trip points
     trips, raw, seconds["trip"], step = measure_trips(env, workdir / "trip", flat, seeds)
@@ -604,11 +618,9 @@ def run_seeds(env, nominal, seeds):
     # windows at the loaded codes
     seconds["windows"] = 0.0
     for seed in seeds:
-        found_widths, found_highs, spent, step = run_windows(env, workdir / "windows",
-                                                             windows_part(flat, seed),
-                                                             results[seed]["bringup"]["codes"],
-                                                             load, weights)
-        results[seed].update(widths=found_widths, highs=found_highs)
+        data, spent, step = run_windows(env, workdir / "windows", windows_part(flat, seed),
+                                        results[seed]["bringup"]["codes"], load, weights)
+        results[seed].update(widths=window_widths(data, vdd), highs=phase_highs(data, vdd))
         seconds["windows"] += spent
         steps.append(step)
 

@@ -175,18 +175,19 @@ def pulses(rises, widths, stop=1.1e-9, step=0.5 * PS, edge=8 * PS):
     return time, volts
 
 
-def window_data(widths):
+def window_data(widths, stop=dcc.WINDOW_STOP):
+    """Gates that pulse at 150 ps and 650 ps, the first pulse 2 ps short, and periodic phases."""
     data = {}
     for index, name in enumerate(dcc.gate_nets()):
-        time, data[name] = pulses([150 * PS, 650 * PS], [123 * PS, widths[index]])
+        time, data[name] = pulses([150 * PS, 650 * PS], [123 * PS, widths[index]], stop)
     for phase in range(4):
-        time, data[f"ph{phase}"] = pulses([400 * PS + phase * 125 * PS],
-                                          [248 * PS + phase * PS])
+        rise = 400 * PS + phase * 125 * PS
+        time, data[f"ph{phase}"] = pulses([rise - PERIOD, rise], [248 * PS + phase * PS] * 2, stop)
     data["time"] = time
     return data
 
 
-def test_windows_are_read_on_the_first_pulse_after_the_read_time():
+def test_windows_are_read_in_the_period_after_the_read_time():
     widths = 125 * PS + np.linspace(-2, 3, 48) * PS
     found = dcc.window_widths(window_data(widths), VDD)
     assert [found[name] for name in dcc.gate_nets()] == pytest.approx(widths, abs=0.02 * PS)
@@ -194,9 +195,39 @@ def test_windows_are_read_on_the_first_pulse_after_the_read_time():
 
 
 def test_phase_high_times_are_read_after_the_read_time():
+    # ph2 and ph3 fall in the period before they rise in it
     highs = dcc.phase_highs(window_data(np.full(48, 125 * PS)), VDD)
     assert [highs[phase] for phase in range(4)] == pytest.approx(
         [248 * PS, 249 * PS, 250 * PS, 251 * PS], abs=0.02 * PS)
+
+
+def test_nominal_high_times_are_read_on_whole_pulses():
+    # each phase pulse before the read time is 3 ps shorter, which only the folded read sees
+    data = window_data(np.full(48, 125 * PS), stop=dcc.NOMINAL_STOP)
+    for phase in range(4):
+        rise = 400 * PS + phase * 125 * PS
+        data[f"ph{phase}"] = pulses([rise - PERIOD, rise], [245 * PS + phase * PS,
+                                                            248 * PS + phase * PS],
+                                    dcc.NOMINAL_STOP)[1]
+    whole = dcc.whole_phase_highs(data, VDD)
+    folded = dcc.phase_highs(data, VDD)
+    assert [whole[phase] for phase in range(4)] == pytest.approx(
+        [248 * PS, 249 * PS, 250 * PS, 251 * PS], abs=0.02 * PS)
+    assert [folded[phase] for phase in range(4)] == pytest.approx(
+        [248 * PS, 249 * PS, 247 * PS, 248 * PS], abs=0.02 * PS)
+
+
+def test_a_windows_run_shorter_than_a_period_after_the_read_time_fails():
+    data = window_data(np.full(48, 125 * PS), stop=dcc.WINDOW_READ + PERIOD - 20 * PS)
+    with pytest.raises(measure.MeasureError, match="period"):
+        dcc.window_widths(data, VDD)
+
+
+def test_a_gate_with_two_pulses_in_the_period_fails():
+    data = window_data(np.full(48, 125 * PS))
+    data["sn2_1"] = pulses([400 * PS, 650 * PS], [60 * PS, 125 * PS])[1]
+    with pytest.raises(measure.MeasureError, match="sn2_1"):
+        dcc.window_widths(data, VDD)
 
 
 def test_a_gate_without_a_pulse_fails():

@@ -335,6 +335,35 @@ def test_ui_widths_without_a_pulse_fail():
         measure.ui_widths(time, {"sw0": volts, "sw1": np.zeros_like(volts)}, 0.35, 0.0, time[-1])
 
 
+def test_folded_widths_of_known_pulses():
+    time, volts = pulse_train([125e-12, 118e-12, 131e-12, 140e-12])
+    widths = measure.folded_widths(time, {"sw0": volts, "sw1": 0.7 - volts}, 0.35, 900e-12,
+                                   500e-12)
+    assert widths["sw0"] == pytest.approx(118e-12, abs=1e-16)
+    assert widths["sw1"] == pytest.approx(500e-12 - 118e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("start", [560e-12, 700e-12])
+def test_folded_widths_take_a_fall_before_the_rise_one_period_later(start):
+    time, volts = pulse_train([120e-12] * 4)
+    widths = measure.folded_widths(time, {"sw0": volts}, 0.35, start, 500e-12)
+    assert widths["sw0"] == pytest.approx(120e-12, abs=1e-16)
+
+
+def test_folded_widths_need_one_rise_and_one_fall():
+    time, volts = pulse_train([120e-12] * 4, period=250e-12)
+    with pytest.raises(measure.MeasureError, match="2 crossings"):
+        measure.folded_widths(time, {"sw0": volts}, 0.35, 300e-12, 500e-12)
+    with pytest.raises(measure.MeasureError, match="0 crossings"):
+        measure.folded_widths(time, {"sw0": np.zeros_like(volts)}, 0.35, 300e-12, 500e-12)
+
+
+def test_folded_widths_need_a_whole_period():
+    time, volts = pulse_train([120e-12] * 2)
+    with pytest.raises(measure.MeasureError, match="before one period"):
+        measure.folded_widths(time, {"sw0": volts}, 0.35, 1100e-12, 500e-12)
+
+
 def test_ui_spread_includes_the_ideal_ui():
     time, volts = pulse_train([100e-12] * 4)
     widths = measure.ui_widths(time, {"sw0": volts}, 0.35, 0.0, time[-1])

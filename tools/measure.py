@@ -415,6 +415,46 @@ def ui_widths(time, waveforms, threshold, t_start, t_stop):
     return widths if hasattr(waveforms, "items") else list(widths.values())
 
 
+def _crossings(time, volts, threshold, rising):
+    above = volts >= threshold
+    found = []
+    for i in np.flatnonzero(above[1:] != above[:-1]):
+        if bool(above[i + 1]) != rising:
+            continue
+        fraction = (threshold - volts[i]) / (volts[i + 1] - volts[i])
+        found.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return found
+
+
+def folded_widths(time, waveforms, threshold, t_start, period):
+    """Width above threshold of each periodic waveform, read in one period after t_start.
+
+    The waveform must rise once and fall once in [t_start, t_start + period),
+    and the width is the fall less the rise, taken modulo the period, so a
+    fall that comes before the rise stands for the one a period later.
+    waveforms maps a name to a voltage array, and the result maps each name
+    to its width.
+    """
+    time = np.asarray(time, dtype=float)
+    t_stop = t_start + period
+    if time[-1] < t_stop:
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before one period after "
+                           f"{t_start:.4g} s")
+    widths = {}
+    for name, volts in waveforms.items():
+        volts = np.asarray(volts, dtype=float)
+        edges = []
+        for rising in (True, False):
+            found = [t for t in _crossings(time, volts, threshold, rising) if t_start <= t < t_stop]
+            if len(found) != 1:
+                kind = "rise" if rising else "fall"
+                raise MeasureError(f"waveform {name} has {len(found)} crossings that {kind} in "
+                                   f"{t_start:.4g} to {t_stop:.4g} s, not one")
+            edges.append(found[0])
+        widths[name] = (edges[1] - edges[0]) % period
+    return widths
+
+
 def pair_widths(time, pairs, threshold, t_start, t_stop):
     """Pulse widths of complementary switch-gate pairs.
 
