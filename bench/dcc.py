@@ -61,16 +61,17 @@ TRIP_READ      = 100e-12
 # Windows run: each gate and phase is read on its first rise and first fall
 # after WINDOW_READ, one period of the 2 GHz sources. The first rise of a
 # phase that was low at the operating point comes up to 0.4 ps early, and
-# by then only settled edges are left. Falls repeat within 0.05 ps from the
-# first one, so a fall that comes before the rise stands for the fall one
-# period later, and the run ends one period after WINDOW_READ.
-WINDOW_READ    = PHASE_START + 3 * UI + 25e-12
+# by then only settled edges are left (the last of those first rises, a
+# lane 2 gate at ss, comes near 296 ps). Falls repeat within 0.05 ps from
+# the first one, so a fall that comes before the rise stands for the fall
+# one period later, and the run ends one period after WINDOW_READ.
+WINDOW_READ    = PHASE_START + 3 * UI
 WINDOW_STOP    = WINDOW_READ + PERIOD + 10e-12
 
 # The nominal run sets every seed's load bias from its phase high times, and
 # a code that the logic finds can move with 0.02 ps of bias, so that run
 # goes on to NOMINAL_STOP and reads each phase on one whole pulse.
-NOMINAL_STOP   = 1.1e-9
+NOMINAL_STOP   = 1.05e-9
 SKEW           = 5e-12            # on input phase 1 of the nominal part
 SKEW_PHASE     = 1
 HEADROOM_DUTIES = (0.42, 0.56)
@@ -330,7 +331,7 @@ def write_trip(env, folder, flat, seeds, max_step=MAX_STEP):
     """Parts and stimulus of the bisection; the comparators it measures."""
     folder = Path(folder)
     vdd = env["vdd"]
-    stop = TRIP_EDGE + TRIP_READ + 20e-12
+    stop = TRIP_EDGE + TRIP_READ + 5e-12
     comparators = trip_comparators(seeds)
     (folder / "dcc_trip_parts.spice").write_text(trip_parts(flat, seeds))
     params = " ".join(f"delta{k}=0" for k in range(len(comparators)))
