@@ -82,6 +82,12 @@ IDEAL_UI       = UI
 RIPPLE_OFF     = {"ripple_amp": 0.0, "ripple_freq": model_blocks.RIPPLE_FREQ,
                   "ripple_kt": 0.0, "ripple_ki": 0.0}
 
+# The duty loops never see the DAC or the channel, so the model's DAC keys
+# hold a stand-in in place of DAC and step runs at the corner: evenly spaced
+# levels, one 10 ps pole and a far end that follows the near end at once.
+STANDIN_DAC    = {"dac_level": np.linspace(-0.2, 0.2, 32), "dac_tau": 10e-12,
+                  "step_dt": 1e-12, "step": [1.0, 1.0]}
+
 
 # ---------------------------------------------------------------- net names
 def code_nets(phase, prefix="c"):
@@ -539,26 +545,23 @@ def seed_corrector(fits, table):
 # ---------------------------------------------------------------- logic on the model
 def seed_parameters(path, env, corrector, trips, nominal, seed):
     inputs, table, _ = corrector
-    blocks = {"vdd": env["vdd"], "input_duty": inputs, "dcc_added_high": table,
-              "dac_level": nominal["dac_level"], "dac_tau": nominal["dac_tau"],
-              "step_dt": nominal["step_dt"], "step": nominal["step"], **RIPPLE_OFF}
+    blocks = {"vdd": env["vdd"], "input_duty": inputs, "dcc_added_high": table, **STANDIN_DAC,
+              **RIPPLE_OFF}
     sense = {"sense_tau": nominal["sense_tau"],
              "cmp_trip0": [trips[(seed, phase)][0] for phase in range(PHASES)],
              "cmp_trip1": [trips[(seed, phase)][1] for phase in range(PHASES)]}
-    title = (f"dcc seed {seed} at {env['corner']}: corrector and comparators of the seed, DAC "
-             "levels and step from one nominal block run at the corner, supply ripple off")
+    title = (f"dcc seed {seed} at {env['corner']}: corrector and comparators of the seed, "
+             "a stand-in DAC and channel, supply ripple off")
     return model_blocks.write_parameters(path, blocks, sense, title)
 
 
 # ---------------------------------------------------------------- nominal blocks
 def nominal_blocks(env):
-    """Clock load, DAC levels and step, and the sense's time constant, without mismatch."""
+    """Clock load and the sense's time constant, without mismatch."""
     model_blocks.prepare(env)
     load = model_blocks.measure_clock_load(env)
     load["phase_flops"] = SLICES * load["slice_flop_load"]
     found = {"load": load}
-    found.update(model_blocks.measure_dac(env))
-    found.update(model_blocks.measure_step(env, found["dac_level"]))
     found["sense_tau"] = comparator.sense_tau(env, env["workdir"] / "tau")
     return found
 

@@ -316,3 +316,26 @@ def test_a_second_abort_or_another_error_fails(monkeypatch, tmp_path):
     with pytest.raises(measure.MeasureError, match="end marker"):
         dcc.run_deck({}, tmp_path, "dcc_windows", written.append)
     assert written == [dcc.MAX_STEP]
+
+
+# ---------------------------------------------------------------- model parameters
+def test_seed_parameters_carry_the_seed_trips_and_the_stand_in_dac(tmp_path):
+    table = straight_table()
+    corrector = ([0.44, 0.45, 0.46, 0.47], table, [80.0] * 4)
+    trips = {(3, phase): (0.001 * (phase + 1), -0.002 * (phase + 1)) for phase in range(4)}
+    path = dcc.seed_parameters(tmp_path / "params.txt", {"vdd": VDD, "corner": "tt"}, corrector,
+                               trips, {"sense_tau": 2e-9}, 3)
+    lines = {line.split()[0]: line.split()[1:] for line in path.read_text().splitlines()
+             if not line.startswith("#")}
+    assert [float(value) for value in lines["cmp_trip0"]] == pytest.approx([0.001, 0.002, 0.003, 0.004])
+    assert [float(value) for value in lines["cmp_trip1"]] == pytest.approx([-0.002, -0.004, -0.006, -0.008])
+    assert [float(value) for value in lines["input_duty"]] == pytest.approx([0.44, 0.45, 0.46, 0.47])
+    assert len(lines["dac_level"]) == 32 and float(lines["ripple_amp"][0]) == 0.0
+
+
+def test_seed_parameters_without_a_trip_of_the_seed_fail(tmp_path):
+    trips = {(3, phase): (0.001, -0.001) for phase in range(3)}
+    with pytest.raises(KeyError):
+        dcc.seed_parameters(tmp_path / "params.txt", {"vdd": VDD, "corner": "tt"},
+                            ([0.45] * 4, straight_table(), [80.0] * 4), trips,
+                            {"sense_tau": 2e-9}, 3)
