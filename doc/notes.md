@@ -256,3 +256,40 @@ A 3 ns run of the closed-loop deck at tt (schematic) took 41 CPU s with ngspice'
 
 ## 75. CI at the edge of its CPU budget
 The fresh-clone run of `.ci/run` at commit 54695fd, with the jitter bench at 2 ps and no tap choice after a failed bring-up, passed (SIGNOFF OPEN, three faults caught) in 200.8 CPU minutes and 44 minutes of wall time, against 209.1 for commit 50078e1. Its benches took lane 5212, dcc 2223, retimer 1079, jitter 1012, model 860, dac 279, comparator 153, handover 143 and logic 58 CPU s, and the faults 372 s of wall time. Other runs shared the machine during part of it. The run is still 0.8 CPU minutes over the plan's 200, so the budget is not shown to hold. The lane is 43 % of it, and its model steps repeat the model bench's at every corner.
+
+## dcc windows read in one period after the settle
+The twelve windows runs took 57 to 61 % of the dcc bench's CPU time in the CI run of commit 54695fd (schematic). Each ran to 1.1 ns, because the gates of lanes 1 and 2 and phases 1 and 2, whose first rises after the operating point are not settled, were read on their second whole pulse, and phase 2's ends near 1029 ps at ss. In that run's saved windows runs (seed 10 at tt, ss and ff), every fall repeats one period later within 0.05 ps from the first one, and only the first rises of the two phases that sit low at the operating point move, by 0.2 to 0.5 ps. Each gate and phase is now read on its first rise and its first fall after 315 ps, where a fall before the rise stands for the fall one period later, and a run ends at 825 ps. The read fails unless each waveform rises once and falls once in that period. On the saved runs it gave windows within 0.024 ps and high times within 0.018 ps of the whole-pulse read, and every edge it uses is the same from 315 ps as from 340 ps.
+
+## Folded phase highs moved two codes at ss
+The first runs with the folded read in every windows run (ss and ff, schematic) moved the nominal run's load bias by up to 0.018 ps. At ss the logic's searches on the model then ended one code higher twice, seed 3's chop-1 code of phase 1 (78 to 79) and seed 8's loaded code of phase 1 (74 to 75), and seed 8's UI-width spread went from 5.050 to 4.179 ps. ff kept every code. The nominal run sets every seed's load bias, so it now runs to 1.05 ns and reads each phase on one whole pulse as before, at about 7 CPU s more than a folded run, and every code at tt, ss and ff is the CI run's.
+
+## dcc trip decisions read 100 ps after the edge
+In a copy of the CI run's trip deck at ss (schematic), with cmp also read 40 to 120 ps after cmp_clk rose, all 640 decisions of the bisection (40 comparators, two chop states, eight steps) were resolved and final from 80 ps on. At 70 ps five of them differed from the read at 150 ps, and at 50 ps 223. The trip runs now read cmp 100 ps after the edge and end 5 ps later, at 135 ps in place of 200 ps. Nothing before the read changes, and every trip point at tt, ss and ff is the CI run's to the printed 0.001 mV. A decision that is not resolved by then still fails the bench.
+
+## dcc duty run to 440 ps
+The duty run ended at 480 ps, and its latest fall, phase 3 of the nominal copy at code 127 at ss, comes near 416 ps. The run now ends at 440 ps with the same duties (dcc bench, schematic).
+
+## Stand-in DAC in the dcc bench's model parameters
+The dcc bench measured the DAC levels and the far-end step at every corner, about 7 and 29 CPU s at tt in the CI run, only to fill the model's DAC keys, which the duty loops never read. The seeds' parameter files now hold a stand-in, evenly spaced levels with a 10 ps pole and a far end that follows at once, and say so in their title. With the CI run's parameter files and the stand-in in place of their DAC keys, the 30 bring-ups on the model (ten seeds at tt, ss and ff) gave the same codes, flags and bring-up times. The block runs of the ff bench fell from 54.5 to 11.1 CPU s.
+
+## dcc windows settings that saved nothing
+On the CI run's seed 10 windows deck at tt (schematic), KLU took the same 30.8 CPU s and 662 time points as the sparse solver, as device evaluation takes 90 % of a run. reltol=2e-3 took the transient iterations from 2444 to 2384 and saved 1.4 CPU s. A nodeset of every node from the run's own operating point took the operating point from 250 iterations to 5 but saved 0.9 of 25.3 CPU s. None was kept.
+
+## dcc windows aborts at ff
+The skew run and seed 10's windows run at ff abort at a largest step of 2 ps, in the CI run and in every run since, both at 120 ps with a time step too small at the ramp node of phase 0's corrector, while every node of that corrector sits still. The failed attempt takes about 22 CPU s, most of it on 1414 iterations at its last time point, and the 1 ps run after it about twice a 2 ps run, so the two aborts cost the ff bench about 70 CPU s. itl4=40 and a first Newton solve before source stepping did not avoid the abort. Not changed, since any other repeat would move those two runs' figures.
+
+## dcc bench cost with the shorter runs
+The dcc bench of commit fd8c7a3 and that of commit de5ee8a, the CI run's bench, were run side by side on this machine at each corner (schematic). CPU seconds moved by up to 25 % between runs of the same deck, so each pair shared the machine's load, and the CI run of commit 54695fd is given beside them.
+
+| CPU s | tt CI | tt before | tt after | ss CI | ss before | ss after | ff CI | ff before | ff after |
+|---|---|---|---|---|---|---|---|---|---|
+| Blocks | 34.0 | 32.1 | 6.4 | 35.8 | 45.1 | 7.9 | 54.5 | 46.2 | 11.1 |
+| Duty | 97.4 | 78.7 | 70.2 | 100.8 | 94.7 | 91.7 | 100.3 | 94.2 | 91.9 |
+| Nominal windows | 32.8 | 24.8 | 20.1 | 32.2 | 28.3 | 29.4 | 29.3 | 32.1 | 32.5 |
+| Skew windows | 30.1 | 30.0 | 15.9 | 29.7 | 26.2 | 23.4 | 73.2 | 55.8 | 61.9 |
+| Trip points | 135.7 | 122.1 | 92.8 | 125.9 | 119.0 | 101.3 | 146.8 | 122.7 | 98.8 |
+| Logic on the model | 20.5 | 20.3 | 20.3 | 20.2 | 20.5 | 18.2 | 22.7 | 23.0 | 17.3 |
+| Seed windows | 362.0 | 314.1 | 226.2 | 320.2 | 250.4 | 173.9 | 414.7 | 334.7 | 274.5 |
+| Bench | 714.0 | 623.5 | 452.9 | 666.0 | 585.6 | 447.2 | 842.9 | 710.3 | 589.2 |
+
+The pairs put the cut at 27 % at tt, 24 % at ss and 17 % at ff, short of the third that was the aim. A seed's windows run now has 499 time points in place of 662 (seed 10 at tt), and a trip run ends at 135 ps in place of 200 ps, so the simulated work falls by about a quarter and a third. At ff the two windows runs that abort at 2 ps (entry above) are about 70 CPU s of what is left. Every figure is unchanged in substance at tt, ss and ff against the CI run: the codes, flags, done bits and bring-up times of every seed, every trip point, the corrector range, steps, 50 % code and headroom, and the raw comparator outputs are the same, and the UI-width spreads moved by at most 0.024 ps (the worst seed's ui_spread_ps from 4.754 to 4.768 ps at tt, 6.125 to 6.149 ps at ss and 3.929 to 3.912 ps at ff, with the same worst seeds), the residual duties by at most 0.019 ps and the load biases not at all.
