@@ -276,7 +276,7 @@ The dcc bench measured the DAC levels and the far-end step at every corner, abou
 On the CI run's seed 10 windows deck at tt (schematic), KLU took the same 30.8 CPU s and 662 time points as the sparse solver, as device evaluation takes 90 % of a run. reltol=2e-3 took the transient iterations from 2444 to 2384 and saved 1.4 CPU s. A nodeset of every node from the run's own operating point took the operating point from 250 iterations to 5 but saved 0.9 of 25.3 CPU s. None was kept.
 
 ## dcc windows aborts at ff
-The skew run and seed 10's windows run at ff abort at a largest step of 2 ps, in the CI run and in every run since, both at 120 ps with a time step too small at the ramp node of phase 0's corrector, while every node of that corrector sits still. The failed attempt takes about 22 CPU s, most of it on 1414 iterations at its last time point, and the 1 ps run after it about twice a 2 ps run, so the two aborts cost the ff bench about 70 CPU s. itl4=40 and a first Newton solve before source stepping did not avoid the abort. Not changed, since any other repeat would move those two runs' figures.
+The skew run and seed 10's windows run at ff abort at a largest step of 2 ps, in the CI run and in every run since, both at 120 ps with a time step too small at the ramp node of phase 0's corrector, while every node of that corrector sits still. The failed attempt takes about 22 CPU s, most of it on 1414 iterations at its last time point, and the 1 ps run after it about twice a 2 ps run, so the two aborts cost the ff bench about 70 CPU s. itl4=40 and a first Newton solve before source stepping did not avoid the abort, and delmin=1e-16 did not shorten the failed attempt (the same 1414 iterations, down to a 2.5e-24 s step). Not changed, since any other repeat would move those two runs' figures.
 
 ## dcc bench cost with the shorter runs
 The dcc bench of commit fd8c7a3 and that of commit de5ee8a, the CI run's bench, were run side by side on this machine at each corner (schematic). CPU seconds moved by up to 25 % between runs of the same deck, so each pair shared the machine's load, and the CI run of commit 54695fd is given beside them.
