@@ -317,3 +317,6 @@ The dcc bench of commit fd8c7a3 and that of commit de5ee8a, the CI run's bench, 
 | Bench | 714.0 | 623.5 | 452.9 | 666.0 | 585.6 | 447.2 | 842.9 | 710.3 | 589.2 |
 
 The pairs put the cut at 27 % at tt, 24 % at ss and 17 % at ff, short of the third that was the aim. A seed's windows run now has 499 time points in place of 662 (seed 10 at tt), and a trip run ends at 135 ps in place of 200 ps, so the simulated work falls by about a quarter and a third. At ff the two windows runs that abort at 2 ps (entry above) are about 70 CPU s of what is left. Every figure is unchanged in substance at tt, ss and ff against the CI run: the codes, flags, done bits and bring-up times of every seed, every trip point, the corrector range, steps, 50 % code and headroom, and the raw comparator outputs are the same, and the UI-width spreads moved by at most 0.024 ps (the worst seed's ui_spread_ps from 4.754 to 4.768 ps at tt, 6.125 to 6.149 ps at ss and 3.929 to 3.912 ps at ff, with the same worst seeds), the residual duties by at most 0.019 ps and the load biases not at all.
+
+## Jitter past its row at ss with doubled wire loads
+With cwire at 0.30 fF a net, the jitter bench at ss gave 8.161 ps of added jitter against the row's 8 ps, from 7.957 ps with the locked 0.15 fF (make wire-loads, commits d30b12e and 028cca2, schematic). All of it is on the falling edges, which close the windows through the corrector's switched loads. The doubled load lengthens that path from 136.6 to 139.9 ps at the same code 76, and the edge's delay moves with the supply in proportion. The locked row holds, so the lane is unchanged. A closing path shorter by a few picoseconds (a smaller unit load in dcc_buf with more codes of headroom, or a stronger clk_buf first stage) would be the fix once layout gives the real wire loads.
