@@ -14,8 +14,8 @@ LEVEL_NETLISTS := $(LEVELS:%=build/spice/%.spice)
 FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
 RTL_SOURCES    := $(RTL:%=rtl/%.sv)
 
-.PHONY: all netlists setup lane logic lint-logic test pytest model-test signoff crossed-corners \
-        wire-loads clean
+.PHONY: all netlists setup lane logic lint-logic flow logic-layout test pytest model-test signoff \
+        crossed-corners wire-loads clean
 
 all: netlists
 
@@ -52,6 +52,16 @@ lint-logic:
 	    hierarchy -check -top tx_logic; proc; opt_clean; check -assert; \
 	    select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr"
 	verilator --lint-only -Wall --top-module tx_logic $(RTL_SOURCES)
+
+# ---------------------------------------------------------------- logic layout
+FLOW_RESULTS := build/flow/results/asap7/tx_logic/base
+
+flow: setup
+	$(PYTHON) bench/flow.py
+
+logic-layout: $(FLOW_RESULTS)/6_final.gds
+	klayout -zz -r flow/layout_png.py -rd gds=$< \
+	    -rd lyp=$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp -rd png=doc/plots/logic_layout.png
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# run_flow.sh  tx_logic through OpenROAD-flow-scripts on asap7
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+work=$(realpath -m "${1:-$here/../build/flow}")
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}"
+
+# yosys-abc hangs under a long TMPDIR
+export TMPDIR=/tmp
+
+# ---------------------------------------------------------------- flow
+# The stock make lvs fails as installed, so the flow stops at finish.
+mkdir -p "$work"
+nice make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=1 finish
+
+# ---------------------------------------------------------------- typical corner
+# The flow times slow and fast only. The routed block is timed again with
+# the typical Liberty and the same parasitics.
+nice make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=1 run \
+    CORNERS=typical RUN_SCRIPT="$here/typical_reports.tcl" RUN_LOG_NAME_STEM=6_typical

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# test_flow_bench.py  Tests of the flow bench's report reading
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import flow  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+# ---------------------------------------------------------------- saved slow-corner report
+# Worst of the asynchronous group (118.5009 ps) and of clk (9.4171 ps, chop)
+SETUP_SLACK      = 9.4171
+SETUP_SLACK_TEXT = "9.4171"
+HOLD_SLACK       = 13.996
+T_LATEST         = 307.6165
+T_LATEST_TEXT    = "307.6165"
+T_EARLIEST       = 249.5749
+CELLS            = 15976 - 8935 - 413
+
+
+def slow_text():
+    return (CASES / "6_timing_slow.rpt").read_text()
+
+
+def rebuild(found):
+    """Report text from section titles and bodies, in the flow's layout."""
+    rule = "=" * 74
+    dash = "-" * 74
+    return "".join(f"\n{rule}\n{title}\n{dash}\n{body}" for title, body in found.items())
+
+
+def with_section(text, title, body):
+    found = flow.sections(text, "case")
+    found[title] = body
+    return rebuild(found)
+
+
+# ---------------------------------------------------------------- known answer
+def test_slow_report_known_answer():
+    figures = flow.corner_figures(slow_text(), "slow", "case")
+    assert figures["setup_slack"] == pytest.approx(SETUP_SLACK)
+    assert figures["hold_slack"] == pytest.approx(HOLD_SLACK)
+    assert figures["t_rtl"] == pytest.approx(T_LATEST)
+    assert figures["t_rtl_early"] == pytest.approx(T_EARLIEST)
+    assert 100 * figures["late_derate"] == pytest.approx(5.0, abs=0.01)
+    assert 100 * figures["early_derate"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_rebuilt_report_reads_the_same():
+    text = rebuild(flow.sections(slow_text(), "case"))
+    assert flow.corner_figures(text, "slow", "case") == flow.corner_figures(slow_text(), "slow",
+                                                                            "case")
+
+
+def test_worst_setup_slack_in_both_orders():
+    found = flow.sections(slow_text(), "case")
+    body = found["slow setup"]
+    head, *paths = body.split("Startpoint: ")
+    assert len(paths) == 2
+    slacks = [slack for *_, slack in flow.timing_paths(body, "slow", "case")]
+    assert slacks[0] != slacks[1]
+    swapped = head + "Startpoint: " + paths[1] + "Startpoint: " + paths[0]
+    for setup in (body, swapped):
+        figures = flow.corner_figures(with_section(slow_text(), "slow setup", setup), "slow", "case")
+        assert figures["setup_slack"] == pytest.approx(min(slacks))
+
+
+# ---------------------------------------------------------------- derate read back
+def test_derate_left_out_reads_zero():
+    found = flow.sections(slow_text(), "case")
+    found["slow clk to d earliest"] = found["slow clk to d earliest without derate"]
+    figures = flow.corner_figures(rebuild(found), "slow", "case")
+    assert figures["early_derate"] == pytest.approx(0.0, abs=1e-9)
+    assert 100 * figures["late_derate"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_derate_on_another_path_fails():
+    found = flow.sections(slow_text(), "case")
+    found["slow clk to d latest without derate"] = found["slow clk to d earliest without derate"]
+    with pytest.raises(flow.ReportError, match="differs"):
+        flow.corner_figures(rebuild(found), "slow", "case")
+
+
+# ---------------------------------------------------------------- missing and garbled
+@pytest.mark.parametrize("title", ["slow setup", "slow hold", "slow clk to d latest",
+                                   "slow clk to d earliest without derate"])
+def test_missing_section_fails(title):
+    found = flow.sections(slow_text(), "case")
+    del found[title]
+    with pytest.raises(flow.ReportError, match="no section"):
+        flow.corner_figures(rebuild(found), "slow", "case")
+
+
+def test_section_without_a_path_fails():
+    text = with_section(slow_text(), "slow hold", "No paths found.\n")
+    with pytest.raises(flow.ReportError, match="no timing path"):
+        flow.corner_figures(text, "slow", "case")
+
+
+def test_garbled_slack_fails():
+    text = slow_text().replace(f"{SETUP_SLACK_TEXT}   slack (MET)", "5.2.09   slack (MET)", 1)
+    assert text != slow_text()
+    with pytest.raises(flow.ReportError, match="not a number"):
+        flow.corner_figures(text, "slow", "case")
+
+
+def test_garbled_arrival_fails():
+    text = slow_text().replace(f"{T_LATEST_TEXT}   data arrival time", "nan   data arrival time", 1)
+    assert text != slow_text()
+    with pytest.raises(flow.ReportError, match="not a number"):
+        flow.corner_figures(text, "slow", "case")
+
+
+def test_report_of_another_corner_fails():
+    # titled as the fast corner, with paths timed at the slow one
+    found = flow.sections(slow_text(), "case")
+    retitled = {title.replace("slow", "fast", 1): body for title, body in found.items()}
+    with pytest.raises(flow.ReportError, match="not fast"):
+        flow.corner_figures(rebuild(retitled), "fast", "case")
+
+
+# ---------------------------------------------------------------- cells
+def test_cell_count_leaves_out_fill_and_taps():
+    text = (CASES / "cell_usage.log").read_text()
+    assert flow.cell_count(text, "case") == CELLS
+
+
+def test_cell_count_without_its_report_fails():
+    with pytest.raises(flow.ReportError, match="no cell type report"):
+        flow.cell_count("Design area 1 um^2 50% utilization.\n", "case")
+
+
+def test_cell_count_with_garbled_total_fails():
+    text = (CASES / "cell_usage.log").read_text()
+    text = text.replace("15976", "7x3")
+    with pytest.raises(flow.ReportError):
+        flow.cell_count(text, "case")
+
+
+# ---------------------------------------------------------------- psel
+@pytest.mark.parametrize("t_rtl_ps, psel", [(125, 3), (200, 0), (60, 2), (310, 0), (315, 1)])
+def test_psel_is_the_phase_nearest_the_window_middle(t_rtl_ps, psel):
+    assert flow.stimulus.choose_psel(t_rtl_ps * 1e-12) == psel
+
+
+def test_psel_margin_known_answer():
+    # edge at 375 ps: 250 ps after the latest change, 235 ps before the earliest one
+    assert flow.psel_margin(3, 125.0, 110.0) == pytest.approx(235.0)
+    # edge at 0 ps, a period on: 300 ps after the latest change, 190 ps before the next
+    assert flow.psel_margin(0, 200.0, 190.0) == pytest.approx(190.0)
+
+
+def test_psel_margin_outside_the_window_fails():
+    with pytest.raises(flow.ReportError):
+        flow.psel_margin(3, 125.0, 140.0)
+
+
+# ---------------------------------------------------------------- run folder
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.flow_figures(tmp_path)

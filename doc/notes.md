@@ -168,3 +168,15 @@ The dac bench (schematic, commit 28e1c5e) reads 5.585, 5.577 and 5.557 dB at tt,
 
 ## 55. A doubled DAC bias current passes every dac row
 The first fault tried for the dac bench halved the replica tail of dac_bias (16 to 8 fins). In a patched copy at ff the full-scale swing rose from 347 to 435 mV to 614 to 679 mV over the seeds, but the trimmed RLM stayed at 0.965 and the de-emphasis at 5.475 dB, worst of 20 seeds (dac bench, schematic). Both figures are ratios, and the outer codes compress only a little: in seed 1 the step from code 30 to 31 was 8 % smaller than the step from code 15 to 16, against 1 % without the fault. No row of the dac bench judges the swing, so such a slip reaches only the lane's eye rows. The planted fault is a slice weight instead, which the trim cannot hide. A project row on the smallest full-scale swing over the seeds would catch a bias error within the dac bench's few CPU minutes.
+
+## Ripple-carry table sum missed 500 ps at the slow corner
+In the first run of the logic's OpenROAD flow (asap7, RVT cells, the platform's adder map, slow corner with the 5 % derate, placed with ideal clocks), the table's 8-bit sum in ffe_entry ran through a chain of eight FAx1 cells and arrived at 587.6 ps against a required 491.3 ps, a setup slack of −96.3 ps. The flow now leaves the adder map out (ADDER_MAP_FILE empty), so that ABC maps the sum for the 500 ps target, and lets repair swap cells to LVT. In the next run the worst setup slack after floorplan repair was +8.6 ps with ideal clocks.
+
+## Register read path against the host budgets
+reg_rdata is a combinational read of reg_addr. With 100 ps budgets at the input and the output, the path from reg_addr[2] to reg_rdata[5] arrived at 539.9 ps against 400 ps at the slow corner after placement, a slack of −139.9 ps (first flow run). The output budget now comes from the kit flip-flop's setup time at the slow corner (9 ps in the flow's timing) with wiring, 30 ps, and the input budget from its clock to output (80 to 96 ps), 100 ps.
+
+## Port budgets counted from the clk pin failed after the tree
+With port times counted from the clk pin, the built tree's latency of 185 to 190 ps at the slow corner put dcc1[2] at 414.9 ps against the 275 ps window, a setup slack of −139.9 ps after clock tree synthesis (third flow run). The SDC now counts every port budget from the mean clock arrival at the registers (at_mean_arrival of the sign-off tool's sdc.tcl), and the flow reads it again after the tree and repairs there (SKIP_CTS_REPAIR_TIMING with post_cts.tcl). The repair then ended at +5.5 ps of setup slack and +12.1 ps of hold slack at placement parasitics.
+
+## Comparator input budget
+cmp was first budgeted as the latest cmp_clk at the edge of the d window (275 ps) plus a 100 ps decision, 375 ps after clk. The path from cmp[0] through the chop XNOR to a loop's code register then missed by 40.1 ps at the slow corner after floorplan repair (second flow run). cmp_clk and chop now leave by 150 ps after the registers' clock, and cmp changes by 250 ps.

@@ -1,0 +1,78 @@
+# boxwood-dac logic flow
+
+## 1. Flow
+
+The logic (tx_logic) goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script, flow/run_flow.sh, which runs the flow to its finish step and then times the routed block once more with the typical Liberty. The flow's own make lvs fails as installed, so the script stops at finish. Build outputs go to build/flow, or to the bench's run folder.
+
+| File | Content |
+|---|---|
+| flow/run_flow.sh | Runs the flow on one thread under nice, then the typical timing |
+| flow/config.mk | Platform, sources, corners, floorplan and repair settings |
+| flow/tx_logic.sdc | Clock, derate and port budgets, in ps and fF |
+| flow/post_cts.tcl | Reads the SDC again on the built tree, then repairs timing |
+| flow/corner_reports.tcl | Slack and clk-to-d paths at each corner, with and without the derate |
+| flow/typical_reports.tcl | Loads the routed block at the typical corner for the same reports |
+| flow/layout_png.py | PNG of the routed GDS in KLayout |
+| bench/flow.py | The flow bench, which reads the figures from the flow's reports |
+
+The flow's Yosys reads the SystemVerilog directly with its built-in read_slang (SYNTH_HDL_FRONTEND = slang), and synthesis maps at the slow corner (CORNER = WC). CORNERS = slow fast gives every repair both corners, with the platform's WC and BC Liberty lists. The platform's slow corner is 0.63 V and 100 °C and its fast corner 0.77 V and 25 °C, so the slow corner lies below the lane's 0.665 V and the fast one above its 0.735 V. Repair may swap cells between RVT and LVT. The kit's full adders are not mapped, because a ripple chain of them does not close the table's 8-bit sum at 500 ps (design notes).
+
+The flow warns (STA-1111) that the fast Liberty of the XOR, XNOR and half-adder cells has a third, non-unate arc on each input that the slow Liberty lacks. The fast corner keeps the two unate arcs that both files share.
+
+## 2. Constraints
+
+The clock is 500 ps on clk (ck_logic). A derate of 5 % applies to every cell and net delay, early and late, at both corners. Port budgets count from the mean clock arrival at the registers at each corner (at_mean_arrival of the sign-off tool's sdc.tcl). The flow reads the SDC again once the tree is built and repairs timing there, because before the tree the same budgets count from the clk pin.
+
+| Ports | Budget | Source |
+|---|---|---|
+| d[23:0] | change within 0 to 275 ps | The first retime samples on the phase nearest the middle of the data window, at most 62.5 ps off it. 500 − 125 − 2 × (30 + 20) ps leaves a 30 ps allowance for the flip-flop's setup or hold and 20 ps for the multiplexer's and ck_logic's buffer delays on each side |
+| psel, dcc0 to dcc3 | as d | Levels that the lane reads only after settle word clocks |
+| cmp_clk, chop | leave by 150 ps | Comparator clock and chopper |
+| cmp[3:0] | change 40 to 250 ps | The NOR latch changes a decision delay (100 ps allowance) after cmp_clk. The logic reads cmp 8 clk later, so one cycle is a stricter bound than it needs |
+| word, reg_addr, reg_wdata, reg_write, rst_n | arrive 20 to 100 ps | Kit flip-flops on clk, 80 to 96 ps from clock to output at the slow corner |
+| reg_rdata, word_clk, done, fail | due 30 ps before the edge | Kit flip-flop setup of 9 ps at the slow corner, with wiring |
+
+Loads are 2 fF on d and the settings (the first retime's 12 input fins at about 0.1 fF a fin, with wire), and 4 fF on the comparator and host ports.
+
+## 3. Results
+
+The figures below are from the flow bench's run of commit COMMIT in build/flow, on one thread under nice while other jobs loaded the machine. The whole run took 67.7 minutes of wall time and 4010 CPU seconds, 12 minutes of it in pin access and 35 minutes in the first three iterations of detailed routing. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
+
+| Figure | Value | Row |
+|---|---|---|
+| route_violations | 0 | route_drc, at most 0 |
+| derate_pct | 5.00 | flow_derate, at least 5 |
+| setup_slack_slow_ps | 9.42 | setup_slow, at least 0 |
+| hold_slack_slow_ps | 14.00 | hold_slow, at least 0 |
+| setup_slack_fast_ps | 84.68 | setup_fast, at least 0 |
+| hold_slack_fast_ps | 15.02 | hold_fast, at least 0 |
+| cell_count | 6628 | Cells without fill and taps, 384 of them tie cells |
+| core_area_um2 | 1987.11 | 50 % utilisation, 1059 µm² of cells |
+
+The worst setup path at the slow corner ends at chop, which leaves 303.6 ps after clk against the 150 ps budget counted from the registers' mean clock arrival. The derate is read back from the routed timing as the ratio of each clk-to-d path with the SDC's derates and without them, early and late at both corners, and derate_pct is the smallest of the four (5.00003, 5.00000, 5.00002 and 4.99997 %). A derate left out, or one set on cells or on data alone, lowers it.
+
+The flow's own metrics for the CTS stage are written before post_cts.tcl reads the SDC again, so they show the budgets before the tree (−197 ps of setup slack in that run). The repair in post_cts.tcl ended at +5.5 ps of setup and +12.1 ps of hold slack.
+
+## 4. t_RTL and psel
+
+t_rtl is the latest arrival at d[23:0] from the clk pin, through the clock tree, the flip-flop and the output buffer, with the 5 % late derate. The earliest arrival, with the early derate, bounds the other end of the data window. psel is chosen by tools/stimulus.py choose_psel, which takes the phase whose rising edge (k × 125 ps) lies nearest the middle of the 500 ps window that starts at t_rtl, as the architecture's section on clocking asks. The margin is the time from that edge to the nearer end of the window, and the last column gives how far t_rtl may move before another phase is nearer.
+
+| Corner | t_rtl (ps) | Earliest (ps) | psel | Margin (ps) | Room before psel changes (ps) |
+|---|---|---|---|---|---|
+| slow | 307.6 | 249.6 | 0 | 192.4 | 4.9 later |
+| typical | 211.1 | 172.7 | 0 | 172.7 | 23.6 earlier |
+| fast | 152.0 | 125.0 | 3 | 223.0 | 35.5 later |
+
+The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. psel is 0 at the slow and typical corners and 3 at the fast one. At the slow corner the window's middle lies 57.6 ps past phase 0, close to the 62.5 ps where phase 1 becomes nearer. Phase 1 would still leave 124.6 ps to the nearer end of the window. The lane runs so far assumed t_rtl = 125 ps and psel 3, which the fast corner keeps. The margins do not include clk_mux4's delay, nor the delay of the lane's ck_logic buffer, which the port budgets allow 20 ps for.
+
+## 5. Layout fault
+
+The planted slip (tests/faults/flow_early_derate.patch) leaves the early derate out of the SDC, so the SDC derates only late delays. The flow bench reads the early derate back from the earliest clk-to-d path with and without the SDC's derates, so the fault must take derate_pct to 0 and fail the row flow_derate, without any figure from the script's own settings.
+
+A whole patched run takes as long as the flow, and it was not run. The check made by hand took a patched copy of the project and a copy of the routed run above, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the flow's final report step and the typical timing again, and read the reports with the flow bench. FAULTRESULT
+
+## 6. Layout
+
+Figure 1 is the routed block, drawn from the flow's GDS by `make logic-layout`.
+
+![Routed tx_logic](plots/logic_layout.png)
