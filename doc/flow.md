@@ -36,7 +36,7 @@ Loads are 2 fF on d and the settings (the first retime's 12 input fins at about 
 
 ## 3. Results
 
-The figures below are from the flow bench's run of commit COMMIT in build/flow, on one thread under nice while other jobs loaded the machine. The whole run took 67.7 minutes of wall time and 4010 CPU seconds, 12 minutes of it in pin access and 35 minutes in the first three iterations of detailed routing. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
+The figures below are from the flow run of the files of commit 67d2caa in build/flow, whose final report step was run again once its reports printed four digits, read by the flow bench with --reuse. The flow ran on one thread under nice while other jobs loaded the machine. The whole run took 67.7 minutes of wall time and 4010 CPU seconds, 12 minutes of it in pin access and 35 minutes in the first three iterations of detailed routing. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -69,7 +69,7 @@ The typical figures come from the routed block timed again with the typical Libe
 
 The planted slip (tests/faults/flow_early_derate.patch) leaves the early derate out of the SDC, so the SDC derates only late delays. The flow bench reads the early derate back from the earliest clk-to-d path with and without the SDC's derates, so the fault must take derate_pct to 0 and fail the row flow_derate, without any figure from the script's own settings.
 
-A whole patched run takes as long as the flow, and it was not run. The check made by hand took a patched copy of the project and a copy of the routed run above, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the flow's final report step and the typical timing again, and read the reports with the flow bench. FAULTRESULT
+A whole patched run takes as long as the flow, and it was not run. The check made by hand took a patched copy of the project and a copy of the routed run above, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the flow's final report step and the typical timing again, and read the reports with the flow bench. The bench then gave derate_pct = 0.00 against the row's 5, with route_violations 0 and the setup slacks unchanged (9.42 and 84.68 ps), while the hold slacks rose from 14.00 to 23.56 ps at the slow corner and from 15.02 to 19.95 ps at the fast one. So the row fails and no other flow row does. A whole run of the patched flow, which would also repair without the early derate, is still to be made.
 
 ## 6. Layout
 

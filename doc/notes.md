@@ -180,3 +180,6 @@ With port times counted from the clk pin, the built tree's latency of 185 to 190
 
 ## Comparator input budget
 cmp was first budgeted as the latest cmp_clk at the edge of the d window (275 ps) plus a 100 ps decision, 375 ps after clk. The path from cmp[0] through the chop XNOR to a loop's code register then missed by 40.1 ps at the slow corner after floorplan repair (second flow run). cmp_clk and chop now leave by 150 ps after the registers' clock, and cmp changes by 250 ps.
+
+## Derate read back short of 5 % from two-digit reports
+The first reading of the routed run gave derate_pct = 4.99 against the row's 5, though the SDC sets 5 % early and late. The reports printed arrivals to 0.01 ps, and on the fast corner's earliest clk-to-d path (125 ps) that rounding moved the early ratio to 4.994 %. The corner reports now print four digits, and the four ratios read 4.99997 to 5.00003 % (flow bench, run of commit 67d2caa).
