@@ -36,7 +36,7 @@ Loads are 2 fF on d and the settings (the first retime's 12 input fins at about 
 
 ## 3. Results
 
-The figures below are from the flow run of the files of commit 67d2caa in build/flow, whose final report step was run again once its reports printed four digits, read by the flow bench with --reuse. The flow ran on one thread under nice while other jobs loaded the machine. The whole run took 67.7 minutes of wall time and 4010 CPU seconds, 12 minutes of it in pin access and 35 minutes in the first three iterations of detailed routing. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
+The figures below are from the flow run of the files of commit 67d2caa in build/flow, whose final report step was run again once its reports printed four digits, read by the flow bench with --reuse. The flow ran on one thread under nice while other jobs loaded the machine. The whole run took 67.7 minutes of wall time and 4010 CPU seconds, 6 minutes of it in pin access and 35 minutes in the first three iterations of detailed routing. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
 
 | Figure | Value | Row |
 |---|---|---|
