@@ -183,3 +183,9 @@ cmp was first budgeted as the latest cmp_clk at the edge of the d window (275 ps
 
 ## Derate read back short of 5 % from two-digit reports
 The first reading of the routed run gave derate_pct = 4.99 against the row's 5, though the SDC sets 5 % early and late. The reports printed arrivals to 0.01 ps, and on the fast corner's earliest clk-to-d path (125 ps) that rounding moved the early ratio to 4.994 %. The corner reports now print four digits, and the four ratios read 4.99997 to 5.00003 % (flow bench, run of commit 67d2caa).
+
+## Lower placement density made detailed routing dearer
+The flow run of commit 67d2caa took 4010 CPU s, 3013 s of it in detailed routing, where pin access took 6 minutes and the first three iterations 12, 17 and 9 minutes (1663, 266 and 134 violations after each). A run at 35 % core utilisation and a placement density of 0.45 in place of 50 % and 0.60, whose detailed router also took the pin access points that global routing had stored (flow bench, slow and fast corners, layout), grew the die from 46.6 to 55.4 µm on a side. Synthesis to the clock tree took 389 CPU s against 359 s, and global routing 425 s against 488 s, 347 s of it in pin access. Timing after global routing was as before, +5.19 ps of setup and +14.90 ps of hold slack against +5.21 and +14.97 ps. But the first detailed routing iteration took 78 s for each tenth of the die against 53 s, since the router's cost grows with the area it covers, and it still held 852 violations at 80 % of the die against 928 in the first run, so the spread did not remove the violations that the next iterations repair across the whole block. The run was stopped 11 minutes into that iteration, and the utilisation and density went back to 50 % and 0.60.
+
+## Pin access searched twice
+Global routing searches the pin access points and stores them in the block, and detailed routing searched them again, 6 minutes each time in the run of commit 67d2caa. A run at the first run's 50 % and 0.60, with the detailed router told to take the stored points (-no_pin_access) and signal routing held to M2 to M5, went straight from the guides to track assignment and routing (flow bench, slow and fast corners, layout). Synthesis to the clock tree took 373 CPU s and global routing 453 s, 384 s of it in pin access. The first detailed routing iteration took 778 CPU s and left 1771 violations, against 726 s and 1663 in the first run, 648 of them end-of-line keep-outs and 394 rechecks on M2. The second iteration stood at 1069 violations after 10.7 minutes at 60 % of the die, against 1061 after 8.8 minutes. The layers above M5 carried almost no wire, and leaving them out made no iteration cheaper. The run was stopped there, before its figures, because a whole run still took about an hour, so the flow keeps the settings of commit 67d2caa. The second search would save about 370 of the 4010 CPU s. The rest of the cost lies in the first three iterations, each of which reroutes nearly the whole die while the violations are spread over it, so a run near 15 CPU minutes needs far fewer violations after the first iteration rather than a lower density.
