@@ -11,6 +11,7 @@ non-zero when any simulation or measurement fails.
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -31,9 +32,13 @@ from benchdeck import (CYCLE, PHASE_START, SOURCE_EDGE, UI,  # noqa: E402
 # ---------------------------------------------------------------- run settings
 DECK           = ROOT / "bench" / "lane.sp"
 CURSOR_DECK    = ROOT / "bench" / "cursors.sp"
-SKIP_TIME      = 8e-9             # supply network still ringing before this
+SKIP_TIME      = 4e-9             # channel still far from its data before this
+SETTLE_OFFSET  = 40               # symbols between the two settling windows, at least
 T_RTL          = 125e-12          # data change after ck0, a stated assumption
 MARKER         = "lane_run_done"
+OP_MARKER      = "lane_op_done"
+STATE_FILE     = "lane_state.spice"
+FREE_NODES     = ("xch.", "xsup.", "txp", "txn", "rxp", "rxn", "vddl", "vsrc")
 
 
 # ---------------------------------------------------------------- channel cursors
@@ -113,6 +118,70 @@ def stimulus_text(frames, dcc, psel, vdd, stop):
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------- operating point
+def operating_point_deck(text):
+    """lane.sp cut to its operating point, solved by the default solver.
+
+    KLU meets singular matrices in every operating-point method on this
+    lane, so the operating point comes from this separate run, and the
+    transient holds it by .ic through its own. The run keeps the default
+    tolerance, because every later step starts from its result.
+    """
+    lines = []
+    continuing_save = False
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if continuing_save and word == "+":
+            continue
+        continuing_save = word == ".save"
+        if word == ".save" or (word == ".include" and line.split()[-1] == STATE_FILE):
+            continue
+        if word == ".options":
+            line = re.sub(r"\s+(klu|reltol=\S+)(?=\s|$)", "", line, flags=re.IGNORECASE)
+        elif word == ".tran":
+            line = ".tran 1p 1p"
+        elif word == ".control":
+            break
+        lines.append(line)
+    if not any(line.lower().startswith(".tran") for line in lines):
+        raise BenchError("the lane deck has no .tran line before its .control block")
+    lines += [".control", "set filetype=ascii", "run", "write lane_op.raw", f"echo {OP_MARKER}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def state_text(voltages, held):
+    """.ic lines that hold the operating point of every node of the lane and its sources.
+
+    The supply network, the pads' outer nodes and the channel are left free,
+    because their inductors would fight two held ends, and the nodes that the
+    deck itself holds are left to it.
+    """
+    lines = ["* operating point of the default solver, written by lane.py"]
+    for node, volts in voltages.items():
+        if "#" in node or node.startswith(FREE_NODES) or node in held:
+            continue
+        lines.append(f".ic v({node})={volts:.16g}")
+    if len(lines) == 1:
+        raise BenchError("the operating-point run gave no node of the lane")
+    return "\n".join(lines) + "\n"
+
+
+def held_nodes(text):
+    """Nodes that the deck's own .ic lines hold."""
+    return {name.lower() for line in text.splitlines() if line.lower().startswith(".ic")
+            for name in re.findall(r"v\(([^)]+)\)", line, flags=re.IGNORECASE)}
+
+
+def run_operating_point(workdir):
+    text = DECK.read_text()
+    deck = Path(workdir) / "lane_op.sp"
+    deck.write_text(operating_point_deck(text))
+    run_ngspice(deck, workdir, OP_MARKER)
+    voltages = measure.read_raw_voltages(Path(workdir) / "lane_op.raw")
+    (Path(workdir) / STATE_FILE).write_text(state_text(voltages, held_nodes(text)))
+
+
 # ---------------------------------------------------------------- eye plot
 def plot_eye(path, time, volts, t_first, skip, result):
     import matplotlib
@@ -149,6 +218,9 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
     t_first = PHASE_START + CYCLE + channel_delay
     skip = max(0, math.ceil((SKIP_TIME - t_first) / UI))
     result = measure.eye(time, data["rx"], symbols, UI, t_first, skip)
+    if result["slots"] < measure.PRBS7_PERIOD + SETTLE_OFFSET:
+        raise BenchError(f"{result['slots']} symbols compared, fewer than a PRBS7 period and "
+                         f"{SETTLE_OFFSET} more for the settling check")
     change = measure.eye_width_change(time, data["rx"], symbols, UI, t_first, skip)
     supply_pp = measure.peak_to_peak(time, data["vdie"], SKIP_TIME, end)
     received = measure.slice(result["samples"], result["thresholds"])
@@ -186,6 +258,9 @@ def main():
 
     # training on the model at this corner
     training = model.run_corner(env)
+    if training.eye is None:
+        raise BenchError(f"bring-up on the model did not end done "
+                         f"({training.bringup['bringup_word_clocks']} word clocks)")
     dcc = list(training.dcc_codes)
 
     _, channel_delay = channel_cursors(env)
@@ -195,6 +270,7 @@ def main():
 
     write_netlists(env, workdir / "lane_netlists.spice")
     (workdir / "lane_stimulus.spice").write_text(stimulus_text(frames, dcc, training.psel, vdd, stop))
+    run_operating_point(workdir)
     run_ngspice(DECK, workdir, MARKER)
     figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)
 

@@ -33,7 +33,9 @@ has a row in signoff/pending.
        of the two codes.
      - Logic bench cases model_offset_plus_20mv and model_offset_minus_20mv:
        done, each loaded code equal to the offset-free code (RTL and model in
-       Icarus). The dcc bench with seeds: not built yet.
+       Icarus). The dcc bench with 10 seeds at every corner: no seed flagged,
+       chopped codes up to 20 apart, loaded codes within 1.3 codes of the
+       50 % code on transistors (commit 2d9b0cb).
    * - DR-2
      - A closed-loop search on transistors costs about 20 CPU minutes a seed
        and corner, and the planned corrector bench left out the pulse
@@ -43,7 +45,12 @@ has a row in signoff/pending.
        simulated, the logic's searches run on those figures, and the 48
        windows are read in one transient of the clock path and pulse
        generators.
-     - Not built yet (dcc bench).
+     - The dcc bench at every corner (rows ui_spread_dcc and dcc_seeds):
+       4.754, 6.125 and 3.929 ps at tt, ss and ff, 8.5 to 10.3 CPU minutes
+       a corner for 10 seeds (commit 2d9b0cb). The make target
+       dcc-closed-loop at tt without mismatch: code 84 on every phase
+       against 83 on the model (commit 400bf80); the two-seed check was not
+       run.
    * - DR-3
      - 63 steps of 1.5 ps cannot cover 40 to 60 % duty, a 45 % input needs
        code 57 to 62 of 63 at ff, and a mid code puts 200 to 230 ps on the
@@ -51,16 +58,22 @@ has a row in signoff/pending.
      - high
      - dcc_buf has a 7-bit code, code 0 the least delay, sized for 42 to 56 %
        at ff and steps of at most 1.2 ps at ss.
-     - The lane bench's corrector sweep at every corner (code printed as
-       dcc_code). Range, step and closing-edge delay from the dcc and jitter
-       benches: not built yet.
+     - The jitter bench at every corner (row added_jitter): 5.30, 7.95 and
+       3.61 ps at tt, ss and ff, rising and falling edges printed apart, and
+       a window-closing path of 136.4 ps at ss (commit 7a30325). The dcc
+       bench: worst step 1.035 ps at ss, headroom 16.1 and 9.6 codes at ff
+       for a 42 and a 56 % input (commit 2d9b0cb).
    * - DR-4
      - One code moves an inner level by 0.2 of RLM, and 3 to 6 % unit sigma
        gives a worst-seed RLM of 0.918 to 0.931 at span 30.
      - high
      - DAC units sized for 3 % current sigma or less, and a trim over all
        four codes and spans 27 to 31.
-     - Unit sizing in dac_cell. The dac bench and the trim: not built yet.
+     - Unit sizing in dac_cell, and the dac bench with 20 seeds at every
+       corner (rows rlm, dac_seeds, deemphasis): trimmed RLM 0.9783, 0.9821
+       and 0.9748 at tt, ss and ff, span 27 the smallest chosen, each seed's
+       span, codes and RLM printed (commit 28e1c5e). The lane and model
+       benches use the map that the trim finds on the model's levels.
    * - DR-5
      - At ss, psel 1, lane 0 samples 125 ps after the first retime, and
        multiplexer, buffer, clock-to-output, inverter and setup add to 127 to
@@ -78,7 +91,9 @@ has a row in signoff/pending.
      - medium
      - Every clock-path device has at least 8 fins.
      - Sizes in clk_buf, dcc_buf, clk_mux4, pulse_and and the clocked devices
-       of tspc_dff. The skew case in the dcc bench: not built yet.
+       of tspc_dff. The dcc bench's windows carry the rising-edge skew of
+       every seed (up to 2.75 ps between paths at ss), and its case with
+       5 ps on phase 1 gives a spread of 10.03 to 10.11 ps (reported).
    * - DR-7
      - The planted corrector fault ends the search after its steps, bring-up
        reads about 150 word clocks and passes, and a failed .meas keeps the

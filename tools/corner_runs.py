@@ -5,7 +5,10 @@
 """Run benches through `signoff sim` away from the locked corners and tabulate their rows.
 
     corner_runs.py crossed    [-j N]   each block's shortest bench at the four crossings
-    corner_runs.py wire-loads [-j N]   every bench at every corner, cwire 0.15 and 0.30 fF
+    corner_runs.py wire-loads [-j N] [--reference VALUES_CSV]
+                                       every bench at every corner, cwire 0.15 and 0.30 fF;
+                                       with a reference, the 1x rows come from the values.csv
+                                       of a whole sign-off run of the same commit
 
 Each run has its own folder under build/corner_runs. The table goes to doc/
 and names the command, the commit and every run that failed.
@@ -42,7 +45,7 @@ WIRE_LOADS = {"1x": [], "2x": ["cwire=0.3e-15"]}
 WIRE_BENCHES = ["comparator", "handover", "dac", "jitter", "retimer", "model", "dcc", "lane"]
 NO_CORNER_BENCHES = {"channel", "logic"}
 
-ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b[^:]*:\s*(.*)$")
+ROW = re.compile(r"^row (\w+), (met|missed|not measured|measured)\b[^:]*:\s*(.*)$")
 
 
 @dataclass
@@ -62,7 +65,7 @@ class RunError(Exception):
 
 # ---------------------------------------------------------------- one run
 def command(run):
-    args = ["signoff", "sim", CONFIG, run.bench, "--out", str(run.folder)]
+    args = ["signoff", "sim", CONFIG, run.bench, "--out", str(run.folder / "sim")]
     if run.bench not in NO_CORNER_BENCHES:
         args += ["--corner", run.corner]
     for setting in run.settings:
@@ -87,23 +90,32 @@ def read_rows(text, values_csv):
     return {name: tuple(value) for name, value in rows.items()}
 
 
-def execute(run):
+def execute(run, again=True):
+    # signoff refuses an --out folder that holds other files, so the record of
+    # the commit and the log sit beside its own folder
     run.folder.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(command(run), cwd=ROOT, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (run.folder / "sim.log").write_text(text)
-    run.rows = read_rows(text, run.folder / "spec" / "values.csv")
+    log = run.folder / "sim.log"
+    if again or not log.is_file():
+        (run.folder / "commit").write_text(commit() + "\n")
+        done = subprocess.run(command(run), cwd=ROOT, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        status = f"exit {done.returncode}"
+    else:
+        text = log.read_text()
+        status = f"read from {log}"
+    run.rows = read_rows(text, run.folder / "sim" / "spec" / "values.csv")
     if not run.rows:
-        run.error = f"no row printed (exit {done.returncode})"
+        run.error = f"no row printed ({status})"
     failed = [line for line in text.splitlines() if "exited with" in line or "failed" in line]
     if failed and not run.error:
         run.error = failed[0].strip()[:200]
     return run
 
 
-def run_all(runs, jobs):
+def run_all(runs, jobs, again=True):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(execute, runs))
+        return list(pool.map(lambda run: execute(run, again), runs))
 
 
 # ---------------------------------------------------------------- tables
@@ -152,6 +164,15 @@ def wire_table(runs):
     return lines
 
 
+def run_commits(runs):
+    """The commits that the runs were made at, from each run folder."""
+    found = set()
+    for run in runs:
+        record = run.folder / "commit"
+        found.add(record.read_text().strip() if record.is_file() else "unknown")
+    return ", ".join(sorted(found))
+
+
 def write_doc(path, title, intro, lines):
     text = [f"# {title}", "", intro, "", *lines, ""]
     path.write_text("\n".join(text))
@@ -166,15 +187,35 @@ def crossed_runs(benches):
     return runs
 
 
-def wire_runs(benches):
+def wire_runs(benches, loads=WIRE_LOADS):
     runs = []
     for bench in benches:
         corners = ["tt"] if bench in NO_CORNER_BENCHES else CORNERS
         for corner in corners:
-            for label, settings in WIRE_LOADS.items():
+            for label, settings in loads.items():
                 runs.append(Run(bench, corner, settings, label,
                                 OUT / "wire_loads" / f"{bench}_{corner}_{label}"))
     return runs
+
+
+def reference_runs(path):
+    """The 1x rows of a whole sign-off run, one Run a corner, from its values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"no reference table {path}")
+    runs = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].strip()
+            if corner not in CORNERS:
+                continue
+            run = runs.setdefault(corner, Run("signoff run", corner, [], "1x", path.parent))
+            if record["value"] in ("", None):
+                raise RunError(f"{path}: row {record['row']} at {corner} has no value")
+            run.rows[record["row"]] = ("met", float(record["value"]), record.get("unit", ""))
+    if not runs:
+        raise RunError(f"{path} holds no row at {', '.join(CORNERS)}")
+    return list(runs.values())
 
 
 def main(argv=None):
@@ -182,24 +223,38 @@ def main(argv=None):
     parser.add_argument("set", choices=["crossed", "wire-loads"])
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--reference", help="values.csv of a whole sign-off run for the 1x rows")
+    parser.add_argument("--tabulate", action="store_true",
+                        help="read the runs already in build/corner_runs, run nothing")
     args = parser.parse_args(argv)
 
     if args.set == "crossed":
         benches = args.bench or CROSSED_BENCHES
-        runs = run_all(crossed_runs(benches), args.jobs)
+        runs = run_all(crossed_runs(benches), args.jobs, not args.tabulate)
         write_doc(ROOT / "doc" / "crossed_corners.md", "Crossed corners",
-                  f"Generated by `python3 tools/corner_runs.py crossed` at commit {commit()}, "
-                  "schematic. Crossings: " + "; ".join(
+                  f"Generated by `python3 tools/corner_runs.py crossed` from runs made at commit "
+                  f"{run_commits(runs)}, schematic. Crossings: " + "; ".join(
                       f"{label} = {corner} with {', '.join(settings)}"
                       for label, (corner, settings) in CROSSINGS.items()) + ".",
                   crossed_table(runs))
     else:
         benches = args.bench or WIRE_BENCHES
-        runs = run_all(wire_runs(benches), args.jobs)
+        if args.reference:
+            reference = reference_runs(args.reference)
+            runs = run_all(wire_runs(benches, {"2x": WIRE_LOADS["2x"]}), args.jobs,
+                           not args.tabulate)
+            source = (f"the 1x figures are those of the whole sign-off run whose table is "
+                      f"{args.reference}, and the met or missed status is that of the 2x run")
+        else:
+            reference = []
+            runs = run_all(wire_runs(benches), args.jobs, not args.tabulate)
+            source = "both loads were run here"
         write_doc(ROOT / "doc" / "wire_loads.md", "Doubled wire loads",
-                  f"Generated by `python3 tools/corner_runs.py wire-loads` at commit {commit()}, "
+                  f"Generated by `python3 tools/corner_runs.py wire-loads` from runs made at commit "
+                  f"{run_commits(runs)}, "
                   "schematic. Every bench at every corner with cwire at 0.15 fF (1x) and "
-                  "0.30 fF (2x) a net.", wire_table(runs))
+                  f"0.30 fF (2x) a net; {source}. The channel is off-die and the logic bench "
+                  "runs on the model, so their rows are not rerun.", wire_table(reference + runs))
     failed = [run for run in runs if run.error]
     for run in failed:
         print(f"{run.bench} {run.label} {run.corner}: {run.error}", file=sys.stderr)

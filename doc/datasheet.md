@@ -131,7 +131,28 @@ The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell insta
 
 The figures are from the dac bench on the schematic at commit 28e1c5e. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
 
-## 9. Supply-induced jitter
+## 9. Duty correction with mismatch
+
+The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at vdd/2 in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 1052 devices of the clock path, pulse generators, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| UI-width spread, worst of 10 seeds (ps) | 4.754 | 6.125 | 3.929 | at most 8 |
+| Spread without mismatch at the nominal code (ps) | 2.070 | 2.598 | 1.275 | reported |
+| Seeds flagged by the loops, bring-up on the model | 0 | 0 | 0 | |
+| Loaded code less the 50 % code on transistors | −1.27 to 0.53 | −1.25 to 0.57 | −1.26 to 0.69 | within one code (plan) |
+| Residual duty over seeds and phases (ps) | −0.97 to 0.54 | −1.13 to 0.68 | −0.85 to 0.49 | reported |
+| Corrected duty at code 0 and 127, 45 % input | 37.25, 56.50 % | 36.07, 58.90 % | 37.74, 55.05 % | 50 % inside |
+| Worst step of the corrector (ps) | 0.939 | 1.035 | 0.931 | at most 1.2 at ss (plan) |
+| Headroom for a 42 % and a 56 % input (codes) | 25.0, 11.6 | 36.0, 15.4 | 16.1, 9.6 | at least 8 at ff (plan) |
+| Spread with phase 1 late by 5 ps (ps) | 10.03 | 10.11 | 10.09 | reported |
+| CPU seconds | 531 | 511 | 618 | |
+
+The figures are from the dcc bench on the schematic at commit 2d9b0cb. The row is met at every corner. At ss the worst seed lies 1.1 ps past the plan's 5 ps budget: the pulse generators make every window 1 to 2 ps wider than 125 ps at vdd/2 even without mismatch, mismatch spreads the rising delays of the four phase paths by up to 2.75 ps, which a duty loop cannot see, and the residual duty adds up to 1.1 ps. The 5 ps skew case shows the second part on the nominal part: a late phase takes its delay off one lane and adds it to the next.
+
+One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran the logic inside ngspice through d_cosim around the clock path, senses and comparators at tt without mismatch: bring-up ended done in 273 word clocks with code 84 on every phase, against 83 from the model bench at the same corner, within the one code that the plan asks for (schematic, run at commit 400bf80, 6758 CPU s). The transistor sense reads about 1.8 mV below an ideal one, which moves the last decision by one code. The plan's check on two mismatch seeds was not run.
+
+## 10. Supply-induced jitter
 
 The jitter bench holds the clock path with its four correctors and the pulse generators of one weight-8 slice with its DAC cell and pads, fed through kit inverters at 45 % input duty, with the other five slices and the retimes as capacitors on the phases (the loads of the model bench's clock-load run). The corrector code is the 50 % code of the corrector run at the corner. The die supply comes through the supply network from a source that carries a 200 MHz sine, scaled by the network's gain at 200 MHz (1.104, from an AC run of the network) so that the die sees 35 mVpp. The bench runs 10.6 ns twice, with the ripple and without it, and pairs each window edge at the four sn gates (vdd/2) after the first 0.5 ns with the same edge of the run without ripple, over two whole ripple periods. added_pp_ps is the peak-to-peak of those offsets over all rising and falling edges.
 
@@ -147,39 +168,67 @@ The jitter bench holds the clock path with its four correctors and the pulse gen
 
 The figures are from the jitter bench on the schematic at commit 7a30325, each corner run on its own while other runs loaded the machine. The falling edges, which close the windows, pass the corrector's switched loads, and they carry nearly all of the added jitter. At ss the figure is 7.95 ps against the 8 ps row, so the row holds with almost no margin there, and a longer closing path (more wire load, a larger corrector code) would take it past the limit.
 
-## 10. Results
+## 11. Crossed corners
+
+The locked corners pair slow process with high temperature and low supply, and fast process with low temperature and high supply. `make crossed-corners` (tools/corner_runs.py) runs the short block benches once at four crossings that the specification's ranges also allow: slow process at 0 °C (ss_cold), fast process at 105 °C and 0.665 V (ff_hot_low), slow process with resistors and capacitors low (ss_passive_lo), and fast process with them high (ff_passive_hi). The comparator, handover, dac, retimer, model and jitter benches were run at each, from commit 65541be on the schematic. The dcc and lane benches were not run there. doc/crossed_corners.md holds every row.
+
+| Bench, row | ss_cold | ff_hot_low | ss_passive_lo | ff_passive_hi | Specification |
+|---|---|---|---|---|---|
+| comparator, wrong decisions | 0 | 0 | 0 | 0 | 0 |
+| dac, RLM after trim | 0.9797 | 0.9788 | 0.9841 | 0.9740 | at least 0.93 |
+| dac, de-emphasis (dB) | 5.576 | 5.588 | 5.612 | 5.562 | at least 5 |
+| retimer, lanes off the table | 0 | 0 | 0 | 0 | 0 |
+| retimer, setup / hold slack (ps) | 97.0 / 9.6 | 102.2 / 4.0 | 96.1 / 8.6 | 105.1 / 7.6 | at least 0 |
+| model, bring-up (word clocks) | 273 | 273 | 273 | 273 | at most 4096 |
+| model, eye at 1e-12, estimate (mV) | 25.61 | 22.07 | 21.27 | 27.17 | at least 10 |
+| jitter, added peak-to-peak (ps) | 7.51 | 6.28 | 7.89 | 3.64 | at most 8 |
+| handover, largest near-end dip (mV) | 29.49 | 29.22 | 38.03 | 19.80 | at most 10 (not met) |
+
+Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 12 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives.
+
+## 12. Results
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
-Every figure below is from the schematic, or from the real-number model where the bench is model. The lane and retimer figures in the first rows come from the first transistor lane (lane figures at commit 78a6a5e, retimer figures at commit 35ab2d4), whose data path the lane has again. The other rows come from the fresh-clone run of `.ci/run` at commit 35ddbdc, whose lane and model steps ran on an overlapping pulse generator that has since been taken out again.
+Every figure below is from the schematic, or from the real-number model where the bench is model, in the fresh-clone run of `.ci/run` at commit 50078e1 (SIGNOFF OPEN: every failed item on the pending list; 209.1 CPU minutes). The lane carries PRBS7 on the codes, taps and level map that the logic found on the model at its corner. A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
-| Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 318 | 0 / 318 | 0 / 318 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 42.9 | 44.3 | 37.0 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.557 | 0.557 | 0.535 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 1.79 | 2.30 | 1.36 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.480 | 0.435 | 0.562 | at most 1.5 |
-| Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
-| Worst setup / hold slack into the second retime (ps) | retimer | 101.5 / 6.8 | 95.4 / 8.1 | 104.8 / 5.9 | at least 0 (project rows) |
+| Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
+| Smallest far-end eye height (mV) | lane | 38.54 | 40.22 | 35.26 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.627 | 0.630 | 0.560 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.23 | 2.33 | 1.42 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.494 | 0.451 | 0.573 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 1.67 | 0.96 | 0.03 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0023 | −0.0008 | 0.0004 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.05 | 2.67 | 7.16 | reported |
+| RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
+| RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
+| Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
+| UI-width spread, worst of 10 seeds (ps) | dcc | 4.754 | 6.125 | 3.929 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.296 | 7.947 | 3.611 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
-| Corrector codes found by the logic on the model | model | 84 | 77, 77, 77, 78 | 90 | reported |
-| Model's smallest far-end eye height (mV) | model | 42.4 | 43.1 | 40.1 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 27.6 | 28.2 | 25.3 | at least 10 (stretch) |
-| Model against transistors on the eye height (%) | lane | | 3.1 | | at most 20 |
+| Corrector codes found by the logic on the model | model | 83 | 76 | 89 | reported |
+| Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
+| FFE taps chosen on the model (pre, main, post) | model | −1, 101, −26 | −1, 101, −26 | −2, 105, −21 | reported |
+| Model's smallest far-end eye height (mV) | model | 39.18 | 40.61 | 35.27 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.35 | 25.61 | 19.88 | at least 10 (stretch) |
+| Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 101.9 / 8.6 | 95.6 / 8.9 | 105.4 / 7.4 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Comparator trip point, chop 0 and chop 1 (mV) | comparator | 0.097 | 0.059 | 0.145 | reported |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 31.6 | 25.6 | 40.4 | at most 10 (project row, pending) |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 31.62 | 25.60 | 40.43 | at most 10 (project row, out of reach) |
 | Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
 | Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
 | Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
 
-A lane run simulates 224 symbols (28 ns) and compares the 159 symbols (318 bits) that reach the far end after the first 8 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The first lane's figures in the table came from a corrector sweep and taps from the channel's pulse, before the logic existed. The handover figures are those of the first pulse generator, which the lane uses.
+The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three planted faults were each caught in the same run: the corrector at half its loads reads 8192 word clocks of bring-up, the chopped decision left uninverted fails the logic bench, and the weight-2 slice at weight 4 fails the de-emphasis row. The jitter bench has since moved to a largest step of 2 ps (design notes, entry 71). The fresh-clone run at commit 54695fd, with that step, gave 5.337, 7.957 and 3.566 ps of added jitter at tt, ss and ff, every other lane and block figure as above, SIGNOFF OPEN with the three faults caught, in 200.8 CPU minutes, 0.8 above the plan's 200 with other runs sharing the machine.
+
+A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 169 symbols (338 bits) that reach the far end after the first 4 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes, level map and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The run costs about 0.44 of a run at a largest step of 1 ps, with the eye within 0.12 mV and 0.001 UI of it at tt and ss (design notes, entries 60 to 65). The level map of span 27 lowers the eye by about 8 % against the reset map of span 30.
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row stays in signoff/pending with its best figure.
 
-## 11. Not built yet
+## 13. Not built yet
 
-The dac, dcc and jitter benches with their mismatch seeds, the level-map trim, the closed-loop search on transistors, the crossed corners, the rerun with doubled wire loads, the logic's OpenROAD flow with psel from its timing, and the DAC and layout faults are not built yet. Their rows are in signoff/pending with the reason for each, and so is the handover row, which is not met.
+The logic's OpenROAD flow with psel from its timing and the layout fault, and the rerun of every row with doubled wire loads are not built into this release. Their rows and items are in signoff/pending with the reason for each, and so is the handover row, which is out of reach (section 12). Every lane and model run still assumes t_rtl = 125 ps and psel 3.

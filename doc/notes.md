@@ -169,6 +169,94 @@ The dac bench (schematic, commit 28e1c5e) reads 5.585, 5.577 and 5.557 dB at tt,
 ## 55. A doubled DAC bias current passes every dac row
 The first fault tried for the dac bench halved the replica tail of dac_bias (16 to 8 fins). In a patched copy at ff the full-scale swing rose from 347 to 435 mV to 614 to 679 mV over the seeds, but the trimmed RLM stayed at 0.965 and the de-emphasis at 5.475 dB, worst of 20 seeds (dac bench, schematic). Both figures are ratios, and the outer codes compress only a little: in seed 1 the step from code 30 to 31 was 8 % smaller than the step from code 15 to 16, against 1 % without the fault. No row of the dac bench judges the swing, so such a slip reaches only the lane's eye rows. The planted fault is a slice weight instead, which the trim cannot hide. A project row on the smallest full-scale swing over the seeds would catch a bias error within the dac bench's few CPU minutes.
 
+## 56. Retimer bench over a third of the CI budget
+The retimer bench took 1054, 1056 and 1055 CPU s at tt, ss and ff (commit d269f1c, schematic), about 53 of the 200 CPU minutes that the whole CI run may take. Its four psel runs of 4.69 ns at a largest step of 1 ps took about 12 of its 17 minutes, and each run spent about 22 CPU s on its operating point, where dynamic and true gmin stepping fail before source stepping finds it. Each setting was tried on a copy of the psel 1 deck at tt, read with the setup and hold times of that run (6.94 and 2.45 ps).
+
+| Psel 1 deck at tt | CPU s | Time points | Setup slack (ps) | Hold slack (ps) |
+|---|---|---|---|---|
+| Sparse solver, 1 ps largest step (the bench's deck) | 151 | 5190 | 102.24 | 9.29 |
+| KLU, 1 ps | 138 | 5190 | 102.24 | 9.29 |
+| Sparse solver, 2 ps | 96 | 2819 | 101.93 | 9.45 |
+| KLU, 2 ps | 90 | 2819 | 101.93 | 9.45 |
+| KLU, 2 ps, reltol 2e-3 | 89 | 2819 | 101.93 | 9.45 |
+| KLU, 3 ps | 74 | 2108 | 101.62 | 9.61 |
+| KLU, 4 ps | aborted | | | |
+
+At 4 ps the run stopped at 675 ps with a time step too small at a node of the kit inverter that drives ck0. The operating point alone, in a 5 ps run of the same deck, took 22 CPU s with the default steps and 3 CPU s with gminsteps=0, which goes straight to source stepping and gives the same node voltages. The 97-copy flip-flop row took 182 CPU s with KLU and gave the same limits. The slice-load deck took 42 CPU s with KLU at 2 ps, with loads within 0.003 fF of the 1 ps deck and a buffer delay of 10.70 ps against 10.57 ps.
+
+The bench now runs every deck with KLU and without gmin stepping, the slice-load and psel decks at a largest step of 2 ps (repeated at 1 ps if the kit inverters abort), and the flip-flop row at 1 ps. A psel run sends four words, so that words 1 to 3 are compared and every lane's first retime output rises and falls in the slack window at every psel, which the bench now checks. The flip-flop row is a 10 ps row over the old range followed by a 1 ps row inside the brackets it finds, 21 and then 27 copies at tt and 18 at ss in place of 97. The corrector code comes from codes 0, 64 and 127 and then the three grid codes inside their bracket, which gives the interpolation the same two neighbours as the nine-code sweep.
+
+| Retimer bench | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| Corrector code | 82 | 82 | 75 | 75 | 88 | 88 |
+| Setup time (ps) | 6.9 | 6.3 | 8.3 | 7.8 | 6.2 | 5.4 |
+| Hold time (ps) | 2.4 | 2.3 | 4.5 | 4.4 | 3.6 | 1.9 |
+| Lanes off the alignment table | 0 | 0 | 0 | 0 | 0 | 0 |
+| Setup slack (ps) | 101.2 | 101.9 | 95.2 | 95.6 | 104.5 | 105.4 |
+| Hold slack (ps) | 8.2 | 8.6 | 8.7 | 8.9 | 5.5 | 7.4 |
+| CPU s | 1054 | 402 | 1056 | 352 | 1055 | 464 |
+
+The figures now come from commit 20d4508 on the schematic. CPU seconds on this machine move with the other runs on it: the psel 1 deck of the old bench took 151 CPU s at first and 166 CPU s while the ss run above went on, and the same new bench took 316 CPU s at ss and 338 CPU s at tt on a quieter machine (commit cff2838, identical figures). A second tt run of commit 20d4508, beside a run of the old bench, took 338 CPU s. The old bench, started beside it, stopped at the new 15-minute time-out in its third psel deck. The ff run repeated two of its decks with the default solver (see the last entry), which cost it about a minute.
+
+At ff the hold time moved by 1.7 ps. The old 2 ps row failed falling data at 1.62 ps of lag (clock-to-q 9.94 ps against 9.66 ps allowed) and passed it next at 3.62 ps, so it read 3.6 ps. The new rows pass it at 1.92 ps, which lies inside the old row's bracket, and the hold slack rose by the same 1.7 ps. With the old setup and hold times, the new psel runs give 101.2 and 8.4 ps of setup and hold slack at tt, 95.1 and 8.9 ps at ss and 104.6 and 5.7 ps at ff, against 101.2 and 8.2, 95.2 and 8.7 and 104.5 and 5.5 ps, so the finer flip-flop rows moved the slacks and the shorter psel runs did not. The bench's time-out went from 45 to 15 minutes, which leaves room for a machine twice as slow.
+
+## 57. First retimes left at mid-supply by the operating point
+The first run of the shorter retimer bench at tt (schematic, before commit cff2838) stopped with "psel 0: true output of lane 1 does not both rise and fall". The operating point leaves the first retimes' outputs near 0.37 V, and at psel 0 and 3 the first rising edge of cksel in the run already sampled frame 1. Each output's first edge then followed its operating point, not frame 0: lane 1, whose frame 1 differs from frame 0, showed no edge, and lane 2, whose two frames match, showed one. The first data change now follows the first rising edge of phase psel in the run by half a cycle, so cksel samples frame 0 first. The psel 0 and 3 runs grew from 2.69 to 3.19 ns.
+
+## 58. Second flip-flop row off the first row's grid
+With the second flip-flop row on the old 2 ps grid, the retimer bench at tt gave a setup time of 8.0 ps against 6.9 ps and a hold time of 3.1 ps against 2.4 ps, and took 417 CPU s with gmin stepping still on (schematic, before commit cff2838). A group's clock edge moves by up to a picosecond with the data of its twelve copies, so the second row's copies met the pins about 1.1 ps later than the same nominal offsets in the 97-copy row, and the 2 ps grid fell on 6.0 ps (fail) and 8.0 ps (pass) where the old row had 5.2 ps and 6.9 ps. The second row now has a 1 ps grid, and the setup time at tt reads 6.3 ps between a failing copy at 5.25 ps and the passing one at 6.26 ps.
+
+## 59. Operating point at ff with KLU and source stepping alone
+The retimer bench at ff (commit cff2838, schematic) stopped in the slice-load deck, whose operating point failed with "Transient op failed, timestep too small" at the kit inverter of ck0. Source stepping alone failed there with KLU, and so did gmin stepping with KLU (commit a7ae75f), while the old deck's sparse solver finds that point by dynamic gmin stepping. The psel 2 deck at ff failed the same way. A deck whose operating point fails now runs again with ngspice's own solver and steps, as the old bench did, and the failed attempt and the slower solver cost the ff run about a minute. tt and ss need no repeat.
+
+## 60. KLU operating point held from a default-solver run
+In copies of the lane deck at tt and ss (schematic), KLU's operating point failed even with a nodeset of every node taken from a default-solver operating point: the first Newton solve met a singular matrix at an internal node of the complementary retime and source stepping then failed. The pseudo-transient operating point (.optran) failed at ss as well. Held by .ic on every node of the lane, its drivers and its sources, with the supply network, the pad nodes and the channel left free, the same values gave KLU an operating point at once (under 9 CPU s at ss), and the far-end voltage, die supply and supply current at t = 0 agreed with the default solver's to eight digits. The lane bench now runs its deck to t = 0 with the default solver (30 to 56 CPU s) and holds the result through the KLU transient. With the phases and data as B-sources, which source stepping does not scale, that run failed at ss.
+
+## 61. Lane run cost, attempt at 2 ps with KLU
+The 1 ps runs of the present deck (default solver, 28 ns, 8 ns skip, schematic), run side by side, took 3152.4, 2998.4 and 3191.2 CPU s at tt, ss and ff, with 0 errors in 318 bits, eye heights of 42.349, 43.369 and 38.898 mV and widths of 0.5628, 0.6026 and 0.5238 UI. With KLU on the held operating point, a largest step of 2 ps, reltol=2e-3, a stop of 25.6 ns and a skip of 4.5 ns, the lane at ss took 1421.5 CPU s (53.1 for the operating point), 0.474 of the 1 ps run, with 0 errors in 336 bits, 43.388 mV and 0.6017 UI. The figures held, but the cost missed the target of a third.
+
+## 62. Breakpoint-free sources lost the data at ss
+Each corner of a PWL source is a breakpoint, after which the transient restarts with a small first-order step. In a 4 ns lane run at tt (KLU, 2 ps, schematic), the same phase and data waveforms as pwl() B-sources, which set no breakpoints, took 2011 time points and 7844 iterations instead of 2422 and 9056, and 213 instead of 228 CPU s. The 25.2 ns runs with them (KLU on the held operating point, 2 ps, reltol=2e-3, 4 ns skip) held the eye at tt and ff, 42.211 mV and 0.5638 UI in 1348.9 CPU s (0.428 of the 1 ps run) and 38.738 mV and 0.5241 UI in 1402.6 CPU s (0.440), with 0 errors in 338 bits. At ss the run ended with 56 errors, because from 15.57 ns on every switch gate of the lane departed from the 1 ps run at once, starting with lane 3 of slices 0 to 2. The PWL run at 2 ps matched the 1 ps run there, so some capture in the lane at ss sits close enough to its limit that the placement of the time points on the source edges decides it. Not fixed: the lane keeps PWL sources, and that capture at ss is still to be found.
+
+## 63. Lane steps above 2 ps
+With B-sources and KLU, a largest step of 3 ps aborted with "Timestep too small" at 7.04 ns at tt, and with Gear integration at 2.67 ns. At 2.5 ps the 25.6 ns run at tt took 1035.4 CPU s (0.328 of the 1 ps run before the operating point's 50 CPU s) and gave 0 errors, 42.097 mV and 0.5640 UI, but at ss it lost the data from 15.57 ns as the 2 ps run with B-sources did. At ff, 2.5 ps aborted near 1.2 ns, and near 1.0 ns with reltol=5e-3, vntol=1e-5 and abstol=1e-9, each time after KLU singular-matrix warnings at internal drain nodes of the clock buffers and the pulse generators. pivrel=0.1 changed nothing. The lane keeps a largest step of 2 ps (schematic, copies of the lane deck).
+
+## 64. Lane skip and run length at three corners
+On the waveforms of the 1 ps runs, the eye over 167 symbols after a skip of 3 ns closed to 30.08 mV at tt and 28.87 mV at ff, and from 3.5 ns on it held at 42.349 mV at tt and 38.814 mV and 0.5227 UI at ff (38.898 mV and 0.5238 UI with the 8 ns skip). At ss every skip from 2.65 to 8 ns gave 43.369 mV. The die supply is not what sets the skip: at ss its mean stays within 2 mV of its settled value from the first nanosecond, and its peak-to-peak falls from 4.6 mV in the second nanosecond to about 1 mV after 8 ns, because the lane draws 8.5 mA at the operating point and 10.8 mA on average. The lane now skips 4 ns and stops at 25.2 ns, which compares 168 symbols, a PRBS7 period and 41 more for the settling check, and the bench fails with fewer than 167.
+
+## 65. Lane run cost with the settings kept
+The lane deck now runs KLU on the held operating point with a largest step of 2 ps, reltol=2e-3, PWL sources, a stop of 25.2 ns and a skip of 4 ns. In copies of that deck at tt and ss (schematic), run beside the final lane benches, it took 1377.6 and 1316.4 CPU s with the operating-point run (40.0 and 44.0 of them), 0.437 and 0.439 of the 1 ps runs, with 0 errors in 338 bits, 42.234 and 43.388 mV against 42.349 and 43.369 mV, and 0.5638 and 0.6017 UI against 0.5628 and 0.6026 UI. The figures hold to 0.12 mV and 0.001 UI, but the run costs about 0.44 of the 1 ps run, not the third that was the target. The larger steps that would reach it aborted or lost the data (entries above). The lane benches of commit e7ceb5d, run side by side at tt, ss and ff, met every lane row with 0 errors in 338 bits, eye heights of 42.234, 43.388 and 38.736 mV and widths of 0.5638, 0.6017 and 0.5234 UI, in 1607.3, 1531.5 and 1580.5 CPU s with the model steps.
+
+## 66. Corrector duty read long against the lane's loads
+The first dcc bench run (two seeds at tt, schematic) aimed the logic's searches at the duty that the corrector copies read, where each phase drives six slices' gates and retimes as capacitors and the four phases switch together. In the windows run at the codes the logic loaded, every phase came out 0.9 to 2.3 ps short of 250 ps, the windows ran from 122.3 to 127.5 ps, and the worst spread was 5.21 ps. At the nominal 50 % code the windows run reads the four phases 1.04, 1.61, 1.62 and 1.06 ps shorter than the duty run at tt. The real AND gates load a phase differently on its two edges, and by an amount that depends on where the gate's other phase is at that moment, which differs from phase to phase. The bench now takes this load bias per phase from one nominal windows run and adds it to every seed's fit. Over the same two seeds the residual duty then stayed within 0.94 ps and the worst spread was 3.57 ps. In the lane the loop senses the loaded phase itself, so the bias is the bench's error and not the circuit's.
+
+## 67. Trip runs and their operating point
+With the clock decks' options (no initial iteration, no gmin stepping), the trip deck's operating point with the sense nodes preset by .ic failed in source stepping. With the default options it took about 480 iterations, more than the transient after it. The trip runs now start from the presets with no operating point (uic), and the comparators settle in the 30 ps before cmp_clk rises. A trip is the difference read at the edge, so the settling does not enter it, and trip points moved by at most 0.36 mV against runs with an operating point, within the 0.4 mV step of the bisection (dcc bench scratch runs at tt, schematic). KLU broke the trip runs (no decision was read), so the trip deck keeps the default solver.
+
+## 68. Windows run time step
+At a largest step of 4 ps the windows run aborted on a time step too small in dcc_buf. At 3 ps it completed but moved a window by up to 0.65 ps against a 1 ps run, and at 2 ps by up to 0.18 ps (seed 1 at code 84, tt, schematic), so the deck uses 2 ps with ideal input sources. In the first full run at ff the nominal windows run aborted at 2 ps as well (119 ps, dcc_buf ramp node), and the bench stopped. A run that aborts on a time step too small is now run once more at 1 ps, and the bench prints how many runs needed it (runs_at_fallback_step).
+
+## 69. First edges after the operating point
+In a windows run of three cycles (seed 1, tt, schematic), the first rise of phase 1 came 0.35 ps early and that of phase 2 0.16 ps late, against the rises after them. Both phases sit low at the operating point, and some node of the path has not reached the state that a 275 ps low leaves. Phases that sit high at the operating point gave first edges within 0.02 ps of the later ones. The bench reads each gate on its first pulse that rises after 340 ps, which leaves only settled edges, and later cycles move a window by less than 0.07 ps.
+
+## 70. dcc bench cost over its aim
+The dcc bench was aimed at about 8 CPU minutes a corner. Its first full runs (commit 9066e6a, tt and ss side by side on a machine that other runs also loaded, schematic) took 795 and 880 CPU s, of which the corrector copies took 183 and 316 s: the 29 clock paths make one large matrix, and the default solver spent about 60 s of the operating point on it. With KLU the same deck took 106 s at ss and 107 s at tt, with the same duties to within 6 ns of time, so the duty deck now uses KLU. The trip deck failed with KLU, and the windows deck spends 90 % of its time loading the devices, where the solver does not help. A nodeset from the first windows run did not shorten the later operating points. The final runs took 531, 511 and 618 CPU s at tt, ss and ff (dcc bench, schematic, commit 2d9b0cb), with other runs on the machine. The twelve windows runs take 270 to 375 s of it at 21 to 29 s a run, and the trip bisection about 110 s. A shorter windows run would need the phases' high times read on pulses that end before 1 ns, and a coarser bisection (7 steps, 0.8 mV) would save about 15 s. Neither was done.
+
+## 71. CI over its CPU budget with the new benches
+The fresh-clone run of `.ci/run` at commit 50078e1 passed (SIGNOFF OPEN, every failed item on the pending list) but took 209.1 CPU minutes against the plan's 200, with two other runs sharing the machine: lane 5268, dcc 2140, jitter 1478, retimer 1096, model 700, dac 299, handover 171, comparator 160 and logic 45 CPU s, and the three faults 1144 CPU s. Two cuts followed. The jitter bench's two runs now take a largest step of 2 ps, and both run again at 1 ps if either aborts. On the same stimulus, added_pp_ps moved from 5.296 to 5.337 ps at tt and from 7.947 to 7.957 ps at ss, and each run took 101 to 127 CPU s instead of 157 to 213 (schematic). The model bench no longer chooses FFE taps on a lane whose bring-up did not end done, which leaves the five eye runs out of the corrector fault's three model runs (the lane bench refuses such a lane).
+
+## 72. Clock on the wrong bit of the logic's input vector
+The first closed-loop deck listed the logic's inputs as [d_clk d_cmp0 d_cmp1 d_cmp2 d_cmp3] against the wrapper's vector {cmp[3:0], clk}. d_cosim with Icarus gives the first node of a bus to the most significant bit, so ck_logic drove cmp[3] and the logic never left reset: a 100 ns run of the wrapper alone in ngspice printed no release. The deck now lists every bus with its most significant bit first, as the wrapper's concatenations do, and a 600 ns run of the wrapper with a 2 GHz clock and cmp held low ran both searches to code 127 and ended in fail with every range flag, as the logic should.
+
+## 73. Logic trace lost in ngspice's progress lines
+In batch mode ngspice prints its "Reference value" progress without a line end, and the lines that the wrapper prints from Icarus were joined to them, so a trace read from the start of each line had no strobes. The deck sets norefvalue, and the trace is found anywhere in a line. ngspice also echoes the deck's title, which begins with the same word as the trace, and the first parser took it for a garbled trace line. The unit tests caught this before the long run. Times printed with %t came out in femtoseconds, the image's precision, and are now printed as $realtime in picoseconds.
+
+## 74. Cost of the closed-loop deck
+A 3 ns run of the closed-loop deck at tt (schematic) took 41 CPU s with ngspice's sparse solver and 30 to 32 CPU s with KLU, 1810 time points at a largest step of 2 ps. Device evaluation took 89 % of it. ngspice sets trtol to 1 when XSPICE devices are present, and `.options trtol=7` does not undo this (the same 1810 points), but the step sits at its 2 ps limit between edges anyway. The deck runs with KLU. The 3 ns run put the 564 ns bring-up at about 95 CPU minutes, and the run took 6758 CPU s (113 minutes) beside the other runs on this machine. ngspice-45's cutout command with cut-tstart and cut-tstop left the plot at full length, so the deck cuts the tail of the phases by index into a plot of its own, and writes the sense on a 10 ps grid by linearize.
+
+## 75. CI at the edge of its CPU budget
+The fresh-clone run of `.ci/run` at commit 54695fd, with the jitter bench at 2 ps and no tap choice after a failed bring-up, passed (SIGNOFF OPEN, three faults caught) in 200.8 CPU minutes and 44 minutes of wall time, against 209.1 for commit 50078e1. Its benches took lane 5212, dcc 2223, retimer 1079, jitter 1012, model 860, dac 279, comparator 153, handover 143 and logic 58 CPU s, and the faults 372 s of wall time. Other runs shared the machine during part of it. The run is still 0.8 CPU minutes over the plan's 200, so the budget is not shown to hold. The lane is 43 % of it, and its model steps repeat the model bench's at every corner.
+
 ## Ripple-carry table sum missed 500 ps at the slow corner
 In the first run of the logic's OpenROAD flow (asap7, RVT cells, the platform's adder map, slow corner with the 5 % derate, placed with ideal clocks), the table's 8-bit sum in ffe_entry ran through a chain of eight FAx1 cells and arrived at 587.6 ps against a required 491.3 ps, a setup slack of −96.3 ps. The flow now leaves the adder map out (ADDER_MAP_FILE empty), so that ABC maps the sum for the 500 ps target, and lets repair swap cells to LVT. In the next run the worst setup slack after floorplan repair was +8.6 ps with ideal clocks.
 
