@@ -29,10 +29,20 @@ export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 export ASAP7_USE_VT       = RVT LVT
 
 # ---------------------------------------------------------------- floorplan
-export CORE_UTILIZATION   = 50
+export CORE_UTILIZATION   = 62
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 1
-export PLACE_DENSITY      = 0.60
+export PLACE_DENSITY      = 0.72
+
+# A site of padding on each side keeps cells from abutting. The pin access
+# search then has no neighbouring patterns to combine, and takes about a
+# minute instead of seven.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# The platform's config sets MAKE_TRACKS after this file is read, so the
+# block's own tracks need override.
+override export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # ---------------------------------------------------------------- repair
 export SETUP_SLACK_MARGIN = 5
@@ -44,6 +54,12 @@ export HOLD_SLACK_MARGIN  = 5
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
 export TX_LOGIC_SDC       = $(SDC_FILE)
+
+# ---------------------------------------------------------------- routing
+# Global routing has already searched the pin access and stored it, so the
+# detailed router takes it as it is. The variable replaces the flow's own
+# arguments, which are repeated here.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # ---------------------------------------------------------------- reports
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_reports.tcl

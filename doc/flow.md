@@ -7,7 +7,8 @@ The logic (tx_logic) goes through the stock OpenROAD-flow-scripts on the asap7 p
 | File | Content |
 |---|---|
 | flow/run_flow.sh | Runs the flow on one thread under nice, then the typical timing |
-| flow/config.mk | Platform, sources, corners, floorplan and repair settings |
+| flow/config.mk | Platform, sources, corners, floorplan, placement, routing and repair settings |
+| flow/make_tracks.tcl | Routing tracks on the grid of M2 and M3 |
 | flow/tx_logic.sdc | Clock, derate and port budgets, in ps and fF |
 | flow/post_cts.tcl | Reads the SDC again on the built tree, then repairs timing |
 | flow/corner_reports.tcl | Slack and clk-to-d paths at each corner, with and without the derate |
@@ -16,6 +17,8 @@ The logic (tx_logic) goes through the stock OpenROAD-flow-scripts on the asap7 p
 | bench/flow.py | The flow bench, which reads the figures from the flow's reports |
 
 The flow's Yosys reads the SystemVerilog directly with its built-in read_slang (SYNTH_HDL_FRONTEND = slang), and synthesis maps at the slow corner (CORNER = WC). CORNERS = slow fast gives every repair both corners, with the platform's WC and BC Liberty lists. The platform's slow corner is 0.63 V and 100 °C and its fast corner 0.77 V and 25 °C, so the slow corner lies below the lane's 0.665 V and the fast one above its 0.735 V. Repair may swap cells between RVT and LVT. The kit's full adders are not mapped, because a ripple chain of them does not close the table's 8-bit sum at 500 ps (design notes).
+
+The core is 62 % utilised at a placement density of 0.72, and every cell is padded by one site on each side in global and detailed placement. Padded cells do not abut, which cuts the pin access search from about 7 CPU minutes to under one. Global routing stores the access points it searched, and the detailed router takes them (-no_pin_access) instead of searching again. The routing tracks of M4 to M7 lie on the 36 nm lines of M1 to M3 (flow/make_tracks.tcl), because the detailed router builds its graph from the tracks of all layers together and the platform's 48 and 64 nm pitches multiply its lines. These settings took the flow from 4010 to 2403 CPU seconds (design notes).
 
 The flow warns (STA-1111) that the fast Liberty of the XOR, XNOR and half-adder cells has a third, non-unate arc on each input that the slow Liberty lacks. The fast corner keeps the two unate arcs that both files share.
 
@@ -36,22 +39,32 @@ Loads are 2 fF on d and the settings (the first retime's 12 input fins at about 
 
 ## 3. Results
 
-The figures below are from the flow run of the files of commit 67d2caa in build/flow, whose final report step was run again once its reports printed four digits, read by the flow bench with --reuse. The flow ran on one thread under nice while other jobs loaded the machine. The whole run took 67.7 minutes of wall time and 4010 CPU seconds, 6 minutes of it in pin access and 35 minutes in the first three iterations of detailed routing. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
+The figures below are from the flow bench's whole run of the present settings (padding, 62 % utilisation, aligned tracks, stored pin access), copied to build/flow. The flow ran on one thread under nice while other jobs loaded the machine. The run took 2403 CPU seconds against 4010 for the settings of commit 67d2caa. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
+
+| Step | CPU s |
+|---|---|
+| Synthesis | 45 |
+| Floorplan | 77 |
+| Placement | 168 |
+| Clock tree and its repair | 68 |
+| Global routing, with pin access (52 s) | 122 |
+| Detailed routing, iterations 0 to 4 (585, 597, 343, 156 and 17 s) | 1763 |
+| Fill, final report and GDS | 109 |
 
 | Figure | Value | Row |
 |---|---|---|
 | route_violations | 0 | route_drc, at most 0 |
 | derate_pct | 5.00 | flow_derate, at least 5 |
-| setup_slack_slow_ps | 9.42 | setup_slow, at least 0 |
-| hold_slack_slow_ps | 14.00 | hold_slow, at least 0 |
-| setup_slack_fast_ps | 84.68 | setup_fast, at least 0 |
-| hold_slack_fast_ps | 15.02 | hold_fast, at least 0 |
-| cell_count | 6628 | Cells without fill and taps, 384 of them tie cells |
-| core_area_um2 | 1987.11 | 50 % utilisation, 1059 µm² of cells |
+| setup_slack_slow_ps | 12.38 | setup_slow, at least 0 |
+| hold_slack_slow_ps | 12.77 | hold_slow, at least 0 |
+| setup_slack_fast_ps | 83.33 | setup_fast, at least 0 |
+| hold_slack_fast_ps | 15.34 | hold_fast, at least 0 |
+| cell_count | 6602 | Cells without fill and taps, 384 of them tie cells |
+| core_area_um2 | 1598.96 | 1047 µm² of cells |
 
-The worst setup path at the slow corner ends at chop, which leaves 303.6 ps after clk against the 150 ps budget counted from the registers' mean clock arrival. The derate is read back from the routed timing as the ratio of each clk-to-d path with the SDC's derates and without them, early and late at both corners, and derate_pct is the smallest of the four (5.00003, 5.00000, 5.00002 and 4.99997 %). A derate left out, or one set on cells or on data alone, lowers it.
+The worst setup path at the slow corner runs from the reset synchroniser (u_reset.stage_q[1]) to a state register of the bring-up sequencer. The derate is read back from the routed timing as the ratio of each clk-to-d path with the SDC's derates and without them, early and late at both corners, and derate_pct is the smallest of the four (5.00000 and 5.00002 % at the slow corner, 5.00000 and 4.99997 % at the fast one). A derate left out, or one set on cells or on data alone, lowers it.
 
-The flow's own metrics for the CTS stage are written before post_cts.tcl reads the SDC again, so they show the budgets before the tree (−197 ps of setup slack in that run). The repair in post_cts.tcl ended at +5.5 ps of setup and +12.1 ps of hold slack.
+The flow's own metrics for the CTS stage are written before post_cts.tcl reads the SDC again, so they show the budgets before the tree. The repair in post_cts.tcl ended at +5.7 ps of setup and +11.2 ps of hold slack.
 
 ## 4. t_RTL and psel
 
@@ -59,17 +72,17 @@ t_rtl is the latest arrival at d[23:0] from the clk pin, through the clock tree,
 
 | Corner | t_rtl (ps) | Earliest (ps) | psel | Margin (ps) | Room before psel changes (ps) |
 |---|---|---|---|---|---|
-| slow | 307.6 | 249.6 | 0 | 192.4 | 4.9 later |
-| typical | 211.1 | 172.7 | 0 | 172.7 | 23.6 earlier |
-| fast | 152.0 | 125.0 | 3 | 223.0 | 35.5 later |
+| slow | 348.4 | 267.0 | 1 | 142.0 | 35.9 earlier |
+| typical | 234.6 | 182.6 | 0 | 182.6 | 47.1 earlier |
+| fast | 161.2 | 128.5 | 3 | 213.8 | 26.3 later |
 
-The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. psel is 0 at the slow and typical corners and 3 at the fast one. At the slow corner the window's middle lies 57.6 ps past phase 0, close to the 62.5 ps where phase 1 becomes nearer. Phase 1 would still leave 124.6 ps to the nearer end of the window. The lane runs so far assumed t_rtl = 125 ps and psel 3, which the fast corner keeps. The margins do not include clk_mux4's delay, nor the delay of the lane's ck_logic buffer, which the port budgets allow 20 ps for.
+The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. psel is 1 at the slow corner, 0 at the typical one and 3 at the fast one. The run of commit 67d2caa gave 307.6 ps and psel 0 at the slow corner, 4.9 ps short of a change to phase 1, so t_rtl moves with the placement by enough to change psel there. The lane runs so far assumed t_rtl = 125 ps and psel 3, which the fast corner keeps. The margins do not include clk_mux4's delay, nor the delay of the lane's ck_logic buffer, which the port budgets allow 20 ps for.
 
 ## 5. Layout fault
 
 The planted slip (tests/faults/flow_early_derate.patch) leaves the early derate out of the SDC, so the SDC derates only late delays. The flow bench reads the early derate back from the earliest clk-to-d path with and without the SDC's derates, so the fault must take derate_pct to 0 and fail the row flow_derate, without any figure from the script's own settings.
 
-A whole patched run takes as long as the flow, and it was not run. The check made by hand took a patched copy of the project and a copy of the routed run above, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the flow's final report step and the typical timing again, and read the reports with the flow bench. The bench then gave derate_pct = 0.00 against the row's 5, with route_violations 0 and the setup slacks unchanged (9.42 and 84.68 ps), while the hold slacks rose from 14.00 to 23.56 ps at the slow corner and from 15.02 to 19.95 ps at the fast one. So the row fails and no other flow row does. A whole run of the patched flow, which would also repair without the early derate, is still to be made.
+A whole patched run takes as long as the flow, and it was not run. The check made by hand took a patched copy of the project and a copy of the routed run above, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the flow's final report step and the typical timing again, and read the reports with the flow bench. The bench then gave derate_pct = 0.00 against the row's 5, with route_violations 0. The setup slack at the slow corner rose from 12.38 to 14.93 ps, since the capture clock lost its early derate, and the fast one stayed at 83.33 ps. The hold slacks rose from 12.77 to 23.29 ps at the slow corner and from 15.34 to 20.53 ps at the fast one. So the row fails and no other flow row does. A whole run of the patched flow, which would also repair without the early derate, is still to be made.
 
 ## 6. Layout
 

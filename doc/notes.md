@@ -277,3 +277,21 @@ The flow run of commit 67d2caa took 4010 CPU s, 3013 s of it in detailed routing
 
 ## Pin access searched twice
 Global routing searches the pin access points and stores them in the block, and detailed routing searched them again, 6 minutes each time in the run of commit 67d2caa. A run at the first run's 50 % and 0.60, with the detailed router told to take the stored points (-no_pin_access) and signal routing held to M2 to M5, went straight from the guides to track assignment and routing (flow bench, slow and fast corners, layout). Synthesis to the clock tree took 373 CPU s and global routing 453 s, 384 s of it in pin access. The first detailed routing iteration took 778 CPU s and left 1771 violations, against 726 s and 1663 in the first run, 648 of them end-of-line keep-outs and 394 rechecks on M2. The second iteration stood at 1069 violations after 10.7 minutes at 60 % of the die, against 1061 after 8.8 minutes. The layers above M5 carried almost no wire, and leaving them out made no iteration cheaper. The run was stopped there, before its figures, because a whole run still took about an hour, so the flow keeps the settings of commit 67d2caa. The second search would save about 370 of the 4010 CPU s. The rest of the cost lies in the first three iterations, each of which reroutes nearly the whole die while the violations are spread over it, so a run near 15 CPU minutes needs far fewer violations after the first iteration rather than a lower density.
+
+## RVT cells alone missed setup at the slow corner
+A flow run with ASAP7_USE_VT = RVT and the settings of commit 67d2caa otherwise (flow bench, slow and fast corners, layout) loaded its Liberty in 10 to 11 CPU s a step against 19 s with RVT and LVT beside it, and its pin access had 208 unique instances against 283. But the repair after the clock tree ended at −58.2 ps of setup slack at the slow corner, with 122 endpoints failing and reg_rdata[1] the worst, where the same repair with LVT ended at +5.5 ps. The run was stopped in global routing, and the flow keeps RVT and LVT.
+
+## Cell padding removed most of the pin access search
+The pin access search took 6 to 7 CPU minutes each time it ran in the run of commit 67d2caa, once in global routing and once in detailed routing, for only 283 unique instances. With one site of padding on each side in global and detailed placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1, 50 % utilisation and 0.60 density as before), the search in global routing took 72 CPU s, and 48 to 62 s at 62 % and 0.72 (flow bench runs, layout). No two padded cells abut, so the search no longer combines the access patterns of neighbouring cells. The detailed router now takes the access points that global routing stored (-no_pin_access in DETAILED_ROUTE_ARGS, with the flow's own arguments repeated), so the search runs once. The padded runs' first detailed routing iteration was no cheaper than before, 287 violations at 30 % of the die at 50 % utilisation against 302.
+
+## A smaller die and a layer adjustment left the first routing iteration as dear
+At 65 % utilisation and a density of 0.72 without padding, the die shrank from 46.6 to 41.2 µm on a side, the pin access search took 491 CPU s, and the setup slack after global routing was +3.40 ps. Its first detailed routing iteration kept the same pace for each tenth of the die as the run of commit 67d2caa and was stopped at 40 %. With padding at 62 % and 0.72 (42.1 µm) the iteration reached 60 % after about 8.3 CPU minutes with 649 violations, against 6.4 minutes and 540 violations in the first run, and was stopped. A global routing layer adjustment of 0.60 on M2 and 0.40 on M3 (0.25 elsewhere, placement of commit 67d2caa) gave the same 302 violations at 30 % of the first iteration at the same pace, and was stopped. Global routing had used only 36 % of M2, 27 % of M3 and 8 % of M4, so the block was never congested (flow bench trial runs, layout).
+
+## Power rail vias are not where the router spends its time
+The platform's grid joins the M1 and M2 rails by via arrays, 205,000 cuts in this block, 92 % of the V1 shapes the detailed router checks against. With those arrays deleted from a copy of the globally routed block of commit 67d2caa, the first iteration ran no faster (10 % of the die after 66 s against 53 s, on a more loaded machine). A profile of that iteration put the time in the maze search (isExpandable, search, expand and getCosts) and in building each window's grid graph (memset, initGrids, initEdges, about a sixth), not in design rule checks.
+
+## Routing tracks on the grid of M2 and M3
+The detailed router builds each window's graph from the track lines of all its layers together. The platform's M4 and M5 pitch of 48 nm and M6 and M7 pitch of 64 nm lie off the 36 nm lines of M1 to M3, so they more than double the graph's vertical and horizontal lines. flow/make_tracks.tcl puts M4 on three of the seven M2 lines of each row, M5 on every other M3 line, M6 on two M2 lines of each row and M7 on every third M3 line. It needs override in config.mk, because the platform's config sets MAKE_TRACKS after the design's. With padding, 62 % and 0.72, the first iteration took 585 CPU s and left 2146 violations, against 898 s and 1872 with the platform's tracks and signal routing held to M5 in a run beside it, and 726 s and 1663 in the run of commit 67d2caa. The next iterations took 597, 343, 156 and 17 s (308, 269, 13 and 0 violations), against 1037, 566 and 249 s. The whole run took 2403 CPU s against 4010, with every flow row met (flow bench, slow and fast corners, layout): route_violations 0, derate_pct 5.00, setup slack +12.38 and +83.33 ps and hold slack +12.77 and +15.34 ps at slow and fast. These settings are now the flow's.
+
+## The flow's cost lies in the size of the FFE table
+The 15 CPU minutes planned for a flow run were not reached. With the settings kept, detailed routing still takes 1763 of the 2403 CPU s, and its first iteration alone nearly 10 minutes, because that iteration routes every net of the block and the later ones reroute every window that holds a violation. Synthesis, placement, the tree, global routing and the final steps take another 590 s. None of the settings above cut the first iteration by more than a fifth against the run of commit 67d2caa. The logic is what sets the size. Mapped to generic gates by Yosys module by module, ffe_table with its ffe_entry takes 5224 of the block's 7233 gates (72 %) and 796 of its about 1340 flip-flops. A block of about a third of today's cells would be needed for a run of 15 CPU minutes on this router, which only a smaller table in rtl/ffe_table.sv and rtl/ffe_entry.sv can give.
