@@ -295,3 +295,6 @@ The detailed router builds each window's graph from the track lines of all its l
 
 ## The flow's cost lies in the size of the FFE table
 The 15 CPU minutes planned for a flow run were not reached. With the settings kept, detailed routing still takes 1763 of the 2403 CPU s, and its first iteration alone nearly 10 minutes, because that iteration routes every net of the block and the later ones reroute every window that holds a violation. Synthesis, placement, the tree, global routing and the final steps take another 590 s. None of the settings above cut the first iteration by more than a fifth against the run of commit 67d2caa. The logic is what sets the size. Mapped to generic gates by Yosys module by module, ffe_table with its ffe_entry takes 5224 of the block's 7233 gates (72 %) and 796 of its about 1340 flip-flops. A block of about a third of today's cells would be needed for a run of 15 CPU minutes on this router, which only a smaller table in rtl/ffe_table.sv and rtl/ffe_entry.sv can give.
+
+## Tracks that differ from the kept ones
+Three runs beside the kept one changed one thing each (flow bench, layout, padding at 62 % and 0.72 in all). With the platform's tracks and signal routing held to M5, the whole run took 3408 CPU s, 2745 s of it in detailed routing (898, 935, 651, 242 and 17 s for iterations 0 to 4), with every flow row met (setup slack +10.87 and +82.48 ps, hold slack +12.00 and +14.38 ps at slow and fast). With the kept tracks and signal routing held to M5, iterations 0 to 3 took 568, 594, 330 and 160 s and left 2172, 394, 286 and 7 violations. With the kept tracks and the wrong-way tracks of M1, M3, M5 and M7 also put on the M2 lines, they took 514, 560, 308 and 165 s and left 2204, 392, 312 and 4. Both of those then held one violation through three more iterations, and both were stopped there, since neither was cheaper than the kept settings up to that point.
