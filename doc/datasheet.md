@@ -190,7 +190,24 @@ The locked corners pair slow process with high temperature and low supply, and f
 
 Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 12 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives.
 
-## 12. Results
+## 12. Doubled wire loads
+
+ASAP7 has no analog layout here, so doubled wire loads stand in for it. `make wire-loads` (tools/corner_runs.py) reran every bench at every corner with 0.30 fF on each local net in place of 0.15 fF, on the schematic, at commit d30b12e and, for the jitter bench after its shunt fix, 028cca2. The 1x figures are those of the fresh-clone CI run at commit 54695fd. doc/wire_loads.md holds every row, and the table below gives the rows that moved.
+
+| Row | Corner | 1x | 2x | Status at 2x |
+|---|---|---|---|---|
+| Added jitter (ps) | tt / ss / ff | 5.337 / 7.957 / 3.566 | 5.279 / 8.161 / 3.655 | missed at ss (at most 8) |
+| Retimer setup slack (ps) | tt / ss / ff | 101.9 / 95.6 / 105.4 | 98.9 / 90.8 / 103.2 | met |
+| Retimer hold slack (ps) | tt / ss / ff | 8.6 / 8.9 / 7.4 | 8.5 / 11.4 / 8.1 | met |
+| UI-width spread, lane (ps) | tt / ss / ff | 2.23 / 2.33 / 1.42 | 2.05 / 2.79 / 1.26 | met |
+| UI-width spread, worst of 10 seeds (ps) | tt / ss / ff | 4.754 / 6.125 / 3.929 | 4.567 / 5.938 / 3.712 | met |
+| Smallest far-end eye height (mV) | tt / ss / ff | 38.54 / 40.22 / 35.26 | 38.56 / 40.24 / 35.34 | met |
+| Energy (pJ/b) | tt / ss / ff | 0.494 / 0.451 / 0.573 | 0.498 / 0.455 / 0.577 | met |
+| Handover dip (mV) | tt / ss / ff | 31.62 / 25.60 / 40.43 | 31.08 / 24.74 / 41.16 | missed, as at 1x |
+
+The lane's operating point converged at every corner with the doubled load, and the lane carried its 338 bits with no error at each. The DAC rows did not move, because the dac bench reads its levels from operating points. The jitter row is the one that fails only at 2x: the falling edges, which close the windows through the corrector's switched loads, carry all of the added jitter, and the doubled load lengthens that path at ss from 136.6 to 139.9 ps at the same code, so the edge moves further with the supply (design notes, "Jitter past its row at ss with doubled wire loads"). The jitter bench first aborted at tt with the doubled load, on a switched-off corrector load with no DC path, and now runs with a 1 TΩ shunt on every node, which left its ss figure at 7.957 ps.
+
+## 13. Results
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
@@ -233,6 +250,6 @@ A lane run simulates 25.2 ns with KLU, from an operating point that a separate r
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row stays in signoff/pending with its best figure.
 
-## 13. Not built yet
+## 14. Not built yet
 
 The logic's OpenROAD flow with psel from its timing and the layout fault, and the rerun of every row with doubled wire loads are not built into this release. Their rows and items are in signoff/pending with the reason for each, and so is the handover row, which is out of reach (section 12). Every lane and model run still assumes t_rtl = 125 ps and psel 3.

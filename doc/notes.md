@@ -320,3 +320,45 @@ The pairs put the cut at 27 % at tt, 24 % at ss and 17 % at ff, short of the thi
 
 ## Jitter past its row at ss with doubled wire loads
 With cwire at 0.30 fF a net, the jitter bench at ss gave 8.161 ps of added jitter against the row's 8 ps, from 7.957 ps with the locked 0.15 fF (make wire-loads, commits d30b12e and 028cca2, schematic). All of it is on the falling edges, which close the windows through the corrector's switched loads. The doubled load lengthens that path from 136.6 to 139.9 ps at the same code 76, and the edge's delay moves with the supply in proportion. The locked row holds, so the lane is unchanged. A closing path shorter by a few picoseconds (a smaller unit load in dcc_buf with more codes of headroom, or a stronger clk_buf first stage) would be the fix once layout gives the real wire loads.
+
+## Ripple-carry table sum missed 500 ps at the slow corner
+In the first run of the logic's OpenROAD flow (asap7, RVT cells, the platform's adder map, slow corner with the 5 % derate, placed with ideal clocks), the table's 8-bit sum in ffe_entry ran through a chain of eight FAx1 cells and arrived at 587.6 ps against a required 491.3 ps, a setup slack of −96.3 ps. The flow now leaves the adder map out (ADDER_MAP_FILE empty), so that ABC maps the sum for the 500 ps target, and lets repair swap cells to LVT. In the next run the worst setup slack after floorplan repair was +8.6 ps with ideal clocks.
+
+## Register read path against the host budgets
+reg_rdata is a combinational read of reg_addr. With 100 ps budgets at the input and the output, the path from reg_addr[2] to reg_rdata[5] arrived at 539.9 ps against 400 ps at the slow corner after placement, a slack of −139.9 ps (first flow run). The output budget now comes from the kit flip-flop's setup time at the slow corner (9 ps in the flow's timing) with wiring, 30 ps, and the input budget from its clock to output (80 to 96 ps), 100 ps.
+
+## Port budgets counted from the clk pin failed after the tree
+With port times counted from the clk pin, the built tree's latency of 185 to 190 ps at the slow corner put dcc1[2] at 414.9 ps against the 275 ps window, a setup slack of −139.9 ps after clock tree synthesis (third flow run). The SDC now counts every port budget from the mean clock arrival at the registers (at_mean_arrival of the sign-off tool's sdc.tcl), and the flow reads it again after the tree and repairs there (SKIP_CTS_REPAIR_TIMING with post_cts.tcl). The repair then ended at +5.5 ps of setup slack and +12.1 ps of hold slack at placement parasitics.
+
+## Comparator input budget
+cmp was first budgeted as the latest cmp_clk at the edge of the d window (275 ps) plus a 100 ps decision, 375 ps after clk. The path from cmp[0] through the chop XNOR to a loop's code register then missed by 40.1 ps at the slow corner after floorplan repair (second flow run). cmp_clk and chop now leave by 150 ps after the registers' clock, and cmp changes by 250 ps.
+
+## Derate read back short of 5 % from two-digit reports
+The first reading of the routed run gave derate_pct = 4.99 against the row's 5, though the SDC sets 5 % early and late. The reports printed arrivals to 0.01 ps, and on the fast corner's earliest clk-to-d path (125 ps) that rounding moved the early ratio to 4.994 %. The corner reports now print four digits, and the four ratios read 4.99997 to 5.00003 % (flow bench, run of commit 67d2caa).
+
+## Lower placement density made detailed routing dearer
+The flow run of commit 67d2caa took 4010 CPU s, 3013 s of it in detailed routing, where pin access took 6 minutes and the first three iterations 12, 17 and 9 minutes (1663, 266 and 134 violations after each). A run at 35 % core utilisation and a placement density of 0.45 in place of 50 % and 0.60, whose detailed router also took the pin access points that global routing had stored (flow bench, slow and fast corners, layout), grew the die from 46.6 to 55.4 µm on a side. Synthesis to the clock tree took 389 CPU s against 359 s, and global routing 425 s against 488 s, 347 s of it in pin access. Timing after global routing was as before, +5.19 ps of setup and +14.90 ps of hold slack against +5.21 and +14.97 ps. But the first detailed routing iteration took 78 s for each tenth of the die against 53 s, since the router's cost grows with the area it covers, and it still held 852 violations at 80 % of the die against 928 in the first run, so the spread did not remove the violations that the next iterations repair across the whole block. The run was stopped 11 minutes into that iteration, and the utilisation and density went back to 50 % and 0.60.
+
+## Pin access searched twice
+Global routing searches the pin access points and stores them in the block, and detailed routing searched them again, 6 minutes each time in the run of commit 67d2caa. A run at the first run's 50 % and 0.60, with the detailed router told to take the stored points (-no_pin_access) and signal routing held to M2 to M5, went straight from the guides to track assignment and routing (flow bench, slow and fast corners, layout). Synthesis to the clock tree took 373 CPU s and global routing 453 s, 384 s of it in pin access. The first detailed routing iteration took 778 CPU s and left 1771 violations, against 726 s and 1663 in the first run, 648 of them end-of-line keep-outs and 394 rechecks on M2. The second iteration stood at 1069 violations after 10.7 minutes at 60 % of the die, against 1061 after 8.8 minutes. The layers above M5 carried almost no wire, and leaving them out made no iteration cheaper. The run was stopped there, before its figures, because a whole run still took about an hour, so the flow keeps the settings of commit 67d2caa. The second search would save about 370 of the 4010 CPU s. The rest of the cost lies in the first three iterations, each of which reroutes nearly the whole die while the violations are spread over it, so a run near 15 CPU minutes needs far fewer violations after the first iteration rather than a lower density.
+
+## RVT cells alone missed setup at the slow corner
+A flow run with ASAP7_USE_VT = RVT and the settings of commit 67d2caa otherwise (flow bench, slow and fast corners, layout) loaded its Liberty in 10 to 11 CPU s a step against 19 s with RVT and LVT beside it, and its pin access had 208 unique instances against 283. But the repair after the clock tree ended at −58.2 ps of setup slack at the slow corner, with 122 endpoints failing and reg_rdata[1] the worst, where the same repair with LVT ended at +5.5 ps. The run was stopped in global routing, and the flow keeps RVT and LVT.
+
+## Cell padding removed most of the pin access search
+The pin access search took 6 to 7 CPU minutes each time it ran in the run of commit 67d2caa, once in global routing and once in detailed routing, for only 283 unique instances. With one site of padding on each side in global and detailed placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1, 50 % utilisation and 0.60 density as before), the search in global routing took 72 CPU s, and 48 to 62 s at 62 % and 0.72 (flow bench runs, layout). No two padded cells abut, so the search no longer combines the access patterns of neighbouring cells. The detailed router now takes the access points that global routing stored (-no_pin_access in DETAILED_ROUTE_ARGS, with the flow's own arguments repeated), so the search runs once. The padded runs' first detailed routing iteration was no cheaper than before, 287 violations at 30 % of the die at 50 % utilisation against 302.
+
+## A smaller die and a layer adjustment left the first routing iteration as dear
+At 65 % utilisation and a density of 0.72 without padding, the die shrank from 46.6 to 41.2 µm on a side, the pin access search took 491 CPU s, and the setup slack after global routing was +3.40 ps. Its first detailed routing iteration kept the same pace for each tenth of the die as the run of commit 67d2caa and was stopped at 40 %. With padding at 62 % and 0.72 (42.1 µm) the iteration reached 60 % after about 8.3 CPU minutes with 649 violations, against 6.4 minutes and 540 violations in the first run, and was stopped. A global routing layer adjustment of 0.60 on M2 and 0.40 on M3 (0.25 elsewhere, placement of commit 67d2caa) gave the same 302 violations at 30 % of the first iteration at the same pace, and was stopped. Global routing had used only 36 % of M2, 27 % of M3 and 8 % of M4, so the block was never congested (flow bench trial runs, layout).
+
+## Power rail vias are not where the router spends its time
+The platform's grid joins the M1 and M2 rails by via arrays, 205,000 cuts in this block, 92 % of the V1 shapes the detailed router checks against. With those arrays deleted from a copy of the globally routed block of commit 67d2caa, the first iteration ran no faster (10 % of the die after 66 s against 53 s, on a more loaded machine). A profile of that iteration put the time in the maze search (isExpandable, search, expand and getCosts) and in building each window's grid graph (memset, initGrids, initEdges, about a sixth), not in design rule checks.
+
+## Routing tracks on the grid of M2 and M3
+The detailed router builds each window's graph from the track lines of all its layers together. The platform's M4 and M5 pitch of 48 nm and M6 and M7 pitch of 64 nm lie off the 36 nm lines of M1 to M3, so they more than double the graph's vertical and horizontal lines. flow/make_tracks.tcl puts M4 on three of the seven M2 lines of each row, M5 on every other M3 line, M6 on two M2 lines of each row and M7 on every third M3 line. It needs override in config.mk, because the platform's config sets MAKE_TRACKS after the design's. With padding, 62 % and 0.72, the first iteration took 585 CPU s and left 2146 violations, against 898 s and 1872 with the platform's tracks and signal routing held to M5 in a run beside it, and 726 s and 1663 in the run of commit 67d2caa. The next iterations took 597, 343, 156 and 17 s (308, 269, 13 and 0 violations), against 1037, 566 and 249 s. The whole run took 2403 CPU s against 4010, with every flow row met (flow bench, slow and fast corners, layout): route_violations 0, derate_pct 5.00, setup slack +12.38 and +83.33 ps and hold slack +12.77 and +15.34 ps at slow and fast. These settings are now the flow's.
+
+## The flow's cost lies in the size of the FFE table
+The 15 CPU minutes planned for a flow run were not reached. With the settings kept, detailed routing still takes 1763 of the 2403 CPU s, and its first iteration alone nearly 10 minutes, because that iteration routes every net of the block and the later ones reroute every window that holds a violation. Synthesis, placement, the tree, global routing and the final steps take another 590 s. None of the settings above cut the first iteration by more than a fifth against the run of commit 67d2caa. The logic is what sets the size. Mapped to generic gates by Yosys module by module, ffe_table with its ffe_entry takes 5224 of the block's 7233 gates (72 %) and 796 of its about 1340 flip-flops. A block of about a third of today's cells would be needed for a run of 15 CPU minutes on this router, which only a smaller table in rtl/ffe_table.sv and rtl/ffe_entry.sv can give.
+
+## Tracks that differ from the kept ones
+Three runs beside the kept one changed one thing each (flow bench, layout, padding at 62 % and 0.72 in all). With the platform's tracks and signal routing held to M5, the whole run took 3408 CPU s, 2745 s of it in detailed routing (898, 935, 651, 242 and 17 s for iterations 0 to 4), with every flow row met (setup slack +10.87 and +82.48 ps, hold slack +12.00 and +14.38 ps at slow and fast). With the kept tracks and signal routing held to M5, iterations 0 to 3 took 568, 594, 330 and 160 s and left 2172, 394, 286 and 7 violations. With the kept tracks and the wrong-way tracks of M1, M3, M5 and M7 also put on the M2 lines, they took 514, 560, 308 and 165 s and left 2204, 392, 312 and 4. Both of those then held one violation through three more iterations, and both were stopped there, since neither was cheaper than the kept settings up to that point.
