@@ -76,7 +76,7 @@ t_rtl is the latest arrival at d[23:0] from the clk pin, through the clock tree,
 | typical | 234.6 | 182.6 | 0 | 182.6 | 47.1 earlier |
 | fast | 161.2 | 128.5 | 3 | 213.8 | 26.3 later |
 
-The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. psel is 1 at the slow corner, 0 at the typical one and 3 at the fast one. The run of commit 67d2caa gave 307.6 ps and psel 0 at the slow corner, 4.9 ps short of a change to phase 1, so t_rtl moves with the placement by enough to change psel there. The lane runs so far assumed t_rtl = 125 ps and psel 3, which the fast corner keeps. The margins do not include clk_mux4's delay, nor the delay of the lane's ck_logic buffer, which the port budgets allow 20 ps for.
+The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. psel is 1 at the slow corner, 0 at the typical one and 3 at the fast one. The run of commit 67d2caa gave 307.6 ps and psel 0 at the slow corner, 4.9 ps short of a change to phase 1, so t_rtl moves with the placement by enough to change psel there. The lane and model benches read t_rtl and psel at their corner from bench/logic_timing.csv, which tools/logic_timing.py writes from this run's figures. The margins do not include clk_mux4's delay, nor the delay of the lane's ck_logic buffer, which the port budgets allow 20 ps for.
 
 ## 5. Layout fault
 

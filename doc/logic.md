@@ -152,7 +152,7 @@ The simulation is zero-delay and functional. Icarus ignores the models' specify 
 
 The testbenches are those of the other benches, unchanged, and only the logic's sources change. The reset test is tb_reset as the logic bench runs it, and the bring-up is tb_model_lane in bring-up mode with tx_model, through the model bench's run_bringup(). Neither reaches into the logic's hierarchy. The stand-in cases of the logic bench do (tb_bringup reads the bring-up sequencer's search start), so they cannot run on the flat netlist and are not run here. Bring-up runs on two parameter files. The first holds the nominal model figures of section 4.1 and ends done, and the second is the synthetic parameter file of the model tests (tests/cases/model_params.txt), whose 50 % input duty puts phases 1 and 3 out of range, so that it ends in fail. The script fails when an output is ever unknown after reset or when any bring-up figure (done, fail, status, flags, bring-up time, word clocks counted, chopped and loaded codes) differs between the RTL and the netlist.
 
-The netlist is that of the flow run of commit 67d2caa, whose figures the logic flow document gives in its section 3 (6628 cells, sha256 f0f90b2dda2dcc5af2c206a49d3002127bb5da0fc91e69eedb00c032605b1566). The RTL has not changed since. The results below are from commit f050d87, and the RTL and the netlist gave the same figures in every row.
+The netlist is that of the flow bench's run of commit 38a48aa, whose figures the logic flow document gives in its section 3 (6602 cells, sha256 bf76ce23fd5400ae4f49af610c8e1244551c697400930ffcab2b8a648fc624dd). The results below are from `make gate-level` at commit 52ff58e, and the RTL and the netlist gave the same figures in every row. The first run, on the netlist of commit 67d2caa (6628 cells), gave the same figures.
 
 | Run | Figure | RTL | Gate level |
 |---|---|---|---|
@@ -164,6 +164,6 @@ The netlist is that of the flow run of commit 67d2caa, whose figures the logic f
 | Synthetic | Bring-up time (word clocks) | 146 | 146 |
 | Synthetic | Codes with chop 0 and loaded, phases 0 to 3 (chop 1 reads 0) | 11, 0, 5, 0 | 11, 0, 5, 0 |
 
-The netlist holds 911 LVT cells of 49 types. Two of these cells are flip-flops with asynchronous set and reset, whose copied model takes its primitives from the kit's RVT file. The whole target took 51.0 CPU seconds on one core, of which the reset test of the netlist takes about 28 and its nominal bring-up about 9.
+The netlist holds 940 LVT cells. Flip-flops with asynchronous set and reset among them take the primitives of their copied model from the kit's RVT file. The whole target took 46.7 CPU seconds on one core, most of it in the reset test of the netlist.
 
-Two faults planted in copies of the netlist were caught. With the input buffers of cmp[1] and cmp[3] swapped, the codes of phases 1 and 3 came out swapped (79 and 78 read 78 and 79), six figures differed and the run failed. With the input of the output buffer of d[5] left open, the reset test counted one unknown bit and the model stopped on an unknown d.
+Two faults planted in copies of the first netlist were caught. With the input buffers of cmp[1] and cmp[3] swapped, the codes of phases 1 and 3 came out swapped (79 and 78 read 78 and 79), six figures differed and the run failed. With the input of the output buffer of d[5] left open, the reset test counted one unknown bit and the model stopped on an unknown d.
