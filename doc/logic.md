@@ -148,7 +148,7 @@ The whole bench takes about 40 CPU seconds, of which the model cases take about 
 
 `make gate-level` runs the routed netlist of the logic (build/flow/results/asap7/tx_logic/base/6_final.v, FLOW_RESULTS in the Makefile) through the reset test and one bring-up on the model in Icarus, and runs the RTL through the same two beside it. The target is not part of `make test` or CI. Its script, bench/gate_level.py, first checks the netlist: one module tx_logic, the ports of the architecture's logic section with their widths, and nothing but ASAP7 RVT and LVT cells. The cells run on the platform's RVT typical behavioural models. The LVT cells have the same function, so the script copies the RVT model of each LVT cell that the netlist uses into the run folder under the LVT name. The kit's files are never copied into the repository.
 
-The simulation is zero-delay and functional. Icarus ignores the models' specify blocks, so every cell switches in zero time, and the run says nothing about timing, which the flow's timing reports cover. Zero delay races only where flip-flops take their clock from different depths of the tree. All 1342 flip-flops of this netlist sit three cells below clk, so none does.
+The simulation is zero-delay and functional. Icarus ignores the models' specify blocks, so every cell switches in zero time, and the run says nothing about timing, which the flow's timing reports cover. Zero delay races only where flip-flops take their clock from different depths of the tree. In the first netlist all 1342 flip-flops sat three cells below clk, so none did, and the present one was not counted again.
 
 The testbenches are those of the other benches, unchanged, and only the logic's sources change. The reset test is tb_reset as the logic bench runs it, and the bring-up is tb_model_lane in bring-up mode with tx_model, through the model bench's run_bringup(). Neither reaches into the logic's hierarchy. The stand-in cases of the logic bench do (tb_bringup reads the bring-up sequencer's search start), so they cannot run on the flat netlist and are not run here. Bring-up runs on two parameter files. The first holds the nominal model figures of section 4.1 and ends done, and the second is the synthetic parameter file of the model tests (tests/cases/model_params.txt), whose 50 % input duty puts phases 1 and 3 out of range, so that it ends in fail. The script fails when an output is ever unknown after reset or when any bring-up figure (done, fail, status, flags, bring-up time, word clocks counted, chopped and loaded codes) differs between the RTL and the netlist.
 
