@@ -83,7 +83,11 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 | `make logic` | The logic bench on its own: the data path, registers and bring-up against the Python reference and on the model, and the reset test |
 | `make model-test` | The real-number model's self-test in Icarus, with the tests of its parameter file, its eye and the model bench |
 | `make dcc-closed-loop` | Outside CI: the model bench at tt, then one bring-up of the four duty loops with the logic inside ngspice around the transistor clock path, senses and comparators (about 100 CPU minutes), compared with the model bench's codes |
-| `make gate-level` | Outside CI: the routed logic netlist from the flow's results on the kit's cell models, zero delay, through the reset test and two bring-ups on the model, each compared with the RTL (about 1 CPU minute) |
+| `make flow` | The logic through the stock OpenROAD flow on asap7 into build/flow, with the flow bench's figures (about 40 CPU minutes) |
+| `make gate-level` | Outside CI, after `make flow`: the routed logic netlist on the kit's cell models, zero delay, through the reset test and two bring-ups on the model, each compared with the RTL (about 1 CPU minute) |
+| `make logic-layout` | Outside CI, after `make flow`: doc/plots/logic_layout.png from the routed GDS |
+| `make crossed-corners`, `make wire-loads` | Outside CI: the block benches at four crossings of the specification's ranges, and every bench with doubled wire loads, into doc/crossed_corners.md and doc/wire_loads.md (about 200 CPU minutes each, JOBS=6 in parallel) |
+| `make plots` | Outside CI: the datasheet's plots from the folders of a sign-off run (PLOT_RUNS, PLOT_COMMIT) |
 
 `make` alone only builds the netlists into build/. CI runs `bash .ci/run`, which calls `make test`.
 
@@ -93,11 +97,12 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | xschem | Leaf cells (xschem) and the ASAP7 device symbols |
 | spice | Hand-written levels above the leaves, the channel and the supply network |
-| bench | Bench decks and commands (lane, channel, retimer, handover, comparator, logic, model and its block runs), the corrector code sweep and the gate-level run of the routed logic |
+| bench | Bench decks and commands (lane, channel, retimer, handover, comparator, dac, dcc, jitter, logic, model and its block runs, flow), the closed-loop run, the gate-level run of the routed logic and the logic's timing table |
 | rtl | Transmit logic (SystemVerilog): data path, registers, bring-up and duty loops |
 | model | Real-number model of the lane (SystemVerilog) |
 | tb | SystemVerilog testbenches of the logic, alone and on the model, and of the model |
-| tools | Netlisting with wire loads, kit cell copies, stimulus, measurements and the model's parameter file and eye |
+| flow | The logic's OpenROAD flow: script, settings, SDC, post-tree repair and the corner reports |
+| tools | Netlisting with wire loads, kit cell copies, stimulus, measurements, the model's parameter file and eye, the level-map trim, mismatch, the logic's timing table, corner runs, plots and the results table |
 | tests | Unit tests, with their inputs in tests/cases |
 | signoff | Sign-off configuration, the copy of the locked limits and the pending list |
 | doc | Datasheet, model description, design review table, design notes and plots |

@@ -207,7 +207,35 @@ ASAP7 has no analog layout here, so doubled wire loads stand in for it. `make wi
 
 The lane's operating point converged at every corner with the doubled load, and the lane carried its 338 bits with no error at each. The DAC rows did not move, because the dac bench reads its levels from operating points. The jitter row is the one that fails only at 2x: the falling edges, which close the windows through the corrector's switched loads, carry all of the added jitter, and the doubled load lengthens that path at ss from 136.6 to 139.9 ps at the same code, so the edge moves further with the supply (design notes, "Jitter past its row at ss with doubled wire loads"). The jitter bench first aborted at tt with the doubled load, on a switched-off corrector load with no DC path, and now runs with a 1 TΩ shunt on every node, which left its ss figure at 7.957 ps.
 
-## 13. Results
+## 13. Logic implementation
+
+The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. The table gives the bench's run of commit 38a48aa, on one thread while other jobs loaded the machine.
+
+| Figure | Value | Specification |
+|---|---|---|
+| Violations after detailed routing | 0 | 0 |
+| Derate read back from the routed timing (%) | 5.00 | at least 5 |
+| Setup / hold slack at the slow corner (ps) | 12.38 / 12.77 | at least 0 |
+| Setup / hold slack at the fast corner (ps) | 83.33 / 15.34 | at least 0 |
+| Cells, without fill and taps | 6602 | |
+| Core area (µm²) | 1599 | |
+| CPU seconds | 2403 | |
+
+![Routed logic](plots/logic_layout.png)
+
+The logic's outputs change t_rtl after ck0. The flow gives it at the slow and fast corners, and the routed block timed again with the typical Liberty gives it at the typical one. psel is the phase whose rising edge lies nearest the middle of the 500 ps data window that starts at t_rtl, and the margin is the time from that edge to the nearer end of the window. tools/logic_timing.py writes the table below into bench/logic_timing.csv, and the lane and model benches take psel and the data time at their corner from it.
+
+| Lane corner | Flow corner | t_rtl (ps) | Earliest change (ps) | psel | Margin (ps) |
+|---|---|---|---|---|---|
+| ss | slow | 348.4 | 267.0 | 1 | 142.0 |
+| tt | typical | 234.6 | 182.6 | 0 | 182.6 |
+| ff | fast | 161.2 | 128.5 | 3 | 213.8 |
+
+The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its fast corner (0.77 V, 25 °C) above the lane's ff supply, so the table is pessimistic at both ends. The psel at the slow corner sits 35.9 ps from a change to phase 0, and a run with the flow's earlier settings gave 307.6 ps there and psel 0, so psel can move with the placement. The retimer bench checks all four values of psel at every corner with the data in the middle of its window.
+
+`make gate-level` simulates the routed netlist of that run in Icarus on the platform's cell models, zero delay, beside the RTL (doc/logic.md, section 5). At commit 52ff58e the reset test left no unknown output bit, and bring-up on the model ended done in 273 word clocks with codes 82, 79, 83 and 78 on the nominal figures and in fail with the expected flags on a parameter file that no loop can trim, the same as the RTL in every figure.
+
+## 14. Results
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
@@ -250,6 +278,6 @@ A lane run simulates 25.2 ns with KLU, from an operating point that a separate r
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row stays in signoff/pending with its best figure.
 
-## 14. Not built yet
+## 15. Not built yet
 
 The logic's OpenROAD flow with psel from its timing and the layout fault, and the rerun of every row with doubled wire loads are not built into this release. Their rows and items are in signoff/pending with the reason for each, and so is the handover row, which is out of reach (section 12). Every lane and model run still assumes t_rtl = 125 ps and psel 3.
