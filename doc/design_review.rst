@@ -114,10 +114,13 @@ has a row in signoff/pending.
      - medium
      - One window is open at t = 0, the first 8 ns are not compared, and the
        run lasts 224 symbols.
-     - The lane bench prints bits_compared (318 at every corner) and
-       eye_width_change_ui, the change of eye width when 40 more symbols are
-       dropped: 0.000, 0.000 and 0.019 UI at tt, ss and ff (commit 78a6a5e).
-       The ff figure is above the 0.01 UI the finding asked for and is open.
+     - The lane bench prints bits_compared and eye_width_change_ui, the
+       change of eye width when 40 more symbols are dropped. The first lane
+       gave 0.000, 0.000 and 0.019 UI at tt, ss and ff (commit 78a6a5e),
+       which DR-16 showed to be a window shorter than a PRBS7 period. The
+       lane now starts from an operating point with the DAC current flowing,
+       skips 4 ns and compares 338 bits; the change is in the datasheet's
+       results section.
    * - DR-9
      - Two wording slips in the timing section of the plan.
      - low
@@ -146,7 +149,7 @@ Two more cases were found by reading the plan and the specification.
      - The UI-width spread is taken over the measured widths together with
        the ideal 125 ps.
      - measure.ui_spread and its test with four 100 ps windows reading 25 ps.
-       The dcc bench, which must use the same definition, is not built yet.
+       The dcc bench takes its worst seed's spread with the same function.
    * - R2-2
      - If the comparator restores the chop polarity itself and the logic
        inverts the chopped decision again, the second search runs the wrong
@@ -226,7 +229,8 @@ no part in them.
        vdd/2 must be held at 125 ps with the overlap first.
      - Handover bench (project row handover_dip, at most 10 mV): 31.6, 25.6
        and 40.4 mV at tt, ss and ff with the lane's pulse generator. The row
-       is in signoff/pending.
+       is in signoff/pending and marked out of reach with the records of its
+       attempts (design notes 37, 43 to 47, 51 and 53).
    * - DR-16
      - Dropping 40 more symbols of a 159-symbol window leaves less than a
        PRBS7 period, so the settling check measures missing patterns.
