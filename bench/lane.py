@@ -38,8 +38,13 @@ SETTLE_OFFSET  = 40               # symbols between the two settling windows, at
 MARKER         = "lane_run_done"
 OP_MARKER      = "lane_op_done"
 STATE_FILE     = "lane_state.spice"
+STIMULUS_FILE  = "lane_stimulus.spice"
+OP_STIMULUS    = "lane_op_stimulus.spice"
+RESET_PSEL     = 3                # the psel register's reset value
 FREE_NODES     = ("xch.", "xsup.", "txp", "txn", "rxp", "rxn", "vddl", "vsrc",
-                  "vdda", "vdds", "vddc", "vddm")
+                  "vdda", "vdds", "vddc", "vddm", "psel0", "psel1",
+                  "xlane.xclocks.xmux.", "xlane.xclocks.selraw", "xlane.xclocks.xbufs.",
+                  "xlane.cksel")
 DOMAINS        = ("dac", "slices", "clock", "sense")      # the lane's supply pins, in lane.dat
 
 
@@ -128,6 +133,12 @@ def operating_point_deck(text):
     lane, so the operating point comes from this separate run, and the
     transient holds it by .ic through its own. The run keeps the default
     tolerance, because every later step starts from its result.
+
+    The run takes psel at its reset value, as at power-up before the logic
+    writes the trained value. With psel 1 at ss, whose phase is low at
+    t = 0, source stepping failed. The clock multiplexer and cksel are left
+    free in the state, so the transient's own operating point sets them
+    from the trained psel.
     """
     lines = []
     continuing_save = False
@@ -138,6 +149,8 @@ def operating_point_deck(text):
         continuing_save = word == ".save"
         if word == ".save" or (word == ".include" and line.split()[-1] == STATE_FILE):
             continue
+        if word == ".include" and line.split()[-1] == STIMULUS_FILE:
+            line = f".include {OP_STIMULUS}"
         if word == ".options":
             line = re.sub(r"\s+(klu|reltol=\S+)(?=\s|$)", "", line, flags=re.IGNORECASE)
         elif word == ".tran":
@@ -276,8 +289,10 @@ def main():
     frames, bits, symbols = logic_frames(env, training, cycles)
 
     write_netlists(env, workdir / "lane_netlists.spice")
-    (workdir / "lane_stimulus.spice").write_text(stimulus_text(frames, dcc, training.psel,
-                                                                       timing.t_rtl, vdd, stop))
+    (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, training.psel,
+                                                       timing.t_rtl, vdd, stop))
+    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, dcc, RESET_PSEL,
+                                                     timing.t_rtl, vdd, stop))
     run_operating_point(workdir)
     run_ngspice(DECK, workdir, MARKER)
     figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)
