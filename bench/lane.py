@@ -36,6 +36,8 @@ CURSOR_DECK    = ROOT / "bench" / "cursors.sp"
 SKIP_TIME      = 4e-9             # channel still far from its data before this
 SETTLE_OFFSET  = 40               # symbols between the two settling windows, at least
 MARKER         = "lane_run_done"
+FINE_DECK      = "lane_fine.sp"
+FINE_STEP      = "1.5p"           # largest step of the second run after an abort
 OP_MARKER      = "lane_op_done"
 STATE_FILE     = "lane_state.spice"
 STIMULUS_FILE  = "lane_stimulus.spice"
@@ -123,6 +125,40 @@ def stimulus_text(frames, dcc, psel, t_rtl, vdd, stop):
         for bit in range(7):
             lines.append(f"Vdcc{phase}_{bit} dcc{phase}_{bit} 0 {vdd * ((dcc[phase] >> bit) & 1)}")
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- transient
+def fine_deck(text, step=FINE_STEP):
+    """lane.sp with a smaller largest step on its one .tran line."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
+    if len(found) != 1 or len(lines[found[0]].split()) != 5:
+        raise BenchError("the lane deck needs one .tran line with a largest step")
+    words = lines[found[0]].split()
+    lines[found[0]] = " ".join(words[:4] + [step])
+    return "\n".join(lines) + "\n"
+
+
+def run_transient(workdir):
+    """The lane's transient at its 2 ps step, or once more at FINE_STEP after an abort.
+
+    KLU at a 2 ps step met singular matrices and aborted at ff 136 ps into
+    the run, where the data's first edges pass the first retimes, once t_rtl
+    moved from 125 to 161 ps. The same deck ran at 1.5 ps.
+    """
+    try:
+        run_ngspice(DECK, workdir, MARKER)
+        return 2.0
+    except BenchError:
+        log = Path(workdir) / f"{DECK.stem}.log"
+        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+            raise
+    print(f"lane.py: the transient aborted at a largest step of 2 ps, again at {FINE_STEP}s",
+          file=sys.stderr)
+    deck = Path(workdir) / FINE_DECK
+    deck.write_text(fine_deck(DECK.read_text()))
+    run_ngspice(deck, workdir, MARKER)
+    return float(FINE_STEP.rstrip("p"))
 
 
 # ---------------------------------------------------------------- operating point
@@ -294,8 +330,9 @@ def main():
     (workdir / OP_STIMULUS).write_text(stimulus_text(frames, dcc, RESET_PSEL,
                                                      timing.t_rtl, vdd, stop))
     run_operating_point(workdir)
-    run_ngspice(DECK, workdir, MARKER)
+    max_step = run_transient(workdir)
     figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)
+    figures["max_step_ps"] = f"{max_step:g}"
 
     lane_height = float(figures["eye_height_mv"])
     model_height = training.eye["height_min"] * 1e3

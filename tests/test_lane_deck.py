@@ -65,3 +65,17 @@ def test_state_holds_lane_nodes_only():
 def test_state_without_lane_nodes_fails():
     with pytest.raises(benchdeck.BenchError):
         lane.state_text({"vddl": 0.7, "rxp": 0.0}, set())
+
+
+def test_fine_deck_changes_only_the_largest_step():
+    fine = lane.fine_deck(DECK_TEXT, "1.5p")
+    tran = [line for line in fine.splitlines() if line.lower().startswith(".tran")]
+    assert tran == [".tran 1p 25.2n 0 1.5p"]
+    assert len(fine.splitlines()) == len(DECK_TEXT.splitlines())
+
+
+def test_fine_deck_without_one_tran_line_fails():
+    with pytest.raises(benchdeck.BenchError):
+        lane.fine_deck(DECK_TEXT.replace(".tran 1p 25.2n 0 2p", ".tran 1p 25.2n"))
+    with pytest.raises(benchdeck.BenchError):
+        lane.fine_deck(DECK_TEXT + "\n.tran 1p 1n 0 2p\n")
