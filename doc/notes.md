@@ -362,3 +362,9 @@ The 15 CPU minutes planned for a flow run were not reached. With the settings ke
 
 ## Tracks that differ from the kept ones
 Three runs beside the kept one changed one thing each (flow bench, layout, padding at 62 % and 0.72 in all). With the platform's tracks and signal routing held to M5, the whole run took 3408 CPU s, 2745 s of it in detailed routing (898, 935, 651, 242 and 17 s for iterations 0 to 4), with every flow row met (setup slack +10.87 and +82.48 ps, hold slack +12.00 and +14.38 ps at slow and fast). With the kept tracks and signal routing held to M5, iterations 0 to 3 took 568, 594, 330 and 160 s and left 2172, 394, 286 and 7 violations. With the kept tracks and the wrong-way tracks of M1, M3, M5 and M7 also put on the M2 lines, they took 514, 560, 308 and 165 s and left 2204, 392, 312 and 4. Both of those then held one violation through three more iterations, and both were stopped there, since neither was cheaper than the kept settings up to that point.
+
+## Lane operating point failed with psel 1 at ss
+With psel and the data time taken from the routed logic's timing, the lane at ss runs on psel 1 and t_rtl = 348.4 ps. Its operating-point run stopped with "source stepping failed" and then "transient op failed, timestep too small" at the package node of the supply network (lane bench, ss, commit 52ff58e, schematic). Phase 1 is low at t = 0, so the first retimes sit with their clock low, and psel 0 and 3, whose phases are high at t = 0, had always converged. The operating-point run now takes psel at its reset value of 3, as the lane is at power-up before the logic writes the trained value, and the clock multiplexer, its buffer and cksel are left out of the held state, so that the transient's own operating point sets them from the trained psel. The operating point then converged at ss in 69 s.
+
+## Lane transient aborted at ff after t_rtl moved
+At ff the lane's transient at a 2 ps largest step met singular matrices at a pulse generator and a retimed data node and aborted 136 ps into the run ("timestep too small" at the package node), once the data's first change moved from 65 to 101 ps with t_rtl at 161.2 ps (lane bench, ff, commit 52ff58e, schematic). Copies of that deck cut to 0.6 ns showed the cause is the data time alone: the same state with the supply meters replaced by resistors aborted at the same instant, a reltol of 1e-3 did too, and the run with the data shifted back to 125 ps, or at a largest step of 1.5 ps, passed. The lane bench now runs the transient again at 1.5 ps when the 2 ps run aborts, and prints the step that it used (max_step_ps). That costs the ff corner about a third more CPU time.
