@@ -174,7 +174,7 @@ The figures are from the jitter bench on the schematic at commit 7a30325, each c
 
 ## 11. Crossed corners
 
-The locked corners pair slow process with high temperature and low supply, and fast process with low temperature and high supply. `make crossed-corners` (tools/corner_runs.py) runs the short block benches once at four crossings that the specification's ranges also allow: slow process at 0 °C (ss_cold), fast process at 105 °C and 0.665 V (ff_hot_low), slow process with resistors and capacitors low (ss_passive_lo), and fast process with them high (ff_passive_hi). The comparator, handover, dac, retimer, model and jitter benches were run at each, from commit 65541be on the schematic. The dcc and lane benches were not run there. doc/crossed_corners.md holds every row.
+The locked corners pair slow process with high temperature and low supply, and fast process with low temperature and high supply. `make crossed-corners` (tools/corner_runs.py) runs the short block benches once at four crossings that the specification's ranges also allow: slow process at 0 °C (ss_cold), fast process at 105 °C and 0.665 V (ff_hot_low), slow process with resistors and capacitors low (ss_passive_lo), and fast process with them high (ff_passive_hi). The comparator, handover, dac, retimer, model and jitter benches were run at each, from commit 65541be on the schematic. The dcc bench was run at the same four crossings later, at commit a4c0876 (doc/crossed_corners_dcc.md). The lane, which is not a block bench, was not run there. doc/crossed_corners.md holds every other row.
 
 | Bench, row | ss_cold | ff_hot_low | ss_passive_lo | ff_passive_hi | Specification |
 |---|---|---|---|---|---|
@@ -186,6 +186,7 @@ The locked corners pair slow process with high temperature and low supply, and f
 | model, bring-up (word clocks) | 273 | 273 | 273 | 273 | at most 4096 |
 | model, eye at 1e-12, estimate (mV) | 25.61 | 22.07 | 21.27 | 27.17 | at least 10 |
 | jitter, added peak-to-peak (ps) | 7.51 | 6.28 | 7.89 | 3.64 | at most 8 |
+| dcc, UI-width spread, worst of 10 seeds (ps) | 6.148 | 4.764 | 6.438 | 3.818 | at most 8 |
 | handover, largest near-end dip (mV) | 29.49 | 29.22 | 38.03 | 19.80 | at most 10 (not met) |
 
 Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 12 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives.
@@ -237,47 +238,89 @@ The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its
 
 ## 14. Results
 
-![Far-end eye at tt](plots/eye_tt.png)
-
-Every figure below is from the schematic, or from the real-number model where the bench is model, in the fresh-clone run of `.ci/run` at commit 50078e1 (SIGNOFF OPEN: every failed item on the pending list; 209.1 CPU minutes). The lane carries PRBS7 on the codes, taps and level map that the logic found on the model at its corner. A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
+Every figure below is from the fresh-clone run of `.ci/run` at commit fe62757 (SIGNOFF OPEN, the one failed row on the pending list, 258.2 CPU minutes), from the schematic, or from the real-number model where the bench is model. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from that run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.54 | 40.22 | 35.26 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.627 | 0.630 | 0.560 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 2.23 | 2.33 | 1.42 | at most 8 |
+| Smallest far-end eye height (mV) | lane | 38.78 | 40.04 | 35.33 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.627 | 0.628 | 0.559 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 1.524 | 2.107 | 1.443 | at most 8 |
 | Energy, retimer to pad (pJ/b) | lane | 0.494 | 0.451 | 0.573 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 1.67 | 0.96 | 0.03 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0023 | −0.0008 | 0.0004 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.05 | 2.67 | 7.16 | reported |
+| Model against transistors on the eye height (%) | lane | 1.03 | 1.12 | 0.21 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0031 | -0.0034 | -0.0001 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.144 | 2.103 | 7.151 | reported |
+| psel and t_rtl (ps) of the lane run | lane | 0, 234.60 | 1, 348.35 | 3, 161.17 | from the flow |
+| Largest time step of the lane run (ps) | lane | 2.000 | 2.000 | 1.500 | |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
-| UI-width spread, worst of 10 seeds (ps) | dcc | 4.754 | 6.125 | 3.929 | at most 8 |
-| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.296 | 7.947 | 3.611 | at most 8 |
+| UI-width spread, worst of 10 seeds (ps) | dcc | 4.768 | 6.149 | 3.912 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.337 | 7.957 | 3.566 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
 | Corrector codes found by the logic on the model | model | 83 | 76 | 89 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
-| FFE taps chosen on the model (pre, main, post) | model | −1, 101, −26 | −1, 101, −26 | −2, 105, −21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.18 | 40.61 | 35.27 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.35 | 25.61 | 19.88 | at least 10 (stretch) |
+| FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -1, 101, -26 | -2, 105, -21 | reported |
+| Model's smallest far-end eye height (mV) | model | 39.18 | 40.49 | 35.26 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.34 | 25.49 | 19.87 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
 | Worst setup / hold slack into the second retime (ps) | retimer | 101.9 / 8.6 | 95.6 / 8.9 | 105.4 / 7.4 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
 | Largest near-end dip at a handover, code 31 (mV) | handover | 31.62 | 25.60 | 40.43 | at most 10 (project row, out of reach) |
+| Routing violations / derate (%) | flow | 0 / 5.00 | | | 0 / at least 5 |
+| Setup / hold slack, slow and fast (ps) | flow | 12.38 / 12.77, 83.33 / 15.34 | | | at least 0 |
 | Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
 | Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
 | Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
-| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
-| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
+| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 | | | 7.8 to 8.2 |
+| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 | | | at most 5 |
 
-The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three planted faults were each caught in the same run: the corrector at half its loads reads 8192 word clocks of bring-up, the chopped decision left uninverted fails the logic bench, and the weight-2 slice at weight 4 fails the de-emphasis row. The jitter bench has since moved to a largest step of 2 ps (design notes, entry 71). The fresh-clone run at commit 54695fd, with that step, gave 5.337, 7.957 and 3.566 ps of added jitter at tt, ss and ff, every other lane and block figure as above, SIGNOFF OPEN with the three faults caught, in 200.8 CPU minutes, 0.8 above the plan's 200 with other runs sharing the machine.
+The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that run in CI were each caught in the same run: the corrector at half its loads reads 8192 word clocks of bring-up, the chopped decision left uninverted fails the logic bench, and the weight-2 slice at weight 4 fails the de-emphasis row. The layout fault runs at a release only (section 15).
 
-A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 169 symbols (338 bits) that reach the far end after the first 4 ns. It first repeats the model bench's steps at its corner, and then drives the transistor lane with the logic's own d[23:0] from an Icarus run with the PRBS7 source, the corrector codes, level map and FFE taps that the logic found on the model, and psel 3 for the assumed t_rtl of 125 ps. The run costs about 0.44 of a run at a largest step of 1 ps, with the eye within 0.12 mV and 0.001 UI of it at tt and ss (design notes, entries 60 to 65). The level map of span 27 lowers the eye by about 8 % against the reset map of span 30.
+![Far-end eye at tt](plots/eye_tt.png)
+![Far-end eye at ss](plots/eye_ss.png)
+![Far-end eye at ff](plots/eye_ff.png)
 
-The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives 31.6, 25.6 and 40.4 mV at tt, ss and ff with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row stays in signoff/pending with its best figure.
+The model's margin scan below gives its smallest eye against the sampling phase at each corner, with the 1e-12 estimate, and the training trace gives the four corrector codes against word clocks during bring-up on the model at tt.
 
-## 15. Not built yet
+![Margin scan on the model](plots/bathtub.png)
+![Training trace on the model at tt](plots/training.png)
+![RLM of the mismatch seeds](plots/dac_rlm.png)
 
-The logic's OpenROAD flow with psel from its timing and the layout fault, and the rerun of every row with doubled wire loads are not built into this release. Their rows and items are in signoff/pending with the reason for each, and so is the handover row, which is out of reach (section 12). Every lane and model run still assumes t_rtl = 125 ps and psel 3.
+The lane run splits its energy by supply pin (section 3), each pin's current times the die voltage, averaged after the 4 ns skip. The split below is from the same run.
+
+| Energy (pJ/b) | tt | ss | ff |
+|---|---|---|---|
+| DAC: terminations, tails and bias (vdda) | 0.351 | 0.329 | 0.378 |
+| Retimers, pulse generators and switch drivers (vdds) | 0.049 | 0.046 | 0.063 |
+| Clock path with the correctors (vddc) | 0.090 | 0.073 | 0.127 |
+| Duty senses and comparators (vddm) | 0.003 | 0.002 | 0.003 |
+| Whole lane at the supply source, the row's figure | 0.494 | 0.451 | 0.573 |
+
+The split sums to slightly less than the row's figure, which is taken at the source and includes the supply network's loss.
+
+Each bench prints its own CPU seconds. The run's figures are below, in CPU seconds.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| lane, with its model steps | 1970 | 2004 | 2559 |
+| dcc | 584 | 545 | 701 |
+| retimer | 437 | 397 | 509 |
+| jitter | 328 | 317 | 362 |
+| model | 177 | 172 | 180 |
+| dac | 90 | 144 | 94 |
+| comparator | 62 | 51 | 59 |
+| handover | 70 | 65 | 62 |
+| flow (no corners) | 2594 | | |
+| logic (no corners) | 54 | | |
+
+The benches took 243.2 CPU minutes and the whole run, with the faults, the unit tests and the set-up, 258.2, in 83 minutes of wall time. A release check ran on the same machine for the whole of it, so every figure is inflated by the shared cores, by about 15 % where the same bench ran alone earlier (the model bench took 148 to 157 CPU s a corner in a less loaded run at commit 52ff58e and 172 to 181 here). Even so the run is over the plan's budget of 200 CPU minutes. The lane is 109 CPU minutes of it: at ff its transient aborted at a 2 ps step and ran again at 1.5 ps (design notes, "Lane transient aborted at ff after t_rtl moved"), and the flow bench is 43. The budget's open items are the lane's cost a bit (0.44 of the 1 ps run after the attempts in design notes 48, 52 and 60 to 65) and the logic's size, since the FFE table and its datapath are about 70 % of the routed cells and set the detailed router's time (doc/flow.md).
+
+The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives the figures above with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
+
+## 15. Release check
+
+@@RELEASE@@
+
+signoff/pending holds one row, handover_dip, out of reach as section 14 says, with its best figures of 31.6, 25.6 and 40.4 mV at tt, ss and ff (handover bench, schematic). The layout fault (the early derate left out of the SDC) reruns the whole flow, about 40 CPU minutes, so it runs with `--release` only, and the release check above ran it.
+
