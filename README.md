@@ -29,48 +29,48 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 ## 2. Results
 
-The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model figures are from the real-number model, and its 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
+The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout, or from the real-number model where the bench is model. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model's 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
 
-The figures come from the fresh-clone run of `.ci/run` at commit 50078e1, which ended SIGNOFF OPEN (every failed item is on the pending list) in 209.1 CPU minutes. The run at commit 54695fd, with the jitter bench at a 2 ps step (5.337, 7.957 and 3.566 ps), ended the same way in 200.8 CPU minutes. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner.
+The figures come from the fresh-clone run of `.ci/run` at commit fe62757, which ended SIGNOFF OPEN (the one failed row, handover_dip, is on the pending list as out of reach) in 258.2 CPU minutes. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic. doc/datasheet.md gives every block, the trim, the duty correction, the jitter, the crossed corners, the doubled wire loads, the logic's flow, the energy split and the release check, and doc/results.md every row of the configuration.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.54 | 40.22 | 35.26 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.627 | 0.630 | 0.560 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 2.23 | 2.33 | 1.42 | at most 8 |
+| Smallest far-end eye height (mV) | lane | 38.78 | 40.04 | 35.33 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.627 | 0.628 | 0.559 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 1.524 | 2.107 | 1.443 | at most 8 |
 | Energy, retimer to pad (pJ/b) | lane | 0.494 | 0.451 | 0.573 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 1.67 | 0.96 | 0.03 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0023 | −0.0008 | 0.0004 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.05 | 2.67 | 7.16 | reported |
+| Model against transistors on the eye height (%) | lane | 1.03 | 1.12 | 0.21 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0031 | -0.0034 | -0.0001 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.144 | 2.103 | 7.151 | reported |
+| psel and t_rtl (ps) of the lane run | lane | 0, 234.60 | 1, 348.35 | 3, 161.17 | from the flow |
+| Largest time step of the lane run (ps) | lane | 2.000 | 2.000 | 1.500 | |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
-| UI-width spread, worst of 10 seeds (ps) | dcc | 4.754 | 6.125 | 3.929 | at most 8 |
-| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.296 | 7.947 | 3.611 | at most 8 |
+| UI-width spread, worst of 10 seeds (ps) | dcc | 4.768 | 6.149 | 3.912 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.337 | 7.957 | 3.566 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
 | Corrector codes found by the logic on the model | model | 83 | 76 | 89 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
-| FFE taps chosen on the model (pre, main, post) | model | −1, 101, −26 | −1, 101, −26 | −2, 105, −21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.18 | 40.61 | 35.27 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.35 | 25.61 | 19.88 | at least 10 (stretch) |
+| FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -1, 101, -26 | -2, 105, -21 | reported |
+| Model's smallest far-end eye height (mV) | model | 39.18 | 40.49 | 35.26 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.34 | 25.49 | 19.87 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
 | Worst setup / hold slack into the second retime (ps) | retimer | 101.9 / 8.6 | 95.6 / 8.9 | 105.4 / 7.4 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
 | Largest near-end dip at a handover, code 31 (mV) | handover | 31.62 | 25.60 | 40.43 | at most 10 (project row, out of reach) |
+| Routing violations / derate (%) | flow | 0 / 5.00 | | | 0 / at least 5 |
+| Setup / hold slack, slow and fast (ps) | flow | 12.38 / 12.77, 83.33 / 15.34 | | | at least 0 |
 | Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
 | Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
 | Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
-| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.00 | | | 7.8 to 8.2 |
-| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.047 | | | at most 5 |
-
-A lane run simulates 25.2 ns with KLU, from an operating point that a separate run with the default solver finds, and compares the 169 symbols (338 bits) that reach the far end after the first 4 ns. The handover row is out of reach in this DAC (doc/datasheet.md, section 12). The datasheet also gives the DAC trim, the duty correction with mismatch, the jitter and the crossed corners.
-
-Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending.
+| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 | | | 7.8 to 8.2 |
+| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 | | | at most 5 |
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. A lane run costs about 27 CPU minutes a corner with its model steps on this machine, the dcc bench about 10, the jitter bench about 5, the retimer bench about 6, the model bench about 4 and the dac bench about 2.
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. In the run above, on a machine shared with a release check, a lane run cost 33 to 43 CPU minutes a corner with its model steps, the flow bench 43, the dcc bench 9 to 12, the retimer bench 7 to 9, the jitter bench 5 to 6, the model bench 3 and the dac bench 2. The whole run is over the plan's budget of 200 CPU minutes (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`.
 
 ## 4. Use
 
