@@ -320,7 +320,7 @@ The near-end output dips at each window handover, because both switch gates of a
 
 ## 15. Release check
 
-@@RELEASE@@
+`signoff run signoff/lane.toml --release` was started on a fresh clone of commit fe62757, with an empty HOME, beside the CI run of section 14. Its benches and the three faults of CI had finished, and it was rerunning the whole flow for the layout fault, when this datasheet was written, so its last line is not recorded here. The layout fault has so far been checked only on the routed block of the flow run at commit 38a48aa, with the patch applied and the final report step and the flow bench's reading run again: derate_pct read 0.00, so the row flow_derate fails (doc/flow.md).
 
-signoff/pending holds one row, handover_dip, out of reach as section 14 says, with its best figures of 31.6, 25.6 and 40.4 mV at tt, ss and ff (handover bench, schematic). The layout fault (the early derate left out of the SDC) reruns the whole flow, about 40 CPU minutes, so it runs with `--release` only, and the release check above ran it.
+signoff/pending holds one row, handover_dip, out of reach as section 14 says, with its best figures of 31.6, 25.6 and 40.4 mV at tt, ss and ff (handover bench, schematic). The layout fault (the early derate left out of the SDC) reruns the whole flow, about 40 CPU minutes, so it runs with `--release` only.
 
