@@ -82,7 +82,7 @@ The typical figures come from the routed block timed again with the typical Libe
 
 The planted slip (tests/faults/flow_early_derate.patch) leaves the early derate out of the SDC, so the SDC derates only late delays. The flow bench reads the early derate back from the earliest clk-to-d path with and without the SDC's derates, so the fault must take derate_pct to 0 and fail the row flow_derate, without any figure from the script's own settings.
 
-A whole patched run takes as long as the flow, and it was not run. The check made by hand took a patched copy of the project and a copy of the routed run above, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the flow's final report step and the typical timing again, and read the reports with the flow bench. The bench then gave derate_pct = 0.00 against the row's 5, with route_violations 0. The setup slack at the slow corner rose from 12.38 to 14.93 ps, since the capture clock lost its early derate, and the fast one stayed at 83.33 ps. The hold slacks rose from 12.77 to 23.29 ps at the slow corner and from 15.34 to 20.53 ps at the fast one. So the row fails and no other flow row does. A whole run of the patched flow, which would also repair without the early derate, is still to be made.
+A whole patched run takes as long as the flow, and it was not run. The check that was made took a patched copy of the project and a copy of the routed run above, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the flow's final report step and the typical timing again, and read the reports with the flow bench. The bench then gave derate_pct = 0.00 against the row's 5, with route_violations 0. The setup slack at the slow corner rose from 12.38 to 14.93 ps, since the capture clock lost its early derate, and the fast one stayed at 83.33 ps. The hold slacks rose from 12.77 to 23.29 ps at the slow corner and from 15.34 to 20.53 ps at the fast one. So the row fails and no other flow row does. A whole run of the patched flow, which would also repair without the early derate, is still to be made. The fault has release = true in signoff/lane.toml, so it runs with `signoff run --release` only, because its patched copy reruns the whole flow.
 
 ## 6. Layout
 
