@@ -28,7 +28,8 @@ import model  # noqa: E402
 import stimulus  # noqa: E402
 from benchdeck import (CYCLE, PHASE_START, SOURCE_EDGE, UI,  # noqa: E402
                        BenchError, cpu_seconds, environment, phase_points,
-                       pwl_source, run_ngspice, tran_stop, write_netlists)
+                       pwl_source, run_ngspice, spice_number, tran_stop,
+                       write_netlists)
 
 # ---------------------------------------------------------------- run settings
 DECK           = ROOT / "bench" / "lane.sp"
@@ -139,26 +140,37 @@ def fine_deck(text, step=FINE_STEP):
     return "\n".join(lines) + "\n"
 
 
-def run_transient(workdir):
-    """The lane's transient at its 2 ps step, or once more at FINE_STEP after an abort.
+def largest_step(text):
+    """Largest step (s) on the one .tran line of a deck's text."""
+    lines = [line.split() for line in text.splitlines() if line.lower().startswith(".tran")]
+    if len(lines) != 1 or len(lines[0]) != 5:
+        raise BenchError("the lane deck needs one .tran line with a largest step")
+    return spice_number(lines[0][4])
 
-    KLU at a 2 ps step met singular matrices and aborted at ff 136 ps into
-    the run, where the data's first edges pass the first retimes, once t_rtl
-    moved from 125 to 161 ps. The same deck ran at 1.5 ps.
+
+def run_transient(workdir):
+    """The lane's transient at its deck's step, or once more at FINE_STEP after an abort.
+
+    Returns the largest step (s) of the run that finished. KLU at a 2 ps
+    step met singular matrices and aborted at ff 136 ps into the run, where
+    the data's first edges pass the first retimes, once t_rtl moved from 125
+    to 161 ps. The same deck ran at 1.5 ps.
     """
+    text = DECK.read_text()
     try:
         run_ngspice(DECK, workdir, MARKER)
-        return 2.0
+        return largest_step(text)
     except BenchError:
         log = Path(workdir) / f"{DECK.stem}.log"
         if not (log.is_file() and "timestep too small" in log.read_text().lower()):
             raise
-    print(f"lane.py: the transient aborted at a largest step of 2 ps, again at {FINE_STEP}s",
-          file=sys.stderr)
+    fine = fine_deck(text)
+    print(f"lane.py: the transient aborted at a largest step of {largest_step(text) * 1e12:g} ps, "
+          f"again at {largest_step(fine) * 1e12:g} ps", file=sys.stderr)
     deck = Path(workdir) / FINE_DECK
-    deck.write_text(fine_deck(DECK.read_text()))
+    deck.write_text(fine)
     run_ngspice(deck, workdir, MARKER)
-    return float(FINE_STEP.rstrip("p"))
+    return largest_step(fine)
 
 
 # ---------------------------------------------------------------- operating point
@@ -332,7 +344,7 @@ def main():
     run_operating_point(workdir)
     max_step = run_transient(workdir)
     figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)
-    figures["max_step_ps"] = f"{max_step:g}"
+    figures["max_step_ps"] = f"{max_step * 1e12:g}"
 
     lane_height = float(figures["eye_height_mv"])
     model_height = training.eye["height_min"] * 1e3

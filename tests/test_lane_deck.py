@@ -79,3 +79,10 @@ def test_fine_deck_without_one_tran_line_fails():
         lane.fine_deck(DECK_TEXT.replace(".tran 1p 25.2n 0 2p", ".tran 1p 25.2n"))
     with pytest.raises(benchdeck.BenchError):
         lane.fine_deck(DECK_TEXT + "\n.tran 1p 1n 0 2p\n")
+
+
+def test_largest_step_of_the_deck_and_of_its_fine_copy():
+    assert lane.largest_step(DECK_TEXT) == pytest.approx(2e-12)
+    assert lane.largest_step(lane.fine_deck(DECK_TEXT, "1.5p")) == pytest.approx(1.5e-12)
+    with pytest.raises(benchdeck.BenchError):
+        lane.largest_step(DECK_TEXT.replace(".tran 1p 25.2n 0 2p", ".tran 1p 25.2n"))
