@@ -210,7 +210,7 @@ The lane's operating point converged at every corner with the doubled load, and 
 
 ## 13. Logic implementation
 
-The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. The table gives the bench's run of commit 38a48aa, on one thread while other jobs loaded the machine.
+The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. The table gives the bench's run of commit 38a48aa, on one thread while other jobs loaded the machine, from the routed layout with the flow's own parasitics. The CI run at commit fe62757 gave the same figures in 2594 CPU s.
 
 | Figure | Value | Specification |
 |---|---|---|

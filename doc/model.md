@@ -135,20 +135,19 @@ bringup_word_clocks is the bring-up time when bring-up ends in done with no flag
 
 ### Results
 
-Schematic, `signoff sim signoff/lane.toml model --corner X`, the three corners run side by side on this machine.
+Model on parameters from block runs on the schematic, from the model bench in the fresh-clone run of `.ci/run` at commit fe62757, where a release check shared the machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bringup_word_clocks | 273 | 273 | 273 |
 | Loaded codes (both chopped codes equal) | 83 | 76 | 89 |
-| Corrector code nearest 50 % in the block run | 84 | 76 | 90 |
-| ffe_pre, ffe_main, ffe_post | −1, 105, −22 | −1, 101, −26 | −2, 105, −21 |
-| model_eye_height_mv | 42.47 | 44.23 | 39.73 |
-| model_eye_width_ui | 0.557 | 0.593 | 0.523 |
-| eye_height_1e12_mv | 27.97 | 29.32 | 25.19 |
+| ffe_pre, ffe_main, ffe_post | −1, 101, −26 | −1, 101, −26 | −2, 105, −21 |
+| model_eye_height_mv | 39.18 | 40.49 | 35.26 |
+| model_eye_width_ui | 0.624 | 0.620 | 0.558 |
+| eye_height_1e12_mv | 24.34 | 25.49 | 19.87 |
 | trip_chop0_mv = trip_chop1_mv | 0.097 | 0.059 | 0.145 |
 | sense_tau_ns | 5.243 | 6.292 | 4.052 |
-| cpu_seconds (comparator, Icarus) | 263.0 (33.4, 85.1) | 241.6 (29.8, 83.6) | 272.7 (37.1, 82.3) |
+| cpu_seconds (comparator, Icarus) | 176.7 (21.1, 12.7) | 172.3 (18.6, 12.8) | 180.5 (25.6, 12.1) |
 
 With the planted corrector fault (every switched load at half its size) the corrector's range at code 127 falls to 56.4, 68.3 and 50.4 ps at tt, ss and ff, which leaves code 127 at 48.1, 49.1 and 47.5 % duty. Every loop then ends its first search at code 127 with its flag raised, bring-up ends in fail after 146 word clocks, and the bench prints bringup_word_clocks = 8192 at all three corners.
 

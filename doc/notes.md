@@ -368,3 +368,6 @@ With psel and the data time taken from the routed logic's timing, the lane at ss
 
 ## Lane transient aborted at ff after t_rtl moved
 At ff the lane's transient at a 2 ps largest step met singular matrices at a pulse generator and a retimed data node and aborted 136 ps into the run ("timestep too small" at the package node), once the data's first change moved from 65 to 101 ps with t_rtl at 161.2 ps (lane bench, ff, commit 52ff58e, schematic). Copies of that deck cut to 0.6 ns showed the cause is the data time alone: the same state with the supply meters replaced by resistors aborted at the same instant, a reltol of 1e-3 did too, and the run with the data shifted back to 125 ps, or at a largest step of 1.5 ps, passed. The lane bench now runs the transient again at 1.5 ps when the 2 ps run aborts, and prints the step that it used (max_step_ps). That costs the ff corner about a third more CPU time.
+
+## Corner runs refused by signoff
+The first `make wire-loads` run of this release printed no row for any bench: signoff refuses an --out folder that holds files it did not write, and tools/corner_runs.py had written its commit record there before each run. The record and the log now sit beside signoff's own folder (run/commit, run/sim.log, run/sim/), and every wire-load run was made again.
