@@ -89,12 +89,12 @@ def includes(env):
     return "\n".join(lines)
 
 
-def write_netlists(env, path, kit=True):
+def write_netlists(env, path, kit=True, kit_view="extracted", kit_file="kit_cells.spice"):
     """The netlist includes of a plain deck, with the kit drivers when kit is set."""
     lines = [f"* netlists of {env['corner']}, written by the bench", includes(env)]
     if kit:
-        kitcells.write([CLOCK_DRIVER, DATA_DRIVER], Path(path).parent)
-        lines.append(".include kit_cells.spice")
+        kitcells.write([CLOCK_DRIVER, DATA_DRIVER], Path(path).parent, view=kit_view, name=kit_file)
+        lines.append(f".include {kit_file}")
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 

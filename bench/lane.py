@@ -44,11 +44,21 @@ STATE_FILE     = "lane_state.spice"
 STIMULUS_FILE  = "lane_stimulus.spice"
 OP_STIMULUS    = "lane_op_stimulus.spice"
 RESET_PSEL     = 3                # the psel register's reset value
-FREE_NODES     = ("xch.", "xsup.", "txp", "txn", "rxp", "rxn", "vddl", "vsrc",
+FREE_NODES     = ("xch.", "xsup.", "xdrv_", "txp", "txn", "rxp", "rxn", "vddl", "vsrc",
                   "vdda", "vdds", "vddc", "vddm", "psel0", "psel1",
                   "xlane.xclocks.xmux.", "xlane.xclocks.selraw", "xlane.xclocks.xbufs.",
                   "xlane.cksel")
 DOMAINS        = ("dac", "slices", "clock", "sense")      # the lane's supply pins, in lane.dat
+
+NETLISTS       = "lane_netlists.spice"
+OP_NETLISTS    = "lane_op_netlists.spice"
+
+# The 28 drivers' extracted parasitics held more nodes than the lane itself,
+# so the transient takes them from the kit's schematic netlist. The
+# operating point keeps the extracted cells, with which source stepping
+# converges at every corner. Both have the same fins, so the same DC state,
+# and the drivers' inner nodes are left out of it.
+DRIVER_VIEW    = "schematic"
 
 
 # ---------------------------------------------------------------- channel cursors
@@ -199,6 +209,8 @@ def operating_point_deck(text):
             continue
         if word == ".include" and line.split()[-1] == STIMULUS_FILE:
             line = f".include {OP_STIMULUS}"
+        if word == ".include" and line.split()[-1] == NETLISTS:
+            line = f".include {OP_NETLISTS}"
         if word == ".options":
             line = re.sub(r"\s+(klu|reltol=\S+)(?=\s|$)", "", line, flags=re.IGNORECASE)
         elif word == ".tran":
@@ -218,7 +230,8 @@ def state_text(voltages, held):
 
     The supply network, the pads' outer nodes and the channel are left free,
     because their inductors would fight two held ends, and the nodes that the
-    deck itself holds are left to it.
+    deck itself holds are left to it. The drivers' inner nodes exist only in
+    the extracted cells of the operating-point run.
     """
     lines = ["* operating point of the default solver, written by lane.py"]
     for node, volts in voltages.items():
@@ -336,7 +349,8 @@ def main():
     cycles = math.ceil(stop / CYCLE) + 8
     frames, bits, symbols = logic_frames(env, training, cycles)
 
-    write_netlists(env, workdir / "lane_netlists.spice")
+    write_netlists(env, workdir / NETLISTS, kit_view=DRIVER_VIEW, kit_file="kit_schematic.spice")
+    write_netlists(env, workdir / OP_NETLISTS)
     (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, training.psel,
                                                        timing.t_rtl, vdd, stop))
     (workdir / OP_STIMULUS).write_text(stimulus_text(frames, dcc, RESET_PSEL,

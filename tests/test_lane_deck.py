@@ -41,6 +41,13 @@ def test_operating_point_deck_keeps_the_circuit_and_drops_the_state():
     assert "wrdata" not in text
 
 
+def test_operating_point_deck_takes_the_extracted_drivers():
+    includes = [line.split()[-1] for line in lane.operating_point_deck(DECK_TEXT).splitlines()
+                if line.lower().startswith(".include")]
+    assert includes == [lane.OP_NETLISTS, lane.OP_STIMULUS]
+    assert f".include {lane.NETLISTS}" in DECK_TEXT
+
+
 def test_operating_point_deck_needs_a_tran_line():
     with pytest.raises(benchdeck.BenchError):
         lane.operating_point_deck(DECK_TEXT.replace(".tran", "* tran"))
@@ -56,7 +63,8 @@ def test_held_nodes_of_the_deck():
 def test_state_holds_lane_nodes_only():
     voltages = {"xlane.xslice0.sp0": 0.123456789012345678, "ck0": 0.7, "vddl": 0.699, "vdda": 0.699, "vddm": 0.699,
                 "xsup.vpkg": 0.6995, "xch.xpkgp.s1a": 0.01, "rxp": 0.02, "txn": 0.3,
-                "n.xlane.xslice0.xcomp0.np4#t": 0.0, "xlane.xslice0.dt0": 0.0}
+                "n.xlane.xslice0.xcomp0.np4#t": 0.0, "xlane.xslice0.dt0": 0.0,
+                "xdrv_d9.n_a_1": 0.7, "xdrv_ph0.x_pm_invx4_asap7_75t_r%y.3": 0.0}
     lines = lane.state_text(voltages, {"xlane.xslice0.dt0"}).splitlines()
     held = [line for line in lines if line.startswith(".ic")]
     assert held == [".ic v(xlane.xslice0.sp0)=0.1234567890123457", ".ic v(ck0)=0.7"]

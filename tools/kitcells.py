@@ -2,11 +2,15 @@
 # ----------------------------------------------------------------------------
 # kitcells.py  Run-time copies of ASAP7 standard cells for ngspice
 # ----------------------------------------------------------------------------
-"""Copy kit cells out of the ASAP7 extracted netlists for one ngspice run.
+"""Copy kit cells out of the ASAP7 netlists for one ngspice run.
 
 The kit names its FinFETs M..., which ngspice's OSDI devices do not accept,
 so each is renamed N... and its W and layout positions are dropped. The copy
 goes to the run folder and never into the repository.
+
+A cell comes from the extracted netlist, with its parasitic subcircuits, or
+from the schematic netlist with its ports in the extracted cell's order, so
+that one instance line serves both.
 """
 
 import os
@@ -14,18 +18,21 @@ import re
 import sys
 from pathlib import Path
 
-FLAVOURS = {"R": "asap7sc7p5t_28_R.sp", "L": "asap7sc7p5t_28_L.sp", "SL": "asap7sc7p5t_28_SL.sp"}
+FLAVOURS = {"R": "asap7sc7p5t_28_R", "L": "asap7sc7p5t_28_L", "SL": "asap7sc7p5t_28_SL"}
+VIEWS    = {"extracted": ".sp", "schematic": ".cdl"}
 
 
 class KitCellError(Exception):
     pass
 
 
-def kit_netlist(flavour):
+def kit_netlist(flavour, view="extracted"):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitCellError("PDK_ROOT is not set")
-    path = Path(root) / "asap7" / "netlist" / FLAVOURS[flavour]
+    if view not in VIEWS:
+        raise KitCellError(f"unknown kit netlist view {view}")
+    path = Path(root) / "asap7" / "netlist" / (FLAVOURS[flavour] + VIEWS[view])
     if not path.is_file():
         raise KitCellError(f"missing kit netlist {path}")
     return path
@@ -57,17 +64,38 @@ def _clean(line):
     return line
 
 
-def extract(cells, flavour="R"):
-    """SPICE text holding the named kit cells and the parasitic subcircuits that they call."""
-    text = kit_netlist(flavour).read_text()
+def _ports(lines):
+    return "\n".join(lines).replace("\n+", " ").split("\n")[0].split()[2:]
+
+
+def _schematic(name, lines, extracted):
+    """A schematic cell's lines with the ports of its extracted cell, in that order."""
+    ports, wanted = _ports(lines), _ports(extracted)
+    if sorted(port.upper() for port in ports) != sorted(port.upper() for port in wanted):
+        raise KitCellError(f"{name}: schematic ports {ports} differ from extracted ports {wanted}")
+    if any(line.lstrip().startswith("+") for line in lines):
+        raise KitCellError(f"{name}: continued lines in the schematic netlist")
+    return [f".subckt {name} {' '.join(wanted)}"] + lines[1:]
+
+
+def extract(cells, flavour="R", view="extracted"):
+    """SPICE text holding the named kit cells and the subcircuits that they call."""
+    text = kit_netlist(flavour, view).read_text()
     blocks = _blocks(text)
+    if view == "schematic":
+        extracted = _blocks(kit_netlist(flavour).read_text())
+        for name in cells:
+            if name in blocks:
+                if name not in extracted:
+                    raise KitCellError(f"{name} has no extracted cell to take its port order from")
+                blocks[name] = _schematic(name, blocks[name], extracted[name])
     wanted, done, out = list(cells), set(), []
     while wanted:
         name = wanted.pop(0)
         if name in done:
             continue
         if name not in blocks:
-            raise KitCellError(f"{name} is not in the kit netlist {FLAVOURS[flavour]}")
+            raise KitCellError(f"{name} is not in the kit netlist {FLAVOURS[flavour]}{VIEWS[view]}")
         done.add(name)
         lines = [_clean(line) for line in blocks[name]]
         joined = "\n".join(lines).replace("\n+", " ")
@@ -78,11 +106,11 @@ def extract(cells, flavour="R"):
     return "\n".join(out) + "\n"
 
 
-def write(cells, folder, flavour="R"):
-    """Write kit_cells.spice into a run folder and return its path."""
-    path = Path(folder) / "kit_cells.spice"
-    path.write_text(f"* ASAP7 kit cells copied at run time by tools/kitcells.py: {' '.join(cells)}\n"
-                    + extract(cells, flavour))
+def write(cells, folder, flavour="R", view="extracted", name="kit_cells.spice"):
+    """Write the cells into a run folder and return the file's path."""
+    path = Path(folder) / name
+    path.write_text(f"* ASAP7 kit cells copied at run time by tools/kitcells.py from the {view} "
+                    f"netlist: {' '.join(cells)}\n" + extract(cells, flavour, view))
     return path
 
 
