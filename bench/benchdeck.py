@@ -89,7 +89,7 @@ def includes(env):
     return "\n".join(lines)
 
 
-def write_netlists(env, path, kit=True, kit_view="extracted", kit_file="kit_cells.spice"):
+def write_netlists(env, path, kit=True, kit_view="schematic", kit_file="kit_cells.spice"):
     """The netlist includes of a plain deck, with the kit drivers when kit is set."""
     lines = [f"* netlists of {env['corner']}, written by the bench", includes(env)]
     if kit:

@@ -38,7 +38,7 @@ SKIP_TIME      = 4e-9             # channel still far from its data before this
 SETTLE_OFFSET  = 40               # symbols between the two settling windows, at least
 MARKER         = "lane_run_done"
 FINE_DECK      = "lane_fine.sp"
-FINE_STEP      = "1.5p"           # largest step of the second run after an abort
+FINE_STEPS     = ("2p", "1.5p")   # largest steps of the runs after an abort, in turn
 OP_MARKER      = "lane_op_done"
 STATE_FILE     = "lane_state.spice"
 STIMULUS_FILE  = "lane_stimulus.spice"
@@ -53,12 +53,11 @@ DOMAINS        = ("dac", "slices", "clock", "sense")      # the lane's supply pi
 NETLISTS       = "lane_netlists.spice"
 OP_NETLISTS    = "lane_op_netlists.spice"
 
-# The 28 drivers' extracted parasitics held more nodes than the lane itself,
-# so the transient takes them from the kit's schematic netlist. The
-# operating point keeps the extracted cells, with which source stepping
-# converges at every corner. Both have the same fins, so the same DC state,
-# and the drivers' inner nodes are left out of it.
-DRIVER_VIEW    = "schematic"
+# The operating point takes the drivers from the kit's extracted netlist,
+# because source stepping failed at ss with the schematic cells that the
+# transient uses. Both have the same fins, so the same DC state, and the
+# drivers' inner nodes are left out of the state that the transient holds.
+OP_DRIVER_VIEW = "extracted"
 
 
 # ---------------------------------------------------------------- channel cursors
@@ -139,7 +138,7 @@ def stimulus_text(frames, dcc, psel, t_rtl, vdd, stop):
 
 
 # ---------------------------------------------------------------- transient
-def fine_deck(text, step=FINE_STEP):
+def fine_deck(text, step):
     """lane.sp with a smaller largest step on its one .tran line."""
     lines = text.splitlines()
     found = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
@@ -159,28 +158,30 @@ def largest_step(text):
 
 
 def run_transient(workdir):
-    """The lane's transient at its deck's step, or once more at FINE_STEP after an abort.
+    """The lane's transient at its deck's step, or at each of FINE_STEPS in turn after an abort.
 
-    Returns the largest step (s) of the run that finished. KLU at a 2 ps
-    step met singular matrices and aborted at ff 136 ps into the run, where
-    the data's first edges pass the first retimes, once t_rtl moved from 125
-    to 161 ps. The same deck ran at 1.5 ps.
+    Returns the largest step (s) of the run that finished. At ff the run
+    aborts about 135 ps in, where the data's first edges pass the first
+    retimes, at 2.5 ps with the schematic drivers and at 2 ps with the
+    extracted ones, and it runs at the next step down.
     """
     text = DECK.read_text()
-    try:
-        run_ngspice(DECK, workdir, MARKER)
-        return largest_step(text)
-    except BenchError:
-        log = Path(workdir) / f"{DECK.stem}.log"
-        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
-            raise
-    fine = fine_deck(text)
-    print(f"lane.py: the transient aborted at a largest step of {largest_step(text) * 1e12:g} ps, "
-          f"again at {largest_step(fine) * 1e12:g} ps", file=sys.stderr)
-    deck = Path(workdir) / FINE_DECK
-    deck.write_text(fine)
-    run_ngspice(deck, workdir, MARKER)
-    return largest_step(fine)
+    deck, step = DECK, largest_step(text)
+    for fine_step in (None,) + FINE_STEPS:
+        if fine_step is not None:
+            fine = fine_deck(text, fine_step)
+            print(f"lane.py: the transient aborted at a largest step of {step * 1e12:g} ps, "
+                  f"again at {largest_step(fine) * 1e12:g} ps", file=sys.stderr)
+            deck, step = Path(workdir) / FINE_DECK, largest_step(fine)
+            deck.write_text(fine)
+        try:
+            run_ngspice(deck, workdir, MARKER)
+            return step
+        except BenchError:
+            log = Path(workdir) / f"{deck.stem}.log"
+            if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+                raise
+    raise BenchError(f"the transient aborted at every largest step down to {step * 1e12:g} ps")
 
 
 # ---------------------------------------------------------------- operating point
@@ -349,8 +350,8 @@ def main():
     cycles = math.ceil(stop / CYCLE) + 8
     frames, bits, symbols = logic_frames(env, training, cycles)
 
-    write_netlists(env, workdir / NETLISTS, kit_view=DRIVER_VIEW, kit_file="kit_schematic.spice")
-    write_netlists(env, workdir / OP_NETLISTS)
+    write_netlists(env, workdir / NETLISTS)
+    write_netlists(env, workdir / OP_NETLISTS, kit_view=OP_DRIVER_VIEW, kit_file="kit_extracted.spice")
     (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, training.psel,
                                                        timing.t_rtl, vdd, stop))
     (workdir / OP_STIMULUS).write_text(stimulus_text(frames, dcc, RESET_PSEL,

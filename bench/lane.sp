@@ -110,9 +110,9 @@ Rfar  rxp rxn 100
 + v(xlane.xslice4.sp2) v(xlane.xslice4.sn2) v(xlane.xslice4.sp3) v(xlane.xslice4.sn3)
 + v(xlane.xslice5.sp0) v(xlane.xslice5.sn0) v(xlane.xslice5.sp1) v(xlane.xslice5.sn1)
 + v(xlane.xslice5.sp2) v(xlane.xslice5.sn2) v(xlane.xslice5.sp3) v(xlane.xslice5.sn3)
-* Above a 2 ps step KLU meets singular matrices and the run aborts (2.5 ps
-* at ff near 1 ns). The stop leaves 167 compared symbols after lane.py's skip.
-.tran 1p 25.2n 0 2p
+* Above a 2.5 ps step KLU meets singular matrices and the run aborts. The
+* stop leaves 167 compared symbols after lane.py's skip.
+.tran 1p 25.2n 0 2.5p
 
 .control
 set wr_singlescale

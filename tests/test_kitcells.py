@@ -46,9 +46,14 @@ def test_schematic_inverter_devices_and_fins():
     assert all("nfin=12" in words for words in wide)
 
 
-def test_schematic_write_names_its_view(tmp_path):
-    path = kitcells.write(INVERTERS, tmp_path, view="schematic")
+def test_write_names_its_view_and_takes_the_schematic_by_default(tmp_path):
+    path = kitcells.write(INVERTERS, tmp_path)
+    assert path.name == "kit_cells.spice"
     assert "from the schematic netlist" in path.read_text().splitlines()[0]
+    assert "PM_" not in path.read_text()
+    other = kitcells.write(INVERTERS, tmp_path, view="extracted", name="kit_extracted.spice")
+    assert "from the extracted netlist" in other.read_text().splitlines()[0]
+    assert "PM_INVx4_ASAP7_75t_R%A" in other.read_text()
 
 
 def test_schematic_ports_that_differ_fail():

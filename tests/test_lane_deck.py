@@ -84,13 +84,54 @@ def test_fine_deck_changes_only_the_largest_step():
 
 def test_fine_deck_without_one_tran_line_fails():
     with pytest.raises(benchdeck.BenchError):
-        lane.fine_deck(DECK_TEXT.replace(".tran 1p 25.2n 0 2p", ".tran 1p 25.2n"))
+        lane.fine_deck(DECK_TEXT.replace(".tran 1p 25.2n 0 2.5p", ".tran 1p 25.2n"), "1.5p")
     with pytest.raises(benchdeck.BenchError):
-        lane.fine_deck(DECK_TEXT + "\n.tran 1p 1n 0 2p\n")
+        lane.fine_deck(DECK_TEXT + "\n.tran 1p 1n 0 2p\n", "1.5p")
 
 
 def test_largest_step_of_the_deck_and_of_its_fine_copy():
-    assert lane.largest_step(DECK_TEXT) == pytest.approx(2e-12)
+    assert lane.largest_step(DECK_TEXT) == pytest.approx(2.5e-12)
     assert lane.largest_step(lane.fine_deck(DECK_TEXT, "1.5p")) == pytest.approx(1.5e-12)
     with pytest.raises(benchdeck.BenchError):
-        lane.largest_step(DECK_TEXT.replace(".tran 1p 25.2n 0 2p", ".tran 1p 25.2n"))
+        lane.largest_step(DECK_TEXT.replace(".tran 1p 25.2n 0 2.5p", ".tran 1p 25.2n"))
+
+
+# ---------------------------------------------------------------- step ladder
+def fake_runs(monkeypatch, outcomes):
+    """run_ngspice stand-in: each run writes its log and aborts or passes as listed."""
+    runs = []
+
+    def run(deck, workdir, marker):
+        deck = Path(deck)
+        runs.append(lane.largest_step(deck.read_text()))
+        outcome = outcomes[len(runs) - 1]
+        (Path(workdir) / f"{deck.stem}.log").write_text(outcome)
+        if outcome != "done":
+            raise benchdeck.BenchError(f"ngspice exited 1; see {deck.stem}.log")
+    monkeypatch.setattr(lane, "run_ngspice", run)
+    return runs
+
+
+def test_transient_steps_down_after_each_abort(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, ["Timestep too small", "timestep too small", "done"])
+    assert lane.run_transient(tmp_path) == pytest.approx(1.5e-12)
+    assert runs == pytest.approx([2.5e-12, 2e-12, 1.5e-12])
+
+
+def test_transient_stops_at_the_first_run_that_finishes(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, ["Timestep too small", "done", "done"])
+    assert lane.run_transient(tmp_path) == pytest.approx(2e-12)
+    assert runs == pytest.approx([2.5e-12, 2e-12])
+
+
+def test_transient_other_failure_is_not_retried(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, ["singular matrix in the operating point", "done", "done"])
+    with pytest.raises(benchdeck.BenchError, match="ngspice exited"):
+        lane.run_transient(tmp_path)
+    assert len(runs) == 1
+
+
+def test_transient_aborting_at_every_step_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ["timestep too small"] * 3)
+    with pytest.raises(benchdeck.BenchError, match="every largest step down to 1.5 ps"):
+        lane.run_transient(tmp_path)

@@ -8,9 +8,11 @@ The kit names its FinFETs M..., which ngspice's OSDI devices do not accept,
 so each is renamed N... and its W and layout positions are dropped. The copy
 goes to the run folder and never into the repository.
 
-A cell comes from the extracted netlist, with its parasitic subcircuits, or
-from the schematic netlist with its ports in the extracted cell's order, so
-that one instance line serves both.
+A cell comes from the schematic netlist, with its ports in the extracted
+cell's order so that one instance line serves both, or from the extracted
+netlist with its parasitic subcircuits. The benches drive their blocks
+through the schematic cells, whose two devices a cell evaluate faster than
+the extracted cell's four to eight and its parasitic network.
 """
 
 import os
@@ -106,7 +108,7 @@ def extract(cells, flavour="R", view="extracted"):
     return "\n".join(out) + "\n"
 
 
-def write(cells, folder, flavour="R", view="extracted", name="kit_cells.spice"):
+def write(cells, folder, flavour="R", view="schematic", name="kit_cells.spice"):
     """Write the cells into a run folder and return the file's path."""
     path = Path(folder) / name
     path.write_text(f"* ASAP7 kit cells copied at run time by tools/kitcells.py from the {view} "
