@@ -340,9 +340,14 @@ def run_deck(env, name):
     return _child_seconds() - before
 
 
-def prepare(env):
-    """Write the netlist-include file and the kit cells into the run folder."""
-    kitcells.write([benchdeck.CLOCK_DRIVER, benchdeck.DATA_DRIVER], env["workdir"])
+def prepare(env, driver_view="extracted"):
+    """Write the netlist-include file and the kit cells into the run folder.
+
+    The block runs keep the kit's extracted drivers. With schematic drivers
+    the corrector code found at ss moved by one, and the lane's operating
+    point failed at that code.
+    """
+    kitcells.write([benchdeck.CLOCK_DRIVER, benchdeck.DATA_DRIVER], env["workdir"], view=driver_view)
     (env["workdir"] / "model_nets.spice").write_text(
         benchdeck.includes(env) + "\n.include kit_cells.spice\n")
 
