@@ -238,20 +238,20 @@ The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its
 
 ## 14. Results
 
-Every figure below is from the fresh-clone run of `.ci/run` at commit fe62757 (SIGNOFF OPEN, the one failed row on the pending list, 258.2 CPU minutes), from the schematic, or from the real-number model where the bench is model. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from that run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
+Every figure below is from the release check of commit e11a6e6 on a fresh clone with an empty HOME (section 15), from the schematic, or from the real-number model where the bench is model. The same commit's fresh-clone run of `.ci/run` is given at the end of this section. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the release check's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.78 | 40.04 | 35.33 | at least 20 |
+| Smallest far-end eye height (mV) | lane | 38.93 | 39.94 | 35.33 | at least 20 |
 | Smallest far-end eye width (UI) | lane | 0.627 | 0.628 | 0.559 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 1.524 | 2.107 | 1.443 | at most 8 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 1.618 | 2.166 | 1.430 | at most 8 |
 | Energy, retimer to pad (pJ/b) | lane | 0.494 | 0.451 | 0.573 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 1.03 | 1.12 | 0.21 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0031 | -0.0034 | -0.0001 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.144 | 2.103 | 7.151 | reported |
+| Model against transistors on the eye height (%) | lane | 0.64 | 1.37 | 0.20 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0028 | -0.0032 | 0.0001 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.137 | 2.085 | 7.135 | reported |
 | psel and t_rtl (ps) of the lane run | lane | 0, 234.60 | 1, 348.35 | 3, 161.17 | from the flow |
-| Largest time step of the lane run (ps) | lane | 2.000 | 2.000 | 1.500 | |
+| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.000 | |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
@@ -264,9 +264,9 @@ Every figure below is from the fresh-clone run of `.ci/run` at commit fe62757 (S
 | Model's smallest far-end eye height (mV) | model | 39.18 | 40.49 | 35.26 | reported |
 | Model eye at 1e-12, estimate (mV) | model | 24.34 | 25.49 | 19.87 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
-| Worst setup / hold slack into the second retime (ps) | retimer | 101.9 / 8.6 | 95.6 / 8.9 | 105.4 / 7.4 | at least 0 (project rows) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 101.0 / 8.3 | 95.0 / 9.6 | 105.5 / 7.1 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 31.62 | 25.60 | 40.43 | at most 10 (project row, out of reach) |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 31.56 | 25.86 | 40.56 | at most 10 (project row, out of reach) |
 | Routing violations / derate (%) | flow | 0 / 5.00 | | | 0 / at least 5 |
 | Setup / hold slack, slow and fast (ps) | flow | 12.38 / 12.77, 83.33 / 15.34 | | | at least 0 |
 | Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
@@ -275,7 +275,7 @@ Every figure below is from the fresh-clone run of `.ci/run` at commit fe62757 (S
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 | | | at most 5 |
 
-The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that run in CI were each caught in the same run: the corrector at half its loads reads 8192 word clocks of bring-up, the chopped decision left uninverted fails the logic bench, and the weight-2 slice at weight 4 fails the de-emphasis row. The layout fault runs at a release only (section 15).
+The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. All four faults were caught in the release check (section 15): the corrector at half its loads reads 8192 word clocks of bring-up, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, the chopped decision left uninverted fails 93 checks of the logic bench, and the flow without the early derate reads a derate of 0 %.
 
 ![Far-end eye at tt](plots/eye_tt.png)
 ![Far-end eye at ss](plots/eye_ss.png)
@@ -291,7 +291,7 @@ The lane run splits its energy by supply pin (section 3), each pin's current tim
 
 | Energy (pJ/b) | tt | ss | ff |
 |---|---|---|---|
-| DAC: terminations, tails and bias (vdda) | 0.351 | 0.329 | 0.378 |
+| DAC: terminations, tails and bias (vdda) | 0.351 | 0.330 | 0.378 |
 | Retimers, pulse generators and switch drivers (vdds) | 0.049 | 0.046 | 0.063 |
 | Clock path with the correctors (vddc) | 0.090 | 0.073 | 0.127 |
 | Duty senses and comparators (vddm) | 0.003 | 0.002 | 0.003 |
@@ -299,28 +299,31 @@ The lane run splits its energy by supply pin (section 3), each pin's current tim
 
 The split sums to slightly less than the row's figure, which is taken at the source and includes the supply network's loss.
 
-Each bench prints its own CPU seconds. The run's figures are below, in CPU seconds.
+Each bench prints its own CPU seconds. The release check's figures are below, in CPU seconds.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane, with its model steps | 1970 | 2004 | 2559 |
-| dcc | 584 | 545 | 701 |
-| retimer | 437 | 397 | 509 |
-| jitter | 328 | 317 | 362 |
-| model | 177 | 172 | 180 |
-| dac | 90 | 144 | 94 |
-| comparator | 62 | 51 | 59 |
-| handover | 70 | 65 | 62 |
-| flow (no corners) | 2594 | | |
-| logic (no corners) | 54 | | |
+| lane, with its model steps | 1328 | 1294 | 1576 |
+| dcc | 450 | 414 | 555 |
+| retimer | 270 | 226 | 278 |
+| jitter | 221 | 226 | 276 |
+| model | 129 | 118 | 122 |
+| dac | 65 | 105 | 72 |
+| comparator | 55 | 37 | 31 |
+| handover | 28 | 23 | 33 |
+| flow (no corners) | 2335 | | |
+| logic (no corners) | 44 | | |
 
-The benches took 243.2 CPU minutes and the whole run, with the faults, the unit tests and the set-up, 258.2, in 83 minutes of wall time. A release check ran on the same machine for the whole of it, so every figure is inflated by the shared cores, by about 15 % where the same bench ran alone earlier (the model bench took 148 to 157 CPU s a corner in a less loaded run at commit 52ff58e and 172 to 181 here). Even so the run is over the plan's budget of 200 CPU minutes. The lane is 109 CPU minutes of it: at ff its transient aborted at a 2 ps step and ran again at 1.5 ps (design notes, "Lane transient aborted at ff after t_rtl moved"), and the flow bench is 43. The budget's open items are the lane's cost a bit (0.44 of the 1 ps run after the attempts in design notes 48, 52 and 60 to 65) and the logic's size, since the FFE table and its datapath are about 70 % of the routed cells and set the detailed router's time (doc/flow.md).
+The benches took 171.9 CPU minutes in the release check: the lane 70.0, the flow 38.9 and the others 63.0. For part of that run a lane run at a 1 ps step and `make lane` on a fresh clone each took one more core of the machine. The fresh-clone run of `.ci/run` at the same commit, with an empty HOME, ended SIGNOFF OPEN with exit 0 (31 of 32 spec items, 3 of 3 CI faults caught) in 192.1 CPU minutes and 58 minutes of wall time, within the plan's 200 CPU minutes, with the unit tests, the set-up and the faults included. For its first 33 minutes the release check's flow for the layout fault shared the machine with it. Its benches gave the same figures as the release check, at 1346, 1282 and 1653 CPU s for the lane and 2294 CPU s for the flow. The lane came down from 109 CPU minutes in the run of commit fe62757. Its transient now runs at a 2.5 ps largest step at tt and ss, and its drivers come from the kit's schematic netlist, so that ff finishes at 2 ps where it aborted at 2 ps and ran again at 1.5 ps with the extracted drivers (design notes, "Kit drivers with their extracted parasitics" and "Lane at a 2.5 ps largest step"). At tt the 2.5 ps run holds the figures of a 1 ps run of the same deck to 0.07 mV and 0.0006 UI and costs 0.57 of it, or 0.42 of the first lane deck's 1 ps run, short of the third that was aimed at (design notes, "Lane cost against the 1 ps run of the same deck"). The flow bench is the other large part, because the FFE table and its datapath are about 70 % of the routed cells and set the detailed router's time (doc/flow.md).
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives the figures above with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
 ## 15. Release check
 
-`signoff run signoff/lane.toml --release` was started on a fresh clone of commit fe62757, with an empty HOME, beside the CI run of section 14. Its benches and the three faults of CI had finished, and it was rerunning the whole flow for the layout fault, when this datasheet was written, so its last line is not recorded here. The layout fault has so far been checked only on the routed block of the flow run at commit 38a48aa, with the patch applied and the final report step and the flow bench's reading run again: derate_pct read 0.00, so the row flow_derate fails (doc/flow.md).
+`signoff run signoff/lane.toml --release` was run on a fresh clone of commit e11a6e6 with an empty HOME. It shared the machine with a lane run at a 1 ps step and `make lane` for part of its time, and for its last 33 minutes, while it reran the flow for the layout fault, with the CI run of section 14. It took 100 minutes of wall time and 225.0 CPU minutes, the layout fault's whole flow included. Its last line was:
 
-signoff/pending holds one row, handover_dip, out of reach as section 14 says, with its best figures of 31.6, 25.6 and 40.4 mV at tt, ss and ff (handover bench, schematic). The layout fault (the early derate left out of the SDC) reruns the whole flow, about 40 CPU minutes, so it runs with `--release` only.
+    SIGNOFF OPEN lane (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
+The spec check passed 31 of 32 items. The one that failed, handover_dip, is on the pending list and recorded as out of reach, which a release allows. The four faults were caught, so that check passed. With the early derate left out of the SDC the rerun flow read a derate of 0 %, and flow_derate failed. The other three faults failed bringup, deemphasis and logic_bench, as section 14 gives.
+
+signoff/pending holds one row, handover_dip, out of reach as section 14 says, at 31.56, 25.86 and 40.56 mV at tt, ss and ff in the release check (handover bench, schematic), with the records of its attempts in doc/attempts. The layout fault (the early derate left out of the SDC) reruns the whole flow, about 40 CPU minutes, so it runs with `--release` only, and the release check above ran it.

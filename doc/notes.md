@@ -381,3 +381,6 @@ Lane at a 2 ps largest step, side by side at tt (schematic, 0 errors in 338 bits
 
 ## Lane at a 2.5 ps largest step
 With the schematic drivers, the lane at a 2.5 ps largest step (schematic, run beside the 2 ps runs above, 0 errors in 338 bits) gave 38.930 mV and 0.6270 UI in 1482.0 CPU s at tt, against 38.970 mV and 0.6268 UI in 1828.8 CPU s at 2 ps, and 39.940 mV and 0.6284 UI in 1480.5 CPU s at ss, against 39.944 mV and 0.6277 UI in 1716.7 CPU s. Both hold to 0.04 mV and 0.001 UI. Unlike the B-source runs of entry 63, ss kept its data at 2.5 ps, now that psel and the data time come from the routed logic. At ff the run aborted 135 ps in ("timestep too small" at the package node) as at 2 ps with the extracted drivers. The deck now runs at 2.5 ps, and lane.py repeats an aborted run at 2 and then 1.5 ps, printing the step that finished.
+
+## Lane cost against the 1 ps run of the same deck
+The lane deck of commit e11a6e6 at a 1 ps largest step (KLU, schematic drivers, tt, schematic) gave 0 errors in 338 bits, 39.000 mV and 0.6264 UI in 2347.3 CPU s with its model steps. The release check of the same commit, at 2.5 ps, gave 38.930 mV and 0.6270 UI in 1328.1 CPU s, so the figures hold to 0.07 mV and 0.0006 UI. The two runs did not share the machine at the same moments: the 1 ps run ran beside the release check's faults and a `make lane` run. Against it the 2.5 ps run costs 0.57, far from the 0.4 that the step ratio alone would give; the time points and iterations of the two runs were not read. Against the 1 ps runs of the first lane deck (default solver, extracted drivers, 3152 CPU s at tt in entry 61) it costs 0.42. The third that was aimed at is not reached. The cheaper settings that were tried and dropped are in entries 48, 52 and 60 to 65 and in the two entries above.
