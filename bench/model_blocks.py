@@ -345,7 +345,8 @@ def prepare(env, driver_view="extracted"):
 
     The block runs keep the kit's extracted drivers. With schematic drivers
     the corrector code found at ss moved by one, and the lane's operating
-    point failed at that code.
+    point failed at that code. The jitter bench's deck, which shares this
+    file, failed its operating point at ff with them.
     """
     kitcells.write([benchdeck.CLOCK_DRIVER, benchdeck.DATA_DRIVER], env["workdir"], view=driver_view)
     (env["workdir"] / "model_nets.spice").write_text(
