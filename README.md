@@ -70,7 +70,7 @@ The figures come from the release check of commit e11a6e6 on a fresh clone (`sig
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. In the release check above a lane run cost 21.6 to 26.3 CPU minutes a corner with its model steps, the flow bench 38.9, the dcc bench 6.9 to 9.2, the retimer bench 3.8 to 4.6, the jitter bench 3.7 to 4.6, the model bench 2.0 to 2.2 and the dac bench 1.1 to 1.7. The fresh-clone run of `.ci/run` at the same commit took 192.1 CPU minutes in 58 minutes of wall time, within the plan's budget of 200 CPU minutes (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`.
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. In the release check above a lane run cost 21.6 to 26.3 CPU minutes a corner with its model steps, the flow bench 38.9, the dcc bench 6.9 to 9.2, the retimer bench 3.8 to 4.6, the jitter bench 3.7 to 4.6, the model bench 2.0 to 2.2 and the dac bench 1.1 to 1.7. The fresh-clone run of `.ci/run` at the same commit took 192.1 CPU minutes in 58 minutes of wall time, within the plan's budget of 200 CPU minutes, and a second run of the same code at commit 059a150 took 206.7, over it (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`.
 
 ## 4. Use
 

@@ -314,7 +314,7 @@ Each bench prints its own CPU seconds. The release check's figures are below, in
 | flow (no corners) | 2335 | | |
 | logic (no corners) | 44 | | |
 
-The benches took 171.9 CPU minutes in the release check: the lane 70.0, the flow 38.9 and the others 63.0. For part of that run a lane run at a 1 ps step and `make lane` on a fresh clone each took one more core of the machine. The fresh-clone run of `.ci/run` at the same commit, with an empty HOME, ended SIGNOFF OPEN with exit 0 (31 of 32 spec items, 3 of 3 CI faults caught) in 192.1 CPU minutes and 58 minutes of wall time, within the plan's 200 CPU minutes, with the unit tests, the set-up and the faults included. For its first 33 minutes the release check's flow for the layout fault shared the machine with it. Its benches gave the same figures as the release check, at 1346, 1282 and 1653 CPU s for the lane and 2294 CPU s for the flow. The lane came down from 109 CPU minutes in the run of commit fe62757. Its transient now runs at a 2.5 ps largest step at tt and ss, and its drivers come from the kit's schematic netlist, so that ff finishes at 2 ps where it aborted at 2 ps and ran again at 1.5 ps with the extracted drivers (design notes, "Kit drivers with their extracted parasitics" and "Lane at a 2.5 ps largest step"). At tt the 2.5 ps run holds the figures of a 1 ps run of the same deck to 0.07 mV and 0.0006 UI and costs 0.57 of it, or 0.42 of the first lane deck's 1 ps run, short of the third that was aimed at (design notes, "Lane cost against the 1 ps run of the same deck"). The flow bench is the other large part, because the FFE table and its datapath are about 70 % of the routed cells and set the detailed router's time (doc/flow.md).
+The benches took 171.9 CPU minutes in the release check: the lane 70.0, the flow 38.9 and the others 63.0. For part of that run a lane run at a 1 ps step and `make lane` on a fresh clone each took one more core of the machine. The fresh-clone run of `.ci/run` at the same commit, with an empty HOME, ended SIGNOFF OPEN with exit 0 (31 of 32 spec items, 3 of 3 CI faults caught) in 192.1 CPU minutes and 58 minutes of wall time, within the plan's 200 CPU minutes, with the unit tests, the set-up and the faults included. For its first 33 minutes the release check's flow for the layout fault shared the machine with it. A second fresh-clone run at commit 059a150, which changed only a docstring and the notes, ran alone and ended SIGNOFF OPEN with exit 0 in 206.7 CPU minutes, over the budget: the lane took 1529, 1481 and 1797 CPU s. The CPU figure of the same code moves by about 7 % between runs, so the budget is not held with margin. Its benches gave the same figures as the release check, at 1346, 1282 and 1653 CPU s for the lane and 2294 CPU s for the flow. The lane came down from 109 CPU minutes in the run of commit fe62757. Its transient now runs at a 2.5 ps largest step at tt and ss, and its drivers come from the kit's schematic netlist, so that ff finishes at 2 ps where it aborted at 2 ps and ran again at 1.5 ps with the extracted drivers (design notes, "Kit drivers with their extracted parasitics" and "Lane at a 2.5 ps largest step"). At tt the 2.5 ps run holds the figures of a 1 ps run of the same deck to 0.07 mV and 0.0006 UI and costs 0.57 of it, or 0.42 of the first lane deck's 1 ps run, short of the third that was aimed at (design notes, "Lane cost against the 1 ps run of the same deck"). The flow bench is the other large part, because the FFE table and its datapath are about 70 % of the routed cells and set the detailed router's time (doc/flow.md).
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives the figures above with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
