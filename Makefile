@@ -2,7 +2,8 @@
 # Makefile  Netlists, typical lane, logic bench and tests
 # ----------------------------------------------------------------------------
 
-LEAVES   := tspc_dff clk_mux4 pulse_and dac_cell dac_bias dcc_buf clk_buf duty_sense strongarm
+LEAVES   := tspc_dff clk_mux4 pulse_and dac_cell dac_bias dcc_buf dcc_bias clk_buf duty_sense \
+            strongarm
 LEVELS   := term_pad slice clock_path tx_lane
 FIXED    := supply_net channel
 PYTHON   ?= python3
@@ -15,7 +16,7 @@ FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
 RTL_SOURCES    := $(RTL:%=rtl/%.sv)
 
 .PHONY: all netlists setup lane logic lint-logic flow logic-layout test pytest model-test signoff \
-        crossed-corners wire-loads dcc-closed-loop plots clean
+        crossed-corners wire-loads dcc-closed-loop junction-caps plots clean
 
 all: netlists
 
@@ -91,6 +92,11 @@ dcc-closed-loop: setup netlists
 	@mkdir -p $(CLOSED_LOOP)
 	signoff sim $(CONFIG) model --corner tt --out $(CLOSED_LOOP)/model
 	$(PYTHON) bench/closed_loop.py --corner tt --model $(CLOSED_LOOP)/model/spec/model/tt/command.log
+
+# One device of each flavour, 20 fins, drain capacitance with and without
+# its junction areas at tt.
+junction-caps: setup
+	$(PYTHON) bench/junction.py --corner tt
 
 # ---------------------------------------------------------------- datasheet plots
 # PLOT_RUNS are spec folders of sign-off runs, one folder per bench and corner

@@ -9,6 +9,11 @@ closed_loop  duty loops of tx_logic around the transistor clock path
 Vdd    vdd    0 {vdd}
 Vbench vbench 0 {vdd}
 
+* ---------------------------------------------------------------- bias
+Iref  vbench iref 100u
+Xbias iref vbias vdd 0 dac_bias
+Cwire_vbias vbias 0 'cwire*cspread'
+
 * ---------------------------------------------------------------- bench phases
 Xdrive0 0 vbench phin0 ckin0 INVx4_ASAP7_75t_R
 Xdrive1 0 vbench phin1 ckin1 INVx4_ASAP7_75t_R
@@ -23,7 +28,7 @@ Xclocks ckin0 ckin1 ckin2 ckin3
 + dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc1_5 dcc1_6
 + dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc2_5 dcc2_6
 + dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc3_5 dcc3_6
-+ vdd vdd ph0 ph1 ph2 ph3 cksel ck_logic vdd 0 clock_path
++ vdd vdd ph0 ph1 ph2 ph3 cksel ck_logic vbias vdd 0 clock_path
 Cphase0 ph0      0 {phase_load}
 Cphase1 ph1      0 {phase_load}
 Cphase2 ph2      0 {phase_load}

@@ -14,11 +14,14 @@ Vcmp  vdd_cmp   0 {vdd}
 
 * ---------------------------------------------------------------- phase
 * The six slices load each phase with about 1100 gate fins, which stand here
-* as one inverter of equal gate area.
+* as one inverter of equal gate area. Its junction areas follow the rule of
+* tools/netlist.py for 552 fins.
 Xdrive_phase 0 vdd phase_in phase_raw INVx4_ASAP7_75t_R
 Xbuffer      phase_raw phase vdd 0 clk_buf
 Nslices_p    slices phase vdd vdd pmos_slvt nfin=552
++ asej=5.0674e-13 adej=5.0674e-13 psej=2.9876e-05 pdej=2.9876e-05
 Nslices_n    slices phase 0   0   nmos_slvt nfin=552
++ asej=5.0674e-13 adej=5.0674e-13 psej=2.9876e-05 pdej=2.9876e-05
 
 * ---------------------------------------------------------------- sense and comparator
 Xdrive_clock  0 vdd cmp_clk_in cmp_clk INVx2_ASAP7_75t_R

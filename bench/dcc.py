@@ -42,36 +42,37 @@ SLICE_DECK     = ROOT / "bench" / "dcc_slice.sp"
 # first high pulse. The nominal copies measure every eighth code and the
 # code below each, where the weighted loads carry; the seeds' copies measure
 # two codes that bracket the 50 % code at every corner. The longest first
-# pulse, code 127 at ss, ends near 416 ps.
+# pulse, code 127 at ff, ends near 465 ps.
 DUTY_EDGE      = 30e-12
-DUTY_STOP      = 440e-12
+DUTY_STOP      = 500e-12
 NOMINAL_SETS   = [(0, 0, 0, 0), (8, 16, 24, 32), (40, 48, 56, 64), (72, 80, 88, 96),
                   (104, 112, 120, 127), (1, 7, 15, 23), (31, 39, 47, 55), (63, 71, 79, 87),
                   (95, 103, 111, 119)]
-SEED_CODES     = (64, 112)
+SEED_CODES     = (40, 104)
 
 # Trip points: the bisection of comparator.py on every seed's four
-# comparators at once, over +-51.2 mV to 0.4 mV. At ss every decision of
-# the bisection is resolved and final 80 ps after the edge.
+# comparators at once, over +-51.2 mV to 0.4 mV. With junction areas a
+# decision near the trip at ss is not yet resolved 100 ps after the edge,
+# so cmp is read 150 ps after it.
 TRIP_SPAN      = 0.0512
 TRIP_STEPS     = 8
 TRIP_EDGE      = 30e-12
-TRIP_READ      = 100e-12
+TRIP_READ      = 150e-12
 
 # Windows run: each gate and phase is read on its first rise and first fall
 # after WINDOW_READ, one period of the 2 GHz sources. The first rise of a
 # phase that was low at the operating point comes up to 0.4 ps early, and
-# by then only settled edges are left (the last of those first rises, a
-# lane 2 gate at ss, comes near 296 ps). Falls repeat within 0.05 ps from
+# by then only settled edges are left (the last of those first rises,
+# phase 2 at ss, comes near 310 ps). Falls repeat within 0.05 ps from
 # the first one, so a fall that comes before the rise stands for the fall
 # one period later, and the run ends one period after WINDOW_READ.
-WINDOW_READ    = PHASE_START + 3 * UI
+WINDOW_READ    = PHASE_START + 3 * UI + 40e-12
 WINDOW_STOP    = WINDOW_READ + PERIOD + 10e-12
 
 # The nominal run sets every seed's load bias from its phase high times, and
 # a code that the logic finds can move with 0.02 ps of bias, so that run
 # goes on to NOMINAL_STOP and reads each phase on one whole pulse.
-NOMINAL_STOP   = 1.05e-9
+NOMINAL_STOP   = 1.1e-9
 SKEW           = 5e-12            # on input phase 1 of the nominal part
 SKEW_PHASE     = 1
 HEADROOM_DUTIES = (0.42, 0.56)
@@ -103,7 +104,7 @@ def gate_nets():
 PHASE_NETS     = [f"ph{phase}" for phase in range(PHASES)]
 CLOCK_PORTS    = ([f"ckin{phase}" for phase in range(PHASES)]
                   + [net for phase in range(PHASES) for net in code_nets(phase)]
-                  + ["psel0", "psel1"] + PHASE_NETS + ["cksel", "cklogic", "vdd", "vss"])
+                  + ["psel0", "psel1"] + PHASE_NETS + ["cksel", "cklogic", "vbias", "vdd", "vss"])
 PULSE_PORTS    = PHASE_NETS + gate_nets() + ["vdd", "vss"]
 SENSE_PORTS    = (PHASE_NETS + [f"sense_p{phase}" for phase in range(PHASES)]
                   + [f"sense_n{phase}" for phase in range(PHASES)] + ["vdd", "vss"])
@@ -402,7 +403,7 @@ def write_duty(env, folder, flat, seeds, load, max_step=MAX_STEP):
         lines.append(f"X{label} {' '.join(['phin'] * PHASES)}")
         for phase in range(PHASES):
             lines.append("+ " + " ".join(bits[phase * CODE_BITS:(phase + 1) * CODE_BITS]))
-        lines.append(f"+ vdd vdd {' '.join(nets)} {label}_cksel {label}_cklogic vdd 0 {subckt}")
+        lines.append(f"+ vdd vdd {' '.join(nets)} {label}_cksel {label}_cklogic vbias vdd 0 {subckt}")
         lines.append(f"X{label}_loads {' '.join(nets)} {label}_cksel {label}_cklogic 0 duty_loads")
     outputs = duty_outputs(seeds)
     for start in range(0, len(outputs), 8):

@@ -155,11 +155,14 @@ def build_deck(header, cells, kit, data, duty, period, load_farad, codes=CODES):
              "vss vss 0 0",
              f"vunit unit 0 pwl({pwl})",
              "bsource source 0 v=v(unit)*vdd",
+             "iref vdd iref 100u",
+             "xbias iref vbias vdd vss dac_bias",
+             "xrampbias vbias vbp vdd vss dcc_bias",
              ""]
     for index, code in enumerate(codes):
         bits = " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(7))
         lines += [f"xdrive{index} vss vdd source in{index} {DRIVER}",
-                  f"xdcc{index} in{index} mid{index} {bits} vdd vss dcc_buf",
+                  f"xdcc{index} in{index} mid{index} {bits} vbp vdd vss dcc_buf",
                   f"xclk{index} mid{index} out{index} vdd vss clk_buf",
                   f"cload{index} out{index} 0 {load_farad:.6g}"]
     vectors = " ".join(["v(vdd)"] + [f"v(out{index})" for index in range(len(codes))])

@@ -11,6 +11,12 @@ dcc duty: corrected phases at several codes, nominal and mismatch seeds
 * ---------------------------------------------------------------- supplies
 Vdd vdd 0 {vdd}
 
+* ---------------------------------------------------------------- bias
+* One DAC tail bias for every copy, whose own dcc_bias mirrors it.
+Iref  vdd iref 100u
+Xbias iref vbias vdd 0 dac_bias
+Cwire_vbias vbias 0 'cwire*cspread'
+
 * ---------------------------------------------------------------- phase loads
 * Each corrected phase carries six slices' window gates and retimes, and the
 * retime select six slices' first retimes, as capacitors.
@@ -35,8 +41,10 @@ Cwire_cksel cksel vss 'cwire*cspread'
 * All inputs switch together from one ideal source, and each phase is read
 * on its first high pulse, so one cycle of the slowest code bounds the run.
 * KLU takes the operating point of the 29 copies in a tenth of the time of
-* the default solver.
-.options noinit noopiter gminsteps=0 klu
+* the default solver. With the correctors' ramp bias the operating point at ff
+* failed on a time step too small at iref with KLU alone, and source stepping
+* completes with a 1 Tohm shunt on every node, as in the lane deck.
+.options noinit noopiter gminsteps=0 klu rshunt=1e12
 .tran 1p {stop} 0 {max_step}
 
 .control

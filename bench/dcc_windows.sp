@@ -19,7 +19,7 @@ Xclocks ckin0 ckin1 ckin2 ckin3
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6
 + c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6
 + c3_0 c3_1 c3_2 c3_3 c3_4 c3_5 c3_6
-+ vdd vdd ph0 ph1 ph2 ph3 cksel cklogic vdd 0 clocks
++ vdd vdd ph0 ph1 ph2 ph3 cksel cklogic vbias vdd 0 clocks
 
 * The retimes are capacitors: per phase the complementary retimes of six
 * slices, on the retime select the first retimes of six slices.

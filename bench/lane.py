@@ -102,9 +102,9 @@ def logic_frames(env, training, cycles):
                                 training.psel, cycles, training.levels,
                                 dcc_codes=training.dcc_codes, image=training.image)
     first_symbol = 4 * stream.first_cycle
-    bits = stimulus.prbs7(2 * (first_symbol + 4 * cycles))
-    reference = stimulus.logic_d(bits, training.psel, training.levels, training.taps)
-    if stream.frames != reference[stream.first_cycle:stream.first_cycle + cycles]:
+    reference, bits = stimulus.reference_frames(stream.first_cycle, cycles, training.psel,
+                                                training.levels, training.taps)
+    if stream.frames != reference:
         raise BenchError("the logic's d differs from the PRBS7, Gray and FFE reference")
     frames = [[(value >> bit) & 1 for bit in range(24)] for value in stream.frames]
     sent_bits = bits[2 * first_symbol:]

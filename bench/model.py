@@ -460,8 +460,7 @@ def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_cod
                           wave=("model_wave.txt", frame.start, frame.stop, CHECK_STEP_PS),
                           image=image, steps="steps.txt")
 
-    check = stimulus.logic_d(frame.bits, psel, levels, taps)[stream.first_cycle:
-                                                             stream.first_cycle + cycles]
+    check, _ = stimulus.reference_frames(stream.first_cycle, cycles, psel, levels, taps)
     if stream.frames != check:
         raise ModelBenchError("the logic's d differs from the PRBS7, Gray and FFE reference")
     times, far = far_wave(folder, params, frame.start, frame.stop)

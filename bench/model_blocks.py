@@ -457,7 +457,7 @@ def measure_corrector(env, load):
         outputs += nets
         lines.append(f"Xset{index} phin {' '.join(nets)}")
         lines.append(f"+ {bits}")
-        lines.append("+ vdd vbench 0 corrector_set")
+        lines.append("+ vbias vdd vbench 0 corrector_set")
     lines.append(".save " + " ".join(f"v({net})" for net in outputs))
     _write(env, "model_dcc_stimulus.spice", lines)
     seconds = run_deck(env, "model_dcc")

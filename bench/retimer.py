@@ -300,7 +300,7 @@ def clock_path_lines(psel, vdd, outputs):
             f"Vpsel0 psel0 0 {vdd * (psel & 1)}",
             f"Vpsel1 psel1 0 {vdd * (psel >> 1)}",
             f"Xclocks ck0 ck90 ck180 ck270 {dcc_ports}",
-            f"+ psel0 psel1 {outputs} ck_logic vdd 0 clock_path",
+            f"+ psel0 psel1 {outputs} ck_logic vbias vdd 0 clock_path",
             "Cck_logic ck_logic 0 2f"]
 
 

@@ -17,7 +17,7 @@ Xclocks ckin0 ckin1 ckin2 ckin3
 + c0 c1 c2 c3 c4 c5 c6
 + c0 c1 c2 c3 c4 c5 c6
 + c0 c1 c2 c3 c4 c5 c6
-+ vdd vdd ph0 ph1 ph2 ph3 cksel cklogic vdd vss clock_path
++ vdd vdd ph0 ph1 ph2 ph3 cksel cklogic vbias vdd vss clock_path
 Cphase0 ph0     vss {phase_load}
 Cphase1 ph1     vss {phase_load}
 Cphase2 ph2     vss {phase_load}

@@ -105,8 +105,8 @@ has a row in signoff/pending.
        or failed measure (tests in test_measure.py and test_channel.py). The
        model bench prints 8192 word clocks unless bring-up ends done with no
        flag (tests in test_model_bench.py), and the planted corrector fault
-       (every switched load at half its size) reads 8192 at tt, ss and ff
-       (schematic).
+       (the ramp source's gate on vss in place of its bias) reads 8192 at tt,
+       ss and ff (schematic).
    * - DR-8
      - With every phase low at the operating point, 12 mA steps on into the
        supply network and moves edges by 2 to 3 ps at 11 ns, and a 160-symbol
@@ -215,7 +215,10 @@ no part in them.
      - A corrector fault that breaks monotonicity stops the model at an
        assertion, and a crash catches nothing.
      - medium
-     - The planted fault halves every switched load of the corrector.
+     - The planted fault keeps the code monotonic: first every switched load
+       at half its size, and since the current-source ramp, whose range half
+       the loads still cover, the ramp source's gate wired to vss in place of
+       its bias.
      - Fault entry fails = "spec:bringup": bring-up on the model reads 8192
        at tt, ss and ff (schematic).
    * - DR-15

@@ -7,13 +7,16 @@
 + dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc1_5 dcc1_6
 + dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc2_5 dcc2_6
 + dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc3_5 dcc3_6
-+ psel0 psel1 ck0 ck1 ck2 ck3 cksel ck_logic vdd vss
++ psel0 psel1 ck0 ck1 ck2 ck3 cksel ck_logic vbias vdd vss
 
 * ---------------------------------------------------------------- correctors
-Xdcc0 ckin0 raw0 dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc0_5 dcc0_6 vdd vss dcc_buf
-Xdcc1 ckin1 raw1 dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc1_5 dcc1_6 vdd vss dcc_buf
-Xdcc2 ckin2 raw2 dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc2_5 dcc2_6 vdd vss dcc_buf
-Xdcc3 ckin3 raw3 dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc3_5 dcc3_6 vdd vss dcc_buf
+* The ramp sources of all four take their gate from one bias, mirrored from
+* the DAC's tail bias.
+Xrampbias vbias vbp vdd vss dcc_bias
+Xdcc0 ckin0 raw0 dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc0_5 dcc0_6 vbp vdd vss dcc_buf
+Xdcc1 ckin1 raw1 dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc1_5 dcc1_6 vbp vdd vss dcc_buf
+Xdcc2 ckin2 raw2 dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc2_5 dcc2_6 vbp vdd vss dcc_buf
+Xdcc3 ckin3 raw3 dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc3_5 dcc3_6 vbp vdd vss dcc_buf
 
 * ---------------------------------------------------------------- slice phases
 Xbuf0 raw0 ck0 vdd vss clk_buf

@@ -25,7 +25,7 @@ Xclocks ck0 ck90 ck180 ck270
 + dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc1_5 dcc1_6
 + dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc2_5 dcc2_6
 + dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc3_5 dcc3_6
-+ psel0 psel1 ph0 ph1 ph2 ph3 cksel ck_logic vddc vss clock_path
++ psel0 psel1 ph0 ph1 ph2 ph3 cksel ck_logic vbias vddc vss clock_path
 
 * ---------------------------------------------------------------- bias
 Xbias iref vbias vdda vss dac_bias

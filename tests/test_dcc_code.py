@@ -153,8 +153,8 @@ def test_garbled_data_fails(text):
 def test_deck_ties_the_code_bits():
     deck, stop = dcc_code.build_deck("h.spice", "c.spice", "k.spice", "w.data", 0.45, PERIOD, 60e-15,
                                      codes=(0, 5, 127))
-    assert "in1 mid1 vdd vss vdd vss vss vss vss vdd vss dcc_buf" in deck
-    assert "in2 mid2 vdd vdd vdd vdd vdd vdd vdd vdd vss dcc_buf" in deck
+    assert "in1 mid1 vdd vss vdd vss vss vss vss vbp vdd vss dcc_buf" in deck
+    assert "in2 mid2 vdd vdd vdd vdd vdd vdd vdd vbp vdd vss dcc_buf" in deck
     assert stop > (dcc_code.SETTLE_CYCLES + dcc_code.MEASURE_CYCLES) * PERIOD
 
 

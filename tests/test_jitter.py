@@ -1,25 +1,36 @@
 # ----------------------------------------------------------------------------
-# test_jitter.py  Edge movement, ripple fit and closing delay of the jitter bench
+# test_jitter.py  Steady start, edge pairing, ripple fits and closing delay of the jitter bench
 # ----------------------------------------------------------------------------
+import cmath
+import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 import jitter  # noqa: E402
+import measure  # noqa: E402
+import model_blocks  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
 
 VDD = 0.7
 STEP = 0.5e-12
 CYCLE = jitter.CYCLE
+UI = CYCLE / 4
+R, L, C = 0.1, 0.3e-9, 200e-12        # spice/supply_net.spice
+FREQ = jitter.RIPPLE_FREQ
 
 
 # ---------------------------------------------------------------- waveforms
-def pulse_train(rises, width, stop, edge=8e-12):
+def pulse_train(rises, width, stop, edge=8e-12, time=None):
     """Pulses whose crossings of VDD/2 lie exactly at each rise and rise + width."""
-    time = np.arange(0.0, stop, STEP)
+    if time is None:
+        time = np.arange(0.0, stop, STEP)
     volts = np.zeros_like(time)
     for rise in rises:
         up = np.clip((time - rise) / edge + 0.5, 0, 1)
@@ -28,22 +39,270 @@ def pulse_train(rises, width, stop, edge=8e-12):
     return time, volts
 
 
+# ---------------------------------------------------------------- supply network
+def test_rlc_phasors_match_the_closed_form():
+    die, current = jitter.rlc_phasors(R, L, C, FREQ)
+    omega = 2 * math.pi * FREQ
+    # |H|^2 = 1 / ((1 - w^2 L C)^2 + (w R C)^2)
+    assert abs(die) == pytest.approx(1 / math.hypot(1 - omega ** 2 * L * C, omega * R * C),
+                                     rel=1e-12)
+    assert cmath.phase(die) == pytest.approx(-math.atan2(omega * R * C, 1 - omega ** 2 * L * C),
+                                             abs=1e-12)
+    assert current == pytest.approx(1j * omega * C * die, rel=1e-12)
+    assert abs(die) == pytest.approx(1.10424, abs=1e-5)
+
+
+def test_network_elements_come_back_from_the_phasors():
+    die, current = jitter.rlc_phasors(R, L, C, FREQ)
+    assert jitter.network_elements(die, current, FREQ) == pytest.approx((R, L, C), rel=1e-9)
+
+
+@pytest.mark.parametrize("die, current", [
+    (1.1 - 0.03j, 0.0),                   # no current
+    (1.1 - 0.03j, 0.05 + 0.2j),           # the die node is not a capacitor to ground
+    (1.1 - 0.03j, -0.0077 - 0.2774j),     # negative elements
+])
+def test_a_network_of_another_form_is_refused(die, current):
+    with pytest.raises(BenchError):
+        jitter.network_elements(die, current, FREQ)
+
+
+def test_steady_start_puts_the_ripple_current_at_its_extremum():
+    die, current = jitter.rlc_phasors(R, L, C, FREQ)
+    amplitude, mean = 0.0175 / abs(die), 0.0116
+    start = jitter.steady_start(die, current, R, VDD, amplitude, mean)
+    # inductor ripple current A*|iL|*sin(w t + theta + arg iL): a maximum at t = 0
+    assert math.sin(start["theta"] + cmath.phase(current)) == pytest.approx(1.0, abs=1e-12)
+    assert math.degrees(start["theta"]) == pytest.approx(1.5903, abs=1e-4)
+    # the die lags its capacitor's current by 90 degrees, so its ripple starts at 0
+    assert start["die_start"] == pytest.approx(VDD - R * mean, abs=1e-12)
+    assert start["source_start"] == pytest.approx(VDD + amplitude * math.sin(start["theta"]),
+                                                  abs=1e-15)
+    # the inductor's voltage is 0: its current equals the resistor's
+    ripple_current = amplitude * abs(current)
+    assert (start["source_start"] - start["die_start"]) / R == pytest.approx(
+        mean + ripple_current, rel=1e-9)
+
+
+def test_steady_start_without_ripple_is_the_dc_drop():
+    die, current = jitter.rlc_phasors(R, L, C, FREQ)
+    start = jitter.steady_start(die, current, R, VDD, 0.0, 0.012)
+    assert start["die_start"] == pytest.approx(VDD - R * 0.012, abs=1e-15)
+    assert start["source_start"] == VDD
+
+
+NETWORK_DECK = """steady start of the supply network
+.include {net}
+Vsup vsrc 0 SIN({vdc} {amp} {freq} 0 0 {phase})
+Xsup vsrc die 0 supply_net
+Iload die 0 {load}
+.ic v(die)={die_start}
+.tran 5p 10n 0 5p
+.control
+set wr_singlescale
+run
+wrdata {out} v(die)
+echo network_done
+.endc
+.end
+"""
+
+
+def network_run(tmp_path, start, amplitude, mean, name):
+    deck = tmp_path / f"{name}.cir"
+    out = tmp_path / f"{name}.dat"
+    deck.write_text(NETWORK_DECK.format(
+        net=ROOT / "spice" / "supply_net.spice", vdc=VDD, amp=f"{amplitude:.12e}", freq=FREQ,
+        phase=f"{math.degrees(start['theta']):.12f}", load=f"{mean:.12e}",
+        die_start=f"{start['die_start']:.15e}", out=out))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                          text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stdout + done.stderr
+    measure.check_log(done.stdout + done.stderr, "network_done")
+    table = np.loadtxt(out)
+    return table[:, 0], table[:, 1]
+
+
+def test_ngspice_starts_the_network_in_its_steady_state(tmp_path):
+    die, current = jitter.rlc_phasors(R, L, C, FREQ)
+    amplitude, mean = 0.0175 / abs(die), 0.0116
+    start = jitter.steady_start(die, current, R, VDD, amplitude, mean)
+    time, volts = network_run(tmp_path, start, amplitude, mean, "steady")
+    expected = VDD - R * mean + amplitude * abs(die) * np.sin(
+        2 * np.pi * FREQ * time + start["theta"] + cmath.phase(die))
+    assert np.max(np.abs(volts - expected)) < 1e-6
+    assert jitter.ringing(time, volts - (VDD - R * mean), FREQ, time[-1]) < 1e-3
+
+    # started at phase 0 instead, the network rings and the check sees it
+    wrong = dict(start, theta=0.0)
+    time, volts = network_run(tmp_path, wrong, amplitude, mean, "wrong")
+    assert jitter.ringing(time, volts - (VDD - R * mean), FREQ, time[-1]) > jitter.RINGING_TOL
+
+
+# ---------------------------------------------------------------- printed numbers
+def test_network_lines_are_read_once_each():
+    text = "die_real = 1.1038e+00\ndie_imag = -3.06e-02\ncurrent_real = 7.7e-03\n" \
+           "current_imag = 2.77e-01\n"
+    found = jitter.read_lines(text, jitter.NETWORK_LINES, "network")
+    assert found["die_imag"] == pytest.approx(-3.06e-2)
+    assert found["current_imag"] == pytest.approx(0.277)
+
+
+@pytest.mark.parametrize("text", [
+    "die_real = 1.1\ndie_imag = -0.03\ncurrent_real = 0.0077\n",
+    "die_real = 1.1\ndie_imag = -0.03\ncurrent_real = 0.0077\ncurrent_imag = garbage\n",
+    "die_real = 1.1\ndie_imag = -0.03\ncurrent_real = 0.0077\ncurrent_imag = 0.27\n"
+    "die_real = 1.2\n",
+    "die_real = nan\ndie_imag = -0.03\ncurrent_real = 0.0077\ncurrent_imag = 0.27\n",
+    "",
+])
+def test_a_missing_garbled_or_doubled_line_fails(text):
+    with pytest.raises(BenchError):
+        jitter.read_lines(text, jitter.NETWORK_LINES, "network")
+
+
+# ---------------------------------------------------------------- mean current
+def test_mean_over_the_last_cycle():
+    time = np.arange(0.0, 2 * CYCLE + 1e-15, 0.25e-12)
+    current = 0.012 + 0.004 * np.sin(2 * np.pi * time / CYCLE * 4) + 1e-3 * (time < CYCLE)
+    assert jitter.mean_over_cycle(time, current, 2 * CYCLE) == pytest.approx(0.012, rel=1e-6)
+
+
+def test_mean_needs_the_whole_cycle():
+    time = np.arange(0.0, 1.5 * CYCLE, 1e-12)
+    with pytest.raises(BenchError):
+        jitter.mean_over_cycle(time, np.ones_like(time), 2 * CYCLE)
+
+
+def fake_deck(monkeypatch, workdir, log_text, data_text=None):
+    def run_deck(env, name):
+        (workdir / f"{name}.log").write_text(log_text)
+        if data_text is None:
+            raise model_blocks.BlockError(f"{name}: ngspice failed")
+        (workdir / f"{name}.dat").write_text(data_text)
+        return 1.0
+    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
+
+
+def test_the_start_run_retries_an_abort_and_then_fails(tmp_path, monkeypatch):
+    fake_deck(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(BenchError, match="aborted"):
+        jitter.lane_current({"workdir": tmp_path, "vdd": VDD}, 72, 0, {})
+    text = (tmp_path / "jitter_start_stimulus.spice").read_text()
+    assert f"max_step={jitter.START_FALLBACK:.6e}" in text
+
+
+def test_the_start_run_fails_on_another_error(tmp_path, monkeypatch):
+    fake_deck(monkeypatch, tmp_path, "Error: unknown subckt\n")
+    with pytest.raises(model_blocks.BlockError):
+        jitter.lane_current({"workdir": tmp_path, "vdd": VDD}, 72, 0, {})
+
+
+@pytest.mark.parametrize("data", [
+    "time die lane_current\n0 0.69 0.011\n2e-10 0.69 0.011\n",          # stops early
+    "time die\n0 0.69\n1e-9 0.69\n",                                      # no current
+    "time die lane_current\n0 0.69 0.011\n1e-9 0.69 garbage\n",           # garbled
+])
+def test_a_short_or_garbled_start_run_fails(tmp_path, monkeypatch, data):
+    fake_deck(monkeypatch, tmp_path, "jitter_start_done\n", data)
+    with pytest.raises((BenchError, measure.MeasureError)):
+        jitter.lane_current({"workdir": tmp_path, "vdd": VDD}, 72, 0, {})
+
+
+def test_the_start_run_reads_its_mean(tmp_path, monkeypatch):
+    fake_deck(monkeypatch, tmp_path, "jitter_start_done\n",
+              "time die lane_current\n0 0.69 0.013\n5e-10 0.69 0.011\n1e-9 0.69 0.011\n")
+    current, step, seconds = jitter.lane_current({"workdir": tmp_path, "vdd": VDD}, 72, 0, {})
+    assert current == pytest.approx(0.011)
+    assert step == jitter.START_STEP
+    assert seconds == 1.0
+
+
+# ---------------------------------------------------------------- stimulus
+def test_every_retime_is_held_in_both_copies(tmp_path):
+    lines = jitter.hold_lines("steady")
+    assert len(lines) == 3 * jitter.LANES * jitter.SLICES
+    nodes = [word for line in lines for word in line.split()[1:]]
+    assert len(set(nodes)) == 9 * jitter.LANES * jitter.SLICES
+    assert "v(xsteady.xlane.xslice5.xcomp3.x)={vdd}" in nodes
+    assert "v(xsteady.xlane.xslice0.dt0)={vdd}" in nodes
+    die, current = jitter.rlc_phasors(R, L, C, FREQ)
+    starts = {"steady": jitter.steady_start(die, current, R, VDD, 0.0, 0.012),
+              "rippled": jitter.steady_start(die, current, R, VDD, 0.016, 0.012)}
+    jitter.write_stimulus({"workdir": tmp_path, "vdd": VDD}, 72, 1, starts, 0.016, 3e-12)
+    text = (tmp_path / "jitter_stimulus.spice").read_text()
+    assert text.count(".ic ") == 2 * len(lines)
+    # each bit is inverted ahead of its kit inverter on the die supply
+    assert "Vpsel0 psel0 0 0.0" in text and "Vpsel1 psel1 0 0.7" in text
+    assert "Vcode3 c3 0 0.0" in text and "Vcode0 c0 0 0.7" in text       # 72 = 1001000b
+    assert "Vcode6 c6 0 0.0" in text and "Vcode5 c5 0 0.7" in text
+    assert f"source_phase={math.degrees(starts['rippled']['theta']):.9f}" in text
+
+
+def deck_lines(name):
+    """The lines of a bench deck with its continuation lines joined."""
+    lines = []
+    for line in (ROOT / "bench" / name).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def test_the_deck_writes_and_saves_what_the_bench_reads():
+    lines = deck_lines("jitter.sp")
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata jitter.dat")]
+    assert written == [jitter.saved_names()]
+    saved = {word for line in lines if line.startswith(".save") for word in line.split()[1:]}
+    for name in jitter.saved_names():
+        copy = name.split("_")[-1]
+        assert (f"i(vmeter_{copy})" if name.startswith("current_") else f"v({name})") in saved
+    for copy in jitter.COPIES:
+        assert any(line.split()[:2] == [f"X{copy}", f"lane_{copy}"]
+                   and line.split()[-1] == "jitter_lane" for line in lines)
+
+
+def test_every_slice_and_driver_of_the_lane_is_in_the_copy():
+    lines = deck_lines("jitter_lane.sp")
+    lane = [line for line in lines if line.startswith("Xlane ")]
+    assert len(lane) == 1 and lane[0].split()[-1] == "tx_lane"
+    # the four supply pins on the die, then the phases and 24 data inputs from their drivers
+    assert lane[0].split()[1:10] == ["vlane"] * 4 + ["0", "ck0", "ck90", "ck180", "ck270"]
+    data = [line.split() for line in lines if line.startswith("Xdrv_d")]
+    assert sorted(words[4] for words in data) == sorted(f"d{bit}" for bit in range(24))
+    assert all(words[1:4] == ["0", "vbench", "din"] and words[5] == "INVx2_ASAP7_75t_R"
+               for words in data)
+    assert not [line for line in lines if line[0].upper() in "EFGHSWB"]
+
+
 # ---------------------------------------------------------------- edges
 def test_edge_movement_keeps_its_sign():
     steady = np.array([600e-12, 1100e-12, 1600e-12])
     rippled = steady + np.array([2e-12, -3e-12, 1e-12])
-    moved = jitter.edge_movement(rippled, steady)
+    moved = jitter.edge_movement(rippled, steady, 0.0, 2e-9)
     assert moved == pytest.approx([2e-12, -3e-12, 1e-12], abs=1e-16)
     assert jitter.peak_to_peak([moved]) == pytest.approx(5e-12, abs=1e-16)
 
 
-def test_a_lost_or_shifted_pulse_fails():
+def test_only_steady_edges_inside_the_window_count():
+    steady = np.array([100e-12, 600e-12, 1100e-12, 1600e-12])
+    rippled = steady + np.array([20e-12, 2e-12, -3e-12, 30e-12])
+    moved = jitter.edge_movement(rippled, steady, 500e-12, 1500e-12)
+    assert moved == pytest.approx([2e-12, -3e-12], abs=1e-16)
+
+
+@pytest.mark.parametrize("rippled, steady", [
+    ([600e-12, 1600e-12], [600e-12, 1100e-12, 1600e-12]),             # lost
+    ([600e-12, 1300e-12], [600e-12, 1100e-12]),                       # moved too far
+    ([600e-12, 850e-12, 1100e-12], [600e-12, 1100e-12]),              # added
+    ([1100e-12], [1080e-12, 1120e-12]),                               # two share one
+    ([], [600e-12]),
+    ([600e-12], []),
+])
+def test_a_lost_added_or_shifted_pulse_fails(rippled, steady):
     with pytest.raises(BenchError):
-        jitter.edge_movement([600e-12, 1100e-12], [600e-12, 1100e-12, 1600e-12])
-    with pytest.raises(BenchError):
-        jitter.edge_movement([600e-12, 1300e-12], [600e-12, 1100e-12])
-    with pytest.raises(BenchError):
-        jitter.edge_movement([], [])
+        jitter.edge_movement(rippled, steady, 0.0, 2e-9)
 
 
 def test_peak_to_peak_over_both_orders():
@@ -55,43 +314,239 @@ def test_peak_to_peak_over_both_orders():
 def test_ripple_fit_reads_the_sine_not_the_offset():
     time = np.arange(0.0, 12e-9, 1e-12)
     volts = 0.7 + 0.0175 * np.sin(2 * np.pi * 200e6 * time + 0.4) + 0.002 * np.sin(2 * np.pi * 4e9 * time)
-    assert jitter.ripple_pp(time, volts, 200e6, 1.5e-9, 2) == pytest.approx(0.035, rel=0.01)
+    assert jitter.ripple_pp(time, volts, 200e6, 1.5e-9, 1) == pytest.approx(0.035, rel=0.01)
 
 
-def test_ripple_fit_needs_the_whole_periods():
-    time = np.arange(0.0, 8e-9, 1e-12)
+def test_ripple_fit_needs_the_whole_period():
+    time = np.arange(0.0, 5e-9, 1e-12)
     with pytest.raises(BenchError):
-        jitter.ripple_pp(time, np.full_like(time, 0.7), 200e6, 1.5e-9, 2)
+        jitter.ripple_pp(time, np.full_like(time, 0.7), 200e6, 0.5e-9, 1)
+
+
+def test_ringing_reads_what_the_sine_leaves():
+    time = np.linspace(0.0, jitter.STOP, 5001)
+    sine = 0.0175 * np.sin(2 * np.pi * FREQ * time + 0.3)
+    assert jitter.ringing(time, sine, FREQ, jitter.STOP) < 1e-6
+    ring = 0.002 * np.exp(-time / 6e-9) * np.sin(2 * np.pi * 650e6 * time)
+    assert jitter.ringing(time, sine + ring, FREQ, jitter.STOP) == pytest.approx(0.11, abs=0.02)
+    with pytest.raises(BenchError):
+        jitter.ringing(time, np.zeros_like(time), FREQ, jitter.STOP)
+
+
+def test_cycle_swing_leaves_out_the_clock_ripple():
+    time = np.linspace(0.0, jitter.STOP, 20001)
+    clock = 0.69 + 0.002 * np.sin(2 * np.pi * time / CYCLE) + 0.001 * np.sin(8 * np.pi * time / CYCLE)
+    assert jitter.cycle_swing(time, clock, jitter.STOP) < 1e-9
+    drift = clock + 1e-3 * time / jitter.STOP
+    assert jitter.cycle_swing(time, drift, jitter.STOP) == pytest.approx(
+        1e-3 * (10 * CYCLE) / jitter.STOP, rel=0.01)
+
+
+def test_a_ringing_or_short_ripple_or_a_wrong_current_fails_the_checks():
+    good = {"die_ripple_pp_mv": 35.3, "die_ringing_pct": 1.0, "lane_current_ma": 11.28,
+            "lane_current_run_ma": 11.30}
+    jitter.check_figures(good)
+    with pytest.raises(BenchError):
+        jitter.check_figures(dict(good, lane_current_run_ma=11.28 * (1 + jitter.CURRENT_TOL) + 0.01))
+    with pytest.raises(BenchError):
+        jitter.check_figures(dict(good, die_ripple_pp_mv=32.0))
+    with pytest.raises(BenchError):
+        jitter.check_figures(dict(good, die_ringing_pct=jitter.RINGING_TOL * 100 + 0.1))
 
 
 # ---------------------------------------------------------------- closing delay
+def phase_trains(stop, time=None):
+    return [pulse_train([k * UI + n * CYCLE for n in range(int(stop / CYCLE) + 1)], 2 * UI,
+                        stop, time=time)[1] for k in range(4)]
+
+
 def test_closing_delay_from_the_phase_three_lanes_on():
     stop = 3e-9
     # phase k rises at k*125 ps and is high for 250 ps; window i closes
     # 40 ps after phase i+3 falls
-    phases = [pulse_train([k * 125e-12 + n * CYCLE for n in range(6)], 250e-12, stop)[1]
-              for k in range(4)]
+    phases = phase_trains(stop)
     time = np.arange(0.0, stop, STEP)
     gates = []
     for lane in range(4):
-        closing = (lane + 3) % 4 * 125e-12 + 250e-12 + 40e-12
-        rises = [closing - 125e-12 + n * CYCLE for n in range(6)]
-        gates.append(pulse_train(rises, 125e-12, stop)[1])
+        closing = (lane + 3) % 4 * UI + 2 * UI + 40e-12
+        rises = [closing - UI + n * CYCLE for n in range(6)]
+        gates.append((lane, pulse_train(rises, UI, stop)[1]))
     delays = jitter.closing_delays(time, gates, phases, VDD / 2, 1e-9)
-    assert delays
+    assert len(delays) == 4 * 4
     assert np.allclose(delays, 40e-12, atol=0.2e-12)
 
 
 def test_a_gate_that_closes_before_its_phase_fails():
     stop = 3e-9
     time = np.arange(0.0, stop, STEP)
-    phases = [pulse_train([k * 125e-12 + n * CYCLE for n in range(6)], 250e-12, stop)[1]
-              for k in range(4)]
+    phases = phase_trains(stop)
     # gates that fall 300 ps after the closing phase, past half a cycle
     gates = []
     for lane in range(4):
-        closing = (lane + 3) % 4 * 125e-12 + 250e-12 + 300e-12
-        gates.append(pulse_train([closing - 125e-12 + n * CYCLE for n in range(6)], 125e-12,
-                                 stop)[1])
+        closing = (lane + 3) % 4 * UI + 2 * UI + 300e-12
+        gates.append((lane, pulse_train([closing - UI + n * CYCLE for n in range(6)], UI,
+                                        stop)[1]))
     with pytest.raises(BenchError):
         jitter.closing_delays(time, gates, phases, VDD / 2, 1e-9)
+
+
+# ---------------------------------------------------------------- paired run
+def paired_data(shift, lose=None):
+    """Both copies' gates, phases and dies; the rippled edges move by shift(t).
+
+    Lane i's window closes 40 ps after phase i+3 falls. lose names one
+    (slice, lane) whose gate misses a pulse in both copies.
+    """
+    time = np.linspace(0.0, jitter.STOP, int(round(jitter.STOP / STEP)) + 1)
+    count = int(jitter.STOP / CYCLE) + 2
+    phases = phase_trains(jitter.STOP, time)
+    data = {"time": time}
+    for copy in jitter.COPIES:
+        for node, volts in zip(jitter.phase_nodes(copy), phases):
+            data[node] = volts
+        for s, lane, node in jitter.gate_nodes(copy):
+            rises = [(lane + 3) % 4 * UI + UI + 40e-12 + n * CYCLE - CYCLE for n in range(count)]
+            if (s, lane) == lose:
+                rises = rises[:5] + rises[6:]
+            rises = [rise + (shift(rise) if copy == "rippled" else 0.0) for rise in rises]
+            data[node] = pulse_train(rises, UI, jitter.STOP, time=time)[1]
+    data["die_steady"] = np.full_like(time, 0.6988)
+    data["current_steady"] = np.full_like(time, 0.0113)
+    data["current_rippled"] = 0.0113 + 0.0002 * np.sin(2 * np.pi * FREQ * time)
+    data["die_rippled"] = 0.6988 + 0.0175 * np.sin(2 * np.pi * FREQ * time)
+    return data
+
+
+def test_the_paired_run_gives_the_edge_movement():
+    data = paired_data(lambda t: 2e-12 * np.sin(2 * np.pi * FREQ * t))
+    figures = jitter.measure_jitter(data, VDD)
+    assert figures["added_pp_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["added_rise_pp_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["added_fall_pp_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["die_ripple_pp_mv"] == pytest.approx(35.0, abs=0.01)
+    assert figures["die_ringing_pct"] < 0.01
+    assert figures["die_steady_swing_mv"] < 1e-6
+    assert figures["lane_current_run_ma"] == pytest.approx(11.3)
+    assert figures["closing_delay_ps"] == pytest.approx(40.0, abs=0.2)
+    assert figures["closing_delay_rippled_ps"] == pytest.approx(42.0, abs=0.3)
+
+
+def test_a_gate_that_misses_a_pulse_in_both_copies_fails():
+    data = paired_data(lambda t: 0.0, lose=(3, 2))
+    with pytest.raises(BenchError, match="slice 3 lane 2"):
+        jitter.measure_jitter(data, VDD)
+
+
+# ---------------------------------------------------------------- crossings
+def test_cubic_crossings_of_a_smooth_edge_do_not_depend_on_the_grid():
+    def edge(t):
+        return VDD / (1 + np.exp(-(t - 100e-12) / 4e-12)) + 0.035 * np.tanh((t - 100e-12) / 10e-12)
+
+    for shift in (0.0, 0.05):
+        fine = np.arange(0.0, 300e-12, 1e-16)
+        exact = model_blocks.crossing_times(fine, edge(fine) + shift, VDD / 2, +1)[0]
+        linear, cubic = [], []
+        for offset in np.linspace(0.0, 3e-12, 12, endpoint=False):
+            time = np.arange(offset, 300e-12, 3e-12)
+            volts = edge(time) + shift
+            found = jitter.crossing_times(time, volts, VDD / 2, +1)
+            assert found.size == 1
+            cubic.append(found[0] - exact)
+            linear.append(model_blocks.crossing_times(time, volts, VDD / 2, +1)[0] - exact)
+            falling = jitter.crossing_times(time, VDD - volts, VDD / 2, -1)
+            assert falling == pytest.approx(found, abs=1e-18)
+        assert np.max(np.abs(cubic)) < 10e-15
+        assert np.max(np.abs(linear)) > 4 * np.max(np.abs(cubic))
+
+
+def test_crossings_at_the_ends_of_the_record_and_of_bad_input():
+    time = np.arange(0.0, 10e-12, 1e-12)
+    volts = np.where(time > 0.5e-12, VDD, 0.0)
+    found = jitter.crossing_times(time, volts, VDD / 2, +1)
+    assert found.size == 1 and 0 < found[0] < 1e-12
+    volts = np.where(time < 8.5e-12, 0.0, VDD)
+    found = jitter.crossing_times(time, volts, VDD / 2, +1)
+    assert found.size == 1 and 8e-12 < found[0] < 9e-12
+    with pytest.raises(BenchError):
+        jitter.crossing_times(time, np.full(time.size, np.nan), VDD / 2, +1)
+    with pytest.raises(BenchError):
+        jitter.crossing_times(time[:3], volts[:3], VDD / 2, +1)
+    with pytest.raises(BenchError):
+        jitter.crossing_times(time[::-1], volts, VDD / 2, +1)
+
+
+# ---------------------------------------------------------------- paired run, faked
+def pair_inputs():
+    die, current = jitter.rlc_phasors(R, L, C, FREQ)
+    starts = {"steady": jitter.steady_start(die, current, R, VDD, 0.0, 0.012),
+              "rippled": jitter.steady_start(die, current, R, VDD, 0.016, 0.012)}
+    return starts, {"xlane.xslice0.sn0": 0.0, "xlane.xslice0.wint0": 0.7}
+
+
+def test_the_paired_run_retries_an_abort_and_then_fails(tmp_path, monkeypatch):
+    fake_deck(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
+    starts, state = pair_inputs()
+    with pytest.raises(BenchError, match="aborted"):
+        jitter.run_pair({"workdir": tmp_path, "vdd": VDD}, 72, 0, starts, 0.016, state)
+    text = (tmp_path / "jitter_stimulus.spice").read_text()
+    assert f"max_step={jitter.FALLBACK_STEP:.6e}" in text
+    nodesets = (tmp_path / "jitter_nodesets.spice").read_text().splitlines()
+    assert nodesets == [".nodeset v(xsteady.xlane.xslice0.sn0)=0",
+                        ".nodeset v(xsteady.xlane.xslice0.wint0)=0.7",
+                        ".nodeset v(xrippled.xlane.xslice0.sn0)=0",
+                        ".nodeset v(xrippled.xlane.xslice0.wint0)=0.7"]
+
+
+@pytest.mark.parametrize("data", [
+    None,                                                        # ngspice failed, no data
+    "time die_steady\n0 0.69\n6e-9 0.69\n",                      # columns missing
+])
+def test_a_failed_or_incomplete_paired_run_fails(tmp_path, monkeypatch, data):
+    fake_deck(monkeypatch, tmp_path, "jitter_done\n", data)
+    starts, state = pair_inputs()
+    with pytest.raises((BenchError, measure.MeasureError, model_blocks.BlockError)):
+        jitter.run_pair({"workdir": tmp_path, "vdd": VDD}, 72, 0, starts, 0.016, state)
+
+
+def test_a_paired_run_that_stops_early_fails(tmp_path, monkeypatch):
+    names = jitter.saved_names()
+    rows = [" ".join(["time"] + names)]
+    for time in (0.0, 1e-9, 3e-9):
+        rows.append(" ".join([f"{time:.6e}"] + ["0.5"] * len(names)))
+    fake_deck(monkeypatch, tmp_path, "jitter_done\n", "\n".join(rows) + "\n")
+    starts, state = pair_inputs()
+    with pytest.raises(BenchError, match="stopped"):
+        jitter.run_pair({"workdir": tmp_path, "vdd": VDD}, 72, 0, starts, 0.016, state)
+
+
+def test_the_operating_point_keeps_the_lane_nodes_and_drops_the_held_and_inner_ones(tmp_path,
+                                                                                   monkeypatch):
+    names = ["die", "lane", "xstart.xlane.xslice0.q0", "xstart.xlane.xslice0.xfirst0.y",
+             "n.xstart.xlane.xslice0.xwint0.np1#dbody"]
+    names += [f"xstart.xlane.xclocks.n{k}" for k in range(1200)]
+    lines = ["Title: op", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names) + 1}", "No. Points: 1", "Variables:",
+             "\t0\ttime\ttime"]
+    lines += [f"\t{k + 1}\tv({name})\tvoltage" for k, name in enumerate(names)]
+    lines += ["Values:", " 0\t0.000000e+00"] + [f"\t{0.001 * k:.6e}" for k in range(len(names))]
+
+    def run_deck(env, name):
+        assert name == "jitter_op"
+        (tmp_path / "jitter_op.raw").write_text("\n".join(lines) + "\n")
+        return 2.0
+    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
+    state, seconds = jitter.operating_point({"workdir": tmp_path, "vdd": VDD}, 72, 0)
+    assert seconds == 2.0
+    assert len(state) == 1200
+    assert state["xlane.xclocks.n3"] == pytest.approx(0.001 * 8)
+    assert "xlane.xslice0.q0" not in state and "die" not in state
+
+
+def test_an_operating_point_without_the_lane_fails(tmp_path, monkeypatch):
+    def run_deck(env, name):
+        (tmp_path / "jitter_op.raw").write_text("Title: op\nVariables:\n\t0\ttime\ttime\n"
+                                                "\t1\tv(die)\tvoltage\nValues:\n 0\t0\n\t0.69\n")
+        return 2.0
+    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
+    with pytest.raises(BenchError):
+        jitter.operating_point({"workdir": tmp_path, "vdd": VDD}, 72, 0)

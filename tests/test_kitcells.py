@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import kitcells  # noqa: E402
+import netlist  # noqa: E402
 
 INVERTERS = ["INVx4_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
@@ -24,6 +25,22 @@ def test_extracted_inverter_carries_its_parasitic_subcircuits():
     assert text.splitlines()[0] == ".subckt INVx2_ASAP7_75t_R VSS VDD A Y"
     assert ".subckt PM_INVx2_ASAP7_75t_R%A" in text and ".subckt PM_INVx2_ASAP7_75t_R%Y" in text
     assert len(devices(text)) == 4
+
+
+# ---------------------------------------------------------------- junction areas
+@pytest.mark.parametrize("view", ["extracted", "schematic"])
+def test_every_kit_device_carries_its_junction_areas(view):
+    text = kitcells.extract(INVERTERS, view=view)
+    assert devices(text)
+    assert netlist.devices_without_junctions(text) == []
+
+
+def test_schematic_inverter_areas_follow_its_fins():
+    line = next(words for words in devices(kitcells.extract(["INVx4_ASAP7_75t_R"], view="schematic"))
+                if words[5] == "nmos_rvt")
+    values = dict(word.split("=", 1) for word in line[6:])
+    assert float(values["adej"]) == pytest.approx(12 * 27e-9 * 34e-9, rel=1e-3)
+    assert float(values["pdej"]) == pytest.approx(2 * (12 * 27e-9 + 34e-9), rel=1e-3)
 
 
 # ---------------------------------------------------------------- schematic view

@@ -334,3 +334,32 @@ def test_logic_d_holds_back_lanes_2_and_3_at_psel_3():
     assert frames[0] == (1 << 0) | (1 << 1 | 1 << 5 | 1 << 13) | lanes_23_idle
     # the last cycle: codes 11 and 1 on the held lanes, code 16 on lanes 0 and 1
     assert frames[2] == (1 << 2 | 1 << 6 | 1 << 14) | (1 << 3) | (1 << 12 | 1 << 16) | (1 << 13 | 1 << 17)
+
+
+# ---------------------------------------------------------------- reference window
+def test_reference_holds_the_symbols_after_its_window():
+    # The pre tap of the window's last symbol reads the first symbol after it,
+    # which rounds this last frame differently from a missing neighbour.
+    taps, levels, psel, first, cycles = (-4, 102, -22), (2, 11, 20, 29), 1, 8, 61
+    frames, bits = stimulus.reference_frames(first, cycles, psel, levels, taps)
+    longer = stimulus.logic_d(stimulus.prbs7(2 * 4 * (first + cycles + 8)), psel, levels, taps)
+    assert frames == longer[first:first + cycles]
+    assert bits == stimulus.prbs7(2 * 4 * (first + cycles))
+    cut = stimulus.logic_d(bits, psel, levels, taps)[first:first + cycles]
+    assert cut[:-1] == frames[:-1]
+    changed = cut[-1] ^ frames[-1]
+    assert [bit for bit in range(24) if changed >> bit & 1] == [3, 7]
+
+
+@pytest.mark.parametrize("psel", range(4))
+def test_reference_matches_a_longer_stream_at_every_psel(psel):
+    taps, levels = (-2, 105, -21), (2, 11, 20, 29)
+    frames, _ = stimulus.reference_frames(3, 40, psel, levels, taps)
+    longer = stimulus.logic_d(stimulus.prbs7(2 * 4 * 60), psel, levels, taps)
+    assert frames == longer[3:43]
+
+
+@pytest.mark.parametrize("first, cycles", [(-1, 10), (0, 0)])
+def test_reference_of_an_empty_window_fails(first, cycles):
+    with pytest.raises(ValueError):
+        stimulus.reference_frames(first, cycles, 1, (2, 11, 20, 29), (0, 127, 0))

@@ -12,13 +12,17 @@ A cell comes from the schematic netlist, with its ports in the extracted
 cell's order so that one instance line serves both, or from the extracted
 netlist with its parasitic subcircuits. The benches drive their blocks
 through the schematic cells, whose two devices a cell evaluate faster than
-the extracted cell's four to eight and its parasitic network.
+the extracted cell's four to eight and its parasitic network. Every device
+gets its junction areas by the rule of the project's own cells.
 """
 
 import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
 
 FLAVOURS = {"R": "asap7sc7p5t_28_R", "L": "asap7sc7p5t_28_L", "SL": "asap7sc7p5t_28_SL"}
 VIEWS    = {"extracted": ".sp", "schematic": ".cdl"}
@@ -105,7 +109,10 @@ def extract(cells, flavour="R", view="extracted"):
             wanted.append(call[1])
         out.extend(line for line in lines if line.strip() and not line.lstrip().startswith("*"))
         out.append("")
-    return "\n".join(out) + "\n"
+    try:
+        return netlist.annotate("\n".join(out) + "\n", wires=False)
+    except netlist.NetlistError as error:
+        raise KitCellError(f"junction areas of the kit cells: {error}") from error
 
 
 def write(cells, folder, flavour="R", view="schematic", name="kit_cells.spice"):

@@ -6,6 +6,7 @@
 
 Every local net of every subcircuit gets a capacitor of cwire*cspread to
 ground. Ports are left alone, because they are local nets of the level above.
+Every device gets its source and drain junction areas and perimeters.
 """
 
 import argparse
@@ -20,6 +21,11 @@ ROOT = Path(__file__).resolve().parent.parent
 XSCHEM_DIR = ROOT / "xschem"
 WIRE_VALUE = "'cwire*cspread'"
 GROUNDS = {"0", "gnd", "gnd!"}
+
+# junction geometry from the kit's pitches
+FIN_PITCH  = 27e-9                # fpitch of the device cards
+DIFFUSION  = 34e-9                # between two gates: 54 nm pitch less a 20 nm gate
+JUNCTIONS  = ("asej", "adej", "psej", "pdej")
 
 # element letter -> fixed node count (X is handled apart)
 NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2,
@@ -105,6 +111,104 @@ def local_nets(ports, elements):
     return list(found.values())
 
 
+# ---------------------------------------------------------------- junction areas
+def device_fields(line):
+    """(name, drain, gate, source, bulk, model, nfin) of a FinFET instance line."""
+    words = line.split()
+    if len(words) < 6 or any("=" in word for word in words[1:6]):
+        raise NetlistError(f"device with too few nodes: {line!r}")
+    params = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise NetlistError(f"device word {word!r} is not a parameter: {line!r}")
+        key, value = word.split("=", 1)
+        params[key.lower()] = value
+    taken = [key for key in JUNCTIONS if key in params]
+    if taken:
+        raise NetlistError(f"device already carries {', '.join(taken)}: {line!r}")
+    if params.get("m", "1") != "1":
+        raise NetlistError(f"device multiplier is not supported: {line!r}")
+    if "nfin" not in params:
+        raise NetlistError(f"device with no nfin: {line!r}")
+    fins = params["nfin"].strip("'\"{}")
+    if re.fullmatch(r"\d+", fins):
+        fins = int(fins)
+        if fins < 1:
+            raise NetlistError(f"device with {fins} fins: {line!r}")
+    elif not re.fullmatch(r"[\w.*+\-/() ]+", fins):
+        raise NetlistError(f"device nfin {params['nfin']!r} is not a number or expression: {line!r}")
+    model = words[5].lower()
+    if not model.startswith(("nmos", "pmos")):
+        raise NetlistError(f"device model {words[5]!r} is neither nmos nor pmos: {line!r}")
+    return words[0], words[1], words[2], words[3], words[4], model[:4], fins
+
+
+def shared_nets(devices, ports):
+    """Local nets where the schematic draws a stack: two diffusions of one polarity in series.
+
+    Such a net joins exactly two source or drain terminals, of two devices of
+    the same polarity that are not in parallel, so their diffusion is one
+    region between two gates.
+    """
+    outside = {port.lower() for port in ports} | GROUNDS
+    terminals = {}
+    for index, (_, drain, _, source, _, polarity, _) in enumerate(devices):
+        for net, other in ((drain, source), (source, drain)):
+            terminals.setdefault(net.lower(), []).append((index, polarity, other.lower()))
+    shared = set()
+    for net, joined in terminals.items():
+        if net in outside or len(joined) != 2:
+            continue
+        (first, polarity_a, other_a), (second, polarity_b, other_b) = joined
+        if first != second and polarity_a == polarity_b and other_a != other_b:
+            shared.add(net)
+    return shared
+
+
+def junction(fins, shared):
+    """(area m2, perimeter m) of one source or drain; half of the region where it is shared.
+
+    A whole fin count gives numbers, and an nfin expression of the
+    subcircuit's parameters gives expressions.
+    """
+    share = 0.5 if shared else 1.0
+    if isinstance(fins, int):
+        width = fins * FIN_PITCH
+        return (f"{share * width * DIFFUSION:.4e}",
+                f"{share * 2 * (width + DIFFUSION):.4e}")
+    return (f"'({fins})*{share * FIN_PITCH * DIFFUSION:.4e}'",
+            f"'({fins})*{share * 2 * FIN_PITCH:.4e}+{share * 2 * DIFFUSION:.4e}'")
+
+
+def junction_text(fins, source_shared, drain_shared):
+    source_area, source_perimeter = junction(fins, source_shared)
+    drain_area, drain_perimeter = junction(fins, drain_shared)
+    return (f"asej={source_area} adej={drain_area} "
+            f"psej={source_perimeter} pdej={drain_perimeter}")
+
+
+def with_junctions(ports, elements):
+    """{device line: the same line with its junction areas} of one subcircuit's elements."""
+    lines = [line for line in elements if line[0] in "Nn"]
+    devices = [device_fields(line) for line in lines]
+    shared = shared_nets(devices, ports)
+    return {line: f"{line} " + junction_text(fins, source.lower() in shared, drain.lower() in shared)
+            for line, (_, drain, _, source, _, _, fins) in zip(lines, devices)}
+
+
+def devices_without_junctions(text):
+    """Device lines of a netlist or deck that lack any of the four junction values."""
+    missing = []
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0][0] not in "Nn" or len(words) < 6:
+            continue
+        keys = {word.split("=", 1)[0].lower() for word in words[6:] if "=" in word}
+        if not set(JUNCTIONS) <= keys:
+            missing.append(line)
+    return missing
+
+
 # ---------------------------------------------------------------- annotation
 def wire_name(net, taken):
     base = "Cwire_" + re.sub(r"\W", "_", net)
@@ -115,22 +219,36 @@ def wire_name(net, taken):
     return name
 
 
-def annotate(text):
-    """The text with a wire capacitor on every local net, placed before each .ends."""
+def annotate(text, wires=True):
+    """The text with junction areas on every device and a wire capacitor on every local net.
+
+    The capacitors are placed before each .ends, and left out when wires is
+    false. A device line must be whole, with no continuation, so that its
+    areas can be appended.
+    """
     blocks = {name.lower(): (ports, elements) for name, ports, elements in subcircuits(text)}
     if not blocks:
         raise NetlistError("no .subckt in the netlist")
-    out, current = [], None
-    for raw in text.splitlines():
+    raws = text.splitlines()
+    out, current, devices = [], None, {}
+    for index, raw in enumerate(raws):
         words = raw.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt":
             current = words[1].lower()
-        elif keyword == ".ends" and current is not None:
+            devices = with_junctions(*blocks[current])
+        elif current is not None and keyword[:1] == "n":
+            following = raws[index + 1].lstrip() if index + 1 < len(raws) else ""
+            if following.startswith("+"):
+                raise NetlistError(f"continued device line: {raw!r}")
+            out.append(devices[re.split(r"\s[$;]", raw)[0].strip()])
+            continue
+        elif keyword == ".ends" and current is not None and wires:
             ports, elements = blocks[current]
             taken = {line.split()[0].lower() for line in elements}
             for net in local_nets(ports, elements):
                 out.append(f"{wire_name(net, taken)} {net} 0 {WIRE_VALUE}")
+        if keyword == ".ends":
             current = None
         out.append(raw)
     return "\n".join(out) + "\n"

@@ -276,6 +276,26 @@ def logic_d(bits, psel, levels, taps, predecessor=0, successor=0):
     return [frame_value(frame) for frame in serialise(codes, psel)]
 
 
+# Symbols past a compared window: the pre tap of the window's last symbol reads
+# the next one, and a lane held back by the alignment sends one cycle late.
+FOLLOWING_SYMBOLS = 32
+
+
+def reference_frames(first_cycle, cycles, psel, levels, taps, seed=0x7F):
+    """(d[23:0] of cycles first_cycle on, the PRBS7 bits behind them) of the PRBS7 source.
+
+    The reference is built from FOLLOWING_SYMBOLS more symbols than the
+    window holds, so that its last symbols have their true successors, and
+    only the window's frames and bits are returned.
+    """
+    if first_cycle < 0 or cycles < 1:
+        raise ValueError(f"window of {cycles} cycles from cycle {first_cycle}")
+    window = LANES * (first_cycle + cycles)
+    bits = prbs7(2 * (window + FOLLOWING_SYMBOLS), seed)
+    frames = logic_d(bits, psel, levels, taps)[first_cycle:first_cycle + cycles]
+    return frames, bits[:2 * window]
+
+
 def choose_psel(t_rtl, period=500e-12):
     """Phase (0..3) nearest the middle of the data window starting at t_rtl.
 

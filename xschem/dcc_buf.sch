@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dcc_buf  Duty-cycle corrector, 7-bit falling-edge delay} -400 -460 0 0 0.4 0.4 {}
-T {ramp is charged by one weak pfet into the gates of the selected load inverters, so the code sets its rise and the falling output edge. The loads are inverters with a driven output (dump<k>) and not MOS capacitors, because a kit device with source and drain on one net makes the operating point of the whole lane singular. Bits 0 to 2 carry a dummy switch that is on while the bit is off, because an 8-fin switch alone loads ramp by more than one LSB. The rising output edge comes from a fixed delay (dly1, dly2, rise_n) through the NOR and does not see the code. rise_n can rise only after ramp_n has fallen, so the fixed path never cuts the ramp short. It floats between its edges for part of each cycle.} -400 -420 0 0 0.22 0.22 {}
+T {ramp is charged by a current source mirrored from vbp into the gates of the selected load inverters, so the code sets its rise and the falling output edge. The source's gate follows vdd through dcc_bias, so the ramp's slope does not follow the supply as a switched pfet's would. The loads are inverters with a driven output (dump<k>) and not MOS capacitors, because a kit device with source and drain on one net makes the operating point of the whole lane singular. Bits 0 to 2 carry a dummy switch that is on while the bit is off, because an 8-fin switch alone loads ramp by more than one LSB. Each switch is scaled with its load to about the same RC, so the bit weights hold their ratio at every total load. The rising output edge comes from a fixed delay (dly1 to dly8, rise_n) through the NOR and does not see the code. That delay is made of eight stages rather than one heavier load, because the rising edges' mismatch is a skew that the duty loop cannot see, and a stage's spread grows with its delay. rise_n can rise only after ramp_n has fallen, so the fixed path never cuts the ramp short. It floats between its edges for part of each cycle.} -400 -420 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -250 -300 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=c0}
@@ -15,14 +15,15 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=c3}
 C {ipin.sym} -400 -180 0 0 {name=p7 lab=c4}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=c5}
 C {ipin.sym} -400 -140 0 0 {name=p9 lab=c6}
+C {ipin.sym} -400 -120 0 0 {name=p12 lab=vbp}
 C {iopin.sym} -250 -260 0 1 {name=p10 lab=vdd}
 C {iopin.sym} -250 -220 0 1 {name=p11 lab=vss}
-C {pfet.sym} -300 0 0 0 {name=pr model=pmos_slvt nfin=12}
+C {pfet.sym} -300 0 0 0 {name=pr model=pmos_slvt nfin=24}
 C {lab_pin.sym} -280 30 0 1 {name=l1 lab=ramp}
 C {lab_pin.sym} -320 0 0 0 {name=l2 lab=in}
-C {lab_pin.sym} -280 -30 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} -280 -30 0 1 {name=l3 lab=rsrc}
 C {lab_pin.sym} -280 0 0 1 {name=l4 lab=vdd}
-T {ramp pull-up: weak, so the code loads set a slow falling edge} -360 50 0 0 0.15 0.15 {}
+T {ramp switch, wide so the source keeps its drop} -360 50 0 0 0.15 0.15 {}
 C {nfet.sym} 80 0 0 0 {name=nr model=nmos_slvt nfin=32}
 C {lab_pin.sym} 100 -30 0 1 {name=l5 lab=ramp}
 C {lab_pin.sym} 60 0 0 0 {name=l6 lab=in}
@@ -35,7 +36,7 @@ C {lab_pin.sym} 440 0 0 0 {name=l10 lab=c0}
 C {lab_pin.sym} 480 30 0 1 {name=l11 lab=load0}
 C {lab_pin.sym} 480 0 0 1 {name=l12 lab=vss}
 T {code switch, 8 fins minimum} 400 50 0 0 0.15 0.15 {}
-C {pfet.sym} 840 0 0 0 {name=pc0 model=pmos_slvt nfin=8}
+C {pfet.sym} 840 0 0 0 {name=pc0 model=pmos_slvt nfin=10}
 C {lab_pin.sym} 860 30 0 1 {name=l13 lab=dump0}
 C {lab_pin.sym} 820 0 0 0 {name=l14 lab=load0}
 C {lab_pin.sym} 860 -30 0 1 {name=l15 lab=vdd}
@@ -53,7 +54,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=c1}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=load1}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vss}
 T {code switch, 8 fins minimum} 1540 50 0 0 0.15 0.15 {}
-C {pfet.sym} -300 240 0 0 {name=pc1 model=pmos_slvt nfin=23}
+C {pfet.sym} -300 240 0 0 {name=pc1 model=pmos_slvt nfin=28}
 C {lab_pin.sym} -280 270 0 1 {name=l25 lab=dump1}
 C {lab_pin.sym} -320 240 0 0 {name=l26 lab=load1}
 C {lab_pin.sym} -280 210 0 1 {name=l27 lab=vdd}
@@ -65,13 +66,13 @@ C {lab_pin.sym} 60 240 0 0 {name=l30 lab=load1}
 C {lab_pin.sym} 100 270 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 100 240 0 1 {name=l32 lab=vss}
 T {load inverter pull-down, minimum: dump<k> is driven, so no device has source and drain on one net} 20 290 0 0 0.15 0.15 {}
-C {nfet.sym} 460 240 0 0 {name=ns2 model=nmos_slvt nfin=8}
+C {nfet.sym} 460 240 0 0 {name=ns2 model=nmos_slvt nfin=12}
 C {lab_pin.sym} 480 210 0 1 {name=l33 lab=ramp}
 C {lab_pin.sym} 440 240 0 0 {name=l34 lab=c2}
 C {lab_pin.sym} 480 270 0 1 {name=l35 lab=load2}
 C {lab_pin.sym} 480 240 0 1 {name=l36 lab=vss}
-T {code switch, 8 fins minimum} 400 290 0 0 0.15 0.15 {}
-C {pfet.sym} 840 240 0 0 {name=pc2 model=pmos_slvt nfin=59}
+T {code switch, scaled with its load} 400 290 0 0 0.15 0.15 {}
+C {pfet.sym} 840 240 0 0 {name=pc2 model=pmos_slvt nfin=62}
 C {lab_pin.sym} 860 270 0 1 {name=l37 lab=dump2}
 C {lab_pin.sym} 820 240 0 0 {name=l38 lab=load2}
 C {lab_pin.sym} 860 210 0 1 {name=l39 lab=vdd}
@@ -88,8 +89,8 @@ C {lab_pin.sym} 1620 210 0 1 {name=l45 lab=ramp}
 C {lab_pin.sym} 1580 240 0 0 {name=l46 lab=c3}
 C {lab_pin.sym} 1620 270 0 1 {name=l47 lab=load3}
 C {lab_pin.sym} 1620 240 0 1 {name=l48 lab=vss}
-T {code switch, scaled to keep its RC under 10 ps} 1540 290 0 0 0.15 0.15 {}
-C {pfet.sym} -300 480 0 0 {name=pc3 model=pmos_slvt nfin=101}
+T {code switch, scaled with its load to one RC} 1540 290 0 0 0.15 0.15 {}
+C {pfet.sym} -300 480 0 0 {name=pc3 model=pmos_slvt nfin=98}
 C {lab_pin.sym} -280 510 0 1 {name=l49 lab=dump3}
 C {lab_pin.sym} -320 480 0 0 {name=l50 lab=load3}
 C {lab_pin.sym} -280 450 0 1 {name=l51 lab=vdd}
@@ -101,13 +102,13 @@ C {lab_pin.sym} 60 480 0 0 {name=l54 lab=load3}
 C {lab_pin.sym} 100 510 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 100 480 0 1 {name=l56 lab=vss}
 T {load inverter pull-down, minimum: dump<k> is driven, so no device has source and drain on one net} 20 530 0 0 0.15 0.15 {}
-C {nfet.sym} 460 480 0 0 {name=ns4 model=nmos_slvt nfin=32}
+C {nfet.sym} 460 480 0 0 {name=ns4 model=nmos_slvt nfin=36}
 C {lab_pin.sym} 480 450 0 1 {name=l57 lab=ramp}
 C {lab_pin.sym} 440 480 0 0 {name=l58 lab=c4}
 C {lab_pin.sym} 480 510 0 1 {name=l59 lab=load4}
 C {lab_pin.sym} 480 480 0 1 {name=l60 lab=vss}
-T {code switch, scaled to keep its RC under 10 ps} 400 530 0 0 0.15 0.15 {}
-C {pfet.sym} 840 480 0 0 {name=pc4 model=pmos_slvt nfin=212}
+T {code switch, scaled with its load to one RC} 400 530 0 0 0.15 0.15 {}
+C {pfet.sym} 840 480 0 0 {name=pc4 model=pmos_slvt nfin=202}
 C {lab_pin.sym} 860 510 0 1 {name=l61 lab=dump4}
 C {lab_pin.sym} 820 480 0 0 {name=l62 lab=load4}
 C {lab_pin.sym} 860 450 0 1 {name=l63 lab=vdd}
@@ -119,13 +120,13 @@ C {lab_pin.sym} 1200 480 0 0 {name=l66 lab=load4}
 C {lab_pin.sym} 1240 510 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1240 480 0 1 {name=l68 lab=vss}
 T {load inverter pull-down, minimum: dump<k> is driven, so no device has source and drain on one net} 1160 530 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 480 0 0 {name=ns5 model=nmos_slvt nfin=48}
+C {nfet.sym} 1600 480 0 0 {name=ns5 model=nmos_slvt nfin=80}
 C {lab_pin.sym} 1620 450 0 1 {name=l69 lab=ramp}
 C {lab_pin.sym} 1580 480 0 0 {name=l70 lab=c5}
 C {lab_pin.sym} 1620 510 0 1 {name=l71 lab=load5}
 C {lab_pin.sym} 1620 480 0 1 {name=l72 lab=vss}
-T {code switch, scaled to keep its RC under 10 ps} 1540 530 0 0 0.15 0.15 {}
-C {pfet.sym} -300 720 0 0 {name=pc5 model=pmos_slvt nfin=459}
+T {code switch, scaled with its load to one RC} 1540 530 0 0 0.15 0.15 {}
+C {pfet.sym} -300 720 0 0 {name=pc5 model=pmos_slvt nfin=406}
 C {lab_pin.sym} -280 750 0 1 {name=l73 lab=dump5}
 C {lab_pin.sym} -320 720 0 0 {name=l74 lab=load5}
 C {lab_pin.sym} -280 690 0 1 {name=l75 lab=vdd}
@@ -137,13 +138,13 @@ C {lab_pin.sym} 60 720 0 0 {name=l78 lab=load5}
 C {lab_pin.sym} 100 750 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 100 720 0 1 {name=l80 lab=vss}
 T {load inverter pull-down, minimum: dump<k> is driven, so no device has source and drain on one net} 20 770 0 0 0.15 0.15 {}
-C {nfet.sym} 460 720 0 0 {name=ns6 model=nmos_slvt nfin=96}
+C {nfet.sym} 460 720 0 0 {name=ns6 model=nmos_slvt nfin=160}
 C {lab_pin.sym} 480 690 0 1 {name=l81 lab=ramp}
 C {lab_pin.sym} 440 720 0 0 {name=l82 lab=c6}
 C {lab_pin.sym} 480 750 0 1 {name=l83 lab=load6}
 C {lab_pin.sym} 480 720 0 1 {name=l84 lab=vss}
-T {code switch, scaled to keep its RC under 10 ps} 400 770 0 0 0.15 0.15 {}
-C {pfet.sym} 840 720 0 0 {name=pc6 model=pmos_slvt nfin=925}
+T {code switch, scaled with its load to one RC} 400 770 0 0 0.15 0.15 {}
+C {pfet.sym} 840 720 0 0 {name=pc6 model=pmos_slvt nfin=829}
 C {lab_pin.sym} 860 750 0 1 {name=l85 lab=dump6}
 C {lab_pin.sym} 820 720 0 0 {name=l86 lab=load6}
 C {lab_pin.sym} 860 690 0 1 {name=l87 lab=vdd}
@@ -263,12 +264,12 @@ C {lab_pin.sym} 1200 1440 0 0 {name=l162 lab=c2}
 C {lab_pin.sym} 1240 1470 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1240 1440 0 1 {name=l164 lab=vss}
 T {code inverter for the dummy, minimum} 1160 1490 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 1440 0 0 {name=nx2 model=nmos_slvt nfin=8}
+C {nfet.sym} 1600 1440 0 0 {name=nx2 model=nmos_slvt nfin=12}
 C {lab_pin.sym} 1620 1410 0 1 {name=l165 lab=ramp}
 C {lab_pin.sym} 1580 1440 0 0 {name=l166 lab=c2_n}
 C {lab_pin.sym} 1620 1470 0 1 {name=l167 lab=dummy2}
 C {lab_pin.sym} 1620 1440 0 1 {name=l168 lab=vss}
-T {dummy switch, on when the bit is off, so the bit adds only its capacitor} 1540 1490 0 0 0.15 0.15 {}
+T {dummy switch, as wide as ns2, on when the bit is off} 1540 1490 0 0 0.15 0.15 {}
 C {pfet.sym} -300 1680 0 0 {name=pi model=pmos_slvt nfin=8}
 C {lab_pin.sym} -280 1710 0 1 {name=l169 lab=ramp_n}
 C {lab_pin.sym} -320 1680 0 0 {name=l170 lab=ramp}
@@ -299,12 +300,12 @@ C {lab_pin.sym} 1200 1680 0 0 {name=l186 lab=in}
 C {lab_pin.sym} 1240 1710 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 1240 1680 0 1 {name=l188 lab=vss}
 T {two in series: slow fall of dly1} 1160 1730 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 1680 0 0 {name=ncx model=nmos_slvt nfin=265}
+C {nfet.sym} 1600 1680 0 0 {name=ncx model=nmos_slvt nfin=330}
 C {lab_pin.sym} 1620 1650 0 1 {name=l189 lab=dumpx}
 C {lab_pin.sym} 1580 1680 0 0 {name=l190 lab=dly1}
 C {lab_pin.sym} 1620 1710 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1620 1680 0 1 {name=l192 lab=vss}
-T {fixed delay load, sets code 0 near -7.5 % duty at ff} 1540 1730 0 0 0.15 0.15 {}
+T {fixed delay load, trimmed with the six inverters to put code 0 near -8.7 % duty at ff} 1540 1730 0 0 0.15 0.15 {}
 C {pfet.sym} -300 1920 0 0 {name=pcx model=pmos_slvt nfin=8}
 C {lab_pin.sym} -280 1950 0 1 {name=l193 lab=dumpx}
 C {lab_pin.sym} -320 1920 0 0 {name=l194 lab=dly1}
@@ -331,13 +332,13 @@ C {lab_pin.sym} 860 1920 0 1 {name=l208 lab=vdd}
 T {lets rise_n go high only after ramp has risen} 780 1970 0 0 0.15 0.15 {}
 C {pfet.sym} 1220 1920 0 0 {name=ph2 model=pmos_slvt nfin=16}
 C {lab_pin.sym} 1240 1950 0 1 {name=l209 lab=rise_n}
-C {lab_pin.sym} 1200 1920 0 0 {name=l210 lab=dly2}
+C {lab_pin.sym} 1200 1920 0 0 {name=l210 lab=dly8}
 C {lab_pin.sym} 1240 1890 0 1 {name=l211 lab=hold_s}
 C {lab_pin.sym} 1240 1920 0 1 {name=l212 lab=vdd}
 T {series pull-up of rise_n} 1160 1970 0 0 0.15 0.15 {}
 C {nfet.sym} 1600 1920 0 0 {name=nh model=nmos_slvt nfin=16}
 C {lab_pin.sym} 1620 1890 0 1 {name=l213 lab=rise_n}
-C {lab_pin.sym} 1580 1920 0 0 {name=l214 lab=dly2}
+C {lab_pin.sym} 1580 1920 0 0 {name=l214 lab=dly8}
 C {lab_pin.sym} 1620 1950 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1620 1920 0 1 {name=l216 lab=vss}
 T {sharp fall of rise_n: the rising output edge} 1540 1970 0 0 0.15 0.15 {}
@@ -365,3 +366,81 @@ C {lab_pin.sym} 820 2160 0 0 {name=l230 lab=rise_n}
 C {lab_pin.sym} 860 2190 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 860 2160 0 1 {name=l232 lab=vss}
 T {holds out low, minimum} 780 2210 0 0 0.15 0.15 {}
+C {pfet.sym} 1220 2160 0 0 {name=pcs model=pmos_slvt nfin=58}
+C {lab_pin.sym} 1240 2190 0 1 {name=l233 lab=rsrc}
+C {lab_pin.sym} 1200 2160 0 0 {name=l234 lab=vbp}
+C {lab_pin.sym} 1240 2130 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 1240 2160 0 1 {name=l236 lab=vdd}
+T {ramp current source, 360 uA: 6 uA a fin keeps it saturated to the NOR's trip} 1160 2210 0 0 0.15 0.15 {}
+C {pfet.sym} -300 2400 0 0 {name=pe3 model=pmos_slvt nfin=12}
+C {lab_pin.sym} -280 2430 0 1 {name=l237 lab=dly3}
+C {lab_pin.sym} -320 2400 0 0 {name=l238 lab=dly2}
+C {lab_pin.sym} -280 2370 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} -280 2400 0 1 {name=l240 lab=vdd}
+T {rise delay stage, 12 fins for a small spread} -360 2450 0 0 0.15 0.15 {}
+C {nfet.sym} 80 2400 0 0 {name=ne3 model=nmos_slvt nfin=12}
+C {lab_pin.sym} 100 2370 0 1 {name=l241 lab=dly3}
+C {lab_pin.sym} 60 2400 0 0 {name=l242 lab=dly2}
+C {lab_pin.sym} 100 2430 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 100 2400 0 1 {name=l244 lab=vss}
+T {rise delay stage} 20 2450 0 0 0.15 0.15 {}
+C {pfet.sym} 460 2400 0 0 {name=pe4 model=pmos_slvt nfin=12}
+C {lab_pin.sym} 480 2430 0 1 {name=l245 lab=dly4}
+C {lab_pin.sym} 440 2400 0 0 {name=l246 lab=dly3}
+C {lab_pin.sym} 480 2370 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 480 2400 0 1 {name=l248 lab=vdd}
+T {rise delay stage} 400 2450 0 0 0.15 0.15 {}
+C {nfet.sym} 840 2400 0 0 {name=ne4 model=nmos_slvt nfin=12}
+C {lab_pin.sym} 860 2370 0 1 {name=l249 lab=dly4}
+C {lab_pin.sym} 820 2400 0 0 {name=l250 lab=dly3}
+C {lab_pin.sym} 860 2430 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 860 2400 0 1 {name=l252 lab=vss}
+T {rise delay stage} 780 2450 0 0 0.15 0.15 {}
+C {pfet.sym} 1220 2400 0 0 {name=pe5 model=pmos_slvt nfin=12}
+C {lab_pin.sym} 1240 2430 0 1 {name=l253 lab=dly5}
+C {lab_pin.sym} 1200 2400 0 0 {name=l254 lab=dly4}
+C {lab_pin.sym} 1240 2370 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 1240 2400 0 1 {name=l256 lab=vdd}
+T {rise delay stage} 1160 2450 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 2400 0 0 {name=ne5 model=nmos_slvt nfin=12}
+C {lab_pin.sym} 1620 2370 0 1 {name=l257 lab=dly5}
+C {lab_pin.sym} 1580 2400 0 0 {name=l258 lab=dly4}
+C {lab_pin.sym} 1620 2430 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 1620 2400 0 1 {name=l260 lab=vss}
+T {rise delay stage} 1540 2450 0 0 0.15 0.15 {}
+C {pfet.sym} -300 2640 0 0 {name=pe6 model=pmos_slvt nfin=12}
+C {lab_pin.sym} -280 2670 0 1 {name=l261 lab=dly6}
+C {lab_pin.sym} -320 2640 0 0 {name=l262 lab=dly5}
+C {lab_pin.sym} -280 2610 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} -280 2640 0 1 {name=l264 lab=vdd}
+T {rise delay stage} -360 2690 0 0 0.15 0.15 {}
+C {nfet.sym} 80 2640 0 0 {name=ne6 model=nmos_slvt nfin=12}
+C {lab_pin.sym} 100 2610 0 1 {name=l265 lab=dly6}
+C {lab_pin.sym} 60 2640 0 0 {name=l266 lab=dly5}
+C {lab_pin.sym} 100 2670 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 100 2640 0 1 {name=l268 lab=vss}
+T {rise delay stage} 20 2690 0 0 0.15 0.15 {}
+C {pfet.sym} 460 2640 0 0 {name=pe7 model=pmos_slvt nfin=12}
+C {lab_pin.sym} 480 2670 0 1 {name=l269 lab=dly7}
+C {lab_pin.sym} 440 2640 0 0 {name=l270 lab=dly6}
+C {lab_pin.sym} 480 2610 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 480 2640 0 1 {name=l272 lab=vdd}
+T {rise delay stage} 400 2690 0 0 0.15 0.15 {}
+C {nfet.sym} 840 2640 0 0 {name=ne7 model=nmos_slvt nfin=12}
+C {lab_pin.sym} 860 2610 0 1 {name=l273 lab=dly7}
+C {lab_pin.sym} 820 2640 0 0 {name=l274 lab=dly6}
+C {lab_pin.sym} 860 2670 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 860 2640 0 1 {name=l276 lab=vss}
+T {rise delay stage} 780 2690 0 0 0.15 0.15 {}
+C {pfet.sym} 1220 2640 0 0 {name=pe8 model=pmos_slvt nfin=12}
+C {lab_pin.sym} 1240 2670 0 1 {name=l277 lab=dly8}
+C {lab_pin.sym} 1200 2640 0 0 {name=l278 lab=dly7}
+C {lab_pin.sym} 1240 2610 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 1240 2640 0 1 {name=l280 lab=vdd}
+T {rise delay stage} 1160 2690 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 2640 0 0 {name=ne8 model=nmos_slvt nfin=12}
+C {lab_pin.sym} 1620 2610 0 1 {name=l281 lab=dly8}
+C {lab_pin.sym} 1580 2640 0 0 {name=l282 lab=dly7}
+C {lab_pin.sym} 1620 2670 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 1620 2640 0 1 {name=l284 lab=vss}
+T {rise delay stage} 1540 2690 0 0 0.15 0.15 {}

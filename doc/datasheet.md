@@ -57,13 +57,25 @@ The leaf cells are xschem schematics and the levels above them hand-written SPIC
 | pulse_and | xschem | NAND2 and inverter, 12 to 16 fins |
 | dac_cell | xschem | Tail 40 fins a unit, switches 20 fins a unit, weight 1, 2, 4 or 8 |
 | dac_bias | xschem | Replica switch over a 16-fin replica tail, 2 kΩ and 1 pF filter on vbias |
-| dcc_buf | xschem | Weak ramp pull-up into seven binary-weighted switched loads, fixed rising-edge path |
+| dcc_buf | xschem | 360 µA ramp source and switch into seven binary-weighted switched loads, eight-stage fixed rising-edge path |
+| dcc_bias | xschem | 16-fin pfet diode on a mirror of the DAC's tail bias, 1 pF to vdd, gate of the four ramp sources |
 | clk_buf | xschem | Two inverters, 12 and 48 fins |
 | duty_sense | xschem | 20/14-fin complement inverter, two RC poles a side (20 kΩ and 250 fF, 400 kΩ and 12.5 fF) |
 | strongarm | xschem | 2-fin chopper, StrongARM with an 8-fin pair and tail, output inverters into a NOR latch |
 | term_pad | SPICE | 50 Ω × rspread to vdd, 150 fF × cspread |
 | slice, clock_path, tx_lane | SPICE | The levels of section 1 |
 | supply_net, channel | SPICE | Fixed at every corner: 0.1 Ω, 0.3 nH, 200 pF; RLGC twinax and package model |
+
+Every device instance carries its source and drain junction areas and perimeters (ASEJ, ADEJ, PSEJ and PDEJ), which tools/netlist.py writes at build time, and the kit cells that drive the benches get them by the same rule when tools/kitcells.py copies them. A device of n fins is taken as one gate finger n × 27 nm wide (the cards' fin pitch) with 34 nm of diffusion on each side (the 54 nm gate pitch less the 20 nm gate), so each junction has an area of n × 27 nm × 34 nm and a perimeter of 2 × (n × 27 nm + 34 nm). Where the schematic draws a stack, a net that joins exactly two diffusions of one polarity in series, the two devices share one region and each takes half of it. The ASAP7 cards set no junction capacitance of their own, so the BSIM-CMG defaults apply (5e-4 F/m² of area and 5e-10 F/m of sidewall), and the sidewall dominates. Every local net also carries its 0.15 fF × cspread of wire load.
+
+The table gives the drain capacitance of one 20-fin device of each flavour, off, with 0.5 V of reverse bias on its drain, from an ac run at 1 GHz at tt (`make junction-caps`, bench/junction.py, schematic, the work tree of this release). The junction adds 0.51 fF to every flavour, more than twice what the drain shows without areas.
+
+| Device, 20 fins | Drain capacitance without areas (fF) | With areas (fF) |
+|---|---|---|
+| nmos_slvt, pmos_slvt | 0.2256 | 0.7352 |
+| nmos_lvt, pmos_lvt | 0.2256 | 0.7352 |
+| nmos_rvt, pmos_rvt | 0.2256 | 0.7352 |
+| nmos_sram, pmos_sram | 0.2044 | 0.7141 |
 
 ## 5. Channel
 

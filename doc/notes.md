@@ -384,3 +384,33 @@ With the schematic drivers, the lane at a 2.5 ps largest step (a copy of commit 
 
 ## Lane cost against the 1 ps run of the same deck
 The lane deck of commit e11a6e6 at a 1 ps largest step (KLU, schematic drivers, tt, schematic) gave 0 errors in 338 bits, 39.000 mV and 0.6264 UI in 2347.3 CPU s with its model steps. The release check of the same commit, at 2.5 ps, gave 38.930 mV and 0.6270 UI in 1328.1 CPU s, so the figures hold to 0.07 mV and 0.0006 UI. The two runs did not share the machine at the same moments: the 1 ps run ran beside the release check's faults and a `make lane` run. Against it the 2.5 ps run costs 0.57, far from the 0.4 that the step ratio alone would give; the time points and iterations of the two runs were not read. Against the 1 ps runs of the first lane deck (default solver, extracted drivers, 3152 CPU s at tt in entry 61) it costs 0.42. The third that was aimed at is not reached. The cheaper settings that were tried and dropped are in entries 48, 52 and 60 to 65 and in the two entries above.
+
+## Junction areas took the added jitter past 8 ps at ss
+With the junction areas of every device in place (tools/netlist.py, stacks shared) and the corrector of commit 82c8c11, the jitter bench read 5.718, 8.661 and 4.153 ps at tt, ss and ff, against 5.337, 7.957 and 3.566 ps without the areas (jitter bench, schematic, work tree on commit 82c8c11). The window-closing path at ss grew from 136.6 to 152.5 ps at code 66. All of the added jitter sits on the falling edges, whose delay runs through the corrector's ramp pull-up, a switched 12-fin pfet whose current follows vdd. The fix is the corrector of the next entries.
+
+## The ripple's start-up counted as jitter
+The jitter bench started its 200 MHz source from rest, which rings the supply network at 650 MHz with a 6 ns time constant. In the ss run of the entry above, the die supply's difference between the rippled and the steady run spanned 41.5 mV in the first 5 ns and 34.6 mV in the next 5 ns, although its fitted 200 MHz sine read 35.3 mVpp, so the peak-to-peak edge movement was read against about 19 % more supply swing than the row's 35 mVpp. The bench now starts both runs from the supply network's steady state and runs one ripple period.
+
+## Ramp charged by a mirrored current
+Two ways to take vdd out of the ramp's slope were weighed. A filtered supply for the four correctors would need an RC of about 8 ns to take 200 MHz down tenfold: with their current of about 0.6 mA, 50 Ω drops 30 mV of the 0.665 V at ss and needs 160 pF, close to the whole die's 200 pF of decoupling. A current source needs one bias leaf and a 1 pF capacitor, so the ramp is now charged by a pfet source (pcs) through the old pull-up, now a switch (pr), and the source's gate (vbp) comes from a pfet diode carrying a mirror of the DAC's tail bias, held to vdd by 1 pF (dcc_bias). In scratch decks of one corrector with its clk_buf into 60 fF at ss, supplies held 35 mV apart:
+- 300 uA from 8 fins of diode and 24 fins of source moved the corrector and clk_buf's falling edge 2.6 ps at code 64, against 4.0 ps for the switched pfet. The ramp itself crossed a fixed 0.2 V 3.9 ps apart, because a 20 nm source's current rose 5.3 % with 35 mV more drain voltage (an ac and op run of the ramp node gave 281 and 296 uA).
+- The same current at 6.25 uA a fin (16-fin diode, 48-fin source) moved it 1.5 ps, because a source at a lower density keeps its saturation to a higher ramp voltage. The source now runs 360 uA at that density (58 fins).
+- The NOR's trip follows vdd and partly cancels what is left of the ramp's current change: at tt and ff the corrector's own output moves the other way (0.5 to 2.8 ps later at the higher supply), so the closing edge's movement is the sum of small parts of either sign.
+
+## Corrector code 0 too slow at ff with the current source
+A source of fixed current does not speed up at ff as the pfet did, and with the rising-edge delay of commit 82c8c11 code 0 gave 40 % duty at ff for a 45 % input, which leaves a 56 % input out of range. The rising edge was first delayed by a heavier fixed-delay load (ncx 265 to 450 fins): code 0 came to 36.7 % at ff with 10.1 codes of headroom for a 56 % input (dcc bench, ff). But the dcc bench's spread at ss then read 7.311 ps against 6.149 ps before, and a 40-seed scratch Monte Carlo of one corrector at ss put the rising delay's sigma at 0.913 ps with 450 fins against 0.593 ps with 265, because one slow stage driven by 8-fin devices spreads with its delay, and the duty loop cannot see a rising-edge skew. The delay now comes from six more 12-fin inverters behind dly2 with ncx at 330 fins: 0.639 ps of sigma in the same Monte Carlo, and code 0 at 36.3 % at ff in the scratch deck. Doubling the slow stage's drivers and load (16 fins, ncx 900) gave 0.770 ps.
+
+## Corrector bit weights that moved with the total load
+With the switches of commit 82c8c11 and loads trimmed on their carries at ss, a sweep of all 128 codes at ss gave steps from 0.45 to 1.35 ps, the largest at 95 to 96 and the smallest at 119 to 120. The switches of bits 2, 5 and 6 had an RC near 10 units against about 6 for the others, so those bits weigh more as the ramp slows with a large total load. With the switches scaled to about one RC (bit 2 and its dummy 12 fins, bits 4 to 6 at 36, 80 and 160 fins) and the loads trimmed again on each carry, lowest bit first, the sweep at ss gave steps from 0.69 to 1.02 ps, and 0.76 to 1.14 ps at tt and 0.86 to 1.59 ps at ff, monotonic at every corner (scratch decks of one corrector into 60 fF, schematic).
+
+## Code bits at the nominal supply in the jitter bench
+The jitter bench drove the corrector's code bits from ideal sources at the nominal vdd while the die supply rippled, so the code switches' gate drive did not follow the supply as the logic's outputs do. In a copy of the ss run, code bits tied to the die supply lowered the falling edges' movement from 5.38 to 4.48 ps per 35 mV of die supply. The bench now drives the code bits and psel through kit inverters on the die supply. On the reworked bench (the whole lane, one ripple period from the network's steady state) this took added_pp_ps at ss from 5.126 to 4.377 ps, together with the channel and far-end load that the pads now drive (jitter bench, ss, schematic).
+
+## dcc bench windows after the longer rising path
+With the longer rising delay the dcc bench stopped at ss with "waveform 2 has no complete pulse": phase 2's first rise came at 310 ps, before the windows read started at 315 ps, and its next pulse ended after the 1.05 ns run. At ff the duty run ended at 440 ps before code 127's first pulse fell near 465 ps. The read now starts 40 ps later, the nominal run ends at 1.1 ns and the duty run at 500 ps. At ss the trip run then stopped with a decision unresolved 100 ps after cmp_clk: with junction areas the comparator resolves small inputs later, and cmp is now read 150 ps after the edge. The seeds' two duty codes moved from 64 and 112 to 40 and 104, so that they bracket the 50 % codes of about 56, 72 and 87 at ff, tt and ss.
+
+## Corrector fault no longer short of a 45 % input
+The planted corrector fault halved every switched load. With the current-source ramp the range is about 120 ps at ss and 150 ps at ff, so half of it still brings a 45 % input to 50 %, and the model bench with the halved loads ended bring-up done in 273 word clocks at tt and ff (schematic). A half-size load is therefore no longer a fault that the bring-up row can see. The planted fault is now the ramp source's gate wired to vss in place of vbp, a slip of one label: the source turns fully on, the ramp rises in a few picoseconds, the code stays monotonic but adds too little delay, and the model bench read the time-out of 8192 word clocks at tt, ss and ff.
+
+## Operating points that the correctors' bias made harder
+At ff the dcc bench's duty deck, 29 clock paths that now share one DAC tail bias through their own dcc_bias, stopped at its operating point with "timestep too small" at iref after source stepping failed under KLU. The default solver found it, but took 5.3 CPU minutes for a 100 ps run. With rshunt=1e12, as in the lane deck, source stepping under KLU completed in about a minute, and the deck now sets it. In the jitter bench, nodesets taken from its one-copy operating point on every node of the channel and far end made the next operating point fail by source stepping, with a time step too small at the package node. Newton finds that linear network without them, so the channel's and far end's nodes are left out of the nodesets (jitter bench, tt, schematic).
