@@ -166,8 +166,10 @@ def build_deck(header, cells, kit, data, duty, period, load_farad, codes=CODES):
                   f"xclk{index} mid{index} out{index} vdd vss clk_buf",
                   f"cload{index} out{index} 0 {load_farad:.6g}"]
     vectors = " ".join(["v(vdd)"] + [f"v(out{index})" for index in range(len(codes))])
+    # The copies share one ramp bias, and without a 1 Tohm shunt on every
+    # node the operating point at tt failed by source stepping.
     lines += ["",
-              ".options noinit klu",
+              ".options noinit klu rshunt=1e12",
               f".tran 0.5p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control",
               "set wr_singlescale",

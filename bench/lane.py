@@ -44,10 +44,11 @@ STATE_FILE     = "lane_state.spice"
 STIMULUS_FILE  = "lane_stimulus.spice"
 OP_STIMULUS    = "lane_op_stimulus.spice"
 RESET_PSEL     = 3                # the psel register's reset value
+RESET_CODE     = 64               # the duty loops' code out of reset
 FREE_NODES     = ("xch.", "xsup.", "xdrv_", "txp", "txn", "rxp", "rxn", "vddl", "vsrc",
                   "vdda", "vdds", "vddc", "vddm", "psel0", "psel1",
                   "xlane.xclocks.xmux.", "xlane.xclocks.selraw", "xlane.xclocks.xbufs.",
-                  "xlane.cksel")
+                  "xlane.cksel", "dcc", "xlane.xclocks.xdcc")
 DOMAINS        = ("dac", "slices", "clock", "sense")      # the lane's supply pins, in lane.dat
 
 NETLISTS       = "lane_netlists.spice"
@@ -193,11 +194,13 @@ def operating_point_deck(text):
     transient holds it by .ic through its own. The run keeps the default
     tolerance, because every later step starts from its result.
 
-    The run takes psel at its reset value, as at power-up before the logic
-    writes the trained value. With psel 1 at ss, whose phase is low at
-    t = 0, source stepping failed. The clock multiplexer and cksel are left
-    free in the state, so the transient's own operating point sets them
-    from the trained psel.
+    The run takes psel and the corrector codes at their values out of
+    reset, as at power-up before the logic writes the trained ones. With
+    psel 1 at ss, whose phase is low at t = 0, source stepping failed, and
+    so it did at ss with doubled wire loads at the trained code 101. The
+    clock multiplexer, cksel and the correctors are left free in the state,
+    so the transient's own operating point sets them from the trained psel
+    and codes.
     """
     lines = []
     continuing_save = False
@@ -354,7 +357,7 @@ def main():
     write_netlists(env, workdir / OP_NETLISTS, kit_view=OP_DRIVER_VIEW, kit_file="kit_extracted.spice")
     (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, training.psel,
                                                        timing.t_rtl, vdd, stop))
-    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, dcc, RESET_PSEL,
+    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, [RESET_CODE] * 4, RESET_PSEL,
                                                      timing.t_rtl, vdd, stop))
     run_operating_point(workdir)
     max_step = run_transient(workdir)

@@ -70,6 +70,19 @@ def test_state_holds_lane_nodes_only():
     assert held == [".ic v(xlane.xslice0.sp0)=0.1234567890123457", ".ic v(ck0)=0.7"]
 
 
+def test_state_leaves_the_correctors_and_their_codes_free():
+    voltages = {"xlane.xclocks.xdcc2.load6": 0.665, "dcc2_6": 0.665, "xlane.xclocks.raw2": 0.0,
+                "xlane.xclocks.xrampbias.vbp": 0.31}
+    held = [line for line in lane.state_text(voltages, set()).splitlines() if line.startswith(".ic")]
+    assert held == [".ic v(xlane.xclocks.raw2)=0", ".ic v(xlane.xclocks.xrampbias.vbp)=0.31"]
+
+
+def test_operating_point_codes_are_the_reset_code():
+    text = lane.stimulus_text([[0] * 24] * 4, [lane.RESET_CODE] * 4, lane.RESET_PSEL, 200e-12, 0.7, 2e-9)
+    sources = [line.split() for line in text.splitlines() if line.startswith("Vdcc1_")]
+    assert [float(words[-1]) for words in sources] == [0.0] * 6 + [0.7]
+
+
 def test_state_without_lane_nodes_fails():
     with pytest.raises(benchdeck.BenchError):
         lane.state_text({"vddl": 0.7, "rxp": 0.0}, set())

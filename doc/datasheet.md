@@ -68,7 +68,7 @@ The leaf cells are xschem schematics and the levels above them hand-written SPIC
 
 Every device instance carries its source and drain junction areas and perimeters (ASEJ, ADEJ, PSEJ and PDEJ), which tools/netlist.py writes at build time, and the kit cells that drive the benches get them by the same rule when tools/kitcells.py copies them. A device of n fins is taken as one gate finger n × 27 nm wide (the cards' fin pitch) with 34 nm of diffusion on each side (the 54 nm gate pitch less the 20 nm gate), so each junction has an area of n × 27 nm × 34 nm and a perimeter of 2 × (n × 27 nm + 34 nm). Where the schematic draws a stack, a net that joins exactly two diffusions of one polarity in series, the two devices share one region and each takes half of it. The ASAP7 cards set no junction capacitance of their own, so the BSIM-CMG defaults apply (5e-4 F/m² of area and 5e-10 F/m of sidewall), and the sidewall dominates. Every local net also carries its 0.15 fF × cspread of wire load.
 
-The table gives the drain capacitance of one 20-fin device of each flavour, off, with 0.5 V of reverse bias on its drain, from an ac run at 1 GHz at tt (`make junction-caps`, bench/junction.py, schematic, the work tree of this release). The junction adds 0.51 fF to every flavour, more than twice what the drain shows without areas.
+The table gives the drain capacitance of one 20-fin device of each flavour, off, with 0.5 V of reverse bias on its drain, from an ac run at 1 GHz at tt (`make junction-caps`, bench/junction.py, commit e1d514c). The junction adds 0.51 fF to every flavour, more than twice what the drain shows without areas.
 
 | Device, 20 fins | Drain capacitance without areas (fF) | With areas (fF) |
 |---|---|---|
@@ -170,19 +170,10 @@ One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran 
 
 ## 10. Supply-induced jitter
 
-The jitter bench holds the clock path with its four correctors and the pulse generators of one weight-8 slice with its DAC cell and pads, fed through kit inverters at 45 % input duty, with the other five slices and the retimes as capacitors on the phases (the loads of the model bench's clock-load run). The corrector code is the 50 % code of the corrector run at the corner. The die supply comes through the supply network from a source that carries a 200 MHz sine, scaled by the network's gain at 200 MHz (1.104, from an AC run of the network) so that the die sees 35 mVpp. The bench runs 10.6 ns twice, with the ripple and without it, and pairs each window edge at the four sn gates (vdd/2) after the first 0.5 ns with the same edge of the run without ripple, over two whole ripple periods. added_pp_ps is the peak-to-peak of those offsets over all rising and falling edges.
+The jitter bench runs the whole lane (tx_lane) at code 31, every data input held at 1 through the kit data inverters, so that each of the 24 sn gates carries its lane's window in every cycle and the six real slices load the corrected phases. The phases come from kit clock inverters on the bench supply at 45 % input duty, the corrector code (the 50 % code of the bench's own corrector run) and psel (the logic timing table's) pass kit inverters on the die supply as the logic's outputs do, and the pads drive the channel into the far-end pads and load. Two copies of the lane run in one deck, each behind its own supply network, one from a steady source and one from a source that carries a 200 MHz sine scaled by the network's gain (1.104) so that its die sees 35 mVpp. Both start in the network's steady state: the die node is held through the operating point at the voltage that the lane's mean current (from a two-cycle run without ripple) leaves on it, and the sine starts at the phase where the inductor's ripple current peaks, so that no start-up ringing is left. The bench fails when a 200 MHz sine leaves more than 5 % of the die's ripple difference unexplained. After 0.5 ns the bench pairs every rising and falling edge of the 24 sn gates (vdd/2) over one ripple period, ten clock cycles, with the same edge of the steady copy. added_pp_ps is the peak-to-peak of those offsets over all edges, and the rising and falling edges are also given apart.
 
-| Figure | tt | ss | ff | Specification |
-|---|---|---|---|---|
-| Added peak-to-peak jitter, all window edges (ps) | 5.30 | 7.95 | 3.61 | at most 8 |
-| Rising edges only (ps) | 1.28 | 1.56 | 1.12 | reported |
-| Falling edges only (ps) | 5.30 | 7.95 | 3.61 | reported |
-| Die ripple, fitted (mVpp) | 35.3 | 35.3 | 35.3 | 35 |
-| Window-closing path delay, input phase to switch gate (ps) | 116.6 | 136.4 | 106.4 | under 150 at ss (plan) |
-| Corrector code | 84 | 76 | 90 | |
-| CPU seconds | 479 | 398 | 535 | |
+The edge that closes each window passes the corrector's ramp. Its ramp is charged by a 360 µA current source whose gate follows vdd through dcc_bias, a pfet diode on a mirror of the DAC's tail bias held to vdd by 1 pF, so the ramp's slope no longer follows the supply as a switched pfet's did, and the code bits' own gate drive follows the die supply as on the chip. The choice against a filtered corrector supply, and the steps that brought the closing edge there, are in the design notes ("Ramp charged by a mirrored current" and the entries after it).
 
-The figures are from the jitter bench on the schematic at commit 7a30325, each corner run on its own while other runs loaded the machine. The falling edges, which close the windows, pass the corrector's switched loads, and they carry nearly all of the added jitter. At ss the figure is 7.95 ps against the 8 ps row, so the row holds with almost no margin there, and a longer closing path (more wire load, a larger corrector code) would take it past the limit.
 
 ## 11. Crossed corners
 

@@ -414,3 +414,9 @@ The planted corrector fault halved every switched load. With the current-source 
 
 ## Operating points that the correctors' bias made harder
 At ff the dcc bench's duty deck, 29 clock paths that now share one DAC tail bias through their own dcc_bias, stopped at its operating point with "timestep too small" at iref after source stepping failed under KLU. The default solver found it, but took 5.3 CPU minutes for a 100 ps run. With rshunt=1e12, as in the lane deck, source stepping under KLU completed in about a minute, and the deck now sets it. In the jitter bench, nodesets taken from its one-copy operating point on every node of the channel and far end made the next operating point fail by source stepping, with a time step too small at the package node. Newton finds that linear network without them, so the channel's and far end's nodes are left out of the nodesets (jitter bench, tt, schematic).
+
+## Retimer's corrector deck lost its operating point at tt
+In the sign-off run of commit e1d514c on a fresh clone, the retimer bench stopped at tt: its dcc_code deck (nine correctors on one shared ramp bias, into clk_buf) failed source stepping with a singular matrix at a corrector's code inverter and then the transient operating point at the driver's output. With rshunt=1e12, as in the lane deck, the same deck found its operating point by dynamic gmin stepping in 17 CPU s, and the deck now sets it. The retimer bench at tt then read 91.8 ps of setup and 11.9 ps of hold slack (schematic).
+
+## Lane operating point at ss with doubled wire loads
+With cwire at 0.30 fF the lane at ss failed its operating point (source stepping failed, then "timestep too small" at the package node; make wire-loads at commit e1d514c), at the trained corrector code 101, where the 1x run at code 100 had converged. Wire capacitors are open at DC, so the code was what changed, as in the earlier entry on the drivers. Trials with gmin stepping on, a 1 Gohm shunt and 200 source steps failed too, and the same deck at code 64 converged in 21 CPU s. The operating-point run now takes the duty loops' code out of reset, 64, as it takes psel at its reset value, and the four correctors and the code pins are left out of the held state, so that the transient's own operating point sets them from the trained codes. The lane at ss with doubled loads then carried 338 bits with no error (40.18 mV, 0.6252 UI, schematic, work tree after commit e1d514c).
