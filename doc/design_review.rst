@@ -242,3 +242,68 @@ no part in them.
        and the lane prints the peak-to-peak die supply after the skip.
      - Lane bench figures eye_width_change_ui and supply_pp_mv at every
        corner.
+
+4. Third round: junction areas and the closing edge
+---------------------------------------------------
+
+The third round read the released lane (commit 82c8c11) against the
+specification's rule on junction areas and against the margin of its
+tightest row. The three findings below are fixed, and the others of that
+round (DR-17, DR-20 to DR-26 and DR-28 to DR-30) are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - No device carried its junction areas, and the ASAP7 cards set no
+       junction capacitance of their own, so a 20-fin drain showed 0.23 fF
+       in place of about 0.74 fF and every switch, TSPC and corrector node
+       was light.
+     - high
+     - tools/netlist.py writes ASEJ, ADEJ, PSEJ and PDEJ on every device
+       from its fin count (27 nm a fin, 34 nm of diffusion), and a stack
+       of two devices shares its middle region. tools/kitcells.py gives the
+       kit cells of the benches the same areas.
+     - tests/test_netlist.py and tests/test_kitcells.py: every device of
+       every built and bench netlist carries the four values, one device
+       against a hand computation, a line without them fails. bench/junction.py
+       (`make junction-caps`, commit e1d514c): 0.2256 fF without and
+       0.7352 fF with areas for a 20-fin slvt, lvt or rvt device, 0.2044
+       and 0.7141 fF for sram. Every row at tt, ss and ff in the sign-off
+       run of commit 8c5e607 on a fresh clone, and at doubled wire load
+       (doc/wire_loads.md).
+   * - DR-19
+     - 35 mVpp at 200 MHz moved the closing switch-gate edges by 7.957 ps
+       at ss against the 8 ps row, because the corrector's ramp pull-up
+       was a switched pfet whose current follows vdd.
+     - high
+     - The ramp is charged by a 58-fin pfet current source whose gate
+       follows vdd through dcc_bias, a diode fed by a mirror of the DAC's
+       tail bias and held to vdd by 1 pF, so the ramp's current no longer
+       follows the supply. The clock buffers were not tapered, because the
+       closing edge alone brought the row inside the plan's 6 ps.
+     - Jitter bench, whole lane at code 31 with its six slices, one ripple
+       period from the network's steady state: 1.382, 4.377 and 0.997 ps
+       at tt, ss and ff (sign-off run of commit 8c5e607 on a fresh clone),
+       and 1.393, 4.707 and 1.116 ps at doubled wire load (doc/wire_loads.md).
+       The closing path at ss is 186 ps, past the 150 ps of DR-3, but its
+       delay no longer follows the supply.
+   * - DR-27
+     - Junction areas took the added jitter to 8.661 ps at ss, a 152.5 ps
+       closing path, and left the corrector little range for a 56 % input
+       at ff.
+     - high
+     - The junction areas, the current-source ramp and a corrector with
+       re-sized loads and switches landed in one change (commit e1d514c).
+     - dcc bench at every corner (sign-off run of commit 8c5e607 on a fresh
+       clone): at ff 11.0 codes of headroom for a 56 % input and 57.7 for a
+       42 % input, the largest step at ss 1.045 ps, ui_spread_dcc 4.887,
+       5.834 and 3.870 ps at tt, ss and ff. At doubled wire load 11.3 codes
+       at ff, a step of 1.140 ps at ss and 4.608, 5.754 and 3.655 ps. The
+       jitter figures of DR-19.

@@ -31,35 +31,35 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout, or from the real-number model where the bench is model. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model's 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
 
-The figures come from the release check of commit e11a6e6 on a fresh clone (`signoff run signoff/lane.toml --release`), which ended SIGNOFF OPEN (the one failed row, handover_dip, is on the pending list as out of reach, and all four faults were caught). The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic. doc/datasheet.md gives every block, the trim, the duty correction, the jitter, the crossed corners, the doubled wire loads, the logic's flow, the energy split and the release check, and doc/results.md every row of the configuration.
+The figures come from the sign-off run of commit 8c5e607 on a fresh clone (`signoff run signoff/lane.toml`), with junction areas on every device. It ended SIGNOFF OPEN: the one failed row, handover_dip, is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6, predates the junction areas. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic. doc/datasheet.md gives every block, the trim, the duty correction, the jitter, the crossed corners, the doubled wire loads, the logic's flow, the energy split and the release check, and doc/results.md every row of the configuration.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.93 | 39.94 | 35.33 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.627 | 0.628 | 0.559 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 1.618 | 2.166 | 1.430 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.494 | 0.451 | 0.573 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 0.64 | 1.37 | 0.20 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0028 | -0.0032 | 0.0001 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.137 | 2.085 | 7.135 | reported |
+| Smallest far-end eye height (mV) | lane | 38.94 | 40.25 | 35.37 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.562 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.192 | 3.286 | 1.794 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.524 | 0.488 | 0.595 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 0.42 | 0.61 | 0.21 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0010 | -0.0039 | 0.0006 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.009 | 2.860 | 7.135 | reported |
 | psel and t_rtl (ps) of the lane run | lane | 0, 234.60 | 1, 348.35 | 3, 161.17 | from the flow |
-| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.000 | |
+| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 | |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
-| UI-width spread, worst of 10 seeds (ps) | dcc | 4.768 | 6.149 | 3.912 | at most 8 |
-| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.337 | 7.957 | 3.566 | at most 8 |
+| UI-width spread, worst of 10 seeds (ps) | dcc | 4.887 | 5.834 | 3.870 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.382 | 4.377 | 0.997 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
-| Corrector codes found by the logic on the model | model | 83 | 76 | 89 | reported |
+| Corrector codes found by the logic on the model | model | 75 | 99 | 57 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
-| FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -1, 101, -26 | -2, 105, -21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.18 | 40.49 | 35.26 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.34 | 25.49 | 19.87 | at least 10 (stretch) |
+| FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -2, 100, -26 | -2, 105, -21 | reported |
+| Model's smallest far-end eye height (mV) | model | 39.10 | 40.50 | 35.30 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.20 | 25.54 | 19.61 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
-| Worst setup / hold slack into the second retime (ps) | retimer | 101.0 / 8.3 | 95.0 / 9.6 | 105.5 / 7.1 | at least 0 (project rows) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 91.8 / 11.9 | 81.1 / 15.9 | 98.3 / 9.9 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 31.56 | 25.86 | 40.56 | at most 10 (project row, out of reach) |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 49.64 | 37.37 | 54.33 | at most 10 (project row, out of reach) |
 | Routing violations / derate (%) | flow | 0 / 5.00 | | | 0 / at least 5 |
 | Setup / hold slack, slow and fast (ps) | flow | 12.38 / 12.77, 83.33 / 15.34 | | | at least 0 |
 | Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
@@ -70,7 +70,7 @@ The figures come from the release check of commit e11a6e6 on a fresh clone (`sig
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. In the release check above a lane run cost 21.6 to 26.3 CPU minutes a corner with its model steps, the flow bench 38.9, the dcc bench 6.9 to 9.2, the retimer bench 3.8 to 4.6, the jitter bench 3.7 to 4.6, the model bench 2.0 to 2.2 and the dac bench 1.1 to 1.7. The fresh-clone run of `.ci/run` at the same commit took 192.1 CPU minutes in 58 minutes of wall time, within the plan's budget of 200 CPU minutes, and a second run of the same code at commit 059a150 took 206.7, over it (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`.
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. In the sign-off run above a lane run cost 16.2 to 17.8 CPU minutes a corner with its model steps, the flow bench 16.8, the jitter bench 8.8 to 9.4, the dcc bench 6.6 to 8.3, the retimer bench 3.2 to 3.7, the model bench 2.1 to 2.3 and the dac bench 0.8 to 1.3, 139.9 CPU minutes for all benches (doc/datasheet.md, section 14). CI_RUN_SENTENCE The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`.
 
 ## 4. Use
 
@@ -87,6 +87,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 | `make gate-level` | Outside CI, after `make flow`: the routed logic netlist on the kit's cell models, zero delay, through the reset test and two bring-ups on the model, each compared with the RTL (about 1 CPU minute) |
 | `make logic-layout` | Outside CI, after `make flow`: doc/plots/logic_layout.png from the routed GDS |
 | `make crossed-corners`, `make wire-loads` | Outside CI: the block benches at four crossings of the specification's ranges, and every bench with doubled wire loads, into doc/crossed_corners.md and doc/wire_loads.md (about 200 CPU minutes each, JOBS=6 in parallel) |
+| `make junction-caps` | Outside CI: the drain capacitance of one 20-fin device of each flavour at tt, with and without its junction areas (a few CPU seconds) |
 | `make plots` | Outside CI: the datasheet's plots from the folders of a sign-off run (PLOT_RUNS, PLOT_COMMIT) |
 
 `make` alone only builds the netlists into build/. CI runs `bash .ci/run`, which calls `make test`.

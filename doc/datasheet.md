@@ -1,6 +1,6 @@
 # boxwood-dac PAM4 transmit lane datasheet
 
-Pre-layout, ASAP7 predictive FinFET PDK. Every figure in this datasheet comes from the schematic (xschem leaf cells with 0.15 fF of estimated wire load on each local net), and each names the bench and corner that produced it.
+Pre-layout, ASAP7 predictive FinFET PDK. Every figure in this datasheet comes from the schematic (xschem leaf cells with junction areas on every device and 0.15 fF of estimated wire load on each local net) unless it names an earlier commit, and each names the bench and corner that produced it.
 
 ## 1. Design
 
@@ -149,28 +149,42 @@ The figures are from the dac bench on the schematic at commit 28e1c5e. The de-em
 
 ## 9. Duty correction with mismatch
 
-The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at vdd/2 in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 1052 devices of the clock path, pulse generators, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
+The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at vdd/2 in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 1106 devices of the clock path, pulse generators, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| UI-width spread, worst of 10 seeds (ps) | 4.754 | 6.125 | 3.929 | at most 8 |
-| Spread without mismatch at the nominal code (ps) | 2.070 | 2.598 | 1.275 | reported |
+| UI-width spread, worst of 10 seeds (ps) | 4.887 | 5.834 | 3.870 | at most 8 |
+| Spread without mismatch at the nominal code (ps) | 2.294 | 2.782 | 1.592 | reported |
 | Seeds flagged by the loops, bring-up on the model | 0 | 0 | 0 | |
-| Loaded code less the 50 % code on transistors | −1.27 to 0.53 | −1.25 to 0.57 | −1.26 to 0.69 | within one code (plan) |
-| Residual duty over seeds and phases (ps) | −0.97 to 0.54 | −1.13 to 0.68 | −0.85 to 0.49 | reported |
-| Corrected duty at code 0 and 127, 45 % input | 37.25, 56.50 % | 36.07, 58.90 % | 37.74, 55.05 % | 50 % inside |
-| Worst step of the corrector (ps) | 0.939 | 1.035 | 0.931 | at most 1.2 at ss (plan) |
-| Headroom for a 42 % and a 56 % input (codes) | 25.0, 11.6 | 36.0, 15.4 | 16.1, 9.6 | at least 8 at ff (plan) |
-| Spread with phase 1 late by 5 ps (ps) | 10.03 | 10.11 | 10.09 | reported |
-| CPU seconds | 531 | 511 | 618 | |
+| Loaded code less the 50 % code on transistors | −1.00 to 0.25 | −0.89 to 0.89 | −0.96 to 0.21 | within one code (plan) |
+| Residual duty over seeds and phases (ps) | −1.33 to 0.41 | −0.77 to 0.81 | −1.25 to 0.31 | reported |
+| Corrected duty at code 0 and 127, 45 % input | 34.91, 60.51 % | 32.15, 55.44 % | 36.36, 66.41 % | 50 % inside |
+| Worst step of the corrector (ps) | 1.102 | 1.045 | 1.510 | at most 1.2 at ss (plan) |
+| Headroom for a 42 % and a 56 % input (codes) | 38.2, 19.4 | 14.2, 34.7 | 57.7, 11.0 | at least 8 at ff (plan) |
+| Spread with phase 1 late by 5 ps (ps) | 10.08 | 10.23 | 9.45 | reported |
+| CPU seconds | 461 | 397 | 497 | |
 
-The figures are from the dcc bench on the schematic at commit 2d9b0cb. The row is met at every corner. At ss the worst seed lies 1.1 ps past the plan's 5 ps budget: the pulse generators make every window 1 to 2 ps wider than 125 ps at vdd/2 even without mismatch, mismatch spreads the rising delays of the four phase paths by up to 2.75 ps, which a duty loop cannot see, and the residual duty adds up to 1.1 ps. The 5 ps skew case shows the second part on the nominal part: a late phase takes its delay off one lane and adds it to the next.
+The figures are from the dcc bench on the schematic, with junction areas on every device, in the sign-off run of commit 8c5e607 on a fresh clone. The row is met at every corner. At ss the worst seed lies 0.8 ps past the plan's 5 ps budget: the pulse generators make every window 1 to 3 ps wider than 125 ps at vdd/2 even without mismatch, mismatch spreads the rising delays of the four phase paths, which a duty loop cannot see, and the residual duty adds up to 1.3 ps. The 5 ps skew case shows the second part on the nominal part: a late phase takes its delay off one lane and adds it to the next. The corrector's step at ff is 1.510 ps at the carry from code 63 to 64, where the plan sets no bound. doc/dcc.md gives every figure.
 
-One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran the logic inside ngspice through d_cosim around the clock path, senses and comparators at tt without mismatch: bring-up ended done in 273 word clocks with code 84 on every phase, against 83 from the model bench at the same corner, within the one code that the plan asks for (schematic, run at commit 400bf80, 6758 CPU s). The transistor sense reads about 1.8 mV below an ideal one, which moves the last decision by one code. The plan's check on two mismatch seeds was not run.
+One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran the logic inside ngspice through d_cosim around the clock path, senses and comparators at tt without mismatch: bring-up ended done in 273 word clocks with code 84 on every phase, against 83 from the model bench at the same corner, within the one code that the plan asks for (schematic, run at commit 400bf80, 6758 CPU s). The transistor sense reads about 1.8 mV below an ideal one, which moves the last decision by one code. The plan's check on two mismatch seeds was not run. The run predates the junction areas and the current-source ramp of the corrector, and it has not been run again on the present design.
 
 ## 10. Supply-induced jitter
 
 The jitter bench runs the whole lane (tx_lane) at code 31, every data input held at 1 through the kit data inverters, so that each of the 24 sn gates carries its lane's window in every cycle and the six real slices load the corrected phases. The phases come from kit clock inverters on the bench supply at 45 % input duty, the corrector code (the 50 % code of the bench's own corrector run) and psel (the logic timing table's) pass kit inverters on the die supply as the logic's outputs do, and the pads drive the channel into the far-end pads and load. Two copies of the lane run in one deck, each behind its own supply network, one from a steady source and one from a source that carries a 200 MHz sine scaled by the network's gain (1.104) so that its die sees 35 mVpp. Both start in the network's steady state: the die node is held through the operating point at the voltage that the lane's mean current (from a two-cycle run without ripple) leaves on it, and the sine starts at the phase where the inductor's ripple current peaks, so that no start-up ringing is left. The bench fails when a 200 MHz sine leaves more than 5 % of the die's ripple difference unexplained. After 0.5 ns the bench pairs every rising and falling edge of the 24 sn gates (vdd/2) over one ripple period, ten clock cycles, with the same edge of the steady copy. added_pp_ps is the peak-to-peak of those offsets over all edges, and the rising and falling edges are also given apart.
+
+The table gives the bench's figures with junction areas on every device, at the wire load of the schematic (1x, the sign-off run of commit 8c5e607 on a fresh clone) and at doubled wire load (2x, `make wire-loads` on the same code, section 12). The rising edges open the windows and the falling edges close them.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Added jitter, all edges, 1x (added_pp_ps) | 1.382 | 4.377 | 0.997 | at most 8 (plan budget 6 at ss) |
+| Rising / falling edges apart, 1x (ps) | 1.382 / 0.932 | 1.959 / 4.377 | 0.828 / 0.997 | reported |
+| Added jitter, all edges, 2x (ps) | 1.393 | 4.707 | 1.116 | at most 8 (plan budget 6 at ss) |
+| Rising / falling edges apart, 2x (ps) | 1.329 / 1.340 | 2.104 / 4.707 | 1.116 / 0.689 | reported |
+| Window-closing path at the bench's code, 1x / 2x (ps) | 154.4 / 156.7 | 186.0 / 189.9 | 137.9 / 139.4 | reported |
+| Corrector code and psel | 76, 0 | 100, 1 | 58, 3 | |
+| CPU seconds, 1x | 562 | 526 | 546 | |
+
+At ss the row now holds 3.6 ps of margin at 1x and 3.3 ps at 2x, against 0.04 ps before the current-source ramp, and the plan's 6 ps budget is met at both loads. Before the change, with junction areas on the switched-pfet ramp, the same bench read 8.661 ps at ss (design notes, "Junction areas took the added jitter past 8 ps at ss"). The closing path at ss is 186 ps, longer than the 150 ps that the plan's review set for it at the 45 % code (DR-3), because the source and the re-sized loads carry more junction capacitance. Its delay no longer follows the supply, so the longer path costs no jitter. The bench costs 8.8 to 9.4 CPU minutes a corner.
 
 The edge that closes each window passes the corrector's ramp. Its ramp is charged by a 360 µA current source whose gate follows vdd through dcc_bias, a pfet diode on a mirror of the DAC's tail bias held to vdd by 1 pF, so the ramp's slope no longer follows the supply as a switched pfet's did, and the code bits' own gate drive follows the die supply as on the chip. The choice against a filtered corrector supply, and the steps that brought the closing edge there, are in the design notes ("Ramp charged by a mirrored current" and the entries after it).
 
@@ -192,24 +206,26 @@ The locked corners pair slow process with high temperature and low supply, and f
 | dcc, UI-width spread, worst of 10 seeds (ps) | 6.148 | 4.764 | 6.438 | 3.818 | at most 8 |
 | handover, largest near-end dip (mV) | 29.49 | 29.22 | 38.03 | 19.80 | at most 10 (not met) |
 
-Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 12 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives.
+Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 12 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives. These crossings were run before the devices carried their junction areas and before the corrector's ramp took its current source (section 4), and they have not been run again since, so the table describes the earlier design.
 
 ## 12. Doubled wire loads
 
-ASAP7 has no analog layout here, so doubled wire loads stand in for it. `make wire-loads` (tools/corner_runs.py) reran every bench at every corner with 0.30 fF on each local net in place of 0.15 fF, on the schematic, at commit d30b12e and, for the jitter bench after its shunt fix, 028cca2. The 1x figures are those of the fresh-clone CI run at commit 54695fd. doc/wire_loads.md holds every row, and the table below gives the rows that moved.
+ASAP7 has no analog layout here, so doubled wire loads stand in for it. `make wire-loads` (tools/corner_runs.py) reran every bench at every corner with 0.30 fF on each local net in place of 0.15 fF, on the schematic with junction areas on every device, at commit 8c5e607. The work tree held edits to documents and to signoff/pending while the lane, dcc, model and retimer runs were made, which doc/wire_loads.md records as local changes. The 1x figures are those of the sign-off run of the same commit on a fresh clone (section 14). doc/wire_loads.md holds every row, and the table below gives the rows that moved.
 
 | Row | Corner | 1x | 2x | Status at 2x |
 |---|---|---|---|---|
-| Added jitter (ps) | tt / ss / ff | 5.337 / 7.957 / 3.566 | 5.279 / 8.161 / 3.655 | missed at ss (at most 8) |
-| Retimer setup slack (ps) | tt / ss / ff | 101.9 / 95.6 / 105.4 | 98.9 / 90.8 / 103.2 | met |
-| Retimer hold slack (ps) | tt / ss / ff | 8.6 / 8.9 / 7.4 | 8.5 / 11.4 / 8.1 | met |
-| UI-width spread, lane (ps) | tt / ss / ff | 2.23 / 2.33 / 1.42 | 2.05 / 2.79 / 1.26 | met |
-| UI-width spread, worst of 10 seeds (ps) | tt / ss / ff | 4.754 / 6.125 / 3.929 | 4.567 / 5.938 / 3.712 | met |
-| Smallest far-end eye height (mV) | tt / ss / ff | 38.54 / 40.22 / 35.26 | 38.56 / 40.24 / 35.34 | met |
-| Energy (pJ/b) | tt / ss / ff | 0.494 / 0.451 / 0.573 | 0.498 / 0.455 / 0.577 | met |
-| Handover dip (mV) | tt / ss / ff | 31.62 / 25.60 / 40.43 | 31.08 / 24.74 / 41.16 | missed, as at 1x |
+| Added jitter (ps) | tt / ss / ff | 1.382 / 4.377 / 0.997 | 1.393 / 4.707 / 1.116 | met, and inside the plan's 6 ps at ss |
+| Retimer setup slack (ps) | tt / ss / ff | 91.8 / 81.1 / 98.3 | 89.9 / 77.6 / 97.1 | met |
+| Retimer hold slack (ps) | tt / ss / ff | 11.9 / 15.9 / 9.9 | 12.6 / 17.8 / 10.7 | met |
+| UI-width spread, lane (ps) | tt / ss / ff | 2.192 / 3.286 / 1.794 | 2.712 / 4.235 / 2.273 | met |
+| UI-width spread, worst of 10 seeds (ps) | tt / ss / ff | 4.887 / 5.834 / 3.870 | 4.608 / 5.754 / 3.655 | met |
+| Smallest far-end eye height (mV) | tt / ss / ff | 38.94 / 40.25 / 35.37 | 39.12 / 40.18 / 36.72 | met |
+| Smallest far-end eye width (UI) | tt / ss / ff | 0.631 / 0.626 / 0.562 | 0.630 / 0.625 / 0.624 | met |
+| Energy (pJ/b) | tt / ss / ff | 0.524 / 0.488 / 0.595 | 0.528 / 0.494 / 0.601 | met |
+| Model eye at 1e-12, estimate (mV) | tt / ss / ff | 24.20 / 25.54 / 19.61 | 24.18 / 25.66 / 22.23 | met |
+| Handover dip (mV) | tt / ss / ff | 49.64 / 37.37 / 54.33 | 51.17 / 38.28 / 54.50 | missed, as at 1x |
 
-The lane's operating point converged at every corner with the doubled load, and the lane carried its 338 bits with no error at each. The DAC rows did not move, because the dac bench reads its levels from operating points. The jitter row is the one that fails only at 2x: the falling edges, which close the windows through the corrector's switched loads, carry all of the added jitter, and the doubled load lengthens that path at ss from 136.6 to 139.9 ps at the same code, so the edge moves further with the supply (design notes, "Jitter past its row at ss with doubled wire loads"). The jitter bench first aborted at tt with the doubled load, on a switched-off corrector load with no DC path, and now runs with a 1 TΩ shunt on every node, which left its ss figure at 7.957 ps.
+The corrector's figures at 2x are 11.3 codes of headroom for a 56 % input and 57.4 for a 42 % input at ff, and a worst step of 1.140 ps at ss, inside the plan's bounds. The closing path at ss grows from 186.0 to 189.9 ps, and its edges move 0.33 ps more with the supply. The lane's operating point converged at every corner, and the lane carried its 338 bits with no error at each. At ff the model chose other FFE taps with the doubled load (−1, 101, −26 in place of −2, 105, −21), which gives the wider far-end eye and the larger 1e-12 estimate. The DAC rows did not move, because the dac bench reads its levels from operating points.
 
 ## 13. Logic implementation
 
@@ -241,35 +257,35 @@ The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its
 
 ## 14. Results
 
-Every figure below is from the release check of commit e11a6e6 on a fresh clone with an empty HOME (section 15), from the schematic, or from the real-number model where the bench is model. The same commit's fresh-clone run of `.ci/run` is given at the end of this section. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the release check's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
+Every figure below is from the sign-off run (`signoff run signoff/lane.toml`) of commit 8c5e607 on a fresh clone, from the schematic with junction areas on every device, or from the real-number model where the bench is model. That run ended SIGNOFF OPEN: 31 of 32 spec items passed, the one that failed (handover_dip) is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6 before the junction areas, is given in section 15. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the sign-off run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.93 | 39.94 | 35.33 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.627 | 0.628 | 0.559 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 1.618 | 2.166 | 1.430 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.494 | 0.451 | 0.573 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 0.64 | 1.37 | 0.20 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0028 | -0.0032 | 0.0001 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.137 | 2.085 | 7.135 | reported |
+| Smallest far-end eye height (mV) | lane | 38.94 | 40.25 | 35.37 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.562 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.192 | 3.286 | 1.794 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.524 | 0.488 | 0.595 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 0.42 | 0.61 | 0.21 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0010 | -0.0039 | 0.0006 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.009 | 2.860 | 7.135 | reported |
 | psel and t_rtl (ps) of the lane run | lane | 0, 234.60 | 1, 348.35 | 3, 161.17 | from the flow |
-| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.000 | |
+| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 | |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
-| UI-width spread, worst of 10 seeds (ps) | dcc | 4.768 | 6.149 | 3.912 | at most 8 |
-| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 5.337 | 7.957 | 3.566 | at most 8 |
+| UI-width spread, worst of 10 seeds (ps) | dcc | 4.887 | 5.834 | 3.870 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.382 | 4.377 | 0.997 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
-| Corrector codes found by the logic on the model | model | 83 | 76 | 89 | reported |
+| Corrector codes found by the logic on the model | model | 75 | 99 | 57 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
-| FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -1, 101, -26 | -2, 105, -21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.18 | 40.49 | 35.26 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.34 | 25.49 | 19.87 | at least 10 (stretch) |
+| FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -2, 100, -26 | -2, 105, -21 | reported |
+| Model's smallest far-end eye height (mV) | model | 39.10 | 40.50 | 35.30 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.20 | 25.54 | 19.61 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
-| Worst setup / hold slack into the second retime (ps) | retimer | 101.0 / 8.3 | 95.0 / 9.6 | 105.5 / 7.1 | at least 0 (project rows) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 91.8 / 11.9 | 81.1 / 15.9 | 98.3 / 9.9 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 31.56 | 25.86 | 40.56 | at most 10 (project row, out of reach) |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 49.64 | 37.37 | 54.33 | at most 10 (project row, out of reach) |
 | Routing violations / derate (%) | flow | 0 / 5.00 | | | 0 / at least 5 |
 | Setup / hold slack, slow and fast (ps) | flow | 12.38 / 12.77, 83.33 / 15.34 | | | at least 0 |
 | Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
@@ -278,7 +294,7 @@ Every figure below is from the release check of commit e11a6e6 on a fresh clone 
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 | | | at most 5 |
 
-The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. All four faults were caught in the release check (section 15): the corrector at half its loads reads 8192 word clocks of bring-up, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, the chopped decision left uninverted fails 93 checks of the logic bench, and the flow without the early derate reads a derate of 0 %.
+The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that CI plants were caught in the same run: the ramp source's gate on vss reads 8192 word clocks of bring-up at tt, ss and ff, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, and the chopped decision left uninverted fails 93 checks of the logic bench. The fourth fault, the flow without the early derate, runs only in a release check, and the last one (section 15) read a derate of 0 %.
 
 ![Far-end eye at tt](plots/eye_tt.png)
 ![Far-end eye at ss](plots/eye_ss.png)
@@ -294,39 +310,40 @@ The lane run splits its energy by supply pin (section 3), each pin's current tim
 
 | Energy (pJ/b) | tt | ss | ff |
 |---|---|---|---|
-| DAC: terminations, tails and bias (vdda) | 0.351 | 0.330 | 0.378 |
-| Retimers, pulse generators and switch drivers (vdds) | 0.049 | 0.046 | 0.063 |
-| Clock path with the correctors (vddc) | 0.090 | 0.073 | 0.127 |
+| DAC: terminations, tails and bias (vdda) | 0.352 | 0.330 | 0.378 |
+| Retimers, pulse generators and switch drivers (vdds) | 0.062 | 0.058 | 0.077 |
+| Clock path with the correctors (vddc) | 0.106 | 0.095 | 0.134 |
 | Duty senses and comparators (vddm) | 0.003 | 0.002 | 0.003 |
-| Whole lane at the supply source, the row's figure | 0.494 | 0.451 | 0.573 |
+| Whole lane at the supply source, the row's figure | 0.524 | 0.488 | 0.595 |
 
-The split sums to slightly less than the row's figure, which is taken at the source and includes the supply network's loss.
+The split sums to slightly less than the row's figure, which is taken at the source and includes the supply network's loss. Against the release check of commit e11a6e6, before the junction areas, the lane takes 0.022 to 0.037 pJ/b more, in the slices and the clock path, whose nodes now carry their junction capacitance, and in the corrector's ramp bias.
 
-Each bench prints its own CPU seconds. The release check's figures are below, in CPU seconds.
+Each bench prints its own CPU seconds. The figures of the same run are below, in CPU seconds.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane, with its model steps | 1328 | 1294 | 1576 |
-| dcc | 450 | 414 | 555 |
-| retimer | 270 | 226 | 278 |
-| jitter | 221 | 226 | 276 |
-| model | 129 | 118 | 122 |
-| dac | 65 | 105 | 72 |
-| comparator | 55 | 37 | 31 |
-| handover | 28 | 23 | 33 |
-| flow (no corners) | 2335 | | |
-| logic (no corners) | 44 | | |
+| lane, with its model steps | 1013 | 975 | 1071 |
+| jitter | 562 | 526 | 546 |
+| dcc | 461 | 397 | 497 |
+| retimer | 213 | 222 | 194 |
+| model | 140 | 126 | 124 |
+| dac | 58 | 79 | 50 |
+| comparator | 18 | 19 | 18 |
+| handover | 18 | 16 | 14 |
+| flow (no corners) | 1009 | | |
+| logic (no corners) | 27 | | |
+| channel (no corners) | 2 | | |
 
-The benches took 171.9 CPU minutes in the release check: the lane 70.0, the flow 38.9 and the others 63.0. For part of that run a lane run at a 1 ps step and `make lane` on a fresh clone each took one more core of the machine. The fresh-clone run of `.ci/run` at the same commit, with an empty HOME, ended SIGNOFF OPEN with exit 0 (31 of 32 spec items, 3 of 3 CI faults caught) in 192.1 CPU minutes and 58 minutes of wall time, within the plan's 200 CPU minutes, with the unit tests, the set-up and the faults included. For its first 33 minutes the release check's flow for the layout fault shared the machine with it. A second fresh-clone run at commit 059a150, which changed only a docstring and the notes, ran alone and ended SIGNOFF OPEN with exit 0 in 206.7 CPU minutes, over the budget: the lane took 1529, 1481 and 1797 CPU s. The CPU figure of the same code moves by about 7 % between runs, so the budget is not held with margin. Its benches gave the same figures as the release check, at 1346, 1282 and 1653 CPU s for the lane and 2294 CPU s for the flow. The lane came down from 109 CPU minutes in the run of commit fe62757. Its transient now runs at a 2.5 ps largest step at tt and ss, and its drivers come from the kit's schematic netlist, so that ff finishes at 2 ps where it aborted at 2 ps and ran again at 1.5 ps with the extracted drivers (design notes, "Kit drivers with their extracted parasitics" and "Lane at a 2.5 ps largest step"). At tt the 2.5 ps run holds the figures of a 1 ps run of the same deck to 0.07 mV and 0.0006 UI and costs 0.57 of it, or 0.42 of the first lane deck's 1 ps run, short of the third that was aimed at (design notes, "Lane cost against the 1 ps run of the same deck"). The flow bench is the other large part, because the FFE table and its datapath are about 70 % of the routed cells and set the detailed router's time (doc/flow.md).
+The benches took 139.9 CPU minutes in that run: the lane 51.0, the jitter bench 27.2, the dcc bench 22.6, the flow 16.8 and the others 22.3. The three CI faults took about 5.5 CPU minutes more as their benches print them, the corrector fault's model bench 62 to 66 CPU s a corner. The run shared the machine with the doubled-wire-load runs of section 12, and the whole sign-off took about 55 minutes of wall time. The flow printed 1009 CPU s, against 2294 to 2335 CPU s for the same RTL in the earlier runs, and the reason for that difference was not found. The jitter bench now runs the whole lane with its six slices and costs 8.8 to 9.4 CPU minutes a corner, against 3.7 to 4.6 for the earlier bench without the slices. The fresh-clone run of `.ci/run`, with the unit tests and the set-up, is given in the README.
 
-The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives the figures above with the lane's pulse generator, above the 10 mV of the project row handover_dip. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV, but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
+The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives the figures above with the lane's pulse generator, above the 10 mV of the project row handover_dip. With junction areas on every device the dip is 49.64, 37.37 and 54.33 mV, against 31.56, 25.86 and 40.56 mV in the release check before them. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
 ## 15. Release check
 
-`signoff run signoff/lane.toml --release` was run on a fresh clone of commit e11a6e6 with an empty HOME. It shared the machine with a lane run at a 1 ps step and `make lane` for part of its time, and for its last 33 minutes, while it reran the flow for the layout fault, with the CI run of section 14. It took 100 minutes of wall time and 225.0 CPU minutes, the layout fault's whole flow included. Its last line was:
+The last release check was made on commit e11a6e6, before the junction areas and the current-source ramp, and its figures describe that design. No release check has been run on the present design. `signoff run signoff/lane.toml --release` was run on a fresh clone of commit e11a6e6 with an empty HOME. It shared the machine with a lane run at a 1 ps step and `make lane` for part of its time, and for its last 33 minutes, while it reran the flow for the layout fault, with the CI run of section 14. It took 100 minutes of wall time and 225.0 CPU minutes, the layout fault's whole flow included. Its last line was:
 
     SIGNOFF OPEN lane (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 The spec check passed 31 of 32 items. The one that failed, handover_dip, is on the pending list and recorded as out of reach, which a release allows. The four faults were caught, so that check passed. With the early derate left out of the SDC the rerun flow read a derate of 0 %, and flow_derate failed. The other three faults failed bringup, deemphasis and logic_bench, as section 14 gives.
 
-signoff/pending holds one row, handover_dip, out of reach as section 14 says, at 31.56, 25.86 and 40.56 mV at tt, ss and ff in the release check (handover bench, schematic), with the records of its attempts in doc/attempts. The layout fault (the early derate left out of the SDC) reruns the whole flow, about 40 CPU minutes, so it runs with `--release` only, and the release check above ran it.
+At that release signoff/pending held one row, handover_dip, out of reach as section 14 says, at 31.56, 25.86 and 40.56 mV at tt, ss and ff in the release check (handover bench, schematic), with the records of its attempts in doc/attempts. The layout fault (the early derate left out of the SDC) reruns the whole flow, about 40 CPU minutes, so it runs with `--release` only, and the release check above ran it.

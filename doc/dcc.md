@@ -1,6 +1,6 @@
 # Duty correction and UI widths
 
-This section covers the four duty loops with mismatch: the corrector's range and step, the chopped trip points of each phase's comparator, the codes that the logic's searches load, and the widths of the 48 windows at the DAC switch gates. Every figure comes from the dcc bench on the schematic (dcc_buf, clk_buf, clk_mux4, pulse_and, duty_sense, strongarm, dac_cell, dac_bias and tspc_dff xschem leaves, the hand-written clock_path and term_pad levels), commit 2d9b0cb.
+This section covers the four duty loops with mismatch: the corrector's range and step, the chopped trip points of each phase's comparator, the codes that the logic's searches load, and the widths of the 48 windows at the DAC switch gates. Every figure comes from the dcc bench on the schematic (dcc_buf, clk_buf, clk_mux4, pulse_and, duty_sense, strongarm, dac_cell, dac_bias and tspc_dff xschem leaves, the hand-written clock_path and term_pad levels), in the sign-off run of commit 8c5e607 on a fresh clone.
 
 ## What the bench measures
 
@@ -16,13 +16,13 @@ A closed loop on transistors costs about 300 ns of clock path a search, so the b
 | Windows | dcc_windows.sp | The seed's clock path, pulse generators and senses at the loaded codes | Width of each switch gate's pulse at vdd/2, each phase's high time |
 | Skew | dcc_windows.sp | The nominal part at the nominal code, input phase 1 late by 5 ps | Widths, against the nominal run |
 
-Mismatch is a threshold offset (delvtrand) on every device of the clock path, the pulse generators, the duty senses and the comparators, 1052 devices a seed, with a sigma of 15 mV for one fin divided by the square root of the fin count. The bench flattens the part once and draws the offsets of seeds 1 to 10 from numpy's PCG64 generator, one value a device in the order of expansion, then splits the flat part into a clock path, the pulse generators, the senses and the comparators. Each deck instantiates the pieces it needs, so a seed carries the same offsets in every deck. The DAC cells, the DAC bias and the retimes carry no mismatch, as they only load the windows.
+Mismatch is a threshold offset (delvtrand) on every device of the clock path, the pulse generators, the duty senses and the comparators, 1106 devices a seed, with a sigma of 15 mV for one fin divided by the square root of the fin count. The bench flattens the part once and draws the offsets of seeds 1 to 10 from numpy's PCG64 generator, one value a device in the order of expansion, then splits the flat part into a clock path, the pulse generators, the senses and the comparators. Each deck instantiates the pieces it needs, so a seed carries the same offsets in every deck. The DAC cells, the DAC bias and the retimes carry no mismatch, as they only load the windows.
 
 ### Corrector table
 
 The nominal copies measure every eighth code and the code below each, where the weighted loads carry, each phase referred to its own code 0. The table of added high time against code is linear between the measured codes, and the worst step is the largest added high time a code between neighbouring measured codes. The range is the duty at code 0 and at code 127. The headroom for another input duty takes the input's duty to move the corrected phase's duty one for one: for a 42 % input it is the codes left above the code that reaches 50 %, and for a 56 % input the codes below it.
 
-Each seed measures codes 64 and 112 on every phase. Per phase the duty is fitted as an offset plus a gain times the nominal table, through both codes. The model holds one table for all four phases, so a seed's table is the nominal table times the mean gain, and each phase's input duty is set so that the model crosses 50 % at the code where that phase crosses it.
+Each seed measures codes 40 and 104 on every phase, which bracket the 50 % codes of about 57, 74 and 96 at ff, tt and ss. Per phase the duty is fitted as an offset plus a gain times the nominal table, through both codes. The model holds one table for all four phases, so a seed's table is the nominal table times the mean gain, and each phase's input duty is set so that the model crosses 50 % at the code where that phase crosses it.
 
 The duty run loads each phase with capacitors and switches the four phases together, while in the lane each phase drives real gates whose other inputs move at their own times. The nominal windows run reads each phase's high time at the nominal 50 % code, and its difference from the duty run at the same code (the load bias) is added to every seed's fit, so that the searches aim at the phase as the windows run shows it.
 
@@ -34,45 +34,45 @@ Each seed's parameter file holds its corrector and both trip points of each phas
 
 ### Windows
 
-The windows deck holds the seed's clock path, the window and gate ANDs of six slices with both data inputs at 1, so that both gates of every lane pulse in each cycle, the six DAC cells with their bias and pads as the gates' loads, and the four duty senses on the phases. The retimes are capacitors on the phases and on the retime select. The input phases are ideal 45 % sources with 20 ps edges, phase k rising at k·125 ps − 60 ps. Each gate is read on its first whole pulse that rises after 340 ps, since the first rise of a phase that sat low at the operating point comes up to 0.4 ps early. Later cycles move a window by less than 0.07 ps. ui_spread is the peak-to-peak of the 48 widths with the ideal 125 ps among them, and the worst seed gives the row's figure. The residual duty is each phase's high time less 250 ps in the same run.
+The windows deck holds the seed's clock path, the window and gate ANDs of six slices with both data inputs at 1, so that both gates of every lane pulse in each cycle, the six DAC cells with their bias and pads as the gates' loads, and the four duty senses on the phases. The retimes are capacitors on the phases and on the retime select. The input phases are ideal 45 % sources with 20 ps edges, phase k rising at k·125 ps − 60 ps. Each gate is read on its first whole pulse that rises after 355 ps, since the first rise of a phase that sat low at the operating point comes up to 0.4 ps early. Later cycles move a window by less than 0.07 ps. ui_spread is the peak-to-peak of the 48 widths with the ideal 125 ps among them, and the worst seed gives the row's figure. The residual duty is each phase's high time less 250 ps in the same run.
 
 ## Results
 
-Worst of 10 seeds at each corner, dcc bench, schematic, commit 2d9b0cb.
+The table gives the worst of 10 seeds at each corner from the dcc bench in the sign-off run of commit 8c5e607 on a fresh clone (schematic, junction areas on every device).
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| UI-width spread, worst of 10 seeds (ui_spread_ps) | 4.754 ps | 6.125 ps | 3.929 ps | ≤ 8 ps (plan budget 5 ps) |
-| Worst seed | 10 | 10 | 5 | |
-| Narrowest and widest window over the seeds | 123.73 to 129.15 ps | 123.77 to 129.91 ps | 124.34 to 128.44 ps | |
-| Spread without mismatch at the nominal 50 % code | 2.070 ps | 2.598 ps | 1.275 ps | reported |
+| UI-width spread, worst of 10 seeds (ui_spread_ps) | 4.887 ps | 5.834 ps | 3.870 ps | ≤ 8 ps (plan budget 5 ps) |
+| Worst seed | 10 | 1 | 6 | |
+| Narrowest and widest window over the seeds | 124.23 to 129.12 ps | 123.85 to 130.83 ps | 124.06 to 128.72 ps | |
+| Spread without mismatch at the nominal 50 % code | 2.294 ps | 2.782 ps | 1.592 ps | reported |
 | Seeds with a range flag, bring-up on the model | 0, 273 word clocks | 0, 273 word clocks | 0, 273 word clocks | 0 |
-| Loaded codes over the seeds and phases | 80 to 87 | 71 to 79 | 86 to 93 | |
-| Loaded code less the 50 % code on transistors | −1.27 to 0.53 | −1.25 to 0.57 | −1.26 to 0.69 | within one code |
-| Largest distance between the two chopped codes | 19 | 16 | 20 | not flagged (DR-10) |
-| Trip points over the 40 comparators, both chop states | −18.7 to 20.0 mV | −19.3 to 20.5 mV | −18.9 to 20.2 mV | reported |
-| Residual duty over the seeds and phases | −0.97 to 0.54 ps | −1.13 to 0.68 ps | −0.85 to 0.49 ps | reported |
-| Corrected duty at code 0 and code 127, 45 % input | 37.25 %, 56.50 % | 36.07 %, 58.90 % | 37.74 %, 55.05 % | 50 % inside |
-| Added high time at code 127 (range_ps) | 96.25 ps | 114.15 ps | 86.53 ps | |
-| Worst step (step_max_ps), from code | 0.939 ps, 95 | 1.035 ps, 7 | 0.931 ps, 95 | ≤ 1.2 ps at ss |
-| Nominal 50 % code | 82 | 74 | 89 | |
-| Headroom for a 42 % input | 25.0 codes | 36.0 codes | 16.1 codes | ≥ 8 at ff |
-| Headroom for a 56 % input | 11.6 codes | 15.4 codes | 9.6 codes | ≥ 8 at ff |
-| Load bias, phases 0 to 3 | −1.04, −1.61, −1.62, −1.06 ps | −0.92, −1.86, −1.86, −0.94 ps | −0.99, −1.43, −1.43, −1.05 ps | |
+| Loaded codes over the seeds and phases | 58 to 80 | 85 to 101 | 41 to 63 | |
+| Loaded code less the 50 % code on transistors | −1.00 to 0.25 | −0.89 to 0.89 | −0.96 to 0.21 | within one code |
+| Largest distance between the two chopped codes | 10 | 13 | 8 | not flagged |
+| Trip points over the 40 comparators, both chop states | −14.0 to 14.8 mV | −14.4 to 15.3 mV | −13.8 to 14.7 mV | reported |
+| Residual duty over the seeds and phases | −1.33 to 0.41 ps | −0.77 to 0.81 ps | −1.25 to 0.31 ps | reported |
+| Corrected duty at code 0 and code 127, 45 % input | 34.91 %, 60.51 % | 32.15 %, 55.44 % | 36.36 %, 66.41 % | 50 % inside |
+| Added high time at code 127 (range_ps) | 127.99 ps | 116.46 ps | 150.21 ps | |
+| Worst step (step_max_ps), from code | 1.102 ps, 40 | 1.045 ps, 16 | 1.510 ps, 63 | ≤ 1.2 ps at ss |
+| Nominal 50 % code | 74 | 96 | 57 | |
+| Headroom for a 42 % input | 38.2 codes | 14.2 codes | 57.7 codes | ≥ 8 at ff |
+| Headroom for a 56 % input | 19.4 codes | 34.7 codes | 11.0 codes | ≥ 8 at ff |
+| Load bias, phases 0 to 3 | −0.31, −0.92, −0.91, −0.40 ps | −0.22, −1.25, −1.24, −0.29 ps | 0.08, −0.35, −0.33, −0.05 ps | |
 | Raw cmp above the trip: chop 0 lowest, chop 1 highest | 0.700 V, 0.000 V | 0.665 V, 0.000 V | 0.735 V, 0.000 V | high, then low |
-| Phase 1 late by 5 ps: spread | 10.030 ps | 10.111 ps | 10.094 ps | reported (DR-6) |
-| Phase 1 late by 5 ps: lane 1 and lane 2 width change | −4.68, +5.14 ps | −4.67, +5.24 ps | −4.96, +5.01 ps | |
-| Runs again at 1 ps after an abort | 0 | 0 | 2 | |
-| CPU seconds: blocks, duty, nominal and skew, trip, logic, windows | 31, 75, 43, 105, 17, 260 | 35, 82, 45, 106, 15, 227 | 33, 81, 81, 111, 15, 294 | |
-| CPU seconds (cpu_seconds) | 531 | 511 | 618 | |
+| Phase 1 late by 5 ps: spread | 10.081 ps | 10.232 ps | 9.447 ps | reported |
+| Phase 1 late by 5 ps: lane 1 and lane 2 width change | −5.20, +5.21 ps | −5.54, +5.03 ps | −4.88, +4.77 ps | |
+| Runs again at 1 ps after an abort | 0 | 0 | 0 | |
+| CPU seconds: blocks, duty, nominal and skew, trip, logic, windows | 4, 104, 45, 100, 9, 197 | 5, 87, 41, 97, 9, 156 | 4, 120, 55, 85, 8, 225 | |
+| CPU seconds (cpu_seconds) | 461 | 397 | 497 | |
 
-The row is met at every corner, but the worst seed at ss is 1.1 ps past the plan's 5 ps budget. Three parts add up in it. Without mismatch the windows are already 1 to 2 ps wider than 125 ps at vdd/2, the pulse generator's own offset, and they differ with the weight of the DAC cell that each slice drives (in seed 10 the slices' mean windows fall by 0.6 ps from weight 1 to weight 8), which gives the nominal spread of 1.3 to 2.6 ps. Mismatch then moves the rising edges of the four phase paths apart, which the loops cannot see, because each loop sets a duty and a late rising edge takes its falling edge along. In seed 10 at ss the four paths rise 86.3, 87.7, 89.1 and 87.6 ps after their inputs, 2.75 ps apart. The window of lane i lasts its nominal width plus the delay of path i+3 less that of path i, so lanes 0 and 3 widen by about 1.4 ps and lanes 1 and 2 narrow by as much: the lane means are 128.48, 124.55, 124.69 and 129.05 ps. The residual duty adds at most 1.1 ps. The skew case shows the same mechanism on the nominal part, where 5 ps on phase 1 takes about 5 ps off lane 1 and adds it to lane 2.
+The row is met at every corner, and the worst seed at ss lies 0.8 ps past the plan's 5 ps budget. Three parts add up in it. Without mismatch the windows are already about 1 to 3 ps wider than 125 ps at vdd/2, the pulse generator's own offset, and they differ with the weight of the DAC cell that each slice drives. Mismatch then moves the rising edges of the four phase paths apart, which the loops cannot see, because each loop sets a duty and a late rising edge takes its falling edge along. The window of lane i lasts its nominal width plus the delay of path i+3 less that of path i, so two lanes widen and two narrow by about as much. The residual duty adds at most 1.3 ps. The skew case shows the same mechanism on the nominal part, where 5 ps on phase 1 takes about 5 ps off lane 1 and adds it to lane 2.
 
-The two chopped codes lie up to 20 codes apart, as the comparators' offsets (8.3 to 8.6 mV sigma over the 40 comparators) put the two searches several codes off in opposite directions. The trip points of the two chop states are not exact mirror images, and their sum lies between −2.8 and 3.3 mV, which moves the loaded mean by up to about 0.7 code. The loaded code lies from 1.3 codes below to 0.7 codes above the 50 % code on transistors, 0.3 codes below on average, because each successive-approximation search ends on the code below its crossing and the rounding of the loaded mean gives back only half of that. These two account for the residual duties of up to 1.1 ps.
+The corrector's ramp is charged by a current source (dcc_bias and the 58-fin source of dcc_buf), and junction areas load every node. Its range holds 50 % at every corner with the 45 % input. At ff it leaves 57.7 codes for a 42 % input and 11.0 codes for a 56 % input, both above the 8 codes of headroom that the plan asks for, and the worst step at ss is 1.045 ps against 1.2 ps. At ff the worst step, 1.510 ps, is the carry from code 63 to 64, where the largest load replaces the six below it. The plan sets no step bound at ff, and a step of 1.5 ps leaves at most 0.75 ps of residual duty. The raw comparator output reads high with the sense above its trip in chop 0 and low in chop 1 on all 40 comparators.
 
-The corrector's range holds 50 % at every corner with the 45 % input. At ff it leaves 16.1 codes for a 42 % input and 9.6 codes for a 56 % input, both above the 8 codes of headroom that the plan asks for, and the worst step at ss is 1.035 ps against 1.2 ps. The raw comparator output reads high with the sense above its trip in chop 0 and low in chop 1 on all 40 comparators.
+The two chopped codes lie up to 13 codes apart, as the comparators' offsets put the two searches several codes off in opposite directions. The loaded code lies from 1.0 code below to 0.9 codes above the 50 % code on transistors, because each successive-approximation search ends on the code below its crossing and the rounding of the loaded mean gives back only half of that. These two account for the residual duties of up to 1.3 ps.
 
-The bench costs 8.5 to 10.3 CPU minutes a corner on this machine, which other runs shared, against the 8 CPU minutes it was aimed at. The three corners take 27.7 CPU minutes, within the 30 of the plan's CI table. The twelve windows runs are about half of it, and at ff two of them ran again at 1 ps after an abort.
+The bench costs 6.6 to 8.3 CPU minutes a corner, and the three corners take 22.6 CPU minutes. The twelve windows runs are about 40 % of it.
 
 ## Printed figures
 

@@ -149,7 +149,7 @@ Model on parameters from block runs on the schematic, from the model bench in th
 | sense_tau_ns | 5.243 | 6.292 | 4.052 |
 | cpu_seconds (comparator, Icarus) | 176.7 (21.1, 12.7) | 172.3 (18.6, 12.8) | 180.5 (25.6, 12.1) |
 
-With the planted corrector fault (the ramp source's gate wired to vss in place of vbp) the source is fully on, the corrector's range at code 127 is 66.5, 81.1 and 59.0 ps at tt, ss and ff and code 0 comes much earlier, which leaves code 127 at 45.5, 45.9 and 45.1 % duty. Every loop then ends its first search at code 127 with its flag raised, bring-up ends in fail, and the bench prints bringup_word_clocks = 8192 at all three corners (model bench on a patched copy of the work tree that became this release's commit, schematic).
+With the planted corrector fault (the ramp source's gate wired to vss in place of vbp) the source is fully on, and the corrector's range at code 127 is 66.5, 81.1 and 59.0 ps at tt, ss and ff. Code 0 comes much earlier as well, so code 127 stays short of 50 % (45.5, 45.9 and 45.1 % duty with the 45 % input in a patched copy of the work tree before commit e1d514c). Every loop then ends its first search at code 127 with its flag raised, bring-up ends in fail, and the bench prints bringup_word_clocks = 8192 at all three corners (the range and the bring-up time from the model bench on the patched copy that the sign-off run of commit 8c5e607 made on a fresh clone, schematic).
 
 ### Use by the lane bench
 
