@@ -202,13 +202,15 @@ BRINGUP_CASES = [
     # the time-out test is cleared for the first tick after a restart
     {"name": "timeout_one_word_clock", "targets": TARGETS, "offset": 3.3, "timeout": 1,
      "timeout_end": 2, "restart": 1, "outcome": "timeout"},
+    {"name": "forced_during_search", "targets": TARGETS, "offset": 3.3, "force_at": 100,
+     "outcome": "forced"},
 ]
 
 
 def bringup_plusargs(case):
     args = [f"+target{phase}={target}" for phase, target in enumerate(case["targets"])]
     args.append(f"+offset={case['offset']}")
-    for key in ("settle", "timeout", "timeout_end", "restart", "force_check", "outcome"):
+    for key in ("settle", "timeout", "timeout_end", "restart", "force_check", "force_at", "outcome"):
         if key in case:
             args.append(f"+{key}={case[key]}")
     return args
@@ -369,6 +371,8 @@ def write_symbols(path, count=SYMBOL_FILE_COUNT):
 # The offset cases put the same offset on every comparator. The ss case at
 # settle 16 is held to the codes that the ss case with long settling gives,
 # so that one runs first. settle 2 must not end done with the right codes.
+# The forced case restarts with dcc_force set and the code registers at
+# their reset value, after bring-up from reset.
 SS = {"sense_tau": SENSE_TAU_SS, "corrector_step": CORRECTOR_STEP_SS}
 
 MODEL_CASES = [
@@ -381,6 +385,7 @@ MODEL_CASES = [
     {"name": "model_ss_long_settle", "model": SS, "settle": 64},
     {"name": "model_ss_settle16", "model": SS, "reference": "model_ss_long_settle"},
     {"name": "model_settle2", "settle": 2, "outcome": "missed"},
+    {"name": "model_forced_restart", "outcome": "forced"},
     {"name": "model_timeout", "timeout": 100, "outcome": "timeout"},
     {"name": "model_impossible_half_corrector", "model": {"corrector_step": 0.4e-12},
      "outcome": "flag"},
@@ -495,6 +500,19 @@ def simulate(program, folder, plusargs, required):
     return read_figures(text, required, folder.name)
 
 
+def narrow_window_check(label, figures):
+    """One more check of a model case: no window under half a UI.
+
+    The model only counts such windows, and no case of this bench may drive
+    one.
+    """
+    figures["checks"] += 1
+    if figures["model_narrow_windows"]:
+        figures["failures"] += 1
+        print(f"{label}: FAIL {figures['model_narrow_windows']} windows under half a UI",
+              file=sys.stderr)
+
+
 def stopped_figures(required):
     """A case stopped by a model assertion: one check, failed; nothing else counts."""
     figures = {name: 0 for name in required}
@@ -526,7 +544,7 @@ def impossible_figures(flagged):
 def run_bench(workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     programs = {top: compile_bench(top, workdir) for top in TESTBENCHES}
-    totals = {"failures": 0, "checks": 0}
+    totals = {"failures": 0, "checks": 0, "model_narrow_windows": 0}
     cases = []
 
     def count(name, figures):
@@ -563,7 +581,11 @@ def run_bench(workdir):
             continue
         plusargs = model_case_plusargs(case, folder, references)
         figures = simulate(programs[case.get("bench", "tb_model_bringup")], folder, plusargs,
-                           ["checks", "failures", "flagged", "bringup_word_clocks"])
+                           ["checks", "failures", "flagged", "bringup_word_clocks",
+                            "model_narrow_windows"])
+        if not figures.get("stopped"):
+            narrow_window_check(case["name"], figures)
+        totals["model_narrow_windows"] += figures["model_narrow_windows"]
         count(case["name"], figures)
         references[case["name"]] = figures
         if case.get("outcome") == "flag":
@@ -589,7 +611,7 @@ def main():
         return 1
 
     for name in ("failures", "checks", "impossible_cal_flagged", "impossible_cal_cases",
-                 "reset_unknown_bits", "bringup_word_clocks"):
+                 "reset_unknown_bits", "bringup_word_clocks", "model_narrow_windows"):
         print(f"{name} = {totals[name]}")
     print(f"cpu_seconds = {cpu_seconds():.2f}")
     return 0

@@ -190,6 +190,7 @@ def compile_testbench(folder):
 
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
+SHORTEST_WINDOW = re.compile(r"^model_shortest_window_ui = (\d+\.\d+)$", re.MULTILINE)
 
 
 def read_figures(text, required, label):
@@ -208,7 +209,11 @@ def read_figures(text, required, label):
 
 
 def simulate(image, folder, plusargs, required):
-    """Run the testbench in folder; its figures, or an error for a failed run."""
+    """Run the testbench in folder; its figures, or an error for a failed run.
+
+    The model only counts windows under half a UI, and any such window is an
+    error here, as the lane's figures assume none.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder,
@@ -217,7 +222,16 @@ def simulate(image, folder, plusargs, required):
     (folder / "sim.log").write_text(text)
     if done.returncode != 0 or "FATAL" in text:
         raise ModelBenchError(f"vvp exited {done.returncode} in {folder}:\n{text[-2000:]}")
-    return read_figures(text, list(required) + ["tb_model_lane_end"], folder.name)
+    figures = read_figures(text, list(required) + ["tb_model_lane_end", "model_narrow_windows"],
+                           folder.name)
+    shortest = SHORTEST_WINDOW.findall(text)
+    if len(shortest) != 1:
+        raise ModelBenchError(f"{folder.name} printed model_shortest_window_ui {len(shortest)} times")
+    figures["model_shortest_window_ui"] = float(shortest[0])
+    if figures["model_narrow_windows"]:
+        raise ModelBenchError(f"{folder.name}: the model counted {figures['model_narrow_windows']} "
+                              f"windows under half a UI, the shortest {shortest[0]} UI")
+    return figures
 
 
 # ---------------------------------------------------------------- bring-up
@@ -266,7 +280,8 @@ class Stream:
     frames[k] is cycle first_cycle + k, where cycle c carries PRBS7 symbols
     4c to 4c+3 on the lanes that the alignment does not delay, as in
     stimulus.logic_d. first_time is the model's ck_logic edge (s) on which
-    frames[0] leaves the logic, and codes the corrector codes on dcc0..3.
+    frames[0] leaves the logic, codes the corrector codes on dcc0..3 and
+    shortest_window the model's shortest window of the run (UI).
     """
     frames: list
     first_cycle: int
@@ -274,6 +289,7 @@ class Stream:
     codes: tuple
     done: int
     fail: int
+    shortest_window: float
 
 
 def read_stream(path, cycles):
@@ -342,7 +358,8 @@ def logic_stream(folder, params, taps, psel, cycles, levels=RESET_LEVELS, dcc_co
     if dcc_codes is None and not figures["done_at_first_edge"]:
         raise ModelBenchError(f"bring-up on the model had not ended in done by edge {edge}")
     return Stream(read_stream(folder / "stream.hex", cycles), edge - D_EDGE, expected_time, codes,
-                  figures["done_at_first_edge"], figures["fail_at_first_edge"])
+                  figures["done_at_first_edge"], figures["fail_at_first_edge"],
+                  figures["model_shortest_window_ui"])
 
 
 def _check_settings(taps, psel, levels, dcc_codes):
@@ -467,6 +484,7 @@ def eye_on_model(folder, image, params_path, params, taps, psel, levels, dcc_cod
     eye = model_eye.eye_1e12(times, far, frame.sent, UI, frame.t_first, frame.skip)
     if eye["slots"] < PRBS7_SYMBOLS:
         raise ModelBenchError(f"the eye holds {eye['slots']} symbols, less than a PRBS7 period")
+    eye["shortest_window_ui"] = stream.shortest_window
     return eye
 
 
@@ -486,6 +504,7 @@ class Training:
     blocks: dict = field(default_factory=dict)
     sense: dict = field(default_factory=dict)
     image: Path = None
+    shortest_window: float = None
 
 
 def run_corner(env, psel):
@@ -516,18 +535,22 @@ def run_corner(env, psel):
             candidates.append((candidate, found))
         chosen, eye = best_taps(candidates)
     blocks["cpu_icarus"] = benchdeck.cpu_seconds() - before
+    shortest = min([bringup["model_shortest_window_ui"]]
+                   + [found["shortest_window_ui"] for _, found in candidates])
     return Training(params_path, chosen, codes, psel, tuple(levels), bringup, eye, candidates,
-                    cursors, blocks, sense, image)
+                    cursors, blocks, sense, image, shortest)
 
 
 def figures(training):
     """Printed figures of a corner, as {name: text}."""
     bringup, eye = training.bringup, training.eye
     lines = {
-        "bringup_word_clocks":  f"{bringup['bringup_word_clocks']}",
-        "bringup_done":         f"{bringup['done']}",
-        "bringup_flags":        f"{bringup['flags']}",
-        "bringup_time_read":    f"{bringup['bringup_time']}",
+        "bringup_word_clocks":      f"{bringup['bringup_word_clocks']}",
+        "bringup_done":             f"{bringup['done']}",
+        "bringup_flags":            f"{bringup['flags']}",
+        "bringup_time_read":        f"{bringup['bringup_time']}",
+        "model_narrow_windows":     f"{bringup['model_narrow_windows']}",
+        "model_shortest_window_ui": f"{training.shortest_window:.4f}",
     }
     if eye is not None:
         lines.update({

@@ -29,7 +29,7 @@ module tx_model (
     localparam int  MAX_STEP_POINTS = 100000;
     localparam int  MAX_STEPS       = 4096;
     localparam real SAME_TIME       = 0.5e-15;  // window edges closer than this merge
-    localparam real WINDOW_MIN      = 0.5;      // UI
+    localparam real WINDOW_NARROW   = 0.5;      // UI, counted below this
     localparam real WINDOW_MAX      = 1.5;      // UI
 
     // v_near is exact at every window edge and v_far at every line of the
@@ -511,14 +511,26 @@ module tx_model (
         edge_count++;
     endtask
 
-    // Corrector code 0 gives 0.42 to 0.50 UI at the corners, which only a
-    // search ending at code 0 reaches. The logic leaves reset at code 64.
+    // Corrector code 0 gives 0.42 to 0.50 UI at the corners, which the lane
+    // carries, so a window under half a UI is only counted. A window of no
+    // length closes at or before its opening, which the edge list cannot order.
+    int  narrow_windows  = 0;
+    real shortest_window = WINDOW_MAX * UI;
+
     function automatic real window_width(input int lane);
         real width;
         width = duty_of((lane + 3) % 4) * PERIOD - UI;
-        if (width < WINDOW_MIN * UI || width > WINDOW_MAX * UI)
-            $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside %.2f to %.2f UI at %.3f ps",
-                   lane, width * 1e12, width / UI, WINDOW_MIN, WINDOW_MAX, $realtime);
+        if (!(width > 0.0) || width > WINDOW_MAX * UI)
+            $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside 0 to %.2f UI at %.3f ps",
+                   lane, width * 1e12, width / UI, WINDOW_MAX, $realtime);
+        if (width < WINDOW_NARROW * UI) begin
+            if (narrow_windows == 0)
+                $display("tx_model: window of lane %0d is %.2f ps (%.3f UI), the first under %.2f UI, at %.3f ps",
+                         lane, width * 1e12, width / UI, WINDOW_NARROW, $realtime);
+            narrow_windows++;
+        end
+        if (width < shortest_window)
+            shortest_window = width;
         return width;
     endfunction
 
@@ -620,6 +632,7 @@ module tx_model (
     initial begin
         real   next_time;
         real   initial_level;
+        real   first_closing;
         string steps_name;
 
         cmp = 4'b0000;
@@ -666,7 +679,8 @@ module tx_model (
         near_target      = initial_level;
         window_open[3]   = 1;
         window_level[3]  = initial_level;
-        add_edge(-UI + window_width(3) > 0.0 ? -UI + window_width(3) : 0.0, 3, 0, 0.0);
+        first_closing    = window_width(3) - UI;
+        add_edge(first_closing > 0.0 ? first_closing : 0.0, 3, 0, 0.0);
         plan_slot(0);
         plan_slot(1);
 
@@ -740,11 +754,14 @@ module tx_model (
         end
     end
 
+    // ---------------------------------------------------------------- figures
     final begin
         if (wave_file != 0)
             $fclose(wave_file);
         if (steps_file != 0)
             $fclose(steps_file);
+        $display("model_narrow_windows = %0d", narrow_windows);
+        $display("model_shortest_window_ui = %.4f", shortest_window / UI);
     end
 
 endmodule

@@ -9,6 +9,7 @@ module bringup #(
     input  logic        tick,
     input  logic        restart,
     input  logic        building,
+    input  logic        dcc_force,
     input  logic [7:0]  settle,
     input  logic [15:0] timeout,
     input  logic [3:0]  range_flags,
@@ -55,8 +56,10 @@ module bringup #(
     logic        clear_d, begin_search_d, decide_d, load_d;
     logic        running;
     logic        open_step;
+    logic        last_step;
 
-    assign running = (state_q != DONE) && (state_q != FAIL);
+    assign running   = (state_q != DONE) && (state_q != FAIL);
+    assign last_step = (state_q == NEXT) && (chop_q || range_flags != 0);
 
     // ---------------------------------------------------------------- prepared values
     // elapsed counts in two bytes. A restart reloads what the prepared values
@@ -187,6 +190,20 @@ module bringup #(
                 end else begin
                     state_d = SETTLE;
                 end
+            end
+
+            // ---------------------------------------------------- forced codes
+            // With dcc_force set the correctors never see the loops' codes, so
+            // a search could only saturate. Bring-up ends done once the table
+            // is built, and a running search stops where it is, unless this
+            // word clock ends it anyway with its load or its flag.
+            if (dcc_force && !(state_q == BUILD && building) && !last_step) begin
+                state_d        = DONE;
+                chop_d         = 1'b0;
+                cmp_clk_d      = 1'b0;
+                begin_search_d = 1'b0;
+                decide_d       = 1'b0;
+                load_d         = 1'b0;
             end
 
             // ---------------------------------------------------- time-out

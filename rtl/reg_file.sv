@@ -51,6 +51,7 @@ module reg_file #(
     localparam logic [7:0]  TAP_MAIN_RESET = 8'd127;
     localparam logic [1:0]  PSEL_RESET     = 2'd3;
     localparam logic [7:0]  SETTLE_RESET   = 8'd16;
+    localparam logic [27:0] DCC_CODE_RESET = {4{7'd64}};
 
     // ---------------------------------------------------------------- settings
     logic [19:0] levels_q, levels_d;
@@ -162,7 +163,7 @@ module reg_file #(
             psel_q     <= PSEL_RESET;
             source_q   <= 1'b1;
             force_q    <= 1'b0;
-            dcc_code_q <= '0;
+            dcc_code_q <= DCC_CODE_RESET;
             settle_q   <= SETTLE_RESET;
             timeout_q  <= TIMEOUT_RESET;
             rebuild_q  <= 1'b0;

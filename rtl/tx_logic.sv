@@ -129,6 +129,7 @@ module tx_logic (
         .tick         (tick),
         .restart      (restart),
         .building     (building),
+        .dcc_force    (dcc_force),
         .settle       (settle),
         .timeout      (timeout),
         .range_flags  (range_flags),

@@ -14,6 +14,7 @@ module tb_bringup;
     localparam int LIMIT_CYCLES   = 40000;
     localparam int QUIET_CYCLES   = 200;
     localparam int RELEASE_CYCLES = 4;
+    localparam int FORCED_CODE    = 64;
 
     logic clk = 1'b0;
     always #HALF_PERIOD clk = ~clk;
@@ -56,7 +57,7 @@ module tb_bringup;
     );
 
     // ---------------------------------------------------------------- case
-    integer settle, timeout, timeout_end, restart, force_check;
+    integer settle, timeout, timeout_end, restart, force_check, force_at;
     string  outcome;
 
     task automatic check_force();
@@ -81,11 +82,12 @@ module tb_bringup;
     endtask
 
     initial begin
-        integer flags, flagged, result;
+        integer flags, flagged, result, forced_clock;
         settle      = 16;
         timeout     = 8192;
         restart     = 0;
         force_check = 0;
+        force_at    = 0;
         outcome     = "done";
         void'($value$plusargs("settle=%d", settle));
         void'($value$plusargs("timeout=%d", timeout));
@@ -93,6 +95,7 @@ module tb_bringup;
         void'($value$plusargs("timeout_end=%d", timeout_end));
         void'($value$plusargs("restart=%d", restart));
         void'($value$plusargs("force_check=%d", force_check));
+        void'($value$plusargs("force_at=%d", force_at));
         void'($value$plusargs("outcome=%s", outcome));
 
         // settings, then a restart so that they hold from the first step
@@ -102,6 +105,11 @@ module tb_bringup;
             u_ctrl.u_driver.write_reg(ADDR_SETTLE, settle);
             u_ctrl.u_driver.write_reg(ADDR_TIMEOUT, timeout);
             u_ctrl.u_driver.write_reg(ADDR_RESTART, 1);
+        end
+        if (outcome == "forced") begin
+            wait (u_ctrl.u_driver.word_clocks >= force_at);
+            u_ctrl.u_driver.write_reg(ADDR_FORCE, 1);
+            forced_clock = u_ctrl.u_driver.word_clocks;
         end
         u_ctrl.u_driver.wait_end(LIMIT_CYCLES);
 
@@ -124,6 +132,12 @@ module tb_bringup;
             u_ctrl.u_driver.check_status(0, 1, flags);
             u_ctrl.u_driver.expect_equal(u_ctrl.u_driver.strobes, 7, "comparator strobes before the flag");
             if (done === 1'b0 && fail === 1'b1 && u_ctrl.u_driver.failures == 0) flagged = 1;
+        end else if (outcome == "forced") begin
+            u_ctrl.u_driver.check_status(1, 0, 0);
+            u_ctrl.u_driver.expect_true(u_ctrl.u_driver.strobes > 0 && u_ctrl.u_driver.strobes < 14,
+                                        $sformatf("search stopped by dcc_force after %0d strobes", u_ctrl.u_driver.strobes));
+            u_ctrl.u_driver.expect_equal(u_ctrl.u_driver.end_time - forced_clock, 1, "word clocks from the dcc_force write to done");
+            u_ctrl.u_driver.expect_equal({dcc3, dcc2, dcc1, dcc0}, {4{7'(FORCED_CODE)}}, "corrector pins at the forced reset codes");
         end else begin
             u_ctrl.u_driver.check_status(0, 1, 0);
             u_ctrl.u_driver.expect_equal(u_ctrl.u_driver.end_time, timeout_end, "word clocks to the time-out");

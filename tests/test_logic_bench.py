@@ -90,8 +90,8 @@ def test_missing_or_garbled_figures_fail(text):
 
 
 # ---------------------------------------------------------------- model assertions
-WINDOW_FATAL = ("FATAL: /x/model/tx_model.sv:514: tx_model: window of lane 3 is 61.20 ps "
-                "(0.490 UI), outside 0.50 to 1.50 UI at 440750.000 ps")
+WINDOW_FATAL = ("FATAL: /x/model/tx_model.sv:524: tx_model: window of lane 3 is 190.20 ps "
+                "(1.522 UI), outside 0 to 1.50 UI at 440750.000 ps")
 
 
 def test_lane_assertion_is_a_failed_case():
@@ -99,6 +99,16 @@ def test_lane_assertion_is_a_failed_case():
     figures = logic.stopped_figures(["checks", "failures", "flagged", "bringup_word_clocks"])
     assert figures == {"checks": 1, "failures": 1, "flagged": 0, "stopped": 1,
                        "bringup_word_clocks": logic.BRINGUP_NOT_DONE}
+
+
+def test_narrow_windows_fail_one_check(capsys):
+    figures = {"checks": 20, "failures": 0, "model_narrow_windows": 0}
+    logic.narrow_window_check("quiet", figures)
+    assert (figures["checks"], figures["failures"]) == (21, 0)
+    figures = {"checks": 20, "failures": 2, "model_narrow_windows": 7}
+    logic.narrow_window_check("narrow", figures)
+    assert (figures["checks"], figures["failures"]) == (21, 3)
+    assert "narrow: FAIL 7 windows under half a UI" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text", [

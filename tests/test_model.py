@@ -380,18 +380,42 @@ def test_window_widened_at_run_time_stops_the_run(bench, tmp_path):
     rc, text = simulate(bench, "+test=fault", "+fault=wide_window", f"+model_params={path}",
                         cwd=tmp_path)
     assert rc != 0, text
-    assert "window of lane 2" in text and "outside 0.50 to 1.50 UI" in text, text
+    assert "window of lane 2" in text and "outside 0 to 1.50 UI" in text, text
 
 
-def test_window_under_half_a_ui_stops_the_run(bench, tmp_path):
-    """The bench drives code 0: 40 % gives 0.60 UI and runs, 35.4 % (ss at code 0) gives 0.42 UI and stops."""
+def window_figures(text):
+    figures = dict(line.split(" = ") for line in text.splitlines() if line.startswith("model_"))
+    return int(figures["model_narrow_windows"]), float(figures["model_shortest_window_ui"])
+
+
+def test_window_under_half_a_ui_is_counted(bench, tmp_path):
+    """The bench drives code 0 from slot 2 to the run's last slot, 41.
+
+    40 % gives 0.60 UI. 35.4 % on phase 3 (ss at code 0) gives lane 0 windows
+    of 0.416 UI in slots 4 to 40, after 0.57 UI at the reset code in slot 0.
+    """
     path, _ = variant(tmp_path, input_duty=[0.40] * 4)
     rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={path}", cwd=tmp_path)
-    assert rc == 0, text
+    assert rc == 0 and "fault passed" in text, text
+    assert window_figures(text) == (0, pytest.approx(0.6))
+
     path, _ = variant(tmp_path, name="narrower.txt", input_duty=[0.40, 0.40, 0.40, 0.354])
     rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={path}", cwd=tmp_path)
+    assert rc == 0 and "fault passed" in text, text
+    assert "FATAL" not in text, text
+    assert "window of lane 0 is 52.00 ps (0.416 UI), the first under 0.50 UI" in text, text
+    assert window_figures(text) == (10, pytest.approx(0.416))
+
+
+def test_window_of_no_length_stops_the_run(bench, tmp_path):
+    """24 % on phase 3 gives 0.11 UI at the reset code, counted, then -0.04 UI at code 0."""
+    path, _ = variant(tmp_path, input_duty=[0.40, 0.40, 0.40, 0.24])
+    rc, text = simulate(bench, "+test=fault", "+fault=none", f"+model_params={path}", cwd=tmp_path)
     assert rc != 0, text
-    assert "window of lane 0" in text and "outside 0.50 to 1.50 UI" in text, text
+    assert "FATAL" in text and "window of lane 0 is -5.00 ps" in text, text
+    assert "outside 0 to 1.50 UI" in text, text
+    assert "fault passed" not in text
+    assert window_figures(text)[0] == 1
 
 
 # ---------------------------------------------------------------- bad parameter files
@@ -434,7 +458,7 @@ def swap(key, first, second):
     (swap("dcc_added_high", 63, 64), "dcc_added_high is not monotonic, code 63"),
     (replace("dcc_added_high", 0, "1e-13"), "dcc_added_high of code 0 is"),
     (lambda lines: lines.__setitem__("vdd_ripple", ["1"]), "unknown key 'vdd_ripple'"),
-    (replace("input_duty", 1, "0.3"), "window of lane 2"),
+    (replace("input_duty", 1, "0.2"), "window of lane 2"),
     (replace("input_duty", 3, "0.64"), "window of lane 0"),
     (lambda lines: lines.update(ripple_amp=["0.0175"], ripple_kt=["4e-9"]), "ripple_amp * ripple_kt"),
 ])

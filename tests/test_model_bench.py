@@ -182,6 +182,8 @@ def test_logic_stream_against_the_reference(image, tmp_path, psel, levels, taps)
                                 image=image)
     assert stream.first_cycle == model.FORCED_EDGE - model.D_EDGE
     assert stream.codes == (3, 40, 77, 120)
+    # code 3 adds 0.9 ps to a 50 % phase
+    assert stream.shortest_window == pytest.approx(1.0072)
     bits = stimulus.prbs7(8 * (stream.first_cycle + cycles + 2))
     expected = stimulus.logic_d(bits, psel, levels, taps)
     assert stream.frames == expected[stream.first_cycle:stream.first_cycle + cycles]
@@ -195,6 +197,17 @@ def test_logic_stream_refuses_bad_settings(image, tmp_path):
         model.logic_stream(tmp_path, CASE, (-10, 88, -30), 4, 8, image=image)
     with pytest.raises(ModelBenchError):
         model.logic_stream(tmp_path, CASE, (-10, 88, -30), 3, 8, dcc_codes=(0, 0, 0, 128),
+                           image=image)
+
+
+def test_window_under_half_a_ui_is_a_bench_error(image, tmp_path):
+    # 36 % at code 0 gives 55 ps windows
+    params = model_params.read(CASE)
+    params.update(input_duty=[0.36] * 4)
+    path = tmp_path / "params.txt"
+    model_params.write(path, params)
+    with pytest.raises(ModelBenchError, match="windows under half a UI, the shortest 0.4400 UI"):
+        model.logic_stream(tmp_path / "run", path, (-10, 88, -30), 3, 8, dcc_codes=(0, 0, 0, 0),
                            image=image)
 
 

@@ -50,8 +50,12 @@ The register map is the architecture's. The behaviour that the map leaves open i
 | settle | Taken at the start of each search step |
 | Range flag | Checked at the word clock after each search; a flag ends bring-up in fail before the next search, whose codes then read 0 |
 | Time-out | The loops stop where they are and keep their codes |
-| dcc_force | Switches only the dcc outputs; the loops run and their codes stay readable |
+| dcc_code0 .. dcc_code3 | Reset to 64, the loops' own code out of reset |
+| dcc_force | The dcc outputs carry dcc_code0 .. 3 at every clk while it is 1. Bring-up then runs no search: after a restart it ends done once the table is built, 18 word clocks later, and a search in progress ends done on the next word clock, unless that word clock loads its codes or raises a flag |
+| dcc_force back to 0 | The dcc outputs carry the loops' codes again, which a forced bring-up leaves as they were |
 | bringup_time | Counts word clocks while busy and holds at done or fail; saturates at 65535 |
+
+A forced bring-up ends done, rather than handing the correctors to the loops while it runs, because a lane with forced codes must keep them on its correctors, and the model and lane benches force codes while bring-up from reset is still running. A search run against forced codes would saturate and end in fail.
 
 Two corner cases differ by one word clock. A time-out of 2 word clocks or less can end one word clock late after a restart, because the tick after a restart may come one clk later, before the time-out test has seen the cleared count. done and fail rise one clk after the word clock on which bring-up ends.
 
@@ -59,7 +63,7 @@ Two corner cases differ by one word clock. A time-out of 2 word clocks or less c
 
 The logic bench (bench/logic.py, run by `make logic` and by signoff as bench logic) compiles six testbenches in Icarus and runs them. The data path cases compare d and word_clk on every clk edge with vectors that the script writes from the reference chain in tools/stimulus.py (Gray map, integer FFE rule, thermometer code and lane alignment) and the edge timing of section 2. The stand-in cases close the loops around a comparator stand-in with a fixed target code per phase and a fixed offset in codes. The stand-in checks that every cmp_clk rises settle word clocks after the last code or chop change and stays high for one word clock. The model cases close the loops around the real-number lane model, as section 4.1 describes.
 
-The bench prints failures and checks summed over every case, bringup_word_clocks of bringup_from_reset, and the figures of the impossible cases. impossible_cal_flagged counts the impossible cases that ended with their range flag and fail and no other failure, and it reads 0 when any impossible case did not, so that one silent case fails the row. impossible_cal_cases gives the number of impossible cases, four at present (two on the stand-in and two on the model).
+The bench prints failures and checks summed over every case, bringup_word_clocks of bringup_from_reset, the figures of the impossible cases, and model_narrow_windows, the windows under half a UI that the model counted over the model cases. impossible_cal_flagged counts the impossible cases that ended with their range flag and fail and no other failure, and it reads 0 when any impossible case did not, so that one silent case fails the row. impossible_cal_cases gives the number of impossible cases, four at present (two on the stand-in and two on the model).
 
 The stand-in cases and the data path cases are listed in the table below, with the checks that each makes.
 
@@ -81,6 +85,7 @@ The stand-in cases and the data path cases are listed in the table below, with t
 | impossible_below_0 | A target of -5 raises the range flag and fail | 224 |
 | timeout | A time-out of 150 word clocks ends in fail with no flag after 150 word clocks | 223 |
 | timeout_one_word_clock | A time-out of 1 word clock set with a restart ends in fail after 2 word clocks | 209 |
+| forced_during_search | dcc_force written at word clock 100 of bring-up from reset ends it done one word clock later, with fewer than 14 strobes and the pins at 64 | 219 |
 
 The reset test (tb_reset) holds every input unknown through a first reset and random through a second one in operation, register writes included, then drives known random inputs and counts each output bit, and each read-data bit of each address, that is ever unknown. `make lint-logic` reads the RTL in Yosys (read_slang, proc, check) with every warning an error and no latch allowed, and runs `verilator --lint-only -Wall`.
 
@@ -99,7 +104,7 @@ tb_model_bringup and tb_model_symbols instantiate tx_logic and tx_model together
 | Far-end step | 200 ps of delay, then one pole of 30 ps to a ratio of 0.9, 500 ps long |
 | Supply ripple | 17.5 mV at 200 MHz, edges moved by -0.05 ps/mV, current changed by 0.3 /V |
 
-The model stops on a window under half a UI, where the window of the next lane lasts D·500 ps − 125 ps. The loops leave reset at code 64, the first trial of the search, so the 37 % that the transistors give at tt at code 0 still gives windows near one UI before bring-up. A search that ends at code 0 with such an input would stop the model, which no ordinary lane does.
+The window of the next lane lasts D·500 ps − 125 ps. The model counts every window under half a UI and prints the count at the end of the run, and each model case makes one more check, that the count is 0. The loops leave reset at code 64, the first trial of the search, so the 37 % that the transistors give at tt at code 0 still gives windows near one UI before bring-up. A search that ends at code 0 with such an input would fail that check, which no ordinary lane does.
 
 The expected codes come from the parameter file. The script runs the logic's search bit by bit against a fully settled sense, with the trip point at −o with chop 0 and +o with chop 1 for a comparator offset o, as the comparator equation of the architecture's model section gives. The offset-free code is the same search with no offset.
 
@@ -109,22 +114,23 @@ The model cases are listed in the table below.
 
 | Case | Model and settings | What it checks | Checks |
 |---|---|---|---|
-| model_symbols_psel0 | Nominal, psel 0 | done, each loaded code within one code of the offset-free code, 508 far-end symbols | 520 |
-| model_symbols_psel1 | Nominal, psel 1 | The same | 520 |
-| model_symbols_psel2 | Nominal, psel 2 | The same | 520 |
-| model_symbols_psel3 | Nominal, psel 3 | The same | 520 |
-| model_offset_plus_20mv | +20 mV on every comparator | done, each chopped code within one code of the settled search, each loaded code within one code of the offset-free code | 225 |
-| model_offset_minus_20mv | −20 mV on every comparator | The same | 225 |
-| model_ss_long_settle | ss sense and corrector, settle 64 | done, each code within one code of the settled search | 225 |
-| model_ss_settle16 | ss sense and corrector, settle 16 | done, each chopped and loaded code within one code of those of model_ss_long_settle, which runs first | 225 |
-| model_settle2 | Nominal, settle 2 | Passes when bring-up fails, flags, or ends with a loaded code more than one code from the offset-free code | 203 |
-| model_timeout | Nominal, timeout 100 | fail with no flag after 100 word clocks, done low | 209 |
-| model_impossible_half_corrector | Corrector at 0.4 ps a code, so code 127 reaches 48.7 % at most | Every range flag and fail after the searches with chop 0 | 209 |
-| model_impossible_long_input | Phase 2 at 51.5 % at code 0 | The range flag of phase 2 and fail after the searches with chop 0 | 209 |
+| model_symbols_psel0 | Nominal, psel 0 | done, each loaded code within one code of the offset-free code, 508 far-end symbols | 521 |
+| model_symbols_psel1 | Nominal, psel 1 | The same | 521 |
+| model_symbols_psel2 | Nominal, psel 2 | The same | 521 |
+| model_symbols_psel3 | Nominal, psel 3 | The same | 521 |
+| model_offset_plus_20mv | +20 mV on every comparator | done, each chopped code within one code of the settled search, each loaded code within one code of the offset-free code | 226 |
+| model_offset_minus_20mv | −20 mV on every comparator | The same | 226 |
+| model_ss_long_settle | ss sense and corrector, settle 64 | done, each code within one code of the settled search | 226 |
+| model_ss_settle16 | ss sense and corrector, settle 16 | done, each chopped and loaded code within one code of those of model_ss_long_settle, which runs first | 226 |
+| model_settle2 | Nominal, settle 2 | Passes when bring-up fails, flags, or ends with a loaded code more than one code from the offset-free code | 204 |
+| model_forced_restart | Nominal, dcc_force set after bring-up from reset, code registers at reset | done after the restart with no flag, no strobe and the found codes cleared, the pins at 64 on every clk from the dcc_force write, each loop's code within one code of the offset-free code once dcc_force is 0 | 226 |
+| model_timeout | Nominal, timeout 100 | fail with no flag after 100 word clocks, done low | 210 |
+| model_impossible_half_corrector | Corrector at 0.4 ps a code, so code 127 reaches 48.7 % at most | Every range flag and fail after the searches with chop 0 | 210 |
+| model_impossible_long_input | Phase 2 at 51.5 % at code 0 | The range flag of phase 2 and fail after the searches with chop 0 | 210 |
 
 Each case of tb_model_bringup also checks the bring-up time against the word clocks counted and that chop and cmp_clk stay low for 200 clk afterwards. Those that must end done check the 14 strobes, and the impossible ones the 7 strobes before the flag.
 
-An input duty of 20 % at code 0, the plain case of a duty that no code reaches, cannot run on the model, because the window at code 64 is 26 ps and the model stops at time zero. The case with the corrector at half its step, the plan's planted corrector fault, covers that direction instead, and a phase above 50 % at code 0 covers the other.
+An input duty of 20 % at code 0, the plain case of a duty that no code reaches, cannot pass on the model, because the window at code 64 is 26 ps and every window fails the narrow-window check from time zero. The case with the corrector at half its step, the plan's planted corrector fault, covers that direction instead, and a phase above 50 % at code 0 covers the other.
 
 The results of the model cases, from bench/logic.py at commit cddd8b9 (RTL and model in Icarus, no transistor corner), are given below. Every case passed.
 
@@ -140,7 +146,9 @@ The results of the model cases, from bench/logic.py at commit cddd8b9 (RTL and m
 | model_impossible_half_corrector | Flags 1111 and fail at 146 word clocks, every code at 127 |
 | model_impossible_long_input | Flag 0100 and fail at 146 word clocks |
 
-With the planted logic fault (the decision not inverted in the chopped phase) applied to a copy, the bench reports 1189 failures, 1104 of them in the model cases: every symbol case fails bring-up and about half its symbols, and the offset and ss cases fail their codes. The time-out, settle 2 and impossible cases pass with the fault, as they should, because they end before a search with chop 1 or accept any wrong code.
+model_forced_restart, which came after that commit, ends done 18 word clocks after its restart with no strobe, and the loops' codes read 82, 79, 83 and 78 once dcc_force is cleared. On the RTL before the forced bring-up, with the code registers at 0 out of reset, the same case ended in fail with flags 1111 after 7 strobes, its searches saturated at code 127, and the model counted 2379 windows under half a UI (0.488 UI at code 0), so that 16 of its 226 checks failed.
+
+With the planted logic fault (the decision not inverted in the chopped phase) applied to a copy, the bench reports 1207 failures, 1122 of them in the model cases. The searches with chop 1 run to code 0, whose 0.464 UI windows fail the narrow-window check of every case that reaches them, every symbol case fails bring-up and about half its symbols, and the offset, ss and forced cases fail their codes. The time-out, settle 2 and impossible cases pass with the fault, as they should, because they end before a search with chop 1 or accept any wrong code, and so does forced_during_search, whose search stops before chop 1.
 
 The whole bench takes about 40 CPU seconds, of which the model cases take about 25.
 

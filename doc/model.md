@@ -84,14 +84,23 @@ Each check below stops the run with $fatal and a message that names the file, li
 | Parameter file missing, or no +model_params | Time zero |
 | Key missing, unknown or given twice, wrong value count, value not a finite number | Time zero |
 | Corrector table not starting at 0 or decreasing, a parameter out of range | Time zero |
-| Window outside 0.5 to 1.5 UI | Every window |
+| Window of 0 UI or less, or over 1.5 UI | Every window |
 | Unary slices not a thermometer code | Every first-retime sample with no unknown bit in d |
 | Unknown input | Any change while checks_on is 1 and at every UI, and checks_on unknown after time zero |
 | DAC code outside 0..31, corrector code outside 0..127 | Every table look-up |
 
 A 5-bit code from the thermometer slices and a 7-bit corrector pin cannot leave their ranges, so the look-up checks guard the model's own indexing.
 
-Corrector code 0 gives 35.4 to 37.4 % duty at the corners (0.42 to 0.50 UI windows), so the window check would stop a run that sits at code 0. The logic's loops therefore leave reset at code 64, the first trial of the search, and the model starts there too, which keeps every window near one UI until bring-up has loaded its codes.
+A window under half a UI does not stop the run. Corrector code 0 gives 35.4 to 37.4 % duty at the corners (0.42 to 0.50 UI windows), which the lane carries, so such a window is counted, and the first one is named in a line of the log ("the first under 0.50 UI"). The assertion's lower bound lies at 0 UI, because a window of no length closes at or before it opens, which the model's list of window edges cannot order. It needs a phase duty of 25 % or less, ten points under what code 0 gives at any corner. The upper bound stays at 1.5 UI, a margin under 2 UI, where the closing phase would rise again while the opening phase is still high and a second pulse, which the window equation of section 2 leaves out, would follow each window.
+
+The loops of the logic and its forced codes leave reset at code 64, and the model starts there too, which keeps every window near one UI until bring-up has loaded its codes.
+
+At the end of every run, after the bench's own output, the model prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| model_narrow_windows | Windows under half a UI in the run |
+| model_shortest_window_ui | Shortest window of the run (UI) |
 
 ## 5. Model eye
 
@@ -99,9 +108,9 @@ tools/model_eye.py reads the eye from the wave file with the lane's eye measurem
 
 ## 6. Tests
 
-`make model-test` runs the model's self-test (tb/tx_model_tb.sv in Icarus, driven from tests/test_model.py) with the synthetic parameter file in tests/cases, and the tests of the parameter file and the model eye. The self-test drives random codes through the thermometer code and the logic's lane alignment at psel 0 to 3 and compares both ends with a Python sum over the same steps, whose window slots come from the clock edges alone. It also checks the comparator's latch and hold, the two-pole settling time, and that each check above stops the run.
+`make model-test` runs the model's self-test (tb/tx_model_tb.sv in Icarus, driven from tests/test_model.py) with the synthetic parameter file in tests/cases, and the tests of the parameter file and the model eye. The self-test drives random codes through the thermometer code and the logic's lane alignment at psel 0 to 3 and compares both ends with a Python sum over the same steps, whose window slots come from the clock edges alone. It also checks the comparator's latch and hold, the two-pole settling time, that each check above stops the run, and that windows of 0.416 UI are counted while the run goes on.
 
-tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0 and after the logic's own bring-up, and bring-up on synthetic parameters that end done and flagged.
+tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0 and after the logic's own bring-up, bring-up on synthetic parameters that end done and flagged, and a forced code 0 whose windows under half a UI are a bench error.
 
 In Icarus a wave line costs about 0.2 ms with a 3 ns step response and about 1 ms with the 6.4 ns step of the block runs, where some 104 steps are still moving, and a bring-up without the wave file takes about 1.5 s a microsecond. The same far end summed in numpy from the steps file takes under half a second for 17001 points.
 
@@ -115,6 +124,8 @@ bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on ever
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
 5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model with the PRBS7 source, the reset level map 1, 11, 21, 31, psel 3 and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.logic_d, and reads the eye of 131 symbols after 64 symbols of channel history. The model writes its steps file and its far end every 25 ps, the bench sums the far end every 1 ps from the steps, and the run fails when the sum differs from the model's far end by more than 1 nV.
 
+A run of the model in which it counted a window under half a UI is an error of the bench, whose message gives the count and the shortest window, because the lane's figures are taken on windows of at least half a UI.
+
 bringup_word_clocks is the bring-up time when bring-up ends in done with no flag. When a loop ends flagged, or the time-out passes, it is the time-out of 8192 word clocks, whatever register 21 reads.
 
 ### Figures
@@ -123,6 +134,8 @@ bringup_word_clocks is the bring-up time when bring-up ends in done with no flag
 |---|---|
 | bringup_word_clocks | Bring-up time in word clocks, or 8192 as above |
 | bringup_done, bringup_flags, bringup_time_read | done, the four range flags and register 21 |
+| model_narrow_windows | Windows under half a UI in the bring-up run, 0 whenever the bench completes |
+| model_shortest_window_ui | Shortest window (UI) over the bring-up and eye runs |
 | dcc_code0 .. dcc_code3 | Codes loaded at the end of bring-up |
 | dcc_chop0_code0 .. 3, dcc_chop1_code0 .. 3 | Codes found in each chop state |
 | ffe_pre, ffe_main, ffe_post | Taps kept, in units of 1/128 |
@@ -160,4 +173,4 @@ The lane bench imports the two functions below.
 | run_corner(env, psel=3, levels=(1, 11, 21, 31)) | A Training: params (the parameter file's path), taps, dcc_codes, psel and levels, with the bring-up status, the eye, the tap sets compared and the block figures |
 | logic_stream(folder, params, taps, psel, cycles, levels=(1, 11, 21, 31), dcc_codes=None, wave=None, image=None, steps=None) | A Stream: frames, d[23:0] of each 2 GHz cycle, and first_cycle, the cycle of frames[0] counted from the first PRBS7 bit, with the codes on dcc0 .. dcc3 |
 
-logic_stream resets the logic on the model, writes psel, the corrector codes with dcc_force (when dcc_codes is given), the level map and the taps, and records d from logic edge 160. With dcc_codes None the logic's own bring-up on the model sets the codes, the record starts at edge 1600, and bring-up must have ended in done by then. frames[k] is stimulus.logic_d(prbs7 bits, psel, levels, taps)[first_cycle + k], so cycle c carries PRBS7 symbols 4c to 4c + 3 on the lanes that the alignment does not delay.
+logic_stream resets the logic on the model, writes psel, the corrector codes with dcc_force (when dcc_codes is given), the level map and the taps, and records d from logic edge 160. dcc_force is written before the table is built, so the bring-up from reset then ends done without a search. With dcc_codes None the logic's own bring-up on the model sets the codes, the record starts at edge 1600, and bring-up must have ended in done by then. frames[k] is stimulus.logic_d(prbs7 bits, psel, levels, taps)[first_cycle + k], so cycle c carries PRBS7 symbols 4c to 4c + 3 on the lanes that the alignment does not delay.
