@@ -307,7 +307,10 @@ def trip_comparators(seeds):
 
 
 def trip_parts(flat, seeds):
-    """Every seed's senses and comparators, with one instance of each on the shared phase."""
+    """Every seed's senses and comparators on the shared phase, cmp_clk and chop from kit inverters.
+
+    Each seed's four comparators share one driver of each, as the lane's four
+    share the logic's outputs."""
     lines = [f"* senses and comparators of seeds {', '.join(str(seed) for seed in seeds)}"]
     for seed in seeds:
         suffix = seed_suffix(seed)
@@ -318,9 +321,12 @@ def trip_parts(flat, seeds):
         outputs = [f"cmp{seed:02d}_{phase}" for phase in range(PHASES)]
         lines.append(f"Xsenses{seed:02d} {' '.join(['phase'] * PHASES)} {' '.join(plus)} "
                      f"{' '.join(minus)} vdd 0 senses{suffix}")
-        lines.append(f"Xcompare{seed:02d} {' '.join(plus)} {' '.join(minus)} cmp_clk chop "
+        clock, chop = f"cmp_clk{seed:02d}", f"chop{seed:02d}"
+        lines.append(f"Xdrive_clock{seed:02d} 0 vdd cmp_clk_in {clock} {benchdeck.DATA_DRIVER}")
+        lines.append(f"Xdrive_chop{seed:02d}  0 vdd chop_in    {chop} {benchdeck.DATA_DRIVER}")
+        lines.append(f"Xcompare{seed:02d} {' '.join(plus)} {' '.join(minus)} {clock} {chop} "
                      f"{' '.join(outputs)} vdd 0 compare{suffix}")
-        lines += [f"Cwire_{net} {net} 0 'cwire*cspread'" for net in plus + minus + outputs]
+        lines += [f"Cwire_{net} {net} 0 'cwire*cspread'" for net in plus + minus + outputs + [clock, chop]]
     return "\n".join(lines) + "\n"
 
 
@@ -340,7 +346,8 @@ def write_trip(env, folder, flat, seeds, max_step=MAX_STEP):
     vdd = env["vdd"]
     stop = TRIP_EDGE + TRIP_READ + 5e-12
     comparators = trip_comparators(seeds)
-    (folder / "dcc_trip_parts.spice").write_text(trip_parts(flat, seeds))
+    kitcells.write([benchdeck.DATA_DRIVER], folder)
+    (folder / "dcc_trip_parts.spice").write_text(".include kit_cells.spice\n" + trip_parts(flat, seeds))
     params = " ".join(f"delta{k}=0" for k in range(len(comparators)))
     lines = ["* trip points by bisection of the preset sense difference",
              f".param chop_level=0 {params}",

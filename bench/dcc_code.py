@@ -184,7 +184,9 @@ def build_deck(header, cells, kit, data, duty, period, load_farad, codes=CODES):
 def spice_environment(workdir):
     env = dict(os.environ)
     if not env.get("SPICE_USERINIT_DIR"):
-        pdk = env.get("PDK_ROOT", "/opt/pdk")
+        pdk = env.get("PDK_ROOT")
+        if not pdk:
+            raise DccCodeError("PDK_ROOT is not set")
         Path(workdir, ".spiceinit").write_text(
             "set num_threads=1\n"
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")

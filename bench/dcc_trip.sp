@@ -12,12 +12,4 @@ dcc trip: chopped trip points of every seed's four comparators
 * ---------------------------------------------------------------- supplies
 Vdd vdd 0 {vdd}
 
-* ---------------------------------------------------------------- logic drivers
-* Ideal inversions of the bisection's sources, so that no kit cell bounds
-* the time step.
-Bclock cmp_clk 0 V={vdd}-V(cmp_clk_in)
-Bchop  chop    0 V={vdd}-V(chop_in)
-Cwire_cmp_clk cmp_clk 0 'cwire*cspread'
-Cwire_chop    chop    0 'cwire*cspread'
-
 .end

@@ -248,10 +248,10 @@ def test_bench_rejects_missing_output(tmp_path):
 
 
 # ---------------------------------------------------------------- real bench
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "ngspice is not on the PATH, so the channel bench cannot run"
 
 
-@needs_ngspice
 def test_bench_meets_loss(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "bench/channel.py"], cwd=ROOT, env=env,
@@ -268,7 +268,6 @@ def test_bench_meets_loss(tmp_path):
     assert 0 <= figures["pulse_error_pct"] < 5
 
 
-@needs_ngspice
 def test_bench_fails_on_ngspice_error(tmp_path, monkeypatch):
     bench = load_bench()
     monkeypatch.setattr(bench, "CHANNEL", tmp_path / "absent.spice")

@@ -162,3 +162,18 @@ def test_source_is_the_complement_of_the_duty():
     points = dcc_code.source_points(0.45, PERIOD, 2)
     high = points[3][0] - points[1][0]
     assert high == pytest.approx(0.55 * PERIOD)
+
+
+# ---------------------------------------------------------------- environment
+def test_kit_models_come_from_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    dcc_code.spice_environment(tmp_path)
+    assert "osdi /nokit/asap7/models/osdi/bsimcmg.osdi" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_unset_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(DccCodeError):
+        dcc_code.spice_environment(tmp_path)

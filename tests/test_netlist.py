@@ -92,8 +92,8 @@ def test_missing_leaf_fails(tmp_path):
         netlist.xschem_leaf("nokit_cell", tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
 def test_clk_buf_netlists_from_xschem(tmp_path):
+    assert shutil.which("xschem"), "xschem is not on the PATH, so no leaf can be netlisted"
     text = netlist.xschem_leaf("clk_buf", tmp_path)
     assert ".subckt clk_buf in out vdd vss" in text
     devices = [line.split()[0] for line in text.splitlines() if line.startswith("N")]
