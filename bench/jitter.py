@@ -202,6 +202,22 @@ def run_aborting(env, name, label, step):
         raise
 
 
+def run_stepped(env, name, label, steps, write):
+    """Run bench/NAME.sp at the first of steps, and at the next after each abort.
+
+    write(step) writes the deck's stimulus for that largest step. Returns
+    the step that finished and the run's CPU seconds.
+    """
+    for index, step in enumerate(steps):
+        write(step)
+        try:
+            return step, run_aborting(env, name, label, step)
+        except Aborted as error:
+            if index == len(steps) - 1:
+                raise BenchError(str(error)) from error
+            print(f"{name}: {error}, again at {steps[index + 1] * 1e12:g} ps", file=sys.stderr)
+
+
 def mean_over_cycle(time, values, stop, period=CYCLE):
     """Mean of values over the last whole period before stop."""
     time = np.asarray(time, dtype=float)
@@ -255,16 +271,8 @@ def lane_current(env, code, psel, state):
     stop = START_CYCLES * CYCLE
     (env["workdir"] / "jitter_start_nodesets.spice").write_text(
         "\n".join(nodeset_lines(state, ["start"])) + "\n")
-    seconds = 0.0
-    for step in (START_STEP, START_FALLBACK):
-        write_start_stimulus(env, code, psel, step)
-        try:
-            seconds += run_aborting(env, "jitter_start", "start", step)
-            break
-        except Aborted as error:
-            if step == START_FALLBACK:
-                raise BenchError(str(error)) from error
-            print(f"jitter.py: {error}, again at {START_FALLBACK * 1e12:g} ps", file=sys.stderr)
+    step, seconds = run_stepped(env, "jitter_start", "start", (START_STEP, START_FALLBACK),
+                                lambda step: write_start_stimulus(env, code, psel, step))
     data = measure.read_wrdata(env["workdir"] / "jitter_start.dat", ["die", "lane_current"])
     current = mean_over_cycle(data["time"], data["lane_current"], stop)
     if not 0 < current < 0.1:
@@ -297,15 +305,9 @@ def run_pair(env, code, psel, starts, source_amp, state):
     """Both copies at MAX_STEP, or at FALLBACK_STEP after an abort."""
     (env["workdir"] / "jitter_nodesets.spice").write_text(
         "\n".join(nodeset_lines(state, COPIES)) + "\n")
-    for step in (MAX_STEP, FALLBACK_STEP):
-        write_stimulus(env, code, psel, starts, source_amp, step)
-        try:
-            seconds = run_aborting(env, "jitter", "paired", step)
-            break
-        except Aborted as error:
-            if step == FALLBACK_STEP:
-                raise BenchError(str(error)) from error
-            print(f"jitter.py: {error}, again at {FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)
+    step, seconds = run_stepped(env, "jitter", "paired", (MAX_STEP, FALLBACK_STEP),
+                                lambda step: write_stimulus(env, code, psel, starts, source_amp,
+                                                            step))
     data = measure.read_wrdata(env["workdir"] / "jitter.dat", saved_names())
     if data["time"][-1] < STOP * (1 - 1e-6):
         raise BenchError(f"the run stopped at {data['time'][-1] * 1e9:.3f} ns")
@@ -526,31 +528,49 @@ def check_figures(figures):
                          "did not start in the network's steady state")
 
 
+# ---------------------------------------------------------------- lane at code 31
+def steady_lane(env):
+    """Corrector code, psel, supply network, operating point and mean current of the lane.
+
+    The code is the one nearest 50 % duty in the bench's own corrector run,
+    and psel the logic's choice at the corner.
+    """
+    model_blocks.prepare(env)
+    load = model_blocks.measure_clock_load(env)
+    corrector = model_blocks.measure_corrector(env, load)
+    code, inside = model_blocks.code_for_half(np.mean(corrector["input_duty"]),
+                                              corrector["dcc_added_high"])
+    if not inside:
+        raise BenchError(f"50 % duty lies outside the corrector's range (code {code})")
+    psel = logic_timing.at_corner(env["corner"]).psel
+    network = supply_network(env)
+    state, op_seconds = operating_point(env, code, psel)
+    current, start_step, start_seconds = lane_current(env, code, psel, state)
+    return {"code": code, "psel": psel, "network": network, "state": state,
+            "current": current, "start_step": start_step,
+            "cpu_blocks": load["cpu_load"] + corrector["cpu_dcc"], "cpu_op": op_seconds,
+            "cpu_start": start_seconds}
+
+
+BENCH_ERRORS = (BenchError, model_blocks.BlockError, measure.MeasureError, kitcells.KitCellError,
+                logic_timing.TimingError, OSError, ValueError)
+
+
 # ---------------------------------------------------------------- main
 def main():
     try:
         env = benchdeck.environment()
         vdd = env["vdd"]
-        model_blocks.prepare(env)
-        load = model_blocks.measure_clock_load(env)
-        corrector = model_blocks.measure_corrector(env, load)
-        code, inside = model_blocks.code_for_half(np.mean(corrector["input_duty"]),
-                                                  corrector["dcc_added_high"])
-        if not inside:
-            raise BenchError(f"50 % duty lies outside the corrector's range (code {code})")
-        psel = logic_timing.at_corner(env["corner"]).psel
-        network = supply_network(env)
-        state, op_seconds = operating_point(env, code, psel)
-        current, start_step, start_seconds = lane_current(env, code, psel, state)
+        lane = steady_lane(env)
+        code, psel, network = lane["code"], lane["psel"], lane["network"]
         source_amp = RIPPLE_AMP / abs(network["die"])
         starts = {copy: steady_start(network["die"], network["current"],
-                                     network["resistance"], vdd, amplitude, current)
+                                     network["resistance"], vdd, amplitude, lane["current"])
                   for copy, amplitude in (("steady", 0.0), ("rippled", source_amp))}
-        data, step, run_seconds = run_pair(env, code, psel, starts, source_amp, state)
-        figures = {"lane_current_ma": current * 1e3, **measure_jitter(data, vdd)}
+        data, step, run_seconds = run_pair(env, code, psel, starts, source_amp, lane["state"])
+        figures = {"lane_current_ma": lane["current"] * 1e3, **measure_jitter(data, vdd)}
         check_figures(figures)
-    except (BenchError, model_blocks.BlockError, measure.MeasureError, kitcells.KitCellError,
-            logic_timing.TimingError, OSError, ValueError) as error:
+    except BENCH_ERRORS as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -564,13 +584,13 @@ def main():
     print(f"source_phase_deg = {math.degrees(starts['rippled']['theta']):.4f}")
     print(f"die_start_v = {starts['rippled']['die_start']:.6f}")
     print(f"max_step_ps = {step * 1e12:g}")
-    print(f"start_step_ps = {start_step * 1e12:g}")
+    print(f"start_step_ps = {lane['start_step'] * 1e12:g}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
-    print(f"cpu_seconds_blocks = {load['cpu_load'] + corrector['cpu_dcc']:.1f}")
+    print(f"cpu_seconds_blocks = {lane['cpu_blocks']:.1f}")
     print(f"cpu_seconds_network = {network['cpu_network']:.1f}")
-    print(f"cpu_seconds_op = {op_seconds:.1f}")
-    print(f"cpu_seconds_start = {start_seconds:.1f}")
+    print(f"cpu_seconds_op = {lane['cpu_op']:.1f}")
+    print(f"cpu_seconds_start = {lane['cpu_start']:.1f}")
     print(f"cpu_seconds_runs = {run_seconds:.1f}")
     print(f"cpu_seconds = {benchdeck.cpu_seconds():.1f}")
     return 0

@@ -6,12 +6,12 @@
 * supply, iref from the bench supply, and the loop pins held as the logic
 * leaves them after bring-up. Every data input is 1, so each of the 24 sn
 * gates carries its lane's window in every cycle and all six slices load the
-* corrected phases. The corrector code and psel come from the logic, which
-* sits on the die supply, so they pass kit inverters on that supply: a code
-* switch's gate then follows the ripple as it does on the chip. All four pins
-* of the lane take one supply, the die node behind the deck's meter, and the
-* pads drive the channel into the far-end pads and load. jitter.sp runs two
-* copies and jitter_start.sp one.
+* corrected phases. The corrector code, psel, cmp_clk and chop come from the
+* logic, which sits on the die supply, so they pass kit inverters on that
+* supply: a code switch's gate then follows the ripple as it does on the
+* chip. All four pins of the lane take one supply, the die node behind the
+* deck's meter, and the pads drive the channel into the far-end pads and
+* load. jitter.sp runs two copies, jitter_start.sp and handover.sp one.
 .subckt jitter_lane vlane vbench phin0 phin1 phin2 phin3 din
 + cin0 cin1 cin2 cin3 cin4 cin5 cin6 pselin0 pselin1
 
@@ -61,9 +61,9 @@ Xdrv_psel1 0 vlane pselin1 psel1 INVx2_ASAP7_75t_R
 
 * ---------------------------------------------------------------- bias and loop pins
 * The logic leaves cmp_clk and chop low once bring-up is done.
-Iref     vbench   iref  100u
-Vcmpclk  cmp_clk  0  0
-Vchop    chop     0  0
+Iref         vbench   iref  100u
+Xdrv_cmp_clk 0 vlane vbench cmp_clk INVx2_ASAP7_75t_R
+Xdrv_chop    0 vlane vbench chop    INVx2_ASAP7_75t_R
 Rcmp0    cmp0     0  1meg
 Rcmp1    cmp1     0  1meg
 Rcmp2    cmp2     0  1meg
@@ -86,4 +86,54 @@ Xch   txp txn rxp rxn 0 channel
 Cfp   rxp 0 150f
 Cfn   rxn 0 150f
 Rfar  rxp rxn 100
+
+* ---------------------------------------------------------------- wire load
+* The channel's far end is off-die and carries none.
+Cwire_ck0      ck0      0 'cwire*cspread'
+Cwire_ck90     ck90     0 'cwire*cspread'
+Cwire_ck180    ck180    0 'cwire*cspread'
+Cwire_ck270    ck270    0 'cwire*cspread'
+Cwire_d0       d0       0 'cwire*cspread'
+Cwire_d1       d1       0 'cwire*cspread'
+Cwire_d2       d2       0 'cwire*cspread'
+Cwire_d3       d3       0 'cwire*cspread'
+Cwire_d4       d4       0 'cwire*cspread'
+Cwire_d5       d5       0 'cwire*cspread'
+Cwire_d6       d6       0 'cwire*cspread'
+Cwire_d7       d7       0 'cwire*cspread'
+Cwire_d8       d8       0 'cwire*cspread'
+Cwire_d9       d9       0 'cwire*cspread'
+Cwire_d10      d10      0 'cwire*cspread'
+Cwire_d11      d11      0 'cwire*cspread'
+Cwire_d12      d12      0 'cwire*cspread'
+Cwire_d13      d13      0 'cwire*cspread'
+Cwire_d14      d14      0 'cwire*cspread'
+Cwire_d15      d15      0 'cwire*cspread'
+Cwire_d16      d16      0 'cwire*cspread'
+Cwire_d17      d17      0 'cwire*cspread'
+Cwire_d18      d18      0 'cwire*cspread'
+Cwire_d19      d19      0 'cwire*cspread'
+Cwire_d20      d20      0 'cwire*cspread'
+Cwire_d21      d21      0 'cwire*cspread'
+Cwire_d22      d22      0 'cwire*cspread'
+Cwire_d23      d23      0 'cwire*cspread'
+Cwire_c0       c0       0 'cwire*cspread'
+Cwire_c1       c1       0 'cwire*cspread'
+Cwire_c2       c2       0 'cwire*cspread'
+Cwire_c3       c3       0 'cwire*cspread'
+Cwire_c4       c4       0 'cwire*cspread'
+Cwire_c5       c5       0 'cwire*cspread'
+Cwire_c6       c6       0 'cwire*cspread'
+Cwire_psel0    psel0    0 'cwire*cspread'
+Cwire_psel1    psel1    0 'cwire*cspread'
+Cwire_iref     iref     0 'cwire*cspread'
+Cwire_cmp_clk  cmp_clk  0 'cwire*cspread'
+Cwire_chop     chop     0 'cwire*cspread'
+Cwire_cmp0     cmp0     0 'cwire*cspread'
+Cwire_cmp1     cmp1     0 'cwire*cspread'
+Cwire_cmp2     cmp2     0 'cwire*cspread'
+Cwire_cmp3     cmp3     0 'cwire*cspread'
+Cwire_ck_logic ck_logic 0 'cwire*cspread'
+Cwire_txp      txp      0 'cwire*cspread'
+Cwire_txn      txn      0 'cwire*cspread'
 .ends jitter_lane

@@ -13,9 +13,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "tools"))
 import jitter  # noqa: E402
 import measure  # noqa: E402
 import model_blocks  # noqa: E402
+import netlist  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
 
 VDD = 0.7
@@ -274,6 +276,25 @@ def test_every_slice_and_driver_of_the_lane_is_in_the_copy():
     assert all(words[1:4] == ["0", "vbench", "din"] and words[5] == "INVx2_ASAP7_75t_R"
                for words in data)
     assert not [line for line in lines if line[0].upper() in "EFGHSWB"]
+
+
+def test_the_logic_pins_pass_kit_inverters_on_the_die_supply():
+    lines = deck_lines("jitter_lane.sp")
+    drivers = {line.split()[4]: line.split() for line in lines if line.startswith("Xdrv_")}
+    pins = [f"c{bit}" for bit in range(7)] + ["psel0", "psel1", "cmp_clk", "chop"]
+    for pin in pins:
+        assert drivers[pin][1:3] == ["0", "vlane"] and drivers[pin][5] == "INVx2_ASAP7_75t_R"
+    # cmp_clk and chop rest low, so their inverters' inputs sit at the bench supply
+    assert drivers["cmp_clk"][3] == drivers["chop"][3] == "vbench"
+    assert not [line for line in lines if line[0] in "VvIi" and set(line.split()[1:3]) & set(pins)]
+
+
+def test_every_on_die_net_of_the_copy_has_its_wire_load():
+    (_, ports, elements), = netlist.subcircuits((ROOT / "bench" / "jitter_lane.sp").read_text())
+    wired = {line.split()[1] for line in elements if line.startswith("Cwire_")}
+    assert all(line.split()[2:] == ["0", "'cwire*cspread'"]
+               for line in elements if line.startswith("Cwire_"))
+    assert set(netlist.local_nets(ports, elements)) - wired == {"rxp", "rxn"}
 
 
 # ---------------------------------------------------------------- edges
