@@ -3,7 +3,6 @@
 # handover.py  Near-end dip at the window handovers, code 31
 # ----------------------------------------------------------------------------
 
-import shutil
 import sys
 from pathlib import Path
 
@@ -14,24 +13,22 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import benchdeck  # noqa: E402
-import kitcells  # noqa: E402
+import jitter  # noqa: E402
 import measure  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
 
 # ---------------------------------------------------------------- run settings
 UI             = benchdeck.UI
 CYCLE          = benchdeck.CYCLE
-LANES          = 4
-STOP           = 1.5e-9           # the .tran stop of handover.sp
-TRIM_STOP      = 1.1e-9           # the .tran stop of handover_trim.sp
-SETTLE         = 0.5e-9           # the first four handovers are left out
+LANES          = jitter.LANES
+COPY           = "handover"
+SETTLE         = 0.5e-9           # tt: lane 2's first handover reads 6 mV deeper than later ones
+STOP           = 1.5e-9           # two cycles, so each half of the window holds every handover
+MAX_STEP       = 1e-12            # tt: 0.7 mV deeper than at 0.5 ps, 3.9 mV shallower than at 2 ps
+FALLBACK_STEP  = 0.5e-12
 DRIFT_LIMIT    = 1e-3             # settled level change from the first to the second half
-TRIM_SETTLE    = 0.3e-9
-TRIM_LIMIT     = 0.5e-12          # phase high-time error left after the trim
 EDGE_LEVELS    = (0.2, 0.8)       # gate edges are timed from 20 to 80 %
-BIAS_GUESS     = 0.3              # vbias and iref at the operating point, a hint only
 DECK           = "handover"
-TRIM_DECK      = "handover_trim"
 
 
 # ---------------------------------------------------------------- waveforms
@@ -102,128 +99,122 @@ def phase_high_error(time, phases, vdd, t_start, t_stop):
     return float(np.mean([width for per_phase in widths for width in per_phase])) - CYCLE / 2
 
 
-def trimmed_duty(error):
-    """Source duty that moves the phases' high time by -error."""
-    duty = 0.5 - error / CYCLE
-    if not 0.4 < duty < 0.6:
-        raise BenchError(f"a phase high-time error of {error * 1e12:.1f} ps is beyond the trim")
-    return duty
+# ---------------------------------------------------------------- nodes
+def gate_nodes():
+    return [node for _, _, node in jitter.gate_nodes(COPY)]
 
 
-def clock_load(time, phase, current, vdd, t_start, t_stop):
-    """Capacitance (F) that takes the charge delivered around each rising edge of phase."""
-    time, (phase, current) = _checked(time, phase, current)
-    charges = []
-    for edge, rising in _crossings(time, phase, vdd / 2):
-        if rising and t_start + 0.8 * UI <= edge <= t_stop - 0.8 * UI:
-            grid = np.linspace(edge - 0.8 * UI, edge + 0.8 * UI, 401)
-            sampled = np.interp(grid, time, current)
-            charges.append(float(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(grid))))
-    if not charges:
-        raise BenchError("no rising phase edge to weigh the slice load")
-    return float(np.mean(charges)) / vdd
+def tail_nodes():
+    return [f"x{COPY}.xlane.xslice{s}.xdac.tail" for s in range(jitter.SLICES)]
 
 
-# ---------------------------------------------------------------- run files
-def netlist_text(env):
-    return (f"* handover netlists at {env['corner']}\n" + benchdeck.includes(env)
-            + "\n.include kit_cells.spice\n")
+def phase_nodes():
+    """The corrected phases, where the slices take them."""
+    return [f"x{COPY}.xlane.ph{k}" for k in range(LANES)]
 
 
-def stimulus_text(env, duty):
-    vdd = env["vdd"]
-    lines = [f"* handover stimulus at {env['corner']}, phase duty {duty:.5f} at the sources",
-             f"Vsupply vdd 0 {vdd}"]
-    for phase in range(LANES):
-        points = benchdeck.phase_points(phase, vdd, STOP, duty)
-        lines.append(benchdeck.pwl_source(f"ph{phase}", f"phin{phase}", points))
-    # Every lane's flip-flops start in the state that a held 1 leaves them in,
-    # internal nodes included. A nodeset on their outputs alone lets the
-    # operating point settle at 0, and the 1 then takes two cycles to arrive.
-    held = []
-    for lane in range(LANES):
-        for flop, one in ((f"xfirst{lane}", True), (f"xtrue{lane}", True), (f"xcomp{lane}", False)):
-            held.append(f"v(xslice.{flop}.x)={0 if one else vdd}")
-            if one:
-                held.append(f"v(xslice.{flop}.y)={vdd}")
-        held += [f"v(xslice.q{lane})={vdd}", f"v(xslice.qb{lane})=0",
-                 f"v(xslice.dt{lane})={vdd}", f"v(xslice.dtb{lane})=0",
-                 f"v(xslice.dc{lane})=0", f"v(xslice.dcb{lane})={vdd}"]
-    lines += [".ic " + " ".join(held),
-              f".nodeset v(iref)={BIAS_GUESS} v(vbias)={BIAS_GUESS}"]
-    return "\n".join(lines) + "\n"
+def saved_names():
+    """The columns of handover.dat, as the deck writes them."""
+    return ["near", "die", "current"] + gate_nodes() + tail_nodes() + phase_nodes()
 
 
-def run(env, deck, duty, names, stop):
-    """Waveforms of one deck, copied into the run folder beside its stimulus."""
-    workdir = env["workdir"]
-    (workdir / f"{deck}_stimulus.spice").write_text(stimulus_text(env, duty))
-    copy = workdir / f"{deck}.sp"
-    shutil.copyfile(ROOT / "bench" / f"{deck}.sp", copy)
-    benchdeck.run_ngspice(copy, workdir, f"{deck}_done")
-    data = measure.read_wrdata(workdir / f"{deck}.dat", names)
-    if data["time"][-1] < stop * 0.999:
-        raise BenchError(f"{deck} stops at {data['time'][-1]:.3e} s of {stop:.3e} s")
-    return data
-
-
-# ---------------------------------------------------------------- main
-def main():
-    env = benchdeck.environment()
-    vdd = env["vdd"]
-    workdir = env["workdir"]
-    kitcells.write([benchdeck.CLOCK_DRIVER], workdir)
-    (workdir / "handover_netlists.spice").write_text(netlist_text(env))
-    phases = [f"phase{k}" for k in range(LANES)]
-
-    # phase trim
-    data = run(env, TRIM_DECK, 0.5, phases, TRIM_STOP)
-    trim = phase_high_error(data["time"], [data[name] for name in phases], vdd, TRIM_SETTLE, TRIM_STOP)
-    duty = trimmed_duty(trim)
-
-    # handover run
-    gates = [f"gate{k}" for k in range(LANES)]
-    senses = [f"sense{k}" for k in range(LANES)]
-    data = run(env, DECK, duty, ["near", "tail"] + gates + phases + senses, STOP)
+# ---------------------------------------------------------------- figures
+def handover_figures(data, vdd, start_current):
+    """The bench's figures from the lane run, with the checks that it settled."""
+    missing = [name for name in ["time"] + saved_names() if name not in data]
+    if missing:
+        raise BenchError(f"the lane run holds no {', '.join(missing)}")
     time = data["time"]
     end = time[-1]
+    if end < STOP * (1 - 1e-6):
+        raise BenchError(f"the lane run stopped at {end * 1e9:.3f} ns of {STOP * 1e9:.3f} ns")
 
-    residual = phase_high_error(time, [data[name] for name in phases], vdd, SETTLE, end)
-    if abs(residual) > TRIM_LIMIT:
-        raise BenchError(f"phase high time is {residual * 1e12:.2f} ps off after the trim")
-    load = float(np.mean([clock_load(time, data[phase], data[sense], vdd, SETTLE, end)
-                          for phase, sense in zip(phases, senses)]))
-
+    # settled near end
     settled, dip = near_dip(time, data["near"], SETTLE, end)
     middle = (SETTLE + end) / 2
     drift = near_dip(time, data["near"], middle, end)[0] - near_dip(time, data["near"], SETTLE, middle)[0]
     if abs(drift) > DRIFT_LIMIT:
         raise BenchError(f"the near-end level moves {drift * 1e3:.2f} mV within the window")
-    widths = measure.ui_widths(time, [data[name] for name in gates], vdd / 2, SETTLE, end)
+    run_current = jitter.mean_over_cycle(time, data["current"], end)
+    if abs(run_current - start_current) > jitter.CURRENT_TOL * start_current:
+        raise BenchError(f"the lane draws {run_current * 1e3:.3f} mA in the run and "
+                         f"{start_current * 1e3:.3f} mA in the start run: the steady start "
+                         "does not hold")
+
+    # switch gates and tails
+    gates = [data[node] for node in gate_nodes()]
+    widths = measure.ui_widths(time, gates, vdd / 2, SETTLE, end)
     widths = [width for per_gate in widths for width in per_gate]
     rises, falls = [], []
-    for name in gates:
-        gate_rises, gate_falls = edge_times(time, data[name], vdd, SETTLE, end)
+    for volts in gates:
+        gate_rises, gate_falls = edge_times(time, volts, vdd, SETTLE, end)
         rises += gate_rises
         falls += gate_falls
+    after = time >= SETTLE
+    tail = min(float(data[node][after].min()) for node in tail_nodes())
+    phase_error = phase_high_error(time, [data[node] for node in phase_nodes()], vdd, SETTLE, end)
 
-    print(f"handover_dip_mv = {dip * 1e3:.2f}")
-    print(f"near_settled_mv = {settled * 1e3:.1f}")
-    print(f"ui_width_min_ps = {min(widths) * 1e12:.2f}")
-    print(f"ui_width_max_ps = {max(widths) * 1e12:.2f}")
-    print(f"gate_rise_ps = {np.mean(rises) * 1e12:.2f}")
-    print(f"gate_fall_ps = {np.mean(falls) * 1e12:.2f}")
-    print(f"tail_min_v = {float(data['tail'][time >= SETTLE].min()):.3f}")
-    print(f"phase_trim_ps = {-trim * 1e12:.2f}")
-    print(f"phase_error_ps = {residual * 1e12:.2f}")
-    print(f"slice_phase_load_ff = {load * 1e15:.2f}")
+    return {
+        "handover_dip_mv":     dip * 1e3,
+        "near_settled_mv":     settled * 1e3,
+        "near_drift_mv":       drift * 1e3,
+        "ui_width_min_ps":     min(widths) * 1e12,
+        "ui_width_max_ps":     max(widths) * 1e12,
+        "gate_rise_ps":        float(np.mean(rises)) * 1e12,
+        "gate_fall_ps":        float(np.mean(falls)) * 1e12,
+        "tail_min_v":          tail,
+        "phase_error_ps":      phase_error * 1e12,
+        "lane_current_ma":     start_current * 1e3,
+        "lane_current_run_ma": run_current * 1e3,
+    }
+
+
+# ---------------------------------------------------------------- run
+def write_stimulus(env, code, psel, die_start, step):
+    lines = [f".param die_start={die_start:.12e}",
+             f".param stop={STOP:.6e} max_step={step:.6e}"]
+    lines += jitter.static_lines(env["vdd"], code, psel, STOP) + jitter.hold_lines(COPY)
+    (env["workdir"] / "handover_stimulus.spice").write_text("\n".join(lines) + "\n")
+
+
+def run_lane(env, lane, die_start):
+    """The lane run from the supply's steady state, at MAX_STEP or FALLBACK_STEP."""
+    (env["workdir"] / "handover_nodesets.spice").write_text(
+        "\n".join(jitter.nodeset_lines(lane["state"], [COPY])) + "\n")
+    step, seconds = jitter.run_stepped(
+        env, DECK, "handover", (MAX_STEP, FALLBACK_STEP),
+        lambda step: write_stimulus(env, lane["code"], lane["psel"], die_start, step))
+    return measure.read_wrdata(env["workdir"] / "handover.dat", saved_names()), step, seconds
+
+
+# ---------------------------------------------------------------- main
+def main():
+    try:
+        env = benchdeck.environment()
+        vdd = env["vdd"]
+        lane = jitter.steady_lane(env)
+        network = lane["network"]
+        die_start = jitter.steady_start(network["die"], network["current"], network["resistance"],
+                                        vdd, 0.0, lane["current"])["die_start"]
+        data, step, run_seconds = run_lane(env, lane, die_start)
+        figures = handover_figures(data, vdd, lane["current"])
+    except jitter.BENCH_ERRORS as error:
+        print(f"handover bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"dcc_code = {lane['code']}")
+    print(f"psel = {lane['psel']}")
+    print(f"die_start_v = {die_start:.6f}")
+    print(f"max_step_ps = {step * 1e12:g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    print(f"cpu_seconds_blocks = {lane['cpu_blocks'] + network['cpu_network']:.1f}")
+    print(f"cpu_seconds_op = {lane['cpu_op']:.1f}")
+    print(f"cpu_seconds_start = {lane['cpu_start']:.1f}")
+    print(f"cpu_seconds_run = {run_seconds:.1f}")
     print(f"cpu_seconds = {benchdeck.cpu_seconds():.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, measure.MeasureError, kitcells.KitCellError, OSError, ValueError) as error:
-        print(f"handover.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())
