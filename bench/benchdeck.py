@@ -27,6 +27,7 @@ TIME_STEP      = 1e-12            # largest step of the block benches
 UPPER_LEVELS   = ["term_pad", "slice", "clock_path", "tx_lane", "supply_net", "channel"]
 CLOCK_DRIVER   = "INVx4_ASAP7_75t_R"
 DATA_DRIVER    = "INVx2_ASAP7_75t_R"
+DAC_GATES      = ROOT / "bench" / "dac_gates.spice"
 
 
 class BenchError(Exception):

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import benchdeck  # noqa: E402
+import kitcells  # noqa: E402
 import level_trim  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
@@ -132,6 +133,7 @@ def netlist_text(env):
     lines = [f"* dac netlists at {env['corner']}", f".include {env['header']}",
              f".include {env['cells']}"]
     lines += [f".include {ROOT / 'build' / 'spice' / name}.spice" for name in LEVELS]
+    lines += [f".include {benchdeck.DAC_GATES}", ".include kit_cells.spice"]
     return "\n".join(lines) + "\n"
 
 
@@ -156,6 +158,7 @@ def main():
                            ROOT / "build" / "spice" / "slice.spice")
     library = mismatch.read_library([env["cells"]])
     flat = mismatch.flatten(dac_top_lines(weights), library)
+    kitcells.write([benchdeck.CLOCK_DRIVER, benchdeck.DATA_DRIVER], workdir)
     (workdir / "dac_netlists.spice").write_text(netlist_text(env))
     shutil.copyfile(ROOT / "bench" / f"{DECK}.sp", workdir / f"{DECK}.sp")
 
@@ -205,6 +208,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, measure.MeasureError, mismatch.MismatchError, level_trim.TrimError,
-            OSError, ValueError) as error:
+            kitcells.KitCellError, OSError, ValueError) as error:
         print(f"dac.py: {error}", file=sys.stderr)
         sys.exit(1)

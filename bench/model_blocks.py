@@ -402,7 +402,8 @@ def measure_clock_load(env):
 def measure_dac(env):
     """DAC levels at the near and far end, and the current's ripple gain."""
     _write(env, "model_dac_stimulus.spice",
-           [f".param ripple_amp={RIPPLE_AMP} ripple_freq={RIPPLE_FREQ}"])
+           [f".include {benchdeck.DAC_GATES}",
+            f".param ripple_amp={RIPPLE_AMP} ripple_freq={RIPPLE_FREQ}"])
     seconds = run_deck(env, "model_dac")
     levels = measure.read_wrdata(env["workdir"] / "model_dac_levels.dat", ["near", "far"])
     if not np.allclose(levels["time"], np.arange(DAC_CODES)):

@@ -4,6 +4,7 @@ model_dac  DAC levels and current against supply ripple
 * ----------------------------------------------------------------------------
 .include model_nets.spice
 .include model_dac_stimulus.spice
+.param code=0
 
 * ---------------------------------------------------------------- supplies and bias
 * The die supply carries the ripple in the transient and its mean in the
@@ -13,23 +14,13 @@ Vbench vbench 0 {vdd}
 Iref   vbench iref 100u
 Xbias  iref vbias vdd 0 dac_bias
 Cwire_vbias vbias 0 'cwire*cspread'
+.nodeset v(iref)=0.3
 
-* ---------------------------------------------------------------- code
-* Lane 0 carries the code and lanes 1 to 3 are off. Each switch gate is held
-* at the die supply or at ground, as a pulse_and output would hold it.
-Vcode code 0 0
-Bsn0 sn0 0 V = v(vdd) * (floor(v(code)/1 + 0.01) - 2*floor(v(code)/2 + 0.01))
-Bsp0 sp0 0 V = v(vdd) * (1 - (floor(v(code)/1 + 0.01) - 2*floor(v(code)/2 + 0.01)))
-Bsn1 sn1 0 V = v(vdd) * (floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01))
-Bsp1 sp1 0 V = v(vdd) * (1 - (floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01)))
-Bsn2 sn2 0 V = v(vdd) * (floor(v(code)/4 + 0.01) - 2*floor(v(code)/8 + 0.01))
-Bsp2 sp2 0 V = v(vdd) * (1 - (floor(v(code)/4 + 0.01) - 2*floor(v(code)/8 + 0.01)))
-Bsn3 sn3 0 V = v(vdd) * (v(code) > 7.5 ? 1 : 0)
-Bsp3 sp3 0 V = v(vdd) * (1 - (v(code) > 7.5 ? 1 : 0))
-Bsn4 sn4 0 V = v(vdd) * (v(code) > 15.5 ? 1 : 0)
-Bsp4 sp4 0 V = v(vdd) * (1 - (v(code) > 15.5 ? 1 : 0))
-Bsn5 sn5 0 V = v(vdd) * (v(code) > 23.5 ? 1 : 0)
-Bsp5 sp5 0 V = v(vdd) * (1 - (v(code) > 23.5 ? 1 : 0))
+* ---------------------------------------------------------------- switch gates
+* Lane 0 carries the code and lanes 1 to 3 are off. The slices' own pulse
+* generators on the die supply drive the gates, so a high gate follows the
+* ripple.
+Xgates sp0 sn0 sp1 sn1 sp2 sn2 sp3 sn3 sp4 sn4 sp5 sn5 vbench vdd dac_gates code={code}
 
 * ---------------------------------------------------------------- cells, pads and channel
 Xdac0 sp0 0 0 0 sn0 0 0 0 txp txn vbias 0 dac_cell weight=1
@@ -45,15 +36,35 @@ Cfp   rxp 0 150f
 Cfn   rxn 0 150f
 Rfar  rxp rxn 100
 
-.options noinit noopiter gminsteps=0
+* ---------------------------------------------------------------- run
+* One operating point a code, each on a circuit built again at that code so
+* that the nodesets of dac_gates follow its bits. The transient holds code 31.
+.options noinit
 .control
 set wr_singlescale
 set wr_vecnames
-dc vcode 0 31 1
-let near = v(txp) - v(txn)
-let far = v(rxp) - v(rxn)
+let code = 0
+let near_levels = vector(32)
+let far_levels = vector(32)
+while code < 32
+  alterparam code = $&code
+  reset
+  op
+  let near_levels[code] = v(txp) - v(txn)
+  let far_levels[code] = v(rxp) - v(rxn)
+  destroy
+  let code = code + 1
+end
+setplot new
+let dac_code = vector(32)
+let near = const.near_levels
+let far = const.far_levels
+setscale near dac_code
+setscale far dac_code
 wrdata model_dac_levels.dat near far
-alter vcode dc = 31
+
+alterparam code = 31
+reset
 tran 20p 20n 0 20p
 let near = v(txp) - v(txn)
 let supply = v(vdd)

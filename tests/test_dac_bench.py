@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_dac_bench.py  Level reading, de-emphasis and the lane's DAC weights
+# test_dac_bench.py  Level reading, de-emphasis, DAC weights and gate drive
 # ----------------------------------------------------------------------------
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -105,3 +106,44 @@ def test_top_lines_hold_lane_zero_only():
     assert lines[0] == "Xbias iref vbias vdd 0 dac_bias"
     assert lines[4] == "Xdac3 g3p 0 0 0 g3n 0 0 0 txp txn vbias 0 dac_cell weight=8"
     assert len(lines) == 7
+
+
+# ---------------------------------------------------------------- gate drive
+def gate_bits(code):
+    """Bits that dac_gates gives slices 0 to 5 at a code, from its .param lines."""
+    text = (ROOT / "bench" / "dac_gates.spice").read_text()
+    values = {"code": code}
+    for name, body in re.findall(r"^\.param (bit\d)=\{(.+)\}$", text, re.M):
+        python = re.sub(r"^(.+?) \? (.+?) : (.+)$", r"(\2 if \1 else \3)", body)
+        values[name] = eval(python.replace("floor", "math.floor"), {"math": math}, values)
+    return tuple(values.get(f"bit{slice_}") for slice_ in range(6))
+
+
+def element_names(path):
+    """First words of the element lines of a deck, the title and control section left out."""
+    lines = path.read_text().splitlines()[1 if path.suffix == ".sp" else 0:]
+    names, control = [], False
+    for words in (line.lower().split() for line in lines):
+        if words and words[0] in (".control", ".endc"):
+            control = words[0] == ".control"
+        elif words and not control and words[0][0].isalpha():
+            names.append(words[0])
+    return names
+
+
+@pytest.mark.parametrize("code", range(32))
+def test_gate_bits_follow_the_logic(code):
+    assert gate_bits(code) == dac.stimulus.thermometer(code)
+
+
+@pytest.mark.parametrize("deck", ["dac.sp", "dac_gates.spice", "model_dac.sp"])
+def test_dac_decks_hold_no_ideal_driver(deck):
+    names = element_names(ROOT / "bench" / deck)
+    assert names
+    assert [name for name in names if name[0] in "befghsw"] == []
+
+
+@pytest.mark.parametrize("deck", ["dac.sp", "model_dac.sp"])
+def test_switch_gates_come_from_the_pulse_generators(deck):
+    text = (ROOT / "bench" / deck).read_text()
+    assert re.search(r"^Xgates +(sp\d sn\d ){6}\w+ vdd dac_gates code=\{code\}$", text, re.M)
