@@ -118,7 +118,7 @@ In Icarus a wave line costs about 0.2 ms with a 3 ns step response and about 1 m
 
 bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on every leaf cell. At its corner it runs the steps below in order, and it exits non-zero when any of them cannot run.
 
-1. The block runs of bench/model_blocks.py: clock load, DAC levels and pole, far-end step, corrector table and window-edge ripple.
+1. The block runs of bench/model_blocks.py: clock load, DAC levels and pole, far-end step, corrector table and window-edge ripple. The DAC run (bench/model_dac.sp) holds the six DAC cells with their bias, pads, channel and far-end load, and drives lane 0's switch gates through each slice's window and gate pulse_and pairs on the die supply, from kit inverters on the bench supply that hold ck0 and ck3 high and the data bits of the code (bench/dac_gates.spice, shared with the dac bench). dac_level and the far-end levels are one operating point a code, and ripple_ki comes from a 20 ns transient at code 31 with the ripple on the die supply, which the pulse generators pass on to the high gates.
 2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator.trip_points and comparator.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells. The bisection starts at ±50/32 mV and takes six steps, the last six differences that the comparator bench's eleven steps from ±50 mV try, so it finds the same trip in half the runs, and a trip outside ±1.56 mV fails it.
 3. The parameter file model_params.txt in the run folder.
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
