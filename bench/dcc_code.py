@@ -145,7 +145,7 @@ def source_points(duty, period, cycles):
 def build_deck(header, cells, kit, data, duty, period, load_farad, codes=CODES):
     cycles = SETTLE_CYCLES + MEASURE_CYCLES + 1
     stop = START + cycles * period
-    pwl = " ".join(f"{time:.6g} {level:g}" for time, level in source_points(duty, period, cycles))
+    pwl = " ".join(f"{time:.6g} {{vdd*{level:g}}}" for time, level in source_points(duty, period, cycles))
     lines = ["* dcc_code: corrector duty at several codes",
              f".include {header}",
              f".include {kit}",
@@ -153,8 +153,7 @@ def build_deck(header, cells, kit, data, duty, period, load_farad, codes=CODES):
              "",
              "vdd vdd 0 {vdd}",
              "vss vss 0 0",
-             f"vunit unit 0 pwl({pwl})",
-             "bsource source 0 v=v(unit)*vdd",
+             f"vsource source 0 pwl({pwl})",
              "iref vdd iref 100u",
              "xbias iref vbias vdd vss dac_bias",
              "xrampbias vbias vbp vdd vss dcc_bias",

@@ -54,9 +54,12 @@ Xdrv_d22  0 vbench din22 d22 INVx2_ASAP7_75t_R
 Xdrv_d23  0 vbench din23 d23 INVx2_ASAP7_75t_R
 
 * ---------------------------------------------------------------- loop pins
-* The logic leaves cmp_clk and chop low once bring-up is done.
-Vcmpclk  cmp_clk  0  0
-Vchop    chop     0  0
+* The logic leaves cmp_clk and chop low once bring-up is done, and its
+* outputs sit on the die supply.
+Xdrv_cmp_clk 0 vddl vbench cmp_clk INVx2_ASAP7_75t_R
+Xdrv_chop    0 vddl vbench chop    INVx2_ASAP7_75t_R
+Cwire_cmp_clk cmp_clk 0 'cwire*cspread'
+Cwire_chop    chop    0 'cwire*cspread'
 Rcmp0    cmp0     0  1meg
 Rcmp1    cmp1     0  1meg
 Rcmp2    cmp2     0  1meg

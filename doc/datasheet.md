@@ -103,8 +103,8 @@ The registers are listed in the table below.
 | 4, 5, 6 | tap_pre, tap_main, tap_post | 8 b signed | 0, 127, 0 | FFE taps in units of 1/128 |
 | 7 | psel | 2 b | 3 | Phase of the first retime |
 | 8 | source | 1 b | 1 | 0 for the user word, 1 for PRBS7 |
-| 9 | dcc_force | 1 b | 0 | Corrector codes from dcc_code0 .. 3 instead of the loops |
-| 10 to 13 | dcc_code0 .. dcc_code3 | 7 b | 0 | Forced corrector codes |
+| 9 | dcc_force | 1 b | 0 | Corrector codes from dcc_code0 .. 3 instead of the loops, and bring-up ends done without a search |
+| 10 to 13 | dcc_code0 .. dcc_code3 | 7 b | 64 | Forced corrector codes |
 | 14 | settle | 8 b | 16 | Word clocks that a search step waits |
 | 15 | timeout | 16 b | 8192 | Word clocks that bring-up may take |
 | 16 | status | read only | | done, fail, a range flag per phase, busy |
@@ -112,7 +112,7 @@ The registers are listed in the table below.
 | 21 | bringup_time | read only | | Word clocks from reset or restart to done or fail |
 | 22 | restart | write only | | A write of 1 runs bring-up again |
 
-Bring-up builds the table and then runs the four duty loops side by side. In each chop state a loop makes a 7-step successive approximation from code 64. Each step waits settle word clocks for the average, raises cmp_clk for one word clock and samples cmp one word clock after it falls. The decision is cmp XOR chop, and the bit is cleared when the phase is high for more than half the period. The loop then loads the mean of its two codes. A loop raises its range flag only when a search ends at code 0 or 127 with its last decision still pointing outwards. Bring-up ends in done when every loop ends with no flag, and in fail when a flag rises or timeout word clocks pass. From reset it takes 21 + 14·(settle + 2) word clocks, 273 at the reset value of settle. The loops leave reset at code 64, so the windows stay near one UI before bring-up.
+Bring-up builds the table and then runs the four duty loops side by side. In each chop state a loop makes a 7-step successive approximation from code 64. Each step waits settle word clocks for the average, raises cmp_clk for one word clock and samples cmp one word clock after it falls. The decision is cmp XOR chop, and the bit is cleared when the phase is high for more than half the period. The loop then loads the mean of its two codes. A loop raises its range flag only when a search ends at code 0 or 127 with its last decision still pointing outwards. Bring-up ends in done when every loop ends with no flag, and in fail when a flag rises or timeout word clocks pass. With dcc_force set, bring-up runs no search. It ends done once the table is built, 18 word clocks after a restart, a search in progress stops on the next word clock, and the correctors keep the forced codes. From reset it takes 21 + 14·(settle + 2) word clocks, 273 at the reset value of settle. The loops and the forced codes leave reset at code 64, so the windows stay near one UI before bring-up.
 
 ## 7. Model
 
@@ -129,13 +129,13 @@ The real-number model (tx_model, SystemVerilog in model) stands for the transist
 | Channel | v_far(t) = Σ_n (v(c_n) − v(c_(n−1)))·s(t − t_n) | Far-end step response of pads and channel |
 | Supply ripple | v_r(t) = 17.5 mV·sin(2π·200 MHz·t), e(t) = k_t·v_r(t), v scaled by 1 + k_i·v_r(t) | Ripple block run |
 
-The model stops at an assertion on a code outside 0 to 31 or 0 to 127, a window outside 0.5 to 1.5 UI, a parameter that is missing or not finite, a corrector table that is not monotonic, and an unknown input once the logic is out of reset.
+The model stops at an assertion on a code outside 0 to 31 or 0 to 127, a window of 0 UI or less or over 1.5 UI, a parameter that is missing or not finite, a corrector table that is not monotonic, and an unknown input once the logic is out of reset. It counts every window under half a UI, which corrector code 0 gives at the corners, and prints the count and the shortest window at the end of each run (model_narrow_windows, model_shortest_window_ui). The logic bench fails a model case with any such window, and the model bench stops with an error.
 
 The model's eye is read as the lane's, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. This is an estimate from the model, not a measured error rate.
 
 ## 8. DAC levels and the level-map trim
 
-The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell instances with pads, channel and far-end load, FFE off, and reads the near-end level of every code from operating points with the switch gates held, one deck of 32 copies a seed. Mismatch is a threshold offset (delvtrand) on every device, 15 mV for one fin over the square root of the fin count, drawn from fixed seeds 1 to 20. RLM is read as in IEEE 802.3 clause 120D.3.1.2 from the four level means. The trim (tools/level_trim.py) tries every map of span 27 to 31 codes with rising levels and keeps the best RLM, ties going to the larger span. The model bench runs the same trim on the model's DAC levels at its corner, and the lane and the model use that map. The de-emphasis is read with the post tap at a quarter of full scale (taps 0, 96 and −32) on each seed's trimmed map, as 20·log10 of the transition swing over the held swing of the outer symbols. doc/dac.md gives the method, each seed's figures and the planted fault.
+The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell instances with pads, channel and far-end load, FFE off, and reads the near-end level of every code from operating points, one a code on one copy of the DAC a seed, with lane 0's switch gates driven by the slices' own pulse_and pairs from kit inverters that hold ck0 and ck3 high and the data bits of the code. Mismatch is a threshold offset (delvtrand) on every device, 15 mV for one fin over the square root of the fin count, drawn from fixed seeds 1 to 20. RLM is read as in IEEE 802.3 clause 120D.3.1.2 from the four level means. The trim (tools/level_trim.py) tries every map of span 27 to 31 codes with rising levels and keeps the best RLM, ties going to the larger span. The model bench runs the same trim on the model's DAC levels at its corner, and the lane and the model use that map. The de-emphasis is read with the post tap at a quarter of full scale (taps 0, 96 and −32) on each seed's trimmed map, as 20·log10 of the transition swing over the held swing of the outer symbols. doc/dac.md gives the method, each seed's figures and the planted fault.
 
 | Figure (worst of 20 seeds) | tt | ss | ff | Specification |
 |---|---|---|---|---|

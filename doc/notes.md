@@ -420,3 +420,12 @@ In the sign-off run of commit e1d514c on a fresh clone, the retimer bench stoppe
 
 ## Lane operating point at ss with doubled wire loads
 With cwire at 0.30 fF the lane at ss failed its operating point (source stepping failed, then "timestep too small" at the package node; make wire-loads at commit e1d514c), at the trained corrector code 101, where the 1x run at code 100 had converged. Wire capacitors are open at DC, so the code was what changed, as in the earlier entry on the drivers. Trials with gmin stepping on, a 1 Gohm shunt and 200 source steps failed too, and the same deck at code 64 converged in 21 CPU s. The operating-point run now takes the duty loops' code out of reset, 64, as it takes psel at its reset value, and the four correctors and the code pins are left out of the held state, so that the transient's own operating point sets them from the trained codes. The lane at ss with doubled loads then carried 338 bits with no error (40.18 mV, 0.6252 UI, schematic, work tree after commit e1d514c).
+
+## Forced corrector codes and bring-up
+With dcc_force set, a restart ran the duty searches while the correctors took the forced codes, which read 0 out of reset, so every search saturated at code 127 and bring-up ended in fail with flags 1111 (logic bench case model_forced_restart on the earlier RTL: 16 of 226 checks failed, and the model counted 2379 windows of 0.488 UI at code 0). The searches cannot see their own codes while the force holds. Bring-up now ends done once the table is built when dcc_force is set, a search in progress stops on the next word clock, and dcc_code0 to dcc_code3 reset to 64, the loops' own code out of reset.
+
+## Handover bench step and settle on the whole lane
+At tt the handover bench on the whole lane read 42.63 mV at a 2 ps largest step, against 38.75 mV at 1 ps and 38.05 mV at 0.5 ps, so the bench runs at 1 ps with 0.5 ps after an abort. Even from the supply network's steady state, lane 2's first handover read about 6 mV deeper than later ones, and the network's 650 MHz ringing of ±1.2 mV moves each dip by about ±1 mV for several nanoseconds. The reading starts after 0.5 ns and covers two cycles, so that each half holds every lane's handover (handover bench, tt, schematic).
+
+## Operating points of the DAC gate drive
+With the slices' pulse generators driving the switch gates, every operating point of the dac bench fell back to gmin stepping, about 300 Newton iterations, and 32 copies in one deck took 41 CPU s a seed. Nodesets on every gate net and the reference node bring one copy to 16 iterations, but with all 32 copies in one deck ngspice's load time grew far faster than the 1248 nodesets, to 78 CPU s. The dac bench and the model's DAC run now hold one copy and rebuild it at each code with alterparam, 24 to 27 CPU s a corner for 20 seeds (dac bench, schematic).
