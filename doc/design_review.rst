@@ -248,8 +248,9 @@ no part in them.
 
 The third round read the released lane (commit 82c8c11) against the
 specification's rule on junction areas and against the margin of its
-tightest row. The three findings below are fixed, and the others of that
-round (DR-17, DR-20 to DR-26 and DR-28 to DR-30) are still open.
+tightest row, and the benches behind the rows against the rule on drivers
+and loads. The findings below are fixed. The others of that round (DR-17,
+DR-20, DR-22 to DR-24, DR-26 and DR-28) are still open.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +308,54 @@ round (DR-17, DR-20 to DR-26 and DR-28 to DR-30) are still open.
        5.834 and 3.870 ps at tt, ss and ff. At doubled wire load 11.3 codes
        at ff, a step of 1.140 ps at ss and 4.608, 5.754 and 3.655 ps. The
        jitter figures of DR-19.
+   * - DR-21
+     - The handover bench drove 23 of the 31 units through E-sources copied
+       from one cell's gates and five slices' clock load through F-sources,
+       and the dcc trip runs drove cmp_clk and chop through B-source
+       inverters.
+     - high
+     - The handover bench runs the whole lane at code 31, every unit from
+       its own slice's pulse generators and the phases through the clock
+       path at the corrector's 50 % code. cmp_clk and chop reach the
+       comparators through kit inverters in the dcc trip runs, the lane,
+       the jitter bench and the handover bench, on the die supply where the
+       logic sits. The static logic inputs of the lane and of the dcc decks
+       (psel and the corrector codes) are still ideal sources at the rails.
+     - tests/test_bench_sources.py fails on an E, F, G, H, B, S or W element
+       in any bench deck and on such a line written by a bench script. The
+       handover bench at tt, ss and ff (HANDOVER_FIGURES). With the kit
+       drivers the dcc bench's trip points moved by up to 0.36 mV at ff and
+       ui_spread_dcc read 4.887, 5.834 and 3.870 ps at tt, ss and ff, as
+       with the B-sources (work tree on commit 8c5e607).
+   * - DR-25
+     - With dcc_force set, a restart ran the searches while the correctors
+       took the forced codes, so every search saturated and bring-up ended
+       in fail.
+     - low
+     - With dcc_force set bring-up runs no search and ends done once the
+       table is built, and a search in progress stops on the next word
+       clock.
+     - Logic bench cases model_forced_restart (force after reset without a
+       code write, then restart) and forced_during_search. On the earlier
+       RTL they failed 16 of 226 and 17 of 239 checks.
+   * - DR-29
+     - Forcing the corrector codes after reset, at their reset value 0,
+       stopped the model at its 0.5 UI window assertion.
+     - medium
+     - The code registers reset to 64. The model stops only on a window of
+       0 UI or less or over 1.5 UI, and counts every window under 0.5 UI
+       and prints the count and the shortest (model_narrow_windows,
+       model_shortest_window_ui). The logic bench fails a model case with
+       such a window, and the model bench stops with an error.
+     - Model self-tests in tests/test_model.py (a window of 0.416 UI counted
+       without a stop, one of −5 ps stopped), tb_registers (reset value 64),
+       and model_forced_restart of DR-25.
+   * - DR-30
+     - The dac bench, behind the RLM and de-emphasis rows, and the model's
+       DAC run held the switch gates from ideal sources and B-sources.
+     - medium
+     - Both drive lane 0's switch gates from the slices' own pulse_and
+       pairs, with the phases and data bits held by kit inverters, one
+       operating point a code on one copy of the DAC.
+     - The dac bench at tt, ss and ff (DAC_FIGURES) and the model bench at
+       tt, ss and ff, and tests/test_bench_sources.py.

@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from decks import deck_lines  # noqa: E402
 import handover  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
@@ -236,17 +238,6 @@ def test_a_run_without_a_column_fails(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- deck
-def deck_lines(name):
-    """The lines of a bench deck with its continuation lines joined."""
-    lines = []
-    for line in (ROOT / "bench" / name).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def test_the_deck_writes_and_saves_what_the_bench_reads():
     lines = deck_lines("handover.sp")
     written = [line.split()[2:] for line in lines if line.startswith("wrdata handover.dat")]

@@ -14,6 +14,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from decks import deck_lines  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
 import model_blocks  # noqa: E402
@@ -239,17 +241,6 @@ def test_every_retime_is_held_in_both_copies(tmp_path):
     assert "Vcode3 c3 0 0.0" in text and "Vcode0 c0 0 0.7" in text       # 72 = 1001000b
     assert "Vcode6 c6 0 0.0" in text and "Vcode5 c5 0 0.7" in text
     assert f"source_phase={math.degrees(starts['rippled']['theta']):.9f}" in text
-
-
-def deck_lines(name):
-    """The lines of a bench deck with its continuation lines joined."""
-    lines = []
-    for line in (ROOT / "bench" / name).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def test_the_deck_writes_and_saves_what_the_bench_reads():

@@ -336,7 +336,7 @@ Each bench prints its own CPU seconds. The figures of the same run are below, in
 
 The benches took 139.9 CPU minutes in that run: the lane 51.0, the jitter bench 27.2, the dcc bench 22.6, the flow 16.8 and the others 22.3. The three CI faults took about 5.5 CPU minutes more as their benches print them, the corrector fault's model bench 62 to 66 CPU s a corner. The run shared the machine with the doubled-wire-load runs of section 12, and the whole sign-off took about 55 minutes of wall time. The flow printed 1009 CPU s, against 2294 to 2335 CPU s for the same RTL in the earlier runs, and the reason for that difference was not found. The jitter bench now runs the whole lane with its six slices and costs 8.8 to 9.4 CPU minutes a corner, against 3.7 to 4.6 for the earlier bench without the slices. The fresh-clone run of `.ci/run`, with the unit tests and the set-up, is given in the README.
 
-The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench (one weight-8 slice at code 31, the other 23 units switching on copies of its gates, pads and channel, schematic) gives the figures above with the lane's pulse generator, above the 10 mV of the project row handover_dip. With junction areas on every device the dip is 49.64, 37.37 and 54.33 mV, against 31.56, 25.86 and 40.56 mV in the release check before them. A skewed pulse generator that overlaps adjacent gates brought it to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
+The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads HANDOVER_FIGURES, above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
 ## 15. Release check
 
