@@ -323,7 +323,8 @@ DR-20, DR-22 to DR-24, DR-26 and DR-28) are still open.
        (psel and the corrector codes) are still ideal sources at the rails.
      - tests/test_bench_sources.py fails on an E, F, G, H, B, S or W element
        in any bench deck and on such a line written by a bench script. The
-       handover bench at tt, ss and ff (HANDOVER_FIGURES). With the kit
+       handover bench at tt, ss and ff (38.75, 35.87 and 38.18 mV, .ci/run
+       on a fresh clone of commit 71e4c85). With the kit
        drivers the dcc bench's trip points moved by up to 0.36 mV at ff and
        ui_spread_dcc read 4.887, 5.834 and 3.870 ps at tt, ss and ff, as
        with the B-sources (work tree on commit 8c5e607).
@@ -357,5 +358,7 @@ DR-20, DR-22 to DR-24, DR-26 and DR-28) are still open.
      - Both drive lane 0's switch gates from the slices' own pulse_and
        pairs, with the phases and data bits held by kit inverters, one
        operating point a code on one copy of the DAC.
-     - The dac bench at tt, ss and ff (DAC_FIGURES) and the model bench at
-       tt, ss and ff, and tests/test_bench_sources.py.
+     - The dac bench at tt, ss and ff (RLM after trim 0.9783, 0.9822 and
+       0.9748, de-emphasis 5.585, 5.577 and 5.557 dB, .ci/run on a fresh
+       clone of commit 71e4c85) and the model bench at tt, ss and ff, and
+       tests/test_bench_sources.py.

@@ -1,6 +1,6 @@
 # DAC levels, RLM and de-emphasis
 
-This section covers the static levels of the lane's DAC with mismatch, the level-map trim and the post-cursor de-emphasis. Every figure comes from the dac bench on the schematic (dac_cell, dac_bias and pulse_and xschem leaves, the kit's schematic inverters, the hand-written slice, tx_lane and term_pad levels), commit d831a51.
+This section covers the static levels of the lane's DAC with mismatch, the level-map trim and the post-cursor de-emphasis. Every figure comes from the dac bench on the schematic (dac_cell, dac_bias and pulse_and xschem leaves, the kit's schematic inverters, the hand-written slice, tx_lane and term_pad levels), in the run of `.ci/run` on a fresh clone of commit 71e4c85.
 
 ## What the bench measures
 
@@ -24,7 +24,7 @@ The de-emphasis is read with the post tap at a quarter of the tap full scale of 
 
 ## Results
 
-Worst of 20 seeds at each corner, dac bench, schematic, commit d831a51.
+Worst of 20 seeds at each corner, dac bench, schematic, in the run of `.ci/run` on a fresh clone of commit 71e4c85.
 
 The bench also prints, for each seed NN, the trimmed span and codes (seedNN_span, seedNN_code0 to seedNN_code3), RLM after and before the trim (seedNN_rlm, seedNN_rlm_untrimmed), the de-emphasis (seedNN_deemphasis_db) and the swing from code 0 to code 31 (seedNN_swing_mv).
 
@@ -39,7 +39,7 @@ The bench also prints, for each seed NN, the trimmed span and codes (seedNN_span
 | Smallest span chosen | 27 | 27 | 27 | |
 | Seeds whose trim misses 0.93 | 0 | 0 | 0 | |
 | Full-scale swing, code 0 to 31 | 375 to 448 mV | 402 to 444 mV | 347 to 435 mV | |
-| CPU seconds | 27 | 27 | 24 | |
+| CPU seconds | 24 | 28 | 25 | |
 
 RLM meets the 0.93 row and the 0.95 stretch at every corner. The trim chose span 27 for 15, 13 and 19 of the 20 seeds at tt, ss and ff, since more maps fit in span 27, and its best RLM there is often only a few thousandths above that of span 30. The reset map, at span 30, already gives at least 0.9574 on every seed, so a trim that kept the largest span whose RLM clears 0.95 would keep 11 % more swing than span 27 on all of these seeds. The trim keeps the best RLM, as the plan asks, and the eye is budgeted at span 27. The de-emphasis meets the 5 dB row but is short of the 6 dB budget of the plan at every corner. The full-scale swing has a sigma of 4.8, 2.7 and 6.1 % of its mean over the seeds at tt, ss and ff. Across the seeds it follows the offset of the 16-fin replica tail in dac_bias (correlation −0.99 at every corner), which scales every cell alike and so leaves RLM and de-emphasis alone. No row of this bench judges the swing, so a bias error shows only in the lane's eye.
 
@@ -47,7 +47,7 @@ With the switch gates held at the bench supply and at ground by ideal sources (c
 
 ## Planted fault
 
-The DAC fault gives slice 1, the binary bit of weight 2, weight 4 in tx_lane. Bits 1 and 2 then add the same current, the levels are no longer monotonic, and no level map has even steps. Both dac rows fail at every corner, and the de-emphasis of every seed lies below 5 dB (dac bench on a patched copy of commit d831a51, schematic). The fault check runs the de-emphasis row.
+The DAC fault gives slice 1, the binary bit of weight 2, weight 4 in tx_lane. Bits 1 and 2 then add the same current, the levels are no longer monotonic, and no level map has even steps. Both dac rows fail at every corner, and the de-emphasis of every seed lies below 5 dB (dac bench on the patched copy that the run of `.ci/run` on a fresh clone of commit 71e4c85 made, schematic). The fault check runs the de-emphasis row.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -56,4 +56,4 @@ The DAC fault gives slice 1, the binary bit of weight 2, weight 4 in tx_lane. Bi
 | rlm_trimmed_min | 0.8918 | 0.8938 | 0.8883 |
 | rlm_untrimmed_min | 0.7152 | 0.7291 | 0.7063 |
 | Seeds whose trim misses 0.93 | 19 | 20 | 18 |
-| CPU seconds | 24 | 28 | 27 |
+| CPU seconds | 24 | 27 | 26 |

@@ -139,13 +139,13 @@ The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell insta
 
 | Figure (worst of 20 seeds) | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| RLM after trim | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
-| RLM at the reset map 1, 11, 21, 31 | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
+| RLM after trim | 0.9783 | 0.9822 | 0.9748 | at least 0.93 (0.95 stretch) |
+| RLM at the reset map 1, 11, 21, 31 | 0.9657 | 0.9665 | 0.9574 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | 5.585 | 5.577 | 5.557 | at least 5 |
 | Smallest span the trim chose | 27 | 27 | 27 | |
-| CPU seconds | 91 | 135 | 87 | |
+| CPU seconds | 24 | 28 | 25 | |
 
-The figures are from the dac bench on the schematic at commit 28e1c5e. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
+The figures are from the dac bench on the schematic, with junction areas on every device, in the run of `.ci/run` on a fresh clone of commit 71e4c85. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
 
 ## 9. Duty correction with mismatch
 
@@ -172,7 +172,7 @@ One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran 
 
 The jitter bench runs the whole lane (tx_lane) at code 31, every data input held at 1 through the kit data inverters, so that each of the 24 sn gates carries its lane's window in every cycle and the six real slices load the corrected phases. The phases come from kit clock inverters on the bench supply at 45 % input duty, the corrector code (the 50 % code of the bench's own corrector run) and psel (the logic timing table's) pass kit inverters on the die supply as the logic's outputs do, and the pads drive the channel into the far-end pads and load. Two copies of the lane run in one deck, each behind its own supply network, one from a steady source and one from a source that carries a 200 MHz sine scaled by the network's gain (1.104) so that its die sees 35 mVpp. Both start in the network's steady state: the die node is held through the operating point at the voltage that the lane's mean current (from a two-cycle run without ripple) leaves on it, and the sine starts at the phase where the inductor's ripple current peaks, so that no start-up ringing is left. The bench fails when a 200 MHz sine leaves more than 5 % of the die's ripple difference unexplained. After 0.5 ns the bench pairs every rising and falling edge of the 24 sn gates (vdd/2) over one ripple period, ten clock cycles, with the same edge of the steady copy. added_pp_ps is the peak-to-peak of those offsets over all edges, and the rising and falling edges are also given apart.
 
-The table gives the bench's figures with junction areas on every device, at the wire load of the schematic (1x, the sign-off run of commit 8c5e607 on a fresh clone) and at doubled wire load (2x, `make wire-loads` on the same code, section 12). The rising edges open the windows and the falling edges close them.
+The table gives the bench's figures with junction areas on every device, at the wire load of the schematic (1x, the sign-off run of commit 8c5e607 on a fresh clone) and at doubled wire load (2x, `make wire-loads` on the same code, section 12). The rows marked 71e4c85 come from the run of `.ci/run` on a fresh clone of that commit, after the lane's pin nets in the bench took their wire loads and cmp_clk and chop their kit inverters. The rising edges open the windows and the falling edges close them.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -180,6 +180,8 @@ The table gives the bench's figures with junction areas on every device, at the 
 | Rising / falling edges apart, 1x (ps) | 1.382 / 0.932 | 1.959 / 4.377 | 0.828 / 0.997 | reported |
 | Added jitter, all edges, 2x (ps) | 1.393 | 4.707 | 1.116 | at most 8 (plan budget 6 at ss) |
 | Rising / falling edges apart, 2x (ps) | 1.329 / 1.340 | 2.104 / 4.707 | 1.116 / 0.689 | reported |
+| Added jitter, all edges, 1x, commit 71e4c85 (ps) | 1.405 | 4.291 | 1.107 | at most 8 (plan budget 6 at ss) |
+| Rising / falling edges apart, 1x, commit 71e4c85 (ps) | 1.323 / 1.155 | 1.685 / 4.291 | 0.882 / 1.054 | reported |
 | Window-closing path at the bench's code, 1x / 2x (ps) | 154.4 / 156.7 | 186.0 / 189.9 | 137.9 / 139.4 | reported |
 | Corrector code and psel | 76, 0 | 100, 1 | 58, 3 | |
 | CPU seconds, 1x | 562 | 526 | 546 | |
@@ -229,17 +231,18 @@ The corrector's figures at 2x are 11.3 codes of headroom for a 56 % input and 57
 
 ## 13. Logic implementation
 
-The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. The table gives the bench's run of commit 38a48aa, on one thread while other jobs loaded the machine, from the routed layout with the flow's own parasitics. The CI run at commit fe62757 gave the same figures in 2594 CPU s.
+The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. The table gives the bench's figures in the run of `.ci/run` on a fresh clone of commit 71e4c85, from the routed layout with the flow's own parasitics, beside those of commit 38a48aa, before the logic ended bring-up at once with a forced code.
 
-| Figure | Value | Specification |
-|---|---|---|
-| Violations after detailed routing | 0 | 0 |
-| Derate read back from the routed timing (%) | 5.00 | at least 5 |
-| Setup / hold slack at the slow corner (ps) | 12.38 / 12.77 | at least 0 |
-| Setup / hold slack at the fast corner (ps) | 83.33 / 15.34 | at least 0 |
-| Cells, without fill and taps | 6602 | |
-| Core area (µm²) | 1599 | |
-| CPU seconds | 2403 | |
+| Figure | 71e4c85 | 38a48aa | Specification |
+|---|---|---|---|
+| Violations after detailed routing | 0 | 0 | 0 |
+| Derate read back from the routed timing (%) | 5.00 | 5.00 | at least 5 |
+| Setup / hold slack at the slow corner (ps) | 11.79 / 19.11 | 12.38 / 12.77 | at least 0 |
+| Setup / hold slack at the fast corner (ps) | 83.75 / 15.92 | 83.33 / 15.34 | at least 0 |
+| Cells, without fill and taps | 6542 | 6602 | |
+| Core area (µm²) | 1586 | 1599 | |
+| t_rtl at the slow, typical and fast corners (ps) | 329.44, 221.46, 155.01 | 348.35, 234.60, 161.17 | |
+| CPU seconds | 990 | 2403 | |
 
 ![Routed logic](plots/logic_layout.png)
 
@@ -251,50 +254,52 @@ The logic's outputs change t_rtl after ck0. The flow gives it at the slow and fa
 | tt | typical | 234.6 | 182.6 | 0 | 182.6 |
 | ff | fast | 161.2 | 128.5 | 3 | 213.8 |
 
-The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its fast corner (0.77 V, 25 °C) above the lane's ff supply, so the table is pessimistic at both ends. The psel at the slow corner sits 35.9 ps from a change to phase 0, and a run with the flow's earlier settings gave 307.6 ps there and psel 0, so psel can move with the placement. The retimer bench checks all four values of psel at every corner with the data in the middle of its window.
+The table holds the flow run of commit 38a48aa, and the lane and model benches of every run above still take psel and t_rtl from it. The flow of commit 71e4c85 gives the same psel at every corner, with t_rtl 6 to 19 ps earlier and margins of 139.3, 179.9 and 220.0 ps at ss, tt and ff, so its data change as early as 264.3, 179.9 and 128.2 ps. The table has not been written again from that run. The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its fast corner (0.77 V, 25 °C) above the lane's ff supply, so the table is pessimistic at both ends. The psel at the slow corner sits 35.9 ps from a change to phase 0, and a run with the flow's earlier settings gave 307.6 ps there and psel 0, so psel can move with the placement. The retimer bench checks all four values of psel at every corner with the data in the middle of its window.
 
 `make gate-level` simulates the routed netlist of that run in Icarus on the platform's cell models, zero delay, beside the RTL (doc/logic.md, section 5). At commit 52ff58e the reset test left no unknown output bit, and bring-up on the model ended done in 273 word clocks with codes 82, 79, 83 and 78 on the nominal figures and in fail with the expected flags on a parameter file that no loop can trim, the same as the RTL in every figure.
 
 ## 14. Results
 
-Every figure below is from the sign-off run (`signoff run signoff/lane.toml`) of commit 8c5e607 on a fresh clone, from the schematic with junction areas on every device, or from the real-number model where the bench is model. That run ended SIGNOFF OPEN: 31 of 32 spec items passed, the one that failed (handover_dip) is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6 before the junction areas, is given in section 15. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the sign-off run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
+Every figure below is from the run of `.ci/run` on a fresh clone of commit 71e4c85 with an empty HOME, from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. Its sign-off ended SIGNOFF OPEN: 31 of 32 spec items passed, the one that failed (handover_dip) is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6 before the junction areas, is given in section 15. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the sign-off run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
 | Smallest far-end eye height (mV) | lane | 38.94 | 40.25 | 35.37 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.562 | at least 0.30 |
+| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.561 | at least 0.30 |
 | UI-width spread with the ideal 125 ps (ps) | lane | 2.192 | 3.286 | 1.794 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.524 | 0.488 | 0.595 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 0.42 | 0.61 | 0.21 | at most 20 |
+| Energy, retimer to pad (pJ/b) | lane | 0.524 | 0.487 | 0.595 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 0.43 | 0.60 | 0.21 | at most 20 |
 | Eye-width change with 40 more symbols skipped (UI) | lane | 0.0010 | -0.0039 | 0.0006 | reported (DR-16) |
 | Die supply peak-to-peak after the skip (mV) | lane | 7.009 | 2.860 | 7.135 | reported |
 | psel and t_rtl (ps) of the lane run | lane | 0, 234.60 | 1, 348.35 | 3, 161.17 | from the flow |
 | Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 | |
-| RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9821 | 0.9748 | at least 0.93 (0.95 stretch) |
-| RLM at the reset map, worst of 20 seeds | dac | 0.9660 | 0.9664 | 0.9575 | reported (stretch) |
+| RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9822 | 0.9748 | at least 0.93 (0.95 stretch) |
+| RLM at the reset map, worst of 20 seeds | dac | 0.9657 | 0.9665 | 0.9574 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
 | UI-width spread, worst of 10 seeds (ps) | dcc | 4.887 | 5.834 | 3.870 | at most 8 |
-| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.382 | 4.377 | 0.997 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.405 | 4.291 | 1.107 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
 | Corrector codes found by the logic on the model | model | 75 | 99 | 57 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
 | FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -2, 100, -26 | -2, 105, -21 | reported |
 | Model's smallest far-end eye height (mV) | model | 39.10 | 40.50 | 35.30 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.20 | 25.54 | 19.61 | at least 10 (stretch) |
+| Model eye at 1e-12, estimate (mV) | model | 24.21 | 25.54 | 19.61 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
 | Worst setup / hold slack into the second retime (ps) | retimer | 91.8 / 11.9 | 81.1 / 15.9 | 98.3 / 9.9 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 49.64 | 37.37 | 54.33 | at most 10 (project row, out of reach) |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 38.75 | 35.87 | 38.18 | at most 10 (project row, out of reach) |
 | Routing violations / derate (%) | flow | 0 / 5.00 | | | 0 / at least 5 |
-| Setup / hold slack, slow and fast (ps) | flow | 12.38 / 12.77, 83.33 / 15.34 | | | at least 0 |
-| Logic bench failures / checks | logic | 0 / 21525 | | | 0 failures, at least 1000 checks |
+| Setup / hold slack, slow and fast (ps) | flow | 11.79 / 19.11, 83.75 / 15.92 | | | at least 0 |
+| Logic bench failures / checks | logic | 0 / 21982 | | | 0 failures, at least 1000 checks |
 | Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
 | Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 | Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 | | | 7.8 to 8.2 |
 | Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 | | | at most 5 |
 
-The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that CI plants were caught in the same run: the ramp source's gate on vss reads 8192 word clocks of bring-up at tt, ss and ff, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, and the chopped decision left uninverted fails 93 checks of the logic bench. The fourth fault, the flow without the early derate, runs only in a release check, and the last one (section 15) read a derate of 0 %.
+The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that CI plants were caught in the same run: the ramp source's gate on vss reads 8192 word clocks of bring-up at tt, ss and ff, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, and the chopped decision left uninverted fails 1207 of 21982 checks of the logic bench. The fourth fault, the flow without the early derate, runs only in a release check, and the last one (section 15) read a derate of 0 %.
+
+Against the sign-off run of commit 8c5e607, the figures of sections 9, 10 and 12, three benches read differently here. The handover bench now runs the whole lane, the jitter bench's lane carries the wire loads of its pins and drives cmp_clk and chop from kit inverters (1.405, 4.291 and 1.107 ps in place of 1.382, 4.377 and 0.997 ps), and the dac bench and the model's DAC run drive the switch gates from the pulse generators, which moved the RLM in its fourth decimal. The flow's figures follow the logic's change for a forced code (section 13).
 
 ![Far-end eye at tt](plots/eye_tt.png)
 ![Far-end eye at ss](plots/eye_ss.png)
@@ -322,21 +327,21 @@ Each bench prints its own CPU seconds. The figures of the same run are below, in
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane, with its model steps | 1013 | 975 | 1071 |
-| jitter | 562 | 526 | 546 |
-| dcc | 461 | 397 | 497 |
-| retimer | 213 | 222 | 194 |
-| model | 140 | 126 | 124 |
-| dac | 58 | 79 | 50 |
-| comparator | 18 | 19 | 18 |
-| handover | 18 | 16 | 14 |
-| flow (no corners) | 1009 | | |
-| logic (no corners) | 27 | | |
-| channel (no corners) | 2 | | |
+| lane, with its model steps | 706 | 679 | 715 |
+| jitter | 390 | 348 | 356 |
+| dcc | 314 | 272 | 326 |
+| handover | 148 | 124 | 144 |
+| retimer | 131 | 143 | 133 |
+| model | 89 | 79 | 74 |
+| dac | 24 | 28 | 25 |
+| comparator | 15 | 15 | 15 |
+| flow (no corners) | 990 | | |
+| logic (no corners) | 17 | | |
+| channel (no corners) | 1 | | |
 
-The benches took 139.9 CPU minutes in that run: the lane 51.0, the jitter bench 27.2, the dcc bench 22.6, the flow 16.8 and the others 22.3. The three CI faults took about 5.5 CPU minutes more as their benches print them, the corrector fault's model bench 62 to 66 CPU s a corner. The run shared the machine with the doubled-wire-load runs of section 12, and the whole sign-off took about 55 minutes of wall time. The flow printed 1009 CPU s, against 2294 to 2335 CPU s for the same RTL in the earlier runs, and the reason for that difference was not found. The jitter bench now runs the whole lane with its six slices and costs 8.8 to 9.4 CPU minutes a corner, against 3.7 to 4.6 for the earlier bench without the slices. The fresh-clone run of `.ci/run`, with the unit tests and the set-up, is given in the README.
+The benches took 105.0 CPU minutes: the lane 35.0, the jitter bench 18.2, the flow 16.5, the dcc bench 15.2, the handover bench 6.9 and the others 13.2. `.ci/run` printed 110.8 CPU minutes for the whole run, the unit tests, the set-up and the three faults included, in 31 minutes of wall time on 8 cores, within the plan's 150 CPU minutes. The same benches cost much more on a loaded machine: the sign-off run of commit 8c5e607, which shared the machine with the doubled-wire-load runs, printed 139.9 CPU minutes for its benches, with the lane at 975 to 1071 CPU s a corner against 679 to 715 here. The budget therefore holds on an idle machine of this kind, and a run that shares its cores can pass it. The jitter bench runs the whole lane with its six slices, and the handover bench the whole lane as well.
 
-The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads HANDOVER_FIGURES, above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
+The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads 38.75, 35.87 and 38.18 mV at tt, ss and ff (schematic, the CI run above), above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
 ## 15. Release check
 
