@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
+import logic_timing  # noqa: E402
 import stimulus  # noqa: E402
 from benchdeck import cpu_seconds  # noqa: E402
 
@@ -28,6 +29,7 @@ SINGLE_CORNER = ("typical",)       # timed alone, so its paths name no corner
 PERIOD_PS     = 500.0
 PHASE_PS      = PERIOD_PS / stimulus.LANES
 FILL_CELLS    = ("Fill cell", "Tap cell")
+TABLE_TOLERANCE_PS = 2.0          # t_rtl against bench/logic_timing.csv
 
 
 class ReportError(Exception):
@@ -235,6 +237,28 @@ def flow_figures(run):
     return figures
 
 
+# ---------------------------------------------------------------- timing table
+def table_mismatches(figures, table, tolerance_ps=TABLE_TOLERANCE_PS):
+    """Corners where the flow's psel or t_rtl differs from the lane's timing table."""
+    found = []
+    for corner in CORNERS:
+        row = table.get(corner)
+        if row is None:
+            raise ReportError(f"the timing table has no {corner} corner")
+        difference = figures[f"t_rtl_{corner}_ps"] - row.t_rtl * 1e12
+        if figures[f"psel_{corner}"] != row.psel or abs(difference) > tolerance_ps:
+            found.append(corner)
+    return found
+
+
+def table_figures(figures, table):
+    figures = dict(figures)
+    for corner in CORNERS:
+        figures[f"table_t_rtl_diff_{corner}_ps"] = figures[f"t_rtl_{corner}_ps"] - table[corner].t_rtl * 1e12
+    figures["table_mismatches"] = len(table_mismatches(figures, table))
+    return figures
+
+
 # ---------------------------------------------------------------- run
 def run_flow(run):
     run.mkdir(parents=True, exist_ok=True)
@@ -258,8 +282,8 @@ def main():
     try:
         if not args.reuse:
             run_flow(run)
-        figures = flow_figures(run)
-    except (ReportError, OSError) as error:
+        figures = table_figures(flow_figures(run), logic_timing.read_table())
+    except (ReportError, logic_timing.TimingError, OSError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
 

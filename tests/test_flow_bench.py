@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import flow  # noqa: E402
+import logic_timing  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
@@ -163,3 +164,46 @@ def test_psel_margin_outside_the_window_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.ReportError, match="missing"):
         flow.flow_figures(tmp_path)
+
+
+# ---------------------------------------------------------------- timing table
+def timing_row(corner, t_rtl_ps, psel):
+    return logic_timing.Timing(corner, t_rtl_ps * 1e-12, (t_rtl_ps - 60) * 1e-12, psel, 0.0)
+
+
+TABLE = {"slow": timing_row("slow", 329.44, 1), "typical": timing_row("typical", 221.46, 0),
+         "fast": timing_row("fast", 155.01, 3)}
+
+
+def flow_times(slow=329.44, typical=221.46, fast=155.01, psel=(1, 0, 3)):
+    figures = {}
+    for corner, t_rtl, phase in zip(("slow", "typical", "fast"), (slow, typical, fast), psel):
+        figures[f"t_rtl_{corner}_ps"] = t_rtl
+        figures[f"psel_{corner}"] = phase
+    return figures
+
+
+def test_a_flow_that_matches_its_table_reads_no_mismatch():
+    figures = flow.table_figures(flow_times(), TABLE)
+    assert figures["table_mismatches"] == 0
+    assert figures["table_t_rtl_diff_slow_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("times", [{"slow": 329.44 + 2.5}, {"fast": 155.01 - 2.5}])
+def test_t_rtl_past_the_tolerance_either_way_is_a_mismatch(times):
+    figures = flow.table_figures(flow_times(**times), TABLE)
+    assert figures["table_mismatches"] == 1
+
+
+def test_t_rtl_inside_the_tolerance_is_no_mismatch():
+    assert flow.table_mismatches(flow_times(typical=221.46 + 1.9), TABLE) == []
+
+
+@pytest.mark.parametrize("psel", [(0, 0, 3), (1, 0, 2)])
+def test_another_psel_is_a_mismatch(psel):
+    assert len(flow.table_mismatches(flow_times(psel=psel), TABLE)) == 1
+
+
+def test_a_table_without_a_corner_fails():
+    with pytest.raises(flow.ReportError):
+        flow.table_mismatches(flow_times(), {"slow": TABLE["slow"], "fast": TABLE["fast"]})
