@@ -250,11 +250,11 @@ The logic's outputs change t_rtl after ck0. The flow gives it at the slow and fa
 
 | Lane corner | Flow corner | t_rtl (ps) | Earliest change (ps) | psel | Margin (ps) |
 |---|---|---|---|---|---|
-| ss | slow | 348.4 | 267.0 | 1 | 142.0 |
-| tt | typical | 234.6 | 182.6 | 0 | 182.6 |
-| ff | fast | 161.2 | 128.5 | 3 | 213.8 |
+| ss | slow | 329.4 | 264.3 | 1 | 139.3 |
+| tt | typical | 221.5 | 179.9 | 0 | 179.9 |
+| ff | fast | 155.0 | 128.2 | 3 | 220.0 |
 
-The table holds the flow run of commit 38a48aa, and the lane and model benches of every run above still take psel and t_rtl from it. The flow of commit 71e4c85 gives the same psel at every corner, with t_rtl 6 to 19 ps earlier and margins of 139.3, 179.9 and 220.0 ps at ss, tt and ff, so its data change as early as 264.3, 179.9 and 128.2 ps. The table has not been written again from that run. The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its fast corner (0.77 V, 25 °C) above the lane's ff supply, so the table is pessimistic at both ends. The psel at the slow corner sits 35.9 ps from a change to phase 0, and a run with the flow's earlier settings gave 307.6 ps there and psel 0, so psel can move with the placement. The retimer bench checks all four values of psel at every corner with the data in the middle of its window.
+The table holds the flow run of commit 71e4c85. The lane runs of the CI run of that commit still took the table of commit 38a48aa (t_rtl 348.4, 234.6 and 161.2 ps, the same psel), from which the routed logic had moved by 6 to 19 ps. The flow bench now reads the table and prints table_mismatches, the flow corners whose psel differs from it or whose t_rtl differs by more than 2 ps, and the project row timing_table holds that count to 0. The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its fast corner (0.77 V, 25 °C) above the lane's ff supply, so the table is pessimistic at both ends. The psel at the slow corner sits 16.9 ps from a change to phase 0, and a run with the flow's earlier settings gave 307.6 ps there and psel 0, so psel can move with the placement. The retimer bench checks all four values of psel at every corner with the data in the middle of its window.
 
 `make gate-level` simulates the routed netlist of that run in Icarus on the platform's cell models, zero delay, beside the RTL (doc/logic.md, section 5). At commit 52ff58e the reset test left no unknown output bit, and bring-up on the model ended done in 273 word clocks with codes 82, 79, 83 and 78 on the nominal figures and in fail with the expected flags on a parameter file that no loop can trim, the same as the RTL in every figure.
 

@@ -39,7 +39,7 @@ Loads are 2 fF on d and the settings (the first retime's 12 input fins at about 
 
 ## 3. Results
 
-The figures below are from the flow bench's whole run of the present settings (padding, 62 % utilisation, aligned tracks, stored pin access), copied to build/flow. The flow ran on one thread under nice while other jobs loaded the machine. The run took 2403 CPU seconds against 4010 for the settings of commit 67d2caa. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
+The figures below are from the flow bench's whole run of the present settings (padding, 62 % utilisation, aligned tracks, stored pin access) at commit 38a48aa, copied to build/flow. The flow bench in the run of `.ci/run` on a fresh clone of commit 71e4c85, after the logic's change for a forced corrector code, read 0 violations, a derate of 5.00 %, 11.79 / 19.11 ps of setup and hold slack at the slow corner and 83.75 / 15.92 ps at the fast one, 6542 cells and 1586 µm² in 990 CPU s. The flow ran on one thread under nice while other jobs loaded the machine. The run took 2403 CPU seconds against 4010 for the settings of commit 67d2caa. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
 
 | Step | CPU s |
 |---|---|
@@ -72,11 +72,11 @@ t_rtl is the latest arrival at d[23:0] from the clk pin, through the clock tree,
 
 | Corner | t_rtl (ps) | Earliest (ps) | psel | Margin (ps) | Room before psel changes (ps) |
 |---|---|---|---|---|---|
-| slow | 348.4 | 267.0 | 1 | 142.0 | 35.9 earlier |
-| typical | 234.6 | 182.6 | 0 | 182.6 | 47.1 earlier |
-| fast | 161.2 | 128.5 | 3 | 213.8 | 26.3 later |
+| slow | 329.4 | 264.3 | 1 | 139.3 | 16.9 earlier |
+| typical | 221.5 | 179.9 | 0 | 179.9 | 34.0 earlier |
+| fast | 155.0 | 128.2 | 3 | 220.0 | 32.5 later |
 
-The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. psel is 1 at the slow corner, 0 at the typical one and 3 at the fast one. The run of commit 67d2caa gave 307.6 ps and psel 0 at the slow corner, 4.9 ps short of a change to phase 1, so t_rtl moves with the placement by enough to change psel there. The lane and model benches read t_rtl and psel at their corner from bench/logic_timing.csv, which tools/logic_timing.py writes from this run's figures. The margins do not include clk_mux4's delay, nor the delay of the lane's ck_logic buffer, which the port budgets allow 20 ps for.
+The table gives the flow bench of commit 71e4c85, which bench/logic_timing.csv holds (commit 38a48aa gave 348.4, 234.6 and 161.2 ps with the same psel). The flow bench compares its psel and t_rtl with that file at every corner and prints table_mismatches, which the project row timing_table holds to 0, with t_rtl allowed to differ by 2 ps. The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. psel is 1 at the slow corner, 0 at the typical one and 3 at the fast one. The run of commit 67d2caa gave 307.6 ps and psel 0 at the slow corner, 4.9 ps short of a change to phase 1, so t_rtl moves with the placement by enough to change psel there. The lane and model benches read t_rtl and psel at their corner from bench/logic_timing.csv, which tools/logic_timing.py writes from this run's figures. The margins do not include clk_mux4's delay, nor the delay of the lane's ck_logic buffer, which the port budgets allow 20 ps for.
 
 ## 5. Layout fault
 

@@ -429,3 +429,6 @@ At tt the handover bench on the whole lane read 42.63 mV at a 2 ps largest step,
 
 ## Operating points of the DAC gate drive
 With the slices' pulse generators driving the switch gates, every operating point of the dac bench fell back to gmin stepping, about 300 Newton iterations, and 32 copies in one deck took 41 CPU s a seed. Nodesets on every gate net and the reference node bring one copy to 16 iterations, but with all 32 copies in one deck ngspice's load time grew far faster than the 1248 nodesets, to 78 CPU s. The dac bench and the model's DAC run now hold one copy and rebuild it at each code with alterparam, 24 to 27 CPU s a corner for 20 seeds (dac bench, schematic).
+
+## Timing table behind the routed logic
+The logic's change for a forced corrector code moved the routed logic's output time by 6 to 19 ps (t_rtl 329.44, 221.46 and 155.01 ps at the slow, typical and fast corners in the flow bench of the CI run of commit 71e4c85, against 348.35, 234.60 and 161.17 ps in bench/logic_timing.csv from commit 38a48aa), and the lane benches of that run still timed their data from the old table. psel did not change, but nothing would have shown it if it had. The table is now written again from that flow run, and the flow bench compares its psel and t_rtl with the table at every corner and prints table_mismatches, which the project row timing_table holds to 0 (t_rtl within 2 ps). The slow corner's psel now sits 16.9 ps from a change to phase 0.
