@@ -432,3 +432,6 @@ With the slices' pulse generators driving the switch gates, every operating poin
 
 ## Timing table behind the routed logic
 The logic's change for a forced corrector code moved the routed logic's output time by 6 to 19 ps (t_rtl 329.44, 221.46 and 155.01 ps at the slow, typical and fast corners in the flow bench of the CI run of commit 71e4c85, against 348.35, 234.60 and 161.17 ps in bench/logic_timing.csv from commit 38a48aa), and the lane benches of that run still timed their data from the old table. psel did not change, but nothing would have shown it if it had. The table is now written again from that flow run, and the flow bench compares its psel and t_rtl with the table at every corner and prints table_mismatches, which the project row timing_table holds to 0 (t_rtl within 2 ps). The slow corner's psel now sits 16.9 ps from a change to phase 0.
+
+## Breakpoint-free sources ran away past their last point
+The data loss of entries 62 and 63 came from the stimulus and not from a capture in the lane, so the explanation given there (and the reason given in "Lane at a 2.5 ps largest step") is wrong. A pwl() of time in a B-source extends its last segment, whereas a PWL source holds its last value, and the lane bench writes a point only at each change, so a bit that stops changing inside the run ended on a 20 ps edge that the B-source carried on at 33 V/ns. In the ss stimulus of commit bbdf154, d1 last changed at 15.075 ns and its inverter input reached −16.5 V by 15.57 ns. d1 followed to −6.5 V and pulled cksel below ground at its 15.43 ns edge, which stopped every first retime and gave the 56 errors in 338 bits. With a flat point 1 ns after each last point, the same deck gave 0 errors (43.405 mV against 43.388 mV with PWL sources), and on commit 71e4c85 every saved crossing matched the PWL run to 0.41 ps at 2.5 and 2 ps (copies of the lane deck at ss, schematic). The smallest margins at ss in the lane run of commit 71e4c85 are 21.8 ps of hold at the second retime of lane 3 on ph1 and 93.8 ps of setup at that of lane 0 on ph2, 16.4 and 82.9 ps of slack against the retimer bench's 15.9 and 81.1 ps, and the first retime on cksel keeps 68.1 ps of hold and 430.0 ps of setup. The lane keeps PWL sources, and a B-source stimulus would need a flat point past the stop time.
