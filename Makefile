@@ -15,8 +15,8 @@ LEVEL_NETLISTS := $(LEVELS:%=build/spice/%.spice)
 FIXED_NETLISTS := $(FIXED:%=build/spice/%.spice)
 RTL_SOURCES    := $(RTL:%=rtl/%.sv)
 
-.PHONY: all netlists setup lane logic lint-logic flow logic-layout test pytest model-test signoff \
-        crossed-corners wire-loads dcc-closed-loop junction-caps plots clean
+.PHONY: all netlists setup lane lane-start logic lint-logic flow logic-layout test pytest model-test \
+        signoff crossed-corners wire-loads dcc-closed-loop junction-caps plots clean
 
 all: netlists
 
@@ -41,6 +41,13 @@ setup:
 
 lane: setup netlists
 	signoff sim $(CONFIG) lane --corner tt
+
+# Outside CI: the lane's operating point on all-0, all-1 and alternating frames
+START_CORNERS ?= tt,ss,ff
+
+lane-start: setup netlists
+	signoff sim signoff/lane_start.toml start_zeros start_ones start_alternating \
+	    --corner $(START_CORNERS) -j 1
 
 # ---------------------------------------------------------------- logic
 logic: setup

@@ -9,6 +9,7 @@ SIGNOFF_DIR set. Prints the lane's figures as "name = number" and exits
 non-zero when any simulation or measurement fails.
 """
 
+import argparse
 import math
 import os
 import re
@@ -50,6 +51,15 @@ FREE_NODES     = ("xch.", "xsup.", "xdrv_", "txp", "txn", "rxp", "rxn", "vddl", 
                   "xlane.xclocks.xmux.", "xlane.xclocks.selraw", "xlane.xclocks.xbufs.",
                   "xlane.cksel", "dcc", "xlane.xclocks.xdcc")
 DOMAINS        = ("dac", "slices", "clock", "sense")      # the lane's supply pins, in lane.dat
+START_STOP     = 0.2e-9           # transient of a start-only run
+START_DECK     = "lane_start.sp"
+SOLVER_NOTES   = re.compile(r"gmin|source step|supplies reduced|timestep too small|singular|failed",
+                            re.IGNORECASE)
+
+# Forced d[23:0] of the even and the odd frames
+PATTERNS       = {"zeros":       (0x000000, 0x000000),
+                  "ones":        (0xFFFFFF, 0xFFFFFF),
+                  "alternating": (0x555555, 0xAAAAAA)}
 
 NETLISTS       = "lane_netlists.spice"
 OP_NETLISTS    = "lane_op_netlists.spice"
@@ -107,9 +117,20 @@ def logic_frames(env, training, cycles):
                                                 training.levels, training.taps)
     if stream.frames != reference:
         raise BenchError("the logic's d differs from the PRBS7, Gray and FFE reference")
-    frames = [[(value >> bit) & 1 for bit in range(24)] for value in stream.frames]
+    frames = [frame_bits(value) for value in stream.frames]
     sent_bits = bits[2 * first_symbol:]
     return frames, sent_bits, stimulus.gray_encode(sent_bits)
+
+
+def frame_bits(value):
+    return [(value >> bit) & 1 for bit in range(24)]
+
+
+def pattern_frames(pattern, cycles):
+    """Frames of a forced pattern in place of the logic's, even and odd frames from PATTERNS."""
+    if pattern not in PATTERNS:
+        raise BenchError(f"no frame pattern {pattern!r}; the patterns are {', '.join(PATTERNS)}")
+    return [frame_bits(PATTERNS[pattern][cycle % 2]) for cycle in range(cycles)]
 
 
 # ---------------------------------------------------------------- lane stimulus
@@ -139,15 +160,26 @@ def stimulus_text(frames, dcc, psel, t_rtl, vdd, stop):
 
 
 # ---------------------------------------------------------------- transient
-def fine_deck(text, step):
-    """lane.sp with a smaller largest step on its one .tran line."""
+def tran_changed(text, position, value):
+    """lane.sp with one word of its one .tran line replaced."""
     lines = text.splitlines()
     found = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
     if len(found) != 1 or len(lines[found[0]].split()) != 5:
         raise BenchError("the lane deck needs one .tran line with a largest step")
     words = lines[found[0]].split()
-    lines[found[0]] = " ".join(words[:4] + [step])
+    words[position] = value
+    lines[found[0]] = " ".join(words)
     return "\n".join(lines) + "\n"
+
+
+def fine_deck(text, step):
+    """lane.sp with a smaller largest step on its one .tran line."""
+    return tran_changed(text, 4, step)
+
+
+def start_deck(text, stop):
+    """lane.sp stopped early, for a run that only shows the transient starts."""
+    return tran_changed(text, 2, f"{stop * 1e12:g}p")
 
 
 def largest_step(text):
@@ -158,16 +190,21 @@ def largest_step(text):
     return spice_number(lines[0][4])
 
 
-def run_transient(workdir):
+def run_transient(workdir, stop=None):
     """The lane's transient at its deck's step, or at each of FINE_STEPS in turn after an abort.
 
     Returns the largest step (s) of the run that finished. At ff the run
     aborts about 135 ps in, where the data's first edges pass the first
     retimes, at 2.5 ps with the schematic drivers and at 2 ps with the
-    extracted ones, and it runs at the next step down.
+    extracted ones, and it runs at the next step down. A stop (s) runs a
+    copy of the deck that ends there.
     """
     text = DECK.read_text()
     deck, step = DECK, largest_step(text)
+    if stop is not None:
+        text = start_deck(text, stop)
+        deck = Path(workdir) / START_DECK
+        deck.write_text(text)
     for fine_step in (None,) + FINE_STEPS:
         if fine_step is not None:
             fine = fine_deck(text, fine_step)
@@ -334,10 +371,69 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
     }
 
 
+# ---------------------------------------------------------------- lane inputs
+def write_lane_inputs(env, frames, dcc, psel, t_rtl, stop):
+    """Netlists and stimuli of the operating-point run and of the transient."""
+    workdir, vdd = env["workdir"], env["vdd"]
+    write_netlists(env, workdir / NETLISTS)
+    write_netlists(env, workdir / OP_NETLISTS, kit_view=OP_DRIVER_VIEW, kit_file="kit_extracted.spice")
+    (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, psel, t_rtl, vdd, stop))
+    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, [RESET_CODE] * 4, RESET_PSEL,
+                                                     t_rtl, vdd, stop))
+
+
+# ---------------------------------------------------------------- start-only run
+def solver_notes(workdir):
+    """Gmin, source-stepping and abort lines of each ngspice log of the run, in run order."""
+    notes = []
+    for name in ("lane_op", Path(START_DECK).stem, Path(FINE_DECK).stem):
+        log = Path(workdir) / f"{name}.log"
+        if log.is_file():
+            notes += [f"{name}: {line.strip()}" for line in log.read_text().splitlines()
+                      if SOLVER_NOTES.search(line)]
+    return notes
+
+
+def start_only(env, training, t_rtl, pattern):
+    """Operating point and the first START_STOP of the transient on forced frames.
+
+    The solver's notes are printed even when a run fails.
+    """
+    workdir = env["workdir"]
+    frames = pattern_frames(pattern, math.ceil(START_STOP / CYCLE) + 8)
+    write_lane_inputs(env, frames, list(training.dcc_codes), training.psel, t_rtl, START_STOP)
+    try:
+        run_operating_point(workdir)
+        max_step = run_transient(workdir, START_STOP)
+    finally:
+        for note in solver_notes(workdir):
+            print(f"solver: {note}")
+
+    time = measure.read_wrdata(workdir / "lane.dat", ["rx"])["time"]
+    if time[-1] < START_STOP * 0.999:
+        raise BenchError(f"the start-only run stopped at {time[-1]:.3e} s of {START_STOP:.3e} s")
+    print(f"start_stop_ps = {time[-1] * 1e12:.1f}")
+    print(f"max_step_ps = {max_step * 1e12:g}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    return 0
+
+
 # ---------------------------------------------------------------- main
-def main():
+def parse_arguments(argv=None):
+    parser = argparse.ArgumentParser(description="Transistor lane through pads and channel")
+    parser.add_argument("--first-frames", choices=sorted(PATTERNS),
+                        help="force every frame to this pattern (start-only runs only)")
+    parser.add_argument("--start-only", action="store_true",
+                        help=f"run the operating point and {START_STOP * 1e9:g} ns of the transient")
+    args = parser.parse_args(argv)
+    if args.start_only != (args.first_frames is not None):
+        parser.error("--first-frames and --start-only go together")
+    return args
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
     env = environment()
-    vdd = env["vdd"]
     workdir = env["workdir"]
 
     # training on the model at this corner, with the routed logic's psel
@@ -346,6 +442,8 @@ def main():
     if training.eye is None:
         raise BenchError(f"bring-up on the model did not end done "
                          f"({training.bringup['bringup_word_clocks']} word clocks)")
+    if args.start_only:
+        return start_only(env, training, timing.t_rtl, args.first_frames)
     dcc = list(training.dcc_codes)
 
     _, channel_delay = channel_cursors(env)
@@ -353,12 +451,7 @@ def main():
     cycles = math.ceil(stop / CYCLE) + 8
     frames, bits, symbols = logic_frames(env, training, cycles)
 
-    write_netlists(env, workdir / NETLISTS)
-    write_netlists(env, workdir / OP_NETLISTS, kit_view=OP_DRIVER_VIEW, kit_file="kit_extracted.spice")
-    (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, training.psel,
-                                                       timing.t_rtl, vdd, stop))
-    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, [RESET_CODE] * 4, RESET_PSEL,
-                                                     timing.t_rtl, vdd, stop))
+    write_lane_inputs(env, frames, dcc, training.psel, timing.t_rtl, stop)
     run_operating_point(workdir)
     max_step = run_transient(workdir)
     figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)

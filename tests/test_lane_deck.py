@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_lane_deck.py  Operating-point run and held state of the lane deck
 # ----------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -107,6 +108,74 @@ def test_largest_step_of_the_deck_and_of_its_fine_copy():
     assert lane.largest_step(lane.fine_deck(DECK_TEXT, "1.5p")) == pytest.approx(1.5e-12)
     with pytest.raises(benchdeck.BenchError):
         lane.largest_step(DECK_TEXT.replace(".tran 1p 25.2n 0 2.5p", ".tran 1p 25.2n"))
+
+
+# ---------------------------------------------------------------- forced first frames
+def data_points(text):
+    """PWL points (t, v) of each data source of a stimulus, by bit."""
+    joined = text.replace("\n+", "")
+    sources = re.findall(r"^Vd(\d+) din\d+ 0 PWL\(([^)]*)\)", joined, flags=re.MULTILINE)
+    points = {}
+    for bit, body in sources:
+        values = [float(word) for word in body.split()]
+        points[int(bit)] = list(zip(values[0::2], values[1::2]))
+    return points
+
+
+def first_levels(points, count):
+    """Volts over the first count frames of a source that changes at every frame."""
+    return [points[0][1]] + [points[2 * n][1] for n in range(1, count)]
+
+
+@pytest.mark.parametrize("pattern, even, odd", [("zeros", 0x000000, 0x000000),
+                                                 ("ones", 0xFFFFFF, 0xFFFFFF),
+                                                 ("alternating", 0x555555, 0xAAAAAA)])
+def test_pattern_frames(pattern, even, odd):
+    frames = lane.pattern_frames(pattern, 5)
+    values = [sum(bit << index for index, bit in enumerate(frame)) for frame in frames]
+    assert values == [even, odd, even, odd, even]
+
+
+def test_alternating_stimulus_starts_with_its_first_frames():
+    frames = lane.pattern_frames("alternating", 8)
+    text = lane.stimulus_text(frames, [lane.RESET_CODE] * 4, lane.RESET_PSEL, 200e-12, 0.7, 2e-9)
+    points = data_points(text)
+    assert sorted(points) == list(range(24))
+    for bit in range(24):
+        expected = [0.7 * (1 - frames[n][bit]) for n in range(4)]
+        assert first_levels(points[bit], 4) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("pattern, volts", [("zeros", 0.7), ("ones", 0.0)])
+def test_constant_stimulus_holds_one_level(pattern, volts):
+    text = lane.stimulus_text(lane.pattern_frames(pattern, 8), [lane.RESET_CODE] * 4,
+                              lane.RESET_PSEL, 200e-12, 0.7, 2e-9)
+    points = data_points(text)
+    assert sorted(points) == list(range(24))
+    assert all(source == [(0.0, volts)] for source in points.values())
+
+
+def test_garbled_pattern_name_fails():
+    with pytest.raises(benchdeck.BenchError, match="no frame pattern 'alternate'"):
+        lane.pattern_frames("alternate", 4)
+    with pytest.raises(SystemExit):
+        lane.parse_arguments(["--first-frames", "zeroes", "--start-only"])
+
+
+def test_start_only_needs_a_pattern_and_a_pattern_needs_start_only():
+    with pytest.raises(SystemExit):
+        lane.parse_arguments(["--start-only"])
+    with pytest.raises(SystemExit):
+        lane.parse_arguments(["--first-frames", "ones"])
+    args = lane.parse_arguments(["--first-frames", "ones", "--start-only"])
+    assert args.start_only and args.first_frames == "ones"
+    assert not lane.parse_arguments([]).start_only
+
+
+def test_start_deck_stops_early_and_keeps_its_step():
+    tran = [line for line in lane.start_deck(DECK_TEXT, lane.START_STOP).splitlines()
+            if line.lower().startswith(".tran")]
+    assert tran == [".tran 1p 200p 0 2.5p"]
 
 
 # ---------------------------------------------------------------- step ladder

@@ -80,6 +80,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 |---|---|
 | `make lane` | Installs the Python packages the benches import, netlists the cells and runs the lane bench at the typical corner, printing its figures |
 | `make test` | The same set-up, then the logic's lint (Yosys and Verilator), the unit tests (pytest), `signoff run signoff/lane.toml` and the pending list |
+| `make lane-start` | Outside CI: the lane's operating point and its first 0.2 ns with every frame forced to all 0, all 1 or alternating (0x555555 and 0xAAAAAA), at tt, ss and ff (START_CORNERS), about 2 CPU minutes a run |
 | `make logic` | The logic bench on its own: the data path, registers and bring-up against the Python reference and on the model, and the reset test |
 | `make model-test` | The real-number model's self-test in Icarus, with the tests of its parameter file, its eye and the model bench |
 | `make dcc-closed-loop` | Outside CI: the model bench at tt, then one bring-up of the four duty loops with the logic inside ngspice around the transistor clock path, senses and comparators (about 100 CPU minutes), compared with the model bench's codes |
