@@ -1,9 +1,14 @@
 # ----------------------------------------------------------------------------
-# decks.py  Bench deck lines for the deck tests
+# decks.py  Bench deck lines and a stand-in deck runner for tests
 # ----------------------------------------------------------------------------
+import sys
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(BENCH.parent / "tools"))
+
+import model_blocks  # noqa: E402
 
 
 def deck_lines(name):
@@ -15,3 +20,14 @@ def deck_lines(name):
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
     return lines
+
+
+def fake_deck(monkeypatch, workdir, log_text, data_text=None):
+    """Stand in for model_blocks.run_deck: write the log and, if given, the data."""
+    def run_deck(env, name):
+        (workdir / f"{name}.log").write_text(log_text)
+        if data_text is None:
+            raise model_blocks.BlockError(f"{name}: ngspice failed")
+        (workdir / f"{name}.dat").write_text(data_text)
+        return 1.0
+    monkeypatch.setattr(model_blocks, "run_deck", run_deck)

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from decks import deck_lines  # noqa: E402
+from decks import deck_lines, fake_deck  # noqa: E402
 import handover  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
@@ -203,16 +203,6 @@ def test_the_stimulus_holds_every_retime_and_the_steady_die(tmp_path):
     assert "Vcode3 c3 0 0.0" in text and "Vcode0 c0 0 0.7" in text       # 72 = 1001000b
     assert "Vpsel0 psel0 0 0.0" in text and "Vpsel1 psel1 0 0.7" in text
     assert all(f"Vphase{k} phin{k} 0 " in text for k in range(4))
-
-
-def fake_deck(monkeypatch, workdir, log_text, data_text=None):
-    def run_deck(env, name):
-        (workdir / f"{name}.log").write_text(log_text)
-        if data_text is None:
-            raise model_blocks.BlockError(f"{name}: ngspice failed")
-        (workdir / f"{name}.dat").write_text(data_text)
-        return 1.0
-    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
 
 
 LANE = {"code": 72, "psel": 0, "state": {"xlane.vbias": 0.3}}

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from decks import deck_lines  # noqa: E402
+from decks import deck_lines, fake_deck  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
 import model_blocks  # noqa: E402
@@ -176,16 +176,6 @@ def test_mean_needs_the_whole_cycle():
     time = np.arange(0.0, 1.5 * CYCLE, 1e-12)
     with pytest.raises(BenchError):
         jitter.mean_over_cycle(time, np.ones_like(time), 2 * CYCLE)
-
-
-def fake_deck(monkeypatch, workdir, log_text, data_text=None):
-    def run_deck(env, name):
-        (workdir / f"{name}.log").write_text(log_text)
-        if data_text is None:
-            raise model_blocks.BlockError(f"{name}: ngspice failed")
-        (workdir / f"{name}.dat").write_text(data_text)
-        return 1.0
-    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
 
 
 def test_the_start_run_retries_an_abort_and_then_fails(tmp_path, monkeypatch):
