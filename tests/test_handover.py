@@ -15,7 +15,6 @@ from decks import deck_lines, fake_deck  # noqa: E402
 import handover  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
-import model_blocks  # noqa: E402
 from handover import BenchError  # noqa: E402
 
 VDD = 0.7
