@@ -78,10 +78,10 @@ SKEW_PHASE     = 1
 HEADROOM_DUTIES = (0.42, 0.56)
 IDEAL_UI       = UI
 
-# ripple_amp 0 turns the model's supply ripple off, so its two
+# ripple_amp 0 turns the model's supply ripple off, so its three
 # sensitivities are not measured and are written as 0.
 RIPPLE_OFF     = {"ripple_amp": 0.0, "ripple_freq": model_blocks.RIPPLE_FREQ,
-                  "ripple_kt": 0.0, "ripple_ki": 0.0}
+                  "ripple_kt_open": 0.0, "ripple_kt_close": 0.0, "ripple_ki": 0.0}
 
 # The duty loops never see the DAC or the channel, so the model's DAC keys
 # hold a stand-in in place of DAC and step runs at the corner: evenly spaced

@@ -237,7 +237,8 @@ STEP_DT           = 1e-12
 STEP_POINTS       = 500
 RIPPLE_AMP        = 0.0175        # 35 mVpp
 RIPPLE_FREQ       = 200e6
-RIPPLE_KT         = -5e-11        # s/V
+RIPPLE_KT_OPEN    = -5e-11        # s/V
+RIPPLE_KT_CLOSE   = -5e-11        # s/V
 RIPPLE_KI         = 0.3           # 1/V
 NO_OFFSET         = (0.0, 0.0, 0.0, 0.0)
 PHASES            = 4
@@ -256,20 +257,21 @@ def model_parameters(duty=MODEL_DUTY, corrector_step=CORRECTOR_STEP_TT, sense_ta
             CHANNEL_GAIN * (1.0 - math.exp(-(k * STEP_DT - CHANNEL_DELAY) / CHANNEL_TAU))
             for k in range(STEP_POINTS)]
     return {
-        "vdd":            MODEL_VDD,
-        "input_duty":     list(duty),
-        "dcc_added_high": [corrector_step * code for code in range(CODES)],
-        "sense_tau":      sense_tau,
-        "cmp_trip0":      [-value for value in offset],
-        "cmp_trip1":      list(offset),
-        "dac_level":      [DAC_STEP * (code - 15.5) for code in range(32)],
-        "dac_tau":        DAC_TAU,
-        "step_dt":        STEP_DT,
-        "step":           step,
-        "ripple_amp":     RIPPLE_AMP,
-        "ripple_freq":    RIPPLE_FREQ,
-        "ripple_kt":      RIPPLE_KT,
-        "ripple_ki":      RIPPLE_KI,
+        "vdd":             MODEL_VDD,
+        "input_duty":      list(duty),
+        "dcc_added_high":  [corrector_step * code for code in range(CODES)],
+        "sense_tau":       sense_tau,
+        "cmp_trip0":       [-value for value in offset],
+        "cmp_trip1":       list(offset),
+        "dac_level":       [DAC_STEP * (code - 15.5) for code in range(32)],
+        "dac_tau":         DAC_TAU,
+        "step_dt":         STEP_DT,
+        "step":            step,
+        "ripple_amp":      RIPPLE_AMP,
+        "ripple_freq":     RIPPLE_FREQ,
+        "ripple_kt_open":  RIPPLE_KT_OPEN,
+        "ripple_kt_close": RIPPLE_KT_CLOSE,
+        "ripple_ki":       RIPPLE_KI,
     }
 
 

@@ -505,6 +505,7 @@ class Training:
     sense: dict = field(default_factory=dict)
     image: Path = None
     shortest_window: float = None
+    rippled_eye: dict = None
 
 
 def run_corner(env, psel):
@@ -512,6 +513,9 @@ def run_corner(env, psel):
     workdir = env["workdir"]
     params_path, blocks, sense = write_model_parameters(env)
     params = model_params.read(params_path)
+    steady_path = workdir / "model_params_steady.txt"
+    steady = model_params.write(steady_path, model_params.without_ripple(params),
+                                comment=f"lane model at {env['corner']} on a steady supply")
     try:
         trim = level_trim.trim(params["dac_level"])
     except level_trim.TrimError as error:
@@ -524,21 +528,26 @@ def run_corner(env, psel):
     bringup = run_bringup(image, params_path, workdir / "bringup")
     codes = bringup["codes"]
 
-    # A lane whose loops did not end done has no codes to choose taps on.
+    # A lane whose loops did not end done has no codes to choose taps on. The
+    # taps are chosen on a steady supply, the lane bench's condition, and the
+    # kept set runs once more with the ripple for the estimate at 1e-12.
     taps, cursors = first_taps(params)
     candidates = []
-    chosen, eye = taps, None
+    chosen, eye, rippled = taps, None, None
     if bringup["bringup_word_clocks"] < TIMEOUT_CLOCKS:
         for index, candidate in enumerate(nearby_taps(taps)):
-            found = eye_on_model(workdir / f"taps{index}", image, params_path, params, candidate,
+            found = eye_on_model(workdir / f"taps{index}", image, steady_path, steady, candidate,
                                  psel, levels, codes)
             candidates.append((candidate, found))
         chosen, eye = best_taps(candidates)
+        rippled = eye_on_model(workdir / "rippled", image, params_path, params, chosen, psel,
+                               levels, codes)
     blocks["cpu_icarus"] = benchdeck.cpu_seconds() - before
+    eyes = [found for _, found in candidates] + ([rippled] if rippled else [])
     shortest = min([bringup["model_shortest_window_ui"]]
-                   + [found["shortest_window_ui"] for _, found in candidates])
+                   + [found["shortest_window_ui"] for found in eyes])
     return Training(params_path, chosen, codes, psel, tuple(levels), bringup, eye, candidates,
-                    cursors, blocks, sense, image, shortest)
+                    cursors, blocks, sense, image, shortest, rippled)
 
 
 def figures(training):
@@ -553,12 +562,15 @@ def figures(training):
         "model_shortest_window_ui": f"{training.shortest_window:.4f}",
     }
     if eye is not None:
+        rippled = training.rippled_eye
         lines.update({
-            "eye_height_1e12_mv":   f"{eye['height_1e12_min'] * 1e3:.2f}",
-            "noise_rms_mv":         f"{model_eye.NOISE_RMS * 1e3:g}",
-            "jitter_rms_ps":        f"{model_eye.JITTER_RMS * 1e12:g}",
-            "model_eye_height_mv":  f"{eye['height_min'] * 1e3:.2f}",
-            "model_eye_width_ui":   f"{eye['width_min']:.3f}",
+            "eye_height_1e12_mv":         f"{rippled['height_1e12_min'] * 1e3:.2f}",
+            "noise_rms_mv":               f"{model_eye.NOISE_RMS * 1e3:g}",
+            "jitter_rms_ps":              f"{model_eye.JITTER_RMS * 1e12:g}",
+            "model_eye_height_mv":        f"{eye['height_min'] * 1e3:.2f}",
+            "model_eye_width_ui":         f"{eye['width_min']:.3f}",
+            "model_eye_height_ripple_mv": f"{rippled['height_min'] * 1e3:.2f}",
+            "model_eye_width_ripple_ui":  f"{rippled['width_min']:.3f}",
         })
     for phase in range(4):
         lines[f"dcc_code{phase}"] = f"{training.dcc_codes[phase]}"

@@ -19,6 +19,7 @@ import benchdeck  # noqa: E402
 import dcc_code  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
+import model_params  # noqa: E402
 import stimulus  # noqa: E402
 
 # ---------------------------------------------------------------- run settings
@@ -54,22 +55,7 @@ DCC_SETS = [
 ]
 
 # Parameter file keys and their value counts (None: any count from 2 up)
-PARAMETER_COUNTS = {
-    "vdd":            1,
-    "input_duty":     4,
-    "dcc_added_high": DCC_CODES,
-    "sense_tau":      1,
-    "cmp_trip0":      4,
-    "cmp_trip1":      4,
-    "dac_level":      DAC_CODES,
-    "dac_tau":        1,
-    "step_dt":        1,
-    "step":           None,
-    "ripple_amp":     1,
-    "ripple_freq":    1,
-    "ripple_kt":      1,
-    "ripple_ki":      1,
-}
+PARAMETER_COUNTS = model_params.COUNTS
 
 
 class BlockError(Exception):
@@ -512,14 +498,11 @@ def measure_ripple(env, load, code):
                 times = crossing_times(data["time"], data[f"{copy}{lane}"], vdd / 2, direction)
                 found.append(list(times))
             edges[(copy, direction)] = found
+    # a rising gate opens a window and a falling gate closes it
     step = 2 * RIPPLE_AMP
-    rise = edge_shift(edges[("low", +1)], edges[("high", +1)], step, RIPPLE_LAST)
-    fall = edge_shift(edges[("low", -1)], edges[("high", -1)], step, RIPPLE_LAST)
-
-    # A symbol boundary is one lane's falling gate and the next lane's rising
-    # gate, so the model's single shift is their mean.
-    return {"ripple_kt": (rise + fall) / 2, "ripple_kt_rise": rise, "ripple_kt_fall": fall,
-            "cpu_ripple": seconds}
+    return {"ripple_kt_open":  edge_shift(edges[("low", +1)], edges[("high", +1)], step, RIPPLE_LAST),
+            "ripple_kt_close": edge_shift(edges[("low", -1)], edges[("high", -1)], step, RIPPLE_LAST),
+            "cpu_ripple":      seconds}
 
 
 # ---------------------------------------------------------------- all blocks
@@ -557,9 +540,8 @@ def figures(blocks):
         "step_delay_ps":                   f"{arrival[0] * 1e12:.1f}",
         "step_final":                      f"{step[-1]:.4f}",
         "step_dc_ratio":                   f"{(far[-1] - far[0]) / (levels[-1] - levels[0]):.4f}",
-        "ripple_kt_ps_per_mv":             f"{blocks['ripple_kt'] * 1e12 / 1e3:.5f}",
-        "ripple_kt_rise_ps_per_mv":        f"{blocks['ripple_kt_rise'] * 1e12 / 1e3:.5f}",
-        "ripple_kt_fall_ps_per_mv":        f"{blocks['ripple_kt_fall'] * 1e12 / 1e3:.5f}",
+        "ripple_kt_open_ps_per_mv":        f"{blocks['ripple_kt_open'] * 1e12 / 1e3:.5f}",
+        "ripple_kt_close_ps_per_mv":       f"{blocks['ripple_kt_close'] * 1e12 / 1e3:.5f}",
         "ripple_ki_pct_per_mv":            f"{blocks['ripple_ki'] * 100 / 1e3:.5f}",
         "ripple_ki_quadrature_pct_per_mv": f"{blocks['ripple_ki_quadrature'] * 100 / 1e3:.5f}",
         "phase_load_ff":                   f"{blocks['phase_load'] * 1e15:.2f}",

@@ -25,7 +25,7 @@ module tx_model (
     localparam real CK_LOGIC_DELAY  = 20.0;     // ps after ck0, inside the first UI
     localparam int  FILL_CODE       = 16;
     localparam int  RESET_CODE      = 64;       // the logic's corrector code out of reset
-    localparam int  KEYS            = 14;
+    localparam int  KEYS            = 15;
     localparam int  MAX_STEP_POINTS = 100000;
     localparam int  MAX_STEPS       = 4096;
     localparam real SAME_TIME       = 0.5e-15;  // window edges closer than this merge
@@ -54,7 +54,8 @@ module tx_model (
     int  step_points;
     real ripple_amp;
     real ripple_freq;
-    real ripple_kt;
+    real ripple_kt_open;
+    real ripple_kt_close;
     real ripple_ki;
 
     string params_file;
@@ -76,7 +77,8 @@ module tx_model (
             9:  return "step";
             10: return "ripple_amp";
             11: return "ripple_freq";
-            12: return "ripple_kt";
+            12: return "ripple_kt_open";
+            13: return "ripple_kt_close";
             default: return "ripple_ki";
         endcase
     endfunction
@@ -187,7 +189,8 @@ module tx_model (
                 end
             10: ripple_amp = line_values[0];
             11: ripple_freq = line_values[0];
-            12: ripple_kt = line_values[0];
+            12: ripple_kt_open = line_values[0];
+            13: ripple_kt_close = line_values[0];
             default: ripple_ki = line_values[0];
         endcase
     endtask
@@ -270,11 +273,14 @@ module tx_model (
         if (ripple_freq < 0.0)
             parameter_error($sformatf("ripple_freq %g is negative", ripple_freq));
 
-        // The edge shift must stay under half a UI, because the window of a
+        // Each edge shift must stay under half a UI, because the window of a
         // slot is planned one UI ahead of its nominal opening.
-        if (ripple_amp * (ripple_kt < 0.0 ? -ripple_kt : ripple_kt) >= UI / 2)
-            parameter_error($sformatf("ripple_amp * ripple_kt = %g s, at least half a UI",
-                                      ripple_amp * ripple_kt));
+        if (ripple_amp * (ripple_kt_open < 0.0 ? -ripple_kt_open : ripple_kt_open) >= UI / 2)
+            parameter_error($sformatf("ripple_amp * ripple_kt_open = %g s, at least half a UI",
+                                      ripple_amp * ripple_kt_open));
+        if (ripple_amp * (ripple_kt_close < 0.0 ? -ripple_kt_close : ripple_kt_close) >= UI / 2)
+            parameter_error($sformatf("ripple_amp * ripple_kt_close = %g s, at least half a UI",
+                                      ripple_amp * ripple_kt_close));
     endtask
 
     // ---------------------------------------------------------------- lookups
@@ -314,8 +320,12 @@ module tx_model (
         return ripple_amp * $sin(2.0 * 3.14159265358979323846 * ripple_freq * time_s);
     endfunction
 
-    function automatic real edge_shift(input real time_s);
-        return ripple_kt * ripple(time_s);
+    function automatic real opening_shift(input real time_s);
+        return ripple_kt_open * ripple(time_s);
+    endfunction
+
+    function automatic real closing_shift(input real time_s);
+        return ripple_kt_close * ripple(time_s);
     endfunction
 
     function automatic real level_scale(input real time_s);
@@ -476,9 +486,10 @@ module tx_model (
     endtask
 
     // ---------------------------------------------------------------- windows
-    // A window of lane i opens at its slot's start plus the ripple shift and
-    // lasts D(i+3)*PERIOD - UI. While two windows overlap the tail current
-    // splits between them, and with none open the pads sit at vdd.
+    // A window of lane i opens at its slot's start and closes D(i+3)*PERIOD - UI
+    // later, and the ripple moves each edge by its own sensitivity at that
+    // edge's nominal time. While two windows overlap the tail current splits
+    // between them, and with none open the pads sit at vdd.
     localparam int MAX_EDGES = 16;
 
     real edge_time  [MAX_EDGES];
@@ -518,8 +529,10 @@ module tx_model (
     real shortest_window = WINDOW_MAX * UI;
 
     function automatic real window_width(input int lane);
-        real width;
-        width = duty_of((lane + 3) % 4) * PERIOD - UI;
+        return duty_of((lane + 3) % 4) * PERIOD - UI;
+    endfunction
+
+    task automatic check_window(input int lane, input real width);
         if (!(width > 0.0) || width > WINDOW_MAX * UI)
             $fatal(1, "tx_model: window of lane %0d is %.2f ps (%.3f UI), outside 0 to %.2f UI at %.3f ps",
                    lane, width * 1e12, width / UI, WINDOW_MAX, $realtime);
@@ -531,22 +544,25 @@ module tx_model (
         end
         if (width < shortest_window)
             shortest_window = width;
-        return width;
-    endfunction
+    endtask
 
     // window of slot k, lane k mod 4 of frame k / 4
     task automatic plan_slot(input longint slot);
         int  lane;
         int  code;
         real opening;
+        real closing;
 
         lane    = int'(slot % 4);
         code    = lane_code[lane][int'((slot / 4) % 4)];
-        opening = slot * UI + edge_shift(slot * UI);
+        opening = slot * UI + opening_shift(slot * UI);
+        closing = slot * UI + window_width(lane);
+        closing = closing + closing_shift(closing);
         if (opening < now_s())
             opening = now_s();
+        check_window(lane, closing - opening);
         add_edge(opening, lane, 1, level_of(code) * level_scale(opening));
-        add_edge(opening + window_width(lane), lane, 0, 0.0);
+        add_edge(closing, lane, 0, 0.0);
     endtask
 
     function automatic real open_level();
@@ -679,7 +695,9 @@ module tx_model (
         near_target      = initial_level;
         window_open[3]   = 1;
         window_level[3]  = initial_level;
+        check_window(3, window_width(3));
         first_closing    = window_width(3) - UI;
+        first_closing    = first_closing + closing_shift(first_closing);
         add_edge(first_closing > 0.0 ? first_closing : 0.0, 3, 0, 0.0);
         plan_slot(0);
         plan_slot(1);

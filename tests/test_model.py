@@ -86,15 +86,18 @@ def channel_reference(params, slot_codes, dcc_codes, times):
         duty = params["input_duty"][(lane + 3) % 4] + params["dcc_added_high"][codes[(lane + 3) % 4]] / PERIOD
         return duty * PERIOD - UI
 
+    def closing_time(nominal):
+        return nominal + params["ripple_kt_close"] * ripple(nominal)
+
     # window edges (time, order, lane, opens, level), the logic's reset code 64 until slot 2
     start_codes = (64, 64, 64, 64)
-    edges = [(max(0.0, width(3, start_codes) - UI), -1, 3, False, 0.0)]
+    edges = [(max(0.0, closing_time(width(3, start_codes) - UI)), -1, 3, False, 0.0)]
     slots = int(times[-1] / UI) + 2
     for k in range(slots):
         lane = k % 4
-        opening = max(0.0, k * UI + params["ripple_kt"] * ripple(k * UI))
+        opening = max(0.0, k * UI + params["ripple_kt_open"] * ripple(k * UI))
         level = levels[slot_codes.get(k, FILL_CODE)] * (1 + params["ripple_ki"] * ripple(opening))
-        closing = opening + width(lane, dcc_codes if k >= 2 else start_codes)
+        closing = closing_time(k * UI + width(lane, dcc_codes if k >= 2 else start_codes))
         edges.append((opening, 2 * k, lane, True, level))
         edges.append((closing, 2 * k + 1, lane, False, 0.0))
     edges.sort()
@@ -231,7 +234,8 @@ def test_model_eye_from_the_wave_file(bench, tmp_path):
 
 def test_channel_with_ripple_and_uneven_windows(bench, tmp_path):
     path, params = variant(tmp_path, input_duty=[0.5, 0.51, 0.49, 0.5],
-                           ripple_amp=0.0175, ripple_kt=2e-10, ripple_ki=0.5)
+                           ripple_amp=0.0175, ripple_kt_open=2e-10, ripple_kt_close=-1e-10,
+                           ripple_ki=0.5)
     dcc = (0, 10, 20, 5)
     codes, wave = run_channel(bench, tmp_path, 3, path, dcc=dcc, symbols=40)
     slots = [window_slot(m, 3) for m in range(len(codes))]
@@ -244,6 +248,42 @@ def test_channel_with_ripple_and_uneven_windows(bench, tmp_path):
     # the ripple and the overlaps move the wave by more than the tolerance
     plain, _ = channel_reference(model_params.read(CASE), in_order, (0, 0, 0, 0), wave["time"])
     assert np.max(np.abs(wave["v_far"] - plain)) > 1e-3
+
+
+def test_ripple_moves_each_window_edge_by_its_own_sensitivity(bench, tmp_path):
+    """Windows of 0.8 UI with gaps between them, so every edge is a step of the target.
+
+    The opening edges are held still and the closing edges move by up to
+    17.5 ps, which the step times must show at each edge's own time.
+    """
+    path, params = variant(tmp_path, input_duty=[0.45] * 4, ripple_amp=0.0175,
+                           ripple_kt_open=0.0, ripple_kt_close=1e-9, ripple_ki=0.0)
+    steps = tmp_path / "steps.txt"
+    codes, _ = run_channel(bench, tmp_path, 1, path, symbols=48, extra=[f"+model_steps={steps}"])
+    _, times, sizes = model_eye.read_steps(steps)
+    assert np.all(sizes != 0.0)
+
+    amp, freq = params["ripple_amp"], params["ripple_freq"]
+    width = 0.45 * PERIOD - UI
+    first = window_slot(0, 1)
+    slots = np.arange(first, first + len(codes))
+    nominal = slots * UI + width
+    openings = slots * UI
+    closings = nominal + params["ripple_kt_close"] * amp * np.sin(2 * np.pi * freq * nominal)
+
+    # steps alternate opening, closing in each slot
+    start = int(np.argmin(np.abs(times - openings[0])))
+    edges = times[start:start + 2 * len(slots)]
+    assert edges.size == 2 * len(slots)
+    assert np.max(np.abs(edges[0::2] - openings)) < 2e-15
+    assert np.max(np.abs(edges[1::2] - closings)) < 2e-15
+
+    # the ripple must move the closings by far more than the tolerance, and
+    # the same sensitivity on the openings must not fit
+    widths = edges[1::2] - edges[0::2]
+    assert np.max(widths) - np.min(widths) > 20e-12
+    swapped = openings + params["ripple_kt_close"] * amp * np.sin(2 * np.pi * freq * openings)
+    assert np.max(np.abs(edges[0::2] - swapped)) > 5e-12
 
 
 def test_comments_blank_lines_and_line_ends(bench, tmp_path):
@@ -460,7 +500,10 @@ def swap(key, first, second):
     (lambda lines: lines.__setitem__("vdd_ripple", ["1"]), "unknown key 'vdd_ripple'"),
     (replace("input_duty", 1, "0.2"), "window of lane 2"),
     (replace("input_duty", 3, "0.64"), "window of lane 0"),
-    (lambda lines: lines.update(ripple_amp=["0.0175"], ripple_kt=["4e-9"]), "ripple_amp * ripple_kt"),
+    (lambda lines: lines.update(ripple_amp=["0.0175"], ripple_kt_open=["4e-9"]),
+     "ripple_amp * ripple_kt_open"),
+    (lambda lines: lines.update(ripple_amp=["0.0175"], ripple_kt_close=["-4e-9"]),
+     "ripple_amp * ripple_kt_close"),
 ])
 def test_bad_parameter_file_stops_the_run(bench, tmp_path, edit, message):
     path = edited(tmp_path, edit)

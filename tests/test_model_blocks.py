@@ -294,7 +294,8 @@ def block_parameters():
         "step": np.linspace(0.0, 0.95, 50),
         "ripple_amp": 0.0175,
         "ripple_freq": 200e6,
-        "ripple_kt": -4e-11,
+        "ripple_kt_open": -4e-11,
+        "ripple_kt_close": -6e-11,
         "ripple_ki": 0.5,
         "far_level": np.zeros(32),
     }
@@ -320,7 +321,8 @@ def test_parameter_file_holds_every_key(tmp_path):
     assert len(values["dcc_added_high"]) == 128
     assert len(values["dac_level"]) == 32
     assert len(values["step"]) == 50
-    assert values["ripple_kt"] == [-4e-11]
+    assert values["ripple_kt_open"] == [-4e-11]
+    assert values["ripple_kt_close"] == [-6e-11]
     assert values["cmp_trip0"][1] == -0.002
 
 
@@ -384,13 +386,14 @@ def test_figures_of_a_block_run():
     given.update({"dac_level": np.linspace(-0.2, 0.2, 32), "far_level": np.linspace(-0.199, 0.199, 32),
                   "step": np.concatenate((np.zeros(100), np.full(100, 0.9))),
                   "dcc_measured": {0: 0.0, 4: 4e-12, 127: 100e-12}, "dcc_code_for_half": 70,
-                  "dcc_half_in_range": True, "ripple_kt_rise": 1e-11, "ripple_kt_fall": -9e-11,
+                  "dcc_half_in_range": True, "ripple_kt_open": 1e-11, "ripple_kt_close": -9e-11,
                   "ripple_ki_quadrature": 0.1, "phase_load": 55e-15, "cpu_load": 4.0,
                   "cpu_dac": 7.0, "cpu_step": 30.0, "cpu_dcc": 70.0, "cpu_ripple": 35.0})
     shown = blocks.figures(given)
     assert shown["dac_full_scale_mv"] == "400.000"
     assert shown["step_delay_ps"] == "99.5"
     assert shown["step_dc_ratio"] == "0.9950"
-    assert shown["ripple_kt_ps_per_mv"] == "-0.04000"
+    assert shown["ripple_kt_open_ps_per_mv"] == "0.01000"
+    assert shown["ripple_kt_close_ps_per_mv"] == "-0.09000"
     assert shown["ripple_ki_pct_per_mv"] == "0.05000"
     assert shown["dcc_step_max_ps"] == "1.000"

@@ -68,7 +68,8 @@ def test_comments_and_blank_lines_are_skipped(tmp_path):
     ("sense_tau", 0.0, "'sense_tau' is 0.0, not positive"),
     ("input_duty", [0.5, 1.0, 0.5, 0.5], "input_duty of phase 1"),
     ("ripple_amp", -0.01, "'ripple_amp' is -0.01, negative"),
-    ("ripple_kt", 4e-9, "half a UI"),
+    ("ripple_kt_open", 4e-9, "ripple_amp \\* ripple_kt_open reaches half a UI"),
+    ("ripple_kt_close", -4e-9, "ripple_amp \\* ripple_kt_close reaches half a UI"),
 ])
 def test_write_rejects_bad_values(tmp_path, key, value, message):
     params = base()
@@ -123,17 +124,17 @@ def edited(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("vdd            0.7", "vdd            nan", "line 4: key 'vdd', value 0: 'nan' is not a finite number"),
-    ("vdd            0.7", "vdd            inf", "'inf' is not a finite number"),
-    ("vdd            0.7", "vdd            1e400", "'1e400' is not finite"),
-    ("vdd            0.7", "vdd            0.7V", "'0.7V' is not a finite number"),
-    ("vdd            0.7", "vdd            1_0", "'1_0' is not a finite number"),
-    ("vdd            0.7", "vdd            0x10", "'0x10' is not a finite number"),
-    ("vdd            0.7", "vdd", "key 'vdd' has 0 values, 1 expected"),
-    ("input_duty     0.5 0.5 0.5 0.5", "input_duty     0.5 0.5 0.5", "'input_duty' has 3 values, 4 expected"),
-    ("sense_tau      1e-09\n", "", "missing key.*sense_tau"),
-    ("vdd            0.7", "vdd            0.7\nvdd 0.7", "line 5: key 'vdd' is given twice"),
-    ("vdd            0.7", "vdd            0.7\nvdd_ripple 1", "line 5: unknown key 'vdd_ripple'"),
+    ("vdd             0.7", "vdd             nan", "line 4: key 'vdd', value 0: 'nan' is not a finite number"),
+    ("vdd             0.7", "vdd             inf", "'inf' is not a finite number"),
+    ("vdd             0.7", "vdd             1e400", "'1e400' is not finite"),
+    ("vdd             0.7", "vdd             0.7V", "'0.7V' is not a finite number"),
+    ("vdd             0.7", "vdd             1_0", "'1_0' is not a finite number"),
+    ("vdd             0.7", "vdd             0x10", "'0x10' is not a finite number"),
+    ("vdd             0.7", "vdd", "key 'vdd' has 0 values, 1 expected"),
+    ("input_duty      0.5 0.5 0.5 0.5", "input_duty      0.5 0.5 0.5", "'input_duty' has 3 values, 4 expected"),
+    ("sense_tau       1e-09\n", "", "missing key.*sense_tau"),
+    ("vdd             0.7", "vdd             0.7\nvdd 0.7", "line 5: key 'vdd' is given twice"),
+    ("vdd             0.7", "vdd             0.7\nvdd_ripple 1", "line 5: unknown key 'vdd_ripple'"),
 ])
 def test_read_rejects_bad_files_naming_file_and_key(tmp_path, old, new, message):
     path = edited(tmp_path, old, new)

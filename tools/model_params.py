@@ -16,20 +16,21 @@ UI = 125e-12
 
 # key, value count (None for the step response of any length)
 COUNTS = {
-    "vdd":            1,
-    "input_duty":     4,
-    "dcc_added_high": 128,
-    "sense_tau":      1,
-    "cmp_trip0":      4,
-    "cmp_trip1":      4,
-    "dac_level":      32,
-    "dac_tau":        1,
-    "step_dt":        1,
-    "step":           None,
-    "ripple_amp":     1,
-    "ripple_freq":    1,
-    "ripple_kt":      1,
-    "ripple_ki":      1,
+    "vdd":             1,
+    "input_duty":      4,
+    "dcc_added_high":  128,
+    "sense_tau":       1,
+    "cmp_trip0":       4,
+    "cmp_trip1":       4,
+    "dac_level":       32,
+    "dac_tau":         1,
+    "step_dt":         1,
+    "step":            None,
+    "ripple_amp":      1,
+    "ripple_freq":     1,
+    "ripple_kt_open":  1,
+    "ripple_kt_close": 1,
+    "ripple_ki":       1,
 }
 MAX_STEP_POINTS = 1000000
 
@@ -89,8 +90,9 @@ def validate(params):
     for key in ("ripple_amp", "ripple_freq"):
         if lists[key][0] < 0:
             raise ParamsError(f"key {key!r} is {lists[key][0]}, negative")
-    if lists["ripple_amp"][0] * abs(lists["ripple_kt"][0]) >= UI / 2:
-        raise ParamsError("ripple_amp * ripple_kt reaches half a UI")
+    for key in ("ripple_kt_open", "ripple_kt_close"):
+        if lists["ripple_amp"][0] * abs(lists[key][0]) >= UI / 2:
+            raise ParamsError(f"ripple_amp * {key} reaches half a UI")
 
     # corrector table
     table = lists["dcc_added_high"]
@@ -102,6 +104,11 @@ def validate(params):
                               f"{table[code - 1]} s and code {code} gives {table[code]} s")
 
     return {key: numbers[0] if COUNTS[key] == 1 else numbers for key, numbers in lists.items()}
+
+
+def without_ripple(params):
+    """A copy of params on a steady supply, the ripple's amplitude 0."""
+    return {**params, "ripple_amp": 0.0}
 
 
 # ---------------------------------------------------------------- file

@@ -216,7 +216,12 @@ def phase_scan(time, volts, frame, steps=SCAN_STEPS):
 
 
 def model_scan(folder):
-    """phase_scan of the model bench's chosen taps at one corner, checked against its figures."""
+    """phase_scan of the model bench's chosen taps at one corner, checked against its figures.
+
+    The heights come from the tap run on a steady supply and the estimates
+    at 1e-12 from the kept taps' run with the ripple, each about its own
+    chosen phase, as the bench reads them.
+    """
     folder = Path(folder)
     log = folder / "command.log"
     index, taps, figures = chosen_taps(log)
@@ -224,13 +229,15 @@ def model_scan(folder):
     height, estimate = need(figures, ["model_eye_height_mv", "eye_height_1e12_mv"], log)
     try:
         params = model_params.read(folder / "model_params.txt")
-        wave = measure.read_wrdata(folder / f"taps{index}" / "wave.txt", ["v_far"])
+        steady = measure.read_wrdata(folder / f"taps{index}" / "wave.txt", ["v_far"])
+        rippled = measure.read_wrdata(folder / "rippled" / "wave.txt", ["v_far"])
     except (model_params.ParamsError, measure.MeasureError, OSError) as error:
         raise PlotError(str(error)) from error
     frame = model.eye_frame(params, psel)
-    eye, offsets, heights, estimates = phase_scan(wave["time"], wave["v_far"], frame)
+    _, offsets, heights, _ = phase_scan(steady["time"], steady["v_far"], frame)
+    _, _, _, estimates = phase_scan(rippled["time"], rippled["v_far"], frame)
 
-    # the scan's own eye must be the bench's
+    # the scan's own eyes must be the bench's
     centre = int(np.argmin(np.abs(offsets)))
     for label, printed, value in (("eye height", height, heights[centre]),
                                   ("eye at 1e-12", estimate, estimates[centre])):
@@ -408,8 +415,11 @@ def plot_eyes(sources, out):
 def plot_bathtub(sources, out):
     found = {corner: source(sources, "model", corner) for corner in CORNERS}
     scans = {corner: model_scan(item.folder) for corner, item in found.items()}
-    text = (f"model bench, {' '.join(CORNERS)}, model, run at {commits_text(found)}. Dashed: "
-            f"{model_eye.NOISE_RMS * 1e3:g} mV rms noise, {model_eye.JITTER_RMS * 1e12:g} ps rms jitter")
+    blocks = model.model_blocks
+    text = (f"model bench, {' '.join(CORNERS)}, model, run at {commits_text(found)}. Solid: steady "
+            f"supply. Dashed: {2 * blocks.RIPPLE_AMP * 1e3:g} mVpp of {blocks.RIPPLE_FREQ / 1e6:g} MHz "
+            f"ripple, {model_eye.NOISE_RMS * 1e3:g} mV rms noise, "
+            f"{model_eye.JITTER_RMS * 1e12:g} ps rms jitter")
     return [bathtub_png(scans, text, Path(out) / "bathtub.png")]
 
 

@@ -38,8 +38,8 @@ Frame n starts where ck0 rises, at n·T with T = 500 ps, and phase k rises at n�
 | First retime | At n·T + psel·UI the four lane codes are decoded from d. A lane whose unary slices are not a thermometer code stops the run |
 | Retimers | Lane i of frame n leaves in frame n + 1 − a(i), a(i) = floor((i + 2 − psel − 0.5)/4) |
 | Corrector | D_k = input_duty_k + dcc_added_high(code_k)/T |
-| Window | Slot m (lane i = m mod 4) opens at m·UI + e(m·UI) and lasts W_i = D_(i+3 mod 4)·T − UI, with the codes present one UI before it opens |
-| Ripple | v_r(t) = ripple_amp·sin(2π·ripple_freq·t), e(t) = ripple_kt·v_r(t) |
+| Window | Slot m (lane i = m mod 4) opens at t_o = m·UI + e_o(m·UI) and closes at t_c = m·UI + W_i + e_c(m·UI + W_i), with W_i = D_(i+3 mod 4)·T − UI and the codes present one UI before it opens |
+| Ripple | v_r(t) = ripple_amp·sin(2π·ripple_freq·t), e_o(t) = ripple_kt_open·v_r(t), e_c(t) = ripple_kt_close·v_r(t) |
 | DAC | A window's level is dac_level(c)·(1 + ripple_ki·v_r) at its opening. The target is the mean level of the open windows, and 0 V when none is open |
 | Near end | One pole of dac_tau towards the target |
 | Far end | v_far(t) = L0·s_end + Σ ΔL_e·s(t − t_e), over every change ΔL_e of the target at t_e |
@@ -48,7 +48,7 @@ Frame n starts where ck0 rises, at n·T with T = 500 ps, and phase k rises at n�
 
 The step response s is linear between its samples, 0 before the step and held at its last sample s_end after its end. It is taken to include the DAC's edge, so dac_tau shapes v_near alone. L0 is the level of code 16, with which the model starts.
 
-While two windows overlap, the tail current splits between them, so the target is their mean. With no window open the pads sit at vdd, so the target is 0 V. The ripple shift moves a window's two edges together, and its width stays W_i.
+While two windows overlap, the tail current splits between them, so the target is their mean. With no window open the pads sit at vdd, so the target is 0 V. The ripple moves the opening and the closing edge of a window by their own sensitivities, each taken at the edge's nominal time, so the window's width is t_c − t_o and follows the ripple unless the two sensitivities are equal and the ripple is slow against a UI.
 
 At time zero every lane holds code 16, lane 3 of the previous frame is still open, and the correctors are at code 64, the logic's reset code, with their sense settled. The codes that the bench drives at time zero apply from slot 2 on, so the order of the processes at time zero cannot change a result.
 
@@ -70,10 +70,11 @@ The file holds one key a line followed by its values, separated by white space, 
 | step | 2 to 100000 | Far-end response to a 1 V step of the DAC level, from the switching instant |
 | ripple_amp | 1 | Supply ripple amplitude (V), 0 for none |
 | ripple_freq | 1 | Ripple frequency (Hz) |
-| ripple_kt | 1 | Window-edge shift per volt of ripple (s/V) |
+| ripple_kt_open | 1 | Shift of a window's opening edge per volt of ripple (s/V) |
+| ripple_kt_close | 1 | Shift of a window's closing edge per volt of ripple (s/V) |
 | ripple_ki | 1 | Relative DAC current change per volt of ripple (1/V) |
 
-vdd, sense_tau, dac_tau and step_dt must be positive, each input_duty lies between 0 and 1, ripple_amp and ripple_freq are not negative, and ripple_amp·|ripple_kt| stays under half a UI.
+vdd, sense_tau, dac_tau and step_dt must be positive, each input_duty lies between 0 and 1, ripple_amp and ripple_freq are not negative, and ripple_amp·|ripple_kt_open| and ripple_amp·|ripple_kt_close| each stay under half a UI.
 
 ## 4. Checks
 
@@ -84,7 +85,7 @@ Each check below stops the run with $fatal and a message that names the file, li
 | Parameter file missing, or no +model_params | Time zero |
 | Key missing, unknown or given twice, wrong value count, value not a finite number | Time zero |
 | Corrector table not starting at 0 or decreasing, a parameter out of range | Time zero |
-| Window of 0 UI or less, or over 1.5 UI | Every window |
+| Window of 0 UI or less, or over 1.5 UI, from its opening to its closing edge | Every window |
 | Unary slices not a thermometer code | Every first-retime sample with no unknown bit in d |
 | Unknown input | Any change while checks_on is 1 and at every UI, and checks_on unknown after time zero |
 | DAC code outside 0..31, corrector code outside 0..127 | Every table look-up |
@@ -108,7 +109,7 @@ tools/model_eye.py reads the eye from the wave file with the lane's eye measurem
 
 ## 6. Tests
 
-`make model-test` runs the model's self-test (tb/tx_model_tb.sv in Icarus, driven from tests/test_model.py) with the synthetic parameter file in tests/cases, and the tests of the parameter file and the model eye. The self-test drives random codes through the thermometer code and the logic's lane alignment at psel 0 to 3 and compares both ends with a Python sum over the same steps, whose window slots come from the clock edges alone. It also checks the comparator's latch and hold, the two-pole settling time, that each check above stops the run, and that windows of 0.416 UI are counted while the run goes on.
+`make model-test` runs the model's self-test (tb/tx_model_tb.sv in Icarus, driven from tests/test_model.py) with the synthetic parameter file in tests/cases, and the tests of the parameter file and the model eye. The self-test drives random codes through the thermometer code and the logic's lane alignment at psel 0 to 3 and compares both ends with a Python sum over the same steps, whose window slots come from the clock edges alone. A run with ripple_kt_open 0 and ripple_kt_close 1 ns/V under 35 mVpp of ripple reads every opening and closing time from the steps file and checks each against its own edge equation to 2 fs, and fails when the two sensitivities are exchanged, which moves the edges by more than 5 ps. It also checks the comparator's latch and hold, the two-pole settling time, that each check above stops the run, and that windows of 0.416 UI are counted while the run goes on.
 
 tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0 and after the logic's own bring-up, bring-up on synthetic parameters that end done and flagged, and a forced code 0 whose windows under half a UI are a bench error.
 
@@ -118,11 +119,13 @@ In Icarus a wave line costs about 0.2 ms with a 3 ns step response and about 1 m
 
 bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on every leaf cell. At its corner it runs the steps below in order, and it exits non-zero when any of them cannot run.
 
-1. The block runs of bench/model_blocks.py: clock load, DAC levels and pole, far-end step, corrector table and window-edge ripple. The DAC run (bench/model_dac.sp) holds the six DAC cells with their bias, pads, channel and far-end load, and drives lane 0's switch gates through each slice's window and gate pulse_and pairs on the die supply, from kit inverters on the bench supply that hold ck0 and ck3 high and the data bits of the code (bench/dac_gates.spice, shared with the dac bench). dac_level and the far-end levels are one operating point a code, and ripple_ki comes from a 20 ns transient at code 31 with the ripple on the die supply, which the pulse generators pass on to the high gates.
+1. The block runs of bench/model_blocks.py: clock load, DAC levels and pole, far-end step, corrector table and window-edge ripple. The ripple run compares the switch gates of two copies on die supplies 35 mVpp apart, and the rising gates give ripple_kt_open and the falling gates ripple_kt_close. The DAC run (bench/model_dac.sp) holds the six DAC cells with their bias, pads, channel and far-end load, and drives lane 0's switch gates through each slice's window and gate pulse_and pairs on the die supply, from kit inverters on the bench supply that hold ck0 and ck3 high and the data bits of the code (bench/dac_gates.spice, shared with the dac bench). dac_level and the far-end levels are one operating point a code, and ripple_ki comes from a 20 ns transient at code 31 with the ripple on the die supply, which the pulse generators pass on to the high gates.
 2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator.trip_points and comparator.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells. The bisection starts at ±50/32 mV and takes six steps, the last six differences that the comparator bench's eleven steps from ±50 mV try, so it finds the same trip in half the runs, and a trip outside ±1.56 mV fails it.
-3. The parameter file model_params.txt in the run folder.
+3. The parameter file model_params.txt in the run folder, and model_params_steady.txt, the same file with ripple_amp 0.
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
-5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model with the PRBS7 source, the level map that level_trim.py chose on the model's DAC levels, the corner's psel from bench/logic_timing.csv and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.reference_frames (the PRBS7, Gray and FFE reference, whose last symbol sees the symbols after the window), and reads the eye of 131 symbols after 64 symbols of channel history. The model writes its steps file and its far end every 25 ps, the bench sums the far end every 1 ps from the steps, and the run fails when the sum differs from the model's far end by more than 1 nV.
+5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model on a steady supply (model_params_steady.txt) with the PRBS7 source, the level map that level_trim.py chose on the model's DAC levels, the corner's psel from bench/logic_timing.csv and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept, and it runs once more with the ripple (model_params.txt, folder rippled) for the estimate at 1e-12. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.reference_frames (the PRBS7, Gray and FFE reference, whose last symbol sees the symbols after the window), and reads the eye of 131 symbols after 64 symbols of channel history. The model writes its steps file and its far end every 25 ps, the bench sums the far end every 1 ps from the steps, and the run fails when the sum differs from the model's far end by more than 1 nV.
+
+The taps are chosen on the steady supply because the lane bench runs the lane on a steady source behind the supply network, so the eye that chose the taps is the one the lane is compared with. The estimate at 1e-12 is the figure held against the specification (row eye_1e12), and it keeps the ripple of the specification's supply. It costs one eye run more than before, six in all.
 
 A run of the model in which it counted a window under half a UI is an error of the bench, whose message gives the count and the shortest window, because the lane's figures are taken on windows of at least half a UI.
 
@@ -140,10 +143,11 @@ bringup_word_clocks is the bring-up time when bring-up ends in done with no flag
 | dcc_chop0_code0 .. 3, dcc_chop1_code0 .. 3 | Codes found in each chop state |
 | ffe_pre, ffe_main, ffe_post | Taps kept, in units of 1/128 |
 | ffe_sets_compared | Tap sets run on the model |
-| model_eye_height_mv, model_eye_width_ui | The model's smallest far-end eye at the taps and codes found |
-| eye_height_1e12_mv | Its estimate at 1e-12, with the noise_rms_mv and jitter_rms_ps that it assumes |
+| model_eye_height_mv, model_eye_width_ui | The model's smallest far-end eye on a steady supply at the taps and codes found, compared with the lane |
+| model_eye_height_ripple_mv, model_eye_width_ripple_ui | The same eye with the supply ripple |
+| eye_height_1e12_mv | The estimate at 1e-12 of the eye with the ripple, with the noise_rms_mv and jitter_rms_ps that it assumes |
 | trip_chop0_mv, trip_chop1_mv, sense_tau_ns | The comparator's figures in the parameter file |
-| dac_full_scale_mv .. phase_load_ff | The block figures of bench/model_blocks.py |
+| dac_full_scale_mv .. phase_load_ff | The block figures of bench/model_blocks.py, among them ripple_kt_open_ps_per_mv and ripple_kt_close_ps_per_mv |
 | cpu_seconds_load .. cpu_seconds_icarus, cpu_seconds | CPU seconds of each step and of the bench |
 
 ### Results
@@ -170,7 +174,13 @@ The lane bench imports the two functions below.
 
 | Function | Returns |
 |---|---|
-| run_corner(env, psel=3, levels=(1, 11, 21, 31)) | A Training: params (the parameter file's path), taps, dcc_codes, psel and levels, with the bring-up status, the eye, the tap sets compared and the block figures |
+| run_corner(env, psel=3, levels=(1, 11, 21, 31)) | A Training: params (the parameter file's path), taps, dcc_codes, psel and levels, with the bring-up status, the eye on a steady supply (eye) and with the ripple (rippled_eye), the tap sets compared and the block figures |
 | logic_stream(folder, params, taps, psel, cycles, levels=(1, 11, 21, 31), dcc_codes=None, wave=None, image=None, steps=None) | A Stream: frames, d[23:0] of each 2 GHz cycle, and first_cycle, the cycle of frames[0] counted from the first PRBS7 bit, with the codes on dcc0 .. dcc3 |
 
 logic_stream resets the logic on the model, writes psel, the corrector codes with dcc_force (when dcc_codes is given), the level map and the taps, and records d from logic edge 160. dcc_force is written before the table is built, so the bring-up from reset then ends done without a search. With dcc_codes None the logic's own bring-up on the model sets the codes, the record starts at edge 1600, and bring-up must have ended in done by then. frames[k] is stimulus.logic_d(prbs7 bits, psel, levels, taps)[first_cycle + k], so cycle c carries PRBS7 symbols 4c to 4c + 3 on the lanes that the alignment does not delay.
+
+### Comparison with the lane
+
+The lane bench runs the transistor lane with the taps, corrector codes, psel and level map of run_corner and reads its smallest far-end eye height as the model bench does. model_error_pct is the difference from model_eye_height_mv, in percent of the lane's height, and row model_agreement holds it to at most 20 %. Both run on a steady supply, so the comparison covers the retimers, the windows and their widths, the DAC levels, the channel and the tap choice, and not the ripple terms ripple_kt_open, ripple_kt_close and ripple_ki.
+
+The comparison cannot show an error that the two share. The model's step response and DAC levels come from the same cells, pads and channel as the lane deck, and the dip at each window handover is not in the model, because its tail current never starves while the switch gates of a handover cross.
