@@ -125,7 +125,7 @@ bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on ever
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
 5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model on a steady supply (model_params_steady.txt) with the PRBS7 source, the level map that level_trim.py chose on the model's DAC levels, the corner's psel from bench/logic_timing.csv and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept, and it runs once more with the ripple (model_params.txt, folder rippled) for the estimate at 1e-12. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.reference_frames (the PRBS7, Gray and FFE reference, whose last symbol sees the symbols after the window), and reads the eye of 131 symbols after 64 symbols of channel history. The model writes its steps file and its far end every 25 ps, the bench sums the far end every 1 ps from the steps, and the run fails when the sum differs from the model's far end by more than 1 nV.
 
-The taps are chosen on the steady supply because the lane bench runs the lane on a steady source behind the supply network, so the eye that chose the taps is the one the lane is compared with. The estimate at 1e-12 is the figure held against the specification (row eye_1e12), and it keeps the ripple of the specification's supply. It costs one eye run more than before, six in all.
+The taps are chosen on the steady supply because the lane bench runs the lane on a steady source behind the supply network, so the eye that chose the taps is the one the lane is compared with. The estimate at 1e-12 is the figure held against the specification (row eye_1e12), and it keeps the ripple of the specification's supply. A corner takes six eye runs in all.
 
 A run of the model in which it counted a window under half a UI is an error of the bench, whose message gives the count and the shortest window, because the lane's figures are taken on windows of at least half a UI.
 
