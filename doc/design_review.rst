@@ -249,8 +249,8 @@ no part in them.
 The third round read the released lane (commit 82c8c11) against the
 specification's rule on junction areas and against the margin of its
 tightest row, and the benches behind the rows against the rule on drivers
-and loads. The findings below are fixed. The others of that round (DR-17,
-DR-20, DR-22 to DR-24, DR-26 and DR-28) are still open.
+and loads. The findings below are fixed, DR-22 in part. The others of that
+round (DR-17, DR-20, DR-23, DR-24, DR-26 and DR-28) are still open.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +328,22 @@ DR-20, DR-22 to DR-24, DR-26 and DR-28) are still open.
        drivers the dcc bench's trip points moved by up to 0.36 mV at ff and
        ui_spread_dcc read 4.887, 5.834 and 3.870 ps at tt, ss and ff, as
        with the B-sources (work tree on commit 8c5e607).
+   * - DR-22
+     - The model's far end is a step of the lane deck's own cells, pads,
+       channel and far-end load, so an error in any of them moves both
+       sides of the comparison, and the model's compared eye carried 35 mVpp
+       of ripple while the lane runs on a steady source.
+     - high
+     - The taps are chosen and the compared eye is read on a steady supply,
+       and the kept taps run once more with the ripple for the estimate at
+       1e-12. The opening and closing window edges take their own ripple
+       sensitivities. Not fixed yet: the far end is still the DAC's step
+       through the lane's own pads and channel, not a near-end step
+       convolved with the channel's own response.
+     - tests/test_model.py: each window edge moves by its own sensitivity,
+       and the test fails with the two swapped (run once on a scratch copy).
+       Lane bench at tt, model_error_pct 0.17 % (work tree on commit
+       1f1da0e), and at every corner in .ci/run.
    * - DR-25
      - With dcc_force set, a restart ran the searches while the correctors
        took the forced codes, so every search saturated and bring-up ended

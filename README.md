@@ -25,7 +25,7 @@ The figure shows the lane from the logic to the far-end load. The logic is Syste
         package -> 0.5 m twinax -> package -> 150 fF per pin -> 100 ohm
 ```
 
-The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoupling. A real-number model of the lane (tx_model) takes its parameters from block runs on transistors at each corner, and the logic trains the lane on it: the duty loops find the corrector codes, and the FFE taps are chosen on the model's eye. The transistor lane then runs on what the logic found.
+The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoupling. A real-number model of the lane (tx_model) takes its parameters from block runs on transistors at each corner, and the logic trains the lane on it: the duty loops find the corrector codes, and the FFE taps are chosen on the model's eye on a steady supply, the condition under which the lane bench runs the lane. The estimate at 1e-12 is read with the supply ripple. The transistor lane then runs on what the logic found.
 
 ## 2. Results
 

@@ -122,16 +122,16 @@ The real-number model (tx_model, SystemVerilog in model) stands for the transist
 |---|---|---|
 | Retimers | Lane i of frame n leaves in frame n + 1 − a(i), a(i) = floor((i + 2 − psel − 0.5)/4) | psel |
 | Corrector | D_k = D_in,k + Δ(code_k)/T | Added high time against code, corrector block run |
-| Windows | W_i = D_(i+3)·T − UI, opening at i·UI + e(t) | The same |
+| Windows | W_i = D_(i+3)·T − UI, opening at i·UI + e_o(t) and closing W_i later plus e_c(t), each edge shifted at its own nominal time | The same |
 | Sense | Each average follows its phase through two poles of τ, so the difference approaches (2·D_k − 1)·vdd | τ from the comparator bench's sense run |
 | Comparator | On each rising cmp_clk, cmp_k = [sense_k > trip_chop,k] XOR chop, held until the next | Both chopped trip points, comparator bench |
 | DAC | Level v(c) per code at the near-end pad, one pole of τ_dac | DC levels and edge, DAC block runs |
 | Channel | v_far(t) = Σ_n (v(c_n) − v(c_(n−1)))·s(t − t_n) | Far-end step response of pads and channel |
-| Supply ripple | v_r(t) = 17.5 mV·sin(2π·200 MHz·t), e(t) = k_t·v_r(t), v scaled by 1 + k_i·v_r(t) | Ripple block run |
+| Supply ripple | v_r(t) = 17.5 mV·sin(2π·200 MHz·t), e_o = k_t,open·v_r and e_c = k_t,close·v_r, v scaled by 1 + k_i·v_r(t) | Ripple block run, rising gates for k_t,open and falling gates for k_t,close |
 
 The model stops at an assertion on a code outside 0 to 31 or 0 to 127, a window of 0 UI or less or over 1.5 UI, a parameter that is missing or not finite, a corrector table that is not monotonic, and an unknown input once the logic is out of reset. It counts every window under half a UI, which corrector code 0 gives at the corners, and prints the count and the shortest window at the end of each run (model_narrow_windows, model_shortest_window_ui). The logic bench fails a model case with any such window, and the model bench stops with an error.
 
-The model's eye is read as the lane's, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. This is an estimate from the model, not a measured error rate.
+The model's eye is read as the lane's, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. This is an estimate from the model, not a measured error rate. The taps are chosen, and the model's eye height that the lane is compared with is read, on a steady supply, as the lane bench runs the lane. The kept taps run once more under 35 mVpp of 200 MHz ripple for the estimate at 1e-12. The model's step and levels come from the same cells, pads and channel as the lane deck, so the comparison cannot see an error that they share, and the handover dip is not in the model (doc/model.md).
 
 ## 8. DAC levels and the level-map trim
 

@@ -438,3 +438,6 @@ The data loss of entries 62 and 63 came from the stimulus and not from a capture
 
 ## Lane operating point on forced first frames
 A lane run whose first frames differed from those of the PRBS7 seed failed its operating point at ss, with dynamic and true gmin stepping, source stepping and then the transient operating point failing at the package node of the supply network. With every frame forced to all 0, all 1 or alternating (0x555555 on even frames, 0xAAAAAA on odd ones), the operating point converged by source stepping at tt, ss and ff, and each transient found its own operating point by source stepping and reached 0.2 ns at a 2.5 ps largest step (start_zeros, start_ones and start_alternating benches, work tree on commit 1f1da0e, schematic, 113 to 142 CPU s a run with training). The first retimes and the second retimes of lanes 1 and 2 followed the frame's bits, while lane 3's second retimes, clocked by ck90, which is low at t = 0, sat with both outputs low in every pattern behind a closed window. The failing run named gmin stepping, which the present decks never try (gminsteps=0). None of the nine runs failed, so the operating point was left unchanged. The normal lane run at ss gave the same figures before and after the option was added (0 errors in 338 bits, 40.319 mV, 0.6264 UI).
+
+## Model eye compared with the lane under ripple
+The model bench chose the taps and read model_eye_height_mv with 35 mVpp of ripple on the model, while the lane bench runs the lane on a steady source, so model_error_pct compared eyes under two supply conditions. The taps are now chosen on a copy of the parameter file with ripple_amp 0, and the kept taps run once more with the ripple for eye_height_1e12_mv. The model also moves the opening and the closing edge of each window by its own ripple sensitivity (ripple_kt_open and ripple_kt_close, from the rising and falling gates of the ripple block run, −0.050 and −0.112 ps/mV at ss), where it took their mean before. At tt, ss and ff the taps and codes held, model_eye_height_mv read 39.01, 40.61 and 35.38 mV and eye_height_1e12_mv 24.18, 25.83 and 19.48 mV (24.21, 25.54 and 19.61 before), and the lane at tt read model_error_pct 0.17 % against 0.43 % (model and lane benches, work tree on commit 1f1da0e, schematic).
