@@ -416,7 +416,7 @@ def plot_bathtub(sources, out):
     found = {corner: source(sources, "model", corner) for corner in CORNERS}
     scans = {corner: model_scan(item.folder) for corner, item in found.items()}
     blocks = model.model_blocks
-    text = (f"model bench, {' '.join(CORNERS)}, model, run at {commits_text(found)}. Solid: steady "
+    text = (f"model bench, {' '.join(CORNERS)}, model, run at {commits_text(found)}.\nSolid: steady "
             f"supply. Dashed: {2 * blocks.RIPPLE_AMP * 1e3:g} mVpp of {blocks.RIPPLE_FREQ / 1e6:g} MHz "
             f"ripple, {model_eye.NOISE_RMS * 1e3:g} mV rms noise, "
             f"{model_eye.JITTER_RMS * 1e12:g} ps rms jitter")

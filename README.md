@@ -31,19 +31,19 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout, or from the real-number model where the bench is model. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model's 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
 
-The figures come from the run of `.ci/run` on a fresh clone of commit 71e4c85 with an empty HOME, with junction areas on every device. Its sign-off ended SIGNOFF OPEN: the one failed row, handover_dip, is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6, predates the junction areas. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic. doc/datasheet.md gives every block, the trim, the duty correction, the jitter, the crossed corners, the doubled wire loads, the logic's flow, the energy split and the release check, and doc/results.md every row of the configuration.
+The figures come from the run of `.ci/run` on a fresh clone of commit 32e0467 with an empty HOME, with junction areas on every device. Its sign-off ended SIGNOFF OPEN: the one failed row, handover_dip, is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6, predates the junction areas. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic. doc/datasheet.md gives every block, the trim, the duty correction, the jitter, the crossed corners, the doubled wire loads, the logic's flow, the energy split and the release check, and doc/results.md every row of the configuration.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.94 | 40.25 | 35.37 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.561 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 2.192 | 3.286 | 1.794 | at most 8 |
+| Smallest far-end eye height (mV) | lane | 38.94 | 40.32 | 35.34 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.562 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.204 | 3.255 | 1.752 | at most 8 |
 | Energy, retimer to pad (pJ/b) | lane | 0.524 | 0.487 | 0.595 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 0.43 | 0.60 | 0.21 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0010 | -0.0039 | 0.0006 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.009 | 2.860 | 7.135 | reported |
-| psel and t_rtl (ps) of the lane run | lane | 0, 234.60 | 1, 348.35 | 3, 161.17 | from the flow |
+| Model against transistors on the eye height (%) | lane | 0.17 | 0.73 | 0.11 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0008 | -0.0045 | 0.0003 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.012 | 2.860 | 7.127 | reported |
+| psel and t_rtl (ps) of the lane run | lane | 0, 221.46 | 1, 329.44 | 3, 155.01 | from the flow |
 | Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 | |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9822 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9657 | 0.9665 | 0.9574 | reported (stretch) |
@@ -54,8 +54,8 @@ The figures come from the run of `.ci/run` on a fresh clone of commit 71e4c85 wi
 | Corrector codes found by the logic on the model | model | 75 | 99 | 57 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
 | FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -2, 100, -26 | -2, 105, -21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.10 | 40.50 | 35.30 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.21 | 25.54 | 19.61 | at least 10 (stretch) |
+| Model's smallest far-end eye height (mV) | model | 39.01 | 40.61 | 35.38 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.18 | 25.83 | 19.48 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
 | Worst setup / hold slack into the second retime (ps) | retimer | 91.8 / 11.9 | 81.1 / 15.9 | 98.3 / 9.9 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
@@ -70,11 +70,11 @@ The figures come from the run of `.ci/run` on a fresh clone of commit 71e4c85 wi
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. In the CI run above a lane run cost 11.3 to 11.9 CPU minutes a corner with its model steps, the flow bench 16.5, the jitter bench 5.8 to 6.5, the dcc bench 4.5 to 5.4, the handover bench 2.1 to 2.5, the retimer bench 2.2 to 2.4, the model bench 1.2 to 1.5 and the dac bench 0.4 to 0.5, 105.0 CPU minutes for all benches. `.ci/run` on that fresh clone with an empty HOME printed 110.8 CPU minutes in 31 minutes of wall time, within the plan's budget of 150 CPU minutes. On a loaded machine the same benches cost up to a third more (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`.
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. In the CI run above a lane run cost 11.3 to 12.4 CPU minutes a corner with its model steps, the flow bench 16.5, the jitter bench 5.4 to 6.2, the dcc bench 4.1 to 4.8, the handover bench 2.0 to 2.4, the retimer bench 2.3 to 2.5, the model bench 1.4 to 1.5 and the dac bench 0.4 to 0.5. `.ci/run` on that fresh clone with an empty HOME printed 143.4 CPU minutes in 26 minutes of wall time, within the plan's budget of 150 CPU minutes, but 32.9 of them were two extra flow runs for a project row that was judged at every corner. That row is now judged at tt only, which leaves about 110 CPU minutes, as the run of commit 71e4c85 printed (110.8). On a loaded machine the same benches cost up to a third more (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`.
 
 ## 4. Use
 
-On a fresh machine of this kind, two commands do all the set-up and run the work. `make lane` was run on a fresh clone of commit e11a6e6 with an empty HOME and ended with the lane's figures at tt (0 errors in 338 bits, 38.93 mV, 1425 CPU s). `make test`, through `.ci/run` on a fresh clone of commit 71e4c85 with an empty HOME, ended with SIGNOFF OPEN and exit 0.
+On a fresh machine of this kind, two commands do all the set-up and run the work. `make lane` was run on a fresh clone of commit e11a6e6 with an empty HOME and ended with the lane's figures at tt (0 errors in 338 bits, 38.93 mV, 1425 CPU s). `make test`, through `.ci/run` on a fresh clone of commit 32e0467 with an empty HOME, ended with SIGNOFF OPEN and exit 0.
 
 | Command | What it does |
 |---|---|

@@ -145,7 +145,7 @@ The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell insta
 | Smallest span the trim chose | 27 | 27 | 27 | |
 | CPU seconds | 24 | 28 | 25 | |
 
-The figures are from the dac bench on the schematic, with junction areas on every device, in the run of `.ci/run` on a fresh clone of commit 71e4c85. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
+The figures are from the dac bench on the schematic, with junction areas on every device, in the run of `.ci/run` on a fresh clone of commit 32e0467. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
 
 ## 9. Duty correction with mismatch
 
@@ -260,19 +260,19 @@ The table holds the flow run of commit 71e4c85. The lane runs of the CI run of t
 
 ## 14. Results
 
-Every figure below is from the run of `.ci/run` on a fresh clone of commit 71e4c85 with an empty HOME, from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. Its sign-off ended SIGNOFF OPEN: 31 of 32 spec items passed, the one that failed (handover_dip) is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6 before the junction areas, is given in section 15. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the sign-off run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
+Every figure below is from the run of `.ci/run` on a fresh clone of commit 32e0467 with an empty HOME, from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. Its sign-off ended SIGNOFF OPEN: 31 of 32 spec items passed, the one that failed (handover_dip) is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6 before the junction areas, is given in section 15. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the sign-off run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.94 | 40.25 | 35.37 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.561 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 2.192 | 3.286 | 1.794 | at most 8 |
+| Smallest far-end eye height (mV) | lane | 38.94 | 40.32 | 35.34 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.562 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.204 | 3.255 | 1.752 | at most 8 |
 | Energy, retimer to pad (pJ/b) | lane | 0.524 | 0.487 | 0.595 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 0.43 | 0.60 | 0.21 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0010 | -0.0039 | 0.0006 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.009 | 2.860 | 7.135 | reported |
-| psel and t_rtl (ps) of the lane run | lane | 0, 234.60 | 1, 348.35 | 3, 161.17 | from the flow |
+| Model against transistors on the eye height (%) | lane | 0.17 | 0.73 | 0.11 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0008 | -0.0045 | 0.0003 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 7.012 | 2.860 | 7.127 | reported |
+| psel and t_rtl (ps) of the lane run | lane | 0, 221.46 | 1, 329.44 | 3, 155.01 | from the flow |
 | Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 | |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9822 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9657 | 0.9665 | 0.9574 | reported (stretch) |
@@ -283,8 +283,8 @@ Every figure below is from the run of `.ci/run` on a fresh clone of commit 71e4c
 | Corrector codes found by the logic on the model | model | 75 | 99 | 57 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
 | FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -2, 100, -26 | -2, 105, -21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.10 | 40.50 | 35.30 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.21 | 25.54 | 19.61 | at least 10 (stretch) |
+| Model's smallest far-end eye height (mV) | model | 39.01 | 40.61 | 35.38 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.18 | 25.83 | 19.48 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
 | Worst setup / hold slack into the second retime (ps) | retimer | 91.8 / 11.9 | 81.1 / 15.9 | 98.3 / 9.9 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
@@ -299,7 +299,7 @@ Every figure below is from the run of `.ci/run` on a fresh clone of commit 71e4c
 
 The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that CI plants were caught in the same run: the ramp source's gate on vss reads 8192 word clocks of bring-up at tt, ss and ff, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, and the chopped decision left uninverted fails 1207 of 21982 checks of the logic bench. The fourth fault, the flow without the early derate, runs only in a release check, and the last one (section 15) read a derate of 0 %.
 
-Against the sign-off run of commit 8c5e607, the figures of sections 9, 10 and 12, three benches read differently here. The handover bench now runs the whole lane, the jitter bench's lane carries the wire loads of its pins and drives cmp_clk and chop from kit inverters (1.405, 4.291 and 1.107 ps in place of 1.382, 4.377 and 0.997 ps), and the dac bench and the model's DAC run drive the switch gates from the pulse generators, which moved the RLM in its fourth decimal. The flow's figures follow the logic's change for a forced code (section 13).
+Against the sign-off run of commit 8c5e607, the figures of sections 9, 10 and 12, several benches read differently here. The handover bench now runs the whole lane, the jitter bench's lane carries the wire loads of its pins and drives cmp_clk and chop from kit inverters (1.405, 4.291 and 1.107 ps in place of 1.382, 4.377 and 0.997 ps), and the dac bench and the model's DAC run drive the switch gates from the pulse generators, which moved the RLM in its fourth decimal. The lane takes t_rtl from the timing table of the routed logic of commit 71e4c85 (section 13), and the model's compared eye runs on a steady supply with each window edge shifted by its own ripple sensitivity (section 7), which moved the model's agreement with the lane to 0.11 to 0.73 %. The flow's figures follow the logic's change for a forced code (section 13).
 
 ![Far-end eye at tt](plots/eye_tt.png)
 ![Far-end eye at ss](plots/eye_ss.png)
@@ -327,19 +327,19 @@ Each bench prints its own CPU seconds. The figures of the same run are below, in
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane, with its model steps | 706 | 679 | 715 |
-| jitter | 390 | 348 | 356 |
-| dcc | 314 | 272 | 326 |
-| handover | 148 | 124 | 144 |
-| retimer | 131 | 143 | 133 |
-| model | 89 | 79 | 74 |
-| dac | 24 | 28 | 25 |
-| comparator | 15 | 15 | 15 |
+| lane, with its model steps | 706 | 677 | 742 |
+| jitter | 363 | 325 | 372 |
+| dcc | 289 | 249 | 291 |
+| handover | 147 | 123 | 143 |
+| retimer | 136 | 148 | 138 |
+| model | 93 | 90 | 86 |
+| dac | 24 | 29 | 26 |
+| comparator | 17 | 16 | 15 |
 | flow (no corners) | 990 | | |
-| logic (no corners) | 17 | | |
-| channel (no corners) | 1 | | |
+| logic (no corners) | 22 | | |
+| channel (no corners) | 2 | | |
 
-The benches took 105.0 CPU minutes: the lane 35.0, the jitter bench 18.2, the flow 16.5, the dcc bench 15.2, the handover bench 6.9 and the others 13.2. `.ci/run` printed 110.8 CPU minutes for the whole run, the unit tests, the set-up and the three faults included, in 31 minutes of wall time on 8 cores, within the plan's 150 CPU minutes. The same benches cost much more on a loaded machine: the sign-off run of commit 8c5e607, which shared the machine with the doubled-wire-load runs, printed 139.9 CPU minutes for its benches, with the lane at 975 to 1071 CPU s a corner against 679 to 715 here. The budget therefore holds on an idle machine of this kind, and a run that shares its cores can pass it. The jitter bench runs the whole lane with its six slices, and the handover bench the whole lane as well.
+`.ci/run` printed 143.4 CPU minutes for the whole run, the unit tests, the set-up and the three faults included, in 26 minutes of wall time on 8 cores, within the plan's 150 CPU minutes but without margin. 32.9 of them were two extra runs of the flow bench (984 and 990 CPU s), because the project row timing_table was judged at all three corners. That row is now judged at tt only, as the locked flow rows are, which leaves about 110 CPU minutes for the same run, as the run of commit 71e4c85 printed (110.8). The benches less the two extra flow runs took 104.3 CPU minutes: the lane 35.4, the jitter bench 17.7, the flow 16.5, the dcc bench 13.8, the handover bench 6.9 and the others 14.0. The same benches cost about a third more on a loaded machine: the sign-off run of commit 8c5e607, which shared the machine with the doubled-wire-load runs, printed 139.9 CPU minutes for its benches, with the lane at 975 to 1071 CPU s a corner. The budget therefore holds on a machine of this kind that runs CI alone.
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads 38.75, 35.87 and 38.18 mV at tt, ss and ff (schematic, the CI run above), above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
