@@ -34,7 +34,7 @@ PERIOD         = benchdeck.CYCLE
 INPUT_DUTY     = benchdeck.INPUT_DUTY
 SOURCE_EDGE    = benchdeck.SOURCE_EDGE
 PHASE_START    = benchdeck.PHASE_START
-MAX_STEP       = 2e-12            # ideal sources only, no kit cell in these decks
+MAX_STEP       = 2e-12            # kit inverters only at the logic inputs of the trip deck
 FALLBACK_STEP  = 1e-12            # once more at this step after an abort
 SLICE_DECK     = ROOT / "bench" / "dcc_slice.sp"
 

@@ -441,3 +441,6 @@ A lane run whose first frames differed from those of the PRBS7 seed failed its o
 
 ## Model eye compared with the lane under ripple
 The model bench chose the taps and read model_eye_height_mv with 35 mVpp of ripple on the model, while the lane bench runs the lane on a steady source, so model_error_pct compared eyes under two supply conditions. The taps are now chosen on a copy of the parameter file with ripple_amp 0, and the kept taps run once more with the ripple for eye_height_1e12_mv. The model also moves the opening and the closing edge of each window by its own ripple sensitivity (ripple_kt_open and ripple_kt_close, from the rising and falling gates of the ripple block run, −0.050 and −0.112 ps/mV at ss), where it took their mean before. At tt, ss and ff the taps and codes held, model_eye_height_mv read 39.01, 40.61 and 35.38 mV and eye_height_1e12_mv 24.18, 25.83 and 19.48 mV (24.21, 25.54 and 19.61 before), and the lane at tt read model_error_pct 0.17 % against 0.43 % (model and lane benches, work tree on commit 1f1da0e, schematic).
+
+## Timing-table row judged at every corner
+The project row timing_table was first written without a corners key, so signoff judged it at tt, ss and ff and ran the flow bench three times (984 to 990 CPU s each), and the CI run of commit 32e0467 printed 143.4 CPU minutes where the run before it printed 110.8. The flow times its own slow, typical and fast corners in one run, so the row is now judged at tt only, as the locked flow rows are, and the CI run of commit 8fe3c33 printed 113.5 CPU minutes with the same figures.
