@@ -54,7 +54,7 @@ ADDR_TAP_POST  = 6
 ADDR_PSEL      = 7
 ADDR_SOURCE    = 8
 ADDR_RESTART   = 22
-RESET_SETTINGS = {0: 1, 1: 11, 2: 21, 3: 31, 4: 0, 5: 127, 6: 0, 7: 3, 8: 1}
+RESET_SETTINGS = {0: 1, 1: 11, 2: 21, 3: 31, 4: 0, 5: 127, 6: 0, 7: 0, 8: 1}
 
 BRINGUP_NOT_DONE = 8192          # word clocks printed when bring-up never ends done
 

@@ -49,7 +49,7 @@ module reg_file #(
     // ---------------------------------------------------------------- reset values
     localparam logic [19:0] LEVELS_RESET   = {5'd31, 5'd21, 5'd11, 5'd1};
     localparam logic [7:0]  TAP_MAIN_RESET = 8'd127;
-    localparam logic [1:0]  PSEL_RESET     = 2'd3;
+    localparam logic [1:0]  PSEL_RESET     = 2'd0;
     localparam logic [7:0]  SETTLE_RESET   = 8'd16;
     localparam logic [27:0] DCC_CODE_RESET = {4{7'd64}};
 

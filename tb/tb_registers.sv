@@ -55,7 +55,7 @@ module tb_registers;
     integer shadow      [0:SETTINGS-1];
 
     initial begin
-        reset_value = '{1, 11, 21, 31, 0, 127, 0, 3, 1, 0, 64, 64, 64, 64, 16, 8192};
+        reset_value = '{1, 11, 21, 31, 0, 127, 0, 0, 1, 0, 64, 64, 64, 64, 16, 8192};
         field_mask  = '{'h1F, 'h1F, 'h1F, 'h1F, 'hFF, 'hFF, 'hFF, 'h3, 'h1, 'h1,
                         'h7F, 'h7F, 'h7F, 'h7F, 'hFF, 'hFFFF};
     end
