@@ -42,12 +42,13 @@ setup:
 lane: setup netlists
 	signoff sim $(CONFIG) lane --corner tt
 
-# Outside CI: the lane's operating point on all-0, all-1 and alternating frames
+# The lane's operating point on all-0, all-1 and alternating frames. CI runs
+# it at ss only, where a run on other first words once failed.
 START_CORNERS ?= tt,ss,ff
+START_BENCHES  = start_zeros start_ones start_alternating
 
 lane-start: setup netlists
-	signoff sim signoff/lane_start.toml start_zeros start_ones start_alternating \
-	    --corner $(START_CORNERS) -j 1
+	signoff sim bench/lane_start.toml $(START_BENCHES) --corner $(START_CORNERS) -j 1
 
 # ---------------------------------------------------------------- logic
 logic: setup
@@ -128,7 +129,11 @@ gate-level: setup
 # The pending list is printed whatever the verdict, and the verdict is kept.
 test: lint-logic pytest netlists
 	@status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+	echo "---- signoff/pending"; cat signoff/pending; \
+	echo "---- lane operating point on forced first frames at ss"; \
+	signoff sim bench/lane_start.toml $(START_BENCHES) --corner ss -j 3 \
+	    --out build/signoff/lane_start || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

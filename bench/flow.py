@@ -183,21 +183,25 @@ def cell_count(log_text, label):
 
 
 # ---------------------------------------------------------------- psel
-def psel_margin(psel, t_latest, t_earliest, period=PERIOD_PS):
-    """Time from the sampling edge of phase psel to the nearer end of the data window.
-
-    The window runs from the latest change of d to the earliest change a
-    period later, and the edge is taken modulo the period.
-    """
-    edge = psel * period / stimulus.LANES
-    after = (edge - t_latest) % period
-    before = (t_earliest + period - edge) % period
-    if after + before > period + 1e-9 or t_earliest > t_latest:
-        raise ReportError(f"the phase {psel} edge lies outside the data window")
-    return min(after, before)
+def psel_margin(psel, t_latest, t_earliest, clock_pin=0.0, period=PERIOD_PS):
+    """Margin (ps) of phase psel at the first retime's clock pin, times in ps after ck_logic."""
+    try:
+        return stimulus.psel_margin(psel, t_latest, t_earliest, clock_pin, period)
+    except ValueError as error:
+        raise ReportError(str(error)) from None
 
 
-def flow_figures(run):
+def choose_psel(t_latest, t_earliest, clock_pin, period=PERIOD_PS):
+    """psel with the larger of both margins, times in ps."""
+    psel_margin(0, t_latest, t_earliest, clock_pin, period)
+    return stimulus.choose_psel(t_latest, t_earliest, clock_pin, period)
+
+
+def flow_figures(run, clock_pins):
+    """The flow's figures, psel chosen with the clock-pin delays (ps) of clock_pins by corner."""
+    missing = [corner for corner in CORNERS if corner not in clock_pins]
+    if missing:
+        raise ReportError(f"no clock-pin delay for the {', '.join(missing)} corner")
     reports = run / "reports" / RUN_PATH
     logs = run / "logs" / RUN_PATH
 
@@ -229,11 +233,25 @@ def flow_figures(run):
     for corner in CORNERS:
         t_latest = corners[corner]["t_rtl"]
         t_earliest = corners[corner]["t_rtl_early"]
-        psel = stimulus.choose_psel(t_latest * 1e-12, PERIOD_PS * 1e-12)
+        clock_pin = clock_pins[corner]
+        psel = choose_psel(t_latest, t_earliest, clock_pin)
         figures[f"t_rtl_{corner}_ps"] = t_latest
         figures[f"t_rtl_early_{corner}_ps"] = t_earliest
+        figures[f"clock_pin_{corner}_ps"] = clock_pin
         figures[f"psel_{corner}"] = psel
-        figures[f"psel_margin_{corner}_ps"] = psel_margin(psel, t_latest, t_earliest)
+        figures[f"psel_margin_{corner}_ps"] = psel_margin(psel, t_latest, t_earliest, clock_pin)
+    return figures
+
+
+def reset_figures(figures, reset):
+    """Margin (ps) of the psel register's reset value at each corner, and the smallest."""
+    figures = dict(figures)
+    margins = [psel_margin(reset, figures[f"t_rtl_{corner}_ps"], figures[f"t_rtl_early_{corner}_ps"],
+                           figures[f"clock_pin_{corner}_ps"]) for corner in CORNERS]
+    for corner, margin in zip(CORNERS, margins):
+        figures[f"reset_psel_margin_{corner}_ps"] = margin
+    figures["reset_psel"] = reset
+    figures["reset_psel_margin_ps"] = min(margins)
     return figures
 
 
@@ -282,7 +300,10 @@ def main():
     try:
         if not args.reuse:
             run_flow(run)
-        figures = table_figures(flow_figures(run), logic_timing.read_table())
+        table = logic_timing.read_table()
+        clock_pins = {corner: row.clock_pin * 1e12 for corner, row in table.items()}
+        figures = table_figures(flow_figures(run, clock_pins), table)
+        figures = reset_figures(figures, logic_timing.reset_psel())
     except (ReportError, logic_timing.TimingError, OSError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1

@@ -44,10 +44,12 @@ OP_MARKER      = "lane_op_done"
 STATE_FILE     = "lane_state.spice"
 STIMULUS_FILE  = "lane_stimulus.spice"
 OP_STIMULUS    = "lane_op_stimulus.spice"
-RESET_PSEL     = 3                # the psel register's reset value
 RESET_CODE     = 64               # the duty loops' code out of reset
-FREE_NODES     = ("xch.", "xsup.", "xdrv_", "txp", "txn", "rxp", "rxn", "vddl", "vsrc",
-                  "vdda", "vdds", "vddc", "vddm", "psel0", "psel1",
+OP_PSEL        = 3                # psel of the operating-point run, see operating_point_deck
+CLOCK_STOP     = 1.2e-9           # transient that times ck_logic and the data drivers
+CLOCK_SETTLE   = 0.3e-9           # edges before this are left out of every timing figure
+FREE_NODES     = ("xch.", "xsup.", "xdrv_", "xin_", "txp", "txn", "rxp", "rxn", "vddl", "vsrc",
+                  "vdda", "vdds", "vddc", "vddm", "psel0", "psel1", "pselin",
                   "xlane.xclocks.xmux.", "xlane.xclocks.selraw", "xlane.xclocks.xbufs.",
                   "xlane.cksel", "dcc", "xlane.xclocks.xdcc")
 DOMAINS        = ("dac", "slices", "clock", "sense")      # the lane's supply pins, in lane.dat
@@ -88,17 +90,29 @@ def channel_cursors(env):
 
 
 # ---------------------------------------------------------------- stimulus
-def data_points(bits, vdd, t_rtl):
+def data_points(bits, vdd, offset):
     """One data input before its kit inverter.
 
-    Frame 0 is held from t = 0 and frame n (n >= 1) starts t_rtl after the
-    n-th rising edge of ck0 after t = 0.
+    Frame 0 is held from t = 0, and frame n (n >= 1) starts offset after the
+    bench's phase-0 edge n - 1 cycles after the one just before t = 0.
     """
+    change = PHASE_START + offset
+    if change <= 0:
+        raise BenchError(f"a data offset of {offset * 1e12:.1f} ps puts frame 1 before t = 0")
     inverted = [1 - bit for bit in bits]
-    first_change = PHASE_START + t_rtl
-    while first_change <= 0:
-        first_change += CYCLE
-    return stimulus.pwl(inverted, first_change - CYCLE, CYCLE, SOURCE_EDGE, vdd)
+    return stimulus.pwl(inverted, change - CYCLE, CYCLE, SOURCE_EDGE, vdd)
+
+
+def bit_offsets(timing, lead):
+    """Source offset of each of the 24 data inputs after the bench's phase 0.
+
+    The changes are spread evenly from the flow's earliest to its latest
+    change after ck_logic, so both ends of the data window reach the first
+    retimes. lead is ck_logic's delay after phase 0 less the data driver's
+    own delay, which the logic's output cells take the place of.
+    """
+    spread = timing.t_rtl - timing.t_rtl_early
+    return [lead + timing.t_rtl_early + spread * bit / 23 for bit in range(24)]
 
 
 def logic_frames(env, training, cycles):
@@ -134,12 +148,15 @@ def pattern_frames(pattern, cycles):
 
 
 # ---------------------------------------------------------------- lane stimulus
+DATA_NODES = [f"d{bit}" for bit in range(24)]
+
+
 def gate_nodes():
     return [f"xlane.xslice{slice_index}.{side}{lane}"
             for slice_index in range(6) for lane in range(4) for side in ("sp", "sn")]
 
 
-def stimulus_text(frames, dcc, psel, t_rtl, vdd, stop):
+def stimulus_text(frames, dcc, psel, offsets, vdd, stop):
     """Sources of lane.sp: phases, data, psel and corrector codes."""
     lines = ["* lane stimulus, written by lane.py", "", "* phases before their kit inverters"]
     for phase in range(4):
@@ -148,14 +165,14 @@ def stimulus_text(frames, dcc, psel, t_rtl, vdd, stop):
     lines += ["", "* data before their kit inverters"]
     for bit in range(24):
         sequence = [frame[bit] for frame in frames]
-        lines.append(pwl_source(f"d{bit}", f"din{bit}", data_points(sequence, vdd, t_rtl)))
+        lines.append(pwl_source(f"d{bit}", f"din{bit}", data_points(sequence, vdd, offsets[bit])))
 
-    lines += ["", "* static controls",
-              f"Vpsel0 psel0 0 {vdd * (psel & 1)}",
-              f"Vpsel1 psel1 0 {vdd * (psel >> 1)}"]
+    lines += ["", "* psel and corrector codes before their kit inverters",
+              f"Vpsel0 pselin0 0 {vdd * (1 - (psel & 1))}",
+              f"Vpsel1 pselin1 0 {vdd * (1 - (psel >> 1 & 1))}"]
     for phase in range(4):
         for bit in range(7):
-            lines.append(f"Vdcc{phase}_{bit} dcc{phase}_{bit} 0 {vdd * ((dcc[phase] >> bit) & 1)}")
+            lines.append(f"Vdcc{phase}_{bit} dccin{phase}_{bit} 0 {vdd * (1 - ((dcc[phase] >> bit) & 1))}")
     return "\n".join(lines) + "\n"
 
 
@@ -231,13 +248,13 @@ def operating_point_deck(text):
     transient holds it by .ic through its own. The run keeps the default
     tolerance, because every later step starts from its result.
 
-    The run takes psel and the corrector codes at their values out of
-    reset, as at power-up before the logic writes the trained ones. With
-    psel 1 at ss, whose phase is low at t = 0, source stepping failed, and
-    so it did at ss with doubled wire loads at the trained code 101. The
-    clock multiplexer, cksel and the correctors are left free in the state,
-    so the transient's own operating point sets them from the trained psel
-    and codes.
+    The run takes the corrector codes at their value out of reset and psel
+    at OP_PSEL. Source stepping failed with psel 1 at ss, whose phase is low
+    at t = 0, and at ss with doubled wire loads at the trained code 101, and
+    with psel 0 at ff the first time step after source stepping was too
+    small. psel 3 holds at every corner. The clock multiplexer, cksel and
+    the correctors are left free in the state, so the transient's own
+    operating point sets them from the trained psel and codes.
     """
     lines = []
     continuing_save = False
@@ -321,11 +338,11 @@ def plot_eye(path, time, volts, t_first, skip, result):
 
 
 # ---------------------------------------------------------------- measurements
-def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
+def measure_lane(env, gate_names, bits, symbols, channel_delay, stop, psel, timing):
     """The lane's figures from its waveforms, as {name: formatted value}."""
     vdd = env["vdd"]
     data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply", "vdie"] + list(DOMAINS)
-                              + gate_names)
+                              + ["ck_logic", "xlane.cksel"] + DATA_NODES + gate_names)
     time = data["time"]
     if time[-1] < stop * 0.999:
         raise BenchError(f"the run stopped at {time[-1]:.3e} s of {stop:.3e} s")
@@ -368,18 +385,62 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop):
         "ui_width_max_ps": f"{max(max(w) for w in widths) * 1e12:.3f}",
         "energy_pj_per_bit": f"{energy * 1e12:.4f}",
         **{f"energy_{name}_pj_per_bit": f"{value * 1e12:.4f}" for name, value in domains.items()},
+        **retime_figures(data, vdd, psel, timing),
     }
 
 
 # ---------------------------------------------------------------- lane inputs
-def write_lane_inputs(env, frames, dcc, psel, t_rtl, stop):
+def write_lane_inputs(env, frames, dcc, psel, offsets, stop):
     """Netlists and stimuli of the operating-point run and of the transient."""
     workdir, vdd = env["workdir"], env["vdd"]
     write_netlists(env, workdir / NETLISTS)
     write_netlists(env, workdir / OP_NETLISTS, kit_view=OP_DRIVER_VIEW, kit_file="kit_extracted.spice")
-    (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, psel, t_rtl, vdd, stop))
-    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, [RESET_CODE] * 4, RESET_PSEL,
-                                                     t_rtl, vdd, stop))
+    (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, psel, offsets, vdd, stop))
+    (workdir / OP_STIMULUS).write_text(stimulus_text(frames, [RESET_CODE] * 4, OP_PSEL, offsets, vdd, stop))
+
+
+# ---------------------------------------------------------------- ck_logic timing
+def clock_timing(workdir, vdd, offsets):
+    """(ck_logic after the bench's phase 0, data driver delay) from a short transient."""
+    data = measure.read_wrdata(Path(workdir) / "lane.dat", ["ck_logic"] + DATA_NODES)
+    time = data["time"]
+    if time[-1] < CLOCK_STOP * 0.999:
+        raise BenchError(f"the clock run stopped at {time[-1]:.3e} s of {CLOCK_STOP:.3e} s")
+    grid = PHASE_START + CYCLE * np.arange(0, math.ceil(CLOCK_STOP / CYCLE) + 1)
+    clock = measure.rising_edges(time, data["ck_logic"], vdd / 2, CLOCK_SETTLE)
+    delay = float(np.mean(measure.delays_after(clock, grid)))
+    # a bit that holds its value through the run has no delay to give
+    driver = []
+    for bit, node in enumerate(DATA_NODES):
+        try:
+            found = measure.changes(time, [data[node]], vdd / 2, CLOCK_SETTLE)
+        except measure.MeasureError:
+            continue
+        driver += list(measure.delays_after(found, grid + offsets[bit]))
+    if not driver:
+        raise BenchError(f"no data input changed in the first {CLOCK_STOP * 1e9:g} ns")
+    return delay, float(np.mean(driver))
+
+
+def retime_figures(data, vdd, psel, timing):
+    """Data window after ck_logic and the first retime's margins at its clock pin."""
+    time = data["time"]
+    clock = measure.rising_edges(time, data["ck_logic"], vdd / 2, CLOCK_SETTLE)
+    select = measure.rising_edges(time, data["xlane.cksel"], vdd / 2, CLOCK_SETTLE + CYCLE)
+    found = measure.changes(time, [data[node] for node in DATA_NODES], vdd / 2, CLOCK_SETTLE)
+    after_clock = measure.delays_after(found, clock)
+    setup, hold = measure.sampling_margins(select, found, CYCLE)
+    pin = measure.delays_after(select, clock) - psel * UI
+    pin = (pin + CYCLE / 2) % CYCLE - CYCLE / 2
+    return {
+        "d_early_ps":          f"{after_clock.min() * 1e12:.2f}",
+        "d_late_ps":           f"{after_clock.max() * 1e12:.2f}",
+        "clock_pin_ps":        f"{np.mean(pin) * 1e12:.2f}",
+        "clock_pin_diff_ps":   f"{abs(np.mean(pin) - timing.clock_pin) * 1e12:.2f}",
+        "retime_setup_ps":     f"{setup.min() * 1e12:.2f}",
+        "retime_hold_ps":      f"{hold.min() * 1e12:.2f}",
+        "retime_margin_ps":    f"{min(setup.min(), hold.min()) * 1e12:.2f}",
+    }
 
 
 # ---------------------------------------------------------------- start-only run
@@ -394,14 +455,15 @@ def solver_notes(workdir):
     return notes
 
 
-def start_only(env, training, t_rtl, pattern):
+def start_only(env, training, timing, pattern):
     """Operating point and the first START_STOP of the transient on forced frames.
 
     The solver's notes are printed even when a run fails.
     """
     workdir = env["workdir"]
     frames = pattern_frames(pattern, math.ceil(START_STOP / CYCLE) + 8)
-    write_lane_inputs(env, frames, list(training.dcc_codes), training.psel, t_rtl, START_STOP)
+    write_lane_inputs(env, frames, list(training.dcc_codes), training.psel, bit_offsets(timing, 0.0),
+                      START_STOP)
     try:
         run_operating_point(workdir)
         max_step = run_transient(workdir, START_STOP)
@@ -443,7 +505,7 @@ def main(argv=None):
         raise BenchError(f"bring-up on the model did not end done "
                          f"({training.bringup['bringup_word_clocks']} word clocks)")
     if args.start_only:
-        return start_only(env, training, timing.t_rtl, args.first_frames)
+        return start_only(env, training, timing, args.first_frames)
     dcc = list(training.dcc_codes)
 
     _, channel_delay = channel_cursors(env)
@@ -451,10 +513,18 @@ def main(argv=None):
     cycles = math.ceil(stop / CYCLE) + 8
     frames, bits, symbols = logic_frames(env, training, cycles)
 
-    write_lane_inputs(env, frames, dcc, training.psel, timing.t_rtl, stop)
+    # ck_logic and the data drivers timed on a short run, then d placed after ck_logic
+    first = bit_offsets(timing, 0.0)
+    write_lane_inputs(env, frames, dcc, training.psel, first, stop)
     run_operating_point(workdir)
+    run_transient(workdir, CLOCK_STOP)
+    clock_delay, driver_delay = clock_timing(workdir, env["vdd"], first)
+    offsets = bit_offsets(timing, clock_delay - driver_delay)
+    (workdir / STIMULUS_FILE).write_text(stimulus_text(frames, dcc, training.psel, offsets,
+                                                       env["vdd"], stop))
+
     max_step = run_transient(workdir)
-    figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop)
+    figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop, training.psel, timing)
     figures["max_step_ps"] = f"{max_step * 1e12:g}"
 
     lane_height = float(figures["eye_height_mv"])
@@ -466,6 +536,9 @@ def main(argv=None):
 
     print(f"psel = {training.psel}")
     print(f"t_rtl_ps = {timing.t_rtl * 1e12:.2f}")
+    print(f"t_rtl_early_ps = {timing.t_rtl_early * 1e12:.2f}")
+    print(f"ck_logic_delay_ps = {clock_delay * 1e12:.2f}")
+    print(f"data_driver_delay_ps = {driver_delay * 1e12:.2f}")
     for phase in range(4):
         print(f"dcc_code{phase} = {dcc[phase]}")
     print(f"ffe_pre = {training.taps[0]}")

@@ -26,6 +26,10 @@ Xdrv_ph0  0 vbench phin0 ck0   INVx4_ASAP7_75t_R
 Xdrv_ph1  0 vbench phin1 ck90  INVx4_ASAP7_75t_R
 Xdrv_ph2  0 vbench phin2 ck180 INVx4_ASAP7_75t_R
 Xdrv_ph3  0 vbench phin3 ck270 INVx4_ASAP7_75t_R
+Cwire_ck0 ck0 0 'cwire*cspread'
+Cwire_ck90 ck90 0 'cwire*cspread'
+Cwire_ck180 ck180 0 'cwire*cspread'
+Cwire_ck270 ck270 0 'cwire*cspread'
 
 * ---------------------------------------------------------------- data
 Xdrv_d0   0 vbench din0  d0  INVx2_ASAP7_75t_R
@@ -53,17 +57,109 @@ Xdrv_d21  0 vbench din21 d21 INVx2_ASAP7_75t_R
 Xdrv_d22  0 vbench din22 d22 INVx2_ASAP7_75t_R
 Xdrv_d23  0 vbench din23 d23 INVx2_ASAP7_75t_R
 
-* ---------------------------------------------------------------- loop pins
-* The logic leaves cmp_clk and chop low once bring-up is done, and its
-* outputs sit on the die supply.
-Xdrv_cmp_clk 0 vddl vbench cmp_clk INVx2_ASAP7_75t_R
-Xdrv_chop    0 vddl vbench chop    INVx2_ASAP7_75t_R
+* routing from the logic's outputs
+Cwire_d0 d0 0 'cwire*cspread'
+Cwire_d1 d1 0 'cwire*cspread'
+Cwire_d2 d2 0 'cwire*cspread'
+Cwire_d3 d3 0 'cwire*cspread'
+Cwire_d4 d4 0 'cwire*cspread'
+Cwire_d5 d5 0 'cwire*cspread'
+Cwire_d6 d6 0 'cwire*cspread'
+Cwire_d7 d7 0 'cwire*cspread'
+Cwire_d8 d8 0 'cwire*cspread'
+Cwire_d9 d9 0 'cwire*cspread'
+Cwire_d10 d10 0 'cwire*cspread'
+Cwire_d11 d11 0 'cwire*cspread'
+Cwire_d12 d12 0 'cwire*cspread'
+Cwire_d13 d13 0 'cwire*cspread'
+Cwire_d14 d14 0 'cwire*cspread'
+Cwire_d15 d15 0 'cwire*cspread'
+Cwire_d16 d16 0 'cwire*cspread'
+Cwire_d17 d17 0 'cwire*cspread'
+Cwire_d18 d18 0 'cwire*cspread'
+Cwire_d19 d19 0 'cwire*cspread'
+Cwire_d20 d20 0 'cwire*cspread'
+Cwire_d21 d21 0 'cwire*cspread'
+Cwire_d22 d22 0 'cwire*cspread'
+Cwire_d23 d23 0 'cwire*cspread'
+
+* ---------------------------------------------------------------- logic outputs and inputs
+* The logic sits on the die supply, so psel, the corrector codes, cmp_clk and
+* chop leave it through kit inverters there, and the sources of psel and the
+* codes are inverted. It leaves cmp_clk and chop low once bring-up is done,
+* and each cmp output ends on a logic input.
+Xdrv_psel0   0 vddl pselin0 psel0   INVx2_ASAP7_75t_R
+Xdrv_psel1   0 vddl pselin1 psel1   INVx2_ASAP7_75t_R
+Xdrv_dcc0_0 0 vddl dccin0_0 dcc0_0 INVx2_ASAP7_75t_R
+Xdrv_dcc0_1 0 vddl dccin0_1 dcc0_1 INVx2_ASAP7_75t_R
+Xdrv_dcc0_2 0 vddl dccin0_2 dcc0_2 INVx2_ASAP7_75t_R
+Xdrv_dcc0_3 0 vddl dccin0_3 dcc0_3 INVx2_ASAP7_75t_R
+Xdrv_dcc0_4 0 vddl dccin0_4 dcc0_4 INVx2_ASAP7_75t_R
+Xdrv_dcc0_5 0 vddl dccin0_5 dcc0_5 INVx2_ASAP7_75t_R
+Xdrv_dcc0_6 0 vddl dccin0_6 dcc0_6 INVx2_ASAP7_75t_R
+Xdrv_dcc1_0 0 vddl dccin1_0 dcc1_0 INVx2_ASAP7_75t_R
+Xdrv_dcc1_1 0 vddl dccin1_1 dcc1_1 INVx2_ASAP7_75t_R
+Xdrv_dcc1_2 0 vddl dccin1_2 dcc1_2 INVx2_ASAP7_75t_R
+Xdrv_dcc1_3 0 vddl dccin1_3 dcc1_3 INVx2_ASAP7_75t_R
+Xdrv_dcc1_4 0 vddl dccin1_4 dcc1_4 INVx2_ASAP7_75t_R
+Xdrv_dcc1_5 0 vddl dccin1_5 dcc1_5 INVx2_ASAP7_75t_R
+Xdrv_dcc1_6 0 vddl dccin1_6 dcc1_6 INVx2_ASAP7_75t_R
+Xdrv_dcc2_0 0 vddl dccin2_0 dcc2_0 INVx2_ASAP7_75t_R
+Xdrv_dcc2_1 0 vddl dccin2_1 dcc2_1 INVx2_ASAP7_75t_R
+Xdrv_dcc2_2 0 vddl dccin2_2 dcc2_2 INVx2_ASAP7_75t_R
+Xdrv_dcc2_3 0 vddl dccin2_3 dcc2_3 INVx2_ASAP7_75t_R
+Xdrv_dcc2_4 0 vddl dccin2_4 dcc2_4 INVx2_ASAP7_75t_R
+Xdrv_dcc2_5 0 vddl dccin2_5 dcc2_5 INVx2_ASAP7_75t_R
+Xdrv_dcc2_6 0 vddl dccin2_6 dcc2_6 INVx2_ASAP7_75t_R
+Xdrv_dcc3_0 0 vddl dccin3_0 dcc3_0 INVx2_ASAP7_75t_R
+Xdrv_dcc3_1 0 vddl dccin3_1 dcc3_1 INVx2_ASAP7_75t_R
+Xdrv_dcc3_2 0 vddl dccin3_2 dcc3_2 INVx2_ASAP7_75t_R
+Xdrv_dcc3_3 0 vddl dccin3_3 dcc3_3 INVx2_ASAP7_75t_R
+Xdrv_dcc3_4 0 vddl dccin3_4 dcc3_4 INVx2_ASAP7_75t_R
+Xdrv_dcc3_5 0 vddl dccin3_5 dcc3_5 INVx2_ASAP7_75t_R
+Xdrv_dcc3_6 0 vddl dccin3_6 dcc3_6 INVx2_ASAP7_75t_R
+Xdrv_cmp_clk 0 vddl vbench  cmp_clk INVx2_ASAP7_75t_R
+Xdrv_chop    0 vddl vbench  chop    INVx2_ASAP7_75t_R
+Xin_cmp0     0 vddl cmp0    cmpq0   INVx2_ASAP7_75t_R
+Xin_cmp1     0 vddl cmp1    cmpq1   INVx2_ASAP7_75t_R
+Xin_cmp2     0 vddl cmp2    cmpq2   INVx2_ASAP7_75t_R
+Xin_cmp3     0 vddl cmp3    cmpq3   INVx2_ASAP7_75t_R
+Cwire_psel0   psel0   0 'cwire*cspread'
+Cwire_psel1   psel1   0 'cwire*cspread'
+Cwire_dcc0_0 dcc0_0 0 'cwire*cspread'
+Cwire_dcc0_1 dcc0_1 0 'cwire*cspread'
+Cwire_dcc0_2 dcc0_2 0 'cwire*cspread'
+Cwire_dcc0_3 dcc0_3 0 'cwire*cspread'
+Cwire_dcc0_4 dcc0_4 0 'cwire*cspread'
+Cwire_dcc0_5 dcc0_5 0 'cwire*cspread'
+Cwire_dcc0_6 dcc0_6 0 'cwire*cspread'
+Cwire_dcc1_0 dcc1_0 0 'cwire*cspread'
+Cwire_dcc1_1 dcc1_1 0 'cwire*cspread'
+Cwire_dcc1_2 dcc1_2 0 'cwire*cspread'
+Cwire_dcc1_3 dcc1_3 0 'cwire*cspread'
+Cwire_dcc1_4 dcc1_4 0 'cwire*cspread'
+Cwire_dcc1_5 dcc1_5 0 'cwire*cspread'
+Cwire_dcc1_6 dcc1_6 0 'cwire*cspread'
+Cwire_dcc2_0 dcc2_0 0 'cwire*cspread'
+Cwire_dcc2_1 dcc2_1 0 'cwire*cspread'
+Cwire_dcc2_2 dcc2_2 0 'cwire*cspread'
+Cwire_dcc2_3 dcc2_3 0 'cwire*cspread'
+Cwire_dcc2_4 dcc2_4 0 'cwire*cspread'
+Cwire_dcc2_5 dcc2_5 0 'cwire*cspread'
+Cwire_dcc2_6 dcc2_6 0 'cwire*cspread'
+Cwire_dcc3_0 dcc3_0 0 'cwire*cspread'
+Cwire_dcc3_1 dcc3_1 0 'cwire*cspread'
+Cwire_dcc3_2 dcc3_2 0 'cwire*cspread'
+Cwire_dcc3_3 dcc3_3 0 'cwire*cspread'
+Cwire_dcc3_4 dcc3_4 0 'cwire*cspread'
+Cwire_dcc3_5 dcc3_5 0 'cwire*cspread'
+Cwire_dcc3_6 dcc3_6 0 'cwire*cspread'
 Cwire_cmp_clk cmp_clk 0 'cwire*cspread'
 Cwire_chop    chop    0 'cwire*cspread'
-Rcmp0    cmp0     0  1meg
-Rcmp1    cmp1     0  1meg
-Rcmp2    cmp2     0  1meg
-Rcmp3    cmp3     0  1meg
+Cwire_cmp0    cmp0    0 'cwire*cspread'
+Cwire_cmp1    cmp1    0 'cwire*cspread'
+Cwire_cmp2    cmp2    0 'cwire*cspread'
+Cwire_cmp3    cmp3    0 'cwire*cspread'
 Cck_logic ck_logic 0 2f
 
 * ---------------------------------------------------------------- lane, channel and far end
@@ -100,6 +196,9 @@ Rfar  rxp rxn 100
 * stepping needs 1 Tohm from every node to ground.
 .options klu gminsteps=0 rshunt=1e12 reltol=2e-3
 .save v(rxp) v(rxn) v(vddl) i(vsup)
++ v(ck_logic) v(xlane.cksel)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
++ v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23)
 + i(vmeter_dac) i(vmeter_slice) i(vmeter_clock) i(vmeter_sense)
 + v(xlane.xslice0.sp0) v(xlane.xslice0.sn0) v(xlane.xslice0.sp1) v(xlane.xslice0.sn1)
 + v(xlane.xslice0.sp2) v(xlane.xslice0.sn2) v(xlane.xslice0.sp3) v(xlane.xslice0.sn3)
@@ -128,7 +227,9 @@ let dac = i(vmeter_dac)
 let slices = i(vmeter_slice)
 let clock = i(vmeter_clock)
 let sense = i(vmeter_sense)
-wrdata lane.dat rx supply vdie dac slices clock sense
+wrdata lane.dat rx supply vdie dac slices clock sense ck_logic xlane.cksel
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
++ d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
 + xlane.xslice0.sp0 xlane.xslice0.sn0 xlane.xslice0.sp1 xlane.xslice0.sn1
 + xlane.xslice0.sp2 xlane.xslice0.sn2 xlane.xslice0.sp3 xlane.xslice0.sn3
 + xlane.xslice1.sp0 xlane.xslice1.sn0 xlane.xslice1.sp1 xlane.xslice1.sn1

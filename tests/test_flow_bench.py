@@ -143,9 +143,10 @@ def test_cell_count_with_garbled_total_fails():
 
 
 # ---------------------------------------------------------------- psel
-@pytest.mark.parametrize("t_rtl_ps, psel", [(125, 3), (200, 0), (60, 2), (310, 0), (315, 1)])
-def test_psel_is_the_phase_nearest_the_window_middle(t_rtl_ps, psel):
-    assert flow.stimulus.choose_psel(t_rtl_ps * 1e-12) == psel
+@pytest.mark.parametrize("t_latest, t_earliest, clock_pin, psel", [
+    (329.44, 264.26, 0.0, 0), (155.01, 128.23, 0.0, 3), (221.46, 179.92, 20.0, 3)])
+def test_psel_takes_the_larger_of_both_margins(t_latest, t_earliest, clock_pin, psel):
+    assert flow.choose_psel(t_latest, t_earliest, clock_pin) == psel
 
 
 def test_psel_margin_known_answer():
@@ -153,22 +154,40 @@ def test_psel_margin_known_answer():
     assert flow.psel_margin(3, 125.0, 110.0) == pytest.approx(235.0)
     # edge at 0 ps, a period on: 300 ps after the latest change, 190 ps before the next
     assert flow.psel_margin(0, 200.0, 190.0) == pytest.approx(190.0)
+    # the clock pin 5 ps later
+    assert flow.psel_margin(0, 200.0, 190.0, 5.0) == pytest.approx(185.0)
 
 
-def test_psel_margin_outside_the_window_fails():
+def test_psel_margin_of_a_broken_window_fails():
     with pytest.raises(flow.ReportError):
         flow.psel_margin(3, 125.0, 140.0)
+
+
+def test_reset_margin_is_the_smallest_over_the_corners():
+    figures = {"t_rtl_slow_ps": 329.44, "t_rtl_early_slow_ps": 264.26, "clock_pin_slow_ps": 0.0,
+               "t_rtl_typical_ps": 221.46, "t_rtl_early_typical_ps": 179.92, "clock_pin_typical_ps": 0.0,
+               "t_rtl_fast_ps": 155.01, "t_rtl_early_fast_ps": 128.23, "clock_pin_fast_ps": 0.0}
+    zero = flow.reset_figures(figures, 0)
+    assert zero["reset_psel_margin_ps"] == pytest.approx(128.23)
+    assert zero["reset_psel_margin_slow_ps"] == pytest.approx(170.56)
+    three = flow.reset_figures(figures, 3)
+    assert three["reset_psel_margin_ps"] == pytest.approx(45.56)
+
+
+def test_flow_figures_without_a_clock_pin_fail(tmp_path):
+    with pytest.raises(flow.ReportError, match="no clock-pin delay for the typical"):
+        flow.flow_figures(tmp_path, {"slow": 0.0, "fast": 0.0})
 
 
 # ---------------------------------------------------------------- run folder
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.ReportError, match="missing"):
-        flow.flow_figures(tmp_path)
+        flow.flow_figures(tmp_path, {"slow": 0.0, "fast": 0.0, "typical": 0.0})
 
 
 # ---------------------------------------------------------------- timing table
 def timing_row(corner, t_rtl_ps, psel):
-    return logic_timing.Timing(corner, t_rtl_ps * 1e-12, (t_rtl_ps - 60) * 1e-12, psel, 0.0)
+    return logic_timing.Timing(corner, t_rtl_ps * 1e-12, (t_rtl_ps - 60) * 1e-12, 0.0, psel, 0.0)
 
 
 TABLE = {"slow": timing_row("slow", 329.44, 1), "typical": timing_row("typical", 221.46, 0),

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,10 +79,21 @@ def test_state_leaves_the_correctors_and_their_codes_free():
     assert held == [".ic v(xlane.xclocks.raw2)=0", ".ic v(xlane.xclocks.xrampbias.vbp)=0.31"]
 
 
-def test_operating_point_codes_are_the_reset_code():
-    text = lane.stimulus_text([[0] * 24] * 4, [lane.RESET_CODE] * 4, lane.RESET_PSEL, 200e-12, 0.7, 2e-9)
+def test_codes_and_psel_are_inverted_ahead_of_their_kit_inverters():
+    text = lane.stimulus_text([[0] * 24] * 4, [lane.RESET_CODE] * 4, 2, [200e-12] * 24, 0.7, 2e-9)
     sources = [line.split() for line in text.splitlines() if line.startswith("Vdcc1_")]
-    assert [float(words[-1]) for words in sources] == [0.0] * 6 + [0.7]
+    assert [words[1] for words in sources] == [f"dccin1_{bit}" for bit in range(7)]
+    assert [float(words[-1]) for words in sources] == [0.7] * 6 + [0.0]
+    psel = {line.split()[1]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("Vpsel")}
+    assert psel == {"pselin0": 0.7, "pselin1": 0.0}
+
+
+def test_every_code_bit_and_psel_passes_a_kit_inverter_on_the_die_supply():
+    drivers = {line.split()[4]: line.split() for line in DECK_TEXT.splitlines()
+               if line.startswith("Xdrv_") and len(line.split()) == 6}
+    nets = ["psel0", "psel1"] + [f"dcc{phase}_{bit}" for phase in range(4) for bit in range(7)]
+    for net in nets:
+        assert drivers[net][2] == "vddl" and drivers[net][5].startswith("INV")
 
 
 def test_state_without_lane_nodes_fails():
@@ -138,7 +150,7 @@ def test_pattern_frames(pattern, even, odd):
 
 def test_alternating_stimulus_starts_with_its_first_frames():
     frames = lane.pattern_frames("alternating", 8)
-    text = lane.stimulus_text(frames, [lane.RESET_CODE] * 4, lane.RESET_PSEL, 200e-12, 0.7, 2e-9)
+    text = lane.stimulus_text(frames, [lane.RESET_CODE] * 4, 0, [200e-12] * 24, 0.7, 2e-9)
     points = data_points(text)
     assert sorted(points) == list(range(24))
     for bit in range(24):
@@ -149,7 +161,7 @@ def test_alternating_stimulus_starts_with_its_first_frames():
 @pytest.mark.parametrize("pattern, volts", [("zeros", 0.7), ("ones", 0.0)])
 def test_constant_stimulus_holds_one_level(pattern, volts):
     text = lane.stimulus_text(lane.pattern_frames(pattern, 8), [lane.RESET_CODE] * 4,
-                              lane.RESET_PSEL, 200e-12, 0.7, 2e-9)
+                              0, [200e-12] * 24, 0.7, 2e-9)
     points = data_points(text)
     assert sorted(points) == list(range(24))
     assert all(source == [(0.0, volts)] for source in points.values())
@@ -217,3 +229,70 @@ def test_transient_aborting_at_every_step_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, ["timestep too small"] * 3)
     with pytest.raises(benchdeck.BenchError, match="every largest step down to 1.5 ps"):
         lane.run_transient(tmp_path)
+
+
+# ---------------------------------------------------------------- data timed from ck_logic
+TIMING = lane.logic_timing.Timing("typical", 221.46e-12, 179.92e-12, 10e-12, 0, 169.92e-12)
+
+
+def test_bit_offsets_span_the_flow_window_after_the_lead():
+    offsets = lane.bit_offsets(TIMING, 40e-12)
+    assert offsets[0] == pytest.approx(219.92e-12)
+    assert offsets[23] == pytest.approx(261.46e-12)
+    assert all(later > earlier for earlier, later in zip(offsets, offsets[1:]))
+
+
+def test_data_source_changes_offset_after_the_phase_edge():
+    points = lane.data_points([0, 1, 1, 0], 0.7, 200e-12)
+    middles = [(points[n][0] + points[n + 1][0]) / 2 for n in range(1, len(points), 2)]
+    assert middles == pytest.approx([lane.PHASE_START + 200e-12, lane.PHASE_START + 200e-12 + 2 * lane.CYCLE])
+
+
+def test_a_data_offset_before_t_zero_fails():
+    with pytest.raises(benchdeck.BenchError):
+        lane.data_points([0, 1], 0.7, 50e-12)
+
+
+def retime_data(select_delay, early, late, vdd=0.7, cycles=6):
+    """ck_logic, cksel and two data bits, each crossing vdd/2 at the times given."""
+    time = np.arange(0.0, cycles * lane.CYCLE, 0.5e-12)
+    edge = lambda t0: np.clip((time - t0) / 2e-12 + 0.5, 0, 1)
+
+    def clock(delay):
+        return sum(edge(n * lane.CYCLE + delay) - edge(n * lane.CYCLE + delay + lane.CYCLE / 2)
+                   for n in range(cycles)) * vdd
+
+    def toggling(delay):
+        level = np.zeros_like(time)
+        for n in range(cycles):
+            level = np.abs(level - edge(n * lane.CYCLE + delay))
+        return level * vdd
+
+    data = {"time": time, "ck_logic": clock(20e-12), "xlane.cksel": clock(20e-12 + select_delay)}
+    for bit in range(24):
+        data[f"d{bit}"] = toggling(20e-12 + (early if bit == 0 else late))
+    return data
+
+
+def test_retime_figures_known_answer():
+    # psel 3 edge 385 ps after ck_logic, data changing 180 and 220 ps after it
+    data = retime_data(3 * lane.UI + 10e-12, 180e-12, 220e-12)
+    timing = lane.logic_timing.Timing("typical", 220e-12, 180e-12, 8e-12, 3, 0.0)
+    figures = lane.retime_figures(data, 0.7, 3, timing)
+    assert float(figures["d_early_ps"]) == pytest.approx(180.0, abs=0.05)
+    assert float(figures["d_late_ps"]) == pytest.approx(220.0, abs=0.05)
+    assert float(figures["clock_pin_ps"]) == pytest.approx(10.0, abs=0.05)
+    assert float(figures["clock_pin_diff_ps"]) == pytest.approx(2.0, abs=0.05)
+    assert float(figures["retime_setup_ps"]) == pytest.approx(165.0, abs=0.05)
+    assert float(figures["retime_hold_ps"]) == pytest.approx(295.0, abs=0.05)
+    assert float(figures["retime_margin_ps"]) == pytest.approx(165.0, abs=0.05)
+
+
+def test_retime_figures_with_the_edge_near_the_next_word():
+    # psel 0 edge 160 ps after ck_logic: 20 ps before the next word starts to change
+    data = retime_data(160e-12, 180e-12, 220e-12)
+    timing = lane.logic_timing.Timing("typical", 220e-12, 180e-12, 160e-12, 0, 0.0)
+    figures = lane.retime_figures(data, 0.7, 0, timing)
+    assert float(figures["retime_hold_ps"]) == pytest.approx(20.0, abs=0.05)
+    assert float(figures["retime_setup_ps"]) == pytest.approx(440.0, abs=0.05)
+    assert float(figures["retime_margin_ps"]) == pytest.approx(20.0, abs=0.05)

@@ -25,7 +25,8 @@ def test_lane_corners_map_to_the_flow_corners():
     assert slow.margin == pytest.approx(192.38e-12)
 
 
-@pytest.mark.parametrize("case", ["rule_broken", "no_typical", "garbled", "columns", "absent"])
+@pytest.mark.parametrize("case", ["rule_broken", "no_typical", "garbled", "columns", "absent",
+                                  "clock_pin_moves_psel", "margin_off"])
 def test_a_bad_table_fails(case):
     with pytest.raises(logic_timing.TimingError):
         logic_timing.read_table(CASES / f"{case}.csv")
@@ -38,14 +39,15 @@ def test_an_unknown_corner_fails():
 
 def test_the_written_table_reads_back(tmp_path):
     figures = {"t_rtl_slow_ps": 307.62, "t_rtl_early_slow_ps": 249.57, "psel_slow": 0,
-               "psel_margin_slow_ps": 192.38,
-               "t_rtl_typical_ps": 211.1, "t_rtl_early_typical_ps": 172.66, "psel_typical": 0,
-               "psel_margin_typical_ps": 172.66,
+               "psel_margin_slow_ps": 192.38, "clock_pin_slow_ps": 0.0,
+               "t_rtl_typical_ps": 211.1, "t_rtl_early_typical_ps": 172.66, "psel_typical": 3,
+               "psel_margin_typical_ps": 183.9, "clock_pin_typical_ps": 20.0,
                "t_rtl_fast_ps": 152.01, "t_rtl_early_fast_ps": 124.98, "psel_fast": 3,
-               "psel_margin_fast_ps": 222.99}
+               "psel_margin_fast_ps": 222.99, "clock_pin_fast_ps": 0.0}
     path = tmp_path / "timing.csv"
     path.write_text(logic_timing.table_text(figures, "a test"))
     assert logic_timing.at_corner("ff", path).psel == 3
+    assert logic_timing.at_corner("tt", path).clock_pin == pytest.approx(20e-12)
     del figures["psel_fast"]
     with pytest.raises(logic_timing.TimingError):
         logic_timing.table_text(figures, "a test")
@@ -54,3 +56,27 @@ def test_the_written_table_reads_back(tmp_path):
 def test_the_committed_table_reads():
     table = logic_timing.read_table()
     assert set(table) == {"slow", "typical", "fast"}
+
+
+def test_reset_psel_reads_the_register_file(tmp_path):
+    assert logic_timing.reset_psel() in (0, 1, 2, 3)
+    path = tmp_path / "reg_file.sv"
+    path.write_text("    localparam logic [1:0]  PSEL_RESET     = 2'd2;\n")
+    assert logic_timing.reset_psel(path) == 2
+
+
+@pytest.mark.parametrize("text", ["", "localparam logic [1:0] PSEL_RESET = 2'd7;\n",
+                                  "PSEL_RESET = 2'd1;\nPSEL_RESET = 2'd2;\n"])
+def test_reset_psel_without_one_value_fails(tmp_path, text):
+    path = tmp_path / "reg_file.sv"
+    path.write_text(text)
+    with pytest.raises(logic_timing.TimingError):
+        logic_timing.reset_psel(path)
+
+
+def test_reset_margins_of_psel_0_and_3():
+    table = logic_timing.read_table(CASES / "good.csv")
+    zero = logic_timing.reset_margins(table, 0)
+    three = logic_timing.reset_margins(table, 3)
+    assert zero["fast"] == pytest.approx(124.98e-12)
+    assert three["slow"] == pytest.approx(67.38e-12)

@@ -588,3 +588,75 @@ def test_pair_widths_fail_when_neither_gate_pulses():
     silent = np.zeros_like(time)
     with pytest.raises(measure.MeasureError, match="switch pair a"):
         measure.pair_widths(time, {"a": (silent, silent)}, 0.35, 0.1e-9, 1.9e-9)
+
+
+# ---------------------------------------------------------------- first retime timing
+def square(rises, width, stop, vdd=0.7, edge=2e-12, step=0.5e-12):
+    """A waveform high for width after each rise (crossing vdd/2 at the rise)."""
+    time = np.arange(0.0, stop, step)
+    volts = np.zeros_like(time)
+    for rise in rises:
+        volts = np.maximum(volts, np.clip((time - rise) / edge + 0.5, 0, 1)
+                           * np.clip((rise + width - time) / edge + 0.5, 0, 1) * vdd)
+    return time, volts
+
+
+def test_rising_edges_read_the_rises_not_the_falls():
+    time, volts = square([100e-12, 600e-12], 200e-12, 1e-9)
+    edges = measure.rising_edges(time, volts, 0.35, 0.0)
+    assert edges == pytest.approx([100e-12, 600e-12], abs=0.05e-12)
+    falls = measure.rising_edges(time, 0.7 - volts, 0.35, 0.0)
+    assert falls == pytest.approx([300e-12, 800e-12], abs=0.05e-12)
+
+
+def test_rising_edges_without_a_crossing_fail():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges(time, np.full_like(time, 0.1), 0.35, 0.0)
+
+
+def test_changes_take_both_directions_of_every_waveform():
+    time, first = square([100e-12], 200e-12, 1e-9)
+    _, second = square([150e-12], 500e-12, 1e-9)
+    found = measure.changes(time, [first, second], 0.35, 120e-12)
+    assert found == pytest.approx([150e-12, 300e-12, 650e-12], abs=0.05e-12)
+
+
+def test_changes_of_a_garbled_waveform_fail():
+    time, volts = square([100e-12], 200e-12, 1e-9)
+    volts[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.changes(time, [volts], 0.35, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.changes(time, [volts[:-1]], 0.35, 0.0)
+
+
+def test_delays_after_the_latest_reference():
+    delays = measure.delays_after([0.5, 1.5, 2.7, 3.1], [1.0, 2.0, 3.0])
+    assert delays == pytest.approx([0.5, 0.7, 0.1])
+
+
+def test_delays_without_references_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.delays_after([1.0], [])
+    with pytest.raises(measure.MeasureError):
+        measure.delays_after([0.5], [1.0])
+
+
+def test_sampling_margins_known_answer():
+    setup, hold = measure.sampling_margins([10.0, 20.0], [3.0, 7.0, 13.0, 18.0, 24.0], 10.0)
+    assert list(setup) == pytest.approx([3.0, 2.0])
+    assert list(hold) == pytest.approx([3.0, 4.0])
+
+
+def test_sampling_margins_tell_setup_from_hold():
+    # the changes close to the edge on one side only, either way round
+    setup, hold = measure.sampling_margins([10.0], [9.0, 15.0], 10.0)
+    assert (setup.min(), hold.min()) == pytest.approx((1.0, 5.0))
+    setup, hold = measure.sampling_margins([10.0], [5.0, 11.0], 10.0)
+    assert (setup.min(), hold.min()) == pytest.approx((5.0, 1.0))
+
+
+def test_sampling_margins_without_changes_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_margins([10.0, 20.0], [], 10.0)

@@ -173,15 +173,37 @@ def test_serialise_bit_positions():
 
 
 # ---------------------------------------------------------------- psel
-@pytest.mark.parametrize("t_rtl, psel", [
-    (125e-12, 3),
-    (0.0, 2),
-    (200e-12, 0),
-    (300e-12, 0),
-    (350e-12, 1),
+@pytest.mark.parametrize("t_latest, t_earliest, clock_pin, psel", [
+    (348.35e-12, 267.01e-12, 0.0, 0),      # psel 1 would leave 142.0 ps to the next word
+    (221.46e-12, 179.92e-12, 0.0, 0),
+    (221.46e-12, 179.92e-12, 20e-12, 3),   # a later clock pin leaves psel 0 too near the next word
+    (155.01e-12, 128.23e-12, 0.0, 3),
+    (125e-12, 110e-12, 0.0, 3),
 ])
-def test_choose_psel(t_rtl, psel):
-    assert stimulus.choose_psel(t_rtl) == psel
+def test_choose_psel(t_latest, t_earliest, clock_pin, psel):
+    assert stimulus.choose_psel(t_latest, t_earliest, clock_pin) == psel
+
+
+def test_psel_margin_known_answers():
+    # edge 125 ps: 276.65 ps after the latest change, 142.01 ps before the next word
+    assert stimulus.psel_margin(1, 348.35e-12, 267.01e-12) == pytest.approx(142.01e-12)
+    # edge 0 ps: 151.65 ps after the latest change, the nearer end
+    assert stimulus.psel_margin(0, 348.35e-12, 267.01e-12) == pytest.approx(151.65e-12)
+    # a clock pin 10 ps later moves both ends, in opposite ways
+    assert stimulus.psel_margin(0, 348.35e-12, 267.01e-12, 10e-12) == pytest.approx(161.65e-12)
+    assert stimulus.psel_margin(1, 348.35e-12, 267.01e-12, 10e-12) == pytest.approx(132.01e-12)
+
+
+def test_psel_margin_among_the_changes_is_negative():
+    # edge 250 ps, between the earliest (240 ps) and latest (260 ps) change
+    assert stimulus.psel_margin(2, 260e-12, 240e-12) == pytest.approx(-10e-12)
+
+
+def test_psel_margin_of_a_window_longer_than_a_period_fails():
+    with pytest.raises(ValueError):
+        stimulus.psel_margin(0, 600e-12, 50e-12)
+    with pytest.raises(ValueError):
+        stimulus.psel_margin(0, 100e-12, 150e-12)
 
 
 # ---------------------------------------------------------------- PWL

@@ -494,6 +494,68 @@ def ui_spread(widths, ideal=125e-12):
     return max(values) - min(values)
 
 
+# ---------------------------------------------------------------- first retime timing
+def rising_edges(time, volts, threshold, t_start):
+    """Rising crossings of threshold at or after t_start, interpolated linearly."""
+    found = [t for t in _crossings(np.asarray(time, dtype=float), np.asarray(volts, dtype=float),
+                                   threshold, True) if t >= t_start]
+    if not found:
+        raise MeasureError(f"no rising crossing of {threshold:.4g} V after {t_start:.4g} s")
+    return np.asarray(found)
+
+
+def changes(time, waveforms, threshold, t_start):
+    """Every crossing of threshold, either way, of every waveform after t_start, in order."""
+    time = np.asarray(time, dtype=float)
+    found = []
+    for volts in waveforms:
+        volts = np.asarray(volts, dtype=float)
+        if volts.shape != time.shape or not np.all(np.isfinite(volts)):
+            raise MeasureError("a data waveform differs in length from its time or is not finite")
+        found += [t for rising in (True, False) for t in _crossings(time, volts, threshold, rising)
+                  if t >= t_start]
+    if not found:
+        raise MeasureError(f"no data change after {t_start:.4g} s")
+    return np.sort(np.asarray(found))
+
+
+def delays_after(events, references):
+    """Time of each event after the latest reference at or before it.
+
+    Events before the first reference are left out, and none left raises.
+    """
+    events = np.asarray(events, dtype=float)
+    references = np.sort(np.asarray(references, dtype=float))
+    if references.size == 0:
+        raise MeasureError("no reference edge to time events from")
+    index = np.searchsorted(references, events, side="right") - 1
+    kept = index >= 0
+    if not np.any(kept):
+        raise MeasureError("every event comes before the first reference edge")
+    return events[kept] - references[index[kept]]
+
+
+def sampling_margins(clock_edges, data_changes, period):
+    """(setup, hold) of each clock edge: from the latest change in the period before it, to
+    the earliest change in the period after it.
+
+    An edge with no change on one side gives no figure on that side, and no
+    figure on either side at all raises.
+    """
+    data_changes = np.sort(np.asarray(data_changes, dtype=float))
+    setup, hold = [], []
+    for edge in np.asarray(clock_edges, dtype=float):
+        before = data_changes[(data_changes > edge - period) & (data_changes <= edge)]
+        after = data_changes[(data_changes > edge) & (data_changes < edge + period)]
+        if before.size:
+            setup.append(edge - before.max())
+        if after.size:
+            hold.append(after.min() - edge)
+    if not setup or not hold:
+        raise MeasureError("no clock edge has data changes on both sides")
+    return np.asarray(setup), np.asarray(hold)
+
+
 # ---------------------------------------------------------------- energy
 def energy_per_bit(time, current, volts, t_start, t_stop, bit_rate=16e9):
     """Energy per bit (J/b) drawn from the lane supply over [t_start, t_stop].

@@ -296,19 +296,30 @@ def reference_frames(first_cycle, cycles, psel, levels, taps, seed=0x7F):
     return frames, bits[:2 * window]
 
 
-def choose_psel(t_rtl, period=500e-12):
-    """Phase (0..3) nearest the middle of the data window starting at t_rtl.
+def psel_margin(psel, t_latest, t_earliest, clock_pin=0.0, period=500e-12):
+    """Distance (s) from phase psel's edge at the first retime's clock pin to the data window.
 
-    Phase k rises k*period/4 after ck0. Distances are taken modulo the
-    period, and a tie goes to the lower phase.
+    Times are after ck_logic. d settles at t_latest and the next word starts
+    to change at t_earliest a period later. Phase k reaches the clock pin
+    k*period/4 + clock_pin after ck_logic. The smaller of the two distances
+    is returned, negative when the edge falls among the changes.
     """
-    middle = t_rtl + period / 2
+    if not 0 <= t_earliest <= t_latest < t_earliest + period:
+        raise ValueError(f"d changes from {t_earliest:.4g} to {t_latest:.4g} s, not inside one period")
+    edge = psel * period / LANES + clock_pin
+    after = (edge - t_latest) % period
+    before = period - (t_latest - t_earliest) - after
+    return min(after, before)
 
-    def distance(phase):
-        offset = (phase * period / LANES - middle) % period
-        return min(offset, period - offset)
 
-    return min(range(LANES), key=distance)
+def choose_psel(t_latest, t_earliest, clock_pin=0.0, period=500e-12):
+    """Phase (0..3) with the larger of its margins to both ends of the data window.
+
+    A tie goes to the lower phase.
+    """
+    return max(range(LANES),
+               key=lambda phase: (round(psel_margin(phase, t_latest, t_earliest, clock_pin, period), 15),
+                                  -phase))
 
 
 # ---------------------------------------------------------------- PWL sources

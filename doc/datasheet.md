@@ -101,7 +101,7 @@ The registers are listed in the table below.
 |---|---|---|---|---|
 | 0 to 3 | level0 .. level3 | 5 b | 1, 11, 21, 31 | PAM4 level map in DAC codes |
 | 4, 5, 6 | tap_pre, tap_main, tap_post | 8 b signed | 0, 127, 0 | FFE taps in units of 1/128 |
-| 7 | psel | 2 b | 3 | Phase of the first retime |
+| 7 | psel | 2 b | 0 | Phase of the first retime |
 | 8 | source | 1 b | 1 | 0 for the user word, 1 for PRBS7 |
 | 9 | dcc_force | 1 b | 0 | Corrector codes from dcc_code0 .. 3 instead of the loops, and bring-up ends done without a search |
 | 10 to 13 | dcc_code0 .. dcc_code3 | 7 b | 64 | Forced corrector codes |

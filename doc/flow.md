@@ -68,15 +68,19 @@ The flow's own metrics for the CTS stage are written before post_cts.tcl reads t
 
 ## 4. t_RTL and psel
 
-t_rtl is the latest arrival at d[23:0] from the clk pin, through the clock tree, the flip-flop and the output buffer, with the 5 % late derate. The earliest arrival, with the early derate, bounds the other end of the data window. psel is chosen by tools/stimulus.py choose_psel, which takes the phase whose rising edge (k × 125 ps) lies nearest the middle of the 500 ps window that starts at t_rtl, as the architecture's section on clocking asks. The margin is the time from that edge to the nearer end of the window, and the last column gives how far t_rtl may move before another phase is nearer.
+t_rtl is the latest arrival at d[23:0] from the clk pin, through the clock tree, the flip-flop and the output buffer, with the 5 % late derate. The earliest arrival, with the early derate, bounds the other end of the data window. Both count from ck_logic, which is ck0 after its corrector and clk_buf. The phase that the first retime samples on takes its own corrector, clk_mux4 and a matched buffer with the retimes' load, so it reaches the retimes' clock pin k × 125 ps plus clock_pin_ps after ck_logic. The lane bench measures clock_pin_ps at its corner (datasheet, section 13). tools/stimulus.py choose_psel takes the phase with the larger of its two margins at that pin, the margin after the latest change and the margin before the earliest change of the next word, and a tie goes to the lower phase.
 
-| Corner | t_rtl (ps) | Earliest (ps) | psel | Margin (ps) | Room before psel changes (ps) |
-|---|---|---|---|---|---|
-| slow | 329.4 | 264.3 | 1 | 139.3 | 16.9 earlier |
-| typical | 221.5 | 179.9 | 0 | 179.9 | 34.0 earlier |
-| fast | 155.0 | 128.2 | 3 | 220.0 | 32.5 later |
+The table below is bench/logic_timing.csv, written by tools/logic_timing.py from the flow bench on the RTL of commit 43399e9 and the clock pins of lane runs on a work tree of that commit (schematic).
 
-The table gives the flow bench of commit 71e4c85, which bench/logic_timing.csv holds (commit 38a48aa gave 348.4, 234.6 and 161.2 ps with the same psel). The flow bench compares its psel and t_rtl with that file at every corner and prints table_mismatches, which the project row timing_table holds to 0, with t_rtl allowed to differ by 2 ps. The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. psel is 1 at the slow corner, 0 at the typical one and 3 at the fast one. The run of commit 67d2caa gave 307.6 ps and psel 0 at the slow corner, 4.9 ps short of a change to phase 1, so t_rtl moves with the placement by enough to change psel there. The lane and model benches read t_rtl and psel at their corner from bench/logic_timing.csv, which tools/logic_timing.py writes from this run's figures. The margins do not include clk_mux4's delay, nor the delay of the lane's ck_logic buffer, which the port budgets allow 20 ps for.
+| Corner | t_rtl (ps) | Earliest (ps) | clock_pin_ps | psel | Margin (ps) | Next best phase (ps) |
+|---|---|---|---|---|---|---|
+| slow | 333.0 | 267.5 | 24.1 | 0 | 191.1 | 1: 118.4 |
+| typical | 224.1 | 182.4 | 18.6 | 3 | 169.5 | 0: 163.8 |
+| fast | 157.1 | 129.7 | 18.0 | 3 | 235.9 | 0: 111.7 |
+
+The flow bench takes clock_pin_ps from the table, chooses psel from its own t_rtl and earliest change, and prints table_mismatches, the corners whose psel differs from the table or whose t_rtl differs by more than 2 ps. The project row timing_table holds that count to 0, and the lane row clock_pin_table holds the lane's own clock_pin_ps to within 2 ps of the table. The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. At the typical corner psel 0 is only 5.7 ps worse than psel 3, so a small move of the placement or the clock pin can change it there. A change of psel changes nothing else, because the logic's lane alignment follows the register.
+
+psel resets to 0. With the table above it leaves 191.1, 163.8 and 111.7 ps at the slow, typical and fast corners, and the flow bench prints the smallest as reset_psel_margin_ps, which the project row reset_psel holds to at least 50 ps, the SDC's allowance for the retimes' aperture and offset. psel 3, the earlier reset value, leaves 66.1 ps at the slow corner by this rule, and left 45.6 ps on the table of commit 71e4c85 with the clock pin left out.
 
 ## 5. Layout fault
 

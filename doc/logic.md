@@ -69,7 +69,7 @@ The stand-in cases and the data path cases are listed in the table below, with t
 
 | Case | What it checks | Checks |
 |---|---|---|
-| prbs_reset_settings | PRBS7 source, reset level map and taps, psel 3 | 2402 |
+| prbs_reset_settings | PRBS7 source, reset level map and taps, psel 0 | 2402 |
 | prbs_channel_taps_psel0 | Level map 2, 12, 20, 29 and taps quantised from a zero-forcing solution, psel 0 | 2402 |
 | user_words_psel1 | User words, taps -6, 96, -26, psel 1 | 2402 |
 | user_words_clamped_psel2 | Taps that drive codes past 0 and 31, psel 2 | 2402 |
