@@ -34,11 +34,17 @@ DCC_CODES      = 128
 STEP_DT        = 1e-12
 STEP_LENGTH    = 6.4e-9               # channel delay (2.13 ns) and 4.3 ns of response
 STEP_EDGE      = 50e-12               # data source edge of the step deck
+NEAR_LENGTH    = 1.0e-9               # near end of the step deck, held from there on
+NEAR_SETTLED   = 2e-3                 # its last sample against the DAC levels' step
+CHANNEL_START  = 10e-12               # ideal source edge of the channel deck
+CHANNEL_EDGE   = STEP_DT
+CHANNEL_LENGTH = 6.5e-9               # the step and up to 100 ps of near-end lead
 RIPPLE_AMP     = 0.0175               # 35 mVpp
 RIPPLE_FREQ    = 200e6
 RIPPLE_FIT     = 10e-9                # four time constants of the bias filter at ss
 RIPPLE_LAST    = 600e-12              # last low-supply edge that is compared
 LOAD_SETTLE    = 10e-12               # leakage read over this span either side of an edge
+ORIGIN_LEVEL   = 1e-3                 # first sample of a step response, of its largest
 
 # Corrector codes, four phases a set. Set 0 holds code 0 on every phase, so
 # each phase is referred to its own code 0. Every fourth code is measured.
@@ -236,6 +242,42 @@ def normalised_step(time, volts, start, volts_before, step_size, dt, length):
     return (np.interp(grid, time, np.asarray(volts, dtype=float)) - volts_before) / step_size
 
 
+def _step_samples(name, values):
+    if values is None:
+        raise BlockError(f"no {name} step")
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise BlockError(f"the {name} step needs two or more samples in one row")
+    if not np.all(np.isfinite(values)):
+        raise BlockError(f"the {name} step holds a value that is not finite")
+    if abs(values[0]) > ORIGIN_LEVEL * np.max(np.abs(values)):
+        raise BlockError(f"the {name} step starts at {values[0]:.4g}, not from 0")
+    return values
+
+
+def far_step(near, channel, near_dt, channel_dt):
+    """Far-end step: the near-end step convolved with the channel's impulse response.
+
+    Both are step responses sampled every dt from their own origin, each 0
+    before it. The near end is held at its last sample past its end, and
+    the result has the channel's length. Both are linear between samples,
+    so each change of the near end over one sample meets the channel's step
+    averaged over one sample.
+    """
+    near = _step_samples("near-end", near)
+    channel = _step_samples("channel", channel)
+    if not (near_dt > 0 and channel_dt > 0):
+        raise BlockError("sample steps must be positive")
+    if abs(near_dt - channel_dt) > 1e-9 * channel_dt:
+        raise BlockError(f"the near end is sampled every {near_dt:.4g} s and the channel "
+                         f"every {channel_dt:.4g} s")
+    count = channel.size
+    held = np.concatenate((near, np.full(max(count - near.size, 0), near[-1])))[:count]
+    changes = np.diff(held, prepend=0.0)
+    averaged = (channel + np.append(channel[1:], channel[-1])) / 2
+    return np.convolve(changes, averaged)[:count]
+
+
 # ---------------------------------------------------------------- supply ripple
 def edge_shift(low_edges, high_edges, supply_step, last, tolerance=20e-12):
     """Mean edge shift (s) per volt from a low-supply copy to a high-supply copy.
@@ -386,12 +428,12 @@ def measure_clock_load(env):
 
 # ---------------------------------------------------------------- DAC run
 def measure_dac(env):
-    """DAC levels at the near and far end, and the current's ripple gain."""
+    """DAC levels into the pads and 50 ohm a pin, and the current's ripple gain."""
     _write(env, "model_dac_stimulus.spice",
            [f".include {benchdeck.DAC_GATES}",
             f".param ripple_amp={RIPPLE_AMP} ripple_freq={RIPPLE_FREQ}"])
     seconds = run_deck(env, "model_dac")
-    levels = measure.read_wrdata(env["workdir"] / "model_dac_levels.dat", ["near", "far"])
+    levels = measure.read_wrdata(env["workdir"] / "model_dac_levels.dat", ["near"])
     if not np.allclose(levels["time"], np.arange(DAC_CODES)):
         raise BlockError("the level sweep does not hold codes 0 to 31")
     ripple = measure.read_wrdata(env["workdir"] / "model_dac_ripple.dat", ["near", "supply"])
@@ -399,16 +441,21 @@ def measure_dac(env):
                                    RIPPLE_FIT)
     return {
         "dac_level":       levels["near"],
-        "far_level":       levels["far"],
         "ripple_ki":       ki,
         "ripple_ki_quadrature": quadrature,
         "cpu_dac":         seconds,
     }
 
 
-# ---------------------------------------------------------------- step run
-def measure_step(env, near_levels):
-    """Near-end pole and far-end step of a code 0 to 31 step through pads and channel."""
+# ---------------------------------------------------------------- step runs
+def measure_near_step(env, near_levels):
+    """Near-end pole and step of a code 0 to 31 step into the pads and 50 ohm a pin.
+
+    The step is sampled from a whole number of samples before the switching
+    instant, at or before the data source's edge, so that it holds all of
+    the near end's movement. Returns the pole, the step, the switching
+    instant and that number of samples.
+    """
     vdd = env["vdd"]
     low, high = float(near_levels[0]), float(near_levels[-1])
     # Both sources feed kit inverters, so "one" falls where the sn gates rise.
@@ -417,7 +464,7 @@ def measure_step(env, near_levels):
         _pwl("zero", "inzero", [(0.0, 0.0), (STEP_EDGE, 0.0), (STEP_EDGE + SOURCE_EDGE, vdd)])])
     seconds = run_deck(env, "model_step")
     gates = [f"gate{s}" for s in range(SLICES)]
-    data = measure.read_wrdata(env["workdir"] / "model_step.dat", ["near", "far"] + gates)
+    data = measure.read_wrdata(env["workdir"] / "model_step.dat", ["near"] + gates)
     time = data["time"]
 
     start = switching_instant(time, [data[name] for name in gates], WEIGHTS, vdd / 2)
@@ -425,10 +472,46 @@ def measure_step(env, near_levels):
         raise BlockError(f"the step starts at {data['near'][0] * 1e3:.2f} mV, "
                          f"not at the code 0 level {low * 1e3:.2f} mV")
     tau = pole_tau(time, data["near"], low, high, start - SOURCE_EDGE)
-    step = normalised_step(time, data["far"], start, data["far"][0], high - low,
-                           STEP_DT, STEP_LENGTH)
-    return {"dac_tau": tau, "step_dt": STEP_DT, "step": step, "switch_time": start,
-            "cpu_step": seconds}
+    lead = max(math.ceil((start - STEP_EDGE) / STEP_DT - 1e-9), 0)
+    origin = start - lead * STEP_DT
+    near = normalised_step(time, data["near"], origin, np.interp(origin, time, data["near"]),
+                           high - low, STEP_DT, NEAR_LENGTH)
+    if abs(near[-1] - 1) > NEAR_SETTLED:
+        raise BlockError(f"the near end ends at {near[-1]:.5f} of the code 0 to 31 step "
+                         f"{NEAR_LENGTH * 1e9:.2f} ns on, not settled")
+    return tau, near, start, lead, seconds
+
+
+def measure_channel(env):
+    """The channel's far-end step per volt of an ideal differential step at its near end.
+
+    The source ramps over one sample, and the step's origin is the middle of
+    that ramp, which gives the step to second order in the sample step.
+    """
+    half = [(0.0, 0.0), (CHANNEL_START, 0.0), (CHANNEL_START + CHANNEL_EDGE, 0.5)]
+    _write(env, "model_channel_stimulus.spice", [
+        _pwl("sp", "inp", half),
+        _pwl("sn", "inn", [(when, -volts) for when, volts in half])])
+    seconds = run_deck(env, "model_channel")
+    data = measure.read_wrdata(env["workdir"] / "model_channel.dat", ["source", "far"])
+    source = data["source"]
+    step = normalised_step(data["time"], data["far"], CHANNEL_START + CHANNEL_EDGE / 2,
+                           data["far"][0], source[-1] - source[0], STEP_DT, CHANNEL_LENGTH)
+    return step, seconds
+
+
+def measure_step(env, near_levels):
+    """Near-end pole and the far-end step composed from the near-end and channel runs."""
+    tau, near, start, lead, near_seconds = measure_near_step(env, near_levels)
+    channel, channel_seconds = measure_channel(env)
+    count = int(round(STEP_LENGTH / STEP_DT))
+    if lead + count > channel.size:
+        raise BlockError(f"the channel step ends {(lead + count - channel.size) * STEP_DT * 1e12:.0f} ps "
+                         f"short of the far-end step")
+    far = far_step(near, channel, STEP_DT, STEP_DT)[lead:lead + count]
+    return {"dac_tau": tau, "step_dt": STEP_DT, "step": far, "switch_time": start,
+            "near_step": near, "channel_step": channel,
+            "cpu_step": near_seconds, "cpu_channel": channel_seconds}
 
 
 # ---------------------------------------------------------------- corrector run
@@ -525,7 +608,6 @@ def run_blocks(env):
 def figures(blocks):
     """The printed figures of a block run, as {name: text}."""
     levels = np.asarray(blocks["dac_level"])
-    far = np.asarray(blocks["far_level"])
     step = np.asarray(blocks["step"])
     arrival = crossing_times(np.arange(step.size) * blocks["step_dt"], step, step[-1] / 2, +1)
     return {
@@ -539,7 +621,7 @@ def figures(blocks):
         "dcc_half_in_range":               f"{int(blocks['dcc_half_in_range'])}",
         "step_delay_ps":                   f"{arrival[0] * 1e12:.1f}",
         "step_final":                      f"{step[-1]:.4f}",
-        "step_dc_ratio":                   f"{(far[-1] - far[0]) / (levels[-1] - levels[0]):.4f}",
+        "channel_final":                   f"{blocks['channel_step'][-1]:.4f}",
         "ripple_kt_open_ps_per_mv":        f"{blocks['ripple_kt_open'] * 1e12 / 1e3:.5f}",
         "ripple_kt_close_ps_per_mv":       f"{blocks['ripple_kt_close'] * 1e12 / 1e3:.5f}",
         "ripple_ki_pct_per_mv":            f"{blocks['ripple_ki'] * 100 / 1e3:.5f}",
@@ -548,6 +630,7 @@ def figures(blocks):
         "cpu_seconds_load":                f"{blocks['cpu_load']:.1f}",
         "cpu_seconds_dac":                 f"{blocks['cpu_dac']:.1f}",
         "cpu_seconds_step":                f"{blocks['cpu_step']:.1f}",
+        "cpu_seconds_channel":             f"{blocks['cpu_channel']:.1f}",
         "cpu_seconds_dcc":                 f"{blocks['cpu_dcc']:.1f}",
         "cpu_seconds_ripple":              f"{blocks['cpu_ripple']:.1f}",
     }

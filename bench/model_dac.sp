@@ -22,7 +22,7 @@ Cwire_vbias vbias 0 'cwire*cspread'
 * ripple.
 Xgates sp0 sn0 sp1 sn1 sp2 sn2 sp3 sn3 sp4 sn4 sp5 sn5 vbench vdd dac_gates code={code}
 
-* ---------------------------------------------------------------- cells, pads and channel
+* ---------------------------------------------------------------- cells, pads and channel impedance
 Xdac0 sp0 0 0 0 sn0 0 0 0 txp txn vbias 0 dac_cell weight=1
 Xdac1 sp1 0 0 0 sn1 0 0 0 txp txn vbias 0 dac_cell weight=2
 Xdac2 sp2 0 0 0 sn2 0 0 0 txp txn vbias 0 dac_cell weight=4
@@ -31,10 +31,11 @@ Xdac4 sp4 0 0 0 sn4 0 0 0 txp txn vbias 0 dac_cell weight=8
 Xdac5 sp5 0 0 0 sn5 0 0 0 txp txn vbias 0 dac_cell weight=8
 Xpadp txp vdd 0 term_pad
 Xpadn txn vdd 0 term_pad
-Xch   txp txn rxp rxn 0 channel
-Cfp   rxp 0 150f
-Cfn   rxn 0 150f
-Rfar  rxp rxn 100
+* The channel's 50 ohm a pin to a floating node stands in for the channel,
+* as in the step run.
+Rchp  txp tcm 50
+Rchn  txn tcm 50
+Cwire_tcm tcm 0 'cwire*cspread'
 
 * ---------------------------------------------------------------- run
 * One operating point a code, each on a circuit built again at that code so
@@ -45,23 +46,19 @@ set wr_singlescale
 set wr_vecnames
 let code = 0
 let near_levels = vector(32)
-let far_levels = vector(32)
 while code < 32
   alterparam code = $&code
   reset
   op
   let near_levels[code] = v(txp) - v(txn)
-  let far_levels[code] = v(rxp) - v(rxn)
   destroy
   let code = code + 1
 end
 setplot new
 let dac_code = vector(32)
 let near = const.near_levels
-let far = const.far_levels
 setscale near dac_code
-setscale far dac_code
-wrdata model_dac_levels.dat near far
+wrdata model_dac_levels.dat near
 
 alterparam code = 31
 reset

@@ -1,6 +1,6 @@
-model_step  DAC code step through pads and channel
+model_step  DAC code step into its pads and the channel's impedance
 * ----------------------------------------------------------------------------
-* model_step.sp  DAC code step through pads and channel
+* model_step.sp  DAC code step into its pads and the channel's impedance
 * ----------------------------------------------------------------------------
 .include model_nets.spice
 .include model_step_stimulus.spice
@@ -53,7 +53,7 @@ Cwire_sp4 sp4 0 'cwire*cspread'
 Cwire_sn5 sn5 0 'cwire*cspread'
 Cwire_sp5 sp5 0 'cwire*cspread'
 
-* ---------------------------------------------------------------- cells, pads and channel
+* ---------------------------------------------------------------- cells, pads and channel impedance
 Xdac0 sp0 0 0 0 sn0 0 0 0 txp txn vbias 0 dac_cell weight=1
 Xdac1 sp1 0 0 0 sn1 0 0 0 txp txn vbias 0 dac_cell weight=2
 Xdac2 sp2 0 0 0 sn2 0 0 0 txp txn vbias 0 dac_cell weight=4
@@ -62,26 +62,27 @@ Xdac4 sp4 0 0 0 sn4 0 0 0 txp txn vbias 0 dac_cell weight=8
 Xdac5 sp5 0 0 0 sn5 0 0 0 txp txn vbias 0 dac_cell weight=8
 Xpadp txp vdd 0 term_pad
 Xpadn txn vdd 0 term_pad
-Xch   txp txn rxp rxn 0 channel
-Cfp   rxp 0 150f
-Cfn   rxn 0 150f
-Rfar  rxp rxn 100
+* The channel is left out and stood in for by its 50 ohm a pin, taken to a
+* floating node so that the pads alone set the common mode, as the channel's
+* open far end does at DC. bench/model_channel.sp gives the far end.
+Rchp  txp tcm 50
+Rchn  txn tcm 50
+Cwire_tcm tcm 0 'cwire*cspread'
 
-.save v(txp) v(txn) v(rxp) v(rxn) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5)
+.save v(txp) v(txn) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5)
 .options noinit noopiter gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 6.6n 0 1p
+tran 1p 1.1n 0 1p
 let near = v(txp) - v(txn)
-let far = v(rxp) - v(rxn)
 let gate0 = v(sn0)
 let gate1 = v(sn1)
 let gate2 = v(sn2)
 let gate3 = v(sn3)
 let gate4 = v(sn4)
 let gate5 = v(sn5)
-wrdata model_step.dat near far gate0 gate1 gate2 gate3 gate4 gate5
+wrdata model_step.dat near gate0 gate1 gate2 gate3 gate4 gate5
 echo model_step_done
 .endc
 .end

@@ -247,6 +247,147 @@ def test_switching_instant_with_a_dead_gate_fails():
         blocks.switching_instant(time, [np.zeros_like(time)], [1, 2], VDD / 2)
 
 
+# ---------------------------------------------------------------- far end from two runs
+DT = 1e-12
+NEAR_TAU = 20e-12
+CHANNEL_TAU = 50e-12
+CHANNEL_DELAY = 300e-12
+CHANNEL_GAIN = 0.9
+FAR_TOLERANCE = 2e-4                      # a one-sample shift moves the result by 1e-2
+
+
+def single_pole(time, tau, delay=0.0, gain=1.0):
+    age = np.maximum(np.asarray(time) - delay, 0.0)
+    return gain * (1 - np.exp(-age / tau))
+
+
+def two_pole(time):
+    """Closed form of the near end's pole through the channel's delay and pole."""
+    age = np.maximum(np.asarray(time) - CHANNEL_DELAY, 0.0)
+    tail = (NEAR_TAU * np.exp(-age / NEAR_TAU) - CHANNEL_TAU * np.exp(-age / CHANNEL_TAU))
+    return CHANNEL_GAIN * (1 - tail / (NEAR_TAU - CHANNEL_TAU))
+
+
+def pole_pair(near_count=400, channel_count=2000):
+    near = single_pole(np.arange(near_count) * DT, NEAR_TAU)
+    channel = single_pole(np.arange(channel_count) * DT, CHANNEL_TAU, CHANNEL_DELAY, CHANNEL_GAIN)
+    return near, channel
+
+
+def test_far_step_of_two_poles():
+    near, channel = pole_pair()
+    far = blocks.far_step(near, channel, DT, DT)
+    expected = two_pole(np.arange(channel.size) * DT)
+    assert far.shape == expected.shape
+    assert np.max(np.abs(far - expected)) < FAR_TOLERANCE
+    assert far[-1] == pytest.approx(CHANNEL_GAIN, rel=1e-6)
+
+
+def test_far_step_tolerance_sees_a_shift_or_a_factor():
+    near, channel = pole_pair()
+    far = blocks.far_step(near, channel, DT, DT)
+    expected = two_pole(np.arange(channel.size) * DT)
+    assert np.max(np.abs(far[1:] - expected[:-1])) > 10 * FAR_TOLERANCE
+    assert np.max(np.abs(far[:-1] - expected[1:])) > 10 * FAR_TOLERANCE
+    assert np.max(np.abs(2 * far - expected)) > 10 * FAR_TOLERANCE
+    assert np.max(np.abs(far / 2 - expected)) > 10 * FAR_TOLERANCE
+
+
+def test_far_step_with_swapped_inputs_misses_the_far_end():
+    # The result has the channel's length, and the near end here ends before
+    # the channel's delay.
+    near, channel = pole_pair(near_count=250)
+    assert np.max(np.abs(blocks.far_step(near, channel, DT, DT)
+                         - two_pole(np.arange(channel.size) * DT))) < FAR_TOLERANCE
+    swapped = blocks.far_step(channel, near, DT, DT)
+    assert swapped.size == near.size
+    assert np.all(swapped == 0)
+
+
+def test_far_step_refuses_a_reversed_input():
+    near, channel = pole_pair()
+    with pytest.raises(BlockError, match="near-end step starts at"):
+        blocks.far_step(near[::-1], channel, DT, DT)
+    with pytest.raises(BlockError, match="channel step starts at"):
+        blocks.far_step(near, channel[::-1], DT, DT)
+
+
+@pytest.mark.parametrize("near, channel, match", [
+    (None, [0.0, 1.0], "no near-end step"),
+    ([0.0, 1.0], None, "no channel step"),
+    ([], [0.0, 1.0], "two or more"),
+    ([0.0, 1.0], [0.0], "two or more"),
+    ([[0.0, 1.0], [0.0, 1.0]], [0.0, 1.0], "one row"),
+    ([0.0, np.nan, 1.0], [0.0, 1.0], "not finite"),
+    ([0.0, 1.0], [0.0, np.inf], "not finite"),
+])
+def test_far_step_refuses_a_garbled_input(near, channel, match):
+    with pytest.raises(BlockError, match=match):
+        blocks.far_step(near, channel, DT, DT)
+
+
+def test_far_step_refuses_different_or_no_sample_steps():
+    near, channel = pole_pair()
+    with pytest.raises(BlockError, match="sampled every"):
+        blocks.far_step(near, channel, DT, DT / 2)
+    with pytest.raises(BlockError, match="positive"):
+        blocks.far_step(near, channel, 0.0, 0.0)
+
+
+# ---------------------------------------------------------------- step runs on stand-in data
+def step_run_data(switch=80e-12, settle=1.0):
+    """Near-end deck: gates that all rise at switch, and a pole from there."""
+    time = np.arange(0.0, 1.1e-9, 0.25e-12)
+    gates = np.clip((time - switch) / 10e-12 + 0.5, 0, 1) * VDD
+    near = -0.2 + 0.4 * settle * single_pole(time, NEAR_TAU, switch)
+    columns = [time, near] + [gates] * blocks.SLICES
+    names = "time near " + " ".join(f"gate{k}" for k in range(blocks.SLICES))
+    return names, np.column_stack(columns)
+
+
+def channel_run_data():
+    """Channel deck: a ramp over one sample, and a delayed pole from its middle."""
+    time = np.arange(0.0, 6.6e-9, 0.5e-12)
+    source = np.clip((time - blocks.CHANNEL_START) / blocks.CHANNEL_EDGE, 0, 1)
+    origin = blocks.CHANNEL_START + blocks.CHANNEL_EDGE / 2
+    far = single_pole(time, CHANNEL_TAU, origin + CHANNEL_DELAY, CHANNEL_GAIN)
+    return "time source far", np.column_stack([time, source, far])
+
+
+def fake_step_runs(monkeypatch, workdir, near_run):
+    runs = {"model_step": near_run, "model_channel": channel_run_data()}
+
+    def run_deck(env, name):
+        header, table = runs[name]
+        np.savetxt(workdir / f"{name}.dat", table, header=header, comments="")
+        return 2.0
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+    return {"vdd": VDD, "workdir": workdir}
+
+
+def test_measured_far_step_starts_at_the_switching_instant(monkeypatch, tmp_path):
+    env = fake_step_runs(monkeypatch, tmp_path, step_run_data())
+    found = blocks.measure_step(env, np.linspace(-0.2, 0.2, 32))
+    assert found["switch_time"] == pytest.approx(80e-12, abs=1e-15)
+    assert found["dac_tau"] == pytest.approx(NEAR_TAU, rel=0.01)
+    assert found["step"].size == round(blocks.STEP_LENGTH / DT)
+    expected = two_pole(np.arange(found["step"].size) * DT)
+    assert np.max(np.abs(found["step"] - expected)) < FAR_TOLERANCE
+    assert (found["cpu_step"], found["cpu_channel"]) == (2.0, 2.0)
+
+
+def test_near_end_that_has_not_settled_fails(monkeypatch, tmp_path):
+    env = fake_step_runs(monkeypatch, tmp_path, step_run_data(settle=0.99))
+    with pytest.raises(BlockError, match="not settled"):
+        blocks.measure_step(env, np.linspace(-0.2, 0.2, 32))
+
+
+def test_late_switching_outruns_the_channel_step(monkeypatch, tmp_path):
+    env = fake_step_runs(monkeypatch, tmp_path, step_run_data(switch=200e-12))
+    with pytest.raises(BlockError, match="short of the far-end step"):
+        blocks.measure_step(env, np.linspace(-0.2, 0.2, 32))
+
+
 # ---------------------------------------------------------------- supply ripple
 @pytest.mark.parametrize("gain", [0.8, -0.5])
 def test_in_phase_gain(gain):
@@ -297,7 +438,7 @@ def block_parameters():
         "ripple_kt_open": -4e-11,
         "ripple_kt_close": -6e-11,
         "ripple_ki": 0.5,
-        "far_level": np.zeros(32),
+        "near_step": np.ones(1000),
     }
 
 
@@ -383,16 +524,18 @@ def test_key_given_twice_or_unknown_is_refused(tmp_path):
 
 def test_figures_of_a_block_run():
     given = block_parameters()
-    given.update({"dac_level": np.linspace(-0.2, 0.2, 32), "far_level": np.linspace(-0.199, 0.199, 32),
+    given.update({"dac_level": np.linspace(-0.2, 0.2, 32), "channel_step": np.full(10, 0.9972),
                   "step": np.concatenate((np.zeros(100), np.full(100, 0.9))),
                   "dcc_measured": {0: 0.0, 4: 4e-12, 127: 100e-12}, "dcc_code_for_half": 70,
                   "dcc_half_in_range": True, "ripple_kt_open": 1e-11, "ripple_kt_close": -9e-11,
                   "ripple_ki_quadrature": 0.1, "phase_load": 55e-15, "cpu_load": 4.0,
-                  "cpu_dac": 7.0, "cpu_step": 30.0, "cpu_dcc": 70.0, "cpu_ripple": 35.0})
+                  "cpu_dac": 7.0, "cpu_step": 30.0, "cpu_channel": 0.6, "cpu_dcc": 70.0,
+                  "cpu_ripple": 35.0})
     shown = blocks.figures(given)
     assert shown["dac_full_scale_mv"] == "400.000"
     assert shown["step_delay_ps"] == "99.5"
-    assert shown["step_dc_ratio"] == "0.9950"
+    assert shown["channel_final"] == "0.9972"
+    assert shown["cpu_seconds_channel"] == "0.6"
     assert shown["ripple_kt_open_ps_per_mv"] == "0.01000"
     assert shown["ripple_kt_close_ps_per_mv"] == "-0.09000"
     assert shown["ripple_ki_pct_per_mv"] == "0.05000"
