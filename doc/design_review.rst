@@ -337,13 +337,18 @@ round (DR-17, DR-20, DR-23, DR-24, DR-26 and DR-28) are still open.
      - The taps are chosen and the compared eye is read on a steady supply,
        and the kept taps run once more with the ripple for the estimate at
        1e-12. The opening and closing window edges take their own ripple
-       sensitivities. Not fixed yet: the far end is still the DAC's step
-       through the lane's own pads and channel, not a near-end step
-       convolved with the channel's own response.
+       sensitivities. The far end is now the DAC's near-end step into the
+       channel's 50 ohm a pin, convolved with the channel's step from an
+       ideal source in a run of its own, and the DAC levels are read on the
+       same 50 ohm.
      - tests/test_model.py: each window edge moves by its own sensitivity,
        and the test fails with the two swapped (run once on a scratch copy).
        Lane bench at tt, model_error_pct 0.17 % (work tree on commit
-       1f1da0e), and at every corner in .ci/run.
+       1f1da0e), and at every corner in .ci/run. tests/test_model_blocks.py:
+       the composition against the two-pole closed form, where a shift by
+       one sample is off by fifty times the tolerance. Lane bench at tt, ss
+       and ff, model_error_pct 0.82, 1.36 and 0.08 % (work tree on commit
+       f4253de).
    * - DR-25
      - With dcc_force set, a restart ran the searches while the correctors
        took the forced codes, so every search saturated and bring-up ended

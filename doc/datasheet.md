@@ -126,12 +126,12 @@ The real-number model (tx_model, SystemVerilog in model) stands for the transist
 | Sense | Each average follows its phase through two poles of τ, so the difference approaches (2·D_k − 1)·vdd | τ from the comparator bench's sense run |
 | Comparator | On each rising cmp_clk, cmp_k = [sense_k > trip_chop,k] XOR chop, held until the next | Both chopped trip points, comparator bench |
 | DAC | Level v(c) per code at the near-end pad, one pole of τ_dac | DC levels and edge, DAC block runs |
-| Channel | v_far(t) = Σ_n (v(c_n) − v(c_(n−1)))·s(t − t_n) | Far-end step response of pads and channel |
+| Channel | v_far(t) = Σ_n (v(c_n) − v(c_(n−1)))·s(t − t_n), s = n ∗ g′ | Near-end step n into 50 Ω a pin, DAC block run, and the channel's own step g from an ideal source |
 | Supply ripple | v_r(t) = 17.5 mV·sin(2π·200 MHz·t), e_o = k_t,open·v_r and e_c = k_t,close·v_r, v scaled by 1 + k_i·v_r(t) | Ripple block run, rising gates for k_t,open and falling gates for k_t,close |
 
 The model stops at an assertion on a code outside 0 to 31 or 0 to 127, a window of 0 UI or less or over 1.5 UI, a parameter that is missing or not finite, a corrector table that is not monotonic, and an unknown input once the logic is out of reset. It counts every window under half a UI, which corrector code 0 gives at the corners, and prints the count and the shortest window at the end of each run (model_narrow_windows, model_shortest_window_ui). The logic bench fails a model case with any such window, and the model bench stops with an error.
 
-The model's eye is read as the lane's, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. This is an estimate from the model, not a measured error rate. The taps are chosen, and the model's eye height that the lane is compared with is read, on a steady supply, as the lane bench runs the lane. The kept taps run once more under 35 mVpp of 200 MHz ripple for the estimate at 1e-12. The model's step and levels come from the same cells, pads and channel as the lane deck, so the comparison cannot see an error that they share, and the handover dip is not in the model (doc/model.md).
+The model's eye is read as the lane's, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. This is an estimate from the model, not a measured error rate. The taps are chosen, and the model's eye height that the lane is compared with is read, on a steady supply, as the lane bench runs the lane. The kept taps run once more under 35 mVpp of 200 MHz ripple for the estimate at 1e-12. The model's far end is the DAC's near-end step into the channel's 50 Ω a pin convolved with the channel's response from a run of its own, so the comparison tests that split. It cannot see an error in the netlists or the far-end load that both sides share, and the handover dip, the reflections from the channel's input impedance and the supply network are in the lane alone (doc/model.md).
 
 ## 8. DAC levels and the level-map trim
 

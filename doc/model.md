@@ -119,7 +119,7 @@ In Icarus a wave line costs about 0.2 ms with a 3 ns step response and about 1 m
 
 bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on every leaf cell. At its corner it runs the steps below in order, and it exits non-zero when any of them cannot run.
 
-1. The block runs of bench/model_blocks.py: clock load, DAC levels and pole, far-end step, corrector table and window-edge ripple. The ripple run compares the switch gates of two copies on die supplies 35 mVpp apart, and the rising gates give ripple_kt_open and the falling gates ripple_kt_close. The DAC run (bench/model_dac.sp) holds the six DAC cells with their bias, pads, channel and far-end load, and drives lane 0's switch gates through each slice's window and gate pulse_and pairs on the die supply, from kit inverters on the bench supply that hold ck0 and ck3 high and the data bits of the code (bench/dac_gates.spice, shared with the dac bench). dac_level and the far-end levels are one operating point a code, and ripple_ki comes from a 20 ns transient at code 31 with the ripple on the die supply, which the pulse generators pass on to the high gates.
+1. The block runs of bench/model_blocks.py: clock load, DAC levels, near-end step and pole, channel step, corrector table and window-edge ripple. The ripple run compares the switch gates of two copies on die supplies 35 mVpp apart, and the rising gates give ripple_kt_open and the falling gates ripple_kt_close. The DAC run (bench/model_dac.sp) holds the six DAC cells with their bias and pads, with the channel's 50 Ω a pin in place of the channel, and drives lane 0's switch gates through each slice's window and gate pulse_and pairs on the die supply, from kit inverters on the bench supply that hold ck0 and ck3 high and the data bits of the code (bench/dac_gates.spice, shared with the dac bench). dac_level is one operating point a code, and ripple_ki comes from a 20 ns transient at code 31 with the ripple on the die supply, which the pulse generators pass on to the high gates. The near-end and channel runs give the far-end step as described below.
 2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator.trip_points and comparator.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells. The bisection starts at ±50/32 mV and takes six steps, the last six differences that the comparator bench's eleven steps from ±50 mV try, so it finds the same trip in half the runs, and a trip outside ±1.56 mV fails it.
 3. The parameter file model_params.txt in the run folder, and model_params_steady.txt, the same file with ripple_amp 0.
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
@@ -130,6 +130,17 @@ The taps are chosen on the steady supply because the lane bench runs the lane on
 A run of the model in which it counted a window under half a UI is an error of the bench, whose message gives the count and the shortest window, because the lane's figures are taken on windows of at least half a UI.
 
 bringup_word_clocks is the bring-up time when bring-up ends in done with no flag. When a loop ends flagged, or the time-out passes, it is the time-out of 8192 word clocks, whatever register 21 reads.
+
+### Far-end step
+
+The far-end step is composed from two runs, and no model run holds the DAC and the channel together. The step run (bench/model_step.sp) switches the six DAC cells from code 0 to 31 through their pulse_and pairs into the pads, with 50 Ω from each pin to a floating node in place of the channel, as in the DAC run. The floating node gives the channel's differential impedance and leaves the common mode to the pads, as the channel's open far end does at DC. The channel run (bench/model_channel.sp) drives the channel and the far-end load (150 fF a pin, 100 Ω across) from an ideal differential source. The channel is passive and off-die, so the bench source is not part of the IP.
+
+| Run | Deck | Source | Read |
+|---|---|---|---|
+| Near end | model_step.sp, 1.1 ns | Code 0 to 31 from kit inverters, as in the slice | dac_tau, and the near-end step n every 1 ps |
+| Channel | model_channel.sp, 6.6 ns | 1 V differential, ramped over 1 ps | The far end's step g per volt every 1 ps, from the middle of the ramp |
+
+n starts a whole number of samples before the switching instant, at or before the data source's edge, so it holds the whole movement of the near end. It is divided by the code 0 to 31 step of dac_level, must end within 0.2 % of 1 after 1 ns, and is held at its last sample from there on. The far-end step is s = n ∗ g′, from the switching instant for 6.4 ns (model_blocks.far_step). Both steps are taken as linear between samples, so each change of n over a sample meets the mean of g over that sample. tests/test_model_blocks.py checks the composition against the closed form of a single-pole near end through a delayed single-pole channel to 2·10⁻⁴ of the final value, where a shift by one sample is off by 10⁻². It also checks that a missing, empty, reversed or non-finite step and steps of different sample spacing are refused, and it runs both step runs on stand-in data to find the closed form from the switching instant.
 
 ### Figures
 
@@ -147,7 +158,7 @@ bringup_word_clocks is the bring-up time when bring-up ends in done with no flag
 | model_eye_height_ripple_mv, model_eye_width_ripple_ui | The same eye with the supply ripple |
 | eye_height_1e12_mv | The estimate at 1e-12 of the eye with the ripple, with the noise_rms_mv and jitter_rms_ps that it assumes |
 | trip_chop0_mv, trip_chop1_mv, sense_tau_ns | The comparator's figures in the parameter file |
-| dac_full_scale_mv .. phase_load_ff | The block figures of bench/model_blocks.py, among them ripple_kt_open_ps_per_mv and ripple_kt_close_ps_per_mv |
+| dac_full_scale_mv .. phase_load_ff | The block figures of bench/model_blocks.py, among them ripple_kt_open_ps_per_mv, ripple_kt_close_ps_per_mv, and step_final and channel_final, the last samples of s and g |
 | cpu_seconds_load .. cpu_seconds_icarus, cpu_seconds | CPU seconds of each step and of the bench |
 
 ### Results
@@ -181,6 +192,24 @@ logic_stream resets the logic on the model, writes psel, the corrector codes wit
 
 ### Comparison with the lane
 
-The lane bench runs the transistor lane with the taps, corrector codes, psel and level map of run_corner and reads its smallest far-end eye height as the model bench does. model_error_pct is the difference from model_eye_height_mv, in percent of the lane's height, and row model_agreement holds it to at most 20 %. Both run on a steady supply, so the comparison covers the retimers, the windows and their widths, the DAC levels, the channel and the tap choice, and not the ripple terms ripple_kt_open, ripple_kt_close and ripple_ki.
+The lane bench runs the transistor lane with the taps, corrector codes, psel and level map of run_corner and reads its smallest far-end eye height as the model bench does. model_error_pct is the difference from model_eye_height_mv, in percent of the lane's height, and row model_agreement holds it to at most 20 %. Both run on a steady supply.
 
-The comparison cannot show an error that the two share. The model's step response and DAC levels come from the same cells, pads and channel as the lane deck, and the dip at each window handover is not in the model, because its tail current never starves while the switch gates of a handover cross.
+The lane holds the DAC, pads, channel and far-end load in one deck, while the model's far end is the near-end step into 50 Ω a pin passed through the channel's step from its own run. The comparison therefore covers the retimers, the windows and their widths, the DAC levels, the tap choice and the split of the far end into a near end and a channel. That split holds while the DAC and the channel are linear and the channel loads each pin as 50 Ω.
+
+What the model leaves out is in the lane alone. It appears in model_error_pct, and the comparison cannot tell it apart from an error of the model:
+
+- The dip at each window handover. The model's DAC steps from one code to the next, while in the lane the tail current starves as the switch gates of a handover cross.
+- The channel's input impedance where it differs from 50 Ω a pin, at the package and through the far-end load. The reflections that return to the near end and travel down the channel again are now in the lane only.
+- The supply network and its coupling into the DAC current and the window edges, and the pads' common mode.
+- The ripple terms ripple_kt_open, ripple_kt_close and ripple_ki, as both sides run on a steady supply.
+
+An error that both sides share cannot be seen at all. Both take the DAC cells, pads and channel from the same netlists, and the far-end load (150 fF a pin, 100 Ω across) is written into both decks.
+
+The lane and model benches gave the figures below on the schematic, each corner in a run of its own (`signoff sim signoff/lane.toml lane`, work tree on commit f4253de). The lane's eye heights are those of the CI run of commit 32e0467 (doc/results.md), so the taps and codes that the model chose did not change, and model_error_pct read 0.17, 0.73 and 0.11 % there.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model_eye_height_mv | 39.256 | 40.867 | 35.365 |
+| eye_height_mv, lane | 38.938 | 40.319 | 35.338 |
+| model_error_pct | 0.82 | 1.36 | 0.08 |
+| bit_errors in 338 bits | 0 | 0 | 0 |

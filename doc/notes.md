@@ -444,3 +444,6 @@ The model bench chose the taps and read model_eye_height_mv with 35 mVpp of ripp
 
 ## Timing-table row judged at every corner
 The project row timing_table was first written without a corners key, so signoff judged it at tt, ss and ff and ran the flow bench three times (984 to 990 CPU s each), and the CI run of commit 32e0467 printed 143.4 CPU minutes where the run before it printed 110.8. The flow times its own slow, typical and fast corners in one run, so the row is now judged at tt only, as the locked flow rows are, and the CI run of commit 8fe3c33 printed 113.5 CPU minutes with the same figures.
+
+## Model far end from the lane's own deck
+The model's far-end step came from one run of the lane deck's own DAC cells, pads, channel and far-end load, so an error in any of them moved the model and the lane alike, and model_agreement could not see it. The far end is now the DAC's near-end step into the pads with 50 Ω from each pin to a floating node, convolved with the channel's step from an ideal differential source in a run of its own (model_blocks.far_step). The DAC levels are read on the same 50 Ω, because on the old levels, with the channel in place, the near-end step ended at 0.9986 of the level step instead of 0.99998. At tt the composed step lay within 1.1·10⁻³ of the old one, and the pulse cursors moved by under 0.0005. Without the channel the DAC run's ripple gain ripple_ki read 0.0516 %/mV at tt against 0.0467 %/mV, and 0.0388 %/mV in a scratch copy with the floating node held to ground by 100 pF, so the pads' common-mode load sets part of it. The ripple terms are outside the lane comparison, and eye_height_1e12_mv read 24.13, 25.64 and 19.44 mV at tt, ss and ff. The step run now lasts 1.1 ns and takes 2.3 to 2.5 CPU s against 17.4 s, and the channel run 0.5 to 0.6 s. The lane at tt, ss and ff read model_error_pct 0.82, 1.36 and 0.08 % against 0.17, 0.73 and 0.11 %, with the same taps, codes and lane eye heights (model and lane benches, work tree on commit f4253de, schematic).
