@@ -249,8 +249,8 @@ no part in them.
 The third round read the released lane (commit 82c8c11) against the
 specification's rule on junction areas and against the margin of its
 tightest row, and the benches behind the rows against the rule on drivers
-and loads. The findings below are fixed, DR-22 in part. The others of that
-round (DR-17, DR-20, DR-23, DR-24, DR-26 and DR-28) are still open.
+and loads. The findings below are fixed, DR-24 in part. The others of that
+round (DR-17, DR-20, DR-26 and DR-28) are still open.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +349,39 @@ round (DR-17, DR-20, DR-23, DR-24, DR-26 and DR-28) are still open.
        one sample is off by fifty times the tolerance. Lane bench at tt, ss
        and ff, model_error_pct 0.82, 1.36 and 0.08 % (work tree on commit
        f4253de).
+   * - DR-23
+     - The lane started each frame t_rtl after the bench's input phase,
+       100 to 130 ps before the logic's own clock, psel took the phase
+       nearest the window's middle from the latest change alone and without
+       the clock path, its reset value 3 left 45.6 ps at the slow corner,
+       inside the SDC's 50 ps, and nothing compared the timing table with
+       the flow.
+     - high
+     - The lane times its ck_logic and data inverters on a short run and
+       then places each bit's change between the flow's earliest and latest
+       change after ck_logic. psel takes the larger of its margins to both
+       ends of the data window at the first retimes' clock pin, with that
+       pin's delay after ck_logic from the lane (clock_pin_ps in
+       bench/logic_timing.csv). psel resets to 0. The flow bench chooses
+       psel from its own timing and the table's clock pins and counts the
+       corners that differ from the table.
+     - Lane rows retime_margin (at least 50 ps) and clock_pin_table (within
+       2 ps of the table) at tt, ss and ff, flow rows timing_table (0) and
+       reset_psel (at least 50 ps), in .ci/run. tests/test_stimulus.py and
+       tests/test_flow_bench.py (both margins, the clock pin, a tie),
+       tests/test_measure.py and tests/test_lane_deck.py (setup and hold
+       told apart on known edges), tests/test_logic_timing.py (a table whose
+       psel or margin breaks the rule fails). The lane's operating point on
+       all-0, all-1 and alternating first frames at ss in .ci/run.
+   * - DR-24
+     - Fresh-clone CI runs took up to 209 CPU minutes on a shared machine
+       and 61.7 minutes on 2 cores, and the repairs add to both.
+     - medium
+     - .ci/run prints its CPU minutes on every exit, and the budget is 150.
+       Not fixed yet: the flow still runs on one thread, and no 2-core run
+       of the present design was made.
+     - .ci/run on a fresh clone prints its CPU minutes (section 14 of the
+       datasheet gives the last run).
    * - DR-25
      - With dcc_force set, a restart ran the searches while the correctors
        took the forced codes, so every search saturated and bring-up ended

@@ -70,17 +70,17 @@ The flow's own metrics for the CTS stage are written before post_cts.tcl reads t
 
 t_rtl is the latest arrival at d[23:0] from the clk pin, through the clock tree, the flip-flop and the output buffer, with the 5 % late derate. The earliest arrival, with the early derate, bounds the other end of the data window. Both count from ck_logic, which is ck0 after its corrector and clk_buf. The phase that the first retime samples on takes its own corrector, clk_mux4 and a matched buffer with the retimes' load, so it reaches the retimes' clock pin k × 125 ps plus clock_pin_ps after ck_logic. The lane bench measures clock_pin_ps at its corner (datasheet, section 13). tools/stimulus.py choose_psel takes the phase with the larger of its two margins at that pin, the margin after the latest change and the margin before the earliest change of the next word, and a tie goes to the lower phase.
 
-The table below is bench/logic_timing.csv, written by tools/logic_timing.py from the flow bench on the RTL of commit 43399e9 and the clock pins of lane runs on a work tree of that commit (schematic).
+The table below is bench/logic_timing.csv, written by tools/logic_timing.py from the flow bench on the RTL of commit 43399e9 and the clock pins of lane runs on the benches of commit b9c639e (schematic), each at the psel of the table.
 
 | Corner | t_rtl (ps) | Earliest (ps) | clock_pin_ps | psel | Margin (ps) | Next best phase (ps) |
 |---|---|---|---|---|---|---|
 | slow | 333.0 | 267.5 | 24.1 | 0 | 191.1 | 1: 118.4 |
-| typical | 224.1 | 182.4 | 18.6 | 3 | 169.5 | 0: 163.8 |
-| fast | 157.1 | 129.7 | 18.0 | 3 | 235.9 | 0: 111.7 |
+| typical | 224.1 | 182.4 | 21.3 | 3 | 172.2 | 0: 161.1 |
+| fast | 157.1 | 129.7 | 18.0 | 3 | 235.9 | 0: 111.6 |
 
-The flow bench takes clock_pin_ps from the table, chooses psel from its own t_rtl and earliest change, and prints table_mismatches, the corners whose psel differs from the table or whose t_rtl differs by more than 2 ps. The project row timing_table holds that count to 0, and the lane row clock_pin_table holds the lane's own clock_pin_ps to within 2 ps of the table. The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. At the typical corner psel 0 is only 5.7 ps worse than psel 3, so a small move of the placement or the clock pin can change it there. A change of psel changes nothing else, because the logic's lane alignment follows the register.
+The flow bench takes clock_pin_ps from the table, chooses psel from its own t_rtl and earliest change, and prints table_mismatches, the corners whose psel differs from the table or whose t_rtl differs by more than 2 ps. The project row timing_table holds that count to 0, and the lane row clock_pin_table holds the lane's own clock_pin_ps to within 2 ps of the table. The typical figures come from the routed block timed again with the typical Liberty and the same parasitics, since the flow itself times slow and fast. At the typical corner psel 0 is only 11.1 ps worse than psel 3, so a small move of the placement or the clock pin can change it there. The clock pin itself moves with the phase, 18.6 ps at psel 0 and 21.3 ps at psel 3 at tt, because each phase has its own corrector code. A change of psel changes nothing else, because the logic's lane alignment follows the register.
 
-psel resets to 0. With the table above it leaves 191.1, 163.8 and 111.7 ps at the slow, typical and fast corners, and the flow bench prints the smallest as reset_psel_margin_ps, which the project row reset_psel holds to at least 50 ps, the SDC's allowance for the retimes' aperture and offset. psel 3, the earlier reset value, leaves 66.1 ps at the slow corner by this rule, and left 45.6 ps on the table of commit 71e4c85 with the clock pin left out.
+psel resets to 0. With the table above it leaves 191.1, 161.1 and 111.6 ps at the slow, typical and fast corners, and the flow bench prints the smallest as reset_psel_margin_ps, which the project row reset_psel holds to at least 50 ps, the SDC's allowance for the retimes' aperture and offset. psel 3, the earlier reset value, leaves 66.1 ps at the slow corner by this rule, and left 45.6 ps on the table of commit 71e4c85 with the clock pin left out.
 
 ## 5. Layout fault
 
