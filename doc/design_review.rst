@@ -343,12 +343,11 @@ round (DR-17, DR-20, DR-26 and DR-28) are still open.
        same 50 ohm.
      - tests/test_model.py: each window edge moves by its own sensitivity,
        and the test fails with the two swapped (run once on a scratch copy).
-       Lane bench at tt, model_error_pct 0.17 % (work tree on commit
-       1f1da0e), and at every corner in .ci/run. tests/test_model_blocks.py:
-       the composition against the two-pole closed form, where a shift by
-       one sample is off by fifty times the tolerance. Lane bench at tt, ss
-       and ff, model_error_pct 0.82, 1.36 and 0.08 % (work tree on commit
-       f4253de).
+       tests/test_model_blocks.py: the composition against the two-pole
+       closed form, where a shift by one sample or a factor of 2 misses by
+       more than ten times the tolerance. Row model_agreement at tt, ss and
+       ff, 1.07, 1.47 and 0.27 % (.ci/run on a fresh clone of commit
+       00dc5b6).
    * - DR-23
      - The lane started each frame t_rtl after the bench's input phase,
        100 to 130 ps before the logic's own clock, psel took the phase
@@ -367,7 +366,11 @@ round (DR-17, DR-20, DR-26 and DR-28) are still open.
        corners that differ from the table.
      - Lane rows retime_margin (at least 50 ps) and clock_pin_table (within
        2 ps of the table) at tt, ss and ff, flow rows timing_table (0) and
-       reset_psel (at least 50 ps), in .ci/run. tests/test_stimulus.py and
+       reset_psel (at least 50 ps). In .ci/run on a fresh clone of commit
+       00dc5b6 the first retimes kept 171.6, 190.7 and 235.2 ps at tt, ss
+       and ff, the clock pins matched the table to 0.01 ps, no flow corner
+       differed from the table, and psel 0 kept 111.6 ps at its worst
+       corner. tests/test_stimulus.py and
        tests/test_flow_bench.py (both margins, the clock pin, a tie),
        tests/test_measure.py and tests/test_lane_deck.py (setup and hold
        told apart on known edges), tests/test_logic_timing.py (a table whose

@@ -31,42 +31,46 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout, or from the real-number model where the bench is model. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model's 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
 
-The figures come from the run of `.ci/run` on a fresh clone of commit 32e0467 with an empty HOME, with junction areas on every device. Its sign-off ended SIGNOFF OPEN: the one failed row, handover_dip, is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6, predates the junction areas. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic. doc/datasheet.md gives every block, the trim, the duty correction, the jitter, the crossed corners, the doubled wire loads, the logic's flow, the energy split and the release check, and doc/results.md every row of the configuration.
+The figures come from the run of `.ci/run` on a fresh clone of commit 00dc5b6 with an empty HOME, with junction areas on every device. Its sign-off ended SIGNOFF OPEN: the one failed row, handover_dip, is on the pending list as out of reach, and the three faults that CI plants were caught. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data window of the routed logic timed from the lane's own ck_logic. doc/datasheet.md gives every block, the trim, the duty correction, the jitter, the crossed corners, the doubled wire loads, the logic's flow, the energy split and the release check, and doc/results.md every row of the configuration from the same run.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.94 | 40.32 | 35.34 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.562 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 2.204 | 3.255 | 1.752 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.524 | 0.487 | 0.595 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 0.17 | 0.73 | 0.11 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0008 | -0.0045 | 0.0003 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.012 | 2.860 | 7.127 | reported |
-| psel and t_rtl (ps) of the lane run | lane | 0, 221.46 | 1, 329.44 | 3, 155.01 | from the flow |
-| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 | |
+| Smallest far-end eye height (mV) | lane | 38.84 | 40.27 | 35.27 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.631 | 0.632 | 0.563 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.010 | 1.781 | 1.945 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.525 | 0.487 | 0.595 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 1.07 | 1.47 | 0.27 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0031 | -0.0005 | 0.0001 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 6.806 | 3.256 | 7.294 | reported |
+| psel and t_rtl (ps) of the lane run | lane | 3, 224.08 | 0, 333.01 | 3, 157.13 | from the flow |
+| Data window after ck_logic, earliest and latest change (ps) | lane | 181.8 to 224.7 | 266.6 to 333.4 | 129.2 to 157.7 | from the flow |
+| First-retime setup / hold margin at cksel (ps) | lane | 171.6 / 285.4 | 190.7 / 242.4 | 235.2 / 236.0 | at least 50 (project row, the smaller) |
+| Clock pin after ck_logic less psel x 125 ps, against the table (ps) | lane | 21.30, 0.00 | 24.11, 0.00 | 18.01, 0.00 | within 2 (project row) |
+| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 |  |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9822 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9657 | 0.9665 | 0.9574 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
 | UI-width spread, worst of 10 seeds (ps) | dcc | 4.887 | 5.834 | 3.870 | at most 8 |
-| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.405 | 4.291 | 1.107 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.458 | 4.300 | 1.107 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
 | Corrector codes found by the logic on the model | model | 75 | 99 | 57 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
 | FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -2, 100, -26 | -2, 105, -21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.01 | 40.61 | 35.38 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.18 | 25.83 | 19.48 | at least 10 (stretch) |
+| Model's smallest far-end eye height (mV) | model | 39.26 | 40.87 | 35.36 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.13 | 26.00 | 19.44 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
 | Worst setup / hold slack into the second retime (ps) | retimer | 91.8 / 11.9 | 81.1 / 15.9 | 98.3 / 9.9 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 38.75 | 35.87 | 38.18 | at most 10 (project row, out of reach) |
-| Routing violations / derate (%) | flow | 0 / 5.00 | | | 0 / at least 5 |
-| Setup / hold slack, slow and fast (ps) | flow | 11.79 / 19.11, 83.75 / 15.92 | | | at least 0 |
-| Logic bench failures / checks | logic | 0 / 21982 | | | 0 failures, at least 1000 checks |
-| Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
-| Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
-| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 | | | 7.8 to 8.2 |
-| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 | | | at most 5 |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 39.02 | 35.24 | 38.18 | at most 10 (project row, out of reach) |
+| Routing violations / derate (%) | flow | 0 / 5.00 |  |  | 0 / at least 5 |
+| Setup / hold slack, slow and fast (ps) | flow | 9.64 / 18.62, 83.68 / 14.63 |  |  | at least 0 |
+| Timing-table mismatches / reset psel's smallest margin (ps) | flow | 0 / 111.6 |  |  | 0 / at least 50 (project rows) |
+| Logic bench failures / checks | logic | 0 / 21982 |  |  | 0 failures, at least 1000 checks |
+| Impossible calibrations flagged / run | logic | 4 / 4 |  |  | at least 1 |
+| Unknown output bits after reset (Icarus) | logic | 0 |  |  | 0 |
+| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 |  |  | 7.8 to 8.2 |
+| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 |  |  | at most 5 |
 
 ## 3. Sign-off
 
@@ -79,8 +83,8 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 | Command | What it does |
 |---|---|
 | `make lane` | Installs the Python packages the benches import, netlists the cells and runs the lane bench at the typical corner, printing its figures |
-| `make test` | The same set-up, then the logic's lint (Yosys and Verilator), the unit tests (pytest), `signoff run signoff/lane.toml` and the pending list |
-| `make lane-start` | Outside CI: the lane's operating point and its first 0.2 ns with every frame forced to all 0, all 1 or alternating (0x555555 and 0xAAAAAA), at tt, ss and ff (START_CORNERS), about 2 CPU minutes a run |
+| `make test` | The same set-up, then the logic's lint (Yosys and Verilator), the unit tests (pytest), `signoff run signoff/lane.toml`, the pending list, and the lane's operating point on forced first frames at ss (bench/lane_start.toml) |
+| `make lane-start` | The lane's operating point and its first 0.2 ns with every frame forced to all 0, all 1 or alternating (0x555555 and 0xAAAAAA), at tt, ss and ff (START_CORNERS), about 2 CPU minutes a run. `make test` runs it at ss |
 | `make logic` | The logic bench on its own: the data path, registers and bring-up against the Python reference and on the model, and the reset test |
 | `make model-test` | The real-number model's self-test in Icarus, with the tests of its parameter file, its eye and the model bench |
 | `make dcc-closed-loop` | Outside CI: the model bench at tt, then one bring-up of the four duty loops with the logic inside ngspice around the transistor clock path, senses and comparators (about 100 CPU minutes), compared with the model bench's codes |

@@ -137,34 +137,32 @@ The model's eye is read as the lane's, at one sampling phase for all three eyes.
 
 The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell instances with pads, channel and far-end load, FFE off, and reads the near-end level of every code from operating points, one a code on one copy of the DAC a seed, with lane 0's switch gates driven by the slices' own pulse_and pairs from kit inverters that hold ck0 and ck3 high and the data bits of the code. Mismatch is a threshold offset (delvtrand) on every device, 15 mV for one fin over the square root of the fin count, drawn from fixed seeds 1 to 20. RLM is read as in IEEE 802.3 clause 120D.3.1.2 from the four level means. The trim (tools/level_trim.py) tries every map of span 27 to 31 codes with rising levels and keeps the best RLM, ties going to the larger span. The model bench runs the same trim on the model's DAC levels at its corner, and the lane and the model use that map. The de-emphasis is read with the post tap at a quarter of full scale (taps 0, 96 and −32) on each seed's trimmed map, as 20·log10 of the transition swing over the held swing of the outer symbols. doc/dac.md gives the method, each seed's figures and the planted fault.
 
+The rows of this bench (rlm, rlm_stretch, rlm_untrimmed, dac_seeds and deemphasis) are given in section 14. Its other figures, from the same run, are in the table below.
+
 | Figure (worst of 20 seeds) | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| RLM after trim | 0.9783 | 0.9822 | 0.9748 | at least 0.93 (0.95 stretch) |
-| RLM at the reset map 1, 11, 21, 31 | 0.9657 | 0.9665 | 0.9574 | reported (stretch) |
-| Post-cursor de-emphasis range (dB) | 5.585 | 5.577 | 5.557 | at least 5 |
 | Smallest span the trim chose | 27 | 27 | 27 | |
-| CPU seconds | 24 | 28 | 25 | |
+| Seeds whose trimmed map misses the RLM row | 0 | 0 | 0 | |
 
-The figures are from the dac bench on the schematic, with junction areas on every device, in the run of `.ci/run` on a fresh clone of commit 32e0467. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
+The figures are from the dac bench on the schematic, with junction areas on every device. The de-emphasis meets its row but not the plan's 6 dB budget, mostly because the FFE rule rounds the held codes of some span-27 maps (design notes, entry 54). RLM and de-emphasis are ratios, so a bias error that scales every cell passes both (entry 55).
 
 ## 9. Duty correction with mismatch
 
 The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at vdd/2 in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 1106 devices of the clock path, pulse generators, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
 
+The rows ui_spread_dcc and dcc_seeds are given in section 14. The bench's other figures, from the same run, are in the table below.
+
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| UI-width spread, worst of 10 seeds (ps) | 4.887 | 5.834 | 3.870 | at most 8 |
 | Spread without mismatch at the nominal code (ps) | 2.294 | 2.782 | 1.592 | reported |
 | Seeds flagged by the loops, bring-up on the model | 0 | 0 | 0 | |
-| Loaded code less the 50 % code on transistors | −1.00 to 0.25 | −0.89 to 0.89 | −0.96 to 0.21 | within one code (plan) |
-| Residual duty over seeds and phases (ps) | −1.33 to 0.41 | −0.77 to 0.81 | −1.25 to 0.31 | reported |
+| Residual duty, worst seed and phase (ps) | 1.33 | 0.81 | 1.25 | reported |
 | Corrected duty at code 0 and 127, 45 % input | 34.91, 60.51 % | 32.15, 55.44 % | 36.36, 66.41 % | 50 % inside |
 | Worst step of the corrector (ps) | 1.102 | 1.045 | 1.510 | at most 1.2 at ss (plan) |
 | Headroom for a 42 % and a 56 % input (codes) | 38.2, 19.4 | 14.2, 34.7 | 57.7, 11.0 | at least 8 at ff (plan) |
 | Spread with phase 1 late by 5 ps (ps) | 10.08 | 10.23 | 9.45 | reported |
-| CPU seconds | 461 | 397 | 497 | |
 
-The figures are from the dcc bench on the schematic, with junction areas on every device, in the sign-off run of commit 8c5e607 on a fresh clone. The row is met at every corner. At ss the worst seed lies 0.8 ps past the plan's 5 ps budget: the pulse generators make every window 1 to 3 ps wider than 125 ps at vdd/2 even without mismatch, mismatch spreads the rising delays of the four phase paths, which a duty loop cannot see, and the residual duty adds up to 1.3 ps. The 5 ps skew case shows the second part on the nominal part: a late phase takes its delay off one lane and adds it to the next. The corrector's step at ff is 1.510 ps at the carry from code 63 to 64, where the plan sets no bound. doc/dcc.md gives every figure.
+The figures are from the dcc bench on the schematic, with junction areas on every device. The row is met at every corner. At ss the worst seed lies 0.8 ps past the plan's 5 ps budget: the pulse generators make every window 1 to 3 ps wider than 125 ps at vdd/2 even without mismatch, mismatch spreads the rising delays of the four phase paths, which a duty loop cannot see, and the residual duty adds up to 1.3 ps. The 5 ps skew case shows the second part on the nominal part: a late phase takes its delay off one lane and adds it to the next. The corrector's step at ff is 1.510 ps at the carry from code 63 to 64, where the plan sets no bound. The sign-off run of commit 8c5e607 also put each loaded code within one code of the 50 % code on transistors (−1.00 to 0.89 over the corners). doc/dcc.md gives every figure.
 
 One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran the logic inside ngspice through d_cosim around the clock path, senses and comparators at tt without mismatch: bring-up ended done in 273 word clocks with code 84 on every phase, against 83 from the model bench at the same corner, within the one code that the plan asks for (schematic, run at commit 400bf80, 6758 CPU s). The transistor sense reads about 1.8 mV below an ideal one, which moves the last decision by one code. The plan's check on two mismatch seeds was not run. The run predates the junction areas and the current-source ramp of the corrector, and it has not been run again on the present design.
 
@@ -172,22 +170,16 @@ One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran 
 
 The jitter bench runs the whole lane (tx_lane) at code 31, every data input held at 1 through the kit data inverters, so that each of the 24 sn gates carries its lane's window in every cycle and the six real slices load the corrected phases. The phases come from kit clock inverters on the bench supply at 45 % input duty, the corrector code (the 50 % code of the bench's own corrector run) and psel (the logic timing table's) pass kit inverters on the die supply as the logic's outputs do, and the pads drive the channel into the far-end pads and load. Two copies of the lane run in one deck, each behind its own supply network, one from a steady source and one from a source that carries a 200 MHz sine scaled by the network's gain (1.104) so that its die sees 35 mVpp. Both start in the network's steady state: the die node is held through the operating point at the voltage that the lane's mean current (from a two-cycle run without ripple) leaves on it, and the sine starts at the phase where the inductor's ripple current peaks, so that no start-up ringing is left. The bench fails when a 200 MHz sine leaves more than 5 % of the die's ripple difference unexplained. After 0.5 ns the bench pairs every rising and falling edge of the 24 sn gates (vdd/2) over one ripple period, ten clock cycles, with the same edge of the steady copy. added_pp_ps is the peak-to-peak of those offsets over all edges, and the rising and falling edges are also given apart.
 
-The table gives the bench's figures with junction areas on every device, at the wire load of the schematic (1x, the sign-off run of commit 8c5e607 on a fresh clone) and at doubled wire load (2x, `make wire-loads` on the same code, section 12). The rows marked 71e4c85 come from the run of `.ci/run` on a fresh clone of that commit, after the lane's pin nets in the bench took their wire loads and cmp_clk and chop their kit inverters. The rising edges open the windows and the falling edges close them.
+The row added_jitter is given in section 14. The table below gives the bench's other figures from the same run, with junction areas on every device at the wire load of the schematic, and beside them the bench at doubled wire load (2x, `make wire-loads` on commit 8c5e607, section 12). The rising edges open the windows and the falling edges close them.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Added jitter, all edges, 1x (added_pp_ps) | 1.382 | 4.377 | 0.997 | at most 8 (plan budget 6 at ss) |
-| Rising / falling edges apart, 1x (ps) | 1.382 / 0.932 | 1.959 / 4.377 | 0.828 / 0.997 | reported |
+| Rising / falling edges apart (ps) | 1.359 / 1.176 | 1.637 / 4.300 | 0.882 / 1.054 | reported |
 | Added jitter, all edges, 2x (ps) | 1.393 | 4.707 | 1.116 | at most 8 (plan budget 6 at ss) |
-| Rising / falling edges apart, 2x (ps) | 1.329 / 1.340 | 2.104 / 4.707 | 1.116 / 0.689 | reported |
-| Added jitter, all edges, 1x, commit 71e4c85 (ps) | 1.405 | 4.291 | 1.107 | at most 8 (plan budget 6 at ss) |
-| Rising / falling edges apart, 1x, commit 71e4c85 (ps) | 1.323 / 1.155 | 1.685 / 4.291 | 0.882 / 1.054 | reported |
-| Window-closing path at the bench's code, 1x / 2x (ps) | 154.4 / 156.7 | 186.0 / 189.9 | 137.9 / 139.4 | reported |
-| Corrector code and psel | 76, 0 | 100, 1 | 58, 3 | |
-| CPU seconds, 1x | 562 | 526 | 546 | |
+| Window-closing path at the bench's code (ps) | 154.4 | 186.4 | 137.9 | reported |
+| Corrector code and psel | 76, 3 | 100, 0 | 58, 3 | |
 
-At ss the row now holds 3.6 ps of margin at 1x and 3.3 ps at 2x, against 0.04 ps before the current-source ramp, and the plan's 6 ps budget is met at both loads. Before the change, with junction areas on the switched-pfet ramp, the same bench read 8.661 ps at ss (design notes, "Junction areas took the added jitter past 8 ps at ss"). The closing path at ss is 186 ps, longer than the 150 ps that the plan's review set for it at the 45 % code (DR-3), because the source and the re-sized loads carry more junction capacitance. Its delay no longer follows the supply, so the longer path costs no jitter. The bench costs 8.8 to 9.4 CPU minutes a corner.
-
+At ss the row holds 3.7 ps of margin, and 3.3 ps at 2x, against 0.04 ps before the current-source ramp, and the plan's 6 ps budget is met at both loads. Before the change, with junction areas on the switched-pfet ramp, the same bench read 8.661 ps at ss (design notes, "Junction areas took the added jitter past 8 ps at ss"). The closing path at ss is 186 ps, longer than the 150 ps that the plan's review set for it at the 45 % code (DR-3), because the source and the re-sized loads carry more junction capacitance. Its delay no longer follows the supply, so the longer path costs no jitter. 
 The edge that closes each window passes the corrector's ramp. Its ramp is charged by a 360 µA current source whose gate follows vdd through dcc_bias, a pfet diode on a mirror of the DAC's tail bias held to vdd by 1 pF, so the ramp's slope no longer follows the supply as a switched pfet's did, and the code bits' own gate drive follows the die supply as on the chip. The choice against a filtered corrector supply, and the steps that brought the closing edge there, are in the design notes ("Ramp charged by a mirrored current" and the entries after it).
 
 
@@ -212,94 +204,94 @@ Every row held at every crossing except the handover dip, which misses at the lo
 
 ## 12. Doubled wire loads
 
-ASAP7 has no analog layout here, so doubled wire loads stand in for it. `make wire-loads` (tools/corner_runs.py) reran every bench at every corner with 0.30 fF on each local net in place of 0.15 fF, on the schematic with junction areas on every device, at commit 8c5e607. The work tree held edits to documents and to signoff/pending while the lane, dcc, model and retimer runs were made, which doc/wire_loads.md records as local changes. The 1x figures are those of the sign-off run of the same commit on a fresh clone (section 14). doc/wire_loads.md holds every row, and the table below gives the rows that moved.
+ASAP7 has no analog layout here, so doubled wire loads stand in for it. `make wire-loads` (tools/corner_runs.py) reran every bench at every corner with 0.30 fF on each local net in place of 0.15 fF, on the schematic with junction areas on every device, at commit 8c5e607. The work tree held edits to documents and to signoff/pending while the lane, dcc, model and retimer runs were made, which doc/wire_loads.md records as local changes. doc/wire_loads.md holds every row beside the 1x figures of the sign-off run of the same commit on a fresh clone, and the table below gives the 2x figures of the rows that moved. Section 14 gives the present design at 1x.
 
-| Row | Corner | 1x | 2x | Status at 2x |
-|---|---|---|---|---|
-| Added jitter (ps) | tt / ss / ff | 1.382 / 4.377 / 0.997 | 1.393 / 4.707 / 1.116 | met, and inside the plan's 6 ps at ss |
-| Retimer setup slack (ps) | tt / ss / ff | 91.8 / 81.1 / 98.3 | 89.9 / 77.6 / 97.1 | met |
-| Retimer hold slack (ps) | tt / ss / ff | 11.9 / 15.9 / 9.9 | 12.6 / 17.8 / 10.7 | met |
-| UI-width spread, lane (ps) | tt / ss / ff | 2.192 / 3.286 / 1.794 | 2.712 / 4.235 / 2.273 | met |
-| UI-width spread, worst of 10 seeds (ps) | tt / ss / ff | 4.887 / 5.834 / 3.870 | 4.608 / 5.754 / 3.655 | met |
-| Smallest far-end eye height (mV) | tt / ss / ff | 38.94 / 40.25 / 35.37 | 39.12 / 40.18 / 36.72 | met |
-| Smallest far-end eye width (UI) | tt / ss / ff | 0.631 / 0.626 / 0.562 | 0.630 / 0.625 / 0.624 | met |
-| Energy (pJ/b) | tt / ss / ff | 0.524 / 0.488 / 0.595 | 0.528 / 0.494 / 0.601 | met |
-| Model eye at 1e-12, estimate (mV) | tt / ss / ff | 24.20 / 25.54 / 19.61 | 24.18 / 25.66 / 22.23 | met |
-| Handover dip (mV) | tt / ss / ff | 49.64 / 37.37 / 54.33 | 51.17 / 38.28 / 54.50 | missed, as at 1x |
+| Row | Corner | 2x | Status at 2x |
+|---|---|---|---|
+| Added jitter (ps) | tt / ss / ff | 1.393 / 4.707 / 1.116 | met, and inside the plan's 6 ps at ss |
+| Retimer setup slack (ps) | tt / ss / ff | 89.9 / 77.6 / 97.1 | met |
+| Retimer hold slack (ps) | tt / ss / ff | 12.6 / 17.8 / 10.7 | met |
+| UI-width spread, lane (ps) | tt / ss / ff | 2.712 / 4.235 / 2.273 | met |
+| UI-width spread, worst of 10 seeds (ps) | tt / ss / ff | 4.608 / 5.754 / 3.655 | met |
+| Smallest far-end eye height (mV) | tt / ss / ff | 39.12 / 40.18 / 36.72 | met |
+| Smallest far-end eye width (UI) | tt / ss / ff | 0.630 / 0.625 / 0.624 | met |
+| Energy (pJ/b) | tt / ss / ff | 0.528 / 0.494 / 0.601 | met |
+| Model eye at 1e-12, estimate (mV) | tt / ss / ff | 24.18 / 25.66 / 22.23 | met |
+| Handover dip (mV) | tt / ss / ff | 51.17 / 38.28 / 54.50 | missed, as at 1x |
 
 The corrector's figures at 2x are 11.3 codes of headroom for a 56 % input and 57.4 for a 42 % input at ff, and a worst step of 1.140 ps at ss, inside the plan's bounds. The closing path at ss grows from 186.0 to 189.9 ps, and its edges move 0.33 ps more with the supply. The lane's operating point converged at every corner, and the lane carried its 338 bits with no error at each. At ff the model chose other FFE taps with the doubled load (−1, 101, −26 in place of −2, 105, −21), which gives the wider far-end eye and the larger 1e-12 estimate. The DAC rows did not move, because the dac bench reads its levels from operating points.
 
 ## 13. Logic implementation
 
-The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. The table gives the bench's figures in the run of `.ci/run` on a fresh clone of commit 71e4c85, from the routed layout with the flow's own parasitics, beside those of commit 38a48aa, before the logic ended bring-up at once with a forced code.
+The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. Its rows (route_drc, flow_derate and the slack at the slow and fast corners) are given in section 14. The table below gives its other figures in the same run, from the routed layout with the flow's own parasitics, beside those of the CI run of commit 71e4c85, before psel reset to 0.
 
-| Figure | 71e4c85 | 38a48aa | Specification |
-|---|---|---|---|
-| Violations after detailed routing | 0 | 0 | 0 |
-| Derate read back from the routed timing (%) | 5.00 | 5.00 | at least 5 |
-| Setup / hold slack at the slow corner (ps) | 11.79 / 19.11 | 12.38 / 12.77 | at least 0 |
-| Setup / hold slack at the fast corner (ps) | 83.75 / 15.92 | 83.33 / 15.34 | at least 0 |
-| Cells, without fill and taps | 6542 | 6602 | |
-| Core area (µm²) | 1586 | 1599 | |
-| t_rtl at the slow, typical and fast corners (ps) | 329.44, 221.46, 155.01 | 348.35, 234.60, 161.17 | |
-| CPU seconds | 990 | 2403 | |
+| Figure | 00dc5b6 | 71e4c85 |
+|---|---|---|
+| Cells, without fill and taps | 6560 | 6542 |
+| Core area (µm²) | 1586 | 1586 |
+| t_rtl at the slow, typical and fast corners (ps) | 333.01, 224.08, 157.13 | 329.44, 221.46, 155.01 |
+| Earliest change at the slow, typical and fast corners (ps) | 267.45, 182.38, 129.65 | 264.26, 179.92, 128.23 |
 
 ![Routed logic](plots/logic_layout.png)
 
-The logic's outputs change t_rtl after ck0. The flow gives it at the slow and fast corners, and the routed block timed again with the typical Liberty gives it at the typical one. psel is the phase whose rising edge lies nearest the middle of the 500 ps data window that starts at t_rtl, and the margin is the time from that edge to the nearer end of the window. tools/logic_timing.py writes the table below into bench/logic_timing.csv, and the lane and model benches take psel and the data time at their corner from it.
+The logic's outputs change between the earliest change and t_rtl after ck_logic, which is ck0 after its corrector and clk_buf. The flow gives both at the slow and fast corners, and the routed block timed again with the typical Liberty gives them at the typical one. The selected phase reaches the first retimes' clock pin k × 125 ps plus clock_pin_ps after ck_logic, through its own corrector, clk_mux4 and a buffer loaded by the 24 retimes, and the lane bench measures clock_pin_ps at its corner. psel is the phase with the larger of its margins at that pin to the latest change and to the earliest change of the next word. tools/logic_timing.py writes the table below into bench/logic_timing.csv from the flow run of the RTL of commit 43399e9 and the lane runs on the benches of commit b9c639e, and the lane and model benches take psel and the data window at their corner from it.
 
-| Lane corner | Flow corner | t_rtl (ps) | Earliest change (ps) | psel | Margin (ps) |
-|---|---|---|---|---|---|
-| ss | slow | 329.4 | 264.3 | 1 | 139.3 |
-| tt | typical | 221.5 | 179.9 | 0 | 179.9 |
-| ff | fast | 155.0 | 128.2 | 3 | 220.0 |
+| Lane corner | Flow corner | t_rtl (ps) | Earliest change (ps) | clock_pin_ps | psel | Margin (ps) | psel 0, the reset value (ps) |
+|---|---|---|---|---|---|---|---|
+| ss | slow | 333.0 | 267.5 | 24.1 | 0 | 191.1 | 191.1 |
+| tt | typical | 224.1 | 182.4 | 21.3 | 3 | 172.2 | 161.1 |
+| ff | fast | 157.1 | 129.7 | 18.0 | 3 | 235.9 | 111.6 |
 
-The table holds the flow run of commit 71e4c85. The lane runs of the CI run of that commit still took the table of commit 38a48aa (t_rtl 348.4, 234.6 and 161.2 ps, the same psel), from which the routed logic had moved by 6 to 19 ps. The flow bench now reads the table and prints table_mismatches, the flow corners whose psel differs from it or whose t_rtl differs by more than 2 ps, and the project row timing_table holds that count to 0. The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its fast corner (0.77 V, 25 °C) above the lane's ff supply, so the table is pessimistic at both ends. The psel at the slow corner sits 16.9 ps from a change to phase 0, and a run with the flow's earlier settings gave 307.6 ps there and psel 0, so psel can move with the placement. The retimer bench checks all four values of psel at every corner with the data in the middle of its window.
+psel resets to 0, which clears the SDC's 50 ps for the retimes' aperture and offset at every corner (project row reset_psel). The flow bench chooses psel from its own timing and the table's clock pins and prints table_mismatches, the corners whose psel differs from the table or whose t_rtl differs by more than 2 ps (project row timing_table). The lane bench first times its own ck_logic and data inverters on a 1.2 ns run from its operating point and then places the 24 bits' changes evenly from the earliest change to t_rtl after ck_logic, so that both ends of the data window reach the first retimes as on the chip. It prints the window it saw after ck_logic, clock_pin_ps against the table (project row clock_pin_table, within 2 ps) and the first retimes' smallest margins at cksel over the run (project row retime_margin, at least 50 ps). The flow's slow corner (0.63 V, 100 °C) lies below the lane's ss supply and its fast corner (0.77 V, 25 °C) above the lane's ff supply, so the table is pessimistic at both ends. At the typical corner psel 0 is only 11.1 ps worse than psel 3, so psel can move there with the placement, and the retimer bench checks all four values of psel at every corner with the data in the middle of its window.
 
 `make gate-level` simulates the routed netlist of that run in Icarus on the platform's cell models, zero delay, beside the RTL (doc/logic.md, section 5). At commit 52ff58e the reset test left no unknown output bit, and bring-up on the model ended done in 273 word clocks with codes 82, 79, 83 and 78 on the nominal figures and in fail with the expected flags on a parameter file that no loop can trim, the same as the RTL in every figure.
 
 ## 14. Results
 
-Every figure below is from the run of `.ci/run` on a fresh clone of commit 32e0467 with an empty HOME, from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. Its sign-off ended SIGNOFF OPEN: 31 of 32 spec items passed, the one that failed (handover_dip) is on the pending list as out of reach, and the three faults that CI plants were caught. The last release check, of commit e11a6e6 before the junction areas, is given in section 15. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the sign-off run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data time of the routed logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
+Every row of the specification is given once, in the table below, from the run of `.ci/run` on a fresh clone of commit 00dc5b6 with an empty HOME. The figures come from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. Its sign-off ended SIGNOFF OPEN: 35 of 36 spec items passed, the one that failed (handover_dip) is on the pending list as out of reach, and the three faults that CI plants were caught. The lane's operating point on all-0, all-1 and alternating first frames at ss, which the same run made after the sign-off, reached 0.2 ns in each case. Section 15 gives the release check of the same commit. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the same run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data window of the routed logic timed from its own ck_logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.94 | 40.32 | 35.34 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.631 | 0.626 | 0.562 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 2.204 | 3.255 | 1.752 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.524 | 0.487 | 0.595 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 0.17 | 0.73 | 0.11 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0008 | -0.0045 | 0.0003 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 7.012 | 2.860 | 7.127 | reported |
-| psel and t_rtl (ps) of the lane run | lane | 0, 221.46 | 1, 329.44 | 3, 155.01 | from the flow |
-| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 | |
+| Smallest far-end eye height (mV) | lane | 38.84 | 40.27 | 35.27 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.631 | 0.632 | 0.563 | at least 0.30 |
+| UI-width spread with the ideal 125 ps (ps) | lane | 2.010 | 1.781 | 1.945 | at most 8 |
+| Energy, retimer to pad (pJ/b) | lane | 0.525 | 0.487 | 0.595 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 1.07 | 1.47 | 0.27 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0031 | -0.0005 | 0.0001 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 6.806 | 3.256 | 7.294 | reported |
+| psel and t_rtl (ps) of the lane run | lane | 3, 224.08 | 0, 333.01 | 3, 157.13 | from the flow |
+| Data window after ck_logic, earliest and latest change (ps) | lane | 181.8 to 224.7 | 266.6 to 333.4 | 129.2 to 157.7 | from the flow |
+| First-retime setup / hold margin at cksel (ps) | lane | 171.6 / 285.4 | 190.7 / 242.4 | 235.2 / 236.0 | at least 50 (project row, the smaller) |
+| Clock pin after ck_logic less psel x 125 ps, against the table (ps) | lane | 21.30, 0.00 | 24.11, 0.00 | 18.01, 0.00 | within 2 (project row) |
+| Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 |  |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9822 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9657 | 0.9665 | 0.9574 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
 | UI-width spread, worst of 10 seeds (ps) | dcc | 4.887 | 5.834 | 3.870 | at most 8 |
-| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.405 | 4.291 | 1.107 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.458 | 4.300 | 1.107 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
 | Corrector codes found by the logic on the model | model | 75 | 99 | 57 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
 | FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -2, 100, -26 | -2, 105, -21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.01 | 40.61 | 35.38 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.18 | 25.83 | 19.48 | at least 10 (stretch) |
+| Model's smallest far-end eye height (mV) | model | 39.26 | 40.87 | 35.36 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 24.13 | 26.00 | 19.44 | at least 10 (stretch) |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
 | Worst setup / hold slack into the second retime (ps) | retimer | 91.8 / 11.9 | 81.1 / 15.9 | 98.3 / 9.9 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 38.75 | 35.87 | 38.18 | at most 10 (project row, out of reach) |
-| Routing violations / derate (%) | flow | 0 / 5.00 | | | 0 / at least 5 |
-| Setup / hold slack, slow and fast (ps) | flow | 11.79 / 19.11, 83.75 / 15.92 | | | at least 0 |
-| Logic bench failures / checks | logic | 0 / 21982 | | | 0 failures, at least 1000 checks |
-| Impossible calibrations flagged / run | logic | 4 / 4 | | | at least 1 |
-| Unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
-| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 | | | 7.8 to 8.2 |
-| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 | | | at most 5 |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 39.02 | 35.24 | 38.18 | at most 10 (project row, out of reach) |
+| Routing violations / derate (%) | flow | 0 / 5.00 |  |  | 0 / at least 5 |
+| Setup / hold slack, slow and fast (ps) | flow | 9.64 / 18.62, 83.68 / 14.63 |  |  | at least 0 |
+| Timing-table mismatches / reset psel's smallest margin (ps) | flow | 0 / 111.6 |  |  | 0 / at least 50 (project rows) |
+| Logic bench failures / checks | logic | 0 / 21982 |  |  | 0 failures, at least 1000 checks |
+| Impossible calibrations flagged / run | logic | 4 / 4 |  |  | at least 1 |
+| Unknown output bits after reset (Icarus) | logic | 0 |  |  | 0 |
+| Channel loss at 4 GHz, pads excluded (dB) | channel | 8.0034 |  |  | 7.8 to 8.2 |
+| Channel pulse against the inverse FFT of S21 (% of peak) | channel | 0.0466 |  |  | at most 5 |
 
-The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that CI plants were caught in the same run: the ramp source's gate on vss reads 8192 word clocks of bring-up at tt, ss and ff, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, and the chopped decision left uninverted fails 1207 of 21982 checks of the logic bench. The fourth fault, the flow without the early derate, runs only in a release check, and the last one (section 15) read a derate of 0 %.
+The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that CI plants were caught in the same run: the ramp source's gate on vss reads 8192 word clocks of bring-up at tt, ss and ff, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, and the chopped decision left uninverted fails 1207 of 21982 checks of the logic bench. The fourth fault, the flow without the early derate, runs only in a release check (section 15).
 
-Against the sign-off run of commit 8c5e607, the figures of sections 9, 10 and 12, several benches read differently here. The handover bench now runs the whole lane, the jitter bench's lane carries the wire loads of its pins and drives cmp_clk and chop from kit inverters (1.405, 4.291 and 1.107 ps in place of 1.382, 4.377 and 0.997 ps), and the dac bench and the model's DAC run drive the switch gates from the pulse generators, which moved the RLM in its fourth decimal. The lane takes t_rtl from the timing table of the routed logic of commit 71e4c85 (section 13), and the model's compared eye runs on a steady supply with each window edge shifted by its own ripple sensitivity (section 7), which moved the model's agreement with the lane to 0.11 to 0.73 %. The flow's figures follow the logic's change for a forced code (section 13).
+Against the CI run of commit 32e0467, the lane now times its data from its own ck_logic, which moved d 100 to 130 ps later into the first retimes' window, and psel follows both margins at the retimes' clock pin, 3 at tt and 0 at ss where it was 0 and 1 (section 13). psel, the corrector codes, cmp_clk and chop reach the lane through kit inverters on the die supply, and the cmp outputs end on kit inverter inputs. The model's far end is now composed from a near-end run and a channel run of its own (section 7), which moved model_error_pct to 0.27 to 1.47 %. The jitter bench took the new psel from the table, 1.458 ps at tt against 1.405 ps. The routed logic follows the psel reset value of 0, and its slow setup slack is 9.64 ps.
 
 ![Far-end eye at tt](plots/eye_tt.png)
 ![Far-end eye at ss](plots/eye_ss.png)
@@ -315,11 +307,11 @@ The lane run splits its energy by supply pin (section 3), each pin's current tim
 
 | Energy (pJ/b) | tt | ss | ff |
 |---|---|---|---|
-| DAC: terminations, tails and bias (vdda) | 0.352 | 0.330 | 0.378 |
-| Retimers, pulse generators and switch drivers (vdds) | 0.062 | 0.058 | 0.077 |
-| Clock path with the correctors (vddc) | 0.106 | 0.095 | 0.134 |
+| DAC: terminations, tails and bias (vdda) | 0.351 | 0.329 | 0.378 |
+| Retimers, pulse generators and switch drivers (vdds) | 0.063 | 0.058 | 0.077 |
+| Clock path with the correctors (vddc) | 0.106 | 0.096 | 0.134 |
 | Duty senses and comparators (vddm) | 0.003 | 0.002 | 0.003 |
-| Whole lane at the supply source, the row's figure | 0.524 | 0.488 | 0.595 |
+| Whole lane at the supply source, the row's figure | 0.525 | 0.487 | 0.595 |
 
 The split sums to slightly less than the row's figure, which is taken at the source and includes the supply network's loss. Against the release check of commit e11a6e6, before the junction areas, the lane takes 0.022 to 0.037 pJ/b more, in the slices and the clock path, whose nodes now carry their junction capacitance, and in the corrector's ramp bias.
 
@@ -341,7 +333,7 @@ Each bench prints its own CPU seconds. The figures of the same run are below, in
 
 `.ci/run` printed 143.4 CPU minutes for the whole run, the unit tests, the set-up and the three faults included, in 26 minutes of wall time on 8 cores, within the plan's 150 CPU minutes but without margin. 32.9 of them were two extra runs of the flow bench (984 and 990 CPU s), because the project row timing_table was judged at all three corners. That row is now judged at tt only, as the locked flow rows are, which leaves about 110 CPU minutes for the same run, as the run of commit 71e4c85 printed (110.8). The benches less the two extra flow runs took 104.3 CPU minutes: the lane 35.4, the jitter bench 17.7, the flow 16.5, the dcc bench 13.8, the handover bench 6.9 and the others 14.0. The same benches cost about a third more on a loaded machine: the sign-off run of commit 8c5e607, which shared the machine with the doubled-wire-load runs, printed 139.9 CPU minutes for its benches, with the lane at 975 to 1071 CPU s a corner. The budget therefore holds on a machine of this kind that runs CI alone.
 
-The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads 38.75, 35.87 and 38.18 mV at tt, ss and ff (schematic, the CI run above), above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
+The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads 39.02, 35.24 and 38.18 mV at tt, ss and ff (schematic, the CI run above), above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
 ## 15. Release check
 

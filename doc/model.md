@@ -163,19 +163,19 @@ n starts a whole number of samples before the switching instant, at or before th
 
 ### Results
 
-Model on parameters from block runs on the schematic, from the model bench in the fresh-clone run of `.ci/run` at commit fe62757, where a release check shared the machine.
+Model on parameters from block runs on the schematic, from the model bench in the fresh-clone run of `.ci/run` at commit 00dc5b6, where a release check shared the machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bringup_word_clocks | 273 | 273 | 273 |
-| Loaded codes (both chopped codes equal) | 83 | 76 | 89 |
-| ffe_pre, ffe_main, ffe_post | −1, 101, −26 | −1, 101, −26 | −2, 105, −21 |
-| model_eye_height_mv | 39.18 | 40.49 | 35.26 |
-| model_eye_width_ui | 0.624 | 0.620 | 0.558 |
-| eye_height_1e12_mv | 24.34 | 25.49 | 19.87 |
-| trip_chop0_mv = trip_chop1_mv | 0.097 | 0.059 | 0.145 |
-| sense_tau_ns | 5.243 | 6.292 | 4.052 |
-| cpu_seconds (comparator, Icarus) | 176.7 (21.1, 12.7) | 172.3 (18.6, 12.8) | 180.5 (25.6, 12.1) |
+| Loaded codes (both chopped codes equal) | 75 | 99 | 57 |
+| ffe_pre, ffe_main, ffe_post | −1, 101, −26 | −2, 100, −26 | −2, 105, −21 |
+| model_eye_height_mv | 39.26 | 40.87 | 35.36 |
+| model_eye_width_ui | 0.624 | 0.620 | 0.561 |
+| eye_height_1e12_mv | 24.13 | 26.00 | 19.44 |
+| trip_chop0_mv = trip_chop1_mv | 0.120 | 0.072 | 0.141 |
+| sense_tau_ns | 5.378 | 6.443 | 4.167 |
+| cpu_seconds (comparator, Icarus) | 92.4 (6.1, 4.7) | 81.5 (5.5, 4.5) | 79.1 (5.8, 4.4) |
 
 With the planted corrector fault (the ramp source's gate wired to vss in place of vbp) the source is fully on, and the corrector's range at code 127 is 66.5, 81.1 and 59.0 ps at tt, ss and ff. Code 0 comes much earlier as well, so code 127 stays short of 50 % (45.5, 45.9 and 45.1 % duty with the 45 % input in a patched copy of the work tree before commit e1d514c). Every loop then ends its first search at code 127 with its flag raised, bring-up ends in fail, and the bench prints bringup_word_clocks = 8192 at all three corners (the range and the bring-up time from the model bench on the patched copy that the sign-off run of commit 8c5e607 made on a fresh clone, schematic).
 
@@ -185,7 +185,7 @@ The lane bench imports the two functions below.
 
 | Function | Returns |
 |---|---|
-| run_corner(env, psel=3, levels=(1, 11, 21, 31)) | A Training: params (the parameter file's path), taps, dcc_codes, psel and levels, with the bring-up status, the eye on a steady supply (eye) and with the ripple (rippled_eye), the tap sets compared and the block figures |
+| run_corner(env, psel) | A Training at the corner's psel from bench/logic_timing.csv, on the level map trimmed on the model's DAC levels: params (the parameter file's path), taps, dcc_codes, psel and levels, with the bring-up status, the eye on a steady supply (eye) and with the ripple (rippled_eye), the tap sets compared and the block figures |
 | logic_stream(folder, params, taps, psel, cycles, levels=(1, 11, 21, 31), dcc_codes=None, wave=None, image=None, steps=None) | A Stream: frames, d[23:0] of each 2 GHz cycle, and first_cycle, the cycle of frames[0] counted from the first PRBS7 bit, with the codes on dcc0 .. dcc3 |
 
 logic_stream resets the logic on the model, writes psel, the corrector codes with dcc_force (when dcc_codes is given), the level map and the taps, and records d from logic edge 160. dcc_force is written before the table is built, so the bring-up from reset then ends done without a search. With dcc_codes None the logic's own bring-up on the model sets the codes, the record starts at edge 1600, and bring-up must have ended in done by then. frames[k] is stimulus.logic_d(prbs7 bits, psel, levels, taps)[first_cycle + k], so cycle c carries PRBS7 symbols 4c to 4c + 3 on the lanes that the alignment does not delay.
@@ -205,11 +205,11 @@ What the model leaves out is in the lane alone. It appears in model_error_pct, a
 
 An error that both sides share cannot be seen at all. Both take the DAC cells, pads and channel from the same netlists, and the far-end load (150 fF a pin, 100 Ω across) is written into both decks.
 
-The lane and model benches gave the figures below on the schematic, each corner in a run of its own (`signoff sim signoff/lane.toml lane`, work tree on commit f4253de). The lane's eye heights are those of the CI run of commit 32e0467 (doc/results.md), so the taps and codes that the model chose did not change, and model_error_pct read 0.17, 0.73 and 0.11 % there.
+The lane and model benches gave the figures below on the schematic in the fresh-clone run of `.ci/run` at commit 00dc5b6. Before the far end was split, the CI run of commit 32e0467 read model_error_pct 0.17, 0.73 and 0.11 %. Most of the rise comes from the package's reflection, about 1.3 % of overshoot near 150 ps, which the lane's near end sees and the 50 Ω near end of the model does not.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | model_eye_height_mv | 39.256 | 40.867 | 35.365 |
-| eye_height_mv, lane | 38.938 | 40.319 | 35.338 |
-| model_error_pct | 0.82 | 1.36 | 0.08 |
+| eye_height_mv, lane | 38.841 | 40.273 | 35.269 |
+| model_error_pct | 1.07 | 1.47 | 0.27 |
 | bit_errors in 338 bits | 0 | 0 | 0 |

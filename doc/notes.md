@@ -461,4 +461,4 @@ psel now resets to 0, which leaves at least 111.7 ps (at the fast corner), where
 With psel 0 in the operating-point run the default solver finished source stepping at ff but then stopped at a time step of 2.5e-26 s at vbench, while tt and ss converged. The operating-point run therefore keeps psel 3, which converged at every corner, and leaves the multiplexer and cksel free, so that the transient sets them from the trained psel.
 
 ## Kit inverters on the corrector codes of the dcc and retimer decks
-The corrector codes and psel of the dcc and retimer decks are ideal sources at the rails. With a kit inverter on vdd and a wire load on each of those nets, the retimer's rows held within 0.5 ps at tt, ss and ff, but KLU's source stepping failed on five of its decks and the default solver's repeat added up to 81 CPU s a corner. The dcc bench held at tt and ss (ui_spread_dcc 4.209 and 5.886 ps), but at ff the duty deck, 29 copies with 870 inverters, lost its operating point by source stepping with a singular matrix in a multiplexer and then a time step too small at iref. With the code or the psel inverters alone it converged. The decks keep their ideal static sources, and the lane, the jitter and the handover decks drive psel and the codes through kit inverters on the die supply (dcc and retimer benches on a branch of commit 8ffb92d, schematic).
+The corrector codes and psel of the dcc and retimer decks are ideal sources at the rails. With a kit inverter on vdd and a wire load on each of those nets, the retimer's rows held within 0.5 ps at tt, ss and ff, but KLU's source stepping failed on five of its decks and the default solver's repeat added up to 81 CPU s a corner. The dcc bench held at tt and ss (ui_spread_dcc 4.209 and 5.886 ps), but at ff the duty deck, 29 copies with 870 inverters, lost its operating point by source stepping with a singular matrix in a multiplexer and then a time step too small at iref. With the code or the psel inverters alone it converged, and neither a .nodeset on the 870 driven nets, nor 20 source steps, nor inverter inputs tied to the rails made both converge at tt and ff (inputs on the rails converged at ff and then failed at tt). Which retimer decks fell back to the default solver moved with rshunt and with the inputs on the rails, so no option fixed them. The decks keep their ideal static sources, and the lane, the jitter and the handover decks drive psel and the codes through kit inverters on the die supply (dcc and retimer benches on a branch of commit 8ffb92d, schematic).
