@@ -383,8 +383,8 @@ round (DR-17, DR-20, DR-26 and DR-28) are still open.
      - .ci/run prints its CPU minutes on every exit, and the budget is 150.
        Not fixed yet: the flow still runs on one thread, and no 2-core run
        of the present design was made.
-     - .ci/run on a fresh clone prints its CPU minutes (section 14 of the
-       datasheet gives the last run).
+     - .ci/run on a fresh clone prints its CPU minutes: 136.6 in 30 minutes
+       of wall time on 8 cores at commit 2805b8b (datasheet, section 14).
    * - DR-25
      - With dcc_force set, a restart ran the searches while the correctors
        took the forced codes, so every search saturated and bring-up ended

@@ -74,11 +74,11 @@ The figures come from the run of `.ci/run` on a fresh clone of commit 00dc5b6 wi
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. In the CI run above a lane run cost 11.3 to 12.4 CPU minutes a corner with its model steps, the flow bench 16.5, the jitter bench 5.4 to 6.2, the dcc bench 4.1 to 4.8, the handover bench 2.0 to 2.4, the retimer bench 2.3 to 2.5, the model bench 1.4 to 1.5 and the dac bench 0.4 to 0.5. `.ci/run` on that fresh clone with an empty HOME printed 143.4 CPU minutes in 26 minutes of wall time, within the plan's budget of 150 CPU minutes, but 32.9 of them were two extra flow runs for a project row that was judged at every corner. That row is now judged at tt only, which leaves about 110 CPU minutes, as the run of commit 71e4c85 printed (110.8). On a loaded machine the same benches cost up to a third more (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`.
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. `.ci/run` on a fresh clone of commit 2805b8b, whose figures equal those above, printed 136.6 CPU minutes in 30 minutes of wall time, within the plan's budget of 150 CPU minutes. A lane run cost 16.4 to 16.6 CPU minutes a corner with its model steps, the jitter bench 5.9 to 7.2, the flow bench 16.8, the dcc bench 4.7 to 5.5, the retimer bench 2.7 to 2.9, the handover bench 2.5 to 2.8, the model bench 1.2 to 1.4, and the lane's operating point on forced first frames at ss 6.1 in all. On a loaded machine the same benches cost up to a third more (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`. The release check of commit 00dc5b6 ended SIGNOFF OPEN with all four faults caught (doc/release/00dc5b6.txt).
 
 ## 4. Use
 
-On a fresh machine of this kind, two commands do all the set-up and run the work. `make lane` was run on a fresh clone of commit e11a6e6 with an empty HOME and ended with the lane's figures at tt (0 errors in 338 bits, 38.93 mV, 1425 CPU s). `make test`, through `.ci/run` on a fresh clone of commit 32e0467 with an empty HOME, ended with SIGNOFF OPEN and exit 0.
+On a fresh machine of this kind, two commands do all the set-up and run the work. `make lane` was run on a fresh clone of commit e11a6e6 with an empty HOME and ended with the lane's figures at tt (0 errors in 338 bits, 38.93 mV, 1425 CPU s). `make test`, through `.ci/run` on a fresh clone of commit 2805b8b with an empty HOME, ended with SIGNOFF OPEN and exit 0.
 
 | Command | What it does |
 |---|---|

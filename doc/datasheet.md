@@ -315,32 +315,33 @@ The lane run splits its energy by supply pin (section 3), each pin's current tim
 
 The split sums to slightly less than the row's figure, which is taken at the source and includes the supply network's loss. Against the release check of commit e11a6e6, before the junction areas, the lane takes 0.022 to 0.037 pJ/b more, in the slices and the clock path, whose nodes now carry their junction capacitance, and in the corrector's ramp bias.
 
-Each bench prints its own CPU seconds. The figures of the same run are below, in CPU seconds.
+Each bench prints its own CPU seconds. The run of section 14 shared the machine with the release check of section 15, so the figures below come from the run of `.ci/run` on a fresh clone of commit 2805b8b with an empty HOME, which changed only documents and printed the same value for every row. The release check's last flow step overlapped its first minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane, with its model steps | 706 | 677 | 742 |
-| jitter | 363 | 325 | 372 |
-| dcc | 289 | 249 | 291 |
-| handover | 147 | 123 | 143 |
-| retimer | 136 | 148 | 138 |
-| model | 93 | 90 | 86 |
-| dac | 24 | 29 | 26 |
-| comparator | 17 | 16 | 15 |
-| flow (no corners) | 990 | | |
-| logic (no corners) | 22 | | |
+| lane, with its model steps | 992 | 984 | 994 |
+| jitter | 403 | 354 | 429 |
+| dcc | 320 | 282 | 333 |
+| handover | 170 | 148 | 171 |
+| retimer | 160 | 175 | 162 |
+| model | 85 | 81 | 73 |
+| dac | 26 | 30 | 28 |
+| comparator | 16 | 16 | 15 |
+| flow (no corners) | 1009 | | |
+| logic (no corners) | 18 | | |
 | channel (no corners) | 2 | | |
+| lane operating point on forced first frames, ss, each of three | | 113 to 127 | |
 
-`.ci/run` printed 143.4 CPU minutes for the whole run, the unit tests, the set-up and the three faults included, in 26 minutes of wall time on 8 cores, within the plan's 150 CPU minutes but without margin. 32.9 of them were two extra runs of the flow bench (984 and 990 CPU s), because the project row timing_table was judged at all three corners. That row is now judged at tt only, as the locked flow rows are, which leaves about 110 CPU minutes for the same run, as the run of commit 71e4c85 printed (110.8). The benches less the two extra flow runs took 104.3 CPU minutes: the lane 35.4, the jitter bench 17.7, the flow 16.5, the dcc bench 13.8, the handover bench 6.9 and the others 14.0. The same benches cost about a third more on a loaded machine: the sign-off run of commit 8c5e607, which shared the machine with the doubled-wire-load runs, printed 139.9 CPU minutes for its benches, with the lane at 975 to 1071 CPU s a corner. The budget therefore holds on a machine of this kind that runs CI alone.
+`.ci/run` printed 136.6 CPU minutes for the whole run, the unit tests, the set-up, the three faults and the forced first frames at ss included, in 30 minutes of wall time on 8 cores, within the plan's 150 CPU minutes. The benches took 124.6 CPU minutes: the lane 49.5, the jitter bench 19.8, the flow 16.8, the dcc bench 15.6, the retimer bench 8.3, the handover bench 8.1 and the others 6.5. The lane costs 250 to 310 CPU s a corner more than in the CI run of commit 32e0467 (706, 677 and 742 s), for its ck_logic run, its saved data and clock nets, and its new kit cells and wire loads. The forced first frames add 6.1 CPU minutes. The same benches cost up to a third more on a loaded machine, as the run of section 14 shows (160.3 CPU minutes beside the release check), so the budget holds on a machine of this kind that runs CI alone. No run on 2 cores was made.
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads 39.02, 35.24 and 38.18 mV at tt, ss and ff (schematic, the CI run above), above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
 ## 15. Release check
 
-The last release check was made on commit e11a6e6, before the junction areas and the current-source ramp, and its figures describe that design. No release check has been run on the present design. `signoff run signoff/lane.toml --release` was run on a fresh clone of commit e11a6e6 with an empty HOME. It shared the machine with a lane run at a 1 ps step and `make lane` for part of its time, and for its last 33 minutes, while it reran the flow for the layout fault, with the CI run of section 14. It took 100 minutes of wall time and 225.0 CPU minutes, the layout fault's whole flow included. Its last line was:
+`signoff run signoff/lane.toml --release` was run on a fresh clone of commit 00dc5b6 with an empty HOME, the commit of the CI run of section 14, and doc/release/00dc5b6.txt holds what it printed and its fault items. It shared the machine with that CI run and with other benches, and took 69 minutes of wall time and 172.3 CPU minutes, the layout fault's whole flow included. Its last line was:
 
     SIGNOFF OPEN lane (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
-The spec check passed 31 of 32 items. The one that failed, handover_dip, is on the pending list and recorded as out of reach, which a release allows. The four faults were caught, so that check passed. With the early derate left out of the SDC the rerun flow read a derate of 0 %, and flow_derate failed. The other three faults failed bringup, deemphasis and logic_bench, as section 14 gives.
+The spec check passed 35 of 36 items, with the same figures as section 14. The one that failed, handover_dip, is on the pending list and recorded as out of reach, which a release allows. All four faults were caught. The three that CI plants failed logic_bench, deemphasis and bringup, as in section 14. With the early derate left out of the SDC, the whole flow ran again on the patched copy and read a derate of 0 %, so flow_derate failed (route_violations 0, slack 11.65 / 7.10 ps at the slow corner and 83.80 / 9.15 ps at the fast one). The clone lay outside the project folder, so the lock check found no ../shared/lock and compared nothing.
 
-At that release signoff/pending held one row, handover_dip, out of reach as section 14 says, at 31.56, 25.86 and 40.56 mV at tt, ss and ff in the release check (handover bench, schematic), with the records of its attempts in doc/attempts. The layout fault (the early derate left out of the SDC) reruns the whole flow, about 40 CPU minutes, so it runs with `--release` only, and the release check above ran it.
+At that release signoff/pending held one row, handover_dip, out of reach as section 14 says, with the records of its attempts in doc/attempts.

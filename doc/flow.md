@@ -39,7 +39,7 @@ Loads are 2 fF on d and the settings (the first retime's 12 input fins at about 
 
 ## 3. Results
 
-The figures below are from the flow bench's whole run of the present settings (padding, 62 % utilisation, aligned tracks, stored pin access) at commit 38a48aa, copied to build/flow. The flow bench in the run of `.ci/run` on a fresh clone of commit 71e4c85, after the logic's change for a forced corrector code, read 0 violations, a derate of 5.00 %, 11.79 / 19.11 ps of setup and hold slack at the slow corner and 83.75 / 15.92 ps at the fast one, 6542 cells and 1586 µm² in 990 CPU s. The flow ran on one thread under nice while other jobs loaded the machine. The run took 2403 CPU seconds against 4010 for the settings of commit 67d2caa. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
+The step times below are from the flow bench's whole run of the present settings (padding, 62 % utilisation, aligned tracks, stored pin access) at commit 38a48aa, copied to build/flow, which took 2403 CPU seconds against 4010 for the settings of commit 67d2caa. The flow ran on one thread under nice while other jobs loaded the machine.
 
 | Step | CPU s |
 |---|---|
@@ -51,18 +51,20 @@ The figures below are from the flow bench's whole run of the present settings (p
 | Detailed routing, iterations 0 to 4 (585, 597, 343, 156 and 17 s) | 1763 |
 | Fill, final report and GDS | 109 |
 
+The flow bench in the run of `.ci/run` on a fresh clone of commit 00dc5b6 gave the figures below in 1081 CPU seconds. The setup and hold slacks are the worst over every path group at each corner, with the 5 % derate.
+
 | Figure | Value | Row |
 |---|---|---|
 | route_violations | 0 | route_drc, at most 0 |
 | derate_pct | 5.00 | flow_derate, at least 5 |
-| setup_slack_slow_ps | 12.38 | setup_slow, at least 0 |
-| hold_slack_slow_ps | 12.77 | hold_slow, at least 0 |
-| setup_slack_fast_ps | 83.33 | setup_fast, at least 0 |
-| hold_slack_fast_ps | 15.34 | hold_fast, at least 0 |
-| cell_count | 6602 | Cells without fill and taps, 384 of them tie cells |
-| core_area_um2 | 1598.96 | 1047 µm² of cells |
+| setup_slack_slow_ps | 9.64 | setup_slow, at least 0 |
+| hold_slack_slow_ps | 18.62 | hold_slow, at least 0 |
+| setup_slack_fast_ps | 83.68 | setup_fast, at least 0 |
+| hold_slack_fast_ps | 14.63 | hold_fast, at least 0 |
+| cell_count | 6560 | Cells without fill and taps |
+| core_area_um2 | 1586.01 | |
 
-The worst setup path at the slow corner runs from the reset synchroniser (u_reset.stage_q[1]) to a state register of the bring-up sequencer. The derate is read back from the routed timing as the ratio of each clk-to-d path with the SDC's derates and without them, early and late at both corners, and derate_pct is the smallest of the four (5.00000 and 5.00002 % at the slow corner, 5.00000 and 4.99997 % at the fast one). A derate left out, or one set on cells or on data alone, lowers it.
+In the run of commit 38a48aa the worst setup path at the slow corner ran from the reset synchroniser (u_reset.stage_q[1]) to a state register of the bring-up sequencer. The derate is read back from the routed timing as the ratio of each clk-to-d path with the SDC's derates and without them, early and late at both corners, and derate_pct is the smallest of the four (5.00000 and 5.00002 % at the slow corner, 5.00000 and 4.99997 % at the fast one, in the run of commit 38a48aa). A derate left out, or one set on cells or on data alone, lowers it.
 
 The flow's own metrics for the CTS stage are written before post_cts.tcl reads the SDC again, so they show the budgets before the tree. The repair in post_cts.tcl ended at +5.7 ps of setup and +11.2 ps of hold slack.
 
@@ -86,7 +88,7 @@ psel resets to 0. With the table above it leaves 191.1, 161.1 and 111.6 ps at th
 
 The planted slip (tests/faults/flow_early_derate.patch) leaves the early derate out of the SDC, so the SDC derates only late delays. The flow bench reads the early derate back from the earliest clk-to-d path with and without the SDC's derates, so the fault must take derate_pct to 0 and fail the row flow_derate, without any figure from the script's own settings.
 
-A whole patched run takes as long as the flow, and it was not run. The check that was made took a patched copy of the project and a copy of the routed run above, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the flow's final report step and the typical timing again, and read the reports with the flow bench. The bench then gave derate_pct = 0.00 against the row's 5, with route_violations 0. The setup slack at the slow corner rose from 12.38 to 14.93 ps, since the capture clock lost its early derate, and the fast one stayed at 83.33 ps. The hold slacks rose from 12.77 to 23.29 ps at the slow corner and from 15.34 to 20.53 ps at the fast one. So the row fails and no other flow row does. A whole run of the patched flow, which would also repair without the early derate, is still to be made. The fault has release = true in signoff/lane.toml, so it runs with `signoff run --release` only, because its patched copy reruns the whole flow.
+The fault has release = true in signoff/lane.toml, so it runs with `signoff run --release` only, because its patched copy reruns the whole flow. The release check of commit 00dc5b6 (doc/release/00dc5b6.txt) ran the whole patched flow. It read derate_pct 0.00 against the row's 5 with route_violations 0, so flow_derate failed, and its slack stayed positive (11.65 / 7.10 ps at the slow corner and 83.80 / 9.15 ps at the fast one), so no slack row failed. Its t_rtl moved with the new routing, so the patched flow also differed from the timing table. An earlier check, before any whole patched run, took a copy of a routed run, removed the early derate from the SDC that the final step reads (6_1_fill.sdc), ran the final report step and the typical timing again, and read derate_pct 0.00 the same way.
 
 ## 6. Layout
 
