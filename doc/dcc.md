@@ -8,7 +8,7 @@ A closed loop on transistors costs about 300 ns of clock path a search, so the b
 
 | Step | Deck | What it holds | Read |
 |---|---|---|---|
-| Nominal blocks | model_load, model_dac, model_step, comparator | The model bench's block runs at the corner, without mismatch | Clock load of six slices, DAC levels and far-end step, sense time constant |
+| Nominal blocks | model_load, comparator | The model bench's clock-load run and the comparator's sense run at the corner, without mismatch | Clock load of six slices, sense time constant. The model's DAC and far end are a stand-in, which the duty loops never see |
 | Corrector duty | dcc_duty.sp | Nine nominal clock paths and two per seed, all four phases switching together from one ideal 45 % source, each phase loaded by six slices' gates and retimes as capacitors | Duty of each phase's first high pulse at vdd/2 |
 | Nominal windows | dcc_windows.sp | The clock path, the pulse generators of six slices, the six DAC cells with bias and pads, and the four duty senses, without mismatch, at the nominal 50 % code | Each phase's high time, against the duty run at the same code |
 | Trip points | dcc_trip.sp | Every seed's four duty senses and comparators | Sense difference where the raw decision flips, chop 0 and chop 1 |
