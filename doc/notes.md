@@ -437,7 +437,7 @@ The logic's change for a forced corrector code moved the routed logic's output t
 The data loss of entries 62 and 63 came from the stimulus and not from a capture in the lane, so the explanation given there (and the reason given in "Lane at a 2.5 ps largest step") is wrong. A pwl() of time in a B-source extends its last segment, whereas a PWL source holds its last value, and the lane bench writes a point only at each change, so a bit that stops changing inside the run ended on a 20 ps edge that the B-source carried on at 33 V/ns. In the ss stimulus of commit bbdf154, d1 last changed at 15.075 ns and its inverter input reached −16.5 V by 15.57 ns. d1 followed to −6.5 V and pulled cksel below ground at its 15.43 ns edge, which stopped every first retime and gave the 56 errors in 338 bits. With a flat point 1 ns after each last point, the same deck gave 0 errors (43.405 mV against 43.388 mV with PWL sources), and on commit 71e4c85 every saved crossing matched the PWL run to 0.41 ps at 2.5 and 2 ps (copies of the lane deck at ss, schematic). The smallest margins at ss in the lane run of commit 71e4c85 are 21.8 ps of hold at the second retime of lane 3 on ph1 and 93.8 ps of setup at that of lane 0 on ph2, 16.4 and 82.9 ps of slack against the retimer bench's 15.9 and 81.1 ps, and the first retime on cksel keeps 68.1 ps of hold and 430.0 ps of setup. The lane keeps PWL sources, and a B-source stimulus would need a flat point past the stop time.
 
 ## Lane operating point on forced first frames
-A lane run whose first frames differed from those of the PRBS7 seed failed its operating point at ss, with dynamic and true gmin stepping, source stepping and then the transient operating point failing at the package node of the supply network. With every frame forced to all 0, all 1 or alternating (0x555555 on even frames, 0xAAAAAA on odd ones), the operating point converged by source stepping at tt, ss and ff, and each transient found its own operating point by source stepping and reached 0.2 ns at a 2.5 ps largest step (start_zeros, start_ones and start_alternating benches, work tree on commit 1f1da0e, schematic, 113 to 142 CPU s a run with training). The first retimes and the second retimes of lanes 1 and 2 followed the frame's bits, while lane 3's second retimes, clocked by ck90, which is low at t = 0, sat with both outputs low in every pattern behind a closed window. The failing run named gmin stepping, which the present decks never try (gminsteps=0). None of the nine runs failed, so the operating point was left unchanged. The normal lane run at ss gave the same figures before and after the option was added (0 errors in 338 bits, 40.319 mV, 0.6264 UI).
+A lane run whose first frames differed from those of the PRBS7 seed failed its operating point at ss, with dynamic and true gmin stepping, source stepping and then the transient operating point failing at the package node of the supply network. With every frame forced to all 0, all 1 or alternating (0x555555 on even frames, 0xAAAAAA on odd ones), the operating point converged by source stepping at tt, ss and ff, and each transient found its own operating point by source stepping and reached 0.2 ns at a 2.5 ps largest step (start_zeros, start_ones and start_alternating benches, work tree on commit 1f1da0e, schematic, 113 to 142 CPU s a run with training). The first retimes and the second retimes of lanes 1 and 2 followed the frame's bits, while lane 3's second retimes, clocked by ck90, which is low at t = 0, sat with both outputs low in every pattern behind a closed window. The failing run named gmin stepping, which the present decks never try (gminsteps=0). None of the nine runs failed, so the operating point was left unchanged. The normal lane run at ss gave the same figures before and after the option was added (0 errors in 338 bits, 40.319 mV, 0.6264 UI). After the lane took its data from ck_logic and its psel, codes and cmp pins from kit cells, the nine runs were made again (tt and ff by `make lane-start` on commit b356c1c, ss in the CI run of commit 2805b8b): each reached 0.2 ns at a 2.5 ps largest step, in 113 to 145 CPU s. `make test` now runs the three patterns at ss.
 
 ## Model eye compared with the lane under ripple
 The model bench chose the taps and read model_eye_height_mv with 35 mVpp of ripple on the model, while the lane bench runs the lane on a steady source, so model_error_pct compared eyes under two supply conditions. The taps are now chosen on a copy of the parameter file with ripple_amp 0, and the kept taps run once more with the ripple for eye_height_1e12_mv. The model also moves the opening and the closing edge of each window by its own ripple sensitivity (ripple_kt_open and ripple_kt_close, from the rising and falling gates of the ripple block run, −0.050 and −0.112 ps/mV at ss), where it took their mean before. At tt, ss and ff the taps and codes held, model_eye_height_mv read 39.01, 40.61 and 35.38 mV and eye_height_1e12_mv 24.18, 25.83 and 19.48 mV (24.21, 25.54 and 19.61 before), and the lane at tt read model_error_pct 0.17 % against 0.43 % (model and lane benches, work tree on commit 1f1da0e, schematic).
