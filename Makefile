@@ -45,10 +45,9 @@ lane: setup netlists
 # The lane's operating point on all-0, all-1 and alternating frames. CI runs
 # it at ss only, where a run on other first words once failed.
 START_CORNERS ?= tt,ss,ff
-START_BENCHES  = start_zeros start_ones start_alternating
 
 lane-start: setup netlists
-	signoff sim bench/lane_start.toml $(START_BENCHES) --corner $(START_CORNERS) -j 1
+	signoff sim bench/lane_start.toml start_patterns --corner $(START_CORNERS) -j 1
 
 # ---------------------------------------------------------------- logic
 logic: setup
@@ -131,7 +130,7 @@ test: lint-logic pytest netlists
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	echo "---- lane operating point on forced first frames at ss"; \
-	signoff sim bench/lane_start.toml $(START_BENCHES) --corner ss -j 3 \
+	signoff sim bench/lane_start.toml start_patterns --corner ss \
 	    --out build/signoff/lane_start || status=1; \
 	exit $$status
 

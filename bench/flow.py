@@ -193,8 +193,10 @@ def psel_margin(psel, t_latest, t_earliest, clock_pin=0.0, period=PERIOD_PS):
 
 def choose_psel(t_latest, t_earliest, clock_pin, period=PERIOD_PS):
     """psel with the larger of both margins, times in ps."""
-    psel_margin(0, t_latest, t_earliest, clock_pin, period)
-    return stimulus.choose_psel(t_latest, t_earliest, clock_pin, period)
+    try:
+        return stimulus.choose_psel(t_latest, t_earliest, clock_pin, period)
+    except ValueError as error:
+        raise ReportError(str(error)) from None
 
 
 def flow_figures(run, clock_pins):

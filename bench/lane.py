@@ -455,36 +455,45 @@ def solver_notes(workdir):
     return notes
 
 
-def start_only(env, training, timing, pattern):
-    """Operating point and the first START_STOP of the transient on forced frames.
+def start_only(env, training, timing, patterns):
+    """Operating point and the first START_STOP of the transient on each forced pattern.
 
-    The solver's notes are printed even when a run fails.
+    Every pattern runs in a folder of its own on the one training, and the
+    solver's notes are printed even when a run fails. Any failed pattern
+    fails the bench once all have run.
     """
-    workdir = env["workdir"]
-    frames = pattern_frames(pattern, math.ceil(START_STOP / CYCLE) + 8)
-    write_lane_inputs(env, frames, list(training.dcc_codes), training.psel, bit_offsets(timing, 0.0),
-                      START_STOP)
-    try:
-        run_operating_point(workdir)
-        max_step = run_transient(workdir, START_STOP)
-    finally:
-        for note in solver_notes(workdir):
-            print(f"solver: {note}")
-
-    time = measure.read_wrdata(workdir / "lane.dat", ["rx"])["time"]
-    if time[-1] < START_STOP * 0.999:
-        raise BenchError(f"the start-only run stopped at {time[-1]:.3e} s of {START_STOP:.3e} s")
-    print(f"start_stop_ps = {time[-1] * 1e12:.1f}")
-    print(f"max_step_ps = {max_step * 1e12:g}")
+    failed = []
+    for pattern in patterns:
+        workdir = env["workdir"] / pattern
+        workdir.mkdir(exist_ok=True)
+        frames = pattern_frames(pattern, math.ceil(START_STOP / CYCLE) + 8)
+        write_lane_inputs({**env, "workdir": workdir}, frames, list(training.dcc_codes), training.psel,
+                          bit_offsets(timing, 0.0), START_STOP)
+        try:
+            run_operating_point(workdir)
+            max_step = run_transient(workdir, START_STOP)
+            time = measure.read_wrdata(workdir / "lane.dat", ["rx"])["time"]
+            if time[-1] < START_STOP * 0.999:
+                raise BenchError(f"the run stopped at {time[-1]:.3e} s of {START_STOP:.3e} s")
+        except (BenchError, measure.MeasureError) as error:
+            failed.append(f"{pattern}: {error}")
+            continue
+        finally:
+            for note in solver_notes(workdir):
+                print(f"solver {pattern}: {note}")
+        print(f"start_stop_ps_{pattern} = {time[-1] * 1e12:.1f}")
+        print(f"max_step_ps_{pattern} = {max_step * 1e12:g}")
     print(f"cpu_seconds = {cpu_seconds():.1f}")
+    if failed:
+        raise BenchError("start-only runs failed: " + "; ".join(failed))
     return 0
 
 
 # ---------------------------------------------------------------- main
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(description="Transistor lane through pads and channel")
-    parser.add_argument("--first-frames", choices=sorted(PATTERNS),
-                        help="force every frame to this pattern (start-only runs only)")
+    parser.add_argument("--first-frames", choices=sorted(PATTERNS), nargs="+",
+                        help="force every frame to each pattern in turn (start-only runs only)")
     parser.add_argument("--start-only", action="store_true",
                         help=f"run the operating point and {START_STOP * 1e9:g} ns of the transient")
     args = parser.parse_args(argv)

@@ -180,7 +180,9 @@ def test_start_only_needs_a_pattern_and_a_pattern_needs_start_only():
     with pytest.raises(SystemExit):
         lane.parse_arguments(["--first-frames", "ones"])
     args = lane.parse_arguments(["--first-frames", "ones", "--start-only"])
-    assert args.start_only and args.first_frames == "ones"
+    assert args.start_only and args.first_frames == ["ones"]
+    args = lane.parse_arguments(["--start-only", "--first-frames", "zeros", "alternating"])
+    assert args.first_frames == ["zeros", "alternating"]
     assert not lane.parse_arguments([]).start_only
 
 

@@ -72,11 +72,3 @@ def test_reset_psel_without_one_value_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(logic_timing.TimingError):
         logic_timing.reset_psel(path)
-
-
-def test_reset_margins_of_psel_0_and_3():
-    table = logic_timing.read_table(CASES / "good.csv")
-    zero = logic_timing.reset_margins(table, 0)
-    three = logic_timing.reset_margins(table, 3)
-    assert zero["fast"] == pytest.approx(124.98e-12)
-    assert three["slow"] == pytest.approx(67.38e-12)

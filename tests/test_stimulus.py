@@ -184,6 +184,15 @@ def test_choose_psel(t_latest, t_earliest, clock_pin, psel):
     assert stimulus.choose_psel(t_latest, t_earliest, clock_pin) == psel
 
 
+def test_a_tie_goes_to_the_lower_phase_in_any_unit():
+    # psel 0 and 1 both leave 187.5 ps when d changes at once at 312.5 ps
+    assert stimulus.choose_psel(312.5e-12, 312.5e-12) == 0
+    assert stimulus.choose_psel(312.5, 312.5, 0.0, 500.0) == 0
+    # 0.1 ps later psel 1 leaves 187.6 ps against 187.4
+    assert stimulus.choose_psel(312.6e-12, 312.6e-12) == 1
+    assert stimulus.choose_psel(312.6, 312.6, 0.0, 500.0) == 1
+
+
 def test_psel_margin_known_answers():
     # edge 125 ps: 276.65 ps after the latest change, 142.01 ps before the next word
     assert stimulus.psel_margin(1, 348.35e-12, 267.01e-12) == pytest.approx(142.01e-12)

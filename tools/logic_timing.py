@@ -121,12 +121,6 @@ def reset_psel(path=REGISTERS):
     return int(found[0])
 
 
-def reset_margins(table, psel):
-    """Margin (s) of a fixed psel at each flow corner of the table."""
-    return {name: stimulus.psel_margin(psel, row.t_rtl, row.t_rtl_early, row.clock_pin, PERIOD)
-            for name, row in table.items()}
-
-
 # ---------------------------------------------------------------- writing
 def table_text(figures, source):
     """The table's text from the flow bench's figures."""

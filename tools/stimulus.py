@@ -315,11 +315,13 @@ def psel_margin(psel, t_latest, t_earliest, clock_pin=0.0, period=500e-12):
 def choose_psel(t_latest, t_earliest, clock_pin=0.0, period=500e-12):
     """Phase (0..3) with the larger of its margins to both ends of the data window.
 
-    A tie goes to the lower phase.
+    Times may be in any one unit. Margins equal to a part in 1e9 of the
+    period tie, and a tie goes to the lower phase.
     """
-    return max(range(LANES),
-               key=lambda phase: (round(psel_margin(phase, t_latest, t_earliest, clock_pin, period), 15),
-                                  -phase))
+    def margin(phase):
+        return round(psel_margin(phase, t_latest, t_earliest, clock_pin, period) / period, 9)
+
+    return max(range(LANES), key=lambda phase: (margin(phase), -phase))
 
 
 # ---------------------------------------------------------------- PWL sources

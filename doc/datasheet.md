@@ -332,7 +332,7 @@ Each bench prints its own CPU seconds. The run of section 14 shared the machine 
 | channel (no corners) | 2 | | |
 | lane operating point on forced first frames, ss, each of three | | 113 to 127 | |
 
-`.ci/run` printed 136.6 CPU minutes for the whole run, the unit tests, the set-up, the three faults and the forced first frames at ss included, in 30 minutes of wall time on 8 cores, within the plan's 150 CPU minutes. The benches took 124.6 CPU minutes: the lane 49.5, the jitter bench 19.8, the flow 16.8, the dcc bench 15.6, the retimer bench 8.3, the handover bench 8.1 and the others 6.5. The lane costs 250 to 310 CPU s a corner more than in the CI run of commit 32e0467 (706, 677 and 742 s), for its ck_logic run, its saved data and clock nets, and its new kit cells and wire loads. The forced first frames add 6.1 CPU minutes. The same benches cost up to a third more on a loaded machine, as the run of section 14 shows (160.3 CPU minutes beside the release check), so the budget holds on a machine of this kind that runs CI alone. No run on 2 cores was made.
+`.ci/run` printed 136.6 CPU minutes for the whole run, the unit tests, the set-up, the three faults and the forced first frames at ss included, in 30 minutes of wall time on 8 cores, within the plan's 150 CPU minutes. The benches took 124.6 CPU minutes: the lane 49.5, the jitter bench 19.8, the flow 16.8, the dcc bench 15.6, the retimer bench 8.3, the handover bench 8.1 and the others 6.5. The lane costs 250 to 310 CPU s a corner more than in the CI run of commit 32e0467 (706, 677 and 742 s), for its ck_logic run, its saved data and clock nets, and its new kit cells and wire loads. The forced first frames added 6.1 CPU minutes in three benches, each with its own training on the model. They now run as one bench, start_patterns, whose one training serves the three patterns, each in a folder of its own. The same benches cost up to a third more on a loaded machine, as the run of section 14 shows (160.3 CPU minutes beside the release check), so the budget holds on a machine of this kind that runs CI alone. No run on 2 cores was made.
 
 The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads 39.02, 35.24 and 38.18 mV at tt, ss and ff (schematic, the CI run above), above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
 
