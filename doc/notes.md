@@ -452,13 +452,13 @@ The model's far-end step came from one run of the lane deck's own DAC cells, pad
 The lane started each frame t_rtl after the bench's own phase-0 edge, but its ck_logic rises 114.6, 137.6 and 102.4 ps after that edge at tt, ss and ff (kit clock inverter, corrector and clk_buf), and the data inverters add 7.6, 9.0 and 6.3 ps of their own. So the lane's data reached the first retimes about 100 to 130 ps before the chip's would. In the ss run of commit 71e4c85 the first retime kept 68.1 ps of hold where the chip keeps about 240. The lane now times ck_logic and the data inverters on a 1.2 ns run from its operating point and then places the 24 bits' changes evenly between the flow's earliest and latest change after ck_logic. In the first runs on the work tree of commit 8ffb92d d changed 179.2 to 221.9 ps after ck_logic at tt against 179.9 to 221.5 ps in the timing table, and 0 bits were wrong at every corner (lane bench, schematic).
 
 ## psel at the retimes' clock pin
-The selected phase reaches the first retimes through its corrector, clk_mux4 and a buffer that carries 24 retime clock pins, and ck_logic through one corrector and an unloaded clk_buf, so the retimes see phase k 24.1, 18.6 and 18.0 ps later than k × 125 ps after ck_logic at ss, tt and ff (lane runs on a work tree of commit 43399e9, psel 0, 0 and 3). The nearest-middle rule left this out and took only the latest change. With both margins at the clock pin psel is 0 at the slow corner (191.1 ps, where psel 1 leaves 118.3) and 3 at the typical one. At tt psel 3 then put the pin 21.3 ps late, not 18.6, because phase 3 has its own corrector code, and the lane's clock_pin_diff_ps of 2.71 ps failed the 2 ps of clock_pin_table. The table holds each corner's pin at its own psel, 172.2 ps at tt, where psel 0 leaves 161.1. The first lane runs on the new rule, still at psel 0 at tt, read first-retime margins of 160.5, 194.2 and 234.5 ps at tt, ss and ff, within 1 ps of what the rule predicts from the table.
+The selected phase reaches the first retimes through its corrector, clk_mux4 and a buffer that carries 24 retime clock pins, and ck_logic through one corrector and an unloaded clk_buf, so the retimes see phase k 24.1, 18.6 and 18.0 ps later than k × 125 ps after ck_logic at ss, tt and ff (lane runs on a work tree of commit 43399e9, psel 0, 0 and 3, schematic). The nearest-middle rule left this out and took only the latest change. With both margins at the clock pin psel is 0 at the slow corner (191.1 ps, where psel 1 leaves 118.3) and 3 at the typical one. At tt psel 3 then put the pin 21.3 ps late, not 18.6, because phase 3 has its own corrector code, and the lane's clock_pin_diff_ps of 2.71 ps failed the 2 ps of clock_pin_table. The table holds each corner's pin at its own psel, 172.2 ps at tt, where psel 0 leaves 161.1. The first lane runs on the new rule, still at psel 0 at tt, read first-retime margins of 160.5, 194.2 and 234.5 ps at tt, ss and ff, within 1 ps of what the rule predicts from the table.
 
 ## Reset psel and the routed logic
-psel now resets to 0, which leaves at least 111.7 ps (at the fast corner), where 3 left 45.6 ps at the slow corner on the earlier rule. The reset value changed two flip-flops, and the routed logic's t_rtl moved by 2.1 to 3.6 ps (333.01, 224.08 and 157.13 ps), past the timing table's 2 ps, so the table was written again from that flow run (flow bench on the RTL of commit 43399e9, 1046 CPU s). The logic bench's reference still took psel 3 out of reset and failed 854 of 2402 checks of prbs_reset_settings until its reset settings followed the register.
+psel now resets to 0, which leaves at least 111.7 ps (at the fast corner), where 3 left 45.6 ps at the slow corner on the earlier rule. The reset value changed two flip-flops, and the routed logic's t_rtl moved by 2.1 to 3.6 ps (333.01, 224.08 and 157.13 ps), past the timing table's 2 ps, so the table was written again from that flow run (flow bench on the RTL of commit 43399e9, routed layout, 1046 CPU s). The logic bench's reference still took psel 3 out of reset and failed 854 of 2402 checks of prbs_reset_settings until its reset settings followed the register.
 
 ## Lane operating point at psel 0
-With psel 0 in the operating-point run the default solver finished source stepping at ff but then stopped at a time step of 2.5e-26 s at vbench, while tt and ss converged. The operating-point run therefore keeps psel 3, which converged at every corner, and leaves the multiplexer and cksel free, so that the transient sets them from the trained psel.
+With psel 0 in the operating-point run the default solver finished source stepping at ff but then stopped at a time step of 2.5e-26 s at vbench, while tt and ss converged. The operating-point run therefore keeps psel 3, which converged at every corner, and leaves the multiplexer and cksel free, so that the transient sets them from the trained psel (lane bench at tt, ss and ff on a work tree of commit 8ffb92d, schematic).
 
 ## Kit inverters on the corrector codes of the dcc and retimer decks
 The corrector codes and psel of the dcc and retimer decks are ideal sources at the rails. With a kit inverter on vdd and a wire load on each of those nets, the retimer's rows held within 0.5 ps at tt, ss and ff, but KLU's source stepping failed on five of its decks and the default solver's repeat added up to 81 CPU s a corner. The dcc bench held at tt and ss (ui_spread_dcc 4.209 and 5.886 ps), but at ff the duty deck, 29 copies with 870 inverters, lost its operating point by source stepping with a singular matrix in a multiplexer and then a time step too small at iref. With the code or the psel inverters alone it converged, and neither a .nodeset on the 870 driven nets, nor 20 source steps, nor inverter inputs tied to the rails made both converge at tt and ff (inputs on the rails converged at ff and then failed at tt). Which retimer decks fell back to the default solver moved with rshunt and with the inputs on the rails, so no option fixed them. The decks keep their ideal static sources, and the lane, the jitter and the handover decks drive psel and the codes through kit inverters on the die supply (dcc and retimer benches on a branch of commit 8ffb92d, schematic).
