@@ -30,13 +30,19 @@ Xclocks ck0 ck90 ck180 ck270
 * ---------------------------------------------------------------- bias
 Xbias iref vbias vdda vss dac_bias
 
+* ---------------------------------------------------------------- windows
+Xwin0 ph0 ph3 win0 vdds vss pulse_and logic=3.75 stack=1.1 drive=14
+Xwin1 ph1 ph0 win1 vdds vss pulse_and logic=3.75 stack=1.1 drive=14
+Xwin2 ph2 ph1 win2 vdds vss pulse_and logic=3.75 stack=1.1 drive=14
+Xwin3 ph3 ph2 win3 vdds vss pulse_and logic=3.75 stack=1.1 drive=14
+
 * ---------------------------------------------------------------- slices
-Xslice0 ph0 ph1 ph2 ph3 cksel d0 d1 d2 d3 vbias txp txn vdds vss slice weight=1
-Xslice1 ph0 ph1 ph2 ph3 cksel d4 d5 d6 d7 vbias txp txn vdds vss slice weight=2
-Xslice2 ph0 ph1 ph2 ph3 cksel d8 d9 d10 d11 vbias txp txn vdds vss slice weight=4
-Xslice3 ph0 ph1 ph2 ph3 cksel d12 d13 d14 d15 vbias txp txn vdds vss slice weight=8
-Xslice4 ph0 ph1 ph2 ph3 cksel d16 d17 d18 d19 vbias txp txn vdds vss slice weight=8
-Xslice5 ph0 ph1 ph2 ph3 cksel d20 d21 d22 d23 vbias txp txn vdds vss slice weight=8
+Xslice0 ph0 ph1 ph2 ph3 win0 win1 win2 win3 cksel d0 d1 d2 d3 vbias txp txn vdds vss slice weight=1
+Xslice1 ph0 ph1 ph2 ph3 win0 win1 win2 win3 cksel d4 d5 d6 d7 vbias txp txn vdds vss slice weight=2
+Xslice2 ph0 ph1 ph2 ph3 win0 win1 win2 win3 cksel d8 d9 d10 d11 vbias txp txn vdds vss slice weight=4
+Xslice3 ph0 ph1 ph2 ph3 win0 win1 win2 win3 cksel d12 d13 d14 d15 vbias txp txn vdds vss slice weight=8
+Xslice4 ph0 ph1 ph2 ph3 win0 win1 win2 win3 cksel d16 d17 d18 d19 vbias txp txn vdds vss slice weight=8
+Xslice5 ph0 ph1 ph2 ph3 win0 win1 win2 win3 cksel d20 d21 d22 d23 vbias txp txn vdds vss slice weight=8
 
 * ---------------------------------------------------------------- duty sense
 * Each corrected phase is sensed where the slices see it.

@@ -65,3 +65,28 @@ C {lab_pin.sym} 20 70 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 20 130 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l36 lab=vss}
 T {tail: 40 fins a unit, 6.5 uA a fin. Its vdsat of 0.155 V at ss stays below a drain at 0.19 V. Current sigma a unit is 2.1, 2.8 and 3.4 % at ss, tt and ff, and more fins do not lower it.} 60 80 0 0 0.2 0.2 {}
+T {cross capacitors: 0.2 fF a unit from each switch gate to the other output, so that a gate edge kicks both outputs alike. At tt 0.3 fF left a 7.9 mV dip and 0.55 fF 11.8 mV, against 6.1 mV here.} -300 200 0 0 0.2 0.2 {}
+C {capa.sym} -300 300 0 0 {name=cx0 m=1 value='0.20f*weight*cspread' device=capacitor}
+C {lab_pin.sym} -300 270 0 0 {name=lc0a lab=sn0}
+C {lab_pin.sym} -300 330 0 0 {name=lc0b lab=outp}
+C {capa.sym} -220 300 0 0 {name=cx1 m=1 value='0.20f*weight*cspread' device=capacitor}
+C {lab_pin.sym} -220 270 0 0 {name=lc1a lab=sp0}
+C {lab_pin.sym} -220 330 0 0 {name=lc1b lab=outn}
+C {capa.sym} -140 300 0 0 {name=cx2 m=1 value='0.20f*weight*cspread' device=capacitor}
+C {lab_pin.sym} -140 270 0 0 {name=lc2a lab=sn1}
+C {lab_pin.sym} -140 330 0 0 {name=lc2b lab=outp}
+C {capa.sym} -60 300 0 0 {name=cx3 m=1 value='0.20f*weight*cspread' device=capacitor}
+C {lab_pin.sym} -60 270 0 0 {name=lc3a lab=sp1}
+C {lab_pin.sym} -60 330 0 0 {name=lc3b lab=outn}
+C {capa.sym} 20 300 0 0 {name=cx4 m=1 value='0.20f*weight*cspread' device=capacitor}
+C {lab_pin.sym} 20 270 0 0 {name=lc4a lab=sn2}
+C {lab_pin.sym} 20 330 0 0 {name=lc4b lab=outp}
+C {capa.sym} 100 300 0 0 {name=cx5 m=1 value='0.20f*weight*cspread' device=capacitor}
+C {lab_pin.sym} 100 270 0 0 {name=lc5a lab=sp2}
+C {lab_pin.sym} 100 330 0 0 {name=lc5b lab=outn}
+C {capa.sym} 180 300 0 0 {name=cx6 m=1 value='0.20f*weight*cspread' device=capacitor}
+C {lab_pin.sym} 180 270 0 0 {name=lc6a lab=sn3}
+C {lab_pin.sym} 180 330 0 0 {name=lc6b lab=outp}
+C {capa.sym} 260 300 0 0 {name=cx7 m=1 value='0.20f*weight*cspread' device=capacitor}
+C {lab_pin.sym} 260 270 0 0 {name=lc7a lab=sp3}
+C {lab_pin.sym} 260 330 0 0 {name=lc7b lab=outn}

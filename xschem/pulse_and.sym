@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"}
+format="@name @pinlist @symname logic=@logic drive=@drive stack=@stack"
+template="name=x1 logic=1 drive=1 stack=1"}
 V {}
 S {}
 E {}
