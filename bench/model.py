@@ -550,9 +550,18 @@ def run_corner(env, psel):
                     cursors, blocks, sense, image, shortest, rippled)
 
 
+def worst_case(training):
+    """Worst-case eyes of the kept settings, on a steady supply and with the ripple."""
+    params = model_params.read(training.params)
+    settings = (training.levels, training.taps, training.dcc_codes)
+    return (model_eye.worst_eye(model_params.without_ripple(params), *settings),
+            model_eye.worst_eye(params, *settings))
+
+
 def figures(training):
     """Printed figures of a corner, as {name: text}."""
     bringup, eye = training.bringup, training.eye
+    cpu_worst = 0.0
     lines = {
         "bringup_word_clocks":      f"{bringup['bringup_word_clocks']}",
         "bringup_done":             f"{bringup['done']}",
@@ -571,6 +580,16 @@ def figures(training):
             "model_eye_width_ui":         f"{eye['width_min']:.3f}",
             "model_eye_height_ripple_mv": f"{rippled['height_min'] * 1e3:.2f}",
             "model_eye_width_ripple_ui":  f"{rippled['width_min']:.3f}",
+        })
+        before = benchdeck.cpu_seconds()
+        steady_worst, rippled_worst = worst_case(training)
+        cpu_worst = benchdeck.cpu_seconds() - before
+        lines.update({
+            "pda_eye_height_mv":          f"{steady_worst['height_min'] * 1e3:.2f}",
+            "pda_eye_width_ui":           f"{steady_worst['width_min']:.3f}",
+            "pda_eye_height_ripple_mv":   f"{rippled_worst['height_min'] * 1e3:.2f}",
+            "pda_eye_height_1e12_mv":     f"{rippled_worst['height_1e12_min'] * 1e3:.2f}",
+            "pda_cursors":                f"{steady_worst['cursors']}",
         })
     for phase in range(4):
         lines[f"dcc_code{phase}"] = f"{training.dcc_codes[phase]}"
@@ -595,6 +614,7 @@ def figures(training):
     lines.update(model_blocks.figures(training.blocks))
     lines["cpu_seconds_comparator"] = f"{training.blocks['cpu_comparator']:.1f}"
     lines["cpu_seconds_icarus"] = f"{training.blocks['cpu_icarus']:.1f}"
+    lines["cpu_seconds_pda"] = f"{cpu_worst:.1f}"
     return lines
 
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_model_eye.py  Tests of the model eye and its 1e-12 estimate
 # ----------------------------------------------------------------------------
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -171,3 +172,216 @@ def test_bad_steps_file_fails(tmp_path, text):
 def test_missing_steps_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         model_eye.read_steps(tmp_path / "absent.txt")
+
+
+# ---------------------------------------------------------------- worst-case eye
+LSB = 0.01
+PLAIN = (1, 11, 21, 31)                 # with taps (0, 127, 0) each code is its level
+NO_FFE = (0, 127, 0)
+CODES = (0, 0, 0, 0)
+DELAY_PS = 300
+
+
+def lane_params(step, duty=(0.5,) * 4, dac_level=None, **changes):
+    """Model parameters with windows of one UI, a DAC of (2c - 31) LSB and no ripple."""
+    params = {
+        "vdd": 0.7, "input_duty": list(duty), "dcc_added_high": [0.0] * 128,
+        "sense_tau": 1e-9, "cmp_trip0": [0.0] * 4, "cmp_trip1": [0.0] * 4,
+        "dac_level": dac_level or [(2 * code - 31) * LSB for code in range(32)],
+        "dac_tau": 5e-12, "step_dt": 1e-12, "step": list(step),
+        "ripple_amp": 0.0, "ripple_freq": 200e6, "ripple_kt_open": 0.0,
+        "ripple_kt_close": 0.0, "ripple_ki": 0.0,
+    }
+    params.update(changes)
+    return params
+
+
+def flat_step(cursors, tail_ui=4):
+    """Step whose one-UI pulse holds cursor h[n] flat over UI n, with 1 ps edges.
+
+    The step over UI n is the sum of h[k] for k up to n, and UI 0 starts
+    DELAY_PS after the switching instant.
+    """
+    first, last = min(cursors), max(cursors)
+    points = DELAY_PS + (last + tail_ui) * 125 + 1
+    time = np.arange(points)
+    held = np.zeros(points)
+    for n in range(first, last + 1):
+        held[time > DELAY_PS + n * 125] += cursors.get(n, 0.0)
+    return held
+
+
+def triangle_step():
+    """Step that rises linearly over one UI, so its one-UI pulse is a triangle."""
+    return np.clip((np.arange(DELAY_PS + 4 * 125) - DELAY_PS) / 125, 0, 1)
+
+
+def test_single_cursor_gives_the_level_spacing_and_half_a_ui():
+    result = model_eye.worst_eye(lane_params(triangle_step()), PLAIN, NO_FFE, CODES)
+
+    # At x UI from the peak the main cursor is 1 - |x| and one neighbour |x|,
+    # which the outer levels (-29 and 31 LSB) push 60 LSB: 20 - 80|x| LSB.
+    assert result["offset"] == 0.0
+    assert result["heights"] == pytest.approx([20 * LSB] * 3, abs=1e-12)
+    assert result["widths"] == pytest.approx([0.5] * 3, abs=1e-9)
+    scan = 20 * LSB - 80 * LSB * np.abs(result["offsets"])
+    middle = np.abs(result["offsets"]) <= 0.5
+    assert np.allclose(result["smallest"][middle], scan[middle], atol=1e-12)
+
+
+def test_estimate_at_1e12_takes_the_steepest_neighbours():
+    result = model_eye.worst_eye(lane_params(triangle_step()), PLAIN, NO_FFE, CODES)
+
+    # At the peak the next pulse rises and the last one falls, each 1/125 a
+    # picosecond, which the central difference over 2 ps halves.
+    slope = 60 * LSB * (1 / 125) / 2e-12
+    assert result["slopes"] == pytest.approx([slope] * 3, rel=1e-9)
+    expected = 20 * LSB - 2 * 7.03 * math.hypot(1e-3, slope * 0.5e-12)
+    assert result["height_1e12_min"] == pytest.approx(expected, abs=1e-12)
+    assert result["heights_1e12"] == pytest.approx([expected] * 3, abs=1e-12)
+
+
+@pytest.mark.parametrize("cursors, closing", [
+    ({0: 1.0, 1: 0.1}, 0.1),
+    ({0: 1.0, 1: -0.1}, 0.1),
+    ({-1: 0.05, 0: 1.0}, 0.05),
+    ({-1: -0.05, 0: 1.0, 1: 0.1}, 0.15),
+    ({0: 1.0, 30: 0.02, 31: -0.02}, 0.04),
+])
+def test_each_cursor_closes_the_eye_by_its_size(cursors, closing):
+    result = model_eye.worst_eye(lane_params(flat_step(cursors)), PLAIN, NO_FFE, CODES)
+
+    # each cursor's symbol can sit at -29 or 31 LSB against the eye's side
+    assert result["height_min"] == pytest.approx((20 - 60 * closing) * LSB, abs=1e-12)
+    assert result["heights"] == pytest.approx([(20 - 60 * closing) * LSB] * 3, abs=1e-12)
+
+
+def by_hand(cursors, levels, taps, dac_level):
+    """Worst-case heights of a flat pulse by listing every symbol sequence."""
+    first, last = min(cursors), max(cursors)
+    length = last - first + 3
+    low, high = [np.inf] * 4, [-np.inf] * 4
+    for sequence in itertools.product(range(4), repeat=length):
+        codes = stimulus.ffe_codes_int(sequence[1:-1], levels, taps, sequence[0], sequence[-1])
+        # slot m - n sends cursor h[n] to the sample of slot m
+        sample = sum(cursors.get(n, 0.0) * dac_level[codes[last - n]]
+                     for n in range(first, last + 1))
+        symbol = sequence[1 + last]
+        low[symbol] = min(low[symbol], sample)
+        high[symbol] = max(high[symbol], sample)
+    return [low[j + 1] - high[j] for j in range(3)]
+
+
+@pytest.mark.parametrize("cursors, taps, matched", [
+    ({0: 1.0, 1: 0.3}, (0, 96, -32), True),
+    ({0: 1.0, 1: -0.3}, (0, 96, -32), False),
+    ({-1: 0.3, 0: 1.0}, (-32, 96, 0), True),
+    ({-1: -0.3, 0: 1.0}, (-32, 96, 0), False),
+])
+def test_ffe_cancels_a_cursor_of_the_matching_sign(cursors, taps, matched):
+    levels = (2, 11, 20, 29)
+    params = lane_params(flat_step(cursors))
+    result = model_eye.worst_eye(params, levels, taps, CODES)
+    expected = by_hand(cursors, levels, taps, params["dac_level"])
+    assert result["heights"] == pytest.approx(expected, abs=1e-12)
+
+    # a negative tap on a positive cursor opens the eye, on a negative one it closes it
+    plain = by_hand(cursors, levels, NO_FFE, params["dac_level"])
+    assert (min(expected) > min(plain) + 0.05) == matched
+    assert (min(expected) < min(plain) - 0.05) == (not matched)
+
+
+@pytest.mark.parametrize("centre", [0, 2, 4])
+def test_programme_equals_every_sequence(centre):
+    rng = np.random.default_rng(11 + centre)
+    cursors = rng.normal(0, 0.3, 5)
+    levels, taps = (3, 10, 22, 30), (-9, 90, -27)
+    dac_level = np.sort(rng.normal(0, 0.1, 32))
+    table = dac_level[stimulus.ffe_table_int(levels, taps)].reshape(4, 4, 4)
+
+    low, high = [np.inf] * 4, [-np.inf] * 4
+    for sequence in itertools.product(range(4), repeat=7):
+        codes = stimulus.ffe_codes_int(sequence[1:-1], levels, taps, sequence[0], sequence[-1])
+        sample = float(np.dot(cursors, dac_level[codes]))
+        symbol = sequence[1 + centre]
+        low[symbol] = min(low[symbol], sample)
+        high[symbol] = max(high[symbol], sample)
+
+    assert model_eye.centre_extremes(cursors, table, centre, True) == pytest.approx(high, abs=1e-12)
+    assert model_eye.centre_extremes(cursors, table, centre, False) == pytest.approx(low, abs=1e-12)
+
+
+def test_worst_slot_is_taken_in_either_order():
+    table = np.arange(64, dtype=float).reshape(4, 4, 4) / 64
+    narrow, wide = np.array([0.1, 1.0, 0.1]), np.array([0.3, 0.9, -0.2])
+    one = model_eye.worst_extremes(np.stack([narrow, wide]), table, 1)
+    other = model_eye.worst_extremes(np.stack([wide, narrow]), table, 1)
+    assert np.array_equal(one[0], other[0]) and np.array_equal(one[1], other[1])
+    for cursors in (narrow, wide):
+        assert np.all(one[0] <= model_eye.centre_extremes(cursors, table, 1, False))
+        assert np.all(one[1] >= model_eye.centre_extremes(cursors, table, 1, True))
+    assert not np.array_equal(model_eye.centre_extremes(narrow, table, 1, True),
+                              model_eye.centre_extremes(wide, table, 1, True))
+
+
+@pytest.mark.parametrize("inner", [(-0.12, 0.10), (-0.10, 0.12)])
+def test_smallest_of_three_unequal_eyes_in_either_order(inner):
+    dac_level = [(2 * code - 31) * LSB for code in range(32)]
+    dac_level[1], dac_level[11], dac_level[21], dac_level[31] = -0.3, inner[0], inner[1], 0.3
+    result = model_eye.worst_eye(lane_params(triangle_step(), dac_level=dac_level),
+                                 PLAIN, NO_FFE, CODES)
+    spacing = [inner[0] + 0.3, inner[1] - inner[0], 0.3 - inner[1]]
+    assert result["heights"] == pytest.approx(spacing, abs=1e-12)
+    assert result["height_min"] == pytest.approx(0.18, abs=1e-12)
+
+
+def test_window_shares_follow_each_lane_width():
+    # an instant step makes each cursor the window's share of the target
+    params = lane_params(np.ones(400), duty=(0.5, 0.55, 0.5, 0.45))
+    taus = np.array([0.1, 0.5, 0.9, 1.1]) * UI
+    share = model_eye.slot_cursors(params, CODES, np.arange(4), [0], taus)[:, :, 0]
+
+    # lane i's width is duty[(i + 3) % 4] * 500 ps - 125 ps: 100, 125, 150, 125 ps
+    assert share[0] == pytest.approx([1.0, 1.0, 0.0, 0.0])
+    assert share[1] == pytest.approx([1.0, 1.0, 1.0, 0.0])
+    assert share[2] == pytest.approx([1.0, 1.0, 1.0, 0.5])
+    assert share[3] == pytest.approx([0.5, 1.0, 1.0, 0.0])
+
+
+def test_ripple_takes_a_whole_period_of_slots():
+    params = lane_params(np.ones(400), ripple_amp=0.0175)
+    assert model_eye.ripple_slots(params) == 40
+    assert model_eye.ripple_slots({**params, "ripple_amp": 0.0}) == 4
+    scale = model_eye.slot_windows({**params, "ripple_ki": 0.5}, CODES, np.array([10]))[2]
+    assert scale == pytest.approx([1 + 0.5 * 0.0175 * math.sin(2 * math.pi * 200e6 * 1.25e-9)])
+
+
+@pytest.mark.parametrize("change", [
+    {"step": None},
+    {"step": [0.0, float("nan"), 1.0]},
+    {"dac_level": [0.0] * 31},
+    {"input_duty": [0.25] * 4},
+    {"step_dt": "abc"},
+])
+def test_bad_parameters_fail(change):
+    params = {**lane_params(triangle_step()), **change}
+    if change.get("step", 0) is None:
+        del params["step"]
+    with pytest.raises(measure.MeasureError):
+        model_eye.worst_eye(params, PLAIN, NO_FFE, CODES)
+
+
+@pytest.mark.parametrize("levels, taps, codes", [
+    ((1, 11, 21), NO_FFE, CODES),
+    (PLAIN, (0, 128, 0), CODES),
+    (PLAIN, NO_FFE, (0, 0, 0)),
+    (PLAIN, NO_FFE, (0, 0, 0, 128)),
+])
+def test_bad_settings_fail(levels, taps, codes):
+    with pytest.raises(measure.MeasureError):
+        model_eye.worst_eye(lane_params(triangle_step()), levels, taps, codes)
+
+
+def test_centre_outside_the_cursors_fails():
+    with pytest.raises(measure.MeasureError):
+        model_eye.centre_extremes(np.ones(3), np.zeros((4, 4, 4)), 3)

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 import model  # noqa: E402
 import model_eye  # noqa: E402
+import model_params  # noqa: E402
 import plots  # noqa: E402
 from plots import PlotError  # noqa: E402
 
@@ -185,3 +186,45 @@ def test_model_scan_refuses_a_missing_wave(tmp_path):
     shutil.copy(ROOT / "tests" / "cases" / "model_params.txt", tmp_path / "model_params.txt")
     with pytest.raises(PlotError, match="wave"):
         plots.model_scan(tmp_path)
+
+
+# ---------------------------------------------------------------- worst-case scan
+def worst_case_run(folder, height_shift=0.0, drop=None):
+    params = ROOT / "tests" / "cases" / "model_params.txt"
+    shutil.copy(params, folder / "model_params.txt")
+    taps, levels, codes = (-3, 103, -22), (2, 11, 20, 29), (83, 84, 83, 82)
+    steady = model_eye.worst_eye(model_params.read(params), levels, taps, codes)
+    lines = {"ffe_pre": taps[0], "ffe_main": taps[1], "ffe_post": taps[2],
+             "pda_eye_height_mv": f"{steady['height_min'] * 1e3 + height_shift:.2f}",
+             "pda_eye_height_1e12_mv": f"{steady['height_1e12_min'] * 1e3:.2f}"}
+    lines.update({f"level{k}": level for k, level in enumerate(levels)})
+    lines.update({f"dcc_code{k}": code for k, code in enumerate(codes)})
+    lines.pop(drop, None)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in lines.items()))
+    return steady
+
+
+def test_worst_scan_centres_on_the_printed_eye(tmp_path):
+    steady = worst_case_run(tmp_path)
+    taps, offsets, heights, ripple_offsets, estimates = plots.worst_scan(tmp_path)
+    assert taps == (-3, 103, -22)
+    centre = int(np.argmin(np.abs(offsets)))
+    assert offsets[centre] == 0.0
+    assert heights[centre] == pytest.approx(steady["height_min"], abs=1e-15)
+    assert estimates[int(np.argmin(np.abs(ripple_offsets)))] == pytest.approx(
+        steady["height_1e12_min"], abs=1e-15)
+
+
+@pytest.mark.parametrize("shift, drop", [(0.05, None), (0.0, "pda_eye_height_1e12_mv"),
+                                         (0.0, "level2")])
+def test_worst_scan_refuses_a_run_it_cannot_match(tmp_path, shift, drop):
+    worst_case_run(tmp_path, shift, drop)
+    with pytest.raises(PlotError):
+        plots.worst_scan(tmp_path)
+
+
+def test_worst_scan_refuses_missing_parameters(tmp_path):
+    worst_case_run(tmp_path)
+    (tmp_path / "model_params.txt").unlink()
+    with pytest.raises(PlotError):
+        plots.worst_scan(tmp_path)

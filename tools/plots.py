@@ -33,7 +33,7 @@ import model_params  # noqa: E402
 # ---------------------------------------------------------------- settings
 CORNERS      = ("tt", "ss", "ff")
 COLOURS      = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
-PLOTS        = ("eye", "bathtub", "training", "dac_rlm")
+PLOTS        = ("eye", "bathtub", "worst_case", "training", "dac_rlm")
 OUT          = ROOT / "doc" / "plots"
 WORK         = ROOT / "build" / "plots"
 SIZE         = (6, 4)                  # inches at DPI, 600 x 400 px
@@ -247,6 +247,36 @@ def model_scan(folder):
     return taps, offsets, heights, estimates
 
 
+def worst_scan(folder):
+    """Worst-case eye scans of the model bench's kept settings at one corner.
+
+    The heights are on a steady supply and the estimates at 1e-12 with the
+    ripple, each about its own chosen phase, and both must match the
+    figures that the bench printed.
+    """
+    folder = Path(folder)
+    log = folder / "command.log"
+    figures = read_figures(log)
+    names = (["ffe_pre", "ffe_main", "ffe_post"] + [f"level{k}" for k in range(4)]
+             + [f"dcc_code{k}" for k in range(4)])
+    settings = [whole(value, name, log) for name, value in zip(names, need(figures, names, log))]
+    taps, levels, codes = tuple(settings[:3]), tuple(settings[3:7]), tuple(settings[7:])
+    height, estimate = need(figures, ["pda_eye_height_mv", "pda_eye_height_1e12_mv"], log)
+    try:
+        params = model_params.read(folder / "model_params.txt")
+        steady = model_eye.worst_eye(model_params.without_ripple(params), levels, taps, codes)
+        rippled = model_eye.worst_eye(params, levels, taps, codes)
+    except (model_params.ParamsError, measure.MeasureError, OSError) as error:
+        raise PlotError(str(error)) from error
+    for label, printed, value in (("worst-case eye", height, steady["height_min"]),
+                                  ("worst-case eye at 1e-12", estimate, rippled["height_1e12_min"])):
+        if abs(printed * 1e-3 - value) > HEIGHT_TOL:
+            raise PlotError(f"{folder}: the {label} reads {value * 1e3:.3f} mV, the bench "
+                            f"printed {printed:.2f} mV")
+    return (taps, steady["offsets"] - steady["offset"], steady["smallest"],
+            rippled["offsets"] - rippled["offset"], rippled["smallest_1e12"])
+
+
 # ---------------------------------------------------------------- training trace
 def read_trace(text):
     """Word clocks, chop states and the four codes of the testbench's trace lines."""
@@ -344,6 +374,29 @@ def bathtub_png(scans, text, path):
     return save(figure, path)
 
 
+def worst_png(scans, text, path):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    top = 0.0
+    for corner, (taps, offsets, heights, ripple_offsets, estimates) in scans.items():
+        colour = COLOURS.get(corner, "black")
+        axes.plot(offsets, heights * 1e3, color=colour, lw=1.4,
+                  label=f"{corner}, taps {taps[0]}, {taps[1]}, {taps[2]}")
+        axes.plot(ripple_offsets, estimates * 1e3, color=colour, lw=1.0, ls="--")
+        top = max(top, heights.max() * 1e3)
+    axes.plot([], [], color="gray", ls="--", label="estimate at 1e-12")
+    axes.axhline(0, color="gray", lw=0.6)
+    axes.set_xlim(-0.5, 0.5)
+    axes.set_ylim(-10, top * 1.15)
+    axes.set_xlabel("sampling phase from the chosen one (UI)")
+    axes.set_ylabel("smallest of the three eyes (mV)")
+    axes.set_title("Worst-case eye height against sampling phase (model)", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, text)
+    return save(figure, path)
+
+
 def training_png(trace, result, text, path):
     clocks, chop, codes = trace
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -423,6 +476,17 @@ def plot_bathtub(sources, out):
     return [bathtub_png(scans, text, Path(out) / "bathtub.png")]
 
 
+def plot_worst_case(sources, out):
+    found = {corner: source(sources, "model", corner) for corner in CORNERS}
+    scans = {corner: worst_scan(item.folder) for corner, item in found.items()}
+    blocks = model.model_blocks
+    text = (f"model bench, {' '.join(CORNERS)}, model, run at {commits_text(found)}.\nSolid: "
+            f"peak distortion, steady supply. Dashed: {2 * blocks.RIPPLE_AMP * 1e3:g} mVpp of "
+            f"{blocks.RIPPLE_FREQ / 1e6:g} MHz ripple, {model_eye.NOISE_RMS * 1e3:g} mV rms noise, "
+            f"{model_eye.JITTER_RMS * 1e12:g} ps rms jitter")
+    return [worst_png(scans, text, Path(out) / "worst_case.png")]
+
+
 def plot_training(sources, out, work, logic_commit):
     item = source(sources, "model", TRAINING_AT)
     trace, result = training_run(item.folder, work)
@@ -458,6 +522,8 @@ def main(argv=None):
             written += plot_eyes(sources, args.out)
         if "bathtub" in args.only:
             written += plot_bathtub(sources, args.out)
+        if "worst_case" in args.only:
+            written += plot_worst_case(sources, args.out)
         if "training" in args.only:
             written += plot_training(sources, args.out, args.work, logic_commit)
         if "dac_rlm" in args.only:
