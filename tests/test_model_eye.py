@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
+import model_params  # noqa: E402
 import model_eye  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -385,3 +386,28 @@ def test_bad_settings_fail(levels, taps, codes):
 def test_centre_outside_the_cursors_fails():
     with pytest.raises(measure.MeasureError):
         model_eye.centre_extremes(np.ones(3), np.zeros((4, 4, 4)), 3)
+
+
+def test_cursors_rebuild_the_model_far_end_with_ripple_and_uneven_windows():
+    from test_model import CASE, channel_reference
+
+    params = {**model_params.read(CASE), "input_duty": [0.5, 0.51, 0.49, 0.5],
+              "ripple_amp": 0.0175, "ripple_kt_open": 2e-10, "ripple_kt_close": -1e-10,
+              "ripple_ki": 0.5}
+    dcc = (0, 10, 20, 5)
+    codes = {slot: int(code) for slot, code
+             in enumerate(np.random.default_rng(4).integers(0, 32, 64))}
+
+    # samples past the step's length, where the start no longer shows
+    slots = np.arange(30, 46)
+    taus = np.array([0.2, 1.7, 2.45]) * UI
+    offsets = np.arange(-30, 6)
+    cursors = model_eye.slot_cursors(params, dcc, slots, offsets, taus)
+    levels = np.array([[params["dac_level"][codes.get(m + n, 16)] for n in offsets] for m in slots])
+    summed = (cursors * levels[:, None, :]).sum(axis=-1)
+
+    times = (slots[:, None] * UI + taus[None, :]).ravel()
+    order = np.argsort(times)
+    far, _ = channel_reference(params, codes, dcc, times[order])
+    assert summed.ravel()[order] == pytest.approx(far, abs=1e-12)
+    assert np.ptp(far) > 0.1

@@ -133,6 +133,8 @@ The model stops at an assertion on a code outside 0 to 31 or 0 to 127, a window 
 
 The model's eye is read as the lane's, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. This is an estimate from the model, not a measured error rate. The taps are chosen, and the model's eye height that the lane is compared with is read, on a steady supply, as the lane bench runs the lane. The kept taps run once more under 35 mVpp of 200 MHz ripple for the estimate at 1e-12. The model's far end is the DAC's near-end step into the channel's 50 Ω a pin convolved with the channel's response from a run of its own, so the comparison tests that split. It cannot see an error in the netlists or the far-end load that both sides share, and the handover dip, the reflections from the channel's input impedance and the supply network are in the lane alone (doc/model.md).
 
+Peak-distortion analysis of the model's far end over every symbol sequence through the FFE gives a worst-case eye of 18.76 mV and 0.415 UI at tt on a steady supply, against 39.26 mV and 0.624 UI for PRBS7, and a worst-case estimate at 1e-12 of 2.44 mV with the ripple (model bench at tt, commit af1cb10, model; Lane model, section 5).
+
 ## 8. DAC levels and the level-map trim
 
 The dac bench holds the DAC as tx_lane holds it, dac_bias and six dac_cell instances with pads, channel and far-end load, FFE off, and reads the near-end level of every code from operating points, one a code on one copy of the DAC a seed, with lane 0's switch gates driven by the slices' own pulse_and pairs from kit inverters that hold ck0 and ck3 high and the data bits of the code. Mismatch is a threshold offset (delvtrand) on every device, 15 mV for one fin over the square root of the fin count, drawn from fixed seeds 1 to 20. RLM is read as in IEEE 802.3 clause 120D.3.1.2 from the four level means. The trim (tools/level_trim.py) tries every map of span 27 to 31 codes with rising levels and keeps the best RLM, ties going to the larger span. The model bench runs the same trim on the model's DAC levels at its corner, and the lane and the model use that map. The de-emphasis is read with the post tap at a quarter of full scale (taps 0, 96 and −32) on each seed's trimmed map, as 20·log10 of the transition swing over the held swing of the outer symbols. doc/dac.md gives the method, each seed's figures and the planted fault.

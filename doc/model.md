@@ -107,9 +107,35 @@ At the end of every run, after the bench's own output, the model prints the figu
 
 tools/model_eye.py reads the eye from the wave file with the lane's eye measurement, at one sampling phase for all three eyes. Its far_from_steps() sums the far end from a steps file at any times, with the model's interpolation of the step response, and the model bench reads its eye on that sum every 1 ps. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. The slope is the largest magnitude, at the sampling phase, over every sample of the two symbols that bound the eye. That covers the sample which sets the eye's edge, whichever it is, at the cost of some pessimism.
 
+### Worst-case eye
+
+model_eye.worst_eye() finds the far-end eye over every symbol sequence by peak-distortion analysis of the model's own far end. The far end is linear in the window levels, so a sample is the sum over all slots of each slot's level times its cursor, the far end that its window alone gives at that instant per volt of level. The cursors are built as the model builds its far end: each window opens and closes at the edges of section 2 with the corrector codes and the ripple, it carries its share of the target while it overlaps a neighbour, and the step response is interpolated as in far_from_steps(). Every slot whose window reaches the sample is kept, over the whole step response, so no tail of the pulse is dropped.
+
+A slot's level is dac_level of the code that the logic's FFE table gives for its symbol and both neighbours, so the worst case is not a sum over independent cursors. For each symbol of the sampled slot, the largest and the smallest sample over all sequences are found exactly by a dynamic programme whose state is a pair of symbols, one pass from each end of the cursors towards the sampled slot. As in the measured eye, the height of eye j is the smallest sample of symbol j + 1 less the largest sample of symbol j. These extremes are taken over the four lanes on a steady supply, and over every slot of a ripple period (40 UI at 200 MHz) with the ripple. The sampling phase with the largest smallest height is chosen within half a UI of the one-UI pulse's peak, at 64 phases a UI, and each width is the run of phases around it where that eye is open.
+
+The worst-case estimate at 1e-12 closes each worst-case eye with the ripple by the same 2·Q·σ as the PRBS7 estimate, with σn = 1 mV rms and σj = 0.5 ps rms. Its slope is the largest magnitude at the sampling phase over every sequence whose sampled symbol bounds the eye. Both figures are estimates from the model. They hold only as far as its far end does, in which the window levels add through the channel's step response, and they stack the worst sequence, the worst slot of the ripple and the steepest slope together, which no single pattern needs to do. Every sequence that PRBS7 sends is among those searched, so the worst-case eye can never be more open than the PRBS7 eye of the same settings.
+
+The model bench gave the figures below at commit af1cb10, one `signoff sim` run a corner, on the model with parameters from block runs on the schematic. The PRBS7 figures of the same runs are given beside them, and they equal those of section 7.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Worst-case eye height, steady supply (pda_eye_height_mv) | 18.76 | 19.50 | 12.92 |
+| PRBS7 eye height, steady supply (model_eye_height_mv) | 39.26 | 40.87 | 35.36 |
+| Worst-case eye width, steady supply (pda_eye_width_ui) | 0.415 | 0.406 | 0.274 |
+| PRBS7 eye width, steady supply (model_eye_width_ui) | 0.624 | 0.620 | 0.561 |
+| Worst-case eye height with the ripple (pda_eye_height_ripple_mv) | 17.36 | 16.44 | 11.86 |
+| Worst-case estimate at 1e-12 (pda_eye_height_1e12_mv) | 2.44 | 1.52 | −2.50 |
+| PRBS7 estimate at 1e-12 (eye_height_1e12_mv) | 24.13 | 26.00 | 19.44 |
+| Cursors kept (pda_cursors) | 39 | 39 | 39 |
+| CPU seconds of both worst-case eyes (cpu_seconds_pda) | 1.1 | 1.6 | 1.1 |
+
+At tt and ss the worst case keeps about half of the PRBS7 height and two thirds of its width, and at ff about a third of the height and half of the width. PRBS7 repeats after 127 symbols and holds few of the sequences that line up the residual cursors after the FFE against the eye. At ff the worst-case estimate at 1e-12 is closed, while the PRBS7 estimate, which row eye_1e12 holds, is 19.44 mV. The worst-case figures are reported and are held against no row. The plot worst_case.png (doc/plots) gives the smallest worst-case eye against the sampling phase at each corner, from the same runs.
+
 ## 6. Tests
 
 `make model-test` runs the model's self-test (tb/tx_model_tb.sv in Icarus, driven from tests/test_model.py) with the synthetic parameter file in tests/cases, and the tests of the parameter file and the model eye. The self-test drives random codes through the thermometer code and the logic's lane alignment at psel 0 to 3 and compares both ends with a Python sum over the same steps, whose window slots come from the clock edges alone. A run with ripple_kt_open 0 and ripple_kt_close 1 ns/V under 35 mVpp of ripple reads every opening and closing time from the steps file and checks each against its own edge equation to 2 fs, and fails when the two sensitivities are exchanged, which moves the edges by more than 5 ps. It also checks the comparator's latch and hold, the two-pole settling time, that each check above stops the run, and that windows of 0.416 UI are counted while the run goes on.
+
+tests/test_model_eye.py checks the worst-case eye on pulses with known answers. A single triangular cursor gives the level spacing and a width of exactly half a UI, a flat cursor of either sign, next to the main one or 30 UI away, closes each eye by exactly its share, and the estimate at 1e-12 takes the neighbours' slopes. With the FFE, the heights equal a listing of every symbol sequence through stimulus.ffe_codes_int, and the dynamic programme equals such a listing for random cursors with the centre at either end or inside. The cursors rebuild the channel reference of the model's self-test with ripple and unequal windows to 1 pV, and bad parameters, taps, level maps and corrector codes fail.
 
 tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0 and after the logic's own bring-up, bring-up on synthetic parameters that end done and flagged, and a forced code 0 whose windows under half a UI are a bench error.
 
@@ -125,7 +151,7 @@ bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on ever
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
 5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model on a steady supply (model_params_steady.txt) with the PRBS7 source, the level map that level_trim.py chose on the model's DAC levels, the corner's psel from bench/logic_timing.csv and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept, and it runs once more with the ripple (model_params.txt, folder rippled) for the estimate at 1e-12. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.reference_frames (the PRBS7, Gray and FFE reference, whose last symbol sees the symbols after the window), and reads the eye of 131 symbols after 64 symbols of channel history. The model writes its steps file and its far end every 25 ps, the bench sums the far end every 1 ps from the steps, and the run fails when the sum differs from the model's far end by more than 1 nV.
 
-The taps are chosen on the steady supply because the lane bench runs the lane on a steady source behind the supply network, so the eye that chose the taps is the one the lane is compared with. The estimate at 1e-12 is the figure held against the specification (row eye_1e12), and it keeps the ripple of the specification's supply. A corner takes six eye runs in all.
+The taps are chosen on the steady supply because the lane bench runs the lane on a steady source behind the supply network, so the eye that chose the taps is the one the lane is compared with. The estimate at 1e-12 is the figure held against the specification (row eye_1e12), and it keeps the ripple of the specification's supply. A corner takes six eye runs in all. The worst-case eyes of section 5 are then found from the parameter file at the kept settings, on a steady supply and with the ripple, and printed as the pda_ figures.
 
 A run of the model in which it counted a window under half a UI is an error of the bench, whose message gives the count and the shortest window, because the lane's figures are taken on windows of at least half a UI.
 
@@ -157,9 +183,12 @@ n starts a whole number of samples before the switching instant, at or before th
 | model_eye_height_mv, model_eye_width_ui | The model's smallest far-end eye on a steady supply at the taps and codes found, compared with the lane |
 | model_eye_height_ripple_mv, model_eye_width_ripple_ui | The same eye with the supply ripple |
 | eye_height_1e12_mv | The estimate at 1e-12 of the eye with the ripple, with the noise_rms_mv and jitter_rms_ps that it assumes |
+| pda_eye_height_mv, pda_eye_width_ui | The worst-case eye of section 5 on a steady supply, at the same taps, codes and level map |
+| pda_eye_height_ripple_mv, pda_eye_height_1e12_mv | The worst-case eye with the ripple, and its estimate at 1e-12 |
+| pda_cursors | Slots whose windows reach a worst-case sample |
 | trip_chop0_mv, trip_chop1_mv, sense_tau_ns | The comparator's figures in the parameter file |
 | dac_full_scale_mv .. phase_load_ff | The block figures of bench/model_blocks.py, among them ripple_kt_open_ps_per_mv, ripple_kt_close_ps_per_mv, and step_final and channel_final, the last samples of s and g |
-| cpu_seconds_load .. cpu_seconds_icarus, cpu_seconds | CPU seconds of each step and of the bench |
+| cpu_seconds_load .. cpu_seconds_pda, cpu_seconds | CPU seconds of each step and of the bench |
 
 ### Results
 
