@@ -102,6 +102,7 @@ def gate_nets():
 
 
 PHASE_NETS     = [f"ph{phase}" for phase in range(PHASES)]
+WINDOW_NETS    = [f"win{lane}" for lane in range(PHASES)]
 CLOCK_PORTS    = ([f"ckin{phase}" for phase in range(PHASES)]
                   + [net for phase in range(PHASES) for net in code_nets(phase)]
                   + ["psel0", "psel1"] + PHASE_NETS + ["cksel", "cklogic", "vbias", "vdd", "vss"])
@@ -117,9 +118,11 @@ COMPARE_PORTS  = ([f"sense_p{phase}" for phase in range(PHASES)]
 def part_lines():
     """Top instances of the part under test, in the order their offsets are drawn."""
     lines = ["Xclocks " + " ".join(CLOCK_PORTS) + " clock_path"]
-    for slice_ in range(SLICES):
+    lines.append(f"Xwindows {' '.join(PHASE_NETS)} {' '.join(WINDOW_NETS)} vdd vss dcc_windows")
+    for slice_, weight in enumerate(benchdeck.WEIGHTS):
         gates = [f"s{side}{slice_}_{lane}" for side in "np" for lane in range(PHASES)]
-        lines.append(f"Xslice{slice_} {' '.join(PHASE_NETS)} {' '.join(gates)} vdd vss dcc_slice")
+        lines.append(f"Xslice{slice_} {' '.join(WINDOW_NETS)} {' '.join(gates)} vdd vss dcc_slice "
+                     f"weight={weight}")
     for phase in range(PHASES):
         lines.append(f"Xsense{phase} ph{phase} sense_p{phase} sense_n{phase} vdd vss duty_sense")
     for phase in range(PHASES):
@@ -130,7 +133,8 @@ def part_lines():
 
 def part_groups(suffix):
     return [(f"clocks{suffix}", ["Xclocks"], CLOCK_PORTS),
-            (f"pulses{suffix}", [f"Xslice{slice_}" for slice_ in range(SLICES)], PULSE_PORTS),
+            (f"pulses{suffix}", ["Xwindows"] + [f"Xslice{slice_}" for slice_ in range(SLICES)],
+             PULSE_PORTS),
             (f"senses{suffix}", [f"Xsense{phase}" for phase in range(PHASES)], SENSE_PORTS),
             (f"compare{suffix}", [f"Xcmp{phase}" for phase in range(PHASES)], COMPARE_PORTS)]
 

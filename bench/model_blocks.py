@@ -401,7 +401,7 @@ def clock_source_points(vdd, cycles=1, first=FIRST_EDGE, duty=INPUT_DUTY):
 
 # ---------------------------------------------------------------- clock load run
 def measure_clock_load(env):
-    """Six slices' clock load on a corrected phase and on the retime select."""
+    """Clock load of the window gates and six slices on a corrected phase and on the retime select."""
     vdd = env["vdd"]
     _write(env, "model_load_stimulus.spice", [_pwl("phase", "phin", clock_source_points(vdd))])
     seconds = run_deck(env, "model_load")
@@ -415,10 +415,10 @@ def measure_clock_load(env):
         falling = edge_charge(time, data[name], turn, time[-1], fall)
         loads[name] = switched_capacitance(rising, falling, vdd)
 
-    # Per slice a phase drives four window-gate pins and two retime clocks,
-    # and the retime select four first-retime clocks.
+    # A phase drives two window-gate pins and two retime clocks a slice, and
+    # the retime select four first-retime clocks.
     return {
-        "slice_gate_load": loads["gates"] / SLICES,
+        "window_gate_load": loads["gates"],
         "slice_flop_load": loads["flops"] / SLICES,
         "phase_load":      loads["gates"] + loads["flops"],
         "select_load":     2 * loads["flops"],
@@ -556,7 +556,7 @@ def measure_corrector(env, load):
 def measure_ripple(env, load, code):
     """Window-edge shift at the switch gates per volt of die supply."""
     vdd = env["vdd"]
-    phase_cap = (SLICES - 1) * load["slice_gate_load"] + SLICES * load["slice_flop_load"]
+    phase_cap = SLICES * load["slice_flop_load"]
     lines = [f".param ripple_amp={RIPPLE_AMP} phase_load={phase_cap:.6e} "
              f"select_load={load['select_load']:.6e}"]
     for phase in range(4):

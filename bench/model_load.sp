@@ -1,6 +1,6 @@
-model_load  clock load of six slices on one corrected phase
+model_load  clock load of the windows and six slices on one corrected phase
 * ----------------------------------------------------------------------------
-* model_load.sp  Clock load of six slices on one corrected phase
+* model_load.sp  Clock load of windows and retimes on one phase
 * ----------------------------------------------------------------------------
 .include model_nets.spice
 .include model_load_stimulus.spice
@@ -18,33 +18,13 @@ Cwire_raw raw 0 'cwire*cspread'
 Cwire_ck  ck  0 'cwire*cspread'
 
 * ---------------------------------------------------------------- window gates
-* Per slice the phase drives the a pins of its own lane's two window gates,
-* whose b phase is high at that edge, and the b pins of the next lane's,
-* whose a phase is low.
-Xa0  gates vdd ya0 vdd 0 pulse_and
-Xa1  gates vdd ya1 vdd 0 pulse_and
-Xa2  gates vdd ya2 vdd 0 pulse_and
-Xa3  gates vdd ya3 vdd 0 pulse_and
-Xa4  gates vdd ya4 vdd 0 pulse_and
-Xa5  gates vdd ya5 vdd 0 pulse_and
-Xa6  gates vdd ya6 vdd 0 pulse_and
-Xa7  gates vdd ya7 vdd 0 pulse_and
-Xa8  gates vdd ya8 vdd 0 pulse_and
-Xa9  gates vdd ya9 vdd 0 pulse_and
-Xa10 gates vdd ya10 vdd 0 pulse_and
-Xa11 gates vdd ya11 vdd 0 pulse_and
-Xb0  0 gates yb0 vdd 0 pulse_and
-Xb1  0 gates yb1 vdd 0 pulse_and
-Xb2  0 gates yb2 vdd 0 pulse_and
-Xb3  0 gates yb3 vdd 0 pulse_and
-Xb4  0 gates yb4 vdd 0 pulse_and
-Xb5  0 gates yb5 vdd 0 pulse_and
-Xb6  0 gates yb6 vdd 0 pulse_and
-Xb7  0 gates yb7 vdd 0 pulse_and
-Xb8  0 gates yb8 vdd 0 pulse_and
-Xb9  0 gates yb9 vdd 0 pulse_and
-Xb10 0 gates yb10 vdd 0 pulse_and
-Xb11 0 gates yb11 vdd 0 pulse_and
+* The phase drives the a pin of its own lane's window gate, whose b phase is
+* high at that edge, and the b pin of the next lane's, whose a phase is low.
+* Each window feeds the switch drivers of all six slices.
+Xa gates vdd ya vdd 0 pulse_and logic=3.75 stack=1.1 drive=14
+Xb 0 gates yb vdd 0 pulse_and logic=3.75 stack=1.1 drive=14
+Cwire_ya ya 0 'cwire*cspread'
+Cwire_yb yb 0 'cwire*cspread'
 
 * ---------------------------------------------------------------- complementary retimes
 * Two flip-flops per slice, one holding the true bit and one its complement

@@ -304,13 +304,25 @@ def clock_path_lines(psel, vdd, outputs):
             "Cck_logic ck_logic 0 2f"]
 
 
-def slice_lines(data):
-    return ["* one slice with its DAC cell, bias and pads",
-            "Iref vdd iref 100u",
-            "Xbias iref vbias vdd 0 dac_bias",
-            f"Xslice ph0 ph1 ph2 ph3 cksel {data} vbias txp txn vdd 0 slice weight={SLICE_WEIGHT}",
-            "Xpadp txp vdd 0 term_pad",
-            "Xpadn txn vdd 0 term_pad"]
+def slice_lines(data, window_phases="ph0 ph1 ph2 ph3"):
+    """One slice with its DAC cell, bias and pads, on the lane's four window gates.
+
+    window_phases names the phase nets that feed the window gates, so that
+    their load can be weighed apart from the slice's.
+    """
+    phases = window_phases.split()
+    lines = ["* the lane's window gates",
+             *[f"Xwin{k} {phases[k]} {phases[(k + 3) % LANES]} win{k} vdd 0 pulse_and {benchdeck.WINDOW_GATE}"
+               for k in range(LANES)],
+             *[f"Cwire_win{k} win{k} 0 'cwire*cspread'" for k in range(LANES)]]
+    return lines + [
+        "* one slice with its DAC cell, bias and pads",
+        "Iref vdd iref 100u",
+        "Xbias iref vbias vdd 0 dac_bias",
+        f"Xslice ph0 ph1 ph2 ph3 win0 win1 win2 win3 cksel {data} vbias txp txn vdd 0 slice "
+        f"weight={SLICE_WEIGHT}",
+        "Xpadp txp vdd 0 term_pad",
+        "Xpadn txn vdd 0 term_pad"]
 
 
 def control_lines(stop, signals, name, max_step, plain=False):
@@ -387,8 +399,9 @@ def slice_load(env, code):
 
     Returns the switched capacitance (F) that one slice puts on a phase and
     on cksel, from the charge that the clock path delivers into a real slice
-    on each rising edge, and the delay (s) of clk_buf from the corrected
-    phase to the slice phase, at vdd/2.
+    on each rising edge, the delay (s) of clk_buf from the corrected phase to
+    the slice phase, at vdd/2, and the load (F) of the lane's window gates on
+    a phase, weighed apart.
     """
     vdd = env["vdd"]
     stop = LOAD_CYCLES * CYCLE
@@ -398,36 +411,42 @@ def slice_load(env, code):
     lines += code_sources(vdd, code)
     lines += clock_path_lines(0, vdd, "drv0 drv1 drv2 drv3 drvsel")
     lines += [f"Vsense{pin} drv{pin} {'cksel' if pin == 'sel' else 'ph' + pin} 0" for pin in pins]
+    lines += [f"Vwindow{k} drv{k} wph{k} 0" for k in range(LANES)]
     lines += [f"Vdat{k} d{k} 0 {vdd * (k % 2)}" for k in range(LANES)]
-    lines += slice_lines("d0 d1 d2 d3")
+    lines += slice_lines("d0 d1 d2 d3", " ".join(f"wph{k}" for k in range(LANES)))
 
     signals = {"raw0": "v(xclocks.raw0)"}
     for pin in pins:
         signals[f"clock{pin}"] = f"v(drv{pin})"
         signals[f"sense{pin}"] = f"i(vsense{pin})"
+    for k in range(LANES):
+        signals[f"window{k}"] = f"i(vwindow{k})"
     data = run_deck(env, "load", lines, signals, stop, RUN_STEP)
     time = data["time"]
 
     loads = {}
-    for pin in pins:
+    meters = [(pin, pin, f"sense{pin}") for pin in pins]
+    meters += [(f"window{k}", str(k), f"window{k}") for k in range(LANES)]
+    for name, pin, meter in meters:
         charges = []
         for edge in rising_edges(time, data[f"clock{pin}"], vdd / 2):
             if CYCLE <= edge <= stop - UI:
                 grid = np.linspace(edge - 0.8 * UI, edge + 0.8 * UI, 401)
-                current = np.interp(grid, time, data[f"sense{pin}"])
+                current = np.interp(grid, time, data[meter])
                 charges.append(float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid))))
         if not charges:
             raise BenchError(f"no rising edge on clock {pin} to weigh its load")
-        loads[pin] = float(np.mean(charges)) / vdd
-        if loads[pin] <= 0:
-            raise BenchError(f"clock {pin} load came out at {loads[pin]:.3e} F")
+        loads[name] = float(np.mean(charges)) / vdd
+        if loads[name] <= 0:
+            raise BenchError(f"clock {name} load came out at {loads[name]:.3e} F")
 
     inputs = [t for t in rising_edges(time, data["raw0"], vdd / 2) if CYCLE <= t <= stop - CYCLE / 2]
     outputs = rising_edges(time, data["clock0"], vdd / 2)
     delays = [min([o for o in outputs if o > t], default=math.inf) - t for t in inputs]
     if not delays or not max(delays) < CYCLE / 2:
         raise BenchError("no corrected phase edge reaches the slice phase within half a cycle")
-    return float(np.mean([loads[str(k)] for k in range(LANES)])), loads["sel"], float(np.mean(delays))
+    return (float(np.mean([loads[str(k)] for k in range(LANES)])), loads["sel"],
+            float(np.mean(delays)), float(np.mean([loads[f"window{k}"] for k in range(LANES)])))
 
 
 # ---------------------------------------------------------------- corrector code
@@ -464,7 +483,7 @@ def flop_row(offsets_setup, offsets_hold):
             + [("hold", lag) for lag in offsets_hold])
 
 
-def flop_times(env, phase_load, select_load, buffer_delay):
+def flop_times(env, phase_total, select_load, buffer_delay):
     """Setup and hold time (s) of tspc_dff, the worse of rising and falling data.
 
     A coarse row brackets each limit, and a second row fills the bracket on
@@ -474,16 +493,16 @@ def flop_times(env, phase_load, select_load, buffer_delay):
     """
     rows = flop_round(env, "flops", flop_row(row_grid(SETUP_LEADS, COARSE_STEP),
                                              row_grid(HOLD_LAGS, COARSE_STEP)),
-                      phase_load, select_load, buffer_delay)
+                      phase_total, select_load, buffer_delay)
     wanted = refined_offsets(rows, FLOP_STEP)
     fine = flop_row(wanted.get("setup", []), wanted.get("hold", []))
     if fine:
-        more = flop_round(env, "flops_fine", fine, phase_load, select_load, buffer_delay)
+        more = flop_round(env, "flops_fine", fine, phase_total, select_load, buffer_delay)
         rows = {key: rows[key] + more[key] for key in rows}
     return flop_limits(rows)
 
 
-def flop_round(env, name, copies, phase_load, select_load, buffer_delay):
+def flop_round(env, name, copies, phase_total, select_load, buffer_delay):
     """(nominal offset, offset, clock-to-q) of every copy of one row, by kind and data edge.
 
     Every copy sees one data edge near the second and one near the third
@@ -499,7 +518,7 @@ def flop_round(env, name, copies, phase_load, select_load, buffer_delay):
 
     # clock groups
     # Each clk_buf drives a dozen copies plus a capacitor that brings its net
-    # to the six-slice load of a phase, so the clock edge has the slope of a
+    # to the whole load of a phase, so the clock edge has the slope of a
     # retime phase. One copy's clock pin is a quarter of a slice's cksel load.
     # A kit inverter stands in for dcc_buf ahead of each clk_buf, because the
     # corrector's MOS capacitors would add more than half to this deck's cost.
@@ -513,7 +532,7 @@ def flop_round(env, name, copies, phase_load, select_load, buffer_delay):
     signals = {}
     for group in range(groups):
         members = min(FLOPS_PER_BUF, len(copies) - group * FLOPS_PER_BUF)
-        fill = max(SLICES * phase_load - members * select_load / LANES, 0.0)
+        fill = max(phase_total - members * select_load / LANES, 0.0)
         lines += [f"Xdrv_clock{group} 0 vdd clockin raw{group} {CLOCK_DRIVER}",
                   f"Xbuf{group} raw{group} clk{group} vdd 0 clk_buf",
                   f"Cfill{group} clk{group} 0 {fill:.4e}"]
@@ -532,10 +551,11 @@ def flop_round(env, name, copies, phase_load, select_load, buffer_delay):
                        (change + SOURCE_EDGE / 2, vdd * level)]
             level = 1 - level
         lines.append(benchdeck.pwl_source(f"d{index}", f"din{index}", points))
-        # q loads input b of a gate AND, as the retimed data does in the slice
+        # q loads input b of a weight-8 gate AND, as the retimed data does in the slice
         lines += [f"Xdrv_d{index} 0 vdd din{index} d{index} {DATA_DRIVER}",
                   f"Xflop{index} d{index} clk{index // FLOPS_PER_BUF} q{index} qb{index} vdd 0 tspc_dff",
-                  f"Xload{index} vdd q{index} y{index} vdd 0 pulse_and"]
+                  f"Xload{index} vdd q{index} y{index} vdd 0 pulse_and logic={SLICE_WEIGHT} "
+                  f"drive={SLICE_WEIGHT}"]
         signals[f"data{index}"] = f"v(d{index})"
         signals[f"out{index}"] = f"v(q{index})"
 
@@ -707,9 +727,10 @@ def main():
 
     # The slice load hardly depends on the corrector code, so it is weighed at
     # the mid code and the code is then found on the phase's full load.
-    phase_load, select_load, buffer_delay = slice_load(env, MID_CODE)
-    code = corrector_code(env, SLICES * phase_load)
-    setup_time, hold_time = flop_times(env, phase_load, select_load, buffer_delay)
+    phase_load, select_load, buffer_delay, window_load = slice_load(env, MID_CODE)
+    code = corrector_code(env, SLICES * phase_load + window_load)
+    setup_time, hold_time = flop_times(env, SLICES * phase_load + window_load, select_load,
+                                       buffer_delay)
 
     words = lane_words(WORDS)
     for i in range(LANES):
@@ -737,6 +758,7 @@ def main():
     print(f"dcc_code = {code}")
     print(f"slice_phase_load_ff = {phase_load * 1e15:.2f}")
     print(f"slice_select_load_ff = {select_load * 1e15:.2f}")
+    print(f"window_phase_load_ff = {window_load * 1e15:.2f}")
     print(f"setup_time_ps = {setup_time * 1e12:.1f}")
     print(f"hold_time_ps = {hold_time * 1e12:.1f}")
     print(f"latency_errors = {latency_errors(measured, expected)}")

@@ -298,3 +298,23 @@ def test_retime_figures_with_the_edge_near_the_next_word():
     assert float(figures["retime_hold_ps"]) == pytest.approx(20.0, abs=0.05)
     assert float(figures["retime_setup_ps"]) == pytest.approx(440.0, abs=0.05)
     assert float(figures["retime_margin_ps"]) == pytest.approx(20.0, abs=0.05)
+
+
+# ---------------------------------------------------------------- window gates and weights
+def _window_gates(path):
+    found = re.findall(r"^X\w+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+pulse_and\s+(logic=3\.75.*)$",
+                       path.read_text(), re.M)
+    return {" ".join(line.split()) for line in found}
+
+
+def test_every_copy_of_the_window_gate_has_the_lane_sizes():
+    lane = _window_gates(ROOT / "spice" / "tx_lane.spice")
+    assert lane == {benchdeck.WINDOW_GATE}
+    for deck in ("dcc_slice.sp", "window_copy.sp", "model_load.sp", "dac_gates.spice"):
+        assert _window_gates(ROOT / "bench" / deck) == lane, deck
+
+
+def test_bench_weights_are_the_lane_weights():
+    text = (ROOT / "spice" / "tx_lane.spice").read_text()
+    weights = [int(found) for found in re.findall(r"^Xslice\d .* slice weight=(\d+)$", text, re.M)]
+    assert tuple(weights) == benchdeck.WEIGHTS
