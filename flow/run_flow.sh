@@ -11,13 +11,17 @@ work=$(realpath -m "${1:-$here/../build/flow}")
 # yosys-abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
+# The flow runs last in CI and alone, so its long steps take every core that
+# this process may use. nproc follows taskset, so a 2-core machine gets 2.
+cores=$(nproc)
+
 # ---------------------------------------------------------------- flow
 # The stock make lvs fails as installed, so the flow stops at finish.
 mkdir -p "$work"
-nice make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=1 finish
+nice make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$cores" finish
 
 # ---------------------------------------------------------------- typical corner
 # The flow times slow and fast only. The routed block is timed again with
 # the typical Liberty and the same parasitics.
-nice make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=1 run \
+nice make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$cores" run \
     CORNERS=typical RUN_SCRIPT="$here/typical_reports.tcl" RUN_LOG_NAME_STEM=6_typical
