@@ -12,8 +12,9 @@ work=$(realpath -m "${1:-$here/../build/flow}")
 export TMPDIR=/tmp
 
 # The flow runs last in CI and alone, so its long steps take every core that
-# this process may use. nproc follows taskset, so a 2-core machine gets 2.
-cores=$(nproc)
+# this process may use. signoff hands each command OMP_NUM_THREADS=1, which
+# nproc would obey, so the count is read without it. It still follows taskset.
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # ---------------------------------------------------------------- flow
 # The stock make lvs fails as installed, so the flow stops at finish.
