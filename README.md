@@ -74,7 +74,7 @@ The figures come from the run of `.ci/run` on a fresh clone of commit 00dc5b6 wi
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run prints the CPU minutes of the whole run. `.ci/run` on a fresh clone of commit 2805b8b, whose figures equal those above, printed 136.6 CPU minutes in 30 minutes of wall time, within the plan's budget of 150 CPU minutes. A lane run cost 16.4 to 16.6 CPU minutes a corner with its model steps, the jitter bench 5.9 to 7.2, the flow bench 16.8, the dcc bench 4.7 to 5.5, the retimer bench 2.7 to 2.9, the handover bench 2.5 to 2.8, the model bench 1.2 to 1.4, and the lane's operating point on forced first frames at ss 6.1 in all, in three benches that each trained the model. One bench, start_patterns, now runs the three patterns on one training. On a loaded machine the same benches cost up to a third more (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`. The release check of commit 00dc5b6 ended SIGNOFF OPEN with all four faults caught (doc/release/00dc5b6.txt).
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run ends every run, a failed one included, with the line `ci: C CPU minutes, W wall minutes (S CPU seconds)`, the CPU time of the whole run and its wall time from the script's start. `.ci/run` on a fresh clone of commit 2805b8b, whose figures equal those above, printed 136.6 CPU minutes in 30 minutes of wall time, within the plan's budget of 150 CPU minutes. A lane run cost 16.4 to 16.6 CPU minutes a corner with its model steps, the jitter bench 5.9 to 7.2, the flow bench 16.8, the dcc bench 4.7 to 5.5, the retimer bench 2.7 to 2.9, the handover bench 2.5 to 2.8, the model bench 1.2 to 1.4, and the lane's operating point on forced first frames at ss 6.1 in all, in three benches that each trained the model. One bench, start_patterns, now runs the three patterns on one training. On a loaded machine the same benches cost up to a third more (doc/datasheet.md, section 14). The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`. The release check of commit 00dc5b6 ended SIGNOFF OPEN with all four faults caught (doc/release/00dc5b6.txt).
 
 ## 4. Use
 

@@ -6,7 +6,7 @@ The logic (tx_logic) goes through the stock OpenROAD-flow-scripts on the asap7 p
 
 | File | Content |
 |---|---|
-| flow/run_flow.sh | Runs the flow on one thread under nice, then the typical timing |
+| flow/run_flow.sh | Runs the flow under nice on every core the process may use, then the typical timing |
 | flow/config.mk | Platform, sources, corners, floorplan, placement, routing and repair settings |
 | flow/make_tracks.tcl | Routing tracks on the grid of M2 and M3 |
 | flow/tx_logic.sdc | Clock, derate and port budgets, in ps and fF |
@@ -19,6 +19,8 @@ The logic (tx_logic) goes through the stock OpenROAD-flow-scripts on the asap7 p
 The flow's Yosys reads the SystemVerilog directly with its built-in read_slang (SYNTH_HDL_FRONTEND = slang), and synthesis maps at the slow corner (CORNER = WC). CORNERS = slow fast gives every repair both corners, with the platform's WC and BC Liberty lists. The platform's slow corner is 0.63 V and 100 °C and its fast corner 0.77 V and 25 °C, so the slow corner lies below the lane's 0.665 V and the fast one above its 0.735 V. Repair may swap cells between RVT and LVT. The kit's full adders are not mapped, because a ripple chain of them does not close the table's 8-bit sum at 500 ps (design notes).
 
 The core is 62 % utilised at a placement density of 0.72, and every cell is padded by one site on each side in global and detailed placement. Padded cells do not abut, which cuts the pin access search from about 7 CPU minutes to under one. Global routing stores the access points it searched, and the detailed router takes them (-no_pin_access) instead of searching again. The routing tracks of M4 to M7 lie on the 36 nm lines of M1 to M3 (flow/make_tracks.tcl), because the detailed router builds its graph from the tracks of all layers together and the platform's 48 and 64 nm pitches multiply its lines. These settings took the flow from 4010 to 2403 CPU seconds (design notes).
+
+The flow's long steps run on as many threads as the process has cores. run_flow.sh passes NUM_CORES from nproc to both make calls, so taskset and the machine's size set it (2 threads on a 2-core machine, 8 on an 8-core one). signoff starts every command bench with OMP_NUM_THREADS=1, which nproc obeys, so the script reads the count with that variable removed. The flow ends the sign-off run alone, and its other cores would stand idle otherwise. Detailed routing gains the most (section 3).
 
 The flow warns (STA-1111) that the fast Liberty of the XOR, XNOR and half-adder cells has a third, non-unate arc on each input that the slow Liberty lacks. The fast corner keeps the two unate arcs that both files share.
 
@@ -65,6 +67,18 @@ The flow bench in the run of `.ci/run` on a fresh clone of commit 00dc5b6 gave t
 | core_area_um2 | 1586.01 | |
 
 In the run of commit 38a48aa the worst setup path at the slow corner ran from the reset synchroniser (u_reset.stage_q[1]) to a state register of the bring-up sequencer. The derate is read back from the routed timing as the ratio of each clk-to-d path with the SDC's derates and without them, early and late at both corners, and derate_pct is the smallest of the four (5.00000 and 5.00002 % at the slow corner, 5.00000 and 4.99997 % at the fast one, in the run of commit 38a48aa). A derate left out, or one set on cells or on data alone, lowers it.
+
+The routed block does not depend on the thread count. The flow bench was run three times on this machine with `signoff sim signoff/lane.toml flow`, each in its own output folder, once on one thread (commit 10ff5e0, where nproc still read the 1 that signoff sets) and twice on the present script (commit a8d77af) under taskset on 2 and 4 cores. The synthesised netlist, the placed, routed and final databases, the DEF, the routed Verilog and the three corner timing reports were byte for byte the same in all three runs. The GDS files differ only in their time stamps, and KLayout's LayoutDiff finds them equal. Every figure that the bench printed was the same, and equal to the one-thread figures above: route_violations 0, derate_pct 5.00, setup and hold slack 9.64 and 18.62 ps at the slow corner and 83.68 and 14.63 ps at the fast one, table_mismatches 0 with t_rtl 0.00 ps off bench/logic_timing.csv at every corner, psel 0, 3 and 3 with margins 191.10, 172.22 and 235.88 ps at the slow, typical and fast corners, reset_psel_margin_ps 111.64, and 6560 cells. The timing table needed no change.
+
+The table below gives the cost of the three runs. Wall and CPU times are those of the whole `signoff sim` command, and detailed routing is read from the step's own log.
+
+| Threads | Cores (taskset) | Commit | Wall time (s) | CPU time (s) | Detailed routing, wall (s) |
+|---|---|---|---|---|---|
+| 1 | 0, 1 | 10ff5e0 | 893 | 892 | 651 |
+| 2 | 0, 1 | a8d77af | 585 | 944 | 355 |
+| 4 | 0 to 3 | a8d77af | 419 | 950 | 201 |
+
+The threads add about 6 % of CPU time. The steps other than detailed routing took 218, 209 and 196 s of wall time, with global routing the only one that gains more than a few seconds. Other jobs loaded the machine during these runs.
 
 The flow's own metrics for the CTS stage are written before post_cts.tcl reads the SDC again, so they show the budgets before the tree. The repair in post_cts.tcl ended at +5.7 ps of setup and +11.2 ps of hold slack.
 
