@@ -76,7 +76,7 @@ pytest: setup netlists
 
 model-test: setup
 	$(PYTHON) -m pytest -q tests/test_model.py tests/test_model_params.py tests/test_model_eye.py \
-	    tests/test_model_bench.py
+	    tests/test_model_runs.py
 
 signoff: setup netlists
 	signoff run $(CONFIG)

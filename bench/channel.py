@@ -14,7 +14,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
 from benchdeck import cpu_seconds  # noqa: E402
 from channel_response import (ChannelError, check_log, cursors, group_delay,  # noqa: E402

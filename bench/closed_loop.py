@@ -23,14 +23,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
 import benchdeck  # noqa: E402
+import block_runs  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
-import model_blocks  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
-from logic import ICARUS_FLAGS, ICARUS_SENSITIVITY_NOTE, RTL  # noqa: E402
+from logic_runs import ICARUS_FLAGS, ICARUS_SENSITIVITY_NOTE, RTL  # noqa: E402
 
 # ---------------------------------------------------------------- run settings
 DECK           = ROOT / "bench" / "closed_loop.sp"
@@ -218,9 +217,8 @@ def decode_registers(registers):
 # ---------------------------------------------------------------- residual duty
 def duty_after(time, volts, level, start):
     """(duty, whole cycles) of a clock over its whole cycles that rise after start."""
-    rises = model_blocks.crossing_times(time, volts, level, +1)
-    falls = model_blocks.crossing_times(time, volts, level, -1)
-    rises = rises[rises >= start]
+    rises = measure.crossings(time, volts, level, +1, start, on_level="below")
+    falls = measure.crossings(time, volts, level, -1, on_level="below")
     if len(rises) < 2:
         raise BenchError(f"fewer than two rising edges after {start * 1e9:.3f} ns")
     periods = np.diff(rises)
@@ -379,8 +377,8 @@ def main():
         measure.check_log(text, MARKER)
         run_seconds = None
     else:
-        model_blocks.prepare(env)
-        load = model_blocks.measure_clock_load(env)
+        block_runs.prepare(env)
+        load = block_runs.measure_clock_load(env)
         benchdeck.write_netlists(env, workdir / NETLISTS)
         write_stimulus(env, load, stop)
         compile_logic(workdir)
@@ -461,7 +459,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model_blocks.BlockError, measure.MeasureError, kitcells.KitCellError,
+    except (BenchError, block_runs.BlockError, measure.MeasureError, kitcells.KitCellError,
             OSError, ValueError) as error:
         print(f"closed_loop.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,7 +13,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
 import benchdeck  # noqa: E402
 import kitcells  # noqa: E402
@@ -38,44 +37,6 @@ DEEMPHASIS_TAPS = (0, 96, -32)
 
 
 # ---------------------------------------------------------------- the lane's DAC
-def lane_weights(lane_path, slice_path):
-    """Weight of the DAC cell in each slice of tx_lane, slice 0 first."""
-    library = mismatch.read_library([lane_path, slice_path])
-    if "tx_lane" not in library or "slice" not in library:
-        raise BenchError("tx_lane or slice is missing from the lane netlists")
-    cells = [words for words in library["slice"].elements
-             if words[0][0].lower() == "x" and _target(words) == "dac_cell"]
-    if len(cells) != 1:
-        raise BenchError(f"slice holds {len(cells)} dac_cell instances, not one")
-    cell_weight = dict(word.split("=", 1) for word in cells[0][1:] if "=" in word).get("weight", "1")
-
-    slices = [words for words in library["tx_lane"].elements
-              if words[0][0].lower() == "x" and _target(words) == "slice"]
-    biases = [words for words in library["tx_lane"].elements
-              if words[0][0].lower() == "x" and _target(words) == "dac_bias"]
-    if len(slices) != SLICES or len(biases) != 1:
-        raise BenchError(f"tx_lane holds {len(slices)} slices and {len(biases)} DAC biases, "
-                         f"not {SLICES} and 1")
-    weights = []
-    for index, words in enumerate(slices):
-        if words[0].lower() != f"xslice{index}":
-            raise BenchError(f"slice {index} of tx_lane is named {words[0]}")
-        params = dict(library["slice"].defaults)
-        params.update({name.lower(): value for name, value in
-                       (word.split("=", 1) for word in words[1:] if "=" in word)})
-        numbers = {name: mismatch.evaluate(value, {}) for name, value in params.items()}
-        weight = mismatch.evaluate(cell_weight, numbers)
-        if weight != int(weight) or weight < 1:
-            raise BenchError(f"slice {index} gives its DAC cell a weight of {weight}")
-        weights.append(int(weight))
-    return weights
-
-
-def _target(words):
-    plain = [word for word in words[1:] if "=" not in word]
-    return plain[-1].lower() if plain else ""
-
-
 def dac_top_lines(weights):
     """The DAC bias and cells, lane 0's gates on ports and lanes 1 to 3 held low."""
     lines = ["Xbias iref vbias vdd 0 dac_bias"]
@@ -154,8 +115,8 @@ def main():
     for name in LEVELS + ["tx_lane", "slice"]:
         if not (ROOT / "build" / "spice" / f"{name}.spice").is_file():
             raise BenchError(f"build/spice/{name}.spice is missing: run make netlists first")
-    weights = lane_weights(ROOT / "build" / "spice" / "tx_lane.spice",
-                           ROOT / "build" / "spice" / "slice.spice")
+    weights = mismatch.lane_weights(ROOT / "build" / "spice" / "tx_lane.spice",
+                                    ROOT / "build" / "spice" / "slice.spice")
     library = mismatch.read_library([env["cells"]])
     flat = mismatch.flatten(dac_top_lines(weights), library)
     kitcells.write([benchdeck.CLOCK_DRIVER, benchdeck.DATA_DRIVER], workdir)

@@ -11,16 +11,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
 import benchdeck  # noqa: E402
-import comparator  # noqa: E402
-import dac  # noqa: E402
+import block_runs  # noqa: E402
+import comparator_runs  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
-import model  # noqa: E402
-import model_blocks  # noqa: E402
+import model_runs  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
 
 # ---------------------------------------------------------------- run settings
@@ -50,7 +48,7 @@ NOMINAL_SETS   = [(0, 0, 0, 0), (8, 16, 24, 32), (40, 48, 56, 64), (72, 80, 88, 
                   (95, 103, 111, 119)]
 SEED_CODES     = (40, 104)
 
-# Trip points: the bisection of comparator.py on every seed's four
+# Trip points: the comparator bisection on every seed's four
 # comparators at once, over +-51.2 mV to 0.4 mV. With junction areas a
 # decision near the trip at ss is not yet resolved 100 ps after the edge,
 # so cmp is read 150 ps after it.
@@ -80,7 +78,7 @@ IDEAL_UI       = UI
 
 # ripple_amp 0 turns the model's supply ripple off, so its three
 # sensitivities are not measured and are written as 0.
-RIPPLE_OFF     = {"ripple_amp": 0.0, "ripple_freq": model_blocks.RIPPLE_FREQ,
+RIPPLE_OFF     = {"ripple_amp": 0.0, "ripple_freq": block_runs.RIPPLE_FREQ,
                   "ripple_kt_open": 0.0, "ripple_kt_close": 0.0, "ripple_ki": 0.0}
 
 # The duty loops never see the DAC or the channel, so the model's DAC keys
@@ -300,7 +298,7 @@ def trip_comparators(seeds):
     found = []
     for seed in seeds:
         for phase in range(PHASES):
-            found.append(comparator.Comparator(
+            found.append(comparator_runs.Comparator(
                 f"{seed}_{phase}", f"xsenses{seed:02d}.xsense{phase}", f"sense_p{seed:02d}_{phase}",
                 f"sense_n{seed:02d}_{phase}", f"cmp{seed:02d}_{phase}"))
     return found
@@ -351,15 +349,15 @@ def write_trip(env, folder, flat, seeds, max_step=MAX_STEP):
     params = " ".join(f"delta{k}=0" for k in range(len(comparators)))
     lines = ["* trip points by bisection of the preset sense difference",
              f".param chop_level=0 {params}",
-             comparator.source("clock", "cmp_clk_in", 1, [(TRIP_EDGE, 0)], vdd),
+             comparator_runs.source("clock", "cmp_clk_in", 1, [(TRIP_EDGE, 0)], vdd),
              "Vchop chop_in 0 {vdd*(1-chop_level)}",
              benchdeck.pwl_source("phase", "phase", phase_points(vdd, stop, PHASE_START, 0.5))]
     for k, found in enumerate(comparators):
-        lines.append(comparator.ic_line(found.presets(f"vdd/2+delta{k}/2", f"vdd/2-delta{k}/2")))
+        lines.append(comparator_runs.ic_line(found.presets(f"vdd/2+delta{k}/2", f"vdd/2-delta{k}/2")))
     # The run starts from the presets and zero elsewhere, as no operating
     # point is solved; the comparators settle well before the edge.
     lines.append(f".tran 1p {stop:.6g} 0 {max_step:.6g} uic")
-    lines += comparator.trip_control(comparators, vdd, TRIP_SPAN, TRIP_STEPS, TRIP_EDGE, TRIP_READ)
+    lines += comparator_runs.trip_control(comparators, vdd, TRIP_SPAN, TRIP_STEPS, TRIP_EDGE, TRIP_READ)
     (folder / "dcc_trip_stimulus.spice").write_text("\n".join(lines) + "\n")
     return comparators
 
@@ -370,12 +368,12 @@ def measure_trips(env, folder, flat, seeds):
     comparators = trip_comparators(seeds)
     text, seconds, step = run_deck(env, folder, "dcc_trip",
                                    lambda step: write_trip(env, folder, flat, seeds, step),
-                                   comparator.MARKER)
-    steps = comparator.parse_steps(text, len(comparators), TRIP_STEPS, env["vdd"])
+                                   comparator_runs.MARKER)
+    steps = comparator_runs.parse_steps(text, len(comparators), TRIP_STEPS, env["vdd"])
     trips = {}
     for k, found in enumerate(comparators):
         seed, phase = (int(word) for word in found.name.split("_"))
-        trips[(seed, phase)] = tuple(comparator.trip_from_steps(steps[(k, chop)]) for chop in (0, 1))
+        trips[(seed, phase)] = tuple(comparator_runs.trip_from_steps(steps[(k, chop)]) for chop in (0, 1))
     return trips, raw_outputs(text, env["vdd"]), seconds, step
 
 
@@ -427,8 +425,8 @@ def read_duty(folder, vdd, seeds, outputs):
     duty = {}
     for label, _, _ in duty_copies(seeds):
         for phase in range(PHASES):
-            rise, fall = model_blocks.first_high_pulse(data["time"], data[f"{label}_ph{phase}"],
-                                                       vdd / 2)
+            rise, fall = measure.first_pulse(data["time"], data[f"{label}_ph{phase}"], vdd / 2,
+                                             on_level="below")
             duty[(label, phase)] = (fall - rise) / PERIOD
     return duty
 
@@ -440,7 +438,7 @@ def raw_outputs(text, vdd):
     it must read low, whatever each comparator's offset.
     """
     widest = {}
-    for match in comparator.STEP_LINE.finditer(text):
+    for match in comparator_runs.STEP_LINE.finditer(text):
         chop, index = int(match[1]), int(match[3])
         difference, cmp = float(match[4]) - float(match[5]), float(match[6])
         if (chop, index) not in widest or difference > widest[(chop, index)][0]:
@@ -464,7 +462,7 @@ def nominal_table(duty):
             if code in measured:
                 raise BenchError(f"code {code} is measured twice in the nominal sets")
             measured[code] = (duty[(f"nominal{index}", phase)] - base[phase]) * PERIOD
-    return model_blocks.added_high_table(measured), measured, base
+    return block_runs.added_high_table(measured), measured, base
 
 
 def worst_step(measured):
@@ -560,17 +558,17 @@ def seed_parameters(path, env, corrector, trips, nominal, seed):
              "cmp_trip1": [trips[(seed, phase)][1] for phase in range(PHASES)]}
     title = (f"dcc seed {seed} at {env['corner']}: corrector and comparators of the seed, "
              "a stand-in DAC and channel, supply ripple off")
-    return model_blocks.write_parameters(path, blocks, sense, title)
+    return block_runs.write_parameters(path, blocks, sense, title)
 
 
 # ---------------------------------------------------------------- nominal blocks
 def nominal_blocks(env):
     """Clock load and the sense's time constant, without mismatch."""
-    model_blocks.prepare(env)
-    load = model_blocks.measure_clock_load(env)
+    block_runs.prepare(env)
+    load = block_runs.measure_clock_load(env)
     load["phase_flops"] = SLICES * load["slice_flop_load"]
     found = {"load": load}
-    found["sense_tau"] = comparator.sense_tau(env, env["workdir"] / "tau")
+    found["sense_tau"] = comparator_runs.sense_tau(env, env["workdir"] / "tau")
     return found
 
 
@@ -579,8 +577,8 @@ def run_seeds(env, nominal, seeds):
     workdir = env["workdir"]
     vdd = env["vdd"]
     flat = flat_part(env["cells"])
-    weights = dac.lane_weights(ROOT / "build" / "spice" / "tx_lane.spice",
-                               ROOT / "build" / "spice" / "slice.spice")
+    weights = mismatch.lane_weights(ROOT / "build" / "spice" / "tx_lane.spice",
+                                    ROOT / "build" / "spice" / "slice.spice")
     load = nominal["load"]
     seconds = {}
     for name in ("duty", "trip", "windows"):
@@ -597,7 +595,7 @@ def run_seeds(env, nominal, seeds):
     steps.append(step)
     duty = read_duty(workdir / "duty", vdd, seeds, outputs)
     table, measured, code0_duties = nominal_table(duty)
-    half, _ = model_blocks.code_for_half(np.mean(code0_duties), table)
+    half, _ = block_runs.code_for_half(np.mean(code0_duties), table)
 
     # nominal windows at the nominal 50 % code, with and without skew
     plain = windows_part(flat, None)
@@ -617,13 +615,13 @@ def run_seeds(env, nominal, seeds):
 
     # the logic's searches on the model
     before = benchdeck.cpu_seconds()
-    image = model.compile_testbench(workdir / "icarus")
+    image = model_runs.compile_testbench(workdir / "icarus")
     results = {}
     for seed in seeds:
         corrector = seed_corrector(seed_fit(duty, seed, table, bias), table)
         params = seed_parameters(workdir / f"model_params_seed{seed:02d}.txt", env, corrector,
                                  trips, nominal, seed)
-        bringup = model.run_bringup(image, params, workdir / f"bringup_seed{seed:02d}")
+        bringup = model_runs.run_bringup(image, params, workdir / f"bringup_seed{seed:02d}")
         results[seed] = {"corrector": corrector, "bringup": bringup}
     seconds["logic"] = benchdeck.cpu_seconds() - before
 
@@ -648,7 +646,7 @@ def run_seeds(env, nominal, seeds):
 def corrector_figures(table, measured, code0_duties):
     code0_duty = float(np.mean(code0_duties))
     step, step_code = worst_step(measured)
-    half, inside = model_blocks.code_for_half(code0_duty, table)
+    half, inside = block_runs.code_for_half(code0_duty, table)
     figures = {
         "input_duty_code0_pct":  f"{code0_duty * 100:.3f}",
         "duty_code127_pct":      f"{(code0_duty + table[-1] / PERIOD) * 100:.3f}",
@@ -755,7 +753,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, mismatch.MismatchError, model_blocks.BlockError,
-            model.ModelBenchError, kitcells.KitCellError, OSError, ValueError) as error:
+    except (BenchError, measure.MeasureError, mismatch.MismatchError, block_runs.BlockError,
+            model_runs.ModelBenchError, kitcells.KitCellError, OSError, ValueError) as error:
         print(f"dcc.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,11 +20,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
-import logic  # noqa: E402
-import model  # noqa: E402
+import logic_runs  # noqa: E402
 import model_params  # noqa: E402
+import model_runs  # noqa: E402
 from benchdeck import cpu_seconds  # noqa: E402
 
 TOP = "tx_logic"
@@ -62,10 +61,10 @@ KIT_MODULE  = re.compile(r"^module\s+(\w+)_ASAP7_75t_R\b.*?^endmodule\b", re.M |
 # Icarus joins to the pins themselves.
 KIT_NOTE = "sorry: ifnone with an edge-sensitive path is not supported"
 
-RESET_SOURCES   = [ROOT / f"{name}.sv" for name in logic.TESTBENCHES["tb_reset"]]
-BRINGUP_SOURCES = [path for path in model.SOURCES if path.parent.name != "rtl"]
-RTL_SOURCES     = [ROOT / "rtl" / f"{name}.sv" for name in logic.RTL]
-COMPARED        = model.BRINGUP_FIGURES + ["bringup_word_clocks"]
+RESET_SOURCES   = [ROOT / f"{name}.sv" for name in logic_runs.TESTBENCHES["tb_reset"]]
+BRINGUP_SOURCES = [path for path in model_runs.SOURCES if path.parent.name != "rtl"]
+RTL_SOURCES     = [ROOT / "rtl" / f"{name}.sv" for name in logic_runs.RTL]
+COMPARED        = model_runs.BRINGUP_FIGURES + ["bringup_word_clocks"]
 
 
 class GateLevelError(Exception):
@@ -166,12 +165,12 @@ def compile_image(top, sources, folder, name, kit_files=()):
     if missing:
         raise GateLevelError(f"missing sources: {', '.join(missing)}")
     image = folder / f"{name}.vvp"
-    done = subprocess.run(["iverilog", *logic.ICARUS_FLAGS, "-s", top, "-o", str(image),
+    done = subprocess.run(["iverilog", *logic_runs.ICARUS_FLAGS, "-s", top, "-o", str(image),
                            *map(str, sources)], capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.compile.log").write_text(text)
     messages = [line for line in text.splitlines() if line.strip()
-                and logic.ICARUS_SENSITIVITY_NOTE not in line
+                and logic_runs.ICARUS_SENSITIVITY_NOTE not in line
                 and not (KIT_NOTE in line and line.startswith(tuple(kit_files)))]
     if done.returncode != 0 or messages:
         raise GateLevelError(f"iverilog {name} exited {done.returncode}:\n" + "\n".join(messages[:20]))
@@ -220,19 +219,21 @@ def reset_test(sources, allowed, workdir):
     for flavour in FLAVOURS:
         image = compile_image("tb_reset", sources[flavour] + RESET_SOURCES, workdir / "icarus",
                               f"tb_reset_{flavour}", allowed)
-        result = logic.simulate(image, workdir / f"reset_{flavour}", [], ["reset_unknown_bits"])
+        result = logic_runs.simulate(image, workdir / f"reset_{flavour}", [], ["reset_unknown_bits"])
         unknown[flavour] = result["reset_unknown_bits"]
     return unknown
 
 
 def bringups(sources, allowed, workdir, param_files):
     """[(label, {flavour: bring-up figures}, figures that differ)] a parameter file."""
-    images = {flavour: compile_image(model.TESTBENCH, sources[flavour] + BRINGUP_SOURCES,
-                                     workdir / "icarus", f"{model.TESTBENCH}_{flavour}", allowed)
+    images = {flavour: compile_image(model_runs.TESTBENCH, sources[flavour] + BRINGUP_SOURCES,
+                                     workdir / "icarus", f"{model_runs.TESTBENCH}_{flavour}",
+                                     allowed)
               for flavour in FLAVOURS}
     runs = []
     for label, path in param_files:
-        results = {flavour: model.run_bringup(images[flavour], path, workdir / f"{label}_{flavour}")
+        results = {flavour: model_runs.run_bringup(images[flavour], path,
+                                                   workdir / f"{label}_{flavour}")
                    for flavour in FLAVOURS}
         runs.append((label, results, compare_bringup(results["rtl"], results["gate"])))
     return runs
@@ -285,14 +286,14 @@ def main(argv=None):
 
         # bring-up on the model
         nominal.parent.mkdir(parents=True, exist_ok=True)
-        model_params.write(nominal, logic.model_parameters(),
+        model_params.write(nominal, logic_runs.model_parameters(),
                            comment="Nominal model figures of the logic bench")
         for label, results, differ in bringups(sources, allowed, workdir, param_files):
             print_bringup(label, results, differ)
             if differ:
                 failed.append(f"{label}: {', '.join(differ)} differ")
-    except (GateLevelError, logic.BenchError, model.ModelBenchError, model_params.ParamsError,
-            OSError) as error:
+    except (GateLevelError, logic_runs.BenchError, model_runs.ModelBenchError,
+            model_params.ParamsError, OSError) as error:
         failed.append(str(error))
     print(f"cpu_seconds = {cpu_seconds():.1f}")
     for line in failed:

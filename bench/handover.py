@@ -10,17 +10,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
 import benchdeck  # noqa: E402
-import jitter  # noqa: E402
 import measure  # noqa: E402
+import steady_lane  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
 
 # ---------------------------------------------------------------- run settings
 UI             = benchdeck.UI
 CYCLE          = benchdeck.CYCLE
-LANES          = jitter.LANES
+LANES          = steady_lane.LANES
 COPY           = "handover"
 SETTLE         = 0.5e-9           # tt: lane 2's first handover reads 6 mV deeper than later ones
 STOP           = 1.5e-9           # two cycles, so each half of the window holds every handover
@@ -49,16 +48,6 @@ def _window(time, t_start, t_stop):
     return inside
 
 
-def _crossings(time, volts, level):
-    """(t, rising) at every crossing of level, interpolated linearly."""
-    above = volts >= level
-    found = []
-    for k in np.flatnonzero(above[1:] != above[:-1]):
-        fraction = (level - volts[k]) / (volts[k + 1] - volts[k])
-        found.append((float(time[k] + fraction * (time[k + 1] - time[k])), bool(above[k + 1])))
-    return found
-
-
 def near_dip(time, volts, t_start, t_stop):
     """(settled level, largest dip below it) of the near-end voltage in the window.
 
@@ -71,27 +60,6 @@ def near_dip(time, volts, t_start, t_stop):
     return settled, settled - float(inside.min())
 
 
-def edge_times(time, volts, vdd, t_start, t_stop, levels=EDGE_LEVELS):
-    """(rise times, fall times) of every edge in the window, between the two levels."""
-    time, (volts,) = _checked(time, volts)
-    low, high = levels[0] * vdd, levels[1] * vdd
-    lows = [(t, up) for t, up in _crossings(time, volts, low) if t_start <= t <= t_stop]
-    highs = [(t, up) for t, up in _crossings(time, volts, high) if t_start <= t <= t_stop]
-    rises, falls = [], []
-    for t_low, up in lows:
-        if up:
-            later = [t for t, rising in highs if rising and t > t_low]
-            if later:
-                rises.append(later[0] - t_low)
-        else:
-            earlier = [t for t, rising in highs if not rising and t < t_low]
-            if earlier:
-                falls.append(t_low - earlier[-1])
-    if not rises or not falls:
-        raise BenchError("no complete rising and falling edge in the window")
-    return rises, falls
-
-
 def phase_high_error(time, phases, vdd, t_start, t_stop):
     """Mean high time of the phases at vdd/2 less half a cycle (s)."""
     time, phases = _checked(time, *phases)
@@ -101,11 +69,11 @@ def phase_high_error(time, phases, vdd, t_start, t_stop):
 
 # ---------------------------------------------------------------- nodes
 def gate_nodes():
-    return [node for _, _, node in jitter.gate_nodes(COPY)]
+    return [node for _, _, node in steady_lane.gate_nodes(COPY)]
 
 
 def tail_nodes():
-    return [f"x{COPY}.xlane.xslice{s}.xdac.tail" for s in range(jitter.SLICES)]
+    return [f"x{COPY}.xlane.xslice{s}.xdac.tail" for s in range(steady_lane.SLICES)]
 
 
 def phase_nodes():
@@ -135,8 +103,8 @@ def handover_figures(data, vdd, start_current):
     drift = near_dip(time, data["near"], middle, end)[0] - near_dip(time, data["near"], SETTLE, middle)[0]
     if abs(drift) > DRIFT_LIMIT:
         raise BenchError(f"the near-end level moves {drift * 1e3:.2f} mV within the window")
-    run_current = jitter.mean_over_cycle(time, data["current"], end)
-    if abs(run_current - start_current) > jitter.CURRENT_TOL * start_current:
+    run_current = steady_lane.mean_over_cycle(time, data["current"], end)
+    if abs(run_current - start_current) > steady_lane.CURRENT_TOL * start_current:
         raise BenchError(f"the lane draws {run_current * 1e3:.3f} mA in the run and "
                          f"{start_current * 1e3:.3f} mA in the start run: the steady start "
                          "does not hold")
@@ -147,7 +115,8 @@ def handover_figures(data, vdd, start_current):
     widths = [width for per_gate in widths for width in per_gate]
     rises, falls = [], []
     for volts in gates:
-        gate_rises, gate_falls = edge_times(time, volts, vdd, SETTLE, end)
+        gate_rises, gate_falls = measure.edge_times(time, volts, EDGE_LEVELS[0] * vdd,
+                                                    EDGE_LEVELS[1] * vdd, SETTLE, end)
         rises += gate_rises
         falls += gate_falls
     after = time >= SETTLE
@@ -173,15 +142,16 @@ def handover_figures(data, vdd, start_current):
 def write_stimulus(env, code, psel, die_start, step):
     lines = [f".param die_start={die_start:.12e}",
              f".param stop={STOP:.6e} max_step={step:.6e}"]
-    lines += jitter.static_lines(env["vdd"], code, psel, STOP) + jitter.hold_lines(COPY)
+    lines += steady_lane.static_lines(env["vdd"], code, psel, STOP)
+    lines += steady_lane.hold_lines(COPY)
     (env["workdir"] / "handover_stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
 def run_lane(env, lane, die_start):
     """The lane run from the supply's steady state, at MAX_STEP or FALLBACK_STEP."""
     (env["workdir"] / "handover_nodesets.spice").write_text(
-        "\n".join(jitter.nodeset_lines(lane["state"], [COPY])) + "\n")
-    step, seconds = jitter.run_stepped(
+        "\n".join(steady_lane.nodeset_lines(lane["state"], [COPY])) + "\n")
+    step, seconds = steady_lane.run_stepped(
         env, DECK, "handover", (MAX_STEP, FALLBACK_STEP),
         lambda step: write_stimulus(env, lane["code"], lane["psel"], die_start, step))
     return measure.read_wrdata(env["workdir"] / "handover.dat", saved_names()), step, seconds
@@ -192,13 +162,14 @@ def main():
     try:
         env = benchdeck.environment()
         vdd = env["vdd"]
-        lane = jitter.steady_lane(env)
+        lane = steady_lane.steady_lane(env)
         network = lane["network"]
-        die_start = jitter.steady_start(network["die"], network["current"], network["resistance"],
-                                        vdd, 0.0, lane["current"])["die_start"]
+        die_start = steady_lane.steady_start(network["die"], network["current"],
+                                             network["resistance"], vdd, 0.0,
+                                             lane["current"])["die_start"]
         data, step, run_seconds = run_lane(env, lane, die_start)
         figures = handover_figures(data, vdd, lane["current"])
-    except jitter.BENCH_ERRORS as error:
+    except steady_lane.BENCH_ERRORS as error:
         print(f"handover bench failed: {error}", file=sys.stderr)
         return 1
 

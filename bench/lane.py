@@ -20,12 +20,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
+import block_runs  # noqa: E402
 import kitcells  # noqa: E402
 import logic_timing  # noqa: E402
 import measure  # noqa: E402
-import model  # noqa: E402
+import model_params  # noqa: E402
+import model_runs  # noqa: E402
 import stimulus  # noqa: E402
 from benchdeck import (CYCLE, PHASE_START, SOURCE_EDGE, UI,  # noqa: E402
                        BenchError, cpu_seconds, environment, phase_points,
@@ -123,9 +124,9 @@ def logic_frames(env, training, cycles):
     and FFE reference, and the sent bits and symbols returned start with the
     symbol of lane 0 in the first cycle.
     """
-    stream = model.logic_stream(env["workdir"] / "stream", training.params, training.taps,
-                                training.psel, cycles, training.levels,
-                                dcc_codes=training.dcc_codes, image=training.image)
+    stream = model_runs.logic_stream(env["workdir"] / "stream", training.params, training.taps,
+                                     training.psel, cycles, training.levels,
+                                     dcc_codes=training.dcc_codes, image=training.image)
     first_symbol = 4 * stream.first_cycle
     reference, bits = stimulus.reference_frames(stream.first_cycle, cycles, training.psel,
                                                 training.levels, training.taps)
@@ -509,7 +510,7 @@ def main(argv=None):
 
     # training on the model at this corner, with the routed logic's psel
     timing = logic_timing.at_corner(env["corner"])
-    training = model.run_corner(env, timing.psel)
+    training = model_runs.run_corner(env, timing.psel)
     if training.eye is None:
         raise BenchError(f"bring-up on the model did not end done "
                          f"({training.bringup['bringup_word_clocks']} word clocks)")
@@ -563,8 +564,8 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model.ModelBenchError, model.model_blocks.BlockError,
-            model.model_params.ParamsError, measure.MeasureError, kitcells.KitCellError,
+    except (BenchError, model_runs.ModelBenchError, block_runs.BlockError,
+            model_params.ParamsError, measure.MeasureError, kitcells.KitCellError,
             OSError, ValueError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,9 +13,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
-import dcc_code  # noqa: E402
+import dcc_sweep  # noqa: E402
 import kitcells  # noqa: E402
 import benchdeck  # noqa: E402
 import measure  # noqa: E402
@@ -48,39 +47,6 @@ LOAD_CYCLES    = 3
 MID_CODE       = 64
 CODE_ENDS      = (0, 64, 127)     # first corrector run, then the grid inside its bracket
 MARKER         = "retimer_run_done"
-
-
-# ---------------------------------------------------------------- waveforms
-def crossings(time, volts, level):
-    """(t, rising) at every crossing of level, interpolated linearly."""
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.shape != volts.shape or time.size < 2:
-        raise BenchError("waveform and time differ in length or hold fewer than two points")
-    if not np.all(np.isfinite(volts)):
-        raise BenchError("waveform holds a value that is not finite")
-    above = volts >= level
-    found = []
-    for k in np.flatnonzero(above[1:] != above[:-1]):
-        fraction = (level - volts[k]) / (volts[k + 1] - volts[k])
-        found.append((float(time[k] + fraction * (time[k + 1] - time[k])), bool(above[k + 1])))
-    return found
-
-
-def rising_edges(time, volts, level):
-    return [t for t, rising in crossings(time, volts, level) if rising]
-
-
-def pulse_starts(time, volts, level):
-    """Rising crossing of every pulse that also falls inside the run."""
-    starts, rise = [], None
-    for t, rising in crossings(time, volts, level):
-        if rising:
-            rise = t
-        elif rise is not None:
-            starts.append(rise)
-            rise = None
-    return starts
 
 
 # ---------------------------------------------------------------- alignment
@@ -217,7 +183,8 @@ def capture_delay(time, q, clock_edge, next_edge, rising, vdd):
     q must cross vdd/2 in the given direction after clock_edge and stay
     there until next_edge.
     """
-    window = [(t, up) for t, up in crossings(time, q, vdd / 2) if clock_edge < t < next_edge]
+    window = [(t, up) for t, up in measure.transitions(time, q, vdd / 2)
+              if clock_edge < t < next_edge]
     if len(window) != 1 or window[0][1] != rising:
         return None
     return window[0][0] - clock_edge
@@ -411,7 +378,7 @@ def slice_load(env, code):
     loads = {}
     for pin in pins:
         charges = []
-        for edge in rising_edges(time, data[f"clock{pin}"], vdd / 2):
+        for edge in measure.crossings(time, data[f"clock{pin}"], vdd / 2, +1):
             if CYCLE <= edge <= stop - UI:
                 grid = np.linspace(edge - 0.8 * UI, edge + 0.8 * UI, 401)
                 current = np.interp(grid, time, data[f"sense{pin}"])
@@ -422,8 +389,9 @@ def slice_load(env, code):
         if loads[pin] <= 0:
             raise BenchError(f"clock {pin} load came out at {loads[pin]:.3e} F")
 
-    inputs = [t for t in rising_edges(time, data["raw0"], vdd / 2) if CYCLE <= t <= stop - CYCLE / 2]
-    outputs = rising_edges(time, data["clock0"], vdd / 2)
+    inputs = [t for t in measure.crossings(time, data["raw0"], vdd / 2, +1)
+              if CYCLE <= t <= stop - CYCLE / 2]
+    outputs = measure.crossings(time, data["clock0"], vdd / 2, +1)
     delays = [min([o for o in outputs if o > t], default=math.inf) - t for t in inputs]
     if not delays or not max(delays) < CYCLE / 2:
         raise BenchError("no corrected phase edge reaches the slice phase within half a cycle")
@@ -431,7 +399,7 @@ def slice_load(env, code):
 
 
 # ---------------------------------------------------------------- corrector code
-def bracket_codes(table, grid=dcc_code.CODES):
+def bracket_codes(table, grid=dcc_sweep.CODES):
     """Codes of grid strictly between the two measured codes whose duties straddle 50 %."""
     points = sorted(table)
     for (low, low_duty), (high, high_duty) in zip(points, points[1:]):
@@ -448,14 +416,14 @@ def corrector_code(env, load):
     bracket of a first run at the ends and the middle of the range.
     """
     common = {"duty": benchdeck.INPUT_DUTY, "period": CYCLE, "load_farad": load}
-    table = dcc_code.duty_table(env["header"], env["cells"], env["workdir"] / "dcc_sweep",
-                                codes=CODE_ENDS, **common)
-    dcc_code.code_for_half(table)
+    table = dcc_sweep.duty_table(env["header"], env["cells"], env["workdir"] / "dcc_sweep",
+                                 codes=CODE_ENDS, **common)
+    dcc_sweep.code_for_half(table)
     inner = bracket_codes(table)
     if inner:
-        table += dcc_code.duty_table(env["header"], env["cells"], env["workdir"] / "dcc_fine",
-                                     codes=inner, **common)
-    return dcc_code.code_for_half(table)
+        table += dcc_sweep.duty_table(env["header"], env["cells"], env["workdir"] / "dcc_fine",
+                                      codes=inner, **common)
+    return dcc_sweep.code_for_half(table)
 
 
 # ---------------------------------------------------------------- flip-flop row
@@ -553,8 +521,8 @@ def flop_captures(data, copies, edges, vdd):
     # offset and clock-to-q of every capture
     rows = {(kind, rising): [] for kind in ("setup", "hold") for rising in (True, False)}
     for index, (kind, nominal) in enumerate(copies):
-        clock_edges = rising_edges(time, data[f"clock{index // FLOPS_PER_BUF}"], vdd / 2)
-        data_edges = [t for t, _ in crossings(time, data[f"data{index}"], vdd / 2)]
+        clock_edges = measure.crossings(time, data[f"clock{index // FLOPS_PER_BUF}"], vdd / 2, +1)
+        data_edges = measure.crossings(time, data[f"data{index}"], vdd / 2)
         if len(data_edges) != (2 if kind == "setup" else 3):
             raise BenchError(f"flip-flop copy {index} shows {len(data_edges)} data edges")
         for number, t_data, rising in ((1, data_edges[-2], True), (2, data_edges[-1], False)):
@@ -675,18 +643,18 @@ def check_run(data, psel, expected, compared, words, vdd, setup_time, hold_time)
     """
     time = data["time"]
     measured, setups, holds = {}, [], []
-    launch = rising_edges(time, data["launch"], vdd / 2)
+    launch = measure.crossings(time, data["launch"], vdd / 2, +1)
     before = time[-1] - CYCLE - UI
     for i in range(LANES):
-        ones = pulse_starts(time, data[f"one{i}"], vdd / 2)
-        zeros = pulse_starts(time, data[f"zero{i}"], vdd / 2)
+        ones = [rise for rise, _ in measure.pulses(time, data[f"one{i}"], vdd / 2)]
+        zeros = [rise for rise, _ in measure.pulses(time, data[f"zero{i}"], vdd / 2)]
         emitted = emitted_bits(ones, zeros, i)
         measured[(psel, i)] = measured_latency(emitted, words[i], compared, expected[i])
 
-        capture = rising_edges(time, data[f"clock{(i + 2) % LANES}"], vdd / 2)
+        capture = measure.crossings(time, data[f"clock{(i + 2) % LANES}"], vdd / 2, +1)
         after = lane_slack_start(psel, capture)
         for name in ("true", "comp"):
-            found = crossings(time, data[f"{name}{i}"], vdd / 2)
+            found = measure.transitions(time, data[f"{name}{i}"], vdd / 2)
             directions = {rising for t, rising in found if after <= t <= before}
             if directions != {True, False}:
                 raise BenchError(f"psel {psel}: {name} output of lane {i} does not both rise "
@@ -749,7 +717,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, dcc_code.DccCodeError, kitcells.KitCellError,
+    except (BenchError, measure.MeasureError, dcc_sweep.DccCodeError, kitcells.KitCellError,
             OSError, ValueError) as error:
         print(f"retimer.py: {error}", file=sys.stderr)
         sys.exit(1)

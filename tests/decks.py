@@ -5,10 +5,9 @@ import sys
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
-sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent / "tools"))
 
-import model_blocks  # noqa: E402
+import block_runs  # noqa: E402
 
 
 def deck_lines(name):
@@ -23,11 +22,11 @@ def deck_lines(name):
 
 
 def fake_deck(monkeypatch, workdir, log_text, data_text=None):
-    """Stand in for model_blocks.run_deck: write the log and, if given, the data."""
+    """Stand in for block_runs.run_deck: write the log and, if given, the data."""
     def run_deck(env, name):
         (workdir / f"{name}.log").write_text(log_text)
         if data_text is None:
-            raise model_blocks.BlockError(f"{name}: ngspice failed")
+            raise block_runs.BlockError(f"{name}: ngspice failed")
         (workdir / f"{name}.dat").write_text(data_text)
         return 1.0
-    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
+    monkeypatch.setattr(block_runs, "run_deck", run_deck)

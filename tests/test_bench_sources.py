@@ -9,12 +9,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
+TOOLS = ROOT / "tools"
 
 # ---------------------------------------------------------------- element rules
 # Controlled sources (E, F, G, H), behavioural sources (B) and switches (S, W).
 DECK_ELEMENT = re.compile(r"^[befghsw]", re.I)
 
-# Lines that a bench script writes into a stimulus file.
+# Lines that a bench script, or a tool that builds its decks, writes into a stimulus file.
 WRITTEN = [
     re.compile(r"^B\w*\s+\S+\s+\S+\s+[VI]\s*=", re.I),
     re.compile(r"^[EG]\w*\s+\S+\s+\S+\s+(value\s*=|poly\(|table\b|\S+\s+\S+\s+[-+]?[\d.{'])", re.I),
@@ -138,6 +139,7 @@ def test_no_controlled_source_or_switch_in_a_deck(deck):
     assert forbidden_in_deck(deck.read_text()) == []
 
 
-@pytest.mark.parametrize("script", sorted(BENCH.glob("*.py")), ids=lambda path: path.name)
+@pytest.mark.parametrize("script", sorted(BENCH.glob("*.py")) + sorted(TOOLS.glob("*.py")),
+                         ids=lambda path: f"{path.parent.name}/{path.name}")
 def test_no_controlled_source_or_switch_written_by_a_bench(script):
     assert forbidden_written(script.read_text()) == []

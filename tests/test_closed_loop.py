@@ -85,7 +85,7 @@ def test_duty_with_a_missing_cycle_fails():
 def test_duty_of_a_garbled_waveform_fails():
     time, volts = clock(0.45)
     volts[100] = np.nan
-    with pytest.raises(closed_loop.model_blocks.BlockError):
+    with pytest.raises(closed_loop.measure.MeasureError):
         closed_loop.duty_after(time, volts, VDD / 2, 0.0)
 
 

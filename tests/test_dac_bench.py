@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_dac_bench.py  Level reading, de-emphasis, DAC weights and gate drive
+# test_dac_bench.py  Level reading, de-emphasis, DAC top lines and gate drive
 # ----------------------------------------------------------------------------
 import importlib.util
 import math
@@ -79,28 +79,6 @@ def test_short_level_list_fails():
 
 
 # ---------------------------------------------------------------- the lane's DAC
-def test_lane_weights_from_the_lane_netlists():
-    weights = dac.lane_weights(ROOT / "spice" / "tx_lane.spice", ROOT / "spice" / "slice.spice")
-    assert weights == [1, 2, 4, 8, 8, 8]
-
-
-def test_changed_slice_weight_is_seen(tmp_path):
-    lane = (ROOT / "spice" / "tx_lane.spice").read_text()
-    changed = tmp_path / "tx_lane.spice"
-    changed.write_text(lane.replace("d20 d21 d22 d23 vbias txp txn vdds vss slice weight=8",
-                                    "d20 d21 d22 d23 vbias txp txn vdds vss slice weight=4"))
-    weights = dac.lane_weights(changed, ROOT / "spice" / "slice.spice")
-    assert weights == [1, 2, 4, 8, 8, 4]
-
-
-def test_lane_without_its_slices_fails(tmp_path):
-    lane = (ROOT / "spice" / "tx_lane.spice").read_text()
-    changed = tmp_path / "tx_lane.spice"
-    changed.write_text(lane.replace("Xslice5", "*Xslice5"))
-    with pytest.raises(dac.BenchError):
-        dac.lane_weights(changed, ROOT / "spice" / "slice.spice")
-
-
 def test_top_lines_hold_lane_zero_only():
     lines = dac.dac_top_lines([1, 2, 4, 8, 8, 8])
     assert lines[0] == "Xbias iref vbias vdd 0 dac_bias"

@@ -225,7 +225,7 @@ def test_a_windows_run_shorter_than_a_period_after_the_read_time_fails():
 
 def test_a_gate_with_two_pulses_in_the_period_fails():
     data = window_data(np.full(48, 125 * PS))
-    data["sn2_1"] = pulses([400 * PS, 650 * PS], [60 * PS, 125 * PS])[1]
+    data["sn2_1"] = pulses([400 * PS, 650 * PS], [60 * PS, 125 * PS], dcc.WINDOW_STOP)[1]
     with pytest.raises(measure.MeasureError, match="sn2_1"):
         dcc.window_widths(data, VDD)
 

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decks import deck_lines, fake_deck  # noqa: E402
 import handover  # noqa: E402
-import jitter  # noqa: E402
 import measure  # noqa: E402
+import steady_lane  # noqa: E402
 from handover import BenchError  # noqa: E402
 
 VDD = 0.7
@@ -55,7 +55,7 @@ def lane_run(near=None, phase_high=CYCLE / 2):
             "near": with_dips(0.2, [(0.8e-9, 0.030), (1.2e-9, 0.012)]) if near is None else near,
             "die": np.full(GRID.shape, VDD - 0.1 * CURRENT),
             "current": np.full(GRID.shape, CURRENT)}
-    for _, lane, node in jitter.gate_nodes(handover.COPY):
+    for _, lane, node in steady_lane.gate_nodes(handover.COPY):
         data[node] = pulses(6 * PS, 8 * PS, UI, first=0.05e-9 + lane * UI)
     for node in handover.tail_nodes():
         data[node] = np.full(GRID.shape, 0.2)
@@ -98,23 +98,6 @@ def test_dip_rejects_garbled_waveforms():
         handover.near_dip(GRID, volts[:-3], 0.5e-9, 1.5e-9)
     with pytest.raises(BenchError):
         handover.near_dip(GRID, with_dips(0.2, []), 3e-9, 4e-9)
-
-
-# ---------------------------------------------------------------- switch-gate edges
-def test_rise_and_fall_times_are_not_swapped():
-    volts = pulses(rise_time=5 * PS, fall_time=15 * PS, high_time=125 * PS)
-    rises, falls = handover.edge_times(GRID, volts, VDD, 0.0, GRID[-1])
-    # 20 to 80 % of a linear edge is 60 % of it
-    assert np.mean(rises) == pytest.approx(3 * PS, rel=0.02)
-    assert np.mean(falls) == pytest.approx(9 * PS, rel=0.02)
-    assert len(rises) == len(falls) == 4
-
-
-def test_edges_need_a_rise_and_a_fall():
-    with pytest.raises(BenchError):
-        handover.edge_times(GRID, np.full(GRID.shape, VDD), VDD, 0.0, GRID[-1])
-    with pytest.raises(BenchError):
-        handover.edge_times(GRID, np.clip((GRID - 1e-9) / 10e-12, 0, 1) * VDD, VDD, 0.0, GRID[-1])
 
 
 # ---------------------------------------------------------------- corrected phases
@@ -169,7 +152,7 @@ def test_a_drifting_level_fails():
 
 def test_a_start_current_that_does_not_hold_fails():
     with pytest.raises(BenchError, match="steady start"):
-        handover.handover_figures(lane_run(), VDD, CURRENT * (1 + 2 * jitter.CURRENT_TOL))
+        handover.handover_figures(lane_run(), VDD, CURRENT * (1 + 2 * steady_lane.CURRENT_TOL))
 
 
 @pytest.mark.parametrize("fault", ["missing near", "missing gate", "nan", "short", "dead gate"])
@@ -196,7 +179,7 @@ def test_the_stimulus_holds_every_retime_and_the_steady_die(tmp_path):
     text = (tmp_path / "handover_stimulus.spice").read_text()
     assert ".param die_start=6.988400000000e-01" in text
     assert f"stop={handover.STOP:.6e} max_step=1.000000e-12" in text
-    assert text.count(".ic ") == 3 * jitter.LANES * jitter.SLICES
+    assert text.count(".ic ") == 3 * steady_lane.LANES * steady_lane.SLICES
     assert "v(xhandover.xlane.xslice5.xcomp3.x)={vdd}" in text
     # each bit is inverted ahead of its kit inverter on the die supply
     assert "Vcode3 c3 0 0.0" in text and "Vcode0 c0 0 0.7" in text       # 72 = 1001000b

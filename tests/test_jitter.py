@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_jitter.py  Steady start, edge pairing, ripple fits and closing delay of the jitter bench
+# test_jitter.py  Edge pairing, ripple fits, closing delay and decks
 # ----------------------------------------------------------------------------
 import cmath
 import math
@@ -16,10 +16,11 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decks import deck_lines, fake_deck  # noqa: E402
+import block_runs  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
-import model_blocks  # noqa: E402
 import netlist  # noqa: E402
+import steady_lane  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
 
 VDD = 0.7
@@ -44,57 +45,6 @@ def pulse_train(rises, width, stop, edge=8e-12, time=None):
 
 
 # ---------------------------------------------------------------- supply network
-def test_rlc_phasors_match_the_closed_form():
-    die, current = jitter.rlc_phasors(R, L, C, FREQ)
-    omega = 2 * math.pi * FREQ
-    # |H|^2 = 1 / ((1 - w^2 L C)^2 + (w R C)^2)
-    assert abs(die) == pytest.approx(1 / math.hypot(1 - omega ** 2 * L * C, omega * R * C),
-                                     rel=1e-12)
-    assert cmath.phase(die) == pytest.approx(-math.atan2(omega * R * C, 1 - omega ** 2 * L * C),
-                                             abs=1e-12)
-    assert current == pytest.approx(1j * omega * C * die, rel=1e-12)
-    assert abs(die) == pytest.approx(1.10424, abs=1e-5)
-
-
-def test_network_elements_come_back_from_the_phasors():
-    die, current = jitter.rlc_phasors(R, L, C, FREQ)
-    assert jitter.network_elements(die, current, FREQ) == pytest.approx((R, L, C), rel=1e-9)
-
-
-@pytest.mark.parametrize("die, current", [
-    (1.1 - 0.03j, 0.0),                   # no current
-    (1.1 - 0.03j, 0.05 + 0.2j),           # the die node is not a capacitor to ground
-    (1.1 - 0.03j, -0.0077 - 0.2774j),     # negative elements
-])
-def test_a_network_of_another_form_is_refused(die, current):
-    with pytest.raises(BenchError):
-        jitter.network_elements(die, current, FREQ)
-
-
-def test_steady_start_puts_the_ripple_current_at_its_extremum():
-    die, current = jitter.rlc_phasors(R, L, C, FREQ)
-    amplitude, mean = 0.0175 / abs(die), 0.0116
-    start = jitter.steady_start(die, current, R, VDD, amplitude, mean)
-    # inductor ripple current A*|iL|*sin(w t + theta + arg iL): a maximum at t = 0
-    assert math.sin(start["theta"] + cmath.phase(current)) == pytest.approx(1.0, abs=1e-12)
-    assert math.degrees(start["theta"]) == pytest.approx(1.5903, abs=1e-4)
-    # the die lags its capacitor's current by 90 degrees, so its ripple starts at 0
-    assert start["die_start"] == pytest.approx(VDD - R * mean, abs=1e-12)
-    assert start["source_start"] == pytest.approx(VDD + amplitude * math.sin(start["theta"]),
-                                                  abs=1e-15)
-    # the inductor's voltage is 0: its current equals the resistor's
-    ripple_current = amplitude * abs(current)
-    assert (start["source_start"] - start["die_start"]) / R == pytest.approx(
-        mean + ripple_current, rel=1e-9)
-
-
-def test_steady_start_without_ripple_is_the_dc_drop():
-    die, current = jitter.rlc_phasors(R, L, C, FREQ)
-    start = jitter.steady_start(die, current, R, VDD, 0.0, 0.012)
-    assert start["die_start"] == pytest.approx(VDD - R * 0.012, abs=1e-15)
-    assert start["source_start"] == VDD
-
-
 NETWORK_DECK = """steady start of the supply network
 .include {net}
 Vsup vsrc 0 SIN({vdc} {amp} {freq} 0 0 {phase})
@@ -128,9 +78,9 @@ def network_run(tmp_path, start, amplitude, mean, name):
 
 
 def test_ngspice_starts_the_network_in_its_steady_state(tmp_path):
-    die, current = jitter.rlc_phasors(R, L, C, FREQ)
+    die, current = steady_lane.rlc_phasors(R, L, C, FREQ)
     amplitude, mean = 0.0175 / abs(die), 0.0116
-    start = jitter.steady_start(die, current, R, VDD, amplitude, mean)
+    start = steady_lane.steady_start(die, current, R, VDD, amplitude, mean)
     time, volts = network_run(tmp_path, start, amplitude, mean, "steady")
     expected = VDD - R * mean + amplitude * abs(die) * np.sin(
         2 * np.pi * FREQ * time + start["theta"] + cmath.phase(die))
@@ -143,86 +93,17 @@ def test_ngspice_starts_the_network_in_its_steady_state(tmp_path):
     assert jitter.ringing(time, volts - (VDD - R * mean), FREQ, time[-1]) > jitter.RINGING_TOL
 
 
-# ---------------------------------------------------------------- printed numbers
-def test_network_lines_are_read_once_each():
-    text = "die_real = 1.1038e+00\ndie_imag = -3.06e-02\ncurrent_real = 7.7e-03\n" \
-           "current_imag = 2.77e-01\n"
-    found = jitter.read_lines(text, jitter.NETWORK_LINES, "network")
-    assert found["die_imag"] == pytest.approx(-3.06e-2)
-    assert found["current_imag"] == pytest.approx(0.277)
-
-
-@pytest.mark.parametrize("text", [
-    "die_real = 1.1\ndie_imag = -0.03\ncurrent_real = 0.0077\n",
-    "die_real = 1.1\ndie_imag = -0.03\ncurrent_real = 0.0077\ncurrent_imag = garbage\n",
-    "die_real = 1.1\ndie_imag = -0.03\ncurrent_real = 0.0077\ncurrent_imag = 0.27\n"
-    "die_real = 1.2\n",
-    "die_real = nan\ndie_imag = -0.03\ncurrent_real = 0.0077\ncurrent_imag = 0.27\n",
-    "",
-])
-def test_a_missing_garbled_or_doubled_line_fails(text):
-    with pytest.raises(BenchError):
-        jitter.read_lines(text, jitter.NETWORK_LINES, "network")
-
-
-# ---------------------------------------------------------------- mean current
-def test_mean_over_the_last_cycle():
-    time = np.arange(0.0, 2 * CYCLE + 1e-15, 0.25e-12)
-    current = 0.012 + 0.004 * np.sin(2 * np.pi * time / CYCLE * 4) + 1e-3 * (time < CYCLE)
-    assert jitter.mean_over_cycle(time, current, 2 * CYCLE) == pytest.approx(0.012, rel=1e-6)
-
-
-def test_mean_needs_the_whole_cycle():
-    time = np.arange(0.0, 1.5 * CYCLE, 1e-12)
-    with pytest.raises(BenchError):
-        jitter.mean_over_cycle(time, np.ones_like(time), 2 * CYCLE)
-
-
-def test_the_start_run_retries_an_abort_and_then_fails(tmp_path, monkeypatch):
-    fake_deck(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
-    with pytest.raises(BenchError, match="aborted"):
-        jitter.lane_current({"workdir": tmp_path, "vdd": VDD}, 72, 0, {})
-    text = (tmp_path / "jitter_start_stimulus.spice").read_text()
-    assert f"max_step={jitter.START_FALLBACK:.6e}" in text
-
-
-def test_the_start_run_fails_on_another_error(tmp_path, monkeypatch):
-    fake_deck(monkeypatch, tmp_path, "Error: unknown subckt\n")
-    with pytest.raises(model_blocks.BlockError):
-        jitter.lane_current({"workdir": tmp_path, "vdd": VDD}, 72, 0, {})
-
-
-@pytest.mark.parametrize("data", [
-    "time die lane_current\n0 0.69 0.011\n2e-10 0.69 0.011\n",          # stops early
-    "time die\n0 0.69\n1e-9 0.69\n",                                      # no current
-    "time die lane_current\n0 0.69 0.011\n1e-9 0.69 garbage\n",           # garbled
-])
-def test_a_short_or_garbled_start_run_fails(tmp_path, monkeypatch, data):
-    fake_deck(monkeypatch, tmp_path, "jitter_start_done\n", data)
-    with pytest.raises((BenchError, measure.MeasureError)):
-        jitter.lane_current({"workdir": tmp_path, "vdd": VDD}, 72, 0, {})
-
-
-def test_the_start_run_reads_its_mean(tmp_path, monkeypatch):
-    fake_deck(monkeypatch, tmp_path, "jitter_start_done\n",
-              "time die lane_current\n0 0.69 0.013\n5e-10 0.69 0.011\n1e-9 0.69 0.011\n")
-    current, step, seconds = jitter.lane_current({"workdir": tmp_path, "vdd": VDD}, 72, 0, {})
-    assert current == pytest.approx(0.011)
-    assert step == jitter.START_STEP
-    assert seconds == 1.0
-
-
 # ---------------------------------------------------------------- stimulus
 def test_every_retime_is_held_in_both_copies(tmp_path):
-    lines = jitter.hold_lines("steady")
-    assert len(lines) == 3 * jitter.LANES * jitter.SLICES
+    lines = steady_lane.hold_lines("steady")
+    assert len(lines) == 3 * steady_lane.LANES * steady_lane.SLICES
     nodes = [word for line in lines for word in line.split()[1:]]
-    assert len(set(nodes)) == 9 * jitter.LANES * jitter.SLICES
+    assert len(set(nodes)) == 9 * steady_lane.LANES * steady_lane.SLICES
     assert "v(xsteady.xlane.xslice5.xcomp3.x)={vdd}" in nodes
     assert "v(xsteady.xlane.xslice0.dt0)={vdd}" in nodes
-    die, current = jitter.rlc_phasors(R, L, C, FREQ)
-    starts = {"steady": jitter.steady_start(die, current, R, VDD, 0.0, 0.012),
-              "rippled": jitter.steady_start(die, current, R, VDD, 0.016, 0.012)}
+    die, current = steady_lane.rlc_phasors(R, L, C, FREQ)
+    starts = {"steady": steady_lane.steady_start(die, current, R, VDD, 0.0, 0.012),
+              "rippled": steady_lane.steady_start(die, current, R, VDD, 0.016, 0.012)}
     jitter.write_stimulus({"workdir": tmp_path, "vdd": VDD}, 72, 1, starts, 0.016, 3e-12)
     text = (tmp_path / "jitter_stimulus.spice").read_text()
     assert text.count(".ic ") == 2 * len(lines)
@@ -349,7 +230,7 @@ def test_a_ringing_or_short_ripple_or_a_wrong_current_fails_the_checks():
             "lane_current_run_ma": 11.30}
     jitter.check_figures(good)
     with pytest.raises(BenchError):
-        jitter.check_figures(dict(good, lane_current_run_ma=11.28 * (1 + jitter.CURRENT_TOL) + 0.01))
+        jitter.check_figures(dict(good, lane_current_run_ma=11.28 * (1 + steady_lane.CURRENT_TOL) + 0.01))
     with pytest.raises(BenchError):
         jitter.check_figures(dict(good, die_ripple_pp_mv=32.0))
     with pytest.raises(BenchError):
@@ -406,7 +287,7 @@ def paired_data(shift, lose=None):
     for copy in jitter.COPIES:
         for node, volts in zip(jitter.phase_nodes(copy), phases):
             data[node] = volts
-        for s, lane, node in jitter.gate_nodes(copy):
+        for s, lane, node in steady_lane.gate_nodes(copy):
             rises = [(lane + 3) % 4 * UI + UI + 40e-12 + n * CYCLE - CYCLE for n in range(count)]
             if (s, lane) == lose:
                 rises = rises[:5] + rises[6:]
@@ -439,49 +320,11 @@ def test_a_gate_that_misses_a_pulse_in_both_copies_fails():
         jitter.measure_jitter(data, VDD)
 
 
-# ---------------------------------------------------------------- crossings
-def test_cubic_crossings_of_a_smooth_edge_do_not_depend_on_the_grid():
-    def edge(t):
-        return VDD / (1 + np.exp(-(t - 100e-12) / 4e-12)) + 0.035 * np.tanh((t - 100e-12) / 10e-12)
-
-    for shift in (0.0, 0.05):
-        fine = np.arange(0.0, 300e-12, 1e-16)
-        exact = model_blocks.crossing_times(fine, edge(fine) + shift, VDD / 2, +1)[0]
-        linear, cubic = [], []
-        for offset in np.linspace(0.0, 3e-12, 12, endpoint=False):
-            time = np.arange(offset, 300e-12, 3e-12)
-            volts = edge(time) + shift
-            found = jitter.crossing_times(time, volts, VDD / 2, +1)
-            assert found.size == 1
-            cubic.append(found[0] - exact)
-            linear.append(model_blocks.crossing_times(time, volts, VDD / 2, +1)[0] - exact)
-            falling = jitter.crossing_times(time, VDD - volts, VDD / 2, -1)
-            assert falling == pytest.approx(found, abs=1e-18)
-        assert np.max(np.abs(cubic)) < 10e-15
-        assert np.max(np.abs(linear)) > 4 * np.max(np.abs(cubic))
-
-
-def test_crossings_at_the_ends_of_the_record_and_of_bad_input():
-    time = np.arange(0.0, 10e-12, 1e-12)
-    volts = np.where(time > 0.5e-12, VDD, 0.0)
-    found = jitter.crossing_times(time, volts, VDD / 2, +1)
-    assert found.size == 1 and 0 < found[0] < 1e-12
-    volts = np.where(time < 8.5e-12, 0.0, VDD)
-    found = jitter.crossing_times(time, volts, VDD / 2, +1)
-    assert found.size == 1 and 8e-12 < found[0] < 9e-12
-    with pytest.raises(BenchError):
-        jitter.crossing_times(time, np.full(time.size, np.nan), VDD / 2, +1)
-    with pytest.raises(BenchError):
-        jitter.crossing_times(time[:3], volts[:3], VDD / 2, +1)
-    with pytest.raises(BenchError):
-        jitter.crossing_times(time[::-1], volts, VDD / 2, +1)
-
-
 # ---------------------------------------------------------------- paired run, faked
 def pair_inputs():
-    die, current = jitter.rlc_phasors(R, L, C, FREQ)
-    starts = {"steady": jitter.steady_start(die, current, R, VDD, 0.0, 0.012),
-              "rippled": jitter.steady_start(die, current, R, VDD, 0.016, 0.012)}
+    die, current = steady_lane.rlc_phasors(R, L, C, FREQ)
+    starts = {"steady": steady_lane.steady_start(die, current, R, VDD, 0.0, 0.012),
+              "rippled": steady_lane.steady_start(die, current, R, VDD, 0.016, 0.012)}
     return starts, {"xlane.xslice0.sn0": 0.0, "xlane.xslice0.wint0": 0.7}
 
 
@@ -506,7 +349,7 @@ def test_the_paired_run_retries_an_abort_and_then_fails(tmp_path, monkeypatch):
 def test_a_failed_or_incomplete_paired_run_fails(tmp_path, monkeypatch, data):
     fake_deck(monkeypatch, tmp_path, "jitter_done\n", data)
     starts, state = pair_inputs()
-    with pytest.raises((BenchError, measure.MeasureError, model_blocks.BlockError)):
+    with pytest.raises((BenchError, measure.MeasureError, block_runs.BlockError)):
         jitter.run_pair({"workdir": tmp_path, "vdd": VDD}, 72, 0, starts, 0.016, state)
 
 
@@ -519,36 +362,3 @@ def test_a_paired_run_that_stops_early_fails(tmp_path, monkeypatch):
     starts, state = pair_inputs()
     with pytest.raises(BenchError, match="stopped"):
         jitter.run_pair({"workdir": tmp_path, "vdd": VDD}, 72, 0, starts, 0.016, state)
-
-
-def test_the_operating_point_keeps_the_lane_nodes_and_drops_the_held_and_inner_ones(tmp_path,
-                                                                                   monkeypatch):
-    names = ["die", "lane", "xstart.xlane.xslice0.q0", "xstart.xlane.xslice0.xfirst0.y",
-             "n.xstart.xlane.xslice0.xwint0.np1#dbody"]
-    names += [f"xstart.xlane.xclocks.n{k}" for k in range(1200)]
-    lines = ["Title: op", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names) + 1}", "No. Points: 1", "Variables:",
-             "\t0\ttime\ttime"]
-    lines += [f"\t{k + 1}\tv({name})\tvoltage" for k, name in enumerate(names)]
-    lines += ["Values:", " 0\t0.000000e+00"] + [f"\t{0.001 * k:.6e}" for k in range(len(names))]
-
-    def run_deck(env, name):
-        assert name == "jitter_op"
-        (tmp_path / "jitter_op.raw").write_text("\n".join(lines) + "\n")
-        return 2.0
-    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
-    state, seconds = jitter.operating_point({"workdir": tmp_path, "vdd": VDD}, 72, 0)
-    assert seconds == 2.0
-    assert len(state) == 1200
-    assert state["xlane.xclocks.n3"] == pytest.approx(0.001 * 8)
-    assert "xlane.xslice0.q0" not in state and "die" not in state
-
-
-def test_an_operating_point_without_the_lane_fails(tmp_path, monkeypatch):
-    def run_deck(env, name):
-        (tmp_path / "jitter_op.raw").write_text("Title: op\nVariables:\n\t0\ttime\ttime\n"
-                                                "\t1\tv(die)\tvoltage\nValues:\n 0\t0\n\t0.69\n")
-        return 2.0
-    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
-    with pytest.raises(BenchError):
-        jitter.operating_point({"workdir": tmp_path, "vdd": VDD}, 72, 0)

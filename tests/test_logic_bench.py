@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import logic  # noqa: E402
+import logic_runs  # noqa: E402
 import stimulus  # noqa: E402
 
 IDLE = 0x0FF000
@@ -76,31 +77,7 @@ def test_setting_writes_order_and_sign():
     assert logic.taps_of({4: 0xFFFA, 5: 96, 6: 0x80}) == (-6, 96, -128)
 
 
-# ---------------------------------------------------------------- results
-def test_figures_add_up_across_modules():
-    text = "checks = 12\nfailures = 0\nFAIL something = 3 x\nchecks = 5\nfailures = 2\n"
-    figures = logic.read_figures(text, ["checks", "failures"], "case")
-    assert figures == {"checks": 17, "failures": 2}
-
-
-@pytest.mark.parametrize("text", ["", "checks = 12\n", "checks = twelve\nfailures = 0\n"])
-def test_missing_or_garbled_figures_fail(text):
-    with pytest.raises(logic.BenchError):
-        logic.read_figures(text, ["checks", "failures"], "case")
-
-
-# ---------------------------------------------------------------- model assertions
-WINDOW_FATAL = ("FATAL: /x/model/tx_model.sv:524: tx_model: window of lane 3 is 190.20 ps "
-                "(1.522 UI), outside 0 to 1.50 UI at 440750.000 ps")
-
-
-def test_lane_assertion_is_a_failed_case():
-    assert logic.model_assertion("checks = 3\n" + WINDOW_FATAL).startswith("window of lane 3")
-    figures = logic.stopped_figures(["checks", "failures", "flagged", "bringup_word_clocks"])
-    assert figures == {"checks": 1, "failures": 1, "flagged": 0, "stopped": 1,
-                       "bringup_word_clocks": logic.BRINGUP_NOT_DONE}
-
-
+# ---------------------------------------------------------------- narrow windows
 def test_narrow_windows_fail_one_check(capsys):
     figures = {"checks": 20, "failures": 0, "model_narrow_windows": 0}
     logic.narrow_window_check("quiet", figures)
@@ -111,54 +88,35 @@ def test_narrow_windows_fail_one_check(capsys):
     assert "narrow: FAIL 7 windows under half a UI" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("text", [
-    "FATAL: m.sv:118: tx_model: parameter file p.txt: line 3 is not finite",
-    "FATAL: m.sv:208: tx_model: no parameter file, give +model_params=FILE",
-    "FATAL: m.sv:211: tx_model: cannot open parameter file p.txt",
-    "FATAL: m.sv:702: tx_model: +model_wave_start is not a finite number",
-    "FATAL: m.sv:462: tx_model: 4 channel steps pending at 1.0 ps",
-    "FATAL: m.sv:492: tx_model: window edge queue full at 1.0 ps",
-    "Segmentation fault", ""])
-def test_set_up_errors_are_no_lane_assertion(text):
-    assert logic.model_assertion(text) is None
-
-
 # ---------------------------------------------------------------- model cases
-def test_offset_sets_opposite_trip_points():
-    params = logic.model_parameters(offset=(0.02, -0.01, 0.0, 0.005))
-    assert params["cmp_trip0"] == [-0.02, 0.01, -0.0, -0.005]
-    assert params["cmp_trip1"] == [0.02, -0.01, 0.0, 0.005]
-    logic.model_params.validate(params)
-
-
 KNOWN_DUTY = (0.378, 0.382, 0.376, 0.385)
 
 
 def test_settled_search_known_codes():
     # phase 0: 37.8 % at code 0 and 0.8 ps a code cross 50 % at code 76.25,
     # and 20 mV is 8.9 codes of 2.24 mV
-    params = logic.model_parameters(duty=KNOWN_DUTY)
+    params = logic_runs.model_parameters(duty=KNOWN_DUTY)
     assert logic.settled_search(params, 0, 0.0) == (76, False)
     assert logic.settled_search(params, 0, 0.02) == (85, False)
     assert logic.settled_search(params, 0, -0.02) == (67, False)
 
 
 def test_settled_search_flags_both_ends():
-    short = logic.model_parameters(corrector_step=0.4e-12)
+    short = logic_runs.model_parameters(corrector_step=0.4e-12)
     assert logic.settled_search(short, 0, 0.0) == (127, True)
-    long_input = logic.model_parameters(duty=(0.378, 0.382, 0.515, 0.385))
+    long_input = logic_runs.model_parameters(duty=(0.378, 0.382, 0.515, 0.385))
     assert logic.settled_search(long_input, 2, 0.0) == (0, True)
     assert logic.settled_search(long_input, 1, 0.0) == (73, False)
 
 
 def test_settled_bringup_mean_and_early_flag():
-    result = logic.settled_bringup(logic.model_parameters(duty=KNOWN_DUTY, offset=(0.02,) * 4))
+    result = logic.settled_bringup(logic_runs.model_parameters(duty=KNOWN_DUTY, offset=(0.02,) * 4))
     assert result["chop0"] == [67, 64, 68, 62]
     assert result["chop1"] == [85, 82, 86, 80]
     assert result["loaded"] == result["offset_free"] == [76, 73, 77, 71]
     assert (result["flags"], result["strobes"]) == (0, 14)
 
-    flagged = logic.settled_bringup(logic.model_parameters(duty=(0.378, 0.382, 0.515, 0.385)))
+    flagged = logic.settled_bringup(logic_runs.model_parameters(duty=(0.378, 0.382, 0.515, 0.385)))
     assert (flagged["flags"], flagged["strobes"]) == (0b0100, 7)
     assert flagged["chop1"] == [0, 0, 0, 0]
 
@@ -172,7 +130,7 @@ def test_model_latency_by_psel():
 
 def test_half_rise_time():
     assert logic.half_rise_time([0.0, 0.0, 1.0, 2.0, 3.0, 4.0], 1e-12) == pytest.approx(3e-12)
-    params = logic.model_parameters()
+    params = logic_runs.model_parameters()
     assert logic.half_rise_time(params["step"], params["step_dt"]) == pytest.approx(220.79e-12, abs=0.05e-12)
     with pytest.raises(logic.BenchError):
         logic.half_rise_time([0.0, 0.0, -1.0], 1e-12)
@@ -180,10 +138,10 @@ def test_half_rise_time():
 
 def test_far_thresholds_between_levels():
     # codes 1, 11, 21, 31 at 13 mV a step around 15.5, times the DC ratio 0.9
-    thresholds = logic.far_thresholds(logic.model_parameters(), (1, 11, 21, 31))
+    thresholds = logic.far_thresholds(logic_runs.model_parameters(), (1, 11, 21, 31))
     assert thresholds == pytest.approx([-0.11115, 0.00585, 0.12285], abs=1e-5)
     with pytest.raises(logic.BenchError):
-        logic.far_thresholds(logic.model_parameters(), (31, 21, 11, 1))
+        logic.far_thresholds(logic_runs.model_parameters(), (31, 21, 11, 1))
 
 
 def test_symbol_file(tmp_path):

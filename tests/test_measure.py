@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure.py  Tests of the lane measurements
+# test_measure.py  Tests of the bench measurements
 # ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -293,6 +293,281 @@ def test_compare_bits_without_overlap_fails():
     bits, symbols = sent_data(20)
     with pytest.raises(measure.MeasureError):
         measure.compare_bits(bits, list(symbols) * 3, skip_symbols=0)
+
+
+# ---------------------------------------------------------------- crossings
+def square(rises, width, stop, vdd=0.7, edge=2e-12, step=0.5e-12):
+    """A waveform high for width after each rise (crossing vdd/2 at the rise)."""
+    time = np.arange(0.0, stop, step)
+    volts = np.zeros_like(time)
+    for rise in rises:
+        volts = np.maximum(volts, np.clip((time - rise) / edge + 0.5, 0, 1)
+                           * np.clip((rise + width - time) / edge + 0.5, 0, 1) * vdd)
+    return time, volts
+
+
+def test_crossings_of_a_ramp():
+    time = np.array([0.0, 10e-12, 20e-12])
+    volts = np.array([0.0, 0.7, 0.0])
+    assert measure.crossings(time, volts, 0.35, +1) == pytest.approx([5e-12], abs=1e-18)
+    assert measure.crossings(time, volts, 0.35, -1) == pytest.approx([15e-12], abs=1e-18)
+    assert measure.crossings(time, volts, 0.35) == pytest.approx([5e-12, 15e-12], abs=1e-18)
+
+
+def test_crossings_interpolate_from_the_sample_before():
+    # 0.14 V lies a fifth of the way up the rise and four fifths of the way down the fall
+    time = np.array([0.0, 10e-12, 20e-12])
+    volts = np.array([0.0, 0.7, 0.0])
+    assert measure.crossings(time, volts, 0.14, +1) == pytest.approx([2e-12], abs=1e-18)
+    assert measure.crossings(time, volts, 0.14, -1) == pytest.approx([18e-12], abs=1e-18)
+    assert measure.crossings(time, -volts, -0.14, -1) == pytest.approx([2e-12], abs=1e-18)
+
+
+def test_crossings_after_a_time_keep_that_time():
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12, 40e-12])
+    volts = np.array([0.0, 0.7, 0.0, 0.7, 0.0])
+    assert measure.crossings(time, volts, 0.35, +1, after=5e-12) == pytest.approx([5e-12, 25e-12])
+    assert measure.crossings(time, volts, 0.35, +1, after=6e-12) == pytest.approx([25e-12])
+    assert measure.crossings(time, volts, 0.35, 0, after=16e-12) == pytest.approx([25e-12, 35e-12])
+
+
+def test_no_crossing_gives_an_empty_array():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    assert measure.crossings(time, np.full_like(time, 0.2), 0.35).size == 0
+    assert measure.crossings(time, np.full_like(time, 0.2), 0.35, interpolation="cubic").size == 0
+    assert measure.transitions(time, np.full_like(time, 0.2), 0.35) == []
+
+
+@pytest.mark.parametrize("on_level, touch, dip", [("above", 2, 0), ("below", 0, 2)])
+def test_a_sample_on_the_level(on_level, touch, dip):
+    # a waveform that touches the level from below, and one that dips to it from above
+    time = np.array([0.0, 1e-12, 2e-12])
+    assert measure.crossings(time, [0.0, 0.35, 0.0], 0.35, on_level=on_level).size == touch
+    assert measure.crossings(time, [0.7, 0.35, 0.7], 0.35, on_level=on_level).size == dip
+    if touch:
+        assert measure.crossings(time, [0.0, 0.35, 0.0], 0.35, +1, on_level=on_level)[0] == 1e-12
+
+
+@pytest.mark.parametrize("interpolation", ["linear", "cubic"])
+def test_crossings_of_garbled_input_fail(interpolation):
+    time = np.arange(0.0, 10e-12, 1e-12)
+    volts = np.linspace(0.0, 0.7, time.size)
+    for bad_time, bad_volts in ((time, np.where(time > 5e-12, np.nan, volts)),
+                                (np.where(time > 5e-12, np.inf, time), volts),
+                                (time, volts[:-1]), (time[:1], volts[:1]),
+                                (time[:, None], volts[:, None])):
+        with pytest.raises(measure.MeasureError):
+            measure.crossings(bad_time, bad_volts, 0.35, interpolation=interpolation)
+
+
+def test_crossings_refuse_unknown_options():
+    time = np.arange(0.0, 10e-12, 1e-12)
+    volts = np.linspace(0.0, 0.7, time.size)
+    with pytest.raises(ValueError):
+        measure.crossings(time, volts, 0.35, direction=2)
+    with pytest.raises(ValueError):
+        measure.crossings(time, volts, 0.35, on_level="at")
+    with pytest.raises(ValueError):
+        measure.crossings(time, volts, 0.35, interpolation="spline")
+
+
+def smooth_edge(t):
+    return 0.7 / (1 + np.exp(-(t - 100e-12) / 4e-12)) + 0.035 * np.tanh((t - 100e-12) / 10e-12)
+
+
+def test_cubic_crossings_of_a_smooth_edge_do_not_depend_on_the_grid():
+    for shift in (0.0, 0.05):
+        fine = np.arange(0.0, 300e-12, 1e-16)
+        exact = measure.crossings(fine, smooth_edge(fine) + shift, 0.35, +1)[0]
+        linear, cubic = [], []
+        for offset in np.linspace(0.0, 3e-12, 12, endpoint=False):
+            time = np.arange(offset, 300e-12, 3e-12)
+            volts = smooth_edge(time) + shift
+            found = measure.crossings(time, volts, 0.35, +1, interpolation="cubic")
+            assert found.size == 1
+            cubic.append(found[0] - exact)
+            linear.append(measure.crossings(time, volts, 0.35, +1)[0] - exact)
+            falling = measure.crossings(time, 0.7 - volts, 0.35, -1, interpolation="cubic")
+            assert falling == pytest.approx(found, abs=1e-18)
+        assert np.max(np.abs(cubic)) < 10e-15
+        assert np.max(np.abs(linear)) > 4 * np.max(np.abs(cubic))
+
+
+def test_cubic_crossings_at_the_ends_of_the_record():
+    time = np.arange(0.0, 10e-12, 1e-12)
+    volts = np.where(time > 0.5e-12, 0.7, 0.0)
+    found = measure.crossings(time, volts, 0.35, +1, interpolation="cubic")
+    assert found.size == 1 and 0 < found[0] < 1e-12
+    volts = np.where(time < 8.5e-12, 0.0, 0.7)
+    found = measure.crossings(time, volts, 0.35, +1, interpolation="cubic")
+    assert found.size == 1 and 8e-12 < found[0] < 9e-12
+
+
+def test_cubic_crossings_need_four_points_and_rising_time():
+    time = np.arange(0.0, 10e-12, 1e-12)
+    volts = np.where(time < 4.5e-12, 0.0, 0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time[:3], volts[:3], 0.35, interpolation="cubic")
+    with pytest.raises(measure.MeasureError, match="does not increase"):
+        measure.crossings(time[::-1], volts, 0.35, interpolation="cubic")
+
+
+def test_transitions_in_order_with_their_direction():
+    time, volts = square([100e-12, 600e-12], 200e-12, 1e-9)
+    found = measure.transitions(time, volts, 0.35)
+    assert [rising for _, rising in found] == [True, False, True, False]
+    assert [t for t, _ in found] == pytest.approx([100e-12, 300e-12, 600e-12, 800e-12], abs=0.05e-12)
+    assert [t for t, _ in found] == list(measure.crossings(time, volts, 0.35))
+
+
+def test_transitions_of_garbled_input_fail():
+    time, volts = square([100e-12], 200e-12, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.transitions(time, volts[:-1], 0.35)
+
+
+# ---------------------------------------------------------------- pulses, duty and edges
+def trapezoid(rise, fall, edge=10e-12, stop=600e-12, high=0.7, step=0.25e-12):
+    """Trapezoid whose crossings of high/2 lie exactly at rise and fall."""
+    time = np.arange(0.0, stop, step)
+    up = np.clip((time - rise) / edge + 0.5, 0, 1)
+    down = np.clip((fall - time) / edge + 0.5, 0, 1)
+    return time, high * np.minimum(up, down)
+
+
+def test_pulses_pair_each_rise_with_its_fall():
+    time, volts = square([100e-12, 600e-12], 200e-12, 1e-9)
+    found = measure.pulses(time, volts, 0.35)
+    assert found == [pytest.approx((100e-12, 300e-12), abs=0.05e-12),
+                     pytest.approx((600e-12, 800e-12), abs=0.05e-12)]
+    assert measure.pulses(time, volts, 0.35, 200e-12, 1e-9) == [pytest.approx((600e-12, 800e-12),
+                                                                              abs=0.05e-12)]
+    assert measure.pulses(time, volts, 0.35, 0.0, 700e-12) == [pytest.approx((100e-12, 300e-12),
+                                                                             abs=0.05e-12)]
+
+
+def test_pulses_leave_out_a_fall_before_the_first_rise():
+    time, volts = square([100e-12, 600e-12], 200e-12, 1e-9)
+    found = measure.pulses(time, 0.7 - volts, 0.35)
+    assert found == [pytest.approx((300e-12, 600e-12), abs=0.05e-12)]
+
+
+def test_first_pulse():
+    time, volts = trapezoid(120e-12, 330e-12)
+    rise, fall = measure.first_pulse(time, volts, 0.35)
+    assert rise == pytest.approx(120e-12, abs=0.01e-12)
+    assert fall == pytest.approx(330e-12, abs=0.01e-12)
+
+
+def test_first_pulse_does_not_swap_edges():
+    time, volts = trapezoid(120e-12, 330e-12)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.first_pulse(time, 0.7 - volts, 0.35)
+
+
+def test_first_pulse_after_a_given_time():
+    time, first = trapezoid(50e-12, 150e-12)
+    _, second = trapezoid(300e-12, 420e-12)
+    rise, fall = measure.first_pulse(time, np.maximum(first, second), 0.35, after=200e-12)
+    assert (rise, fall) == (pytest.approx(300e-12, abs=0.01e-12), pytest.approx(420e-12, abs=0.01e-12))
+
+
+def test_first_pulse_without_a_fall_fails():
+    time, volts = trapezoid(120e-12, 900e-12)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.first_pulse(time, volts, 0.35)
+
+
+def test_first_pulse_without_a_rise_fails():
+    time = np.arange(0.0, 300e-12, 0.25e-12)
+    with pytest.raises(measure.MeasureError, match="no rising edge"):
+        measure.first_pulse(time, np.zeros_like(time), 0.35)
+
+
+def clock(duty, period=500e-12, cycles=6, edge=20e-12, delay=37e-12, step=0.5e-12):
+    """Trapezoidal clock whose high time at 0.35 V is exactly duty * period."""
+    time = np.arange(0.0, cycles * period, step)
+    phase = np.mod(time - delay + edge, period) - edge
+    high = duty * period
+    rising = np.clip(phase / edge + 0.5, 0, 1)
+    falling = np.clip((high - phase) / edge + 0.5, 0, 1)
+    return time, 0.7 * np.minimum(rising, falling)
+
+
+@pytest.mark.parametrize("duty", [0.42, 0.45, 0.5, 0.56])
+def test_duty_of_a_clean_clock(duty):
+    time, volts = clock(duty)
+    assert measure.duty_cycle(time, volts, 0.35, 500e-12, start=500e-12) == pytest.approx(duty, abs=2e-4)
+
+
+def test_inverted_clock_reads_the_complement():
+    time, volts = clock(0.45)
+    measured = measure.duty_cycle(time, 0.7 - volts, 0.35, 500e-12, start=500e-12)
+    assert measured == pytest.approx(0.55, abs=2e-4)
+
+
+def test_slow_edges_keep_the_duty():
+    time, volts = clock(0.45, edge=80e-12)
+    measured = measure.duty_cycle(time, volts, 0.35, 500e-12, start=500e-12)
+    assert measured == pytest.approx(0.45, abs=2e-4)
+
+
+def test_duty_of_a_clock_of_the_wrong_period_fails():
+    time, volts = clock(0.45, period=250e-12, cycles=12)
+    with pytest.raises(measure.MeasureError, match="lasts"):
+        measure.duty_cycle(time, volts, 0.35, 500e-12, start=500e-12)
+
+
+def test_duty_of_a_stuck_output_fails():
+    time = np.arange(0.0, 3e-9, 0.5e-12)
+    with pytest.raises(measure.MeasureError, match="no whole cycle"):
+        measure.duty_cycle(time, np.full_like(time, 0.7), 0.35, 500e-12, start=500e-12)
+
+
+def test_duty_of_a_clock_with_a_glitch_fails():
+    time, volts = clock(0.45)
+    volts[(time > 2.1e-9) & (time < 2.11e-9)] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, volts, 0.35, 500e-12, start=500e-12)
+
+
+def linear_pulses(rise_time, fall_time, high_time, period=500e-12, stop=2e-9, step=0.1e-12):
+    """0 to 0.7 V pulses with linear edges from 0.2 ns; high_time is read at 0.35 V."""
+    grid = np.arange(0.0, stop, step)
+    times, volts = [0.0], [0.0]
+    start = 0.2e-9
+    while start + high_time + fall_time < grid[-1]:
+        times += [start, start + rise_time, start + rise_time / 2 + high_time - fall_time / 2,
+                  start + rise_time / 2 + high_time + fall_time / 2]
+        volts += [0.0, 0.7, 0.7, 0.0]
+        start += period
+    times.append(grid[-1])
+    volts.append(0.0)
+    return grid, np.interp(grid, times, volts)
+
+
+def test_rise_and_fall_times_are_not_swapped():
+    time, volts = linear_pulses(rise_time=5e-12, fall_time=15e-12, high_time=125e-12)
+    rises, falls = measure.edge_times(time, volts, 0.14, 0.56, 0.0, time[-1])
+    # 20 to 80 % of a linear edge is 60 % of it
+    assert np.mean(rises) == pytest.approx(3e-12, rel=0.02)
+    assert np.mean(falls) == pytest.approx(9e-12, rel=0.02)
+    assert len(rises) == len(falls) == 4
+
+
+def test_edge_times_keep_to_the_window():
+    time, volts = linear_pulses(rise_time=5e-12, fall_time=15e-12, high_time=125e-12)
+    rises, falls = measure.edge_times(time, volts, 0.14, 0.56, 0.6e-9, 1.2e-9)
+    assert len(rises) == len(falls) == 1
+
+
+def test_edges_need_a_rise_and_a_fall():
+    time = np.arange(0.0, 2e-9, 0.1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times(time, np.full(time.shape, 0.7), 0.14, 0.56, 0.0, time[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times(time, np.clip((time - 1e-9) / 10e-12, 0, 1) * 0.7, 0.14, 0.56, 0.0,
+                           time[-1])
 
 
 # ---------------------------------------------------------------- UI widths
@@ -591,16 +866,6 @@ def test_pair_widths_fail_when_neither_gate_pulses():
 
 
 # ---------------------------------------------------------------- first retime timing
-def square(rises, width, stop, vdd=0.7, edge=2e-12, step=0.5e-12):
-    """A waveform high for width after each rise (crossing vdd/2 at the rise)."""
-    time = np.arange(0.0, stop, step)
-    volts = np.zeros_like(time)
-    for rise in rises:
-        volts = np.maximum(volts, np.clip((time - rise) / edge + 0.5, 0, 1)
-                           * np.clip((rise + width - time) / edge + 0.5, 0, 1) * vdd)
-    return time, volts
-
-
 def test_rising_edges_read_the_rises_not_the_falls():
     time, volts = square([100e-12, 600e-12], 200e-12, 1e-9)
     edges = measure.rising_edges(time, volts, 0.35, 0.0)

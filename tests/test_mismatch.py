@@ -201,6 +201,29 @@ def test_offset_count_must_match():
         mismatch.netlist_text(flat, [0.0] * 5, "short")
 
 
+# ---------------------------------------------------------------- the lane's DAC
+def test_lane_weights_from_the_lane_netlists():
+    weights = mismatch.lane_weights(ROOT / "spice" / "tx_lane.spice", ROOT / "spice" / "slice.spice")
+    assert weights == [1, 2, 4, 8, 8, 8]
+
+
+def test_changed_slice_weight_is_seen(tmp_path):
+    lane = (ROOT / "spice" / "tx_lane.spice").read_text()
+    changed = tmp_path / "tx_lane.spice"
+    changed.write_text(lane.replace("d20 d21 d22 d23 vbias txp txn vdds vss slice weight=8",
+                                    "d20 d21 d22 d23 vbias txp txn vdds vss slice weight=4"))
+    weights = mismatch.lane_weights(changed, ROOT / "spice" / "slice.spice")
+    assert weights == [1, 2, 4, 8, 8, 4]
+
+
+def test_lane_without_its_slices_fails(tmp_path):
+    lane = (ROOT / "spice" / "tx_lane.spice").read_text()
+    changed = tmp_path / "tx_lane.spice"
+    changed.write_text(lane.replace("Xslice5", "*Xslice5"))
+    with pytest.raises(MismatchError):
+        mismatch.lane_weights(changed, ROOT / "spice" / "slice.spice")
+
+
 # ---------------------------------------------------------------- ngspice
 def test_delvtrand_moves_the_device_by_its_value(tmp_path):
     """A device with +30 mV of delvtrand carries at Vg - 30 mV what a plain one carries at Vg."""

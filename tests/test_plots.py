@@ -10,9 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
-import model  # noqa: E402
 import model_eye  # noqa: E402
+import model_runs  # noqa: E402
 import plots  # noqa: E402
 from plots import PlotError  # noqa: E402
 
@@ -161,7 +160,7 @@ def own_share(phase):
 def test_scan_follows_the_ramps_of_a_known_eye():
     symbols = np.random.default_rng(7).integers(0, 4, 200)
     time, volts = skewed_wave(symbols)
-    frame = model.EyeFrame(0, [], list(symbols), 0.0, 0.0, time[-1], 10)
+    frame = model_runs.EyeFrame(0, [], list(symbols), 0.0, 0.0, time[-1], 10)
     eye, offsets, heights, estimates = plots.phase_scan(time, volts, frame)
 
     # With share x of its own level and the rest from a neighbour at the far

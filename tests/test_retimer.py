@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 import benchdeck  # noqa: E402
-import dcc_code  # noqa: E402
+import dcc_sweep  # noqa: E402
 import measure  # noqa: E402
 import retimer  # noqa: E402
 import stimulus  # noqa: E402
@@ -307,7 +307,7 @@ def test_garbled_waveform_fails():
     data = synthetic_run(0, WORDS)
     data["true2"] = data["true2"].copy()
     data["true2"][3000] = math.nan
-    with pytest.raises(BenchError):
+    with pytest.raises(measure.MeasureError):
         retimer.check_run(data, 0, expectations(0), COMPARED, WORDS, VDD, 0.0, 0.0)
 
 
@@ -488,10 +488,10 @@ def test_bracket_codes_inside_the_lower_half():
 
 def test_pooled_codes_give_the_full_grid_code():
     duty = lambda code: 0.37 + 0.23 * (code / 127) ** 1.3
-    full = dcc_code.code_for_half([(code, duty(code)) for code in dcc_code.CODES])
+    full = dcc_sweep.code_for_half([(code, duty(code)) for code in dcc_sweep.CODES])
     ends = [(code, duty(code)) for code in retimer.CODE_ENDS]
     pooled = ends + [(code, duty(code)) for code in retimer.bracket_codes(ends)]
-    assert dcc_code.code_for_half(pooled) == full
+    assert dcc_sweep.code_for_half(pooled) == full
 
 
 def test_codes_that_never_reach_half_fail():

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
-# measure.py  Eye, bit comparison, UI widths and energy
+# measure.py  Eye, bits, crossings, pulse widths and energy
 # ----------------------------------------------------------------------------
-"""Measurements of the lane bench on ngspice transient output.
+"""Measurements of the benches on ngspice transient output.
 
 Times are in seconds, voltages in volts and currents in amperes. Every
 function raises MeasureError when its input cannot give a valid figure.
@@ -378,23 +378,185 @@ def compare_bits(sent_bits, received_symbols, skip_symbols=0, latencies=range(-8
     return best[0], len(received), best[1]
 
 
-# ---------------------------------------------------------------- UI widths
-def _pulse_widths(time, volts, threshold, t_start, t_stop):
-    above = volts >= threshold
-    pulses = []
-    rise = None
-    for i in np.flatnonzero(above[1:] != above[:-1]):
-        fraction = (threshold - volts[i]) / (volts[i + 1] - volts[i])
-        crossing = time[i] + fraction * (time[i + 1] - time[i])
-        if above[i + 1]:
-            rise = crossing
+# ---------------------------------------------------------------- crossings
+def _straddles(time, volts, level, on_level, points):
+    """Checked arrays, and the index and direction of every sample pair that straddles level."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or volts.shape != time.shape or time.size < points:
+        raise MeasureError(f"waveform and time differ in length or hold fewer than {points} points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasureError("waveform or time holds a value that is not finite")
+    if on_level == "above":
+        above = volts >= level
+    elif on_level == "below":
+        above = volts > level
+    else:
+        raise ValueError(f"on_level must be 'above' or 'below', not {on_level!r}")
+    index = np.flatnonzero(above[1:] != above[:-1])
+    return time, volts, index, above[index + 1]
+
+
+def _linear(time, volts, level, index):
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _cubic(time, volts, level, index):
+    """Root, between each straddling pair, of the cubic through it and one sample either side."""
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    first = np.clip(index - 1, 0, time.size - 4)
+    points = first[:, None] + np.arange(4)[None, :]
+    knots, values = time[points], volts[points] - level
+
+    def cubic(at):
+        total = np.zeros_like(at)
+        for j in range(4):
+            term = values[:, j].copy()
+            for m in range(4):
+                if m != j:
+                    term *= (at - knots[:, m]) / (knots[:, j] - knots[:, m])
+            total += term
+        return total
+
+    # bisection keeps the root between the straddling points, where the
+    # cubic takes their two values of opposite sign
+    low, high = time[index].copy(), time[index + 1].copy()
+    below = volts[index] - level
+    for _ in range(48):
+        middle = 0.5 * (low + high)
+        same = np.sign(cubic(middle)) == np.sign(below)
+        low, high = np.where(same, middle, low), np.where(same, high, middle)
+    return 0.5 * (low + high)
+
+
+def crossings(time, volts, level, direction=0, after=None, on_level="above",
+              interpolation="linear"):
+    """Times where volts crosses level, rising (+1), falling (-1) or either way (0), in order.
+
+    A sample exactly at level counts as above it, or as below it when
+    on_level is "below". Crossings are interpolated on the straight line
+    between the two samples that straddle the level, or with "cubic" on the
+    cubic through them and one more sample on either side. At a 3 ps step
+    the straight line moves an edge by up to 0.1 ps with where the edge
+    falls between the samples. Crossings before `after` are left out, and
+    none found gives an empty array.
+    """
+    if direction not in (-1, 0, 1):
+        raise ValueError(f"direction must be -1, 0 or +1, not {direction!r}")
+    if interpolation not in ("linear", "cubic"):
+        raise ValueError(f"interpolation must be 'linear' or 'cubic', not {interpolation!r}")
+    points = 4 if interpolation == "cubic" else 2
+    time, volts, index, rising = _straddles(time, volts, level, on_level, points)
+    if direction:
+        index = index[rising == (direction > 0)]
+    if interpolation == "cubic":
+        found = _cubic(time, volts, level, index)
+    else:
+        found = _linear(time, volts, level, index)
+    if after is not None:
+        found = found[found >= after]
+    return found
+
+
+def transitions(time, volts, level, on_level="above"):
+    """(time, rising) of every crossing of level, in order, interpolated linearly."""
+    time, volts, index, rising = _straddles(time, volts, level, on_level, 2)
+    return list(zip(_linear(time, volts, level, index).tolist(), rising.tolist()))
+
+
+def rising_edges(time, volts, threshold, t_start):
+    """Rising crossings of threshold at or after t_start, interpolated linearly."""
+    found = crossings(time, volts, threshold, +1, t_start)
+    if found.size == 0:
+        raise MeasureError(f"no rising crossing of {threshold:.4g} V after {t_start:.4g} s")
+    return found
+
+
+def changes(time, waveforms, threshold, t_start):
+    """Every crossing of threshold, either way, of every waveform after t_start, in order."""
+    found = []
+    for volts in waveforms:
+        found += crossings(time, volts, threshold, 0, t_start).tolist()
+    if not found:
+        raise MeasureError(f"no data change after {t_start:.4g} s")
+    return np.sort(np.asarray(found))
+
+
+def edge_times(time, volts, low, high, t_start, t_stop):
+    """(rise times, fall times) between levels low and high of every edge in [t_start, t_stop].
+
+    A rise is timed from its crossing of low to the next rising crossing of
+    high, and a fall from the last falling crossing of high before its
+    crossing of low.
+    """
+    lows = [(t, up) for t, up in transitions(time, volts, low) if t_start <= t <= t_stop]
+    highs = [(t, up) for t, up in transitions(time, volts, high) if t_start <= t <= t_stop]
+    rises, falls = [], []
+    for t_low, up in lows:
+        if up:
+            later = [t for t, rising in highs if rising and t > t_low]
+            if later:
+                rises.append(later[0] - t_low)
+        else:
+            earlier = [t for t, rising in highs if not rising and t < t_low]
+            if earlier:
+                falls.append(t_low - earlier[-1])
+    if not rises or not falls:
+        raise MeasureError("no complete rising and falling edge in the window")
+    return rises, falls
+
+
+# ---------------------------------------------------------------- pulses and duty
+def pulses(time, volts, level, t_start=-np.inf, t_stop=np.inf, on_level="above"):
+    """(rise, fall) of every pulse above level that rises at or after t_start and falls by t_stop."""
+    found, rise = [], None
+    for t, rising in transitions(time, volts, level, on_level):
+        if rising:
+            rise = t
         elif rise is not None:
-            if rise >= t_start and crossing <= t_stop:
-                pulses.append(crossing - rise)
+            if rise >= t_start and t <= t_stop:
+                found.append((rise, t))
             rise = None
-    return pulses
+    return found
 
 
+def first_pulse(time, volts, level, after=0.0, on_level="above"):
+    """(rise, fall) of the first whole pulse above level that rises at or after `after`."""
+    rises = crossings(time, volts, level, +1, after, on_level)
+    if rises.size == 0:
+        raise MeasureError(f"no rising edge after {after * 1e12:.1f} ps")
+    falls = crossings(time, volts, level, -1, on_level=on_level)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError(f"the pulse rising at {rises[0] * 1e12:.1f} ps does not fall before "
+                           "the end")
+    return float(rises[0]), float(falls[0])
+
+
+def duty_cycle(time, volts, level, period, start, on_level="above"):
+    """Mean high time over period of the whole cycles that rise at or after start.
+
+    Each cycle must last period to within 2 % and fall exactly once.
+    """
+    rises = crossings(time, volts, level, +1, start, on_level)
+    falls = crossings(time, volts, level, -1, on_level=on_level)
+    duties = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        between = falls[(falls > first) & (falls < second)]
+        if len(between) != 1:
+            raise MeasureError(f"{len(between)} falling edges in the cycle at {first:.4g} s")
+        measured = second - first
+        if abs(measured - period) > 0.02 * period:
+            raise MeasureError(f"cycle at {first:.4g} s lasts {measured:.4g} s, not {period:.4g} s")
+        duties.append((between[0] - first) / measured)
+    if not duties:
+        raise MeasureError(f"no whole cycle after {start:.4g} s")
+    return float(np.mean(duties))
+
+
+# ---------------------------------------------------------------- UI widths
 def ui_widths(time, waveforms, threshold, t_start, t_stop):
     """Widths of every complete pulse above threshold inside [t_start, t_stop].
 
@@ -403,27 +565,15 @@ def ui_widths(time, waveforms, threshold, t_start, t_stop):
     list of widths for each waveform. Crossings are interpolated linearly,
     and a pulse counts when both its crossings lie inside the window.
     """
-    time = np.asarray(time, dtype=float)
     named = dict(waveforms) if hasattr(waveforms, "items") else dict(enumerate(waveforms))
     widths = {}
     for name, volts in named.items():
-        pulses = _pulse_widths(time, np.asarray(volts, dtype=float), threshold, t_start, t_stop)
-        if not pulses:
+        found = [fall - rise for rise, fall in pulses(time, volts, threshold, t_start, t_stop)]
+        if not found:
             raise MeasureError(f"waveform {name} has no complete pulse in "
                                f"{t_start:.4g} to {t_stop:.4g} s")
-        widths[name] = pulses
+        widths[name] = found
     return widths if hasattr(waveforms, "items") else list(widths.values())
-
-
-def _crossings(time, volts, threshold, rising):
-    above = volts >= threshold
-    found = []
-    for i in np.flatnonzero(above[1:] != above[:-1]):
-        if bool(above[i + 1]) != rising:
-            continue
-        fraction = (threshold - volts[i]) / (volts[i + 1] - volts[i])
-        found.append(time[i] + fraction * (time[i + 1] - time[i]))
-    return found
 
 
 def folded_widths(time, waveforms, threshold, t_start, period):
@@ -442,12 +592,12 @@ def folded_widths(time, waveforms, threshold, t_start, period):
                            f"{t_start:.4g} s")
     widths = {}
     for name, volts in waveforms.items():
-        volts = np.asarray(volts, dtype=float)
         edges = []
-        for rising in (True, False):
-            found = [t for t in _crossings(time, volts, threshold, rising) if t_start <= t < t_stop]
+        for direction in (+1, -1):
+            found = crossings(time, volts, threshold, direction, t_start)
+            found = found[found < t_stop]
             if len(found) != 1:
-                kind = "rise" if rising else "fall"
+                kind = "rise" if direction > 0 else "fall"
                 raise MeasureError(f"waveform {name} has {len(found)} crossings that {kind} in "
                                    f"{t_start:.4g} to {t_stop:.4g} s, not one")
             edges.append(found[0])
@@ -464,12 +614,11 @@ def pair_widths(time, pairs, threshold, t_start, t_stop):
     neither does raises MeasureError. The result maps each name to the
     widths of both gates together.
     """
-    time = np.asarray(time, dtype=float)
     widths = {}
     for name, gates in pairs.items():
         found = []
         for volts in gates:
-            found += _pulse_widths(time, np.asarray(volts, dtype=float), threshold, t_start, t_stop)
+            found += [fall - rise for rise, fall in pulses(time, volts, threshold, t_start, t_stop)]
         if not found:
             raise MeasureError(f"switch pair {name} has no complete pulse in "
                                f"{t_start:.4g} to {t_stop:.4g} s")
@@ -495,30 +644,6 @@ def ui_spread(widths, ideal=125e-12):
 
 
 # ---------------------------------------------------------------- first retime timing
-def rising_edges(time, volts, threshold, t_start):
-    """Rising crossings of threshold at or after t_start, interpolated linearly."""
-    found = [t for t in _crossings(np.asarray(time, dtype=float), np.asarray(volts, dtype=float),
-                                   threshold, True) if t >= t_start]
-    if not found:
-        raise MeasureError(f"no rising crossing of {threshold:.4g} V after {t_start:.4g} s")
-    return np.asarray(found)
-
-
-def changes(time, waveforms, threshold, t_start):
-    """Every crossing of threshold, either way, of every waveform after t_start, in order."""
-    time = np.asarray(time, dtype=float)
-    found = []
-    for volts in waveforms:
-        volts = np.asarray(volts, dtype=float)
-        if volts.shape != time.shape or not np.all(np.isfinite(volts)):
-            raise MeasureError("a data waveform differs in length from its time or is not finite")
-        found += [t for rising in (True, False) for t in _crossings(time, volts, threshold, rising)
-                  if t >= t_start]
-    if not found:
-        raise MeasureError(f"no data change after {t_start:.4g} s")
-    return np.sort(np.asarray(found))
-
-
 def delays_after(events, references):
     """Time of each event after the latest reference at or before it.
 

@@ -392,6 +392,45 @@ def grouped_text(flat, values, groups, title):
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------- the lane's DAC
+def lane_weights(lane_path, slice_path, slices=6):
+    """Weight of the DAC cell in each slice of tx_lane, slice 0 first."""
+    library = read_library([lane_path, slice_path])
+    if "tx_lane" not in library or "slice" not in library:
+        raise MismatchError("tx_lane or slice is missing from the lane netlists")
+    cells = [words for words in library["slice"].elements
+             if words[0][0].lower() == "x" and _target(words) == "dac_cell"]
+    if len(cells) != 1:
+        raise MismatchError(f"slice holds {len(cells)} dac_cell instances, not one")
+    cell_weight = dict(word.split("=", 1) for word in cells[0][1:] if "=" in word).get("weight", "1")
+
+    instances = [words for words in library["tx_lane"].elements
+                 if words[0][0].lower() == "x" and _target(words) == "slice"]
+    biases = [words for words in library["tx_lane"].elements
+              if words[0][0].lower() == "x" and _target(words) == "dac_bias"]
+    if len(instances) != slices or len(biases) != 1:
+        raise MismatchError(f"tx_lane holds {len(instances)} slices and {len(biases)} DAC biases, "
+                            f"not {slices} and 1")
+    weights = []
+    for index, words in enumerate(instances):
+        if words[0].lower() != f"xslice{index}":
+            raise MismatchError(f"slice {index} of tx_lane is named {words[0]}")
+        params = dict(library["slice"].defaults)
+        params.update({name.lower(): value for name, value in
+                       (word.split("=", 1) for word in words[1:] if "=" in word)})
+        numbers = {name: evaluate(value, {}) for name, value in params.items()}
+        weight = evaluate(cell_weight, numbers)
+        if weight != int(weight) or weight < 1:
+            raise MismatchError(f"slice {index} gives its DAC cell a weight of {weight}")
+        weights.append(int(weight))
+    return weights
+
+
+def _target(words):
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[-1].lower() if plain else ""
+
+
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)

@@ -22,13 +22,13 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "bench"))
 
+import block_runs  # noqa: E402
 import corner_runs  # noqa: E402
 import measure  # noqa: E402
-import model  # noqa: E402
 import model_eye  # noqa: E402
 import model_params  # noqa: E402
+import model_runs  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 CORNERS      = ("tt", "ss", "ff")
@@ -202,13 +202,13 @@ def phase_scan(time, volts, frame, steps=SCAN_STEPS):
     and t_first moved by the offset. Returns the eye, the offsets (UI), the
     smallest height and the smallest height at 1e-12 of each offset.
     """
-    eye = model_eye.eye_1e12(time, volts, frame.sent, model.UI, frame.t_first, frame.skip)
+    eye = model_eye.eye_1e12(time, volts, frame.sent, model_runs.UI, frame.t_first, frame.skip)
     centre = eye["phase"] / SCAN_STEPS
     offsets = np.arange(-steps // 2, steps // 2 + 1) / steps
     heights, estimates = [], []
     for offset in offsets:
-        one = model_eye.eye_1e12(time, volts, frame.sent, model.UI,
-                                 frame.t_first + (centre + offset) * model.UI, frame.skip,
+        one = model_eye.eye_1e12(time, volts, frame.sent, model_runs.UI,
+                                 frame.t_first + (centre + offset) * model_runs.UI, frame.skip,
                                  phases=1, latencies=[eye["latency"]])
         heights.append(one["height_min"])
         estimates.append(one["height_1e12_min"])
@@ -233,7 +233,7 @@ def model_scan(folder):
         rippled = measure.read_wrdata(folder / "rippled" / "wave.txt", ["v_far"])
     except (model_params.ParamsError, measure.MeasureError, OSError) as error:
         raise PlotError(str(error)) from error
-    frame = model.eye_frame(params, psel)
+    frame = model_runs.eye_frame(params, psel)
     _, offsets, heights, _ = phase_scan(steady["time"], steady["v_far"], frame)
     _, _, _, estimates = phase_scan(rippled["time"], rippled["v_far"], frame)
 
@@ -281,9 +281,9 @@ def training_run(folder, work):
 
     work = Path(work).resolve()
     try:
-        image = model.compile_testbench(work / "icarus")
-        result = model.run_bringup(image, params, work / "bringup", ["+trace"])
-    except model.ModelBenchError as error:
+        image = model_runs.compile_testbench(work / "icarus")
+        result = model_runs.run_bringup(image, params, work / "bringup", ["+trace"])
+    except model_runs.ModelBenchError as error:
         raise PlotError(f"bring-up on the model: {error}") from error
     if result["codes"] != codes or result["bringup_word_clocks"] != clocks:
         raise PlotError(f"the traced bring-up loads {result['codes']} after "
@@ -415,9 +415,9 @@ def plot_eyes(sources, out):
 def plot_bathtub(sources, out):
     found = {corner: source(sources, "model", corner) for corner in CORNERS}
     scans = {corner: model_scan(item.folder) for corner, item in found.items()}
-    blocks = model.model_blocks
     text = (f"model bench, {' '.join(CORNERS)}, model, run at {commits_text(found)}.\nSolid: steady "
-            f"supply. Dashed: {2 * blocks.RIPPLE_AMP * 1e3:g} mVpp of {blocks.RIPPLE_FREQ / 1e6:g} MHz "
+            f"supply. Dashed: {2 * block_runs.RIPPLE_AMP * 1e3:g} mVpp of "
+            f"{block_runs.RIPPLE_FREQ / 1e6:g} MHz "
             f"ripple, {model_eye.NOISE_RMS * 1e3:g} mV rms noise, "
             f"{model_eye.JITTER_RMS * 1e12:g} ps rms jitter")
     return [bathtub_png(scans, text, Path(out) / "bathtub.png")]

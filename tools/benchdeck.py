@@ -7,15 +7,13 @@ import os
 import re
 import resource
 import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+import kitcells
+import measure
+import stimulus
 
-import kitcells  # noqa: E402
-import measure  # noqa: E402
-import stimulus  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 # ---------------------------------------------------------------- run settings
 UI             = 125e-12          # 8 GBd

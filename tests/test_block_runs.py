@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model_blocks.py  Measurements and parameter file of the block runs
+# test_block_runs.py  Measurements and parameter file of the block runs
 # ----------------------------------------------------------------------------
 import math
 import sys
@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import model_blocks as blocks  # noqa: E402
-from model_blocks import BlockError  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import block_runs as blocks  # noqa: E402
+from block_runs import BlockError  # noqa: E402
 
 VDD = 0.7
 STEP = 0.25e-12
@@ -29,53 +29,6 @@ def exponential_step(start, tau, low, high, stop=300e-12):
     time = np.arange(0.0, stop, STEP)
     volts = np.where(time < start, low, high - (high - low) * np.exp(-(time - start) / tau))
     return time, volts
-
-
-# ---------------------------------------------------------------- crossings
-def test_crossings_of_a_ramp():
-    time = np.array([0.0, 10e-12, 20e-12])
-    volts = np.array([0.0, 0.7, 0.0])
-    assert blocks.crossing_times(time, volts, 0.35, +1)[0] == pytest.approx(5e-12)
-    assert blocks.crossing_times(time, volts, 0.35, -1)[0] == pytest.approx(15e-12)
-
-
-def test_crossings_refuse_garbled_waveforms():
-    with pytest.raises(BlockError):
-        blocks.crossing_times(np.arange(3.0), np.array([0.0, np.nan, 1.0]), 0.5, +1)
-    with pytest.raises(BlockError):
-        blocks.crossing_times(np.arange(3.0), np.arange(4.0), 0.5, +1)
-
-
-def test_first_high_pulse():
-    time, volts = pulse(120e-12, 330e-12)
-    rise, fall = blocks.first_high_pulse(time, volts, VDD / 2)
-    assert rise == pytest.approx(120e-12, abs=0.01e-12)
-    assert fall == pytest.approx(330e-12, abs=0.01e-12)
-
-
-def test_first_high_pulse_does_not_swap_edges():
-    time, volts = pulse(120e-12, 330e-12)
-    with pytest.raises(BlockError, match="does not fall"):
-        blocks.first_high_pulse(time, VDD - volts, VDD / 2)
-
-
-def test_first_high_pulse_after_a_given_time():
-    time, first = pulse(50e-12, 150e-12)
-    _, second = pulse(300e-12, 420e-12)
-    rise, fall = blocks.first_high_pulse(time, np.maximum(first, second), VDD / 2, after=200e-12)
-    assert (rise, fall) == (pytest.approx(300e-12, abs=0.01e-12), pytest.approx(420e-12, abs=0.01e-12))
-
-
-def test_first_high_pulse_without_a_fall_fails():
-    time, volts = pulse(120e-12, 900e-12)
-    with pytest.raises(BlockError, match="does not fall"):
-        blocks.first_high_pulse(time, volts, VDD / 2)
-
-
-def test_first_high_pulse_without_a_rise_fails():
-    time = np.arange(0.0, 300e-12, STEP)
-    with pytest.raises(BlockError, match="no rising edge"):
-        blocks.first_high_pulse(time, np.zeros_like(time), VDD / 2)
 
 
 # ---------------------------------------------------------------- clock load

@@ -108,7 +108,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 | model | Real-number model of the lane (SystemVerilog) |
 | tb | SystemVerilog testbenches of the logic, alone and on the model, and of the model |
 | flow | The logic's OpenROAD flow: script, settings, SDC, post-tree repair and the corner reports |
-| tools | Netlisting with wire loads, kit cell copies, stimulus, measurements, the model's parameter file and eye, the level-map trim, mismatch, the logic's timing table, corner runs, plots and the results table |
+| tools | Netlisting with wire loads, kit cell copies, stimulus, measurements, the deck pieces and runs that several benches share (block runs, comparator runs, corrector sweep, the lane's steady start, model training, Icarus runs), the model's parameter file and eye, the level-map trim, mismatch, the logic's timing table, corner runs, plots and the results table |
 | tests | Unit tests, with their inputs in tests/cases |
 | signoff | Sign-off configuration, the copy of the locked limits and the pending list |
 | doc | Datasheet, model description, design review table, design notes and plots |

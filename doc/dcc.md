@@ -28,7 +28,7 @@ The duty run loads each phase with capacitors and switches the four phases toget
 
 ### Trip points and searches
 
-The trip runs use comparator.py's bisection, with all 40 comparators of the ten seeds in one deck. Each run presets both poles of every sense by .ic, fires cmp_clk once at 30 ps and reads the raw cmp 150 ps later, eight steps from ±51.2 mV to 0.4 mV in each chop state. cmp_clk and chop reach each seed's four comparators through one kit inverter each (INVx2) on the supply, as the logic's outputs reach the lane's four. A trip is the sense difference at the edge where the decision, cmp XOR chop, flips. The runs start from the presets without an operating point, so the comparators settle in the first 30 ps, and the difference is read at the edge after that. Because the poles are preset, a trip leaves out what the sense's own inverter does to the averages. Its offsets act only in the windows run, where the sense is a load.
+The trip runs use the comparator bisection of tools/comparator_runs.py, with all 40 comparators of the ten seeds in one deck. Each run presets both poles of every sense by .ic, fires cmp_clk once at 30 ps and reads the raw cmp 150 ps later, eight steps from ±51.2 mV to 0.4 mV in each chop state. cmp_clk and chop reach each seed's four comparators through one kit inverter each (INVx2) on the supply, as the logic's outputs reach the lane's four. A trip is the sense difference at the edge where the decision, cmp XOR chop, flips. The runs start from the presets without an operating point, so the comparators settle in the first 30 ps, and the difference is read at the edge after that. Because the poles are preset, a trip leaves out what the sense's own inverter does to the averages. Its offsets act only in the windows run, where the sense is a load.
 
 Each seed's parameter file holds its corrector and both trip points of each phase. The sense time constant comes from the nominal run, as the sense's resistors and capacitors carry no mismatch. The DAC levels and the far-end step play no part in bring-up and come from the nominal block runs at the corner, and the supply ripple is off. tx_logic then runs bring-up from reset on tx_model in Icarus with the reset settings (settle 16 word clocks).
 

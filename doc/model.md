@@ -111,7 +111,7 @@ tools/model_eye.py reads the eye from the wave file with the lane's eye measurem
 
 `make model-test` runs the model's self-test (tb/tx_model_tb.sv in Icarus, driven from tests/test_model.py) with the synthetic parameter file in tests/cases, and the tests of the parameter file and the model eye. The self-test drives random codes through the thermometer code and the logic's lane alignment at psel 0 to 3 and compares both ends with a Python sum over the same steps, whose window slots come from the clock edges alone. A run with ripple_kt_open 0 and ripple_kt_close 1 ns/V under 35 mVpp of ripple reads every opening and closing time from the steps file and checks each against its own edge equation to 2 fs, and fails when the two sensitivities are exchanged, which moves the edges by more than 5 ps. It also checks the comparator's latch and hold, the two-pole settling time, that each check above stops the run, and that windows of 0.416 UI are counted while the run goes on.
 
-tests/test_model_bench.py tests the model bench's steps that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0 and after the logic's own bring-up, bring-up on synthetic parameters that end done and flagged, and a forced code 0 whose windows under half a UI are a bench error.
+tests/test_model_runs.py tests the model bench's steps in tools/model_runs.py that need no transistors: the pulse cursors and taps on a known pulse, the choice among tap sets, the bring-up figure on done, flagged and timed-out status, the testbench readers on garbled output, the logic stream against stimulus.logic_d at psel 3 and 0 and after the logic's own bring-up, bring-up on synthetic parameters that end done and flagged, and a forced code 0 whose windows under half a UI are a bench error.
 
 In Icarus a wave line costs about 0.2 ms with a 3 ns step response and about 1 ms with the 6.4 ns step of the block runs, where some 104 steps are still moving, and a bring-up without the wave file takes about 1.5 s a microsecond. The same far end summed in numpy from the steps file takes under half a second for 17001 points.
 
@@ -119,8 +119,8 @@ In Icarus a wave line costs about 0.2 ms with a 3 ns step response and about 1 m
 
 bench/model.py is the bench `model`, which signoff runs at tt, ss and ff on every leaf cell. At its corner it runs the steps below in order, and it exits non-zero when any of them cannot run.
 
-1. The block runs of bench/model_blocks.py: clock load, DAC levels, near-end step and pole, channel step, corrector table and window-edge ripple. The ripple run compares the switch gates of two copies on die supplies 35 mVpp apart, and the rising gates give ripple_kt_open and the falling gates ripple_kt_close. The DAC run (bench/model_dac.sp) holds the six DAC cells with their bias and pads, with the channel's 50 Ω a pin in place of the channel, and drives lane 0's switch gates through each slice's window and gate pulse_and pairs on the die supply, from kit inverters on the bench supply that hold ck0 and ck3 high and the data bits of the code (bench/dac_gates.spice, shared with the dac bench). dac_level is one operating point a code, and ripple_ki comes from a 20 ns transient at code 31 with the ripple on the die supply, which the pulse generators pass on to the high gates. The near-end and channel runs give the far-end step as described below.
-2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator.trip_points and comparator.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells. The bisection starts at ±50/32 mV and takes six steps, the last six differences that the comparator bench's eleven steps from ±50 mV try, so it finds the same trip in half the runs, and a trip outside ±1.56 mV fails it.
+1. The block runs of tools/block_runs.py: clock load, DAC levels, near-end step and pole, channel step, corrector table and window-edge ripple. The ripple run compares the switch gates of two copies on die supplies 35 mVpp apart, and the rising gates give ripple_kt_open and the falling gates ripple_kt_close. The DAC run (bench/model_dac.sp) holds the six DAC cells with their bias and pads, with the channel's 50 Ω a pin in place of the channel, and drives lane 0's switch gates through each slice's window and gate pulse_and pairs on the die supply, from kit inverters on the bench supply that hold ck0 and ck3 high and the data bits of the code (bench/dac_gates.spice, shared with the dac bench). dac_level is one operating point a code, and ripple_ki comes from a 20 ns transient at code 31 with the ripple on the die supply, which the pulse generators pass on to the high gates. The near-end and channel runs give the far-end step as described below.
+2. Both chopped trip points and the sense time constant of one duty sense and comparator on transistors (bench/comparator.sp, with comparator_runs.trip_points and comparator_runs.sense_tau). The four phases get the same figures, because on the schematic there is no mismatch and every phase has the same cells. The bisection starts at ±50/32 mV and takes six steps, the last six differences that the comparator bench's eleven steps from ±50 mV try, so it finds the same trip in half the runs, and a trip outside ±1.56 mV fails it.
 3. The parameter file model_params.txt in the run folder, and model_params_steady.txt, the same file with ripple_amp 0.
 4. Bring-up of tx_logic from reset on tx_model with the reset settings, in Icarus (tb/tb_model_lane.sv with tb/logic_driver.sv). The testbench reads done, fail, the range flags, both chopped codes and the loaded code of each phase, and the bring-up time in register 21.
 5. The FFE taps. The pulse of one UI is the far-end step less a copy delayed by one UI, and its cursors are read a UI apart around its peak. The zero-forcing taps of stimulus.ffe_taps, quantised by stimulus.quantise_taps, and four sets around them (post moved by 4 and pre by 2 either way, with main taking up the difference) each run on the model on a steady supply (model_params_steady.txt) with the PRBS7 source, the level map that level_trim.py chose on the model's DAC levels, the corner's psel from bench/logic_timing.csv and the corrector codes that bring-up found, forced with dcc_force. The set with the largest smallest eye height is kept, and it runs once more with the ripple (model_params.txt, folder rippled) for the estimate at 1e-12. An eye run drives 61 cycles of the logic's own d through the model, checks them against stimulus.reference_frames (the PRBS7, Gray and FFE reference, whose last symbol sees the symbols after the window), and reads the eye of 131 symbols after 64 symbols of channel history. The model writes its steps file and its far end every 25 ps, the bench sums the far end every 1 ps from the steps, and the run fails when the sum differs from the model's far end by more than 1 nV.
@@ -140,7 +140,7 @@ The far-end step is composed from two runs, and no model run holds the DAC and t
 | Near end | model_step.sp, 1.1 ns | Code 0 to 31 from kit inverters, as in the slice | dac_tau, and the near-end step n every 1 ps |
 | Channel | model_channel.sp, 6.6 ns | 1 V differential, ramped over 1 ps | The far end's step g per volt every 1 ps, from the middle of the ramp |
 
-n starts a whole number of samples before the switching instant, at or before the data source's edge, so it holds the whole movement of the near end. It is divided by the code 0 to 31 step of dac_level, must end within 0.2 % of 1 after 1 ns, and is held at its last sample from there on. The far-end step is s = n ∗ g′, from the switching instant for 6.4 ns (model_blocks.far_step). Both steps are taken as linear between samples, so each change of n over a sample meets the mean of g over that sample. tests/test_model_blocks.py checks the composition against the closed form of a single-pole near end through a delayed single-pole channel to 2·10⁻⁴ of the final value, where a shift by one sample is off by 10⁻². It also checks that a missing, empty, reversed or non-finite step and steps of different sample spacing are refused, and it runs both step runs on stand-in data to find the closed form from the switching instant.
+n starts a whole number of samples before the switching instant, at or before the data source's edge, so it holds the whole movement of the near end. It is divided by the code 0 to 31 step of dac_level, must end within 0.2 % of 1 after 1 ns, and is held at its last sample from there on. The far-end step is s = n ∗ g′, from the switching instant for 6.4 ns (block_runs.far_step). Both steps are taken as linear between samples, so each change of n over a sample meets the mean of g over that sample. tests/test_block_runs.py checks the composition against the closed form of a single-pole near end through a delayed single-pole channel to 2·10⁻⁴ of the final value, where a shift by one sample is off by 10⁻². It also checks that a missing, empty, reversed or non-finite step and steps of different sample spacing are refused, and it runs both step runs on stand-in data to find the closed form from the switching instant.
 
 ### Figures
 
@@ -158,7 +158,7 @@ n starts a whole number of samples before the switching instant, at or before th
 | model_eye_height_ripple_mv, model_eye_width_ripple_ui | The same eye with the supply ripple |
 | eye_height_1e12_mv | The estimate at 1e-12 of the eye with the ripple, with the noise_rms_mv and jitter_rms_ps that it assumes |
 | trip_chop0_mv, trip_chop1_mv, sense_tau_ns | The comparator's figures in the parameter file |
-| dac_full_scale_mv .. phase_load_ff | The block figures of bench/model_blocks.py, among them ripple_kt_open_ps_per_mv, ripple_kt_close_ps_per_mv, and step_final and channel_final, the last samples of s and g |
+| dac_full_scale_mv .. phase_load_ff | The block figures of tools/block_runs.py, among them ripple_kt_open_ps_per_mv, ripple_kt_close_ps_per_mv, and step_final and channel_final, the last samples of s and g |
 | cpu_seconds_load .. cpu_seconds_icarus, cpu_seconds | CPU seconds of each step and of the bench |
 
 ### Results
@@ -181,7 +181,7 @@ With the planted corrector fault (the ramp source's gate wired to vss in place o
 
 ### Use by the lane bench
 
-The lane bench imports the two functions below.
+The lane bench imports the two functions below from tools/model_runs.py.
 
 | Function | Returns |
 |---|---|

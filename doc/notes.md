@@ -376,7 +376,7 @@ The first `make wire-loads` run of this release printed no row for any bench: si
 The release check of commit fe62757 was stopped before its last line, but its spec check had already failed on handover_dip: signoff reads each entry of out_of_reach as the path of a file that records one attempt, and the entries were sentences citing these notes. Each attempt now has a short record under doc/attempts, with its change, its figures and its run. The same check also lost the dac bench at ss and the dcc bench at tt to their time-outs, because it shared the machine with a whole CI run, so a release check is now run alone.
 
 ## Kit drivers with their extracted parasitics
-The benches drove their blocks through copies of the kit's extracted inverters. In the lane deck the 28 drivers held 1480 of the nodes in the held state, more than the 995 of the lane itself, and each INVx4 carried eight devices and a parasitic network where the kit's schematic netlist has two devices of the same total fins. The benches now take the drivers from the schematic netlist (tools/kitcells.py reorders its ports to the extracted cell's), with three exceptions. The lane's operating point failed at ss in source stepping with the schematic cells, so the operating-point run keeps the extracted cells and the transient holds their DC state, which has the same fins, with the drivers' inner nodes left free. The jitter bench's operating point failed at ff at 2 and at 1 ps with the schematic cells. And with schematic drivers in the model's block runs, the corrector code that the logic found at ss moved by one, and the lane's operating point failed at that code even with the extracted cells. So the block runs of bench/model_blocks.py, which the lane, model, jitter and dcc benches share, keep the extracted cells, and the lane's operating point at ss stays sensitive to the corrector code, which is left open.
+The benches drove their blocks through copies of the kit's extracted inverters. In the lane deck the 28 drivers held 1480 of the nodes in the held state, more than the 995 of the lane itself, and each INVx4 carried eight devices and a parasitic network where the kit's schematic netlist has two devices of the same total fins. The benches now take the drivers from the schematic netlist (tools/kitcells.py reorders its ports to the extracted cell's), with three exceptions. The lane's operating point failed at ss in source stepping with the schematic cells, so the operating-point run keeps the extracted cells and the transient holds their DC state, which has the same fins, with the drivers' inner nodes left free. The jitter bench's operating point failed at ff at 2 and at 1 ps with the schematic cells. And with schematic drivers in the model's block runs, the corrector code that the logic found at ss moved by one, and the lane's operating point failed at that code even with the extracted cells. So the block runs of tools/block_runs.py, which the lane, model, jitter and dcc benches share, keep the extracted cells, and the lane's operating point at ss stays sensitive to the corrector code, which is left open.
 Lane at a 2 ps largest step, side by side at tt (schematic, 0 errors in 338 bits): extracted drivers 38.780 mV, 0.6274 UI, UI spread 1.524 ps and 1789.1 CPU s (commit 4192219), schematic drivers 38.970 mV, 0.6268 UI, 1.745 ps and 1828.8 CPU s (the work tree that became commit fd366e6, with the operating point still on schematic drivers). At ff the schematic drivers ran at 2 ps without the abort of the entry above, 35.329 mV, 0.5592 UI and 1.430 ps in 1834.7 CPU s, against 35.331 mV, 0.5594 UI and 1.443 ps in 2559.1 CPU s at 1.5 ps with the extracted drivers (CI at commit fe62757). At ss, with the operating point on the extracted cells as in commit fd366e6, they gave 39.944 mV, 0.6277 UI and 2.347 ps in 1716.7 CPU s. So the drivers cost the lane nothing at tt, and the gain is the ff run at 2 ps. With the schematic drivers in every bench (a copy of commit 5eabe17, schematic), run three corners side by side, the dcc, retimer, comparator and handover benches took 564/525/637, 305/278/337, 81/37/43 and 28/32/32 CPU s at tt/ss/ff, against 584/559/675, 390/370/458, 53/52/59 and 62/57/51 in the CI run of commit fe62757, which shared the machine with a release check. Their figures moved little: dcc spread 4.769/6.149/3.903 ps, retimer setup and hold slack 101.0 and 8.3, 95.0 and 9.6, 105.5 and 7.1 ps, handover dip 31.56/25.86/40.56 mV. The model bench in that run gave the same bring-up of 273 word clocks and model eyes of 39.26/40.55/35.30 mV in 133/129/140 CPU s, but it keeps the extracted cells for the reason above.
 
 ## Lane at a 2.5 ps largest step
