@@ -27,6 +27,7 @@ MAX_STEP       = 1e-12            # tt: 0.7 mV deeper than at 0.5 ps, 3.9 mV sha
 FALLBACK_STEP  = 0.5e-12
 DRIFT_LIMIT    = 1e-3             # settled level change from the first to the second half
 EDGE_LEVELS    = (0.2, 0.8)       # gate edges are timed from 20 to 80 %
+HANDOVER_SPAN  = 20e-12           # adjacent gates must cross this close to the closing edge
 DECK           = "handover"
 
 
@@ -119,6 +120,14 @@ def handover_figures(data, vdd, start_current):
                                                     EDGE_LEVELS[1] * vdd, SETTLE, end)
         rises += gate_rises
         falls += gate_falls
+    # Lane i+1 opens as lane i closes, in every slice.
+    crossing = []
+    for s in range(steady_lane.SLICES):
+        for lane in range(LANES):
+            closing = data[f"x{COPY}.xlane.xslice{s}.sn{lane}"]
+            opening = data[f"x{COPY}.xlane.xslice{s}.sn{(lane + 1) % LANES}"]
+            crossing += measure.handover_levels(time, closing, opening, vdd / 2, SETTLE,
+                                                end - UI - HANDOVER_SPAN, HANDOVER_SPAN)
     after = time >= SETTLE
     tail = min(float(data[node][after].min()) for node in tail_nodes())
     phase_error = phase_high_error(time, [data[node] for node in phase_nodes()], vdd, SETTLE, end)
@@ -129,6 +138,8 @@ def handover_figures(data, vdd, start_current):
         "near_drift_mv":       drift * 1e3,
         "ui_width_min_ps":     min(widths) * 1e12,
         "ui_width_max_ps":     max(widths) * 1e12,
+        "gate_cross_min_v":    min(crossing),
+        "gate_cross_max_v":    max(crossing),
         "gate_rise_ps":        float(np.mean(rises)) * 1e12,
         "gate_fall_ps":        float(np.mean(falls)) * 1e12,
         "tail_min_v":          tail,

@@ -18,28 +18,28 @@ Cwire_vbias vbias 0 'cwire*cspread'
 * fed from a kit inverter.
 Xdone0  0 vbench inone  done0  INVx2_ASAP7_75t_R
 Xdzero0 0 vbench inzero dzero0 INVx2_ASAP7_75t_R
-Xgn0 vdd done0  sn0 vdd 0 pulse_and logic=1 drive=1
-Xgp0 vdd dzero0 sp0 vdd 0 pulse_and logic=1 drive=1
+Xgn0 vdd done0  sn0 vdd 0 pulse_and logic=1 stack=1 drive=1
+Xgp0 vdd dzero0 sp0 vdd 0 pulse_and logic=1 stack=1 drive=1
 Xdone1  0 vbench inone  done1  INVx2_ASAP7_75t_R
 Xdzero1 0 vbench inzero dzero1 INVx2_ASAP7_75t_R
-Xgn1 vdd done1  sn1 vdd 0 pulse_and logic=2 drive=2
-Xgp1 vdd dzero1 sp1 vdd 0 pulse_and logic=2 drive=2
+Xgn1 vdd done1  sn1 vdd 0 pulse_and logic=2 stack=2 drive=2
+Xgp1 vdd dzero1 sp1 vdd 0 pulse_and logic=2 stack=2 drive=2
 Xdone2  0 vbench inone  done2  INVx2_ASAP7_75t_R
 Xdzero2 0 vbench inzero dzero2 INVx2_ASAP7_75t_R
-Xgn2 vdd done2  sn2 vdd 0 pulse_and logic=4 drive=4
-Xgp2 vdd dzero2 sp2 vdd 0 pulse_and logic=4 drive=4
+Xgn2 vdd done2  sn2 vdd 0 pulse_and logic=4 stack=4 drive=4
+Xgp2 vdd dzero2 sp2 vdd 0 pulse_and logic=4 stack=4 drive=4
 Xdone3  0 vbench inone  done3  INVx2_ASAP7_75t_R
 Xdzero3 0 vbench inzero dzero3 INVx2_ASAP7_75t_R
-Xgn3 vdd done3  sn3 vdd 0 pulse_and logic=8 drive=8
-Xgp3 vdd dzero3 sp3 vdd 0 pulse_and logic=8 drive=8
+Xgn3 vdd done3  sn3 vdd 0 pulse_and logic=8 stack=8 drive=8
+Xgp3 vdd dzero3 sp3 vdd 0 pulse_and logic=8 stack=8 drive=8
 Xdone4  0 vbench inone  done4  INVx2_ASAP7_75t_R
 Xdzero4 0 vbench inzero dzero4 INVx2_ASAP7_75t_R
-Xgn4 vdd done4  sn4 vdd 0 pulse_and logic=8 drive=8
-Xgp4 vdd dzero4 sp4 vdd 0 pulse_and logic=8 drive=8
+Xgn4 vdd done4  sn4 vdd 0 pulse_and logic=8 stack=8 drive=8
+Xgp4 vdd dzero4 sp4 vdd 0 pulse_and logic=8 stack=8 drive=8
 Xdone5  0 vbench inone  done5  INVx2_ASAP7_75t_R
 Xdzero5 0 vbench inzero dzero5 INVx2_ASAP7_75t_R
-Xgn5 vdd done5  sn5 vdd 0 pulse_and logic=8 drive=8
-Xgp5 vdd dzero5 sp5 vdd 0 pulse_and logic=8 drive=8
+Xgn5 vdd done5  sn5 vdd 0 pulse_and logic=8 stack=8 drive=8
+Xgp5 vdd dzero5 sp5 vdd 0 pulse_and logic=8 stack=8 drive=8
 
 Cwire_sn0 sn0 0 'cwire*cspread'
 Cwire_sp0 sp0 0 'cwire*cspread'

@@ -522,7 +522,7 @@ def flop_round(env, name, copies, phase_total, select_load, buffer_delay):
         # q loads input b of a weight-8 gate AND, as the retimed data does in the slice
         lines += [f"Xdrv_d{index} 0 vdd din{index} d{index} {DATA_DRIVER}",
                   f"Xflop{index} d{index} clk{index // FLOPS_PER_BUF} q{index} qb{index} vdd 0 tspc_dff",
-                  f"Xload{index} vdd q{index} y{index} vdd 0 pulse_and logic={SLICE_WEIGHT} "
+                  f"Xload{index} vdd q{index} y{index} vdd 0 pulse_and logic={SLICE_WEIGHT} stack={SLICE_WEIGHT} "
                   f"drive={SLICE_WEIGHT}"]
         signals[f"data{index}"] = f"v(d{index})"
         signals[f"out{index}"] = f"v(q{index})"

@@ -27,60 +27,60 @@ Cselect cksel   vss {select_load}
 Clogic  cklogic vss 2f
 
 * window gates
-Xwin0 ph0 ph3 win0 vdd vss pulse_and logic=3.75 stack=1.1 drive=14
-Xwin1 ph1 ph0 win1 vdd vss pulse_and logic=3.75 stack=1.1 drive=14
-Xwin2 ph2 ph1 win2 vdd vss pulse_and logic=3.75 stack=1.1 drive=14
-Xwin3 ph3 ph2 win3 vdd vss pulse_and logic=3.75 stack=1.1 drive=14
+Xwin0 ph0 ph3 win0 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
+Xwin1 ph1 ph0 win1 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
+Xwin2 ph2 ph1 win2 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
+Xwin3 ph3 ph2 win3 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
 
 * switch drivers of the six slices, scaled with their cell's weight
-Xgatet0_0 win0 vdd sn0_0 vdd vss pulse_and logic=1 drive=1
-Xgatec0_0 win0 vss sp0_0 vdd vss pulse_and logic=1 drive=1
-Xgatet0_1 win1 vdd sn0_1 vdd vss pulse_and logic=1 drive=1
-Xgatec0_1 win1 vss sp0_1 vdd vss pulse_and logic=1 drive=1
-Xgatet0_2 win2 vdd sn0_2 vdd vss pulse_and logic=1 drive=1
-Xgatec0_2 win2 vss sp0_2 vdd vss pulse_and logic=1 drive=1
-Xgatet0_3 win3 vdd sn0_3 vdd vss pulse_and logic=1 drive=1
-Xgatec0_3 win3 vss sp0_3 vdd vss pulse_and logic=1 drive=1
-Xgatet1_0 win0 vdd sn1_0 vdd vss pulse_and logic=2 drive=2
-Xgatec1_0 win0 vss sp1_0 vdd vss pulse_and logic=2 drive=2
-Xgatet1_1 win1 vdd sn1_1 vdd vss pulse_and logic=2 drive=2
-Xgatec1_1 win1 vss sp1_1 vdd vss pulse_and logic=2 drive=2
-Xgatet1_2 win2 vdd sn1_2 vdd vss pulse_and logic=2 drive=2
-Xgatec1_2 win2 vss sp1_2 vdd vss pulse_and logic=2 drive=2
-Xgatet1_3 win3 vdd sn1_3 vdd vss pulse_and logic=2 drive=2
-Xgatec1_3 win3 vss sp1_3 vdd vss pulse_and logic=2 drive=2
-Xgatet2_0 win0 vdd sn2_0 vdd vss pulse_and logic=4 drive=4
-Xgatec2_0 win0 vss sp2_0 vdd vss pulse_and logic=4 drive=4
-Xgatet2_1 win1 vdd sn2_1 vdd vss pulse_and logic=4 drive=4
-Xgatec2_1 win1 vss sp2_1 vdd vss pulse_and logic=4 drive=4
-Xgatet2_2 win2 vdd sn2_2 vdd vss pulse_and logic=4 drive=4
-Xgatec2_2 win2 vss sp2_2 vdd vss pulse_and logic=4 drive=4
-Xgatet2_3 win3 vdd sn2_3 vdd vss pulse_and logic=4 drive=4
-Xgatec2_3 win3 vss sp2_3 vdd vss pulse_and logic=4 drive=4
-Xgatet3_0 win0 vdd sn0 vdd vss pulse_and logic=8 drive=8
-Xgatec3_0 win0 vss sp3_0 vdd vss pulse_and logic=8 drive=8
-Xgatet3_1 win1 vdd sn1 vdd vss pulse_and logic=8 drive=8
-Xgatec3_1 win1 vss sp3_1 vdd vss pulse_and logic=8 drive=8
-Xgatet3_2 win2 vdd sn2 vdd vss pulse_and logic=8 drive=8
-Xgatec3_2 win2 vss sp3_2 vdd vss pulse_and logic=8 drive=8
-Xgatet3_3 win3 vdd sn3 vdd vss pulse_and logic=8 drive=8
-Xgatec3_3 win3 vss sp3_3 vdd vss pulse_and logic=8 drive=8
-Xgatet4_0 win0 vdd sn4_0 vdd vss pulse_and logic=8 drive=8
-Xgatec4_0 win0 vss sp4_0 vdd vss pulse_and logic=8 drive=8
-Xgatet4_1 win1 vdd sn4_1 vdd vss pulse_and logic=8 drive=8
-Xgatec4_1 win1 vss sp4_1 vdd vss pulse_and logic=8 drive=8
-Xgatet4_2 win2 vdd sn4_2 vdd vss pulse_and logic=8 drive=8
-Xgatec4_2 win2 vss sp4_2 vdd vss pulse_and logic=8 drive=8
-Xgatet4_3 win3 vdd sn4_3 vdd vss pulse_and logic=8 drive=8
-Xgatec4_3 win3 vss sp4_3 vdd vss pulse_and logic=8 drive=8
-Xgatet5_0 win0 vdd sn5_0 vdd vss pulse_and logic=8 drive=8
-Xgatec5_0 win0 vss sp5_0 vdd vss pulse_and logic=8 drive=8
-Xgatet5_1 win1 vdd sn5_1 vdd vss pulse_and logic=8 drive=8
-Xgatec5_1 win1 vss sp5_1 vdd vss pulse_and logic=8 drive=8
-Xgatet5_2 win2 vdd sn5_2 vdd vss pulse_and logic=8 drive=8
-Xgatec5_2 win2 vss sp5_2 vdd vss pulse_and logic=8 drive=8
-Xgatet5_3 win3 vdd sn5_3 vdd vss pulse_and logic=8 drive=8
-Xgatec5_3 win3 vss sp5_3 vdd vss pulse_and logic=8 drive=8
+Xgatet0_0 win0 vdd sn0_0 vdd vss pulse_and logic=1 stack=1 drive=1
+Xgatec0_0 win0 vss sp0_0 vdd vss pulse_and logic=1 stack=1 drive=1
+Xgatet0_1 win1 vdd sn0_1 vdd vss pulse_and logic=1 stack=1 drive=1
+Xgatec0_1 win1 vss sp0_1 vdd vss pulse_and logic=1 stack=1 drive=1
+Xgatet0_2 win2 vdd sn0_2 vdd vss pulse_and logic=1 stack=1 drive=1
+Xgatec0_2 win2 vss sp0_2 vdd vss pulse_and logic=1 stack=1 drive=1
+Xgatet0_3 win3 vdd sn0_3 vdd vss pulse_and logic=1 stack=1 drive=1
+Xgatec0_3 win3 vss sp0_3 vdd vss pulse_and logic=1 stack=1 drive=1
+Xgatet1_0 win0 vdd sn1_0 vdd vss pulse_and logic=2 stack=2 drive=2
+Xgatec1_0 win0 vss sp1_0 vdd vss pulse_and logic=2 stack=2 drive=2
+Xgatet1_1 win1 vdd sn1_1 vdd vss pulse_and logic=2 stack=2 drive=2
+Xgatec1_1 win1 vss sp1_1 vdd vss pulse_and logic=2 stack=2 drive=2
+Xgatet1_2 win2 vdd sn1_2 vdd vss pulse_and logic=2 stack=2 drive=2
+Xgatec1_2 win2 vss sp1_2 vdd vss pulse_and logic=2 stack=2 drive=2
+Xgatet1_3 win3 vdd sn1_3 vdd vss pulse_and logic=2 stack=2 drive=2
+Xgatec1_3 win3 vss sp1_3 vdd vss pulse_and logic=2 stack=2 drive=2
+Xgatet2_0 win0 vdd sn2_0 vdd vss pulse_and logic=4 stack=4 drive=4
+Xgatec2_0 win0 vss sp2_0 vdd vss pulse_and logic=4 stack=4 drive=4
+Xgatet2_1 win1 vdd sn2_1 vdd vss pulse_and logic=4 stack=4 drive=4
+Xgatec2_1 win1 vss sp2_1 vdd vss pulse_and logic=4 stack=4 drive=4
+Xgatet2_2 win2 vdd sn2_2 vdd vss pulse_and logic=4 stack=4 drive=4
+Xgatec2_2 win2 vss sp2_2 vdd vss pulse_and logic=4 stack=4 drive=4
+Xgatet2_3 win3 vdd sn2_3 vdd vss pulse_and logic=4 stack=4 drive=4
+Xgatec2_3 win3 vss sp2_3 vdd vss pulse_and logic=4 stack=4 drive=4
+Xgatet3_0 win0 vdd sn0 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec3_0 win0 vss sp3_0 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet3_1 win1 vdd sn1 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec3_1 win1 vss sp3_1 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet3_2 win2 vdd sn2 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec3_2 win2 vss sp3_2 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet3_3 win3 vdd sn3 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec3_3 win3 vss sp3_3 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet4_0 win0 vdd sn4_0 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec4_0 win0 vss sp4_0 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet4_1 win1 vdd sn4_1 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec4_1 win1 vss sp4_1 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet4_2 win2 vdd sn4_2 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec4_2 win2 vss sp4_2 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet4_3 win3 vdd sn4_3 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec4_3 win3 vss sp4_3 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet5_0 win0 vdd sn5_0 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec5_0 win0 vss sp5_0 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet5_1 win1 vdd sn5_1 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec5_1 win1 vss sp5_1 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet5_2 win2 vdd sn5_2 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec5_2 win2 vss sp5_2 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatet5_3 win3 vdd sn5_3 vdd vss pulse_and logic=8 stack=8 drive=8
+Xgatec5_3 win3 vss sp5_3 vdd vss pulse_and logic=8 stack=8 drive=8
 
 * DAC cells, bias and pads
 Iref  vbench iref 100u

@@ -121,6 +121,9 @@ def test_figures_of_a_known_lane_run():
     assert figures["near_settled_mv"] == pytest.approx(200.0, abs=0.01)
     assert figures["ui_width_min_ps"] == pytest.approx(125.0, abs=0.05)
     assert figures["ui_width_max_ps"] == pytest.approx(125.0, abs=0.05)
+    # 8 ps falls and 6 ps rises that start 1 ps apart meet at mid-supply
+    assert figures["gate_cross_min_v"] == pytest.approx(0.35, abs=2e-3)
+    assert figures["gate_cross_max_v"] == pytest.approx(0.35, abs=2e-3)
     assert figures["gate_rise_ps"] == pytest.approx(3.6, rel=0.02)
     assert figures["gate_fall_ps"] == pytest.approx(4.8, rel=0.02)
     assert figures["tail_min_v"] == pytest.approx(0.2)

@@ -303,7 +303,7 @@ def test_retime_figures_with_the_edge_near_the_next_word():
 
 # ---------------------------------------------------------------- window gates and weights
 def _window_gates(path):
-    found = re.findall(r"^X\w+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+pulse_and\s+(logic=3\.75.*)$",
+    found = re.findall(r"^X\w+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+pulse_and\s+(logic=\d.*stack=\d.*drive=14)$",
                        path.read_text(), re.M)
     return {" ".join(line.split()) for line in found}
 

@@ -925,3 +925,40 @@ def test_sampling_margins_tell_setup_from_hold():
 def test_sampling_margins_without_changes_fail():
     with pytest.raises(measure.MeasureError):
         measure.sampling_margins([10.0, 20.0], [], 10.0)
+
+
+# ---------------------------------------------------------------- handover levels
+def _ramp_gate(time, rise, fall, edge, vdd=0.7):
+    """A pulse with straight edges of `edge` seconds, rail to rail, centred on rise and fall."""
+    up = np.clip((time - rise) / edge + 0.5, 0.0, 1.0)
+    down = np.clip((fall - time) / edge + 0.5, 0.0, 1.0)
+    return vdd * np.minimum(up, down)
+
+
+def test_handover_level_of_an_overlap():
+    # The opening gate rises 2 ps before the closing one falls, 10 ps edges:
+    # they meet 1 ps before the fall's mid point, at 0.7 * (0.5 + 0.1) V.
+    time = np.arange(0.0, 400e-12, 0.1e-12)
+    closing = _ramp_gate(time, 0.0e-12, 200e-12, 10e-12)
+    opening = _ramp_gate(time, 198e-12, 400e-12, 10e-12)
+    levels = measure.handover_levels(time, closing, opening, 0.35, 100e-12, 300e-12, 20e-12)
+    assert levels == pytest.approx([0.42], abs=1e-3)
+
+
+def test_handover_level_of_a_gap_is_below_mid_supply():
+    time = np.arange(0.0, 400e-12, 0.1e-12)
+    closing = _ramp_gate(time, 0.0e-12, 200e-12, 10e-12)
+    opening = _ramp_gate(time, 203e-12, 400e-12, 10e-12)
+    levels = measure.handover_levels(time, closing, opening, 0.35, 100e-12, 300e-12, 20e-12)
+    assert levels == pytest.approx([0.245], abs=1e-3)
+
+
+def test_handover_level_needs_the_opening_gate():
+    time = np.arange(0.0, 400e-12, 0.1e-12)
+    closing = _ramp_gate(time, 0.0e-12, 200e-12, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.handover_levels(time, closing, np.zeros_like(time), 0.35, 100e-12, 300e-12, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.handover_levels(time, closing, closing[:-1], 0.35, 100e-12, 300e-12, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.handover_levels(time, closing, closing, 0.35, 250e-12, 300e-12, 20e-12)

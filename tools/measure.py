@@ -509,6 +509,42 @@ def edge_times(time, volts, low, high, t_start, t_stop):
 
 
 # ---------------------------------------------------------------- pulses and duty
+def handover_levels(time, closing, opening, level, t_start, t_stop, span):
+    """Voltage at which a closing gate meets the opening one, at each handover.
+
+    A handover is a fall of closing through level inside [t_start, t_stop],
+    where opening must rise through level within span of it, and the two
+    gates must cross once within span, closing above opening before the
+    crossing and not above it after. The voltage is read on
+    the straight line between the samples around the crossing.
+    """
+    time, closing = _straddles(time, closing, level, "above", 2)[:2]
+    opening = _straddles(time, opening, level, "above", 2)[1]
+    found = []
+    for fall in crossings(time, closing, level, direction=-1):
+        if not t_start <= fall <= t_stop:
+            continue
+        rises = crossings(time, opening, level, direction=1)
+        if not np.any(np.abs(rises - fall) <= span):
+            raise MeasureError(f"no opening gate rises within {span:.3g} s of the handover at "
+                               f"{fall:.4g} s")
+        inside = np.flatnonzero(np.abs(time - fall) <= span)
+        if inside.size < 2:
+            raise MeasureError(f"fewer than two samples within {span:.3g} s of the handover at "
+                               f"{fall:.4g} s")
+        difference = closing[inside] - opening[inside]
+        turn = np.flatnonzero((difference[:-1] > 0) & (difference[1:] <= 0))
+        if turn.size != 1:
+            raise MeasureError(f"the gates cross {turn.size} times within {span:.3g} s of the "
+                               f"handover at {fall:.4g} s, not once")
+        k = inside[turn[0]]
+        fraction = difference[turn[0]] / (difference[turn[0]] - difference[turn[0] + 1])
+        found.append(float(closing[k] + fraction * (closing[k + 1] - closing[k])))
+    if not found:
+        raise MeasureError(f"no handover from {t_start:.4g} to {t_stop:.4g} s")
+    return found
+
+
 def pulses(time, volts, level, t_start=-np.inf, t_stop=np.inf, on_level="above"):
     """(rise, fall) of every pulse above level that rises at or after t_start and falls by t_stop."""
     found, rise = [], None

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pulse_and  AND gate of the pulse generator} -400 -400 0 0 0.4 0.4 {}
-T {Both window edges pass this gate, so the NAND and inverter are sized for equal rise and fall delays. logic scales the NAND, stack its nmos stack alone and drive the output inverter. A switch driver takes logic = drive = its cell's weight, so each unit of switch gate sees the same driver. The lane's shared window gate takes logic 3.75, stack 1.1 and drive 14 (45p, 66n, 224p and 196n fins).} -400 -380 0 0 0.25 0.25 {}
+T {Both window edges pass this gate, so the NAND and inverter are sized for equal rise and fall delays. logic scales the NAND's pull-ups, stack its nmos stack and drive the output inverter. A switch driver takes all three equal to its cell's weight, so each unit of switch gate sees the same driver. The lane's shared window gate takes logic 3.5, stack 4.5 and drive 14 (42p, 72n, 224p and 196n fins).} -400 -380 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -280 0 0 {name=pin0 lab=a}
 C {ipin.sym} -400 -240 0 0 {name=pin1 lab=b}
 C {opin.sym} -400 -200 0 0 {name=pin2 lab=y}
@@ -17,13 +17,13 @@ C {lab_pin.sym} -80 -290 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -80 -260 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -80 -230 0 1 {name=l4 lab=nand}
 T {NAND rise, sized so the falling edge keeps up with the rising} -75 -220 0 0 0.15 0.15 {}
-C {nfet.sym} -100 -100 0 0 {name=n1 model=nmos_slvt nfin='16*logic*stack'}
+C {nfet.sym} -100 -100 0 0 {name=n1 model=nmos_slvt nfin='16*stack'}
 C {lab_pin.sym} -120 -100 0 0 {name=l5 lab=a}
 C {lab_pin.sym} -80 -130 0 1 {name=l6 lab=nand}
 C {lab_pin.sym} -80 -100 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -80 -70 0 1 {name=l8 lab=mid}
-T {top of the stack, the window input. In the window gate stack 1.1 makes the opening edge lead, so adjacent switch gates cross near 0.6 V, above v_on at every corner} -75 -60 0 0 0.15 0.15 {}
-C {nfet.sym} -100 60 0 0 {name=n2 model=nmos_slvt nfin='16*logic*stack'}
+T {top of the stack, the window input. In the window gate the strong stack and weak pull-ups make the opening edge lead the closing one, so adjacent switch gates cross above v_on at every corner} -75 -60 0 0 0.15 0.15 {}
+C {nfet.sym} -100 60 0 0 {name=n2 model=nmos_slvt nfin='16*stack'}
 C {lab_pin.sym} -120 60 0 0 {name=l9 lab=b}
 C {lab_pin.sym} -80 30 0 1 {name=l10 lab=mid}
 C {lab_pin.sym} -80 60 0 1 {name=l11 lab=vss}
