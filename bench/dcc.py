@@ -21,6 +21,7 @@ import measure  # noqa: E402
 import mismatch  # noqa: E402
 import model  # noqa: E402
 import model_blocks  # noqa: E402
+import switch_on  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
 
 # ---------------------------------------------------------------- run settings
@@ -265,10 +266,10 @@ def read_windows(folder, stop):
     return data
 
 
-def window_widths(data, vdd, start=WINDOW_READ):
-    """{gate: width (s)} at vdd/2 of each gate, read in the period after start."""
+def window_widths(data, threshold, start=WINDOW_READ):
+    """{gate: width (s)} above threshold (v_on) of each gate, read in the period after start."""
     return measure.folded_widths(data["time"], {name: data[name] for name in gate_nets()},
-                                 vdd / 2, start, PERIOD)
+                                 threshold, start, PERIOD)
 
 
 def phase_highs(data, vdd, start=WINDOW_READ):
@@ -575,7 +576,7 @@ def nominal_blocks(env):
 
 
 # ---------------------------------------------------------------- seeds
-def run_seeds(env, nominal, seeds):
+def run_seeds(env, nominal, seeds, v_on):
     workdir = env["workdir"]
     vdd = env["vdd"]
     flat = flat_part(env["cells"])
@@ -604,12 +605,12 @@ def run_seeds(env, nominal, seeds):
     data, seconds["nominal"], step = run_windows(env, workdir / "windows", plain, (half,) * PHASES,
                                                  load, weights, stop=NOMINAL_STOP)
     steps.append(step)
-    widths = window_widths(data, vdd)
+    widths = window_widths(data, v_on)
     bias = load_bias(whole_phase_highs(data, vdd), code0_duties, table, half)
     data, seconds["skew"], step = run_windows(env, workdir / "windows", plain, (half,) * PHASES,
                                               load, weights, SKEW)
     steps.append(step)
-    skewed = window_widths(data, vdd)
+    skewed = window_widths(data, v_on)
 
     # trip points
     trips, raw, seconds["trip"], step = measure_trips(env, workdir / "trip", flat, seeds)
@@ -632,7 +633,7 @@ def run_seeds(env, nominal, seeds):
     for seed in seeds:
         data, spent, step = run_windows(env, workdir / "windows", windows_part(flat, seed),
                                         results[seed]["bringup"]["codes"], load, weights)
-        results[seed].update(widths=window_widths(data, vdd), highs=phase_highs(data, vdd))
+        results[seed].update(widths=window_widths(data, v_on), highs=phase_highs(data, vdd))
         seconds["windows"] += spent
         steps.append(step)
 
@@ -732,9 +733,11 @@ def main():
     env = benchdeck.environment()
     seeds = list(SEEDS)
     before = benchdeck.cpu_seconds()
+    v_on = switch_on.v_on(env)
+    print(f"v_on_v = {v_on:.3f}")
     nominal = nominal_blocks(env)
     blocks_seconds = benchdeck.cpu_seconds() - before
-    found = run_seeds(env, nominal, seeds)
+    found = run_seeds(env, nominal, seeds, v_on)
 
     for name, value in corrector_figures(found["table"], found["measured"],
                                          found["code0_duties"]).items():

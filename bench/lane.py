@@ -27,6 +27,7 @@ import logic_timing  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import stimulus  # noqa: E402
+import switch_on  # noqa: E402
 from benchdeck import (CYCLE, PHASE_START, SOURCE_EDGE, UI,  # noqa: E402
                        BenchError, cpu_seconds, environment, phase_points,
                        pwl_source, run_ngspice, spice_number, tran_stop,
@@ -53,6 +54,8 @@ FREE_NODES     = ("xch.", "xsup.", "xdrv_", "xin_", "txp", "txn", "rxp", "rxn", 
                   "xlane.xclocks.xmux.", "xlane.xclocks.selraw", "xlane.xclocks.xbufs.",
                   "xlane.cksel", "dcc", "xlane.xclocks.xdcc")
 DOMAINS        = ("dac", "slices", "clock", "sense")      # the lane's supply pins, in lane.dat
+UNIT_SLICE     = 0                # weight 1
+MAJOR_SLICES   = (3, 4, 5)        # weight 8
 START_STOP     = 0.2e-9           # transient of a start-only run
 START_DECK     = "lane_start.sp"
 SOLVER_NOTES   = re.compile(r"gmin|source step|supplies reduced|timestep too small|singular|failed",
@@ -338,7 +341,14 @@ def plot_eye(path, time, volts, t_first, skip, result):
 
 
 # ---------------------------------------------------------------- measurements
-def measure_lane(env, gate_names, bits, symbols, channel_delay, stop, psel, timing):
+def skew_pairs(data):
+    """Each weight-8 gate with the weight-1 gate of its lane and side."""
+    return {f"{side}{lane}_slice{major}": (data[f"xlane.xslice{UNIT_SLICE}.{side}{lane}"],
+                                           data[f"xlane.xslice{major}.{side}{lane}"])
+            for lane in range(4) for side in ("sp", "sn") for major in MAJOR_SLICES}
+
+
+def measure_lane(env, gate_names, bits, symbols, channel_delay, stop, psel, timing, v_on):
     """The lane's figures from its waveforms, as {name: formatted value}."""
     vdd = env["vdd"]
     data = measure.read_wrdata(env["workdir"] / "lane.dat", ["rx", "supply", "vdie"] + list(DOMAINS)
@@ -365,8 +375,9 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop, psel, timi
 
     pairs = {name: (data[name], data[name.replace(".sp", ".sn")])
              for name in gate_names if ".sp" in name}
-    widths = list(measure.pair_widths(time, pairs, vdd / 2, SKIP_TIME, end).values())
+    widths = list(measure.pair_widths(time, pairs, v_on, SKIP_TIME, end).values())
     spread = measure.ui_spread([width for per_gate in widths for width in per_gate], UI)
+    gate_skew = measure.gate_skew(time, skew_pairs(data), v_on, SKIP_TIME, CYCLE)
     energy = measure.energy_per_bit(time, data["supply"], vdd, SKIP_TIME, end)
     domains = {name: measure.energy_per_bit(time, data[name], data["vdie"], SKIP_TIME, end)
                for name in DOMAINS}
@@ -383,6 +394,7 @@ def measure_lane(env, gate_names, bits, symbols, channel_delay, stop, psel, timi
         "ui_spread_ps": f"{spread * 1e12:.3f}",
         "ui_width_min_ps": f"{min(min(w) for w in widths) * 1e12:.3f}",
         "ui_width_max_ps": f"{max(max(w) for w in widths) * 1e12:.3f}",
+        "gate_skew_ps": f"{gate_skew * 1e12:.3f}",
         "energy_pj_per_bit": f"{energy * 1e12:.4f}",
         **{f"energy_{name}_pj_per_bit": f"{value * 1e12:.4f}" for name, value in domains.items()},
         **retime_figures(data, vdd, psel, timing),
@@ -517,6 +529,7 @@ def main(argv=None):
         return start_only(env, training, timing, args.first_frames)
     dcc = list(training.dcc_codes)
 
+    v_on = switch_on.v_on(env)
     _, channel_delay = channel_cursors(env)
     stop = tran_stop(DECK)
     cycles = math.ceil(stop / CYCLE) + 8
@@ -533,7 +546,8 @@ def main(argv=None):
                                                        env["vdd"], stop))
 
     max_step = run_transient(workdir)
-    figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop, training.psel, timing)
+    figures = measure_lane(env, gate_nodes(), bits, symbols, channel_delay, stop, training.psel, timing,
+                           v_on)
     figures["max_step_ps"] = f"{max_step * 1e12:g}"
 
     lane_height = float(figures["eye_height_mv"])
@@ -543,6 +557,7 @@ def main(argv=None):
     figures["model_eye_height_mv"] = f"{model_height:.3f}"
     figures["model_error_pct"] = f"{abs(model_height - lane_height) / lane_height * 100:.2f}"
 
+    print(f"v_on_v = {v_on:.3f}")
     print(f"psel = {training.psel}")
     print(f"t_rtl_ps = {timing.t_rtl * 1e12:.2f}")
     print(f"t_rtl_early_ps = {timing.t_rtl_early * 1e12:.2f}")

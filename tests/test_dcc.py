@@ -189,7 +189,7 @@ def window_data(widths, stop=dcc.WINDOW_STOP):
 
 def test_windows_are_read_in_the_period_after_the_read_time():
     widths = 125 * PS + np.linspace(-2, 3, 48) * PS
-    found = dcc.window_widths(window_data(widths), VDD)
+    found = dcc.window_widths(window_data(widths), VDD / 2)
     assert [found[name] for name in dcc.gate_nets()] == pytest.approx(widths, abs=0.02 * PS)
     assert measure.ui_spread(list(found.values())) == pytest.approx(5 * PS, abs=0.05 * PS)
 
@@ -220,21 +220,21 @@ def test_nominal_high_times_are_read_on_whole_pulses():
 def test_a_windows_run_shorter_than_a_period_after_the_read_time_fails():
     data = window_data(np.full(48, 125 * PS), stop=dcc.WINDOW_READ + PERIOD - 20 * PS)
     with pytest.raises(measure.MeasureError, match="period"):
-        dcc.window_widths(data, VDD)
+        dcc.window_widths(data, VDD / 2)
 
 
 def test_a_gate_with_two_pulses_in_the_period_fails():
     data = window_data(np.full(48, 125 * PS))
     data["sn2_1"] = pulses([400 * PS, 650 * PS], [60 * PS, 125 * PS])[1]
     with pytest.raises(measure.MeasureError, match="sn2_1"):
-        dcc.window_widths(data, VDD)
+        dcc.window_widths(data, VDD / 2)
 
 
 def test_a_gate_without_a_pulse_fails():
     data = window_data(np.full(48, 125 * PS))
     data["sp3_2"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError, match="sp3_2"):
-        dcc.window_widths(data, VDD)
+        dcc.window_widths(data, VDD / 2)
 
 
 def test_lane_change_is_the_mean_over_the_lane_gates():

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 import stimulus  # noqa: E402
+import switch_on  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = 125e-12
@@ -660,3 +661,241 @@ def test_sampling_margins_tell_setup_from_hold():
 def test_sampling_margins_without_changes_fail():
     with pytest.raises(measure.MeasureError):
         measure.sampling_margins([10.0, 20.0], [], 10.0)
+
+
+# ---------------------------------------------------------------- v_on
+VDD = 0.7
+V_ON = 0.34
+PS = 1e-12
+
+
+def square_law(threshold=0.25, stop=VDD, step=1e-3):
+    """Sweep of a switch above threshold, half its top current at threshold + (stop - threshold)/sqrt(2)."""
+    gate = np.linspace(0.0, stop, int(round(stop / step)) + 1)
+    return gate, 2e-3 * np.clip(gate - threshold, 0.0, None) ** 2
+
+
+def test_v_on_of_a_square_law_switch():
+    gate, current = square_law()
+    expected = 0.25 + 0.45 / np.sqrt(2)
+    assert measure.switch_on_voltage(gate, current, VDD) == pytest.approx(expected, abs=0.2e-3)
+
+
+def test_v_on_takes_the_first_crossing_of_half():
+    gate = np.linspace(0.0, VDD, 701)
+    current = np.interp(gate, [0.0, 0.3, 0.4, VDD], [0.0, 4e-3, 1e-3, 2e-3])
+    # half of the top (1 mA) is first reached at 0.075 V, not on the way back up
+    assert measure.switch_on_voltage(gate, current, VDD) == pytest.approx(0.075, abs=1e-6)
+
+
+def test_v_on_allows_a_sweep_end_within_a_millivolt():
+    gate, current = square_law()
+    assert measure.switch_on_voltage(gate, current, VDD + 0.9e-3) > 0.0
+    with pytest.raises(measure.MeasureError, match="not at vdd"):
+        measure.switch_on_voltage(gate, current, VDD + 1.1e-3)
+    with pytest.raises(measure.MeasureError, match="not at vdd"):
+        measure.switch_on_voltage(*square_law(stop=0.69), VDD)
+
+
+@pytest.mark.parametrize("current", [np.zeros(701), np.full(701, -1e-3), np.full(701, 1e-3)],
+                         ids=["no current", "negative", "on from the start"])
+def test_v_on_of_a_current_that_never_reaches_half_fails(current):
+    gate = np.linspace(0.0, VDD, 701)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_on_voltage(gate, current, VDD)
+
+
+@pytest.mark.parametrize("edit", ["nan", "short", "falling", "empty"])
+def test_v_on_of_a_garbled_sweep_fails(edit):
+    gate, current = square_law()
+    if edit == "nan":
+        current[300] = np.nan
+    elif edit == "short":
+        current = current[:-1]
+    elif edit == "falling":
+        gate[300] = gate[298]
+    else:
+        gate, current = gate[:0], current[:0]
+    with pytest.raises(measure.MeasureError):
+        measure.switch_on_voltage(gate, current, VDD)
+
+
+def write_sweep(folder, gate, current):
+    rows = ["v-sweep gate current"] + [f"{g:.6e} {g:.6e} {i:.6e}" for g, i in zip(gate, current)]
+    (Path(folder) / switch_on.DATA).write_text("\n".join(rows) + "\n")
+
+
+def test_v_on_read_from_the_deck_output(tmp_path):
+    write_sweep(tmp_path, *square_law())
+    assert switch_on.read(tmp_path, VDD) == pytest.approx(0.25 + 0.45 / np.sqrt(2), abs=0.2e-3)
+
+
+def test_v_on_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no wrdata"):
+        switch_on.read(tmp_path, VDD)
+    gate, current = square_law()
+    write_sweep(tmp_path, gate, current)
+    path = tmp_path / switch_on.DATA
+    text = path.read_text()
+    assert f" {current[400]:.6e}\n" in text
+    path.write_text(text.replace(f" {current[400]:.6e}\n", " nan?\n"))
+    with pytest.raises(measure.MeasureError):
+        switch_on.read(tmp_path, VDD)
+    path.write_text("v-sweep gate\n0 0\n0.7 0.7\n")
+    with pytest.raises(measure.MeasureError, match="current"):
+        switch_on.read(tmp_path, VDD)
+
+
+def test_v_on_stimulus_sweeps_to_the_corner_supply():
+    text = switch_on.stimulus_text("ss", 0.665)
+    assert ".param sweep_stop=0.665 sweep_step=0.001" in text
+
+
+# ---------------------------------------------------------------- UI widths at v_on
+def gate_pulses(time, windows, peak=VDD, rise=12 * PS, fall=20 * PS, threshold=V_ON):
+    """Switch gate with linear edges that cross threshold at each (open, close) of windows.
+
+    The edges are slower than they are long at v_on, and unequal, so a pulse read
+    at vdd/2 has another width.
+    """
+    volts = np.zeros_like(time)
+    for open_at, close_at in windows:
+        start = open_at - rise * threshold / peak
+        end = close_at + fall * threshold / peak
+        up = np.clip((time - start) / rise, 0.0, 1.0)
+        down = np.clip((end - time) / fall, 0.0, 1.0)
+        volts = np.maximum(volts, peak * np.minimum(up, down))
+    return volts
+
+
+def lane_windows(widths, first=200 * PS, cycles=3, period=500 * PS, ui=125 * PS):
+    """Windows of lanes 0 to 3, centred on their slots, each cycle."""
+    windows = {lane: [] for lane in range(4)}
+    for cycle in range(cycles):
+        for lane, width in enumerate(widths):
+            middle = first + cycle * period + (lane + 0.5) * ui
+            windows[lane].append((middle - width / 2, middle + width / 2))
+    return windows
+
+
+TIME = np.arange(0.0, 1.8e-9, 0.25 * PS)
+
+
+def widths_at_v_on(widths, threshold=V_ON):
+    """ui_spread of four lanes' gates through pair_widths, folded_widths and ui_widths."""
+    gates = {lane: gate_pulses(TIME, windows) for lane, windows in lane_windows(widths).items()}
+    silent = np.zeros_like(TIME)
+    paired = measure.pair_widths(TIME, {lane: (silent, volts) for lane, volts in gates.items()},
+                                 threshold, 100 * PS, TIME[-1])
+    folded = measure.folded_widths(TIME, gates, threshold, 650 * PS, 500 * PS)
+    plain = measure.ui_widths(TIME, gates, threshold, 100 * PS, TIME[-1])
+    return [measure.ui_spread(found, 125 * PS) for found in (paired, folded, plain)], paired
+
+
+def test_four_100ps_windows_at_v_on_read_25ps():
+    spreads, paired = widths_at_v_on([100 * PS] * 4)
+    assert spreads == pytest.approx([25 * PS] * 3, abs=0.01 * PS)
+    assert paired[0] == pytest.approx([100 * PS] * 3, abs=0.01 * PS)
+
+
+def test_windows_that_meet_at_v_on_read_0ps():
+    spreads, _ = widths_at_v_on([125 * PS] * 4)
+    assert spreads == pytest.approx([0.0] * 3, abs=0.01 * PS)
+    # the same gates read at vdd/2 are narrower by part of both edges
+    at_half, paired = widths_at_v_on([125 * PS] * 4, VDD / 2)
+    assert paired[0][0] == pytest.approx(125 * PS - (0.01 / VDD) * 12 * PS - (0.01 / VDD) * 20 * PS,
+                                         abs=0.01 * PS)
+    assert at_half[0] > 0.4 * PS
+
+
+def test_windows_that_overlap_by_3ps_at_v_on_read_3ps():
+    spreads, paired = widths_at_v_on([128 * PS] * 4)
+    assert spreads == pytest.approx([3 * PS] * 3, abs=0.01 * PS)
+    assert paired[3] == pytest.approx([128 * PS] * 3, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("order", [[124 * PS, 127 * PS], [127 * PS, 124 * PS]])
+def test_narrow_and_wide_windows_at_v_on(order):
+    spreads, _ = widths_at_v_on(order * 2)
+    assert spreads == pytest.approx([3 * PS] * 3, abs=0.01 * PS)
+
+
+def test_a_gate_that_never_reaches_v_on_fails():
+    windows = lane_windows([125 * PS] * 4)[0]
+    low = gate_pulses(TIME, windows, peak=0.9 * V_ON)
+    silent = np.zeros_like(TIME)
+    with pytest.raises(measure.MeasureError):
+        measure.pair_widths(TIME, {0: (silent, low)}, V_ON, 100 * PS, TIME[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.folded_widths(TIME, {0: low}, V_ON, 650 * PS, 500 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.ui_widths(TIME, {0: low}, V_ON, 100 * PS, TIME[-1])
+
+
+# ---------------------------------------------------------------- gate skew
+def skewed(windows, rise_skew, fall_skew):
+    return [(open_at + rise_skew, close_at + fall_skew) for open_at, close_at in windows]
+
+
+@pytest.mark.parametrize("later", [2 * PS, -2 * PS])
+def test_edge_skews_of_a_known_skew_in_either_sign(later):
+    windows = lane_windows([125 * PS] * 4)[1]
+    first = gate_pulses(TIME, windows)
+    second = gate_pulses(TIME, skewed(windows, later, later), rise=20 * PS, fall=30 * PS)
+    skews = measure.edge_skews(TIME, first, second, V_ON, 100 * PS, 500 * PS)
+    assert skews == pytest.approx([later] * 6, abs=0.01 * PS)
+    assert measure.gate_skew(TIME, {"a": (first, second)}, V_ON, 100 * PS, 500 * PS) \
+        == pytest.approx(2 * PS, abs=0.01 * PS)
+
+
+def test_gate_skew_takes_the_largest_of_rise_and_fall_in_either_order():
+    windows = lane_windows([125 * PS] * 4)[2]
+    first = gate_pulses(TIME, windows)
+    second = gate_pulses(TIME, skewed(windows, 1 * PS, -3 * PS))
+    third = gate_pulses(TIME, skewed(windows, 2 * PS, 0.5 * PS))
+    skews = measure.edge_skews(TIME, first, second, V_ON, 100 * PS, 500 * PS)
+    assert sorted(skews) == pytest.approx([-3 * PS] * 3 + [1 * PS] * 3, abs=0.01 * PS)
+    for pairs in ({"b": (first, second), "c": (first, third)}, {"c": (first, third), "b": (first, second)}):
+        assert measure.gate_skew(TIME, pairs, V_ON, 100 * PS, 500 * PS) == pytest.approx(3 * PS, abs=0.01 * PS)
+
+
+def test_gate_skew_is_read_at_the_threshold_given():
+    # the slower second gate crosses v_on 1 ps after the first, and vdd/2 later still
+    windows = lane_windows([125 * PS] * 4)[0]
+    first = gate_pulses(TIME, windows)
+    second = gate_pulses(TIME, skewed(windows, 1 * PS, 1 * PS), rise=30 * PS, fall=30 * PS)
+    assert measure.gate_skew(TIME, {"a": (first, second)}, V_ON, 100 * PS, 500 * PS) \
+        == pytest.approx(1 * PS, abs=0.01 * PS)
+    assert measure.gate_skew(TIME, {"a": (first, second)}, VDD / 2, 100 * PS, 500 * PS) > 1.1 * PS
+
+
+def test_edges_of_one_gate_only_are_not_paired():
+    windows = lane_windows([125 * PS] * 4)[0]
+    first = gate_pulses(TIME, windows[:2])
+    second = gate_pulses(TIME, skewed(windows[1:], 1 * PS, 1 * PS))
+    skews = measure.edge_skews(TIME, first, second, V_ON, 100 * PS, 500 * PS)
+    assert skews == pytest.approx([1 * PS, 1 * PS], abs=0.01 * PS)
+    skews = measure.edge_skews(TIME, second, first, V_ON, 100 * PS, 500 * PS)
+    assert skews == pytest.approx([-1 * PS, -1 * PS], abs=0.01 * PS)
+
+
+def test_edges_before_the_start_are_not_paired():
+    windows = lane_windows([125 * PS] * 4)[0]
+    first = gate_pulses(TIME, windows)
+    second = gate_pulses(TIME, skewed(windows[:1], 9 * PS, 9 * PS) + skewed(windows[1:], 1 * PS, 1 * PS))
+    skews = measure.edge_skews(TIME, first, second, V_ON, 600 * PS, 500 * PS)
+    assert skews == pytest.approx([1 * PS] * 4, abs=0.01 * PS)
+
+
+def test_gates_without_a_common_edge_fail():
+    windows = lane_windows([125 * PS] * 4)[0]
+    first = gate_pulses(TIME, windows[:1])
+    second = gate_pulses(TIME, windows[1:])
+    with pytest.raises(measure.MeasureError, match="no edge"):
+        measure.edge_skews(TIME, first, second, V_ON, 100 * PS, 500 * PS)
+    with pytest.raises(measure.MeasureError, match="pair b"):
+        measure.gate_skew(TIME, {"a": (first, first), "b": (first, second)}, V_ON, 100 * PS, 500 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_skew(TIME, {}, V_ON, 100 * PS, 500 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_skews(TIME, first, second[:-1], V_ON, 100 * PS, 500 * PS)

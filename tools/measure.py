@@ -577,3 +577,81 @@ def energy_per_bit(time, current, volts, t_start, t_stop, bit_rate=16e9):
     values = np.interp(grid, time, power)
     average = np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (t_stop - t_start)
     return average / bit_rate
+
+
+# ---------------------------------------------------------------- switch threshold
+def switch_on_voltage(gate, current, vdd, tolerance=1e-3):
+    """v_on (V): the gate voltage where the switch current first reaches half its top value.
+
+    gate and current are the points of a DC sweep of one switch's gate from
+    0 to vdd, the cell's other switches off. The top value is the current at
+    the last point, which must lie within tolerance of vdd. The gate voltage
+    is interpolated linearly between the points on either side of half.
+    """
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if gate.ndim != 1 or gate.shape != current.shape or gate.size < 2:
+        raise MeasureError("gate and current differ in length or hold fewer than two points")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(current))):
+        raise MeasureError("the sweep holds a value that is not finite")
+    if np.any(np.diff(gate) <= 0):
+        raise MeasureError("the gate voltage does not rise through the sweep")
+    if abs(gate[-1] - vdd) > tolerance:
+        raise MeasureError(f"the sweep ends at {gate[-1]:.4f} V, not at vdd ({vdd:.4f} V)")
+
+    half = current[-1] / 2
+    if half <= 0:
+        raise MeasureError(f"the switch carries {current[-1]:.3e} A at the top of the sweep")
+    index = int(np.argmax(current >= half))
+    if index == 0:
+        raise MeasureError(f"the switch carries half its current ({half:.3e} A) at the start "
+                           f"of the sweep, {gate[0]:.4f} V")
+    fraction = (half - current[index - 1]) / (current[index] - current[index - 1])
+    return float(gate[index - 1] + fraction * (gate[index] - gate[index - 1]))
+
+
+# ---------------------------------------------------------------- gate skew
+def edge_skews(time, first, second, threshold, t_start, period):
+    """Crossing time of second less that of first, for every edge both gates make.
+
+    Edges are crossings of threshold at or after t_start, rising and falling.
+    A gate makes at most one edge of each direction a period, so an edge of
+    first is paired with the edge of second in the same direction that lies
+    less than half a period from it, and an edge that only one gate makes is
+    left out. No pair at all raises MeasureError.
+    """
+    time = np.asarray(time, dtype=float)
+    waveforms = [np.asarray(volts, dtype=float) for volts in (first, second)]
+    if any(volts.shape != time.shape or not np.all(np.isfinite(volts)) for volts in waveforms):
+        raise MeasureError("a gate waveform differs in length from its time or is not finite")
+    skews = []
+    for rising in (True, False):
+        edges = [np.array([t for t in _crossings(time, volts, threshold, rising) if t >= t_start])
+                 for volts in waveforms]
+        for edge in edges[0]:
+            if edges[1].size == 0:
+                break
+            nearest = edges[1][np.argmin(np.abs(edges[1] - edge))]
+            if abs(nearest - edge) < period / 2:
+                skews.append(nearest - edge)
+    if not skews:
+        raise MeasureError(f"the two gates make no edge at {threshold:.4g} V in the same period "
+                           f"after {t_start:.4g} s")
+    return np.asarray(skews)
+
+
+def gate_skew(time, pairs, threshold, t_start, period):
+    """Largest absolute skew (s) over the pairs, a mapping of name to (first, second) gates.
+
+    Every pair must have at least one edge in common.
+    """
+    if not pairs:
+        raise MeasureError("no gate pair to compare")
+    largest = 0.0
+    for name, (first, second) in pairs.items():
+        try:
+            skews = edge_skews(time, first, second, threshold, t_start, period)
+        except MeasureError as error:
+            raise MeasureError(f"gate pair {name}: {error}") from None
+        largest = max(largest, float(np.max(np.abs(skews))))
+    return largest
