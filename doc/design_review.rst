@@ -249,8 +249,8 @@ no part in them.
 The third round read the released lane (commit 82c8c11) against the
 specification's rule on junction areas and against the margin of its
 tightest row, and the benches behind the rows against the rule on drivers
-and loads. The findings below are fixed, DR-24 in part. The others of that
-round (DR-17, DR-20, DR-26 and DR-28) are still open.
+and loads. The findings below are fixed, DR-24 in part, and DR-17, DR-20
+and DR-28 have been run at tt only so far. DR-26 is still open.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +261,24 @@ round (DR-17, DR-20, DR-26 and DR-28) are still open.
      - Severity
      - Fix
      - Covered by
+   * - DR-17
+     - UI widths were read at vdd/2, while a switch carries half of its
+       cell's tail only above v_on, so the width row judged the windows
+       away from where the tail changes hands.
+     - high
+     - Every UI width is read at v_on of the corner, with the ideal 125 ps
+       kept in the spread. The lane and dcc benches first measure v_on from
+       a DC run of one weight-8 cell with its bias and pads, its gate swept
+       by its own pulse_and (bench/v_on.sp): 0.339, 0.363 and 0.319 V at
+       tt, ss and ff, below the review's 0.45 to 0.55 V, because the tail
+       node falls to about 0.05 V and the tail leaves saturation.
+     - tests/test_measure.py: v_on of a known sweep, and a missing,
+       garbled or never-half sweep or one that ends away from vdd fails;
+       four 100 ps windows at v_on read 25 ps, windows that meet at v_on
+       0 ps and windows that overlap by 3 ps 3 ps, through pair_widths,
+       folded_widths and ui_widths; a gate that never reaches v_on fails.
+       Lane bench at tt (commit bcf37ba): windows of 125.95 to 127.20 ps,
+       ui_spread_lane 2.191 ps.
    * - DR-18
      - No device carried its junction areas, and the ASAP7 cards set no
        junction capacitance of their own, so a 20-fin drain showed 0.23 fF
@@ -308,6 +326,20 @@ round (DR-17, DR-20, DR-26 and DR-28) are still open.
        5.834 and 3.870 ps at tt, ss and ff. At doubled wire load 11.3 codes
        at ff, a step of 1.140 ps at ss and 4.608, 5.754 and 3.655 ps. The
        jitter figures of DR-19.
+   * - DR-20
+     - One switch driver size served cells of weight 1 to 8, so the
+       weight-8 gates rose 2.8 to 3.2 ps after the weight-1 gates of the
+       same lane at vdd/2.
+     - medium
+     - Each switch driver takes logic and drive equal to its cell's weight.
+       Project row gate_skew (at most 1 ps) reads the largest crossing-time
+       difference at v_on between the weight-1 gates and the weight-8
+       gates of one lane, over every edge both make in the same window.
+     - Lane bench figure gate_skew_ps at tt (commit bcf37ba): 0.515 ps
+       over 539 paired edges, the weight-8 gates 0.35 to 0.52 ps early.
+       tests/test_measure.py: a known skew of either sign, rising and
+       falling edges apart, edges of one gate only left unpaired, no common
+       edge fails.
    * - DR-21
      - The handover bench drove 23 of the 31 units through E-sources copied
        from one cell's gates and five slices' clock load through F-sources,
@@ -396,6 +428,17 @@ round (DR-17, DR-20, DR-26 and DR-28) are still open.
      - Logic bench cases model_forced_restart (force after reset without a
        code write, then restart) and forced_during_search. On the earlier
        RTL they failed 16 of 226 and 17 of 239 checks.
+   * - DR-28
+     - Reading the widths at v_on fails the spread rows unless the overlap
+       lands with it.
+     - medium
+     - The reading at v_on lands together with the pulse generator whose
+       window gate makes adjacent switch gates cross above v_on, and v_on
+       is measured at each corner by the bench that reads the widths.
+     - The measurement tests of DR-17. At tt (commit bcf37ba)
+       ui_spread_lane reads 2.191 ps and ui_spread_dcc 5.056 ps, the latter
+       on the dcc bench's own copies of the earlier pulse generator. The
+       rows at ss and ff and handover_dip are not yet run on this change.
    * - DR-29
      - Forcing the corrector codes after reset, at their reset value 0,
        stopped the model at its 0.5 UI window assertion.

@@ -77,6 +77,18 @@ The table gives the drain capacitance of one 20-fin device of each flavour, off,
 | nmos_rvt, pmos_rvt | 0.2256 | 0.7352 |
 | nmos_sram, pmos_sram | 0.2044 | 0.7141 |
 
+A UI width is the width of a window at the DAC switch gates, read where the gate crosses v_on, and the spread includes the ideal 125 ps, so that both a gap between adjacent windows and an excess overlap read as spread. v_on is the gate voltage at which one switch of a cell, with the cell's other switches off, carries half of the cell's tail current. The lane and dcc benches measure it at their own corner before they read any width, from a DC run of bench/v_on.sp. That deck holds one weight-8 dac_cell with dac_bias and both term_pads. The measured gate (sn0) is driven by its own pulse_and (logic and drive 8) whose inputs sit on its own supply, and the sweep moves that supply from 0 to vdd in 1 mV steps. The other seven gates are held off by pulse_ands on the die supply with one input low, and the current is read by a 0 V source in the supply pin of the outn pad. v_on is where that current first reaches half its value at vdd. The table gives it at each corner.
+
+| Corner | v_on (V) | Run |
+|---|---|---|
+| tt | 0.339 | dcc bench, `signoff sim` at tt, commit bcf37ba (v_on_v) |
+| ss | 0.363 | bench/v_on.sp through tools/switch_on.py with the ss corner's cards, supply, temperature and spreads, commit bcf37ba |
+| ff | 0.319 | as ss, with the ff corner |
+
+v_on lies well below the plan's estimate of 0.45 to 0.55 V. At half current the tail node has fallen to about 0.05 V (0.048 V at tt), so the tail device is out of saturation and the switch needs less gate voltage than a saturated tail would ask for. A weight-1 cell gives the same v_on within 1 mV at every corner, from a scratch copy of the deck, so one weight-8 cell stands for all six.
+
+The lane bench also prints gate_skew_ps, the largest crossing-time difference at v_on between a weight-1 gate (slice 0) and the weight-8 gates (slices 3 to 5) of the same lane and side, over every rising and falling edge that both make in one window after the skip (project row gate_skew, at most 1 ps). The lane bench at tt read 0.515 ps over 539 paired edges, the weight-8 gates crossing 0.35 to 0.52 ps ahead, and a UI-width spread of 2.191 ps at v_on (schematic, `signoff sim` at tt, commit bcf37ba).
+
 ## 5. Channel
 
 The channel is two uncoupled 50 Ω lines (100 Ω differential). Each is a package trace of 4 mm, six lossy RLGC cells of twinax and a lossless T line that carries the bulk of the delay, then the far package trace. Each lossy cell has five parallel R-L branches in series (skin loss) and matching shunt R-C branches (dielectric loss); the shunt branches are matched to the series ones so that each short cell stays at 50 Ω, so the shunt loss follows the series curve rather than f alone. Pads and the far-end load are in the lane deck.
@@ -148,7 +160,7 @@ The figures are from the dac bench on the schematic, with junction areas on ever
 
 ## 9. Duty correction with mismatch
 
-The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at vdd/2 in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 1106 devices of the clock path, pulse generators, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
+The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at v_on (section 4) in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 1106 devices of the clock path, pulse generators, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
 
 The rows ui_spread_dcc and dcc_seeds are given in section 14. The bench's other figures, from the same run, are in the table below.
 

@@ -8,12 +8,13 @@ A closed loop on transistors costs about 300 ns of clock path a search, so the b
 
 | Step | Deck | What it holds | Read |
 |---|---|---|---|
+| Switch threshold | v_on.sp | One weight-8 DAC cell with its bias and pads, one switch gate swept by its own driver's supply | v_on |
 | Nominal blocks | model_load, comparator | The model bench's clock-load run and the comparator's sense run at the corner, without mismatch | Clock load of six slices, sense time constant. The model's DAC and far end are a stand-in, which the duty loops never see |
 | Corrector duty | dcc_duty.sp | Nine nominal clock paths and two per seed, all four phases switching together from one ideal 45 % source, each phase loaded by six slices' gates and retimes as capacitors | Duty of each phase's first high pulse at vdd/2 |
 | Nominal windows | dcc_windows.sp | The clock path, the pulse generators of six slices, the six DAC cells with bias and pads, and the four duty senses, without mismatch, at the nominal 50 % code | Each phase's high time, against the duty run at the same code |
 | Trip points | dcc_trip.sp | Every seed's four duty senses and comparators | Sense difference where the raw decision flips, chop 0 and chop 1 |
 | Searches | tb_model_lane.sv | tx_logic on tx_model, one parameter file a seed | Both chopped codes, the loaded code and the range flag of each phase |
-| Windows | dcc_windows.sp | The seed's clock path, pulse generators and senses at the loaded codes | Width of each switch gate's pulse at vdd/2, each phase's high time |
+| Windows | dcc_windows.sp | The seed's clock path, pulse generators and senses at the loaded codes | Width of each switch gate's pulse at v_on, each phase's high time at vdd/2 |
 | Skew | dcc_windows.sp | The nominal part at the nominal code, input phase 1 late by 5 ps | Widths, against the nominal run |
 
 Mismatch is a threshold offset (delvtrand) on every device of the clock path, the pulse generators, the duty senses and the comparators, 1106 devices a seed, with a sigma of 15 mV for one fin divided by the square root of the fin count. The bench flattens the part once and draws the offsets of seeds 1 to 10 from numpy's PCG64 generator, one value a device in the order of expansion, then splits the flat part into a clock path, the pulse generators, the senses and the comparators. Each deck instantiates the pieces it needs, so a seed carries the same offsets in every deck. The DAC cells, the DAC bias and the retimes carry no mismatch, as they only load the windows.
@@ -34,11 +35,11 @@ Each seed's parameter file holds its corrector and both trip points of each phas
 
 ### Windows
 
-The windows deck holds the seed's clock path, the window and gate ANDs of six slices with both data inputs at 1, so that both gates of every lane pulse in each cycle, the six DAC cells with their bias and pads as the gates' loads, and the four duty senses on the phases. The retimes are capacitors on the phases and on the retime select. The input phases are ideal 45 % sources with 20 ps edges, phase k rising at k·125 ps − 60 ps. Each gate is read on its first whole pulse that rises after 355 ps, since the first rise of a phase that sat low at the operating point comes up to 0.4 ps early. Later cycles move a window by less than 0.07 ps. ui_spread is the peak-to-peak of the 48 widths with the ideal 125 ps among them, and the worst seed gives the row's figure. The residual duty is each phase's high time less 250 ps in the same run.
+The windows deck holds the seed's clock path, the window and gate ANDs of six slices with both data inputs at 1, so that both gates of every lane pulse in each cycle, the six DAC cells with their bias and pads as the gates' loads, and the four duty senses on the phases. The retimes are capacitors on the phases and on the retime select. The input phases are ideal 45 % sources with 20 ps edges, phase k rising at k·125 ps − 60 ps. Each gate is read on its first whole pulse that rises after 355 ps, since the first rise of a phase that sat low at the operating point comes up to 0.4 ps early. Later cycles move a window by less than 0.07 ps. Each width is read where the gate crosses v_on, the gate voltage at which one switch carries half of its cell's tail current. The bench measures v_on first, at its own corner, from a DC run of one weight-8 cell with its pads. It is 0.339, 0.363 and 0.319 V at tt, ss and ff, and the datasheet (section 4) names the runs. ui_spread is the peak-to-peak of the 48 widths with the ideal 125 ps among them, and the worst seed gives the row's figure. The residual duty is each phase's high time less 250 ps in the same run.
 
 ## Results
 
-The table gives the worst of 10 seeds at each corner from the dcc bench in the sign-off run of commit 8c5e607 on a fresh clone (schematic, junction areas on every device).
+The table gives the worst of 10 seeds at each corner from the dcc bench in the sign-off run of commit 8c5e607 on a fresh clone (schematic, junction areas on every device). That run read the widths at vdd/2, before they moved to v_on.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -78,6 +79,7 @@ The bench costs 6.6 to 8.3 CPU minutes a corner, and the three corners take 22.6
 
 | Figure | Meaning |
 |---|---|
+| v_on_v | Gate voltage at which one switch carries half of its cell's tail current, where every width is read |
 | ui_spread_ps, ui_spread_worst_seed | Largest UI-width spread over the seeds, with its seed |
 | seeds, windows_per_seed | Seeds run, windows read a seed |
 | seedNN_code_chop0_k, seedNN_code_chop1_k, seedNN_code_loaded_k | The two chopped codes and the loaded code of phase k |
