@@ -106,6 +106,7 @@ LANE_FIGURES = {
     "model_agreement": ("1.47", "%", "at most 20"),
     "retime_margin":   ("190.7", "ps", "at least 50"),
     "clock_pin_table": ("0", "ps", "at most 2"),
+    "gate_skew":       ("0.515", "ps", "at most 1"),
 }
 LANE_WHERE = "ss temp=0.0"
 
