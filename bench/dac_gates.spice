@@ -36,7 +36,7 @@ Cwire_sp   sp   0 'cwire*cspread'
 
 Xck0    0 vbench 0 ck0 INVx4_ASAP7_75t_R
 Xck3    0 vbench 0 ck3 INVx4_ASAP7_75t_R
-Xwin    ck0 ck3 win vdd 0 pulse_and logic=3.5 stack=4.5 drive=14
+Xwin    ck0 ck3 win vdd 0 pulse_and logic=3.5 stack=4.375 drive=14
 Xslice0 win sp0 sn0 vbench vdd slice_gates bit={bit0} weight=1
 Xslice1 win sp1 sn1 vbench vdd slice_gates bit={bit1} weight=2
 Xslice2 win sp2 sn2 vbench vdd slice_gates bit={bit2} weight=4

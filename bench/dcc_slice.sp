@@ -28,10 +28,10 @@ Xgatec3 win3 vdd sp3 vdd vss pulse_and logic={weight} stack={weight} drive={weig
 * The lane's four window gates as tx_lane holds them, one a lane for all six
 * slices.
 .subckt dcc_windows ph0 ph1 ph2 ph3 win0 win1 win2 win3 vdd vss
-Xwin0 ph0 ph3 win0 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin1 ph1 ph0 win1 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin2 ph2 ph1 win2 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin3 ph3 ph2 win3 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
+Xwin0 ph0 ph3 win0 vdd vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin1 ph1 ph0 win1 vdd vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin2 ph2 ph1 win2 vdd vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin3 ph3 ph2 win3 vdd vss pulse_and logic=3.5 stack=4.375 drive=14
 
 Cwire_win0 win0 vss 'cwire*cspread'
 Cwire_win1 win1 vss 'cwire*cspread'

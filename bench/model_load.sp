@@ -21,8 +21,8 @@ Cwire_ck  ck  0 'cwire*cspread'
 * The phase drives the a pin of its own lane's window gate, whose b phase is
 * high at that edge, and the b pin of the next lane's, whose a phase is low.
 * Each window feeds the switch drivers of all six slices.
-Xa gates vdd ya vdd 0 pulse_and logic=3.5 stack=4.5 drive=14
-Xb 0 gates yb vdd 0 pulse_and logic=3.5 stack=4.5 drive=14
+Xa gates vdd ya vdd 0 pulse_and logic=3.5 stack=4.375 drive=14
+Xb 0 gates yb vdd 0 pulse_and logic=3.5 stack=4.375 drive=14
 Cwire_ya ya 0 'cwire*cspread'
 Cwire_yb yb 0 'cwire*cspread'
 

@@ -20,14 +20,14 @@ Xbias  iref   vbias vdd 0 dac_bias
 * The measured driver has both inputs on its own supply, so its output
 * follows the sweep. The other seven have one input low and hold their
 * switches off from the die supply.
-Xdrive_sn0 vgate vgate sn0 vgate 0 pulse_and logic=8 drive=8
-Xdrive_sn1 vdd   0     sn1 vdd   0 pulse_and logic=8 drive=8
-Xdrive_sn2 vdd   0     sn2 vdd   0 pulse_and logic=8 drive=8
-Xdrive_sn3 vdd   0     sn3 vdd   0 pulse_and logic=8 drive=8
-Xdrive_sp0 vdd   0     sp0 vdd   0 pulse_and logic=8 drive=8
-Xdrive_sp1 vdd   0     sp1 vdd   0 pulse_and logic=8 drive=8
-Xdrive_sp2 vdd   0     sp2 vdd   0 pulse_and logic=8 drive=8
-Xdrive_sp3 vdd   0     sp3 vdd   0 pulse_and logic=8 drive=8
+Xdrive_sn0 vgate vgate sn0 vgate 0 pulse_and logic=8 stack=8 drive=8
+Xdrive_sn1 vdd   0     sn1 vdd   0 pulse_and logic=8 stack=8 drive=8
+Xdrive_sn2 vdd   0     sn2 vdd   0 pulse_and logic=8 stack=8 drive=8
+Xdrive_sn3 vdd   0     sn3 vdd   0 pulse_and logic=8 stack=8 drive=8
+Xdrive_sp0 vdd   0     sp0 vdd   0 pulse_and logic=8 stack=8 drive=8
+Xdrive_sp1 vdd   0     sp1 vdd   0 pulse_and logic=8 stack=8 drive=8
+Xdrive_sp2 vdd   0     sp2 vdd   0 pulse_and logic=8 stack=8 drive=8
+Xdrive_sp3 vdd   0     sp3 vdd   0 pulse_and logic=8 stack=8 drive=8
 
 * ---------------------------------------------------------------- cell and pads
 Xdac  sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 outp outn vbias 0 dac_cell weight=8

@@ -27,10 +27,10 @@ Cselect cksel   vss {select_load}
 Clogic  cklogic vss 2f
 
 * window gates
-Xwin0 ph0 ph3 win0 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin1 ph1 ph0 win1 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin2 ph2 ph1 win2 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin3 ph3 ph2 win3 vdd vss pulse_and logic=3.5 stack=4.5 drive=14
+Xwin0 ph0 ph3 win0 vdd vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin1 ph1 ph0 win1 vdd vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin2 ph2 ph1 win2 vdd vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin3 ph3 ph2 win3 vdd vss pulse_and logic=3.5 stack=4.375 drive=14
 
 * switch drivers of the six slices, scaled with their cell's weight
 Xgatet0_0 win0 vdd sn0_0 vdd vss pulse_and logic=1 stack=1 drive=1

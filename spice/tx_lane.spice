@@ -31,10 +31,10 @@ Xclocks ck0 ck90 ck180 ck270
 Xbias iref vbias vdda vss dac_bias
 
 * ---------------------------------------------------------------- windows
-Xwin0 ph0 ph3 win0 vdds vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin1 ph1 ph0 win1 vdds vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin2 ph2 ph1 win2 vdds vss pulse_and logic=3.5 stack=4.5 drive=14
-Xwin3 ph3 ph2 win3 vdds vss pulse_and logic=3.5 stack=4.5 drive=14
+Xwin0 ph0 ph3 win0 vdds vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin1 ph1 ph0 win1 vdds vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin2 ph2 ph1 win2 vdds vss pulse_and logic=3.5 stack=4.375 drive=14
+Xwin3 ph3 ph2 win3 vdds vss pulse_and logic=3.5 stack=4.375 drive=14
 
 * ---------------------------------------------------------------- slices
 Xslice0 ph0 ph1 ph2 ph3 win0 win1 win2 win3 cksel d0 d1 d2 d3 vbias txp txn vdds vss slice weight=1

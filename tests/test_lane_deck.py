@@ -319,3 +319,15 @@ def test_bench_weights_are_the_lane_weights():
     text = (ROOT / "spice" / "tx_lane.spice").read_text()
     weights = [int(found) for found in re.findall(r"^Xslice\d .* slice weight=(\d+)$", text, re.M)]
     assert tuple(weights) == benchdeck.WEIGHTS
+
+
+def test_every_sized_pulse_and_sets_all_three_sizes():
+    decks = list((ROOT / "bench").glob("*.sp")) + list((ROOT / "bench").glob("*.spice"))
+    decks += list((ROOT / "spice").glob("*.spice"))
+    for deck in decks:
+        for line in deck.read_text().splitlines():
+            words = line.split()
+            if "pulse_and" not in words or not any("=" in word for word in words):
+                continue
+            sizes = {word.split("=")[0] for word in words if "=" in word}
+            assert sizes == {"logic", "stack", "drive"}, f"{deck.name}: {line}"

@@ -27,7 +27,7 @@ CLOCK_DRIVER   = "INVx4_ASAP7_75t_R"
 DATA_DRIVER    = "INVx2_ASAP7_75t_R"
 DAC_GATES      = ROOT / "bench" / "dac_gates.spice"
 WEIGHTS        = (1, 2, 4, 8, 8, 8)   # DAC cell of slices 0 to 5, as tx_lane holds them
-WINDOW_GATE    = "logic=3.5 stack=4.5 drive=14"   # tx_lane's window pulse_and
+WINDOW_GATE    = "logic=3.5 stack=4.375 drive=14"   # tx_lane's window pulse_and
 
 
 class BenchError(Exception):

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pulse_and  AND gate of the pulse generator} -400 -400 0 0 0.4 0.4 {}
-T {Both window edges pass this gate, so the NAND and inverter are sized for equal rise and fall delays. logic scales the NAND's pull-ups, stack its nmos stack and drive the output inverter. A switch driver takes all three equal to its cell's weight, so each unit of switch gate sees the same driver. The lane's shared window gate takes logic 3.5, stack 4.5 and drive 14 (42p, 72n, 224p and 196n fins).} -400 -380 0 0 0.25 0.25 {}
+T {Both window edges pass this gate, so the NAND and inverter are sized for equal rise and fall delays. logic scales the NAND's pull-ups, stack its nmos stack and drive the output inverter. A switch driver takes all three equal to its cell's weight, so each unit of switch gate sees the same driver. The lane's shared window gate takes logic 3.5, stack 4.375 and drive 14 (42p, 70n, 224p and 196n fins).} -400 -380 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -280 0 0 {name=pin0 lab=a}
 C {ipin.sym} -400 -240 0 0 {name=pin1 lab=b}
 C {opin.sym} -400 -200 0 0 {name=pin2 lab=y}
