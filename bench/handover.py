@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import benchdeck  # noqa: E402
 import measure  # noqa: E402
 import steady_lane  # noqa: E402
+import switch_on  # noqa: E402
 from benchdeck import BenchError  # noqa: E402
 
 # ---------------------------------------------------------------- run settings
@@ -88,7 +89,7 @@ def saved_names():
 
 
 # ---------------------------------------------------------------- figures
-def handover_figures(data, vdd, start_current):
+def handover_figures(data, vdd, start_current, v_on):
     """The bench's figures from the lane run, with the checks that it settled."""
     missing = [name for name in ["time"] + saved_names() if name not in data]
     if missing:
@@ -112,7 +113,7 @@ def handover_figures(data, vdd, start_current):
 
     # switch gates and tails
     gates = [data[node] for node in gate_nodes()]
-    widths = measure.ui_widths(time, gates, vdd / 2, SETTLE, end)
+    widths = measure.ui_widths(time, gates, v_on, SETTLE, end)
     widths = [width for per_gate in widths for width in per_gate]
     rises, falls = [], []
     for volts in gates:
@@ -178,8 +179,9 @@ def main():
         die_start = steady_lane.steady_start(network["die"], network["current"],
                                              network["resistance"], vdd, 0.0,
                                              lane["current"])["die_start"]
+        v_on = switch_on.v_on(env)
         data, step, run_seconds = run_lane(env, lane, die_start)
-        figures = handover_figures(data, vdd, lane["current"])
+        figures = handover_figures(data, vdd, lane["current"], v_on)
     except steady_lane.BENCH_ERRORS as error:
         print(f"handover bench failed: {error}", file=sys.stderr)
         return 1
@@ -188,6 +190,7 @@ def main():
     print(f"psel = {lane['psel']}")
     print(f"die_start_v = {die_start:.6f}")
     print(f"max_step_ps = {step * 1e12:g}")
+    print(f"v_on_v = {v_on:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_seconds_blocks = {lane['cpu_blocks'] + network['cpu_network']:.1f}")

@@ -116,7 +116,7 @@ def test_phase_high_error_needs_whole_pulses():
 
 # ---------------------------------------------------------------- figures of a lane run
 def test_figures_of_a_known_lane_run():
-    figures = handover.handover_figures(lane_run(phase_high=253 * PS), VDD, CURRENT)
+    figures = handover.handover_figures(lane_run(phase_high=253 * PS), VDD, CURRENT, VDD / 2)
     assert figures["handover_dip_mv"] == pytest.approx(30.0, abs=0.03)
     assert figures["near_settled_mv"] == pytest.approx(200.0, abs=0.01)
     assert figures["ui_width_min_ps"] == pytest.approx(125.0, abs=0.05)
@@ -133,29 +133,29 @@ def test_figures_of_a_known_lane_run():
 
 def test_a_deeper_or_inverted_dip_reads_so():
     deep = with_dips(0.2, [(0.8e-9, 0.060)])
-    assert handover.handover_figures(lane_run(deep), VDD, CURRENT)["handover_dip_mv"] == \
+    assert handover.handover_figures(lane_run(deep), VDD, CURRENT, VDD / 2)["handover_dip_mv"] == \
         pytest.approx(60.0, abs=0.06)
     # the same notch with the output pair swapped is a bump on a negative level
-    swapped = handover.handover_figures(lane_run(-deep), VDD, CURRENT)
+    swapped = handover.handover_figures(lane_run(-deep), VDD, CURRENT, VDD / 2)
     assert swapped["near_settled_mv"] == pytest.approx(-200.0, abs=0.01)
     assert swapped["handover_dip_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_a_start_up_glitch_is_left_out():
     near = with_dips(0.2, [(0.3e-9, 0.100), (1.2e-9, 0.012)])
-    assert handover.handover_figures(lane_run(near), VDD, CURRENT)["handover_dip_mv"] == \
+    assert handover.handover_figures(lane_run(near), VDD, CURRENT, VDD / 2)["handover_dip_mv"] == \
         pytest.approx(12.0, abs=0.02)
 
 
 def test_a_drifting_level_fails():
     near = 0.2 + 0.002 * (GRID > 1.25e-9)
     with pytest.raises(BenchError, match="moves"):
-        handover.handover_figures(lane_run(near), VDD, CURRENT)
+        handover.handover_figures(lane_run(near), VDD, CURRENT, VDD / 2)
 
 
 def test_a_start_current_that_does_not_hold_fails():
     with pytest.raises(BenchError, match="steady start"):
-        handover.handover_figures(lane_run(), VDD, CURRENT * (1 + 2 * steady_lane.CURRENT_TOL))
+        handover.handover_figures(lane_run(), VDD, CURRENT * (1 + 2 * steady_lane.CURRENT_TOL), VDD / 2)
 
 
 @pytest.mark.parametrize("fault", ["missing near", "missing gate", "nan", "short", "dead gate"])
@@ -173,7 +173,7 @@ def test_a_missing_or_garbled_lane_run_fails(fault):
     else:
         data[gate] = np.zeros(GRID.shape)
     with pytest.raises((BenchError, measure.MeasureError)):
-        handover.handover_figures(data, VDD, CURRENT)
+        handover.handover_figures(data, VDD, CURRENT, VDD / 2)
 
 
 # ---------------------------------------------------------------- stimulus and run
@@ -239,3 +239,10 @@ def test_the_deck_holds_one_whole_lane_and_no_stand_in():
     for found in (lines, elements("jitter_lane.sp", title=False)):
         assert len(found) > 5
         assert not [line for line in found if line[0].upper() in "EFGHSWB"]
+
+
+def test_widths_are_read_at_the_given_v_on():
+    # 6 ps rises and 8 ps falls lose 0.3 of each at 80 % of the supply
+    figures = handover.handover_figures(lane_run(), VDD, CURRENT, 0.8 * VDD)
+    assert figures["ui_width_min_ps"] == pytest.approx(125.0 - 4.2, abs=0.05)
+    assert figures["ui_width_max_ps"] == pytest.approx(125.0 - 4.2, abs=0.05)
