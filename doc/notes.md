@@ -462,3 +462,9 @@ With psel 0 in the operating-point run the default solver finished source steppi
 
 ## Kit inverters on the corrector codes of the dcc and retimer decks
 The corrector codes and psel of the dcc and retimer decks are ideal sources at the rails. With a kit inverter on vdd and a wire load on each of those nets, the retimer's rows held within 0.5 ps at tt, ss and ff, but KLU's source stepping failed on five of its decks and the default solver's repeat added up to 81 CPU s a corner. The dcc bench held at tt and ss (ui_spread_dcc 4.209 and 5.886 ps), but at ff the duty deck, 29 copies with 870 inverters, lost its operating point by source stepping with a singular matrix in a multiplexer and then a time step too small at iref. With the code or the psel inverters alone it converged, and neither a .nodeset on the 870 driven nets, nor 20 source steps, nor inverter inputs tied to the rails made both converge at tt and ff (inputs on the rails converged at ff and then failed at tt). Which retimer decks fell back to the default solver moved with rshunt and with the inputs on the rails, so no option fixed them. The decks keep their ideal static sources, and the lane, the jitter and the handover decks drive psel and the codes through kit inverters on the die supply (dcc and retimer benches on a branch of commit 8ffb92d, schematic).
+
+## Handover dip met with a shared window gate, weight-scaled drivers and cross capacitors
+With junction areas on every device the whole lane dipped 39.0, 35.2 and 38.2 mV at a handover at tt, ss and ff, and its gates crossed at 0.49 to 0.56 V with the weight-8 gates 2.2 ps (rise) and 3.4 ps (fall) behind the weight-1 gates at v_on (handover bench, schematic, commit 17b87ab). Scaling each slice's own window and gate ANDs with its weight put 31 units of window gate on every phase, and the skew grew to 11 ps; scaling by the square root of the weight left 7 ps. The windows are now made once a lane, by one window gate that feeds the switch drivers of all six slices, and each driver is scaled exactly with its cell's weight (logic, stack and drive equal to the weight), so every unit of switch gate sees the same driver and the skew fell to 0.4 ps at tt. What was left of the dip was gate charge: the opening gate kicks the output and the tail up before the closing gate takes them down. Widening the overlap in the window gate alone moved the dip from 111 mV (windows of 120.6 ps at v_on) through 44, 30 and 16.7 mV to 9.8 mV (128.4 ps) and back up to 11.6 mV (129.4 ps) at tt. Cross capacitors from each switch gate to the other output, which kick both outputs alike, then gave 11.8, 7.9 and 6.1 mV at 0.55, 0.3 and 0.2 fF a unit. The corrector codes of the first runs came from a phase-load run that still held the old window gates, so their windows were 1 to 2 ps wider than the present lane's: with the load run corrected the 45p and 66n window gate dipped 15.4, 17.8 and 21.8 mV at tt, ss and ff. The window gate now has 42 pull-up and 70 stack fins, which left 4.2, 4.5 and 6.9 mV at tt, ss and ff with windows of 128.4 to 129.8 ps at v_on; 72 stack fins read 3.5 to 5.1 mV but a dcc spread of 8.03 ps at ss at vdd/2, and 64 fins 10.9 mV at tt and 15.0 mV at ff. Runs: handover and dcc benches, schematic, on scratch copies of the work tree between commits 53627f4 and 1ae2a81.
+
+## v_on below the plan's estimate
+A DC run of one weight-8 cell with its bias and pads, its measured gate driven by its own pulse_and whose supply is swept, reads v_on at 0.339, 0.363 and 0.319 V at tt, ss and ff, below the plan's 0.45 to 0.55 V. At v_on the tail node is at about 0.05 V, so the tail device has left saturation and one switch carries half of the tail current with little gate drive. A weight-1 copy of the deck read within 1 mV of these. The first version of the deck gave the swept driver logic and drive 8 with a stack of 1, and at ss its NAND could not pull down against eight times the pull-up, so the gate never followed the sweep and the dcc bench stopped; the driver now takes the stack of its weight as well, and a test fails any sized pulse_and that leaves out one of its three sizes.
