@@ -225,15 +225,14 @@ no part in them.
      - With the switch gates of a handover crossing at mid-supply the tail
        starves and the near-end pad dips.
      - high
-     - Not fixed in the lane. A skewed pulse_and that overlaps adjacent gates,
-       and cross capacitors in the DAC cell, met the dip on the handover
-       bench but widened every window at vdd/2, and the lane's UI-width
-       spread reached 8.47 ps at ss (commit 35ddbdc). The window width at
-       vdd/2 must be held at 125 ps with the overlap first.
-     - Handover bench (project row handover_dip, at most 10 mV): 31.6, 25.6
-       and 40.4 mV at tt, ss and ff with the lane's pulse generator. The row
-       is in signoff/pending and marked out of reach with the records of its
-       attempts (design notes 37, 43 to 47, 51 and 53).
+     - One window gate a lane, whose strong stack and weak pull-ups make
+       the opening edge lead, so adjacent gates cross at 0.53 to 0.67 V,
+       above v_on, and 0.2 fF a unit from each switch gate to the other
+       output. The UI widths are read at v_on (DR-17).
+     - Handover bench (project row handover_dip, at most 10 mV): 4.176,
+       4.533 and 6.911 mV at tt, ss and ff, gate crossings printed
+       (release check of commit 91c5623 on a fresh clone). The earlier
+       attempts are in doc/attempts.
    * - DR-16
      - Dropping 40 more symbols of a 159-symbol window leaves less than a
        PRBS7 period, so the settling check measures missing patterns.
@@ -249,8 +248,7 @@ no part in them.
 The third round read the released lane (commit 82c8c11) against the
 specification's rule on junction areas and against the margin of its
 tightest row, and the benches behind the rows against the rule on drivers
-and loads. The findings below are fixed, DR-24 in part, and DR-17, DR-20
-and DR-28 have been run at tt only so far. DR-26 is still open.
+and loads. The findings below are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -277,8 +275,10 @@ and DR-28 have been run at tt only so far. DR-26 is still open.
        four 100 ps windows at v_on read 25 ps, windows that meet at v_on
        0 ps and windows that overlap by 3 ps 3 ps, through pair_widths,
        folded_widths and ui_widths; a gate that never reaches v_on fails.
-       Lane bench at tt (commit bcf37ba): windows of 125.95 to 127.20 ps,
-       ui_spread_lane 2.191 ps.
+       Lane and dcc benches at tt, ss and ff print v_on_v (0.339, 0.363
+       and 0.319 V) and read ui_spread_lane 3.638, 3.432 and 3.552 ps and
+       ui_spread_dcc 5.638, 7.165 and 5.543 ps at v_on (release check of
+       commit 91c5623 on a fresh clone).
    * - DR-18
      - No device carried its junction areas, and the ASAP7 cards set no
        junction capacitance of their own, so a 20-fin drain showed 0.23 fF
@@ -331,15 +331,19 @@ and DR-28 have been run at tt only so far. DR-26 is still open.
        weight-8 gates rose 2.8 to 3.2 ps after the weight-1 gates of the
        same lane at vdd/2.
      - medium
-     - Each switch driver takes logic and drive equal to its cell's weight.
-       Project row gate_skew (at most 1 ps) reads the largest crossing-time
-       difference at v_on between the weight-1 gates and the weight-8
-       gates of one lane, over every edge both make in the same window.
-     - Lane bench figure gate_skew_ps at tt (commit bcf37ba): 0.515 ps
-       over 539 paired edges, the weight-8 gates 0.35 to 0.52 ps early.
+     - One window gate a lane feeds every slice, and each switch driver
+       takes logic, stack and drive equal to its cell's weight, so every
+       unit of switch gate sees the same driver. Project row gate_skew (at
+       most 1 ps) reads the largest crossing-time difference at v_on
+       between the weight-1 gates and the weight-8 gates of one lane, over
+       every edge both make in the same window.
+     - Lane bench figure gate_skew_ps: 0.513, 0.763 and 0.400 ps at tt, ss
+       and ff (release check of commit 91c5623 on a fresh clone); 1.185 ps
+       at ss with doubled wire loads (doc/wire_loads.md).
        tests/test_measure.py: a known skew of either sign, rising and
        falling edges apart, edges of one gate only left unpaired, no common
-       edge fails.
+       edge fails. tests/test_lane_deck.py: every copy of the window gate
+       has the lane's sizes, and every sized pulse_and sets all three.
    * - DR-21
      - The handover bench drove 23 of the 31 units through E-sources copied
        from one cell's gates and five slices' clock load through F-sources,
@@ -412,11 +416,24 @@ and DR-28 have been run at tt only so far. DR-26 is still open.
      - Fresh-clone CI runs took up to 209 CPU minutes on a shared machine
        and 61.7 minutes on 2 cores, and the repairs add to both.
      - medium
-     - .ci/run prints its CPU minutes on every exit, and the budget is 150.
-       Not fixed yet: the flow still runs on one thread, and no 2-core run
-       of the present design was made.
-     - .ci/run on a fresh clone prints its CPU minutes: 136.6 in 30 minutes
-       of wall time on 8 cores at commit 2805b8b (datasheet, section 14).
+     - .ci/run prints its CPU and wall minutes on every exit, and the
+       budget is 150 CPU minutes. The flow's long steps use every core
+       that nproc reports. No 2-core run of the present design was made.
+     - .ci/run on a fresh clone of commit 91c5623: 128.7 CPU minutes in 28.2
+       minutes of wall time, beside a release check (datasheet, section
+       14). Flow bench on 1, 2 and 4 threads (doc/flow.md): the
+       same routed result and figures.
+   * - DR-26
+     - The 150-minute budget was not reached by the costs then measured,
+       real loads add to it, and the single-threaded flow ended the run
+       alone.
+     - high
+     - The flow runs its long steps on every core (NUM_CORES from nproc,
+       with OMP_NUM_THREADS that signoff sets taken out), and .ci/run
+       prints its wall time beside its CPU time. The lane's run length was
+       kept at 338 bits, because the budget held.
+     - .ci/run on a fresh clone of commit 91c5623: 128.7 CPU minutes in
+       28.2 minutes of wall time, with each bench's CPU seconds in the datasheet's CPU table (section 14).
    * - DR-25
      - With dcc_force set, a restart ran the searches while the correctors
        took the forced codes, so every search saturated and bring-up ended
@@ -435,10 +452,9 @@ and DR-28 have been run at tt only so far. DR-26 is still open.
      - The reading at v_on lands together with the pulse generator whose
        window gate makes adjacent switch gates cross above v_on, and v_on
        is measured at each corner by the bench that reads the widths.
-     - The measurement tests of DR-17. At tt (commit bcf37ba)
-       ui_spread_lane reads 2.191 ps and ui_spread_dcc 5.056 ps, the latter
-       on the dcc bench's own copies of the earlier pulse generator. The
-       rows at ss and ff and handover_dip are not yet run on this change.
+     - The measurement tests of DR-17, and ui_spread_lane, ui_spread_dcc
+       and handover_dip met at tt, ss and ff in one run (release check of
+       commit 91c5623 on a fresh clone, figures under DR-15 and DR-17).
    * - DR-29
      - Forcing the corrector codes after reset, at their reset value 0,
        stopped the model at its 0.5 UI window assertion.

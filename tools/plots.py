@@ -479,10 +479,9 @@ def plot_bathtub(sources, out):
 def plot_worst_case(sources, out):
     found = {corner: source(sources, "model", corner) for corner in CORNERS}
     scans = {corner: worst_scan(item.folder) for corner, item in found.items()}
-    blocks = model.model_blocks
     text = (f"model bench, {' '.join(CORNERS)}, model, run at {commits_text(found)}.\nSolid: "
-            f"peak distortion, steady supply. Dashed: {2 * blocks.RIPPLE_AMP * 1e3:g} mVpp of "
-            f"{blocks.RIPPLE_FREQ / 1e6:g} MHz ripple, {model_eye.NOISE_RMS * 1e3:g} mV rms noise, "
+            f"peak distortion, steady supply. Dashed: {2 * block_runs.RIPPLE_AMP * 1e3:g} mVpp of "
+            f"{block_runs.RIPPLE_FREQ / 1e6:g} MHz ripple, {model_eye.NOISE_RMS * 1e3:g} mV rms noise, "
             f"{model_eye.JITTER_RMS * 1e12:g} ps rms jitter")
     return [worst_png(scans, text, Path(out) / "worst_case.png")]
 

@@ -6,7 +6,7 @@ Pre-layout, ASAP7 predictive FinFET PDK. Every figure in this datasheet comes fr
 
 The lane sends 8 GBd PAM4 (16 Gb/s) over 0.5 m of twinax with package traces at both ends. The logic turns each 32-bit word into sixteen 5-bit DAC codes, serialises them 16:4 at 2 GHz and presents 24 data bits, four lanes of six slices. From the retimer onwards every block is transistors.
 
-Each data bit is sampled by a TSPC flip-flop on the phase that clk_mux4 selects (psel), then retimed by a pair of TSPC flip-flops (true and complementary) on phase i+2 for lane i. Two overlapping 2 GHz phases, phase i AND phase i+3, make a 1-UI window, and a second AND gate passes the window to one of the two switches of the lane's pair in the DAC cell. Each DAC cell has one slvt tail and four switch pairs, one pair per lane, so the 4:1 selection happens in the DAC's own switches and no multiplexer is stacked on the output. Slices 0 to 2 carry the binary bits (weights 1, 2 and 4) and slices 3 to 5 the unary bits (weight 8 each), so a code drives 31 unit currents of 258 µA to txn or txp and the differential output is (2·code − 31) LSB.
+Each data bit is sampled by a TSPC flip-flop on the phase that clk_mux4 selects (psel), then retimed by a pair of TSPC flip-flops (true and complementary) on phase i+2 for lane i. Two overlapping 2 GHz phases, phase i AND phase i+3, make a 1-UI window in one window gate a lane, which all six slices share, and in each slice a second AND gate, the switch driver, passes the window to one of the two switches of the lane's pair in the DAC cell. Each switch driver is scaled with its cell's weight, so every unit of switch gate sees the same driver and the binary and unary currents switch together. The window gate makes adjacent windows overlap, so that the gates of a handover cross well above v_on and the tail is never starved. Each DAC cell has one slvt tail and four switch pairs, one pair per lane, so the 4:1 selection happens in the DAC's own switches and no multiplexer is stacked on the output. Slices 0 to 2 carry the binary bits (weights 1, 2 and 4) and slices 3 to 5 the unary bits (weight 8 each), so a code drives 31 unit currents of 258 µA to txn or txp and the differential output is (2·code − 31) LSB.
 
 Each of the four bench phases passes a duty-cycle corrector (dcc_buf) and a clock buffer (clk_buf). The corrector moves only the falling edge of its phase, because the falling edge of phase k closes the window of lane k+1, while the rising edges keep the quadrature of the input phases.
 
@@ -54,8 +54,8 @@ The leaf cells are xschem schematics and the levels above them hand-written SPIC
 |---|---|---|
 | tspc_dff | xschem | 13 slvt devices, clocked devices 8 to 12 fins, static q and qb |
 | clk_mux4 | xschem | NAND-NAND select of the raw phase, 44 devices, every one at least 8 fins |
-| pulse_and | xschem | NAND2 and inverter, 12 to 16 fins |
-| dac_cell | xschem | Tail 40 fins a unit, switches 20 fins a unit, weight 1, 2, 4 or 8 |
+| pulse_and | xschem | NAND2 and inverter, sized by logic (12-fin pull-ups), stack (16-fin nmos stack) and drive (16p and 14n output); window gate 42p, 70n, 224p and 196n; switch drivers all three equal to the cell's weight |
+| dac_cell | xschem | Tail 40 fins a unit, switches 20 fins a unit, weight 1, 2, 4 or 8, 0.2 fF a unit from each switch gate to the other output |
 | dac_bias | xschem | Replica switch over a 16-fin replica tail, 2 kΩ and 1 pF filter on vbias |
 | dcc_buf | xschem | 360 µA ramp source and switch into seven binary-weighted switched loads, eight-stage fixed rising-edge path |
 | dcc_bias | xschem | 16-fin pfet diode on a mirror of the DAC's tail bias, 1 pF to vdd, gate of the four ramp sources |
@@ -77,17 +77,17 @@ The table gives the drain capacitance of one 20-fin device of each flavour, off,
 | nmos_rvt, pmos_rvt | 0.2256 | 0.7352 |
 | nmos_sram, pmos_sram | 0.2044 | 0.7141 |
 
-A UI width is the width of a window at the DAC switch gates, read where the gate crosses v_on, and the spread includes the ideal 125 ps, so that both a gap between adjacent windows and an excess overlap read as spread. v_on is the gate voltage at which one switch of a cell, with the cell's other switches off, carries half of the cell's tail current. The lane and dcc benches measure it at their own corner before they read any width, from a DC run of bench/v_on.sp. That deck holds one weight-8 dac_cell with dac_bias and both term_pads. The measured gate (sn0) is driven by its own pulse_and (logic and drive 8) whose inputs sit on its own supply, and the sweep moves that supply from 0 to vdd in 1 mV steps. The other seven gates are held off by pulse_ands on the die supply with one input low, and the current is read by a 0 V source in the supply pin of the outn pad. v_on is where that current first reaches half its value at vdd. The table gives it at each corner.
+A UI width is the width of a window at the DAC switch gates, read where the gate crosses v_on, and the spread includes the ideal 125 ps, so that both a gap between adjacent windows and an excess overlap read as spread. v_on is the gate voltage at which one switch of a cell, with the cell's other switches off, carries half of the cell's tail current. The lane, dcc and handover benches measure it at their own corner before they read any width, from a DC run of bench/v_on.sp. That deck holds one weight-8 dac_cell with dac_bias and both term_pads. The measured gate (sn0) is driven by its own pulse_and (logic, stack and drive 8) whose inputs sit on its own supply, and the sweep moves that supply from 0 to vdd in 1 mV steps. The other seven gates are held off by pulse_ands on the die supply with one input low, and the current is read by a 0 V source in the supply pin of the outn pad. v_on is where that current first reaches half its value at vdd. The table gives it at each corner.
 
-| Corner | v_on (V) | Run |
-|---|---|---|
-| tt | 0.339 | dcc bench, `signoff sim` at tt, commit bcf37ba (v_on_v) |
-| ss | 0.363 | bench/v_on.sp through tools/switch_on.py with the ss corner's cards, supply, temperature and spreads, commit bcf37ba |
-| ff | 0.319 | as ss, with the ff corner |
+| Corner | v_on (V) |
+|---|---|
+| tt | 0.339 |
+| ss | 0.363 |
+| ff | 0.319 |
 
-v_on lies well below the plan's estimate of 0.45 to 0.55 V. At half current the tail node has fallen to about 0.05 V (0.048 V at tt), so the tail device is out of saturation and the switch needs less gate voltage than a saturated tail would ask for. A weight-1 cell gives the same v_on within 1 mV at every corner, from a scratch copy of the deck, so one weight-8 cell stands for all six.
+The lane, dcc and handover benches printed the same v_on in the release check of commit 91c5623 (v_on_v). v_on lies well below the plan's estimate of 0.45 to 0.55 V. At half current the tail node has fallen to about 0.05 V (0.048 V at tt), so the tail device is out of saturation and the switch needs less gate voltage than a saturated tail would ask for. A weight-1 cell gives the same v_on within 1 mV at every corner, from a scratch copy of the deck, so one weight-8 cell stands for all six.
 
-The lane bench also prints gate_skew_ps, the largest crossing-time difference at v_on between a weight-1 gate (slice 0) and the weight-8 gates (slices 3 to 5) of the same lane and side, over every rising and falling edge that both make in one window after the skip (project row gate_skew, at most 1 ps). The lane bench at tt read 0.515 ps over 539 paired edges, the weight-8 gates crossing 0.35 to 0.52 ps ahead, and a UI-width spread of 2.191 ps at v_on (schematic, `signoff sim` at tt, commit bcf37ba).
+The lane bench also prints gate_skew_ps, the largest crossing-time difference at v_on between a weight-1 gate (slice 0) and the weight-8 gates (slices 3 to 5) of the same lane and side, over every rising and falling edge that both make in one window after the skip (project row gate_skew, at most 1 ps). It read 0.513, 0.763 and 0.400 ps at tt, ss and ff in the release check of commit 91c5623, the weight-8 gates crossing ahead.
 
 ## 5. Channel
 
@@ -145,7 +145,7 @@ The model stops at an assertion on a code outside 0 to 31 or 0 to 127, a window 
 
 The model's eye is read as the lane's, at one sampling phase for all three eyes. Its estimate at 1e-12 closes each eye by 2·Q·σ, with Q = 7.03, σ² = σn² + (slope·σj)², σn = 1 mV rms and σj = 0.5 ps rms. This is an estimate from the model, not a measured error rate. The taps are chosen, and the model's eye height that the lane is compared with is read, on a steady supply, as the lane bench runs the lane. The kept taps run once more under 35 mVpp of 200 MHz ripple for the estimate at 1e-12. The model's far end is the DAC's near-end step into the channel's 50 Ω a pin convolved with the channel's response from a run of its own, so the comparison tests that split. It cannot see an error in the netlists or the far-end load that both sides share, and the handover dip, the reflections from the channel's input impedance and the supply network are in the lane alone (doc/model.md).
 
-Peak-distortion analysis of the model's far end over every symbol sequence through the FFE gives a worst-case eye of 18.76 mV and 0.415 UI at tt on a steady supply, against 39.26 mV and 0.624 UI for PRBS7, and a worst-case estimate at 1e-12 of 2.44 mV with the ripple (model bench at tt, commit af1cb10, model; Lane model, section 5).
+Peak-distortion analysis of the model's far end over every symbol sequence through the FFE gives a worst-case eye of 11.16, 14.62 and 17.79 mV and 0.254, 0.284 and 0.398 UI at tt, ss and ff on a steady supply, against 36.40 to 37.10 mV for PRBS7, and worst-case estimates at 1e-12 of −4.16, −2.57 and 2.14 mV with the ripple, so the eye is closed at 1e-12 for the worst sequences at tt and ss (model bench, release check of commit 91c5623, model; Lane model, section 5). These figures are reported and held against no row.
 
 ## 8. DAC levels and the level-map trim
 
@@ -162,21 +162,21 @@ The figures are from the dac bench on the schematic, with junction areas on ever
 
 ## 9. Duty correction with mismatch
 
-The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at v_on (section 4) in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 1106 devices of the clock path, pulse generators, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
+The dcc bench splits each seed's duty loops into their parts, since a closed loop on transistors costs about 300 ns of clock path a search. Per seed it measures the corrector's duty at two codes on every phase, both chopped trip points of every phase's comparator (sense poles preset by .ic), runs the logic's own bring-up on the model with that seed's figures as its parameters, and reads all 48 switch-gate windows at v_on (section 4) in one transient of the clock path, the pulse generators of six slices with their DAC cells, and the duty senses, at the codes the logic loaded. Mismatch is a threshold offset on each of the 842 devices of the clock path, window gates, switch drivers, senses and comparators, seeds 1 to 10. doc/dcc.md gives the method, every printed figure and how the worst seed's spread is made up.
 
 The rows ui_spread_dcc and dcc_seeds are given in section 14. The bench's other figures, from the same run, are in the table below.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Spread without mismatch at the nominal code (ps) | 2.294 | 2.782 | 1.592 | reported |
+| Spread without mismatch at the nominal code (ps) | 4.672 | 5.173 | 4.975 | reported |
 | Seeds flagged by the loops, bring-up on the model | 0 | 0 | 0 | |
-| Residual duty, worst seed and phase (ps) | 1.33 | 0.81 | 1.25 | reported |
-| Corrected duty at code 0 and 127, 45 % input | 34.91, 60.51 % | 32.15, 55.44 % | 36.36, 66.41 % | 50 % inside |
-| Worst step of the corrector (ps) | 1.102 | 1.045 | 1.510 | at most 1.2 at ss (plan) |
-| Headroom for a 42 % and a 56 % input (codes) | 38.2, 19.4 | 14.2, 34.7 | 57.7, 11.0 | at least 8 at ff (plan) |
-| Spread with phase 1 late by 5 ps (ps) | 10.08 | 10.23 | 9.45 | reported |
+| Residual duty, worst seed and phase (ps) | 0.97 | 0.91 | 1.19 | reported |
+| Corrected duty at code 0 and 127, 45 % input | 35.03, 60.63 % | 32.37, 55.66 % | 36.44, 66.48 % | 50 % inside |
+| Worst step of the corrector (ps) | 1.102 | 1.045 | 1.511 | at most 1.2 at ss (plan) |
+| Headroom for a 42 % and a 56 % input (codes) | 38.8, 18.8 | 15.6, 33.4 | 58.0, 10.7 | at least 8 at ff (plan) |
+| Spread with phase 1 late by 5 ps (ps) | 9.49 | 9.50 | 9.66 | reported |
 
-The figures are from the dcc bench on the schematic, with junction areas on every device. The row is met at every corner. At ss the worst seed lies 0.8 ps past the plan's 5 ps budget: the pulse generators make every window 1 to 3 ps wider than 125 ps at vdd/2 even without mismatch, mismatch spreads the rising delays of the four phase paths, which a duty loop cannot see, and the residual duty adds up to 1.3 ps. The 5 ps skew case shows the second part on the nominal part: a late phase takes its delay off one lane and adds it to the next. The corrector's step at ff is 1.510 ps at the carry from code 63 to 64, where the plan sets no bound. The sign-off run of commit 8c5e607 also put each loaded code within one code of the 50 % code on transistors (−1.00 to 0.89 over the corners). doc/dcc.md gives every figure.
+The figures are from the dcc bench in the release check of commit 91c5623 on the schematic, with junction areas on every device and the widths read at v_on. The row is met at every corner, by 0.8 ps at ss. Without mismatch the windows already spread 4.7 to 5.2 ps, because the window gate overlaps adjacent windows so that the gates of a handover cross above v_on, and mismatch of the four phase paths adds up to 2 ps, which the loops cannot see (doc/dcc.md).
 
 One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran the logic inside ngspice through d_cosim around the clock path, senses and comparators at tt without mismatch: bring-up ended done in 273 word clocks with code 84 on every phase, against 83 from the model bench at the same corner, within the one code that the plan asks for (schematic, run at commit 400bf80, 6758 CPU s). The transistor sense reads about 1.8 mV below an ideal one, which moves the last decision by one code. The plan's check on two mismatch seeds was not run. The run predates the junction areas and the current-source ramp of the corrector, and it has not been run again on the present design.
 
@@ -184,62 +184,62 @@ One closed loop on transistors (`make dcc-closed-loop`, doc/closed_loop.md) ran 
 
 The jitter bench runs the whole lane (tx_lane) at code 31, every data input held at 1 through the kit data inverters, so that each of the 24 sn gates carries its lane's window in every cycle and the six real slices load the corrected phases. The phases come from kit clock inverters on the bench supply at 45 % input duty, the corrector code (the 50 % code of the bench's own corrector run) and psel (the logic timing table's) pass kit inverters on the die supply as the logic's outputs do, and the pads drive the channel into the far-end pads and load. Two copies of the lane run in one deck, each behind its own supply network, one from a steady source and one from a source that carries a 200 MHz sine scaled by the network's gain (1.104) so that its die sees 35 mVpp. Both start in the network's steady state: the die node is held through the operating point at the voltage that the lane's mean current (from a two-cycle run without ripple) leaves on it, and the sine starts at the phase where the inductor's ripple current peaks, so that no start-up ringing is left. The bench fails when a 200 MHz sine leaves more than 5 % of the die's ripple difference unexplained. After 0.5 ns the bench pairs every rising and falling edge of the 24 sn gates (vdd/2) over one ripple period, ten clock cycles, with the same edge of the steady copy. added_pp_ps is the peak-to-peak of those offsets over all edges, and the rising and falling edges are also given apart.
 
-The row added_jitter is given in section 14. The table below gives the bench's other figures from the same run, with junction areas on every device at the wire load of the schematic, and beside them the bench at doubled wire load (2x, `make wire-loads` on commit 8c5e607, section 12). The rising edges open the windows and the falling edges close them.
+The row added_jitter is given in section 14. The table below gives the bench's other figures from the same run (release check of commit 91c5623), with junction areas on every device at the wire load of the schematic, and beside them the bench at doubled wire load (2x, `make wire-loads` on the same commit, section 12). The rising edges open the windows and the falling edges close them.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Rising / falling edges apart (ps) | 1.359 / 1.176 | 1.637 / 4.300 | 0.882 / 1.054 | reported |
-| Added jitter, all edges, 2x (ps) | 1.393 | 4.707 | 1.116 | at most 8 (plan budget 6 at ss) |
-| Window-closing path at the bench's code (ps) | 154.4 | 186.4 | 137.9 | reported |
-| Corrector code and psel | 76, 3 | 100, 0 | 58, 3 | |
+| Rising / falling edges apart (ps) | 1.026 / 1.426 | 1.611 / 4.708 | 0.868 / 0.645 | reported |
+| Added jitter, all edges, 2x (ps) | 1.187 | 4.780 | 0.990 | at most 8 (plan budget 6 at ss) |
+| Window-closing path at the bench's code (ps) | 154.8 | 186.4 | 138.4 | reported |
+| Corrector code and psel | 75, 3 | 98, 0 | 57, 3 | |
 
-At ss the row holds 3.7 ps of margin, and 3.3 ps at 2x, against 0.04 ps before the current-source ramp, and the plan's 6 ps budget is met at both loads. Before the change, with junction areas on the switched-pfet ramp, the same bench read 8.661 ps at ss (design notes, "Junction areas took the added jitter past 8 ps at ss"). The closing path at ss is 186 ps, longer than the 150 ps that the plan's review set for it at the 45 % code (DR-3), because the source and the re-sized loads carry more junction capacitance. Its delay no longer follows the supply, so the longer path costs no jitter. 
+At ss the row holds 3.3 ps of margin, and 3.2 ps at 2x, and the plan's 6 ps budget is met at both loads. Before the current-source ramp, with junction areas on the switched-pfet ramp, the same bench read 8.661 ps at ss (design notes, "Junction areas took the added jitter past 8 ps at ss"). The closing path at ss is about 186 ps, longer than the 150 ps that the plan's review set for it at the 45 % code (DR-3), because the source and the re-sized loads carry more junction capacitance. Its delay no longer follows the supply as strongly, so the longer path costs little jitter, but at ss the closing edges still move 4.7 ps against 1.6 ps on the opening edges.
 The edge that closes each window passes the corrector's ramp. Its ramp is charged by a 360 µA current source whose gate follows vdd through dcc_bias, a pfet diode on a mirror of the DAC's tail bias held to vdd by 1 pF, so the ramp's slope no longer follows the supply as a switched pfet's did, and the code bits' own gate drive follows the die supply as on the chip. The choice against a filtered corrector supply, and the steps that brought the closing edge there, are in the design notes ("Ramp charged by a mirrored current" and the entries after it).
 
 
 ## 11. Crossed corners
 
-The locked corners pair slow process with high temperature and low supply, and fast process with low temperature and high supply. `make crossed-corners` (tools/corner_runs.py) runs the short block benches once at four crossings that the specification's ranges also allow: slow process at 0 °C (ss_cold), fast process at 105 °C and 0.665 V (ff_hot_low), slow process with resistors and capacitors low (ss_passive_lo), and fast process with them high (ff_passive_hi). The comparator, handover, dac, retimer, model and jitter benches were run at each, from commit 65541be on the schematic. The dcc bench was run at the same four crossings later, at commit a4c0876 (doc/crossed_corners_dcc.md). The lane, which is not a block bench, was not run there. doc/crossed_corners.md holds every other row.
+The locked corners pair slow process with high temperature and low supply, and fast process with low temperature and high supply. `make crossed-corners` (tools/corner_runs.py) runs the block benches once at four crossings that the specification's ranges also allow: slow process at 0 °C (ss_cold), fast process at 105 °C and 0.665 V (ff_hot_low), slow process with resistors and capacitors low (ss_passive_lo), and fast process with them high (ff_passive_hi). The lane runs at ss_cold and ff_hot_low. The table below comes from those runs at commit 91c5623 on the schematic, and doc/crossed_corners.md holds every row.
 
 | Bench, row | ss_cold | ff_hot_low | ss_passive_lo | ff_passive_hi | Specification |
 |---|---|---|---|---|---|
+| lane, bit errors in 338 bits | 0 | 0 | | | 0 |
+| lane, eye height (mV) / width (UI) | 37.06 / 0.514 | 35.49 / 0.554 | | | at least 20 / 0.30 |
+| lane, UI-width spread at v_on (ps) | 2.439 | 3.125 | | | at most 8 |
+| lane, gate_skew (ps) | 0.703 | 0.451 | | | at most 1 (project row) |
+| lane, clock pin against the table (ps) | 2.78 | 3.12 | | | within 2 (project row, missed) |
+| handover, largest near-end dip (mV) | 4.249 | 5.697 | 6.658 | run failed | at most 10 |
+| jitter, added peak-to-peak (ps) | 3.36 | 1.353 | 4.697 | run failed | at most 8 |
+| dcc, UI-width spread, worst of 10 seeds (ps) | run failed | 5.626 | 6.681 | run failed | at most 8 |
+| retimer, setup / hold slack (ps) | run failed | 89.8 / 17.1 | run failed | 93.4 / 14.4 | at least 0 |
+| dac, RLM after trim / de-emphasis (dB) | 0.9797 / 5.577 | 0.9788 / 5.588 | 0.9841 / 5.612 | 0.974 / 5.562 | at least 0.93 / 5 |
 | comparator, wrong decisions | 0 | 0 | 0 | 0 | 0 |
-| dac, RLM after trim | 0.9797 | 0.9788 | 0.9841 | 0.9740 | at least 0.93 |
-| dac, de-emphasis (dB) | 5.576 | 5.588 | 5.612 | 5.562 | at least 5 |
-| retimer, lanes off the table | 0 | 0 | 0 | 0 | 0 |
-| retimer, setup / hold slack (ps) | 97.0 / 9.6 | 102.2 / 4.0 | 96.1 / 8.6 | 105.1 / 7.6 | at least 0 |
-| model, bring-up (word clocks) | 273 | 273 | 273 | 273 | at most 4096 |
-| model, eye at 1e-12, estimate (mV) | 25.61 | 22.07 | 21.27 | 27.17 | at least 10 |
-| jitter, added peak-to-peak (ps) | 7.51 | 6.28 | 7.89 | 3.64 | at most 8 |
-| dcc, UI-width spread, worst of 10 seeds (ps) | 6.148 | 4.764 | 6.438 | 3.818 | at most 8 |
-| handover, largest near-end dip (mV) | 29.49 | 29.22 | 38.03 | 19.80 | at most 10 (not met) |
+| model, eye at 1e-12, estimate (mV) | 21.46 | 19.44 | 17.79 | 24.57 | at least 10 |
 
-Every row held at every crossing except the handover dip, which misses at the locked corners as well (section 12 and the pending list). The jitter row comes closest, at 7.89 ps with slow process and low passives. These crossings were run before the devices carried their junction areas and before the corrector's ramp took its current source (section 4), and they have not been run again since, so the table describes the earlier design.
+Every row that ran held, except the lane's clock pin against bench/logic_timing.csv. That table holds the flow's delays at the locked corners, and at a crossing the clock path is 2.8 to 3.1 ps away from them, which moves the data window against the retime clock by as much while the retime margin stays at 187.7 and 232.7 ps. Six runs stopped on an operating point. The corrector's duty deck of the dcc bench found none at ss_cold and ff_passive_hi, the corrector sweep of the retimer bench none at ss_cold and ss_passive_lo, and the lane's steady start behind the handover and jitter benches none at ff_passive_hi. The dcc and retimer benches stop in the same way at ss_cold on commit 17b87ab, before the present pulse generator, and the crossings had last been run before the junction areas. The steady start at ff_passive_hi did converge on commit 17b87ab, so that failure came with the shared window gates (design notes, "Crossed corners after the junction areas").
 
 ## 12. Doubled wire loads
 
-ASAP7 has no analog layout here, so doubled wire loads stand in for it. `make wire-loads` (tools/corner_runs.py) reran every bench at every corner with 0.30 fF on each local net in place of 0.15 fF, on the schematic with junction areas on every device, at commit 8c5e607. The work tree held edits to documents and to signoff/pending while the lane, dcc, model and retimer runs were made, which doc/wire_loads.md records as local changes. doc/wire_loads.md holds every row beside the 1x figures of the sign-off run of the same commit on a fresh clone, and the table below gives the 2x figures of the rows that moved. Section 14 gives the present design at 1x.
+ASAP7 has no analog layout here, so doubled wire loads stand in for it. `make wire-loads` (tools/corner_runs.py) reran every bench at every corner with 0.30 fF on each local net in place of 0.15 fF, on the schematic with junction areas on every device, at commit 91c5623. doc/wire_loads.md holds every row beside the 1x figures of the release check of the same commit (section 15), and the table below gives the 2x figures of the rows closest to their limits.
 
 | Row | Corner | 2x | Status at 2x |
 |---|---|---|---|
-| Added jitter (ps) | tt / ss / ff | 1.393 / 4.707 / 1.116 | met, and inside the plan's 6 ps at ss |
-| Retimer setup slack (ps) | tt / ss / ff | 89.9 / 77.6 / 97.1 | met |
-| Retimer hold slack (ps) | tt / ss / ff | 12.6 / 17.8 / 10.7 | met |
-| UI-width spread, lane (ps) | tt / ss / ff | 2.712 / 4.235 / 2.273 | met |
-| UI-width spread, worst of 10 seeds (ps) | tt / ss / ff | 4.608 / 5.754 / 3.655 | met |
-| Smallest far-end eye height (mV) | tt / ss / ff | 39.12 / 40.18 / 36.72 | met |
-| Smallest far-end eye width (UI) | tt / ss / ff | 0.630 / 0.625 / 0.624 | met |
-| Energy (pJ/b) | tt / ss / ff | 0.528 / 0.494 / 0.601 | met |
-| Model eye at 1e-12, estimate (mV) | tt / ss / ff | 24.18 / 25.66 / 22.23 | met |
-| Handover dip (mV) | tt / ss / ff | 51.17 / 38.28 / 54.50 | missed, as at 1x |
+| Handover dip (mV) | tt / ss / ff | 3.828 / 4.143 / 2.932 | met |
+| gate_skew (ps) | tt / ss / ff | 0.780 / 1.185 / 0.518 | missed at ss |
+| UI-width spread, lane, at v_on (ps) | tt / ss / ff | 3.021 / 3.071 / 2.949 | met |
+| UI-width spread, worst of 10 seeds, at v_on (ps) | tt / ss / ff | 6.013 / 6.894 / 5.075 | met |
+| Added jitter (ps) | tt / ss / ff | 1.187 / 4.780 / 0.990 | met |
+| Retimer setup / hold slack (ps) | tt / ss / ff | 85.8 / 17.9, 72.4 / 23.7, 92.6 / 14.9 | met |
+| Smallest far-end eye height (mV) / width (UI) | tt / ss / ff | 37.49 / 0.552, 37.62 / 0.516, 36.51 / 0.616 | met |
+| Energy (pJ/b) | tt / ss / ff | 0.577 / 0.537 / 0.656 | met |
 
-The corrector's figures at 2x are 11.3 codes of headroom for a 56 % input and 57.4 for a 42 % input at ff, and a worst step of 1.140 ps at ss, inside the plan's bounds. The closing path at ss grows from 186.0 to 189.9 ps, and its edges move 0.33 ps more with the supply. The lane's operating point converged at every corner, and the lane carried its 338 bits with no error at each. At ff the model chose other FFE taps with the doubled load (−1, 101, −26 in place of −2, 105, −21), which gives the wider far-end eye and the larger 1e-12 estimate. The DAC rows did not move, because the dac bench reads its levels from operating points.
+The doubled load misses one project row. The weight-1 gates carry the same 0.15 fF of wire on each net as the weight-8 gates, on an eighth of the gate load, so the extra wire slows them most, and at ss the weight-8 gates then cross 1.185 ps ahead against the row's 1 ps (0.763 ps at 1x). The lane's operating point converged at every corner, and the lane carried its 338 bits with no error at each.
 
 ## 13. Logic implementation
 
-The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. Its rows (route_drc, flow_derate and the slack at the slow and fast corners) are given in section 14. The table below gives its other figures in the same run, from the routed layout with the flow's own parasitics, beside those of the CI run of commit 71e4c85, before psel reset to 0.
+The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run_flow.sh) at 2 GHz, with the slow and fast corners in every repair, a 5 % derate early and late at both, and port budgets that describe the transistor lane (doc/flow.md gives the constraints and every setting). The flow bench reads its figures from the flow's own reports. Its rows (route_drc, flow_derate and the slack at the slow and fast corners) are given in section 14. The table below gives its other figures in the CI run of commit 91c5623, from the routed layout with the flow's own parasitics, now on eight threads, beside those of the CI run of commit 71e4c85, before psel reset to 0.
 
-| Figure | 00dc5b6 | 71e4c85 |
+| Figure | 91c5623 | 71e4c85 |
 |---|---|---|
 | Cells, without fill and taps | 6560 | 6542 |
 | Core area (µm²) | 1586 | 1586 |
@@ -262,38 +262,44 @@ psel resets to 0, which clears the SDC's 50 ps for the retimes' aperture and off
 
 ## 14. Results
 
-Every row of the specification is given once, in the table below, from the run of `.ci/run` on a fresh clone of commit 00dc5b6 with an empty HOME. The figures come from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. Its sign-off ended SIGNOFF OPEN: 35 of 36 spec items passed, the one that failed (handover_dip) is on the pending list as out of reach, and the three faults that CI plants were caught. The lane's operating point on all-0, all-1 and alternating first frames at ss, which the same run made after the sign-off, reached 0.2 ns in each case. Section 15 gives the release check of the same commit. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the same run's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data window of the routed logic timed from its own ck_logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
+Every row of the specification is given once, in the table below, from the release check of commit 91c5623 on a fresh clone with an empty HOME (section 15), whose spec check passed 37 of 37 items. The figures come from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. UI widths are read at v_on of the corner (section 4). The run of `.ci/run` on a fresh clone of the same commit printed the same figure for every row. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the release check's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data window of the routed logic timed from its own ck_logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
 | Bit errors / bits compared (PRBS7, Gray PAM4) | lane | 0 / 338 | 0 / 338 | 0 / 338 | 0 errors, at least 254 bits |
-| Smallest far-end eye height (mV) | lane | 38.84 | 40.27 | 35.27 | at least 20 |
-| Smallest far-end eye width (UI) | lane | 0.631 | 0.632 | 0.563 | at least 0.30 |
-| UI-width spread with the ideal 125 ps (ps) | lane | 2.010 | 1.781 | 1.945 | at most 8 |
-| Energy, retimer to pad (pJ/b) | lane | 0.525 | 0.487 | 0.595 | at most 1.5 |
-| Model against transistors on the eye height (%) | lane | 1.07 | 1.47 | 0.27 | at most 20 |
-| Eye-width change with 40 more symbols skipped (UI) | lane | 0.0031 | -0.0005 | 0.0001 | reported (DR-16) |
-| Die supply peak-to-peak after the skip (mV) | lane | 6.806 | 3.256 | 7.294 | reported |
+| Smallest far-end eye height (mV) | lane | 37.53 | 36.95 | 36.80 | at least 20 |
+| Smallest far-end eye width (UI) | lane | 0.548 | 0.589 | 0.614 | at least 0.30 |
+| v_on of the corner (V) | lane | 0.339 | 0.363 | 0.319 | reported |
+| UI widths at v_on (ps) | lane | 126.79 to 128.64 | 127.60 to 128.43 | 127.41 to 128.55 | reported |
+| UI-width spread with the ideal 125 ps (ps) | lane | 3.638 | 3.432 | 3.552 | at most 8 |
+| Weight-1 to weight-8 gate skew at v_on (ps) | lane | 0.513 | 0.763 | 0.400 | at most 1 (project row) |
+| Energy, retimer to pad (pJ/b) | lane | 0.573 | 0.531 | 0.653 | at most 1.5 |
+| Model against transistors on the eye height (%) | lane | 3.02 | 0.40 | 0.63 | at most 20 |
+| Eye-width change with 40 more symbols skipped (UI) | lane | -0.0036 | -0.0014 | -0.0021 | reported (DR-16) |
+| Die supply peak-to-peak after the skip (mV) | lane | 8.100 | 4.471 | 9.131 | reported |
 | psel and t_rtl (ps) of the lane run | lane | 3, 224.08 | 0, 333.01 | 3, 157.13 | from the flow |
-| Data window after ck_logic, earliest and latest change (ps) | lane | 181.8 to 224.7 | 266.6 to 333.4 | 129.2 to 157.7 | from the flow |
-| First-retime setup / hold margin at cksel (ps) | lane | 171.6 / 285.4 | 190.7 / 242.4 | 235.2 / 236.0 | at least 50 (project row, the smaller) |
-| Clock pin after ck_logic less psel x 125 ps, against the table (ps) | lane | 21.30, 0.00 | 24.11, 0.00 | 18.01, 0.00 | within 2 (project row) |
+| Data window after ck_logic, earliest and latest change (ps) | lane | 181.9 to 224.7 | 266.6 to 333.3 | 129.2 to 157.7 | from the flow |
+| First-retime setup / hold margin at cksel (ps) | lane | 171.5 / 285.3 | 190.6 / 242.4 | 235.4 / 236.0 | at least 50 (project row, the smaller) |
+| Clock pin after ck_logic less psel x 125 ps, against the table (ps) | lane | 21.29, 0.01 | 24.10, 0.01 | 17.99, 0.02 | within 2 (project row) |
 | Largest time step of the lane run (ps) | lane | 2.500 | 2.500 | 2.500 |  |
 | RLM after trim, worst of 20 seeds | dac | 0.9783 | 0.9822 | 0.9748 | at least 0.93 (0.95 stretch) |
 | RLM at the reset map, worst of 20 seeds | dac | 0.9657 | 0.9665 | 0.9574 | reported (stretch) |
 | Post-cursor de-emphasis range (dB) | dac | 5.585 | 5.577 | 5.557 | at least 5 |
-| UI-width spread, worst of 10 seeds (ps) | dcc | 4.887 | 5.834 | 3.870 | at most 8 |
-| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.458 | 4.300 | 1.107 | at most 8 |
+| UI-width spread at v_on, worst of 10 seeds (ps) | dcc | 5.638 | 7.165 | 5.543 | at most 8 |
+| Added jitter, 35 mVpp at 200 MHz (ps) | jitter | 1.426 | 4.708 | 0.868 | at most 8 |
 | Bring-up on the model (word clocks) | model | 273 | 273 | 273 | at most 4096 |
-| Corrector codes found by the logic on the model | model | 75 | 99 | 57 | reported |
+| Corrector codes found by the logic on the model | model | 75, 75, 75, 74 | 98 | 57 | reported |
 | Level map trimmed on the model's levels | model | 2, 11, 20, 29 | 2, 11, 20, 29 | 2, 11, 20, 29 | span 27 to 31 |
-| FFE taps chosen on the model (pre, main, post) | model | -1, 101, -26 | -2, 100, -26 | -2, 105, -21 | reported |
-| Model's smallest far-end eye height (mV) | model | 39.26 | 40.87 | 35.36 | reported |
-| Model eye at 1e-12, estimate (mV) | model | 24.13 | 26.00 | 19.44 | at least 10 (stretch) |
+| FFE taps chosen on the model (pre, main, post) | model | -1, 105, -22 | -3, 98, -27 | -2, 100, -26 | reported |
+| Model's smallest far-end eye height (mV) | model | 36.40 | 37.10 | 37.03 | reported |
+| Model eye at 1e-12, estimate (mV) | model | 21.49 | 21.52 | 22.15 | at least 10 (stretch) |
+| Worst-case eye from peak distortion, height (mV) / width (UI), estimate | model | 11.16 / 0.254 | 14.62 / 0.284 | 17.79 / 0.398 | reported |
+| Worst-case eye at 1e-12, estimate (mV) | model | -4.16 | -2.57 | 2.14 | reported |
 | Lanes off the alignment table, psel 0 to 3 | retimer | 0 | 0 | 0 | 0 (project row) |
-| Worst setup / hold slack into the second retime (ps) | retimer | 91.8 / 11.9 | 81.1 / 15.9 | 98.3 / 9.9 | at least 0 (project rows) |
+| Worst setup / hold slack into the second retime (ps) | retimer | 88.3 / 18.1 | 76.7 / 22.4 | 95.4 / 15.2 | at least 0 (project rows) |
 | Comparator decisions wrong in either chop state | comparator | 0 | 0 | 0 | 0 (project row) |
-| Largest near-end dip at a handover, code 31 (mV) | handover | 39.02 | 35.24 | 38.18 | at most 10 (project row, out of reach) |
+| Largest near-end dip at a handover, code 31 (mV) | handover | 4.176 | 4.533 | 6.911 | at most 10 (project row) |
+| Adjacent switch gates cross at (V) | handover | 0.601 to 0.634 | 0.532 to 0.571 | 0.637 to 0.671 | at or above v_on |
 | Routing violations / derate (%) | flow | 0 / 5.00 |  |  | 0 / at least 5 |
 | Setup / hold slack, slow and fast (ps) | flow | 9.64 / 18.62, 83.68 / 14.63 |  |  | at least 0 |
 | Timing-table mismatches / reset psel's smallest margin (ps) | flow | 0 / 111.6 |  |  | 0 / at least 50 (project rows) |
@@ -305,7 +311,7 @@ Every row of the specification is given once, in the table below, from the run o
 
 The model's 1e-12 eye assumes 1 mV rms of noise and 0.5 ps rms of jitter. The three faults that CI plants were caught in the same run: the ramp source's gate on vss reads 8192 word clocks of bring-up at tt, ss and ff, the weight-2 slice at weight 4 gives 4.252 to 4.299 dB of de-emphasis, and the chopped decision left uninverted fails 1207 of 21982 checks of the logic bench. The fourth fault, the flow without the early derate, runs only in a release check (section 15).
 
-Against the CI run of commit 32e0467, the lane now times its data from its own ck_logic, which moved d 100 to 130 ps later into the first retimes' window, and psel follows both margins at the retimes' clock pin, 3 at tt and 0 at ss where it was 0 and 1 (section 13). psel, the corrector codes, cmp_clk and chop reach the lane through kit inverters on the die supply, and the cmp outputs end on kit inverter inputs. The model's far end is now composed from a near-end run and a channel run of its own (section 7), which moved model_error_pct to 0.27 to 1.47 %. The jitter bench took the new psel from the table, 1.458 ps at tt against 1.405 ps. The routed logic follows the psel reset value of 0, and its slow setup slack is 9.64 ps.
+Against the CI run of commit 00dc5b6, the pulse generator changed: one window gate a lane serves all six slices, the switch drivers scale with their cell's weight, and the DAC cell carries cross capacitors (section 1). The handover dip fell from 35 to 39 mV to 4.2 to 6.9 mV, and the weight-8 gates now cross 0.4 to 0.8 ps ahead of the weight-1 gates at v_on, where they were 2 to 3 ps behind. The widths are now read at v_on, and the overlap puts them 1.8 to 3.6 ps above 125 ps, so the lane's spread rose from 1.8 to 2.0 ps to 3.4 to 3.6 ps and the worst dcc seed's from 3.9 to 5.8 ps to 5.5 to 7.2 ps. The far-end eye lost 1.3 and 3.3 mV at tt and ss (37.5 and 37.0 mV) and gained 1.5 mV at ff, with other FFE taps chosen on the model at every corner. The energy rose by 0.044 to 0.058 pJ/b, in the switch drivers.
 
 ![Far-end eye at tt](plots/eye_tt.png)
 ![Far-end eye at ss](plots/eye_ss.png)
@@ -321,41 +327,39 @@ The lane run splits its energy by supply pin (section 3), each pin's current tim
 
 | Energy (pJ/b) | tt | ss | ff |
 |---|---|---|---|
-| DAC: terminations, tails and bias (vdda) | 0.351 | 0.329 | 0.378 |
-| Retimers, pulse generators and switch drivers (vdds) | 0.063 | 0.058 | 0.077 |
-| Clock path with the correctors (vddc) | 0.106 | 0.096 | 0.134 |
-| Duty senses and comparators (vddm) | 0.003 | 0.002 | 0.003 |
-| Whole lane at the supply source, the row's figure | 0.525 | 0.487 | 0.595 |
+| DAC: terminations, tails and bias (vdda) | 0.353 | 0.333 | 0.380 |
+| Retimers, window gates and switch drivers (vdds) | 0.115 | 0.104 | 0.140 |
+| Clock path with the correctors (vddc) | 0.101 | 0.090 | 0.128 |
+| Duty senses and comparators (vddm) | 0.002 | 0.002 | 0.003 |
+| Whole lane at the supply source, the row's figure | 0.573 | 0.531 | 0.653 |
 
-The split sums to slightly less than the row's figure, which is taken at the source and includes the supply network's loss. Against the release check of commit e11a6e6, before the junction areas, the lane takes 0.022 to 0.037 pJ/b more, in the slices and the clock path, whose nodes now carry their junction capacitance, and in the corrector's ramp bias.
+The split sums to slightly less than the row's figure, which is taken at the source and includes the supply network's loss. Against the CI run of commit 00dc5b6 the slices take 0.046 to 0.063 pJ/b more. Each switch driver is now as large as its cell's weight, 31 units of driver for each lane's 31 units of switch gate where six 1x drivers served before, and the cross capacitors add 0.2 fF a unit to every switch gate, while the clock path saves 0.005 pJ/b on the smaller window-gate load of its phases.
 
-Each bench prints its own CPU seconds. The run of section 14 shared the machine with the release check of section 15, so the figures below come from the run of `.ci/run` on a fresh clone of commit 2805b8b with an empty HOME, which changed only documents and printed the same value for every row. The release check's last flow step overlapped its first minutes.
+Each bench prints its own CPU seconds. The figures below come from the run of `.ci/run` on a fresh clone of commit 91c5623 with an empty HOME, which shared the machine with the release check of section 15 for all of its 28 minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane, with its model steps | 992 | 984 | 994 |
-| jitter | 403 | 354 | 429 |
-| dcc | 320 | 282 | 333 |
-| handover | 170 | 148 | 171 |
-| retimer | 160 | 175 | 162 |
-| model | 85 | 81 | 73 |
-| dac | 26 | 30 | 28 |
-| comparator | 16 | 16 | 15 |
-| flow (no corners) | 1009 | | |
+| lane, with its model steps | 874 | 771 | 849 |
+| jitter | 327 | 289 | 342 |
+| dcc | 236 | 212 | 253 |
+| handover | 155 | 129 | 147 |
+| retimer | 167 | 176 | 154 |
+| model | 91 | 82 | 75 |
+| dac | 19 | 25 | 19 |
+| comparator | 17 | 16 | 16 |
+| flow (no corners) | 1666 | | |
 | logic (no corners) | 18 | | |
-| channel (no corners) | 2 | | |
-| lane operating point on forced first frames, ss, each of three | | 113 to 127 | |
+| channel (no corners) | 1 | | |
+| lane operating point on forced first frames, ss, three patterns on one training | | 192 | |
 
-`.ci/run` printed 136.6 CPU minutes for the whole run, the unit tests, the set-up, the three faults and the forced first frames at ss included, in 30 minutes of wall time on 8 cores, within the plan's 150 CPU minutes. The benches took 124.6 CPU minutes: the lane 49.5, the jitter bench 19.8, the flow 16.8, the dcc bench 15.6, the retimer bench 8.3, the handover bench 8.1 and the others 6.5. The lane costs 250 to 310 CPU s a corner more than in the CI run of commit 32e0467 (706, 677 and 742 s), for its ck_logic run, its saved data and clock nets, and its new kit cells and wire loads. The forced first frames added 6.1 CPU minutes in three benches, each with its own training on the model. They now run as one bench, start_patterns, whose one training serves the three patterns, each in a folder of its own. The same benches cost up to a third more on a loaded machine, as the run of section 14 shows (160.3 CPU minutes beside the release check), so the budget holds on a machine of this kind that runs CI alone. No run on 2 cores was made.
+`.ci/run` ended with `ci: 128.7 CPU minutes, 28.2 wall minutes (7724 CPU seconds)`, the unit tests, the set-up, the three faults and the forced first frames at ss included, within the plan's 150 CPU minutes, and its sign-off ended SIGNOFF PASS with every value equal to the release check's. The sign-off's benches took 118.8 CPU minutes: the lane 41.6, the flow 27.8, the jitter bench 16.0, the dcc bench 11.7, the retimer bench 8.3, the handover bench 7.2 and the others 6.3. The forced first frames took 3.2 more. The flow's long steps now run on every core that nproc reports (doc/flow.md), and on this loaded machine its eight threads cost 1666 CPU s against 1009 on one thread at commit 2805b8b, while the run's wall time fell from 30 to 28 minutes with a release check beside it. No run on 2 cores was made.
 
-The near-end output dips at each window handover, because both switch gates of a handover cross at mid-supply and the tail is briefly starved. The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's pulse generators. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. It reads 39.02, 35.24 and 38.18 mV at tt, ss and ff (schematic, the CI run above), above the 10 mV of the project row handover_dip. The earlier bench, one weight-8 slice whose gates the other 23 units copied through controlled sources, read 49.64, 37.37 and 54.33 mV in the sign-off run of commit 8c5e607, and 31.56, 25.86 and 40.56 mV before the junction areas. On that bench a skewed pulse generator that overlaps adjacent gates brought the dip to 16.9, 11.0 and 23.7 mV, and cross capacitors in the DAC cell as well to 5.55, 5.11 and 8.99 mV (before junction areas), but both widen every window at vdd/2, and with the overlap the lane's UI-width spread reached 8.47 ps at ss, past its 8 ps row. The switches conduct only once their gates are 0.45 to 0.55 V above ground, above mid-supply, so any overlap that keeps the tail on widens every window at vdd/2 by as much. The two rows cannot both hold in this DAC while the widths are read at vdd/2 (design notes, entry 53). The lane keeps the first pulse generator, which meets the locked UI-width row, and the handover row is marked out of reach with the records of its attempts.
+The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's switch drivers from the lane's four window gates. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. The window gate (42 pull-up and 70 stack fins) makes the opening edge lead the closing one, so that adjacent switch gates cross at or above v_on at every corner. The bench prints where they cross, 0.601 to 0.634, 0.532 to 0.571 and 0.637 to 0.671 V at tt, ss and ff, against v_on of 0.339, 0.363 and 0.319 V, and the dip reads 4.176, 4.533 and 6.911 mV against the project row's 10 mV. With windows of 125.4 to 127.3 ps at v_on, where the gates crossed closer to v_on, the dip read 30 to 44 mV at tt, because the gate charge that the opening switch draws and the closing switch returns kicks the tail and the output. The overlap holds the tail steady through the handover, and 0.2 fF a unit from each switch gate to the other output makes a gate edge kick both outputs alike. The overlap widens every window at v_on by about 3.5 ps, which the UI-width rows read (3.4 to 3.6 ps for the lane and 5.5 to 7.2 ps for the worst dcc seed against 8 ps). The attempts that led here are in doc/attempts and the design notes.
 
 ## 15. Release check
 
-`signoff run signoff/lane.toml --release` was run on a fresh clone of commit 00dc5b6 with an empty HOME, the commit of the CI run of section 14, and doc/release/00dc5b6.txt holds what it printed and its fault items. It shared the machine with that CI run and with other benches, and took 69 minutes of wall time and 172.3 CPU minutes, the layout fault's whole flow included. Its last line was:
+`signoff run signoff/lane.toml --release` was run on a fresh clone of commit 91c5623 with an empty HOME, beside the project's shared folder so that the lock check compared the locked limits, and doc/release/91c5623.txt holds what it printed and its fault items. It shared the machine with the `.ci/run` of the same commit and, for part of its time, with `make crossed-corners` and `make wire-loads`, and took 42.5 minutes of wall time and 147.2 CPU minutes, the layout fault's whole flow included. Its last line was:
 
-    SIGNOFF OPEN lane (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS lane: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-The spec check passed 35 of 36 items, with the same figures as section 14. The one that failed, handover_dip, is on the pending list and recorded as out of reach, which a release allows. All four faults were caught. The three that CI plants failed logic_bench, deemphasis and bringup, as in section 14. With the early derate left out of the SDC, the whole flow ran again on the patched copy and read a derate of 0 %, so flow_derate failed (route_violations 0, slack 11.65 / 7.10 ps at the slow corner and 83.80 / 9.15 ps at the fast one). The clone lay outside the project folder, so the lock check found no ../shared/lock and compared nothing.
-
-At that release signoff/pending held one row, handover_dip, out of reach as section 14 says, with the records of its attempts in doc/attempts.
+The lock check passed, the spec check passed 37 of 37 items with the figures of section 14, and all four faults were caught. The three that CI plants failed logic_bench (1207 failures), deemphasis (4.252 to 4.299 dB) and bringup (8192 word clocks), and with the early derate left out of the SDC the whole flow ran again on the patched copy and read a derate of 0 %, so flow_derate failed. signoff/pending held no row.

@@ -17,7 +17,7 @@ A closed loop on transistors costs about 300 ns of clock path a search, so the b
 | Windows | dcc_windows.sp | The seed's clock path, pulse generators and senses at the loaded codes | Width of each switch gate's pulse at v_on, each phase's high time at vdd/2 |
 | Skew | dcc_windows.sp | The nominal part at the nominal code, input phase 1 late by 5 ps | Widths, against the nominal run |
 
-Mismatch is a threshold offset (delvtrand) on every device of the clock path, the pulse generators, the duty senses and the comparators, 1106 devices a seed, with a sigma of 15 mV for one fin divided by the square root of the fin count. The bench flattens the part once and draws the offsets of seeds 1 to 10 from numpy's PCG64 generator, one value a device in the order of expansion, then splits the flat part into a clock path, the pulse generators, the senses and the comparators. Each deck instantiates the pieces it needs, so a seed carries the same offsets in every deck. The DAC cells, the DAC bias and the retimes carry no mismatch, as they only load the windows.
+Mismatch is a threshold offset (delvtrand) on every device of the clock path, the pulse generators, the duty senses and the comparators, 842 devices a seed, with a sigma of 15 mV for one fin divided by the square root of the fin count. The bench flattens the part once and draws the offsets of seeds 1 to 10 from numpy's PCG64 generator, one value a device in the order of expansion, then splits the flat part into a clock path, the pulse generators, the senses and the comparators. Each deck instantiates the pieces it needs, so a seed carries the same offsets in every deck. The DAC cells, the DAC bias and the retimes carry no mismatch, as they only load the windows.
 
 ### Corrector table
 
@@ -39,41 +39,42 @@ The windows deck holds the seed's clock path, the window and gate ANDs of six sl
 
 ## Results
 
-The table gives the worst of 10 seeds at each corner from the dcc bench in the sign-off run of commit 8c5e607 on a fresh clone (schematic, junction areas on every device). That run read the widths at vdd/2, before they moved to v_on.
+The table gives the worst of 10 seeds at each corner from the dcc bench in the release check of commit 91c5623 on a fresh clone (schematic, junction areas on every device, widths at v_on).
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| UI-width spread, worst of 10 seeds (ui_spread_ps) | 4.887 ps | 5.834 ps | 3.870 ps | ≤ 8 ps (plan budget 5 ps) |
-| Worst seed | 10 | 1 | 6 | |
-| Narrowest and widest window over the seeds | 124.23 to 129.12 ps | 123.85 to 130.83 ps | 124.06 to 128.72 ps | |
-| Spread without mismatch at the nominal 50 % code | 2.294 ps | 2.782 ps | 1.592 ps | reported |
+| UI-width spread at v_on, worst of 10 seeds (ui_spread_ps) | 5.638 ps | 7.165 ps | 5.543 ps | ≤ 8 ps (plan budget 5 ps) |
+| Worst seed | 5 | 6 | 6 |  |
+| v_on (v_on_v) | 0.339 V | 0.363 V | 0.319 V |  |
+| Narrowest and widest window at v_on over the seeds | 126.75 to 130.64 ps | 127.07 to 132.16 ps | 126.69 to 130.54 ps |  |
+| Spread without mismatch at the nominal 50 % code | 4.672 ps | 5.173 ps | 4.975 ps | reported |
 | Seeds with a range flag, bring-up on the model | 0, 273 word clocks | 0, 273 word clocks | 0, 273 word clocks | 0 |
-| Loaded codes over the seeds and phases | 58 to 80 | 85 to 101 | 41 to 63 | |
-| Loaded code less the 50 % code on transistors | −1.00 to 0.25 | −0.89 to 0.89 | −0.96 to 0.21 | within one code |
-| Largest distance between the two chopped codes | 10 | 13 | 8 | not flagged |
-| Trip points over the 40 comparators, both chop states | −14.0 to 14.8 mV | −14.4 to 15.3 mV | −13.8 to 14.7 mV | reported |
-| Residual duty over the seeds and phases | −1.33 to 0.41 ps | −0.77 to 0.81 ps | −1.25 to 0.31 ps | reported |
-| Corrected duty at code 0 and code 127, 45 % input | 34.91 %, 60.51 % | 32.15 %, 55.44 % | 36.36 %, 66.41 % | 50 % inside |
-| Added high time at code 127 (range_ps) | 127.99 ps | 116.46 ps | 150.21 ps | |
-| Worst step (step_max_ps), from code | 1.102 ps, 40 | 1.045 ps, 16 | 1.510 ps, 63 | ≤ 1.2 ps at ss |
-| Nominal 50 % code | 74 | 96 | 57 | |
-| Headroom for a 42 % input | 38.2 codes | 14.2 codes | 57.7 codes | ≥ 8 at ff |
-| Headroom for a 56 % input | 19.4 codes | 34.7 codes | 11.0 codes | ≥ 8 at ff |
-| Load bias, phases 0 to 3 | −0.31, −0.92, −0.91, −0.40 ps | −0.22, −1.25, −1.24, −0.29 ps | 0.08, −0.35, −0.33, −0.05 ps | |
+| Loaded codes over the seeds and phases | 57 to 79 | 83 to 98 | 40 to 62 |  |
+| Loaded code less the 50 % code on transistors | −0.90 to 0.47 | −1.13 to 1.05 | −0.98 to 0.28 | within one code |
+| Largest distance between the two chopped codes | 11 | 13 | 9 | not flagged |
+| Trip points over the 40 comparators, both chop states | −16.1 to 15.3 mV | −16.7 to 16.2 mV | −16.2 to 15.4 mV | reported |
+| Residual duty over the seeds and phases | −0.97 to 0.33 ps | −0.85 to 0.91 ps | −1.19 to 0.52 ps | reported |
+| Corrected duty at code 0 and code 127, 45 % input | 35.03 %, 60.63 % | 32.37 %, 55.66 % | 36.44 %, 66.48 % | 50 % inside |
+| Added high time at code 127 (range_ps) | 128.01 ps | 116.47 ps | 150.21 ps |  |
+| Worst step (step_max_ps), from code | 1.102 ps, 40 | 1.045 ps, 16 | 1.511 ps, 63 | ≤ 1.2 ps at ss |
+| Nominal 50 % code | 73 | 94 | 57 |  |
+| Headroom for a 42 % input | 38.8 codes | 15.6 codes | 58.0 codes | ≥ 8 at ff |
+| Headroom for a 56 % input | 18.8 codes | 33.4 codes | 10.7 codes | ≥ 8 at ff |
+| Load bias, phases 0 to 3 | 0.54, 0.10, 0.11, 0.44 ps | 0.57, −0.14, −0.14, 0.53 ps | 0.94, 0.62, 0.65, 0.80 ps |  |
 | Raw cmp above the trip: chop 0 lowest, chop 1 highest | 0.700 V, 0.000 V | 0.665 V, 0.000 V | 0.735 V, 0.000 V | high, then low |
-| Phase 1 late by 5 ps: spread | 10.081 ps | 10.232 ps | 9.447 ps | reported |
-| Phase 1 late by 5 ps: lane 1 and lane 2 width change | −5.20, +5.21 ps | −5.54, +5.03 ps | −4.88, +4.77 ps | |
-| Runs again at 1 ps after an abort | 0 | 0 | 0 | |
-| CPU seconds: blocks, duty, nominal and skew, trip, logic, windows | 4, 104, 45, 100, 9, 197 | 5, 87, 41, 97, 9, 156 | 4, 120, 55, 85, 8, 225 | |
-| CPU seconds (cpu_seconds) | 461 | 397 | 497 | |
+| Phase 1 late by 5 ps: spread | 9.486 ps | 9.497 ps | 9.660 ps | reported |
+| Phase 1 late by 5 ps: lane 1 and lane 2 width change | −4.94, +4.91 ps | −5.11, +4.89 ps | −5.05, +4.86 ps |  |
+| Runs again at 1 ps after an abort | 0 | 0 | 0 |  |
+| CPU seconds: blocks, duty, nominal and skew, trip, logic, windows | 3, 69, 18, 60, 7, 84 | 2, 60, 15, 57, 7, 72 | 2, 75, 19, 62, 6, 89 |  |
+| CPU seconds (cpu_seconds) | 242 | 214 | 256 |  |
 
-The row is met at every corner, and the worst seed at ss lies 0.8 ps past the plan's 5 ps budget. Three parts add up in it. Without mismatch the windows are already about 1 to 3 ps wider than 125 ps at vdd/2, the pulse generator's own offset, and they differ with the weight of the DAC cell that each slice drives. Mismatch then moves the rising edges of the four phase paths apart, which the loops cannot see, because each loop sets a duty and a late rising edge takes its falling edge along. The window of lane i lasts its nominal width plus the delay of path i+3 less that of path i, so two lanes widen and two narrow by about as much. The residual duty adds at most 1.3 ps. The skew case shows the same mechanism on the nominal part, where 5 ps on phase 1 takes about 5 ps off lane 1 and adds it to lane 2.
+The row is met at every corner, and the worst seed at ss lies 2.2 ps past the plan's 5 ps budget and 0.8 ps inside the row. Three parts add up in it. Without mismatch the spread is already 4.7 to 5.2 ps at v_on, because the window gate overlaps adjacent windows so that the gates of a handover cross above v_on (datasheet, section 14), and they differ with the weight of the DAC cell that each slice drives. Mismatch then moves the rising edges of the four phase paths apart, which the loops cannot see, and the loaded codes lie up to about a code off their 50 % codes.
 
-The corrector's ramp is charged by a current source (dcc_bias and the 58-fin source of dcc_buf), and junction areas load every node. Its range holds 50 % at every corner with the 45 % input. At ff it leaves 57.7 codes for a 42 % input and 11.0 codes for a 56 % input, both above the 8 codes of headroom that the plan asks for, and the worst step at ss is 1.045 ps against 1.2 ps. At ff the worst step, 1.510 ps, is the carry from code 63 to 64, where the largest load replaces the six below it. The plan sets no step bound at ff, and a step of 1.5 ps leaves at most 0.75 ps of residual duty. The raw comparator output reads high with the sense above its trip in chop 0 and low in chop 1 on all 40 comparators.
+The corrector's ramp is charged by a current source (dcc_bias and the 58-fin source of dcc_buf), and junction areas load every node. Its range holds 50 % at every corner with the 45 % input. At ff it leaves 58.0 codes for a 42 % input and 10.7 codes for a 56 % input, both above the 8 codes of headroom that the plan asks for, and the worst step at ss is 1.045 ps against 1.2 ps. At ff the worst step, 1.510 ps, is the carry from code 63 to 64, where the largest load replaces the six below it. The plan sets no step bound at ff, and a step of 1.5 ps leaves at most 0.75 ps of residual duty. The raw comparator output reads high with the sense above its trip in chop 0 and low in chop 1 on all 40 comparators.
 
-The two chopped codes lie up to 13 codes apart, as the comparators' offsets put the two searches several codes off in opposite directions. The loaded code lies from 1.0 code below to 0.9 codes above the 50 % code on transistors, because each successive-approximation search ends on the code below its crossing and the rounding of the loaded mean gives back only half of that. These two account for the residual duties of up to 1.3 ps.
+The two chopped codes lie up to 13 codes apart, as the comparators' offsets put the two searches several codes off in opposite directions. The loaded code lies from 1.1 codes below to 1.05 codes above the 50 % code on transistors, because each successive-approximation search ends on the code below its crossing and the rounding of the loaded mean gives back only half of that. These two account for the residual duties of up to 1.3 ps.
 
-The bench costs 6.6 to 8.3 CPU minutes a corner, and the three corners take 22.6 CPU minutes. The twelve windows runs are about 40 % of it.
+The bench costs 3.6 to 4.3 CPU minutes a corner in the release check of commit 91c5623, and the three corners take 11.9 CPU minutes. The windows runs are about a third of it.
 
 ## Printed figures
 

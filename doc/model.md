@@ -115,21 +115,21 @@ A slot's level is dac_level of the code that the logic's FFE table gives for its
 
 The worst-case estimate at 1e-12 closes each worst-case eye with the ripple by the same 2·Q·σ as the PRBS7 estimate, with σn = 1 mV rms and σj = 0.5 ps rms. Its slope is the largest magnitude at the sampling phase over every sequence whose sampled symbol bounds the eye. Both figures are estimates from the model. They hold only as far as its far end does, in which the window levels add through the channel's step response, and they stack the worst sequence, the worst slot of the ripple and the steepest slope together, which no single pattern needs to do. Every sequence that PRBS7 sends is among those searched, so the worst-case eye can never be more open than the PRBS7 eye of the same settings.
 
-The model bench gave the figures below at commit af1cb10, one `signoff sim` run a corner, on the model with parameters from block runs on the schematic. The PRBS7 figures of the same runs are given beside them, and they equal those of section 7.
+The model bench gave the figures below in the release check of commit 91c5623 on a fresh clone, on the model with parameters from block runs on the schematic. The PRBS7 figures of the same runs are given beside them, and they equal those of section 7.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst-case eye height, steady supply (pda_eye_height_mv) | 18.76 | 19.50 | 12.92 |
-| PRBS7 eye height, steady supply (model_eye_height_mv) | 39.26 | 40.87 | 35.36 |
-| Worst-case eye width, steady supply (pda_eye_width_ui) | 0.415 | 0.406 | 0.274 |
-| PRBS7 eye width, steady supply (model_eye_width_ui) | 0.624 | 0.620 | 0.561 |
-| Worst-case eye height with the ripple (pda_eye_height_ripple_mv) | 17.36 | 16.44 | 11.86 |
-| Worst-case estimate at 1e-12 (pda_eye_height_1e12_mv) | 2.44 | 1.52 | −2.50 |
-| PRBS7 estimate at 1e-12 (eye_height_1e12_mv) | 24.13 | 26.00 | 19.44 |
+| Worst-case eye height, steady supply (pda_eye_height_mv) | 11.16 | 14.62 | 17.79 |
+| PRBS7 eye height, steady supply (model_eye_height_mv) | 36.40 | 37.10 | 37.03 |
+| Worst-case eye width, steady supply (pda_eye_width_ui) | 0.254 | 0.284 | 0.398 |
+| PRBS7 eye width, steady supply (model_eye_width_ui) | 0.550 | 0.583 | 0.614 |
+| Worst-case eye height with the ripple (pda_eye_height_ripple_mv) | 10.34 | 12.05 | 17.00 |
+| Worst-case estimate at 1e-12 (pda_eye_height_1e12_mv) | −4.16 | −2.57 | 2.14 |
+| PRBS7 estimate at 1e-12 (eye_height_1e12_mv) | 21.49 | 21.52 | 22.15 |
 | Cursors kept (pda_cursors) | 39 | 39 | 39 |
-| CPU seconds of both worst-case eyes (cpu_seconds_pda) | 1.1 | 1.6 | 1.1 |
+| CPU seconds of both worst-case eyes (cpu_seconds_pda) | 1.8 | 1.7 | 1.1 |
 
-At tt and ss the worst case keeps about half of the PRBS7 height and two thirds of its width, and at ff about a third of the height and half of the width. PRBS7 repeats after 127 symbols and holds few of the sequences that line up the residual cursors after the FFE against the eye. At ff the worst-case estimate at 1e-12 is closed, while the PRBS7 estimate, which row eye_1e12 holds, is 19.44 mV. The worst-case figures are reported and are held against no row. The plot worst_case.png (doc/plots) gives the smallest worst-case eye against the sampling phase at each corner, from the same runs.
+The worst case keeps a third to a half of the PRBS7 height and half to two thirds of its width. PRBS7 repeats after 127 symbols and holds few of the sequences that line up the residual cursors after the FFE against the eye. At tt and ss the worst-case estimate at 1e-12 is closed, while the PRBS7 estimate, which row eye_1e12 holds, is 21.49 and 21.52 mV. The model bench at commit af1cb10, before the overlapping windows of the present pulse generator, read worst-case heights of 18.76, 19.50 and 12.92 mV. The worst-case figures are reported and are held against no row. The plot worst_case.png (doc/plots) gives the smallest worst-case eye against the sampling phase at each corner, from the same runs.
 
 ## 6. Tests
 

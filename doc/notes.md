@@ -468,3 +468,9 @@ With junction areas on every device the whole lane dipped 39.0, 35.2 and 38.2 mV
 
 ## v_on below the plan's estimate
 A DC run of one weight-8 cell with its bias and pads, its measured gate driven by its own pulse_and whose supply is swept, reads v_on at 0.339, 0.363 and 0.319 V at tt, ss and ff, below the plan's 0.45 to 0.55 V. At v_on the tail node is at about 0.05 V, so the tail device has left saturation and one switch carries half of the tail current with little gate drive. A weight-1 copy of the deck read within 1 mV of these. The first version of the deck gave the swept driver logic and drive 8 with a stack of 1, and at ss its NAND could not pull down against eight times the pull-up, so the gate never followed the sweep and the dcc bench stopped; the driver now takes the stack of its weight as well, and a test fails any sized pulse_and that leaves out one of its three sizes.
+
+## Crossed corners after the junction areas
+The crossed corners had last been run at commit 65541be, before the junction areas. At commit 91c5623 six runs stopped on an operating point (`make crossed-corners`, schematic). The corrector's duty deck of the dcc bench found none at ss_cold and ff_passive_hi, and the corrector sweep of the retimer bench none at ss_cold and ss_passive_lo, with a singular matrix at the corrector's switched capacitor node c1_n and then a failed transient operating point. The dcc and retimer benches stop the same way at ss_cold on commit 17b87ab, so these decks lost their operating point with the junction areas, not with the new pulse generator. The lane's steady start behind the handover and jitter benches found none at ff_passive_hi (singular matrix at a bench phase driver, then the package node of the supply network), where commit 17b87ab's converged, so that failure came with the shared window gates. None of these decks is run at a crossing in CI, and the three are not mended yet. The lane at ss_cold and ff_hot_low carried its 338 bits with no error and met every row but clock_pin_table (2.78 and 3.12 ps against 2 ps), because the timing table holds the flow's delays at the locked corners only.
+
+## gate_skew at doubled wire load
+At 2x wire load the weight-8 gates cross 1.185 ps ahead of the weight-1 gates at ss, against the project row's 1 ps (0.763 ps at 1x; `make wire-loads` at commit 91c5623). Every gate net carries the same wire estimate, which is a larger share of the weight-1 driver's load, so the extra wire slows the weight-1 gates most. Not mended yet; a weight-1 driver a little larger than its weight would take the skew back at both loads.
