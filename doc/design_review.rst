@@ -420,8 +420,9 @@ and loads. The findings below are fixed.
        budget is 150 CPU minutes. The flow's long steps use every core
        that nproc reports. No 2-core run of the present design was made.
      - .ci/run on a fresh clone of commit 91c5623: 128.7 CPU minutes in 28.2
-       minutes of wall time, beside a release check (datasheet, section
-       14). Flow bench on 1, 2 and 4 threads (doc/flow.md): the
+       minutes of wall time, beside a release check, and of commit dd5e4d5
+       alone on the machine 125.4 CPU minutes in 23.9 minutes (datasheet,
+       section 14). Flow bench on 1, 2 and 4 threads (doc/flow.md): the
        same routed result and figures.
    * - DR-26
      - The 150-minute budget was not reached by the costs then measured,
