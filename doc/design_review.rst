@@ -417,8 +417,9 @@ and loads. The findings below are fixed.
        and 61.7 minutes on 2 cores, and the repairs add to both.
      - medium
      - .ci/run prints its CPU and wall minutes on every exit, and the
-       budget is 150 CPU minutes. The flow's long steps use every core
-       that nproc reports. No 2-core run of the present design was made.
+       budget is 150 CPU minutes. The flow's long steps use the cores
+       that nproc reports, up to four. No 2-core run of the present design
+       was made.
      - .ci/run on a fresh clone of commit 91c5623: 128.7 CPU minutes in 28.2
        minutes of wall time, beside a release check, and of commit dd5e4d5
        alone on the machine 125.4 CPU minutes in 23.9 minutes (datasheet,
@@ -429,8 +430,8 @@ and loads. The findings below are fixed.
        real loads add to it, and the single-threaded flow ended the run
        alone.
      - high
-     - The flow runs its long steps on every core (NUM_CORES from nproc,
-       with OMP_NUM_THREADS that signoff sets taken out), and .ci/run
+     - The flow runs its long steps on up to four cores (NUM_CORES from
+       nproc, with OMP_NUM_THREADS that signoff sets taken out), and .ci/run
        prints its wall time beside its CPU time. The lane's run length was
        kept at 338 bits, because the budget held.
      - .ci/run on a fresh clone of commit 91c5623: 128.7 CPU minutes in

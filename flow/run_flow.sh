@@ -11,10 +11,13 @@ work=$(realpath -m "${1:-$here/../build/flow}")
 # yosys-abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
-# The flow runs last in CI and alone, so its long steps take every core that
-# this process may use. signoff hands each command OMP_NUM_THREADS=1, which
-# nproc would obey, so the count is read without it. It still follows taskset.
+# The flow runs last in CI and alone, so its long steps take the cores that
+# this process may use, at most four. signoff hands each command
+# OMP_NUM_THREADS=1, which nproc would obey, so the count is read without it.
+# It still follows taskset. Eight threads cost 1577 to 1666 CPU s in CI
+# against about 950 on four, for little less wall time.
 cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+cores=$(( cores > 4 ? 4 : cores ))
 
 # ---------------------------------------------------------------- flow
 # The stock make lvs fails as installed, so the flow stops at finish.

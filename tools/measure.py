@@ -781,14 +781,10 @@ def edge_skews(time, first, second, threshold, t_start, period):
     less than half a period from it, and an edge that only one gate makes is
     left out. No pair at all raises MeasureError.
     """
-    time = np.asarray(time, dtype=float)
-    waveforms = [np.asarray(volts, dtype=float) for volts in (first, second)]
-    if any(volts.shape != time.shape or not np.all(np.isfinite(volts)) for volts in waveforms):
-        raise MeasureError("a gate waveform differs in length from its time or is not finite")
     skews = []
-    for rising in (True, False):
-        edges = [crossings(time, volts, threshold, direction=1 if rising else -1, after=t_start)
-                 for volts in waveforms]
+    for direction in (1, -1):
+        edges = [crossings(time, volts, threshold, direction=direction, after=t_start)
+                 for volts in (first, second)]
         for edge in edges[0]:
             if edges[1].size == 0:
                 break

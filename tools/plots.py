@@ -351,45 +351,24 @@ def eye_png(source_png, text, path):
     return save(figure, path)
 
 
-def bathtub_png(scans, text, path):
+def margin_png(scans, title, floor, text, path):
+    """Smallest eye against sampling phase; scans maps a corner to
+    (taps, offsets, heights, estimate offsets, estimates)."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     top = 0.0
-    for corner, (taps, offsets, heights, estimates) in scans.items():
+    for corner, (taps, offsets, heights, estimate_offsets, estimates) in scans.items():
         colour = COLOURS.get(corner, "black")
         axes.plot(offsets, heights * 1e3, color=colour, lw=1.4,
                   label=f"{corner}, taps {taps[0]}, {taps[1]}, {taps[2]}")
-        axes.plot(offsets, estimates * 1e3, color=colour, lw=1.0, ls="--")
+        axes.plot(estimate_offsets, estimates * 1e3, color=colour, lw=1.0, ls="--")
         top = max(top, heights.max() * 1e3)
     axes.plot([], [], color="gray", ls="--", label="estimate at 1e-12")
     axes.axhline(0, color="gray", lw=0.6)
     axes.set_xlim(-0.5, 0.5)
-    axes.set_ylim(-5, top * 1.15)
+    axes.set_ylim(floor, top * 1.15)
     axes.set_xlabel("sampling phase from the chosen one (UI)")
     axes.set_ylabel("smallest of the three eyes (mV)")
-    axes.set_title("Model eye height against sampling phase (model)", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, text)
-    return save(figure, path)
-
-
-def worst_png(scans, text, path):
-    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    top = 0.0
-    for corner, (taps, offsets, heights, ripple_offsets, estimates) in scans.items():
-        colour = COLOURS.get(corner, "black")
-        axes.plot(offsets, heights * 1e3, color=colour, lw=1.4,
-                  label=f"{corner}, taps {taps[0]}, {taps[1]}, {taps[2]}")
-        axes.plot(ripple_offsets, estimates * 1e3, color=colour, lw=1.0, ls="--")
-        top = max(top, heights.max() * 1e3)
-    axes.plot([], [], color="gray", ls="--", label="estimate at 1e-12")
-    axes.axhline(0, color="gray", lw=0.6)
-    axes.set_xlim(-0.5, 0.5)
-    axes.set_ylim(-10, top * 1.15)
-    axes.set_xlabel("sampling phase from the chosen one (UI)")
-    axes.set_ylabel("smallest of the three eyes (mV)")
-    axes.set_title("Worst-case eye height against sampling phase (model)", fontsize=10)
+    axes.set_title(title, fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -473,7 +452,10 @@ def plot_bathtub(sources, out):
             f"{block_runs.RIPPLE_FREQ / 1e6:g} MHz "
             f"ripple, {model_eye.NOISE_RMS * 1e3:g} mV rms noise, "
             f"{model_eye.JITTER_RMS * 1e12:g} ps rms jitter")
-    return [bathtub_png(scans, text, Path(out) / "bathtub.png")]
+    scans = {corner: (taps, offsets, heights, offsets, estimates)
+             for corner, (taps, offsets, heights, estimates) in scans.items()}
+    return [margin_png(scans, "Model eye height against sampling phase (model)", -5, text,
+                       Path(out) / "bathtub.png")]
 
 
 def plot_worst_case(sources, out):
@@ -483,7 +465,8 @@ def plot_worst_case(sources, out):
             f"peak distortion, steady supply. Dashed: {2 * block_runs.RIPPLE_AMP * 1e3:g} mVpp of "
             f"{block_runs.RIPPLE_FREQ / 1e6:g} MHz ripple, {model_eye.NOISE_RMS * 1e3:g} mV rms noise, "
             f"{model_eye.JITTER_RMS * 1e12:g} ps rms jitter")
-    return [worst_png(scans, text, Path(out) / "worst_case.png")]
+    return [margin_png(scans, "Worst-case eye height against sampling phase (model)", -10, text,
+                       Path(out) / "worst_case.png")]
 
 
 def plot_training(sources, out, work, logic_commit):

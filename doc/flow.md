@@ -20,7 +20,7 @@ The flow's Yosys reads the SystemVerilog directly with its built-in read_slang (
 
 The core is 62 % utilised at a placement density of 0.72, and every cell is padded by one site on each side in global and detailed placement. Padded cells do not abut, which cuts the pin access search from about 7 CPU minutes to under one. Global routing stores the access points it searched, and the detailed router takes them (-no_pin_access) instead of searching again. The routing tracks of M4 to M7 lie on the 36 nm lines of M1 to M3 (flow/make_tracks.tcl), because the detailed router builds its graph from the tracks of all layers together and the platform's 48 and 64 nm pitches multiply its lines. These settings took the flow from 4010 to 2403 CPU seconds (design notes).
 
-The flow's long steps run on as many threads as the process has cores. run_flow.sh passes NUM_CORES from nproc to both make calls, so taskset and the machine's size set it (2 threads on a 2-core machine, 8 on an 8-core one). signoff starts every command bench with OMP_NUM_THREADS=1, which nproc obeys, so the script reads the count with that variable removed. The flow ends the sign-off run alone, and its other cores would stand idle otherwise. Detailed routing gains the most (section 3).
+The flow's long steps run on as many threads as the process has cores, up to four. run_flow.sh passes NUM_CORES from nproc, capped at 4, to both make calls, so taskset and the machine's size set it (2 threads on a 2-core machine, 4 on an 8-core one). On eight threads the flow bench cost 1666 and 1577 CPU s in the fresh-clone CI runs of commits 91c5623 and dd5e4d5, against 950 CPU s on four threads in the runs below, so the cap keeps the CI budget's margin for little wall time. signoff starts every command bench with OMP_NUM_THREADS=1, which nproc obeys, so the script reads the count with that variable removed. The flow ends the sign-off run alone, and its other cores would stand idle otherwise. Detailed routing gains the most (section 3).
 
 The flow warns (STA-1111) that the fast Liberty of the XOR, XNOR and half-adder cells has a third, non-unate arc on each input that the slow Liberty lacks. The fast corner keeps the two unate arcs that both files share.
 

@@ -467,10 +467,13 @@ The corrector codes and psel of the dcc and retimer decks are ideal sources at t
 With junction areas on every device the whole lane dipped 39.0, 35.2 and 38.2 mV at a handover at tt, ss and ff, and its gates crossed at 0.49 to 0.56 V with the weight-8 gates 2.2 ps (rise) and 3.4 ps (fall) behind the weight-1 gates at v_on (handover bench, schematic, commit 17b87ab). Scaling each slice's own window and gate ANDs with its weight put 31 units of window gate on every phase, and the skew grew to 11 ps; scaling by the square root of the weight left 7 ps. The windows are now made once a lane, by one window gate that feeds the switch drivers of all six slices, and each driver is scaled exactly with its cell's weight (logic, stack and drive equal to the weight), so every unit of switch gate sees the same driver and the skew fell to 0.4 ps at tt. What was left of the dip was gate charge: the opening gate kicks the output and the tail up before the closing gate takes them down. Widening the overlap in the window gate alone moved the dip from 111 mV (windows of 120.6 ps at v_on) through 44, 30 and 16.7 mV to 9.8 mV (128.4 ps) and back up to 11.6 mV (129.4 ps) at tt. Cross capacitors from each switch gate to the other output, which kick both outputs alike, then gave 11.8, 7.9 and 6.1 mV at 0.55, 0.3 and 0.2 fF a unit. The corrector codes of the first runs came from a phase-load run that still held the old window gates, so their windows were 1 to 2 ps wider than the present lane's: with the load run corrected the 45p and 66n window gate dipped 15.4, 17.8 and 21.8 mV at tt, ss and ff. The window gate now has 42 pull-up and 70 stack fins, which left 4.2, 4.5 and 6.9 mV at tt, ss and ff with windows of 128.4 to 129.8 ps at v_on; 72 stack fins read 3.5 to 5.1 mV but a dcc spread of 8.03 ps at ss at vdd/2, and 64 fins 10.9 mV at tt and 15.0 mV at ff. Runs: handover and dcc benches, schematic, on scratch copies of the work tree between commits 53627f4 and 1ae2a81.
 
 ## v_on below the plan's estimate
-A DC run of one weight-8 cell with its bias and pads, its measured gate driven by its own pulse_and whose supply is swept, reads v_on at 0.339, 0.363 and 0.319 V at tt, ss and ff, below the plan's 0.45 to 0.55 V. At v_on the tail node is at about 0.05 V, so the tail device has left saturation and one switch carries half of the tail current with little gate drive. A weight-1 copy of the deck read within 1 mV of these. The first version of the deck gave the swept driver logic and drive 8 with a stack of 1, and at ss its NAND could not pull down against eight times the pull-up, so the gate never followed the sweep and the dcc bench stopped; the driver now takes the stack of its weight as well, and a test fails any sized pulse_and that leaves out one of its three sizes.
+A DC run of one weight-8 cell with its bias and pads, its measured gate driven by its own pulse_and whose supply is swept, reads v_on at 0.339, 0.363 and 0.319 V at tt, ss and ff (lane, dcc and handover benches, release check of commit 91c5623, schematic), below the plan's 0.45 to 0.55 V. At v_on the tail node is at about 0.05 V, so the tail device has left saturation and one switch carries half of the tail current with little gate drive. A weight-1 scratch copy of the deck, not kept, read within 1 mV of these at every corner. The first version of the deck gave the swept driver logic and drive 8 with a stack of 1, and at ss its NAND could not pull down against eight times the pull-up, so the gate never followed the sweep and the dcc bench stopped; the driver now takes the stack of its weight as well, and a test fails any sized pulse_and that leaves out one of its three sizes.
 
 ## Crossed corners after the junction areas
 The crossed corners had last been run at commit 65541be, before the junction areas. At commit 91c5623 six runs stopped on an operating point (`make crossed-corners`, schematic). The corrector's duty deck of the dcc bench found none at ss_cold and ff_passive_hi, and the corrector sweep of the retimer bench none at ss_cold and ss_passive_lo, with a singular matrix at the corrector's switched capacitor node c1_n and then a failed transient operating point. The dcc and retimer benches stop the same way at ss_cold on commit 17b87ab, so these decks lost their operating point with the junction areas, not with the new pulse generator. The lane's steady start behind the handover and jitter benches found none at ff_passive_hi (singular matrix at a bench phase driver, then the package node of the supply network), where commit 17b87ab's converged, so that failure came with the shared window gates. None of these decks is run at a crossing in CI, and the three are not mended yet. The lane at ss_cold and ff_hot_low carried its 338 bits with no error and met every row but clock_pin_table (2.78 and 3.12 ps against 2 ps), because the timing table holds the flow's delays at the locked corners only.
 
 ## gate_skew at doubled wire load
 At 2x wire load the weight-8 gates cross 1.185 ps ahead of the weight-1 gates at ss, against the project row's 1 ps (0.763 ps at 1x; `make wire-loads` at commit 91c5623). Every gate net carries the same wire estimate, which is a larger share of the weight-1 driver's load, so the extra wire slows the weight-1 gates most. Not mended yet; a weight-1 driver a little larger than its weight would take the skew back at both loads.
+
+## Flow threads under signoff
+flow/run_flow.sh first took its thread count from plain nproc, and the flow bench still ran every step on one thread, because signoff starts each command bench with OMP_NUM_THREADS=1 and GNU nproc obeys it (flow bench, `signoff sim` at commit 10ff5e0). The script now reads nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT taken out of its environment, which still follows taskset. On 1, 2 and 4 threads the routed result and every printed figure were the same (doc/flow.md).

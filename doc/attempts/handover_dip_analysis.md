@@ -4,4 +4,4 @@ A switch of this DAC conducts its share of the tail only once its gate is 0.45 t
 
 Best figure with the lane's own pulse generator: 31.6, 25.6 and 40.4 mV at tt, ss and ff (handover bench, schematic, commit a0285c4; CI at commit fe62757 gave the same). Design notes, entries 38 and 53.
 
-The analysis above read the windows at vdd/2 and took the switch threshold from the plan's estimate. A DC run of one cell later put v_on at 0.32 to 0.36 V, the UI widths are now read there, and the row is met with one window gate a lane, switch drivers scaled with their cell's weight and 0.2 fF cross capacitors a unit (design notes, "Handover dip met with a shared window gate, weight-scaled drivers and cross capacitors").
+The analysis above read the windows at vdd/2 and took the switch threshold from the plan's estimate. A DC run of one cell later put v_on at 0.32 to 0.36 V (release check of commit 91c5623, schematic), the UI widths are now read there, and the row is met with one window gate a lane, switch drivers scaled with their cell's weight and 0.2 fF cross capacitors a unit (design notes, "Handover dip met with a shared window gate, weight-scaled drivers and cross capacitors").
