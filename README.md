@@ -80,7 +80,7 @@ The figures come from the release check of commit 91c5623 on a fresh clone with 
 
 ## 3. Sign-off
 
-The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run ends every run, a failed one included, with the line `ci: C CPU minutes, W wall minutes (S CPU seconds)`, the CPU time of the whole run and its wall time from the script's start. `.ci/run` on a fresh clone of commit 91c5623, whose figures are those above, ended SIGNOFF PASS and printed `ci: 128.7 CPU minutes, 28.2 wall minutes`, within the plan's budget of 150 CPU minutes, while a release check ran beside it, and on a fresh clone of commit dd5e4d5, which changed only documents and a plot caption, alone on the machine, `ci: 125.4 CPU minutes, 23.9 wall minutes`. A lane run cost 12.8 to 14.6 CPU minutes a corner with its model steps, the flow bench 27.8 on eight threads (it now takes at most four, about 16 CPU minutes), the jitter bench 4.8 to 5.7, the dcc bench 3.5 to 4.2, the retimer bench 2.6 to 2.9, the handover bench 2.1 to 2.6, the model bench 1.2 to 1.5, and the lane's operating point on forced first frames at ss 3.2 (doc/datasheet.md, section 14). No run on 2 cores was made. The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`. The release check of commit 91c5623 ended SIGNOFF PASS with all four faults caught (doc/release/91c5623.txt).
+The project needs the `signoff` command, which is installed on the machines this project runs on. It judges every row of the specification from the project's benches at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Each bench prints its own CPU seconds, and .ci/run ends every run, a failed one included, with the line `ci: C CPU minutes, W wall minutes (S CPU seconds)`, the CPU time of the whole run and its wall time from the script's start. `.ci/run` on a fresh clone of commit 91c5623, whose figures are those above, ended SIGNOFF PASS and printed `ci: 128.7 CPU minutes, 28.2 wall minutes`, within the plan's budget of 150 CPU minutes, while a release check ran beside it, and on a fresh clone of commit dd5e4d5, which changed only documents and a plot caption, alone on the machine, `ci: 125.4 CPU minutes, 23.9 wall minutes`. A lane run cost 12.8 to 14.6 CPU minutes a corner with its model steps, the flow bench 27.8 on eight threads (it now takes at most four, 21.4 CPU minutes in the fresh-clone CI run of commit 7570ead), the jitter bench 4.8 to 5.7, the dcc bench 3.5 to 4.2, the retimer bench 2.6 to 2.9, the handover bench 2.1 to 2.6, the model bench 1.2 to 1.5, and the lane's operating point on forced first frames at ss 3.2 (doc/datasheet.md, section 14). No run on 2 cores was made. The layout fault reruns the whole flow, so it runs only with `signoff run signoff/lane.toml --release`. The release check of commit 91c5623 ended SIGNOFF PASS with all four faults caught (doc/release/91c5623.txt).
 
 ## 4. Use
 
@@ -94,7 +94,7 @@ On a fresh machine of this kind, two commands do all the set-up and run the work
 | `make logic` | The logic bench on its own: the data path, registers and bring-up against the Python reference and on the model, and the reset test |
 | `make model-test` | The real-number model's self-test in Icarus, with the tests of its parameter file, its eye and the model bench |
 | `make dcc-closed-loop` | Outside CI: the model bench at tt, then one bring-up of the four duty loops with the logic inside ngspice around the transistor clock path, senses and comparators (about 100 CPU minutes), compared with the model bench's codes |
-| `make flow` | The logic through the stock OpenROAD flow on asap7 into build/flow, with the flow bench's figures (about 16 CPU minutes, its long steps on up to four cores) |
+| `make flow` | The logic through the stock OpenROAD flow on asap7 into build/flow, with the flow bench's figures (16 to 21 CPU minutes, its long steps on up to four cores) |
 | `make gate-level` | Outside CI, after `make flow`: the routed logic netlist on the kit's cell models, zero delay, through the reset test and two bring-ups on the model, each compared with the RTL (about 1 CPU minute) |
 | `make logic-layout` | Outside CI, after `make flow`: doc/plots/logic_layout.png from the routed GDS |
 | `make crossed-corners`, `make wire-loads` | Outside CI: the block benches at four crossings of the specification's ranges and the lane at two, and every bench with doubled wire loads, into doc/crossed_corners.md and doc/wire_loads.md (about 130 CPU minutes each, JOBS=6 in parallel) |
