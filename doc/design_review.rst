@@ -480,3 +480,10 @@ and loads. The findings below are fixed.
        0.9748, de-emphasis 5.585, 5.577 and 5.557 dB, .ci/run on a fresh
        clone of commit 71e4c85) and the model bench at tt, ss and ff, and
        tests/test_bench_sources.py.
+   * - DR-31
+     - Eye width given without its reading (best level per phase); window
+       overlap claimed at every temperature, though codes are held from
+       bring-up.
+     - low
+     - Width defined; overlap stated for the bring-up temperature.
+     - Documents only; nothing to test.

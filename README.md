@@ -29,7 +29,7 @@ The lane draws its supply through 0.1 Ω and 0.3 nH onto 200 pF of on-die decoup
 
 ## 2. Results
 
-The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout, or from the real-number model where the bench is model. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The model's 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
+The figures below come from the schematic (leaf cells netlisted from xschem, wire loads of 0.15 fF a net), not from an extracted layout, or from the real-number model where the bench is model. A lane run compares a few hundred bits, so it shows that the lane carries data and gives no bit-error rate. The eye width is the span of sampling phases over which the eye is open at some level, each phase at its own best level; a slicer with one fixed threshold sees a narrower eye. The model's 1e-12 eye is an estimate that assumes 1 mV rms of noise and 0.5 ps rms of jitter.
 
 The figures come from the release check of commit 91c5623 on a fresh clone with an empty HOME, with junction areas on every device, whose spec check passed every one of its 37 items, and the run of `.ci/run` on a fresh clone of the same commit printed the same figures. UI widths are read at v_on of each corner. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data window of the routed logic timed from the lane's own ck_logic. doc/datasheet.md gives every block, the trim, the duty correction, the jitter, the crossed corners, the doubled wire loads, the logic's flow, the energy split and the release check, and doc/results.md every row of the configuration from the same run.
 

@@ -6,7 +6,7 @@ Pre-layout, ASAP7 predictive FinFET PDK. Every figure in this datasheet comes fr
 
 The lane sends 8 GBd PAM4 (16 Gb/s) over 0.5 m of twinax with package traces at both ends. The logic turns each 32-bit word into sixteen 5-bit DAC codes, serialises them 16:4 at 2 GHz and presents 24 data bits, four lanes of six slices. From the retimer onwards every block is transistors.
 
-Each data bit is sampled by a TSPC flip-flop on the phase that clk_mux4 selects (psel), then retimed by a pair of TSPC flip-flops (true and complementary) on phase i+2 for lane i. Two overlapping 2 GHz phases, phase i AND phase i+3, make a 1-UI window in one window gate a lane, which all six slices share, and in each slice a second AND gate, the switch driver, passes the window to one of the two switches of the lane's pair in the DAC cell. Each switch driver is scaled with its cell's weight, so every unit of switch gate sees the same driver and the binary and unary currents switch together. The window gate makes adjacent windows overlap, so that the gates of a handover cross well above v_on and the tail is never starved. Each DAC cell has one slvt tail and four switch pairs, one pair per lane, so the 4:1 selection happens in the DAC's own switches and no multiplexer is stacked on the output. Slices 0 to 2 carry the binary bits (weights 1, 2 and 4) and slices 3 to 5 the unary bits (weight 8 each), so a code drives 31 unit currents of 258 µA to txn or txp and the differential output is (2·code − 31) LSB.
+Each data bit is sampled by a TSPC flip-flop on the phase that clk_mux4 selects (psel), then retimed by a pair of TSPC flip-flops (true and complementary) on phase i+2 for lane i. Two overlapping 2 GHz phases, phase i AND phase i+3, make a 1-UI window in one window gate a lane, which all six slices share, and in each slice a second AND gate, the switch driver, passes the window to one of the two switches of the lane's pair in the DAC cell. Each switch driver is scaled with its cell's weight, so every unit of switch gate sees the same driver and the binary and unary currents switch together. The window gate makes adjacent windows overlap at the temperature where bring-up ran, so that the gates of a handover cross well above v_on and the tail is never starved. The duty loops hold their codes after bring-up (section 6) and the corrector's delay per code changes with temperature, so a lane brought up cold and run hot has windows shorter than a UI: its adjacent gates cross below v_on at every handover and its near-end eye shrinks. Each DAC cell has one slvt tail and four switch pairs, one pair per lane, so the 4:1 selection happens in the DAC's own switches and no multiplexer is stacked on the output. Slices 0 to 2 carry the binary bits (weights 1, 2 and 4) and slices 3 to 5 the unary bits (weight 8 each), so a code drives 31 unit currents of 258 µA to txn or txp and the differential output is (2·code − 31) LSB.
 
 Each of the four bench phases passes a duty-cycle corrector (dcc_buf) and a clock buffer (clk_buf). The corrector moves only the falling edge of its phase, because the falling edge of phase k closes the window of lane k+1, while the rising edges keep the quadrature of the input phases.
 
@@ -122,7 +122,7 @@ The registers are listed in the table below.
 | 16 | status | read only | | done, fail, a range flag per phase, busy |
 | 17 to 20 | codes of phase 0 .. 3 | read only | | Code found with chop 0 (bits 6:0) and with chop 1 (bits 14:8) |
 | 21 | bringup_time | read only | | Word clocks from reset or restart to done or fail |
-| 22 | restart | write only | | A write of 1 runs bring-up again |
+| 22 | restart | write only | | A write of 1 runs bring-up again, which loads codes for the present temperature; write it after a large change of temperature |
 
 Bring-up builds the table and then runs the four duty loops side by side. In each chop state a loop makes a 7-step successive approximation from code 64. Each step waits settle word clocks for the average, raises cmp_clk for one word clock and samples cmp one word clock after it falls. The decision is cmp XOR chop, and the bit is cleared when the phase is high for more than half the period. The loop then loads the mean of its two codes. A loop raises its range flag only when a search ends at code 0 or 127 with its last decision still pointing outwards. Bring-up ends in done when every loop ends with no flag, and in fail when a flag rises or timeout word clocks pass. With dcc_force set, bring-up runs no search. It ends done once the table is built, 18 word clocks after a restart, a search in progress stops on the next word clock, and the correctors keep the forced codes. From reset it takes 21 + 14·(settle + 2) word clocks, 273 at the reset value of settle. The loops and the forced codes leave reset at code 64, so the windows stay near one UI before bring-up.
 
@@ -262,7 +262,7 @@ psel resets to 0, which clears the SDC's 50 ps for the retimes' aperture and off
 
 ## 14. Results
 
-Every row of the specification is given once, in the table below, from the release check of commit 91c5623 on a fresh clone with an empty HOME (section 15), whose spec check passed 37 of 37 items. The figures come from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. UI widths are read at v_on of the corner (section 4). The run of `.ci/run` on a fresh clone of the same commit printed the same figure for every row. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the release check's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data window of the routed logic timed from its own ck_logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate.
+Every row of the specification is given once, in the table below, from the release check of commit 91c5623 on a fresh clone with an empty HOME (section 15), whose spec check passed 37 of 37 items. The figures come from the schematic with junction areas on every device, or from the real-number model where the bench is model, or from the routed logic where the bench is flow. UI widths are read at v_on of the corner (section 4). The run of `.ci/run` on a fresh clone of the same commit printed the same figure for every row. doc/results.md holds every row of the configuration at every corner with its limit and its source, generated from the release check's values. The lane carries PRBS7 on the corrector codes, FFE taps and level map that the logic found on the model at its corner, with psel and the data window of the routed logic timed from its own ck_logic (section 13). A lane run compares 338 bits, so it shows that the lane carries data and gives no bit-error rate. The eye width is the span of sampling phases over which the eye is open at some level, each phase at its own best level; a slicer with one fixed threshold sees a narrower eye.
 
 | Figure | Bench | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
@@ -354,7 +354,7 @@ Each bench prints its own CPU seconds. The figures below come from the run of `.
 
 `.ci/run` ended with `ci: 128.7 CPU minutes, 28.2 wall minutes (7724 CPU seconds)`, the unit tests, the set-up, the three faults and the forced first frames at ss included, within the plan's 150 CPU minutes, and its sign-off ended SIGNOFF PASS with every value equal to the release check's. The sign-off's benches took 118.8 CPU minutes: the lane 41.6, the flow 27.8, the jitter bench 16.0, the dcc bench 11.7, the retimer bench 8.3, the handover bench 7.2 and the others 6.3. The forced first frames took 3.2 more. The flow's long steps ran on every core that nproc reported (doc/flow.md), and on this loaded machine its eight threads cost 1666 CPU s against 1009 on one thread at commit 2805b8b, while the run's wall time fell from 30 to 28 minutes with a release check beside it. The flow now takes at most four threads, which cost about 950 CPU s in the flow bench's own runs and 1284 CPU s in the fresh-clone `.ci/run` of commit 7570ead, whose whole run printed `ci: 137.0 CPU minutes, 25.2 wall minutes` and ended SIGNOFF PASS with the same values, its other benches 10 to 20 % slower than in the run above. On a fresh clone of commit dd5e4d5, which changed only documents and the worst-case plot's caption, `.ci/run` alone on the machine ended SIGNOFF PASS with every value equal and printed `ci: 125.4 CPU minutes, 23.9 wall minutes`, the flow taking 1577 CPU s. No run on 2 cores was made.
 
-The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's switch drivers from the lane's four window gates. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. The window gate (42 pull-up and 70 stack fins) makes the opening edge lead the closing one, so that adjacent switch gates cross at or above v_on at every corner. The bench prints where they cross, 0.601 to 0.634, 0.532 to 0.571 and 0.637 to 0.671 V at tt, ss and ff, against v_on of 0.339, 0.363 and 0.319 V, and the dip reads 4.176, 4.533 and 6.911 mV against the project row's 10 mV. With windows of 125.4 to 127.3 ps at v_on, where the gates crossed closer to v_on, the dip read 30 to 44 mV at tt, because the gate charge that the opening switch draws and the closing switch returns kicks the tail and the output. The overlap holds the tail steady through the handover, and 0.2 fF a unit from each switch gate to the other output makes a gate edge kick both outputs alike. The overlap widens every window at v_on by about 3.5 ps, which the UI-width rows read (3.4 to 3.6 ps for the lane and 5.5 to 7.2 ps for the worst dcc seed against 8 ps). The attempts that led here are in doc/attempts and the design notes.
+The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's switch drivers from the lane's four window gates. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. The window gate (42 pull-up and 70 stack fins) makes the opening edge lead the closing one, so that adjacent switch gates cross at or above v_on at every corner with the corrector codes found at that corner's temperature. The bench prints where they cross, 0.601 to 0.634, 0.532 to 0.571 and 0.637 to 0.671 V at tt, ss and ff, against v_on of 0.339, 0.363 and 0.319 V, and the dip reads 4.176, 4.533 and 6.911 mV against the project row's 10 mV. The overlap, and with it this crossing, holds at the temperature of bring-up only. A lane brought up cold and run hot keeps codes that make its windows shorter than a UI, so its adjacent switch gates cross below v_on at every handover and its near-end eye shrinks; no bench of the project runs codes found at a temperature other than its own. With windows of 125.4 to 127.3 ps at v_on, where the gates crossed closer to v_on, the dip read 30 to 44 mV at tt, because the gate charge that the opening switch draws and the closing switch returns kicks the tail and the output. The overlap holds the tail steady through the handover, and 0.2 fF a unit from each switch gate to the other output makes a gate edge kick both outputs alike. The overlap widens every window at v_on by about 3.5 ps, which the UI-width rows read (3.4 to 3.6 ps for the lane and 5.5 to 7.2 ps for the worst dcc seed against 8 ps). The attempts that led here are in doc/attempts and the design notes.
 
 ## 15. Release check
 
