@@ -354,7 +354,7 @@ Each bench prints its own CPU seconds. The figures below come from the run of `.
 
 `.ci/run` ended with `ci: 128.7 CPU minutes, 28.2 wall minutes (7724 CPU seconds)`, the unit tests, the set-up, the three faults and the forced first frames at ss included, within the plan's 150 CPU minutes, and its sign-off ended SIGNOFF PASS with every value equal to the release check's. The sign-off's benches took 118.8 CPU minutes: the lane 41.6, the flow 27.8, the jitter bench 16.0, the dcc bench 11.7, the retimer bench 8.3, the handover bench 7.2 and the others 6.3. The forced first frames took 3.2 more. The flow's long steps ran on every core that nproc reported (doc/flow.md), and on this loaded machine its eight threads cost 1666 CPU s against 1009 on one thread at commit 2805b8b, while the run's wall time fell from 30 to 28 minutes with a release check beside it. The flow now takes at most four threads, which cost about 950 CPU s in the flow bench's own runs and 1284 CPU s in the fresh-clone `.ci/run` of commit 7570ead, whose whole run printed `ci: 137.0 CPU minutes, 25.2 wall minutes` and ended SIGNOFF PASS with the same values, its other benches 10 to 20 % slower than in the run above. On a fresh clone of commit dd5e4d5, which changed only documents and the worst-case plot's caption, `.ci/run` alone on the machine ended SIGNOFF PASS with every value equal and printed `ci: 125.4 CPU minutes, 23.9 wall minutes`, the flow taking 1577 CPU s. No run on 2 cores was made.
 
-The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's switch drivers from the lane's four window gates. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. The window gate (42 pull-up and 70 stack fins) makes the opening edge lead the closing one, so that adjacent switch gates cross at or above v_on at every corner with the corrector codes found at that corner's temperature. The bench prints where they cross, 0.601 to 0.634, 0.532 to 0.571 and 0.637 to 0.671 V at tt, ss and ff, against v_on of 0.339, 0.363 and 0.319 V, and the dip reads 4.176, 4.533 and 6.911 mV against the project row's 10 mV. The overlap, and with it this crossing, holds at the temperature of bring-up only. A lane brought up cold and run hot keeps codes that make its windows shorter than a UI, so its adjacent switch gates cross below v_on at every handover and its near-end eye shrinks; no bench of the project runs codes found at a temperature other than its own. With windows of 125.4 to 127.3 ps at v_on, where the gates crossed closer to v_on, the dip read 30 to 44 mV at tt, because the gate charge that the opening switch draws and the closing switch returns kicks the tail and the output. The overlap holds the tail steady through the handover, and 0.2 fF a unit from each switch gate to the other output makes a gate edge kick both outputs alike. The overlap widens every window at v_on by about 3.5 ps, which the UI-width rows read (3.4 to 3.6 ps for the lane and 5.5 to 7.2 ps for the worst dcc seed against 8 ps). The attempts that led here are in doc/attempts and the design notes.
+The handover bench runs the whole lane (tx_lane) at code 31 on a steady supply through the supply network. Every data input is held at 1 through kit data inverters, so each of the 31 units is switched by its own slice's switch drivers from the lane's four window gates. The phases enter at 45 % duty through kit clock inverters and pass the clock path, whose correctors hold the code nearest 50 % duty from the bench's own corrector run. The corrector code, psel, cmp_clk and chop pass kit inverters on the die supply, and the pads drive the channel into the far-end load. The run starts from the supply network's steady state, and the largest dip below the settled near-end level is read over two cycles after a 0.5 ns settle, at a largest step of 1 ps. The window gate (42 pull-up and 70 stack fins) makes the opening edge lead the closing one, so that adjacent switch gates cross at or above v_on at every corner. That overlap holds at the temperature of bring-up, and this bench, like every bench of the project, runs codes found at its own corner's temperature. The bench prints where they cross, 0.601 to 0.634, 0.532 to 0.571 and 0.637 to 0.671 V at tt, ss and ff, against v_on of 0.339, 0.363 and 0.319 V, and the dip reads 4.176, 4.533 and 6.911 mV against the project row's 10 mV. A lane brought up cold and run hot keeps codes that make its windows shorter than a UI, so its adjacent switch gates cross below v_on at every handover and its near-end eye shrinks (section 1). With windows of 125.4 to 127.3 ps at v_on, where the gates crossed closer to v_on, the dip read 30 to 44 mV at tt, because the gate charge that the opening switch draws and the closing switch returns kicks the tail and the output. The overlap holds the tail steady through the handover, and 0.2 fF a unit from each switch gate to the other output makes a gate edge kick both outputs alike. The overlap widens every window at v_on by about 3.5 ps, which the UI-width rows read (3.4 to 3.6 ps for the lane and 5.5 to 7.2 ps for the worst dcc seed against 8 ps). The attempts that led here are in doc/attempts and the design notes.
 
 ## 15. Release check
 
